@@ -1,0 +1,72 @@
+# Nudrel top-level flow.  Every step names what it does; outputs go to build/.
+SHELL := /bin/bash
+PY_BASE ?= $(shell command -v python3.11 || command -v python3)
+VENV    := .venv
+PY      := $(VENV)/bin/python
+BLOCKS  := bitcell precharge colmux write_driver detector slice
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NUDREL  := $(PY) -m nudrel.cli
+
+.PHONY: help venv references netlist devices params model-doc sim sim-short check \
+        datasheet verilog test signoff clean pdk
+
+help:
+	@echo "make signoff    -- the main job: everything that exists, held against spec/spec.csv"
+	@echo "make test       -- the test suite (what CI runs)"
+	@echo "make netlist    -- xschem netlists of every block into build/netlist/"
+	@echo "make devices    -- characterise the g5v0d10v5 devices at 15 corner/temp points"
+	@echo "make params     -- derive the behavioural model's parameters (build/model/params.json)"
+	@echo "make sim        -- every bench over 45 PVT points and Monte Carlo"
+	@echo "make sim-short  -- short form: tt + two extreme PVT points + short Monte Carlo"
+	@echo "make check      -- every spec row: worst case, limit, brief figure, margin, PASS/FAIL"
+	@echo "make verilog    -- behavioural Verilog slice test in Icarus"
+	@echo "make references -- copy ../shared/references into docs/references"
+
+# the venv is made on demand from the pinned requirements
+$(VENV)/.done: requirements.txt
+	$(PY_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+venv: $(VENV)/.done
+
+pdk:
+	@test -n "$(PDK_ROOT)" || { echo "ERROR: PDK_ROOT is not set (the folder holding sky130A)"; exit 2; }
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "ERROR: $(PDK_ROOT)/sky130A not found"; exit 2; }
+
+references:
+	mkdir -p docs/references
+	cp ../shared/references/* docs/references/
+
+netlist: venv pdk
+	$(NUDREL) netlist
+
+devices: venv pdk
+	$(NUDREL) sim --bench device
+
+params: venv
+	$(NUDREL) params
+
+sim: venv netlist
+	$(NUDREL) sim --full
+
+sim-short: venv netlist
+	$(NUDREL) sim --short
+
+check: venv
+	$(NUDREL) check
+
+datasheet: venv
+	$(NUDREL) datasheet
+
+verilog: venv
+	$(NUDREL) vtiming
+	bash verilog/run.sh build/verilog
+
+test: venv
+	$(PY) -m pytest -q tests
+
+signoff: venv pdk
+	$(NUDREL) signoff
+
+clean:
+	rm -rf build

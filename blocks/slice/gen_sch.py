@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+"""Write the xschem schematics and symbols of the write-path blocks.
+
+bitcell, precharge, colmux, write_driver, slice are described here as plain netlists
+(device, terminals, W, L) and laid out on a grid: every device terminal gets a short
+wire stub ending in a lab_pin that names its net, ports are ipin/opin/iopin on stubs.
+The .sym pin order is the .subckt pin order.  Run from anywhere:
+
+    python blocks/slice/gen_sch.py            # (re)writes blocks/<block>/<block>.sch/.sym
+
+Sizes (chosen in docs/ha_writepath.md, explored by blocks/slice/explore.py) live in SIZES.
+"""
+from pathlib import Path
+
+BLOCKS = Path(__file__).resolve().parent.parent
+HDR = "v {xschem version=3.4.5 file_version=1.2}\n"
+
+# ---------------------------------------------------------------- chosen sizes (um)
+SIZES = dict(
+    # bitcell: pull-down > access > pull-up
+    cell_pd_w=1.0, cell_pg_w=0.6, cell_pu_w=0.42, cell_l=0.5,
+    # precharge / equaliser
+    pre_w=2.0, eq_w=1.0,
+    # column mux nfet pass
+    mux_w=4.0,
+    # write driver: one half (clocked inverter), nfet and pfet W of each stacked device
+    drv_wn=4.0, drv_wp=4.0,
+    # predriver: nfet W of each predriver inverter/nand (pfet 2x)
+    pre_wn=1.0,
+    # data-input inverters
+    din_wn=1.0,
+)
+
+NFET = "sky130_fd_pr/nfet_g5v0d10v5.sym"
+PFET = "sky130_fd_pr/pfet_g5v0d10v5.sym"
+AD = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'"\npd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'"\n'
+      'as="\'int((nf+2)/2) * W/nf * 0.29\'"\nps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'"\n'
+      'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'"\nsa=0 sb=0 sd=0')
+
+
+def fmt(x):
+    return f"{x:g}"
+
+
+class Sch:
+    def __init__(self, name, ports, doc=""):
+        self.name, self.ports, self.doc = name, ports, doc   # ports: [(name, dir)]
+        self.items, self.n = [], 0
+        self.col = 0
+
+    def _slot(self):
+        x = 200 + (self.col % 8) * 260
+        y = -200 - (self.col // 8) * 220
+        self.col += 1
+        return x, y
+
+    def _label(self, x, y, x2, y2, net):
+        self.n += 1
+        self.items.append(f"N {x} {y} {x2} {y2} {{lab={net}}}")
+        self.items.append(f"C {{devices/lab_pin.sym}} {x2} {y2} 0 {1 if x2 >= x else 0} "
+                          f"{{name=l{self.n} sig_type=std_logic lab={net}}}")
+
+    def fet(self, name, kind, d, g, s, b, w, l, m=1):
+        x, y = self._slot()
+        sym = NFET if kind == "n" else PFET
+        model = "nfet_g5v0d10v5" if kind == "n" else "pfet_g5v0d10v5"
+        self.items.append(
+            f"C {{{sym}}} {x} {y} 0 0 {{name={name}\nL={fmt(l)}\nW={fmt(w)}\nnf=1\nmult={m}\n"
+            f"{AD}\nmodel={model}\nspiceprefix=X\n}}")
+        # pin offsets of the kit symbols
+        dy = -30 if kind == "n" else 30          # drain
+        self._label(x + 20, y + dy, x + 20, y + dy + (-30 if dy < 0 else 30), d)
+        self._label(x + 20, y - dy, x + 20, y - dy + (-30 if -dy < 0 else 30), s)
+        self._label(x - 20, y, x - 60, y, g)
+        self._label(x + 20, y, x + 60, y, b)
+
+    def inst(self, name, block, conns, attrs=""):
+        """conns: dict pin -> net, in the symbol's pin order."""
+        x, y = self._slot()
+        y -= 0
+        self.items.append(f"C {{{block}/{block}.sym}} {x} {y} 0 0 {{name={name} {attrs}}}")
+        for (px, py, side), (pin, net) in zip(sym_pin_xy(SYMS[block]), conns.items()):
+            ex = px - 30 if side == "l" else px + 30
+            self._label(x + px, y + py, x + ex, y + py, net)
+
+    def write(self):
+        out = [HDR, "G {}\nK {}\nV {}\nS {}\nE {}\n"]
+        if self.doc:
+            out.append(f"T {{{self.doc}}} 0 -60 0 0 0.3 0.3 {{}}\n")
+        for i, (p, d) in enumerate(self.ports):
+            sym = {"in": "ipin", "out": "opin", "inout": "iopin"}[d]
+            y = -200 + 40 * i
+            self.n += 1
+            self.items.append(f"N -100 {y} -60 {y} {{lab={p}}}")
+            self.items.append(f"C {{devices/{sym}.sym}} -100 {y} 0 0 {{name=p{self.n} lab={p}}}")
+            self.items.append(f"C {{devices/lab_pin.sym}} -60 {y} 0 1 "
+                              f"{{name=l{self.n}b sig_type=std_logic lab={p}}}")
+        out += [i + "\n" for i in self.items]
+        path = BLOCKS / self.name / f"{self.name}.sch"
+        path.write_text("".join(out))
+        write_sym(self.name, self.ports)
+
+
+SYMS = {}
+
+
+def sym_pin_xy(ports):
+    """Inputs on the left, outputs/inouts on the right, 20 units apart."""
+    left = [p for p in ports if p[1] == "in"]
+    right = [p for p in ports if p[1] != "in"]
+    pos = {}
+    for i, p in enumerate(left):
+        pos[p[0]] = (-80, -20 * len(left) // 2 * 0 + 20 * i - 10 * (len(left) - 1), "l")
+    for i, p in enumerate(right):
+        pos[p[0]] = (80, 20 * i - 10 * (len(right) - 1), "r")
+    # snap to 10 grid
+    return [(pos[p[0]][0], int(round(pos[p[0]][1] / 10.0)) * 10, pos[p[0]][2]) for p in ports]
+
+
+def write_sym(name, ports, m_attr=True):
+    SYMS[name] = ports
+    xy = sym_pin_xy(ports)
+    ys = [p[1] for p in xy]
+    top, bot = min(ys) - 20, max(ys) + 20
+    fmtline = "@name @pinlist @symname" + (" m=@m" if m_attr else "")
+    out = [HDR, "G {}\n",
+           f'K {{type=subcircuit\nformat="{fmtline}"\ntemplate="name=x1 m=1"\n}}\n',
+           "V {}\nS {}\nE {}\n",
+           f"B 4 -60 {top} 60 {bot} {{}}\n"]
+    for (x, y, side), (p, d) in zip(xy, ports):
+        x0 = -60 if side == "l" else 60
+        out.append(f"L 4 {x0} {y} {x} {y} {{}}\n")
+        out.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={p} dir={d}}}\n")
+        tx = x0 + 4 if side == "l" else x0 - 4
+        out.append(f"T {{{p}}} {tx} {y - 6} 0 {0 if side == 'l' else 1} 0.15 0.15 {{}}\n")
+    out.append(f"T {{@symname}} 0 {top - 20} 0 0 0.2 0.2 {{hcenter=true}}\n")
+    out.append(f"T {{@name}} 0 {bot + 4} 0 0 0.2 0.2 {{hcenter=true}}\n")
+    (BLOCKS / name / f"{name}.sym").write_text("".join(out))
+
+
+def inv(s, name, a, y, wn, vcc="vcc", vss="vss", l=0.5):
+    s.fet(name + "_p", "p", y, a, vcc, vcc, 2 * wn, l)
+    s.fet(name + "_n", "n", y, a, vss, vss, wn, l)
+
+
+def clocked_inv(s, name, a, en, enb, y, wn, wp, l=0.5):
+    """Data device at the rail, enable device at the output."""
+    s.fet(name + "_pd", "p", name.lower() + "_xp", a, "vcc", "vcc", wp, l)
+    s.fet(name + "_pe", "p", y, enb, name.lower() + "_xp", "vcc", wp, l)
+    s.fet(name + "_ne", "n", y, en, name.lower() + "_xn", "vss", wn, l)
+    s.fet(name + "_nd", "n", name.lower() + "_xn", a, "vss", "vss", wn, l)
+
+
+def build(z=SIZES):
+    L = z["cell_l"]
+    # ---------------------------------------------------------------- bitcell
+    s = Sch("bitcell", [("bl", "inout"), ("blb", "inout"), ("wl", "in"),
+                        ("vcc", "inout"), ("vss", "inout")],
+            "6T thick-oxide bitcell: PD > PG > PU")
+    s.fet("MPU1", "p", "q", "qb", "vcc", "vcc", z["cell_pu_w"], L)
+    s.fet("MPD1", "n", "q", "qb", "vss", "vss", z["cell_pd_w"], L)
+    s.fet("MPU2", "p", "qb", "q", "vcc", "vcc", z["cell_pu_w"], L)
+    s.fet("MPD2", "n", "qb", "q", "vss", "vss", z["cell_pd_w"], L)
+    s.fet("MPG1", "n", "bl", "wl", "q", "vss", z["cell_pg_w"], L)
+    s.fet("MPG2", "n", "blb", "wl", "qb", "vss", z["cell_pg_w"], L)
+    s.write()
+    # ---------------------------------------------------------------- precharge
+    s = Sch("precharge", [("bl", "inout"), ("blb", "inout"), ("pcb", "in"), ("vcc", "inout")],
+            "bitline precharge + equaliser, active-low pcb")
+    s.fet("MP1", "p", "bl", "pcb", "vcc", "vcc", z["pre_w"], 0.5)
+    s.fet("MP2", "p", "blb", "pcb", "vcc", "vcc", z["pre_w"], 0.5)
+    s.fet("MEQ", "p", "bl", "pcb", "blb", "vcc", z["eq_w"], 0.5)
+    s.write()
+    # ---------------------------------------------------------------- colmux
+    s = Sch("colmux", [("bl0", "inout"), ("blb0", "inout"), ("bl1", "inout"), ("blb1", "inout"),
+                       ("sel0", "in"), ("sel1", "in"), ("dl", "inout"), ("dlb", "inout"),
+                       ("vss", "inout")],
+            "2:1 column mux, nfet pass per bitline")
+    s.fet("MS0", "n", "bl0", "sel0", "dl", "vss", z["mux_w"], 0.5)
+    s.fet("MS0B", "n", "blb0", "sel0", "dlb", "vss", z["mux_w"], 0.5)
+    s.fet("MS1", "n", "bl1", "sel1", "dl", "vss", z["mux_w"], 0.5)
+    s.fet("MS1B", "n", "blb1", "sel1", "dlb", "vss", z["mux_w"], 0.5)
+    s.write()
+    # ---------------------------------------------------------------- write driver
+    s = Sch("write_driver", [("vcc", "inout"), ("vss", "inout"), ("din", "in"), ("we", "in"),
+                             ("full", "in"), ("dl", "out"), ("dlb", "out")],
+            "split write driver (paper Fig. 8): half A enabled by we, half B by we.full")
+    pw = z["pre_wn"]
+    # data input buffer
+    inv(s, "MID1", "din", "dinb", z["din_wn"])
+    inv(s, "MID2", "dinb", "dinbuf", z["din_wn"])
+    # enable predriver, half A: wb = !we (pfet enables), ena = we (nfet enables)
+    inv(s, "MEA1", "we", "enab", pw)
+    inv(s, "MEA2", "enab", "ena", pw)
+    # half B: enbb = nand(we, full), enb = !enbb
+    s.fet("MEB1_pa", "p", "enbb", "we", "vcc", "vcc", 2 * pw, 0.5)
+    s.fet("MEB1_pb", "p", "enbb", "full", "vcc", "vcc", 2 * pw, 0.5)
+    s.fet("MEB1_na", "n", "enbb", "we", "xeb1", "vss", 2 * pw, 0.5)
+    s.fet("MEB1_nb", "n", "xeb1", "full", "vss", "vss", 2 * pw, 0.5)
+    inv(s, "MEB2", "enbb", "enb", pw)
+    # output halves (equal size): dl = din, dlb = !din
+    clocked_inv(s, "MA_DL", "dinb", "ena", "enab", "dl", z["drv_wn"], z["drv_wp"])
+    clocked_inv(s, "MA_DLB", "dinbuf", "ena", "enab", "dlb", z["drv_wn"], z["drv_wp"])
+    clocked_inv(s, "MB_DL", "dinb", "enb", "enbb", "dl", z["drv_wn"], z["drv_wp"])
+    clocked_inv(s, "MB_DLB", "dinbuf", "enb", "enbb", "dlb", z["drv_wn"], z["drv_wp"])
+    s.write()
+    # ---------------------------------------------------------------- slice
+    s = Sch("slice", [("vcc", "inout"), ("vss", "inout"), ("pcb", "in"), ("wl", "in"),
+                      ("sel0", "in"), ("sel1", "in"), ("din", "in"),
+                      ("we", "in"), ("full", "in"),
+                      ("bl0", "inout"), ("blb0", "inout"), ("bl1", "inout"), ("blb1", "inout"),
+                      ("dl", "inout"), ("dlb", "inout")],
+            "write-path slice: 2 columns x 128 rows (127 off cells as m=127 + accessed cell)")
+    for c in (0, 1):
+        s.inst(f"xcell{c}", "bitcell", {"bl": f"bl{c}", "blb": f"blb{c}", "wl": "wl",
+                                        "vcc": "vcc", "vss": "vss"})
+        s.inst(f"xrows{c}", "bitcell", {"bl": f"bl{c}", "blb": f"blb{c}", "wl": "vss",
+                                        "vcc": "vcc", "vss": "vss"}, "m=127")
+        s.inst(f"xpre{c}", "precharge", {"bl": f"bl{c}", "blb": f"blb{c}", "pcb": "pcb",
+                                         "vcc": "vcc"})
+    s.inst("xmux", "colmux", {"bl0": "bl0", "blb0": "blb0", "bl1": "bl1", "blb1": "blb1",
+                              "sel0": "sel0", "sel1": "sel1", "dl": "dl", "dlb": "dlb",
+                              "vss": "vss"})
+    s.inst("xdpre", "precharge", {"bl": "dl", "blb": "dlb", "pcb": "pcb", "vcc": "vcc"})
+    s.inst("xdrv", "write_driver", {"vcc": "vcc", "vss": "vss", "din": "din", "we": "we",
+                                    "full": "full", "dl": "dl", "dlb": "dlb"})
+    s.write()
+
+
+if __name__ == "__main__":
+    build()

@@ -1,0 +1,49 @@
+"""Every bench of the project and the PVT points it runs over.
+
+sweep:  'pvt'  corners x temps x supplies (the deck loops the supplies)
+        'pt'   corners x temps (the deck sweeps vcc itself, e.g. a DC trip sweep)
+        'mc'   fixed-seed Monte Carlo on *_mm corners at the listed points
+"""
+from dataclasses import dataclass, field
+
+from .runner import CORNERS, SHORT, TEMPS, VCCS
+from .tools import REPO
+
+
+@dataclass
+class Bench:
+    name: str
+    deck: str
+    sweep: str = "pvt"
+    mc_points: list = field(default_factory=list)
+    mc_runs: int = 0
+    mc_runs_short: int = 0
+    mc_seed: int = 1
+
+    @property
+    def path(self):
+        return REPO / self.deck
+
+    def points(self, short=False):
+        if self.sweep == "mc":
+            return self.mc_points[:1] if short else self.mc_points
+        pts = SHORT if short else [(c, t, v) for c in CORNERS for t in TEMPS for v in VCCS]
+        if self.sweep == "pt":
+            # one process per corner/temp; the supply is swept inside the deck
+            pts = sorted({(c, t, 3.3) for c, t, _ in pts})
+        return pts
+
+    def runs(self, short=False):
+        return (self.mc_runs_short if short else self.mc_runs) if self.sweep == "mc" else 0
+
+
+BENCHES = [
+    Bench("device", "blocks/devices/tb_device.spice"),
+]
+
+
+def get(name):
+    for b in BENCHES:
+        if b.name == name:
+            return b
+    raise KeyError(f"no bench '{name}' (have {', '.join(b.name for b in BENCHES)})")

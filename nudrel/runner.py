@@ -1,0 +1,180 @@
+"""One runner for every ngspice bench: PVT corners and fixed-seed Monte Carlo.
+
+A bench is an ngspice deck template (blocks/<block>/tb_*.spice) with a header
+
+    * figures: trip_v idle_i        -- figure names the deck writes (spec ids where held)
+    * dut: detector                 -- blocks whose netlists @INCLUDES@ pulls in
+
+and placeholders the runner fills per ngspice process:
+
+    @LIB@ @CORNER@   model library and section (tt, ss, ... or tt_mm, ... for Monte Carlo)
+    @TEMP@           temperature of this process
+    @VCCS@           supplies this process loops over (foreach in .control)
+    @SEED@ @RUN@     Monte Carlo seed (.option seed) and run index
+    @INCLUDES@       .include lines of the DUT netlists (schematic or extracted view)
+    @OUT@            file the deck appends to: one line "figure vcc value" per measurement
+                     (vcc may be '-' for a figure that does not depend on a swept supply)
+
+One process per (corner, temp[, run]) so that the 4-6 s model load is paid once for
+all supplies; processes run in parallel on every core.  A missing or unparsable
+figure, or an ngspice error, raises SimulationError naming the deck and the point.
+"""
+import math
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import results
+from .tools import BUILD, REPO, jobs, spice_lib, tool
+
+CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+TEMPS = [0.0, 27.0, 70.0]
+VCCS = [3.0, 3.3, 3.6]
+
+# short form for CI: typical plus the two extreme PVT points
+SHORT = [("tt", 27.0, 3.3), ("ss", 70.0, 3.0), ("ff", 0.0, 3.6)]
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Job:
+    bench: str
+    deck: Path
+    corner: str
+    temp: float
+    vccs: list
+    run: int = -1
+    seed: int = 0
+
+    @property
+    def name(self):
+        tag = f"{self.corner}_{self.temp:g}C"
+        return tag + (f"_run{self.run:03d}" if self.run >= 0 else "")
+
+
+def full_points():
+    return [(c, t, v) for c in CORNERS for t in TEMPS for v in VCCS]
+
+
+def header(deck: Path):
+    text = deck.read_text()
+    figs = re.search(r"^\*\s*figures:\s*(.+)$", text, re.M)
+    if not figs:
+        raise SimulationError(f"{deck}: no '* figures:' header line")
+    dut = re.search(r"^\*\s*dut:\s*(.+)$", text, re.M)
+    return figs.group(1).split(), (dut.group(1).split() if dut else [])
+
+
+def netlist_path(block: str, view: str) -> Path:
+    if view == "schematic":
+        return BUILD / "netlist" / f"{block}.spice"
+    return BUILD / "pex" / f"{block}_pex.spice"
+
+
+def jobs_for(bench: str, deck: Path, points, mc_runs=0, mc_seed=1):
+    """Group (corner, temp, vcc) points into one job per (corner, temp[, run])."""
+    groups = {}
+    for c, t, v in points:
+        groups.setdefault((c, float(t)), []).append(float(v))
+    out = []
+    for (c, t), vs in groups.items():
+        if mc_runs:
+            out += [Job(bench, deck, c + "_mm", t, vs, r, mc_seed + r) for r in range(mc_runs)]
+        else:
+            out.append(Job(bench, deck, c, t, vs))
+    return out
+
+
+def render(job: Job, includes: str, out: Path) -> str:
+    text = job.deck.read_text()
+    subs = {
+        "@LIB@": str(spice_lib()), "@CORNER@": job.corner, "@TEMP@": f"{job.temp:g}",
+        "@VCCS@": " ".join(f"{v:g}" for v in job.vccs), "@SEED@": str(job.seed),
+        "@RUN@": str(job.run), "@INCLUDES@": includes, "@OUT@": str(out),
+        "@REPO@": str(REPO),
+    }
+    for k, v in subs.items():
+        text = text.replace(k, v)
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise SimulationError(f"{job.deck}: unknown placeholders {sorted(set(left))}")
+    return text
+
+
+def run_job(job: Job, figures, includes: str, workdir: Path, view: str):
+    wd = workdir / job.name
+    wd.mkdir(parents=True, exist_ok=True)
+    out = wd / "meas.txt"
+    out.unlink(missing_ok=True)
+    (wd / ".spiceinit").write_text(SPICEINIT)
+    deck = wd / "deck.spice"
+    deck.write_text(render(job, includes, out))
+    proc = subprocess.run([tool("ngspice"), "-b", "deck.spice"], cwd=wd,
+                          capture_output=True, text=True, timeout=1800)
+    log = proc.stdout + proc.stderr
+    (wd / "ngspice.log").write_text(log)
+    where = f"bench {job.bench} ({job.deck.name}) at {job.name}"
+    fatal = [l for l in log.splitlines()
+             if re.search(r"(?i)^\s*error|fatal|singular matrix|timestep too small|"
+                          r"could not find|unknown subckt|no such vector", l)]
+    if proc.returncode != 0 or fatal:
+        raise SimulationError(f"{where}: ngspice failed (rc={proc.returncode}): "
+                              + "; ".join(fatal[:3]) + f"  [log: {wd/'ngspice.log'}]")
+    rows, got = [], set()
+    lines = out.read_text().splitlines() if out.exists() else []
+    for line in lines:
+        parts = line.split()
+        if len(parts) != 3:
+            raise SimulationError(f"{where}: malformed output line '{line}'")
+        fig, vcc, val = parts
+        try:
+            value = float(val)
+            v = math.nan if vcc == "-" else float(vcc)
+        except ValueError:
+            raise SimulationError(f"{where}: figure {fig} did not measure (got '{val}' at vcc={vcc})")
+        if not math.isfinite(value):
+            raise SimulationError(f"{where}: figure {fig} is {value} at vcc={vcc}")
+        rows.append((job.bench, view, job.corner, job.temp, v, job.run, fig, value))
+        got.add(fig)
+    missing = set(figures) - got
+    if missing:
+        raise SimulationError(f"{where}: no value for {sorted(missing)} "
+                              f"(a .meas failed or the run stopped)  [log: {wd/'ngspice.log'}]")
+    return rows
+
+
+def run_bench(bench: str, deck: Path, points, view="schematic", mc_runs=0, mc_seed=1,
+              quiet=False, name=None):
+    """Run a bench over points; write build/results/<name>.csv; return the tidy frame."""
+    figures, dut = header(deck)
+    incs = []
+    for b in dut:
+        p = netlist_path(b, view)
+        if not p.is_file():
+            raise SimulationError(f"bench {bench}: netlist of '{b}' ({view}) missing: {p} "
+                                  f"(run 'make netlist' or 'make pex' first)")
+        incs.append(f".include {p}")
+    includes = "\n".join(incs)
+    todo = jobs_for(bench, deck, points, mc_runs, mc_seed)
+    workdir = BUILD / "sim" / view / bench
+    rows, t0, done = [], time.time(), 0
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
+        futs = {pool.submit(run_job, j, figures, includes, workdir, view): j for j in todo}
+        for f in as_completed(futs):
+            rows += f.result()
+            done += 1
+            if not quiet:
+                print(f"  [{bench}] {done}/{len(todo)} {futs[f].name} "
+                      f"({time.time()-t0:.0f} s)", file=sys.stderr, flush=True)
+    df = results.frame(sorted(rows, key=lambda r: (r[2], r[3], r[5], r[6], str(r[4]))))
+    results.write(df, name or f"{view}_{bench}")
+    return df

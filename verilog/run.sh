@@ -1,0 +1,18 @@
+#!/bin/sh
+# Usage: verilog/run.sh <incdir-with-timing.vh> [extra iverilog args, e.g. -Ptb_slice.WPULSE_PS=5000]
+# Env VVP_OUT overrides the compiled output (default build/verilog/tb_slice.vvp).
+# Exit 0 only if the simulation prints PASS and no FAIL.
+set -u
+[ $# -ge 1 ] || { echo "usage: $0 <incdir> [iverilog args]" >&2; exit 2; }
+INC=$1; shift
+HERE=$(cd "$(dirname "$0")" && pwd)
+ROOT=$(dirname "$HERE")
+OUT=${VVP_OUT:-$ROOT/build/verilog/tb_slice.vvp}
+mkdir -p "$(dirname "$OUT")"
+iverilog -g2012 -Wall -I "$INC" "$@" -o "$OUT" "$HERE/slice.v" "$HERE/tb_slice.v" || exit 3
+LOG=$(vvp -n "$OUT") ; rc=$?
+printf '%s\n' "$LOG"
+[ $rc -eq 0 ] || exit 4
+printf '%s\n' "$LOG" | grep -q '^PASS$' || exit 1
+printf '%s\n' "$LOG" | grep -q 'FAIL' && exit 1
+exit 0

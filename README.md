@@ -1,0 +1,50 @@
+# Nudrel — an open SRAM write path on SKY130 thick-oxide devices
+
+Nudrel is one SRAM column-slice write path built on SKY130's 5 V-rated devices
+(`sky130_fd_pr__pfet_g5v0d10v5` / `nfet_g5v0d10v5`) run at 3.3 V ± 10 %. It follows
+Bae, Ryu and Cho's supply-detector scheme (docs/references/): the write driver is split
+into two equal halves; the second half is a clocked inverter enabled by a VCON-strobed
+supply detector. Above the detector's reference only half the driver drives, which saves
+write energy at high supply; the rule the design lives by is that the half-drive write at
+Vmax is never slower than the full-drive write at Vmin.
+
+Two views are kept in agreement: the transistor view (xschem schematics, ngspice benches over
+tt/ss/ff/sf/fs × 0/27/70 °C × 3.0/3.3/3.6 V and fixed-seed Monte Carlo, and — later — Magic
+layout, DRC, LVS and extraction), and the behavioural view (a Python model of delay and energy
+per write built on the paper's equation (1-1), and a behavioural Verilog slice).
+
+## Two commands on a fresh machine (kind `chip`: EDA tools on PATH, PDK at `$PDK_ROOT`)
+
+    make signoff     # the main job: sign-off of the slice (runs what exists, says what is not there yet)
+    make test        # the test suite (CI runs this through .ci/run)
+
+Both make their own Python environment (`.venv`, from the pinned `requirements.txt`:
+numpy, pandas, pytest, matplotlib — the pinned versions are the ones PyPI serves here).
+Nothing else needs setting up; `PDK_ROOT` must point at the folder holding `sky130A`.
+
+## Other steps
+
+| command | what it does |
+|---|---|
+| `make netlist` | xschem netlists of every block (simulation and LVS views) into `build/` |
+| `make devices` | characterises both g5v0d10v5 devices at 15 corner/temperature points |
+| `make params` | derives the behavioural model's parameters from simulation (`build/model/params.json`) |
+| `make sim` / `make sim-short` | every bench over 45 PVT points + Monte Carlo / the short form |
+| `make check` | holds every figure against `spec/spec.csv`, brief's figure beside each limit |
+| `make datasheet` | regenerates `docs/datasheet.md` and its plots from the results |
+| `make verilog` | behavioural Verilog slice in Icarus Verilog: PASS or FAIL |
+| `make model-doc` | regenerates `docs/model.md` (equation (1-1) and the paper's worked example) |
+| `make references` | copies `../shared/references/` into `docs/references/` |
+
+## Layout of the repository
+
+    blocks/<block>/    schematic (.sch), symbol (.sym), benches (tb_*.spice), README with pins
+                       bitcell, precharge, colmux, write_driver, detector, slice; devices/ holds
+                       the device-characterisation benches
+    nudrel/            Python glue in layers: results/spec/tools at the bottom; runner, netlist,
+                       model, params above; check, datasheet above those; cli on top
+    spec/spec.csv      the specification table (brief's figure beside every limit)
+    verilog/           behavioural Verilog of the slice and its Icarus testbench
+    docs/              hand analysis, model, datasheet, references
+    tests/             pytest; tests/cases = inputs we write, tests/fixtures = taken from elsewhere
+    build/             every generated output (ignored by git)
