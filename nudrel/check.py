@@ -61,7 +61,8 @@ def evaluate(rows, df, view="schematic"):
     return out
 
 
-def report(evals, file=sys.stdout):
+def report(evals, file=None):
+    file = file or sys.stdout
     hdr = f"{'id':<18} {'worst':>10} {'unit':<6} {'limit':<16} {'brief':<16} {'margin':>9}  {'verdict':<8} {'n':>4}  where"
     print(hdr, file=file)
     print("-" * len(hdr), file=file)

@@ -64,18 +64,22 @@ class Model:
         return 0.75 * vcc / (self.idsat(kind, vcc, corner, temp) * w_um)
 
     # -- figures -----------------------------------------------------------------
-    def c_d(self, drive="full"):
-        """Switched capacitance of the written column: data line + bitline + driver self-load."""
-        return self.d["c_dl"] + self.d["c_bl"] + HALVES[drive] * self.d["c_self_half"]
+    def c_d(self):
+        """Capacitance the driver output swings: data line (all driver drains on it) + bitline."""
+        return self.d["c_dl"] + self.d["c_bl"]
+
+    def c_switched(self, drive="full"):
+        """All capacitance charged per write: C_D plus the self-load of each enabled half."""
+        return self.c_d() + HALVES[drive] * self.d["c_self_half"]
 
     def write_delay(self, vcc, drive="full", corner="tt", temp=27.0):
         d, n = self.d, HALVES[drive]
-        # predriver charges the gates of the enabled halves
-        t_pre = LN2 * self.r_eq("p", d["w_pre_p"], vcc, corner, temp) * n * d["c_gate_half"]
+        # each half's predriver charges its own output-stage gates
+        t_pre = LN2 * self.r_eq("p", d["w_pre_p"], vcc, corner, temp) * d["c_gate_half"]
         # enabled driver halves (parallel) in series with the column-mux pass device
         r_drv = self.r_eq("n", n * d["w_drv_n_half"], vcc, corner, temp) \
             + self.r_eq("n", d["w_mux_n"], vcc, corner, temp)
-        t_bl = LN2 * r_drv * self.c_d(drive)
+        t_bl = LN2 * r_drv * self.c_d()
         # the cell's pull-down then flips its storage node
         t_cell = LN2 * self.r_eq("n", d["w_cell_pd"], vcc, corner, temp) * d["c_node"]
         return t_pre + t_bl + t_cell
@@ -86,7 +90,8 @@ class Model:
         fn, fp = self._fit(corner, temp, "n"), self._fit(corner, temp, "p")
         vt = 0.5 * (fn["vt"] + fp["vt"])
         beta = fn["kp"] * d["w_drv_n_half"] / d["l_drv"]
-        tau = self.write_delay(vcc, drive, corner, temp) * d["tau_fraction"]
+        # input transition of the output stage: 10-90 % of the predriver's RC
+        tau = 2.2 * self.r_eq("p", d["w_pre_p"], vcc, corner, temp) * d["c_gate_half"]
         e = beta / 12.0 * max(vcc - 2 * vt, 0.0) ** 3 * tau
         return n * e / vcc
 
@@ -99,7 +104,7 @@ class Model:
         i_r = min(self.idsat("n", vcc, corner, temp) * d["w_cell_ax"] * 0.5,
                   d["c_bl"] * vcc / dt)
         i_dc_w = q_sc / dt
-        return vcc * write_current(m=2, p=1, i_dc_r=i_r, i_dc_w=i_dc_w, c_d=self.c_d(drive),
+        return vcc * write_current(m=2, p=1, i_dc_r=i_r, i_dc_w=i_dc_w, c_d=self.c_switched(drive),
                                    dt=dt, f=1.0, dv_w=vcc)
 
     def saving(self, vcc, corner="tt", temp=27.0):

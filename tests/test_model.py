@@ -1,0 +1,58 @@
+import math
+
+import pytest
+
+from nudrel import worked_example
+from nudrel.model import Model, write_current
+
+
+def test_worked_example_reproduces_6_4_mA():
+    assert write_current(**worked_example.EXAMPLE) == pytest.approx(6.4e-3, rel=1e-9)
+    r = worked_example.reading()
+    assert r["match"] == "I_DDA(r)"
+    # each single change the reading names must really land on 10.4 mA
+    e = dict(worked_example.EXAMPLE)
+    for key, val in (("c_d", r["cd_needed"]), ("i_dc_w", r["iw_needed"]), ("dt", r["dt_needed"])):
+        assert write_current(**{**e, key: val}) == pytest.approx(10.4e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("args,expected", [
+    # hand-computed: only the C_D term: 1 * 2 pF * 3.3 V * 1 MHz = 6.6 uA
+    (dict(m=1, p=1, i_dc_r=5e-6, i_dc_w=0, c_d=2e-12, dt=10e-9, f=1e6, dv_w=3.3), 6.6e-6),
+    # only read term: (4-0) * 10 uA * 5 ns * 100 MHz = 20 uA
+    (dict(m=4, p=0, i_dc_r=10e-6, i_dc_w=1, c_d=1, dt=5e-9, f=100e6, dv_w=1), 20e-6),
+    # all three: (16-2)*50u*20n + 2*0.5m*20n + 2*0.3p*3.6 = 14e-12+20e-12+2.16e-12 = 36.16e-12 C; *50 MHz
+    (dict(m=16, p=2, i_dc_r=50e-6, i_dc_w=0.5e-3, c_d=0.3e-12, dt=20e-9, f=50e6, dv_w=3.6), 1.808e-3),
+])
+def test_write_current_hand_cases(args, expected):
+    assert write_current(**args) == pytest.approx(expected, rel=1e-9)
+
+
+def test_write_current_rejects_bad_input():
+    with pytest.raises(ValueError, match="p"):
+        write_current(m=2, p=3, i_dc_r=0, i_dc_w=0, c_d=0, dt=0, f=1, dv_w=1)
+    with pytest.raises(ValueError, match="dt"):
+        write_current(m=2, p=1, i_dc_r=0, i_dc_w=0, c_d=0, dt=-1, f=1, dv_w=1)
+
+
+def test_model_trends(model: Model):
+    vccs = [3.0, 3.1, 3.2, 3.3, 3.4, 3.5, 3.6]
+    for corner, temp in (("tt", 27.0), ("ss", 70.0), ("ff", 0.0)):
+        for drive in ("full", "half"):
+            t = [model.write_delay(v, drive, corner, temp) for v in vccs]
+            e = [model.energy(v, drive, corner, temp) for v in vccs]
+            assert all(a > b for a, b in zip(t, t[1:])), f"delay must fall with Vcc ({corner} {drive})"
+            assert all(a < b for a, b in zip(e, e[1:])), f"energy must rise with Vcc ({corner} {drive})"
+        for v in vccs:
+            assert model.write_delay(v, "half", corner, temp) > model.write_delay(v, "full", corner, temp)
+            assert model.energy(v, "half", corner, temp) < model.energy(v, "full", corner, temp)
+    # slow corner hot is slower than fast corner cold
+    assert model.write_delay(3.0, "full", "ss", 70.0) > model.write_delay(3.0, "full", "ff", 0.0)
+
+
+def test_energy_is_at_least_cv2(model: Model):
+    # whatever the drive, the bitline + data line swing rail to rail costs C V^2
+    for v in (3.0, 3.6):
+        cv2 = (model.d["c_bl"] + model.d["c_dl"]) * v * v
+        assert model.energy(v, "half") > cv2
+        assert math.isfinite(model.saving(v)) and 0 < model.saving(v) < 1

@@ -1,0 +1,42 @@
+import math
+
+import pytest
+
+from nudrel import runner
+from nudrel.tools import REPO
+
+CASES = REPO / "tests" / "cases"
+
+
+def test_rc_delay_matches_ln2_tau():
+    df = runner.run_bench("t_rc", CASES / "tb_rc.spice", [("tt", 27, 1.0), ("tt", 27, 2.0)],
+                          view="test", quiet=True)
+    assert len(df) == 2
+    for v in df["value"]:
+        assert v == pytest.approx(math.log(2) * 1e-9, rel=0.02)
+
+
+def test_failed_measurement_names_deck_and_point():
+    with pytest.raises(runner.SimulationError, match=r"tb_rc_nomeas.*tt_27C.*t50"):
+        runner.run_bench("t_nomeas", CASES / "tb_rc_nomeas.spice", [("tt", 27, 1.0)],
+                         view="test", quiet=True)
+
+
+def test_ngspice_error_is_raised():
+    with pytest.raises(runner.SimulationError, match="tb_rc_fail"):
+        runner.run_bench("t_fail", CASES / "tb_rc_fail.spice", [("ss", 70, 3.0)],
+                         view="test", quiet=True)
+
+
+def test_unknown_placeholder(tmp_path):
+    deck = tmp_path / "tb_bad.spice"
+    deck.write_text("* figures: x\n@NOPE@\n.end\n")
+    with pytest.raises(runner.SimulationError, match="NOPE"):
+        runner.run_bench("t_bad", deck, [("tt", 27, 1.0)], view="test", quiet=True)
+
+
+def test_jobs_group_points_per_corner_and_temp():
+    jobs = runner.jobs_for("b", CASES / "tb_rc.spice", runner.full_points())
+    assert len(jobs) == 15 and all(len(j.vccs) == 3 for j in jobs)
+    mc = runner.jobs_for("b", CASES / "tb_rc.spice", [("ss", 27, 3.0)], mc_runs=4, mc_seed=7)
+    assert [j.corner for j in mc] == ["ss_mm"] * 4 and [j.seed for j in mc] == [7, 8, 9, 10]
