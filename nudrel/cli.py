@@ -1,9 +1,10 @@
 """One command line for the flow; the Makefile calls these subcommands."""
 import argparse
+import subprocess
 import sys
 import time
 
-from . import benches, check, netlist, results, runner, spec, worked_example
+from . import benches, check, datasheet, derived, netlist, runner, spec, worked_example
 from .tools import BUILD, REPO, SetupError
 
 
@@ -35,6 +36,18 @@ def cmd_sim(a):
                          mc_seed=b.mc_seed)
         print(f"sim {b.name}: done in {time.time()-t1:.0f} s", flush=True)
     print(f"sim: all {len(chosen)} benches in {time.time()-t0:.0f} s")
+    return 0
+
+
+def cmd_check(a):
+    view = "pex" if "pex" in (a.rest or []) else "schematic"
+    derived.main(view)  # spec figures computed from bench figures, refreshed every check
+    return check.main(a.rest)
+
+
+def cmd_datasheet(a):
+    derived.main("schematic")
+    print(f"datasheet: wrote {datasheet.main().relative_to(REPO)}")
     return 0
 
 
@@ -80,10 +93,19 @@ def cmd_signoff(a):
             rc = 1
         steps.append((name, rc))
         status |= rc
-    print("\n=== signoff: check ===", flush=True)
-    rc = check.main([])
-    steps.append(("check", rc))
-    status |= rc
+    for name, fn in (("vtiming", lambda: cmd_vtiming(a)),
+                     ("verilog", lambda: subprocess.run(["bash", "verilog/run.sh", "build/verilog"],
+                                                        cwd=REPO).returncode),
+                     ("check", lambda: cmd_check(argparse.Namespace(rest=[]))),
+                     ("datasheet", lambda: cmd_datasheet(a))):
+        print(f"\n=== signoff: {name} ===", flush=True)
+        try:
+            rc = fn()
+        except Exception as e:
+            print(f"signoff: {name} FAILED: {e}")
+            rc = 1
+        steps.append((name, rc))
+        status |= rc
     print("\n=== signoff summary ===")
     for n, rc in steps:
         print(f"  {n:<10} {'ok' if rc == 0 else 'FAILED'}")
@@ -108,8 +130,9 @@ def main(argv=None):
     sub.add_parser("model-doc").set_defaults(fn=cmd_model_doc)
     sub.add_parser("vtiming").set_defaults(fn=cmd_vtiming)
     sub.add_parser("signoff").set_defaults(fn=cmd_signoff)
+    sub.add_parser("datasheet").set_defaults(fn=cmd_datasheet)
     c = sub.add_parser("check", add_help=False)
-    c.set_defaults(fn=lambda a: check.main(a.rest))
+    c.set_defaults(fn=cmd_check)
     c.add_argument("rest", nargs=argparse.REMAINDER)
     a = ap.parse_args(argv)
     try:

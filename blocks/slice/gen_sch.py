@@ -23,10 +23,12 @@ SIZES = dict(
     pre_w=2.0, eq_w=1.0,
     # column mux nfet pass
     mux_w=4.0,
+    # unselected rows per bitline (127 = 128-row column); explore.py also tries 255
+    rows_off=127,
     # write driver: one half (clocked inverter), nfet and pfet W of each stacked device
-    drv_wn=4.0, drv_wp=4.0,
+    drv_wn=6.0, drv_wp=3.0,
     # predriver: nfet W of each predriver inverter/nand (pfet 2x)
-    pre_wn=1.0,
+    pre_wn=2.0,
     # data-input inverters
     din_wn=1.0,
 )
@@ -151,7 +153,14 @@ def clocked_inv(s, name, a, en, enb, y, wn, wp, l=0.5):
     s.fet(name + "_nd", "n", name.lower() + "_xn", a, "vss", "vss", wn, l)
 
 
-def build(z=SIZES):
+def build(z=None, root=None):
+    """Write every block; z overrides SIZES, root redirects the output (variants)."""
+    global BLOCKS
+    z = {**SIZES, **(z or {})}
+    if root is not None:
+        BLOCKS = Path(root)
+        for b in ("bitcell", "precharge", "colmux", "write_driver", "slice"):
+            (BLOCKS / b).mkdir(parents=True, exist_ok=True)
     L = z["cell_l"]
     # ---------------------------------------------------------------- bitcell
     s = Sch("bitcell", [("bl", "inout"), ("blb", "inout"), ("wl", "in"),
@@ -215,7 +224,7 @@ def build(z=SIZES):
         s.inst(f"xcell{c}", "bitcell", {"bl": f"bl{c}", "blb": f"blb{c}", "wl": "wl",
                                         "vcc": "vcc", "vss": "vss"})
         s.inst(f"xrows{c}", "bitcell", {"bl": f"bl{c}", "blb": f"blb{c}", "wl": "vss",
-                                        "vcc": "vcc", "vss": "vss"}, "m=127")
+                                        "vcc": "vcc", "vss": "vss"}, f"m={z['rows_off']}")
         s.inst(f"xpre{c}", "precharge", {"bl": f"bl{c}", "blb": f"blb{c}", "pcb": "pcb",
                                          "vcc": "vcc"})
     s.inst("xmux", "colmux", {"bl0": "bl0", "blb0": "blb0", "bl1": "bl1", "blb1": "blb1",

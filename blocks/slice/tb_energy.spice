@@ -4,6 +4,8 @@
 * Same slice and worst data pattern as tb_write_time.  Cycle: precharged state at
 * t=0.9 ns -> pcb off (1 ns) -> wl/sel0/we pulse of width tw at t0 -> pcb on 0.3 ns
 * after -> restored state at 0.9 ns + tcyc.  E = vcc * charge out of Vvcc over the cycle.
+* Fails (NaN) if the write fails, the half-selected cell of column 1 flips (read
+* stability) or the 127 unselected rows flip.
 * Excluded (bench sources, not vcc): wordline and select drivers, din.
 * tw = write pulse width the design uses (covers worst-corner write time with margin).
 .lib @LIB@ @CORNER@
@@ -32,9 +34,19 @@ foreach vcc @VCCS@
     tran 2p 11n
     meas tran qv integ i(Vvcc) from=0.9n to=10.9n
     meas tran qend find v(xs.xcell0.q) at=10.9n
+    meas tran qhs find v(xs.xcell1.q) at=10.9n
+    meas tran qoff find v(xs.xrows0.qb) at=10.9n
     let e = -qv * $vcc
     if qend > $vcc/2
       echo "write failed at vcc=$vcc full=$fl"
+      let e = 0/0
+    end
+    if qhs < $vcc/2
+      echo "half-selected cell (column 1) lost its data at vcc=$vcc full=$fl"
+      let e = 0/0
+    end
+    if qoff < $vcc/2
+      echo "unselected rows lost their data at vcc=$vcc full=$fl"
       let e = 0/0
     end
     if $fl = 1

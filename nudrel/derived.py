@@ -1,0 +1,65 @@
+"""Spec figures computed from bench figures (one rule each, written once).
+
+  write_time     t_write_full or t_write_half at each PVT point, whichever drive the
+                 detector chooses there (half when vcc is above that corner/temp's trip)
+  half_vs_full   t_write_half(3.6 V) / t_write_full(3.0 V) at each corner/temp
+                 (the spec row holds ss/70 C; the rest go to the datasheet)
+  energy_saving  100 (e_full - e_half) / e_full at 3.6 V, each corner/temp
+  mc_half_at_3v0 number of Monte Carlo runs deciding half drive at 3.0 V, per corner
+"""
+import math
+
+import pandas as pd
+
+from . import results
+
+VMIN, VMAX = 3.0, 3.6
+
+
+def _pivot(df, figs):
+    sel = df[df["figure"].isin(figs)]
+    return sel.pivot_table(index=["corner", "temp", "vcc"], columns="figure", values="value",
+                           aggfunc="first").reset_index()
+
+
+def compute(df: pd.DataFrame, view="schematic") -> pd.DataFrame:
+    df = df[df["view"] == view]
+    rows = []
+
+    def add(bench, corner, temp, vcc, fig, val, run=-1):
+        rows.append((bench, view, corner, temp, vcc, run, fig, val))
+
+    trips = df[(df["figure"] == "trip_v") & (df["run"] < 0)]
+    trip = {(r.corner, r.temp): r.value for r in trips.itertuples()}
+    wt = _pivot(df, ["t_write_full", "t_write_half"])
+    if len(wt):
+        for r in wt.itertuples():
+            key = (r.corner, r.temp)
+            if key not in trip:
+                raise ValueError(f"write_time at {r.corner}/{r.temp:g}: no detector trip_v there "
+                                 f"to decide the drive (run the trip bench)")
+            half = r.vcc > trip[key]
+            add("derived", r.corner, r.temp, r.vcc, "write_time",
+                r.t_write_half if half else r.t_write_full)
+        for (c, t), g in wt.groupby(["corner", "temp"]):
+            hi, lo = g[g.vcc == VMAX], g[g.vcc == VMIN]
+            if len(hi) and len(lo):
+                ratio = hi.t_write_half.iloc[0] / lo.t_write_full.iloc[0]
+                fig = "half_vs_full" if (c, t) == ("ss", 70.0) else "half_vs_full_other"
+                add("derived", c, t, math.nan, fig, ratio)
+    en = _pivot(df, ["e_write_full", "e_write_half"])
+    for r in en[en.vcc == VMAX].itertuples() if len(en) else []:
+        add("derived", r.corner, r.temp, r.vcc, "energy_saving",
+            100.0 * (r.e_write_full - r.e_write_half) / r.e_write_full)
+    mc = df[df["figure"] == "half_decisions"]
+    for (c, t, v), g in mc.groupby(["corner", "temp", "vcc"]):
+        add("derived", c, t, v, "mc_half_at_3v0", float(g["value"].sum()))
+        add("derived", c, t, v, "mc_runs", float(len(g)))
+    return results.frame(rows)
+
+
+def main(view="schematic"):
+    df = results.read_all()
+    out = compute(df[df["bench"] != "derived"], view)
+    results.write(out, f"{view}_derived")
+    return out
