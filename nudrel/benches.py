@@ -19,12 +19,15 @@ class Bench:
     mc_runs: int = 0
     mc_runs_short: int = 0
     mc_seed: int = 1
+    fixed: list = field(default_factory=list)   # a bench that runs at these points only
 
     @property
     def path(self):
         return REPO / self.deck
 
     def points(self, short=False):
+        if self.fixed:
+            return self.fixed
         if self.sweep == "mc":
             return self.mc_points[:1] if short else self.mc_points
         pts = SHORT if short else [(c, t, v) for c in CORNERS for t in TEMPS for v in VCCS]
@@ -39,6 +42,9 @@ class Bench:
 
 BENCHES = [
     Bench("device", "blocks/devices/tb_device.spice"),
+    Bench("cbl", "blocks/slice/tb_cbl.spice", fixed=[("tt", 27.0, 3.3)]),
+    Bench("write_time", "blocks/slice/tb_write_time.spice"),
+    Bench("energy", "blocks/slice/tb_energy.spice"),
 ]
 
 

@@ -8,9 +8,12 @@ import pytest
 from nudrel import physical
 from nudrel.tools import REPO
 
-pytestmark = pytest.mark.skipif(
-    not all(shutil.which(t) for t in ("magic", "netgen", "klayout", "xschem")),
-    reason="physical tools (magic netgen klayout xschem) not on PATH")
+# a missing tool is a failure, never a silent skip: the machine kind has them all
+MISSING = [t for t in ("magic", "netgen", "klayout", "xschem") if not shutil.which(t)]
+
+
+def test_tools_present():
+    assert not MISSING, f"physical tools not on PATH: {MISSING}"
 
 LAYOUT = REPO / "blocks" / "bitcell" / "layout.tcl"
 
