@@ -7,7 +7,7 @@ BLOCKS  := bitcell precharge colmux write_driver detector slice
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NUDREL  := $(PY) -m nudrel.cli
 
-.PHONY: help venv references netlist devices params model-doc sim sim-short check \
+.PHONY: help venv references netlist devices params model-doc hand-analysis sim sim-short check \
         datasheet verilog test signoff clean pdk
 
 help:
@@ -20,6 +20,7 @@ help:
 	@echo "make sim-short  -- short form: tt + two extreme PVT points + short Monte Carlo"
 	@echo "make check      -- every spec row: worst case, limit, brief figure, margin, PASS/FAIL"
 	@echo "make verilog    -- behavioural Verilog slice test in Icarus"
+	@echo "make hand-analysis -- regenerate docs/hand-analysis.md from the results"
 	@echo "make references -- copy ../shared/references into docs/references"
 
 # the venv is made on demand from the pinned requirements
@@ -57,6 +58,12 @@ check: venv
 
 datasheet: venv
 	$(NUDREL) datasheet
+
+model-doc: venv
+	$(NUDREL) model-doc
+
+hand-analysis: venv
+	$(NUDREL) hand-analysis
 
 verilog: venv
 	$(NUDREL) vtiming

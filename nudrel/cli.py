@@ -51,6 +51,15 @@ def cmd_datasheet(a):
     return 0
 
 
+def cmd_hand(a):
+    from . import hand, physical
+    physical.gds("bitcell")
+    width = physical.bbox("bitcell")["width"]
+    hand.OUT.write_text(hand.markdown(bitcell_width_um=width))
+    print(f"hand-analysis: wrote {hand.OUT.relative_to(REPO)}")
+    return 0
+
+
 def cmd_params(a):
     from . import params
     path = params.derive()
@@ -131,6 +140,7 @@ def main(argv=None):
     sub.add_parser("vtiming").set_defaults(fn=cmd_vtiming)
     sub.add_parser("signoff").set_defaults(fn=cmd_signoff)
     sub.add_parser("datasheet").set_defaults(fn=cmd_datasheet)
+    sub.add_parser("hand-analysis").set_defaults(fn=cmd_hand)
     c = sub.add_parser("check", add_help=False)
     c.set_defaults(fn=cmd_check)
     c.add_argument("rest", nargs=argparse.REMAINDER)

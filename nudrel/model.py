@@ -74,8 +74,8 @@ class Model:
 
     def write_delay(self, vcc, drive="full", corner="tt", temp=27.0):
         d, n = self.d, HALVES[drive]
-        # each half's predriver charges its own output-stage gates
-        t_pre = LN2 * self.r_eq("p", d["w_pre_p"], vcc, corner, temp) * d["c_gate_half"]
+        # each half's predriver chain moves its own output-stage gates
+        t_pre = LN2 * self.r_eq("p", d["w_pre_p"], vcc, corner, temp) * d["c_pre_load"]
         # enabled driver halves (parallel) in series with the column-mux pass device
         r_drv = self.r_eq("n", n * d["w_drv_n_half"], vcc, corner, temp) \
             + self.r_eq("n", d["w_mux_n"], vcc, corner, temp)

@@ -114,11 +114,15 @@ def design(fets, typ):
         raise ValueError("slice netlist: predriver, column mux or cell access device not found")
     q = ax[0].s if ax[0].d == "bl0" else ax[0].d
     pd_ = [f for f in cell if f.kind == "n" and f.d == q and f.s in rails | {"vss"}]
-    c_gate = sum(f.w * f.l * f.m * typ[f.kind]["cg"] for f in stack) / 2
+    # the output-side devices carry the enable gates, which toggle only in the enabled
+    # halves; the rail-side data gates are shared by both halves and toggle either way
+    c_gate = sum(f.w * f.l * f.m * typ[f.kind]["cg"] for f in out) / 2
     c_inner = sum(cap(n, "xdrv.") for n in inner) / 2
     return {
         "c_bl": cap("bl0"), "c_dl": cap("dl"), "c_node": cap(q),
         "c_gate_half": c_gate, "c_self_half": c_gate + c_inner,
+        # all gates of one half's stack: what the predriver chain must move before the write
+        "c_pre_load": sum(f.w * f.l * f.m * typ[f.kind]["cg"] for f in stack) / 2,
         "w_drv_n_half": w_n / 2, "l_drv": out[0].l,
         "w_pre_p": min(f.w * f.m for f in pre), "w_mux_n": max(f.w * f.m for f in mux),
         "w_cell_ax": ax[0].w, "w_cell_pd": pd_[0].w if pd_ else ax[0].w,

@@ -134,8 +134,8 @@ N 1680 -600 1620 -600 {lab=n2}
 C {devices/lab_pin.sym} 1620 -600 0 0 {name=l22 sig_type=std_logic lab=n2}
 N 1720 -570 1780 -570 {lab=n2}
 C {devices/lab_pin.sym} 1780 -570 2 0 {name=l23 sig_type=std_logic lab=n2}
-N 1720 -600 1780 -600 {lab=a}
-C {devices/lab_pin.sym} 1780 -600 2 0 {name=l24 sig_type=std_logic lab=a}
+N 1720 -600 1780 -600 {lab=vcc}
+C {devices/lab_pin.sym} 1780 -600 2 0 {name=l24 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -350 0 0 {name=MN2
 W=0.42
 L=10
