@@ -45,6 +45,14 @@ BENCHES = [
     Bench("cbl", "blocks/slice/tb_cbl.spice", fixed=[("tt", 27.0, 3.3)]),
     Bench("write_time", "blocks/slice/tb_write_time.spice"),
     Bench("energy", "blocks/slice/tb_energy.spice"),
+    Bench("trip", "blocks/detector/tb_trip.spice", sweep="pt"),
+    Bench("trip_strobed", "blocks/detector/tb_trip_strobed.spice"),
+    Bench("detector_current", "blocks/detector/tb_detector_current.spice"),
+    # the brief's row: no half decision at 3.0 V; every corner hot (lowest trip) plus tt
+    Bench("detector_mc", "blocks/detector/tb_detector_mc.spice", sweep="mc",
+          mc_points=[("ff", 70.0, 3.0), ("tt", 27.0, 3.0), ("ss", 70.0, 3.0), ("sf", 70.0, 3.0),
+                     ("fs", 70.0, 3.0), ("tt", 70.0, 3.0)],
+          mc_runs=40, mc_runs_short=8, mc_seed=1000),
 ]
 
 

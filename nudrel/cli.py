@@ -4,7 +4,7 @@ import subprocess
 import sys
 import time
 
-from . import benches, check, datasheet, derived, netlist, runner, spec, worked_example
+from . import benches, check, compare, datasheet, derived, netlist, params, runner, spec, worked_example
 from .tools import BUILD, REPO, SetupError
 
 
@@ -42,6 +42,7 @@ def cmd_sim(a):
 def cmd_check(a):
     view = "pex" if "pex" in (a.rest or []) else "schematic"
     derived.main(view)  # spec figures computed from bench figures, refreshed every check
+    compare.main(view)  # model against the transistor view at the same points
     return check.main(a.rest)
 
 
@@ -61,7 +62,6 @@ def cmd_hand(a):
 
 
 def cmd_params(a):
-    from . import params
     path = params.derive()
     print(f"params: wrote {path.relative_to(REPO)}")
     return 0
@@ -75,7 +75,6 @@ def cmd_model_doc(a):
 
 
 def cmd_vtiming(a):
-    from . import params
     from .model import Model
     m = Model(params.load())
     lo, hi = 3.0, 3.6
@@ -147,7 +146,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         return a.fn(a)
-    except (SetupError, runner.SimulationError, netlist.NetlistError, spec.SpecError,
+    except (SetupError, runner.SimulationError, netlist.NetlistError, spec.SpecError, params.StaleParams,
             FileNotFoundError, KeyError) as e:
         print(f"nudrel {a.cmd}: ERROR: {e}", file=sys.stderr)
         return 1

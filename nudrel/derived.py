@@ -1,7 +1,8 @@
 """Spec figures computed from bench figures (one rule each, written once).
 
   write_time     t_write_full or t_write_half at each PVT point, whichever drive the
-                 detector chooses there (half when vcc is above that corner/temp's trip)
+                 strobed detector decides there
+  full_at_3v6    the detector's decision at 3.6 V, 27 and 70 C (1 = full: saving lost)
   half_vs_full   t_write_half(3.6 V) / t_write_full(3.0 V) at each corner/temp
                  (the spec row holds ss/70 C; the rest go to the datasheet)
   energy_saving  100 (e_full - e_half) / e_full at 3.6 V, each corner/temp
@@ -29,18 +30,18 @@ def compute(df: pd.DataFrame, view="schematic") -> pd.DataFrame:
     def add(bench, corner, temp, vcc, fig, val, run=-1):
         rows.append((bench, view, corner, temp, vcc, run, fig, val))
 
-    trips = df[(df["figure"] == "trip_v") & (df["run"] < 0)]
-    trip = {(r.corner, r.temp): r.value for r in trips.itertuples()}
+    # the drive the write really gets: the strobed, latched decision (1 = full, 0 = half)
+    dec = df[df["figure"] == "decision"]
+    decision = {(r.corner, r.temp, r.vcc): r.value for r in dec.itertuples()}
     wt = _pivot(df, ["t_write_full", "t_write_half"])
     if len(wt):
         for r in wt.itertuples():
-            key = (r.corner, r.temp)
-            if key not in trip:
-                raise ValueError(f"write_time at {r.corner}/{r.temp:g}: no detector trip_v there "
-                                 f"to decide the drive (run the trip bench)")
-            half = r.vcc > trip[key]
+            key = (r.corner, r.temp, r.vcc)
+            if key not in decision:
+                raise ValueError(f"write_time at {r.corner}/{r.temp:g}/{r.vcc:g} V: no detector "
+                                 f"decision there (run the trip_strobed bench)")
             add("derived", r.corner, r.temp, r.vcc, "write_time",
-                r.t_write_half if half else r.t_write_full)
+                r.t_write_full if decision[key] > 0.5 else r.t_write_half)
         for (c, t), g in wt.groupby(["corner", "temp"]):
             hi, lo = g[g.vcc == VMAX], g[g.vcc == VMIN]
             if len(hi) and len(lo):
@@ -51,6 +52,10 @@ def compute(df: pd.DataFrame, view="schematic") -> pd.DataFrame:
     for r in en[en.vcc == VMAX].itertuples() if len(en) else []:
         add("derived", r.corner, r.temp, r.vcc, "energy_saving",
             100.0 * (r.e_write_full - r.e_write_half) / r.e_write_full)
+    # where the revised trip window still promises the saving: 3.6 V at 27 and 70 C
+    for (c, t, v), val in decision.items():
+        if v == VMAX and t >= 27.0:
+            add("derived", c, t, v, "full_at_3v6", val)
     mc = df[df["figure"] == "half_decisions"]
     for (c, t, v), g in mc.groupby(["corner", "temp", "vcc"]):
         add("derived", c, t, v, "mc_half_at_3v0", float(g["value"].sum()))

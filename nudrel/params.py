@@ -114,6 +114,7 @@ def design(fets, typ):
         raise ValueError("slice netlist: predriver, column mux or cell access device not found")
     q = ax[0].s if ax[0].d == "bl0" else ax[0].d
     pd_ = [f for f in cell if f.kind == "n" and f.d == q and f.s in rails | {"vss"}]
+    pu = [f for f in cell if f.kind == "p" and f.d == q]
     # the output-side devices carry the enable gates, which toggle only in the enabled
     # halves; the rail-side data gates are shared by both halves and toggle either way
     c_gate = sum(f.w * f.l * f.m * typ[f.kind]["cg"] for f in out) / 2
@@ -126,6 +127,7 @@ def design(fets, typ):
         "w_drv_n_half": w_n / 2, "l_drv": out[0].l,
         "w_pre_p": min(f.w * f.m for f in pre), "w_mux_n": max(f.w * f.m for f in mux),
         "w_cell_ax": ax[0].w, "w_cell_pd": pd_[0].w if pd_ else ax[0].w,
+        "w_cell_pu": pu[0].w if pu else math.nan,
     }
 
 

@@ -1,5 +1,5 @@
 * detector: Monte Carlo (mismatch library section); decision at each vcc and trip point
-* figures: half_decisions trip_v
+* figures: half_decisions trip_v_mc
 * dut: detector
 .option seed=@SEED@
 .lib @LIB@ @CORNER@
@@ -19,6 +19,6 @@ end
 dc Vcc 2.5 4.5 0.002
 let dd = v(detout) - v(vcc)/2
 meas dc trip when dd=0 fall=1
-echo "trip_v - $&trip" >> @OUT@
+echo "trip_v_mc - $&trip" >> @OUT@
 .endc
 .end
