@@ -56,3 +56,24 @@ def test_energy_is_at_least_cv2(model: Model):
         cv2 = (model.d["c_bl"] + model.d["c_dl"]) * v * v
         assert model.energy(v, "half") > cv2
         assert math.isfinite(model.saving(v)) and 0 < model.saving(v) < 1
+
+
+def test_stale_parameters_are_detected(derived_params, tmp_path):
+    import json
+    from nudrel import params
+    p = json.loads(derived_params.read_text())
+    # point the record at a copy of one input, then change the copy: loading must fail
+    src = next(iter(p["derived_from"]))
+    src_path = params.REPO / src if not src.startswith("/") else params.Path(src)
+    copy = tmp_path / "input.csv"
+    copy.write_bytes(src_path.read_bytes())
+    p["derived_from"] = {str(copy): params.sha(copy)}
+    f = tmp_path / "params.json"
+    f.write_text(json.dumps(p))
+    params.load(f)  # fresh: loads
+    copy.write_text(copy.read_text() + "\n")
+    with pytest.raises(params.StaleParams, match="changed"):
+        params.load(f)
+    copy.unlink()
+    with pytest.raises(params.StaleParams, match="gone"):
+        params.load(f)

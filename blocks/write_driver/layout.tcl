@@ -1,0 +1,344 @@
+# Nudrel split write driver (paper Fig. 8), sky130 thick-oxide (g5v0d10v5), painted layers only.
+#
+# Batch:  magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout.tcl
+# Output: build/gds/write_driver.gds (and build/mag/write_driver.mag); env NUDREL_OUT overrides build/.
+#
+# Same devices and sizes as write_driver.sch (24 FETs, L = 0.5, every W drawn as one finger).
+# Width 4.22 um = column pitch (two bitcells); every shape lies inside 0 <= x <= 4.22.
+#
+# Floor plan, bottom (y = 0) to top; horizontal met1 rails centred on their y with a tap strip:
+#   vss rail (p-tap)                         y = 0     (abuts like the bitcell's vss rail)
+#   N2   MEA2n MEA1n | MEB2n          W 2    \ gates shared with P2 through the well edge,
+#   P2   MEA2p MEA1p | MEB2p          W 4    /  poly contacts in the gap between them
+#   vcc rail (n-tap)
+#   P1   MID1p | MEB1_pb MEB1_pa      W 2|4  \ gates shared with N1
+#   N1   MID1n | MEB1_nb MEB1_na      W 1|4  /
+#   vss rail (p-tap)
+#   N3   MID2n  W 1 ; P3 MID2p W 2            gate shared
+#   vcc rail (n-tap)
+#   P_dlb  MA_DLB_pd MA_DLB_pe | MB_DLB_pe MB_DLB_pd   W 3   one diffusion, dlb in the middle
+#   P_dl   MA_DL_pd  MA_DL_pe  | MB_DL_pe  MB_DL_pd    W 3
+#   N_dl   MA_DL_nd  MA_DL_ne  | MB_DL_ne  MB_DL_nd    W 6   dl strap (li) joins P_dl and N_dl
+#   N_dlb  MA_DLB_nd MA_DLB_ne | MB_DLB_ne MB_DLB_nd   W 6
+#   vss rail (p-tap)                         y = H
+# Output columns c1..c4: data gate (dinb/dinbuf), en-A gate, en-B gate, data gate; the en gates run
+# through both P rows (enab, enbb) and both N rows (ena, enb); dinb runs P_dl -> N_dl; dinbuf
+# gates of P_dlb / N_dlb are tied by a poly bar under / over the row.
+# Vertical met2 tracks (x centre): dinbuf 0.265 | vcc (low) + dl (high) 0.665 | dlb 1.42 |
+#   enab 1.82 | enbb 2.32 | ena 2.72 | enb 3.12 | we (low) + dinb (high) 3.52 | vss 3.945 (= bitcell vss met2 x in the second bitcell).
+#   dl and dlb leave at the top edge on met2 at the bitcell's bl / blb x (0.535-0.795, 1.29-1.55).
+# Pins: vcc vss (met1 rails), din full (met1 pads at their poly contacts), we (met2), dl dlb (met2).
+
+set out [expr {[info exists env(NUDREL_OUT)] ? $env(NUDREL_OUT) : [file normalize "[file dirname [file normalize [info script]]]/../../build"]}]
+file mkdir $out/gds $out/mag
+
+proc g5 {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc r {layer x1 y1 x2 y2} {
+    box values [g5 $x1]um [g5 $y1]um [g5 $x2]um [g5 $y2]um
+    paint $layer
+}
+proc pin {name layer x1 y1 x2 y2 idx use} {
+    box values [g5 $x1]um [g5 $y1]um [g5 $x2]um [g5 $y2]um
+    label $name c $layer
+    port make $idx
+    port class inout
+    if {$use ne ""} { port use $use }
+}
+
+# diffusion island: items {c net} contact, {g net} gate, {u -} uncontacted join.
+# end regions 0.265, inner regions 0.3, gates 0.5. Paints diffusion, contact columns, li over
+# them; returns a list of {kind xleft xright} per item. Gate poly is painted by the caller.
+proc island {kind x0 y0 W items} {
+    set diff [expr {$kind eq "n" ? "mvndiff" : "mvpdiff"}]
+    set dc   [expr {$kind eq "n" ? "mvndc" : "mvpdc"}]
+    set n [llength $items]
+    set x $x0
+    set res {}
+    for {set i 0} {$i < $n} {incr i} {
+        set it [lindex $items $i]
+        set k [lindex $it 0]
+        if {$k eq "g"} { set w 0.5 } elseif {$i == 0 || $i == $n - 1} { set w 0.265 } else { set w 0.3 }
+        lappend res [list $k $x [expr {$x + $w}]]
+        set x [expr {$x + $w}]
+    }
+    r $diff $x0 $y0 $x [expr {$y0 + $W}]
+    set nc [expr {int(($W - 0.12 - 0.17) / 0.34 + 1e-6) + 1}]
+    set span [expr {$nc * 0.34 - 0.17}]
+    set ys [g5 [expr {$y0 + ($W - $span) / 2.0}]]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $res $i] k xl xr
+        if {$k ne "c"} continue
+        if {$i == 0} { set cx [expr {$xl + 0.04}] } elseif {$i == $n - 1} { set cx [expr {$xr - 0.21}] } else { set cx [expr {($xl + $xr) / 2.0 - 0.085}] }
+        set cx [g5 $cx]
+        for {set j 0} {$j < $nc} {incr j} {
+            set yy [expr {$ys + $j * 0.34}]
+            r $dc $cx $yy [expr {$cx + 0.17}] [expr {$yy + 0.17}]
+        }
+        r li $cx [expr {$ys - 0.08}] [expr {$cx + 0.17}] [expr {$ys + $span + 0.08}]
+    }
+    return $res
+}
+# gate poly over the i-th item of an island result, from y1 to y2
+proc gate {res i y1 y2} {
+    lassign [lindex $res $i] k xl xr
+    r poly $xl $y1 $xr $y2
+}
+# poly contact at centre (x,y) on existing poly; li pad vertical (v) or horizontal (h); mcon on it
+proc pcon {x y dir {mc 1}} {
+    r pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    if {$dir eq "v"} {
+        r li [expr {$x - 0.085}] [expr {$y - 0.175}] [expr {$x + 0.085}] [expr {$y + 0.175}]
+    } else {
+        r li [expr {$x - 0.17}] [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+    }
+    if {$mc} { mc $x $y }
+}
+proc mc {x y} { r mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] }
+proc v1 {x y} {
+    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+# horizontal met1 line of height 0.32 centred on y
+proc m1h {x1 x2 y} { r metal1 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}] }
+# vertical met2 track at centre x (0.26 wide)
+proc m2v {x y1 y2} { r metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2 }
+# rail: tap strip + li + mcons + met1, centred on y; kind p (p-tap) or n (n-tap)
+proc rail {kind y W {where {}}} {
+    if {$kind eq "p"} {
+        set tap mvpsd; set tc mvpsc; set x1 0.15; set x2 [expr {$W - 0.15}]; set c0 0.35
+    } else {
+        set tap mvnsd; set tc mvnsc; set x1 0.33; set x2 [expr {$W - 0.33}]; set c0 0.5
+    }
+    if {$where eq "top"} {
+        # top rail = the bitcell row's bottom rail: same tap footprint (one per bitcell)
+        foreach {t1 t2} {0.15 1.96 2.26 4.07} {
+            r $tap $t1 [expr {$y - 0.085}] $t2 [expr {$y + 0.085}]
+            r li $t1 [expr {$y - 0.085}] $t2 [expr {$y + 0.085}]
+        }
+    } else {
+        r $tap $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+        r li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    }
+    set xs {}
+    for {set x $c0} {$x + 0.17 <= $x2 - 0.12 + 1e-6} {set x [expr {$x + 0.5}]} { lappend xs $x }
+    # top rail: contacts exactly where the bitcell row above has its own (shared rail)
+    if {$where eq "top"} { set xs {0.97 3.08} }
+    foreach x $xs {
+        r $tc $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+        r mcon $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+    }
+    r metal1 0 [expr {$y - 0.16}] $W [expr {$y + 0.16}]
+}
+
+if {[catch {
+    drc off
+    # search only the run directory: the kit's SRAM macro library has its own "write_driver"
+    path search ""
+    load write_driver -force
+
+    set W 4.22
+    # met2 track centres
+    set TA 0.265; set TB 0.665; set TC 1.42; set TD 1.82; set TE 2.32
+    set TF 2.72;  set TG 3.12;  set TH 3.52; set TI 3.945
+
+    # ------------------------------------------------------------ y plan
+    set ya 0.0
+    set n2 0.5;  set n2t [expr {$n2 + 2}]
+    set g2 [expr {$n2t + 0.45}]
+    set p2 [expr {$n2t + 0.9}];  set p2t [expr {$p2 + 4}]
+    set yb [expr {$p2t + 0.5}]
+    set p1 [expr {$yb + 0.5}];  set p1t [expr {$p1 + 4}]
+    set g1 [expr {$p1t + 0.45}]
+    set n1 [expr {$p1t + 0.9}];  set n1t [expr {$n1 + 4}]
+    set yc [expr {$n1t + 0.55}]
+    set n3 [expr {$yc + 0.55}];  set n3t [expr {$n3 + 1}]
+    set g3 [expr {$n3t + 0.45}]
+    set p3 [expr {$n3t + 0.9}];  set p3t [expr {$p3 + 2}]
+    set yd [expr {$p3t + 0.5}]
+    set gr [expr {$yd + 0.5}]
+    set pb [expr {$gr + 0.135 + 0.21 + 0.13 + 0.025}]; set pbt [expr {$pb + 3}]
+    set gp [expr {$pbt + 0.35}]
+    set pl [expr {$pbt + 0.7}];  set plt [expr {$pl + 3}]
+    set gb [expr {$plt + 0.13 + 0.22 + 0.135}]
+    set nl [expr {$gb + 0.135 + 0.22 + 0.13}]; set nlt [expr {$nl + 6}]
+    set gn [expr {$nlt + 0.35}]
+    set nb [expr {$nlt + 0.7}];  set nbt [expr {$nb + 6}]
+    set gt [expr {$nbt + 0.13 + 0.22 + 0.135}]
+    set H [expr {ceil(($gt + 0.47) * 100 - 1e-6) / 100.0}]
+
+    # ------------------------------------------------------------ rails and wells
+    rail p $ya $W
+    rail n $yb $W
+    rail p $yc $W
+    rail n $yd $W
+    rail p $H $W top
+    r nwell 0 [expr {$n2t + 0.4}] $W [expr {$n1 - 0.5}]
+    r nwell 0 [expr {$n3t + 0.4}] $W [expr {$plt + 0.35}]
+
+    # ------------------------------------------------------------ pair 2: MEA2 MEA1 | MEB2
+    set i2an [island n 0.53 $n2 2 {{c ena} {g enab} {c vss} {g we} {c enab}}]
+    set i2bn [island n 2.66 $n2 2 {{c enb} {g enbb} {c vss}}]
+    set i2ap [island p 0.53 $p2 4 {{c ena} {g enab} {c vcc} {g we} {c enab}}]
+    set i2bp [island p 2.66 $p2 4 {{c enb} {g enbb} {c vcc}}]
+    foreach {res i} [list $i2an 1 $i2an 3 $i2bn 1] { gate $res $i [expr {$n2 - 0.13}] [expr {$p2t + 0.13}] }
+    # ena / enab / enb drains cross the well edge on li
+    foreach x {0.57 2.15 2.70} { r li $x [expr {$n2 + 0.5}] [expr {$x + 0.17}] [expr {$p2 + 0.5}] }
+    # vss / vcc contacts to their rails
+    foreach x {1.36 3.48} {
+        r li $x $ya [expr {$x + 0.17}] [expr {$n2 + 0.5}]
+        r li $x [expr {$p2t - 0.5}] [expr {$x + 0.17}] $yb
+    }
+    # gate contacts in the gap
+    pcon 0.995 $g2 v ;# enab (MEA2)
+    pcon 1.845 $g2 v ;# we   (MEA1)
+    pcon 3.175 $g2 v ;# enbb (MEB2)
+    # we: down over N2, across to track TH
+    r metal1 1.73 [expr {$n2 + 0.42}] 1.96 [expr {$g2 + 0.145}]
+    m1h 1.73 3.68 [expr {$n2 + 0.55}]
+    v1 $TH [expr {$n2 + 0.55}]
+    # enab: gate contact up over P2, to the enab drain strip and track TD
+    set ye [expr {$p2 + 1.65}]
+    r metal1 0.88 [expr {$g2 - 0.145}] 1.11 [expr {$ye + 0.145}]
+    m1h 0.88 2.38 $ye
+    mc 2.235 $ye
+    v1 $TD $ye
+    # enbb: gate contact up over P2, to track TE
+    set yf [expr {$p2 + 0.65}]
+    r metal1 3.06 [expr {$g2 - 0.145}] 3.29 [expr {$yf + 0.145}]
+    m1h 2.19 3.29 $yf
+    v1 $TE $yf
+    # enb drain -> TG ; ena drain -> TF
+    set yg [expr {$p2 + 2.95}]
+    mc 2.785 $yg ; m1h 2.67 3.28 $yg ; v1 $TG $yg
+    set yh [expr {$p2 + 3.45}]
+    mc 0.655 $yh ; m1h 0.54 2.88 $yh ; v1 $TF $yh
+
+    # ------------------------------------------------------------ pair 1: MID1 | NAND
+    set i1ap [island p 0.53 [expr {$p1t - 2}] 2 {{c dinb} {g din} {c vcc}}]
+    set i1bp [island p 1.86 $p1 4 {{c vcc} {g full} {c enbb} {g we} {c vcc}}]
+    set i1an [island n 0.53 $n1 1 {{c dinb} {g din} {c vss}}]
+    set i1bn [island n 1.86 $n1 4 {{c vss} {g full} {u xeb1} {g we} {c enbb}}]
+    gate $i1ap 1 [expr {$p1t - 2 - 0.13}] [expr {$n1 + 1 + 0.13}]
+    gate $i1bp 1 [expr {$p1 - 0.13}] [expr {$n1t + 0.13}]
+    gate $i1bp 3 [expr {$p1 - 0.13}] [expr {$n1t + 0.13}]
+    r li 0.57 [expr {$p1t - 0.5}] 0.74 [expr {$n1 + 0.5}]          ;# dinb drains
+    foreach x {1.35 1.90 3.48} { r li $x $yb [expr {$x + 0.17}] [expr {$p1t - 0.5}] }
+    foreach x {1.35 1.90} { r li $x [expr {$n1 + 0.5}] [expr {$x + 0.17}] $yc }
+    pcon 1.045 $g1 v ;# din
+    pcon 2.375 $g1 v ;# full
+    pcon 3.175 $g1 v ;# we
+    r metal1 0.90 [expr {$g1 - 0.145}] 1.19 [expr {$g1 + 0.145}]   ;# din pin pad
+    r metal1 2.23 [expr {$g1 - 0.145}] 2.52 [expr {$g1 + 0.145}]   ;# full pin pad
+    m1h 3.03 3.68 $g1 ; v1 $TH $g1                                  ;# we
+    # enbb: P1 drain strip and N1 drain strip to TE
+    set y [expr {$p1 + 0.75}]
+    mc 2.775 $y ; m1h 2.19 2.92 $y ; v1 $TE $y
+    set y [expr {$n1t - 1.15}]
+    mc 3.565 $y ; m1h 2.19 3.71 $y ; v1 $TE $y
+    # dinb: drain strip over N1 to TH (upper dinb segment)
+    set ydb [expr {$n1 + 0.65}]
+    mc 0.655 $ydb ; m1h 0.54 3.68 $ydb ; v1 $TH $ydb
+
+    # ------------------------------------------------------------ pair 3: MID2
+    set i3n [island n 0.53 $n3 1 {{c dinbuf} {g dinb} {c vss}}]
+    set i3p [island p 0.53 $p3 2 {{c dinbuf} {g dinb} {c vcc}}]
+    gate $i3n 1 [expr {$n3 - 0.13}] [expr {$p3t + 0.13}]
+    r li 0.57 [expr {$n3 + 0.5}] 0.74 [expr {$p3 + 0.5}]
+    r li 1.35 $yc 1.52 [expr {$n3 + 0.5}]
+    r li 1.35 [expr {$p3t - 0.5}] 1.52 $yd
+    pcon 1.045 $g3 v
+    m1h 0.90 3.68 $g3 ; v1 $TH $g3                                  ;# dinb gate
+    set y [expr {$n3 + 0.45}]
+    mc 0.655 $y ; m1h 0.135 0.80 $y ; v1 $TA $y                     ;# dinbuf
+    set ydbuf $y
+
+    # ------------------------------------------------------------ output stage
+    set rpb [island p 0.395 $pb 3 {{c vcc} {g a} {u x} {g b} {c dlb} {g c} {u x} {g d} {c vcc}}]
+    set rpl [island p 0.395 $pl 3 {{c vcc} {g a} {u x} {g b} {c dl} {g c} {u x} {g d} {c vcc}}]
+    set rnl [island n 0.395 $nl 6 {{c vss} {g a} {u x} {g b} {c dl} {g c} {u x} {g d} {c vss}}]
+    set rnb [island n 0.395 $nb 6 {{c vss} {g a} {u x} {g b} {c dlb} {g c} {u x} {g d} {c vss}}]
+    # c1/c4 (items 1, 7): dinbuf on P_dlb down to its bar; dinb P_dl..N_dl; dinbuf N_dlb up to bar
+    set barlo_t [expr {$gr + 0.135}]
+    set barhi_b [expr {$gt - 0.135}]
+    set barmid_b [expr {$gb - 0.135}]
+    foreach i {1 7} {
+        gate $rpb $i [expr {$gr - 0.135}] [expr {$pbt + 0.13}]
+        gate $rpl $i [expr {$pl - 0.13}] [expr {$nlt + 0.13}]
+        gate $rnb $i [expr {$nb - 0.13}] [expr {$gt + 0.135}]
+    }
+    # c2/c3 (items 3, 5): P rows enab/enbb, N rows ena/enb
+    foreach i {3 5} {
+        gate $rpb $i [expr {$pb - 0.13}] [expr {$plt + 0.13}]
+        gate $rnl $i [expr {$nl - 0.13}] [expr {$nbt + 0.13}]
+    }
+    # poly bars c1..c4
+    r poly 0.66 [expr {$gr - 0.135}] 3.56 [expr {$gr + 0.135}]
+    r poly 0.66 [expr {$gb - 0.135}] 3.56 [expr {$gb + 0.135}]
+    r poly 0.66 [expr {$gt - 0.135}] 3.56 [expr {$gt + 0.135}]
+    # vcc / vss side contacts: li to the rails; dl strap P_dl -> N_dl
+    foreach x {0.435 3.615} {
+        r li $x $yd [expr {$x + 0.17}] [expr {$plt - 0.5}]
+        r li $x [expr {$nl + 0.5}] [expr {$x + 0.17}] $H
+    }
+    r li 2.025 [expr {$plt - 0.5}] 2.195 [expr {$nl + 0.5}]
+    # gate contacts
+    pcon 1.31 $gr h                 ;# dinbuf (P_dlb bar)
+    pcon 1.635 $gp v                ;# enab
+    pcon 2.625 $gp v                ;# enbb
+    pcon 3.385 $gb h                ;# dinb (bar)
+    pcon 1.635 $gn v                ;# ena
+    pcon 2.625 $gn v                ;# enb
+    pcon 1.31 $gt h                 ;# dinbuf (N_dlb bar)
+    m1h 0.135 1.455 $gr ; v1 $TA $gr
+    m1h 1.52 1.98 $gp ; v1 $TD $gp
+    m1h 2.16 2.77 $gp ; v1 $TE $gp
+    m1h 3.24 3.68 $gb ; v1 $TH $gb
+    m1h 2.48 3.28 $gn ; v1 $TG $gn
+    m1h 0.135 1.455 $gt ; v1 $TA $gt
+    # ena: TF up to just under the Gn gap, across to c2
+    set yj [expr {$gn - 1.0}]
+    m1h 1.52 2.88 $yj ; v1 $TF $yj
+    r metal1 1.52 [expr {$yj - 0.145}] 1.78 [expr {$gn + 0.145}]
+    # dl: centre strap -> TB ; dlb: both centre strips -> TC
+    set ydl [expr {$nl + 1.0}]
+    mc 2.11 $ydl ; m1h 0.505 2.255 $ydl ; v1 $TB $ydl
+    set ypb [expr {$pb + 1.5}]
+    mc 2.11 $ypb ; m1h 1.26 2.255 $ypb ; v1 $TC $ypb
+    set ynb [expr {$nb + 3.0}]
+    mc 2.11 $ynb ; m1h 1.26 2.255 $ynb ; v1 $TC $ynb
+
+    # ------------------------------------------------------------ met2 tracks
+    m2v $TA [expr {$ydbuf - 0.16}] [expr {$gt + 0.16}]              ;# dinbuf
+    v1 $TB $yb ; v1 $TB $yd
+    m2v $TB [expr {$yb - 0.16}] [expr {$yd + 0.16}]                 ;# vcc strap
+    m2v $TB [expr {$ydl - 0.16}] $H                                  ;# dl
+    m2v $TC [expr {$ypb - 0.16}] $H                                  ;# dlb
+    m2v $TD [expr {$ye - 0.16}] [expr {$gp + 0.16}]                 ;# enab
+    m2v $TE [expr {$yf - 0.16}] [expr {$gp + 0.16}]                 ;# enbb
+    m2v $TF [expr {$yh - 0.16}] [expr {$yj + 0.16}]                 ;# ena
+    m2v $TG [expr {$yg - 0.16}] [expr {$gn + 0.16}]                 ;# enb
+    m2v $TH [expr {$n2 + 0.55 - 0.16}] [expr {$g1 + 0.16}]          ;# we
+    m2v $TH [expr {$ydb - 0.16}] [expr {$gb + 0.16}]                ;# dinb
+    v1 $TI $ya ; v1 $TI $yc ; v1 $TI $H
+    m2v $TI [expr {$ya - 0.16}] [expr {$H + 0.16}]                  ;# vss strap
+
+    # ------------------------------------------------------------ pins, schematic order
+    pin vcc metal1 0.0 [expr {$yb - 0.16}] 0.3 [expr {$yb + 0.16}] 1 power
+    pin vss metal1 0.0 -0.16 0.3 0.16 2 ground
+    pin din metal1 0.90 [expr {$g1 - 0.145}] 1.19 [expr {$g1 + 0.145}] 3 signal
+    pin we metal2 [expr {$TH - 0.13}] 5.0 [expr {$TH + 0.13}] 5.3 4 signal
+    pin full metal1 2.23 [expr {$g1 - 0.145}] 2.52 [expr {$g1 + 0.145}] 5 signal
+    pin dl metal2 [expr {$TB - 0.13}] [expr {$H - 0.5}] [expr {$TB + 0.13}] [expr {$H - 0.2}] 6 signal
+    pin dlb metal2 [expr {$TC - 0.13}] [expr {$H - 0.5}] [expr {$TC + 0.13}] [expr {$H - 0.2}] 7 signal
+
+    property FIXED_BBOX [list 0 0 [expr {round($W*100)}] [expr {round($H*100)}]]
+    puts "WD-SIZE $W x $H"
+    select top cell
+    cd $out/mag
+    save write_driver
+    gds write $out/gds/write_driver.gds
+} err]} {
+    puts stderr "LAYOUT-ERROR: $err"
+    quit -noprompt
+}
+puts "LAYOUT-OK $out/gds/write_driver.gds"
+quit -noprompt
