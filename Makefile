@@ -3,12 +3,12 @@ SHELL := /bin/bash
 PY_BASE ?= $(shell command -v python3.11 || command -v python3)
 VENV    := .venv
 PY      := $(VENV)/bin/python
-BLOCKS  := bitcell precharge colmux write_driver detector slice
+BLOCKS  := bitcell precharge colmux write_driver detector column slice
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NUDREL  := $(PY) -m nudrel.cli
 
 .PHONY: help venv references netlist devices params model-doc hand-analysis sim sim-short check \
-        datasheet verilog test signoff clean pdk
+        datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch
 
 help:
 	@echo "make signoff    -- the main job: everything that exists, held against spec/spec.csv"
@@ -18,7 +18,10 @@ help:
 	@echo "make params     -- derive the behavioural model's parameters (build/model/params.json)"
 	@echo "make sim        -- every bench over 45 PVT points and Monte Carlo"
 	@echo "make sim-short  -- short form: tt + two extreme PVT points + short Monte Carlo"
+	@echo "make gds drc lvs pex -- physical steps of every block with a layout (blocks/*/layout.tcl)"
+	@echo "make pitch      -- detector and driver widths against two bitcells (GDS bounding boxes)"
 	@echo "make check      -- every spec row: worst case, limit, brief figure, margin, PASS/FAIL"
+	@echo "make bench      -- time the full PVT run: wall time, processes, simulation/model-load ratio"
 	@echo "make verilog    -- behavioural Verilog slice test in Icarus"
 	@echo "make hand-analysis -- regenerate docs/hand-analysis.md from the results"
 	@echo "make references -- copy ../shared/references into docs/references"
@@ -56,8 +59,24 @@ sim-short: venv netlist
 check: venv
 	$(NUDREL) check
 
+check-short: venv
+	$(NUDREL) check --short
+
+bench: venv netlist
+	$(NUDREL) bench
+
 datasheet: venv
 	$(NUDREL) datasheet
+
+# physical steps over every block that has a layout script; one verdict line per block
+LAYOUT_BLOCKS := $(patsubst blocks/%/layout.tcl,%,$(wildcard blocks/*/layout.tcl))
+PHYS := $(PY) -m nudrel.physical
+gds drc lvs pex pex-rc png: venv pdk netlist
+	$(PHYS) $@ $(LAYOUT_BLOCKS)
+
+pitch: venv
+	$(PHYS) gds bitcell write_driver detector
+	$(PHYS) pitch
 
 model-doc: venv
 	$(NUDREL) model-doc

@@ -30,7 +30,8 @@ def evaluate(rows, df, view="schematic"):
     """Return a list of dicts, one per spec row, with worst case, margin and verdict."""
     out = []
     for r in rows:
-        sel = df[(df["figure"] == r.id) & (df["view"] == view)]
+        # layout figures (pitch) have one view whatever the electrical view checked
+        sel = df[(df["figure"] == r.id) & df["view"].isin([view, "layout"])]
         rec = {"id": r.id, "parameter": r.parameter, "unit": r.unit, "n": len(sel),
                "limit": _bounds(r.limit_min, r.limit_max),
                "brief": _bounds(r.brief_min, r.brief_max)
@@ -50,8 +51,8 @@ def evaluate(rows, df, view="schematic"):
             rec["worst"] = vals.loc[idx]
             rec["margin"] = best[0]
             rec["min"], rec["max"] = vals.min(), vals.max()
-            where = f"{w['corner']} {w['temp']:g}C"
-            if not math.isnan(w["vcc"]):
+            where = "layout" if w["view"] == "layout" else f"{w['corner']} {w['temp']:g}C"
+            if not math.isnan(w["vcc"]) and w["view"] != "layout":
                 where += f" {w['vcc']:g}V"
             if w["run"] >= 0:
                 where += f" run{int(w['run'])}"

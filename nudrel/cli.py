@@ -4,8 +4,9 @@ import subprocess
 import sys
 import time
 
-from . import benches, check, compare, datasheet, derived, netlist, params, runner, spec, worked_example
-from .tools import BUILD, REPO, SetupError
+from . import (benches, check, compare, datasheet, derived, netlist, params, results, runner, spec,
+               worked_example)
+from .tools import BUILD, REPO, SetupError, jobs
 
 
 def cmd_netlist(a):
@@ -33,17 +34,39 @@ def cmd_sim(a):
               + f", view {a.view}", flush=True)
         t1 = time.time()
         runner.run_bench(b.name, b.path, pts, view=a.view, mc_runs=b.runs(a.short),
-                         mc_seed=b.mc_seed)
+                         mc_seed=b.mc_seed, folder=results_dir(a.short))
         print(f"sim {b.name}: done in {time.time()-t1:.0f} s", flush=True)
     print(f"sim: all {len(chosen)} benches in {time.time()-t0:.0f} s")
     return 0
 
 
+def cmd_bench(a):
+    """Time the full PVT run of every bench: wall time, processes, simulation/model-load ratio."""
+    t0 = time.time()
+    rc = cmd_sim(argparse.Namespace(bench=None, short=False, view="schematic"))
+    wall = time.time() - t0
+    load = runner.model_load_time()
+    n = len(runner.STATS)
+    busy = sum(s for _, _, s in runner.STATS)
+    sim = busy - n * load
+    print(f"bench: full run of {len(benches.BENCHES)} benches in {wall:.0f} s wall on "
+          f"{jobs()} cores; {n} ngspice processes, {busy:.0f} process-seconds")
+    print(f"bench: model load {load:.1f} s per process -> loading {n*load:.0f} s, simulating "
+          f"{sim:.0f} s: simulation/load ratio {sim/(n*load):.2f}")
+    print(f"bench: target < 600 s on 8 cores: {'MET' if wall < 600 else 'NOT MET'}")
+    return rc or (0 if wall < 600 else 1)
+
+
+def results_dir(short):
+    """The short form keeps its own results so it never mixes with the full run's."""
+    return BUILD / "results_short" if short else results.RESULTS
+
+
 def cmd_check(a):
-    view = "pex" if "pex" in (a.rest or []) else "schematic"
-    derived.main(view)  # spec figures computed from bench figures, refreshed every check
-    compare.main(view)  # model against the transistor view at the same points
-    return check.main(a.rest)
+    folder = results_dir(a.short)
+    derived.main(a.view, folder)  # spec figures computed from bench figures, every check
+    compare.main(a.view, folder)  # model against the transistor view at the same points
+    return check.main(["--view", a.view, "--results", str(folder)])
 
 
 def cmd_datasheet(a):
@@ -104,7 +127,7 @@ def cmd_signoff(a):
     for name, fn in (("vtiming", lambda: cmd_vtiming(a)),
                      ("verilog", lambda: subprocess.run(["bash", "verilog/run.sh", "build/verilog"],
                                                         cwd=REPO).returncode),
-                     ("check", lambda: cmd_check(argparse.Namespace(rest=[]))),
+                     ("check", lambda: cmd_check(argparse.Namespace(view="schematic", short=False))),
                      ("datasheet", lambda: cmd_datasheet(a))):
         print(f"\n=== signoff: {name} ===", flush=True)
         try:
@@ -139,10 +162,12 @@ def main(argv=None):
     sub.add_parser("vtiming").set_defaults(fn=cmd_vtiming)
     sub.add_parser("signoff").set_defaults(fn=cmd_signoff)
     sub.add_parser("datasheet").set_defaults(fn=cmd_datasheet)
+    sub.add_parser("bench").set_defaults(fn=cmd_bench)
     sub.add_parser("hand-analysis").set_defaults(fn=cmd_hand)
-    c = sub.add_parser("check", add_help=False)
+    c = sub.add_parser("check")
+    c.add_argument("--view", default="schematic", choices=["schematic", "pex"])
+    c.add_argument("--short", action="store_true", help="hold the short form's results")
     c.set_defaults(fn=cmd_check)
-    c.add_argument("rest", nargs=argparse.REMAINDER)
     a = ap.parse_args(argv)
     try:
         return a.fn(a)

@@ -25,9 +25,9 @@ def compute(df: pd.DataFrame, model: Model, view="schematic") -> pd.DataFrame:
     return results.frame(rows)
 
 
-def main(view="schematic"):
+def main(view="schematic", folder=results.RESULTS):
     model = Model(params.load())  # raises StaleParams if its inputs changed since derivation
-    df = results.read_all()
+    df = results.read_all(folder)
     out = compute(df[df["bench"] != "compare"], model, view)
-    results.write(out, f"{view}_compare")
+    results.write(out, f"{view}_compare", folder)
     return out

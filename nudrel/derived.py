@@ -63,8 +63,8 @@ def compute(df: pd.DataFrame, view="schematic") -> pd.DataFrame:
     return results.frame(rows)
 
 
-def main(view="schematic"):
-    df = results.read_all()
+def main(view="schematic", folder=results.RESULTS):
+    df = results.read_all(folder)
     out = compute(df[df["bench"] != "derived"], view)
-    results.write(out, f"{view}_derived")
+    results.write(out, f"{view}_derived", folder)
     return out

@@ -15,6 +15,7 @@ failure.
 """
 import json
 import os
+import math
 import re
 import subprocess
 import sys
@@ -481,8 +482,29 @@ def _step(step, block):
     raise PhysicalError(f"unknown step {step!r} (gds drc lvs pex pex-rc bbox png all)")
 
 
+def pitch(out=None):
+    """The pitch row: the wider of detector and write driver over two bitcell widths.
+
+    Both sit in the column below the array, stacked, so each must fit the pitch alone.
+    Written as a results table (view 'layout') that `make check` holds against spec.
+    """
+    from . import results
+    w = {b: bbox(b)["width"] for b in ("bitcell", "write_driver", "detector")}
+    ratio = max(w["write_driver"], w["detector"]) / (2 * w["bitcell"])
+    rows = [("pitch", "layout", "-", math.nan, math.nan, -1, f"width_{b}", v) for b, v in w.items()]
+    rows.append(("pitch", "layout", "-", math.nan, math.nan, -1, "pitch_ratio", ratio))
+    results.write(results.frame(rows), "layout_pitch", out or results.RESULTS)
+    return w, ratio
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
+    if argv and argv[0] == "pitch":
+        w, ratio = pitch()
+        print(f"pitch: bitcell {w['bitcell']:.3f} um, write_driver {w['write_driver']:.3f} um, "
+              f"detector {w['detector']:.3f} um -> ratio {ratio:.3f} "
+              f"({'PASS' if ratio <= 1 else 'FAIL'} against two bitcells)")
+        return 0 if ratio <= 1 else 1
     if len(argv) < 2:
         print("usage: python -m nudrel.physical <gds|drc|lvs|pex|pex-rc|bbox|png|all> <block>...",
               file=sys.stderr)

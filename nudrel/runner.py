@@ -45,6 +45,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+# wall time of every ngspice process run in this Python process: (bench, job, seconds)
+STATS = []
+
+
 @dataclass
 class Job:
     bench: str
@@ -118,8 +122,10 @@ def run_job(job: Job, figures, includes: str, workdir: Path, view: str):
     (wd / ".spiceinit").write_text(SPICEINIT)
     deck = wd / "deck.spice"
     deck.write_text(render(job, includes, out))
+    t0 = time.time()
     proc = subprocess.run([tool("ngspice"), "-b", "deck.spice"], cwd=wd,
                           capture_output=True, text=True, timeout=1800)
+    STATS.append((job.bench, job.name, time.time() - t0))
     log = proc.stdout + proc.stderr
     (wd / "ngspice.log").write_text(log)
     where = f"bench {job.bench} ({job.deck.name}) at {job.name}"
@@ -152,9 +158,24 @@ def run_job(job: Job, figures, includes: str, workdir: Path, view: str):
     return rows
 
 
+def model_load_time() -> float:
+    """Seconds one ngspice process takes to load the tt models and do nothing else."""
+    wd = BUILD / "sim" / "load_time"
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / ".spiceinit").write_text(SPICEINIT)
+    (wd / "deck.spice").write_text(f"* model load only\n.lib {spice_lib()} tt\n"
+                                   "V1 a 0 1\nR1 a 0 1k\n.op\n.end\n")
+    t0 = time.time()
+    p = subprocess.run([tool("ngspice"), "-b", "deck.spice"], cwd=wd, capture_output=True,
+                       text=True, timeout=300)
+    if p.returncode != 0:
+        raise SimulationError(f"model-load deck failed: {p.stdout[-500:]}{p.stderr[-500:]}")
+    return time.time() - t0
+
+
 def run_bench(bench: str, deck: Path, points, view="schematic", mc_runs=0, mc_seed=1,
-              quiet=False, name=None):
-    """Run a bench over points; write build/results/<name>.csv; return the tidy frame."""
+              quiet=False, name=None, folder=None):
+    """Run a bench over points; write <folder>/<name>.csv (build/results); return the frame."""
     figures, dut = header(deck)
     incs = []
     for b in dut:
@@ -176,5 +197,5 @@ def run_bench(bench: str, deck: Path, points, view="schematic", mc_runs=0, mc_se
                 print(f"  [{bench}] {done}/{len(todo)} {futs[f].name} "
                       f"({time.time()-t0:.0f} s)", file=sys.stderr, flush=True)
     df = results.frame(sorted(rows, key=lambda r: (r[2], r[3], r[5], r[6], str(r[4]))))
-    results.write(df, name or f"{view}_{bench}")
+    results.write(df, name or f"{view}_{bench}", folder or results.RESULTS)
     return df
