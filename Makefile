@@ -8,7 +8,8 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NUDREL  := $(PY) -m nudrel.cli
 
 .PHONY: help venv references netlist devices params model-doc hand-analysis sim sim-short check \
-        datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch
+        datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch \
+        sim-pex check-pex
 
 help:
 	@echo "make signoff    -- the main job: everything that exists, held against spec/spec.csv"
@@ -19,6 +20,8 @@ help:
 	@echo "make sim        -- every bench over 45 PVT points and Monte Carlo"
 	@echo "make sim-short  -- short form: tt + two extreme PVT points + short Monte Carlo"
 	@echo "make gds drc lvs pex -- physical steps of every block with a layout (blocks/*/layout.tcl)"
+	@echo "make sim-pex    -- extracted view of every bench DUT, then every bench on it (view pex)"
+	@echo "make check-pex  -- every spec row held against the extracted view's results"
 	@echo "make pitch      -- detector and driver widths against two bitcells (GDS bounding boxes)"
 	@echo "make check      -- every spec row: worst case, limit, brief figure, margin, PASS/FAIL"
 	@echo "make bench      -- time the full PVT run: wall time, processes, simulation/model-load ratio"
@@ -73,6 +76,13 @@ LAYOUT_BLOCKS := $(patsubst blocks/%/layout.tcl,%,$(wildcard blocks/*/layout.tcl
 PHYS := $(PY) -m nudrel.physical
 gds drc lvs pex pex-rc png: venv pdk netlist
 	$(PHYS) $@ $(LAYOUT_BLOCKS)
+
+# the same benches on the extracted view (laid-out blocks extracted, the rest schematic)
+sim-pex: venv netlist
+	$(NUDREL) pex && $(NUDREL) sim --full --view pex
+
+check-pex: venv
+	$(NUDREL) check --view pex
 
 pitch: venv
 	$(PHYS) gds bitcell write_driver detector

@@ -42,9 +42,11 @@ class Bench:
 
 BENCHES = [
     Bench("device", "blocks/devices/tb_device.spice"),
-    Bench("cbl", "blocks/slice/tb_cbl.spice", fixed=[("tt", 27.0, 3.3)]),
-    Bench("write_time", "blocks/slice/tb_write_time.spice"),
-    Bench("energy", "blocks/slice/tb_energy.spice"),
+    Bench("cbl", "blocks/column/tb_cbl.spice", fixed=[("tt", 27.0, 3.3)]),
+    Bench("write_time", "blocks/column/tb_write_time.spice"),
+    Bench("energy", "blocks/column/tb_energy.spice"),
+    # the real write: strobed detector decides the drive, then the write (spec write_time)
+    Bench("write_decided", "blocks/slice/tb_write_decided.spice"),
     Bench("trip", "blocks/detector/tb_trip.spice", sweep="pt"),
     Bench("trip_strobed", "blocks/detector/tb_trip_strobed.spice"),
     Bench("detector_current", "blocks/detector/tb_detector_current.spice"),

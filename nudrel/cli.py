@@ -69,9 +69,27 @@ def cmd_check(a):
     return check.main(["--view", a.view, "--results", str(folder)])
 
 
+def cmd_pex(a):
+    """The extracted view of every bench DUT (build/pex/<dut>_pex.spice) for sim --view pex."""
+    from . import pex_view
+    t0 = time.time()
+    mode = "rc" if a.rc else "c"
+    res = pex_view.build_all(mode, tops=a.block or None)
+    print(f"pex: {len(res)} views ({mode}) in {time.time()-t0:.0f} s")
+    return 0
+
+
 def cmd_datasheet(a):
     derived.main("schematic")
     print(f"datasheet: wrote {datasheet.main().relative_to(REPO)}")
+    return 0
+
+
+def cmd_waves(a):
+    from . import waves
+    path, tw = waves.main()
+    print(f"waves: wrote {path.relative_to(REPO)} (ss/70 C: full 3.0 V {tw['full']*1e12:.0f} ps, "
+          f"half 3.6 V {tw['half']*1e12:.0f} ps)")
     return 0
 
 
@@ -146,6 +164,11 @@ def cmd_signoff(a):
     return 1 if status else 0
 
 
+def _pex_errors():
+    from . import pex_view, physical
+    return (pex_view.PexViewError, physical.PhysicalError)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="nudrel")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -157,11 +180,16 @@ def main(argv=None):
     g.add_argument("--full", dest="short", action="store_false")
     s.add_argument("--view", default="schematic", choices=["schematic", "pex"])
     s.set_defaults(fn=cmd_sim)
+    p = sub.add_parser("pex", help="extracted view of every bench DUT (laid-out blocks extracted)")
+    p.add_argument("--rc", action="store_true", help="R+C extraction instead of C-only")
+    p.add_argument("--block", action="append", help="only this DUT (repeatable)")
+    p.set_defaults(fn=cmd_pex)
     sub.add_parser("params").set_defaults(fn=cmd_params)
     sub.add_parser("model-doc").set_defaults(fn=cmd_model_doc)
     sub.add_parser("vtiming").set_defaults(fn=cmd_vtiming)
     sub.add_parser("signoff").set_defaults(fn=cmd_signoff)
     sub.add_parser("datasheet").set_defaults(fn=cmd_datasheet)
+    sub.add_parser("waves").set_defaults(fn=cmd_waves)
     sub.add_parser("bench").set_defaults(fn=cmd_bench)
     sub.add_parser("hand-analysis").set_defaults(fn=cmd_hand)
     c = sub.add_parser("check")
@@ -172,7 +200,7 @@ def main(argv=None):
     try:
         return a.fn(a)
     except (SetupError, runner.SimulationError, netlist.NetlistError, spec.SpecError, params.StaleParams,
-            FileNotFoundError, KeyError) as e:
+            FileNotFoundError, KeyError, _pex_errors()) as e:
         print(f"nudrel {a.cmd}: ERROR: {e}", file=sys.stderr)
         return 1
 

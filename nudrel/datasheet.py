@@ -100,6 +100,8 @@ def markdown(df, rows):
         lines += [f"- **{r.id}**: {r.reason}" for r in revised]
     lines += pins()
     plots = [p for p in (plot_trip(df), plot_energy(df)) if p]
+    if (PLOTS / "write_waveforms.png").is_file():   # from `nudrel waves` (nudrel/waves.py)
+        plots.append("plots/write_waveforms.png")
     if plots:
         lines += ["", "## Plots", ""] + [f"![{p}]({p})" for p in plots]
     return "\n".join(lines) + "\n"

@@ -1,7 +1,7 @@
 """Spec figures computed from bench figures (one rule each, written once).
 
-  write_time     t_write_full or t_write_half at each PVT point, whichever drive the
-                 strobed detector decides there
+(write_time is not here: the slice's write_decided bench measures it directly.)
+
   full_at_3v6    the detector's decision at 3.6 V, 27 and 70 C (1 = full: saving lost)
   half_vs_full   t_write_half(3.6 V) / t_write_full(3.0 V) at each corner/temp
                  (the spec row holds ss/70 C; the rest go to the datasheet)
@@ -30,18 +30,12 @@ def compute(df: pd.DataFrame, view="schematic") -> pd.DataFrame:
     def add(bench, corner, temp, vcc, fig, val, run=-1):
         rows.append((bench, view, corner, temp, vcc, run, fig, val))
 
-    # the drive the write really gets: the strobed, latched decision (1 = full, 0 = half)
+    # write_time itself is measured, not derived: blocks/slice/tb_write_decided.spice
+    # (strobed detector inside the slice decides the drive, then the write)
     dec = df[df["figure"] == "decision"]
     decision = {(r.corner, r.temp, r.vcc): r.value for r in dec.itertuples()}
     wt = _pivot(df, ["t_write_full", "t_write_half"])
     if len(wt):
-        for r in wt.itertuples():
-            key = (r.corner, r.temp, r.vcc)
-            if key not in decision:
-                raise ValueError(f"write_time at {r.corner}/{r.temp:g}/{r.vcc:g} V: no detector "
-                                 f"decision there (run the trip_strobed bench)")
-            add("derived", r.corner, r.temp, r.vcc, "write_time",
-                r.t_write_full if decision[key] > 0.5 else r.t_write_half)
         for (c, t), g in wt.groupby(["corner", "temp"]):
             hi, lo = g[g.vcc == VMAX], g[g.vcc == VMIN]
             if len(hi) and len(lo):

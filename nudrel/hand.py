@@ -18,10 +18,16 @@ OUT = REPO / "docs" / "hand-analysis.md"
 
 
 def _scaled(p, s):
-    """Parameters with both driver halves (and their self-load) scaled by s."""
+    """Parameters with both driver halves (and their enable-net load) scaled by s."""
     q = copy.deepcopy(p)
-    for k in ("w_drv_n_half", "c_gate_half", "c_self_half", "c_pre_load"):
-        q["design"][k] *= s
+    keys = ("w_drv_n_half", "c_gate_half", "c_self_half", "c_pre_load", "c_en_a", "c_en_b")
+    for k in keys:
+        if k in q["design"]:
+            q["design"][k] *= s
+    for caps in q["design"].get("caps", {}).values():
+        for k in ("c_en_a", "c_en_b"):
+            if k in caps:
+                caps[k] *= s
     return Model(q)
 
 
@@ -80,9 +86,10 @@ def markdown(bitcell_width_um=None):
 
     # 3 driver size for the write time ----------------------------------------------------
     L += ["## 3. Driver size for the write time", "",
-          "Write time = predriver + driver and mux discharging C_D to the cell's trip + the cell's "
-          "pull-down flipping its node, each an RC stage with R_eq = 0.75 Vcc / Idsat (model in "
-          "[model.md](model.md) and `nudrel/model.py`).", "",
+          "Write time = enable predriver (two RC stages, R_eq = 0.75 Vcc / Idsat, with input-slope "
+          "correction) + driver and mux discharging C_D while the access device pulls the storage "
+          "node down against the cell's pull-up, until it reaches the other inverter's switching "
+          "threshold (model in [model.md](model.md) and `nudrel/model.py`).", "",
           "| half-driver nfet W (um, effective) | full 3.0 V ss/70 (ns) | half 3.6 V ss/70 (ns) | "
           "ratio half(3.6)/full(3.0) | saving at 3.6 V tt (%) |", "|---|---|---|---|---|"]
     sweep = []
@@ -99,6 +106,7 @@ def markdown(bitcell_width_um=None):
     # 4 half versus full ------------------------------------------------------------------
     t_f = _val(df, "t_write_full", "ss", 70.0, 3.0)
     t_h = _val(df, "t_write_half", "ss", 70.0, 3.6)
+    r_model = m.write_delay(3.6, "half", "ss", 70.0) / m.write_delay(3.0, "full", "ss", 70.0)
     i30 = m.idsat("n", 3.0, "ss", 70.0)
     i36 = m.idsat("n", 3.6, "ss", 70.0)
     L += ["## 4. The half-versus-full rule", "",
@@ -113,27 +121,28 @@ def markdown(bitcell_width_um=None):
           "",
           "The model sweep above shows the ratio falling as the driver grows; in simulation "
           f"(ha_writepath.md, 32 variants) the chosen point gives half(3.6) = {t_h*1e9:.3f} ns against "
-          f"full(3.0) = {t_f*1e9:.3f} ns at ss/70 °C, ratio {t_h/t_f:.3f}. The model is "
-          "optimistic about the ratio (it misses the partner bitline sag through the nfet mux), so the "
-          "simulated boundary governs: half-driver nfet 6 um with a 2 um enable predriver is the "
-          "smallest driver where both rules hold; smaller drivers fail the rule.", ""]
+          f"full(3.0) = {t_f*1e9:.3f} ns at ss/70 °C, ratio {t_h/t_f:.3f}; the model gives "
+          f"{r_model:.3f} at the chosen size. The rule's margin is a few percent, smaller than the "
+          "model's error, so the simulated boundary governs: half-driver nfet 6 um with a 2 um enable "
+          "predriver is the smallest driver where both rules hold; smaller drivers fail the rule.", ""]
 
     # 5 energy split ----------------------------------------------------------------------
     v = 3.6
     cv2 = m.c_d() * v * v
-    self_full = 2 * d["c_self_half"] * v * v
+    self_full = m.c_enable("full") * v * v
+    self_half = m.c_enable("half") * v * v
     sc_full = m.short_circuit_charge(v, "full", "tt", 27.0) * v
     e_full, e_half = m.energy(v, "full"), m.energy(v, "half")
     ef_sim, eh_sim = _val(df, "e_write_full", vcc=3.6), _val(df, "e_write_half", vcc=3.6)
-    avail = 0.5 * (self_full + sc_full) / e_full
+    avail = (self_full - self_half + 0.5 * sc_full) / e_full
     L += ["## 5. Energy per write: what halving can and cannot remove", "",
           "| part (tt/27, 3.6 V, model) | full (pJ) | half (pJ) |", "|---|---|---|",
           f"| C_D Vcc^2 (data line + bitline, no driver size removes it) | {cv2*1e12:.2f} | {cv2*1e12:.2f} |",
-          f"| driver self-load (enable gates, inner stack nodes) | {self_full*1e12:.2f} | {self_full/2*1e12:.2f} |",
-          f"| driver short-circuit (Veendrick) | {sc_full*1e12:.3f} | {sc_full/2*1e12:.3f} |",
+          f"| driver enable nets (predriver outputs, output-stage enable gates) | {self_full*1e12:.2f} | {self_half*1e12:.2f} |",
+          f"| predriver short-circuit (Veendrick) | {sc_full*1e12:.3f} | {sc_full/2*1e12:.3f} |",
           f"| total incl. half-selected column (model) | {e_full*1e12:.2f} | {e_half*1e12:.2f} |",
           f"| total, simulated (tb_energy) | {ef_sim*1e12:.2f} | {eh_sim*1e12:.2f} |", "",
-          f"Physically available saving = half of (self-load + short-circuit) / total = {100*avail:.1f} % "
+          f"Physically available saving = (half B's enable nets + half the short-circuit) / total = {100*avail:.1f} % "
           f"(model); simulated {100*(1-eh_sim/ef_sim):.1f} %. The drain junctions of the disabled half stay "
           "on the data line, so only its gate and short-circuit charge are saved. The saving exceeds 15 % "
           "only because the driver is large enough to be a third of the write energy; a small "

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from .tools import BUILD, REPO, pdk_name, pdk_root, tool
 
-BLOCKS = ["bitcell", "precharge", "colmux", "write_driver", "detector", "slice"]
+BLOCKS = ["bitcell", "precharge", "colmux", "write_driver", "detector", "column", "slice"]
 
 
 class NetlistError(RuntimeError):

@@ -5,8 +5,12 @@ Inputs (each recorded with its SHA-256 so a stale parameter set is detected):
     extracted view later): Vt, k', alpha-power fit of Idsat(Vcc), Cg, Cj per corner/temp;
   * the slice netlist (build/netlist_lvs/slice.spice, or the extracted one later):
     device sizes and which devices hang on which net;
-  * the write-cycle timing of the energy bench (blocks/slice/tb_energy.spice .param
-    t_wl and t_pre): how long the wordline is open and the precharge lasts.
+  * the write-cycle timing of the energy bench (tb_energy.spice .param tw, tcyc, tr):
+    how long the wordline is open, how long the precharge lasts, the input edge time;
+  * the bitline capacitance characterised by tb_cbl (build/results/schematic_cbl.csv,
+    charge to swing one bitline of 128 cells with precharge and mux attached), when it
+    exists: the netlist sum with Cdrain per um of a W=10 device underestimates the many
+    narrow (W=0.6) access-device drains, whose perimeter share is larger.
 Output: build/model/params.json.
 """
 import hashlib
@@ -24,8 +28,9 @@ from .tools import BUILD, REPO
 
 PARAMS = BUILD / "model" / "params.json"
 DEVICE_CSV = RESULTS / "schematic_device.csv"
-SLICE_NETLIST = BUILD / "netlist_lvs" / "slice.spice"
-CYCLE_DECK = REPO / "blocks" / "slice" / "tb_energy.spice"
+SLICE_NETLIST = BUILD / "netlist_lvs" / "column.spice"
+CYCLE_DECK = REPO / "blocks" / "column" / "tb_energy.spice"
+CBL_CSV = RESULTS / "schematic_cbl.csv"
 
 
 class StaleParams(RuntimeError):
@@ -57,7 +62,9 @@ def device_fits(df: pd.DataFrame) -> dict:
             rec[kind] = {"vt": vt, "alpha": float(alpha), "k": float(math.exp(lnk)),
                          "kp": float(g.loc[g.figure == f"kp{kind}", "value"].mean()),
                          "cg": float(g.loc[g.figure == f"cg{kind}", "value"].mean()),
-                         "cj": float(g.loc[g.figure == f"cj{kind}", "value"].mean())}
+                         "cj": float(g.loc[g.figure == f"cj{kind}", "value"].mean()),
+                         # drain C without junction area/perimeter: gate overlap + edge
+                         "cj0": float(g.loc[g.figure == f"cj{kind}0", "value"].mean())}
         out[f"{corner}/{temp:g}"] = rec
     return out
 
@@ -119,6 +126,40 @@ def design(fets, typ):
     # halves; the rail-side data gates are shared by both halves and toggle either way
     c_gate = sum(f.w * f.l * f.m * typ[f.kind]["cg"] for f in out) / 2
     c_inner = sum(cap(n, "xdrv.") for n in inner) / 2
+
+    # enable predriver chains: the output devices' enable gate nets, grouped into one chain
+    # per half by the predriver devices that link them (gate on one net, drain on the next)
+    data_nets = {f.g for f in stack if f.s in rails or f.d in rails}
+    en_nets = {f.g for f in out} - data_nets
+    groups = {n: {n} for n in en_nets}
+    for f in drv:
+        if f.g in en_nets and f.d in en_nets and f.d != f.g:
+            merged = groups[f.g] | groups[f.d]
+            for n in merged:
+                groups[n] = merged
+    chains = {frozenset(g) for g in groups.values()}
+
+    def drivers(net):
+        return [f for f in drv if f.d == net and f not in stack]
+
+    half_a = None
+    for ch in chains:
+        gates = {f.g for n in ch for f in drivers(n)}
+        if "we" in gates and "full" not in gates:
+            half_a = ch
+    if half_a is None or len(chains) != 2:
+        raise ValueError("slice netlist: two enable predriver chains (one gated by 'full') not found")
+    first = [n for n in half_a if any(f.g == "we" for f in drivers(n))][0]
+    second = [n for n in half_a if n != first][0]
+    # first stage falls (its nfet, gate we), second rises (its pfet, gate = first stage)
+    w_pre1_n = sum(f.w * f.m for f in drivers(first) if f.kind == "n" and f.g == "we")
+    w_pre2_p = sum(f.w * f.m for f in drivers(second) if f.kind == "p" and f.g == first)
+    qb = [f.g for f in pd_][0] if pd_ else None
+    pre = [f for f in fets if f.name.lower().startswith("xpre0.") and f.kind == "p"]
+    pcb_on_bl = sum(f.w * f.m for f in pre if f.g == "pcb" and "bl0" in (f.d, f.s))
+    dpre = [f for f in fets if f.name.lower().startswith("xdpre.") and f.kind == "p"]
+    pcb_on_dl = sum(f.w * f.m for f in dpre if f.g == "pcb" and "dl" in (f.d, f.s))
+    pg = [f for f in cell if f.kind == "n" and f.g == ax[0].g and f not in ax]
     return {
         "c_bl": cap("bl0"), "c_dl": cap("dl"), "c_node": cap(q),
         "c_gate_half": c_gate, "c_self_half": c_gate + c_inner,
@@ -128,11 +169,23 @@ def design(fets, typ):
         "w_pre_p": min(f.w * f.m for f in pre), "w_mux_n": max(f.w * f.m for f in mux),
         "w_cell_ax": ax[0].w, "w_cell_pd": pd_[0].w if pd_ else ax[0].w,
         "w_cell_pu": pu[0].w if pu else math.nan,
+        # enable predriver of the always-enabled half (A): net caps and driving widths
+        "c_pre1": cap(first), "c_pre2": cap(second),
+        "w_pre1_n": w_pre1_n, "w_pre2_p": w_pre2_p,
+        # switched enable-net C of each half: half A's chain, and half B's (NAND-gated)
+        "c_en_a": sum(cap(n) for n in half_a),
+        "c_en_b": sum(cap(n) for ch in chains if ch != half_a for n in ch),
+        "c_qb": cap(qb) if qb else math.nan,
+        "w_cell_pg": ax[0].w * ax[0].m,
+        "w_cell_pg_b": pg[0].w * pg[0].m if pg else ax[0].w,
+        # precharge pfet width whose gate (pcb) overlaps each bitline / data line
+        "w_pcb_bl": pcb_on_bl, "w_pcb_dl": pcb_on_dl,
     }
 
 
 def derive(device_csv: Path = DEVICE_CSV, netlist: Path = SLICE_NETLIST,
-           cycle_deck: Path = CYCLE_DECK, out: Path = PARAMS, view="schematic") -> Path:
+           cycle_deck: Path = CYCLE_DECK, out: Path = PARAMS, view="schematic",
+           cbl_csv: Path = CBL_CSV) -> Path:
     for p, how in ((device_csv, "make devices"), (netlist, "make netlist"), (cycle_deck, "")):
         if not Path(p).is_file():
             raise FileNotFoundError(f"params: {p} missing" + (f" (run '{how}')" if how else ""))
@@ -141,13 +194,26 @@ def derive(device_csv: Path = DEVICE_CSV, netlist: Path = SLICE_NETLIST,
     if "tt/27" not in devices:
         raise ValueError(f"{device_csv}: no tt/27 device data")
     typ = devices["tt/27"]
-    fets = list(spice.flatten("slice", spice.read_subckts([netlist])))
+    fets = list(spice.flatten("column", spice.read_subckts([netlist])))
     d = design(fets, typ)
-    cyc = _bench_params(cycle_deck, ["tw", "tcyc"])
+    # net capacitances at every corner/temperature with that point's characterised Cg, Cj
+    # (junction capacitance moves with the FET corner: fs/ss n-drains are heavier)
+    cap_keys = ("c_bl", "c_dl", "c_node", "c_qb", "c_pre1", "c_pre2", "c_en_a", "c_en_b")
+    d["caps"] = {key: {k: v for k, v in design(fets, dev).items() if k in cap_keys}
+                 for key, dev in devices.items()}
+    cyc = _bench_params(cycle_deck, ["tw", "tcyc", "tr"])
     # wordline open for the write pulse; the rest of the cycle restores the bitlines
     d["t_wordline"], d["t_precharge"] = cyc["tw"], cyc["tcyc"] - cyc["tw"]
+    d["t_edge"] = cyc["tr"]  # 0-100 % edge of we/wl/sel in the benches
+    inputs = [device_csv, netlist, cycle_deck]
+    if Path(cbl_csv).is_file():
+        cb = pd.read_csv(cbl_csv)
+        cb = cb[(cb.figure == "c_bl") & (cb.view == view) & (cb.run < 0)]
+        if not cb.empty:
+            d["c_bl_char"] = float(cb.value.mean())
+            inputs.append(cbl_csv)
     params = {"view": view,
-              "derived_from": {_rel(p): sha(p) for p in (device_csv, netlist, cycle_deck)},
+              "derived_from": {_rel(p): sha(p) for p in inputs},
               "devices": devices, "design": d}
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(params, indent=1, sort_keys=True))

@@ -35,8 +35,9 @@ CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 TEMPS = [0.0, 27.0, 70.0]
 VCCS = [3.0, 3.3, 3.6]
 
-# short form for CI: typical plus the two extreme PVT points
-SHORT = [("tt", 27.0, 3.3), ("ss", 70.0, 3.0), ("ff", 0.0, 3.6)]
+# short form for CI: typical plus the two extreme PVT points, and ss/70 C at 3.6 V as well
+# because the half-versus-full rule compares 3.6 V half drive with 3.0 V full drive there
+SHORT = [("tt", 27.0, 3.3), ("ss", 70.0, 3.0), ("ss", 70.0, 3.6), ("ff", 0.0, 3.6)]
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 

@@ -77,3 +77,46 @@ def test_stale_parameters_are_detected(derived_params, tmp_path):
     copy.unlink()
     with pytest.raises(params.StaleParams, match="gone"):
         params.load(f)
+
+
+def test_cell_trip_moves_with_np_ratio(model: Model):
+    # a stronger pfet (same nfet) raises the cell inverter's switching threshold and fights
+    # the access device harder: the part of the write after the predriver gets slower
+    # (the predriver's own pfet stage gets faster, so compare without it)
+    import copy
+    p = copy.deepcopy(model.p)
+    p["devices"]["tt/27"]["p"]["k"] *= 2.0
+    p["devices"]["tt/27"]["p"]["kp"] *= 2.0
+    strong_p = Model(p)
+    q = copy.deepcopy(model.p)
+    q["devices"]["tt/27"]["p"]["k"] *= 4.0
+    q["devices"]["tt/27"]["p"]["kp"] *= 4.0
+    with pytest.raises(ValueError, match="does not complete"):
+        Model(q).write_delay(3.0, "full")  # pull-up beats the access device: not writable
+    for v in (3.0, 3.6):
+        assert strong_p.switching_threshold(v) > model.switching_threshold(v)
+        assert 0 < model.read_level(v, "tt", 27.0) < model.switching_threshold(v)
+        def after_pre(m):
+            return m.write_delay(v, "full") - m.predriver_delay(v)[0]
+        assert after_pre(strong_p) > after_pre(model)
+
+
+def test_energy_terms_are_physical(model: Model):
+    for corner, temp in (("tt", 27.0), ("ss", 70.0), ("ff", 0.0)):
+        for v in (3.0, 3.6):
+            # rail-to-rail swings alone: written bitline + data line, half-selected bitline
+            # (emptied by its cell within the pulse), half A's enable nets
+            floor = (model.c_d(corner, temp) + model.c_bl(corner, temp)
+                     + model.c_enable("half", corner, temp)) * v * v
+            assert model.energy(v, "half", corner, temp) > floor
+            # half B's enable nets are exactly what full drive adds in swing
+            assert model.c_enable("full", corner, temp) > model.c_enable("half", corner, temp) > 0
+    # junction C follows the FET corner: heavier n-drains at ss than at ff
+    assert model.c_bl("ss", 70.0) > model.c_bl("tt", 27.0) > model.c_bl("ff", 0.0)
+
+
+def test_predriver_is_two_real_stages(model: Model):
+    d = model.d
+    assert d["w_pre1_n"] > 0 and d["w_pre2_p"] > 0 and d["c_pre1"] > 0 and d["c_pre2"] > 0
+    t, t_en = model.predriver_delay(3.3)
+    assert 0 < t < model.write_delay(3.3, "full") and t_en > 0

@@ -3,7 +3,7 @@
 
 For every variant (overrides of gen_sch.SIZES and of the bench timing) this script
   1. writes the five schematics into build/explore/<tag>/blocks with gen_sch.build,
-  2. netlists the slice there with xschem (same command as the project netlister),
+  2. netlists the column (the slice without its detector) there with xschem (same command as the project netlister),
   3. runs tb_write_time.spice and tb_energy.spice through nudrel.runner.run_bench with
      @INCLUDES@ pointing at the variant netlist; the energy deck is instrumented with
      0 V ammeters on the supply of each sub-block (driver, precharges, cells) so the
@@ -52,13 +52,13 @@ def netlist(tag, sizes):
     rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem/xschemrc"
     subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl",
                     f"set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :{root}",
-                    "-o", str(nl), "-N", "slice.spice", str(root / "slice/slice.sch")],
+                    "-o", str(nl), "-N", "column.spice", str(root / "column/column.sch")],
                    check=True, capture_output=True)
-    text = (nl / "slice.spice").read_text()
-    # instrumented copy: a 0 V ammeter per supply group inside .subckt slice
+    text = (nl / "column.spice").read_text()
+    # instrumented copy: a 0 V ammeter per supply group inside .subckt column
     lines, inside, extra = [], False, []
     for ln in text.splitlines():
-        if ln.startswith(".subckt slice "):
+        if ln.startswith(".subckt column "):
             inside = True
         elif inside and ln.startswith(".ends"):
             lines += [f"Vm_{g} vcc vcc_{g} 0" for g in GROUPS]
@@ -70,13 +70,13 @@ def netlist(tag, sizes):
                     toks = ln.split()
                     ln = " ".join(toks[:1] + [f"vcc_{g}" if t == "vcc" else t for t in toks[1:]])
         lines.append(ln)
-    (nl / "slice_meter.spice").write_text("\n".join(lines) + "\n")
+    (nl / "column_meter.spice").write_text("\n".join(lines) + "\n")
     return nl
 
 
 def deck(tag, bench, nl, params):
-    text = (HERE / f"tb_{bench}.spice").read_text()
-    inc = nl / ("slice_meter.spice" if bench == "energy" else "slice.spice")
+    text = (HERE.parent / "column" / f"tb_{bench}.spice").read_text()
+    inc = nl / ("column_meter.spice" if bench == "energy" else "column.spice")
     text = text.replace("@INCLUDES@", f".include {inc}")
     for k, v in params.items():
         text, n = re.subn(rf"(^\.param .*\b{k}=)(\S+)", rf"\g<1>{v}", text, flags=re.M)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Write the xschem schematics and symbols of the write-path blocks.
 
-bitcell, precharge, colmux, write_driver, slice are described here as plain netlists
+bitcell, precharge, colmux, write_driver, column, slice are described here as plain netlists
 (device, terminals, W, L) and laid out on a grid: every device terminal gets a short
 wire stub ending in a lab_pin that names its net, ports are ipin/opin/iopin on stubs.
 The .sym pin order is the .subckt pin order.  Run from anywhere:
@@ -81,7 +81,12 @@ class Sch:
         x, y = self._slot()
         y -= 0
         self.items.append(f"C {{{block}/{block}.sym}} {x} {y} 0 0 {{name={name} {attrs}}}")
-        for (px, py, side), (pin, net) in zip(sym_pin_xy(SYMS[block]), conns.items()):
+        pins = FIXED_PINS[block] if block in FIXED_PINS else sym_pin_xy(SYMS[block])
+        for (px, py, side), (pin, net) in zip(pins, conns.items()):
+            if side in "ud":      # pin on the top/bottom edge: vertical stub
+                ey = py - 30 if side == "u" else py + 30
+                self._label(x + px, y + py, x + px, y + ey, net)
+                continue
             ex = px - 30 if side == "l" else px + 30
             self._label(x + px, y + py, x + ex, y + py, net)
 
@@ -104,6 +109,9 @@ class Sch:
 
 
 SYMS = {}
+# symbols not written by this script (hand-drawn): pin positions in symbol pin order,
+# side l/r/u/d.  blocks/detector/detector.sym: vcc top, vss bottom, vcon left, detout right
+FIXED_PINS = {"detector": [(0, -70, "u"), (0, 70, "d"), (-80, 0, "l"), (80, 0, "r")]}
 
 
 def sym_pin_xy(ports):
@@ -159,7 +167,7 @@ def build(z=None, root=None):
     z = {**SIZES, **(z or {})}
     if root is not None:
         BLOCKS = Path(root)
-        for b in ("bitcell", "precharge", "colmux", "write_driver", "slice"):
+        for b in ("bitcell", "precharge", "colmux", "write_driver", "column", "slice"):
             (BLOCKS / b).mkdir(parents=True, exist_ok=True)
     L = z["cell_l"]
     # ---------------------------------------------------------------- bitcell
@@ -213,13 +221,13 @@ def build(z=None, root=None):
     clocked_inv(s, "MB_DL", "dinb", "enb", "enbb", "dl", z["drv_wn"], z["drv_wp"])
     clocked_inv(s, "MB_DLB", "dinbuf", "enb", "enbb", "dlb", z["drv_wn"], z["drv_wp"])
     s.write()
-    # ---------------------------------------------------------------- slice
-    s = Sch("slice", [("vcc", "inout"), ("vss", "inout"), ("pcb", "in"), ("wl", "in"),
-                      ("sel0", "in"), ("sel1", "in"), ("din", "in"),
-                      ("we", "in"), ("full", "in"),
-                      ("bl0", "inout"), ("blb0", "inout"), ("bl1", "inout"), ("blb1", "inout"),
-                      ("dl", "inout"), ("dlb", "inout")],
-            "write-path slice: 2 columns x 128 rows (127 off cells as m=127 + accessed cell)")
+    # ---------------------------------------------------------------- column
+    s = Sch("column", [("vcc", "inout"), ("vss", "inout"), ("pcb", "in"), ("wl", "in"),
+                       ("sel0", "in"), ("sel1", "in"), ("din", "in"),
+                       ("we", "in"), ("full", "in"),
+                       ("bl0", "inout"), ("blb0", "inout"), ("bl1", "inout"), ("blb1", "inout"),
+                       ("dl", "inout"), ("dlb", "inout")],
+            "write-path column: 2 columns x 128 rows (127 off cells as m=127 + accessed cell)")
     for c in (0, 1):
         s.inst(f"xcell{c}", "bitcell", {"bl": f"bl{c}", "blb": f"blb{c}", "wl": "wl",
                                         "vcc": "vcc", "vss": "vss"})
@@ -233,6 +241,22 @@ def build(z=None, root=None):
     s.inst("xdpre", "precharge", {"bl": "dl", "blb": "dlb", "pcb": "pcb", "vcc": "vcc"})
     s.inst("xdrv", "write_driver", {"vcc": "vcc", "vss": "vss", "din": "din", "we": "we",
                                     "full": "full", "dl": "dl", "dlb": "dlb"})
+    s.write()
+    # ---------------------------------------------------------------- slice
+    # column + the VCON-strobed supply detector driving the driver's full input
+    # (detout high = supply below trip = full drive); detout is also a pin (observation)
+    s = Sch("slice", [("vcc", "inout"), ("vss", "inout"), ("pcb", "in"), ("wl", "in"),
+                      ("sel0", "in"), ("sel1", "in"), ("din", "in"), ("we", "in"),
+                      ("vcon", "in"),
+                      ("bl0", "inout"), ("blb0", "inout"), ("bl1", "inout"), ("blb1", "inout"),
+                      ("dl", "inout"), ("dlb", "inout"), ("detout", "out")],
+            "write-path slice: column (2 x 128 rows, precharge, mux, split driver) + detector")
+    s.inst("xcol", "column", {"vcc": "vcc", "vss": "vss", "pcb": "pcb", "wl": "wl",
+                              "sel0": "sel0", "sel1": "sel1", "din": "din", "we": "we",
+                              "full": "detout", "bl0": "bl0", "blb0": "blb0", "bl1": "bl1",
+                              "blb1": "blb1", "dl": "dl", "dlb": "dlb"})
+    s.inst("xdet", "detector", {"vcc": "vcc", "vss": "vss", "vcon": "vcon",
+                                "detout": "detout"})
     s.write()
 
 

@@ -1,7 +1,7 @@
 * tb_energy: energy drawn from vcc over one whole write cycle (write + precharge restore)
 * figures: e_write_full e_write_half
-* dut: slice
-* Same slice and worst data pattern as tb_write_time.  Cycle: precharged state at
+* dut: column
+* Same column and worst data pattern as tb_write_time.  Cycle: precharged state at
 * t=0.9 ns -> pcb off (1 ns) -> wl/sel0/we pulse of width tw at t0 -> pcb on 0.3 ns
 * after -> restored state at 0.9 ns + tcyc.  E = vcc * charge out of Vvcc over the cycle.
 * Fails (NaN) if the write fails, the half-selected cell of column 1 flips (read
@@ -22,7 +22,7 @@ Vsel1 sel1 0 0
 Vwe  we  0 pulse(0 {vcc} {t0} {tr} {tr} {tw} {tcyc})
 Vdin din 0 0
 Vfull full 0 {fl*vcc}
-xs vcc vss pcb wl sel0 sel1 din we full bl0 blb0 bl1 blb1 dl dlb slice
+xs vcc vss pcb wl sel0 sel1 din we full bl0 blb0 bl1 blb1 dl dlb column
 .ic v(xs.xcell0.q)={vcc} v(xs.xcell0.qb)=0 v(xs.xcell1.q)={vcc} v(xs.xcell1.qb)=0
 + v(xs.xrows0.q)=0 v(xs.xrows0.qb)={vcc} v(xs.xrows1.q)=0 v(xs.xrows1.qb)={vcc}
 .control

@@ -1,6 +1,6 @@
-* tb_write_time: write time of the split write driver into a 128-row column
+* tb_write_time: write time of the split write driver into a 128-row column (block column)
 * figures: t_write_full t_write_half
-* dut: slice
+* dut: column
 * Worst data pattern: the accessed cell (column 0) holds q=1, din=0 writes q=0.
 * Write time = v(we) 50 % rising (driver input) -> q = qb of the accessed cell.
 * full drive: full=vcc (both halves), half drive: full=0 (half A only).
@@ -19,7 +19,7 @@ Vsel1 sel1 0 0
 Vwe  we  0 pulse(0 {vcc} {t0} {tr} {tr} {tw} {tcyc})
 Vdin din 0 0
 Vfull full 0 {fl*vcc}
-xs vcc vss pcb wl sel0 sel1 din we full bl0 blb0 bl1 blb1 dl dlb slice
+xs vcc vss pcb wl sel0 sel1 din we full bl0 blb0 bl1 blb1 dl dlb column
 .ic v(xs.xcell0.q)={vcc} v(xs.xcell0.qb)=0 v(xs.xcell1.q)={vcc} v(xs.xcell1.qb)=0
 + v(xs.xrows0.q)=0 v(xs.xrows0.qb)={vcc} v(xs.xrows1.q)=0 v(xs.xrows1.qb)={vcc}
 .control

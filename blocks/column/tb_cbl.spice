@@ -1,7 +1,7 @@
 * tb_cbl: capacitance of one bitline of 128 rows (128 bitcells, wordlines low, plus the
 * precharge/EQ and column-mux junctions on it), from the charge to swing it 0 -> vcc.
 * figures: c_bl c_bl_cells
-* dut: slice
+* dut: column
 .lib @LIB@ @CORNER@
 .temp @TEMP@
 @INCLUDES@

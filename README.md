@@ -39,7 +39,7 @@ Nothing else needs setting up; `PDK_ROOT` must point at the folder holding `sky1
 ## Layout of the repository
 
     blocks/<block>/    schematic (.sch), symbol (.sym), benches (tb_*.spice), README with pins
-                       bitcell, precharge, colmux, write_driver, detector, slice; devices/ holds
+                       bitcell, precharge, colmux, write_driver, detector, column, slice; devices/ holds
                        the device-characterisation benches
     nudrel/            Python glue in layers: results/spec/tools at the bottom; runner, netlist,
                        model, params above; check, datasheet above those; cli on top

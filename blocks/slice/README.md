@@ -1,27 +1,32 @@
-# slice — write-path column slice (2 columns x 128 rows)
+# slice — column + supply detector (the write path as it operates)
 
-Pins: `vcc vss pcb wl sel0 sel1 din we full bl0 blb0 bl1 blb1 dl dlb`
+Pins (symbol and .subckt order): `vcc vss pcb wl sel0 sel1 din we vcon bl0 blb0 bl1 blb1 dl dlb detout`
 
 | instance | block | notes |
 |---|---|---|
-| xcell0, xcell1 | bitcell | the accessed row (wordline `wl`) of column 0 / 1 |
-| xrows0, xrows1 | bitcell, **m=127** | the other 127 rows of each column, wordline tied to vss |
-| xpre0, xpre1 | precharge | bitline precharge/EQ, `pcb` active low |
-| xmux | colmux | 2:1 nfet column mux onto dl/dlb |
-| xdpre | precharge | data-line precharge (same block) |
-| xdrv | write_driver | split driver; `full` from the bench until blocks/detector exists |
+| xcol | column | 2 columns x 128 rows, precharge/EQ, mux, data-line precharge, split driver (blocks/column) |
+| xdet | detector | VCON-strobed supply detector; its `detout` drives the column's `full` |
 
-The bitline load is made only of bitcells (no ideal C); the schematic view has no wire C
-(tb_cbl: 53.9 fF per bitline at 3.3 V tt, 49.8 fF of it the 128 cells).
+| pin | dir | function |
+|---|---|---|
+| vcon | in | detector strobe: LOW = sense, HIGH = idle with the decision latched |
+| detout | out | the latched decision (HIGH = supply below trip = full drive); brought out for observation |
+| others | | as blocks/column (minus `full`, which is internal: net detout) |
+
+Inside the slice, hierarchical names are xs.xcol.xcell0.q etc. (one level deeper than in column).
 
 Files
-* `gen_sch.py` — writes the .sch/.sym of bitcell, precharge, colmux, write_driver, slice
-  from one SIZES table (rerun after changing a size, then `make netlist`).
-* `tb_write_time.spice` — figures t_write_full, t_write_half (we 50 % → q = qb).
-* `tb_energy.spice` — figures e_write_full, e_write_half (J per write cycle from vcc);
-  NaN (fails) if the write fails, the half-selected cell flips or the unselected rows flip.
-* `tb_cbl.spice` — figures c_bl, c_bl_cells (F).
-* `explore.py` — design-space sweep through nudrel.runner; tables in docs/ha_writepath.md.
+* `gen_sch.py` — writes the .sch/.sym of bitcell, precharge, colmux, write_driver, column,
+  slice from one SIZES table (rerun after changing a size, then `make netlist`).
+  The detector's .sch/.sym are drawn separately (blocks/detector); gen_sch only places its symbol.
+* `tb_write_decided.spice` (`* dut: slice`) — the real write: vcon strobes low 0.2–2.2 µs,
+  detector latches, then the worst-pattern write at 2.5 µs. Figures `write_time`
+  (WE 50 % at the driver input → q = qb, as tb_write_time; this is the spec's write_time)
+  and `drive_full` (1 = latched detout high = full drive).
+* `explore.py` — design-space sweep of the column through nudrel.runner; tables in docs/ha_writepath.md.
 
-When the detector exists: instantiate `detector/detector.sym` (vcc vss vcon detout) and
-connect detout to the driver's `full` (detout high = low supply = full drive).
+The forced-drive benches (t_write_full/half, e_write_full/half, c_bl) are in blocks/column.
+
+Schematic results (45 PVT points): write_time 0.35–0.64 ns (worst fs/70 °C/3.3 V, half drive);
+drive_full agrees with blocks/detector/tb_trip_strobed's decision at all 45 points; write_time
+within 0.7 % of the forced-drive bench's figure for the same drive.
