@@ -60,6 +60,7 @@ sim-short: venv netlist
 	$(NUDREL) sim --short
 
 check: venv
+	$(NUDREL) params
 	$(NUDREL) check
 
 check-short: venv
@@ -98,7 +99,7 @@ verilog: venv
 	$(NUDREL) vtiming
 	bash verilog/run.sh build/verilog
 
-test: venv
+test: venv pdk netlist
 	$(PY) -m pytest -q tests
 
 signoff: venv pdk

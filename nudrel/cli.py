@@ -65,7 +65,11 @@ def results_dir(short):
 def cmd_check(a):
     folder = results_dir(a.short)
     derived.main(a.view, folder)  # spec figures computed from bench figures, every check
-    compare.main(a.view, folder)  # model against the transistor view at the same points
+    pfile = params.PARAMS
+    if a.short:  # the short form derives the model from its own device and C_bl runs
+        pfile = params.derive(device_csv=folder / "schematic_device.csv",
+                              cbl_csv=folder / "schematic_cbl.csv", out=folder / "params.json")
+    compare.main(a.view, folder, pfile)  # model against the transistor view, same points
     return check.main(["--view", a.view, "--results", str(folder)])
 
 
@@ -200,7 +204,7 @@ def main(argv=None):
     try:
         return a.fn(a)
     except (SetupError, runner.SimulationError, netlist.NetlistError, spec.SpecError, params.StaleParams,
-            FileNotFoundError, KeyError, _pex_errors()) as e:
+            FileNotFoundError, KeyError, *_pex_errors()) as e:
         print(f"nudrel {a.cmd}: ERROR: {e}", file=sys.stderr)
         return 1
 

@@ -25,8 +25,8 @@ def compute(df: pd.DataFrame, model: Model, view="schematic") -> pd.DataFrame:
     return results.frame(rows)
 
 
-def main(view="schematic", folder=results.RESULTS):
-    model = Model(params.load())  # raises StaleParams if its inputs changed since derivation
+def main(view="schematic", folder=results.RESULTS, params_file=params.PARAMS):
+    model = Model(params.load(params_file))  # raises StaleParams if its inputs changed since derivation
     df = results.read_all(folder)
     out = compute(df[df["bench"] != "compare"], model, view)
     results.write(out, f"{view}_compare", folder)

@@ -175,19 +175,24 @@ def model_load_time() -> float:
 
 
 def run_bench(bench: str, deck: Path, points, view="schematic", mc_runs=0, mc_seed=1,
-              quiet=False, name=None, folder=None):
-    """Run a bench over points; write <folder>/<name>.csv (build/results); return the frame."""
+              quiet=False, name=None, folder=None, netlists=None, workdir=None):
+    """Run a bench over points; write <folder>/<name>.csv (build/results); return the frame.
+
+    netlists: optional {block: path} that replaces netlist_path(block, view) for those DUT
+    blocks (a scratch or faulted copy); workdir: optional run folder in place of
+    build/sim/<view>/<bench> (so scratch runs never overwrite the real ones).
+    """
     figures, dut = header(deck)
     incs = []
     for b in dut:
-        p = netlist_path(b, view)
+        p = Path((netlists or {}).get(b) or netlist_path(b, view))
         if not p.is_file():
             raise SimulationError(f"bench {bench}: netlist of '{b}' ({view}) missing: {p} "
                                   f"(run 'make netlist' or 'make pex' first)")
         incs.append(f".include {p}")
     includes = "\n".join(incs)
     todo = jobs_for(bench, deck, points, mc_runs, mc_seed)
-    workdir = BUILD / "sim" / view / bench
+    workdir = Path(workdir) if workdir else BUILD / "sim" / view / bench
     rows, t0, done = [], time.time(), 0
     with ThreadPoolExecutor(max_workers=jobs()) as pool:
         futs = {pool.submit(run_job, j, figures, includes, workdir, view): j for j in todo}
