@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {write-path column: 2 columns x 128 rows (127 off cells xrows[126:0] + accessed cell)} 0 -60 0 0 0.3 0.3 {}
+T {write-path column: 2 columns x 128 rows (127 off cells as m=127 + accessed cell)} 0 -60 0 0 0.3 0.3 {}
 C {bitcell/bitcell.sym} 200 -200 0 0 {name=xcell0 }
 N 280 -230 310 -230 {lab=bl0}
 C {devices/lab_pin.sym} 310 -230 0 1 {name=l1 sig_type=std_logic lab=bl0}
@@ -16,7 +16,7 @@ N 280 -190 310 -190 {lab=vcc}
 C {devices/lab_pin.sym} 310 -190 0 1 {name=l4 sig_type=std_logic lab=vcc}
 N 280 -170 310 -170 {lab=vss}
 C {devices/lab_pin.sym} 310 -170 0 1 {name=l5 sig_type=std_logic lab=vss}
-C {bitcell/bitcell.sym} 460 -200 0 0 {name=xrows0[126:0] }
+C {bitcell/bitcell.sym} 460 -200 0 0 {name=xrows0 m=127}
 N 540 -230 570 -230 {lab=bl0}
 C {devices/lab_pin.sym} 570 -230 0 1 {name=l6 sig_type=std_logic lab=bl0}
 N 540 -210 570 -210 {lab=blb0}
@@ -47,7 +47,7 @@ N 1060 -190 1090 -190 {lab=vcc}
 C {devices/lab_pin.sym} 1090 -190 0 1 {name=l18 sig_type=std_logic lab=vcc}
 N 1060 -170 1090 -170 {lab=vss}
 C {devices/lab_pin.sym} 1090 -170 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {bitcell/bitcell.sym} 1240 -200 0 0 {name=xrows1[126:0] }
+C {bitcell/bitcell.sym} 1240 -200 0 0 {name=xrows1 m=127}
 N 1320 -230 1350 -230 {lab=bl1}
 C {devices/lab_pin.sym} 1350 -230 0 1 {name=l20 sig_type=std_logic lab=bl1}
 N 1320 -210 1350 -210 {lab=blb1}

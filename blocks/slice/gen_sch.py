@@ -227,14 +227,12 @@ def build(z=None, root=None):
                        ("we", "in"), ("full", "in"),
                        ("bl0", "inout"), ("blb0", "inout"), ("bl1", "inout"), ("blb1", "inout"),
                        ("dl", "inout"), ("dlb", "inout")],
-            "write-path column: 2 columns x 128 rows (127 off cells xrows[126:0] + accessed cell)")
+            "write-path column: 2 columns x 128 rows (127 off cells as m=127 + accessed cell)")
     for c in (0, 1):
         s.inst(f"xcell{c}", "bitcell", {"bl": f"bl{c}", "blb": f"blb{c}", "wl": "wl",
                                         "vcc": "vcc", "vss": "vss"})
-        # the other rows: rows_off real instances (bus notation xrows<c>[n-1:0]), each with
-        # its own q/qb as in the layout (LVS matches them one to one), wordline tied to vss
-        s.inst(f"xrows{c}[{z['rows_off'] - 1}:0]", "bitcell",
-               {"bl": f"bl{c}", "blb": f"blb{c}", "wl": "vss", "vcc": "vcc", "vss": "vss"})
+        s.inst(f"xrows{c}", "bitcell", {"bl": f"bl{c}", "blb": f"blb{c}", "wl": "vss",
+                                        "vcc": "vcc", "vss": "vss"}, f"m={z['rows_off']}")
         s.inst(f"xpre{c}", "precharge", {"bl": f"bl{c}", "blb": f"blb{c}", "pcb": "pcb",
                                          "vcc": "vcc"})
     s.inst("xmux", "colmux", {"bl0": "bl0", "blb0": "blb0", "bl1": "bl1", "blb1": "blb1",
