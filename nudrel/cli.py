@@ -84,7 +84,8 @@ def cmd_pex(a):
 
 
 def cmd_datasheet(a):
-    derived.main("schematic")
+    for view in ("schematic", "pex"):
+        derived.main(view)
     print(f"datasheet: wrote {datasheet.main().relative_to(REPO)}")
     return 0
 
@@ -135,37 +136,54 @@ def cmd_vtiming(a):
 
 
 def cmd_signoff(a):
-    steps, status = [], 0
-    for name, fn, args in (("netlist", cmd_netlist, a), ("sim", cmd_sim, argparse.Namespace(
-            bench=None, short=False, view="schematic")), ("params", cmd_params, a)):
+    """Every step of the sign-off in order; each failure is named, none is skipped."""
+    from . import physical
+    laid = [p.parent.name for p in sorted((REPO / "blocks").glob("*/layout.tcl"))]
+    sch = argparse.Namespace(bench=None, short=False, view="schematic")
+    steps = [
+        ("netlist", lambda: cmd_netlist(a)),
+        ("sim", lambda: cmd_sim(sch)),
+        ("params", lambda: cmd_params(a)),
+        ("vtiming", lambda: cmd_vtiming(a)),
+        ("verilog", lambda: subprocess.run(["bash", "verilog/run.sh", "build/verilog"],
+                                           cwd=REPO).returncode),
+        ("check", lambda: cmd_check(argparse.Namespace(view="schematic", short=False))),
+        ("gds", lambda: physical.main(["gds"] + laid)),
+        ("drc", lambda: physical.main(["drc"] + laid)),
+        ("lvs", lambda: physical.main(["lvs"] + laid)),
+        ("pitch", lambda: physical.main(["pitch"])),
+        ("pex", lambda: cmd_pex(argparse.Namespace(rc=False, block=None))),
+        ("sim-pex", lambda: cmd_sim(argparse.Namespace(bench=None, short=False, view="pex"))),
+        ("check-pex", lambda: cmd_check(argparse.Namespace(view="pex", short=False))),
+        ("datasheet", lambda: cmd_datasheet(a)),
+    ]
+    done, status = [], 0
+    for name, fn in steps:
         print(f"\n=== signoff: {name} ===", flush=True)
-        try:
-            rc = fn(args)
-        except Exception as e:  # report every failed step by name, never skip silently
-            print(f"signoff: {name} FAILED: {e}")
-            rc = 1
-        steps.append((name, rc))
-        status |= rc
-    for name, fn in (("vtiming", lambda: cmd_vtiming(a)),
-                     ("verilog", lambda: subprocess.run(["bash", "verilog/run.sh", "build/verilog"],
-                                                        cwd=REPO).returncode),
-                     ("check", lambda: cmd_check(argparse.Namespace(view="schematic", short=False))),
-                     ("datasheet", lambda: cmd_datasheet(a))):
-        print(f"\n=== signoff: {name} ===", flush=True)
+        t0 = time.time()
         try:
             rc = fn()
-        except Exception as e:
-            print(f"signoff: {name} FAILED: {e}")
+        except Exception as e:  # report every failed step by name, never skip silently
+            print(f"signoff: {name} FAILED: {type(e).__name__}: {e}")
             rc = 1
-        steps.append((name, rc))
-        status |= rc
+        done.append((name, rc, time.time() - t0))
+        status |= 1 if rc else 0
     print("\n=== signoff summary ===")
-    for n, rc in steps:
-        print(f"  {n:<10} {'ok' if rc == 0 else 'FAILED'}")
-    for n in ("layout (make gds)", "DRC", "LVS", "extraction / re-simulation"):
-        print(f"  {n:<10} NOT THERE YET")
+    for n, rc, dt in done:
+        print(f"  {n:<10} {'ok' if rc == 0 else 'FAILED':<7} {dt:6.0f} s")
+    print(f"  laid out: {', '.join(laid)}")
+    missing = [b for b in netlist.BLOCKS if b not in laid]
+    if missing:
+        print(f"  not laid out yet: {', '.join(missing)} (their extracted view uses the schematic)")
     print("signoff: " + ("PASS" if status == 0 else "NOT SIGNED OFF"))
     return 1 if status else 0
+
+
+def cmd_faults(a):
+    """Planted faults (build/faults/<name>/): each must be caught by the check named for it."""
+    from . import faults
+    names = a.name or ([f.name for f in faults.FAULTS if f.fast] if a.fast else None)
+    return faults.main(names, workers=a.workers)
 
 
 def _pex_errors():
@@ -196,6 +214,11 @@ def main(argv=None):
     sub.add_parser("waves").set_defaults(fn=cmd_waves)
     sub.add_parser("bench").set_defaults(fn=cmd_bench)
     sub.add_parser("hand-analysis").set_defaults(fn=cmd_hand)
+    f = sub.add_parser("faults", help="plant faults in scratch copies; each must be caught")
+    f.add_argument("name", nargs="*", help="only these faults (default: all)")
+    f.add_argument("--fast", action="store_true", help="only the fast subset (no write sims)")
+    f.add_argument("--workers", type=int, default=4, help="faults planted in parallel")
+    f.set_defaults(fn=cmd_faults)
     c = sub.add_parser("check")
     c.add_argument("--view", default="schematic", choices=["schematic", "pex"])
     c.add_argument("--short", action="store_true", help="hold the short form's results")
