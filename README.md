@@ -28,10 +28,16 @@ Nothing else needs setting up; `PDK_ROOT` must point at the folder holding `sky1
 |---|---|
 | `make netlist` | xschem netlists of every block (simulation and LVS views) into `build/` |
 | `make devices` | characterises both g5v0d10v5 devices at 15 corner/temperature points |
-| `make params` | derives the behavioural model's parameters from simulation (`build/model/params.json`) |
-| `make sim` / `make sim-short` | every bench over 45 PVT points + Monte Carlo / the short form |
-| `make check` | holds every figure against `spec/spec.csv`, brief's figure beside each limit |
-| `make datasheet` | regenerates `docs/datasheet.md` and its plots from the results |
+| `make sim` / `make sim-short` | every bench over 45 PVT points + Monte Carlo / the short form (`build/results_short/`) |
+| `make params` | derives the behavioural model's parameters from simulation (`build/model/params.json`; records the SHA-256 of what it came from, so a stale set is refused) |
+| `make check` / `make check-short` | holds every figure against `spec/spec.csv`, brief's figure beside each limit; exit 1 on any FAIL or missing row |
+| `make gds drc lvs pex` | physical steps of every laid-out block (`blocks/*/layout.tcl`); one verdict line per block; `make -C blocks/<block> drc` for one |
+| `make pitch` | detector and driver widths against two bitcell widths, from the GDS |
+| `make sim-pex` / `make check-pex` | the same benches on the extracted view, held against the same rows |
+| `make datasheet` | regenerates `docs/datasheet.md` and its plots (schematic and extracted side by side) |
+| `make hand-analysis` | regenerates `docs/hand-analysis.md` from the results |
+| `make bench` | times the full PVT run: wall time, ngspice processes, simulation/model-load ratio |
+| `make faults` | plants each known fault in a scratch copy and shows the check that catches it |
 | `make verilog` | behavioural Verilog slice in Icarus Verilog: PASS or FAIL |
 | `make model-doc` | regenerates `docs/model.md` (equation (1-1) and the paper's worked example) |
 | `make references` | copies `../shared/references/` into `docs/references/` |
@@ -41,8 +47,9 @@ Nothing else needs setting up; `PDK_ROOT` must point at the folder holding `sky1
     blocks/<block>/    schematic (.sch), symbol (.sym), benches (tb_*.spice), README with pins
                        bitcell, precharge, colmux, write_driver, detector, column, slice; devices/ holds
                        the device-characterisation benches
-    nudrel/            Python glue in layers: results/spec/tools at the bottom; runner, netlist,
-                       model, params above; check, datasheet above those; cli on top
+    nudrel/            Python glue in layers: results, spec, tools at the bottom; runner, netlist,
+                       physical, pex_view, model, params above; derived, compare, check, datasheet,
+                       hand, faults above those; cli on top
     spec/spec.csv      the specification table (brief's figure beside every limit)
     verilog/           behavioural Verilog of the slice and its Icarus testbench
     docs/              hand analysis, model, datasheet, references
