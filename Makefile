@@ -9,7 +9,7 @@ NUDREL  := $(PY) -m nudrel.cli
 
 .PHONY: help venv references netlist devices params model-doc hand-analysis sim sim-short check \
         datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch \
-        sim-pex check-pex
+        sim-pex check-pex faults
 
 help:
 	@echo "make signoff    -- the main job: everything that exists, held against spec/spec.csv"
@@ -25,6 +25,7 @@ help:
 	@echo "make pitch      -- detector and driver widths against two bitcells (GDS bounding boxes)"
 	@echo "make check      -- every spec row: worst case, limit, brief figure, margin, PASS/FAIL"
 	@echo "make bench      -- time the full PVT run: wall time, processes, simulation/model-load ratio"
+	@echo "make faults     -- planted faults in scratch copies (build/faults/): each check must catch its own"
 	@echo "make verilog    -- behavioural Verilog slice test in Icarus"
 	@echo "make hand-analysis -- regenerate docs/hand-analysis.md from the results"
 	@echo "make references -- copy ../shared/references into docs/references"
@@ -88,6 +89,11 @@ check-pex: venv
 pitch: venv
 	$(PHYS) gds bitcell write_driver detector
 	$(PHYS) pitch
+
+# planted faults: a copy of a layout, netlist or params file is broken under build/faults/<name>/
+# and the check that should catch it must fail (one line per fault; exit 1 on any miss)
+faults: venv netlist
+	$(NUDREL) faults
 
 model-doc: venv
 	$(NUDREL) model-doc

@@ -24,8 +24,9 @@ Faults (the PVT points are where each fault shows, to keep the run short):
   b_halfB_enable_open     half B's clocked-inverter enables (enbb, enb at its output pfet /
                           nfet gates) disconnected and tied off (vcc / vss) in copies of the
                           column and slice netlists: half B never drives.
-  c_halfA_doubled         half A's output stack widths doubled in a copy of the column netlist.
-  d_stale_params          params derived from a scratch column netlist, then 127 -> 255
+  c_halfA_doubled         half A (output stack and its enable predriver) at twice its width in
+                          a copy of the column netlist: the half drive is as strong as the full.
+  d_stale_params          params derived from a scratch column netlist, then 128 more
                           unaccessed rows on bitline 0: params.load must raise StaleParams.
   d_edited_cd             a params file whose C_D (c_bl, c_bl_char, c_dl) was doubled by
                           hand; its input hashes are untouched (the files it was derived
@@ -39,7 +40,6 @@ import json
 import math
 import re
 import shutil
-import subprocess
 import sys
 import time
 import traceback
@@ -130,9 +130,9 @@ def _property_lines(report: Path) -> str:
         return ""
     lines = Path(report).read_text().splitlines()
     for i, l in enumerate(lines):
-        if "property" in l.lower() and "mismatch" in l.lower():
-            chunk = " ".join(x.strip() for x in lines[max(0, i - 2):i + 3] if x.strip())
-            return re.sub(r"\s+", " ", chunk)[:200]
+        if "with property errors" in l:
+            chunk = " ".join(x.strip() for x in lines[i + 1:i + 3] if x.strip())
+            return "netgen: " + re.sub(r"\s+", " ", chunk)[:200]
     return ""
 
 
@@ -255,7 +255,9 @@ def _double_w(m):
     return f"{m.group(1)}{float(m.group(2)) * 2:g}"
 
 
-C_EDITS = [(r"^(XMA_\w+\s[^\n]*?\bW=)([0-9.]+)", _double_w, 8)]   # half A output stack x2
+# half A sized to the full driver: its 8 output-stack devices (XMA_*) and its enable
+# predriver (XMEA1_*, XMEA2_*) at twice their width, half B untouched
+C_EDITS = [(r"^(XM(?:A_\w+|EA\d_\w)\s[^\n]*?\bW=)([0-9.]+)", _double_w, 12)]
 
 
 def driver_fault(d: Path, edits, benches):
@@ -298,11 +300,17 @@ def fault_b(d: Path):
 
 
 def fault_c(d: Path):
-    driver_fault(d, C_EDITS, [("energy", [("tt", 27.0, 3.6), ("ss", 70.0, 3.6)])])
+    # fs/0 C is where the clean design's saving is smallest (17.2 %), ss/70 C the spec corner
+    pts = [("fs", 0.0, 3.6), ("ss", 70.0, 3.6)]
+    driver_fault(d, C_EDITS, [("energy", pts)])
     det = spec_detection(d / "results", "schematic", ids={"energy_saving"})
-    c0 = _clean_value("energy_saving", "ss", 70.0, 3.6)
-    if c0 is not None:
-        det.evidence += f"; clean design {c0:.1f} % at ss 70C 3.6V"
+    df = results.read_all(d / "results")
+    for c, t, v in pts:
+        eh = df[(df.figure == "e_write_half") & (df.corner == c) & (df.temp == t)].value.iloc[0]
+        c0 = _clean_value("e_write_half", c, t, v)
+        s0 = _clean_value("energy_saving", c, t, v)
+        det.evidence += (f"; {c}/{t:g}C 3.6 V half-drive energy {eh*1e12:.3f} pJ"
+                         + (f" (clean {c0*1e12:.3f} pJ, saving {s0:.1f} %)" if c0 and s0 else ""))
     return [det]
 
 
@@ -323,13 +331,18 @@ def fault_d_stale(d: Path):
     cbl = d / "none_cbl.csv"   # no C_bl characterisation: the netlist sum alone
     p = params.derive(device_csv=dev, netlist=net, out=d / "params.json", cbl_csv=cbl)
     params.load(p)             # fresh: must load
-    net.write_text(edit(net.read_text(), "xrows0 bl0 blb0 vss vcc vss bitcell m=127",
-                        "xrows0 bl0 blb0 vss vcc vss bitcell m=255"))
+    # 128 more unaccessed rows on bitline 0 (whatever form the other 127 rows take)
+    net.write_text(edit(net.read_text(), r"^(xcell0 bl0 blb0 wl vcc vss bitcell\b[^\n]*)$",
+                        r"\1\nxfault_rows bl0 blb0 vss vcc vss bitcell m=128", regex=True))
     try:
         params.load(p)
     except params.StaleParams as e:
+        c0 = json.loads(p.read_text())["design"]["c_bl"]
+        c1 = json.loads(params.derive(device_csv=dev, netlist=net, out=d / "params_rederived.json",
+                                      cbl_csv=cbl).read_text())["design"]["c_bl"]
         return [Detection("params.load StaleParams", True,
-                          "after 127 -> 255 rows on bl0: " + str(e).split(": ", 1)[-1][:160])]
+                          f"after 128 more rows on bl0 (re-derived c_bl {c0*1e15:.0f} -> "
+                          f"{c1*1e15:.0f} fF): " + str(e).split(": ", 1)[-1][:200])]
     return [Detection("params.load StaleParams", False, "the edited netlist loaded as fresh")]
 
 
