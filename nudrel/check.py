@@ -51,8 +51,9 @@ def evaluate(rows, df, view="schematic"):
             rec["worst"] = vals.loc[idx]
             rec["margin"] = best[0]
             rec["min"], rec["max"] = vals.min(), vals.max()
-            where = "layout" if w["view"] == "layout" else f"{w['corner']} {w['temp']:g}C"
-            if not math.isnan(w["vcc"]) and w["view"] != "layout":
+            # figures without a PVT point (layout, netlist structure) are placed by their view
+            where = w["view"] if w["corner"] == "-" else f"{w['corner']} {w['temp']:g}C"
+            if not math.isnan(w["vcc"]) and w["corner"] != "-":
                 where += f" {w['vcc']:g}V"
             if w["run"] >= 0:
                 where += f" run{int(w['run'])}"

@@ -65,6 +65,10 @@ def results_dir(short):
 def cmd_check(a):
     folder = results_dir(a.short)
     derived.main(a.view, folder)  # spec figures computed from bench figures, every check
+    from . import structure  # the driver's two halves, read from the view's netlist
+    drv = (BUILD / "netlist_lvs" / "write_driver.spice" if a.view == "schematic"
+           else BUILD / "pex" / "write_driver_pex.spice")
+    results.write(structure.frame(drv, a.view), f"{a.view}_structure", folder)
     pfile = params.PARAMS
     if a.short:  # the short form derives the model from its own device and C_bl runs
         pfile = params.derive(device_csv=folder / "schematic_device.csv",

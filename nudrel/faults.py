@@ -49,7 +49,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import check, compare, derived, netlist, params, physical, results, runner, spec
+from . import structure, check, compare, derived, netlist, params, physical, results, runner, spec
 from .model import Model
 from .tools import BUILD, REPO
 
@@ -303,7 +303,9 @@ def fault_c(d: Path):
     # fs/0 C is where the clean design's saving is smallest (17.2 %), ss/70 C the spec corner
     pts = [("fs", 0.0, 3.6), ("ss", 70.0, 3.6)]
     driver_fault(d, C_EDITS, [("energy", pts)])
-    det = spec_detection(d / "results", "schematic", ids={"energy_saving"})
+    results.write(structure.frame(d / "column.spice", "schematic", "write_driver"),
+                  "schematic_structure", d / "results")
+    det = spec_detection(d / "results", "schematic", ids={"energy_saving", "half_ratio"})
     df = results.read_all(d / "results")
     for c, t, v in pts:
         eh = df[(df.figure == "e_write_half") & (df.corner == c) & (df.temp == t)].value.iloc[0]

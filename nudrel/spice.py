@@ -62,7 +62,8 @@ def flatten(top, subs, prefix="", nets=None, mult=1.0):
         return nets.get(n, prefix + n)
 
     for line in sub["body"]:
-        tok = re.sub(r"\s*=\s*", "=", line).split()
+        # quoted expressions (xschem's simulation ad/as/pd/ps) may hold spaces: blank them
+        tok = re.sub(r"\s*=\s*", "=", re.sub(r"'[^']*'", "0", line)).split()
         if not tok[0].lower().startswith("x"):
             continue
         pos = [t for t in tok[1:] if "=" not in t]
