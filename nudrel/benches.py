@@ -20,6 +20,7 @@ class Bench:
     mc_runs_short: int = 0
     mc_seed: int = 1
     fixed: list = field(default_factory=list)   # a bench that runs at these points only
+    all_vccs: bool = False  # every supply at each corner/temp it runs (a fit over supply)
 
     @property
     def path(self):
@@ -31,6 +32,8 @@ class Bench:
         if self.sweep == "mc":
             return self.mc_points[:1] if short else self.mc_points
         pts = SHORT if short else [(c, t, v) for c in CORNERS for t in TEMPS for v in VCCS]
+        if self.all_vccs:
+            pts = sorted({(c, t, v) for c, t, _ in pts for v in VCCS})
         if self.sweep == "pt":
             # one process per corner/temp; the supply is swept inside the deck
             pts = sorted({(c, t, 3.3) for c, t, _ in pts})
@@ -41,7 +44,7 @@ class Bench:
 
 
 BENCHES = [
-    Bench("device", "blocks/devices/tb_device.spice"),
+    Bench("device", "blocks/devices/tb_device.spice", all_vccs=True),
     Bench("cbl", "blocks/column/tb_cbl.spice", fixed=[("tt", 27.0, 3.3)]),
     Bench("write_time", "blocks/column/tb_write_time.spice"),
     Bench("energy", "blocks/column/tb_energy.spice"),
