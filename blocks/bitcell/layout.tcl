@@ -16,7 +16,8 @@
 #           B (mvndiff, W 0.6):                blb | PG2 | qb
 #   y 0     p-tap + vss met1 rail, centred on the edge (shared with the mirrored row below)
 #   q strap: li, left column; qb strap: li, right column.
-#   bl, blb, vss: vertical met2 (bl x 0.665, blb x 1.42, vss x 1.835); vcc, vss: met1 rails.
+#   bl, blb: vertical met2, 0.14 wide (bl x 0.665, blb x 1.42), the only met2 in the cell;
+#   vss: met1 rails plus a vertical met1 (x 1.85-2.11, merges with a mirrored neighbour's) from the PD source strap; vcc: met1 rail.
 # Array: mirror rows about y=0 / y=5.23; columns step 2.11 (plain or mirrored).
 # nwell (and the generated hvi) reach past the pitch box: neighbours overlap the same layer.
 # Assemble arrays in Magic (getcell) so its GDS writer adds the nsdm/psdm/hvntm fix-ups at cell
@@ -97,27 +98,29 @@ if {[catch {
     # ---- metal1 ----
     r metal1 0 -0.16 $W 0.16
     r metal1 0 5.07 $W 5.39
-    r metal1 0.91 3.155 1.995 3.415
+    r metal1 0.91 3.155 2.11 3.415
     r metal1 0.505 1.605 1.2 1.865
     r metal1 0.91 0.705 1.58 0.965
+    # vss: vertical met1 from the PD source strap down into the vss rail (no met2 next to blb)
+    r metal1 1.85 0 2.11 3.415
 
     # ---- via1 (drawn 0.26) ----
-    r via1 1.705 3.155 1.965 3.415
     r via1 0.535 1.605 0.795 1.865
     r via1 1.29 0.705 1.55 0.965
-    r via1 1.705 -0.13 1.965 0.13
 
     # ---- metal2 ----
-    r metal2 0.535 0 0.795 $H
-    r metal2 1.29 0 1.55 $H
-    r metal2 1.705 -0.16 1.965 3.445
+    # bl / blb: minimum-width (0.14) lines centred on x 0.665 / 1.42, 0.26 pads only at the via1s
+    r metal2 0.595 0 0.735 $H
+    r metal2 1.35 0 1.49 $H
+    r metal2 0.535 1.575 0.795 1.895
+    r metal2 1.29 0.675 1.55 0.995
 
     # ---- nwell ----
     r nwell -0.18 4.125 2.29 5.645
 
     # ---- pins, schematic order: bl blb wl vcc vss ----
-    pin bl metal2 0.535 4.88 0.795 5.08 1 signal
-    pin blb metal2 1.29 4.88 1.55 5.08 2 signal
+    pin bl metal2 0.595 4.88 0.735 5.08 1 signal
+    pin blb metal2 1.35 4.88 1.49 5.08 2 signal
     pin wl poly 0.0 1.21 0.3 1.36 3 signal
     pin vcc metal1 0.0 5.07 0.3 5.39 4 power
     pin vss metal1 0.0 -0.16 0.3 0.16 5 ground
