@@ -1,0 +1,2 @@
+# precharge: physical sign-off steps (gds drc lvs pex pex-rc png bbox signoff)
+include ../block.mk

@@ -1,0 +1,237 @@
+# Nudrel write-path slice, assembled in Magic from the laid-out blocks (GDS implant fix-ups at
+# the cell seams come from Magic's writer).  Width 4.22 um = column-pair pitch (two bitcells).
+#
+# Batch:  magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout.tcl
+# Output: build/gds/slice.gds (and build/mag/*.mag); env NUDREL_OUT overrides build/.
+# First reruns blocks/{bitcell,precharge,colmux,write_driver,detector}/layout.tcl into build/mag.
+#
+# Stack, bottom (y = 0) to top (schematic instance in brackets):
+#   detector (xdet)              0      .. 19.04   top vss rail; 0.8 um gap, vss met2 bridge
+#   write_driver (xdrv)          19.84  .. 64.97
+#   precharge on dl/dlb (xdpre)  65.77  .. 72.82   x 0..2.11 (dl / dlb tracks = bitcell bl / blb x)
+#   colmux (xmux)                73.62  .. 83.37   its top vss rail = row 0's bottom rail
+#   array: 128 rows x 2 bitcells 83.37  .. 752.81  rows mirrored in pairs (rowpair cells)
+#          row 0 = accessed row (xcell0 / xcell1, wordline = pin wl);
+#          rows 1..127 (xrows0 / xrows1) wordline tied to vss in the cell row_off:
+#          poly stub + poly contact + li + mcon onto the row's own vss rail (left corner)
+#   precharge x2 (xpre0, xpre1)  753.61 .. 760.66  x 0 and 2.11
+# Gaps at the seams: thick-oxide (hvi) regions of neighbouring blocks either overlap
+# (detector/driver, 0.8) or keep hvi.2a's 0.7 um (driver/xdpre, array/precharge, 0.8 each).
+# Straps on met3 / met4 (no block uses either):
+#   vcc  x 1.835: every col-0 vcc rail of the array (via1 + met2 patch + via2), both precharge
+#        rails; jogs to the driver's vcc met2 strap (x 0.665) and down at x 3.5 to the detector's
+#        vcc met2 strap
+#   vss  x 4.09: the col-1 bitcell's vertical vss met1 in every row, the driver's vss met2 strap
+#        (the detector's vss strap joins the driver's through a met2 bridge in the gap)
+#   pcb  met4 x 3.945 (over the vss strap, away from the bitlines): xdpre's pcb line (extended right,
+#        via stack at x 2.77, met4 jog) up to the top precharges' pcb line (via stack at x 3.945)
+#   full x 2.62 / 1.1: detector detout track -> driver 'full' pad (met1 jog, via1/via2 at x 1.1)
+
+set out [expr {[info exists env(NUDREL_OUT)] ? $env(NUDREL_OUT) : [file normalize "[file dirname [file normalize [info script]]]/../../build"]}]
+set blocks [file normalize "[file dirname [file normalize [info script]]]/.."]
+file mkdir $out/gds $out/mag
+
+proc g5 {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc r {layer x1 y1 x2 y2} {
+    box values [g5 $x1]um [g5 $y1]um [g5 $x2]um [g5 $y2]um
+    paint $layer
+}
+proc pin {name layer x1 y1 x2 y2 idx use} {
+    box values [g5 $x1]um [g5 $y1]um [g5 $x2]um [g5 $y2]um
+    label $name c $layer
+    port make $idx
+    port class inout
+    if {$use ne ""} { port use $use }
+}
+proc v1 {x y} { r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] }
+# met2 landing patch + via2 (met3 above must cover x +-0.17, y +-0.17)
+proc v2 {x y} {
+    r metal2 [expr {$x - 0.145}] [expr {$y - 0.3}] [expr {$x + 0.145}] [expr {$y + 0.3}]
+    r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+# met3 pad + via3 (met4 above must cover x +-0.165, y +-0.165)
+proc v3 {x y} {
+    r metal3 [expr {$x - 0.17}] [expr {$y - 0.36}] [expr {$x + 0.17}] [expr {$y + 0.36}]
+    r via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+proc m4v {x y1 y2} { r metal4 [expr {$x - 0.17}] [expr {$y1 - 0.17}] [expr {$x + 0.17}] [expr {$y2 + 0.17}] }
+proc m4h {x1 x2 y} { r metal4 [expr {$x1 - 0.17}] [expr {$y - 0.17}] [expr {$x2 + 0.17}] [expr {$y + 0.17}] }
+proc m3v {x y1 y2} { r metal3 [expr {$x - 0.17}] [expr {$y1 - 0.17}] [expr {$x + 0.17}] [expr {$y2 + 0.17}] }
+proc m3h {x1 x2 y} { r metal3 [expr {$x1 - 0.17}] [expr {$y - 0.17}] [expr {$x2 + 0.17}] [expr {$y + 0.17}] }
+# place cell at (x, y) [um]; flip = mirror about its own horizontal centre line of height h
+proc place {cell x y {flip 0} {h 0}} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    if {$flip} {
+        upsidedown
+        lassign [box values] bx0 by0 bx1 by1
+        set d [expr {(2.0 * $y + $h) - ($by0 + $by1) / 200.0}]
+        if {$d > 0} { move up [g5 $d]um } elseif {$d < 0} { move down [g5 [expr {-$d}]]um }
+    }
+}
+
+if {[catch {
+    # ---------------------------------------------------------------- sub-blocks
+    set rc "$::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc"
+    foreach b {bitcell precharge colmux write_driver detector} {
+        set log [exec env NUDREL_OUT=$out magic -dnull -noconsole -rcfile $rc $blocks/$b/layout.tcl 2>@1]
+        if {[string first "LAYOUT-OK" $log] < 0} { error "sub-block $b failed: [string range $log end-600 end]" }
+    }
+    drc off
+    path search ""
+    path search $out/mag
+    cd $out/mag
+    # cells built here start empty (load -force would read an earlier run's .mag)
+    foreach c {row_on row_off pair_on pair_off slice} { file delete -force $out/mag/$c.mag }
+
+    set W 4.22
+    set HC 5.23
+    # ---------------------------------------------------------------- row cells
+    load row_on -force
+    place bitcell 0 0
+    place bitcell 2.11 0
+    property FIXED_BBOX [list 0 0 422 523]
+    save row_on
+    load row_off -force
+    place bitcell 0 0
+    place bitcell 2.11 0
+    # wordline tie (left bitcell, bottom-left corner): poly stub down from the wl poly,
+    # poly contact, li down onto the row's vss rail, mcon to the met1 rail
+    r poly 0.30 0.52 0.57 1.25
+    r pc 0.35 0.60 0.52 0.77
+    r li 0.35 -0.085 0.52 0.85
+    r mcon 0.35 -0.085 0.52 0.085
+    property FIXED_BBOX [list 0 0 422 523]
+    save row_off
+    foreach {pc r0} {pair_on row_on pair_off row_off} {
+        load $pc -force
+        place $r0 0 0
+        place row_off 0 $HC 1 $HC
+        property FIXED_BBOX [list 0 0 422 [expr {2 * 523}]]
+        save $pc
+    }
+
+    # ---------------------------------------------------------------- slice
+    load slice -force
+    set YD 0.0;    set HD 19.04
+    set YW [expr {$YD + $HD + 0.8}];   set HW 45.13
+    set YP [expr {$YW + $HW + 0.8}];   set HP 7.05
+    set YM [expr {$YP + $HP + 0.8}];   set HM 9.75
+    set YA [expr {$YM + $HM}]
+    set NR 128
+    set YT [expr {$YA + $NR * $HC}]
+    set YQ [expr {$YT + 0.8}]
+
+    place detector 0 $YD
+    place write_driver 0 $YW
+    place precharge 0 $YP
+    place colmux 0 $YM
+    place pair_on 0 $YA
+    for {set k 1} {$k < $NR / 2} {incr k} { place pair_off 0 [expr {$YA + 2 * $k * $HC}] }
+    place precharge 0 $YQ
+    place precharge 2.11 $YQ
+
+    # ------------------------------------------------ seams
+    # detector / driver: vss met2 straps bridged across the gap
+    r metal2 3.815 [expr {$YD + $HD}] 4.08 $YW
+    # driver -> xdpre (dl, dlb) and xdpre -> colmux (dl, dlb): met2 bridges
+    foreach x {0.665 1.42} {
+        r metal2 [expr {$x - 0.13}] [expr {$YW + $HW - 0.2}] [expr {$x + 0.13}] [expr {$YP + 0.2}]
+        r metal2 [expr {$x - 0.13}] [expr {$YP + $HP - 0.2}] [expr {$x + 0.13}] [expr {$YM + 0.2}]
+    }
+    # xdpre fills only the left half: carry its nwell across the pitch so that slices placed
+    # side by side merge their wells (HV nwell spacing nwell.8 is 2 um)
+    r nwell 2.2 [expr {$YP + 0.35}] 4.1 [expr {$YP + $HP + 0.42}]
+    # array top -> precharges: bitlines
+    foreach x {0.665 1.42 2.775 3.53} {
+        r metal2 [expr {$x - 0.13}] [expr {$YT - 0.2}] [expr {$x + 0.13}] [expr {$YQ + 0.2}]
+    }
+
+    # ------------------------------------------------ vss strap (met3 x 3.945)
+    # lands on the driver's vss met2 strap (x 3.945) and, in every row, on the col-1 bitcell's
+    # vertical vss met1 (cell x 1.85-2.11 = slice x 3.96-4.22) through via1 + met2 patch + via2
+    set XS 3.945
+    set XR 4.09
+    set ys0 [expr {$YW + 30.0}]
+    v2 $XS $ys0
+    m3h $XS $XR $ys0
+    set ylast $ys0
+    for {set rr 0} {$rr < $NR} {incr rr} {
+        set y0 [expr {$YA + $rr * $HC}]
+        set yl [expr {$rr % 2 ? $y0 + 3.7 : $y0 + 1.5}]
+        v1 $XR $yl; v2 $XR $yl
+        set ylast $yl
+    }
+    m3v $XR $ys0 $ylast
+
+    # ------------------------------------------------ vcc strap (met3 x 1.835)
+    set XV 1.835
+    set yv_det [expr {$YD + 13.0}]
+    set yv_drv [expr {$YW + 14.0}]
+    v2 3.5 $yv_det
+    m3v 3.5 $yv_det $yv_drv
+    v2 0.665 $yv_drv
+    m3h 0.665 3.5 $yv_drv
+    # xdpre top rail, array col-0 vcc rails, top precharge rail
+    set yv_top [expr {$YQ + $HP}]
+    foreach y [list [expr {$YP + $HP}] $yv_top] { v1 $XV $y; v2 $XV $y }
+    for {set k 0} {$k < $NR / 2} {incr k} {
+        set y [expr {$YA + (2 * $k + 1) * $HC}]
+        v1 $XV $y; v2 $XV $y
+    }
+    m3v $XV $yv_drv $yv_top
+
+    # ------------------------------------------------ pcb (met3 x 2.77)
+    set XP 2.77
+    set yp0 [expr {$YP + 0.335}]
+    set yp1 [expr {$YQ + 0.335}]
+    r metal1 2.0 [expr {$yp0 - 0.145}] [expr {$XP + 0.16}] [expr {$yp0 + 0.145}]
+    # on met4 over the vss strap: a met3 strap here would run over bl1 (18 fF of pcb coupling)
+    v1 $XP $yp0; v2 $XP $yp0; v3 $XP $yp0
+    v1 $XS $yp1; v2 $XS $yp1; v3 $XS $yp1
+    m4h $XP $XS $yp0
+    m4v $XS $yp0 $yp1
+
+    # ------------------------------------------------ full: detector detout -> driver full pad
+    set yf_det [expr {$YD + 17.0}]
+    set yf_drv [expr {$YW + 11.85}]
+    v2 2.62 $yf_det
+    m3v 2.62 $yf_det $yf_drv
+    m3h 1.1 2.62 $yf_drv
+    v2 1.1 $yf_drv
+    v1 1.1 $yf_drv
+    r metal1 0.94 [expr {$yf_drv - 0.13}] 2.52 [expr {$yf_drv + 0.13}]
+    r metal1 2.23 [expr {$yf_drv - 0.13}] 2.52 [expr {$YW + 12.995}]
+
+    # ------------------------------------------------ pins, schematic order
+    # vcc vss pcb wl sel0 sel1 din we vcon bl0 blb0 bl1 blb1 dl dlb detout
+    pin vcc metal1 0 [expr {$yv_top - 0.16}] 0.3 [expr {$yv_top + 0.16}] 1 power
+    pin vss metal1 0 [expr {$YW - 0.16}] 0.3 [expr {$YW + 0.16}] 2 ground
+    pin pcb metal1 2.4 [expr {$yp0 - 0.145}] 2.6 [expr {$yp0 + 0.145}] 3 signal
+    pin wl poly 0.0 [expr {$YA + 1.21}] 0.3 [expr {$YA + 1.36}] 4 signal
+    pin sel0 metal1 1.67 [expr {$YM + 0.175}] 1.96 [expr {$YM + 0.525}] 5 signal
+    pin sel1 metal1 2.47 [expr {$YM + 0.175}] 2.76 [expr {$YM + 0.525}] 6 signal
+    pin din metal1 0.90 [expr {$YW + 12.705}] 1.19 [expr {$YW + 12.995}] 7 signal
+    pin we metal2 3.39 [expr {$YW + 5.0}] 3.65 [expr {$YW + 5.3}] 8 signal
+    pin vcon metal2 0.785 [expr {$YD + 11.87}] 1.045 [expr {$YD + 12.17}] 9 signal
+    set ymid [expr {$YA + 64 * $HC + 3.0}]
+    # bitline labels on the bitcells' 0.14 um met2 lines
+    pin bl0 metal2 0.595 $ymid 0.735 [expr {$ymid + 0.3}] 10 signal
+    pin blb0 metal2 1.35 $ymid 1.49 [expr {$ymid + 0.3}] 11 signal
+    pin bl1 metal2 2.705 $ymid 2.845 [expr {$ymid + 0.3}] 12 signal
+    pin blb1 metal2 3.46 $ymid 3.60 [expr {$ymid + 0.3}] 13 signal
+    pin dl metal2 0.535 [expr {$YP + 2.3}] 0.795 [expr {$YP + 2.6}] 14 signal
+    pin dlb metal2 1.29 [expr {$YP + 2.3}] 1.55 [expr {$YP + 2.6}] 15 signal
+    pin detout metal2 2.49 [expr {$YD + 15.68}] 2.75 [expr {$YD + 15.98}] 16 signal
+
+    property FIXED_BBOX [list 0 0 [expr {round($W*100)}] [expr {round(($YQ + $HP)*100)}]]
+    puts "SLICE-SIZE $W x [expr {$YQ + $HP}]"
+    select top cell
+    save slice
+    gds write $out/gds/slice.gds
+} err]} {
+    puts stderr "LAYOUT-ERROR: $err"
+    quit -noprompt
+}
+puts "LAYOUT-OK $out/gds/slice.gds"
+quit -noprompt
