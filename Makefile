@@ -3,13 +3,13 @@ SHELL := /bin/bash
 PY_BASE ?= $(shell command -v python3.11 || command -v python3)
 VENV    := .venv
 PY      := $(VENV)/bin/python
-BLOCKS  := bitcell precharge colmux write_driver detector column slice
+BLOCKS  := bitcell precharge colmux write_driver detector column slice sense array8
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NUDREL  := $(PY) -m nudrel.cli
 
 .PHONY: help venv references netlist devices params model-doc hand-analysis sim sim-short check \
         datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch \
-        sim-pex check-pex faults
+        sim-pex check-pex faults pattern
 
 help:
 	@echo "make signoff    -- the main job: everything that exists, held against spec/spec.csv"
@@ -26,6 +26,7 @@ help:
 	@echo "make check      -- every spec row: worst case, limit, brief figure, margin, PASS/FAIL"
 	@echo "make bench      -- time the full PVT run: wall time, processes, simulation/model-load ratio"
 	@echo "make faults     -- planted faults in scratch copies (build/faults/): each check must catch its own"
+	@echo "make pattern    -- write/read patterns on the 8x8 array (ngspice) against the Verilog"
 	@echo "make verilog    -- behavioural Verilog slice test in Icarus"
 	@echo "make hand-analysis -- regenerate docs/hand-analysis.md from the results"
 	@echo "make references -- copy ../shared/references into docs/references"
@@ -100,6 +101,9 @@ model-doc: venv
 
 hand-analysis: venv
 	$(NUDREL) hand-analysis
+
+pattern: venv netlist
+	$(NUDREL) pattern
 
 verilog: venv
 	$(NUDREL) vtiming

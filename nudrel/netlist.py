@@ -4,7 +4,8 @@ from pathlib import Path
 
 from .tools import BUILD, REPO, pdk_name, pdk_root, tool
 
-BLOCKS = ["bitcell", "precharge", "colmux", "write_driver", "detector", "column", "slice"]
+BLOCKS = ["bitcell", "precharge", "colmux", "write_driver", "detector", "column", "slice",
+          "sense", "array8"]
 
 
 class NetlistError(RuntimeError):
