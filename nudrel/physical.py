@@ -334,6 +334,10 @@ def pex(block, mode="c", out=None):
     text = spice.read_text()
     text = re.sub(r"[ \t]*\$?[ \t]*\*\*FLOATING", "", text)
     have = _subckt_pins(text, block)
+    if have is not None and "VSUBS" not in have and "vsubs" not in have:
+        # a block with no substrate pin (e.g. precharge: pfets only) leaves Magic's VSUBS
+        # internal and floating; the substrate is the chip's ground, so name it so
+        text = re.sub(r"\bVSUBS\b", "0", text, flags=re.I)
     if have is None:
         raise PhysicalError(f"{block}: extracted netlist has no .subckt {block}:\n{text[:800]}")
     if sorted(x.lower() for x in have) != sorted(x.lower() for x in want):
