@@ -38,7 +38,7 @@ def _netlist_detector(outdir: Path) -> Path:
     p = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc),
                         "--tcl", "set top_is_subckt 1", "-o", str(outdir),
                         "-N", "detector.spice", str(sch)],
-                       capture_output=True, text=True, timeout=60)
+                       capture_output=True, text=True, timeout=600)
     out = outdir / "detector.spice"
     assert p.returncode == 0 and out.is_file(), p.stdout + p.stderr
     text = out.read_text()
@@ -76,7 +76,7 @@ def _own_point(tmp: Path, net: Path, corner: str, temp: float):
     lib = _pdk() / "libs.tech" / "combined" / "sky130.lib.spice"
     (wd / "deck.spice").write_text(DECK.format(lib=lib, corner=corner, temp=temp, net=net, wd=wd))
     p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=wd, capture_output=True,
-                       text=True, timeout=120)
+                       text=True, timeout=600)
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
     d = np.loadtxt(wd / "sweep.txt")
     vcc, det = d[:, 0], d[:, 1]

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from nudrel import benches, pex_view, runner
-from nudrel.tools import BUILD
+from nudrel.tools import BUILD, REPO
 
 
 @pytest.fixture(scope="module")
@@ -26,17 +26,24 @@ def test_column_view_swaps_laid_out_blocks(views):
     _, v = views
     r = v["column"]
     text = r["path"].read_text()
-    assert sorted(r["extracted"]) == ["bitcell", "write_driver"]
-    assert sorted(r["schematic"]) == ["colmux", "precharge"]
+    subs = ["bitcell", "colmux", "precharge", "write_driver"]
+    laid = [b for b in subs if (REPO / "blocks" / b / "layout.tcl").is_file()]
+    assert sorted(r["extracted"]) == laid
+    assert sorted(r["schematic"]) == [b for b in subs if b not in laid]
     for name in ("bitcell", "write_driver", "precharge", "colmux", "column"):
         assert len(re.findall(rf"^\.subckt\s+{name}\b", text, re.M)) == 1, name
     # extracted devices (Magic names X0, X1 ...) and parasitic caps, no schematic devices
     cell, drv = _body(text, "bitcell"), _body(text, "write_driver")
     assert "XMPU1" not in cell and re.search(r"^X0 ", cell, re.M) and re.search(r"^C\d+ ", cell, re.M)
     assert "XMID1_p" not in drv and re.search(r"^X0 ", drv, re.M)
-    assert "XMP1 " in _body(text, "precharge") and "XMS0 " in _body(text, "colmux")
+    # every sub-block is either its extraction (Magic's X0 ...) or its schematic (XM...)
+    for b, sch_dev in (("precharge", "XMP1 "), ("colmux", "XMS0 ")):
+        body = _body(text, b)
+        assert (re.search(r"^X0 ", body, re.M) and sch_dev not in body) if b in laid \
+            else sch_dev in body, b
     head = "".join(text.splitlines(True)[:5])
-    assert "extracted from layout: bitcell write_driver" in head
+    line = next(l for l in head.splitlines() if "extracted from layout:" in l)
+    assert sorted(line.split(":", 1)[1].split()) == laid
     assert "still schematic (no layout yet): precharge colmux" in head
     # pin order of the extracted subckts is the schematic's
     sch = (BUILD / "netlist" / "column.spice").read_text()
