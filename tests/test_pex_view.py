@@ -44,7 +44,8 @@ def test_column_view_swaps_laid_out_blocks(views):
     head = "".join(text.splitlines(True)[:5])
     line = next(l for l in head.splitlines() if "extracted from layout:" in l)
     assert sorted(line.split(":", 1)[1].split()) == laid
-    assert "still schematic (no layout yet): precharge colmux" in head
+    rest = next(l for l in head.splitlines() if "still schematic (no layout yet):" in l)
+    assert sorted(rest.split(":", 1)[1].split()) == (sorted(set(subs) - set(laid)) or ["(none)"])
     # pin order of the extracted subckts is the schematic's
     sch = (BUILD / "netlist" / "column.spice").read_text()
     for name in ("bitcell", "write_driver"):
