@@ -23,7 +23,7 @@ def cmd_netlist(a):
 
 def cmd_sim(a):
     chosen = [benches.get(n) for n in a.bench] if a.bench else benches.BENCHES
-    t0 = time.time()
+    t0, failed = time.time(), []
     for b in chosen:
         if not b.path.is_file():
             print(f"sim {b.name}: deck {b.deck} missing", file=sys.stderr)
@@ -33,11 +33,17 @@ def cmd_sim(a):
               + (f", {b.runs(a.short)} Monte Carlo runs each" if b.sweep == "mc" else "")
               + f", view {a.view}", flush=True)
         t1 = time.time()
-        runner.run_bench(b.name, b.path, pts, view=a.view, mc_runs=b.runs(a.short),
-                         mc_seed=b.mc_seed, folder=results_dir(a.short))
+        try:
+            runner.run_bench(b.name, b.path, pts, view=a.view, mc_runs=b.runs(a.short),
+                             mc_seed=b.mc_seed, folder=results_dir(a.short))
+        except runner.SimulationError as e:  # go on with the other benches, fail at the end
+            failed.append(b.name)
+            print(f"sim {b.name}: FAILED: {e}", flush=True)
+            continue
         print(f"sim {b.name}: done in {time.time()-t1:.0f} s", flush=True)
-    print(f"sim: all {len(chosen)} benches in {time.time()-t0:.0f} s")
-    return 0
+    print(f"sim: {len(chosen) - len(failed)}/{len(chosen)} benches in {time.time()-t0:.0f} s"
+          + (f"; FAILED: {', '.join(failed)}" if failed else ""))
+    return 1 if failed else 0
 
 
 def cmd_bench(a):
