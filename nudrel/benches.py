@@ -3,6 +3,8 @@
 sweep:  'pvt'  corners x temps x supplies (the deck loops the supplies)
         'pt'   corners x temps (the deck sweeps vcc itself, e.g. a DC trip sweep)
         'mc'   fixed-seed Monte Carlo on *_mm corners at the listed points
+               (mc_runs = ngspice processes per point; a deck with '* instances: N' holds N
+               DUT copies, each its own mismatch sample, so it gives mc_runs x N samples)
 """
 from dataclasses import dataclass, field
 
@@ -29,8 +31,8 @@ class Bench:
     def points(self, short=False):
         if self.fixed:
             return self.fixed
-        if self.sweep == "mc":
-            return self.mc_points[:1] if short else self.mc_points
+        if self.sweep == "mc":  # a 4th element: that point's own run count (full run only)
+            return [p[:3] for p in self.mc_points[:1]] if short else self.mc_points
         pts = SHORT if short else [(c, t, v) for c in CORNERS for t in TEMPS for v in VCCS]
         if self.all_vccs:
             pts = sorted({(c, t, v) for c, t, _ in pts for v in VCCS})
@@ -53,11 +55,21 @@ BENCHES = [
     Bench("trip", "blocks/detector/tb_trip.spice", sweep="pt"),
     Bench("trip_strobed", "blocks/detector/tb_trip_strobed.spice"),
     Bench("detector_current", "blocks/detector/tb_detector_current.spice"),
-    # the brief's row: no half decision at 3.0 V; every corner hot (lowest trip) plus tt
-    Bench("detector_mc", "blocks/detector/tb_detector_mc.spice", sweep="mc",
+    # detection yield: 50 detectors per process (tb_detector_mc_array), 4 processes = 200
+    # samples at each extreme point.  At 3.0 V: the brief's row mc_half_at_3v0 (no half
+    # decision; tt 27 C and every corner at 70 C, where the trip is lowest); tt/70 C is not an
+    # extreme and keeps the row's 40 runs (one process: 50).  derived.py counts every sample.
+    # At 3.6 V, 27 C (tt: the highest 27 C trip, within 25 mV of the other corners): the
+    # saving (full_decisions).  Replaces the one-detector-per-process tb_detector_mc.spice
+    # (240 processes, 40 samples per point) with 21 processes and 50-200 samples per point.
+    Bench("detector_mc", "blocks/detector/tb_detector_mc_array.spice", sweep="mc",
           mc_points=[("ff", 70.0, 3.0), ("tt", 27.0, 3.0), ("ss", 70.0, 3.0), ("sf", 70.0, 3.0),
-                     ("fs", 70.0, 3.0), ("tt", 70.0, 3.0)],
-          mc_runs=40, mc_runs_short=8, mc_seed=1000),
+                     ("fs", 70.0, 3.0), ("tt", 70.0, 3.0, 1), ("tt", 27.0, 3.6)],
+          mc_runs=4, mc_runs_short=1, mc_seed=1000),
+    # bitcell write margin under mismatch with the half drive at 3.6 V, ss/70 C (informational):
+    # 25 write paths per process, 8 processes = 200 samples
+    Bench("write_margin_mc", "blocks/bitcell/tb_write_margin_mc.spice", sweep="mc",
+          mc_points=[("ss", 70.0, 3.6)], mc_runs=8, mc_runs_short=1, mc_seed=3000),
 ]
 
 

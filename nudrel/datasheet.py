@@ -104,6 +104,10 @@ def markdown(df, rows):
         lines += ["", "## Limits that differ from the brief", ""]
         lines += [f"- **{r.id}**: {r.reason}" for r in revised]
     lines += pins()
+    # Monte Carlo yield, trip spread and write margin (nudrel/yield_report.py; writes
+    # docs/plots/mc_trip_hist.png and links it)
+    from . import yield_report
+    lines += yield_report.markdown(df)
     plots = [p for p in (plot_trip(df), plot_energy(df)) if p]
     if (PLOTS / "write_waveforms.png").is_file():   # from `nudrel waves` (nudrel/waves.py)
         plots.append("plots/write_waveforms.png")

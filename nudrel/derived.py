@@ -50,7 +50,9 @@ def compute(df: pd.DataFrame, view="schematic") -> pd.DataFrame:
     for (c, t, v), val in decision.items():
         if v == VMAX and t >= 27.0:
             add("derived", c, t, v, "full_at_3v6", val)
-    mc = df[df["figure"] == "half_decisions"]
+    # every Monte Carlo sample at 3.0 V (the array bench also decides at 3.6 V: that is the
+    # saving, reported by nudrel/yield_report.py, not a half decision at Vmin)
+    mc = df[(df["figure"] == "half_decisions") & (df["vcc"] == VMIN)]
     for (c, t, v), g in mc.groupby(["corner", "temp", "vcc"]):
         add("derived", c, t, v, "mc_half_at_3v0", float(g["value"].sum()))
         add("derived", c, t, v, "mc_runs", float(len(g)))

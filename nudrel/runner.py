@@ -15,6 +15,14 @@ and placeholders the runner fills per ngspice process:
     @OUT@            file the deck appends to: one line "figure vcc value" per measurement
                      (vcc may be '-' for a figure that does not depend on a swept supply)
 
+A Monte Carlo bench may hold N instances of its DUT in one deck (mismatch is drawn per device
+instance, so one process gives N samples for one model load).  It declares
+
+    * instances: 50
+
+and appends a 4th token k (0..N-1, the instance) to each line: "figure vcc value k"; the row's
+run index is then process run x N + k.  Decks without the header keep the 3-token lines.
+
 One process per (corner, temp[, run]) so that the 4-6 s model load is paid once for
 all supplies; processes run in parallel on every core.  A missing or unparsable
 figure, or an ngspice error, raises SimulationError naming the deck and the point.
@@ -79,6 +87,12 @@ def header(deck: Path):
     return figs.group(1).split(), (dut.group(1).split() if dut else [])
 
 
+def instances(deck: Path) -> int:
+    """N from a '* instances: N' header line (DUT copies per deck), 1 without one."""
+    m = re.search(r"^\*\s*instances:\s*(\d+)\s*$", deck.read_text(), re.M)
+    return int(m.group(1)) if m else 1
+
+
 def netlist_path(block: str, view: str) -> Path:
     if view == "schematic":
         return BUILD / "netlist" / f"{block}.spice"
@@ -86,14 +100,22 @@ def netlist_path(block: str, view: str) -> Path:
 
 
 def jobs_for(bench: str, deck: Path, points, mc_runs=0, mc_seed=1):
-    """Group (corner, temp, vcc) points into one job per (corner, temp[, run])."""
-    groups = {}
-    for c, t, v in points:
+    """Group (corner, temp, vcc) points into one job per (corner, temp[, run]).
+
+    A Monte Carlo point may carry a 4th element, its own number of runs (processes) in place
+    of mc_runs; points sharing a corner/temp run the largest count.
+    """
+    groups, runs = {}, {}
+    for p in points:
+        c, t, v = p[:3]
         groups.setdefault((c, float(t)), []).append(float(v))
+        n = p[3] if len(p) > 3 else mc_runs
+        runs[(c, float(t))] = max(runs.get((c, float(t)), 0), n)
     out = []
     for (c, t), vs in groups.items():
         if mc_runs:
-            out += [Job(bench, deck, c + "_mm", t, vs, r, mc_seed + r) for r in range(mc_runs)]
+            out += [Job(bench, deck, c + "_mm", t, vs, r, mc_seed + r)
+                    for r in range(runs[(c, t)])]
         else:
             out.append(Job(bench, deck, c, t, vs))
     return out
@@ -137,12 +159,21 @@ def run_job(job: Job, figures, includes: str, workdir: Path, view: str):
         raise SimulationError(f"{where}: ngspice failed (rc={proc.returncode}): "
                               + "; ".join(fatal[:3]) + f"  [log: {wd/'ngspice.log'}]")
     rows, got = [], set()
+    n_inst = instances(job.deck)
+    per_inst = {}
     lines = out.read_text().splitlines() if out.exists() else []
     for line in lines:
         parts = line.split()
-        if len(parts) != 3:
+        if len(parts) != (3 if n_inst == 1 else 4):
             raise SimulationError(f"{where}: malformed output line '{line}'")
-        fig, vcc, val = parts
+        fig, vcc, val = parts[:3]
+        run = job.run
+        if n_inst > 1:
+            k = int(parts[3]) if parts[3].isdigit() else -1
+            if not 0 <= k < n_inst:
+                raise SimulationError(f"{where}: instance '{parts[3]}' outside 0..{n_inst-1}")
+            run = max(job.run, 0) * n_inst + k
+            per_inst.setdefault((fig, vcc), set()).add(k)
         try:
             value = float(val)
             v = math.nan if vcc == "-" else float(vcc)
@@ -150,8 +181,11 @@ def run_job(job: Job, figures, includes: str, workdir: Path, view: str):
             raise SimulationError(f"{where}: figure {fig} did not measure (got '{val}' at vcc={vcc})")
         if not math.isfinite(value):
             raise SimulationError(f"{where}: figure {fig} is {value} at vcc={vcc}")
-        rows.append((job.bench, view, job.corner, job.temp, v, job.run, fig, value))
+        rows.append((job.bench, view, job.corner, job.temp, v, run, fig, value))
         got.add(fig)
+    short = {f"{f}@{v}": n_inst - len(ks) for (f, v), ks in per_inst.items() if len(ks) != n_inst}
+    if short:
+        raise SimulationError(f"{where}: instances without a value: {short}  [log: {wd/'ngspice.log'}]")
     missing = set(figures) - got
     if missing:
         raise SimulationError(f"{where}: no value for {sorted(missing)} "

@@ -2,9 +2,7 @@
 import subprocess
 import sys
 
-import pandas as pd
-
-from nudrel import benches, physical, runner
+from nudrel import physical
 from nudrel.tools import BUILD, REPO
 
 SHORT = BUILD / "results_short"
@@ -29,20 +27,3 @@ def test_short_form_meets_every_spec_row():
     rc, out = cli("check", "--short")
     print(out)
     assert rc == 0, "spec rows fail in the short form:\n" + out
-
-
-def test_fixed_seed_monte_carlo_repeats(tmp_path):
-    b = benches.get("detector_mc")
-    pts = [("ff", 70.0, 3.0)]
-    first = runner.run_bench("mc_a", b.path, pts, mc_runs=3, mc_seed=b.mc_seed, quiet=True,
-                             folder=tmp_path)
-    second = runner.run_bench("mc_b", b.path, pts, mc_runs=3, mc_seed=b.mc_seed, quiet=True,
-                              folder=tmp_path)
-    trips = lambda df: df[df.figure == "trip_v_mc"].sort_values("run").value.to_numpy()
-    assert len(trips(first)) == 3
-    assert (trips(first) == trips(second)).all(), "same seed, different draws"
-    # and a different seed really draws differently (the seed is not ignored)
-    other = runner.run_bench("mc_c", b.path, pts, mc_runs=3, mc_seed=b.mc_seed + 100,
-                             quiet=True, folder=tmp_path)
-    assert not (trips(first) == trips(other)).all()
-    assert pd.Series(trips(first)).nunique() == 3, "runs of one seed series must differ"

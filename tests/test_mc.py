@@ -1,0 +1,119 @@
+"""Monte Carlo at scale: array benches (N DUT instances per ngspice process) and yield math.
+
+- runner: a deck with '* instances: N' writes 'figure vcc value k'; the row's run index is
+  process run x N + k, and an instance without a value stops the run (tiny R decks, no models).
+- tb_detector_mc_array.spice: the 50 instances draw independently (distinct trip points) and
+  `.option seed` repeats the whole set (same seed twice: identical; another seed: different).
+- yield_report: Clopper-Pearson and the zero-failure bound on hand-computable cases.
+"""
+import math
+import os
+import shutil
+
+import pytest
+
+from nudrel import benches, runner, yield_report
+from nudrel.tools import BUILD
+
+ARRAY_DECK = """* array test: instances 1 and 2 are dividers reading 1/2 and 2/3 of vcc; instance 0 writes 0
+* figures: ratio
+* instances: 3
+R1a vin x1 1k
+R1b x1 0 1k
+R2a vin x2 1k
+R2b x2 0 2k
+Vin vin 0 1
+.control
+foreach vcc @VCCS@
+  alter Vin dc = $vcc
+  op
+  foreach k 1 2
+    let r = v(x$k) / $vcc
+    echo "ratio $vcc $&r $k" >> @OUT@
+  end
+  echo "ratio $vcc 0 0" >> @OUT@
+end
+.endc
+.end
+"""
+
+
+def test_instances_header_maps_runs(tmp_path):
+    deck = tmp_path / "tb_array.spice"
+    deck.write_text(ARRAY_DECK)
+    assert runner.instances(deck) == 3
+    df = runner.run_bench("t_array", deck, [("tt", 27, 1.0)], view="test", quiet=True,
+                          mc_runs=2, mc_seed=5, workdir=tmp_path / "sim", folder=tmp_path)
+    assert sorted(df.run) == [0, 1, 2, 3, 4, 5]          # process run r, instance k -> 3r + k
+    by_run = df.set_index("run").value
+    assert by_run[1] == pytest.approx(0.5) and by_run[5] == pytest.approx(2 / 3)
+
+
+def test_missing_instance_is_an_error(tmp_path):
+    deck = tmp_path / "tb_array_short.spice"
+    deck.write_text(ARRAY_DECK.replace('  echo "ratio $vcc 0 0" >> @OUT@\n', ""))
+    with pytest.raises(runner.SimulationError, match="instances without a value"):
+        runner.run_bench("t_array_short", deck, [("tt", 27, 1.0)], view="test", quiet=True,
+                         mc_runs=1, workdir=tmp_path / "sim", folder=tmp_path)
+
+
+def test_plain_deck_keeps_three_tokens():
+    assert runner.instances(runner.REPO / "tests/cases/tb_rc.spice") == 1
+
+
+# --------------------------------------------------------------------------- yield math
+def test_clopper_pearson_hand_cases():
+    # x = n: lower = (alpha/2)^(1/n); x = 0: upper = 1 - (alpha/2)^(1/n)
+    lo, hi = yield_report.clopper_pearson(10, 10)
+    assert hi == 1.0 and lo == pytest.approx(0.025 ** 0.1, abs=1e-9)
+    lo, hi = yield_report.clopper_pearson(0, 10)
+    assert lo == 0.0 and hi == pytest.approx(1 - 0.025 ** 0.1, abs=1e-9)
+    # 5 of 10: the textbook exact interval 0.1871-0.8129
+    lo, hi = yield_report.clopper_pearson(5, 10)
+    assert lo == pytest.approx(0.18709, abs=1e-4) and hi == pytest.approx(0.81291, abs=1e-4)
+    # 1 of 1: lower bound 0.025
+    assert yield_report.clopper_pearson(1, 1)[0] == pytest.approx(0.025, abs=1e-9)
+
+
+def test_zero_failures_bound_is_rule_of_three():
+    p = yield_report.zero_fail_upper(200)
+    assert p == pytest.approx(1 - 0.05 ** (1 / 200)) and p == pytest.approx(3 / 200, rel=0.01)
+    y = yield_report.yield_line(0, 200)
+    assert y["yield"] == 1.0 and y["p_fail_max"] == p and "0 failures" in yield_report.describe(y)
+    y = yield_report.yield_line(2, 200)
+    assert y["p_fail_max"] is None and y["ci"][0] < 0.99 < y["ci"][1]
+
+
+# ------------------------------------------------------- the detector array bench, for real
+needs_sim = pytest.mark.skipif(
+    not (os.environ.get("PDK_ROOT") and shutil.which("ngspice")
+         and runner.netlist_path("detector", "schematic").is_file()),
+    reason="needs PDK_ROOT, ngspice and build/netlist/detector.spice (make netlist)")
+
+
+@needs_sim
+def test_detector_array_seed_repeats_and_instances_independent(tmp_path):
+    b = benches.get("detector_mc")
+    n = runner.instances(b.path)
+    assert n == 50
+    pt = [("tt", 27.0, 3.0)]
+    base = BUILD / "sim" / "test" / "mc_seed"
+
+    def trips(seed, tag):
+        # view "test" would take the pex netlist: name the schematic one
+        df = runner.run_bench("t_mc_seed", b.path, pt, view="test", quiet=True, mc_runs=1,
+                              mc_seed=seed, workdir=base / tag, folder=tmp_path, name=tag,
+                              netlists={"detector": runner.netlist_path("detector", "schematic")})
+        t = df[df.figure == "trip_v_mc"].sort_values("run")
+        assert list(t.run) == list(range(n))
+        return list(t.value)
+
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(3) as pool:
+        a, b2, c = pool.map(lambda s: trips(*s), [(77, "a"), (77, "b"), (78, "c")])
+    assert a == b2                                   # .option seed repeats the whole set
+    assert len(set(a)) >= 45                         # 50 instances, 50 different draws
+    sd = (sum((x - sum(a) / n) ** 2 for x in a) / (n - 1)) ** 0.5
+    assert 0.010 < sd < 0.060                        # mismatch sigma of the trip (~25 mV)
+    assert sum(x != y for x, y in zip(a, c)) >= 45   # another seed, other draws
+    assert all(math.isfinite(x) for x in a + c)

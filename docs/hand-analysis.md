@@ -17,40 +17,40 @@ Vt falls with temperature: -1.42 mV/K (n), -1.81 mV/K (|p|) at tt; mobility fall
 ## 2. Bitline capacitance of 128 rows
 
 By hand: 128 access-device drains x W = 0.6 um x Cdrain 0.576 fF/um = 44.2 fF; with the precharge/EQ and column-mux junctions on the same net the netlist sum is C_bl = 48.1 fF. Simulated (tb_cbl, charge to swing the line, tt 3.3 V): 53.9 fF. The hand sum is -11 % off: Cdrain was measured at a W=10 device whose perimeter share differs from the 0.6 um access device. The schematic has no wire: the metal bitline over 128 cell heights comes with extraction.
-The data line adds C_dl = 16.5 fF (driver and mux drains, data-line precharge), so the driver swings C_D = 64.6 fF.
+The data line adds C_dl = 16.5 fF (driver and mux drains, data-line precharge), so the driver swings C_D = 70.4 fF.
 
 ## 3. Driver size for the write time
 
-Write time = predriver + driver and mux discharging C_D to the cell's trip + the cell's pull-down flipping its node, each an RC stage with R_eq = 0.75 Vcc / Idsat (model in [model.md](model.md) and `nudrel/model.py`).
+Write time = enable predriver (two RC stages, R_eq = 0.75 Vcc / Idsat, with input-slope correction) + driver and mux discharging C_D while the access device pulls the storage node down against the cell's pull-up, until it reaches the other inverter's switching threshold (model in [model.md](model.md) and `nudrel/model.py`).
 
 | half-driver nfet W (um, effective) | full 3.0 V ss/70 (ns) | half 3.6 V ss/70 (ns) | ratio half(3.6)/full(3.0) | saving at 3.6 V tt (%) |
 |---|---|---|---|---|
-| 0.75 | 0.485 | 0.658 | 1.356 | 9.3 |
-| 1.50 | 0.448 | 0.501 | 1.119 | 16.5 |
-| 3.00 | 0.574 | 0.542 | 0.944 | 26.5 |
-| 4.50 | 0.745 | 0.661 | 0.887 | 32.8 |
-| 6.00 | 0.926 | 0.799 | 0.863 | 36.9 |
-| 9.00 | 1.301 | 1.097 | 0.843 | 41.8 |
+| 0.75 | 0.838 | 1.120 | 1.336 | -0.3 |
+| 1.50 | 0.641 | 0.741 | 1.155 | 9.7 |
+| 3.00 | 0.551 | 0.564 | 1.022 | 19.0 |
+| 4.50 | 0.523 | 0.510 | 0.973 | 24.4 |
+| 6.00 | 0.509 | 0.484 | 0.950 | 28.3 |
+| 9.00 | 0.496 | 0.459 | 0.925 | 33.3 |
 
-Even a quarter of the chosen driver writes in 0.49 ns at ss/70 °C/3.0 V: the 3 ns limit does not size the driver. What sizes it are the two rules below.
+Even a quarter of the chosen driver writes in 0.84 ns at ss/70 °C/3.0 V: the 3 ns limit does not size the driver. What sizes it are the two rules below.
 
 ## 4. The half-versus-full rule
 
 At ss/70 °C one half at 3.6 V has 0.68 of the current of both halves at 3.0 V (Idsat 341 vs 251 uA/um), yet the swing is 3.6/3.0 = 1.2 times larger. If the write were only the driver discharging C_D the half write would be 1.76 times slower and the rule could never hold. It holds only when the driver-dependent part of the write is a small share of the whole, so that the stages that speed up with Vcc (predriver, column mux in series, the cell's own flip) pay for it. Definition kept fixed (a designer's): from the write-enable 50 % edge at the driver input to the crossing of the accessed cell's nodes q = qb.
 
-The model sweep above shows the ratio falling as the driver grows; in simulation (ha_writepath.md, 32 variants) the chosen point gives half(3.6) = 0.575 ns against full(3.0) = 0.591 ns at ss/70 °C, ratio 0.972. The model is optimistic about the ratio (it misses the partner bitline sag through the nfet mux), so the simulated boundary governs: half-driver nfet 6 um with a 2 um enable predriver is the smallest driver where both rules hold; smaller drivers fail the rule.
+The model sweep above shows the ratio falling as the driver grows; in simulation (ha_writepath.md, 32 variants) the chosen point gives half(3.6) = 0.575 ns against full(3.0) = 0.591 ns at ss/70 °C, ratio 0.972; the model gives 1.022 at the chosen size. The rule's margin is a few percent, smaller than the model's error, so the simulated boundary governs: half-driver nfet 6 um with a 2 um enable predriver is the smallest driver where both rules hold; smaller drivers fail the rule.
 
 ## 5. Energy per write: what halving can and cannot remove
 
 | part (tt/27, 3.6 V, model) | full (pJ) | half (pJ) |
 |---|---|---|
-| C_D Vcc^2 (data line + bitline, no driver size removes it) | 0.84 | 0.84 |
-| driver self-load (enable gates, inner stack nodes) | 1.23 | 0.62 |
-| driver short-circuit (Veendrick) | 0.416 | 0.208 |
-| total incl. half-selected column (model) | 3.11 | 2.29 |
+| C_D Vcc^2 (data line + bitline, no driver size removes it) | 0.91 | 0.91 |
+| driver enable nets (predriver outputs, output-stage enable gates) | 1.14 | 0.55 |
+| predriver short-circuit (Veendrick) | 0.148 | 0.074 |
+| total incl. half-selected column (model) | 3.26 | 2.64 |
 | total, simulated (tb_energy) | 3.33 | 2.73 |
 
-Physically available saving = half of (self-load + short-circuit) / total = 26.5 % (model); simulated 18.2 %. The drain junctions of the disabled half stay on the data line, so only its gate and short-circuit charge are saved. The saving exceeds 15 % only because the driver is large enough to be a third of the write energy; a small conventional driver (ha_writepath.md) writes with less energy than the split driver at half drive and still meets 3 ns: the split driver pays for its saving with its own size. Wire capacitance from layout adds to C_D and lowers the percentage (ha_writepath.md: a bitline twice as heavy brings it to about 13 %); the layout issue must re-check this row.
+Physically available saving = (half B's enable nets + half the short-circuit) / total = 20.5 % (model); simulated 18.2 %. The drain junctions of the disabled half stay on the data line, so only its gate and short-circuit charge are saved. The saving exceeds 15 % only because the driver is large enough to be a third of the write energy; a small conventional driver (ha_writepath.md) writes with less energy than the split driver at half drive and still meets 3 ns: the split driver pays for its saving with its own size. Wire capacitance from layout adds to C_D and lowers the percentage (ha_writepath.md: a bitline twice as heavy brings it to about 13 %); the layout issue must re-check this row.
 
 ## 6. Width of two thick-oxide bitcells
 
@@ -63,7 +63,7 @@ Trip: Vcc_trip = V(series pfet) + Vsg(diode D1 at the chain current) + V(N2 at w
 - 15 corner/temperature points: 3.113 .. 3.745 V (spread 0.632 V).
 - Temperature: -8.5 mV/K at tt (3.745 V at 0 C, 3.150 V at 70 C): over 0-70 C alone 0.59 V.
 - Process at a fixed temperature: at most 44 mV across the five corners (the trip inverter's pfet mirrors the diode, so |Vtp| cancels).
-- Mismatch: sigma 22-24 mV over the Monte Carlo sections; lowest run 3.059 V.
+- Mismatch: sigma 23-26 mV over the Monte Carlo sections; lowest run 3.049 V.
 
 So what dominates is the temperature coefficient of the diode drop and of the inverter threshold, not the corners. The brief's 0.35 V window is narrower than the temperature spread alone; no MOS-only sizing explored (about 1,400 candidates) brought it inside, and the issue's device set excludes the resistor or bipolar that a compensated reference needs. The window is therefore re-placed on the safety side (3.0 V never halves the drive) and its width set by the physics: see section 8.
 
@@ -76,5 +76,7 @@ So what dominates is the temperature coefficient of the diode drop and of the in
 | full_at_3v6 |  ..  count |  .. 0 count | Added (no brief figure): the revised trip window gives up the saving at 0 C only; at 27 and 70 C the write at Vmax must get half drive |
 | model_err_delay |  ..  % |  .. 20 % | Added (no brief figure): the model is first-order (R_eq = 0.75 Vcc/Idsat per stage); +-20 % is the known accuracy of that approximation, and a tighter bound would need fitting the model to what it is checked against |
 | model_err_energy |  ..  % |  .. 20 % | Added (no brief figure): equation (1-1) with netlist-summed capacitances and Veendrick short-circuit charge; +-20 % as for delay |
+| half_ratio |  ..  ratio | 1 .. 1 ratio | Added (no brief figure): the brief's two equal halves; the saving at Vmax and the half-versus-full rule rest on it, and the energy row alone does not see a half A sized to the full driver (make faults, fault c) |
+| write_margin_mc |  ..  V | 0.9 ..  V | Added (no brief figure): half drive must not cost write stability; 0.9 V = 25 % of vcc leaves room for extraction, bitline IR drop and a real rather than quasi-static wordline |
 
 Every other row keeps the brief's figure as its limit.

@@ -34,7 +34,7 @@ Sizes (W/L in µm, all g5v0d10v5):
 17 devices, all narrow; the long ones (MN2 L=10, D1/IP1 L=4) stack vertically.
 
 Benches (`* dut: detector`): tb_trip.spice (trip_v, trip_fall_v, hyst_v), tb_trip_strobed.spice
-(detout_v, decision), tb_detector_current.spice (det_idle_i, det_sense_i), tb_detector_mc.spice
+(detout_v, decision), tb_detector_current.spice (det_idle_i, det_sense_i), tb_detector_mc_array.spice (50 mismatched detectors per process)
 (half_decisions, trip_v). Results and analysis: docs/ha_detector.md.
 
 Summary (schematic): trip 3.11–3.75 V over tt/ss/ff/sf/fs × 0/27/70 °C (process ±0.02 V,
