@@ -9,7 +9,7 @@ NUDREL  := $(PY) -m nudrel.cli
 
 .PHONY: help venv references netlist devices params model-doc hand-analysis sim sim-short check \
         datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch \
-        sim-pex check-pex faults pattern
+        sim-pex check-pex faults pattern waves
 
 help:
 	@echo "make signoff    -- the main job: everything that exists, held against spec/spec.csv"
@@ -89,7 +89,7 @@ check-pex: venv
 
 pitch: venv
 	$(PHYS) gds bitcell write_driver detector
-	$(PHYS) pitch
+	$(PHYS) pitch waves
 
 # planted faults: a copy of a layout, netlist or params file is broken under build/faults/<name>/
 # and the check that should catch it must fail (one line per fault; exit 1 on any miss)
@@ -101,6 +101,9 @@ model-doc: venv
 
 hand-analysis: venv
 	$(NUDREL) hand-analysis
+
+waves: venv netlist
+	$(NUDREL) waves
 
 pattern: venv netlist
 	$(NUDREL) pattern

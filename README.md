@@ -37,6 +37,8 @@ Nothing else needs setting up; `PDK_ROOT` must point at the folder holding `sky1
 | `make datasheet` | regenerates `docs/datasheet.md` and its plots (schematic and extracted side by side) |
 | `make hand-analysis` | regenerates `docs/hand-analysis.md` from the results |
 | `make bench` | times the full PVT run: wall time, ngspice processes, simulation/model-load ratio |
+| `make pattern` | checkerboard, inverse and march on an 8x8 array of our cells (ngspice, 3.0/3.6 V, tt and ss) against the behavioural Verilog, read by read |
+| `make waves` | bitline and cell-node waveforms of the 3.0 V full-drive and 3.6 V half-drive writes (ss/70 °C) into docs/plots |
 | `make faults` | plants each known fault in a scratch copy and shows the check that catches it |
 | `make verilog` | behavioural Verilog slice in Icarus Verilog: PASS or FAIL |
 | `make model-doc` | regenerates `docs/model.md` (equation (1-1) and the paper's worked example) |
