@@ -94,7 +94,8 @@ def gds(block: str, layout: Path = None, out: Path = None) -> Path:
         old.unlink()
     rc, log = _run([tool("magic"), "-dnull", "-noconsole", "-rcfile",
                     _tech("magic", f"{pdk_name()}.magicrc"), layout.resolve()],
-                   cwd=cwd, timeout=600, env={"NUDREL_OUT": str(out)}, what="magic gds")
+                   cwd=cwd, timeout=600, env={"NUDREL_OUT": str(out), "NUDREL_BLOCKS": str(BLOCKS_DIR)},
+                   what="magic gds")
     (cwd / "gds.log").write_text(log)
     if "LAYOUT-ERROR" in log or not g.is_file() or g.stat().st_size == 0:
         raise PhysicalError(f"{block}: layout script failed, no {g}:\n{_tail(log)}")

@@ -19,18 +19,9 @@
 set out [expr {[info exists env(NUDREL_OUT)] ? $env(NUDREL_OUT) : [file normalize "[file dirname [file normalize [info script]]]/../../build"]}]
 file mkdir $out/gds $out/mag
 
-proc g5 {v} { return [expr {round($v * 200.0) / 200.0}] }
-proc r {layer x1 y1 x2 y2} {
-    box values [g5 $x1]um [g5 $y1]um [g5 $x2]um [g5 $y2]um
-    paint $layer
-}
-proc pin {name layer x1 y1 x2 y2 idx use} {
-    box values [g5 $x1]um [g5 $y1]um [g5 $x2]um [g5 $y2]um
-    label $name c $layer
-    port make $idx
-    port class inout
-    if {$use ne ""} { port use $use }
-}
+# shared drawing procs (g5 r pin mc); NUDREL_BLOCKS is set by nudrel.physical so that
+# scratch copies of this script (make faults) find them too
+source [file join [expr {[info exists env(NUDREL_BLOCKS)] ? $env(NUDREL_BLOCKS) : [file dirname [file dirname [file normalize [info script]]]]}] layout_procs.tcl]
 # p diffusion strip {c}{g}{c} from x0 (end regions 0.265, gate 0.5), width W along y from y0;
 # contact columns with li over them; returns {left-contact-x right-contact-x ys span}
 proc pstrip {x0 y0 W} {
@@ -50,7 +41,6 @@ proc pstrip {x0 y0 W} {
     }
     return [list $cl $cr $ys $span]
 }
-proc mc {x y} { r mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] }
 proc v1 {x y} { r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] }
 
 if {[catch {

@@ -31,18 +31,9 @@ set out [expr {[info exists env(NUDREL_OUT)] ? $env(NUDREL_OUT) : [file normaliz
 set blocks [file normalize "[file dirname [file normalize [info script]]]/.."]
 file mkdir $out/gds $out/mag
 
-proc g5 {v} { return [expr {round($v * 200.0) / 200.0}] }
-proc r {layer x1 y1 x2 y2} {
-    box values [g5 $x1]um [g5 $y1]um [g5 $x2]um [g5 $y2]um
-    paint $layer
-}
-proc pin {name layer x1 y1 x2 y2 idx use} {
-    box values [g5 $x1]um [g5 $y1]um [g5 $x2]um [g5 $y2]um
-    label $name c $layer
-    port make $idx
-    port class inout
-    if {$use ne ""} { port use $use }
-}
+# shared drawing procs (g5 r pin mc); NUDREL_BLOCKS is set by nudrel.physical so that
+# scratch copies of this script (make faults) find them too
+source [file join [expr {[info exists env(NUDREL_BLOCKS)] ? $env(NUDREL_BLOCKS) : [file dirname [file dirname [file normalize [info script]]]]}] layout_procs.tcl]
 proc v1 {x y} { r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] }
 # met2 landing patch + via2 (met3 above must cover x +-0.17, y +-0.17)
 proc v2 {x y} {
