@@ -26,9 +26,9 @@ SIZES = dict(
     # unselected rows per bitline (127 = 128-row column); explore.py also tries 255
     rows_off=127,
     # write driver: one half (clocked inverter), nfet and pfet W of each stacked device
-    drv_wn=6.0, drv_wp=3.0,
+    drv_wn=8.0, drv_wp=4.0,
     # predriver: nfet W of each predriver inverter/nand (pfet 2x)
-    pre_wn=2.0,
+    pre_wn=3.0,
     # data-input inverters
     din_wn=1.0,
 )

@@ -7,14 +7,14 @@
 #
 # Stack, bottom (y = 0) to top (schematic instance in brackets):
 #   detector (xdet)              0      .. 19.04   top vss rail; 0.8 um gap, vss met2 bridge
-#   write_driver (xdrv)          19.84  .. 64.97
-#   precharge on dl/dlb (xdpre)  65.77  .. 72.82   x 0..2.11 (dl / dlb tracks = bitcell bl / blb x)
-#   colmux (xmux)                73.62  .. 83.37   its top vss rail = row 0's bottom rail
-#   array: 128 rows x 2 bitcells 83.37  .. 752.81  rows mirrored in pairs (rowpair cells)
+#   write_driver (xdrv)          19.84  .. 78.83   height read from the driver cell (drv_wn 8)
+#   precharge on dl/dlb (xdpre)  79.63  .. 86.68   x 0..2.11 (dl / dlb tracks = bitcell bl / blb x)
+#   colmux (xmux)                87.48  .. 97.23   its top vss rail = row 0's bottom rail
+#   array: 128 rows x 2 bitcells 97.23  .. 766.67  rows mirrored in pairs (rowpair cells)
 #          row 0 = accessed row (xcell0 / xcell1, wordline = pin wl);
 #          rows 1..127 (xrows0 / xrows1) wordline tied to vss in the cell row_off:
 #          poly stub + poly contact + li + mcon onto the row's own vss rail (left corner)
-#   precharge x2 (xpre0, xpre1)  753.61 .. 760.66  x 0 and 2.11
+#   precharge x2 (xpre0, xpre1)  767.47 .. 774.52  x 0 and 2.11
 # Gaps at the seams: thick-oxide (hvi) regions of neighbouring blocks either overlap
 # (detector/driver, 0.8) or keep hvi.2a's 0.7 um (driver/xdpre, array/precharge, 0.8 each).
 # Straps on met3 / met4 (no block uses either):
@@ -102,10 +102,24 @@ if {[catch {
         save $pc
     }
 
+    # ---------------------------------------------------------------- driver geometry
+    # its height and the y of its din / full pads follow the driver's sizes: read them from the
+    # cell just drawn (abutment box; box that findlabel leaves on the din label)
+    load write_driver
+    box values 0 0 1um 1um
+    set upu [lindex [box values] 2]                ;# internal units per um
+    lassign [property FIXED_BBOX] wx0 wy0 wx1 wy1
+    set HW [g5 [expr {double($wy1 - $wy0) / $upu}]]
+    findlabel din
+    lassign [box values] lx0 ly0 lx1 ly1
+    set GD [g5 [expr {($ly0 + $ly1) / 2.0 / $upu}]]   ;# driver y of the din / full pad centres
+    if {$HW < 10 || $GD < 1 || $GD > $HW} { error "driver geometry unreadable: H $HW din y $GD" }
+    puts "SLICE-DRIVER H $HW din/full y $GD"
+
     # ---------------------------------------------------------------- slice
     load slice -force
     set YD 0.0;    set HD 19.04
-    set YW [expr {$YD + $HD + 0.8}];   set HW 45.13
+    set YW [expr {$YD + $HD + 0.8}]
     set YP [expr {$YW + $HW + 0.8}];   set HP 7.05
     set YM [expr {$YP + $HP + 0.8}];   set HM 9.75
     set YA [expr {$YM + $HM}]
@@ -158,7 +172,7 @@ if {[catch {
     # ------------------------------------------------ vcc strap (met3 x 1.835)
     set XV 1.835
     set yv_det [expr {$YD + 13.0}]
-    set yv_drv [expr {$YW + 14.0}]
+    set yv_drv [expr {$YW + $GD + 1.15}]   ;# over N1, on the driver's vcc met2 strap
     v2 3.5 $yv_det
     m3v 3.5 $yv_det $yv_drv
     v2 0.665 $yv_drv
@@ -185,14 +199,14 @@ if {[catch {
 
     # ------------------------------------------------ full: detector detout -> driver full pad
     set yf_det [expr {$YD + 17.0}]
-    set yf_drv [expr {$YW + 11.85}]
+    set yf_drv [expr {$YW + $GD - 1.0}]
     v2 2.62 $yf_det
     m3v 2.62 $yf_det $yf_drv
     m3h 1.1 2.62 $yf_drv
     v2 1.1 $yf_drv
     v1 1.1 $yf_drv
     r metal1 0.94 [expr {$yf_drv - 0.13}] 2.52 [expr {$yf_drv + 0.13}]
-    r metal1 2.23 [expr {$yf_drv - 0.13}] 2.52 [expr {$YW + 12.995}]
+    r metal1 2.23 [expr {$yf_drv - 0.13}] 2.52 [expr {$YW + $GD + 0.145}]
 
     # ------------------------------------------------ pins, schematic order
     # vcc vss pcb wl sel0 sel1 din we vcon bl0 blb0 bl1 blb1 dl dlb detout
@@ -202,7 +216,7 @@ if {[catch {
     pin wl poly 0.0 [expr {$YA + 1.21}] 0.3 [expr {$YA + 1.36}] 4 signal
     pin sel0 metal1 1.67 [expr {$YM + 0.175}] 1.96 [expr {$YM + 0.525}] 5 signal
     pin sel1 metal1 2.47 [expr {$YM + 0.175}] 2.76 [expr {$YM + 0.525}] 6 signal
-    pin din metal1 0.90 [expr {$YW + 12.705}] 1.19 [expr {$YW + 12.995}] 7 signal
+    pin din metal1 0.90 [expr {$YW + $GD - 0.145}] 1.19 [expr {$YW + $GD + 0.145}] 7 signal
     pin we metal2 3.39 [expr {$YW + 5.0}] 3.65 [expr {$YW + 5.3}] 8 signal
     pin vcon metal2 0.785 [expr {$YD + 11.87}] 1.045 [expr {$YD + 12.17}] 9 signal
     set ymid [expr {$YA + 64 * $HC + 3.0}]

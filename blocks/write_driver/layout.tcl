@@ -4,22 +4,26 @@
 # Output: build/gds/write_driver.gds (and build/mag/write_driver.mag); env NUDREL_OUT overrides build/.
 #
 # Same devices and sizes as write_driver.sch (24 FETs, L = 0.5, every W drawn as one finger).
+# Row widths follow the variables drv_wn drv_wp pre_wn din_wn at the top of the drawing code
+# (named after blocks/slice/gen_sch.py SIZES); the height H follows them, the width and the met2
+# track x positions do not.  Figures below are for drv_wn 8, drv_wp 4, pre_wn 3, din_wn 1.
 # Width 4.22 um = column pitch (two bitcells); every shape lies inside 0 <= x <= 4.22.
 #
 # Floor plan, bottom (y = 0) to top; horizontal met1 rails centred on their y with a tap strip:
 #   vss rail (p-tap)                         y = 0     (abuts like the bitcell's vss rail)
-#   N2   MEA2n MEA1n | MEB2n          W 2    \ gates shared with P2 through the well edge,
-#   P2   MEA2p MEA1p | MEB2p          W 4    /  poly contacts in the gap between them
+#   N2   MEA2n MEA1n | MEB2n          W 3    \ gates shared with P2 through the well edge,
+#   P2   MEA2p MEA1p | MEB2p          W 6    /  poly contacts in the gap between them
 #   vcc rail (n-tap)
-#   P1   MID1p | MEB1_pb MEB1_pa      W 2|4  \ gates shared with N1
-#   N1   MID1n | MEB1_nb MEB1_na      W 1|4  /
+#   P1   MID1p | MEB1_pb MEB1_pa      W 2|6  \ gates shared with N1
+#   N1   MID1n | MEB1_nb MEB1_na      W 1|6  /
 #   vss rail (p-tap)
 #   N3   MID2n  W 1 ; P3 MID2p W 2            gate shared
 #   vcc rail (n-tap)
-#   P_dlb  MA_DLB_pd MA_DLB_pe | MB_DLB_pe MB_DLB_pd   W 3   one diffusion, dlb in the middle
-#   P_dl   MA_DL_pd  MA_DL_pe  | MB_DL_pe  MB_DL_pd    W 3
-#   N_dl   MA_DL_nd  MA_DL_ne  | MB_DL_ne  MB_DL_nd    W 6   dl strap (li) joins P_dl and N_dl
-#   N_dlb  MA_DLB_nd MA_DLB_ne | MB_DLB_ne MB_DLB_nd   W 6
+#   P_dlb  MA_DLB_pd MA_DLB_pe | MB_DLB_pe MB_DLB_pd   W 4   one diffusion, dlb in the middle
+#   P_dl   MA_DL_pd  MA_DL_pe  | MB_DL_pe  MB_DL_pd    W 4
+#   N_dl   MA_DL_nd  MA_DL_ne  | MB_DL_ne  MB_DL_nd    W 8   dl strap (li) joins P_dl and N_dl
+#   p-tap strip (li to the vss side columns; en gate contacts of each N row on either side)
+#   N_dlb  MA_DLB_nd MA_DLB_ne | MB_DLB_ne MB_DLB_nd   W 8
 #   vss rail (p-tap)                         y = H
 # Output columns c1..c4: data gate (dinb/dinbuf), en-A gate, en-B gate, data gate; the en gates run
 # through both P rows (enab, enbb) and both N rows (ena, enb); dinb runs P_dl -> N_dl; dinbuf
@@ -125,6 +129,14 @@ if {[catch {
     path search ""
     load write_driver -force
 
+    # device widths (um), named after blocks/slice/gen_sch.py SIZES: a resize is one edit here
+    set drv_wn 8.0 ;# output halves, nfet W of each stacked device
+    set drv_wp 4.0 ;# output halves, pfet W
+    set pre_wn 3.0 ;# predriver nfet W (pfet and both NAND stacks 2x)
+    set din_wn 1.0 ;# data-input inverters nfet W (pfet 2x)
+    set pre_wp [expr {2 * $pre_wn}]
+    set din_wp [expr {2 * $din_wn}]
+
     set W 4.22
     # met2 track centres
     set TA 0.265; set TB 0.665; set TC 1.42; set TD 1.82; set TE 2.32
@@ -132,26 +144,31 @@ if {[catch {
 
     # ------------------------------------------------------------ y plan
     set ya 0.0
-    set n2 0.5;  set n2t [expr {$n2 + 2}]
+    set n2 0.5;  set n2t [expr {$n2 + $pre_wn}]
     set g2 [expr {$n2t + 0.45}]
-    set p2 [expr {$n2t + 0.9}];  set p2t [expr {$p2 + 4}]
+    set p2 [expr {$n2t + 0.9}];  set p2t [expr {$p2 + $pre_wp}]
     set yb [expr {$p2t + 0.5}]
-    set p1 [expr {$yb + 0.5}];  set p1t [expr {$p1 + 4}]
+    set p1 [expr {$yb + 0.5}];  set p1t [expr {$p1 + $pre_wp}]
     set g1 [expr {$p1t + 0.45}]
-    set n1 [expr {$p1t + 0.9}];  set n1t [expr {$n1 + 4}]
+    set n1 [expr {$p1t + 0.9}];  set n1t [expr {$n1 + $pre_wp}]
     set yc [expr {$n1t + 0.55}]
-    set n3 [expr {$yc + 0.55}];  set n3t [expr {$n3 + 1}]
+    set n3 [expr {$yc + 0.55}];  set n3t [expr {$n3 + $din_wn}]
     set g3 [expr {$n3t + 0.45}]
-    set p3 [expr {$n3t + 0.9}];  set p3t [expr {$p3 + 2}]
+    set p3 [expr {$n3t + 0.9}];  set p3t [expr {$p3 + $din_wp}]
     set yd [expr {$p3t + 0.5}]
     set gr [expr {$yd + 0.5}]
-    set pb [expr {$gr + 0.135 + 0.21 + 0.13 + 0.025}]; set pbt [expr {$pb + 3}]
+    set pb [expr {$gr + 0.135 + 0.21 + 0.13 + 0.025}]; set pbt [expr {$pb + $drv_wp}]
     set gp [expr {$pbt + 0.35}]
-    set pl [expr {$pbt + 0.7}];  set plt [expr {$pl + 3}]
+    set pl [expr {$pbt + 0.7}];  set plt [expr {$pl + $drv_wp}]
     set gb [expr {$plt + 0.13 + 0.22 + 0.135}]
-    set nl [expr {$gb + 0.135 + 0.22 + 0.13}]; set nlt [expr {$nl + 6}]
+    set nl [expr {$gb + 0.135 + 0.22 + 0.13}]; set nlt [expr {$nl + $drv_wn}]
+    # between N_dl and N_dlb: en gate contacts of N_dl (gn), a p-tap strip (ytp), en gate
+    # contacts of N_dlb (gn2).  The strip keeps every N_dl point within LU.2's 15 um of a p-tap
+    # (the two wide N rows no longer fit between the vss rails at yc and H).
     set gn [expr {$nlt + 0.35}]
-    set nb [expr {$nlt + 0.7}];  set nbt [expr {$nb + 6}]
+    set ytp [expr {$gn + 0.43}]
+    set gn2 [expr {$ytp + 0.43}]
+    set nb [expr {$gn2 + 0.35}];  set nbt [expr {$nb + $drv_wn}]
     set gt [expr {$nbt + 0.13 + 0.22 + 0.135}]
     set H [expr {ceil(($gt + 0.47) * 100 - 1e-6) / 100.0}]
 
@@ -165,10 +182,10 @@ if {[catch {
     r nwell 0 [expr {$n3t + 0.4}] $W [expr {$plt + 0.35}]
 
     # ------------------------------------------------------------ pair 2: MEA2 MEA1 | MEB2
-    set i2an [island n 0.53 $n2 2 {{c ena} {g enab} {c vss} {g we} {c enab}}]
-    set i2bn [island n 2.66 $n2 2 {{c enb} {g enbb} {c vss}}]
-    set i2ap [island p 0.53 $p2 4 {{c ena} {g enab} {c vcc} {g we} {c enab}}]
-    set i2bp [island p 2.66 $p2 4 {{c enb} {g enbb} {c vcc}}]
+    set i2an [island n 0.53 $n2 $pre_wn {{c ena} {g enab} {c vss} {g we} {c enab}}]
+    set i2bn [island n 2.66 $n2 $pre_wn {{c enb} {g enbb} {c vss}}]
+    set i2ap [island p 0.53 $p2 $pre_wp {{c ena} {g enab} {c vcc} {g we} {c enab}}]
+    set i2bp [island p 2.66 $p2 $pre_wp {{c enb} {g enbb} {c vcc}}]
     foreach {res i} [list $i2an 1 $i2an 3 $i2bn 1] { gate $res $i [expr {$n2 - 0.13}] [expr {$p2t + 0.13}] }
     # ena / enab / enb drains cross the well edge on li
     foreach x {0.57 2.15 2.70} { r li $x [expr {$n2 + 0.5}] [expr {$x + 0.17}] [expr {$p2 + 0.5}] }
@@ -203,11 +220,11 @@ if {[catch {
     mc 0.655 $yh ; m1h 0.54 2.88 $yh ; v1 $TF $yh
 
     # ------------------------------------------------------------ pair 1: MID1 | NAND
-    set i1ap [island p 0.53 [expr {$p1t - 2}] 2 {{c dinb} {g din} {c vcc}}]
-    set i1bp [island p 1.86 $p1 4 {{c vcc} {g full} {c enbb} {g we} {c vcc}}]
-    set i1an [island n 0.53 $n1 1 {{c dinb} {g din} {c vss}}]
-    set i1bn [island n 1.86 $n1 4 {{c vss} {g full} {u xeb1} {g we} {c enbb}}]
-    gate $i1ap 1 [expr {$p1t - 2 - 0.13}] [expr {$n1 + 1 + 0.13}]
+    set i1ap [island p 0.53 [expr {$p1t - $din_wp}] $din_wp {{c dinb} {g din} {c vcc}}]
+    set i1bp [island p 1.86 $p1 $pre_wp {{c vcc} {g full} {c enbb} {g we} {c vcc}}]
+    set i1an [island n 0.53 $n1 $din_wn {{c dinb} {g din} {c vss}}]
+    set i1bn [island n 1.86 $n1 $pre_wp {{c vss} {g full} {u xeb1} {g we} {c enbb}}]
+    gate $i1ap 1 [expr {$p1t - $din_wp - 0.13}] [expr {$n1 + $din_wn + 0.13}]
     gate $i1bp 1 [expr {$p1 - 0.13}] [expr {$n1t + 0.13}]
     gate $i1bp 3 [expr {$p1 - 0.13}] [expr {$n1t + 0.13}]
     r li 0.57 [expr {$p1t - 0.5}] 0.74 [expr {$n1 + 0.5}]          ;# dinb drains
@@ -229,8 +246,8 @@ if {[catch {
     mc 0.655 $ydb ; m1h 0.54 3.68 $ydb ; v1 $TH $ydb
 
     # ------------------------------------------------------------ pair 3: MID2
-    set i3n [island n 0.53 $n3 1 {{c dinbuf} {g dinb} {c vss}}]
-    set i3p [island p 0.53 $p3 2 {{c dinbuf} {g dinb} {c vcc}}]
+    set i3n [island n 0.53 $n3 $din_wn {{c dinbuf} {g dinb} {c vss}}]
+    set i3p [island p 0.53 $p3 $din_wp {{c dinbuf} {g dinb} {c vcc}}]
     gate $i3n 1 [expr {$n3 - 0.13}] [expr {$p3t + 0.13}]
     r li 0.57 [expr {$n3 + 0.5}] 0.74 [expr {$p3 + 0.5}]
     r li 1.35 $yc 1.52 [expr {$n3 + 0.5}]
@@ -242,10 +259,10 @@ if {[catch {
     set ydbuf $y
 
     # ------------------------------------------------------------ output stage
-    set rpb [island p 0.395 $pb 3 {{c vcc} {g a} {u x} {g b} {c dlb} {g c} {u x} {g d} {c vcc}}]
-    set rpl [island p 0.395 $pl 3 {{c vcc} {g a} {u x} {g b} {c dl} {g c} {u x} {g d} {c vcc}}]
-    set rnl [island n 0.395 $nl 6 {{c vss} {g a} {u x} {g b} {c dl} {g c} {u x} {g d} {c vss}}]
-    set rnb [island n 0.395 $nb 6 {{c vss} {g a} {u x} {g b} {c dlb} {g c} {u x} {g d} {c vss}}]
+    set rpb [island p 0.395 $pb $drv_wp {{c vcc} {g a} {u x} {g b} {c dlb} {g c} {u x} {g d} {c vcc}}]
+    set rpl [island p 0.395 $pl $drv_wp {{c vcc} {g a} {u x} {g b} {c dl} {g c} {u x} {g d} {c vcc}}]
+    set rnl [island n 0.395 $nl $drv_wn {{c vss} {g a} {u x} {g b} {c dl} {g c} {u x} {g d} {c vss}}]
+    set rnb [island n 0.395 $nb $drv_wn {{c vss} {g a} {u x} {g b} {c dlb} {g c} {u x} {g d} {c vss}}]
     # c1/c4 (items 1, 7): dinbuf on P_dlb down to its bar; dinb P_dl..N_dl; dinbuf N_dlb up to bar
     set barlo_t [expr {$gr + 0.135}]
     set barhi_b [expr {$gt - 0.135}]
@@ -258,7 +275,14 @@ if {[catch {
     # c2/c3 (items 3, 5): P rows enab/enbb, N rows ena/enb
     foreach i {3 5} {
         gate $rpb $i [expr {$pb - 0.13}] [expr {$plt + 0.13}]
-        gate $rnl $i [expr {$nl - 0.13}] [expr {$nbt + 0.13}]
+        gate $rnl $i [expr {$nl - 0.13}] [expr {$gn + 0.165}]
+        gate $rnb $i [expr {$gn2 - 0.165}] [expr {$nbt + 0.13}]
+    }
+    # p-tap strip between the N rows: tap + li, joined to vss through the li side columns
+    r mvpsd 0.15 [expr {$ytp - 0.085}] [expr {$W - 0.15}] [expr {$ytp + 0.085}]
+    r li 0.15 [expr {$ytp - 0.085}] [expr {$W - 0.15}] [expr {$ytp + 0.085}]
+    for {set x 0.35} {$x + 0.17 <= $W - 0.27 + 1e-6} {set x [expr {$x + 0.5}]} {
+        r mvpsc $x [expr {$ytp - 0.085}] [expr {$x + 0.17}] [expr {$ytp + 0.085}]
     }
     # poly bars c1..c4
     r poly 0.66 [expr {$gr - 0.135}] 3.56 [expr {$gr + 0.135}]
@@ -277,6 +301,9 @@ if {[catch {
     pcon 3.385 $gb h                ;# dinb (bar)
     pcon 1.635 $gn v                ;# ena
     pcon 2.625 $gn v                ;# enb
+    pcon 1.635 $gn2 v               ;# ena (N_dlb)
+    pcon 2.625 $gn2 v               ;# enb (N_dlb)
+    r metal1 2.51 [expr {$gn - 0.145}] 2.74 [expr {$gn2 + 0.145}]   ;# enb: both contacts
     pcon 1.31 $gt h                 ;# dinbuf (N_dlb bar)
     m1h 0.135 1.455 $gr ; v1 $TA $gr
     m1h 1.52 1.98 $gp ; v1 $TD $gp
@@ -287,13 +314,13 @@ if {[catch {
     # ena: TF up to just under the Gn gap, across to c2
     set yj [expr {$gn - 1.0}]
     m1h 1.52 2.88 $yj ; v1 $TF $yj
-    r metal1 1.52 [expr {$yj - 0.145}] 1.78 [expr {$gn + 0.145}]
+    r metal1 1.52 [expr {$yj - 0.145}] 1.78 [expr {$gn2 + 0.145}]
     # dl: centre strap -> TB ; dlb: both centre strips -> TC
     set ydl [expr {$nl + 1.0}]
     mc 2.11 $ydl ; m1h 0.505 2.255 $ydl ; v1 $TB $ydl
-    set ypb [expr {$pb + 1.5}]
+    set ypb [g5 [expr {$pb + $drv_wp / 2.0}]]
     mc 2.11 $ypb ; m1h 1.26 2.255 $ypb ; v1 $TC $ypb
-    set ynb [expr {$nb + 3.0}]
+    set ynb [g5 [expr {$nb + $drv_wn / 2.0}]]
     mc 2.11 $ynb ; m1h 1.26 2.255 $ynb ; v1 $TC $ynb
 
     # ------------------------------------------------------------ met2 tracks
