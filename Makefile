@@ -9,7 +9,7 @@ NUDREL  := $(PY) -m nudrel.cli
 
 .PHONY: help venv references netlist devices params model-doc hand-analysis sim sim-short check \
         datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch \
-        sim-pex check-pex faults pattern waves
+        sim-pex check-pex faults pattern waves compare params-pex
 
 help:
 	@echo "make signoff    -- the main job: everything that exists, held against spec/spec.csv"
@@ -27,6 +27,7 @@ help:
 	@echo "make bench      -- time the full PVT run: wall time, processes, simulation/model-load ratio"
 	@echo "make faults     -- planted faults in scratch copies (build/faults/): each check must catch its own"
 	@echo "make pattern    -- write/read patterns on the 8x8 array (ngspice) against the Verilog"
+	@echo "make compare    -- behavioural model against the extracted slice, 3.0-3.6 V, 3 PVT points"
 	@echo "make verilog    -- behavioural Verilog slice test in Icarus"
 	@echo "make hand-analysis -- regenerate docs/hand-analysis.md from the results"
 	@echo "make references -- copy ../shared/references into docs/references"
@@ -107,6 +108,14 @@ waves: venv netlist
 
 pattern: venv netlist
 	$(NUDREL) pattern
+
+# the model, its parameters refreshed from the extraction, against the extracted slice
+# over 3.0-3.6 V (0.1 V) at tt/27, ss/70, ff/0 C; tolerance = spec rows model_err_*
+compare: venv pdk netlist
+	$(NUDREL) compare
+
+params-pex: venv
+	$(NUDREL) params-pex
 
 verilog: venv
 	$(NUDREL) vtiming

@@ -23,6 +23,9 @@ class Bench:
     mc_seed: int = 1
     fixed: list = field(default_factory=list)   # a bench that runs at these points only
     all_vccs: bool = False  # every supply at each corner/temp it runs (a fit over supply)
+    split_vcc: bool = False  # one ngspice process per supply (long decks on many cores)
+    on_demand: bool = False  # run only when named (make compare), not by sim --full/--short
+    short_points: list = field(default_factory=list)  # a fixed-point bench's short form
 
     @property
     def path(self):
@@ -30,7 +33,7 @@ class Bench:
 
     def points(self, short=False):
         if self.fixed:
-            return self.fixed
+            return self.short_points if short and self.short_points else self.fixed
         if self.sweep == "mc":  # a 4th element: that point's own run count (full run only)
             return [p[:3] for p in self.mc_points[:1]] if short else self.mc_points
         pts = SHORT if short else [(c, t, v) for c in CORNERS for t in TEMPS for v in VCCS]
@@ -45,13 +48,22 @@ class Bench:
         return (self.mc_runs_short if short else self.mc_runs) if self.sweep == "mc" else 0
 
 
+# make compare: the extracted slice over the supply sweep, at typical and the two extremes
+SWEEP_VCCS = [round(3.0 + 0.1 * i, 1) for i in range(7)]
+SWEEP_PTS = [("tt", 27.0), ("ss", 70.0), ("ff", 0.0)]
+
 BENCHES = [
     Bench("device", "blocks/devices/tb_device.spice", all_vccs=True),
     Bench("cbl", "blocks/column/tb_cbl.spice", fixed=[("tt", 27.0, 3.3)]),
     Bench("write_time", "blocks/column/tb_write_time.spice"),
     Bench("energy", "blocks/column/tb_energy.spice"),
     # the real write: strobed detector decides the drive, then the write (spec write_time)
-    Bench("write_decided", "blocks/slice/tb_write_decided.spice"),
+    Bench("write_decided", "blocks/slice/tb_write_decided.spice", split_vcc=True),
+    # delay and energy of the whole slice, drive forced through the strobe, 3.0-3.6 V in 0.1 V
+    # steps (make compare; short form: the two ends and the middle at tt/27 C)
+    Bench("write_sweep", "blocks/slice/tb_write_sweep.spice", split_vcc=True, on_demand=True,
+          fixed=[(c, t, v) for c, t in SWEEP_PTS for v in SWEEP_VCCS],
+          short_points=[("tt", 27.0, v) for v in (3.0, 3.3, 3.6)]),
     Bench("trip", "blocks/detector/tb_trip.spice", sweep="pt"),
     Bench("trip_strobed", "blocks/detector/tb_trip_strobed.spice"),
     Bench("detector_current", "blocks/detector/tb_detector_current.spice"),

@@ -23,6 +23,11 @@ def cmd_netlist(a):
 
 def cmd_sim(a):
     chosen = [benches.get(n) for n in a.bench] if a.bench else benches.BENCHES
+    if not a.bench:
+        for b in chosen:
+            if b.on_demand:
+                print(f"sim {b.name}: not part of a full/short run (run by 'make compare')")
+        chosen = [b for b in chosen if not b.on_demand]
     t0, failed = time.time(), []
     for b in chosen:
         if not b.path.is_file():
@@ -35,7 +40,7 @@ def cmd_sim(a):
         t1 = time.time()
         try:
             runner.run_bench(b.name, b.path, pts, view=a.view, mc_runs=b.runs(a.short),
-                             mc_seed=b.mc_seed, folder=results_dir(a.short))
+                             mc_seed=b.mc_seed, folder=results_dir(a.short), split_vcc=b.split_vcc)
         except runner.SimulationError as e:  # go on with the other benches, fail at the end
             failed.append(b.name)
             print(f"sim {b.name}: FAILED: {e}", flush=True)
@@ -76,7 +81,10 @@ def cmd_check(a):
            else BUILD / "pex" / "write_driver_pex.spice")
     results.write(structure.frame(drv, a.view), f"{a.view}_structure", folder)
     pfile = params.PARAMS
-    if a.short:  # the short form derives the model from its own device and C_bl runs
+    if a.view == "pex":  # the model refreshed from the extraction, never the schematic's set
+        pfile = params.derive_pex(out=(folder / "params_pex.json") if a.short else params.PARAMS_PEX,
+                                  folder=folder)
+    elif a.short:  # the short form derives the model from its own device and C_bl runs
         pfile = params.derive(device_csv=folder / "schematic_device.csv",
                               cbl_csv=folder / "schematic_cbl.csv", out=folder / "params.json")
     compare.main(a.view, folder, pfile)  # model against the transistor view, same points
@@ -91,6 +99,46 @@ def cmd_pex(a):
     res = pex_view.build_all(mode, tops=a.block or None)
     print(f"pex: {len(res)} views ({mode}) in {time.time()-t0:.0f} s")
     return 0
+
+
+def cmd_params_pex(a):
+    path = params.derive_pex()
+    print(f"params-pex: wrote {path.relative_to(REPO)} (from the extracted view)")
+    return 0
+
+
+def cmd_compare(a):
+    """The behavioural model against the extracted slice over the supply sweep."""
+    from . import pex_view
+    folder = results_dir(a.short)
+    t0 = time.time()
+    for r in pex_view.build_all("c", tops=["column", "slice"], quiet=True):
+        print(r["line"], flush=True)
+    if not (folder / "schematic_device.csv").is_file():
+        print("compare: no device characterisation yet: running it first", flush=True)
+        b = benches.get("device")
+        runner.run_bench(b.name, b.path, b.points(a.short), folder=folder)
+    for name in ("cbl", "write_sweep"):
+        b = benches.get(name)
+        pts = b.points(a.short)
+        print(f"compare: sim {name} on the extracted view, {len(pts)} points", flush=True)
+        runner.run_bench(b.name, b.path, pts, view="pex", folder=folder, split_vcc=b.split_vcc)
+    pfile = params.derive_pex(out=(folder / "params_pex.json") if a.short else params.PARAMS_PEX,
+                              folder=folder)
+    print(f"compare: model parameters refreshed from the extraction -> {pfile.relative_to(REPO)}")
+    return _compare_report(folder, pfile, a.short, t0)
+
+
+def _compare_report(folder, pfile, short, t0):
+    rows = {r.id: r for r in spec.read()}
+    limits = {w: rows[f"model_err_{w}"].limit_max for w in ("delay", "energy")}
+    out, sim = compare.sweep(folder, pfile)
+    ok = compare.report(out, sim, limits)
+    png = (BUILD / "plots" if short else REPO / "docs" / "plots") / "compare_sweep.png"
+    compare.plot(sim, out, png)
+    print(f"compare: plot {png.relative_to(REPO)}; {'PASS' if ok else 'FAIL'} "
+          f"(limits: spec rows model_err_delay/model_err_energy) in {time.time()-t0:.0f} s")
+    return 0 if ok else 1
 
 
 def cmd_datasheet(a):
@@ -157,6 +205,7 @@ def cmd_signoff(a):
         ("pex", lambda: cmd_pex(argparse.Namespace(rc=False, block=None))),
         ("sim-pex", lambda: cmd_sim(argparse.Namespace(bench=None, short=False, view="pex"))),
         ("check-pex", lambda: cmd_check(argparse.Namespace(view="pex", short=False))),
+        ("compare", lambda: cmd_compare(argparse.Namespace(short=False))),
         ("datasheet", lambda: cmd_datasheet(a)),
     ]
     done, status = [], 0
@@ -221,6 +270,11 @@ def main(argv=None):
     p.add_argument("--block", action="append", help="only this DUT (repeatable)")
     p.set_defaults(fn=cmd_pex)
     sub.add_parser("params").set_defaults(fn=cmd_params)
+    sub.add_parser("params-pex", help="model parameters from the extracted view").set_defaults(
+        fn=cmd_params_pex)
+    cp = sub.add_parser("compare", help="model against the extracted slice, 3.0-3.6 V")
+    cp.add_argument("--short", action="store_true", help="tt/27 C at 3.0/3.3/3.6 V only")
+    cp.set_defaults(fn=cmd_compare)
     sub.add_parser("model-doc").set_defaults(fn=cmd_model_doc)
     sub.add_parser("vtiming").set_defaults(fn=cmd_vtiming)
     sub.add_parser("signoff").set_defaults(fn=cmd_signoff)
@@ -244,7 +298,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         return a.fn(a)
-    except (SetupError, runner.SimulationError, netlist.NetlistError, spec.SpecError, params.StaleParams,
+    except (SetupError, runner.SimulationError, compare.CompareError, netlist.NetlistError, spec.SpecError, params.StaleParams,
             FileNotFoundError, KeyError, *_pex_errors(), *_pattern_errors()) as e:
         print(f"nudrel {a.cmd}: ERROR: {e}", file=sys.stderr)
         return 1

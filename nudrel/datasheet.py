@@ -83,6 +83,35 @@ def pins():
     return out + ["", "Function of each pin: blocks/<block>/README.md."]
 
 
+def sweep_section(df):
+    """The behavioural model against the extracted slice over Vcc (make compare)."""
+    head = ["", "## Model against the extracted slice (`make compare`)", ""]
+    sim = df[(df.bench == "write_sweep") & (df.view == "pex") & (df.run < 0)]
+    mod = df[df.bench == "compare_sweep"]
+    if sim.empty or mod.empty:
+        return head + ["Not run yet: `make compare`."]
+    lines = head + [
+        "tb_write_sweep on the flat extraction of the slice's GDS (drive latched by the detector's "
+        "strobe), against the model with parameters refreshed from the extraction "
+        "(build/model/params_pex.json). Delay in ps, energy per write in pJ; err = |model - sim| / sim.",
+        "", "| corner | °C | Vcc | t full sim | model | t half sim | model | E full sim | model | "
+        "E half sim | model | worst err % |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for (c, t, v), g in sim.groupby(["corner", "temp", "vcc"]):
+        m = mod[(mod.corner == c) & (mod.temp == t) & (mod.vcc == v)]
+        cell, errs = [], []
+        for f in ("t_slice_full", "t_slice_half", "e_slice_full", "e_slice_half"):
+            a = g[g.figure == f].value
+            b = m[m.figure == f"model_{f}"].value
+            a = a.iloc[0] * 1e12 if len(a) else math.nan
+            b = b.iloc[0] * 1e12 if len(b) else math.nan
+            cell += [f"{a:.4g}", f"{b:.4g}"]
+            errs.append(100 * abs(b - a) / a)
+        lines.append(f"| {c} | {t:g} | {v:.1f} | " + " | ".join(cell) + f" | {max(errs):.1f} |")
+    if (PLOTS / "compare_sweep.png").is_file():
+        lines += ["", "![model against extraction](plots/compare_sweep.png)"]
+    return lines
+
+
 def markdown(df, rows):
     ev = check.evaluate(rows, df, "schematic")
     evp = check.evaluate(rows, df, "pex") if (df.view == "pex").any() else None
@@ -108,6 +137,7 @@ def markdown(df, rows):
     # docs/plots/mc_trip_hist.png and links it)
     from . import yield_report
     lines += yield_report.markdown(df)
+    lines += sweep_section(df)
     plots = [p for p in (plot_trip(df), plot_energy(df)) if p]
     if (PLOTS / "write_waveforms.png").is_file():   # from `nudrel waves` (nudrel/waves.py)
         plots.append("plots/write_waveforms.png")

@@ -20,7 +20,7 @@ OUT = REPO / "docs" / "hand-analysis.md"
 def _scaled(p, s):
     """Parameters with both driver halves (and their enable-net load) scaled by s."""
     q = copy.deepcopy(p)
-    keys = ("w_drv_n_half", "c_gate_half", "c_self_half", "c_pre_load", "c_en_a", "c_en_b")
+    keys = ("w_drv_n_half", "w_drv_ne_half", "w_drv_nd_half", "c_gate_half", "c_self_half", "c_pre_load", "c_en_a", "c_en_b")
     for k in keys:
         if k in q["design"]:
             q["design"][k] *= s
@@ -123,8 +123,12 @@ def markdown(bitcell_width_um=None):
           f"(ha_writepath.md, 32 variants) the chosen point gives half(3.6) = {t_h*1e9:.3f} ns against "
           f"full(3.0) = {t_f*1e9:.3f} ns at ss/70 °C, ratio {t_h/t_f:.3f}; the model gives "
           f"{r_model:.3f} at the chosen size. The rule's margin is a few percent, smaller than the "
-          "model's error, so the simulated boundary governs: half-driver nfet 6 um with a 2 um enable "
-          "predriver is the smallest driver where both rules hold; smaller drivers fail the rule.", ""]
+          "model's error, so the simulated boundary governs. In the schematic, half-driver nfet 6 um "
+          "with a 2 um enable predriver was the smallest driver where both rules hold. After layout "
+          "the bitline carries about 3x the schematic's C (wire) and that size failed both the "
+          "energy row (~12 %) and this rule (1.001, column view); the driver is now 8 um (pfet 4 um) "
+          "with a 3 um predriver and the write pulse 1.5 ns (ha_postlayout.md, option X_d8_p3), "
+          "chosen on the extracted view, where both rules hold with margin.", ""]
 
     # 5 energy split ----------------------------------------------------------------------
     v = 3.6

@@ -29,6 +29,8 @@ to device characterisation, k' in the linear region (nudrel.params).
 """
 import math
 
+from .params import PHI2  # 2 phi_F (V), the same value gamma was derived with
+
 LN2 = math.log(2.0)
 
 
@@ -71,17 +73,85 @@ class Model:
         f = self._fit(corner, temp, kind)
         return f["k"] * max(vcc - f["vt"], 1e-3) ** f["alpha"]
 
-    def current(self, kind, w_um, vgs, vds, corner, temp):
-        """|Id| of a device: alpha-power saturation current, capped by the linear-region
-        law k' W/L ((Vgs-Vt) Vds - Vds^2/2) below Vdsat."""
+    def vt(self, kind, corner, temp, vsb=0.0):
+        """|Vt| with the body effect: Vt0 + gamma (sqrt(2phi + Vsb) - sqrt(2phi)), gamma from
+        the device bench's body-biased threshold (vt*_b1 at Vsb = 1 V), 2phi = PHI2."""
         f = self._fit(corner, temp, kind)
-        vov = vgs - f["vt"]
+        if vsb <= 0 or "gamma" not in f:
+            return f["vt"]
+        return f["vt"] + f["gamma"] * (math.sqrt(PHI2 + vsb) - math.sqrt(PHI2))
+
+    def current(self, kind, w_um, vgs, vds, corner, temp, vsb=0.0):
+        """|Id| of a device: alpha-power saturation current, capped by the linear-region
+        law k' W/L ((Vgs-Vt) Vds - Vds^2/2) below Vdsat; Vt moved by the body effect."""
+        f = self._fit(corner, temp, kind)
+        vov = vgs - self.vt(kind, corner, temp, vsb)
         if vov <= 0 or vds <= 0:
             return 0.0
         sat = f["k"] * w_um * vov ** f["alpha"]
         if vds >= vov:
             return sat
         return min(sat, f["kp"] * w_um / L_CELL * (vov * vds - 0.5 * vds * vds))
+
+    def chain_current(self, widths, v_top, vg, corner, temp, n_iter=30):
+        """Current of nfets in series (listed from the grounded one up), every gate at vg,
+        the top drain at v_top: the intermediate nodes are solved so that one current
+        flows (bisection), each device with its own Vgs and Vds.  A velocity-saturated
+        stack carries more than one device of the series-equivalent width (W1 W2/(W1+W2)),
+        which is what the earlier one-device approximation assumed."""
+        if v_top <= 0:
+            return 0.0
+
+        def drop(i, w, vs):
+            """Vds that device w (source at vs) needs to carry i; None if it cannot."""
+            if self.current("n", w, vg - vs, v_top, corner, temp, vs) < i:
+                return None
+            lo, hi = 0.0, v_top
+            for _ in range(n_iter):
+                mid = 0.5 * (lo + hi)
+                if self.current("n", w, vg - vs, mid, corner, temp, vs) < i:
+                    lo = mid
+                else:
+                    hi = mid
+            return hi
+
+        def fits(i):
+            v = 0.0
+            for w in widths:
+                d = drop(i, w, v)
+                if d is None:
+                    return False
+                v += d
+                if v > v_top:
+                    return False
+            return True
+
+        lo, hi = 0.0, min(self.current("n", w, vg, v_top, corner, temp) for w in widths)
+        for _ in range(n_iter):
+            mid = 0.5 * (lo + hi)
+            lo, hi = (mid, hi) if fits(mid) else (lo, mid)
+        return lo
+
+    def drive_table(self, vcc, drive, corner, temp, n=32):
+        """Data-line pull-down current against the data-line voltage: the enabled halves'
+        data and enable nfets in series (halves in parallel), gates at vcc (table, cached)."""
+        key = (vcc, drive, corner, temp)
+        cache = self.__dict__.setdefault("_drive", {})
+        if key not in cache:
+            d, h = self.d, HALVES[drive]
+            widths = [h * d["w_drv_nd_half"], h * d["w_drv_ne_half"]]
+            widths = [w for w in widths if math.isfinite(w)]
+            vs = [vcc * k / (n - 1) for k in range(n)]
+            cache[key] = (vs, [self.chain_current(widths, v, vcc, corner, temp) for v in vs])
+        return cache[key]
+
+    def drive_current(self, v_dl, vcc, drive, corner, temp):
+        vs, cur = self.drive_table(vcc, drive, corner, temp)
+        if v_dl <= 0:
+            return 0.0
+        k = min(int(v_dl / vs[1]), len(vs) - 2)
+        f = (v_dl - vs[k]) / (vs[k + 1] - vs[k])
+        return cur[k] + f * (cur[k + 1] - cur[k])
 
     def r_eq(self, kind, w_um, vcc, corner, temp):
         return 0.75 * vcc / (self.idsat(kind, vcc, corner, temp) * w_um)
@@ -161,28 +231,31 @@ class Model:
         return t, t_in
 
     def write_delay(self, vcc, drive="full", corner="tt", temp=27.0, dt=0.5e-12):
-        """we 50 % -> q = qb: predriver, then the data line + bitline discharge through the
-        enabled driver stacks and the mux while the access device pulls q down against the
+        """we 50 % -> q = qb: predriver, then the data line discharges through the enabled
+        driver stacks and the bitline through the mux into it, while the access device pulls q down against the
         pull-up (time-stepped with the characterised I-V laws) until q reaches the other
         inverter's switching threshold, where the cell regenerates.  Raises if the access
         device cannot beat the pull-up (cell not writable)."""
-        d, n = self.d, HALVES[drive]
+        d = self.d
         t_pre, t_en = self.predriver_delay(vcc, corner, temp)
-        # pull-down path of the bitline: enabled halves' series stacks and the mux pass device,
-        # as one nfet of the series-equivalent width with its gate at Vcc
-        w_path = 1.0 / (1.0 / (n * d["w_drv_n_half"]) + 1.0 / d["w_mux_n"])
-        c_line = self.c_d(corner, temp)
-        tau = LN2 * self.r_eq("n", w_path, vcc, corner, temp) * c_line
+        # two nodes: the data line (driver drains, c_dl) pulled down by the enabled halves'
+        # stacks, and the bitline (c_bl) pulled down through the column-mux nfet into it
+        c_dl, c_bl = self.cap("c_dl", corner, temp), self.c_bl(corner, temp)
+        i0 = self.drive_current(vcc, vcc, drive, corner, temp)
+        tau = LN2 * 0.75 * vcc / i0 * c_dl
         # the discharge starts once the enable gates are up: the 50 % point of its step
         # response moved by the enable's slope
         t_start = math.hypot(tau, 0.5 * t_en) - tau
         v_m = self.switching_threshold(vcc, corner, temp)
         v_qb = self.read_level(vcc, corner, temp)       # qb before the flip (read disturb)
         c_q = self.cap("c_node", corner, temp)
-        v_bl, q, t = vcc, vcc, 0.0
+        v_dl, v_bl, q, t = vcc, vcc, vcc, 0.0
         while q > v_m:
             if t > t_start:
-                v_bl -= self.current("n", w_path, vcc, v_bl, corner, temp) * dt / c_line
+                # mux: gate at vcc, source on the data line (body effect), drain on the bitline
+                i_mux = self.current("n", d["w_mux_n"], vcc - v_dl, v_bl - v_dl, corner, temp, v_dl)
+                v_dl -= (self.drive_current(v_dl, vcc, drive, corner, temp) - i_mux) * dt / c_dl
+                v_bl -= i_mux * dt / c_bl
             # access device pulls q toward the bitline, the pull-up (gate at qb) holds it up
             i = (self.current("n", d["w_cell_pg"], vcc - v_bl, q - v_bl, corner, temp)
                  - self.current("p", d["w_cell_pu"], vcc - v_qb, vcc - q, corner, temp))

@@ -13,6 +13,7 @@ Inputs (each recorded with its SHA-256 so a stale parameter set is detected):
     narrow (W=0.6) access-device drains, whose perimeter share is larger.
 Output: build/model/params.json.
 """
+import dataclasses
 import hashlib
 import json
 import math
@@ -27,10 +28,16 @@ from .results import RESULTS
 from .tools import BUILD, REPO
 
 PARAMS = BUILD / "model" / "params.json"
+# the same model refreshed from the extraction (make params-pex): the column's extracted view
+# (sizes and wiring C), tb_cbl on it, and the identity of the extracted slice it is held against
+PARAMS_PEX = BUILD / "model" / "params_pex.json"
 DEVICE_CSV = RESULTS / "schematic_device.csv"
 SLICE_NETLIST = BUILD / "netlist_lvs" / "column.spice"
 CYCLE_DECK = REPO / "blocks" / "column" / "tb_energy.spice"
 CBL_CSV = RESULTS / "schematic_cbl.csv"
+
+
+PHI2 = 0.8  # 2 phi_F (V), textbook; the model's body-effect law uses the same value
 
 
 class StaleParams(RuntimeError):
@@ -59,7 +66,14 @@ def device_fits(df: pd.DataFrame) -> dict:
                                  f"id{kind}_sat at two or more supplies")
             x, y = np.log(sat["vcc"].to_numpy() - vt), np.log(sat["value"].to_numpy())
             alpha, lnk = np.polyfit(x, y, 1)
+            # body effect from the threshold at 1 V source-body reverse bias (2phi = 0.8 V)
+            vt1 = float(g.loc[g.figure == f"vt{kind}_b1", "value"].mean())
+            gamma = (vt1 - vt) / (math.sqrt(PHI2 + 1.0) - math.sqrt(PHI2))
+            if math.isnan(gamma):
+                raise ValueError(f"device results at {corner}/{temp:g}: no vt{kind}_b1 (body effect); "
+                                 f"rerun 'make devices'")
             rec[kind] = {"vt": vt, "alpha": float(alpha), "k": float(math.exp(lnk)),
+                         "gamma": gamma,
                          "kp": float(g.loc[g.figure == f"kp{kind}", "value"].mean()),
                          "cg": float(g.loc[g.figure == f"cg{kind}", "value"].mean()),
                          "cj": float(g.loc[g.figure == f"cj{kind}", "value"].mean()),
@@ -70,7 +84,8 @@ def device_fits(df: pd.DataFrame) -> dict:
 
 
 def _bench_params(deck: Path, names):
-    text = deck.read_text()
+    # only .param lines: a comment may name the same parameter in prose
+    text = "\n".join(l for l in deck.read_text().splitlines() if l.lower().startswith(".param"))
     vals = {}
     for n in names:
         m = re.search(rf"\b{n}\s*=\s*([0-9.eE+-]+)([a-zA-Z]*)", text)
@@ -81,9 +96,17 @@ def _bench_params(deck: Path, names):
     return vals
 
 
-def design(fets, typ):
-    """Capacitances and effective widths of the write path from the flattened slice."""
+def design(fets, typ, wire=None):
+    """Capacitances and effective widths of the write path from the flattened slice.
+
+    wire: {net: F} of an extraction's explicit wiring capacitors (spice.wire_caps), added
+    to every net's device C; None for a schematic."""
     rails = {"vcc", "vss", "0"}
+    wire = wire or {}
+    # an extraction names drain and source by geometry, not by role: put the rail on the
+    # source side so that 'drain' is the node a device drives, as in the schematic
+    fets = [dataclasses.replace(f, d=f.s, s=f.d) if f.d in rails and f.s not in rails else f
+            for f in fets]
 
     def cap(net, only=None):
         c = 0.0
@@ -95,7 +118,7 @@ def design(fets, typ):
                 c += f.w * f.m * dev["cj"]
             if f.g == net:
                 c += f.w * f.l * f.m * dev["cg"]
-        return c
+        return c + (wire.get(net, 0.0) if not only or net.startswith(only) else 0.0)
 
     drv = [f for f in fets if f.name.lower().startswith("xdrv.")]
     out = [f for f in drv if {"dl", "dlb"} & {f.d, f.s}]
@@ -104,13 +127,16 @@ def design(fets, typ):
     inner = {n for f in out for n in (f.d, f.s)} - rails - {"dl", "dlb"}
     stack = out + [f for f in drv if f not in out and inner & {f.d, f.s}]
     # pull-down chains from dl: output nfet in series with its partner on the inner node
-    w_n = 0.0
+    w_n = w_ne = w_nd = 0.0
     for f in out:
         if f.kind == "n" and "dl" in (f.d, f.s):
             mid = f.s if f.d == "dl" else f.d
             partner = [g for g in stack if g is not f and g.kind == "n" and mid in (g.d, g.s)]
             w_n += (1 / (1 / (f.w * f.m) + 1 / (partner[0].w * partner[0].m))
                     if partner and mid not in rails else f.w * f.m)
+            # the two devices of the stack one by one (the model solves the series chain)
+            w_ne += f.w * f.m
+            w_nd += partner[0].w * partner[0].m if partner and mid not in rails else math.inf
     gate_nets = {f.g for f in stack}
     pre = [f for f in drv if f.kind == "p" and f.d in gate_nets and f not in stack]
     mux = [f for f in fets if f.name.lower().startswith("xmux.") and f.kind == "n"
@@ -166,6 +192,7 @@ def design(fets, typ):
         # all gates of one half's stack: what the predriver chain must move before the write
         "c_pre_load": sum(f.w * f.l * f.m * typ[f.kind]["cg"] for f in stack) / 2,
         "w_drv_n_half": w_n / 2, "l_drv": out[0].l,
+        "w_drv_ne_half": w_ne / 2, "w_drv_nd_half": w_nd / 2,
         "w_pre_p": min(f.w * f.m for f in pre), "w_mux_n": max(f.w * f.m for f in mux),
         "w_cell_ax": ax[0].w, "w_cell_pd": pd_[0].w if pd_ else ax[0].w,
         "w_cell_pu": pu[0].w if pu else math.nan,
@@ -185,7 +212,9 @@ def design(fets, typ):
 
 def derive(device_csv: Path = DEVICE_CSV, netlist: Path = SLICE_NETLIST,
            cycle_deck: Path = CYCLE_DECK, out: Path = PARAMS, view="schematic",
-           cbl_csv: Path = CBL_CSV) -> Path:
+           cbl_csv: Path = CBL_CSV, also=()) -> Path:
+    """also: further files the set must be refreshed after (their SHA-256 is recorded too),
+    e.g. the extracted slice that `make compare` holds the model against."""
     for p, how in ((device_csv, "make devices"), (netlist, "make netlist"), (cycle_deck, "")):
         if not Path(p).is_file():
             raise FileNotFoundError(f"params: {p} missing" + (f" (run '{how}')" if how else ""))
@@ -194,18 +223,21 @@ def derive(device_csv: Path = DEVICE_CSV, netlist: Path = SLICE_NETLIST,
     if "tt/27" not in devices:
         raise ValueError(f"{device_csv}: no tt/27 device data")
     typ = devices["tt/27"]
-    fets = list(spice.flatten("column", spice.read_subckts([netlist])))
-    d = design(fets, typ)
+    subs = spice.read_subckts([netlist])
+    fets = list(spice.flatten("column", subs))
+    # an extracted view carries its wiring as explicit capacitors: add them to the nets
+    wire = spice.wire_caps("column", subs) if view == "pex" else None
+    d = design(fets, typ, wire)
     # net capacitances at every corner/temperature with that point's characterised Cg, Cj
     # (junction capacitance moves with the FET corner: fs/ss n-drains are heavier)
     cap_keys = ("c_bl", "c_dl", "c_node", "c_qb", "c_pre1", "c_pre2", "c_en_a", "c_en_b")
-    d["caps"] = {key: {k: v for k, v in design(fets, dev).items() if k in cap_keys}
+    d["caps"] = {key: {k: v for k, v in design(fets, dev, wire).items() if k in cap_keys}
                  for key, dev in devices.items()}
     cyc = _bench_params(cycle_deck, ["tw", "tcyc", "tr"])
     # wordline open for the write pulse; the rest of the cycle restores the bitlines
     d["t_wordline"], d["t_precharge"] = cyc["tw"], cyc["tcyc"] - cyc["tw"]
     d["t_edge"] = cyc["tr"]  # 0-100 % edge of we/wl/sel in the benches
-    inputs = [device_csv, netlist, cycle_deck]
+    inputs = [device_csv, netlist, cycle_deck, *also]
     if Path(cbl_csv).is_file():
         cb = pd.read_csv(cbl_csv)
         cb = cb[(cb.figure == "c_bl") & (cb.view == view) & (cb.run < 0)]
@@ -218,6 +250,16 @@ def derive(device_csv: Path = DEVICE_CSV, netlist: Path = SLICE_NETLIST,
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(params, indent=1, sort_keys=True))
     return out
+
+
+def derive_pex(out: Path = PARAMS_PEX, folder: Path = RESULTS) -> Path:
+    """The model's parameters refreshed from the extraction: the column's pex view (sizes and
+    wiring C), tb_cbl on it, device laws from folder; the extracted slice's identity too."""
+    cbl, dev = Path(folder) / "pex_cbl.csv", Path(folder) / "schematic_device.csv"
+    if not cbl.is_file():
+        raise FileNotFoundError(f"params-pex: {cbl} missing (run 'nudrel sim --bench cbl --view pex')")
+    return derive(device_csv=dev, netlist=BUILD / "pex" / "column_pex.spice", cbl_csv=cbl,
+                  out=out, view="pex", also=[BUILD / "pex" / "slice_pex.spice"])
 
 
 def load(path: Path = PARAMS, check_stale=True) -> dict:

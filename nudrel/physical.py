@@ -341,6 +341,12 @@ def pex(block, mode="c", out=None):
         text = re.sub(r"\bVSUBS\b", "0", text, flags=re.I)
     if have is None:
         raise PhysicalError(f"{block}: extracted netlist has no .subckt {block}:\n{text[:800]}")
+    # ngspice multiplies a subcircuit instance's m=N into the devices inside it only where
+    # they carry an m of their own: without one, an extracted cell used as m=127 rows kept
+    # its wiring C x127 but its device junctions x1 (tb_cbl: 107 fF instead of 155 fF)
+    text = re.sub(r"^(X\S*\s[^\n]*sky130_fd_pr__\S+(?:\s+\S+=\S+)*)[ \t]*$",
+                  lambda m: m.group(1) if re.search(r"\sm=", m.group(1)) else m.group(1) + " m=1",
+                  text, flags=re.M)
     if sorted(x.lower() for x in have) != sorted(x.lower() for x in want):
         raise PhysicalError(f"{block}: extracted pins {have} differ from schematic {want}")
     # rewrite the header with the schematic order (same names, order only)

@@ -36,7 +36,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import results
+from . import nodemap, results
 from .tools import BUILD, REPO, jobs, spice_lib, tool
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
@@ -67,10 +67,13 @@ class Job:
     vccs: list
     run: int = -1
     seed: int = 0
+    split: bool = False  # one supply per process (a long deck: spread over the cores)
 
     @property
     def name(self):
         tag = f"{self.corner}_{self.temp:g}C"
+        if self.split:
+            tag += f"_{self.vccs[0]:g}V"
         return tag + (f"_run{self.run:03d}" if self.run >= 0 else "")
 
 
@@ -99,7 +102,7 @@ def netlist_path(block: str, view: str) -> Path:
     return BUILD / "pex" / f"{block}_pex.spice"
 
 
-def jobs_for(bench: str, deck: Path, points, mc_runs=0, mc_seed=1):
+def jobs_for(bench: str, deck: Path, points, mc_runs=0, mc_seed=1, split_vcc=False):
     """Group (corner, temp, vcc) points into one job per (corner, temp[, run]).
 
     A Monte Carlo point may carry a 4th element, its own number of runs (processes) in place
@@ -116,12 +119,32 @@ def jobs_for(bench: str, deck: Path, points, mc_runs=0, mc_seed=1):
         if mc_runs:
             out += [Job(bench, deck, c + "_mm", t, vs, r, mc_seed + r)
                     for r in range(runs[(c, t)])]
+        elif split_vcc:
+            out += [Job(bench, deck, c, t, [v], split=True) for v in vs]
         else:
             out.append(Job(bench, deck, c, t, vs))
     return out
 
 
-def render(job: Job, includes: str, out: Path) -> str:
+def layout_nodes(deck: Path, dut, view: str, netlists=None) -> dict:
+    """{instance: {schematic path: [layout nodes]}} for DUTs whose pex view is a flat layout
+    extraction with a node map (blocks/<dut>/layout_nodes.map); {} for the schematic view."""
+    if view != "pex":
+        return {}
+    text, out = deck.read_text(), {}
+    for b in dut:
+        mp = REPO / "blocks" / b / "layout_nodes.map"
+        if not mp.is_file():
+            continue
+        view_file = Path((netlists or {}).get(b) or netlist_path(b, view))
+        nodes = nodemap.node_names(view_file.read_text())
+        table = nodemap.resolve(nodemap.read_map(mp), nodes, where=f"{view_file.name}")
+        for m in re.finditer(rf"^(x\S*)\s[^\n]*\s{re.escape(b)}\s*$", text, re.I | re.M):
+            out[m.group(1).lower()] = table
+    return out
+
+
+def render(job: Job, includes: str, out: Path, inst_nodes=None) -> str:
     text = job.deck.read_text()
     subs = {
         "@LIB@": str(spice_lib()), "@CORNER@": job.corner, "@TEMP@": f"{job.temp:g}",
@@ -134,17 +157,22 @@ def render(job: Job, includes: str, out: Path) -> str:
     left = re.findall(r"@[A-Z_]+@", text)
     if left:
         raise SimulationError(f"{job.deck}: unknown placeholders {sorted(set(left))}")
+    if inst_nodes:
+        try:
+            text = nodemap.rewrite(text, inst_nodes, where=str(job.deck))
+        except nodemap.NodeMapError as e:
+            raise SimulationError(str(e))
     return text
 
 
-def run_job(job: Job, figures, includes: str, workdir: Path, view: str):
+def run_job(job: Job, figures, includes: str, workdir: Path, view: str, inst_nodes=None):
     wd = workdir / job.name
     wd.mkdir(parents=True, exist_ok=True)
     out = wd / "meas.txt"
     out.unlink(missing_ok=True)
     (wd / ".spiceinit").write_text(SPICEINIT)
     deck = wd / "deck.spice"
-    deck.write_text(render(job, includes, out))
+    deck.write_text(render(job, includes, out, inst_nodes))
     t0 = time.time()
     proc = subprocess.run([tool("ngspice"), "-b", "deck.spice"], cwd=wd,
                           capture_output=True, text=True, timeout=1800)
@@ -209,7 +237,7 @@ def model_load_time() -> float:
 
 
 def run_bench(bench: str, deck: Path, points, view="schematic", mc_runs=0, mc_seed=1,
-              quiet=False, name=None, folder=None, netlists=None, workdir=None):
+              quiet=False, name=None, folder=None, netlists=None, workdir=None, split_vcc=False):
     """Run a bench over points; write <folder>/<name>.csv (build/results); return the frame.
 
     netlists: optional {block: path} that replaces netlist_path(block, view) for those DUT
@@ -225,11 +253,15 @@ def run_bench(bench: str, deck: Path, points, view="schematic", mc_runs=0, mc_se
                                   f"(run 'make netlist' or 'make pex' first)")
         incs.append(f".include {p}")
     includes = "\n".join(incs)
-    todo = jobs_for(bench, deck, points, mc_runs, mc_seed)
+    try:
+        inst_nodes = layout_nodes(deck, dut, view, netlists)
+    except nodemap.NodeMapError as e:
+        raise SimulationError(f"bench {bench}: {e}")
+    todo = jobs_for(bench, deck, points, mc_runs, mc_seed, split_vcc)
     workdir = Path(workdir) if workdir else BUILD / "sim" / view / bench
     rows, t0, done = [], time.time(), 0
     with ThreadPoolExecutor(max_workers=jobs()) as pool:
-        futs = {pool.submit(run_job, j, figures, includes, workdir, view): j for j in todo}
+        futs = {pool.submit(run_job, j, figures, includes, workdir, view, inst_nodes): j for j in todo}
         for f in as_completed(futs):
             rows += f.result()
             done += 1

@@ -80,3 +80,46 @@ def flatten(top, subs, prefix="", nets=None, mult=1.0):
                 raise KeyError(f"{top}: instance {tok[0]} of unknown subcircuit '{cell}'")
             mapping = {p: net(n) for p, n in zip(child["pins"], pos[:-1])}
             yield from flatten(cell, subs, prefix + tok[0] + ".", mapping, m * mult)
+
+
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "": 1.0}
+
+
+def _value(tok):
+    m = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", tok)
+    if not m:
+        raise ValueError(f"capacitor value '{tok}' not understood")
+    return float(m.group(1)) * _SCALE[m.group(2).lower()[:1]]
+
+
+def wire_caps(top, subs, prefix="", nets=None, mult=1.0, out=None):
+    """{net: farads} of the explicit capacitors under `top` (an extraction's wiring C),
+    nets named from the top; a capacitor between two nets counts on each of them (the
+    charge a net swinging alone against still neighbours draws)."""
+    if top not in subs:
+        raise KeyError(f"subcircuit '{top}' not found in the netlists read")
+    out = {} if out is None else out
+    sub = subs[top]
+    nets = nets or {p: p for p in sub["pins"]}
+
+    def net(n):
+        return n if n == "0" else nets.get(n, prefix + n)
+
+    for line in sub["body"]:
+        tok = line.split()
+        k = tok[0][0].lower()
+        if k == "c" and len(tok) >= 4:
+            c = _value(tok[3]) * mult
+            for n in {net(tok[1]), net(tok[2])}:
+                out[n] = out.get(n, 0.0) + c
+        elif k == "x":
+            tok = re.sub(r"\s*=\s*", "=", re.sub(r"'[^']*'", "0", line)).split()
+            pos = [t for t in tok[1:] if "=" not in t]
+            cell = pos[-1]
+            if "sky130_fd_pr__" in cell or cell not in subs:
+                continue
+            par = _params(tok[1:])
+            m = float(par.get("m", 1)) * float(par.get("mult", 1))
+            mapping = {p: net(n) for p, n in zip(subs[cell]["pins"], pos[:-1])}
+            wire_caps(cell, subs, prefix + tok[0] + ".", mapping, m * mult, out)
+    return out

@@ -7,12 +7,14 @@
 * Fails (NaN) if the write fails, the half-selected cell of column 1 flips (read
 * stability) or the 127 unselected rows flip.
 * Excluded (bench sources, not vcc): wordline and select drivers, din.
-* tw = write pulse width the design uses (covers worst-corner write time with margin).
+* tw = write pulse (wordline/select/we) width the design uses: 1.5 ns = 1.4-1.7x the slowest
+* extracted write (docs/ha_postlayout.md); was 2 ns until the extracted bitline (3x the schematic
+* C) made the half-selected column's discharge during an over-long pulse ~25 % of a write.
 .lib @LIB@ @CORNER@
 .temp @TEMP@
 @INCLUDES@
 .param vcc=3.3 fl=1
-.param t0=1.3n tw=2n tr=100p tcyc=10n
+.param t0=1.3n tw=1.5n tr=100p tcyc=10n
 Vvcc vcc 0 {vcc}
 Vvss vss 0 0
 Vpcb pcb 0 pulse(0 {vcc} 1n {tr} {tr} {t0+tw+0.3n-1n} {tcyc})

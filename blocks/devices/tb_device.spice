@@ -1,11 +1,13 @@
 * tb_device: DC and charge characterisation of the kit's g5v0d10v5 nfet and pfet
-* figures: vtn vtp kpn kpp idn_sat idp_sat alphan alphap cgn cgp cjn cjp cjn0 cjp0 coxn coxp
+* figures: vtn vtp vtn_b1 vtp_b1 kpn kpp idn_sat idp_sat alphan alphap cgn cgp cjn cjp cjn0 cjp0 coxn coxp
 *
 * Devices are instantiated directly (no DUT netlist).  The pfet is biased with
 * source and body at 0 V and negative gate/drain voltages (same physics as
 * source/body at Vcc), so every figure below is reported as a positive magnitude.
 *
 *   vtn vtp    |Vt| by constant current: |Id| = 100 nA * W/L at |Vds| = 0.1 V (W=1 L=0.5)  [V]
+*   vtn_b1     the same with the source-body junction reverse-biased by 1 V (body effect:
+*   vtp_b1     the model's gamma; a stacked device's source sits above ground)     [V]
 *   kpn kpp    k' = max(gm) / ((W/L) * |Vds|) at |Vds| = 0.1 V, linear region (W=1 L=0.5) [A/V^2]
 *   idn_sat    |Id| / W at |Vgs| = |Vds| = vcc (W=1 L=0.5)                                 [A/um]
 *   alphan/p   alpha-power exponent from Id(Vgs=vcc) and Id(Vgs=0.75 vcc) at |Vds| = vcc,
@@ -27,10 +29,12 @@
 * --- DC devices: W=1 L=0.5 ---
 Vdn dn 0 0.1
 Vgn gn 0 0
-XMN dn gn 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+Vbn bn 0 0
+XMN dn gn 0 bn sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 Vdp dp 0 -0.1
 Vgp gp 0 0
-XMP dp gp 0 0 sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+Vbp bp 0 0
+XMP dp gp 0 bp sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
 * --- gate charge: W=10 L=0.5, S/D/B tied to 0, gate ramp 1 V/ns ---
 Vgcn gcn 0 PWL(0 0 4n 4)
@@ -108,6 +112,21 @@ let kp_p = vecmax(abs(gmp)) / (2 * 0.1)
 echo "vtp - $&vt_p" >> @OUT@
 echo "kpp - $&kp_p" >> @OUT@
 set vtp_s = "$&vt_p"
+
+* ---------- threshold with 1 V of source-body reverse bias ----------
+alter vbn dc = -1
+dc vgn 0 3.7 0.001
+let idn = -i(vdn)
+meas dc vt_n1 find v(gn) when idn=2e-7
+echo "vtn_b1 - $&vt_n1" >> @OUT@
+alter vbn dc = 0
+alter vbp dc = 1
+dc vgp 0 -3.7 -0.001
+let idp = i(vdp)
+let vgpm = -v(gp)
+meas dc vt_p1 find vgpm when idp=2e-7
+echo "vtp_b1 - $&vt_p1" >> @OUT@
+alter vbp dc = 0
 
 * ---------- saturation current and alpha at |Vds| = vcc ----------
 foreach vcc @VCCS@

@@ -13,7 +13,7 @@
 .lib @LIB@ @CORNER@
 .temp @TEMP@
 @INCLUDES@
-.option trtol=1
+.option trtol=1 klu
 .param vcc=3.3
 .param t0=2.5u tw=4n tr=100p tpre=0.2n
 Vvcc vcc 0 {vcc}
@@ -34,11 +34,12 @@ Cl detout 0 5f
 foreach vcc @VCCS@
   alterparam vcc=$vcc
   reset
-* 2.5 us of simulated time: max step 0.5 ns with trtol=1 (tight truncation-error control,
-* small steps where nodes move) keeps write_time within 0.5 % of the forced-drive bench's
-* 2 ps max step (tt/27: 488.4 vs 486.0 ps full at 3.0 V, 476.4 vs 475.7 ps half at 3.6 V)
-* at ~1/7 of the cost of a 20 ps max step (486.9 ps); default trtol with 0.5 ns gave 498 ps
-  tran 2p 2.508u 0 0.5n
+* 2.5 us of simulated time: trtol=1 (tight truncation-error control: small steps where nodes
+* move) with a 10 ns max step, and the KLU sparse solver.  On the flat extracted slice (1596
+* devices, 5237 C; tt/27 full 3.0 V) one transient took > 6 min with the default solver and
+* 0.5 ns max step, 144 s with KLU, 37 s with KLU and 10 ns; write_time 744.9 / 744.9 / 744.1 ps.
+* Schematic, 2 ps max step (tb_write_time) against 0.5 ns here: 486.0 vs 488.4 ps.
+  tran 2p 2.508u 0 10n
   let vh = $vcc/2
   let qd = v(xs.xcol.xcell0.q) - v(xs.xcol.xcell0.qb)
   meas tran dv find v(detout) at=2.49u

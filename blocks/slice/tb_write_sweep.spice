@@ -1,0 +1,81 @@
+* tb_write_sweep: write delay and energy per write of the whole slice, full and half drive, at any supply
+* figures: t_slice_full t_slice_half e_slice_full e_slice_half
+* dut: slice
+* What `make compare` holds the behavioural model against (extracted slice, 3.0-3.6 V).
+* The drive is set the way the chip sets it, through the detector's strobe: the strobe
+* (vcon low 0.2-2.2 us, as in tb_write_decided) runs at vdec, then vcc ramps to the supply
+* under test (2.25-2.35 us) and the latch keeps its decision: vdec = 3.0 V latches full
+* drive (3.0 V never halves: spec rows trip_v, mc_half_at_3v0), vdec = 4.2 V latches half
+* drive (above the highest trip of any corner, 3.8 V).  The decision is read just before the
+* write; a wrong one makes the figure NaN (the run fails), never a silent mix of modes.
+* Write cycle as in blocks/column/tb_energy.spice: precharge off 0.3 ns before the
+* wordline/select/we pulse of width tw, back on 0.3 ns after it; worst data (cell q=1,
+* din=0).  t = v(we) 50 % -> q = qb of the accessed cell; E = vcc x charge out of Vvcc
+* from 0.4 ns before the pulse over tcyc = 10 ns (write + precharge restore), detector
+* included (latched, vcon high: its idle current is < 1 nA, spec row det_idle_i).
+.lib @LIB@ @CORNER@
+.temp @TEMP@
+@INCLUDES@
+.option trtol=1 klu
+* solver and step as blocks/slice/tb_write_decided.spice (measured there)
+.param vcc=3.3 vdec=3.0
+.param t0=2.5u tw=1.5n tr=100p tcyc=10n
+Vvcc vcc 0 pwl(0 {vdec} 2.25u {vdec} 2.35u {vcc})
+Vvss vss 0 0
+Vcon vcon 0 pwl(0 {vdec} 0.2u {vdec} 0.202u 0 2.2u 0 2.202u {vdec} 2.25u {vdec} 2.35u {vcc})
+Vpcb pcb 0 pulse(0 {vcc} {t0-0.3n} {tr} {tr} {tw+0.5n} 10u)
+Vwl  wl  0 pulse(0 {vcc} {t0} {tr} {tr} {tw} 10u)
+Vsel0 sel0 0 pulse(0 {vcc} {t0} {tr} {tr} {tw} 10u)
+Vsel1 sel1 0 0
+Vwe  we  0 pulse(0 {vcc} {t0} {tr} {tr} {tw} 10u)
+Vdin din 0 0
+xs vcc vss pcb wl sel0 sel1 din we vcon bl0 blb0 bl1 blb1 dl dlb detout slice
+Cl detout 0 5f
+.ic v(xs.xcol.xcell0.q)={vdec} v(xs.xcol.xcell0.qb)=0 v(xs.xcol.xcell1.q)={vdec}
++ v(xs.xcol.xcell1.qb)=0 v(xs.xcol.xrows0.q)=0 v(xs.xcol.xrows0.qb)={vdec}
++ v(xs.xcol.xrows1.q)=0 v(xs.xcol.xrows1.qb)={vdec}
+.control
+foreach vcc @VCCS@
+  foreach fl 1 0
+    alterparam vcc=$vcc
+    if $fl = 1
+      alterparam vdec=3.0
+    else
+      alterparam vdec=4.2
+    end
+    reset
+    tran 2p 2.5105u 0 10n
+    let vh = $vcc/2
+    let qd = v(xs.xcol.xcell0.q) - v(xs.xcol.xcell0.qb)
+    meas tran dv find v(detout) at=2.499u
+    meas tran tw trig v(we) val=$&vh rise=1 targ qd val=0 fall=1
+    meas tran qv integ i(Vvcc) from=2.4996u to=2.5096u
+    meas tran qend find v(xs.xcol.xcell0.q) at=2.5096u
+    meas tran qhs find v(xs.xcol.xcell1.q) at=2.5096u
+    let e = -qv * $vcc
+    let full = dv gt vh
+    if full ne $fl
+      echo "drive not latched as forced (detout $&dv V) at vcc=$vcc full=$fl"
+      let tw = 0/0
+      let e = 0/0
+    end
+    if qend > vh
+      echo "write failed within the pulse at vcc=$vcc full=$fl"
+      let e = 0/0
+    end
+    if qhs < vh
+      echo "half-selected cell (column 1) lost its data at vcc=$vcc full=$fl"
+      let e = 0/0
+    end
+    if $fl = 1
+      echo "t_slice_full $vcc $&tw" >> @OUT@
+      echo "e_slice_full $vcc $&e" >> @OUT@
+    else
+      echo "t_slice_half $vcc $&tw" >> @OUT@
+      echo "e_slice_half $vcc $&e" >> @OUT@
+    end
+  end
+end
+quit
+.endc
+.end
