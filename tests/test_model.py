@@ -82,7 +82,8 @@ def test_stale_parameters_are_detected(derived_params, tmp_path):
 def test_cell_trip_moves_with_np_ratio(model: Model):
     # a stronger pfet (same nfet) raises the cell inverter's switching threshold and fights
     # the access device harder: the part of the write after the predriver gets slower
-    # (the predriver's own pfet stage gets faster, so compare without it)
+    # (the predriver's own pfet stage gets faster, and its faster enable edge starts the
+    # discharge earlier: compare with the same predriver delay and enable edge in both)
     import copy
     p = copy.deepcopy(model.p)
     p["devices"]["tt/27"]["p"]["k"] *= 2.0
@@ -96,9 +97,9 @@ def test_cell_trip_moves_with_np_ratio(model: Model):
     for v in (3.0, 3.6):
         assert strong_p.switching_threshold(v) > model.switching_threshold(v)
         assert 0 < model.read_level(v, "tt", 27.0) < model.switching_threshold(v)
-        def after_pre(m):
-            return m.write_delay(v, "full") - m.predriver_delay(v)[0]
-        assert after_pre(strong_p) > after_pre(model)
+        pre = model.predriver_delay(v)
+        strong_p.predriver_delay = lambda vcc, corner="tt", temp=27.0, pre=pre: pre
+        assert strong_p.write_delay(v, "full") > model.write_delay(v, "full")
 
 
 def test_energy_terms_are_physical(model: Model):

@@ -1,5 +1,27 @@
 # Post-layout: why the energy saving drops, and what restores it
 
+## Applied (2026-12-16): X_d8_p3 with the laid-out driver
+
+The recommendation below is now the design: half-driver nfet 8 um / pfet 4 um, predriver nfet
+3 um (blocks/slice/gen_sch.py SIZES; driver layout 4.22 x 58.99 um, with an added p-tap strip
+between the two output nfet rows for latch-up rule LU.2), write pulse 1.5 ns
+(blocks/column/tb_energy.spice, blocks/slice/tb_write_sweep.spice). `make signoff` on the
+extracted view (C-only; the slice's own flat extraction for tb_write_decided) holds every row:
+energy_saving worst 16.5 % (ff/0 °C; the estimate above was 15.1 % + ~1 point for the driver's
+own layout C), half_vs_full 0.977 at ss/70 °C, write_time worst 0.97 ns (fs/70 °C 3.3 V) inside
+the 1.5 ns pulse (tb_energy fails a point whose write does not complete within the pulse).
+Schematic view: 21.8 %, 0.953, 0.59 ns. Figures: docs/datasheet.md.
+
+Also found on the way: the "open issue" at the end of this page (tb_cbl 113 vs 159 fF) was
+ngspice, not the colmux. An instance's m=N multiplies the devices inside a subcircuit only where
+they carry an m of their own; Magic's extracted devices had none, so `bitcell m=128` at the top
+of tb_cbl counted its wiring C 128 times but its device junctions once. nudrel.physical.pex now
+writes m=1 on every extracted device: tb_cbl on the extracted column reads 161.6 fF (cells only
+155.3 fF = 128 x 1.213 fF). The column benches (m=127 inside the column subckt) were not affected
+(their energies did not change with the fix).
+
+The tables below are the exploration as it was run, before these changes.
+
 Exploration only: no design change is committed. Every number below comes from
 `blocks/slice/explore_postlayout.py` (runs in about 15 min on 8 cores; `--report` re-summarises
 `build/postlayout/raw.csv`). The tables between the markers are rewritten by that script.

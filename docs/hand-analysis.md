@@ -17,7 +17,7 @@ Vt falls with temperature: -1.42 mV/K (n), -1.81 mV/K (|p|) at tt; mobility fall
 ## 2. Bitline capacitance of 128 rows
 
 By hand: 128 access-device drains x W = 0.6 um x Cdrain 0.576 fF/um = 44.2 fF; with the precharge/EQ and column-mux junctions on the same net the netlist sum is C_bl = 48.1 fF. Simulated (tb_cbl, charge to swing the line, tt 3.3 V): 53.9 fF. The hand sum is -11 % off: Cdrain was measured at a W=10 device whose perimeter share differs from the 0.6 um access device. The schematic has no wire: the metal bitline over 128 cell heights comes with extraction.
-The data line adds C_dl = 16.5 fF (driver and mux drains, data-line precharge), so the driver swings C_D = 70.4 fF.
+The data line adds C_dl = 19.9 fF (driver and mux drains, data-line precharge), so the driver swings C_D = 73.8 fF.
 
 ## 3. Driver size for the write time
 
@@ -25,32 +25,32 @@ Write time = enable predriver (two RC stages, R_eq = 0.75 Vcc / Idsat, with inpu
 
 | half-driver nfet W (um, effective) | full 3.0 V ss/70 (ns) | half 3.6 V ss/70 (ns) | ratio half(3.6)/full(3.0) | saving at 3.6 V tt (%) |
 |---|---|---|---|---|
-| 0.75 | 0.838 | 1.120 | 1.336 | -0.3 |
-| 1.50 | 0.641 | 0.741 | 1.155 | 9.7 |
-| 3.00 | 0.551 | 0.564 | 1.022 | 19.0 |
-| 4.50 | 0.523 | 0.510 | 0.973 | 24.4 |
-| 6.00 | 0.509 | 0.484 | 0.950 | 28.3 |
-| 9.00 | 0.496 | 0.459 | 0.925 | 33.3 |
+| 1.00 | 0.627 | 0.669 | 1.068 | 8.9 |
+| 2.00 | 0.552 | 0.527 | 0.956 | 16.4 |
+| 4.00 | 0.516 | 0.472 | 0.914 | 24.3 |
+| 6.00 | 0.505 | 0.454 | 0.900 | 29.3 |
+| 8.00 | 0.499 | 0.445 | 0.892 | 32.7 |
+| 12.00 | 0.493 | 0.436 | 0.885 | 37.2 |
 
-Even a quarter of the chosen driver writes in 0.84 ns at ss/70 °C/3.0 V: the 3 ns limit does not size the driver. What sizes it are the two rules below.
+Even a quarter of the chosen driver writes in 0.63 ns at ss/70 °C/3.0 V: the 3 ns limit does not size the driver. What sizes it are the two rules below.
 
 ## 4. The half-versus-full rule
 
 At ss/70 °C one half at 3.6 V has 0.68 of the current of both halves at 3.0 V (Idsat 341 vs 251 uA/um), yet the swing is 3.6/3.0 = 1.2 times larger. If the write were only the driver discharging C_D the half write would be 1.76 times slower and the rule could never hold. It holds only when the driver-dependent part of the write is a small share of the whole, so that the stages that speed up with Vcc (predriver, column mux in series, the cell's own flip) pay for it. Definition kept fixed (a designer's): from the write-enable 50 % edge at the driver input to the crossing of the accessed cell's nodes q = qb.
 
-The model sweep above shows the ratio falling as the driver grows; in simulation (ha_writepath.md, 32 variants) the chosen point gives half(3.6) = 0.575 ns against full(3.0) = 0.591 ns at ss/70 °C, ratio 0.972; the model gives 1.022 at the chosen size. The rule's margin is a few percent, smaller than the model's error, so the simulated boundary governs: half-driver nfet 6 um with a 2 um enable predriver is the smallest driver where both rules hold; smaller drivers fail the rule.
+The model sweep above shows the ratio falling as the driver grows; in simulation (ha_writepath.md, 32 variants) the chosen point gives half(3.6) = 0.528 ns against full(3.0) = 0.554 ns at ss/70 °C, ratio 0.953; the model gives 0.914 at the chosen size. The rule's margin is a few percent, smaller than the model's error, so the simulated boundary governs. In the schematic, half-driver nfet 6 um with a 2 um enable predriver was the smallest driver where both rules hold. After layout the bitline carries about 3x the schematic's C (wire) and that size failed both the energy row (~12 %) and this rule (1.001, column view); the driver is now 8 um (pfet 4 um) with a 3 um predriver and the write pulse 1.5 ns (ha_postlayout.md, option X_d8_p3), chosen on the extracted view, where both rules hold with margin.
 
 ## 5. Energy per write: what halving can and cannot remove
 
 | part (tt/27, 3.6 V, model) | full (pJ) | half (pJ) |
 |---|---|---|
-| C_D Vcc^2 (data line + bitline, no driver size removes it) | 0.91 | 0.91 |
-| driver enable nets (predriver outputs, output-stage enable gates) | 1.14 | 0.55 |
-| predriver short-circuit (Veendrick) | 0.148 | 0.074 |
-| total incl. half-selected column (model) | 3.26 | 2.64 |
-| total, simulated (tb_energy) | 3.33 | 2.73 |
+| C_D Vcc^2 (data line + bitline, no driver size removes it) | 0.96 | 0.96 |
+| driver enable nets (predriver outputs, output-stage enable gates) | 1.60 | 0.77 |
+| predriver short-circuit (Veendrick) | 0.215 | 0.108 |
+| total incl. half-selected column (model) | 3.80 | 2.88 |
+| total, simulated (tb_energy) | 3.87 | 2.99 |
 
-Physically available saving = (half B's enable nets + half the short-circuit) / total = 20.5 % (model); simulated 18.2 %. The drain junctions of the disabled half stay on the data line, so only its gate and short-circuit charge are saved. The saving exceeds 15 % only because the driver is large enough to be a third of the write energy; a small conventional driver (ha_writepath.md) writes with less energy than the split driver at half drive and still meets 3 ns: the split driver pays for its saving with its own size. Wire capacitance from layout adds to C_D and lowers the percentage (ha_writepath.md: a bitline twice as heavy brings it to about 13 %); the layout issue must re-check this row.
+Physically available saving = (half B's enable nets + half the short-circuit) / total = 24.7 % (model); simulated 22.8 %. The drain junctions of the disabled half stay on the data line, so only its gate and short-circuit charge are saved. The saving exceeds 15 % only because the driver is large enough to be a third of the write energy; a small conventional driver (ha_writepath.md) writes with less energy than the split driver at half drive and still meets 3 ns: the split driver pays for its saving with its own size. Wire capacitance from layout adds to C_D and lowers the percentage (ha_writepath.md: a bitline twice as heavy brings it to about 13 %); the layout issue must re-check this row.
 
 ## 6. Width of two thick-oxide bitcells
 
