@@ -204,8 +204,9 @@ def cmd_signoff(a):
         ("check", lambda: cmd_check(argparse.Namespace(view="schematic", short=False))),
         ("pex", lambda: cmd_pex(argparse.Namespace(rc=False, block=None))),
         ("sim-pex", lambda: cmd_sim(argparse.Namespace(bench=None, short=False, view="pex"))),
-        ("check-pex", lambda: cmd_check(argparse.Namespace(view="pex", short=False))),
+        # the sweep's model errors are held by check-pex's model_err rows: compare first
         ("compare", lambda: cmd_compare(argparse.Namespace(short=False))),
+        ("check-pex", lambda: cmd_check(argparse.Namespace(view="pex", short=False))),
         ("datasheet", lambda: cmd_datasheet(a)),
     ]
     done, status = [], 0

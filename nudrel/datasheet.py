@@ -112,6 +112,27 @@ def sweep_section(df):
     return lines
 
 
+def pattern_section(df):
+    """The 8x8 write/read pattern test (make pattern), per PVT point."""
+    head = ["", "## Pattern test: 8x8 array, write and read (`make pattern`)", ""]
+    d = df[df.bench == "pattern"]
+    if d.empty:
+        return head + ["Not run yet: `make pattern`."]
+    p = d.pivot_table(index=["corner", "temp", "vcc"], columns="figure", values="value").reset_index()
+    lines = head + ["Checkerboard, inverse checkerboard and march on an 8x8 array of our bitcells with "
+                    "precharge, mux, split driver, detector and latch sense amplifier (ngspice), every "
+                    "read against what was written and against the behavioural Verilog.", "",
+                    "| corner | °C | Vcc | drive | reads | read errors | cell-state errors | "
+                    "min sense dV (mV) | Verilog disagreements |", "|---|---|---|---|---|---|---|---|---|"]
+    for r in p.itertuples():
+        lines.append(f"| {r.corner} | {r.temp:g} | {r.vcc:g} | {'full' if r.pattern_drive_full else 'half'} | "
+                     f"{r.pattern_reads:.0f} | {r.pattern_read_errors:.0f} | {r.pattern_state_errors:.0f} | "
+                     f"{r.pattern_min_sense_mv:.0f} | {r.pattern_verilog_disagree:.0f} |")
+    if (PLOTS / "pattern_map.png").is_file():
+        lines += ["", "![pattern result map](plots/pattern_map.png)"]
+    return lines
+
+
 def markdown(df, rows):
     ev = check.evaluate(rows, df, "schematic")
     evp = check.evaluate(rows, df, "pex") if (df.view == "pex").any() else None
@@ -138,6 +159,7 @@ def markdown(df, rows):
     from . import yield_report
     lines += yield_report.markdown(df)
     lines += sweep_section(df)
+    lines += pattern_section(df)
     plots = [p for p in (plot_trip(df), plot_energy(df)) if p]
     if (PLOTS / "write_waveforms.png").is_file():   # from `nudrel waves` (nudrel/waves.py)
         plots.append("plots/write_waveforms.png")

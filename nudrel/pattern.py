@@ -34,7 +34,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import runner
+from . import results, runner
 from .tools import BUILD, REPO, spice_lib, tool
 
 ROWS, COLS, PAIRS = 8, 8, 4
@@ -289,7 +289,8 @@ def analyse(ops, vals, corner, temp, vcc, expected_override=None):
 
 def run_point(ops, point, tm, netlists=None, workdir=WORKDIR, tag=""):
     corner, temp, vcc = point
-    wd = Path(workdir) / f"{vcc:g}V{tag}"
+    # one folder per point: two corners at the same supply must not share a deck file
+    wd = Path(workdir) / f"{corner}_{temp:g}C_{vcc:g}V{tag}"
     wd.mkdir(parents=True, exist_ok=True)
     dpath = wd / "pattern.spice"
     dpath.write_text(deck(ops, vcc, tm))
@@ -515,6 +516,16 @@ def main(short=False, points=None, plot=True, verilog=True, stuck=None):
                                      if vbad == 0 else f"DISAGREES ({vbad} differences)"))
     if plot:
         print(f"pattern: map -> {plot_map(res).relative_to(REPO)}")
+        # the real run's figures go to the results table (the datasheet reads them there)
+        rows = []
+        for r in res:
+            for fig, val in (("pattern_reads", len(r.expected)), ("pattern_read_errors", len(r.errors())),
+                             ("pattern_state_errors", len(r.state_err)), ("pattern_drive_full", float(r.full)),
+                             ("pattern_min_sense_mv", r.min_dv * 1000),
+                             ("pattern_verilog_disagree", float(vbad))):
+                rows.append(("pattern", "schematic", r.corner, r.temp, r.vcc, -1, fig, float(val)))
+        if not short:
+            results.write(results.frame(rows), "schematic_pattern")
     nstate = sum(len(r.state_err) for r in res)
     nerr = total + nstate + vbad
     print(f"pattern: {len(points)} points in {time.time() - t0:.0f} s")
