@@ -64,6 +64,12 @@ BENCHES = [
     Bench("write_sweep", "blocks/slice/tb_write_sweep.spice", split_vcc=True, on_demand=True,
           fixed=[(c, t, v) for c, t in SWEEP_PTS for v in SWEEP_VCCS],
           short_points=[("tt", 27.0, v) for v in (3.0, 3.3, 3.6)]),
+    # the energy row and the half-versus-full rule on the whole slice as well (on the pex view
+    # its flat extraction, so the wiring between blocks counts): every corner/temp at 3.6 V,
+    # and ss/70 C at 3.0 V for the full-drive write the rule compares with
+    Bench("energy_slice", "blocks/slice/tb_write_sweep.spice", split_vcc=True,
+          fixed=[(c, t, 3.6) for c in CORNERS for t in TEMPS] + [("ss", 70.0, 3.0)],
+          short_points=[("ss", 70.0, 3.6), ("ss", 70.0, 3.0)]),
     Bench("trip", "blocks/detector/tb_trip.spice", sweep="pt"),
     Bench("trip_strobed", "blocks/detector/tb_trip_strobed.spice"),
     Bench("detector_current", "blocks/detector/tb_detector_current.spice"),

@@ -5,7 +5,8 @@
   full_at_3v6    the detector's decision at 3.6 V, 27 and 70 C (1 = full: saving lost)
   half_vs_full   t_write_half(3.6 V) / t_write_full(3.0 V) at each corner/temp
                  (the spec row holds ss/70 C; the rest go to the datasheet)
-  energy_saving  100 (e_full - e_half) / e_full at 3.6 V, each corner/temp
+  energy_saving  100 (e_full - e_half) / e_full at 3.6 V, each corner/temp (column benches,
+                 and the whole slice's tb_write_sweep where it ran: both are held)
   mc_half_at_3v0 number of Monte Carlo runs deciding half drive at 3.0 V, per corner
 """
 import math
@@ -42,6 +43,18 @@ def compute(df: pd.DataFrame, view="schematic") -> pd.DataFrame:
                 ratio = hi.t_write_half.iloc[0] / lo.t_write_full.iloc[0]
                 fig = "half_vs_full" if (c, t) == ("ss", 70.0) else "half_vs_full_other"
                 add("derived", c, t, math.nan, fig, ratio)
+    # the same two rules on the whole slice (tb_write_sweep: drive latched through the strobe)
+    ts = _pivot(df, ["t_slice_full", "t_slice_half"])
+    if len(ts) and {"t_slice_full", "t_slice_half"} <= set(ts.columns):
+        g = ts[(ts.corner == "ss") & (ts.temp == 70.0)]
+        hi, lo = g[g.vcc == VMAX], g[g.vcc == VMIN]
+        if len(hi) and len(lo):
+            add("derived", "ss", 70.0, math.nan, "half_vs_full",
+                hi.t_slice_half.iloc[0] / lo.t_slice_full.iloc[0])
+    es = _pivot(df, ["e_slice_full", "e_slice_half"])
+    for r in es[es.vcc == VMAX].itertuples() if len(es) and "e_slice_half" in es else []:
+        add("derived", r.corner, r.temp, r.vcc, "energy_saving",
+            100.0 * (r.e_slice_full - r.e_slice_half) / r.e_slice_full)
     en = _pivot(df, ["e_write_full", "e_write_half"])
     for r in en[en.vcc == VMAX].itertuples() if len(en) else []:
         add("derived", r.corner, r.temp, r.vcc, "energy_saving",
