@@ -35,30 +35,22 @@ def compute(df: pd.DataFrame, view="schematic") -> pd.DataFrame:
     # (strobed detector inside the slice decides the drive, then the write)
     dec = df[df["figure"] == "decision"]
     decision = {(r.corner, r.temp, r.vcc): r.value for r in dec.itertuples()}
-    wt = _pivot(df, ["t_write_full", "t_write_half"])
-    if len(wt):
-        for (c, t), g in wt.groupby(["corner", "temp"]):
-            hi, lo = g[g.vcc == VMAX], g[g.vcc == VMIN]
-            if len(hi) and len(lo):
-                ratio = hi.t_write_half.iloc[0] / lo.t_write_full.iloc[0]
-                fig = "half_vs_full" if (c, t) == ("ss", 70.0) else "half_vs_full_other"
-                add("derived", c, t, math.nan, fig, ratio)
-    # the same two rules on the whole slice (tb_write_sweep: drive latched through the strobe)
-    ts = _pivot(df, ["t_slice_full", "t_slice_half"])
-    if len(ts) and {"t_slice_full", "t_slice_half"} <= set(ts.columns):
-        g = ts[(ts.corner == "ss") & (ts.temp == 70.0)]
-        hi, lo = g[g.vcc == VMAX], g[g.vcc == VMIN]
-        if len(hi) and len(lo):
-            add("derived", "ss", 70.0, math.nan, "half_vs_full",
-                hi.t_slice_half.iloc[0] / lo.t_slice_full.iloc[0])
-    es = _pivot(df, ["e_slice_full", "e_slice_half"])
-    for r in es[es.vcc == VMAX].itertuples() if len(es) and "e_slice_half" in es else []:
-        add("derived", r.corner, r.temp, r.vcc, "energy_saving",
-            100.0 * (r.e_slice_full - r.e_slice_half) / r.e_slice_full)
-    en = _pivot(df, ["e_write_full", "e_write_half"])
-    for r in en[en.vcc == VMAX].itertuples() if len(en) else []:
-        add("derived", r.corner, r.temp, r.vcc, "energy_saving",
-            100.0 * (r.e_write_full - r.e_write_half) / r.e_write_full)
+    # the column's forced-drive benches (tb_write_time, tb_energy) and the whole slice's
+    # (tb_write_sweep: drive latched through the strobe): the same two rules on each
+    for t_, e_ in (("t_write", "e_write"), ("t_slice", "e_slice")):
+        tf, th, ef, eh = f"{t_}_full", f"{t_}_half", f"{e_}_full", f"{e_}_half"
+        wt = _pivot(df, [tf, th])
+        if len(wt) and {tf, th} <= set(wt.columns):
+            for (c, t), g in wt.groupby(["corner", "temp"]):
+                hi, lo = g[g.vcc == VMAX], g[g.vcc == VMIN]
+                if len(hi) and len(lo):
+                    fig = "half_vs_full" if (c, t) == ("ss", 70.0) else "half_vs_full_other"
+                    add("derived", c, t, math.nan, fig, hi[th].iloc[0] / lo[tf].iloc[0])
+        en = _pivot(df, [ef, eh])
+        if len(en) and {ef, eh} <= set(en.columns):
+            for _, r in en[en.vcc == VMAX].iterrows():
+                add("derived", r.corner, r.temp, r.vcc, "energy_saving",
+                    100.0 * (r[ef] - r[eh]) / r[ef])
     # where the revised trip window still promises the saving: 3.6 V at 27 and 70 C
     for (c, t, v), val in decision.items():
         if v == VMAX and t >= 27.0:
