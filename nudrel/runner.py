@@ -258,7 +258,8 @@ def run_bench(bench: str, deck: Path, points, view="schematic", mc_runs=0, mc_se
     except nodemap.NodeMapError as e:
         raise SimulationError(f"bench {bench}: {e}")
     todo = jobs_for(bench, deck, points, mc_runs, mc_seed, split_vcc)
-    workdir = Path(workdir) if workdir else BUILD / "sim" / view / bench
+    # absolute: ngspice runs inside the job folder and appends to @OUT@ by its path
+    workdir = Path(workdir).resolve() if workdir else BUILD / "sim" / view / bench
     rows, t0, done = [], time.time(), 0
     with ThreadPoolExecutor(max_workers=jobs()) as pool:
         futs = {pool.submit(run_job, j, figures, includes, workdir, view, inst_nodes): j for j in todo}

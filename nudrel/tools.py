@@ -41,5 +41,10 @@ def tool(name: str) -> str:
 
 
 def jobs() -> int:
-    """Parallel ngspice processes: every core, whatever the machine has."""
+    """Parallel ngspice processes: every core, or NUDREL_JOBS when set (a shared machine)."""
+    env = os.environ.get("NUDREL_JOBS", "").strip()
+    if env:
+        if not env.isdigit() or int(env) < 1:
+            raise SetupError(f"NUDREL_JOBS={env!r}: must be a whole number >= 1")
+        return int(env)
     return max(1, os.cpu_count() or 1)
