@@ -9,7 +9,7 @@ NUDREL  := $(PY) -m nudrel.cli
 
 .PHONY: help venv references netlist devices params model-doc hand-analysis sim sim-short check \
         datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch \
-        sim-pex check-pex faults pattern waves compare params-pex
+        sim-pex check-pex faults pattern waves compare params-pex conventional release not-yet-met
 
 help:
 	@echo "make signoff    -- the main job: everything that exists, held against spec/spec.csv"
@@ -24,10 +24,13 @@ help:
 	@echo "make check-pex  -- every spec row held against the extracted view's results"
 	@echo "make pitch      -- detector and driver widths against two bitcells (GDS bounding boxes)"
 	@echo "make check      -- every spec row: worst case, limit, brief figure, margin, PASS/FAIL"
+	@echo "make release    -- signoff; refused while spec/not_yet_met.csv holds a row"
+	@echo "make not-yet-met -- the figures not met yet (spec/not_yet_met.csv)"
 	@echo "make bench      -- time the full PVT run: wall time, processes, simulation/model-load ratio"
 	@echo "make faults     -- planted faults in scratch copies (build/faults/): each check must catch its own"
 	@echo "make pattern    -- write/read patterns on the 8x8 array (ngspice) against the Verilog"
 	@echo "make compare    -- behavioural model against the extracted slice, 3.0-3.6 V, 3 PVT points"
+	@echo "make conventional -- conventional drivers of several sizes against the split driver"
 	@echo "make verilog    -- behavioural Verilog slice test in Icarus"
 	@echo "make hand-analysis -- regenerate docs/hand-analysis.md from the results"
 	@echo "make references -- copy ../shared/references into docs/references"
@@ -55,6 +58,10 @@ devices: venv pdk
 
 params: venv
 	$(NUDREL) params
+
+# conventional drivers of several sizes against the split driver (energy vs worst-case speed)
+conventional: venv netlist
+	$(NUDREL) conventional
 
 sim: venv netlist
 	$(NUDREL) sim --full
@@ -126,6 +133,13 @@ test: venv pdk netlist
 
 signoff: venv pdk
 	$(NUDREL) signoff
+
+# a release is a signoff with nothing left on spec/not_yet_met.csv
+release: venv pdk
+	$(NUDREL) release
+
+not-yet-met: venv
+	$(NUDREL) not-yet-met
 
 clean:
 	rm -rf build

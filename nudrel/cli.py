@@ -1,5 +1,6 @@
 """One command line for the flow; the Makefile calls these subcommands."""
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import subprocess
 import sys
 import time
@@ -28,11 +29,13 @@ def cmd_sim(a):
             if b.on_demand:
                 print(f"sim {b.name}: not part of a full/short run (run by 'make compare')")
         chosen = [b for b in chosen if not b.on_demand]
-    t0, failed = time.time(), []
     for b in chosen:
         if not b.path.is_file():
             print(f"sim {b.name}: deck {b.deck} missing", file=sys.stderr)
             return 1
+    t0, failed = time.time(), []
+
+    def one(b):
         pts = b.points(short=a.short)
         print(f"sim {b.name}: {len(pts)} points"
               + (f", {b.runs(a.short)} Monte Carlo runs each" if b.sweep == "mc" else "")
@@ -44,8 +47,20 @@ def cmd_sim(a):
         except runner.SimulationError as e:  # go on with the other benches, fail at the end
             failed.append(b.name)
             print(f"sim {b.name}: FAILED: {e}", flush=True)
-            continue
+            return
         print(f"sim {b.name}: done in {time.time()-t1:.0f} s", flush=True)
+
+    # the trim bench first (the others wire its codes), then every other bench at once: the
+    # runner caps the ngspice processes at the core count, so long single-process benches
+    # (Monte Carlo) overlap the rest instead of leaving cores idle
+    first = [b for b in chosen if b.name == "trim"]
+    for b in first:
+        one(b)
+    rest = sorted((b for b in chosen if b.name != "trim"), key=lambda b: b.sweep != "mc")
+    with ThreadPoolExecutor(max_workers=max(1, len(rest))) as pool:
+        for b in rest:   # Monte Carlo benches (the longest processes) ask for cores first
+            pool.submit(one, b)
+            time.sleep(0.2)
     print(f"sim: {len(chosen) - len(failed)}/{len(chosen)} benches in {time.time()-t0:.0f} s"
           + (f"; FAILED: {', '.join(failed)}" if failed else ""))
     return 1 if failed else 0
@@ -75,11 +90,19 @@ def results_dir(short):
 
 def cmd_check(a):
     folder = results_dir(a.short)
-    derived.main(a.view, folder)  # spec figures computed from bench figures, every check
+    # spec figures computed from bench figures, every check, from trusted tables only (a
+    # refused table is named by check.main and must not feed a derived figure either)
+    name = f"{a.view}_derived"
+    ok, _ = check.provenance(folder, a.view, a.short)
+    ok = [f for f in ok if (results.read_prov(f) or {}).get("jobs")]  # the benches' own tables
+    df = results.read_all(files=ok)
+    results.write(derived.compute(df[df["bench"] != "derived"], a.view), name, folder,
+                  {"bench": "derived", "view": a.view, "inputs": results.file_inputs(ok)})
     from . import structure  # the driver's two halves, read from the view's netlist
     drv = (BUILD / "netlist_lvs" / "write_driver.spice" if a.view == "schematic"
            else BUILD / "pex" / "write_driver_pex.spice")
-    results.write(structure.frame(drv, a.view), f"{a.view}_structure", folder)
+    results.write(structure.frame(drv, a.view), f"{a.view}_structure", folder,
+                  {"bench": "structure", "view": a.view, "inputs": results.file_inputs([drv])})
     pfile = params.PARAMS
     if a.view == "pex":  # the model refreshed from the extraction, never the schematic's set
         pfile = params.derive_pex(out=(folder / "params_pex.json") if a.short else params.PARAMS_PEX,
@@ -88,7 +111,25 @@ def cmd_check(a):
         pfile = params.derive(device_csv=folder / "schematic_device.csv",
                               cbl_csv=folder / "schematic_cbl.csv", out=folder / "params.json")
     compare.main(a.view, folder, pfile)  # model against the transistor view, same points
-    return check.main(["--view", a.view, "--results", str(folder)])
+    return check.main(["--view", a.view, "--results", str(folder),
+                       "--short" if a.short else "--full"])
+
+
+def cmd_not_yet_met(a):
+    """The figures not met yet (spec/not_yet_met.csv), as make check prints them."""
+    check.print_not_yet_met(spec.read_not_yet_met())
+    return 0
+
+
+def cmd_release(a):
+    """A release is the sign-off with nothing left on the not-yet-met list."""
+    nym = spec.read_not_yet_met()
+    if nym:
+        check.print_not_yet_met(nym)
+        print(f"\nrelease: REFUSED: spec/not_yet_met.csv holds {len(nym)} row(s) "
+              f"({', '.join(d['id'] for d in nym)})")
+        return 1
+    return cmd_signoff(a)
 
 
 def cmd_pex(a):
@@ -178,6 +219,15 @@ def cmd_model_doc(a):
     return 0
 
 
+def cmd_conventional(a):
+    """Conventional drivers of several sizes against the split driver (energy vs worst speed)."""
+    from . import conventional
+    df = conventional.run()
+    print(conventional.table(df).to_string(index=False, float_format=lambda x: f"{x:.3g}"))
+    print(f"conventional: wrote {conventional.NAME}.csv (build/results)")
+    return 0
+
+
 def cmd_vtiming(a):
     from . import vtiming
     out, tf, th = vtiming.write()
@@ -197,6 +247,7 @@ def cmd_signoff(a):
         ("lvs", lambda: physical.main(["lvs"] + laid)),
         ("pitch", lambda: physical.main(["pitch"])),
         ("sim", lambda: cmd_sim(sch)),
+        ("conventional", lambda: cmd_conventional(a)),
         ("params", lambda: cmd_params(a)),
         ("vtiming", lambda: cmd_vtiming(a)),
         ("verilog", lambda: subprocess.run(["bash", "verilog/run.sh", "build/verilog"],
@@ -278,7 +329,13 @@ def main(argv=None):
     cp.set_defaults(fn=cmd_compare)
     sub.add_parser("model-doc").set_defaults(fn=cmd_model_doc)
     sub.add_parser("vtiming").set_defaults(fn=cmd_vtiming)
+    sub.add_parser("conventional", help="conventional drivers vs the split driver").set_defaults(
+        fn=cmd_conventional)
     sub.add_parser("signoff").set_defaults(fn=cmd_signoff)
+    sub.add_parser("release", help="signoff, refused while spec/not_yet_met.csv holds a row"
+                   ).set_defaults(fn=cmd_release)
+    sub.add_parser("not-yet-met", help="print spec/not_yet_met.csv").set_defaults(
+        fn=cmd_not_yet_met)
     sub.add_parser("datasheet").set_defaults(fn=cmd_datasheet)
     sub.add_parser("waves").set_defaults(fn=cmd_waves)
     sub.add_parser("bench").set_defaults(fn=cmd_bench)

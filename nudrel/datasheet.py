@@ -52,6 +52,82 @@ def plot_energy(df):
     return _save(fig, "energy_vs_vcc.png")
 
 
+def promise_section(df):
+    """Write time over the whole supply range with the drive the detector decides, and the
+    split driver against conventional drivers of several sizes (issue 10)."""
+    from . import conventional, derived
+    lines = ["", "## The promise over the whole range", ""]
+    sw = df[df.figure.isin(["t_slice_full", "t_slice_half"])]
+    stats = {v: derived.trip_stats(df[df.view == v]) for v in ("schematic", "pex")}
+    pts = [("ss", 70.0), ("tt", 27.0), ("ff", 0.0)]
+    if sw.empty or not stats["schematic"]:
+        lines.append("(no slice sweep or detector Monte Carlo results yet: run `make sim`)")
+    else:
+        fig, axes = plt.subplots(1, 2, figsize=(10, 3.8), sharey=True)
+        for ax, view in zip(axes, ("schematic", "pex")):
+            v = sw[sw.view == view]
+            for (c, t), col in zip(pts, ("C3", "C0", "C2")):
+                g = v[(v.corner == c) & (v.temp == t)]
+                st = stats[view].get((c, t))
+                if g.empty or st is None:
+                    continue
+                full = g[g.figure == "t_slice_full"].sort_values("vcc")
+                half = g[g.figure == "t_slice_half"].sort_values("vcc")
+                ref = full[full.vcc == 3.0].value.iloc[0] * 1e12
+                ax.plot(full.vcc, full.value * 1e12, ":", color=col, lw=1)
+                ax.plot(half.vcc, half.value * 1e12, "--", color=col, lw=1)
+                for trip, ls in ((st["mean"], "-"), (st["lo"], "-.")):
+                    dec = [(h if vv >= trip else f) * 1e12 for vv, f, h in
+                           zip(full.vcc, full.value, half.value)]
+                    ax.plot(full.vcc, dec, ls, color=col, lw=2 if ls == "-" else 1,
+                            label=f"{c}/{t:g}°C decided" + (" (trip -4σ)" if ls == "-." else ""))
+                ax.axhline(ref, color=col, lw=0.8, alpha=0.6)
+            ax.set_title(f"{view}: write time, decided drive (dotted full, dashed half; "
+                         "line = full at 3.0 V)", fontsize=8)
+            ax.set_xlabel("Vcc (V)"), ax.grid(alpha=.3)
+        axes[0].set_ylabel("write time (ps)"), axes[0].legend(fontsize=6)
+        lines += ["Write time of the whole slice against the supply at ss/70, tt/27 and ff/0 °C "
+                  "(tb_write_sweep), with the drive the detector decides at its Monte Carlo mean "
+                  "trip and at mean - 4 sigma (and the lowest resistor corner): the decided write "
+                  "never rises above the full-drive write at 3.0 V (thin line) of its own "
+                  "corner and temperature (spec row speed_rule_range).", "",
+                  f"![write time vs supply]({_save(fig, 'speed_rule_range.png')})", "",
+                  "| corner | temp | trip mean | sigma | trip lo (-4σ) | trip hi (+4σ) | view |",
+                  "|---|---|---|---|---|---|---|"]
+        for view in ("schematic", "pex"):
+            for (c, t), st in sorted(stats[view].items()):
+                lines.append(f"| {c} | {t:g} | {st['mean']:.3f} | {st['sigma']*1e3:.1f} mV | "
+                             f"{st['lo']:.3f} | {st['hi']:.3f} | {view} |")
+    conv = df[df.bench == "conventional"]
+    if conv.empty:
+        lines += ["", "(no conventional-driver comparison yet: run `make conventional`)"]
+    else:
+        tab = conventional.table(conv)
+        fig, ax = plt.subplots(figsize=(6, 3.8))
+        c = tab[tab.driver != "split"].sort_values("t_worst_ps")
+        ax.plot(c.t_worst_ps, c.e_3v6_tt_pJ, "o-", color="C0", label="conventional (full only)")
+        for r in c.itertuples():
+            ax.annotate(f"W {r.w_total_um:g}", (r.t_worst_ps, r.e_3v6_tt_pJ), fontsize=7)
+        for r in tab[tab.driver == "split"].itertuples():
+            ax.plot(r.t_worst_ps, r.e_3v6_tt_pJ, "s" if r.mode == "half" else "^", ms=9,
+                    color="C3" if r.mode == "half" else "C1", label=f"split driver, {r.mode} drive")
+        ax.set_xlabel("worst-case write time, ss/70 °C/3.0 V (ps)")
+        ax.set_ylabel("energy per write at 3.6 V, tt/27 °C (pJ)"), ax.grid(alpha=.3)
+        ax.legend(fontsize=7), ax.set_title("What the split driver saves", fontsize=9)
+        lines += ["", "### The split driver against conventional drivers", "",
+                  "A conventional driver is the same clocked inverter always fully enabled; its "
+                  "total width W is two of the split driver's halves (nudrel/conventional.py, "
+                  "schematic column, `make conventional`).  The split driver's worst-case speed is "
+                  "its full drive at 3.0 V; at 3.6 V the detector halves it.", "",
+                  f"![energy vs worst-case time]({_save(fig, 'split_vs_conventional.png')})", "",
+                  "| driver | mode | total nfet W (um) | worst-case write (ps) | E at 3.6 V tt (pJ) | "
+                  "E at 3.6 V ss/70 (pJ) |", "|---|---|---|---|---|---|"]
+        for r in tab.sort_values("t_worst_ps").itertuples():
+            lines.append(f"| {r.driver} | {r.mode} | {r.w_total_um:g} | {r.t_worst_ps:.0f} | "
+                         f"{r.e_3v6_tt_pJ:.2f} | {r.e_3v6_ss_pJ:.2f} |")
+    return lines
+
+
 def _save(fig, name):
     PLOTS.mkdir(parents=True, exist_ok=True)
     fig.tight_layout()
@@ -161,6 +237,7 @@ def markdown(df, rows):
     lines += yield_report.markdown(df)
     lines += sweep_section(df)
     lines += pattern_section(df)
+    lines += promise_section(df)
     plots = [p for p in (plot_trip(df), plot_energy(df)) if p]
     if (PLOTS / "write_waveforms.png").is_file():   # from `nudrel waves` (nudrel/waves.py)
         plots.append("plots/write_waveforms.png")

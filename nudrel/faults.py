@@ -31,15 +31,43 @@ Faults (the PVT points are where each fault shows, to keep the run short):
   d_edited_cd             a params file whose C_D (c_bl, c_bl_char, c_dl) was doubled by
                           hand; its input hashes are untouched (the files it was derived
                           from did not change) so it loads, and model_err must fail.
-  e_drc_spacing           the detector's n2 met1 spine stretched to 0.1 um from the vss rail.
-  f_lvs_missized          IN1 drawn W = 1.8 instead of 2 in the detector: LVS property error.
-  g_lvs_short             o1 met1 stub stretched onto the n2 spine (o1 shorted to n2).
-  g_lvs_open              the via joining net x to the I2 inverter gate removed (x opened).
+  e_drc_spacing           the detector's n2 met1 (IN1 gate) stretched to 0.1 um from the vss rail.
+  f_lvs_missized          IN1 drawn at 0.9 x det_in1_w in the detector: LVS property error.
+  g_lvs_short             the o1 li strip stretched onto D1's n2 drain contact (o1 = n2).
+  g_lvs_open              the mcon joining net x to the I2 gates removed (x opened).
+  h_stale_result          tb_write_decided (scratch copy, ss/70 C 3.0 V) run, then its `tw`
+                          renamed: check refuses the table (deck changed), and after the rerun
+                          fails, refuses it again (bench failed in its last run).
+  i_missing_point         tb_detector_current at ss/70 C: the 3.0 V rows deleted from the
+                          table (refused: edited), the same with its record forged to match
+                          (refused: points missing), and the clean table against the bench's
+                          point list in benches.py (refused: fewer points than listed).
+  j_spec_edited           scratch spec: energy_saving 15 -> 5 'relaxed'; trip_v 3.80 -> 4.20 with
+                          the old reason, and the same with the record raised as well (the
+                          reason still states 3.80): spec.verify_record names each row.
+  j_spec_removed          scratch spec without det_idle_i, and without write_margin_mc.
+  k_mc_no_mismatch        tb_detector_mc_array run by a runner that uses tt, not tt_mm (one
+                          process, 50 instances at tt/27 C 3.0 V): row mc_half_at_3v0 fails
+                          (check.mc_problems: plain section, no spread).
+  l_verilog_slow          a copy of verilog/slice.v requiring 3 x the model's half-drive write
+                          time: tb_slice's timing edges (just longer writes) fail.
+  m_layout_no_rebuild     bitcell GDS built from a scratch layout script, the script edited
+                          afterwards, no rebuild: LVS and DRC refuse the stale GDS.
+  n_bitcell_access_3x     the bitcell's access devices (MPG1, MPG2) 3x wider in copies of the
+                          bitcell and column netlists: at sf/70 C, 3.0 and 3.6 V the cell has no
+                          read lobe left (read_snm 0) and the read lifts its '0' node to within
+                          0.1 V of the trip (read_disturb_margin).  Both rows required.
+  o_precharge_gate_vcc    MP1 (bl's precharge pfet) with its gate tied to vcc instead of pcb in
+                          a copy of the precharge netlist: bl is restored only through the
+                          equaliser from blb (t_restore_bl at ss/70 C 3.0 V and tt/27 C 3.3 V).
 """
+import csv
 import json
 import math
+import os
 import re
 import shutil
+import subprocess
 import sys
 import time
 import traceback
@@ -49,7 +77,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import structure, check, compare, derived, netlist, params, physical, results, runner, spec
+from . import benches, structure, check, compare, derived, netlist, params, physical, results, runner, spec
 from .model import Model
 from .tools import BUILD, REPO
 
@@ -200,7 +228,14 @@ DET_DECK = """* faults: the detector's decision (vcon low, sensing) at the liste
 Vcc vcc 0 3.0
 Vss vss 0 0
 Vcon vcon 0 0
-Xdut vcc vss vcon detout detector
+* a mid-range trim code (32: only trim5 set) on the static trim pins
+Vt0 trim0 vss 0
+Vt1 trim1 vss 0
+Vt2 trim2 vss 0
+Vt3 trim3 vss 0
+Vt4 trim4 vss 0
+Vt5 trim5 vcc 0
+Xdut vcc vss vcon trim0 trim1 trim2 trim3 trim4 trim5 detout detector
 Cl detout 0 5f
 .control
 foreach vcc @VCCS@
@@ -236,13 +271,13 @@ def detector_spec(d: Path, gds_out: Path) -> Detection:
 
 
 def fault_a(d: Path):
-    # node a (between D1 and MP1 in one diffusion strip) gets a contact; li1 joins it to the
-    # n2 contact row of D1's drain: D1 shorted drain-to-source, n2 follows vcc while sensing
-    layout_fault("detector", d, [("    # o1: IP1 drain\n",
+    # li1 strap over D1's gate from its drain contact row (n2) to its source contact row
+    # (node a, joined to MP1): D1 shorted drain-to-source, n2 follows vcc while sensing
+    layout_fault("detector", d, [("    # vcc: IP1 and MP1 sources up to R2\n",
                                   "    # FAULT: li1 strap across D1 (drain n2 -> node a)\n"
-                                  "    r mvpdc 1.955 7.73 2.125 7.90\n"
-                                  "    r li 1.955 3.44 2.125 7.90\n"
-                                  "    # o1: IP1 drain\n")])
+                                  "    r li [expr {$xd + 0.1}] [expr {$s4 + 0.04}] "
+                                  "[expr {$xd + 0.27}] [expr {$d1t - 0.04}]\n"
+                                  "    # vcc: IP1 and MP1 sources up to R2\n")])
     return [detector_spec(d, d), lvs_check("detector", d)]
 
 
@@ -389,7 +424,11 @@ def fault_d_edited(d: Path, factor=2.0):
 
 # ---------------------------------------------------------------- e, f, g: layout checks
 def fault_e(d: Path):
-    layout_fault("detector", d, [("m1v 2.585 0.465 [expr", "m1v 2.585 0.26 [expr")])
+    # the n2 met1 (IN1 gate contact -> n2 track, just above R1) stretched down to 0.1 um from
+    # the R1 vss rail's met1
+    layout_fault("detector", d, [("m1h [expr {$gcx - 0.16}] [expr {$TN + 0.16}] $gzl",
+                                  "r metal1 [expr {$gcx - 0.16}] [expr {$R1 + 0.26}] "
+                                  "[expr {$TN + 0.16}] [expr {$gzl + 0.16}]")])
     r = physical.drc("detector", out=d)
     decks = [n for n, k in (("KLayout", "klayout"), ("Magic", "magic")) if r[k]]
     rules = "; ".join(f"{k}: {v}" for k, v in list(r["klayout_rules"].items())[:3]
@@ -399,17 +438,24 @@ def fault_e(d: Path):
 
 
 def fault_f(d: Path):
-    layout_fault("detector", d, [("set in1 [hisl n 0.4 $n5 2 {", "set in1 [hisl n 0.4 $n5 1.8 {")])
+    # IN1 drawn at 0.9 x its W (0.45 instead of 0.5 at the sizes of 2026-12)
+    layout_fault("detector", d, [("set in1 [hisl n 0.4 $n5 $det_in1_w [list",
+                                  "set in1 [hisl n 0.4 $n5 [expr {0.9 * $det_in1_w}] [list")])
     return [lvs_check("detector", d)]
 
 
 def fault_g_short(d: Path):
-    layout_fault("detector", d, [("mc 0.525 1.5 ; m1h 0.24 0.69 1.5", "mc 0.525 1.5 ; m1h 0.24 2.745 1.5")])
+    # the o1 li strip stretched along IP1's drain contact row onto D1's n2 drain contact
+    # (same y, Z4 bottom)
+    layout_fault("detector", d, [("        ;# o1\n",
+                                  "        ;# o1\n    r li 0.44 [expr {$s4 + 0.04}] "
+                                  "[expr {$xd + 0.2}] [expr {$s4 + 0.21}]   ;# FAULT: o1 -> n2\n")])
     return [lvs_check("detector", d)]
 
 
 def fault_g_open(d: Path):
-    layout_fault("detector", d, [("; v1 $TX $g2   ;# x -> I2 gate", "   ;# FAULT: via x -> I2 gate removed")])
+    layout_fault("detector", d, [("; mc 3.8 $ym                               ;# x -> I2 gate (mcon)",
+                                  "   ;# FAULT: mcon x -> I2 gate removed")])
     return [lvs_check("detector", d)]
 
 
@@ -423,6 +469,248 @@ def clean_control(d: Path):
             Detection(spec_det.check, spec_det.caught, spec_det.evidence)]
 
 
+# ---------------------------------------------------------------- h, i: results provenance
+def _refusals(folder, short=None, view="schematic"):
+    _, refused = check.provenance(folder, view, short)
+    return [f"check: REFUSED {results.rel(f)}: {why}" for f, why in refused]
+
+
+def _refused(folder, label, want, short=None):
+    """Detection: check refuses a table of folder with a reason containing `want`."""
+    lines = _refusals(folder, short)
+    hit = [l for l in lines if want in l]
+    return Detection(label, bool(hit), " | ".join(hit or lines or ["no table refused"]))
+
+
+def _clean(folder, short=None):
+    lines = _refusals(folder, short)
+    if lines:
+        raise FaultError("the unfaulted scratch run is already refused: " + " | ".join(lines))
+
+
+def fault_h(d: Path):
+    _sim_netlist("slice")
+    deck = d / "tb_write_decided.spice"
+    deck.write_text(DECKS["write_decided"].read_text())
+    run("write_decided", deck, [("ss", 70.0, 3.0)], d)
+    _clean(d / "results")
+    deck.write_text(edit(deck.read_text(), " tw=4n ", " tw_renamed=4n "))
+    dets = [_refused(d / "results", "check (deck changed after the run)", "changed since the run")]
+    try:
+        run("write_decided", deck, [("ss", 70.0, 3.0)], d)
+    except runner.SimulationError:
+        pass
+    dets.append(_refused(d / "results", "check (bench failed in its last run)",
+                         "FAILED in its last run"))
+    return dets
+
+
+def fault_i(d: Path):
+    b = benches.get("detector_current")
+    run(b.name, b.path, [("ss", 70.0, v) for v in runner.VCCS], d)
+    folder = d / "results"
+    _clean(folder)
+    csv_path = folder / f"schematic_{b.name}.csv"
+    keep_csv, keep_rec = csv_path.read_text(), results.prov_path(csv_path).read_text()
+    df = pd.read_csv(csv_path)
+    df[df.vcc != 3.0].to_csv(csv_path, index=False)       # the 3.0 V point deleted
+    dets = [_refused(folder, "check (table edited)", "edited after it was written")]
+    rec = json.loads(keep_rec)
+    rec["output_sha256"] = results.sha256(csv_path)       # ...and its record forged to match
+    results.prov_path(csv_path).write_text(json.dumps(rec))
+    dets.append(_refused(folder, "check (points missing)", "missing: det_idle_i at ss 70C 3V"))
+    csv_path.write_text(keep_csv)
+    results.prov_path(csv_path).write_text(keep_rec)
+    _clean(folder)
+    # the clean table, run over fewer points than benches.py lists for the bench (short form)
+    dets.append(_refused(folder, "check (fewer points than the bench lists)", "benches.py lists",
+                         short=True))
+    return dets
+
+
+# ---------------------------------------------------------------- j: the frozen specification
+def _spec_problems(d: Path, tag, spec_edit, record_edit=None):
+    """Scratch copies of spec.csv and its record, edited; spec.verify_record's problems."""
+    out = []
+    for src, fn in ((spec.SPEC, spec_edit), (spec.RECORD, record_edit)):
+        with open(src, newline="") as fh:
+            recs = list(csv.DictReader(fh))
+        recs = fn(recs) if fn else recs
+        dst = d / f"{tag}_{src.name}"
+        with open(dst, "w", newline="") as fh:
+            w = csv.DictWriter(fh, fieldnames=list(recs[0].keys()), lineterminator="\n")
+            w.writeheader()
+            w.writerows(recs)
+        out.append(dst)
+    return spec.verify_record(spec.read(out[0]), record_path=out[1])
+
+
+def _set(rid, **cols):
+    def fn(recs):
+        hit = [r for r in recs if r["id"] == rid]
+        if len(hit) != 1:
+            raise FaultError(f"spec row {rid} not found")
+        hit[0].update(cols)
+        return recs
+    return fn
+
+
+def _drop(rid):
+    def fn(recs):
+        if not any(r["id"] == rid for r in recs):
+            raise FaultError(f"spec row {rid} not found")
+        return [r for r in recs if r["id"] != rid]
+    return fn
+
+
+def _spec_detection(label, rid, problems):
+    hit = [p for p in problems if p.startswith(f"row {rid}:")]
+    return Detection(label, bool(hit), "; ".join(f"check: spec record: {p}" for p in hit)
+                     or f"no problem named {rid} ({'; '.join(problems) or 'none'})")
+
+
+def fault_j_edited(d: Path):
+    return [
+        _spec_detection("spec record (energy_saving relaxed)", "energy_saving",
+                        _spec_problems(d, "relaxed", _set("energy_saving", limit_min="5",
+                                                          reason="relaxed"))),
+        _spec_detection("spec record (trip_v max raised)", "trip_v",
+                        _spec_problems(d, "raised", _set("trip_v", limit_max="4.20"))),
+        _spec_detection("spec record (trip_v raised in the record too: its reason)", "trip_v",
+                        _spec_problems(d, "raised_both", _set("trip_v", limit_max="4.20"),
+                                       _set("trip_v", limit_max="4.20"))),
+    ]
+
+
+def fault_j_removed(d: Path):
+    return [_spec_detection(f"spec record ({rid} removed)", rid,
+                            _spec_problems(d, f"no_{rid}", _drop(rid)))
+            for rid in ("det_idle_i", "write_margin_mc")]
+
+
+# ---------------------------------------------------------------- k: Monte Carlo without mismatch
+def fault_k(d: Path):
+    _sim_netlist("detector")
+    b = benches.get("detector_mc")
+    # the runner's slip: the Monte Carlo deck run without mc_runs, so at tt and not tt_mm
+    runner.run_bench(b.name, b.path, [("tt", 27.0, 3.0)], quiet=True, mc_runs=0,
+                     folder=d / "results", workdir=d / "sim" / b.name)
+    ok, _ = check.provenance(d / "results", "schematic")
+    df = results.read_all(files=ok)
+    results.write(derived.compute(df, "schematic"), "schematic_derived", d / "results",
+                  {"bench": "derived", "view": "schematic", "inputs": results.file_inputs(ok)})
+    ok, _ = check.provenance(d / "results", "schematic")
+    mc = check.mc_problems(spec.read(), ok, "schematic")
+    rid = "mc_half_at_3v0"
+    return [Detection(f"check Monte Carlo row {rid}", rid in mc,
+                      f"check: Monte Carlo row {rid} FAILS: {mc[rid]}" if rid in mc
+                      else f"no problem found ({mc or 'none'})")]
+
+
+# ---------------------------------------------------------------- l: Verilog slower than the model
+def _tb_slice(d: Path, inc: Path, slice_v: Path, tag):
+    env = dict(os.environ, VVP_OUT=str(d / f"{tag}.vvp"), SLICE_V=str(slice_v))
+    p = subprocess.run(["sh", str(REPO / "verilog" / "run.sh"), str(inc)], cwd=REPO, env=env,
+                       capture_output=True, text=True, timeout=300)
+    return p.returncode, p.stdout + p.stderr
+
+
+def fault_l(d: Path):
+    from . import vtiming
+    try:  # the model's own figures when its parameters exist (make params)
+        vh, _, _ = vtiming.write(d / "timing.vh")
+        src = "timing.vh from the model"
+    except (params.StaleParams, FileNotFoundError, OSError, ValueError, KeyError):
+        vh = d / "timing.vh"  # no parameters yet: the design's ss/70-like figures, ps
+        vh.write_text("`define T_WRITE_FULL_PS 556.3\n`define T_WRITE_HALF_PS 530.2\n"
+                      "`define T_PRECHARGE_PS 800.0\n")
+        src = "fixed timing.vh (no model parameters yet)"
+    rc, log = _tb_slice(d, d, REPO / "verilog" / "slice.v", "clean")
+    if rc != 0:
+        raise FaultError(f"tb_slice fails on the unfaulted slice.v: {log[-400:]}")
+    slow = d / "slice.v"
+    slow.write_text(edit((REPO / "verilog" / "slice.v").read_text(),
+                         "t_req = (w_full === 1'b1) ? TWF : TWH;",
+                         "t_req = (w_full === 1'b1) ? TWF : 3.0 * TWH;  // FAULT: 3x slower"))
+    rc, log = _tb_slice(d, d, slow, "slow")
+    fails = [l for l in log.splitlines() if l.startswith("FAIL")]
+    return [Detection("tb_slice timing edges", rc != 0 and bool(fails),
+                      f"{src}; " + (" | ".join(fails[:2]) or f"passed (rc={rc})"))]
+
+
+# ---------------------------------------------------------------- m: layout edited, GDS not rebuilt
+def fault_m(d: Path):
+    lay = d / "layout.tcl"
+    lay.write_text((BLOCKS_DIR / "bitcell" / "layout.tcl").read_text())
+    physical.gds("bitcell", layout=lay, out=d)
+    if physical.gds_stale("bitcell", d):
+        raise FaultError(physical.gds_stale("bitcell", d))
+    lay.write_text(lay.read_text() + "# FAULT: layout edited after the GDS was built\n")
+    dets = []
+    for step, fn in (("LVS", physical.lvs), ("DRC", physical.drc)):
+        try:
+            r = fn("bitcell", out=d)
+            dets.append(Detection(f"{step} (stale GDS)", False, f"{step} ran: {r['verdict']}"))
+        except physical.PhysicalError as e:
+            dets.append(Detection(f"{step} (stale GDS)", "older than its layout script" in str(e),
+                                  f"{step.lower()} refused: {e}"))
+    return dets
+
+
+# ---------------------------------------------------------------- n, o: bitcell read stability, precharge
+N_POINTS = [("sf", 70.0, 3.0), ("sf", 70.0, 3.6)]   # read_snm's worst corner/temp (45-point run)
+
+
+def _triple_w(m):
+    return f"{m.group(1)}{float(m.group(2)) * 3:g}"
+
+
+N_EDITS = [(r"^(XMPG[12]\s[^\n]*?\bW=)([0-9.]+)", _triple_w, 2)]   # MPG1, MPG2: W x 3
+
+
+def _with_clean(det, rows):
+    """Evidence line + the same figures on the unfaulted design (build/results) where run."""
+    units = {r.id: r for r in spec.read()}
+    for fig, c, t, v in rows:
+        c0 = _clean_value(fig, c, t, v)
+        if c0 is not None:
+            r = units.get(fig)
+            det.evidence += (f"; clean design {fig} {c0 / (r.scale if r else 1):.4g}"
+                             f"{' ' + r.unit if r else ''} at {c} {t:g}C {v:g}V")
+    return det
+
+
+def fault_n(d: Path):
+    cell = netlist_fault(_sim_netlist("bitcell"), d / "bitcell.spice", "bitcell", N_EDITS)
+    col = netlist_fault(_sim_netlist("column"), d / "column.spice", "bitcell", N_EDITS)
+    with ThreadPoolExecutor(2) as pool:
+        futs = [pool.submit(run, "snm", benches.get("snm").path, N_POINTS, d, "schematic",
+                            {"bitcell": cell}),
+                pool.submit(run, "read_disturb", benches.get("read_disturb").path, N_POINTS, d,
+                            "schematic", {"column": col})]
+        for f in futs:
+            f.result()
+    out = []
+    for rid in ("read_snm", "read_disturb_margin"):
+        det = spec_detection(d / "results", "schematic", ids={rid}, label="spec")
+        out.append(_with_clean(det, [(rid, c, t, v) for c, t, v in N_POINTS]))
+    return out
+
+
+O_EDITS = [(r"^(XMP1\s+\S+\s+)pcb\b", r"\1vcc", 1)]   # MP1 (bl to vcc): gate pcb -> vcc
+O_POINTS = [("ss", 70.0, 3.0), ("tt", 27.0, 3.3)]
+
+
+def fault_o(d: Path):
+    pre = netlist_fault(_sim_netlist("precharge"), d / "precharge.spice", "precharge", O_EDITS)
+    run("precharge", benches.get("precharge").path, O_POINTS, d, "schematic", {"precharge": pre})
+    det = spec_detection(d / "results", "schematic", ids={"t_restore_bl", "t_restore_blb", "t_eq"})
+    # the row that must catch it is bl's restore; the others are reported beside it
+    caught = "t_restore_bl" in det.check
+    det = Detection(det.check if caught else "spec t_restore_bl", caught, det.evidence)
+    return [_with_clean(det, [("t_restore_bl", c, t, v) for c, t, v in O_POINTS])]
+
+
 FAULTS = [
     Fault("a_detector_diode_short", "D1 shorted drain-source in the detector layout", fault_a),
     Fault("b_halfB_enable_open", "half B enables disconnected, tied off", fault_b),
@@ -431,9 +719,21 @@ FAULTS = [
           fast=True),
     Fault("d_edited_cd", "C_D doubled by hand in a params file", fault_d_edited, fast=True),
     Fault("e_drc_spacing", "met1 spacing cut in the detector layout", fault_e, fast=True),
-    Fault("f_lvs_missized", "IN1 W 2 -> 1.8 in the detector layout", fault_f, fast=True),
+    Fault("f_lvs_missized", "IN1 W x0.9 in the detector layout", fault_f, fast=True),
     Fault("g_lvs_short", "o1 shorted to n2 in the detector layout", fault_g_short, fast=True),
     Fault("g_lvs_open", "net x opened in the detector layout", fault_g_open, fast=True),
+    Fault("h_stale_result", "tb_write_decided's tw renamed after its table was written", fault_h),
+    Fault("i_missing_point", "a point deleted from a results table", fault_i),
+    Fault("j_spec_edited", "spec limits relaxed / raised with the old reason", fault_j_edited,
+          fast=True),
+    Fault("j_spec_removed", "spec rows det_idle_i, write_margin_mc removed", fault_j_removed,
+          fast=True),
+    Fault("k_mc_no_mismatch", "Monte Carlo bench run at tt instead of tt_mm", fault_k),
+    Fault("l_verilog_slow", "behavioural Verilog 3x slower than the model at half drive",
+          fault_l, fast=True),
+    Fault("m_layout_no_rebuild", "layout script edited, GDS not rebuilt", fault_m, fast=True),
+    Fault("n_bitcell_access_3x", "bitcell access devices 3x wider", fault_n),
+    Fault("o_precharge_gate_vcc", "precharge pfet of bl with its gate tied to vcc", fault_o),
 ]
 
 

@@ -164,32 +164,7 @@ def markdown(bitcell_width_um=None):
               "about 1.8 um, plus 0.3 um diffusion spacing) gives the same floor. Detector and driver "
               "must each fit this width; they are folded vertically.", ""]
     # 7 detector trip -------------------------------------------------------------------
-    trip = df[(df.figure == "trip_v") & (df.view == "schematic") & (df.run < 0)]
-    if not trip.empty:
-        tt = trip[trip.corner == "tt"].set_index("temp").value
-        tc = (tt.loc[70.0] - tt.loc[0.0]) / 70.0
-        per_t = trip.groupby("temp").value.agg(lambda x: x.max() - x.min())
-        mc = df[(df.figure == "trip_v_mc") & (df.view == "schematic")]
-        sig = mc.groupby(["corner", "temp"]).value.std()
-        L += ["## 7. Detector trip point and its spread", "",
-              "Trip: Vcc_trip = V(series pfet) + Vsg(diode D1 at the chain current) + V(N2 at which the "
-              "trip inverter sinks the mirrored current); derivation and the per-term operating points in "
-              "[ha_detector.md](ha_detector.md).", "",
-              f"- 15 corner/temperature points: {trip.value.min():.3f} .. {trip.value.max():.3f} V "
-              f"(spread {trip.value.max()-trip.value.min():.3f} V).",
-              f"- Temperature: {tc*1e3:.1f} mV/K at tt ({tt.loc[0.0]:.3f} V at 0 C, {tt.loc[70.0]:.3f} V at 70 C): "
-              f"over 0-70 C alone {abs(tc)*70:.2f} V.",
-              f"- Process at a fixed temperature: at most {per_t.max()*1e3:.0f} mV across the five corners "
-              "(the trip inverter's pfet mirrors the diode, so |Vtp| cancels).",
-              (f"- Mismatch: sigma {sig.min()*1e3:.0f}-{sig.max()*1e3:.0f} mV over the Monte Carlo sections; "
-               f"lowest run {mc.value.min():.3f} V." if not mc.empty else "- Mismatch: not run."),
-              "",
-              "So what dominates is the temperature coefficient of the diode drop and of the inverter "
-              "threshold, not the corners. The brief's 0.35 V window is narrower than the temperature "
-              "spread alone; no MOS-only sizing explored (about 1,400 candidates) brought it inside, and "
-              "the issue's device set excludes the resistor or bipolar that a compensated reference needs. "
-              "The window is therefore re-placed on the safety side (3.0 V never halves the drive) and its "
-              "width set by the physics: see section 8.", ""]
+    L += detector_section(df)
 
     # 8 limits that changed ---------------------------------------------------------------
     from . import spec
@@ -201,4 +176,248 @@ def markdown(bitcell_width_um=None):
             lim = f"{r.limit_min:g} .. {r.limit_max:g}".replace("nan", "")
             L.append(f"| {r.id} | {b} {r.unit} | {lim} {r.unit} | {r.reason} |")
     L += ["", "Every other row keeps the brief's figure as its limit.", ""]
+    L += stability_section(df, dev)
     return "\n".join(L)
+
+
+# ---------------------------------------------------------------- 9: bitcell stability, precharge
+# (issue #11 items 4 and 5).  Reads its sources when present and says so when not, so the
+# section can be generated before a full sim run: the PDK's mismatch coefficients, the sizes
+# in blocks/slice/gen_sch.py (SIZES), the design's cycle in blocks/column/tb_energy.spice,
+# and the results of tb_snm, tb_read_snm_mc, tb_read_disturb, tb_precharge (both views).
+STAB_ROWS = ("read_snm", "hold_snm", "read_snm_mc", "read_snm_mc_6s", "read_disturb_margin",
+             "t_restore_bl", "t_restore_blb", "t_eq")
+NOISE_FRAC = 0.01   # rail bounce / word-line coupling allowance: 1 % of the highest supply
+
+
+def _pelgrom():
+    """{'n': A_Vt, 'p': A_Vt} in V um for the g5v0d10v5 devices, from the kit's model file."""
+    import re
+    from .tools import spice_lib
+    text = (spice_lib().parent / "continuous" / "models_global.spice").read_text()
+    out = {}
+    for k in ("n", "p"):
+        m = re.search(rf"sw_mm_vth0_sky130_fd_pr__{k}fet_g5v0d10v5\s*=\s*([0-9.eE+-]+)", text)
+        if not m:
+            raise KeyError(f"hand analysis: no sw_mm_vth0 for the {k}fet_g5v0d10v5 in the kit")
+        out[k] = float(m.group(1))
+    return out
+
+
+def _sizes():
+    import importlib.util
+    spec_ = importlib.util.spec_from_file_location("gen_sch", REPO / "blocks" / "slice" / "gen_sch.py")
+    mod = importlib.util.module_from_spec(spec_)
+    spec_.loader.exec_module(mod)
+    return mod.SIZES
+
+
+def _deck_params(path):
+    """.param name=value pairs of a deck (SPICE suffixes p/n/u), in SI."""
+    import re
+    mult = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+    out = {}
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(".param"):
+            for k, v, s in re.findall(r"(\w+)\s*=\s*([0-9.]+)([pnum]?)\b", line):
+                out[k] = float(v) * mult[s]
+    return out
+
+
+def stability_limits():
+    """The limits of the section's rows as the hand analysis derives them (SI), with the terms."""
+    a, z = _pelgrom(), _sizes()
+    L = z["cell_l"]
+    sig = {"PD": a["n"] / math.sqrt(z["cell_pd_w"] * L), "PG": a["n"] / math.sqrt(z["cell_pg_w"] * L),
+           "PU": a["p"] / math.sqrt(z["cell_pu_w"] * L)}
+    up = lambda x: math.ceil(x * 1e3 - 1e-9) / 1e3      # sigma rounded up to 1 mV
+    s_read = up(math.hypot(sig["PD"], sig["PG"]))
+    s_hold = up(math.hypot(sig["PD"], sig["PU"]))
+    s_dist = up(math.sqrt(2 * sig["PD"] ** 2 + sig["PG"] ** 2 + sig["PU"] ** 2))
+    noise = NOISE_FRAC * 3.6
+    e = _deck_params(REPO / "blocks" / "column" / "tb_energy.spice")
+    # pcb: off (high) at 1 ns, back on (edge start) at 1 ns + tr + (t0 + tw + 0.3 ns - 1 ns),
+    # off again at 1 ns + tcyc: 50 % to 50 %
+    window = e["tcyc"] - e["tr"] - (e["t0"] + e["tw"] + 0.3e-9 - 1e-9)
+    return {"a_vt": a, "sigma_vt": sig, "s_read": s_read, "s_hold": s_hold, "s_dist": s_dist,
+            "noise": noise, "window": window, "cycle": e,
+            "read_snm": 6 * s_read + noise, "hold_snm": 6 * s_hold + noise,
+            "read_snm_mc": noise, "read_snm_mc_6s": noise,
+            "read_disturb_margin": 6 * s_dist + noise,
+            "t_restore_bl": window / 2, "t_restore_blb": window / 2, "t_eq": window / 2}
+
+
+def stability_section(df, dev=None):
+    from . import check, derived, spec
+    rows = {r.id: r for r in spec.read() if r.id in STAB_ROWS}
+    h = stability_limits()
+    sv, z = h["sigma_vt"], _sizes()
+    L = ["## 9. Bitcell read/hold stability and the precharge on its own", "",
+         "Benches: `blocks/bitcell/tb_snm.spice` (read and hold SNM, 45 PVT points), "
+         "`blocks/bitcell/tb_read_snm_mc.spice` (200-run Monte Carlo at read SNM's worst point), "
+         "`blocks/column/tb_read_disturb.spice` (the accessed cells on the 128-row bitline through "
+         "the design's word-line pulse), `blocks/precharge/tb_precharge.spice` (restore and "
+         "equalisation). This section is generated from the kit's mismatch coefficients, "
+         "`blocks/slice/gen_sch.py` and `blocks/column/tb_energy.spice`, and reads the benches' "
+         "results when they have been run.", "",
+         "**SNM method.** Rotated axes (Seevinck, List and Lohstroh 1987): each half-cell curve is "
+         "traced by a DC sweep along the butterfly's lobe axis u = (q - qb)/sqrt2 with its input "
+         "node forced, so each curve is single-valued; the largest square in a lobe has its "
+         "diagonal across the lobe, side = max(w_A - w_B)/sqrt2; the SNM is the smaller lobe's. A "
+         "cell with one stable state under read has no lobe and reads 0.", "",
+         "**Mismatch (Pelgrom).** The kit gives A_Vt = "
+         f"{h['a_vt']['n']*1e3:.1f} mV um (nfet) and {h['a_vt']['p']*1e3:.1f} mV um (pfet) for the "
+         f"g5v0d10v5 devices (sw_mm_vth0 in models_global.spice). With L = {z['cell_l']:g} um: "
+         f"sigma_Vt PD (W {z['cell_pd_w']:g}) {sv['PD']*1e3:.1f} mV, PG (W {z['cell_pg_w']:g}) "
+         f"{sv['PG']*1e3:.1f} mV, PU (W {z['cell_pu_w']:g}) {sv['PU']*1e3:.1f} mV.", "",
+         "- Read SNM: the '0' node of the limiting lobe sits on the divider of the access device "
+         "(from the precharged bitline) against the pull-down, and the SNM follows the Vt of both "
+         f"about one for one: sigma = sqrt(PD^2 + PG^2), rounded up, {h['s_read']*1e3:.0f} mV.",
+         "- Hold SNM: one inverter's threshold, pull-down against pull-up: sigma = sqrt(PD^2 + PU^2) "
+         f"= {h['s_hold']*1e3:.0f} mV.",
+         "- Read disturb: the disturb voltage (PD and PG of the '0' side) and the trip of the other "
+         f"inverter (its PD and PU) move independently: sigma = {h['s_dist']*1e3:.0f} mV.",
+         f"- Rail bounce and word-line coupling during an access: {100*NOISE_FRAC:g} % of 3.6 V = "
+         f"{h['noise']*1e3:.0f} mV.", "",
+         "Limits: 6 sigma + the allowance for the PVT rows (no mismatch in them); the Monte Carlo "
+         "rows carry their mismatch in the samples and keep only the allowance (every sample, and "
+         "the mean less 6 measured sigma). The hand sigma is pessimistic (it takes the sensitivity as "
+         "one and ignores that the SNM is the smaller of two lobes); the Monte Carlo sigma below "
+         "measures it.", ""]
+    c = h["cycle"]
+    L += ["**Precharge window.** tb_energy's cycle: tcyc "
+          f"{c['tcyc']*1e9:g} ns, write pulse {c['tw']*1e9:g} ns from {c['t0']*1e9:g} ns, pcb back "
+          f"on 0.3 ns after it and off again 1 ns into the next cycle, edges {c['tr']*1e12:g} ps: pcb "
+          f"is on for {h['window']*1e9:.2f} ns. A restore to 99 % within half of that leaves the "
+          "second half to repeat the attenuation on the exponential tail (0.01 % left at the next "
+          "access). The precharge block has a single gate (pcb) for MP1, MP2 and MEQ, so no bench "
+          "can switch one of them alone; the restore bench starts both bitlines at 0 V, where the "
+          "equaliser sees no voltage (symmetry) and each pfet restores its own line, and the "
+          "equalisation bench starts from the state a write leaves (bl 0, blb vcc) with all "
+          "three on. The schematic bitline has no wire, so the extracted view is the binding one.", ""]
+    L += ["| row | hand-derived limit | spec limit | schematic worst | pex worst |", "|---|---|---|---|---|"]
+    views = {}
+    for view in ("schematic", "pex"):
+        sel = df[df.view == view] if len(df) else df
+        if len(sel):
+            der = derived.compute(sel[sel.bench != "derived"], view)
+            sel = pd.concat([sel, der], ignore_index=True) if len(der) else sel
+        views[view] = {e["id"]: e for e in check.evaluate(list(rows.values()), sel, view)} if len(sel) else {}
+    for rid in STAB_ROWS:
+        r = rows.get(rid)
+        if r is None:
+            continue
+        lim = r.limit_min if not math.isnan(r.limit_min) else r.limit_max
+        side = ">=" if not math.isnan(r.limit_min) else "<="
+        cells = []
+        for view in ("schematic", "pex"):
+            e = views[view].get(rid)
+            cells.append(f"{e['worst']:.4g} {r.unit} at {e['where']} ({e['verdict']})"
+                         if e and e["n"] else "not run")
+        L.append(f"| {rid} | {side} {h[rid]/r.scale:.4g} {r.unit} | {side} {lim:g} {r.unit} | "
+                 f"{cells[0]} | {cells[1]} |")
+    mc = df[(df.figure == "read_snm_mc") & (df.view == "schematic")] if len(df) else df
+    if len(mc):
+        g = mc.value
+        L += ["", f"Monte Carlo of read SNM ({len(g)} samples, {mc.corner.iloc[0]} "
+              f"{mc.temp.iloc[0]:g} C, {mc.vcc.iloc[0]:g} V): mean {g.mean():.3f} V, sigma "
+              f"{g.std(ddof=1)*1e3:.1f} mV (hand: {h['s_read']*1e3:.0f} mV), lowest {g.min():.3f} V."]
+    snm = df[(df.figure == "read_snm") & (df.view == "schematic")] if len(df) else df
+    if len(snm):
+        tt = snm[(snm.corner == "tt") & (snm.temp == 27.0)]
+        L += ["", "Read SNM at tt/27 C: " + ", ".join(f"{v:g} V: {x:.3f} V" for v, x in
+                                                     zip(tt.vcc, tt.value)) +
+              "; it hardly moves with the supply (both devices of the divider scale alike)."]
+    if dev is not None and len(dev) and {"vtn", "kpn"} <= set(dev.figure):
+        vt = _val(dev, "vtn")
+        bpd, bpg = z["cell_pd_w"], z["cell_pg_w"]
+        vdd = 3.3
+        # square law: PG saturated from the bitline, PD linear: bpg/2 (vdd-v-vt)^2 = bpd((vdd-vt)v - v^2/2)
+        A = bpg / 2 + bpd / 2
+        B = -(bpg * (vdd - vt) + bpd * (vdd - vt))
+        C = bpg / 2 * (vdd - vt) ** 2
+        v0 = (-B - math.sqrt(B * B - 4 * A * C)) / (2 * A)
+        L += ["", f"By hand (square law, Vt {vt:.2f} V at tt/27, no body effect), the read '0' node "
+              f"at 3.3 V sits at {v0:.2f} V (PG saturated against PD in its linear region, beta ratio "
+              f"{bpd/bpg:.2f})."]
+        dist = df[(df.figure == "read_disturb_v") & (df.view == "schematic") & (df.corner == "tt")
+                  & (df.temp == 27.0) & (df.vcc == 3.3)]
+        if len(dist):
+            L[-1] += f" Simulated peak in the column (tb_read_disturb): {dist.value.iloc[0]:.2f} V."
+    L.append("")
+    return L
+
+
+# ---------------------------------------------------------------- 7: the detector's trip
+def _spread(x):
+    return float(x.max() - x.min()) if len(x) else float("nan")
+
+
+def detector_section(df):
+    """What sets the trip's temperature coefficient, the fix, and its residual spread by cause,
+    from the results of tb_trim, tb_trip, tb_trip_strobed and tb_detector_mc_array."""
+    sch = df[(df.view == "schematic") & (df.run < 0)]
+    L = ["## 7. Detector trip point: temperature, process, resistor corner, mismatch, trim", "",
+         "Trip: Vcc_trip = V(MP1) + Vsg(D1 at the chain current) + V(N2 at which INV1 flips), the "
+         "chain current being V(N2)/R of the poly pull-down.  The MOS-only detector of the first "
+         "release (pull-down = a long nfet with its gate at vcc) fell 8.6 mV/K: D1's Vsg at "
+         "constant current falls 1.5-2 mV/K per threshold (below the zero-TC current density, "
+         "about 1.8-1.9 V |Vgs| for this pfet), INV1's nfet works below its zero-TC point (about "
+         "1.3 V) so N2's threshold falls too, and a lower trip gives the nfet pull-down less gate "
+         "drive, less current, a still lower Vsg: 0.6 V over 0-70 C against the brief's 0.35 V "
+         "window ([ha_detector.md](ha_detector.md)).", "",
+         "The fix: a res_xhigh_po pull-down.  Its body's temperature coefficient is negative "
+         "(tc1 about -2.5e-3/K in the kit's model), so at a fixed N2 the chain current rises with "
+         "temperature and D1's drop at that current rises with it, against the falling "
+         "thresholds; with D1 1/4, IP1 0.5/4, IN1 0.5/1 and the resistor near 25 um the two "
+         "cancel to a few mV/10 K at every corner (blocks/slice/gen_sch.py SIZES).  What the "
+         "resistor brings is its own corner, a die-level +-15 % that is independent of the FET "
+         "corner, and the FET corner itself is no longer cancelled (D1 and INV1 add Vtp and "
+         "Vtn): both are absorbed per die by a 6-bit trim of the pull-down, picked at test "
+         "(blocks/detector/README.md).  Temperature cannot be trimmed, so it is flat by design.",
+         ""]
+    trim = sch[sch.figure == "trim_code"]
+    c32 = sch[sch.figure == "trip_code32_v"]
+    step = sch[sch.figure == "trim_step_v"]
+    strobed = sch[sch.figure == "trip_strobed_v"]
+    dc = sch[sch.figure == "trip_v"]
+    mc = df[(df.view == "schematic") & (df.figure == "trip_strobed_mc")]
+    mcc = df[(df.view == "schematic") & (df.figure == "trim_code_mc")]
+    if trim.empty or strobed.empty:
+        return L + ["(No trim or strobed-trip results in build/results yet: run `make sim`.)", ""]
+    fet = lambda c: c.split("_")[0]
+    rows = []
+    # untrimmed (one code for every die): spread over FET corners at nominal R, and the shift
+    # of each FET corner's trip between the low and high resistor corners
+    nomr = c32[~c32.corner.str.contains("_r")]
+    rsh = c32.assign(f=c32.corner.map(fet)).groupby("f").value.agg(_spread)
+    rows.append(("FET corner, untrimmed (code 32, 27 C, nominal R)", _spread(nomr.value)))
+    rows.append(("resistor corner, untrimmed (low vs high R, worst FET corner)",
+                 float(rsh.max()) if len(rsh) else float("nan")))
+    # after trim: temperature at each corner, and the whole set
+    st = strobed.assign(f=strobed.corner)
+    per = st.groupby("f").value.agg(_spread)
+    rows.append(("temperature 0-70 C after trim (worst corner)", float(per.max())))
+    rows.append(("trim step (trip(code + 1) - trip(code), largest)",
+                 float(step.value.max()) if len(step) else float("nan")))
+    if len(mc):
+        sig = mc.groupby(["corner", "temp"]).value.std(ddof=1)
+        rows.append(("mismatch after per-die trim (sigma, worst corner/temp)", float(sig.max())))
+    if len(mcc) and len(step):
+        csd = mcc.groupby(["corner", "temp"]).value.std(ddof=1).max()
+        rows.append(("mismatch before trim (trim-code sigma x step, estimate)",
+                     float(csd * step.value.mean())))
+    L += ["| cause | spread (mV) |", "|---|---|"]
+    L += [f"| {k} | {v * 1e3:.0f} |" for k, v in rows]
+    L += ["", f"- Trim codes given at test (27 C, vtest): {int(trim.value.min())} .. "
+          f"{int(trim.value.max())} of 0..63 over {len(trim)} FET x resistor corners.",
+          f"- Strobed trip after trim (what decides the drive), every FET x resistor corner x "
+          f"0/27/70 C: {strobed.value.min():.3f} .. {strobed.value.max():.3f} V.",
+          (f"- DC trip (vcon held low, spec row trip_v) after trim: {dc.value.min():.3f} .. "
+           f"{dc.value.max():.3f} V; the strobed trip sits above it because INV1's output has "
+           "tstrobe to settle (the trim is done with the strobe, so it is calibrated in)."
+           if len(dc) else "- DC trip: not run."),
+          (f"- Monte Carlo of trimmed dies: {len(mc)} samples, strobed trip "
+           f"{mc.value.min():.3f} .. {mc.value.max():.3f} V." if len(mc) else
+           "- Monte Carlo of trimmed dies: not run."), ""]
+    return L

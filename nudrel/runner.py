@@ -23,6 +23,12 @@ instance, so one process gives N samples for one model load).  It declares
 and appends a 4th token k (0..N-1, the instance) to each line: "figure vcc value k"; the row's
 run index is then process run x N + k.  Decks without the header keep the 3-token lines.
 
+A deck that sets its own supplies (a supply step, a sweep around a trip) says
+
+    * supplies: own
+
+and its figures are owed once per job and run, at whatever supply it wrote them.
+
 One process per (corner, temp[, run]) so that the 4-6 s model load is paid once for
 all supplies; processes run in parallel on every core.  A missing or unparsable
 figure, or an ngspice error, raises SimulationError naming the deck and the point.
@@ -31,12 +37,13 @@ import math
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import nodemap, results
+from . import corners, nodemap, results, trim
 from .tools import BUILD, REPO, jobs, spice_lib, tool
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
@@ -56,6 +63,16 @@ class SimulationError(RuntimeError):
 
 # wall time of every ngspice process run in this Python process: (bench, job, seconds)
 STATS = []
+_SLOTS = None
+_SLOTS_LOCK = threading.Lock()
+
+
+def _slots():
+    global _SLOTS
+    with _SLOTS_LOCK:
+        if _SLOTS is None:
+            _SLOTS = threading.BoundedSemaphore(jobs())
+    return _SLOTS
 
 
 @dataclass
@@ -68,6 +85,7 @@ class Job:
     run: int = -1
     seed: int = 0
     split: bool = False  # one supply per process (a long deck: spread over the cores)
+    trim: int = -1       # the die's detector trim code (@TRIM@), from the trim bench's table
 
     @property
     def name(self):
@@ -88,6 +106,12 @@ def header(deck: Path):
         raise SimulationError(f"{deck}: no '* figures:' header line")
     dut = re.search(r"^\*\s*dut:\s*(.+)$", text, re.M)
     return figs.group(1).split(), (dut.group(1).split() if dut else [])
+
+
+def own_supplies(deck: Path) -> bool:
+    """A deck with '* supplies: own' sets the supplies it measures at itself (a supply step,
+    a sweep around a trip): its figures are owed once per job and run, at whatever supply."""
+    return bool(re.search(r"^\*\s*supplies:\s*own\s*$", Path(deck).read_text(), re.M))
 
 
 def instances(deck: Path) -> int:
@@ -147,11 +171,15 @@ def layout_nodes(deck: Path, dut, view: str, netlists=None) -> dict:
 def render(job: Job, includes: str, out: Path, inst_nodes=None) -> str:
     text = job.deck.read_text()
     subs = {
-        "@LIB@": str(spice_lib()), "@CORNER@": job.corner, "@TEMP@": f"{job.temp:g}",
+        "@LIB@": str(corners.library(job.corner)), "@CORNER@": job.corner, "@TEMP@": f"{job.temp:g}",
         "@VCCS@": " ".join(f"{v:g}" for v in job.vccs), "@SEED@": str(job.seed),
         "@RUN@": str(job.run), "@INCLUDES@": includes, "@OUT@": str(out),
         "@REPO@": str(REPO),
     }
+    if "@TRIM@" in text:
+        if job.trim < 0:
+            raise SimulationError(f"{job.deck}: @TRIM@ but no trim code for {job.corner}")
+        subs["@TRIM@"] = trim.sources(job.trim)
     for k, v in subs.items():
         text = text.replace(k, v)
     left = re.findall(r"@[A-Z_]+@", text)
@@ -174,8 +202,9 @@ def run_job(job: Job, figures, includes: str, workdir: Path, view: str, inst_nod
     deck = wd / "deck.spice"
     deck.write_text(render(job, includes, out, inst_nodes))
     t0 = time.time()
-    proc = subprocess.run([tool("ngspice"), "-b", "deck.spice"], cwd=wd,
-                          capture_output=True, text=True, timeout=1800)
+    with _slots():   # at most jobs() ngspice processes however many benches run at once
+        proc = subprocess.run([tool("ngspice"), "-b", "deck.spice"], cwd=wd,
+                              capture_output=True, text=True, timeout=3600)
     STATS.append((job.bench, job.name, time.time() - t0))
     log = proc.stdout + proc.stderr
     (wd / "ngspice.log").write_text(log)
@@ -243,21 +272,72 @@ def run_bench(bench: str, deck: Path, points, view="schematic", mc_runs=0, mc_se
     netlists: optional {block: path} that replaces netlist_path(block, view) for those DUT
     blocks (a scratch or faulted copy); workdir: optional run folder in place of
     build/sim/<view>/<bench> (so scratch runs never overwrite the real ones).
+    The table's record (results.write) names the deck, netlists, model sections and point
+    list; a run that fails removes the old table and records why, so no stale figure
+    outlives a broken bench.
     """
+    name, folder = name or f"{view}_{bench}", folder or results.RESULTS
+    try:
+        return _run_bench(bench, deck, points, view, mc_runs, mc_seed, quiet, name, folder,
+                          netlists, workdir, split_vcc)
+    except Exception as e:
+        results.mark_failed(name, folder, f"{type(e).__name__}: {e}",
+                            {"bench": bench, "view": view, "deck": results.rel(deck)})
+        raise
+
+
+def provenance(bench, deck, points, view, mc_runs, mc_seed, todo, figures, includes_paths,
+               inst_nodes_files):
+    """What a bench's table came from: input files, model sections, the runner's point list."""
+    # the .lib lines of each job's deck as rendered: the sections it really loads
+    sections = {}
+    for job in todo:
+        text = render(job, "", Path("meas.txt"))
+        for lp, sec in re.findall(r"^\.lib\s+(\S+)\s+(\S+)", text, re.M | re.I):
+            sections[sec] = {"lib": lp, "sha256": results.section_sha(lp, sec)}
+    files = [deck, *inst_nodes_files]
+    rec = {"bench": bench, "view": view, "deck": results.rel(deck),
+           "inputs": results.file_inputs(files),
+           "netlists": {results.rel(p): results.netlist_digest(p) for p in includes_paths},
+           "points": [list(p) for p in points], "mc_runs": mc_runs, "mc_seed": mc_seed,
+           "figures": figures, "instances": instances(deck), "own_supplies": own_supplies(deck),
+           "jobs": [{"corner": j.corner, "temp": j.temp, "vccs": j.vccs, "run": j.run,
+                     "seed": j.seed} for j in todo]}
+    if sections:
+        rec["model"] = {"sections": sections}
+    return rec
+
+
+def _run_bench(bench, deck, points, view, mc_runs, mc_seed, quiet, name, folder, netlists,
+               workdir, split_vcc):
+    deck = Path(deck)
     figures, dut = header(deck)
-    incs = []
+    incs, inc_paths = [], []
     for b in dut:
         p = Path((netlists or {}).get(b) or netlist_path(b, view))
         if not p.is_file():
             raise SimulationError(f"bench {bench}: netlist of '{b}' ({view}) missing: {p} "
                                   f"(run 'make netlist' or 'make pex' first)")
         incs.append(f".include {p}")
+        inc_paths.append(p)
     includes = "\n".join(incs)
     try:
         inst_nodes = layout_nodes(deck, dut, view, netlists)
     except nodemap.NodeMapError as e:
         raise SimulationError(f"bench {bench}: {e}")
     todo = jobs_for(bench, deck, points, mc_runs, mc_seed, split_vcc)
+    maps = [REPO / "blocks" / b / "layout_nodes.map" for b in dut] if inst_nodes else []
+    extra = [m for m in maps if m.is_file()]
+    if "@TRIM@" in deck.read_text():  # each corner's die gets the code its tester gave it
+        try:
+            codes = trim.table(folder, view)
+            for j in todo:
+                j.trim = trim.code_for(codes, j.corner)
+        except trim.TrimError as e:
+            raise SimulationError(f"bench {bench}: {e}")
+        extra.append(trim.table_path(folder, view))
+    prov = provenance(bench, deck, points, view, mc_runs, mc_seed, todo, figures, inc_paths,
+                      extra)
     # absolute: ngspice runs inside the job folder and appends to @OUT@ by its path
     workdir = Path(workdir).resolve() if workdir else BUILD / "sim" / view / bench
     rows, t0, done = [], time.time(), 0
@@ -270,5 +350,5 @@ def run_bench(bench: str, deck: Path, points, view="schematic", mc_runs=0, mc_se
                 print(f"  [{bench}] {done}/{len(todo)} {futs[f].name} "
                       f"({time.time()-t0:.0f} s)", file=sys.stderr, flush=True)
     df = results.frame(sorted(rows, key=lambda r: (r[2], r[3], r[5], r[6], str(r[4]))))
-    results.write(df, name or f"{view}_{bench}", folder or results.RESULTS)
+    results.write(df, name, folder, prov)
     return df

@@ -5,8 +5,10 @@ The brief_* columns keep the brief's own figures; limit_* are what checks hold t
 design to.  Empty min/max means no bound on that side; every row needs at least one
 limit.  A malformed row is a SpecError naming the row and the column.
 """
+import ast
 import csv
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -100,3 +102,123 @@ def read(path: Path = SPEC):
 
 def _same(a, b):
     return (math.isnan(a) and math.isnan(b)) or a == b
+
+
+# ---------------------------------------------------------------- the frozen record
+# spec/spec_record.csv: every row the project must keep, with its figures and reason as
+# reviewed.  spec.csv is held against it, so a limit is changed in both files, visibly.
+#   origin      brief (a row of the brief's table) or project (a row the project added)
+#   stated_min/stated_max  the limit as the row's reason states it: an expression of numbers
+#               written in the reason and of min/max (the row's own limits), e.g.
+#               'min + 0.60 + 0.04 + 0.06'; empty when the reason states none
+RECORD = REPO / "spec" / "spec_record.csv"
+RECORD_COLUMNS = ["id", "origin", "brief_min", "brief_max", "limit_min", "limit_max",
+                  "stated_min", "stated_max", "reason"]
+NOT_YET_MET = REPO / "spec" / "not_yet_met.csv"
+NYM_COLUMNS = ["id", "figure", "now", "why", "plan"]
+
+
+def _table(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"{path}: missing")
+    with open(path, newline="") as fh:
+        recs = [r for r in csv.reader(fh) if r and any(c.strip() for c in r)]
+    if not recs or [h.strip() for h in recs[0]] != columns:
+        raise SpecError(f"{path}: header must be {','.join(columns)}")
+    out, seen = [], set()
+    for n, rec in enumerate(recs[1:], start=2):
+        if len(rec) != len(columns):
+            raise SpecError(f"{path} line {n}: {len(rec)} columns, expected {len(columns)}")
+        d = dict(zip(columns, (c.strip() for c in rec)))
+        if d["id"] in seen:
+            raise SpecError(f"{path} line {n} ({d['id']}): duplicate id")
+        seen.add(d["id"])
+        out.append(d)
+    return out
+
+
+def read_record(path: Path = RECORD):
+    recs = _table(path, RECORD_COLUMNS)
+    for d in recs:
+        if d["origin"] not in ("brief", "project"):
+            raise SpecError(f"{path} ({d['id']}): origin must be brief or project")
+    return recs
+
+
+def _numbers(text):
+    return {float(x) for x in re.findall(r"(?<![\w.])\d+(?:\.\d+)?", text)}
+
+
+def stated_value(expr, row: Row):
+    """Value of a stated_* expression; every number in it must be written in the row's reason."""
+    tree = ast.parse(expr, mode="eval")
+    names = {"min": row.limit_min, "max": row.limit_max}
+    said = _numbers(row.reason)
+
+    def ev(n):
+        if isinstance(n, ast.Expression):
+            return ev(n.body)
+        if isinstance(n, ast.Constant) and isinstance(n.value, (int, float)):
+            if float(n.value) not in said:
+                raise SpecError(f"row {row.id}: {n.value:g} (stated_*) is not written in its reason")
+            return float(n.value)
+        if isinstance(n, ast.Name) and n.id in names:
+            return names[n.id]
+        if isinstance(n, ast.BinOp) and isinstance(n.op, (ast.Add, ast.Sub, ast.Mult, ast.Div)):
+            a, b = ev(n.left), ev(n.right)
+            return {ast.Add: a + b, ast.Sub: a - b, ast.Mult: a * b,
+                    ast.Div: a / b if b else math.nan}[type(n.op)]
+        raise SpecError(f"row {row.id}: stated expression '{expr}' not understood "
+                        f"(numbers, min, max, + - * /)")
+    return ev(tree)
+
+
+def verify_record(rows, record=None, record_path: Path = RECORD):
+    """Problems of spec.csv against the frozen record, one line each naming the row."""
+    record = read_record(record_path) if record is None else record
+    have = {r.id: r for r in rows}
+    want = {d["id"]: d for d in record}
+    where = Path(record_path).name
+    out = [f"row {i}: removed from spec.csv ({where} requires it, origin {want[i]['origin']})"
+           for i in want if i not in have]
+    out += [f"row {i}: not in {where} (a new row is added to both files, in review)"
+            for i in have if i not in want]
+    for i in [i for i in want if i in have]:
+        r, d = have[i], want[i]
+        for col in ("brief_min", "brief_max", "limit_min", "limit_max"):
+            rec = _num(d[col], f"{where} ({i}): column {col}")
+            if not _same(getattr(r, col), rec):
+                out.append(f"row {i}: {col} {_show(getattr(r, col))} differs from its record "
+                           f"{_show(rec)} ({where})")
+        if " ".join(r.reason.split()) != " ".join(d["reason"].split()):
+            out.append(f"row {i}: reason differs from its record ({where})")
+        for side in ("min", "max"):
+            expr = d[f"stated_{side}"]
+            if not expr:
+                continue
+            try:
+                val = stated_value(expr, r)
+            except (SpecError, SyntaxError) as e:
+                out.append(str(e) if isinstance(e, SpecError) else
+                           f"row {i}: stated_{side} '{expr}': {e}")
+                continue
+            lim = getattr(r, f"limit_{side}")
+            if not math.isclose(val, lim, rel_tol=1e-9, abs_tol=1e-12):
+                out.append(f"row {i}: limit_{side} {_show(lim)} differs from {val:g} that its "
+                           f"reason states ({expr})")
+    return out
+
+
+def _show(x):
+    return "(empty)" if math.isnan(x) else f"{x:g}"
+
+
+def read_not_yet_met(path: Path = NOT_YET_MET):
+    """spec/not_yet_met.csv: the figures not met yet, each with where it stands and the plan."""
+    recs = _table(path, NYM_COLUMNS)
+    for d in recs:
+        empty = [c for c in NYM_COLUMNS if not d[c]]
+        if empty:
+            raise SpecError(f"{path} ({d['id']}): empty column(s) {', '.join(empty)}")
+    return recs

@@ -82,14 +82,31 @@ def flatten(top, subs, prefix="", nets=None, mult=1.0):
             yield from flatten(cell, subs, prefix + tok[0] + ".", mapping, m * mult)
 
 
-_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "": 1.0}
+# SPICE scale suffixes (case-insensitive; 'meg' before 'm', which is milli); any letters
+# after the suffix are a unit and ignored (10pF, 2megohm, 5uA); letters that start with no
+# suffix are a unit alone (3F, 2V)
+_SCALE = [("meg", 1e6), ("mil", 25.4e-6), ("a", 1e-18), ("f", 1e-15), ("p", 1e-12),
+          ("n", 1e-9), ("u", 1e-6), ("m", 1e-3), ("k", 1e3), ("g", 1e9), ("t", 1e12)]
+_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)")
+
+
+def value(tok: str) -> float:
+    """A SPICE number: 2meg = 2e6, 1k = 1e3, 10pF = 1e-11, 1e-15 = 1e-15, 3 = 3.0."""
+    m = _NUMBER.fullmatch(tok.strip())
+    if not m:
+        raise ValueError(f"'{tok}' is not a SPICE number")
+    letters = m.group(2).lower()
+    for suffix, scale in _SCALE:
+        if letters.startswith(suffix):
+            return float(m.group(1)) * scale
+    return float(m.group(1))
 
 
 def _value(tok):
-    m = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", tok)
-    if not m:
+    try:
+        return value(tok)
+    except ValueError:
         raise ValueError(f"capacitor value '{tok}' not understood")
-    return float(m.group(1)) * _SCALE[m.group(2).lower()[:1]]
 
 
 def wire_caps(top, subs, prefix="", nets=None, mult=1.0, out=None):

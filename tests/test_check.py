@@ -51,22 +51,38 @@ def _results(tmp_path, rows):
     results.write(df, "r", tmp_path)
 
 
+def _frozen(sp):
+    """--record and --not-yet-met for a scratch spec: its record as written, an empty list."""
+    d = sp.parent
+    (d / "record.csv").write_text(",".join(spec.RECORD_COLUMNS) + "\n" + "".join(
+        f"{r.id},project,{_n(r.brief_min)},{_n(r.brief_max)},{_n(r.limit_min)},"
+        f"{_n(r.limit_max)},,,{r.reason}\n" for r in spec.read(sp)))
+    (d / "nym.csv").write_text(",".join(spec.NYM_COLUMNS) + "\n")
+    return ["--spec", str(sp), "--record", str(d / "record.csv"),
+            "--not-yet-met", str(d / "nym.csv")]
+
+
+def _n(x):
+    return "" if x != x else f"{x:g}"
+
+
 def test_check_pass_fail_and_missing(tmp_path, capsys):
     sp = write(tmp_path, "t,time,,ns,,3,,3,\nv,trip,,V,3.15,3.5,3.15,3.5,\n")
     res = tmp_path / "res"
+    fz = _frozen(sp)
     _results(res, [("tt", 27, 3.3, "t", 2.0e-9), ("ss", 70, 3.0, "t", 2.9e-9),
                    ("tt", 27, float("nan"), "v", 3.3)])
-    assert check.main(["--spec", str(sp), "--results", str(res)]) == 0
+    assert check.main(fz + ["--results", str(res)]) == 0
     out = capsys.readouterr().out
     assert "ss 70C 3V" in out and "PASS" in out
     # worst case beyond the limit fails, and the margin is negative
     _results(res, [("ss", 70, 3.0, "t", 3.1e-9), ("tt", 27, float("nan"), "v", 3.3)])
     ev = check.evaluate(spec.read(sp), results.read_all(res))
     assert ev[0]["verdict"] == "FAIL" and ev[0]["margin"] == pytest.approx(-0.1)
-    assert check.main(["--spec", str(sp), "--results", str(res)]) == 1
+    assert check.main(fz + ["--results", str(res)]) == 1
     # a row without measurement fails the check
     _results(res, [("tt", 27, 3.3, "t", 1e-9)])
-    assert check.main(["--spec", str(sp), "--results", str(res)]) == 1
+    assert check.main(fz + ["--results", str(res)]) == 1
     assert "NO DATA" in capsys.readouterr().out
 
 

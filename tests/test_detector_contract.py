@@ -1,13 +1,14 @@
 """Independent check of the detector's pin contract against the project's own trip bench.
 
-The contract (blocks/detector/README.md): pins `vcc vss vcon detout`; with vcon LOW the
+The contract (blocks/detector/README.md): pins `vcc vss vcon trim0..trim5 detout`; with vcon LOW the
 detector senses and detout is HIGH below the trip (full drive) and LOW above it; with
 vcon HIGH it idles (< 1 uA).  This test does not use the project's netlister, runner or
 bench deck: it netlists blocks/detector/detector.sch with xschem into a temporary
 folder, writes its own minimal ngspice deck, sweeps vcc with vcon held low and takes the
 trip where v(detout) crosses vcc/2 (linear interpolation of the DC sweep).  The
 project's figure (blocks/detector/tb_trip.spice through nudrel.runner) must agree within
-20 mV at tt/27, ss/70 and ff/0; the idle current with vcon high at 3.6 V must be < 1 uA.
+20 mV at tt/27, ss/70 and ff/0 at one trim code; the idle current with vcon high at 3.6 V
+must be < 1 uA.
 """
 import os
 import shutil
@@ -21,11 +22,14 @@ import pytest
 REPO = Path(__file__).resolve().parent.parent
 POINTS = [("tt", 27.0), ("ss", 70.0), ("ff", 0.0)]
 TOL_V = 0.020
+CODE = 32          # one trim code for both decks (mid-range; the pins are static inputs)
 IDLE_MAX_A = 1e-6
 
-pytestmark = pytest.mark.skipif(
-    not (os.environ.get("PDK_ROOT") and shutil.which("xschem") and shutil.which("ngspice")),
-    reason="needs PDK_ROOT, xschem and ngspice")
+
+
+def test_tools_present():  # a missing tool is a failure, never a skip
+    assert os.environ.get("PDK_ROOT") and shutil.which("xschem") and shutil.which("ngspice"), \
+        "needs PDK_ROOT, xschem and ngspice"
 
 
 def _pdk():
@@ -44,7 +48,8 @@ def _netlist_detector(outdir: Path) -> Path:
     text = out.read_text()
     # the pin contract: the subckt's pins, in this order
     head = [l for l in text.splitlines() if l.lower().startswith(".subckt detector")]
-    assert head and head[0].split()[2:] == ["vcc", "vss", "vcon", "detout"], head
+    assert head and head[0].split()[2:] == ["vcc", "vss", "vcon", *(f"trim{i}" for i in range(6)),
+                                            "detout"], head
     return out
 
 
@@ -55,7 +60,8 @@ DECK = """* detector contract check (independent deck)
 Vcc vcc 0 3.3
 Vss vss 0 0
 Vcon vcon 0 0
-X1 vcc vss vcon detout detector
+{trim}
+X1 vcc vss vcon trim0 trim1 trim2 trim3 trim4 trim5 detout detector
 .control
 dc Vcc 2.5 4.5 0.001
 wrdata {wd}/sweep.txt v(detout)
@@ -74,7 +80,9 @@ def _own_point(tmp: Path, net: Path, corner: str, temp: float):
     wd.mkdir()
     (wd / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     lib = _pdk() / "libs.tech" / "combined" / "sky130.lib.spice"
-    (wd / "deck.spice").write_text(DECK.format(lib=lib, corner=corner, temp=temp, net=net, wd=wd))
+    bits = "\n".join(f"Vt{i} trim{i} {'vcc' if CODE >> i & 1 else 'vss'} 0" for i in range(6))
+    (wd / "deck.spice").write_text(DECK.format(lib=lib, corner=corner, temp=temp, net=net, wd=wd,
+                                               trim=bits))
     p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=wd, capture_output=True,
                        text=True, timeout=600)
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
@@ -93,14 +101,18 @@ def _own_point(tmp: Path, net: Path, corner: str, temp: float):
     return trip, idle
 
 
-def _project_trips():
-    from nudrel import netlist, runner
-    from nudrel.tools import BUILD
+def _project_trips(folder: Path):
+    from nudrel import netlist, results, runner
     netlist.netlist("detector")
-    (BUILD / "test").mkdir(parents=True, exist_ok=True)   # results kept out of build/results
+    # the project's bench takes each corner's trim code from the trim table of its results
+    # folder: a table of the one code both decks use (kept out of build/results)
+    folder.mkdir(parents=True, exist_ok=True)
+    results.write(results.frame([("trim", "schematic", c, 27.0, float("nan"), -1, "trim_code",
+                                  float(CODE)) for c in sorted({c for c, _ in POINTS})]),
+                  "schematic_trim", folder)
     df = runner.run_bench("contract_trip", REPO / "blocks" / "detector" / "tb_trip.spice",
                           [(c, t, 3.3) for c, t in POINTS], quiet=True,
-                          name="../test/contract_trip")
+                          name="contract_trip", folder=folder, workdir=folder / "sim")
     t = df[df.figure == "trip_v"]
     return {(r.corner, r.temp): r.value for r in t.itertuples()}
 
@@ -108,7 +120,7 @@ def _project_trips():
 def test_detector_pin_contract(tmp_path):
     net = _netlist_detector(tmp_path)
     with ThreadPoolExecutor(max_workers=len(POINTS) + 1) as pool:
-        proj = pool.submit(_project_trips)
+        proj = pool.submit(_project_trips, tmp_path / "project")
         own = {pt: pool.submit(_own_point, tmp_path, net, *pt) for pt in POINTS}
         own = {pt: f.result() for pt, f in own.items()}
         proj = proj.result()

@@ -13,7 +13,8 @@ FAST = [f.name for f in faults.FAULTS if f.fast]
 
 def test_fast_subset_is_the_cheap_checks():
     assert set(FAST) == {"d_stale_params", "d_edited_cd", "e_drc_spacing", "f_lvs_missized",
-                         "g_lvs_short", "g_lvs_open"}
+                         "g_lvs_short", "g_lvs_open", "j_spec_edited", "j_spec_removed",
+                         "l_verilog_slow", "m_layout_no_rebuild"}
 
 
 @pytest.mark.parametrize("name", FAST)

@@ -85,14 +85,10 @@ def test_zero_failures_bound_is_rule_of_three():
 
 
 # ------------------------------------------------------- the detector array bench, for real
-needs_sim = pytest.mark.skipif(
-    not (os.environ.get("PDK_ROOT") and shutil.which("ngspice")
-         and runner.netlist_path("detector", "schematic").is_file()),
-    reason="needs PDK_ROOT, ngspice and build/netlist/detector.spice (make netlist)")
-
-
-@needs_sim
 def test_detector_array_seed_repeats_and_instances_independent(tmp_path):
+    # a missing tool or netlist is a failure, never a skip
+    assert os.environ.get("PDK_ROOT") and shutil.which("ngspice"), "needs PDK_ROOT and ngspice"
+    assert runner.netlist_path("detector", "schematic").is_file(), "run 'make netlist'"
     b = benches.get("detector_mc")
     n = runner.instances(b.path)
     assert n == 50

@@ -26,6 +26,8 @@ def runs(tmp_path_factory, derived_params):
     ops = pattern.operations(pattern.SEQUENCES["short"])
     inc, _, _, tm = pattern.timing(tmp / "verilog", derived_params)
     stuck = pattern.stuck_netlists(tmp / "stuck", STUCK[1], STUCK[0])
+    for wd in ("good", "stuck"):   # each run's detector trimmed as its die would be
+        pattern.trim_codes([POINT], tmp / wd)
     with ThreadPoolExecutor(2) as pool:
         good = pool.submit(pattern.run_point, ops, POINT, tm, None, tmp / "good")
         bad = pool.submit(pattern.run_point, ops, POINT, tm, stuck, tmp / "stuck", "_stuck")

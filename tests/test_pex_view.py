@@ -78,6 +78,7 @@ def test_detector_trip_pex_near_schematic(views, tmp_path):
     b = benches.get("trip")
     figs, _ = runner.header(b.path)
     (job,) = runner.jobs_for("trip", b.path, [("tt", 27.0, 3.3)])
+    job.trim = 32   # one trim code for both views (the pins are static inputs)
     nets = {"schematic": BUILD / "netlist" / "detector.spice", "pex": v["detector"]["path"]}
     with ThreadPoolExecutor(2) as pool:  # the two ngspice runs side by side
         futs = {view: pool.submit(runner.run_job, job, figs, f".include {net}", tmp_path / view,

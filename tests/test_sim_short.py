@@ -15,7 +15,7 @@ def cli(*args):
 
 
 def test_short_form_meets_every_spec_row():
-    for f in SHORT.glob("*.csv"):
+    for f in [*SHORT.glob("*.csv"), *SHORT.glob("*.prov.json")]:  # tables and their records
         f.unlink()
     rc, out = cli("netlist")
     assert rc == 0, out

@@ -10,7 +10,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "verilog" / "run.sh"
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not on PATH")
+
+
+def test_iverilog_present():  # a missing tool is a failure, never a skip
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog/vvp not on PATH"
 
 
 def _run(tmp_path, full_ps, half_ps, pre_ps, *extra):
@@ -28,7 +31,7 @@ def test_slice_pass(tmp_path):
     assert r.returncode == 0, r.stdout + r.stderr
     lines = r.stdout.splitlines()
     assert "PASS" in lines and "FAIL" not in r.stdout
-    assert any(l.startswith("reads checked 131/131") for l in lines)
+    assert any(l.startswith("reads checked 135/135") for l in lines)
     assert "short write at high supply not taken" in r.stdout
 
 

@@ -5,6 +5,9 @@
 //   (half drive). Negative checks: a write pulse shorter than T_WRITE_HALF_PS
 //   (but >= T_WRITE_FULL_PS) at high supply must NOT write the cell, while
 //   the same pulse at low supply must; a read without precharge returns X.
+// Timing edges, at half drive (high supply) and at full drive (low supply): a write pulse
+// DELTA_PS longer than the required time writes, one DELTA_PS shorter does not, so the
+// model's required times (timing.vh) are the ones the Verilog applies, not only bounds.
 // Prints "reads checked N/M" and PASS only with zero errors and every read
 // checked; otherwise FAIL with the failing cell.
 `timescale 1ps/1ps
@@ -24,7 +27,9 @@ module tb_slice;
   // short pulse: between full and half requirement
   localparam real SHORT_PS = (TWF < TWH) ? (TWF + TWH) / 2.0 : TWH / 2.0;
   localparam integer N_PASSES = 4;                  // read passes per supply
-  localparam integer N_EXPECT = N_PASSES * 2 * 2 * ROWS + 3;  // +3 negative
+  localparam integer N_EXPECT = N_PASSES * 2 * 2 * ROWS + 3 + 4;  // +3 negative, +4 edges
+  // above the 1 ps rounding of a real delay under `timescale 1ps/1ps
+  parameter real    DELTA_PS  = 2.0;
 
   reg pcb = 1, vcon = 0, col = 0, we = 0, re = 0, din = 0;
   reg [$clog2(ROWS)-1:0] row = 0;
@@ -92,6 +97,38 @@ module tb_slice;
     end
   endtask
 
+  // at supply mv (drive expect_full): t_req + DELTA_PS writes a 1 over a known 0; then
+  // t_req - DELTA_PS writing 0 over that 1 must not take (the cell reads X, not 0)
+  task edge_check(input integer mv, input expect_full, input real t_req);
+    reg q1;
+    begin
+      set_supply(mv);
+      if (full !== expect_full) begin
+        errors = errors + 1;
+        $display("FAIL: detector at %0d mV gave full=%b, expected %b", mv, full, expect_full);
+      end
+      write_cell(1, 5, 0, WPULSE_PS);
+      write_cell(1, 5, 1, t_req + DELTA_PS);
+      read_cell(1, 5, q1); reads = reads + 1;
+      if (q1 !== 1'b1) begin
+        errors = errors + 1;
+        $display("FAIL: %s drive at %0d mV: a write pulse of %0.1f ps (required %0.1f + %0.1f) did not write (read %b)",
+                 expect_full ? "full" : "half", mv, t_req + DELTA_PS, t_req, DELTA_PS, q1);
+      end else
+        $display("ok: %s drive at %0d mV: %0.1f ps pulse (required %0.1f ps + %0.1f) writes",
+                 expect_full ? "full" : "half", mv, t_req + DELTA_PS, t_req, DELTA_PS);
+      write_cell(1, 5, 0, t_req - DELTA_PS);
+      read_cell(1, 5, q1); reads = reads + 1;
+      if (q1 === 1'b0) begin
+        errors = errors + 1;
+        $display("FAIL: %s drive at %0d mV: a write pulse of %0.1f ps (required %0.1f - %0.1f) wrote the cell",
+                 expect_full ? "full" : "half", mv, t_req - DELTA_PS, t_req, DELTA_PS);
+      end else
+        $display("ok: %s drive at %0d mV: %0.1f ps pulse (required %0.1f ps - %0.1f) does not write (read %b)",
+                 expect_full ? "full" : "half", mv, t_req - DELTA_PS, t_req, DELTA_PS, q1);
+    end
+  endtask
+
   reg q;
   initial begin
     $display("timing: T_WRITE_FULL_PS=%0.1f T_WRITE_HALF_PS=%0.1f T_PRECHARGE_PS=%0.1f pulse=%0.1f short=%0.1f",
@@ -127,6 +164,10 @@ module tb_slice;
       errors = errors + 1;
       $display("FAIL: read without precharge col 1 row 2 returned %b", q);
     end
+
+    // timing edges: just longer writes, just shorter does not, at each drive
+    edge_check(VHIGH_MV, 1'b0, TWH);
+    edge_check(VLOW_MV,  1'b1, TWF);
 
     $display("reads checked %0d/%0d, errors %0d", reads, N_EXPECT, errors);
     if (errors == 0 && reads == N_EXPECT) $display("PASS");

@@ -50,13 +50,14 @@ def build():
     gs.inv(s, "MO2", "dl", "doutb", z["inv_wn"], l=z["inv_l"])
     s.write()
     # ---------------------------------------------------------------- array8
-    for b in ("bitcell", "precharge", "colmux", "write_driver", "sense"):
+    for b in ("bitcell", "precharge", "colmux", "write_driver", "sense", "detector"):
         gs.SYMS[b] = sym_ports(b)
     ports = [("vcc", "inout"), ("vss", "inout"), ("pcb", "in"), ("vcon", "in"), ("we", "in"),
              ("se", "in"), ("sel0", "in"), ("sel1", "in")]
     ports += [(f"wl{r}", "in") for r in range(ROWS)]
     ports += [(f"din{p}", "in") for p in range(PAIRS)]
     ports += [(f"dout{p}", "out") for p in range(PAIRS)]
+    ports += [(t, "in") for t in gs.TRIM_PINS]
     ports += [("detout", "out")]
     s = gs.Sch("array8", ports,
                "8x8 array: 4 column pairs (precharge/EQ, 2:1 mux, data-line precharge, "
@@ -81,7 +82,7 @@ def build():
                                     "dlb": f"dlb{p}", "dout": f"dout{p}",
                                     "doutb": f"doutb{p}"})
     s.inst("xdet", "detector", {"vcc": "vcc", "vss": "vss", "vcon": "vcon",
-                                "detout": "detout"})
+                                **{t: t for t in gs.TRIM_PINS}, "detout": "detout"})
     s.write()
 
 

@@ -4,295 +4,10 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -600 0 0 {name=M1
-W=0.42
+T {supply detector: pfet diode + trimmed res_xhigh_po pull-down + INV1 + latch} 0 -60 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -200 0 0 {name=M1_p
 L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-N 220 -630 280 -630 {lab=vcc}
-C {devices/lab_pin.sym} 280 -630 2 0 {name=l1 sig_type=std_logic lab=vcc}
-N 180 -600 120 -600 {lab=vcon}
-C {devices/lab_pin.sym} 120 -600 0 0 {name=l2 sig_type=std_logic lab=vcon}
-N 220 -570 280 -570 {lab=vconb}
-C {devices/lab_pin.sym} 280 -570 2 0 {name=l3 sig_type=std_logic lab=vconb}
-N 220 -600 280 -600 {lab=vcc}
-C {devices/lab_pin.sym} 280 -600 2 0 {name=l4 sig_type=std_logic lab=vcc}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -600 0 0 {name=M2
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N 520 -630 580 -630 {lab=vconb}
-C {devices/lab_pin.sym} 580 -630 2 0 {name=l5 sig_type=std_logic lab=vconb}
-N 480 -600 420 -600 {lab=vcon}
-C {devices/lab_pin.sym} 420 -600 0 0 {name=l6 sig_type=std_logic lab=vcon}
-N 520 -570 580 -570 {lab=vss}
-C {devices/lab_pin.sym} 580 -570 2 0 {name=l7 sig_type=std_logic lab=vss}
-N 520 -600 580 -600 {lab=vss}
-C {devices/lab_pin.sym} 580 -600 2 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -600 0 0 {name=M3
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-N 820 -630 880 -630 {lab=vcc}
-C {devices/lab_pin.sym} 880 -630 2 0 {name=l9 sig_type=std_logic lab=vcc}
-N 780 -600 720 -600 {lab=vconb}
-C {devices/lab_pin.sym} 720 -600 0 0 {name=l10 sig_type=std_logic lab=vconb}
-N 820 -570 880 -570 {lab=vcond}
-C {devices/lab_pin.sym} 880 -570 2 0 {name=l11 sig_type=std_logic lab=vcond}
-N 820 -600 880 -600 {lab=vcc}
-C {devices/lab_pin.sym} 880 -600 2 0 {name=l12 sig_type=std_logic lab=vcc}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -600 0 0 {name=M4
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N 1120 -630 1180 -630 {lab=vcond}
-C {devices/lab_pin.sym} 1180 -630 2 0 {name=l13 sig_type=std_logic lab=vcond}
-N 1080 -600 1020 -600 {lab=vconb}
-C {devices/lab_pin.sym} 1020 -600 0 0 {name=l14 sig_type=std_logic lab=vconb}
-N 1120 -570 1180 -570 {lab=vss}
-C {devices/lab_pin.sym} 1180 -570 2 0 {name=l15 sig_type=std_logic lab=vss}
-N 1120 -600 1180 -600 {lab=vss}
-C {devices/lab_pin.sym} 1180 -600 2 0 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -600 0 0 {name=MP1
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-N 1420 -630 1480 -630 {lab=vcc}
-C {devices/lab_pin.sym} 1480 -630 2 0 {name=l17 sig_type=std_logic lab=vcc}
-N 1380 -600 1320 -600 {lab=vcond}
-C {devices/lab_pin.sym} 1320 -600 0 0 {name=l18 sig_type=std_logic lab=vcond}
-N 1420 -570 1480 -570 {lab=a}
-C {devices/lab_pin.sym} 1480 -570 2 0 {name=l19 sig_type=std_logic lab=a}
-N 1420 -600 1480 -600 {lab=vcc}
-C {devices/lab_pin.sym} 1480 -600 2 0 {name=l20 sig_type=std_logic lab=vcc}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 -600 0 0 {name=D1
-W=1
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-N 1720 -630 1780 -630 {lab=a}
-C {devices/lab_pin.sym} 1780 -630 2 0 {name=l21 sig_type=std_logic lab=a}
-N 1680 -600 1620 -600 {lab=n2}
-C {devices/lab_pin.sym} 1620 -600 0 0 {name=l22 sig_type=std_logic lab=n2}
-N 1720 -570 1780 -570 {lab=n2}
-C {devices/lab_pin.sym} 1780 -570 2 0 {name=l23 sig_type=std_logic lab=n2}
-N 1720 -600 1780 -600 {lab=vcc}
-C {devices/lab_pin.sym} 1780 -600 2 0 {name=l24 sig_type=std_logic lab=vcc}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -350 0 0 {name=MN2
-W=0.42
-L=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N 220 -380 280 -380 {lab=n2}
-C {devices/lab_pin.sym} 280 -380 2 0 {name=l25 sig_type=std_logic lab=n2}
-N 180 -350 120 -350 {lab=vcc}
-C {devices/lab_pin.sym} 120 -350 0 0 {name=l26 sig_type=std_logic lab=vcc}
-N 220 -320 280 -320 {lab=vss}
-C {devices/lab_pin.sym} 280 -320 2 0 {name=l27 sig_type=std_logic lab=vss}
-N 220 -350 280 -350 {lab=vss}
-C {devices/lab_pin.sym} 280 -350 2 0 {name=l28 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -350 0 0 {name=IP1
-W=0.5
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-N 520 -380 580 -380 {lab=vcc}
-C {devices/lab_pin.sym} 580 -380 2 0 {name=l29 sig_type=std_logic lab=vcc}
-N 480 -350 420 -350 {lab=n2}
-C {devices/lab_pin.sym} 420 -350 0 0 {name=l30 sig_type=std_logic lab=n2}
-N 520 -320 580 -320 {lab=o1}
-C {devices/lab_pin.sym} 580 -320 2 0 {name=l31 sig_type=std_logic lab=o1}
-N 520 -350 580 -350 {lab=vcc}
-C {devices/lab_pin.sym} 580 -350 2 0 {name=l32 sig_type=std_logic lab=vcc}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -350 0 0 {name=IN1
-W=2
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N 820 -380 880 -380 {lab=o1}
-C {devices/lab_pin.sym} 880 -380 2 0 {name=l33 sig_type=std_logic lab=o1}
-N 780 -350 720 -350 {lab=n2}
-C {devices/lab_pin.sym} 720 -350 0 0 {name=l34 sig_type=std_logic lab=n2}
-N 820 -320 880 -320 {lab=vss}
-C {devices/lab_pin.sym} 880 -320 2 0 {name=l35 sig_type=std_logic lab=vss}
-N 820 -350 880 -350 {lab=vss}
-C {devices/lab_pin.sym} 880 -350 2 0 {name=l36 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -350 0 0 {name=TN1
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N 1120 -380 1180 -380 {lab=x}
-C {devices/lab_pin.sym} 1180 -380 2 0 {name=l37 sig_type=std_logic lab=x}
-N 1080 -350 1020 -350 {lab=vconb}
-C {devices/lab_pin.sym} 1020 -350 0 0 {name=l38 sig_type=std_logic lab=vconb}
-N 1120 -320 1180 -320 {lab=o1}
-C {devices/lab_pin.sym} 1180 -320 2 0 {name=l39 sig_type=std_logic lab=o1}
-N 1120 -350 1180 -350 {lab=vss}
-C {devices/lab_pin.sym} 1180 -350 2 0 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -350 0 0 {name=TP1
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-N 1420 -380 1480 -380 {lab=o1}
-C {devices/lab_pin.sym} 1480 -380 2 0 {name=l41 sig_type=std_logic lab=o1}
-N 1380 -350 1320 -350 {lab=vcon}
-C {devices/lab_pin.sym} 1320 -350 0 0 {name=l42 sig_type=std_logic lab=vcon}
-N 1420 -320 1480 -320 {lab=x}
-C {devices/lab_pin.sym} 1480 -320 2 0 {name=l43 sig_type=std_logic lab=x}
-N 1420 -350 1480 -350 {lab=vcc}
-C {devices/lab_pin.sym} 1480 -350 2 0 {name=l44 sig_type=std_logic lab=vcc}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 -350 0 0 {name=I2P
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-N 1720 -380 1780 -380 {lab=vcc}
-C {devices/lab_pin.sym} 1780 -380 2 0 {name=l45 sig_type=std_logic lab=vcc}
-N 1680 -350 1620 -350 {lab=x}
-C {devices/lab_pin.sym} 1620 -350 0 0 {name=l46 sig_type=std_logic lab=x}
-N 1720 -320 1780 -320 {lab=y}
-C {devices/lab_pin.sym} 1780 -320 2 0 {name=l47 sig_type=std_logic lab=y}
-N 1720 -350 1780 -350 {lab=vcc}
-C {devices/lab_pin.sym} 1780 -350 2 0 {name=l48 sig_type=std_logic lab=vcc}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -100 0 0 {name=I2N
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N 220 -130 280 -130 {lab=y}
-C {devices/lab_pin.sym} 280 -130 2 0 {name=l49 sig_type=std_logic lab=y}
-N 180 -100 120 -100 {lab=x}
-C {devices/lab_pin.sym} 120 -100 0 0 {name=l50 sig_type=std_logic lab=x}
-N 220 -70 280 -70 {lab=vss}
-C {devices/lab_pin.sym} 280 -70 2 0 {name=l51 sig_type=std_logic lab=vss}
-N 220 -100 280 -100 {lab=vss}
-C {devices/lab_pin.sym} 280 -100 2 0 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -100 0 0 {name=I3P
 W=0.84
-L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -304,17 +19,17 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 520 -130 580 -130 {lab=vcc}
-C {devices/lab_pin.sym} 580 -130 2 0 {name=l53 sig_type=std_logic lab=vcc}
-N 480 -100 420 -100 {lab=y}
-C {devices/lab_pin.sym} 420 -100 0 0 {name=l54 sig_type=std_logic lab=y}
-N 520 -70 580 -70 {lab=detout}
-C {devices/lab_pin.sym} 580 -70 2 0 {name=l55 sig_type=std_logic lab=detout}
-N 520 -100 580 -100 {lab=vcc}
-C {devices/lab_pin.sym} 580 -100 2 0 {name=l56 sig_type=std_logic lab=vcc}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -100 0 0 {name=I3N
-W=0.42
+N 220 -170 220 -140 {lab=vconb}
+C {devices/lab_pin.sym} 220 -140 0 1 {name=l1 sig_type=std_logic lab=vconb}
+N 220 -230 220 -260 {lab=vcc}
+C {devices/lab_pin.sym} 220 -260 0 1 {name=l2 sig_type=std_logic lab=vcc}
+N 180 -200 140 -200 {lab=vcon}
+C {devices/lab_pin.sym} 140 -200 0 0 {name=l3 sig_type=std_logic lab=vcon}
+N 220 -200 260 -200 {lab=vcc}
+C {devices/lab_pin.sym} 260 -200 0 1 {name=l4 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 -200 0 0 {name=M1_n
 L=0.5
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -326,39 +41,17 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-N 820 -130 880 -130 {lab=detout}
-C {devices/lab_pin.sym} 880 -130 2 0 {name=l57 sig_type=std_logic lab=detout}
-N 780 -100 720 -100 {lab=y}
-C {devices/lab_pin.sym} 720 -100 0 0 {name=l58 sig_type=std_logic lab=y}
-N 820 -70 880 -70 {lab=vss}
-C {devices/lab_pin.sym} 880 -70 2 0 {name=l59 sig_type=std_logic lab=vss}
-N 820 -100 880 -100 {lab=vss}
-C {devices/lab_pin.sym} 880 -100 2 0 {name=l60 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -100 0 0 {name=TN2
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N 1120 -130 1180 -130 {lab=x}
-C {devices/lab_pin.sym} 1180 -130 2 0 {name=l61 sig_type=std_logic lab=x}
-N 1080 -100 1020 -100 {lab=vcon}
-C {devices/lab_pin.sym} 1020 -100 0 0 {name=l62 sig_type=std_logic lab=vcon}
-N 1120 -70 1180 -70 {lab=detout}
-C {devices/lab_pin.sym} 1180 -70 2 0 {name=l63 sig_type=std_logic lab=detout}
-N 1120 -100 1180 -100 {lab=vss}
-C {devices/lab_pin.sym} 1180 -100 2 0 {name=l64 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -100 0 0 {name=TP2
-W=0.42
-L=1
+N 480 -230 480 -260 {lab=vconb}
+C {devices/lab_pin.sym} 480 -260 0 1 {name=l5 sig_type=std_logic lab=vconb}
+N 480 -170 480 -140 {lab=vss}
+C {devices/lab_pin.sym} 480 -140 0 1 {name=l6 sig_type=std_logic lab=vss}
+N 440 -200 400 -200 {lab=vcon}
+C {devices/lab_pin.sym} 400 -200 0 0 {name=l7 sig_type=std_logic lab=vcon}
+N 480 -200 520 -200 {lab=vss}
+C {devices/lab_pin.sym} 520 -200 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -200 0 0 {name=M3_p
+L=0.5
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -370,23 +63,631 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 1420 -130 1480 -130 {lab=detout}
-C {devices/lab_pin.sym} 1480 -130 2 0 {name=l65 sig_type=std_logic lab=detout}
-N 1380 -100 1320 -100 {lab=vconb}
-C {devices/lab_pin.sym} 1320 -100 0 0 {name=l66 sig_type=std_logic lab=vconb}
-N 1420 -70 1480 -70 {lab=x}
-C {devices/lab_pin.sym} 1480 -70 2 0 {name=l67 sig_type=std_logic lab=x}
-N 1420 -100 1480 -100 {lab=vcc}
-C {devices/lab_pin.sym} 1480 -100 2 0 {name=l68 sig_type=std_logic lab=vcc}
-C {devices/iopin.sym} -200 -600 0 0 {name=p1 lab=vcc}
-N -200 -600 -140 -600 {lab=vcc}
-C {devices/lab_pin.sym} -140 -600 2 0 {name=l69 sig_type=std_logic lab=vcc}
-C {devices/iopin.sym} -200 -540 0 0 {name=p2 lab=vss}
-N -200 -540 -140 -540 {lab=vss}
-C {devices/lab_pin.sym} -140 -540 2 0 {name=l70 sig_type=std_logic lab=vss}
-C {devices/ipin.sym} -200 -480 0 0 {name=p3 lab=vcon}
-N -200 -480 -140 -480 {lab=vcon}
-C {devices/lab_pin.sym} -140 -480 2 0 {name=l71 sig_type=std_logic lab=vcon}
-C {devices/opin.sym} -200 -420 0 0 {name=p4 lab=detout}
-N -200 -420 -140 -420 {lab=detout}
-C {devices/lab_pin.sym} -140 -420 2 0 {name=l72 sig_type=std_logic lab=detout}
+N 740 -170 740 -140 {lab=vcond}
+C {devices/lab_pin.sym} 740 -140 0 1 {name=l9 sig_type=std_logic lab=vcond}
+N 740 -230 740 -260 {lab=vcc}
+C {devices/lab_pin.sym} 740 -260 0 1 {name=l10 sig_type=std_logic lab=vcc}
+N 700 -200 660 -200 {lab=vconb}
+C {devices/lab_pin.sym} 660 -200 0 0 {name=l11 sig_type=std_logic lab=vconb}
+N 740 -200 780 -200 {lab=vcc}
+C {devices/lab_pin.sym} 780 -200 0 1 {name=l12 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 -200 0 0 {name=M3_n
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 1000 -230 1000 -260 {lab=vcond}
+C {devices/lab_pin.sym} 1000 -260 0 1 {name=l13 sig_type=std_logic lab=vcond}
+N 1000 -170 1000 -140 {lab=vss}
+C {devices/lab_pin.sym} 1000 -140 0 1 {name=l14 sig_type=std_logic lab=vss}
+N 960 -200 920 -200 {lab=vconb}
+C {devices/lab_pin.sym} 920 -200 0 0 {name=l15 sig_type=std_logic lab=vconb}
+N 1000 -200 1040 -200 {lab=vss}
+C {devices/lab_pin.sym} 1040 -200 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 -200 0 0 {name=MP1
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 1260 -170 1260 -140 {lab=a}
+C {devices/lab_pin.sym} 1260 -140 0 1 {name=l17 sig_type=std_logic lab=a}
+N 1260 -230 1260 -260 {lab=vcc}
+C {devices/lab_pin.sym} 1260 -260 0 1 {name=l18 sig_type=std_logic lab=vcc}
+N 1220 -200 1180 -200 {lab=vcond}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l19 sig_type=std_logic lab=vcond}
+N 1260 -200 1300 -200 {lab=vcc}
+C {devices/lab_pin.sym} 1300 -200 0 1 {name=l20 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -200 0 0 {name=D1
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 1520 -170 1520 -140 {lab=n2}
+C {devices/lab_pin.sym} 1520 -140 0 1 {name=l21 sig_type=std_logic lab=n2}
+N 1520 -230 1520 -260 {lab=a}
+C {devices/lab_pin.sym} 1520 -260 0 1 {name=l22 sig_type=std_logic lab=a}
+N 1480 -200 1440 -200 {lab=n2}
+C {devices/lab_pin.sym} 1440 -200 0 0 {name=l23 sig_type=std_logic lab=n2}
+N 1520 -200 1560 -200 {lab=vcc}
+C {devices/lab_pin.sym} 1560 -200 0 1 {name=l24 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1760 -200 0 0 {name=R5
+L=17.6
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1
+}
+N 1760 -230 1760 -260 {lab=n2}
+C {devices/lab_pin.sym} 1760 -260 0 1 {name=l25 sig_type=std_logic lab=n2}
+N 1760 -170 1760 -140 {lab=r5}
+C {devices/lab_pin.sym} 1760 -140 0 1 {name=l26 sig_type=std_logic lab=r5}
+N 1740 -200 1700 -200 {lab=vss}
+C {devices/lab_pin.sym} 1700 -200 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 -200 0 0 {name=MS5
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 2040 -230 2040 -260 {lab=n2}
+C {devices/lab_pin.sym} 2040 -260 0 1 {name=l28 sig_type=std_logic lab=n2}
+N 2040 -170 2040 -140 {lab=r5}
+C {devices/lab_pin.sym} 2040 -140 0 1 {name=l29 sig_type=std_logic lab=r5}
+N 2000 -200 1960 -200 {lab=trim5}
+C {devices/lab_pin.sym} 1960 -200 0 0 {name=l30 sig_type=std_logic lab=trim5}
+N 2040 -200 2080 -200 {lab=vss}
+C {devices/lab_pin.sym} 2080 -200 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -420 0 0 {name=R4
+L=8.8
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1
+}
+N 200 -450 200 -480 {lab=r5}
+C {devices/lab_pin.sym} 200 -480 0 1 {name=l32 sig_type=std_logic lab=r5}
+N 200 -390 200 -360 {lab=r4}
+C {devices/lab_pin.sym} 200 -360 0 1 {name=l33 sig_type=std_logic lab=r4}
+N 180 -420 140 -420 {lab=vss}
+C {devices/lab_pin.sym} 140 -420 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 -420 0 0 {name=MS4
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 480 -450 480 -480 {lab=r5}
+C {devices/lab_pin.sym} 480 -480 0 1 {name=l35 sig_type=std_logic lab=r5}
+N 480 -390 480 -360 {lab=r4}
+C {devices/lab_pin.sym} 480 -360 0 1 {name=l36 sig_type=std_logic lab=r4}
+N 440 -420 400 -420 {lab=trim4}
+C {devices/lab_pin.sym} 400 -420 0 0 {name=l37 sig_type=std_logic lab=trim4}
+N 480 -420 520 -420 {lab=vss}
+C {devices/lab_pin.sym} 520 -420 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 -420 0 0 {name=R3
+L=4.4
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1
+}
+N 720 -450 720 -480 {lab=r4}
+C {devices/lab_pin.sym} 720 -480 0 1 {name=l39 sig_type=std_logic lab=r4}
+N 720 -390 720 -360 {lab=r3}
+C {devices/lab_pin.sym} 720 -360 0 1 {name=l40 sig_type=std_logic lab=r3}
+N 700 -420 660 -420 {lab=vss}
+C {devices/lab_pin.sym} 660 -420 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 -420 0 0 {name=MS3
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 1000 -450 1000 -480 {lab=r4}
+C {devices/lab_pin.sym} 1000 -480 0 1 {name=l42 sig_type=std_logic lab=r4}
+N 1000 -390 1000 -360 {lab=r3}
+C {devices/lab_pin.sym} 1000 -360 0 1 {name=l43 sig_type=std_logic lab=r3}
+N 960 -420 920 -420 {lab=trim3}
+C {devices/lab_pin.sym} 920 -420 0 0 {name=l44 sig_type=std_logic lab=trim3}
+N 1000 -420 1040 -420 {lab=vss}
+C {devices/lab_pin.sym} 1040 -420 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1240 -420 0 0 {name=R2
+L=2.2
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1
+}
+N 1240 -450 1240 -480 {lab=r3}
+C {devices/lab_pin.sym} 1240 -480 0 1 {name=l46 sig_type=std_logic lab=r3}
+N 1240 -390 1240 -360 {lab=r2}
+C {devices/lab_pin.sym} 1240 -360 0 1 {name=l47 sig_type=std_logic lab=r2}
+N 1220 -420 1180 -420 {lab=vss}
+C {devices/lab_pin.sym} 1180 -420 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -420 0 0 {name=MS2
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 1520 -450 1520 -480 {lab=r3}
+C {devices/lab_pin.sym} 1520 -480 0 1 {name=l49 sig_type=std_logic lab=r3}
+N 1520 -390 1520 -360 {lab=r2}
+C {devices/lab_pin.sym} 1520 -360 0 1 {name=l50 sig_type=std_logic lab=r2}
+N 1480 -420 1440 -420 {lab=trim2}
+C {devices/lab_pin.sym} 1440 -420 0 0 {name=l51 sig_type=std_logic lab=trim2}
+N 1520 -420 1560 -420 {lab=vss}
+C {devices/lab_pin.sym} 1560 -420 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1760 -420 0 0 {name=R1
+L=1.1
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1
+}
+N 1760 -450 1760 -480 {lab=r2}
+C {devices/lab_pin.sym} 1760 -480 0 1 {name=l53 sig_type=std_logic lab=r2}
+N 1760 -390 1760 -360 {lab=r1}
+C {devices/lab_pin.sym} 1760 -360 0 1 {name=l54 sig_type=std_logic lab=r1}
+N 1740 -420 1700 -420 {lab=vss}
+C {devices/lab_pin.sym} 1700 -420 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 -420 0 0 {name=MS1
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 2040 -450 2040 -480 {lab=r2}
+C {devices/lab_pin.sym} 2040 -480 0 1 {name=l56 sig_type=std_logic lab=r2}
+N 2040 -390 2040 -360 {lab=r1}
+C {devices/lab_pin.sym} 2040 -360 0 1 {name=l57 sig_type=std_logic lab=r1}
+N 2000 -420 1960 -420 {lab=trim1}
+C {devices/lab_pin.sym} 1960 -420 0 0 {name=l58 sig_type=std_logic lab=trim1}
+N 2040 -420 2080 -420 {lab=vss}
+C {devices/lab_pin.sym} 2080 -420 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -640 0 0 {name=R0
+L=0.55
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1
+}
+N 200 -670 200 -700 {lab=r1}
+C {devices/lab_pin.sym} 200 -700 0 1 {name=l60 sig_type=std_logic lab=r1}
+N 200 -610 200 -580 {lab=r0}
+C {devices/lab_pin.sym} 200 -580 0 1 {name=l61 sig_type=std_logic lab=r0}
+N 180 -640 140 -640 {lab=vss}
+C {devices/lab_pin.sym} 140 -640 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 -640 0 0 {name=MS0
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 480 -670 480 -700 {lab=r1}
+C {devices/lab_pin.sym} 480 -700 0 1 {name=l63 sig_type=std_logic lab=r1}
+N 480 -610 480 -580 {lab=r0}
+C {devices/lab_pin.sym} 480 -580 0 1 {name=l64 sig_type=std_logic lab=r0}
+N 440 -640 400 -640 {lab=trim0}
+C {devices/lab_pin.sym} 400 -640 0 0 {name=l65 sig_type=std_logic lab=trim0}
+N 480 -640 520 -640 {lab=vss}
+C {devices/lab_pin.sym} 520 -640 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 -640 0 0 {name=RB
+L=9.5
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1
+}
+N 720 -670 720 -700 {lab=r0}
+C {devices/lab_pin.sym} 720 -700 0 1 {name=l67 sig_type=std_logic lab=r0}
+N 720 -610 720 -580 {lab=vss}
+C {devices/lab_pin.sym} 720 -580 0 1 {name=l68 sig_type=std_logic lab=vss}
+N 700 -640 660 -640 {lab=vss}
+C {devices/lab_pin.sym} 660 -640 0 0 {name=l69 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -640 0 0 {name=IP1
+L=4
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 1000 -610 1000 -580 {lab=o1}
+C {devices/lab_pin.sym} 1000 -580 0 1 {name=l70 sig_type=std_logic lab=o1}
+N 1000 -670 1000 -700 {lab=vcc}
+C {devices/lab_pin.sym} 1000 -700 0 1 {name=l71 sig_type=std_logic lab=vcc}
+N 960 -640 920 -640 {lab=n2}
+C {devices/lab_pin.sym} 920 -640 0 0 {name=l72 sig_type=std_logic lab=n2}
+N 1000 -640 1040 -640 {lab=vcc}
+C {devices/lab_pin.sym} 1040 -640 0 1 {name=l73 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 -640 0 0 {name=IN1
+L=1
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 1260 -670 1260 -700 {lab=o1}
+C {devices/lab_pin.sym} 1260 -700 0 1 {name=l74 sig_type=std_logic lab=o1}
+N 1260 -610 1260 -580 {lab=vss}
+C {devices/lab_pin.sym} 1260 -580 0 1 {name=l75 sig_type=std_logic lab=vss}
+N 1220 -640 1180 -640 {lab=n2}
+C {devices/lab_pin.sym} 1180 -640 0 0 {name=l76 sig_type=std_logic lab=n2}
+N 1260 -640 1300 -640 {lab=vss}
+C {devices/lab_pin.sym} 1300 -640 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -640 0 0 {name=TN1
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 1520 -670 1520 -700 {lab=x}
+C {devices/lab_pin.sym} 1520 -700 0 1 {name=l78 sig_type=std_logic lab=x}
+N 1520 -610 1520 -580 {lab=o1}
+C {devices/lab_pin.sym} 1520 -580 0 1 {name=l79 sig_type=std_logic lab=o1}
+N 1480 -640 1440 -640 {lab=vconb}
+C {devices/lab_pin.sym} 1440 -640 0 0 {name=l80 sig_type=std_logic lab=vconb}
+N 1520 -640 1560 -640 {lab=vss}
+C {devices/lab_pin.sym} 1560 -640 0 1 {name=l81 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -640 0 0 {name=TP1
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 1780 -610 1780 -580 {lab=x}
+C {devices/lab_pin.sym} 1780 -580 0 1 {name=l82 sig_type=std_logic lab=x}
+N 1780 -670 1780 -700 {lab=o1}
+C {devices/lab_pin.sym} 1780 -700 0 1 {name=l83 sig_type=std_logic lab=o1}
+N 1740 -640 1700 -640 {lab=vcon}
+C {devices/lab_pin.sym} 1700 -640 0 0 {name=l84 sig_type=std_logic lab=vcon}
+N 1780 -640 1820 -640 {lab=vcc}
+C {devices/lab_pin.sym} 1820 -640 0 1 {name=l85 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 -640 0 0 {name=I2P
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 2040 -610 2040 -580 {lab=y}
+C {devices/lab_pin.sym} 2040 -580 0 1 {name=l86 sig_type=std_logic lab=y}
+N 2040 -670 2040 -700 {lab=vcc}
+C {devices/lab_pin.sym} 2040 -700 0 1 {name=l87 sig_type=std_logic lab=vcc}
+N 2000 -640 1960 -640 {lab=x}
+C {devices/lab_pin.sym} 1960 -640 0 0 {name=l88 sig_type=std_logic lab=x}
+N 2040 -640 2080 -640 {lab=vcc}
+C {devices/lab_pin.sym} 2080 -640 0 1 {name=l89 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -860 0 0 {name=I2N
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 220 -890 220 -920 {lab=y}
+C {devices/lab_pin.sym} 220 -920 0 1 {name=l90 sig_type=std_logic lab=y}
+N 220 -830 220 -800 {lab=vss}
+C {devices/lab_pin.sym} 220 -800 0 1 {name=l91 sig_type=std_logic lab=vss}
+N 180 -860 140 -860 {lab=x}
+C {devices/lab_pin.sym} 140 -860 0 0 {name=l92 sig_type=std_logic lab=x}
+N 220 -860 260 -860 {lab=vss}
+C {devices/lab_pin.sym} 260 -860 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 -860 0 0 {name=I3P
+L=0.5
+W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 480 -830 480 -800 {lab=z}
+C {devices/lab_pin.sym} 480 -800 0 1 {name=l94 sig_type=std_logic lab=z}
+N 480 -890 480 -920 {lab=vcc}
+C {devices/lab_pin.sym} 480 -920 0 1 {name=l95 sig_type=std_logic lab=vcc}
+N 440 -860 400 -860 {lab=y}
+C {devices/lab_pin.sym} 400 -860 0 0 {name=l96 sig_type=std_logic lab=y}
+N 480 -860 520 -860 {lab=vcc}
+C {devices/lab_pin.sym} 520 -860 0 1 {name=l97 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 -860 0 0 {name=I3N
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 740 -890 740 -920 {lab=z}
+C {devices/lab_pin.sym} 740 -920 0 1 {name=l98 sig_type=std_logic lab=z}
+N 740 -830 740 -800 {lab=vss}
+C {devices/lab_pin.sym} 740 -800 0 1 {name=l99 sig_type=std_logic lab=vss}
+N 700 -860 660 -860 {lab=y}
+C {devices/lab_pin.sym} 660 -860 0 0 {name=l100 sig_type=std_logic lab=y}
+N 740 -860 780 -860 {lab=vss}
+C {devices/lab_pin.sym} 780 -860 0 1 {name=l101 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 -860 0 0 {name=TN2
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 1000 -890 1000 -920 {lab=x}
+C {devices/lab_pin.sym} 1000 -920 0 1 {name=l102 sig_type=std_logic lab=x}
+N 1000 -830 1000 -800 {lab=z}
+C {devices/lab_pin.sym} 1000 -800 0 1 {name=l103 sig_type=std_logic lab=z}
+N 960 -860 920 -860 {lab=vcon}
+C {devices/lab_pin.sym} 920 -860 0 0 {name=l104 sig_type=std_logic lab=vcon}
+N 1000 -860 1040 -860 {lab=vss}
+C {devices/lab_pin.sym} 1040 -860 0 1 {name=l105 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 -860 0 0 {name=TP2
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 1260 -830 1260 -800 {lab=x}
+C {devices/lab_pin.sym} 1260 -800 0 1 {name=l106 sig_type=std_logic lab=x}
+N 1260 -890 1260 -920 {lab=z}
+C {devices/lab_pin.sym} 1260 -920 0 1 {name=l107 sig_type=std_logic lab=z}
+N 1220 -860 1180 -860 {lab=vconb}
+C {devices/lab_pin.sym} 1180 -860 0 0 {name=l108 sig_type=std_logic lab=vconb}
+N 1260 -860 1300 -860 {lab=vcc}
+C {devices/lab_pin.sym} 1300 -860 0 1 {name=l109 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -860 0 0 {name=I4P
+L=0.5
+W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 1520 -830 1520 -800 {lab=detout}
+C {devices/lab_pin.sym} 1520 -800 0 1 {name=l110 sig_type=std_logic lab=detout}
+N 1520 -890 1520 -920 {lab=vcc}
+C {devices/lab_pin.sym} 1520 -920 0 1 {name=l111 sig_type=std_logic lab=vcc}
+N 1480 -860 1440 -860 {lab=y}
+C {devices/lab_pin.sym} 1440 -860 0 0 {name=l112 sig_type=std_logic lab=y}
+N 1520 -860 1560 -860 {lab=vcc}
+C {devices/lab_pin.sym} 1560 -860 0 1 {name=l113 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 -860 0 0 {name=I4N
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 1780 -890 1780 -920 {lab=detout}
+C {devices/lab_pin.sym} 1780 -920 0 1 {name=l114 sig_type=std_logic lab=detout}
+N 1780 -830 1780 -800 {lab=vss}
+C {devices/lab_pin.sym} 1780 -800 0 1 {name=l115 sig_type=std_logic lab=vss}
+N 1740 -860 1700 -860 {lab=y}
+C {devices/lab_pin.sym} 1700 -860 0 0 {name=l116 sig_type=std_logic lab=y}
+N 1780 -860 1820 -860 {lab=vss}
+C {devices/lab_pin.sym} 1820 -860 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 -860 0 0 {name=CY
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 2040 -890 2040 -920 {lab=vss}
+C {devices/lab_pin.sym} 2040 -920 0 1 {name=l118 sig_type=std_logic lab=vss}
+N 2040 -830 2040 -800 {lab=vss}
+C {devices/lab_pin.sym} 2040 -800 0 1 {name=l119 sig_type=std_logic lab=vss}
+N 2000 -860 1960 -860 {lab=y}
+C {devices/lab_pin.sym} 1960 -860 0 0 {name=l120 sig_type=std_logic lab=y}
+N 2040 -860 2080 -860 {lab=vss}
+C {devices/lab_pin.sym} 2080 -860 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -1080 0 0 {name=CZ
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 220 -1050 220 -1020 {lab=vcc}
+C {devices/lab_pin.sym} 220 -1020 0 1 {name=l122 sig_type=std_logic lab=vcc}
+N 220 -1110 220 -1140 {lab=vcc}
+C {devices/lab_pin.sym} 220 -1140 0 1 {name=l123 sig_type=std_logic lab=vcc}
+N 180 -1080 140 -1080 {lab=z}
+C {devices/lab_pin.sym} 140 -1080 0 0 {name=l124 sig_type=std_logic lab=z}
+N 220 -1080 260 -1080 {lab=vcc}
+C {devices/lab_pin.sym} 260 -1080 0 1 {name=l125 sig_type=std_logic lab=vcc}
+N -100 -200 -60 -200 {lab=vcc}
+C {devices/iopin.sym} -100 -200 0 0 {name=p126 lab=vcc}
+C {devices/lab_pin.sym} -60 -200 0 1 {name=l126b sig_type=std_logic lab=vcc}
+N -100 -160 -60 -160 {lab=vss}
+C {devices/iopin.sym} -100 -160 0 0 {name=p127 lab=vss}
+C {devices/lab_pin.sym} -60 -160 0 1 {name=l127b sig_type=std_logic lab=vss}
+N -100 -120 -60 -120 {lab=vcon}
+C {devices/ipin.sym} -100 -120 0 0 {name=p128 lab=vcon}
+C {devices/lab_pin.sym} -60 -120 0 1 {name=l128b sig_type=std_logic lab=vcon}
+N -100 -80 -60 -80 {lab=trim0}
+C {devices/ipin.sym} -100 -80 0 0 {name=p129 lab=trim0}
+C {devices/lab_pin.sym} -60 -80 0 1 {name=l129b sig_type=std_logic lab=trim0}
+N -100 -40 -60 -40 {lab=trim1}
+C {devices/ipin.sym} -100 -40 0 0 {name=p130 lab=trim1}
+C {devices/lab_pin.sym} -60 -40 0 1 {name=l130b sig_type=std_logic lab=trim1}
+N -100 0 -60 0 {lab=trim2}
+C {devices/ipin.sym} -100 0 0 0 {name=p131 lab=trim2}
+C {devices/lab_pin.sym} -60 0 0 1 {name=l131b sig_type=std_logic lab=trim2}
+N -100 40 -60 40 {lab=trim3}
+C {devices/ipin.sym} -100 40 0 0 {name=p132 lab=trim3}
+C {devices/lab_pin.sym} -60 40 0 1 {name=l132b sig_type=std_logic lab=trim3}
+N -100 80 -60 80 {lab=trim4}
+C {devices/ipin.sym} -100 80 0 0 {name=p133 lab=trim4}
+C {devices/lab_pin.sym} -60 80 0 1 {name=l133b sig_type=std_logic lab=trim4}
+N -100 120 -60 120 {lab=trim5}
+C {devices/ipin.sym} -100 120 0 0 {name=p134 lab=trim5}
+C {devices/lab_pin.sym} -60 120 0 1 {name=l134b sig_type=std_logic lab=trim5}
+N -100 160 -60 160 {lab=detout}
+C {devices/opin.sym} -100 160 0 0 {name=p135 lab=detout}
+C {devices/lab_pin.sym} -60 160 0 1 {name=l135b sig_type=std_logic lab=detout}

@@ -1,13 +1,16 @@
 * detector: DC trip point (vcon low = sensing, latch transparent)
 * figures: trip_v trip_fall_v hyst_v
 * dut: detector
+* The die's trim code (TRIM placeholder: blocks/detector/tb_trim.spice at its FET x resistor corner) is
+* wired on trim0..5; the trip is then held at every temperature.
 .lib @LIB@ @CORNER@
 .temp @TEMP@
 @INCLUDES@
 Vcc vcc 0 3.3
 Vss vss 0 0
 Vcon vcon 0 0
-Xdut vcc vss vcon detout detector
+@TRIM@
+Xdut vcc vss vcon trim0 trim1 trim2 trim3 trim4 trim5 detout detector
 Cl detout 0 5f
 .control
 * rising supply: detout falls from HIGH (full drive) to LOW (half drive)

@@ -26,14 +26,23 @@ SIZES = dict(
     # unselected rows per bitline (127 = 128-row column); explore.py also tries 255
     rows_off=127,
     # write driver: one half (clocked inverter), nfet and pfet W of each stacked device
-    drv_wn=8.0, drv_wp=4.0,
+    drv_wn=16.0, drv_wp=8.0,
     # predriver: nfet W of each predriver inverter/nand (pfet 2x)
-    pre_wn=3.0,
+    pre_wn=6.0,
     # data-input inverters
     din_wn=1.0,
+    # detector (docs/ha_detector.md): pfet diode D1, INV1 (IP1/IN1), trimmed poly pull-down
+    det_d1_w=1.0, det_d1_l=4.0, det_ip1_w=0.5, det_ip1_l=4.0, det_in1_w=0.5, det_in1_l=1.0,
+    # pull-down = res_xhigh_po 0.35 um: a fixed base plus TRIM_BITS binary segments of
+    # det_r_step * 2^i (>= 0.51 um: Magic's drc(full) wants a 0.35 um body, which extracts as
+    # l 0.51), each shorted by an nfet switch whose gate is its trim bit (bit 1 =
+    # segment shorted = less R = higher trip; code 0 = longest string = lowest trip)
+    det_r_base=9.5, det_r_step=0.55, det_sw_w=2.0,
 )
+TRIM_BITS = 6
 
 NFET = "sky130_fd_pr/nfet_g5v0d10v5.sym"
+RXHIGH = "sky130_fd_pr/res_xhigh_po_0p35.sym"
 PFET = "sky130_fd_pr/pfet_g5v0d10v5.sym"
 AD = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'"\npd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'"\n'
       'as="\'int((nf+2)/2) * W/nf * 0.29\'"\nps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'"\n'
@@ -76,6 +85,15 @@ class Sch:
         self._label(x - 20, y, x - 60, y, g)
         self._label(x + 20, y, x + 60, y, b)
 
+    def res(self, name, p, m, b, l):
+        """res_xhigh_po, 0.35 um wide, length l (um); pins P (top) M (bottom) B (body)."""
+        x, y = self._slot()
+        self.items.append(f"C {{{RXHIGH}}} {x} {y} 0 0 {{name={name}\nL={fmt(l)}\n"
+                          f"model=res_xhigh_po_0p35\nspiceprefix=X\nmult=1\n}}")
+        self._label(x, y - 30, x, y - 60, p)
+        self._label(x, y + 30, x, y + 60, m)
+        self._label(x - 20, y, x - 60, y, b)
+
     def inst(self, name, block, conns, attrs=""):
         """conns: dict pin -> net, in the symbol's pin order."""
         x, y = self._slot()
@@ -110,8 +128,9 @@ class Sch:
 
 SYMS = {}
 # symbols not written by this script (hand-drawn): pin positions in symbol pin order,
-# side l/r/u/d.  blocks/detector/detector.sym: vcc top, vss bottom, vcon left, detout right
-FIXED_PINS = {"detector": [(0, -70, "u"), (0, 70, "d"), (-80, 0, "l"), (80, 0, "r")]}
+# side l/r/u/d
+FIXED_PINS = {}
+TRIM_PINS = [f"trim{i}" for i in range(TRIM_BITS)]
 
 
 def sym_pin_xy(ports):
@@ -167,7 +186,7 @@ def build(z=None, root=None):
     z = {**SIZES, **(z or {})}
     if root is not None:
         BLOCKS = Path(root)
-        for b in ("bitcell", "precharge", "colmux", "write_driver", "column", "slice"):
+        for b in ("bitcell", "precharge", "colmux", "write_driver", "detector", "column", "slice"):
             (BLOCKS / b).mkdir(parents=True, exist_ok=True)
     L = z["cell_l"]
     # ---------------------------------------------------------------- bitcell
@@ -221,6 +240,8 @@ def build(z=None, root=None):
     clocked_inv(s, "MB_DL", "dinb", "enb", "enbb", "dl", z["drv_wn"], z["drv_wp"])
     clocked_inv(s, "MB_DLB", "dinbuf", "enb", "enbb", "dlb", z["drv_wn"], z["drv_wp"])
     s.write()
+    # ---------------------------------------------------------------- detector
+    detector(z)
     # ---------------------------------------------------------------- column
     s = Sch("column", [("vcc", "inout"), ("vss", "inout"), ("pcb", "in"), ("wl", "in"),
                        ("sel0", "in"), ("sel1", "in"), ("din", "in"),
@@ -247,7 +268,7 @@ def build(z=None, root=None):
     # (detout high = supply below trip = full drive); detout is also a pin (observation)
     s = Sch("slice", [("vcc", "inout"), ("vss", "inout"), ("pcb", "in"), ("wl", "in"),
                       ("sel0", "in"), ("sel1", "in"), ("din", "in"), ("we", "in"),
-                      ("vcon", "in"),
+                      ("vcon", "in"), *[(t, "in") for t in TRIM_PINS],
                       ("bl0", "inout"), ("blb0", "inout"), ("bl1", "inout"), ("blb1", "inout"),
                       ("dl", "inout"), ("dlb", "inout"), ("detout", "out")],
             "write-path slice: column (2 x 128 rows, precharge, mux, split driver) + detector")
@@ -256,7 +277,55 @@ def build(z=None, root=None):
                               "full": "detout", "bl0": "bl0", "blb0": "blb0", "bl1": "bl1",
                               "blb1": "blb1", "dl": "dl", "dlb": "dlb"})
     s.inst("xdet", "detector", {"vcc": "vcc", "vss": "vss", "vcon": "vcon",
-                                "detout": "detout"})
+                                **{t: t for t in TRIM_PINS}, "detout": "detout"})
+    s.write()
+
+
+def detector(z):
+    """VCON-strobed supply detector (paper Figs 9-10), temperature-flat and trimmed per die.
+
+    vcon low = sense: MP1 connects vcc through the pfet diode D1 to N2; the poly pull-down
+    (negative TC: its current rises with T and holds D1's drop) sets the current; INV1 senses
+    N2; a vcon-clocked latch holds the decision (detout high = supply below trip = full).
+    vcon high = idle: MP1 off, N2 = 0, o1 = vcc: leakage only.  The latch is skewed so that
+    it powers up holding full drive (I2 pulls y low hard, I3 pulls detout high hard).
+    """
+    s = Sch("detector", [("vcc", "inout"), ("vss", "inout"), ("vcon", "in"),
+                         *[(t, "in") for t in TRIM_PINS], ("detout", "out")],
+            "supply detector: pfet diode + trimmed res_xhigh_po pull-down + INV1 + latch")
+    # vcon -> vconb -> vcond: the sense switch opens after the latch has closed
+    inv(s, "M1", "vcon", "vconb", 0.42)
+    inv(s, "M3", "vconb", "vcond", 0.42)
+    s.fet("MP1", "p", "a", "vcond", "vcc", "vcc", 1.0, 0.5)
+    s.fet("D1", "p", "n2", "n2", "a", "vcc", z["det_d1_w"], z["det_d1_l"])
+    # string from N2 down: MSB segment first, the base resistor at the bottom
+    top = "n2"
+    for i in reversed(range(TRIM_BITS)):
+        bot = f"r{i}"
+        s.res(f"R{i}", top, bot, "vss", z["det_r_step"] * 2 ** i)
+        s.fet(f"MS{i}", "n", top, f"trim{i}", bot, "vss", z["det_sw_w"], 0.5)
+        top = bot
+    s.res("RB", top, "vss", "vss", z["det_r_base"])
+    s.fet("IP1", "p", "o1", "n2", "vcc", "vcc", z["det_ip1_w"], z["det_ip1_l"])
+    s.fet("IN1", "n", "o1", "n2", "vss", "vss", z["det_in1_w"], z["det_in1_l"])
+    # latch: TG1 passes o1 while vcon low, TG2 closes the loop while vcon high
+    s.fet("TN1", "n", "x", "vconb", "o1", "vss", 0.42, 0.5)
+    s.fet("TP1", "p", "x", "vcon", "o1", "vcc", 0.42, 0.5)
+    # the latch loop x -> I2 -> y -> I3 -> z -> TG2 -> x, its output buffered by I4 so that the
+    # driver's load on detout stays off the loop.  Power-up (spec row powerup_drive): MOS
+    # capacitors hold y to vss and z to vcc while vcc ramps, and I3 is skewed to pull z up,
+    # so with vcon high the loop settles holding full drive (y low, z and detout high); a
+    # skew of I2/I3 alone lost the race against the driver's load at most corners
+    s.fet("I2P", "p", "y", "x", "vcc", "vcc", 0.42, 0.5)
+    s.fet("I2N", "n", "y", "x", "vss", "vss", 0.42, 0.5)
+    s.fet("I3P", "p", "z", "y", "vcc", "vcc", 1.68, 0.5)
+    s.fet("I3N", "n", "z", "y", "vss", "vss", 0.42, 0.5)
+    s.fet("TN2", "n", "x", "vcon", "z", "vss", 0.42, 1.0)
+    s.fet("TP2", "p", "x", "vconb", "z", "vcc", 0.42, 1.0)
+    s.fet("I4P", "p", "detout", "y", "vcc", "vcc", 1.68, 0.5)
+    s.fet("I4N", "n", "detout", "y", "vss", "vss", 0.84, 0.5)
+    s.fet("CY", "n", "vss", "y", "vss", "vss", 1.0, 1.0)
+    s.fet("CZ", "p", "vcc", "z", "vcc", "vcc", 1.0, 1.0)
     s.write()
 
 

@@ -5,27 +5,31 @@
 # Output: build/gds/slice.gds (and build/mag/*.mag); env NUDREL_OUT overrides build/.
 # First reruns blocks/{bitcell,precharge,colmux,write_driver,detector}/layout.tcl into build/mag.
 #
-# Stack, bottom (y = 0) to top (schematic instance in brackets):
-#   detector (xdet)              0      .. 19.04   top vss rail; 0.8 um gap, vss met2 bridge
-#   write_driver (xdrv)          19.84  .. 78.83   height read from the driver cell (drv_wn 8)
-#   precharge on dl/dlb (xdpre)  79.63  .. 86.68   x 0..2.11 (dl / dlb tracks = bitcell bl / blb x)
-#   colmux (xmux)                87.48  .. 97.23   its top vss rail = row 0's bottom rail
-#   array: 128 rows x 2 bitcells 97.23  .. 766.67  rows mirrored in pairs (rowpair cells)
+# Stack, bottom (y = 0) to top (schematic instance in brackets); heights of the detector and the
+# driver are read from their cells (figures: sizes of 2026-12, drv_wn 16, det_r_step 0.5):
+#   detector (xdet)              0      .. 54.31   top vss rail; 0.8 um gap, vss met2 bridge
+#   write_driver (xdrv)          55.11  .. 159.81  (drv_wn 16)
+#   precharge on dl/dlb (xdpre)  160.61 .. 167.66  x 0..2.11 (dl / dlb tracks = bitcell bl / blb x)
+#   colmux (xmux)                168.46 .. 178.21  its top vss rail = row 0's bottom rail
+#   array: 128 rows x 2 bitcells 178.21 .. 847.65  rows mirrored in pairs (rowpair cells)
 #          row 0 = accessed row (xcell0 / xcell1, wordline = pin wl);
 #          rows 1..127 (xrows0 / xrows1) wordline tied to vss in the cell row_off:
 #          poly stub + poly contact + li + mcon onto the row's own vss rail (left corner)
-#   precharge x2 (xpre0, xpre1)  767.47 .. 774.52  x 0 and 2.11
+#   precharge x2 (xpre0, xpre1)  848.45 .. 855.50  x 0 and 2.11
 # Gaps at the seams: thick-oxide (hvi) regions of neighbouring blocks either overlap
 # (detector/driver, 0.8) or keep hvi.2a's 0.7 um (driver/xdpre, array/precharge, 0.8 each).
 # Straps on met3 / met4 (no block uses either):
 #   vcc  x 1.835: every col-0 vcc rail of the array (via1 + met2 patch + via2), both precharge
 #        rails; jogs to the driver's vcc met2 strap (x 0.665) and down at x 3.5 to the detector's
-#        vcc met2 strap
+#        vcc met2 strap (via2 level with the detector's vcon pad)
 #   vss  x 4.09: the col-1 bitcell's vertical vss met1 in every row, the driver's vss met2 strap
 #        (the detector's vss strap joins the driver's through a met2 bridge in the gap)
 #   pcb  met4 x 3.945 (over the vss strap, away from the bitlines): xdpre's pcb line (extended right,
 #        via stack at x 2.77, met4 jog) up to the top precharges' pcb line (via stack at x 3.945)
-#   full x 2.62 / 1.1: detector detout track -> driver 'full' pad (met1 jog, via1/via2 at x 1.1)
+#   full x 2.62 / 1.1: detector detout track (via2 at its detout pad) -> driver 'full' pad (met1
+#        jog, via1/via2 at x 1.1)
+# Pins vcon, detout and trim0..trim<n-1> are labelled on the detector's own pads (met2 tracks,
+# met1 pads on the trim switch gates), read from the detector cell with findlabel.
 
 set out [expr {[info exists env(NUDREL_OUT)] ? $env(NUDREL_OUT) : [file normalize "[file dirname [file normalize [info script]]]/../../build"]}]
 set blocks [file normalize "[file dirname [file normalize [info script]]]/.."]
@@ -115,10 +119,33 @@ if {[catch {
     set GD [g5 [expr {($ly0 + $ly1) / 2.0 / $upu}]]   ;# driver y of the din / full pad centres
     if {$HW < 10 || $GD < 1 || $GD > $HW} { error "driver geometry unreadable: H $HW din y $GD" }
     puts "SLICE-DRIVER H $HW din/full y $GD"
+    # detector: height and its pin pads (vcon detout trim<i>) from the cell just drawn
+    load detector
+    select top cell
+    lassign [property FIXED_BBOX] dx0 dy0 dx1 dy1
+    set HD [g5 [expr {double($dy1 - $dy0) / $upu}]]
+    if {![info exists env(NUDREL_SIZES)]} { error "NUDREL_SIZES not set: run through nudrel.physical" }
+    source $env(NUDREL_SIZES)
+    set dpins {vcon detout}
+    for {set i 0} {$i < $trim_bits} {incr i} { lappend dpins trim$i }
+    foreach pn $dpins {
+        findlabel $pn
+        lassign [box values] lx0 ly0 lx1 ly1
+        set dpad($pn) [list [g5 [expr {double($lx0) / $upu}]] [g5 [expr {double($ly0) / $upu}]] \
+                           [g5 [expr {double($lx1) / $upu}]] [g5 [expr {double($ly1) / $upu}]]]
+    }
+    set seen {}
+    foreach pn $dpins {
+        if {[lsearch -exact $seen $dpad($pn)] >= 0} { error "detector pin $pn: findlabel left the box on another label" }
+        lappend seen $dpad($pn)
+    }
+    set ntrim [expr {[llength $dpins] - 2}]
+    if {$HD < 10 || $ntrim < 1} { error "detector geometry unreadable: H $HD pins $dpins" }
+    puts "SLICE-DETECTOR H $HD trim bits $ntrim"
 
     # ---------------------------------------------------------------- slice
     load slice -force
-    set YD 0.0;    set HD 19.04
+    set YD 0.0
     set YW [expr {$YD + $HD + 0.8}]
     set YP [expr {$YW + $HW + 0.8}];   set HP 7.05
     set YM [expr {$YP + $HP + 0.8}];   set HM 9.75
@@ -157,7 +184,8 @@ if {[catch {
     # vertical vss met1 (cell x 1.85-2.11 = slice x 3.96-4.22) through via1 + met2 patch + via2
     set XS 3.945
     set XR 4.09
-    set ys0 [expr {$YW + 30.0}]
+    # above the vcc strap's jog onto the driver (yv_drv below), inside the driver
+    set ys0 [expr {max($YW + 30.0, $YW + $GD + 1.15 + 1.0)}]
     v2 $XS $ys0
     m3h $XS $XR $ys0
     set ylast $ys0
@@ -171,7 +199,7 @@ if {[catch {
 
     # ------------------------------------------------ vcc strap (met3 x 1.835)
     set XV 1.835
-    set yv_det [expr {$YD + 13.0}]
+    set yv_det [expr {$YD + ([lindex $dpad(vcon) 1] + [lindex $dpad(vcon) 3]) / 2.0}]   ;# on the detector's vcc strap, level with its vcon pad
     set yv_drv [expr {$YW + $GD + 1.15}]   ;# over N1, on the driver's vcc met2 strap
     v2 3.5 $yv_det
     m3v 3.5 $yv_det $yv_drv
@@ -198,7 +226,7 @@ if {[catch {
     m4v $XS $yp0 $yp1
 
     # ------------------------------------------------ full: detector detout -> driver full pad
-    set yf_det [expr {$YD + 17.0}]
+    set yf_det [expr {$YD + ([lindex $dpad(detout) 1] + [lindex $dpad(detout) 3]) / 2.0}]
     set yf_drv [expr {$YW + $GD - 1.0}]
     v2 2.62 $yf_det
     m3v 2.62 $yf_det $yf_drv
@@ -209,7 +237,13 @@ if {[catch {
     r metal1 2.23 [expr {$yf_drv - 0.13}] 2.52 [expr {$YW + $GD + 0.145}]
 
     # ------------------------------------------------ pins, schematic order
-    # vcc vss pcb wl sel0 sel1 din we vcon bl0 blb0 bl1 blb1 dl dlb detout
+    # vcc vss pcb wl sel0 sel1 din we vcon trim0..trim<n-1> bl0 blb0 bl1 blb1 dl dlb detout;
+    # vcon, detout and the trim bits are labelled on the detector's own pads
+    proc dpin {name layer pad idx} {
+        global YD
+        lassign $pad x0 y0 x1 y1
+        pin $name $layer $x0 [expr {$YD + $y0}] $x1 [expr {$YD + $y1}] $idx signal
+    }
     pin vcc metal1 0 [expr {$yv_top - 0.16}] 0.3 [expr {$yv_top + 0.16}] 1 power
     pin vss metal1 0 [expr {$YW - 0.16}] 0.3 [expr {$YW + 0.16}] 2 ground
     pin pcb metal1 2.4 [expr {$yp0 - 0.145}] 2.6 [expr {$yp0 + 0.145}] 3 signal
@@ -218,16 +252,18 @@ if {[catch {
     pin sel1 metal1 2.47 [expr {$YM + 0.175}] 2.76 [expr {$YM + 0.525}] 6 signal
     pin din metal1 0.90 [expr {$YW + $GD - 0.145}] 1.19 [expr {$YW + $GD + 0.145}] 7 signal
     pin we metal2 3.39 [expr {$YW + 5.0}] 3.65 [expr {$YW + 5.3}] 8 signal
-    pin vcon metal2 0.785 [expr {$YD + 11.87}] 1.045 [expr {$YD + 12.17}] 9 signal
+    dpin vcon metal2 $dpad(vcon) 9
+    for {set i 0} {$i < $ntrim} {incr i} { dpin trim$i metal1 $dpad(trim$i) [expr {10 + $i}] }
+    set ip [expr {10 + $ntrim}]
     set ymid [expr {$YA + 64 * $HC + 3.0}]
     # bitline labels on the bitcells' 0.14 um met2 lines
-    pin bl0 metal2 0.595 $ymid 0.735 [expr {$ymid + 0.3}] 10 signal
-    pin blb0 metal2 1.35 $ymid 1.49 [expr {$ymid + 0.3}] 11 signal
-    pin bl1 metal2 2.705 $ymid 2.845 [expr {$ymid + 0.3}] 12 signal
-    pin blb1 metal2 3.46 $ymid 3.60 [expr {$ymid + 0.3}] 13 signal
-    pin dl metal2 0.535 [expr {$YP + 2.3}] 0.795 [expr {$YP + 2.6}] 14 signal
-    pin dlb metal2 1.29 [expr {$YP + 2.3}] 1.55 [expr {$YP + 2.6}] 15 signal
-    pin detout metal2 2.49 [expr {$YD + 15.68}] 2.75 [expr {$YD + 15.98}] 16 signal
+    pin bl0 metal2 0.595 $ymid 0.735 [expr {$ymid + 0.3}] $ip signal
+    pin blb0 metal2 1.35 $ymid 1.49 [expr {$ymid + 0.3}] [incr ip] signal
+    pin bl1 metal2 2.705 $ymid 2.845 [expr {$ymid + 0.3}] [incr ip] signal
+    pin blb1 metal2 3.46 $ymid 3.60 [expr {$ymid + 0.3}] [incr ip] signal
+    pin dl metal2 0.535 [expr {$YP + 2.3}] 0.795 [expr {$YP + 2.6}] [incr ip] signal
+    pin dlb metal2 1.29 [expr {$YP + 2.3}] 1.55 [expr {$YP + 2.6}] [incr ip] signal
+    dpin detout metal2 $dpad(detout) [incr ip]
 
     property FIXED_BBOX [list 0 0 [expr {round($W*100)}] [expr {round(($YQ + $HP)*100)}]]
     puts "SLICE-SIZE $W x [expr {$YQ + $HP}]"

@@ -7,34 +7,52 @@ template="name=x1 m=1"
 V {}
 S {}
 E {}
-B 4 -60 -100 60 100 {}
+B 4 -60 -140 60 140 {}
 L 4 60 -80 80 -80 {}
 B 5 77.5 -82.5 82.5 -77.5 {name=vcc dir=inout}
 T {vcc} 56 -86 0 1 0.15 0.15 {}
 L 4 60 -60 80 -60 {}
 B 5 77.5 -62.5 82.5 -57.5 {name=vss dir=inout}
 T {vss} 56 -66 0 1 0.15 0.15 {}
+L 4 -60 -120 -80 -120 {}
+B 5 -82.5 -122.5 -77.5 -117.5 {name=pcb dir=in}
+T {pcb} -56 -126 0 0 0.15 0.15 {}
+L 4 -60 -100 -80 -100 {}
+B 5 -82.5 -102.5 -77.5 -97.5 {name=wl dir=in}
+T {wl} -56 -106 0 0 0.15 0.15 {}
+L 4 -60 -80 -80 -80 {}
+B 5 -82.5 -82.5 -77.5 -77.5 {name=sel0 dir=in}
+T {sel0} -56 -86 0 0 0.15 0.15 {}
 L 4 -60 -60 -80 -60 {}
-B 5 -82.5 -62.5 -77.5 -57.5 {name=pcb dir=in}
-T {pcb} -56 -66 0 0 0.15 0.15 {}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=sel1 dir=in}
+T {sel1} -56 -66 0 0 0.15 0.15 {}
 L 4 -60 -40 -80 -40 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=wl dir=in}
-T {wl} -56 -46 0 0 0.15 0.15 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=din dir=in}
+T {din} -56 -46 0 0 0.15 0.15 {}
 L 4 -60 -20 -80 -20 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=sel0 dir=in}
-T {sel0} -56 -26 0 0 0.15 0.15 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=we dir=in}
+T {we} -56 -26 0 0 0.15 0.15 {}
 L 4 -60 0 -80 0 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=sel1 dir=in}
-T {sel1} -56 -6 0 0 0.15 0.15 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vcon dir=in}
+T {vcon} -56 -6 0 0 0.15 0.15 {}
 L 4 -60 20 -80 20 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=din dir=in}
-T {din} -56 14 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=trim0 dir=in}
+T {trim0} -56 14 0 0 0.15 0.15 {}
 L 4 -60 40 -80 40 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=we dir=in}
-T {we} -56 34 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=trim1 dir=in}
+T {trim1} -56 34 0 0 0.15 0.15 {}
 L 4 -60 60 -80 60 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=vcon dir=in}
-T {vcon} -56 54 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=trim2 dir=in}
+T {trim2} -56 54 0 0 0.15 0.15 {}
+L 4 -60 80 -80 80 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=trim3 dir=in}
+T {trim3} -56 74 0 0 0.15 0.15 {}
+L 4 -60 100 -80 100 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=trim4 dir=in}
+T {trim4} -56 94 0 0 0.15 0.15 {}
+L 4 -60 120 -80 120 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=trim5 dir=in}
+T {trim5} -56 114 0 0 0.15 0.15 {}
 L 4 60 -40 80 -40 {}
 B 5 77.5 -42.5 82.5 -37.5 {name=bl0 dir=inout}
 T {bl0} 56 -46 0 1 0.15 0.15 {}
@@ -56,5 +74,5 @@ T {dlb} 56 54 0 1 0.15 0.15 {}
 L 4 60 80 80 80 {}
 B 5 77.5 77.5 82.5 82.5 {name=detout dir=out}
 T {detout} 56 74 0 1 0.15 0.15 {}
-T {@symname} 0 -120 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 104 0 0 0.2 0.2 {hcenter=true}
+T {@symname} 0 -160 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 144 0 0 0.2 0.2 {hcenter=true}

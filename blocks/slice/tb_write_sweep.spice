@@ -2,11 +2,11 @@
 * figures: t_slice_full t_slice_half e_slice_full e_slice_half
 * dut: slice
 * What `make compare` holds the behavioural model against (extracted slice, 3.0-3.6 V).
-* The drive is set the way the chip sets it, through the detector's strobe: the strobe
-* (vcon low 0.2-2.2 us, as in tb_write_decided) runs at vdec, then vcc ramps to the supply
-* under test (2.25-2.35 us) and the latch keeps its decision: vdec = 3.0 V latches full
-* drive (3.0 V never halves: spec rows trip_v, mc_half_at_3v0), vdec = 4.2 V latches half
-* drive (above the highest trip of any corner, 3.8 V).  The decision is read just before the
+* The drive is set the way the chip sets it, through the detector's strobe: one strobe
+* (blocks/detector/strobe.spice, as in tb_write_decided; the die's trim code wired on trim0..5)
+* runs at vdec, then vcc ramps to the supply under test (40-70 ns) and the latch keeps its
+* decision: vdec = 3.0 V latches full drive (3.0 V never halves: spec rows trip_v,
+* mc_half_at_3v0), vdec = 4.2 V latches half drive (above the trim range's top trip).  The decision is read just before the
 * write; a wrong one makes the figure NaN (the run fails), never a silent mix of modes.
 * Write cycle as in blocks/column/tb_energy.spice: precharge off 0.3 ns before the
 * wordline/select/we pulse of width tw, back on 0.3 ns after it; worst data (cell q=1,
@@ -17,20 +17,24 @@
 .temp @TEMP@
 @INCLUDES@
 .option trtol=1 klu
-* solver and step as blocks/slice/tb_write_decided.spice (measured there)
+* solver and step as blocks/slice/tb_write_decided.spice
+.include @REPO@/blocks/detector/strobe.spice
 .param vcc=3.3 vdec=3.0
-.param t0=2.5u tw=1.5n tr=100p tcyc=10n
-Vvcc vcc 0 pwl(0 {vdec} 2.25u {vdec} 2.35u {vcc})
+.param t0=100n tw=1.5n tr=100p tcyc=10n
+Vvcc vcc 0 pwl(0 {vdec} 40n {vdec} 70n {vcc})
 Vvss vss 0 0
-Vcon vcon 0 pwl(0 {vdec} 0.2u {vdec} 0.202u 0 2.2u 0 2.202u {vdec} 2.25u {vdec} 2.35u {vcc})
+Vcon vcon 0 pwl(0 {vdec} 5n {vdec} {5n+tvr} 0 {5n+tvr+tstrobe} 0 {5n+2*tvr+tstrobe} {vdec} 40n {vdec} 70n {vcc})
+@TRIM@
 Vpcb pcb 0 pulse(0 {vcc} {t0-0.3n} {tr} {tr} {tw+0.5n} 10u)
 Vwl  wl  0 pulse(0 {vcc} {t0} {tr} {tr} {tw} 10u)
 Vsel0 sel0 0 pulse(0 {vcc} {t0} {tr} {tr} {tw} 10u)
 Vsel1 sel1 0 0
 Vwe  we  0 pulse(0 {vcc} {t0} {tr} {tr} {tw} 10u)
 Vdin din 0 0
-xs vcc vss pcb wl sel0 sel1 din we vcon bl0 blb0 bl1 blb1 dl dlb detout slice
+xs vcc vss pcb wl sel0 sel1 din we vcon trim0 trim1 trim2 trim3 trim4 trim5 bl0 blb0 bl1 blb1 dl dlb detout slice
 Cl detout 0 5f
+* t0 as a node voltage (1 V = 1 s): .control places its windows from it
+Vt0 pt0 0 {t0}
 .ic v(xs.xcol.xcell0.q)={vdec} v(xs.xcol.xcell0.qb)=0 v(xs.xcol.xcell1.q)={vdec}
 + v(xs.xcol.xcell1.qb)=0 v(xs.xcol.xrows0.q)=0 v(xs.xcol.xrows0.qb)={vdec}
 + v(xs.xcol.xrows1.q)=0 v(xs.xcol.xrows1.qb)={vdec}
@@ -44,14 +48,17 @@ foreach vcc @VCCS@
       alterparam vdec=4.2
     end
     reset
-    tran 2p 2.5105u 0 10n
+    tran 2p 110.5n 0 0.1n
     let vh = $vcc/2
     let qd = v(xs.xcol.xcell0.q) - v(xs.xcol.xcell0.qb)
-    meas tran dv find v(detout) at=2.499u
+    let tdet = v(pt0)[0] - 1n
+    let ta = v(pt0)[0] - 0.4n
+    let tb = ta + 10n
+    meas tran dv find v(detout) at=tdet
     meas tran tw trig v(we) val=$&vh rise=1 targ qd val=0 fall=1
-    meas tran qv integ i(Vvcc) from=2.4996u to=2.5096u
-    meas tran qend find v(xs.xcol.xcell0.q) at=2.5096u
-    meas tran qhs find v(xs.xcol.xcell1.q) at=2.5096u
+    meas tran qv integ i(Vvcc) from=ta to=tb
+    meas tran qend find v(xs.xcol.xcell0.q) at=tb
+    meas tran qhs find v(xs.xcol.xcell1.q) at=tb
     let e = -qv * $vcc
     let full = dv gt vh
     if full ne $fl

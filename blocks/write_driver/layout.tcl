@@ -3,27 +3,31 @@
 # Batch:  magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout.tcl
 # Output: build/gds/write_driver.gds (and build/mag/write_driver.mag); env NUDREL_OUT overrides build/.
 #
-# Same devices and sizes as write_driver.sch (24 FETs, L = 0.5, every W drawn as one finger).
-# Row widths follow the variables drv_wn drv_wp pre_wn din_wn at the top of the drawing code
-# (named after blocks/slice/gen_sch.py SIZES); the height H follows them, the width and the met2
-# track x positions do not.  Figures below are for drv_wn 8, drv_wp 4, pre_wn 3, din_wn 1.
-# Width 4.22 um = column pitch (two bitcells); every shape lies inside 0 <= x <= 4.22.
+# Same devices and sizes as write_driver.sch (30 FETs, L = 0.5, every W drawn as one finger).
+# Row widths follow drv_wn drv_wp pre_wn din_wn from blocks/slice/gen_sch.py SIZES (sourced from
+# $NUDREL_SIZES); the height H follows them, the width and the met2 track x positions do not.
+# Figures below are for drv_wn 16, drv_wp 8, pre_wn 6, din_wn 1: H = 104.70 um.
+# Width 4.22 um = column pitch (two bitcells); every shape lies inside 0 <= x <= 4.22 (the GDS
+# writer's hvi/nwell grow past it: drawn extent 4.995 um, -0.335 .. 4.66).
 #
 # Floor plan, bottom (y = 0) to top; horizontal met1 rails centred on their y with a tap strip:
 #   vss rail (p-tap)                         y = 0     (abuts like the bitcell's vss rail)
-#   N2   MEA2n MEA1n | MEB2n          W 3    \ gates shared with P2 through the well edge,
-#   P2   MEA2p MEA1p | MEB2p          W 6    /  poly contacts in the gap between them
-#   vcc rail (n-tap)
-#   P1   MID1p | MEB1_pb MEB1_pa      W 2|6  \ gates shared with N1
-#   N1   MID1n | MEB1_nb MEB1_na      W 1|6  /
-#   vss rail (p-tap)
+#   N2   MEA2n MEA1n | MEB2n          W 6    \ gates shared with P2 through the well edge,
+#   P2   MEA2p MEA1p | MEB2p          W 12   /  poly contacts in the gap between them
+#   vcc rail (n-tap)                         y = 19.9
+#   P1   MID1p | MEB1_pb MEB1_pa      W 2|12 \ gates shared with N1
+#   N1   MID1n | MEB1_nb MEB1_na      W 1|12 /
+#   vss rail (p-tap)                         y = 45.85
 #   N3   MID2n  W 1 ; P3 MID2p W 2            gate shared
-#   vcc rail (n-tap)
-#   P_dlb  MA_DLB_pd MA_DLB_pe | MB_DLB_pe MB_DLB_pd   W 4   one diffusion, dlb in the middle
-#   P_dl   MA_DL_pd  MA_DL_pe  | MB_DL_pe  MB_DL_pd    W 4
-#   N_dl   MA_DL_nd  MA_DL_ne  | MB_DL_ne  MB_DL_nd    W 8   dl strap (li) joins P_dl and N_dl
+#   vcc rail (n-tap)                         y = 50.8
+#   P_dlb  MA_DLB_pd MA_DLB_pe | MB_DLB_pe MB_DLB_pd   W 8   one diffusion, dlb in the middle
+#   P_dl   MA_DL_pd  MA_DL_pe  | MB_DL_pe  MB_DL_pd    W 8   (y 60.5 .. 68.5)
+#   n-tap piece (left edge, on the vcc contact column) / nwell edge / p-tap piece (right edge,
+#     on the vss contact column): LU.3 for P_dl's top, LU.2 for N_dl's bottom (rows > 15 um
+#     from the rails); the dinb bar (c1-c4) runs between them
+#   N_dl   MA_DL_nd  MA_DL_ne  | MB_DL_ne  MB_DL_nd    W 16  dl strap (li) joins P_dl and N_dl
 #   p-tap strip (li to the vss side columns; en gate contacts of each N row on either side)
-#   N_dlb  MA_DLB_nd MA_DLB_ne | MB_DLB_ne MB_DLB_nd   W 8
+#   N_dlb  MA_DLB_nd MA_DLB_ne | MB_DLB_ne MB_DLB_nd   W 16
 #   vss rail (p-tap)                         y = H
 # Output columns c1..c4: data gate (dinb/dinbuf), en-A gate, en-B gate, data gate; the en gates run
 # through both P rows (enab, enbb) and both N rows (ena, enb); dinb runs P_dl -> N_dl; dinbuf
@@ -129,11 +133,11 @@ if {[catch {
     path search ""
     load write_driver -force
 
-    # device widths (um), named after blocks/slice/gen_sch.py SIZES: a resize is one edit here
-    set drv_wn 8.0 ;# output halves, nfet W of each stacked device
-    set drv_wp 4.0 ;# output halves, pfet W
-    set pre_wn 3.0 ;# predriver nfet W (pfet and both NAND stacks 2x)
-    set din_wn 1.0 ;# data-input inverters nfet W (pfet 2x)
+    # device widths (um): drv_wn drv_wp (output halves, nfet / pfet W of each stacked device),
+    # pre_wn (predriver nfet W; pfet and both NAND stacks 2x), din_wn (data-input inverters),
+    # from the one size table blocks/slice/gen_sch.py SIZES (nudrel.physical writes it as Tcl)
+    if {![info exists env(NUDREL_SIZES)]} { error "NUDREL_SIZES not set: run through nudrel.physical" }
+    source $env(NUDREL_SIZES)
     set pre_wp [expr {2 * $pre_wn}]
     set din_wp [expr {2 * $din_wn}]
 
@@ -161,7 +165,14 @@ if {[catch {
     set gp [expr {$pbt + 0.35}]
     set pl [expr {$pbt + 0.7}];  set plt [expr {$pl + $drv_wp}]
     set gb [expr {$plt + 0.13 + 0.22 + 0.135}]
-    set nl [expr {$gb + 0.135 + 0.22 + 0.13}]; set nlt [expr {$nl + $drv_wn}]
+    # between P_dl and N_dl (besides the dinb bar at gb): an n-tap piece at the left edge just
+    # above P_dl and a p-tap piece at the right edge just below N_dl (LU.3 / LU.2: the tall rows
+    # reach more than 15 um from the rails).  nwell edge at plt + 0.8 (MV n-tap surround 0.33),
+    # p-tap 0.13 above it, N_dl 0.37 above the p-tap (diff/tap.15b).
+    set ntp [expr {$plt + 0.27}]
+    set nwt [expr {$ntp + 0.41 + 0.33}]
+    set ptp [expr {$nwt + 0.13}]
+    set nl [expr {$ptp + 0.17 + 0.37}]; set nlt [expr {$nl + $drv_wn}]
     # between N_dl and N_dlb: en gate contacts of N_dl (gn), a p-tap strip (ytp), en gate
     # contacts of N_dlb (gn2).  The strip keeps every N_dl point within LU.2's 15 um of a p-tap
     # (the two wide N rows no longer fit between the vss rails at yc and H).
@@ -179,7 +190,7 @@ if {[catch {
     rail n $yd $W
     rail p $H $W top
     r nwell 0 [expr {$n2t + 0.4}] $W [expr {$n1 - 0.5}]
-    r nwell 0 [expr {$n3t + 0.4}] $W [expr {$plt + 0.35}]
+    r nwell 0 [expr {$n3t + 0.4}] $W $nwt
 
     # ------------------------------------------------------------ pair 2: MEA2 MEA1 | MEB2
     set i2an [island n 0.53 $n2 $pre_wn {{c ena} {g enab} {c vss} {g we} {c enab}}]
@@ -284,6 +295,16 @@ if {[catch {
     for {set x 0.35} {$x + 0.17 <= $W - 0.27 + 1e-6} {set x [expr {$x + 0.5}]} {
         r mvpsc $x [expr {$ytp - 0.085}] [expr {$x + 0.17}] [expr {$ytp + 0.085}]
     }
+    # tap pieces in the P_dl / N_dl gap: n-tap left (on the P rows' vcc contact column),
+    # p-tap right (on the N rows' vss contact column); li joins each to its column
+    r mvnsd 0.33 $ntp 0.6 [expr {$ntp + 0.41}]
+    r mvnsc 0.38 [expr {$ntp + 0.12}] 0.55 [expr {$ntp + 0.29}]
+    r li 0.33 [expr {$ntp + 0.04}] 0.605 [expr {$ntp + 0.37}]
+    r li 0.435 [expr {$plt - 0.5}] 0.605 [expr {$ntp + 0.37}]
+    r mvpsd 3.62 $ptp 4.07 [expr {$ptp + 0.17}]
+    r mvpsc 3.75 $ptp 3.92 [expr {$ptp + 0.17}]
+    r li 3.615 $ptp 4.07 [expr {$ptp + 0.17}]
+    r li 3.615 $ptp 3.785 [expr {$nl + 0.5}]
     # poly bars c1..c4
     r poly 0.66 [expr {$gr - 0.135}] 3.56 [expr {$gr + 0.135}]
     r poly 0.66 [expr {$gb - 0.135}] 3.56 [expr {$gb + 0.135}]

@@ -1,0 +1,159 @@
+"""The frozen specification and the not-yet-met list (issue 11).
+
+spec/spec.csv is held against spec/spec_record.csv: a row removed or added, a figure or a
+reason changed, or a limit its own reason contradicts, is named.  spec/not_yet_met.csv:
+listed rows show NOT YET MET, a listed row that is met is an error, make release refuses."""
+import csv
+import subprocess
+import sys
+
+import pytest
+
+from nudrel import check, results, spec
+from nudrel.tools import REPO
+
+
+def test_project_spec_matches_its_record():
+    assert spec.verify_record(spec.read()) == []
+
+
+def test_record_keeps_the_brief_rows_and_issue_10_rows():
+    rec = {d["id"]: d for d in spec.read_record()}
+    brief = {i for i, d in rec.items() if d["origin"] == "brief"}
+    assert brief == {"trip_v", "mc_half_at_3v0", "det_idle_i", "write_time", "half_vs_full",
+                     "energy_saving", "pitch_ratio"}
+    for i in ("speed_rule_range", "saving_delivered", "strobe_energy", "powerup_drive",
+              "speed_rule_mc"):
+        assert rec[i]["origin"] == "project"
+
+
+def _copy(tmp_path, spec_fn=None, rec_fn=None):
+    out = []
+    for src, fn in ((spec.SPEC, spec_fn), (spec.RECORD, rec_fn)):
+        with open(src, newline="") as fh:
+            rows = list(csv.DictReader(fh))
+        rows = fn(rows) if fn else rows
+        dst = tmp_path / src.name
+        with open(dst, "w", newline="") as fh:
+            w = csv.DictWriter(fh, fieldnames=list(rows[0]), lineterminator="\n")
+            w.writeheader()
+            w.writerows(rows)
+        out.append(dst)
+    return out
+
+
+def _set(rid, **kw):
+    def fn(rows):
+        for r in rows:
+            if r["id"] == rid:
+                r.update(kw)
+        return rows
+    return fn
+
+
+def _problems(tmp_path, spec_fn=None, rec_fn=None):
+    sp, rec = _copy(tmp_path, spec_fn, rec_fn)
+    return spec.verify_record(spec.read(sp), record_path=rec)
+
+
+def test_relaxed_limit_is_named(tmp_path):
+    p = _problems(tmp_path, _set("energy_saving", limit_min="5", reason="relaxed"))
+    assert "row energy_saving: limit_min 5 differs from its record 15 (spec_record.csv)" in p
+    assert "row energy_saving: reason differs from its record (spec_record.csv)" in p
+
+
+def test_limit_raised_in_both_files_is_held_by_its_reason(tmp_path):
+    raise_ = _set("trip_v", limit_max="4.20")
+    assert "row trip_v: limit_max 4.2 differs from its record 3.8 (spec_record.csv)" in \
+        _problems(tmp_path, raise_)
+    assert _problems(tmp_path, raise_, raise_) == [
+        "row trip_v: limit_max 4.2 differs from 3.8 that its reason states "
+        "(min + 0.60 + 0.04 + 0.06)"]
+
+
+@pytest.mark.parametrize("rid", ["det_idle_i", "write_margin_mc", "speed_rule_mc"])
+def test_removed_row_is_named(tmp_path, rid):
+    p = _problems(tmp_path, lambda rows: [r for r in rows if r["id"] != rid])
+    assert len(p) == 1 and p[0].startswith(f"row {rid}: removed from spec.csv")
+
+
+def test_new_row_needs_its_record(tmp_path):
+    def add(rows):
+        return rows + [dict(rows[-1], id="snm_read")]
+    p = _problems(tmp_path, add)
+    assert p == ["row snm_read: not in spec_record.csv (a new row is added to both files, in review)"]
+
+
+def test_stated_number_must_be_written_in_the_reason(tmp_path):
+    p = _problems(tmp_path, None, _set("det_sense_i", stated_max="60"))
+    assert p == ["row det_sense_i: 60 (stated_*) is not written in its reason"]
+
+
+# ------------------------------------------------------------------ check.main and the list
+HEAD = ",".join(spec.COLUMNS)
+
+
+def _project(tmp_path, nym_rows, values):
+    """A two-row spec (t: <= 3 ns, brief 3; v: limit 3.1-3.8 V, brief 3.15-3.5), its record,
+    a not-yet-met list and results."""
+    sp = tmp_path / "spec.csv"
+    sp.write_text(HEAD + "\nt,time,,ns,,3,,3,\nv,trip,,V,3.15,3.5,3.1,3.8,revised\n")
+    rec = tmp_path / "record.csv"
+    rec.write_text(",".join(spec.RECORD_COLUMNS) + "\nt,brief,,3,,3,,,\n"
+                   "v,brief,3.15,3.5,3.1,3.8,,,revised\n")
+    nym = tmp_path / "nym.csv"
+    nym.write_text(",".join(spec.NYM_COLUMNS) + "\n"
+                   + "".join(f"{i},fig,now,why,plan\n" for i in nym_rows))
+    res = tmp_path / "res"
+    results.write(results.frame([("b", "schematic", "tt", 27.0, 3.3, -1, f, x)
+                                 for f, x in values]), "schematic_b", res)
+    return ["--spec", str(sp), "--record", str(rec), "--not-yet-met", str(nym),
+            "--results", str(res)]
+
+
+def test_listed_row_shows_not_yet_met_and_the_list_follows_the_table(tmp_path, capsys):
+    args = _project(tmp_path, ["v"], [("t", 2e-9), ("v", 3.7)])
+    assert check.main(args) == 0
+    out = capsys.readouterr().out
+    assert "NOT YET MET" in out and "1/2 rows pass, 1 not yet met (listed)" in out
+    assert out.index("rows pass") < out.index("Figures not yet met")
+    assert "v: fig" in out and "against brief 3.15 .. 3.5" in out
+
+
+def test_listed_row_without_data_is_not_yet_met(tmp_path, capsys):
+    assert check.main(_project(tmp_path, ["v"], [("t", 2e-9)])) == 0
+    assert "no data yet" in capsys.readouterr().out
+
+
+def test_listed_row_that_is_met_is_an_error(tmp_path, capsys):
+    args = _project(tmp_path, ["v"], [("t", 2e-9), ("v", 3.3)])
+    assert check.main(args) == 1
+    assert "not-yet-met v: passes its limit and the brief's figure now" in capsys.readouterr().out
+    # the short form's few points do not decide it
+    assert check.main(args + ["--short"]) == 0
+
+
+def test_unlisted_failing_row_still_fails(tmp_path, capsys):
+    assert check.main(_project(tmp_path, [], [("t", 4e-9), ("v", 3.3)])) == 1
+    assert "t=FAIL" in capsys.readouterr().out
+
+
+def test_unknown_listed_id_is_an_error(tmp_path, capsys):
+    assert check.main(_project(tmp_path, ["nope"], [("t", 2e-9), ("v", 3.3)])) == 1
+    assert "not-yet-met nope: neither a spec row nor a known item" in capsys.readouterr().out
+
+
+def test_project_list_holds_trip_v_rc_view_and_issue_10_rows():
+    ids = [d["id"] for d in spec.read_not_yet_met()]
+    assert {"trip_v", "pex_rc", "speed_rule_range", "saving_delivered", "strobe_energy",
+            "powerup_drive", "speed_rule_mc"} <= set(ids)
+    rows = {r.id for r in spec.read()}
+    assert all(i in rows or i in check.NYM_ITEMS for i in ids)
+
+
+def test_release_refuses_while_the_list_holds_a_row():
+    p = subprocess.run([sys.executable, "-m", "nudrel.cli", "release"], cwd=REPO,
+                       capture_output=True, text=True, timeout=120)
+    assert p.returncode == 1, p.stdout + p.stderr
+    assert "release: REFUSED: spec/not_yet_met.csv holds" in p.stdout
+    assert "Figures not yet met" in p.stdout

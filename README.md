@@ -30,7 +30,9 @@ Nothing else needs setting up; `PDK_ROOT` must point at the folder holding `sky1
 | `make devices` | characterises both g5v0d10v5 devices at 15 corner/temperature points |
 | `make sim` / `make sim-short` | every bench over 45 PVT points + Monte Carlo / the short form (`build/results_short/`) |
 | `make params` | derives the behavioural model's parameters from simulation (`build/model/params.json`; records the SHA-256 of what it came from, so a stale set is refused) |
-| `make check` / `make check-short` | holds every figure against `spec/spec.csv`, brief's figure beside each limit; exit 1 on any FAIL or missing row |
+| `make check` / `make check-short` | holds every figure against `spec/spec.csv`, brief's figure beside each limit; exit 1 on any FAIL or missing row, on a results table it refuses (named, with the reason) or on a spec that differs from its record; prints `spec/not_yet_met.csv` after the table |
+| `make release` | the sign-off, refused while `spec/not_yet_met.csv` holds a row |
+| `make not-yet-met` | prints the figures not met yet (CI prints them on every run) |
 | `make gds drc lvs pex` | physical steps of every laid-out block (`blocks/*/layout.tcl`); one verdict line per block; `make -C blocks/<block> drc` for one |
 | `make pitch` | detector and driver widths against two bitcell widths, from the GDS |
 | `make sim-pex` / `make check-pex` | the same benches on the extracted view, held against the same rows |
@@ -55,7 +57,28 @@ Nothing else needs setting up; `PDK_ROOT` must point at the folder holding `sky1
                        physical, pex_view, model, params above; derived, compare, check, datasheet,
                        hand, faults above those; cli on top
     spec/spec.csv      the specification table (brief's figure beside every limit)
+    spec/spec_record.csv   the frozen record of every row (see below)
+    spec/not_yet_met.csv   figures not met yet: id, figure, now, why, plan
     verilog/           behavioural Verilog of the slice and its Icarus testbench
     docs/              hand analysis, model, datasheet, references
     tests/             pytest; tests/cases = inputs we write, tests/fixtures = taken from elsewhere
     build/             every generated output (ignored by git)
+
+## Specification rows, the record, and what is not met yet
+
+`spec/spec.csv` is held against `spec/spec_record.csv` (check and the test suite): every row
+id with its origin (brief or project), brief figures, limits and reason.  **Adding a row
+means adding it to both files; changing a limit or a reason means changing the record too**,
+so the change shows in review.  `stated_min`/`stated_max` hold the limit as the row's reason
+states it (an expression of numbers written in the reason and `min`/`max`, e.g.
+`min + 0.60 + 0.04 + 0.06`); a limit that differs from it fails.  A row the design does not
+meet yet goes on `spec/not_yet_met.csv` (shown NOT YET MET instead of failing; once met it
+must come off the list); nothing else is waived.
+
+Every results table (`build/results*/<view>_<bench>.csv`) has a `.prov.json` beside it: the
+SHA-256 of its deck, DUT netlists and model sections, and the runner's point list.  check
+refuses, by name, a table whose inputs changed, that was edited, that lacks a point, whose
+bench failed in its last run, or that was run over other points than `nudrel/benches.py`
+lists; a Monte Carlo row must come from `*_mm` sections with spread.  A GDS records its
+layout scripts: DRC, LVS, extraction and pitch refuse a GDS older than its script.
+

@@ -27,5 +27,8 @@ Benches (`* dut: column`, forced drive)
 * `tb_energy.spice` — e_write_full, e_write_half (J per write cycle from vcc);
   NaN (fails) if the write fails, the half-selected cell flips or the unselected rows flip.
 * `tb_cbl.spice` — c_bl, c_bl_cells (F).
+* `tb_read_disturb.spice` — read_disturb_v, read_trip_v, read_disturb_margin: both accessed
+  cells read through the design's 1.5 ns word-line pulse (we = 0), peak of the '0' node against
+  the trip of the opposite half-cell under read (row read_disturb_margin).
 * `tb_waveforms.spice` — traces v(we) v(bl0) v(blb0) v(q) v(qb) into build/waves/ for
   docs/plots/write_waveforms.png (`nudrel waves`, nudrel/waves.py); not part of `make sim`.

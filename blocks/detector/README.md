@@ -1,44 +1,68 @@
-# detector — VCON-strobed supply-voltage detector (paper Figs 9-10)
+# detector — VCON-strobed supply detector, temperature-flat and trimmed per die (paper Figs 9-10)
 
-Pins (symbol and .subckt order): `vcc vss vcon detout`
+Pins (symbol and .subckt order): `vcc vss vcon trim0 trim1 trim2 trim3 trim4 trim5 detout`
 
 | pin | dir | function |
 |---|---|---|
 | vcc | inout | supply being sensed (3.0 / 3.3 / 3.6 V) |
 | vss | inout | ground |
 | vcon | in | strobe. LOW = sense (latch transparent); HIGH = idle, sense path off, decision held |
+| trim0..trim5 | in | the die's trim code, static (held at vcc or vss by fuses or a register); trim5 is the MSB |
 | detout | out | HIGH = supply below trip → full drive (both halves); LOW = supply above trip → half drive |
 
-Function: while vcon is low, MP1 connects vcc through the diode-connected pfet D1 to N2;
-MN2 (long nfet, gate at vcc) pulls N2 down so it never floats and sets the sensing current;
-INV1 (IP1/IN1) compares N2 with its logic threshold; INV1's output o1 goes through a
-transmission-gate latch (TN1/TP1 open while vcon low, feedback TN2/TP2 closes while vcon high)
-and two inverters to detout (same polarity as o1). MP1's gate is vcon delayed by two inverters
-(M1-M4) so the latch closes before the sense path turns off. With vcon high: MP1 off, N2 = 0,
-o1 = vcc, all gates at the rails → only leakage.
+## Circuit
 
-Sizes (W/L in µm, all g5v0d10v5):
+While vcon is low, MP1 connects vcc through the diode-connected pfet D1 to N2. The pull-down on
+N2 is a string of res_xhigh_po resistors: a fixed base RB and six binary segments R0..R5
+(det_r_step × 2^i), each shunted by an nfet switch MS<i> whose gate is trim<i>. A 1 bit shorts
+its segment: less resistance, more current, a larger drop across D1, a higher trip. INV1
+(IP1/IN1) compares N2 with its threshold; its output o1 passes a transmission gate (TN1/TP1,
+open while vcon is low) into the latch x → I2 → y → I3 → z → TG2 (closed while vcon is high)
+→ x; I4 buffers y onto detout so that the driver's load stays off the loop. MP1's gate is vcon
+delayed by two inverters (M1, M3) so the latch closes before the sense path turns off. With
+vcon high: MP1 off, N2 = 0, o1 = vcc, every gate at a rail: leakage only.
 
-| device | role | W/L |
-|---|---|---|
-| M1/M2, M3/M4 | vcon → vconb → vcond buffers | 0.42/0.5 |
-| MP1 (pfet) | sense switch (gate vcond) | 1/0.5 |
-| D1 (pfet, body vcc) | diode, gate=drain=N2 | 1/4 |
-| MN2 (nfet, gate vcc) | N2 pull-down / bias | 0.42/10 |
-| IP1 / IN1 | INV1 trip inverter | 0.5/4 / 2/1 |
-| TN1/TP1 | latch input TG (on when vcon low) | 0.42/0.5 |
-| I2P/I2N | latch inverter | 0.42/0.5 |
-| I3P/I3N | output inverter | 0.84/0.5 / 0.42/0.5 |
-| TN2/TP2 | latch feedback TG (on when vcon high) | 0.42/1 |
+Why a poly pull-down: the MOS-only detector's trip fell 8.6 mV/K (0.6 V over 0-70 °C, wider than
+the brief's 0.35 V window). The res_xhigh_po body has a negative temperature coefficient
+(about −2.5e-3/K), so its current rises with temperature and holds D1's drop up against the
+falling thresholds; sized as below the trimmed trip moves by about 15 mV over 0-70 °C
+(docs/ha_detector.md). What is left is process and the resistor's own corner (a die-level
+±15 % shift), which the trim absorbs per die.
 
-17 devices, all narrow; the long ones (MN2 L=10, D1/IP1 L=4) stack vertically.
+Sizes: blocks/slice/gen_sch.py SIZES (`det_*`), the one size table for schematic and layout.
 
-Benches (`* dut: detector`): tb_trip.spice (trip_v, trip_fall_v, hyst_v), tb_trip_strobed.spice
-(detout_v, decision), tb_detector_current.spice (det_idle_i, det_sense_i), tb_detector_mc_array.spice (50 mismatched detectors per process)
-(half_decisions, trip_v). Results and analysis: docs/ha_detector.md.
+## Strobe and trim (the contract; numbers in blocks/detector/strobe.spice)
 
-Summary (schematic): trip 3.11–3.75 V over tt/ss/ff/sf/fs × 0/27/70 °C (process ±0.02 V,
-temperature −8.5 mV/K dominates) — the 3.15–3.50 V window is NOT met (see docs).
-Idle ≤ 1.2 nA (sf 70 °C 3.6 V), sense 4.8–15 µA, MC σ(trip) 22–30 mV, 0/240 half decisions at 3.0 V.
+* **One strobe per access.** vcon goes low for `tstrobe` (20 ns) before each access that writes,
+  with edges of `tvr`; the decision is latched when vcon rises. detout is valid `tdec` (2 ns)
+  after vcon rises and stays valid, with vcon high, until the next strobe. The write edge it
+  steers may come at vcon rising + `tdec` at the earliest (tb_write_decided writes there).
+  A fresh decision at every access follows the supply: tb_supply_step steps vcc 3.6 → 3.0 →
+  3.6 V between accesses and checks each write gets the drive for its supply (spec row
+  supply_step_follow).
+* **Power-up.** Before the first strobe, with vcon high while vcc ramps, the latch settles
+  holding full drive (MOS capacitors CY, CZ and the skewed I3; tb_powerup, spec row
+  powerup_drive). A write before the first strobe is therefore never a half-drive write.
+* **Energy.** One strobe costs about 1.3-1.6 pJ at 3.6 V (tb_trip_strobed, figure strobe_e;
+  spec row strobe_energy holds it against what a 16-bit word write saves).
+* **Trim, per die, at test.** At 27 °C with vcc = `vtest` (3.47 V), count the code up from 0
+  (the trip rises with the code), one strobe per code, and keep the last code whose decision
+  is still half drive: then trip(code) ≤ vtest < trip(code + 1). A tester does it as a 6-step
+  binary search. Code 0 already deciding full, or code 63 still deciding half, means the die
+  is outside the trim range: reject it. tb_trim.spice runs this procedure at every FET ×
+  resistor corner (and proves the code-to-trip map monotonic); every other detector and slice
+  bench wires the code its own corner's die was given (nudrel/trim.py), and the Monte Carlo
+  bench trims each of its mismatched dies the same way (tb_detector_mc_array.spice).
 
-The .sch was written as text by a generator script (kept under build/, not in the repo); edit the .sch directly.
+## Benches (`* dut: detector`)
+
+| bench | figures |
+|---|---|
+| tb_trim.spice | trim_code (the tester's procedure) |
+| tb_trip.spice | trip_v (DC, vcon low), trip_fall_v, hyst_v |
+| tb_trip_strobed.spice | decision, detout_v, strobe_e at each supply; trip_strobed_v (bisection of the strobed decision) |
+| tb_detector_current.spice | det_idle_i, det_sense_i |
+| tb_powerup.spice | powerup_drive |
+| tb_detector_mc_array.spice (generated by gen_mc.py) | 50 trimmed mismatched dies per process: trim_code_mc, half/full_decisions at 3.0/3.6 V, trip_strobed_mc |
+
+Results and analysis: docs/ha_detector.md and docs/hand-analysis.md.
