@@ -29,7 +29,7 @@ def test_f_is_a_property_error(tmp_path):
     f = faults.get("f_lvs_missized")
     status, line, _ = faults.plant(f, root=tmp_path)
     assert status == "CAUGHT", line
-    assert "property" in line and "1.8" in line, line
+    assert "property" in line and "0.45" in line, line   # IN1 drawn at 0.9 x its W
     report = (tmp_path / f.name / "lvs" / "detector_lvs.out").read_text()
     assert "Final result: Circuits match uniquely." in report
 

@@ -6,6 +6,7 @@
   `.option seed` repeats the whole set (same seed twice: identical; another seed: different).
 - yield_report: Clopper-Pearson and the zero-failure bound on hand-computable cases.
 """
+import importlib.util
 import math
 import os
 import shutil
@@ -13,7 +14,7 @@ import shutil
 import pytest
 
 from nudrel import benches, runner, yield_report
-from nudrel.tools import BUILD
+from nudrel.tools import BUILD, REPO
 
 ARRAY_DECK = """* array test: instances 1 and 2 are dividers reading 1/2 and 2/3 of vcc; instance 0 writes 0
 * figures: ratio
@@ -85,31 +86,52 @@ def test_zero_failures_bound_is_rule_of_three():
 
 
 # ------------------------------------------------------- the detector array bench, for real
+def _gen(path):
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_generated_mc_decks_are_current():
+    """The committed Monte Carlo decks are what their generators write (edit the generator)."""
+    for gen, deck in (("blocks/detector/gen_mc.py", "blocks/detector/tb_detector_mc_array.spice"),
+                      ("blocks/column/gen_speed_mc.py", "blocks/column/tb_speed_mc.spice")):
+        mod = _gen(REPO / gen)
+        assert (REPO / deck).read_text() == mod.deck(), f"{deck} is stale: run python {gen}"
+
+
 def test_detector_array_seed_repeats_and_instances_independent(tmp_path):
-    # a missing tool or netlist is a failure, never a skip
+    """The trimmed-die Monte Carlo deck (the generator's own text, 8 instances to keep it
+    short): .option seed repeats the draws, instances draw independently, and every die is
+    trimmed into the window below vtest."""
     assert os.environ.get("PDK_ROOT") and shutil.which("ngspice"), "needs PDK_ROOT and ngspice"
     assert runner.netlist_path("detector", "schematic").is_file(), "run 'make netlist'"
-    b = benches.get("detector_mc")
-    n = runner.instances(b.path)
-    assert n == 50
+    n = 8
+    deck = tmp_path / "tb_detector_mc_small.spice"
+    deck.write_text(_gen(REPO / "blocks/detector/gen_mc.py").deck(N=n))
+    assert runner.instances(deck) == n
+    assert runner.instances(benches.get("detector_mc").path) == 50
     pt = [("tt", 27.0, 3.0)]
     base = BUILD / "sim" / "test" / "mc_seed"
 
     def trips(seed, tag):
         # view "test" would take the pex netlist: name the schematic one
-        df = runner.run_bench("t_mc_seed", b.path, pt, view="test", quiet=True, mc_runs=1,
+        df = runner.run_bench("t_mc_seed", deck, pt, view="test", quiet=True, mc_runs=1,
                               mc_seed=seed, workdir=base / tag, folder=tmp_path, name=tag,
                               netlists={"detector": runner.netlist_path("detector", "schematic")})
-        t = df[df.figure == "trip_v_mc"].sort_values("run")
-        assert list(t.run) == list(range(n))
-        return list(t.value)
+        t = df[df.figure == "trip_strobed_mc"].sort_values("run")
+        c = df[df.figure == "trim_code_mc"].sort_values("run")
+        assert list(t.run) == list(range(n)) and list(c.run) == list(range(n))
+        return list(t.value), list(c.value)
 
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(3) as pool:
-        a, b2, c = pool.map(lambda s: trips(*s), [(77, "a"), (77, "b"), (78, "c")])
-    assert a == b2                                   # .option seed repeats the whole set
-    assert len(set(a)) >= 45                         # 50 instances, 50 different draws
-    sd = (sum((x - sum(a) / n) ** 2 for x in a) / (n - 1)) ** 0.5
-    assert 0.010 < sd < 0.060                        # mismatch sigma of the trip (~25 mV)
-    assert sum(x != y for x, y in zip(a, c)) >= 45   # another seed, other draws
-    assert all(math.isfinite(x) for x in a + c)
+        (a, ca), (b2, cb), (c, cc) = pool.map(lambda s: trips(*s), [(77, "a"), (77, "b"), (78, "c")])
+    assert a == b2 and ca == cb                      # .option seed repeats the whole set
+    assert len(set(a)) >= n - 1                      # n instances, n different draws
+    assert len(set(ca)) >= 2                         # mismatch moves the dies' trim codes
+    assert sum(x != y for x, y in zip(a, c)) >= n - 1   # another seed, other draws
+    # trimmed at 27 C to the last code still halving at vtest (3.47 V): the strobed trip
+    # of every die lies just below it
+    assert all(3.38 < x <= 3.475 for x in a + c), a + c

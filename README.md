@@ -5,8 +5,11 @@ Nudrel is one SRAM column-slice write path built on SKY130's 5 V-rated devices
 Bae, Ryu and Cho's supply-detector scheme (docs/references/): the write driver is split
 into two equal halves; the second half is a clocked inverter enabled by a VCON-strobed
 supply detector. Above the detector's reference only half the driver drives, which saves
-write energy at high supply; the rule the design lives by is that the half-drive write at
-Vmax is never slower than the full-drive write at Vmin.
+write energy at high supply; the rule the design lives by is that the half-drive write is
+never slower than the full-drive write at Vmin, at every supply where the detector can choose
+half drive.  The detector's pull-down is a poly resistor (temperature-flat by design) trimmed
+per die by six static pins trim0..trim5 at test, and it is strobed once per access
+(blocks/detector/README.md).
 
 Two views are kept in agreement: the transistor view (xschem schematics, ngspice benches over
 tt/ss/ff/sf/fs × 0/27/70 °C × 3.0/3.3/3.6 V and fixed-seed Monte Carlo, and — later — Magic
@@ -32,6 +35,7 @@ Nothing else needs setting up; `PDK_ROOT` must point at the folder holding `sky1
 | `make params` | derives the behavioural model's parameters from simulation (`build/model/params.json`; records the SHA-256 of what it came from, so a stale set is refused) |
 | `make check` / `make check-short` | holds every figure against `spec/spec.csv`, brief's figure beside each limit; exit 1 on any FAIL or missing row, on a results table it refuses (named, with the reason) or on a spec that differs from its record; prints `spec/not_yet_met.csv` after the table |
 | `make release` | the sign-off, refused while `spec/not_yet_met.csv` holds a row |
+| `make conventional` | conventional drivers of several widths against the split driver: energy at 3.6 V against worst-case write time (datasheet plot and table) |
 | `make not-yet-met` | prints the figures not met yet (CI prints them on every run) |
 | `make gds drc lvs pex` | physical steps of every laid-out block (`blocks/*/layout.tcl`); one verdict line per block; `make -C blocks/<block> drc` for one |
 | `make pitch` | detector and driver widths against two bitcell widths, from the GDS |

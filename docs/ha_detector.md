@@ -1,4 +1,60 @@
-# Supply detector — hand analysis and simulation summary
+# Supply detector — hand analysis and design
+
+## Second design (issue 10): temperature-flat by design, process and resistor corner trimmed per die
+
+The first design (below, kept as it was) met every row but not the product's promise: its
+trip fell 8.6 mV/K, so at 70 °C it halved the drive from 3.15 V, where the half-drive write
+was 7-9 % slower than the full-drive write at 3.0 V, and at 0 °C it never halved at 3.6 V.
+The speed rule has to hold at every supply where half drive can be chosen, so the trip must
+sit above the supply V* at which the half-drive write equals the full-drive write at 3.0 V
+(same corner and temperature), and below 3.6 V with its whole spread.
+
+**Where V* sits (the driver).** With the 8 µm halves V* was 3.45-3.6 V on the extracted
+column: no window was left. The halves are now 16 µm (pfet 8, predriver 6), which puts V*
+at 3.28-3.32 V (schematic driver on the extracted column, 50 mV grid interpolated,
+ss/70, fs/70, tt/27, ff/0, sf/0) at the cost of energy in both modes (E_full at 3.6 V,
+tt/27: 5.6 → 7.6 pJ on that view). 24 and 32 µm halves gave V* 3.25 and 3.20 V at 9.3 and
+11.0 pJ. The datasheet's "split driver against conventional drivers" table shows what this
+costs against a conventional driver of the same worst-case speed.
+
+**What sets the trip's temperature coefficient.** Trip = V(MP1) + Vsg(D1 at I) + V(N2 at
+which INV1 flips). With a MOS pull-down every term falls with temperature (thresholds
+−1.5…−2 mV/K, both D1 and INV1's nfet below their zero-TC current densities) and the loop
+is regenerative. A res_xhigh_po pull-down has a negative TC (tc1 ≈ −2.5e-3/K): at a fixed
+N2 the current rises with temperature, and D1's drop at a rising current rises, which
+cancels the falling thresholds. For a given sizing the cancellation depends on the current
+density, i.e. on the resistor length at which the trip lands on target, so the sizing was
+chosen where the *trimmed* length leaves the smallest 0-70 °C error at every FET corner
+(table below, from `blocks/detector/explore.py sizing`).
+
+**Process and resistor corner: trim.** The poly resistor's corner is a die-level ±15 %
+independent of the FET corner, and D1/INV1 now add Vtp and Vtn rather than cancel them: the
+untrimmed trip spreads about 0.7 V over FET × resistor corners. The pull-down is trimmed per
+die with six binary segments (0.55 µm × 2^i of res_xhigh_po, each shunted by a 2/0.5 nfet
+switch whose gate is its trim pin), and the code is picked at test at 27 °C, 3.47 V by
+strobing (blocks/detector/README.md). Trimming on the strobe calibrates the strobe's own
+settling offset in as well, and trimming each die absorbs its mismatch: what remains is the
+trim step, the temperature error, and the temperature dependence of the mismatch. The
+measured spread by cause is in [hand-analysis.md](hand-analysis.md) section 7, generated
+from the trim, trip, strobed-trip and Monte Carlo benches.
+
+**Strobe and energy.** One strobe per access, 20 ns: N2 (D1 and IP1 gates, ≈ 15 fF) settles
+through D1's small-signal resistance and the pull-down with a time constant of a few ns;
+larger devices (2/8 diode) settled 3× slower for 4-9 mV less mismatch that the trim removes
+anyway. A strobe costs 1.3-1.6 pJ at 3.6 V, under 7 % of what a 16-bit word write saves.
+
+**Power-up.** A latch whose output carries the driver's load lost the power-up race to its
+own load at most corners (table below, `explore.py powerup`): detout came up low = half
+drive. The loop is now x → I2 → y → I3 → z → TG2 → x with detout buffered off y by I4, and two
+MOS capacitors (y to vss, z to vcc) plus a skewed I3 so that the loop settles with z high:
+full drive at every corner, load, supply and ramp.
+
+<!-- explore:begin -->
+(`.venv/bin/python blocks/detector/explore.py` writes build/explore/detector/*.md; paste here)
+<!-- explore:end -->
+
+## First design (release 1): MOS-only, kept for the record
+
 
 Block: blocks/detector (pins `vcc vss vcon detout`). Topology = paper Fig. 9: MP1 (VCON switch) →
 pfet diode D1 → node N2 → MN2 pull-down (gate vcc) ; INV1 senses N2; a vcon-clocked latch
