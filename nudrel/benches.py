@@ -27,10 +27,14 @@ class Bench:
     on_demand: bool = False  # run only when named (make compare), not by sim --full/--short
     short_points: list = field(default_factory=list)  # a fixed-point bench's short form
     res_corners: bool = False  # also at each FET corner x resistor low/high (nudrel.corners)
+    short_deck: str = ""       # the short form's own deck (e.g. fewer Monte Carlo instances)
 
     @property
     def path(self):
         return REPO / self.deck
+
+    def deck_path(self, short=False):
+        return REPO / (self.short_deck if short and self.short_deck else self.deck)
 
     def points(self, short=False):
         if self.fixed:
@@ -99,8 +103,10 @@ BENCHES = [
     # detectors per process.  Every corner/temp once (the trip's spread for speed_rule_range
     # and saving_delivered); 4 processes = 200 samples at the extreme points of the brief's
     # row mc_half_at_3v0 (tt 27 C and every corner at 70 C); tt/70 C keeps its 50.  The
-    # short form runs the first point, ss/70 C, where the speed rule is tightest.
+    # short form runs the first point, ss/70 C, where the speed rule is tightest, with the
+    # generator's 10-instance deck (make test's time on two cores)
     Bench("detector_mc", "blocks/detector/tb_detector_mc_array.spice", sweep="mc",
+          short_deck="blocks/detector/tb_detector_mc_short.spice",
           mc_points=[("ss", 70.0, 3.0, 4)]
           + [(c, t, 3.0, 4 if (t == 70.0 and c != "tt") or (c, t) == ("tt", 27.0) else 1)
              for c, t in CT15 if (c, t) != ("ss", 70.0)],

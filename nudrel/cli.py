@@ -42,7 +42,7 @@ def cmd_sim(a):
               + f", view {a.view}", flush=True)
         t1 = time.time()
         try:
-            runner.run_bench(b.name, b.path, pts, view=a.view, mc_runs=b.runs(a.short),
+            runner.run_bench(b.name, b.deck_path(a.short), pts, view=a.view, mc_runs=b.runs(a.short),
                              mc_seed=b.mc_seed, folder=results_dir(a.short), split_vcc=b.split_vcc)
         except runner.SimulationError as e:  # go on with the other benches, fail at the end
             failed.append(b.name)

@@ -593,7 +593,7 @@ def fault_k(d: Path):
     _sim_netlist("detector")
     b = benches.get("detector_mc")
     # the runner's slip: the Monte Carlo deck run without mc_runs, so at tt and not tt_mm
-    runner.run_bench(b.name, b.path, [("tt", 27.0, 3.0)], quiet=True, mc_runs=0,
+    runner.run_bench(b.name, b.deck_path(short=True), [("tt", 27.0, 3.0)], quiet=True, mc_runs=0,
                      folder=d / "results", workdir=d / "sim" / b.name)
     ok, _ = check.provenance(d / "results", "schematic")
     df = results.read_all(files=ok)

@@ -99,6 +99,9 @@ def test_generated_mc_decks_are_current():
                       ("blocks/column/gen_speed_mc.py", "blocks/column/tb_speed_mc.spice")):
         mod = _gen(REPO / gen)
         assert (REPO / deck).read_text() == mod.deck(), f"{deck} is stale: run python {gen}"
+    short = _gen(REPO / "blocks/detector/gen_mc.py")
+    assert (REPO / "blocks/detector/tb_detector_mc_short.spice").read_text() == \
+        short.deck(short.SHORT_N), "tb_detector_mc_short.spice is stale: run gen_mc.py"
 
 
 def test_detector_array_seed_repeats_and_instances_independent(tmp_path):

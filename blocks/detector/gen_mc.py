@@ -2,7 +2,10 @@
 """Write blocks/detector/tb_detector_mc_array.spice: 50 mismatched detectors, each trimmed the
 way its own die is trimmed, then held at the point's temperature.
 
-    python blocks/detector/gen_mc.py      # rewrites the deck (tests/test_mc.py checks it is current)
+    python blocks/detector/gen_mc.py      # rewrites the decks (tests/test_mc.py checks they are current)
+
+tb_detector_mc_array.spice holds 50 instances (make sim); tb_detector_mc_short.spice 10 (the
+short form, make test).
 
 The deck repeats the same lines for 50 instances; this script is its source.
 """
@@ -131,8 +134,12 @@ Vtest ptest 0 {{vtest}}
     return "".join(L)
 
 
+SHORT_N = 10    # the short form's deck (make test)
+
+
 def main():
     (HERE / "tb_detector_mc_array.spice").write_text(deck())
+    (HERE / "tb_detector_mc_short.spice").write_text(deck(SHORT_N))
 
 
 if __name__ == "__main__":

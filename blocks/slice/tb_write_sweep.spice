@@ -4,7 +4,7 @@
 * What `make compare` holds the behavioural model against (extracted slice, 3.0-3.6 V).
 * The drive is set the way the chip sets it, through the detector's strobe: one strobe
 * (blocks/detector/strobe.spice, as in tb_write_decided; the die's trim code wired on trim0..5)
-* runs at vdec, then vcc ramps to the supply under test (40-70 ns) and the latch keeps its
+* runs at vdec, then vcc ramps to the supply under test (28-38 ns) and the latch keeps its
 * decision: vdec = 3.0 V latches full drive (3.0 V never halves: spec rows trip_v,
 * mc_half_at_3v0), vdec = 4.2 V latches half drive (above the trim range's top trip).  The decision is read just before the
 * write; a wrong one makes the figure NaN (the run fails), never a silent mix of modes.
@@ -20,10 +20,10 @@
 * solver and step as blocks/slice/tb_write_decided.spice
 .include @REPO@/blocks/detector/strobe.spice
 .param vcc=3.3 vdec=3.0
-.param t0=100n tw=1.5n tr=100p tcyc=10n
-Vvcc vcc 0 pwl(0 {vdec} 40n {vdec} 70n {vcc})
+.param t0=45n tw=1.5n tr=100p tcyc=10n
+Vvcc vcc 0 pwl(0 {vdec} 28n {vdec} 38n {vcc})
 Vvss vss 0 0
-Vcon vcon 0 pwl(0 {vdec} 5n {vdec} {5n+tvr} 0 {5n+tvr+tstrobe} 0 {5n+2*tvr+tstrobe} {vdec} 40n {vdec} 70n {vcc})
+Vcon vcon 0 pwl(0 {vdec} 5n {vdec} {5n+tvr} 0 {5n+tvr+tstrobe} 0 {5n+2*tvr+tstrobe} {vdec} 28n {vdec} 38n {vcc})
 @TRIM@
 Vpcb pcb 0 pulse(0 {vcc} {t0-0.3n} {tr} {tr} {tw+0.5n} 10u)
 Vwl  wl  0 pulse(0 {vcc} {t0} {tr} {tr} {tw} 10u)
@@ -48,7 +48,7 @@ foreach vcc @VCCS@
       alterparam vdec=4.2
     end
     reset
-    tran 2p 110.5n 0 0.1n
+    tran 2p 55.5n 0 0.1n
     let vh = $vcc/2
     let qd = v(xs.xcol.xcell0.q) - v(xs.xcol.xcell0.qb)
     let tdet = v(pt0)[0] - 1n
