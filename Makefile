@@ -3,18 +3,19 @@ SHELL := /bin/bash
 PY_BASE ?= $(shell command -v python3.11 || command -v python3)
 VENV    := .venv
 PY      := $(VENV)/bin/python
-BLOCKS  := bitcell precharge colmux write_driver detector column slice sense array8
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NUDREL  := $(PY) -m nudrel.cli
 
-.PHONY: help venv references netlist devices params model-doc hand-analysis sim sim-short check \
+.PHONY: help venv references schematics explore-detector explore-writepath explore-postlayout netlist devices params model-doc hand-analysis sim sim-short check \
         datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch \
         sim-pex check-pex faults pattern waves compare params-pex conventional release not-yet-met
 
 help:
 	@echo "make signoff    -- the main job: everything that exists, held against spec/spec.csv"
 	@echo "make test       -- the test suite (what CI runs)"
+	@echo "make schematics -- every .sch/.sym and README sizes table from blocks/design.toml"
 	@echo "make netlist    -- xschem netlists of every block into build/netlist/"
+	@echo "make -C blocks/<block> sim summary -- one block's benches and its results summary"
 	@echo "make devices    -- characterise the g5v0d10v5 devices at 15 corner/temp points"
 	@echo "make params     -- derive the behavioural model's parameters (build/model/params.json)"
 	@echo "make sim        -- every bench over 45 PVT points and Monte Carlo"
@@ -52,6 +53,18 @@ references:
 
 netlist: venv pdk
 	$(NUDREL) netlist
+
+# every .sch/.sym and each block README's sizes table from blocks/design.toml
+schematics: venv
+	$(NUDREL) schematics
+
+# design-space explorations (explore/); their tables are quoted in docs/ha_*.md
+explore-detector: venv netlist
+	$(PY) -m explore.detector
+explore-writepath: venv pdk
+	$(PY) -m explore.writepath
+explore-postlayout: venv pdk
+	$(PY) -m explore.postlayout
 
 devices: venv pdk
 	$(NUDREL) sim --bench device

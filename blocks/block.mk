@@ -1,13 +1,28 @@
-# Shared physical sign-off rules for one block; a block's Makefile sets nothing and includes this.
-#   make -C blocks/<block> gds drc lvs pex pex-rc png bbox signoff
-# Each step prints one verdict line and exits non-zero on any error (nudrel/physical.py).
+# Rules for one block; a block's Makefile sets nothing and includes this.
+#   make -C blocks/<block> sim sim-short summary      benches of this folder through the one runner
+#   make -C blocks/<block> gds drc lvs pex pex-rc png bbox signoff   physical steps (layout.tcl)
+# Each step builds what it needs (the venv, the netlists) and exits non-zero on any error
+# (nudrel/cli.py, nudrel/physical/layout.py).
 BLOCK  ?= $(notdir $(patsubst %/,%,$(CURDIR)))
 ROOT   := $(abspath $(CURDIR)/../..)
 PY     ?= $(ROOT)/.venv/bin/python
 PHYS    = cd $(ROOT) && $(PY) -m nudrel.physical
+NUDREL  = cd $(ROOT) && $(PY) -m nudrel.cli
 
-.PHONY: gds drc lvs pex pex-rc png bbox signoff
-gds:
+.PHONY: prereq sim sim-short summary gds drc lvs pex pex-rc png bbox signoff
+prereq:
+	$(MAKE) -C $(ROOT) --no-print-directory venv pdk netlist
+# every bench deck in this folder over its full points (corners and Monte Carlo), then the summary
+sim: prereq
+	$(NUDREL) sim --full --block $(BLOCK)
+	$(NUDREL) summary $(BLOCK)
+sim-short: prereq
+	$(NUDREL) sim --short --block $(BLOCK)
+	$(NUDREL) summary --short $(BLOCK)
+# min/typ/max and where, from the results table, into this README's results section
+summary: prereq
+	$(NUDREL) summary $(BLOCK)
+gds: prereq
 	$(PHYS) gds $(BLOCK)
 drc: gds
 	$(PHYS) drc $(BLOCK)
@@ -21,6 +36,6 @@ png: gds
 	$(PHYS) png $(BLOCK)
 bbox: gds
 	$(PHYS) bbox $(BLOCK)
-# everything in one go (gds once)
-signoff:
+# every physical step in one go (gds once)
+signoff: prereq
 	$(PHYS) all $(BLOCK)

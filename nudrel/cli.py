@@ -5,17 +5,21 @@ import subprocess
 import sys
 import time
 
-from . import (benches, check, compare, datasheet, derived, netlist, params, results, runner, spec,
-               worked_example)
-from .tools import BUILD, REPO, SetupError, jobs
+from .sim import benches, runner
+from .verify import check, compare, derived
+from .report import datasheet
+from .netlist import xschem
+from .model import params, worked_example
+from .core import results, spec
+from .core.tools import BUILD, REPO, SetupError, jobs
 
 
 def cmd_netlist(a):
-    have = netlist.present()
-    missing = [b for b in netlist.BLOCKS if b not in have]
+    have = xschem.present()
+    missing = [b for b in xschem.BLOCKS if b not in have]
     for b in have:
         for lvs in (False, True):
-            out = netlist.netlist(b, lvs=lvs)
+            out = xschem.netlist(b, lvs=lvs)
         print(f"netlist {b:<13} -> {out.relative_to(REPO)} (+ build/netlist/)")
     for b in missing:
         print(f"netlist {b:<13} NOT DRAWN YET (blocks/{b}/{b}.sch missing)")
@@ -24,7 +28,16 @@ def cmd_netlist(a):
 
 def cmd_sim(a):
     chosen = [benches.get(n) for n in a.bench] if a.bench else benches.BENCHES
-    if not a.bench:
+    if getattr(a, "block", None):   # make -C blocks/<block> sim: the benches in that folder
+        chosen = benches.of_block(a.block)
+        if not chosen:
+            print(f"sim: no bench deck in blocks/{a.block}/", file=sys.stderr)
+            return 1
+        # a deck wired with its die's trim code needs the trim bench's table first
+        if any("@TRIM@" in b.path.read_text() for b in chosen) and \
+                not any(b.name == "trim" for b in chosen):
+            chosen = [benches.get("trim")] + chosen
+    elif not a.bench:
         for b in chosen:
             if b.on_demand:
                 print(f"sim {b.name}: not part of a full/short run (run by 'make compare')")
@@ -66,6 +79,24 @@ def cmd_sim(a):
     return 1 if failed else 0
 
 
+def cmd_summary(a):
+    """cicsim-style summary of one block's benches, written into its README's results section."""
+    from .report import block_summary
+    text, readme = block_summary.write(a.block, results_dir(a.short))
+    print(text)
+    print(f"summary: wrote the results section of {readme.relative_to(REPO)}")
+    return 0
+
+
+def cmd_schematics(a):
+    """Every block's .sch/.sym and README sizes table, from blocks/design.toml."""
+    from .netlist import schematics
+    schematics.build()
+    print("schematics: wrote blocks/<block>/<block>.sch/.sym and each README's sizes table "
+          "from blocks/design.toml")
+    return 0
+
+
 def cmd_bench(a):
     """Time the full PVT run of every bench: wall time, processes, simulation/model-load ratio."""
     t0 = time.time()
@@ -98,7 +129,7 @@ def cmd_check(a):
     df = results.read_all(files=ok)
     results.write(derived.compute(df[df["bench"] != "derived"], a.view), name, folder,
                   {"bench": "derived", "view": a.view, "inputs": results.file_inputs(ok)})
-    from . import structure  # the driver's two halves, read from the view's netlist
+    from .netlist import structure  # the driver's two halves, read from the view's netlist
     drv = (BUILD / "netlist_lvs" / "write_driver.spice" if a.view == "schematic"
            else BUILD / "pex" / "write_driver_pex.spice")
     results.write(structure.frame(drv, a.view), f"{a.view}_structure", folder,
@@ -134,7 +165,7 @@ def cmd_release(a):
 
 def cmd_pex(a):
     """The extracted view of every bench DUT (build/pex/<dut>_pex.spice) for sim --view pex."""
-    from . import pex_view
+    from .sim import pex_view
     t0 = time.time()
     mode = "rc" if a.rc else "c"
     res = pex_view.build_all(mode, tops=a.block or None)
@@ -150,7 +181,7 @@ def cmd_params_pex(a):
 
 def cmd_compare(a):
     """The behavioural model against the extracted slice over the supply sweep."""
-    from . import pex_view
+    from .sim import pex_view
     folder = results_dir(a.short)
     t0 = time.time()
     for r in pex_view.build_all("c", tops=["column", "slice"], quiet=True):
@@ -190,7 +221,7 @@ def cmd_datasheet(a):
 
 
 def cmd_waves(a):
-    from . import waves
+    from .report import waves
     path, tw = waves.main()
     print(f"waves: wrote {path.relative_to(REPO)} (ss/70 C: full 3.0 V {tw['full']*1e12:.0f} ps, "
           f"half 3.6 V {tw['half']*1e12:.0f} ps)")
@@ -198,9 +229,10 @@ def cmd_waves(a):
 
 
 def cmd_hand(a):
-    from . import hand, physical
-    physical.gds("bitcell")
-    width = physical.bbox("bitcell")["width"]
+    from .report import hand
+    from .physical import layout
+    layout.gds("bitcell")
+    width = layout.bbox("bitcell")["width"]
     hand.OUT.write_text(hand.markdown(bitcell_width_um=width))
     print(f"hand-analysis: wrote {hand.OUT.relative_to(REPO)}")
     return 0
@@ -221,7 +253,7 @@ def cmd_model_doc(a):
 
 def cmd_conventional(a):
     """Conventional drivers of several sizes against the split driver (energy vs worst speed)."""
-    from . import conventional
+    from .verify import conventional
     df = conventional.run()
     print(conventional.table(df).to_string(index=False, float_format=lambda x: f"{x:.3g}"))
     print(f"conventional: wrote {conventional.NAME}.csv (build/results)")
@@ -229,23 +261,23 @@ def cmd_conventional(a):
 
 
 def cmd_vtiming(a):
-    from . import vtiming
-    out, tf, th = vtiming.write()
+    from .model import verilog_timing
+    out, tf, th = verilog_timing.write()
     print(f"vtiming: full {tf*1e12:.0f} ps @ 3.0 V, half {th*1e12:.0f} ps @ 3.6 V -> {out}")
     return 0
 
 
 def cmd_signoff(a):
     """Every step of the sign-off in order; each failure is named, none is skipped."""
-    from . import physical
+    from .physical import layout
     laid = [p.parent.name for p in sorted((REPO / "blocks").glob("*/layout.tcl"))]
     sch = argparse.Namespace(bench=None, short=False, view="schematic")
     steps = [
         ("netlist", lambda: cmd_netlist(a)),
-        ("gds", lambda: physical.main(["gds"] + laid)),
-        ("drc", lambda: physical.main(["drc"] + laid)),
-        ("lvs", lambda: physical.main(["lvs"] + laid)),
-        ("pitch", lambda: physical.main(["pitch"])),
+        ("gds", lambda: layout.main(["gds"] + laid)),
+        ("drc", lambda: layout.main(["drc"] + laid)),
+        ("lvs", lambda: layout.main(["lvs"] + laid)),
+        ("pitch", lambda: layout.main(["pitch"])),
         ("sim", lambda: cmd_sim(sch)),
         ("conventional", lambda: cmd_conventional(a)),
         ("params", lambda: cmd_params(a)),
@@ -275,7 +307,7 @@ def cmd_signoff(a):
     for n, rc, dt in done:
         print(f"  {n:<10} {'ok' if rc == 0 else 'FAILED':<7} {dt:6.0f} s")
     print(f"  laid out: {', '.join(laid)}")
-    missing = [b for b in netlist.BLOCKS if b not in laid]
+    missing = [b for b in xschem.BLOCKS if b not in laid]
     if missing:
         print(f"  not laid out yet: {', '.join(missing)} (their extracted view uses the schematic)")
     print("signoff: " + ("PASS" if status == 0 else "NOT SIGNED OFF"))
@@ -284,26 +316,28 @@ def cmd_signoff(a):
 
 def cmd_faults(a):
     """Planted faults (build/faults/<name>/): each must be caught by the check named for it."""
-    from . import faults
+    from .verify import faults
     names = a.name or ([f.name for f in faults.FAULTS if f.fast] if a.fast else None)
     return faults.main(names, workers=a.workers)
 
 
 def cmd_pattern(a):
     """Write/read patterns on the 8x8 array (transistor level) against the behavioural Verilog."""
-    from . import pattern
+    from .verify import pattern
     stuck = tuple(int(x) for x in a.stuck.split(",")) if a.stuck else None
-    return pattern.main(short=a.short, stuck=stuck)
+    from .report import pattern_map
+    return pattern.main(short=a.short, stuck=stuck, plot=pattern_map.plot_map)
 
 
 def _pattern_errors():
-    from . import pattern
-    return (pattern.PatternError,)
+    from .verify import pattern_deck
+    return (pattern_deck.PatternError,)
 
 
 def _pex_errors():
-    from . import pex_view, physical
-    return (pex_view.PexViewError, physical.PhysicalError)
+    from .sim import pex_view
+    from .physical import layout
+    return (pex_view.PexViewError, layout.PhysicalError)
 
 
 def main(argv=None):
@@ -316,7 +350,14 @@ def main(argv=None):
     g.add_argument("--short", action="store_true")
     g.add_argument("--full", dest="short", action="store_false")
     s.add_argument("--view", default="schematic", choices=["schematic", "pex"])
+    s.add_argument("--block", help="only the benches in blocks/BLOCK/ (make -C blocks/BLOCK sim)")
     s.set_defaults(fn=cmd_sim)
+    sm = sub.add_parser("summary", help="a block's results: min/typ/max and where, into its README")
+    sm.add_argument("block")
+    sm.add_argument("--short", action="store_true", help="the short form's results")
+    sm.set_defaults(fn=cmd_summary)
+    sub.add_parser("schematics", help="write every .sch/.sym and README sizes table from "
+                   "blocks/design.toml").set_defaults(fn=cmd_schematics)
     p = sub.add_parser("pex", help="extracted view of every bench DUT (laid-out blocks extracted)")
     p.add_argument("--rc", action="store_true", help="R+C extraction instead of C-only")
     p.add_argument("--block", action="append", help="only this DUT (repeatable)")
@@ -356,7 +397,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         return a.fn(a)
-    except (SetupError, runner.SimulationError, compare.CompareError, netlist.NetlistError, spec.SpecError, params.StaleParams,
+    except (SetupError, runner.SimulationError, compare.CompareError, xschem.NetlistError, spec.SpecError, params.StaleParams,
             FileNotFoundError, KeyError, *_pex_errors(), *_pattern_errors()) as e:
         print(f"nudrel {a.cmd}: ERROR: {e}", file=sys.stderr)
         return 1

@@ -1,9 +1,11 @@
 """Shared fixtures: a model whose parameters are derived from a real device run."""
 import pytest
 
-from nudrel import netlist, params, runner
-from nudrel.model import Model
-from nudrel.tools import BUILD, REPO
+from nudrel.netlist import xschem
+from nudrel.model import params
+from nudrel.sim import runner
+from nudrel.model.write_path import Model
+from nudrel.core.tools import BUILD, REPO
 
 
 @pytest.fixture(scope="session")
@@ -13,7 +15,7 @@ def derived_params(tmp_path_factory):
     pts = [(c, t, v) for c, t in (("tt", 27.0), ("ss", 70.0), ("ff", 0.0)) for v in runner.VCCS]
     runner.run_bench("device", REPO / "blocks/devices/tb_device.spice", pts, view="test",
                      quiet=True, name="test_device")
-    net = netlist.netlist("slice", lvs=True, outdir=tmp / "netlist")
+    net = xschem.netlist("slice", lvs=True, outdir=tmp / "netlist")
     return params.derive(device_csv=BUILD / "results" / "test_device.csv", netlist=net,
                          out=tmp / "params.json")
 

@@ -1,6 +1,8 @@
 import pytest
 
-from nudrel import check, results, spec
+from nudrel.verify import check
+from nudrel.core import results
+from nudrel.core import spec
 
 HEAD = ",".join(spec.COLUMNS)
 

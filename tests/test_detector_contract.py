@@ -6,7 +6,7 @@ vcon HIGH it idles (< 1 uA).  This test does not use the project's netlister, ru
 bench deck: it netlists blocks/detector/detector.sch with xschem into a temporary
 folder, writes its own minimal ngspice deck, sweeps vcc with vcon held low and takes the
 trip where v(detout) crosses vcc/2 (linear interpolation of the DC sweep).  The
-project's figure (blocks/detector/tb_trip.spice through nudrel.runner) must agree within
+project's figure (blocks/detector/tb_trip.spice through nudrel.sim.runner) must agree within
 20 mV at tt/27, ss/70 and ff/0 at one trim code; the idle current with vcon high at 3.6 V
 must be < 1 uA.
 """
@@ -102,8 +102,10 @@ def _own_point(tmp: Path, net: Path, corner: str, temp: float):
 
 
 def _project_trips(folder: Path):
-    from nudrel import netlist, results, runner
-    netlist.netlist("detector")
+    from nudrel.netlist import xschem
+    from nudrel.core import results
+    from nudrel.sim import runner
+    xschem.netlist("detector")
     # the project's bench takes each corner's trim code from the trim table of its results
     # folder: a table of the one code both decks use (kept out of build/results)
     folder.mkdir(parents=True, exist_ok=True)

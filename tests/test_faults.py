@@ -1,12 +1,13 @@
-"""Planted faults (nudrel.faults): the fast subset must each be caught, the unfaulted design
+"""Planted faults (nudrel.verify.faults): the fast subset must each be caught, the unfaulted design
 must pass the same checks, and a weakened check (LVS verdict from netgen's exit code) must
 let a fault through, so the harness can fail."""
 import subprocess
 
 import pytest
 
-from nudrel import faults, physical
-from nudrel.tools import tool
+from nudrel.verify import faults
+from nudrel.physical import layout
+from nudrel.core.tools import tool
 
 FAST = [f.name for f in faults.FAULTS if f.fast]
 
@@ -42,9 +43,9 @@ def test_clean_detector_passes_every_check(tmp_path):
 
 def _lvs_exit_code_only(block, out):
     """A weakened LVS: netgen's exit status decides (it is 0 on every outcome)."""
-    physical.lvs(block, out=out)          # extraction + schematic netlist; verdict ignored
+    layout.lvs(block, out=out)          # extraction + schematic netlist; verdict ignored
     d = out / "lvs"
-    setup = physical._tech("netgen", "sky130A_setup.tcl")
+    setup = layout._tech("netgen", "sky130A_setup.tcl")
     p = subprocess.run([tool("netgen"), "-batch", "lvs", f"{d / (block + '_lay.spice')} {block}",
                         f"{out / 'netlist_lvs' / (block + '.spice')} {block}", str(setup),
                         "rc_only.out"], cwd=d, capture_output=True, text=True, timeout=300)

@@ -1,8 +1,8 @@
 """Every laid-out block: GDS from its script, zero DRC on both decks, LVS unique match with sizes."""
 import pytest
 
-from nudrel import physical
-from nudrel.tools import REPO
+from nudrel.physical import layout
+from nudrel.core.tools import REPO
 
 LAID_OUT = sorted(p.parent.name for p in (REPO / "blocks").glob("*/layout.tcl"))
 
@@ -13,16 +13,16 @@ def test_the_blocks_the_issue_names_are_laid_out():
 
 @pytest.mark.parametrize("block", LAID_OUT)
 def test_drc_and_lvs_clean(block):
-    physical.gds(block)
-    d = physical.drc(block)
+    layout.gds(block)
+    d = layout.drc(block)
     assert d["pass"], d["verdict"]
     assert d["klayout"] == 0 and d["magic"] == 0
-    lv = physical.lvs(block)
+    lv = layout.lvs(block)
     assert lv["pass"], lv["verdict"]
 
 
 def test_pitch_row_from_gds():
     for b in ("bitcell", "write_driver", "detector"):
-        physical.gds(b)
-    widths, ratio = physical.pitch(out=REPO / "build" / "test_pitch")
+        layout.gds(b)
+    widths, ratio = layout.pitch(out=REPO / "build" / "test_pitch")
     assert ratio <= 1.0, widths

@@ -13,8 +13,10 @@ import shutil
 
 import pytest
 
-from nudrel import benches, runner, yield_report
-from nudrel.tools import BUILD, REPO
+from nudrel.sim import benches
+from nudrel.sim import runner
+from nudrel.report import mc_yield
+from nudrel.core.tools import BUILD, REPO
 
 ARRAY_DECK = """* array test: instances 1 and 2 are dividers reading 1/2 and 2/3 of vcc; instance 0 writes 0
 * figures: ratio
@@ -65,23 +67,23 @@ def test_plain_deck_keeps_three_tokens():
 # --------------------------------------------------------------------------- yield math
 def test_clopper_pearson_hand_cases():
     # x = n: lower = (alpha/2)^(1/n); x = 0: upper = 1 - (alpha/2)^(1/n)
-    lo, hi = yield_report.clopper_pearson(10, 10)
+    lo, hi = mc_yield.clopper_pearson(10, 10)
     assert hi == 1.0 and lo == pytest.approx(0.025 ** 0.1, abs=1e-9)
-    lo, hi = yield_report.clopper_pearson(0, 10)
+    lo, hi = mc_yield.clopper_pearson(0, 10)
     assert lo == 0.0 and hi == pytest.approx(1 - 0.025 ** 0.1, abs=1e-9)
     # 5 of 10: the textbook exact interval 0.1871-0.8129
-    lo, hi = yield_report.clopper_pearson(5, 10)
+    lo, hi = mc_yield.clopper_pearson(5, 10)
     assert lo == pytest.approx(0.18709, abs=1e-4) and hi == pytest.approx(0.81291, abs=1e-4)
     # 1 of 1: lower bound 0.025
-    assert yield_report.clopper_pearson(1, 1)[0] == pytest.approx(0.025, abs=1e-9)
+    assert mc_yield.clopper_pearson(1, 1)[0] == pytest.approx(0.025, abs=1e-9)
 
 
 def test_zero_failures_bound_is_rule_of_three():
-    p = yield_report.zero_fail_upper(200)
+    p = mc_yield.zero_fail_upper(200)
     assert p == pytest.approx(1 - 0.05 ** (1 / 200)) and p == pytest.approx(3 / 200, rel=0.01)
-    y = yield_report.yield_line(0, 200)
-    assert y["yield"] == 1.0 and y["p_fail_max"] == p and "0 failures" in yield_report.describe(y)
-    y = yield_report.yield_line(2, 200)
+    y = mc_yield.yield_line(0, 200)
+    assert y["yield"] == 1.0 and y["p_fail_max"] == p and "0 failures" in mc_yield.describe(y)
+    y = mc_yield.yield_line(2, 200)
     assert y["p_fail_max"] is None and y["ci"][0] < 0.99 < y["ci"][1]
 
 

@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from nudrel import worked_example
-from nudrel.model import Model, write_current
+from nudrel.model import worked_example
+from nudrel.model.write_path import Model, write_current
 
 
 def test_worked_example_reproduces_6_4_mA():
@@ -60,7 +60,7 @@ def test_energy_is_at_least_cv2(model: Model):
 
 def test_stale_parameters_are_detected(derived_params, tmp_path):
     import json
-    from nudrel import params
+    from nudrel.model import params
     p = json.loads(derived_params.read_text())
     # point the record at a copy of one input, then change the copy: loading must fail
     src = next(iter(p["derived_from"]))

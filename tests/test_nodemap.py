@@ -2,8 +2,10 @@
 of extracted devices: each one shown to catch what it exists for."""
 import pytest
 
-from nudrel import nodemap, physical, spice
-from nudrel.tools import REPO
+from nudrel.netlist import nodemap
+from nudrel.physical import layout
+from nudrel.netlist import spice
+from nudrel.core.tools import REPO
 
 MAP = [("xcol.xcell0.q", "pair_on_0/row_on_0/bitcell_0.q", 1),
        ("xcol.xrows0.q", "pair_*/row_off_*/bitcell_0.q", 3)]
@@ -41,8 +43,8 @@ def test_count_mismatch_and_unknown_node_refused():
 
 def test_slice_map_matches_its_extraction(tmp_path):
     """The committed map against the real flat extraction: 1 accessed + 127 cells per column."""
-    g = physical.gds("slice", out=tmp_path)
-    r = physical.pex("slice", "c", out=tmp_path)
+    g = layout.gds("slice", out=tmp_path)
+    r = layout.pex("slice", "c", out=tmp_path)
     rows = nodemap.read_map(REPO / "blocks" / "slice" / "layout_nodes.map")
     table = nodemap.resolve(rows, nodemap.node_names(r["path"].read_text()))
     assert sum(len(v) for k, v in table.items() if k.endswith(".q")) == 256
@@ -52,8 +54,8 @@ def test_slice_map_matches_its_extraction(tmp_path):
 def test_extracted_devices_carry_m(tmp_path):
     """Without m=1 on each extracted device, ngspice applies an instance's m=127 to the
     wiring C but not to the devices (tb_cbl read 107 instead of 155 fF)."""
-    physical.gds("bitcell", out=tmp_path)
-    text = physical.pex("bitcell", "c", out=tmp_path)["path"].read_text()
+    layout.gds("bitcell", out=tmp_path)
+    text = layout.pex("bitcell", "c", out=tmp_path)["path"].read_text()
     devs = [l for l in text.splitlines() if l.startswith("X")]
     assert devs and all(l.rstrip().endswith("m=1") for l in devs)
 

@@ -1,4 +1,4 @@
-"""Pattern test of the 8x8 array (nudrel/pattern.py), short form: checkerboard at
+"""Pattern test of the 8x8 array (nudrel/verify/pattern*.py), short form: checkerboard at
 tt/27 C 3.6 V (half drive).  The transistor-level reads must all be right and agree with
 the behavioural Verilog read by read; a stuck-at-0 cell planted in a scratch netlist and a
 deliberately wrong expected value must each make the check FAIL at that cell."""
@@ -7,8 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from nudrel import pattern
-from nudrel.tools import BUILD
+from nudrel.verify import pattern, pattern_deck, pattern_verilog
+from nudrel.core.tools import BUILD
 
 
 
@@ -16,16 +16,16 @@ def test_inputs_present():  # a missing tool or netlist fails, never skips
     assert shutil.which("ngspice"), "ngspice not on PATH"
     assert (BUILD / "netlist" / "array8.spice").is_file(), "run make netlist"
 
-POINT = pattern.SHORT_POINTS[0]
+POINT = pattern_deck.SHORT_POINTS[0]
 STUCK = (4, 3)          # row 4, column 3: checkerboard writes 1 there, the cell is stuck at 0
 
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory, derived_params):
     tmp = tmp_path_factory.mktemp("pattern")
-    ops = pattern.operations(pattern.SEQUENCES["short"])
-    inc, _, _, tm = pattern.timing(tmp / "verilog", derived_params)
-    stuck = pattern.stuck_netlists(tmp / "stuck", STUCK[1], STUCK[0])
+    ops = pattern_deck.operations(pattern_deck.SEQUENCES["short"])
+    inc, _, _, tm = pattern_verilog.timing(tmp / "verilog", derived_params)
+    stuck = pattern_deck.stuck_netlists(tmp / "stuck", STUCK[1], STUCK[0])
     for wd in ("good", "stuck"):   # each run's detector trimmed as its die would be
         pattern.trim_codes([POINT], tmp / wd)
     with ThreadPoolExecutor(2) as pool:
@@ -38,8 +38,8 @@ def test_short_pattern_passes_and_verilog_agrees(runs):
     ops, tm, inc, tmp, good, _ = runs
     assert not good.full                                   # 3.6 V: half drive
     assert len(good.expected) == 64 and good.errors() == [] and good.state_err == []
-    vfull, vreads = pattern.run_verilog(ops, [3600], tm, inc, tmp / "verilog")
-    bad, lines = pattern.agreement(ops, [good], vfull, vreads)
+    vfull, vreads = pattern_verilog.run_verilog(ops, [3600], tm, inc, tmp / "verilog")
+    bad, lines = pattern_verilog.agreement(ops, [good], vfull, vreads)
     assert bad == 0, "\n".join(lines)
 
 

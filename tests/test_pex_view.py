@@ -5,8 +5,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from nudrel import benches, pex_view, runner
-from nudrel.tools import BUILD, REPO
+from nudrel.sim import benches
+from nudrel.sim import pex_view
+from nudrel.sim import runner
+from nudrel.core.tools import BUILD, REPO
 
 
 @pytest.fixture(scope="module")

@@ -8,8 +8,11 @@ import shutil
 import pandas as pd
 import pytest
 
-from nudrel import check, results, runner, spec
-from nudrel.tools import REPO
+from nudrel.verify import check
+from nudrel.core import results
+from nudrel.sim import runner
+from nudrel.core import spec
+from nudrel.core.tools import REPO
 
 CASES = REPO / "tests" / "cases"
 PTS = [("tt", 27.0, 1.0), ("tt", 27.0, 2.0)]
@@ -101,7 +104,7 @@ def test_point_list_held_against_benches_py(tmp_path):
            "points": [["ss", 70.0, 3.0], ["ss", 70.0, 3.6]], "mc_runs": 0, "mc_seed": 1}
     why = check.bench_list_problem(rec, short=True)
     assert "run over 2 point(s), benches.py lists 4" in why and "tt 27C 3.3V" in why
-    from nudrel import benches
+    from nudrel.sim import benches
     rec["points"] = [list(p) for p in benches.get("detector_current").points(True)]
     assert check.bench_list_problem(rec, short=True) is None
     mc = benches.get("detector_mc")

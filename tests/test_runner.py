@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from nudrel import runner
-from nudrel.tools import REPO
+from nudrel.sim import runner
+from nudrel.core.tools import REPO
 
 CASES = REPO / "tests" / "cases"
 

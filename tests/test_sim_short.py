@@ -2,8 +2,8 @@
 import subprocess
 import sys
 
-from nudrel import physical
-from nudrel.tools import BUILD, REPO
+from nudrel.physical import layout
+from nudrel.core.tools import BUILD, REPO
 
 SHORT = BUILD / "results_short"
 
@@ -22,8 +22,8 @@ def test_short_form_meets_every_spec_row():
     rc, out = cli("sim", "--short")
     assert rc == 0, out
     for block in ("bitcell", "write_driver", "detector"):
-        physical.gds(block)
-    physical.pitch(out=SHORT)
+        layout.gds(block)
+    layout.pitch(out=SHORT)
     rc, out = cli("check", "--short")
     print(out)
     assert rc == 0, "spec rows fail in the short form:\n" + out
@@ -48,7 +48,8 @@ def test_short_compare_passes_and_a_stale_extraction_fails_it():
     print(out)
     assert rc == 0, out
     assert "t_slice_half" in out and "e_slice_full" in out and "PASS" in out
-    from nudrel import compare, params
+    from nudrel.verify import compare
+    from nudrel.model import params
     view = BUILD / "pex" / "slice_pex.spice"
     keep = view.read_bytes()
     try:

@@ -9,8 +9,10 @@ import sys
 
 import pytest
 
-from nudrel import check, results, spec
-from nudrel.tools import REPO
+from nudrel.verify import check
+from nudrel.core import results
+from nudrel.core import spec
+from nudrel.core.tools import REPO
 
 
 def test_project_spec_matches_its_record():

@@ -1,7 +1,7 @@
 """SPICE numbers: every scale suffix, with or without trailing unit letters (issue 11)."""
 import pytest
 
-from nudrel import spice
+from nudrel.netlist import spice
 
 
 @pytest.mark.parametrize("tok,want", [

@@ -3,7 +3,11 @@
 import math
 import re
 
-from nudrel import benches, faults, hand, runner, spec
+from nudrel.sim import benches
+from nudrel.verify import faults
+from nudrel.report import hand
+from nudrel.sim import runner
+from nudrel.core import spec
 
 
 IDS = hand.STAB_ROWS

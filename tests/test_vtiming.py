@@ -6,33 +6,33 @@ import subprocess
 
 import pytest
 
-from nudrel import vtiming
-from nudrel.model import Model
-from nudrel import params
-from nudrel.tools import REPO
+from nudrel.model import verilog_timing
+from nudrel.model.write_path import Model
+from nudrel.model import params
+from nudrel.core.tools import REPO
 
 
 def test_timing_vh_equals_the_model(derived_params, tmp_path):
-    vh, tf, th = vtiming.write(tmp_path / "timing.vh", derived_params)
-    got = vtiming.read(vh)
+    vh, tf, th = verilog_timing.write(tmp_path / "timing.vh", derived_params)
+    got = verilog_timing.read(vh)
     m = Model(params.load(derived_params))
-    p = vtiming.POINT
+    p = verilog_timing.POINT
     assert got["T_WRITE_FULL_PS"] == pytest.approx(
         m.write_delay(p["lo"], "full", p["corner"], p["temp"]) * 1e12, abs=0.05)
     assert got["T_WRITE_HALF_PS"] == pytest.approx(
         m.write_delay(p["hi"], "half", p["corner"], p["temp"]) * 1e12, abs=0.05)
     assert got["T_PRECHARGE_PS"] == pytest.approx(m.d["t_precharge"] * 1e12, abs=0.05)
-    assert vtiming.verify(vh, derived_params) == []
+    assert verilog_timing.verify(vh, derived_params) == []
     # a Verilog timing 3x slower than the model at half drive is named
     text = vh.read_text().replace(f"T_WRITE_HALF_PS {got['T_WRITE_HALF_PS']:.1f}",
                                   f"T_WRITE_HALF_PS {3 * got['T_WRITE_HALF_PS']:.1f}")
     vh.write_text(text)
-    why = vtiming.verify(vh, derived_params)
+    why = verilog_timing.verify(vh, derived_params)
     assert len(why) == 1 and why[0].startswith("T_WRITE_HALF_PS")
 
 
 def test_testbench_edges_at_the_model_timing(derived_params, tmp_path):
-    vtiming.write(tmp_path / "timing.vh", derived_params)
+    verilog_timing.write(tmp_path / "timing.vh", derived_params)
     env = dict(os.environ, VVP_OUT=str(tmp_path / "tb.vvp"))
     p = subprocess.run(["sh", str(REPO / "verilog" / "run.sh"), str(tmp_path)], cwd=REPO,
                        env=env, capture_output=True, text=True, timeout=120)

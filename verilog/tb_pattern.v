@@ -1,5 +1,5 @@
 // Pattern testbench for nudrel_array8: runs the operation list written by
-// nudrel/pattern.py (the same sequence the transistor-level deck runs) from a
+// nudrel/verify/pattern.py (the same sequence the transistor-level deck runs) from a
 // $readmemh file and prints every read, for comparison with the ngspice reads.
 //   op word [31:30] kind: 1 write, 2 read, 3 set supply (strobe detector), 0 end
 //           [29] col  [28:26] row  [25:22] data (din3..din0)  [15:0] supply mV

@@ -1,2 +1,2 @@
-# bitcell: physical sign-off steps (gds drc lvs pex pex-rc png bbox signoff)
+# bitcell: benches (sim sim-short summary) and physical steps (gds drc lvs pex pex-rc png bbox signoff)
 include ../block.mk

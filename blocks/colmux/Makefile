@@ -1,2 +1,2 @@
-# colmux: physical sign-off steps (gds drc lvs pex pex-rc png bbox signoff)
+# colmux: benches (sim sim-short summary) and physical steps (gds drc lvs pex pex-rc png bbox signoff)
 include ../block.mk

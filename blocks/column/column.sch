@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {write-path column: 2 columns x 128 rows (127 off cells as m=127 + accessed cell)} 0 -60 0 0 0.3 0.3 {}
+T {generated from blocks/design.toml by nudrel/netlist/schematics.py (make schematics): edit sizes there, not here} 0 -20 0 0 0.2 0.2 {}
 C {bitcell/bitcell.sym} 200 -200 0 0 {name=xcell0 }
 N 280 -230 310 -230 {lab=bl0}
 C {devices/lab_pin.sym} 310 -230 0 1 {name=l1 sig_type=std_logic lab=bl0}

@@ -1,2 +1,2 @@
-# detector: physical sign-off steps (gds drc lvs pex pex-rc png bbox signoff)
+# detector: benches (sim sim-short summary) and physical steps (gds drc lvs pex pex-rc png bbox signoff)
 include ../block.mk

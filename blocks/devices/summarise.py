@@ -1,6 +1,6 @@
 """Print the markdown tables of the g5v0d10v5 device figures for docs/ha_devices.md.
 
-Reads build/results/schematic_device*.csv (written by nudrel.runner.run_bench on
+Reads build/results/schematic_device*.csv (written by nudrel.sim.runner.run_bench on
 blocks/devices/tb_device.spice) and prints, to stdout:
   1. supply-independent figures (vtn vtp kpn kpp coxn coxp) at every corner/temp,
   2. supply-dependent figures (idn_sat idp_sat alphan alphap cgn cgp cjn cjp cjn0 cjp0),

@@ -1,2 +1,2 @@
-# precharge: physical sign-off steps (gds drc lvs pex pex-rc png bbox signoff)
+# precharge: benches (sim sim-short summary) and physical steps (gds drc lvs pex pex-rc png bbox signoff)
 include ../block.mk

@@ -1,4 +1,2 @@
-# slice: physical sign-off steps (gds drc lvs pex pex-rc png bbox signoff).
-# layout.tcl regenerates the sub-block layouts (bitcell precharge colmux write_driver detector)
-# into build/mag itself, so `make gds` here never assembles stale cells.
+# slice: benches (sim sim-short summary) and physical steps (gds drc lvs pex pex-rc png bbox signoff)
 include ../block.mk

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {write-path slice: column (2 x 128 rows, precharge, mux, split driver) + detector} 0 -60 0 0 0.3 0.3 {}
+T {generated from blocks/design.toml by nudrel/netlist/schematics.py (make schematics): edit sizes there, not here} 0 -20 0 0 0.2 0.2 {}
 C {column/column.sym} 200 -200 0 0 {name=xcol }
 N 280 -270 310 -270 {lab=vcc}
 C {devices/lab_pin.sym} 310 -270 0 1 {name=l1 sig_type=std_logic lab=vcc}

@@ -1,2 +1,2 @@
-# write_driver: physical sign-off steps (gds drc lvs pex pex-rc png bbox signoff)
+# write_driver: benches (sim sim-short summary) and physical steps (gds drc lvs pex pex-rc png bbox signoff)
 include ../block.mk

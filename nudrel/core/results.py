@@ -1,0 +1,225 @@
+"""The one tidy results table every step reads and writes, and the record of where it came from.
+
+One row per measured figure: bench, view (schematic/pex/hand), corner, temp, vcc,
+run (Monte Carlo index, -1 for none), figure, value.  Figure names equal spec ids
+where the figure is held against a spec row.
+
+Provenance: every <name>.csv has a <name>.prov.json beside it, written in the same call:
+
+    status          "ok", or "failed" (the CSV is then removed: a failed run leaves no data)
+    error           why the last run failed (status failed only)
+    output_sha256   SHA-256 of the CSV as written (a hand-edited table is refused)
+    inputs          {file: SHA-256} of every file the table came from (deck, node maps, ...)
+    netlists        {file: netlist_digest} of the DUT netlists (schematic or extracted view)
+    model           {"sections": {section: {"lib": path, "sha256": of its .lib text}}}, as
+                    the rendered decks load them
+    jobs, figures, instances   the runner's point list: every (corner section, temp, supplies,
+                    run) it ran, so a missing point is found from the record alone
+    bench, view, points, mc_runs, mc_seed   what the runner was asked for (held against
+                    nudrel/sim/benches.py by check)
+
+verify(csv) returns the reasons a table must not be trusted ([] when it may).
+"""
+import hashlib
+import json
+import math
+import re
+from pathlib import Path
+
+import pandas as pd
+
+from .tools import BUILD, REPO
+
+COLUMNS = ["bench", "view", "corner", "temp", "vcc", "run", "figure", "value"]
+RESULTS = BUILD / "results"
+PROV = ".prov.json"
+
+
+def frame(rows) -> pd.DataFrame:
+    df = pd.DataFrame(list(rows), columns=COLUMNS)
+    return df.astype({"temp": float, "vcc": float, "run": int, "value": float})
+
+
+def sha256(path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def rel(path) -> str:
+    p = Path(path).resolve()
+    return str(p.relative_to(REPO)) if p.is_relative_to(REPO) else str(p)
+
+
+def _abs(name) -> Path:
+    p = Path(name)
+    return p if p.is_absolute() else REPO / p
+
+
+def file_inputs(paths) -> dict:
+    return {rel(p): sha256(p) for p in paths}
+
+
+def netlist_digest(path) -> str:
+    """SHA-256 of a SPICE netlist up to the order, names and node order of its parasitic C
+    and R elements, which Magic's extraction writes differently on every run; each
+    .subckt's lines are sorted, so a change of any device, node or value still shows."""
+    lines = []
+    for raw in Path(path).read_text(errors="replace").splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            lines.append(raw.strip())
+    blocks, cur = [], []
+    for line in lines:
+        tok = line.split()
+        if tok[0][0] in "CcRr" and len(tok) >= 4:  # name dropped, its two nodes in order
+            line = " ".join(sorted(tok[1:3]) + tok[3:])
+        cur.append(line)
+        if tok[0].lower() == ".ends":
+            blocks.append("\n".join([cur[0]] + sorted(cur[1:])))
+            cur = []
+    blocks.append("\n".join(sorted(cur)))
+    return hashlib.sha256("\n\n".join(sorted(blocks)).encode()).hexdigest()
+
+
+def lib_section(lib, section) -> str:
+    """The text of one `.lib <section>` ... `.endl` block of a model library."""
+    text = Path(lib).read_text(errors="replace")
+    m = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\b", text, re.M | re.S | re.I)
+    if not m:
+        raise ValueError(f"{lib}: no section .lib {section}")
+    return m.group(1)
+
+
+def section_sha(lib, section) -> str:
+    return hashlib.sha256(lib_section(lib, section).encode()).hexdigest()
+
+
+def prov_path(csv: Path) -> Path:
+    csv = Path(csv)
+    return csv.with_name(csv.name[:-len(".csv")] + PROV if csv.name.endswith(".csv") else csv.name + PROV)
+
+
+def read_prov(csv: Path):
+    p = prov_path(csv)
+    return json.loads(p.read_text()) if p.is_file() else None
+
+
+def write(df: pd.DataFrame, name: str, folder: Path = RESULTS, prov: dict = None) -> Path:
+    """Write <folder>/<name>.csv and its record; prov: what it came from (see above)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.csv"
+    df[COLUMNS].to_csv(path, index=False)
+    rec = dict(prov or {})
+    rec.setdefault("inputs", {})
+    rec.update(status="ok", output_sha256=sha256(path), rows=len(df))
+    rec.pop("error", None)
+    prov_path(path).write_text(json.dumps(rec, indent=1, sort_keys=True))
+    return path
+
+
+def mark_failed(name: str, folder: Path, error: str, prov: dict = None) -> Path:
+    """A run that failed: its old table goes, the record says why (check refuses it by name)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.csv"
+    path.unlink(missing_ok=True)
+    rec = dict(prov or {})
+    rec.update(status="failed", error=str(error)[:2000])
+    prov_path(path).write_text(json.dumps(rec, indent=1, sort_keys=True))
+    return path
+
+
+def tables(folder: Path, prefixes=None):
+    """Every table of a folder (CSV, or a failed run's record without its CSV), sorted."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        return []
+    names = {f.name[:-4] for f in folder.glob("*.csv")}
+    names |= {f.name[:-len(PROV)] for f in folder.glob("*" + PROV)}
+    if prefixes is not None:
+        names = {n for n in names if n.startswith(tuple(prefixes))}
+    return [folder / f"{n}.csv" for n in sorted(names)]
+
+
+def missing_points(df: pd.DataFrame, rec: dict):
+    """['figure at corner temp vcc run', ...] the record's jobs promise and the table lacks.
+    A figure written without a supply (vcc '-') covers every supply of its job."""
+    figs, n_inst = rec.get("figures") or [], int(rec.get("instances") or 1)
+    have = {}
+    for r in df.itertuples():
+        have.setdefault((r.figure, r.corner, float(r.temp), int(r.run)), set()).add(
+            None if math.isnan(r.vcc) else round(float(r.vcc), 6))
+    out = []
+    own = bool(rec.get("own_supplies"))   # the deck picks its supplies ('* supplies: own')
+    for j in rec.get("jobs") or []:
+        runs = ([max(j["run"], 0) * n_inst + k for k in range(n_inst)] if n_inst > 1
+                else [j["run"]])
+        for fig in figs:
+            for run in runs:
+                got = have.get((fig, j["corner"], float(j["temp"]), run), set())
+                if None in got or (own and got):
+                    continue
+                if own:
+                    out.append(f"{fig} at {j['corner']} {j['temp']:g}C"
+                               + (f" run{run}" if run >= 0 else ""))
+                    continue
+                for v in j["vccs"]:
+                    if round(float(v), 6) not in got:
+                        out.append(f"{fig} at {j['corner']} {j['temp']:g}C {v:g}V"
+                                   + (f" run{run}" if run >= 0 else ""))
+    return out
+
+
+def verify(csv: Path):
+    """Why this table must not be held against the spec ([] when nothing is wrong)."""
+    csv = Path(csv)
+    rec = read_prov(csv)
+    if rec is None:
+        return ["no provenance record (" + prov_path(csv).name + "): written before records "
+                "were kept or by hand; rerun the step that makes it"]
+    if rec.get("status") == "failed":
+        return [f"bench {rec.get('bench', '?')} FAILED in its last run: {rec.get('error', '')}"]
+    if not csv.is_file():
+        return ["the record says ok but the table is gone"]
+    why = []
+    if sha256(csv) != rec.get("output_sha256"):
+        why.append("the table was edited after it was written (SHA-256 differs from its record)")
+    for kind, fn in (("inputs", sha256), ("netlists", netlist_digest)):
+        for name, digest in sorted(rec.get(kind, {}).items()):
+            p = _abs(name)
+            if not p.is_file():
+                why.append(f"input {name} is gone")
+            elif fn(p) != digest:
+                why.append(f"input {name} changed since the run")
+    for sec, m in sorted(((rec.get("model") or {}).get("sections") or {}).items()):
+        try:
+            now = section_sha(m["lib"], sec)
+        except (OSError, ValueError) as e:
+            why.append(f"model section {sec}: {e}")
+            continue
+        if now != m["sha256"]:
+            why.append(f"model section {sec} of {m['lib']} changed since the run")
+    if rec.get("jobs") and not why:
+        miss = missing_points(pd.read_csv(csv), rec)
+        if miss:
+            why.append(f"{len(miss)} point(s) of its run missing: " + "; ".join(miss[:4])
+                       + (" ..." if len(miss) > 4 else ""))
+    return why
+
+
+def read_all(folder: Path = RESULTS, files=None) -> pd.DataFrame:
+    """Every table of folder (or just `files`) concatenated."""
+    if files is None:
+        files = sorted(Path(folder).glob("*.csv")) if Path(folder).is_dir() else []
+    files = [f for f in files if Path(f).is_file()]
+    if not files:
+        return frame([])
+    parts = []
+    for f in files:
+        df = pd.read_csv(f)
+        missing = set(COLUMNS) - set(df.columns)
+        if missing:
+            raise ValueError(f"{f}: not a results table (missing columns {sorted(missing)})")
+        parts.append(df[COLUMNS])
+    return pd.concat(parts, ignore_index=True)

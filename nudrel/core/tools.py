@@ -1,0 +1,50 @@
+"""Locate the PDK and the EDA tools; fail with a clear message when missing."""
+import os
+import shutil
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[2]
+BUILD = REPO / "build"
+
+
+class SetupError(RuntimeError):
+    """The machine lacks something the flow needs (PDK, tool)."""
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SetupError("PDK_ROOT is not set: point it at the folder holding sky130A (e.g. /opt/pdk)")
+    p = Path(root)
+    if not (p / pdk_name()).is_dir():
+        raise SetupError(f"PDK_ROOT={root} has no {pdk_name()} folder")
+    return p
+
+
+def pdk_name() -> str:
+    return os.environ.get("PDK", "sky130A")
+
+
+def spice_lib() -> Path:
+    """The combined model library: loads several times faster than libs.tech/ngspice."""
+    lib = pdk_root() / pdk_name() / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not lib.is_file():
+        raise SetupError(f"model library not found: {lib}")
+    return lib
+
+
+def tool(name: str) -> str:
+    path = shutil.which(name)
+    if not path:
+        raise SetupError(f"'{name}' is not on PATH")
+    return path
+
+
+def jobs() -> int:
+    """Parallel ngspice processes: every core, or NUDREL_JOBS when set (a shared machine)."""
+    env = os.environ.get("NUDREL_JOBS", "").strip()
+    if env:
+        if not env.isdigit() or int(env) < 1:
+            raise SetupError(f"NUDREL_JOBS={env!r}: must be a whole number >= 1")
+        return int(env)
+    return max(1, os.cpu_count() or 1)

@@ -1,0 +1,44 @@
+"""xschem netlists of the blocks: simulation view (with ad/as/pd/ps) and LVS view."""
+import subprocess
+from pathlib import Path
+
+from ..core import design
+from ..core.tools import BUILD, REPO, pdk_name, pdk_root, tool
+
+BLOCKS = design.blocks()   # blocks/design.toml, the one block list
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+def netlist(block: str, lvs=False, outdir: Path = None, blocks_dir: Path = REPO / "blocks") -> Path:
+    sch = blocks_dir / block / f"{block}.sch"
+    if not sch.is_file():
+        raise NetlistError(f"{block}: schematic {sch} does not exist")
+    outdir = outdir or (BUILD / ("netlist_lvs" if lvs else "netlist"))
+    outdir.mkdir(parents=True, exist_ok=True)
+    out = outdir / f"{block}.spice"
+    out.unlink(missing_ok=True)
+    rc = pdk_root() / pdk_name() / "libs.tech" / "xschem" / "xschemrc"
+    tcl = f"set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :{blocks_dir}"
+    if lvs:
+        tcl += "; set lvs_netlist 1"
+    p = subprocess.run([tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", tcl,
+                        "-o", str(outdir), "-N", out.name, str(sch)],
+                       capture_output=True, text=True, timeout=120)
+    log = p.stdout + p.stderr
+    if p.returncode != 0 or not out.is_file():
+        raise NetlistError(f"{block}: xschem netlisting failed (rc={p.returncode}): {log[-800:]}")
+    text = out.read_text()
+    if ".subckt" not in text.lower() or "**.subckt" in text.lower():
+        raise NetlistError(f"{block}: netlist has no usable .subckt (top_is_subckt not honoured)")
+    bad = [l for l in log.splitlines() if "not found" in l.lower() or "error" in l.lower()]
+    if bad:
+        raise NetlistError(f"{block}: xschem reported: {'; '.join(bad[:3])}")
+    return out
+
+
+def present():
+    """Blocks whose schematic exists (the rest are reported as missing, never skipped silently)."""
+    return [b for b in BLOCKS if (REPO / "blocks" / b / f"{b}.sch").is_file()]

@@ -1,0 +1,1 @@
+"""Reports: datasheet, hand analysis, Monte Carlo yield, waveforms and plots."""

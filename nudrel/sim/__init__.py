@@ -1,0 +1,1 @@
+"""Simulation: the bench list and its PVT points, the ngspice runner, corner libraries, trim codes, extracted bench views."""

@@ -1,0 +1,356 @@
+"""One runner for every ngspice bench: PVT corners and fixed-seed Monte Carlo.
+
+A bench is an ngspice deck template (blocks/<block>/tb_*.spice) with a header
+
+    * figures: trip_v idle_i        -- figure names the deck writes (spec ids where held)
+    * dut: detector                 -- blocks whose netlists @INCLUDES@ pulls in
+
+and placeholders the runner fills per ngspice process:
+
+    @LIB@ @CORNER@   model library and section (tt, ss, ... or tt_mm, ... for Monte Carlo)
+    @TEMP@           temperature of this process
+    @VCCS@           supplies this process loops over (foreach in .control)
+    @SEED@ @RUN@     Monte Carlo seed (.option seed) and run index
+    @INCLUDES@       .include lines of the DUT netlists (schematic or extracted view)
+    @OUT@            file the deck appends to: one line "figure vcc value" per measurement
+                     (vcc may be '-' for a figure that does not depend on a swept supply)
+
+A Monte Carlo bench may hold N instances of its DUT in one deck (mismatch is drawn per device
+instance, so one process gives N samples for one model load).  It declares
+
+    * instances: 50
+
+and appends a 4th token k (0..N-1, the instance) to each line: "figure vcc value k"; the row's
+run index is then process run x N + k.  Decks without the header keep the 3-token lines.
+
+A deck that sets its own supplies (a supply step, a sweep around a trip) says
+
+    * supplies: own
+
+and its figures are owed once per job and run, at whatever supply it wrote them.
+
+One process per (corner, temp[, run]) so that the 4-6 s model load is paid once for
+all supplies; processes run in parallel on every core.  A missing or unparsable
+figure, or an ngspice error, raises SimulationError naming the deck and the point.
+"""
+import math
+import re
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import corners, trim
+from ..netlist import nodemap
+from ..core import results
+from ..core.tools import BUILD, REPO, jobs, spice_lib, tool
+
+CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+TEMPS = [0.0, 27.0, 70.0]
+VCCS = [3.0, 3.3, 3.6]
+
+# short form for CI: typical plus the two extreme PVT points, and ss/70 C at 3.6 V as well
+# because the half-versus-full rule compares 3.6 V half drive with 3.0 V full drive there
+SHORT = [("tt", 27.0, 3.3), ("ss", 70.0, 3.0), ("ss", 70.0, 3.6), ("ff", 0.0, 3.6)]
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# wall time of every ngspice process run in this Python process: (bench, job, seconds)
+STATS = []
+_SLOTS = None
+_SLOTS_LOCK = threading.Lock()
+
+
+def _slots():
+    global _SLOTS
+    with _SLOTS_LOCK:
+        if _SLOTS is None:
+            _SLOTS = threading.BoundedSemaphore(jobs())
+    return _SLOTS
+
+
+@dataclass
+class Job:
+    bench: str
+    deck: Path
+    corner: str
+    temp: float
+    vccs: list
+    run: int = -1
+    seed: int = 0
+    split: bool = False  # one supply per process (a long deck: spread over the cores)
+    trim: int = -1       # the die's detector trim code (@TRIM@), from the trim bench's table
+
+    @property
+    def name(self):
+        tag = f"{self.corner}_{self.temp:g}C"
+        if self.split:
+            tag += f"_{self.vccs[0]:g}V"
+        return tag + (f"_run{self.run:03d}" if self.run >= 0 else "")
+
+
+def full_points():
+    return [(c, t, v) for c in CORNERS for t in TEMPS for v in VCCS]
+
+
+def header(deck: Path):
+    text = deck.read_text()
+    figs = re.search(r"^\*\s*figures:\s*(.+)$", text, re.M)
+    if not figs:
+        raise SimulationError(f"{deck}: no '* figures:' header line")
+    dut = re.search(r"^\*\s*dut:\s*(.+)$", text, re.M)
+    return figs.group(1).split(), (dut.group(1).split() if dut else [])
+
+
+def own_supplies(deck: Path) -> bool:
+    """A deck with '* supplies: own' sets the supplies it measures at itself (a supply step,
+    a sweep around a trip): its figures are owed once per job and run, at whatever supply."""
+    return bool(re.search(r"^\*\s*supplies:\s*own\s*$", Path(deck).read_text(), re.M))
+
+
+def instances(deck: Path) -> int:
+    """N from a '* instances: N' header line (DUT copies per deck), 1 without one."""
+    m = re.search(r"^\*\s*instances:\s*(\d+)\s*$", deck.read_text(), re.M)
+    return int(m.group(1)) if m else 1
+
+
+def netlist_path(block: str, view: str) -> Path:
+    if view == "schematic":
+        return BUILD / "netlist" / f"{block}.spice"
+    return BUILD / "pex" / f"{block}_pex.spice"
+
+
+def jobs_for(bench: str, deck: Path, points, mc_runs=0, mc_seed=1, split_vcc=False):
+    """Group (corner, temp, vcc) points into one job per (corner, temp[, run]).
+
+    A Monte Carlo point may carry a 4th element, its own number of runs (processes) in place
+    of mc_runs; points sharing a corner/temp run the largest count.
+    """
+    groups, runs = {}, {}
+    for p in points:
+        c, t, v = p[:3]
+        groups.setdefault((c, float(t)), []).append(float(v))
+        n = p[3] if len(p) > 3 else mc_runs
+        runs[(c, float(t))] = max(runs.get((c, float(t)), 0), n)
+    out = []
+    for (c, t), vs in groups.items():
+        if mc_runs:
+            out += [Job(bench, deck, c + "_mm", t, vs, r, mc_seed + r)
+                    for r in range(runs[(c, t)])]
+        elif split_vcc:
+            out += [Job(bench, deck, c, t, [v], split=True) for v in vs]
+        else:
+            out.append(Job(bench, deck, c, t, vs))
+    return out
+
+
+def layout_nodes(deck: Path, dut, view: str, netlists=None) -> dict:
+    """{instance: {schematic path: [layout nodes]}} for DUTs whose pex view is a flat layout
+    extraction with a node map (blocks/<dut>/layout_nodes.map); {} for the schematic view."""
+    if view != "pex":
+        return {}
+    text, out = deck.read_text(), {}
+    for b in dut:
+        mp = REPO / "blocks" / b / "layout_nodes.map"
+        if not mp.is_file():
+            continue
+        view_file = Path((netlists or {}).get(b) or netlist_path(b, view))
+        nodes = nodemap.node_names(view_file.read_text())
+        table = nodemap.resolve(nodemap.read_map(mp), nodes, where=f"{view_file.name}")
+        for m in re.finditer(rf"^(x\S*)\s[^\n]*\s{re.escape(b)}\s*$", text, re.I | re.M):
+            out[m.group(1).lower()] = table
+    return out
+
+
+def render(job: Job, includes: str, out: Path, inst_nodes=None) -> str:
+    text = job.deck.read_text()
+    subs = {
+        "@LIB@": str(corners.library(job.corner)), "@CORNER@": job.corner, "@TEMP@": f"{job.temp:g}",
+        "@VCCS@": " ".join(f"{v:g}" for v in job.vccs), "@SEED@": str(job.seed),
+        "@RUN@": str(job.run), "@INCLUDES@": includes, "@OUT@": str(out),
+        "@REPO@": str(REPO),
+    }
+    if "@TRIM@" in text:
+        if job.trim < 0:
+            raise SimulationError(f"{job.deck}: @TRIM@ but no trim code for {job.corner}")
+        subs["@TRIM@"] = trim.sources(job.trim)
+    for k, v in subs.items():
+        text = text.replace(k, v)
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise SimulationError(f"{job.deck}: unknown placeholders {sorted(set(left))}")
+    if inst_nodes:
+        try:
+            text = nodemap.rewrite(text, inst_nodes, where=str(job.deck))
+        except nodemap.NodeMapError as e:
+            raise SimulationError(str(e))
+    return text
+
+
+def run_job(job: Job, figures, includes: str, workdir: Path, view: str, inst_nodes=None):
+    wd = workdir / job.name
+    wd.mkdir(parents=True, exist_ok=True)
+    out = wd / "meas.txt"
+    out.unlink(missing_ok=True)
+    (wd / ".spiceinit").write_text(SPICEINIT)
+    deck = wd / "deck.spice"
+    deck.write_text(render(job, includes, out, inst_nodes))
+    t0 = time.time()
+    with _slots():   # at most jobs() ngspice processes however many benches run at once
+        proc = subprocess.run([tool("ngspice"), "-b", "deck.spice"], cwd=wd,
+                              capture_output=True, text=True, timeout=3600)
+    STATS.append((job.bench, job.name, time.time() - t0))
+    log = proc.stdout + proc.stderr
+    (wd / "ngspice.log").write_text(log)
+    where = f"bench {job.bench} ({job.deck.name}) at {job.name}"
+    fatal = [l for l in log.splitlines()
+             if re.search(r"(?i)^\s*error|fatal|singular matrix|timestep too small|"
+                          r"could not find|unknown subckt|no such vector", l)]
+    if proc.returncode != 0 or fatal:
+        raise SimulationError(f"{where}: ngspice failed (rc={proc.returncode}): "
+                              + "; ".join(fatal[:3]) + f"  [log: {wd/'ngspice.log'}]")
+    rows, got = [], set()
+    n_inst = instances(job.deck)
+    per_inst = {}
+    lines = out.read_text().splitlines() if out.exists() else []
+    for line in lines:
+        parts = line.split()
+        if len(parts) != (3 if n_inst == 1 else 4):
+            raise SimulationError(f"{where}: malformed output line '{line}'")
+        fig, vcc, val = parts[:3]
+        run = job.run
+        if n_inst > 1:
+            k = int(parts[3]) if parts[3].isdigit() else -1
+            if not 0 <= k < n_inst:
+                raise SimulationError(f"{where}: instance '{parts[3]}' outside 0..{n_inst-1}")
+            run = max(job.run, 0) * n_inst + k
+            per_inst.setdefault((fig, vcc), set()).add(k)
+        try:
+            value = float(val)
+            v = math.nan if vcc == "-" else float(vcc)
+        except ValueError:
+            raise SimulationError(f"{where}: figure {fig} did not measure (got '{val}' at vcc={vcc})")
+        if not math.isfinite(value):
+            raise SimulationError(f"{where}: figure {fig} is {value} at vcc={vcc}")
+        rows.append((job.bench, view, job.corner, job.temp, v, run, fig, value))
+        got.add(fig)
+    short = {f"{f}@{v}": n_inst - len(ks) for (f, v), ks in per_inst.items() if len(ks) != n_inst}
+    if short:
+        raise SimulationError(f"{where}: instances without a value: {short}  [log: {wd/'ngspice.log'}]")
+    missing = set(figures) - got
+    if missing:
+        raise SimulationError(f"{where}: no value for {sorted(missing)} "
+                              f"(a .meas failed or the run stopped)  [log: {wd/'ngspice.log'}]")
+    return rows
+
+
+def model_load_time() -> float:
+    """Seconds one ngspice process takes to load the tt models and do nothing else."""
+    wd = BUILD / "sim" / "load_time"
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / ".spiceinit").write_text(SPICEINIT)
+    (wd / "deck.spice").write_text(f"* model load only\n.lib {spice_lib()} tt\n"
+                                   "V1 a 0 1\nR1 a 0 1k\n.op\n.end\n")
+    t0 = time.time()
+    p = subprocess.run([tool("ngspice"), "-b", "deck.spice"], cwd=wd, capture_output=True,
+                       text=True, timeout=300)
+    if p.returncode != 0:
+        raise SimulationError(f"model-load deck failed: {p.stdout[-500:]}{p.stderr[-500:]}")
+    return time.time() - t0
+
+
+def run_bench(bench: str, deck: Path, points, view="schematic", mc_runs=0, mc_seed=1,
+              quiet=False, name=None, folder=None, netlists=None, workdir=None, split_vcc=False):
+    """Run a bench over points; write <folder>/<name>.csv (build/results); return the frame.
+
+    netlists: optional {block: path} that replaces netlist_path(block, view) for those DUT
+    blocks (a scratch or faulted copy); workdir: optional run folder in place of
+    build/sim/<view>/<bench> (so scratch runs never overwrite the real ones).
+    The table's record (results.write) names the deck, netlists, model sections and point
+    list; a run that fails removes the old table and records why, so no stale figure
+    outlives a broken bench.
+    """
+    name, folder = name or f"{view}_{bench}", folder or results.RESULTS
+    try:
+        return _run_bench(bench, deck, points, view, mc_runs, mc_seed, quiet, name, folder,
+                          netlists, workdir, split_vcc)
+    except Exception as e:
+        results.mark_failed(name, folder, f"{type(e).__name__}: {e}",
+                            {"bench": bench, "view": view, "deck": results.rel(deck)})
+        raise
+
+
+def provenance(bench, deck, points, view, mc_runs, mc_seed, todo, figures, includes_paths,
+               inst_nodes_files):
+    """What a bench's table came from: input files, model sections, the runner's point list."""
+    # the .lib lines of each job's deck as rendered: the sections it really loads
+    sections = {}
+    for job in todo:
+        text = render(job, "", Path("meas.txt"))
+        for lp, sec in re.findall(r"^\.lib\s+(\S+)\s+(\S+)", text, re.M | re.I):
+            sections[sec] = {"lib": lp, "sha256": results.section_sha(lp, sec)}
+    files = [deck, *inst_nodes_files]
+    rec = {"bench": bench, "view": view, "deck": results.rel(deck),
+           "inputs": results.file_inputs(files),
+           "netlists": {results.rel(p): results.netlist_digest(p) for p in includes_paths},
+           "points": [list(p) for p in points], "mc_runs": mc_runs, "mc_seed": mc_seed,
+           "figures": figures, "instances": instances(deck), "own_supplies": own_supplies(deck),
+           "jobs": [{"corner": j.corner, "temp": j.temp, "vccs": j.vccs, "run": j.run,
+                     "seed": j.seed} for j in todo]}
+    if sections:
+        rec["model"] = {"sections": sections}
+    return rec
+
+
+def _run_bench(bench, deck, points, view, mc_runs, mc_seed, quiet, name, folder, netlists,
+               workdir, split_vcc):
+    deck = Path(deck)
+    figures, dut = header(deck)
+    incs, inc_paths = [], []
+    for b in dut:
+        p = Path((netlists or {}).get(b) or netlist_path(b, view))
+        if not p.is_file():
+            raise SimulationError(f"bench {bench}: netlist of '{b}' ({view}) missing: {p} "
+                                  f"(run 'make netlist' or 'make pex' first)")
+        incs.append(f".include {p}")
+        inc_paths.append(p)
+    includes = "\n".join(incs)
+    try:
+        inst_nodes = layout_nodes(deck, dut, view, netlists)
+    except nodemap.NodeMapError as e:
+        raise SimulationError(f"bench {bench}: {e}")
+    todo = jobs_for(bench, deck, points, mc_runs, mc_seed, split_vcc)
+    maps = [REPO / "blocks" / b / "layout_nodes.map" for b in dut] if inst_nodes else []
+    extra = [m for m in maps if m.is_file()]
+    if "@TRIM@" in deck.read_text():  # each corner's die gets the code its tester gave it
+        try:
+            codes = trim.table(folder, view)
+            for j in todo:
+                j.trim = trim.code_for(codes, j.corner)
+        except trim.TrimError as e:
+            raise SimulationError(f"bench {bench}: {e}")
+        extra.append(trim.table_path(folder, view))
+    prov = provenance(bench, deck, points, view, mc_runs, mc_seed, todo, figures, inc_paths,
+                      extra)
+    # absolute: ngspice runs inside the job folder and appends to @OUT@ by its path
+    workdir = Path(workdir).resolve() if workdir else BUILD / "sim" / view / bench
+    rows, t0, done = [], time.time(), 0
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
+        futs = {pool.submit(run_job, j, figures, includes, workdir, view, inst_nodes): j for j in todo}
+        for f in as_completed(futs):
+            rows += f.result()
+            done += 1
+            if not quiet:
+                print(f"  [{bench}] {done}/{len(todo)} {futs[f].name} "
+                      f"({time.time()-t0:.0f} s)", file=sys.stderr, flush=True)
+    df = results.frame(sorted(rows, key=lambda r: (r[2], r[3], r[5], r[6], str(r[4]))))
+    results.write(df, name, folder, prov)
+    return df

@@ -1,0 +1,1 @@
+"""Verification: spec check, derived figures, model against simulation, pattern test, planted faults."""

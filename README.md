@@ -82,7 +82,7 @@ must come off the list); nothing else is waived.
 Every results table (`build/results*/<view>_<bench>.csv`) has a `.prov.json` beside it: the
 SHA-256 of its deck, DUT netlists and model sections, and the runner's point list.  check
 refuses, by name, a table whose inputs changed, that was edited, that lacks a point, whose
-bench failed in its last run, or that was run over other points than `nudrel/benches.py`
+bench failed in its last run, or that was run over other points than `nudrel/sim/benches.py`
 lists; a Monte Carlo row must come from `*_mm` sections with spread.  A GDS records its
 layout scripts: DRC, LVS, extraction and pitch refuse a GDS older than its script.
 

@@ -8,7 +8,7 @@ Reproduce:
 
 ```
 cd /work/main
-python -c "from pathlib import Path; from nudrel.runner import *; \
+python -c "from pathlib import Path; from nudrel.sim.runner import *; \
   run_bench('device', Path('blocks/devices/tb_device.spice'), full_points())"   # ~20 s on 8 cores
 python blocks/devices/summarise.py > /tmp/tables.md                              # the tables below
 ```

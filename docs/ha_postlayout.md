@@ -15,7 +15,7 @@ Schematic view: 21.8 %, 0.953, 0.59 ns. Figures: docs/datasheet.md.
 Also found on the way: the "open issue" at the end of this page (tb_cbl 113 vs 159 fF) was
 ngspice, not the colmux. An instance's m=N multiplies the devices inside a subcircuit only where
 they carry an m of their own; Magic's extracted devices had none, so `bitcell m=128` at the top
-of tb_cbl counted its wiring C 128 times but its device junctions once. nudrel.physical.pex now
+of tb_cbl counted its wiring C 128 times but its device junctions once. nudrel.physical.layout.pex now
 writes m=1 on every extracted device: tb_cbl on the extracted column reads 161.6 fF (cells only
 155.3 fF = 128 x 1.213 fF). The column benches (m=127 inside the column subckt) were not affected
 (their energies did not change with the fix).
@@ -28,7 +28,7 @@ Exploration only: no design change is committed. Every number below comes from
 
 ## Views simulated
 
-* C-only extraction (Magic, `nudrel.pex_view.Extractor`, outputs under `build/postlayout/ext`)
+* C-only extraction (Magic, `nudrel.sim.pex_view.Extractor`, outputs under `build/postlayout/ext`)
   of the blocks named in each row's view; the column wiring stays schematic. `S0` = all
   schematic; `S1` = bitcell + write_driver extracted (the view described in the brief);
   `B0` = today's column view: bitcell, precharge, colmux and write_driver extracted, i.e.

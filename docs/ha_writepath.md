@@ -3,7 +3,7 @@
 Blocks: `blocks/bitcell`, `blocks/precharge`, `blocks/colmux`, `blocks/write_driver`,
 `blocks/slice` (schematics written by `blocks/slice/gen_sch.py` from one SIZES table).
 Benches: `blocks/slice/tb_write_time.spice`, `tb_energy.spice`, `tb_cbl.spice`.
-Exploration: `blocks/slice/explore.py` (drives `nudrel.runner.run_bench`; the tables
+Exploration: `blocks/slice/explore.py` (drives `nudrel.sim.runner.run_bench`; the tables
 below between the markers are rewritten by it). All devices sky130 g5v0d10v5, L = 0.5.
 
 ## Circuit
