@@ -69,7 +69,8 @@ explore-postlayout: venv pdk
 devices: venv pdk
 	$(NUDREL) sim --bench device
 
-params: venv
+# the model's parameters; runs the device and C_bl benches first on a clean clone
+params: venv netlist
 	$(NUDREL) params
 
 # conventional drivers of several sizes against the split driver (energy vs worst-case speed)
@@ -126,7 +127,7 @@ hand-analysis: venv
 waves: venv netlist
 	$(NUDREL) waves
 
-pattern: venv netlist
+pattern: venv netlist params
 	$(NUDREL) pattern
 
 # the model, its parameters refreshed from the extraction, against the extracted slice
@@ -137,7 +138,7 @@ compare: venv pdk netlist
 params-pex: venv
 	$(NUDREL) params-pex
 
-verilog: venv
+verilog: venv params
 	$(NUDREL) vtiming
 	bash verilog/run.sh build/verilog
 

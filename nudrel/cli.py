@@ -4,6 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 import subprocess
 import sys
 import time
+from pathlib import Path
 
 from .sim import benches, runner
 from .verify import check, compare, derived
@@ -214,9 +215,15 @@ def _compare_report(folder, pfile, short, t0):
 
 
 def cmd_datasheet(a):
+    if not results.tables(results.RESULTS, prefixes=["schematic_"]):
+        print(f"datasheet: no results in {results.rel(results.RESULTS)}: run 'make signoff' "
+              "(or 'make sim check') first", file=sys.stderr)
+        return 1
     for view in ("schematic", "pex"):
         derived.main(view)
     print(f"datasheet: wrote {datasheet.main().relative_to(REPO)}")
+    from .report import readme
+    print(f"datasheet: wrote the results-at-a-glance table of {readme.write().relative_to(REPO)}")
     return 0
 
 
@@ -239,6 +246,12 @@ def cmd_hand(a):
 
 
 def cmd_params(a):
+    # the model's inputs are bench results: a clean clone runs those benches first
+    for name, csv in (("device", params.DEVICE_CSV), ("cbl", params.CBL_CSV)):
+        if not Path(csv).is_file():
+            b = benches.get(name)
+            print(f"params: {results.rel(csv)} missing: running the {name} bench first", flush=True)
+            runner.run_bench(b.name, b.path, b.points(False), folder=Path(csv).parent)
     path = params.derive()
     print(f"params: wrote {path.relative_to(REPO)}")
     return 0

@@ -20,7 +20,6 @@ import math
 import re
 import subprocess
 import sys
-import tempfile
 import time
 from pathlib import Path
 
@@ -28,8 +27,6 @@ from ..core import design
 from ..core.tools import BUILD, REPO, pdk_name, pdk_root, tool
 
 BLOCKS_DIR = REPO / "blocks"
-# a python that has the klayout module (system python); the venv normally has not
-KLAYOUT_PY = os.environ.get("NUDREL_KLAYOUT_PY", "/usr/bin/python3")
 
 
 class PhysicalError(RuntimeError):
@@ -192,14 +189,15 @@ def drc_klayout(block, g=None, out=None):
     (d / f"{block}_klayout.log").write_text(log)
     if rc != 0 or not rep.is_file():
         raise PhysicalError(f"{block}: KLayout DRC failed (rc={rc}):\n{_tail(log)}")
-    import xml.etree.ElementTree as ET
-    root = ET.parse(rep).getroot()
+    import klayout.rdb as rdb   # the pinned klayout package of the venv (requirements.txt)
+    db_ = rdb.ReportDatabase("drc")
+    db_.load(str(rep))
+    names = {c.rdb_id(): c.name().strip("'") for c in db_.each_category()}
     cats = {}
-    for item in root.iter("item"):
-        c = item.findtext("category") or "?"
-        c = c.strip().strip("'")
+    for item in db_.each_item():
+        c = names.get(item.category_id(), "?")
         cats[c] = cats.get(c, 0) + 1
-    ncat = len(list(root.iter("category")))
+    ncat = len(names)
     if ncat < 50:  # the deck lists ~240 categories even when clean: fewer means it ran nothing
         raise PhysicalError(f"{block}: KLayout report lists only {ncat} rule categories; "
                             f"were the checks switched on?\n{_tail(log)}")
@@ -434,45 +432,24 @@ def pex(block, mode="c", out=None):
 
 
 # ---------------------------------------------------------------- bbox, picture
-_BBOX_PY = """
-import sys, klayout.db as db
-ly = db.Layout(); ly.read(sys.argv[1])
-c = ly.cell(sys.argv[2])
-if c is None: print("NOCELL"); sys.exit(3)
-b = c.dbbox(); print("BBOX %.4f %.4f %.4f %.4f" % (b.left, b.bottom, b.right, b.top))
-li = ly.find_layer(235, 4)   # prBoundary (Magic writes FIXED_BBOX there): the abutment box
-if li is not None:
-    p = c.dbbox_per_layer(li)
-    if not p.empty(): print("PITCH %.4f %.4f %.4f %.4f" % (p.left, p.bottom, p.right, p.top))
-"""
-
-
 def bbox(block, g=None, out=None):
-    """(width, height) in um of the GDS top cell's drawn extent (incl. nwell overhang)."""
+    """(width, height) in um of the GDS top cell: its abutment box (prBoundary, where Magic
+    writes FIXED_BBOX) when the layout declares one, else the drawn extent (incl. nwell
+    overhang).  Read with the venv's klayout.db (requirements.txt)."""
+    import klayout.db as db
     g = _fresh(block, g, out)
-    try:
-        rc, log = _run([KLAYOUT_PY, "-c", _BBOX_PY, g, block], cwd=g.parent, timeout=120,
-                       what="klayout.db bbox")
-    except OSError as e:
-        log = f"{KLAYOUT_PY}: {e}"
-    m = re.search(r"BBOX (\S+) (\S+) (\S+) (\S+)", log)
-    if not m:
-        # second route: the klayout binary's own python
-        with tempfile.NamedTemporaryFile("w", suffix=".py", delete=False) as f:
-            f.write("import sys\nimport pya as db\nsys.argv = ['x', gds, top]\n"
-                    + _BBOX_PY.replace("import sys, klayout.db as db", ""))
-        rc, log = _run([tool("klayout"), "-b", "-rd", f"gds={g}", "-rd", f"top={block}",
-                        "-r", f.name], cwd=g.parent, timeout=120, what="klayout bbox")
-        os.unlink(f.name)
-        m = re.search(r"BBOX (\S+) (\S+) (\S+) (\S+)", log)
-    if not m:
-        raise PhysicalError(f"{block}: could not read the bounding box:\n{_tail(log)}")
-    l, b, r, t = map(float, m.groups())
-    res = {"drawn_width": round(r - l, 4), "drawn_height": round(t - b, 4), "box": (l, b, r, t)}
-    p = re.search(r"PITCH (\S+) (\S+) (\S+) (\S+)", log)
-    if p:  # abutment box (prBoundary) when the layout declares one, else the drawn extent
-        pl, pb, pr, pt = map(float, p.groups())
-        res.update(width=round(pr - pl, 4), height=round(pt - pb, 4), pitch=True)
+    ly = db.Layout()
+    ly.read(str(g))
+    c = ly.cell(block)
+    if c is None:
+        raise PhysicalError(f"{block}: no top cell '{block}' in {g}")
+    b = c.dbbox()
+    res = {"drawn_width": round(b.width(), 4), "drawn_height": round(b.height(), 4),
+           "box": (b.left, b.bottom, b.right, b.top)}
+    li = ly.find_layer(235, 4)
+    p = c.dbbox_per_layer(li) if li is not None else None
+    if p is not None and not p.empty():
+        res.update(width=round(p.width(), 4), height=round(p.height(), 4), pitch=True)
     else:
         res.update(width=res["drawn_width"], height=res["drawn_height"], pitch=False)
     return res

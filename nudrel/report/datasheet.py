@@ -7,7 +7,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from ..verify import check  # noqa: E402
-from ..core import results, spec
+from ..core import plots, results, spec
 from ..core.tools import REPO  # noqa: E402
 
 DOCS = REPO / "docs"
@@ -26,9 +26,9 @@ def plot_trip(df):
     for corner, g in t.groupby("corner"):
         g = g.sort_values("temp")
         ax.plot(g.temp, g.value, "o-", label=corner)
-    ax.axhspan(3.15, 3.50, color="g", alpha=0.1, label="brief window")
     row = next((r for r in spec.read() if r.id == "trip_v"), None)
-    if row:
+    if row:   # the requirement's window and the limit, both from the spec row
+        ax.axhspan(row.brief_min, row.brief_max, color="g", alpha=0.1, label="brief window")
         for y in (row.limit_min, row.limit_max):
             ax.axhline(y, color="r", ls=":", lw=1)
         ax.plot([], [], "r:", label="limit")
@@ -130,10 +130,7 @@ def promise_section(df):
 
 
 def _save(fig, name):
-    PLOTS.mkdir(parents=True, exist_ok=True)
-    fig.tight_layout()
-    fig.savefig(PLOTS / name, dpi=90)
-    plt.close(fig)
+    plots.save(fig, PLOTS / name)
     return f"plots/{name}"
 
 

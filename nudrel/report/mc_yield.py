@@ -22,7 +22,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from ..core import results  # noqa: E402
+from ..core import plots, results  # noqa: E402
 from ..core.tools import REPO  # noqa: E402
 
 PLOT = REPO / "docs" / "plots" / "mc_trip_hist.png"
@@ -151,11 +151,7 @@ def plot(tr):
     ax.set_xlabel("trip point (V), rising vcc"), ax.set_ylabel("samples")
     ax.set_title("Detector trip under mismatch (Monte Carlo)", fontsize=9)
     ax.legend(fontsize=6, ncol=2), ax.grid(alpha=.3)
-    PLOT.parent.mkdir(parents=True, exist_ok=True)
-    fig.tight_layout()
-    fig.savefig(PLOT, dpi=80)
-    plt.close(fig)
-    return PLOT
+    return plots.save(fig, PLOT)
 
 
 def markdown(df, view="schematic", make_plot=True):

@@ -1,4 +1,5 @@
 """The pattern test's result map: read errors per cell, one panel per PVT point."""
+from ..core import plots
 from ..core.tools import REPO
 
 PLOT = REPO / "docs" / "plots" / "pattern_map.png"
@@ -33,8 +34,4 @@ def plot_map(results, path=PLOT):
         ax.set_ylabel("row", fontsize=6)
     fig.suptitle("array8 pattern: read errors per cell (green ok, amber state only, red read)",
                  fontsize=7)
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=90)
-    plt.close(fig)
-    return path
+    return plots.save(fig, path)

@@ -9,6 +9,7 @@ into docs/plots/write_waveforms.png: v(we), v(bl0), v(blb0), v(q), v(qb) of the 
 import numpy as np
 
 from ..sim import runner
+from ..core import plots
 from ..core.tools import BUILD, REPO
 
 DECK = REPO / "blocks" / "column" / "tb_waveforms.spice"
@@ -67,11 +68,7 @@ def plot(tw=None):
     axes[0].set_ylabel("V")
     axes[1].legend(fontsize=7, loc="center right")
     fig.suptitle("Write of q=1 -> 0 into a 128-row column (WE 50 % -> q = qb)", fontsize=9)
-    fig.tight_layout()
-    PLOT.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(PLOT, dpi=80)
-    plt.close(fig)
-    return PLOT
+    return plots.save(fig, PLOT)
 
 
 def main():

@@ -3,12 +3,11 @@
 Relative error |model - sim| / sim at every PVT point where both exist, written as
 figures model_err_delay and model_err_energy (percent) that spec rows hold.
 """
-from pathlib import Path
 
 import pandas as pd
 
 from ..model import params
-from ..core import results
+from ..core import plots, results
 from ..model.write_path import Model
 
 PAIRS = (("t_write_full", "full", "delay"), ("t_write_half", "half", "delay"),
@@ -128,8 +127,5 @@ def plot(sim, out, path):
         ax.grid(alpha=0.3)
     axes[1].legend(fontsize=6, ncol=2, title="o = extracted slice, x = model", title_fontsize=7)
     fig.suptitle("Behavioural model against the extracted slice (tb_write_sweep)")
-    fig.tight_layout()
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=90)
-    plt.close(fig)
+    plots.save(fig, path)
     return path
