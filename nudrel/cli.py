@@ -215,9 +215,14 @@ def _compare_report(folder, pfile, short, t0):
 
 
 def cmd_datasheet(a):
-    if not results.tables(results.RESULTS, prefixes=["schematic_"]):
-        print(f"datasheet: no results in {results.rel(results.RESULTS)}: run 'make signoff' "
-              "(or 'make sim check') first", file=sys.stderr)
+    have = {f.stem for f in results.tables(results.RESULTS) if f.is_file()}
+    missing = [b.name for b in benches.BENCHES
+               if not b.on_demand and f"schematic_{b.name}" not in have]
+    if missing:   # a datasheet of part of the benches would state figures it has not got
+        print(f"datasheet: no results of {len(missing)} bench(es) in "
+              f"{results.rel(results.RESULTS)} ({', '.join(missing[:4])}"
+              f"{', ...' if len(missing) > 4 else ''}): run 'make signoff' (or 'make sim check') "
+              "first", file=sys.stderr)
         return 1
     for view in ("schematic", "pex"):
         derived.main(view)
