@@ -9,7 +9,8 @@ NUDREL  := $(PY) -m nudrel.cli
 
 .PHONY: help venv references netlist devices params model-doc hand-analysis sim sim-short check \
         datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch \
-        sim-pex check-pex faults pattern waves compare params-pex conventional release not-yet-met
+        sim-pex check-pex faults pattern waves compare params-pex conventional release not-yet-met \
+        cace
 
 help:
 	@echo "make signoff    -- the main job: everything that exists, held against spec/spec.csv"
@@ -31,6 +32,7 @@ help:
 	@echo "make pattern    -- write/read patterns on the 8x8 array (ngspice) against the Verilog"
 	@echo "make compare    -- behavioural model against the extracted slice, 3.0-3.6 V, 3 PVT points"
 	@echo "make conventional -- conventional drivers of several sizes against the split driver"
+	@echo "make cace       -- CACE datasheets (cace/*.yaml) at their points, held against the runner"
 	@echo "make verilog    -- behavioural Verilog slice test in Icarus"
 	@echo "make hand-analysis -- regenerate docs/hand-analysis.md from the results"
 	@echo "make references -- copy ../shared/references into docs/references"
@@ -120,6 +122,12 @@ pattern: venv netlist
 # over 3.0-3.6 V (0.1 V) at tt/27, ss/70, ff/0 C; tolerance = spec rows model_err_*
 compare: venv pdk netlist
 	$(NUDREL) compare
+
+# CACE 2.13 on cace/detector.yaml and cace/slice.yaml (generated from spec/spec.csv): trim codes,
+# CACE's command line at the datasheets' points, our runner at the same points, both side by side
+# (build/cace/compare.csv), then CACE's DRC and LVS on the GDS (cace/README.md)
+cace: venv pdk netlist
+	$(PY) -m nudrel.cace_run --physical
 
 params-pex: venv
 	$(NUDREL) params-pex

@@ -1,0 +1,75 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tb_current_cace: detector supply current idle (vcon high) and sensing (vcon low) (CACE template; blocks/detector/tb_detector_current.spice is the sign-off deck)} -560 -400 0 0 0.3 0.3 {}
+T {op with vcon = vcc (idle: sense path off, decision held), then op with vcon = 0 (sensing); I = current out of Vcc.
+Etrim0..5 hold trim0..5 at vcc (bit 1) or 0 (bit 0) for the die's trim code: .param trim_code, its corner's code from tb_trim (make cace writes it, nudrel/cace_run.py).
+CACE fills CACE\{...\}; without CACE this opens and netlists as it is (the CACE\{...\} text stays).} -560 -360 0 0 0.2 0.2 {}
+C {detector.sym} 0 0 0 0 {name=xdut}
+C {devices/lab_pin.sym} -80 -60 0 0 {name=l1 sig_type=std_logic lab=vcon}
+C {devices/lab_pin.sym} -80 -40 0 0 {name=l2 sig_type=std_logic lab=trim0}
+C {devices/lab_pin.sym} -80 -20 0 0 {name=l3 sig_type=std_logic lab=trim1}
+C {devices/lab_pin.sym} -80 0 0 0 {name=l4 sig_type=std_logic lab=trim2}
+C {devices/lab_pin.sym} -80 20 0 0 {name=l5 sig_type=std_logic lab=trim3}
+C {devices/lab_pin.sym} -80 40 0 0 {name=l6 sig_type=std_logic lab=trim4}
+C {devices/lab_pin.sym} -80 60 0 0 {name=l7 sig_type=std_logic lab=trim5}
+C {devices/lab_pin.sym} 80 -20 0 1 {name=l8 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 80 0 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 20 0 1 {name=l10 sig_type=std_logic lab=detout}
+C {devices/vsource.sym} -400 -160 0 0 {name=Vcc value=CACE\{vcc\} savecurrent=false}
+C {devices/lab_pin.sym} -400 -190 0 0 {name=l11 sig_type=std_logic lab=vcc}
+C {devices/gnd.sym} -400 -130 0 0 {name=l12 lab=GND}
+C {devices/vsource.sym} -300 -160 0 0 {name=Vss value=0 savecurrent=false}
+C {devices/lab_pin.sym} -300 -190 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {devices/gnd.sym} -300 -130 0 0 {name=l14 lab=GND}
+C {devices/vsource.sym} -200 -160 0 0 {name=Vcon value=CACE\{vcc\} savecurrent=false}
+C {devices/lab_pin.sym} -200 -190 0 0 {name=l15 sig_type=std_logic lab=vcon}
+C {devices/gnd.sym} -200 -130 0 0 {name=l16 lab=GND}
+C {devices/vcvs.sym} 200 300 0 0 {name=Etrim0 value="\{trim_code - 2*floor(trim_code/2)\}"}
+C {devices/lab_pin.sym} 200 270 0 1 {name=lt1 sig_type=std_logic lab=trim0}
+C {devices/gnd.sym} 200 330 0 0 {name=lt2 lab=GND}
+C {devices/lab_pin.sym} 160 280 0 0 {name=lt3 sig_type=std_logic lab=vcc}
+C {devices/gnd.sym} 160 320 0 0 {name=lt4 lab=GND}
+C {devices/vcvs.sym} 310 300 0 0 {name=Etrim1 value="\{floor(trim_code/2) - 2*floor(trim_code/4)\}"}
+C {devices/lab_pin.sym} 310 270 0 1 {name=lt5 sig_type=std_logic lab=trim1}
+C {devices/gnd.sym} 310 330 0 0 {name=lt6 lab=GND}
+C {devices/lab_pin.sym} 270 280 0 0 {name=lt7 sig_type=std_logic lab=vcc}
+C {devices/gnd.sym} 270 320 0 0 {name=lt8 lab=GND}
+C {devices/vcvs.sym} 420 300 0 0 {name=Etrim2 value="\{floor(trim_code/4) - 2*floor(trim_code/8)\}"}
+C {devices/lab_pin.sym} 420 270 0 1 {name=lt9 sig_type=std_logic lab=trim2}
+C {devices/gnd.sym} 420 330 0 0 {name=lt10 lab=GND}
+C {devices/lab_pin.sym} 380 280 0 0 {name=lt11 sig_type=std_logic lab=vcc}
+C {devices/gnd.sym} 380 320 0 0 {name=lt12 lab=GND}
+C {devices/vcvs.sym} 530 300 0 0 {name=Etrim3 value="\{floor(trim_code/8) - 2*floor(trim_code/16)\}"}
+C {devices/lab_pin.sym} 530 270 0 1 {name=lt13 sig_type=std_logic lab=trim3}
+C {devices/gnd.sym} 530 330 0 0 {name=lt14 lab=GND}
+C {devices/lab_pin.sym} 490 280 0 0 {name=lt15 sig_type=std_logic lab=vcc}
+C {devices/gnd.sym} 490 320 0 0 {name=lt16 lab=GND}
+C {devices/vcvs.sym} 640 300 0 0 {name=Etrim4 value="\{floor(trim_code/16) - 2*floor(trim_code/32)\}"}
+C {devices/lab_pin.sym} 640 270 0 1 {name=lt17 sig_type=std_logic lab=trim4}
+C {devices/gnd.sym} 640 330 0 0 {name=lt18 lab=GND}
+C {devices/lab_pin.sym} 600 280 0 0 {name=lt19 sig_type=std_logic lab=vcc}
+C {devices/gnd.sym} 600 320 0 0 {name=lt20 lab=GND}
+C {devices/vcvs.sym} 750 300 0 0 {name=Etrim5 value="\{floor(trim_code/32) - 2*floor(trim_code/64)\}"}
+C {devices/lab_pin.sym} 750 270 0 1 {name=lt21 sig_type=std_logic lab=trim5}
+C {devices/gnd.sym} 750 330 0 0 {name=lt22 lab=GND}
+C {devices/lab_pin.sym} 710 280 0 0 {name=lt23 sig_type=std_logic lab=vcc}
+C {devices/gnd.sym} 710 320 0 0 {name=lt24 lab=GND}
+C {sky130_fd_pr/corner.sym} 300 -200 0 0 {name=CORNER only_toplevel=false corner=CACE\{corner\}}
+C {devices/code_shown.sym} -560 140 0 0 {name=TB only_toplevel=false value="
+.temp CACE\{temperature\}
+.include CACE\{DUT_path\}
+.include CACE\{root\}/build/cace/trim/CACE\{corner\}.spice
+.control
+op
+let ii = -i(Vcc)
+alter Vcon dc = 0
+op
+let is = -i(Vcc)
+let ii = op1.ii
+echo $&ii $&is > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.endc
+"}
