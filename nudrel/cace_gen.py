@@ -23,7 +23,11 @@ from . import spec
 from .tools import REPO
 
 CACE_DIR = REPO / "cace"
-CACE_FORMAT = 5.2  # the datasheet format CACE 2.13 reads (cace.common.cace_read)
+CACE_FORMAT = 5.2
+# ngspice's start-up file for every CACE simulation: the runner's own (nudrel/runner.py SPICEINIT;
+# tests/test_cace.py holds them equal), not the kit's spinit, which lacks num_threads=1 (every
+# process would spread over all cores) - the trip moves tens of mV without ngbehavior=hsa
+SPICEINIT = "cace/spiceinit"  # the datasheet format CACE 2.13 reads (cace.common.cace_read)
 
 # the project's PVT space (nudrel/runner.py CORNERS, TEMPS, VCCS; tests/test_cace.py holds
 # these equal to the runner's): the default conditions of every datasheet
@@ -91,12 +95,18 @@ BLOCKS = {
                    description="drive forced through the strobe (3.0 V full, 4.2 V half), vcc "
                                "ramped to the supply, 1.5 ns write, E over 10 ns from vcc",
                    script="energy_saving.py", script_variables=["energy_saving"],
-                   shown={"e_slice_full": "J", "e_slice_half": "J", "t_slice_full": "s",
-                          "t_slice_half": "s"}),
+                   shown={"e_slice_full": "pJ", "e_slice_half": "pJ", "t_slice_full": "ns",
+                          "t_slice_half": "ns"}),
         ],
         "physical": True,
     },
 }
+
+# the kit's KLayout deck checks nothing unless switched on (FLOW-NOTES; nudrel/physical.py
+# drc_klayout passes the same switches); CACE passes input, report and thr itself
+KLAYOUT_DRC_ARGS = ["-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "floating_met=1",
+                    "-rd", "seal=0"]
+PHYSICAL = ["magic_drc", "klayout_drc", "netgen_lvs"]  # the datasheets' physical parameters
 
 # spec units CACE reads differently: the runner stores a saving as a percentage, CACE's '%'
 # is a prefix of 1e-2, so the script's energy_saving is a fraction and the limit stays in %
@@ -177,7 +187,7 @@ def datasheet(block: str, rows=None) -> dict:
         for var, unit in f.shown.items():
             sp[var] = {"display": var, "unit": unit, "typical": {"value": "any"}}
         tool = {"template": f.template, "format": "ascii", "suffix": ".data",
-                "variables": list(f.variables)}
+                "variables": list(f.variables), "spiceinit_path": SPICEINIT}
         if f.script:
             tool["script"] = f.script
             tool["script_variables"] = list(f.script_variables)
@@ -192,6 +202,12 @@ def datasheet(block: str, rows=None) -> dict:
                                "(make gds: build/gds); runs with cace -s layout",
                                "spec": {"drc_errors": {"maximum": {"value": 0}}},
                                "tool": {"magic_drc": {"gds_flatten": True}}}
+        params["klayout_drc"] = {"display": "KLayout DRC", "description": "the kit's "
+                                 "sky130A_mr.drc with its checks switched on (as make drc); runs "
+                                 "with cace -s layout",
+                                 "spec": {"drc_errors": {"maximum": {"value": 0}}},
+                                 "tool": {"klayout_drc": {"args": KLAYOUT_DRC_ARGS + [
+                                     "-rd", f"top_cell={block}"]}}}
         params["netgen_lvs"] = {"display": "Netgen LVS", "description": "CACE's own extraction "
                                 "of the GDS against the schematic netlist; runs with cace -s layout",
                                 "spec": {"lvs_errors": {"maximum": {"value": 0}}},

@@ -98,11 +98,12 @@ def run_cace(block: str, params, source="schematic") -> Path:
     for t in ("xschem", "ngspice"):  # a missing tool is a failure, named
         tool(t)
     p = subprocess.run(cmd, capture_output=True, text=True, env=env, timeout=3600, cwd=REPO)
-    runs.mkdir(parents=True, exist_ok=True)
-    (runs / "cace.log").write_text(p.stdout + p.stderr)
+    log = OUT / "logs" / f"{runs.name}.log"  # not in runs/: CACE prunes every entry there
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(p.stdout + p.stderr)
     done = sorted(runs.glob("RUN_*"))
     if p.returncode != 0 or not done:
-        raise CaceRunError(f"cace {block} ({source}) exited {p.returncode}: see {runs / 'cace.log'}"
+        raise CaceRunError(f"cace {block} ({source}) exited {p.returncode}: see {log}"
                            + "\n" + "\n".join(p.stdout.splitlines()[-25:]))
     return done[-1]
 
@@ -174,11 +175,33 @@ def physical_blocks():
 
 
 def run_physical(block: str) -> Path:
-    """CACE's DRC (Magic drc(full) on the GDS) and LVS (its own extraction of the GDS against
+    """CACE's DRC (Magic drc(full) and the kit's KLayout deck on the GDS) and LVS (its own extraction of the GDS against
     the schematic netlist) on build/gds/<block>.gds, built first from the layout script."""
     from . import physical
     physical.gds(block)
-    return run_cace(block, ["magic_drc", "netgen_lvs"], source="layout")
+    return run_cace(block, cace_gen.PHYSICAL, source="layout")
+
+
+def electrical(log=print) -> pd.DataFrame:
+    """Trim codes, CACE on every datasheet, the runner at the same points; the comparison
+    (also written to build/cace/compare.csv).  Raises CaceRunError if CACE fails or a limit fails."""
+    t0 = time.time()
+    codes = trim_codes()
+    log(f"cace: trim codes {', '.join(f'{c} {trim.code_for(codes, c)}' for c in corners())} "
+        f"({time.time() - t0:.0f} s)")
+    cace_rows, ours = [], []
+    for block in cace_gen.BLOCKS:
+        figs = [f for b, f in figures() if b == block]
+        rd = run_cace(block, [f.name for f in figs])
+        log(f"cace {block}: {rd.relative_to(REPO)} ({time.time() - t0:.0f} s)")
+        for f in figs:
+            cace_rows.append(read_cace(rd, f))
+            ours.append(run_runner(f))
+    log(f"cace: runner at the same points ({time.time() - t0:.0f} s)")
+    cmp = compare(pd.concat(cace_rows), pd.concat(ours))
+    OUT.mkdir(parents=True, exist_ok=True)
+    cmp.to_csv(OUT / "compare.csv", index=False)
+    return cmp
 
 
 def main(argv=None):
@@ -186,30 +209,13 @@ def main(argv=None):
     ap.add_argument("--physical", action="store_true", help="also DRC and LVS (cace -s layout)")
     a = ap.parse_args(argv)
     t0 = time.time()
-    stale = cace_gen.main(["--check"])
-    if stale:
+    if cace_gen.main(["--check"]):
         return 1
-    codes = trim_codes()
-    print(f"cace: trim codes {', '.join(f'{c} {trim.code_for(codes, c)}' for c in corners())} "
-          f"({time.time() - t0:.0f} s)")
-    cace_rows, ours, failed = [], [], []
-    for block in cace_gen.BLOCKS:
-        figs = [f for b, f in figures() if b == block]
-        try:
-            rd = run_cace(block, [f.name for f in figs])
-        except CaceRunError as e:
-            print(f"cace {block}: FAILED: {e}")
-            failed.append(block)
-            continue
-        print(f"cace {block}: {rd.relative_to(REPO)} ({time.time() - t0:.0f} s)")
-        for f in figs:
-            cace_rows.append(read_cace(rd, f))
-            ours.append(run_runner(f))
-    if failed:
+    try:
+        cmp = electrical()
+    except (CaceRunError, runner.SimulationError) as e:
+        print(f"cace: FAILED: {e}")
         return 1
-    cmp = compare(pd.concat(cace_rows), pd.concat(ours))
-    OUT.mkdir(parents=True, exist_ok=True)
-    cmp.to_csv(OUT / "compare.csv", index=False)
     show = cmp[["figure", "corner", "temp", "vcc", "value_cace", "value_runner", "diff", "ok"]]
     print(show.to_string(index=False))
     bad = cmp[~cmp["ok"]]

@@ -43,6 +43,7 @@ Nothing else needs setting up; `PDK_ROOT` must point at the folder holding `sky1
 | `make datasheet` | regenerates `docs/datasheet.md` and its plots (schematic and extracted side by side) |
 | `make hand-analysis` | regenerates `docs/hand-analysis.md` from the results |
 | `make bench` | times the full PVT run: wall time, ngspice processes, simulation/model-load ratio |
+| `make cace` | CACE 2.13 datasheets of the detector and the slice (`cace/*.yaml`, generated from spec.csv) at a handful of points, held against the runner's figures at the same points, plus CACE's DRC/LVS (cace/README.md) |
 | `make compare` | extracts the slice, refreshes the model's parameters from the extraction (`build/model/params_pex.json`, with the SHA-256 of the extracted netlists) and holds the model against the extracted slice over 3.0–3.6 V in 0.1 V steps at tt/27, ss/70 and ff/0 °C, full and half drive; worst error per figure against spec rows model_err_delay/energy; plot docs/plots/compare_sweep.png |
 | `make params-pex` | the model's parameters from the extracted view alone (after `make pex` and the pex tb_cbl run) |
 | `make pattern` | checkerboard, inverse and march on an 8x8 array of our cells (ngspice, 3.0/3.6 V, tt and ss) against the behavioural Verilog, read by read |
