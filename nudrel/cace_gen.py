@@ -199,9 +199,10 @@ def datasheet(block: str, rows=None) -> dict:
         params[f.name] = p
     if b["physical"]:
         params["magic_drc"] = {"display": "Magic DRC", "description": "drc(full) on the GDS "
-                               "(make gds: build/gds); runs with cace -s layout",
+                               "read back, unflattened as make drc reads it (make gds: build/gds); "
+                               "runs with cace -s layout",
                                "spec": {"drc_errors": {"maximum": {"value": 0}}},
-                               "tool": {"magic_drc": {"gds_flatten": True}}}
+                               "tool": "magic_drc"}
         params["klayout_drc"] = {"display": "KLayout DRC", "description": "the kit's "
                                  "sky130A_mr.drc with its checks switched on (as make drc); runs "
                                  "with cace -s layout",

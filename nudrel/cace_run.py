@@ -182,7 +182,11 @@ def run_physical(block: str) -> Path:
     return run_cace(block, cace_gen.PHYSICAL, source="layout")
 
 
-def electrical(log=print) -> pd.DataFrame:
+def _say(msg):
+    print(msg, flush=True)
+
+
+def electrical(log=_say) -> pd.DataFrame:
     """Trim codes, CACE on every datasheet, the runner at the same points; the comparison
     (also written to build/cace/compare.csv).  Raises CaceRunError if CACE fails or a limit fails."""
     t0 = time.time()

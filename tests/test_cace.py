@@ -71,22 +71,29 @@ def test_pins_are_the_symbols_in_order():
     assert "trim code" in det["trim3"]["description"] and det["detout"]["direction"] == "output"
 
 
-def _netlist_without_cace(template, out):
-    """The FLOW-NOTES batch command from cace/templates (its xschemrc puts our blocks on the
-    library path): no CACE involved."""
-    p = subprocess.run([tool("xschem"), "-n", "-s", "-q", "-x", "-o", str(out), "-N",
-                        f"{template.stem}.spice", template.name], cwd=TEMPLATES,
-                       capture_output=True, text=True, timeout=120)
+def _netlist_without_cace(template, out, form):
+    """No CACE involved.  'designer': xschem started in cace/templates, whose xschemrc puts our
+    block folders on the library path; 'flow-notes': the shared FLOW-NOTES batch command with
+    the kit's xschemrc and the block folders appended as nudrel/netlist.py appends blocks/."""
+    cmd = [tool("xschem"), "-n", "-s", "-q", "-x"]
+    if form == "flow-notes":
+        blocks = REPO / "blocks"
+        cmd += ["--rcfile", str(pdk_root() / pdk_name() / "libs.tech" / "xschem" / "xschemrc"),
+                "--tcl", f"append XSCHEM_LIBRARY_PATH :{blocks}/detector:{blocks}/slice:{blocks}"]
+    cwd = TEMPLATES if form == "designer" else out
+    p = subprocess.run(cmd + ["-o", str(out), "-N", f"{template.stem}.spice", str(template)],
+                       cwd=cwd, capture_output=True, text=True, timeout=120)
     return p, out / f"{template.stem}.spice"
 
 
-def test_templates_open_and_netlist_without_cace(tmp_path):
+@pytest.mark.parametrize("form", ["designer", "flow-notes"])
+def test_templates_open_and_netlist_without_cace(tmp_path, form):
     figs = {f.template: f for _, f in cace_run.figures()}
     block_of = {f.template: b for b, f in cace_run.figures()}
     assert sorted(figs) == sorted(t.name for t in TEMPLATES.glob("tb_*.sch"))
     lib = str(pdk_root() / pdk_name() / "libs.tech" / "combined" / "sky130.lib.spice")
     for t in TEMPLATES.glob("tb_*.sch"):
-        p, net = _netlist_without_cace(t, tmp_path)
+        p, net = _netlist_without_cace(t, tmp_path, form)
         log = p.stdout + p.stderr
         assert p.returncode == 0 and net.is_file(), log[-500:]
         text = net.read_text()

@@ -28,36 +28,36 @@ C {devices/gnd.sym} -300 -130 0 0 {name=l14 lab=GND}
 C {devices/vsource.sym} -200 -160 0 0 {name=Vcon value=CACE\{vcc\} savecurrent=false}
 C {devices/lab_pin.sym} -200 -190 0 0 {name=l15 sig_type=std_logic lab=vcon}
 C {devices/gnd.sym} -200 -130 0 0 {name=l16 lab=GND}
-C {devices/vcvs.sym} 200 300 0 0 {name=Etrim0 value="\{trim_code - 2*floor(trim_code/2)\}"}
-C {devices/lab_pin.sym} 200 270 0 1 {name=lt1 sig_type=std_logic lab=trim0}
-C {devices/gnd.sym} 200 330 0 0 {name=lt2 lab=GND}
-C {devices/lab_pin.sym} 160 280 0 0 {name=lt3 sig_type=std_logic lab=vcc}
-C {devices/gnd.sym} 160 320 0 0 {name=lt4 lab=GND}
-C {devices/vcvs.sym} 310 300 0 0 {name=Etrim1 value="\{floor(trim_code/2) - 2*floor(trim_code/4)\}"}
-C {devices/lab_pin.sym} 310 270 0 1 {name=lt5 sig_type=std_logic lab=trim1}
-C {devices/gnd.sym} 310 330 0 0 {name=lt6 lab=GND}
-C {devices/lab_pin.sym} 270 280 0 0 {name=lt7 sig_type=std_logic lab=vcc}
-C {devices/gnd.sym} 270 320 0 0 {name=lt8 lab=GND}
-C {devices/vcvs.sym} 420 300 0 0 {name=Etrim2 value="\{floor(trim_code/4) - 2*floor(trim_code/8)\}"}
-C {devices/lab_pin.sym} 420 270 0 1 {name=lt9 sig_type=std_logic lab=trim2}
-C {devices/gnd.sym} 420 330 0 0 {name=lt10 lab=GND}
-C {devices/lab_pin.sym} 380 280 0 0 {name=lt11 sig_type=std_logic lab=vcc}
-C {devices/gnd.sym} 380 320 0 0 {name=lt12 lab=GND}
-C {devices/vcvs.sym} 530 300 0 0 {name=Etrim3 value="\{floor(trim_code/8) - 2*floor(trim_code/16)\}"}
-C {devices/lab_pin.sym} 530 270 0 1 {name=lt13 sig_type=std_logic lab=trim3}
-C {devices/gnd.sym} 530 330 0 0 {name=lt14 lab=GND}
-C {devices/lab_pin.sym} 490 280 0 0 {name=lt15 sig_type=std_logic lab=vcc}
-C {devices/gnd.sym} 490 320 0 0 {name=lt16 lab=GND}
-C {devices/vcvs.sym} 640 300 0 0 {name=Etrim4 value="\{floor(trim_code/16) - 2*floor(trim_code/32)\}"}
-C {devices/lab_pin.sym} 640 270 0 1 {name=lt17 sig_type=std_logic lab=trim4}
-C {devices/gnd.sym} 640 330 0 0 {name=lt18 lab=GND}
-C {devices/lab_pin.sym} 600 280 0 0 {name=lt19 sig_type=std_logic lab=vcc}
-C {devices/gnd.sym} 600 320 0 0 {name=lt20 lab=GND}
-C {devices/vcvs.sym} 750 300 0 0 {name=Etrim5 value="\{floor(trim_code/32) - 2*floor(trim_code/64)\}"}
-C {devices/lab_pin.sym} 750 270 0 1 {name=lt21 sig_type=std_logic lab=trim5}
-C {devices/gnd.sym} 750 330 0 0 {name=lt22 lab=GND}
-C {devices/lab_pin.sym} 710 280 0 0 {name=lt23 sig_type=std_logic lab=vcc}
-C {devices/gnd.sym} 710 320 0 0 {name=lt24 lab=GND}
+C {devices/vcvs.sym} 700 260 0 0 {name=Etrim0 value="\{trim_code - 2*floor(trim_code/2)\}"}
+C {devices/lab_pin.sym} 700 230 0 1 {name=lt1 sig_type=std_logic lab=trim0}
+C {devices/gnd.sym} 700 290 0 0 {name=lt2 lab=GND}
+C {devices/lab_pin.sym} 660 240 0 0 {name=lt3 sig_type=std_logic lab=vcc}
+C {devices/gnd.sym} 660 280 0 0 {name=lt4 lab=GND}
+C {devices/vcvs.sym} 1020 260 0 0 {name=Etrim1 value="\{floor(trim_code/2) - 2*floor(trim_code/4)\}"}
+C {devices/lab_pin.sym} 1020 230 0 1 {name=lt5 sig_type=std_logic lab=trim1}
+C {devices/gnd.sym} 1020 290 0 0 {name=lt6 lab=GND}
+C {devices/lab_pin.sym} 980 240 0 0 {name=lt7 sig_type=std_logic lab=vcc}
+C {devices/gnd.sym} 980 280 0 0 {name=lt8 lab=GND}
+C {devices/vcvs.sym} 1340 260 0 0 {name=Etrim2 value="\{floor(trim_code/4) - 2*floor(trim_code/8)\}"}
+C {devices/lab_pin.sym} 1340 230 0 1 {name=lt9 sig_type=std_logic lab=trim2}
+C {devices/gnd.sym} 1340 290 0 0 {name=lt10 lab=GND}
+C {devices/lab_pin.sym} 1300 240 0 0 {name=lt11 sig_type=std_logic lab=vcc}
+C {devices/gnd.sym} 1300 280 0 0 {name=lt12 lab=GND}
+C {devices/vcvs.sym} 700 430 0 0 {name=Etrim3 value="\{floor(trim_code/8) - 2*floor(trim_code/16)\}"}
+C {devices/lab_pin.sym} 700 400 0 1 {name=lt13 sig_type=std_logic lab=trim3}
+C {devices/gnd.sym} 700 460 0 0 {name=lt14 lab=GND}
+C {devices/lab_pin.sym} 660 410 0 0 {name=lt15 sig_type=std_logic lab=vcc}
+C {devices/gnd.sym} 660 450 0 0 {name=lt16 lab=GND}
+C {devices/vcvs.sym} 1020 430 0 0 {name=Etrim4 value="\{floor(trim_code/16) - 2*floor(trim_code/32)\}"}
+C {devices/lab_pin.sym} 1020 400 0 1 {name=lt17 sig_type=std_logic lab=trim4}
+C {devices/gnd.sym} 1020 460 0 0 {name=lt18 lab=GND}
+C {devices/lab_pin.sym} 980 410 0 0 {name=lt19 sig_type=std_logic lab=vcc}
+C {devices/gnd.sym} 980 450 0 0 {name=lt20 lab=GND}
+C {devices/vcvs.sym} 1340 430 0 0 {name=Etrim5 value="\{floor(trim_code/32) - 2*floor(trim_code/64)\}"}
+C {devices/lab_pin.sym} 1340 400 0 1 {name=lt21 sig_type=std_logic lab=trim5}
+C {devices/gnd.sym} 1340 460 0 0 {name=lt22 lab=GND}
+C {devices/lab_pin.sym} 1300 410 0 0 {name=lt23 sig_type=std_logic lab=vcc}
+C {devices/gnd.sym} 1300 450 0 0 {name=lt24 lab=GND}
 C {sky130_fd_pr/corner.sym} 300 -200 0 0 {name=CORNER only_toplevel=false corner=CACE\{corner\}}
 C {devices/code_shown.sym} -560 140 0 0 {name=TB only_toplevel=false value="
 .temp CACE\{temperature\}

@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {tb_write_time_cace: the write as it happens - one detector strobe, latched decision, then the worst-pattern write
-(CACE template; blocks/slice/tb_write_decided.spice is the sign-off deck, same stimulus and measurement)} -700 -520 0 0 0.3 0.3 {}
+(CACE template; blocks/slice/tb_write_decided.spice is the sign-off deck, same stimulus and measurement)} -1400 -760 0 0 0.3 0.3 {}
 T {vcon low from 5 ns for tstrobe (blocks/detector/strobe.spice), write edge at t0 = 5 ns + tstrobe + 2 tvr + tdec.
 Accessed cell (column 0) holds q=1, din=0 writes q=0. write_time = v(we) 50 % rising -> q = qb of the accessed cell,
 with whichever drive the latched detector gives; drive_full = 1 if detout is high 0.1 ns before the write.
 Etrim0..5 hold trim0..5 at vcc (bit 1) or 0 (bit 0) for the die's trim code: .param trim_code, its corner's code from tb_trim (make cace writes it, nudrel/cace_run.py).
-CACE fills CACE\{...\}; without CACE this opens and netlists as it is (the CACE\{...\} text stays).} -700 -460 0 0 0.2 0.2 {}
+CACE fills CACE\{...\}; without CACE this opens and netlists as it is (the CACE\{...\} text stays).} -1400 -690 0 0 0.2 0.2 {}
 C {slice.sym} 0 0 0 0 {name=xs}
 C {devices/lab_pin.sym} -80 -120 0 0 {name=l1 sig_type=std_logic lab=pcb}
 C {devices/lab_pin.sym} -80 -100 0 0 {name=l2 sig_type=std_logic lab=wl}
@@ -34,69 +34,69 @@ C {devices/lab_pin.sym} 80 20 0 1 {name=l19 sig_type=std_logic lab=blb1}
 C {devices/lab_pin.sym} 80 40 0 1 {name=l20 sig_type=std_logic lab=dl}
 C {devices/lab_pin.sym} 80 60 0 1 {name=l21 sig_type=std_logic lab=dlb}
 C {devices/lab_pin.sym} 80 80 0 1 {name=l22 sig_type=std_logic lab=detout}
-C {devices/vsource.sym} -700 -300 0 0 {name=Vvcc value="\{vcc\}" savecurrent=false}
-C {devices/lab_pin.sym} -700 -330 0 0 {name=l23 sig_type=std_logic lab=vcc}
-C {devices/gnd.sym} -700 -270 0 0 {name=l24 lab=GND}
-C {devices/vsource.sym} -600 -300 0 0 {name=Vvss value="0" savecurrent=false}
-C {devices/lab_pin.sym} -600 -330 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {devices/gnd.sym} -600 -270 0 0 {name=l26 lab=GND}
-C {devices/vsource.sym} -500 -300 0 0 {name=Vcon value="pwl(0 \{vcc\} 5n \{vcc\} \{5n+tvr\} 0 \{5n+tvr+tstrobe\} 0 \{5n+2*tvr+tstrobe\} \{vcc\})" savecurrent=false}
-C {devices/lab_pin.sym} -500 -330 0 0 {name=l27 sig_type=std_logic lab=vcon}
-C {devices/gnd.sym} -500 -270 0 0 {name=l28 lab=GND}
-C {devices/vsource.sym} -400 -300 0 0 {name=Vpcb value="pulse(0 \{vcc\} \{t0-tpre-tr\} \{tr\} \{tr\} \{tw+tpre+0.3n\} 10u)" savecurrent=false}
-C {devices/lab_pin.sym} -400 -330 0 0 {name=l29 sig_type=std_logic lab=pcb}
-C {devices/gnd.sym} -400 -270 0 0 {name=l30 lab=GND}
-C {devices/vsource.sym} -300 -300 0 0 {name=Vwl value="pulse(0 \{vcc\} \{t0\} \{tr\} \{tr\} \{tw\} 10u)" savecurrent=false}
-C {devices/lab_pin.sym} -300 -330 0 0 {name=l31 sig_type=std_logic lab=wl}
-C {devices/gnd.sym} -300 -270 0 0 {name=l32 lab=GND}
-C {devices/vsource.sym} -200 -300 0 0 {name=Vsel0 value="pulse(0 \{vcc\} \{t0\} \{tr\} \{tr\} \{tw\} 10u)" savecurrent=false}
-C {devices/lab_pin.sym} -200 -330 0 0 {name=l33 sig_type=std_logic lab=sel0}
-C {devices/gnd.sym} -200 -270 0 0 {name=l34 lab=GND}
-C {devices/vsource.sym} -700 -140 0 0 {name=Vsel1 value="0" savecurrent=false}
-C {devices/lab_pin.sym} -700 -170 0 0 {name=l35 sig_type=std_logic lab=sel1}
-C {devices/gnd.sym} -700 -110 0 0 {name=l36 lab=GND}
-C {devices/vsource.sym} -600 -140 0 0 {name=Vwe value="pulse(0 \{vcc\} \{t0\} \{tr\} \{tr\} \{tw\} 10u)" savecurrent=false}
-C {devices/lab_pin.sym} -600 -170 0 0 {name=l37 sig_type=std_logic lab=we}
-C {devices/gnd.sym} -600 -110 0 0 {name=l38 lab=GND}
-C {devices/vsource.sym} -500 -140 0 0 {name=Vdin value="0" savecurrent=false}
-C {devices/lab_pin.sym} -500 -170 0 0 {name=l39 sig_type=std_logic lab=din}
-C {devices/gnd.sym} -500 -110 0 0 {name=l40 lab=GND}
-C {devices/vsource.sym} -400 -140 0 0 {name=Vt0 value="\{t0\}" savecurrent=false}
-C {devices/lab_pin.sym} -400 -170 0 0 {name=l41 sig_type=std_logic lab=pt0}
-C {devices/gnd.sym} -400 -110 0 0 {name=l42 lab=GND}
+C {devices/vsource.sym} -1400 -450 0 0 {name=Vvcc value="\{vcc\}" savecurrent=false}
+C {devices/lab_pin.sym} -1400 -480 0 0 {name=l23 sig_type=std_logic lab=vcc}
+C {devices/gnd.sym} -1400 -420 0 0 {name=l24 lab=GND}
+C {devices/vsource.sym} -1400 -340 0 0 {name=Vvss value="0" savecurrent=false}
+C {devices/lab_pin.sym} -1400 -370 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {devices/gnd.sym} -1400 -310 0 0 {name=l26 lab=GND}
+C {devices/vsource.sym} -1400 -230 0 0 {name=Vcon value="pwl(0 \{vcc\} 5n \{vcc\} \{5n+tvr\} 0 \{5n+tvr+tstrobe\} 0 \{5n+2*tvr+tstrobe\} \{vcc\})" savecurrent=false}
+C {devices/lab_pin.sym} -1400 -260 0 0 {name=l27 sig_type=std_logic lab=vcon}
+C {devices/gnd.sym} -1400 -200 0 0 {name=l28 lab=GND}
+C {devices/vsource.sym} -1400 -120 0 0 {name=Vpcb value="pulse(0 \{vcc\} \{t0-tpre-tr\} \{tr\} \{tr\} \{tw+tpre+0.3n\} 10u)" savecurrent=false}
+C {devices/lab_pin.sym} -1400 -150 0 0 {name=l29 sig_type=std_logic lab=pcb}
+C {devices/gnd.sym} -1400 -90 0 0 {name=l30 lab=GND}
+C {devices/vsource.sym} -1400 -10 0 0 {name=Vwl value="pulse(0 \{vcc\} \{t0\} \{tr\} \{tr\} \{tw\} 10u)" savecurrent=false}
+C {devices/lab_pin.sym} -1400 -40 0 0 {name=l31 sig_type=std_logic lab=wl}
+C {devices/gnd.sym} -1400 20 0 0 {name=l32 lab=GND}
+C {devices/vsource.sym} -1400 100 0 0 {name=Vsel0 value="pulse(0 \{vcc\} \{t0\} \{tr\} \{tr\} \{tw\} 10u)" savecurrent=false}
+C {devices/lab_pin.sym} -1400 70 0 0 {name=l33 sig_type=std_logic lab=sel0}
+C {devices/gnd.sym} -1400 130 0 0 {name=l34 lab=GND}
+C {devices/vsource.sym} -1400 210 0 0 {name=Vsel1 value="0" savecurrent=false}
+C {devices/lab_pin.sym} -1400 180 0 0 {name=l35 sig_type=std_logic lab=sel1}
+C {devices/gnd.sym} -1400 240 0 0 {name=l36 lab=GND}
+C {devices/vsource.sym} -1400 320 0 0 {name=Vwe value="pulse(0 \{vcc\} \{t0\} \{tr\} \{tr\} \{tw\} 10u)" savecurrent=false}
+C {devices/lab_pin.sym} -1400 290 0 0 {name=l37 sig_type=std_logic lab=we}
+C {devices/gnd.sym} -1400 350 0 0 {name=l38 lab=GND}
+C {devices/vsource.sym} -1400 430 0 0 {name=Vdin value="0" savecurrent=false}
+C {devices/lab_pin.sym} -1400 400 0 0 {name=l39 sig_type=std_logic lab=din}
+C {devices/gnd.sym} -1400 460 0 0 {name=l40 lab=GND}
+C {devices/vsource.sym} -1400 540 0 0 {name=Vt0 value="\{t0\}" savecurrent=false}
+C {devices/lab_pin.sym} -1400 510 0 0 {name=l41 sig_type=std_logic lab=pt0}
+C {devices/gnd.sym} -1400 570 0 0 {name=l42 lab=GND}
 C {devices/capa.sym} 200 140 0 0 {name=Cl m=1 value=5f}
 C {devices/lab_pin.sym} 200 110 0 0 {name=l43 sig_type=std_logic lab=detout}
 C {devices/gnd.sym} 200 170 0 0 {name=l44 lab=GND}
-C {devices/vcvs.sym} 200 560 0 0 {name=Etrim0 value="\{trim_code - 2*floor(trim_code/2)\}"}
-C {devices/lab_pin.sym} 200 530 0 1 {name=lt1 sig_type=std_logic lab=trim0}
-C {devices/gnd.sym} 200 590 0 0 {name=lt2 lab=GND}
-C {devices/lab_pin.sym} 160 540 0 0 {name=lt3 sig_type=std_logic lab=vcc}
-C {devices/gnd.sym} 160 580 0 0 {name=lt4 lab=GND}
-C {devices/vcvs.sym} 310 560 0 0 {name=Etrim1 value="\{floor(trim_code/2) - 2*floor(trim_code/4)\}"}
-C {devices/lab_pin.sym} 310 530 0 1 {name=lt5 sig_type=std_logic lab=trim1}
-C {devices/gnd.sym} 310 590 0 0 {name=lt6 lab=GND}
-C {devices/lab_pin.sym} 270 540 0 0 {name=lt7 sig_type=std_logic lab=vcc}
-C {devices/gnd.sym} 270 580 0 0 {name=lt8 lab=GND}
-C {devices/vcvs.sym} 420 560 0 0 {name=Etrim2 value="\{floor(trim_code/4) - 2*floor(trim_code/8)\}"}
-C {devices/lab_pin.sym} 420 530 0 1 {name=lt9 sig_type=std_logic lab=trim2}
-C {devices/gnd.sym} 420 590 0 0 {name=lt10 lab=GND}
-C {devices/lab_pin.sym} 380 540 0 0 {name=lt11 sig_type=std_logic lab=vcc}
-C {devices/gnd.sym} 380 580 0 0 {name=lt12 lab=GND}
-C {devices/vcvs.sym} 530 560 0 0 {name=Etrim3 value="\{floor(trim_code/8) - 2*floor(trim_code/16)\}"}
-C {devices/lab_pin.sym} 530 530 0 1 {name=lt13 sig_type=std_logic lab=trim3}
-C {devices/gnd.sym} 530 590 0 0 {name=lt14 lab=GND}
-C {devices/lab_pin.sym} 490 540 0 0 {name=lt15 sig_type=std_logic lab=vcc}
-C {devices/gnd.sym} 490 580 0 0 {name=lt16 lab=GND}
-C {devices/vcvs.sym} 640 560 0 0 {name=Etrim4 value="\{floor(trim_code/16) - 2*floor(trim_code/32)\}"}
-C {devices/lab_pin.sym} 640 530 0 1 {name=lt17 sig_type=std_logic lab=trim4}
-C {devices/gnd.sym} 640 590 0 0 {name=lt18 lab=GND}
-C {devices/lab_pin.sym} 600 540 0 0 {name=lt19 sig_type=std_logic lab=vcc}
-C {devices/gnd.sym} 600 580 0 0 {name=lt20 lab=GND}
-C {devices/vcvs.sym} 750 560 0 0 {name=Etrim5 value="\{floor(trim_code/32) - 2*floor(trim_code/64)\}"}
-C {devices/lab_pin.sym} 750 530 0 1 {name=lt21 sig_type=std_logic lab=trim5}
-C {devices/gnd.sym} 750 590 0 0 {name=lt22 lab=GND}
-C {devices/lab_pin.sym} 710 540 0 0 {name=lt23 sig_type=std_logic lab=vcc}
-C {devices/gnd.sym} 710 580 0 0 {name=lt24 lab=GND}
+C {devices/vcvs.sym} 700 300 0 0 {name=Etrim0 value="\{trim_code - 2*floor(trim_code/2)\}"}
+C {devices/lab_pin.sym} 700 270 0 1 {name=lt1 sig_type=std_logic lab=trim0}
+C {devices/gnd.sym} 700 330 0 0 {name=lt2 lab=GND}
+C {devices/lab_pin.sym} 660 280 0 0 {name=lt3 sig_type=std_logic lab=vcc}
+C {devices/gnd.sym} 660 320 0 0 {name=lt4 lab=GND}
+C {devices/vcvs.sym} 1020 300 0 0 {name=Etrim1 value="\{floor(trim_code/2) - 2*floor(trim_code/4)\}"}
+C {devices/lab_pin.sym} 1020 270 0 1 {name=lt5 sig_type=std_logic lab=trim1}
+C {devices/gnd.sym} 1020 330 0 0 {name=lt6 lab=GND}
+C {devices/lab_pin.sym} 980 280 0 0 {name=lt7 sig_type=std_logic lab=vcc}
+C {devices/gnd.sym} 980 320 0 0 {name=lt8 lab=GND}
+C {devices/vcvs.sym} 1340 300 0 0 {name=Etrim2 value="\{floor(trim_code/4) - 2*floor(trim_code/8)\}"}
+C {devices/lab_pin.sym} 1340 270 0 1 {name=lt9 sig_type=std_logic lab=trim2}
+C {devices/gnd.sym} 1340 330 0 0 {name=lt10 lab=GND}
+C {devices/lab_pin.sym} 1300 280 0 0 {name=lt11 sig_type=std_logic lab=vcc}
+C {devices/gnd.sym} 1300 320 0 0 {name=lt12 lab=GND}
+C {devices/vcvs.sym} 700 470 0 0 {name=Etrim3 value="\{floor(trim_code/8) - 2*floor(trim_code/16)\}"}
+C {devices/lab_pin.sym} 700 440 0 1 {name=lt13 sig_type=std_logic lab=trim3}
+C {devices/gnd.sym} 700 500 0 0 {name=lt14 lab=GND}
+C {devices/lab_pin.sym} 660 450 0 0 {name=lt15 sig_type=std_logic lab=vcc}
+C {devices/gnd.sym} 660 490 0 0 {name=lt16 lab=GND}
+C {devices/vcvs.sym} 1020 470 0 0 {name=Etrim4 value="\{floor(trim_code/16) - 2*floor(trim_code/32)\}"}
+C {devices/lab_pin.sym} 1020 440 0 1 {name=lt17 sig_type=std_logic lab=trim4}
+C {devices/gnd.sym} 1020 500 0 0 {name=lt18 lab=GND}
+C {devices/lab_pin.sym} 980 450 0 0 {name=lt19 sig_type=std_logic lab=vcc}
+C {devices/gnd.sym} 980 490 0 0 {name=lt20 lab=GND}
+C {devices/vcvs.sym} 1340 470 0 0 {name=Etrim5 value="\{floor(trim_code/32) - 2*floor(trim_code/64)\}"}
+C {devices/lab_pin.sym} 1340 440 0 1 {name=lt21 sig_type=std_logic lab=trim5}
+C {devices/gnd.sym} 1340 500 0 0 {name=lt22 lab=GND}
+C {devices/lab_pin.sym} 1300 450 0 0 {name=lt23 sig_type=std_logic lab=vcc}
+C {devices/gnd.sym} 1300 490 0 0 {name=lt24 lab=GND}
 C {sky130_fd_pr/corner.sym} 300 -300 0 0 {name=CORNER only_toplevel=false corner=CACE\{corner\}}
 C {devices/code_shown.sym} -700 280 0 0 {name=TB only_toplevel=false value="
 .temp CACE\{temperature\}
