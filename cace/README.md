@@ -49,7 +49,7 @@ condition (its conditions are crossed), hence the include file rather than a `tr
 `make cace` and the test run CACE's command line on both datasheets, then the runner on the
 same benches at the same points with the same trim codes (tables in build/cace/results/, never
 build/results/), and compare every figure.  They must also simulate the same netlist: CACE's own
-xschem netlist of each block equals build/netlist's line for line (checked).
+xschem netlist of each block equals build/netlist's line for line (tests/test_cace.py).
 
 **Tolerance**: 2 mV on trip_v, trip_fall_v and hyst_v (one step of the 2 mV DC sweep); 0.1 %
 on currents, times and energies; drive_full exactly; 0.1 percentage point on energy_saving.
@@ -74,9 +74,11 @@ longer describe the same bench.
 DRC and LVS under CACE: 0 Magic errors, 0 KLayout items (241 rule categories checked), "Circuits
 match uniquely" with no property errors, for both blocks.
 
-Run time (NUDREL_JOBS=2, CACE `-j 2`): tests/test_cace.py took 5 min and 11 min on this shared
-machine (load average 15-25 on 8 cores, other sessions' ngspice); the trim procedure (64 strobes per corner) is the
-largest single step.
+Run time (NUDREL_JOBS=2, CACE `-j 2`) on this shared 8-core machine, whose load average other
+sessions' simulations held at 15-25: tests/test_cace.py 5 min and 11 min (two runs), `make cace`
+19 min (load ~20).  The tester's trim procedure (64 strobes at each of two corners) is the
+largest step: 111-532 s of those; the CACE runs themselves are 9 ngspice processes per datasheet
+pair, the runner's the same again.
 
 ## What CACE 2.13 does not do with our flow
 
@@ -87,6 +89,8 @@ largest single step.
   include written per corner (above).
 * Resistor corners (our `<fet>_rl/_rh` sections) and Monte Carlo with per-die trim are the
   runner's (blocks/detector/tb_detector_mc_array.spice); CACE runs the kit's FET corners.
+* Magic DRC: CACE runs drc(full) without `drc euclidean on` (make drc sets it); the KLayout
+  deck needs its switches passed as `args` (in the datasheet), else it checks nothing.
 * Extraction: CACE extracts the GDS hierarchically for LVS; our sign-off extraction flattens
   first (shared FLOW-NOTES: a hierarchical GDS extraction once lost a 5 V nfet).  Both match here.  Simulation on CACE's extracted netlists is not
   compared (`make sim-pex` is the sign-off for the extracted view).
