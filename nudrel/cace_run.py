@@ -13,7 +13,8 @@
 4. Every figure side by side -> build/cace/compare.csv; exit 1 on a CACE error or failed
    limit, or on a difference above TOLERANCE.
 
---physical also runs the datasheets' DRC and LVS parameters (cace -s layout; needs make gds).
+--physical also runs the datasheets' DRC and LVS parameters (cace -s layout) on the GDS, which
+it builds first from the layout scripts (nudrel/physical.py).
 """
 import argparse
 import math
@@ -33,7 +34,7 @@ OUT = BUILD / "cace"
 RESULTS = OUT / "results"
 TRIM_DIR = OUT / "trim"
 
-# figure -> (relative, absolute, unit of the absolute) tolerance, CACE against the runner.
+# figure -> (relative, absolute in SI) tolerance of CACE against the runner: within either.
 # Both run the same circuit (the same xschem netlist of the block, the kit's combined library,
 # ngbehavior=hsa), the same stimulus and the same .meas definitions; what differs is the
 # wiring of the trim pins (the runner ties each to vcc or ground with a 0 V source, the template
@@ -127,8 +128,8 @@ def read_cace(run_dir: Path, fig) -> pd.DataFrame:
     if not rows:
         raise CaceRunError(f"{fig.name}: no runs under {pdir}")
     df = pd.DataFrame(rows, columns=["corner", "temp", "vcc", "figure", "value"])
-    if fig.script_variables:  # CACE's script gives a fraction; the runner's unit is percent
-        df = pd.concat([df, _saving(df, scale=100.0)])
+    if fig.script_variables:  # from CACE's own energies, in percent as the runner's derived
+        df = pd.concat([df, _saving(df, scale=100.0)])  # figure (the CACE script: a fraction)
     return df
 
 
