@@ -75,10 +75,11 @@ DRC and LVS under CACE: 0 Magic errors, 0 KLayout items (241 rule categories che
 match uniquely" with no property errors, for both blocks.
 
 Run time (NUDREL_JOBS=2, CACE `-j 2`) on this shared 8-core machine, whose load average other
-sessions' simulations held at 15-25: tests/test_cace.py 5 min and 11 min (two runs), `make cace`
-19 min (load ~20).  The tester's trim procedure (64 strobes at each of two corners) is the
-largest step: 111-532 s of those; the CACE runs themselves are 9 ngspice processes per datasheet
-pair, the runner's the same again.
+sessions' simulations held at 15-25: tests/test_cace.py 5, 11 and 14 min in three runs (6 to 21
+min of CPU), `make cace` 19 min.  The tester's trim procedure (64 strobes at each of two
+corners) is the largest step (111-532 s); the CACE runs are 9 ngspice processes for the two
+datasheets and the runner's the same again.  The points (nudrel/cace_gen.py POINTS) are the
+lever: one corner instead of two halves the trim.
 
 ## What CACE 2.13 does not do with our flow
 
