@@ -98,6 +98,12 @@ def cmd_schematics(a):
     return 0
 
 
+def _module_main(name, args):
+    """A verify module with its own argument list (CACE's)."""
+    import importlib
+    return importlib.import_module(f".verify.{name}", __package__).main(args) or 0
+
+
 def cmd_bench(a):
     """Time the full PVT run of every bench: wall time, processes, simulation/model-load ratio."""
     t0 = time.time()
@@ -374,6 +380,12 @@ def main(argv=None):
     sm.add_argument("block")
     sm.add_argument("--short", action="store_true", help="the short form's results")
     sm.set_defaults(fn=cmd_summary)
+    ca = sub.add_parser("cace", help="CACE on cace/*.yaml, held against the runner (make cace)")
+    ca.add_argument("args", nargs=argparse.REMAINDER)
+    ca.set_defaults(fn=lambda a: _module_main("cace_compare", a.args))
+    cd = sub.add_parser("cace-datasheets", help="write cace/*.yaml from spec/spec.csv")
+    cd.add_argument("args", nargs=argparse.REMAINDER)
+    cd.set_defaults(fn=lambda a: _module_main("cace_datasheet", a.args))
     sub.add_parser("schematics", help="write every .sch/.sym and README sizes table from "
                    "blocks/design.toml").set_defaults(fn=cmd_schematics)
     p = sub.add_parser("pex", help="extracted view of every bench DUT (laid-out blocks extracted)")
