@@ -5,6 +5,12 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NUDREL  := $(PY) -m nudrel.cli
+# make sim SCHEDULER=tcp://host:8786: the ngspice jobs on a Dask scheduler (the workers share the
+# repository, build/ and the PDK at the same paths); unset: local processes
+SCHEDULER ?=
+ifneq ($(SCHEDULER),)
+export NUDREL_SCHEDULER := $(SCHEDULER)
+endif
 
 .PHONY: help venv references schematics explore-detector explore-writepath explore-postlayout netlist devices params model-doc hand-analysis sim sim-short check \
         datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch \
@@ -18,7 +24,7 @@ help:
 	@echo "make -C blocks/<block> sim summary -- one block's benches and its results summary"
 	@echo "make devices    -- characterise the g5v0d10v5 devices at 15 corner/temp points"
 	@echo "make params     -- derive the behavioural model's parameters (build/model/params.json)"
-	@echo "make sim        -- every bench over 45 PVT points and Monte Carlo"
+	@echo "make sim        -- every bench over 45 PVT points and Monte Carlo (SCHEDULER=tcp://host:8786: on Dask)"
 	@echo "make sim-short  -- short form: tt + two extreme PVT points + short Monte Carlo"
 	@echo "make gds drc lvs pex -- physical steps of every block with a layout (blocks/*/layout.tcl)"
 	@echo "make sim-pex    -- extracted view of every bench DUT, then every bench on it (view pex)"

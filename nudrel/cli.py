@@ -1,6 +1,7 @@
 """One command line for the flow; the Makefile calls these subcommands."""
 import argparse
 from concurrent.futures import ThreadPoolExecutor
+import os
 import subprocess
 import sys
 import time
@@ -48,16 +49,20 @@ def cmd_sim(a):
             print(f"sim {b.name}: deck {b.deck} missing", file=sys.stderr)
             return 1
     t0, failed = time.time(), []
+    # --scheduler, else NUDREL_SCHEDULER (make sim SCHEDULER=...; also signoff's sim steps)
+    scheduler = getattr(a, "scheduler", None) or os.environ.get("NUDREL_SCHEDULER") or None
 
     def one(b):
         pts = b.points(short=a.short)
         print(f"sim {b.name}: {len(pts)} points"
               + (f", {b.runs(a.short)} Monte Carlo runs each" if b.sweep == "mc" else "")
-              + f", view {a.view}", flush=True)
+              + f", view {a.view}" + (f", on Dask scheduler {scheduler}" if scheduler else ""),
+              flush=True)
         t1 = time.time()
         try:
             runner.run_bench(b.name, b.deck_path(a.short), pts, view=a.view, mc_runs=b.runs(a.short),
-                             mc_seed=b.mc_seed, folder=results_dir(a.short), split_vcc=b.split_vcc)
+                             mc_seed=b.mc_seed, folder=results_dir(a.short), split_vcc=b.split_vcc,
+                             scheduler=scheduler)
         except runner.SimulationError as e:  # go on with the other benches, fail at the end
             failed.append(b.name)
             print(f"sim {b.name}: FAILED: {e}", flush=True)
@@ -364,6 +369,10 @@ def main(argv=None):
     g.add_argument("--full", dest="short", action="store_false")
     s.add_argument("--view", default="schematic", choices=["schematic", "pex"])
     s.add_argument("--block", help="only the benches in blocks/BLOCK/ (make -C blocks/BLOCK sim)")
+    s.add_argument("--scheduler", metavar="ADDRESS",
+                   help="run the ngspice jobs on this Dask scheduler (tcp://host:8786; default "
+                   "$NUDREL_SCHEDULER, else local processes); workers need the repository, build/ "
+                   "and the PDK at the same paths (a shared file system)")
     s.set_defaults(fn=cmd_sim)
     sm = sub.add_parser("summary", help="a block's results: min/typ/max and where, into its README")
     sm.add_argument("block")

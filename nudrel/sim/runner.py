@@ -32,9 +32,18 @@ and its figures are owed once per job and run, at whatever supply it wrote them.
 One process per (corner, temp[, run]) so that the 4-6 s model load is paid once for
 all supplies; processes run in parallel on every core.  A missing or unparsable
 figure, or an ngspice error, raises SimulationError naming the deck and the point.
+
+Past one machine: run_bench(..., scheduler="tcp://host:8786") (nudrel sim --scheduler, or
+NUDREL_SCHEDULER) submits every job to a Dask distributed scheduler instead of local
+processes; the rows, the table and its record are the same (each Monte Carlo job carries its
+own seed, so the figures are bit for bit those of a local run).  The workers need a shared
+file system: the repository (nudrel importable from it), build/ and the PDK at the same paths
+as on the machine that submits, and ngspice on their PATH.  A worker that cannot see a file
+fails the job naming the path and the worker.
 """
 import math
 import re
+import socket
 import subprocess
 import sys
 import threading
@@ -46,7 +55,7 @@ from pathlib import Path
 from . import corners, trim
 from ..netlist import nodemap
 from ..core import results
-from ..core.tools import BUILD, REPO, jobs, spice_lib, tool
+from ..core.tools import BUILD, REPO, SetupError, jobs, spice_lib, tool
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 TEMPS = [0.0, 27.0, 70.0]
@@ -267,9 +276,64 @@ def model_load_time() -> float:
     return time.time() - t0
 
 
+def on_worker(job: Job, figures, includes: str, workdir: Path, view: str, inst_nodes=None,
+              need=(), repo=None):
+    """run_job on a Dask worker: first every path in need (the deck, the DUT netlists, the
+    model library as the submitting machine sees them) must be there and nudrel must come
+    from repo, the submitting machine's repository, or the job fails naming the path and the
+    worker.  Returns (rows, seconds, worker)."""
+    from distributed import get_worker
+    worker = f"Dask worker {get_worker().address} (host {socket.gethostname()})"
+    shared = "the workers need the repository, build/ and the PDK at the same paths (a shared file system)"
+    missing = [str(p) for p in need if not Path(p).exists()]
+    if missing:
+        raise SimulationError(f"bench {job.bench} at {job.name}: {worker} cannot see "
+                              f"{', '.join(missing)}: {shared}")
+    if repo and Path(repo) != REPO:
+        raise SimulationError(f"bench {job.bench} at {job.name}: {worker} imports nudrel from "
+                              f"{REPO}, not {repo}: {shared}")
+    t0 = time.time()
+    try:
+        rows = run_job(job, figures, includes, workdir, view, inst_nodes)
+    except (SimulationError, SetupError, OSError) as e:  # a folder it cannot write, no ngspice
+        raise SimulationError(f"{e} (on {worker})") from None
+    return rows, time.time() - t0, worker
+
+
+def _progress(bench, done, total, job, t0, quiet):
+    if not quiet:
+        print(f"  [{bench}] {done}/{total} {job.name} ({time.time()-t0:.0f} s)",
+              file=sys.stderr, flush=True)
+
+
+def _run_dask(scheduler, todo, figures, includes, inc_paths, workdir, view, inst_nodes, quiet):
+    """The job list on a Dask scheduler (client.submit per job, gathered as they finish)."""
+    from distributed import Client, as_completed as finished
+    bench, rows, t0 = todo[0].bench if todo else "", [], time.time()
+    with Client(scheduler, set_as_default=False) as client:
+        futs = {}
+        for j in todo:
+            need = [j.deck, *inc_paths, corners.library(j.corner)]
+            futs[client.submit(on_worker, j, figures, includes, workdir, view, inst_nodes,
+                               need, str(REPO), pure=False)] = j
+        try:
+            for done, f in enumerate(finished(futs, loop=client.loop), 1):
+                got, seconds, _ = f.result()
+                rows += got
+                STATS.append((bench, futs[f].name, seconds))
+                _progress(bench, done, len(todo), futs[f], t0, quiet)
+        finally:
+            client.cancel(list(futs))
+    return rows
+
+
 def run_bench(bench: str, deck: Path, points, view="schematic", mc_runs=0, mc_seed=1,
-              quiet=False, name=None, folder=None, netlists=None, workdir=None, split_vcc=False):
+              quiet=False, name=None, folder=None, netlists=None, workdir=None, split_vcc=False,
+              scheduler=None):
     """Run a bench over points; write <folder>/<name>.csv (build/results); return the frame.
+
+    scheduler: address of a Dask distributed scheduler (tcp://host:8786) to run the jobs on
+    in place of local ngspice processes (see the module's docstring: a shared file system).
 
     netlists: optional {block: path} that replaces netlist_path(block, view) for those DUT
     blocks (a scratch or faulted copy); workdir: optional run folder in place of
@@ -281,7 +345,7 @@ def run_bench(bench: str, deck: Path, points, view="schematic", mc_runs=0, mc_se
     name, folder = name or f"{view}_{bench}", folder or results.RESULTS
     try:
         return _run_bench(bench, deck, points, view, mc_runs, mc_seed, quiet, name, folder,
-                          netlists, workdir, split_vcc)
+                          netlists, workdir, split_vcc, scheduler)
     except Exception as e:
         results.mark_failed(name, folder, f"{type(e).__name__}: {e}",
                             {"bench": bench, "view": view, "deck": results.rel(deck)})
@@ -311,7 +375,7 @@ def provenance(bench, deck, points, view, mc_runs, mc_seed, todo, figures, inclu
 
 
 def _run_bench(bench, deck, points, view, mc_runs, mc_seed, quiet, name, folder, netlists,
-               workdir, split_vcc):
+               workdir, split_vcc, scheduler=None):
     deck = Path(deck)
     figures, dut = header(deck)
     incs, inc_paths = [], []
@@ -342,15 +406,17 @@ def _run_bench(bench, deck, points, view, mc_runs, mc_seed, quiet, name, folder,
                       extra)
     # absolute: ngspice runs inside the job folder and appends to @OUT@ by its path
     workdir = Path(workdir).resolve() if workdir else BUILD / "sim" / view / bench
-    rows, t0, done = [], time.time(), 0
-    with ThreadPoolExecutor(max_workers=jobs()) as pool:
-        futs = {pool.submit(run_job, j, figures, includes, workdir, view, inst_nodes): j for j in todo}
-        for f in as_completed(futs):
-            rows += f.result()
-            done += 1
-            if not quiet:
-                print(f"  [{bench}] {done}/{len(todo)} {futs[f].name} "
-                      f"({time.time()-t0:.0f} s)", file=sys.stderr, flush=True)
+    if scheduler:
+        rows = _run_dask(scheduler, todo, figures, includes, inc_paths, workdir, view,
+                         inst_nodes, quiet)
+    else:
+        rows, t0 = [], time.time()
+        with ThreadPoolExecutor(max_workers=jobs()) as pool:
+            futs = {pool.submit(run_job, j, figures, includes, workdir, view, inst_nodes): j
+                    for j in todo}
+            for done, f in enumerate(as_completed(futs), 1):
+                rows += f.result()
+                _progress(bench, done, len(todo), futs[f], t0, quiet)
     df = results.frame(sorted(rows, key=lambda r: (r[2], r[3], r[5], r[6], str(r[4]))))
     results.write(df, name, folder, prov)
     return df
