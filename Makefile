@@ -14,7 +14,7 @@ endif
 
 .PHONY: help venv references schematics explore-detector explore-writepath explore-postlayout netlist devices params model-doc hand-analysis sim sim-short check \
         datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch \
-        sim-pex check-pex faults pattern waves compare params-pex conventional release not-yet-met
+        sim-pex check-pex faults pattern waves compare params-pex conventional release not-yet-met dask-timing
 
 help:
 	@echo "make signoff    -- the main job: everything that exists, held against spec/spec.csv"
@@ -98,6 +98,10 @@ check-short: venv
 
 bench: venv netlist
 	$(NUDREL) bench
+
+# write_margin_mc's 200 samples: local processes against a Dask LocalCluster (README)
+dask-timing: venv netlist
+	NUDREL_JOBS=$${NUDREL_JOBS:-4} $(NUDREL) dask-timing --bench write_margin_mc
 
 datasheet: venv
 	$(NUDREL) datasheet

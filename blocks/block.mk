@@ -8,6 +8,10 @@ ROOT   := $(abspath $(CURDIR)/../..)
 PY     ?= $(ROOT)/.venv/bin/python
 PHYS    = cd $(ROOT) && $(PY) -m nudrel.physical
 NUDREL  = cd $(ROOT) && $(PY) -m nudrel.cli
+# SCHEDULER=tcp://host:8786: the benches' ngspice jobs on a Dask scheduler (README)
+ifneq ($(SCHEDULER),)
+export NUDREL_SCHEDULER := $(SCHEDULER)
+endif
 
 .PHONY: prereq sim sim-short summary gds drc lvs pex pex-rc png bbox signoff
 prereq:

@@ -120,6 +120,45 @@ def cmd_bench(a):
     return rc or (0 if wall < 600 else 1)
 
 
+def cmd_dask_timing(a):
+    """Wall time of one bench's full run: local processes against a Dask LocalCluster of as many
+    single-thread worker processes (on 127.0.0.1), in alternating pairs; the tables must agree
+    bit for bit.  NUDREL_JOBS sets both the local process count and the worker count."""
+    import statistics
+    from distributed import LocalCluster
+    b, n = benches.get(a.bench), jobs()
+    out = BUILD / "dask_timing" / b.name
+    t0 = time.time()
+    with LocalCluster(n_workers=n, threads_per_worker=1, processes=True, host="127.0.0.1",
+                      dashboard_address=None) as cluster:
+        start = time.time() - t0
+        print(f"dask-timing {b.name}: {len(b.points())} points x {b.runs()} runs, local {n} "
+              f"processes against a LocalCluster of {n} workers x 1 thread (started in "
+              f"{start:.1f} s)", flush=True)
+        ratios = []
+        for i in range(a.pairs):
+            wall, frames = {}, {}
+            for way, sched in (("local", None), ("dask", cluster.scheduler_address)):
+                t1 = time.time()
+                frames[way] = runner.run_bench(b.name, b.deck_path(), b.points(), mc_runs=b.runs(),
+                                               mc_seed=b.mc_seed, quiet=True, name=way,
+                                               folder=out / str(i), workdir=out / str(i) / way,
+                                               split_vcc=b.split_vcc, scheduler=sched)
+                wall[way] = time.time() - t1
+            same = frames["local"].equals(frames["dask"])
+            ratios.append(wall["local"] / wall["dask"])
+            print(f"dask-timing pair {i+1}: local {wall['local']:.1f} s, LocalCluster "
+                  f"{wall['dask']:.1f} s, local/LocalCluster {ratios[-1]:.3f}, "
+                  f"{len(frames['local'])} rows, tables {'equal' if same else 'DIFFER'}",
+                  flush=True)
+            if not same:
+                return 1
+    print(f"dask-timing {b.name}: median local/LocalCluster wall-time ratio "
+          f"{statistics.median(ratios):.3f} over {a.pairs} pairs (cluster start-up "
+          f"{start:.1f} s not included)")
+    return 0
+
+
 def results_dir(short):
     """The short form keeps its own results so it never mixes with the full run's."""
     return BUILD / "results_short" if short else results.RESULTS
@@ -402,6 +441,11 @@ def main(argv=None):
     sub.add_parser("datasheet").set_defaults(fn=cmd_datasheet)
     sub.add_parser("waves").set_defaults(fn=cmd_waves)
     sub.add_parser("bench").set_defaults(fn=cmd_bench)
+    dt = sub.add_parser("dask-timing", help="one bench's full run: local processes against a "
+                        "Dask LocalCluster of NUDREL_JOBS workers, wall time of each")
+    dt.add_argument("--bench", default="write_margin_mc")
+    dt.add_argument("--pairs", type=int, default=2, help="alternating local/LocalCluster runs")
+    dt.set_defaults(fn=cmd_dask_timing)
     sub.add_parser("hand-analysis").set_defaults(fn=cmd_hand)
     f = sub.add_parser("faults", help="plant faults in scratch copies; each must be caught")
     f.add_argument("name", nargs="*", help="only these faults (default: all)")

@@ -116,3 +116,19 @@ def test_worker_that_cannot_see_the_deck_names_path_and_worker(cluster, tmp_path
                             ["t50"], "", tmp_path / "sim", "test", None, [deck], repo, pure=False)
         with pytest.raises(runner.SimulationError, match=r"imports nudrel from .*not .*elsewhere"):
             fut.result()
+
+
+def test_no_scheduler_there_is_a_bench_failure(tmp_path):
+    """An address where no scheduler listens (a free loopback port): the bench fails by name
+    and its record says why, as for any failed bench."""
+    import dask
+    import socket
+    with socket.socket() as s:
+        s.bind(("127.0.0.1", 0))
+        addr = "tcp://127.0.0.1:%d" % s.getsockname()[1]
+    with dask.config.set({"distributed.comm.timeouts.connect": "2s"}):
+        with pytest.raises(runner.SimulationError, match=f"t_rc: no Dask scheduler at {addr}"):
+            run(tmp_path, "rc_nowhere", "t_rc", REPO / "tests/cases/tb_rc.spice",
+                [("tt", 27, 1.0)], addr, view="test")
+    rec = json.loads(results.prov_path(tmp_path / "res" / "rc_nowhere.csv").read_text())
+    assert rec["status"] == "failed" and "no Dask scheduler" in rec["error"]

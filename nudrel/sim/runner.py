@@ -310,7 +310,11 @@ def _run_dask(scheduler, todo, figures, includes, inc_paths, workdir, view, inst
     """The job list on a Dask scheduler (client.submit per job, gathered as they finish)."""
     from distributed import Client, as_completed as finished
     bench, rows, t0 = todo[0].bench if todo else "", [], time.time()
-    with Client(scheduler, set_as_default=False) as client:
+    try:
+        client = Client(scheduler, set_as_default=False)
+    except (OSError, ValueError) as e:   # no scheduler there (connect time-out), bad address
+        raise SimulationError(f"bench {bench}: no Dask scheduler at {scheduler}: {e}") from None
+    with client:
         futs = {}
         for j in todo:
             need = [j.deck, *inc_paths, corners.library(j.corner)]
@@ -318,7 +322,13 @@ def _run_dask(scheduler, todo, figures, includes, inc_paths, workdir, view, inst
                                need, str(REPO), pure=False)] = j
         try:
             for done, f in enumerate(finished(futs, loop=client.loop), 1):
-                got, seconds, _ = f.result()
+                try:
+                    got, seconds, _ = f.result()
+                except SimulationError:
+                    raise
+                except Exception as e:   # a worker lost, an ngspice time-out: named as a bench failure
+                    raise SimulationError(f"bench {bench} at {futs[f].name} on Dask "
+                                          f"{scheduler}: {type(e).__name__}: {e}") from e
                 rows += got
                 STATS.append((bench, futs[f].name, seconds))
                 _progress(bench, done, len(todo), futs[f], t0, quiet)

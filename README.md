@@ -90,6 +90,8 @@ Both build what they need (the Python environment from `requirements.txt`, netli
 | `make datasheet` | regenerates `docs/datasheet.md` and its plots (schematic and extracted side by side) |
 | `make hand-analysis` | regenerates `docs/hand-analysis.md` from the results |
 | `make bench` | times the full PVT run: wall time, ngspice processes, simulation/model-load ratio |
+| `make sim SCHEDULER=tcp://host:8786` | the same benches with their ngspice jobs on a Dask distributed scheduler (see "Sweeps past one machine" below; also `sim-short`, `sim-pex`, `make -C blocks/<block> sim`) |
+| `make dask-timing` | `write_margin_mc`'s 200 samples run both ways, local processes and a Dask LocalCluster of as many single-thread workers (`NUDREL_JOBS`, default 4): wall time of each, tables compared bit for bit |
 | `make compare` | extracts the slice, refreshes the model's parameters from the extraction (`build/model/params_pex.json`, with the SHA-256 of the extracted netlists) and holds the model against the extracted slice over 3.0–3.6 V in 0.1 V steps at tt/27, ss/70 and ff/0 °C, full and half drive; worst error per figure against spec rows model_err_delay/energy; plot docs/plots/compare_sweep.png |
 | `make params-pex` | the model's parameters from the extracted view alone (after `make pex` and the pex tb_cbl run) |
 | `make pattern` | checkerboard, inverse and march on an 8x8 array of our cells (ngspice, 3.0/3.6 V, tt and ss) against the behavioural Verilog, read by read |
@@ -101,6 +103,40 @@ Both build what they need (the Python environment from `requirements.txt`, netli
 | `make -C blocks/<block> drc lvs pex` | one block's physical steps |
 | `make explore-detector` / `explore-writepath` / `explore-postlayout` | the design-space explorations quoted in docs/ha_*.md |
 | `make references` | copies the reference documents into `docs/references/` |
+
+## Sweeps past one machine (Dask)
+
+Monte Carlo at the sizes a yield claim needs outgrows one machine.  By default the runner
+starts its ngspice processes locally (`NUDREL_JOBS` of them, every core when unset).  With a
+Dask distributed scheduler — `make sim SCHEDULER=tcp://host:8786`, `nudrel sim --scheduler
+tcp://host:8786`, or `NUDREL_SCHEDULER` in the environment — each job (one ngspice process)
+is submitted to the scheduler instead; the rows, the results table and its provenance record
+are the same.
+
+**The workers need a shared file system**: the repository, `build/` and the PDK at the same
+paths as on the machine that runs `make sim`, `nudrel` importable from that same repository,
+and ngspice on their PATH.  For example, on each machine:
+
+    cd /path/to/nudrel && PYTHONPATH=$PWD PDK_ROOT=/opt/pdk .venv/bin/dask worker tcp://host:8786 --nthreads 1 --nworkers 8
+
+(the scheduler: `.venv/bin/dask scheduler`).  A worker that cannot see the deck, a netlist or
+the model library fails its job with the path and the worker's address in the message, and
+the bench fails as any bench does.
+
+Each Monte Carlo job carries its own seed (`.option seed=` in its deck), so a table run on
+Dask is bit for bit the local one: `tests/test_dask.py` runs a cut-down `write_margin_mc` (4
+write paths, 2 processes) and `snm` at 2 PVT points on a LocalCluster (2 workers x 1 thread,
+127.0.0.1 only) and compares them with the local run; another seed gives another table.
+
+Cost on one machine: `make dask-timing` (`NUDREL_JOBS=4`) ran `write_margin_mc`'s 200 samples
+(8 processes of 25 write paths, ss/70 °C, 3.6 V) with 4 local processes and on a LocalCluster
+of 4 worker processes x 1 thread, in two alternating pairs on an 8-core machine shared with
+other simulations: local 353.7 s and 287.4 s, LocalCluster 386.1 s and 268.9 s, a wall-time
+ratio local/LocalCluster of 0.92 and 1.07 (median 0.99), the LocalCluster's 12 s start-up not
+included; both ways gave the same 200 rows bit for bit.  On one machine Dask neither costs nor
+saves time within this machine's noise (each job is a 2-3 minute ngspice process; the
+scheduler's overhead per job is small beside it): it pays where the workers are other
+machines.
 
 ## Layout of the repository
 
