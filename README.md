@@ -115,13 +115,15 @@ are the same.
 
 **The workers need a shared file system**: the repository, `build/` and the PDK at the same
 paths as on the machine that runs `make sim`, `nudrel` importable from that same repository,
-and ngspice on their PATH.  For example, on each machine:
+and ngspice on their PATH.  The scheduler reads the jobs too, so it imports `nudrel` as well:
 
-    cd /path/to/nudrel && PYTHONPATH=$PWD PDK_ROOT=/opt/pdk .venv/bin/dask worker tcp://host:8786 --nthreads 1 --nworkers 8
+    cd /path/to/nudrel && PYTHONPATH=$PWD .venv/bin/dask scheduler          # one machine
+    cd /path/to/nudrel && PYTHONPATH=$PWD PDK_ROOT=/opt/pdk \
+        .venv/bin/dask worker tcp://host:8786 --nthreads 1 --nworkers 8     # each machine
 
-(the scheduler: `.venv/bin/dask scheduler`).  A worker that cannot see the deck, a netlist or
-the model library fails its job with the path and the worker's address in the message, and
-the bench fails as any bench does.
+(a scheduler without `nudrel` fails every job with Dask's "Error during deserialization of the
+task graph").  A worker that cannot see the deck, a netlist or the model library fails its job
+with the path and the worker's address in the message, and the bench fails as any bench does.
 
 Each Monte Carlo job carries its own seed (`.option seed=` in its deck), so a table run on
 Dask is bit for bit the local one: `tests/test_dask.py` runs a cut-down `write_margin_mc` (4
