@@ -5,11 +5,17 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NUDREL  := $(PY) -m nudrel.cli
+# make sim SCHEDULER=tcp://host:8786: the ngspice jobs on a Dask scheduler (the workers share the
+# repository, build/ and the PDK at the same paths); unset: local processes
+SCHEDULER ?=
+ifneq ($(SCHEDULER),)
+export NUDREL_SCHEDULER := $(SCHEDULER)
+endif
 
 .PHONY: help venv references schematics explore-detector explore-writepath explore-postlayout netlist devices params model-doc hand-analysis sim sim-short check \
         datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch \
         sim-pex check-pex faults pattern waves compare params-pex conventional release not-yet-met \
-        cace
+        cace dask-timing
 
 help:
 	@echo "make signoff    -- the main job: everything that exists, held against spec/spec.csv"
@@ -19,7 +25,7 @@ help:
 	@echo "make -C blocks/<block> sim summary -- one block's benches and its results summary"
 	@echo "make devices    -- characterise the g5v0d10v5 devices at 15 corner/temp points"
 	@echo "make params     -- derive the behavioural model's parameters (build/model/params.json)"
-	@echo "make sim        -- every bench over 45 PVT points and Monte Carlo"
+	@echo "make sim        -- every bench over 45 PVT points and Monte Carlo (SCHEDULER=tcp://host:8786: on Dask)"
 	@echo "make sim-short  -- short form: tt + two extreme PVT points + short Monte Carlo"
 	@echo "make gds drc lvs pex -- physical steps of every block with a layout (blocks/*/layout.tcl)"
 	@echo "make sim-pex    -- extracted view of every bench DUT, then every bench on it (view pex)"
@@ -94,6 +100,10 @@ check-short: venv
 
 bench: venv netlist
 	$(NUDREL) bench
+
+# write_margin_mc's 200 samples: local processes against a Dask LocalCluster (README)
+dask-timing: venv netlist
+	NUDREL_JOBS=$${NUDREL_JOBS:-4} $(NUDREL) dask-timing --bench write_margin_mc
 
 datasheet: venv
 	$(NUDREL) datasheet

@@ -1,6 +1,7 @@
 """One command line for the flow; the Makefile calls these subcommands."""
 import argparse
 from concurrent.futures import ThreadPoolExecutor
+import os
 import subprocess
 import sys
 import time
@@ -48,19 +49,24 @@ def cmd_sim(a):
             print(f"sim {b.name}: deck {b.deck} missing", file=sys.stderr)
             return 1
     t0, failed = time.time(), []
+    # --scheduler, else NUDREL_SCHEDULER (make sim SCHEDULER=...; also signoff's sim steps)
+    scheduler = getattr(a, "scheduler", None) or os.environ.get("NUDREL_SCHEDULER") or None
 
     def one(b):
         pts = b.points(short=a.short)
         print(f"sim {b.name}: {len(pts)} points"
               + (f", {b.runs(a.short)} Monte Carlo runs each" if b.sweep == "mc" else "")
-              + f", view {a.view}", flush=True)
+              + f", view {a.view}" + (f", on Dask scheduler {scheduler}" if scheduler else ""),
+              flush=True)
         t1 = time.time()
         try:
             runner.run_bench(b.name, b.deck_path(a.short), pts, view=a.view, mc_runs=b.runs(a.short),
-                             mc_seed=b.mc_seed, folder=results_dir(a.short), split_vcc=b.split_vcc)
-        except runner.SimulationError as e:  # go on with the other benches, fail at the end
-            failed.append(b.name)
-            print(f"sim {b.name}: FAILED: {e}", flush=True)
+                             mc_seed=b.mc_seed, folder=results_dir(a.short), split_vcc=b.split_vcc,
+                             scheduler=scheduler)
+        except Exception as e:  # any error: go on with the other benches, fail at the end
+            failed.append(b.name)   # (never lost in the thread pool: counted and named)
+            what = "" if isinstance(e, runner.SimulationError) else f"{type(e).__name__}: "
+            print(f"sim {b.name}: FAILED: {what}{e}", flush=True)
             return
         print(f"sim {b.name}: done in {time.time()-t1:.0f} s", flush=True)
 
@@ -72,9 +78,12 @@ def cmd_sim(a):
         one(b)
     rest = sorted((b for b in chosen if b.name != "trim"), key=lambda b: b.sweep != "mc")
     with ThreadPoolExecutor(max_workers=max(1, len(rest))) as pool:
+        futs = []
         for b in rest:   # Monte Carlo benches (the longest processes) ask for cores first
-            pool.submit(one, b)
+            futs.append(pool.submit(one, b))
             time.sleep(0.2)
+        for f in futs:
+            f.result()   # one() counts its own failures; anything else surfaces here
     print(f"sim: {len(chosen) - len(failed)}/{len(chosen)} benches in {time.time()-t0:.0f} s"
           + (f"; FAILED: {', '.join(failed)}" if failed else ""))
     return 1 if failed else 0
@@ -119,6 +128,45 @@ def cmd_bench(a):
           f"{sim:.0f} s: simulation/load ratio {sim/(n*load):.2f}")
     print(f"bench: target < 600 s on 8 cores: {'MET' if wall < 600 else 'NOT MET'}")
     return rc or (0 if wall < 600 else 1)
+
+
+def cmd_dask_timing(a):
+    """Wall time of one bench's full run: local processes against a Dask LocalCluster of as many
+    single-thread worker processes (on 127.0.0.1), in alternating pairs; the tables must agree
+    bit for bit.  NUDREL_JOBS sets both the local process count and the worker count."""
+    import statistics
+    from distributed import LocalCluster
+    b, n = benches.get(a.bench), jobs()
+    out = BUILD / "dask_timing" / b.name
+    t0 = time.time()
+    with LocalCluster(n_workers=n, threads_per_worker=1, processes=True, host="127.0.0.1",
+                      dashboard_address=None) as cluster:
+        start = time.time() - t0
+        print(f"dask-timing {b.name}: {len(b.points())} points x {b.runs()} runs, local {n} "
+              f"processes against a LocalCluster of {n} workers x 1 thread (started in "
+              f"{start:.1f} s)", flush=True)
+        ratios = []
+        for i in range(a.pairs):
+            wall, frames = {}, {}
+            for way, sched in (("local", None), ("dask", cluster.scheduler_address)):
+                t1 = time.time()
+                frames[way] = runner.run_bench(b.name, b.deck_path(), b.points(), mc_runs=b.runs(),
+                                               mc_seed=b.mc_seed, quiet=True, name=way,
+                                               folder=out / str(i), workdir=out / str(i) / way,
+                                               split_vcc=b.split_vcc, scheduler=sched)
+                wall[way] = time.time() - t1
+            same = frames["local"].equals(frames["dask"])
+            ratios.append(wall["local"] / wall["dask"])
+            print(f"dask-timing pair {i+1}: local {wall['local']:.1f} s, LocalCluster "
+                  f"{wall['dask']:.1f} s, local/LocalCluster {ratios[-1]:.3f}, "
+                  f"{len(frames['local'])} rows, tables {'equal' if same else 'DIFFER'}",
+                  flush=True)
+            if not same:
+                return 1
+    print(f"dask-timing {b.name}: median local/LocalCluster wall-time ratio "
+          f"{statistics.median(ratios):.3f} over {a.pairs} pairs (cluster start-up "
+          f"{start:.1f} s not included)")
+    return 0
 
 
 def results_dir(short):
@@ -375,6 +423,10 @@ def main(argv=None):
     g.add_argument("--full", dest="short", action="store_false")
     s.add_argument("--view", default="schematic", choices=["schematic", "pex"])
     s.add_argument("--block", help="only the benches in blocks/BLOCK/ (make -C blocks/BLOCK sim)")
+    s.add_argument("--scheduler", metavar="ADDRESS",
+                   help="run the ngspice jobs on this Dask scheduler (tcp://host:8786; default "
+                   "$NUDREL_SCHEDULER, else local processes); workers need the repository, build/ "
+                   "and the PDK at the same paths (a shared file system)")
     s.set_defaults(fn=cmd_sim)
     sm = sub.add_parser("summary", help="a block's results: min/typ/max and where, into its README")
     sm.add_argument("block")
@@ -410,6 +462,11 @@ def main(argv=None):
     sub.add_parser("datasheet").set_defaults(fn=cmd_datasheet)
     sub.add_parser("waves").set_defaults(fn=cmd_waves)
     sub.add_parser("bench").set_defaults(fn=cmd_bench)
+    dt = sub.add_parser("dask-timing", help="one bench's full run: local processes against a "
+                        "Dask LocalCluster of NUDREL_JOBS workers, wall time of each")
+    dt.add_argument("--bench", default="write_margin_mc")
+    dt.add_argument("--pairs", type=int, default=2, help="alternating local/LocalCluster runs")
+    dt.set_defaults(fn=cmd_dask_timing)
     sub.add_parser("hand-analysis").set_defaults(fn=cmd_hand)
     f = sub.add_parser("faults", help="plant faults in scratch copies; each must be caught")
     f.add_argument("name", nargs="*", help="only these faults (default: all)")

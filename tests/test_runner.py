@@ -40,3 +40,23 @@ def test_jobs_group_points_per_corner_and_temp():
     assert len(jobs) == 15 and all(len(j.vccs) == 3 for j in jobs)
     mc = runner.jobs_for("b", CASES / "tb_rc.spice", [("ss", 27, 3.0)], mc_runs=4, mc_seed=7)
     assert [j.corner for j in mc] == ["ss_mm"] * 4 and [j.seed for j in mc] == [7, 8, 9, 10]
+
+
+def test_sim_counts_a_bench_that_raises_anything(monkeypatch, capsys):
+    """A bench whose run raises something other than SimulationError (a setup error, say) is
+    named and fails the sim step; it is never lost in the thread pool."""
+    import argparse
+    from nudrel import cli
+    from nudrel.core.tools import SetupError
+
+    def boom(name, *a, **k):
+        if name == "snm":
+            raise SetupError("planted: no PDK")
+        return None
+    monkeypatch.setattr(cli.runner, "run_bench", boom)
+    rc = cli.cmd_sim(argparse.Namespace(bench=["snm", "precharge"], short=True, view="schematic",
+                                        block=None, scheduler=None))
+    out = capsys.readouterr().out
+    assert rc == 1
+    assert "sim snm: FAILED: SetupError: planted: no PDK" in out
+    assert "1/2 benches" in out
