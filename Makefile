@@ -11,6 +11,11 @@ SCHEDULER ?=
 ifneq ($(SCHEDULER),)
 export NUDREL_SCHEDULER := $(SCHEDULER)
 endif
+# make sim FORCE=1 (also signoff): rerun benches whose tables' records match every input
+FORCE ?=
+ifneq ($(FORCE),)
+export NUDREL_FORCE := 1
+endif
 
 .PHONY: help venv references schematics explore-detector explore-writepath explore-postlayout netlist devices params model-doc hand-analysis sim sim-short check \
         datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch \

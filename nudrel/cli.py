@@ -62,7 +62,8 @@ def cmd_sim(a):
         try:
             runner.run_bench(b.name, b.deck_path(a.short), pts, view=a.view, mc_runs=b.runs(a.short),
                              mc_seed=b.mc_seed, folder=results_dir(a.short), split_vcc=b.split_vcc,
-                             scheduler=scheduler)
+                             scheduler=scheduler,
+                             reuse=not getattr(a, "force", os.environ.get("NUDREL_FORCE") == "1"))
         except Exception as e:  # any error: go on with the other benches, fail at the end
             failed.append(b.name)   # (never lost in the thread pool: counted and named)
             what = "" if isinstance(e, runner.SimulationError) else f"{type(e).__name__}: "
@@ -115,8 +116,8 @@ def _module_main(name, args):
 
 def cmd_bench(a):
     """Time the full PVT run of every bench: wall time, processes, simulation/model-load ratio."""
-    t0 = time.time()
-    rc = cmd_sim(argparse.Namespace(bench=None, short=False, view="schematic"))
+    t0 = time.time()   # a timing: every bench runs, none is taken as up to date
+    rc = cmd_sim(argparse.Namespace(bench=None, short=False, view="schematic", force=True))
     wall = time.time() - t0
     load = runner.model_load_time()
     n = len(runner.STATS)
@@ -423,6 +424,9 @@ def main(argv=None):
     g.add_argument("--full", dest="short", action="store_false")
     s.add_argument("--view", default="schematic", choices=["schematic", "pex"])
     s.add_argument("--block", help="only the benches in blocks/BLOCK/ (make -C blocks/BLOCK sim)")
+    s.add_argument("--force", action="store_true", default=os.environ.get("NUDREL_FORCE") == "1",
+                   help="run every bench even when its table's record matches every input "
+                        "(make sim FORCE=1)")
     s.add_argument("--scheduler", metavar="ADDRESS",
                    help="run the ngspice jobs on this Dask scheduler (tcp://host:8786; default "
                    "$NUDREL_SCHEDULER, else local processes); workers need the repository, build/ "

@@ -180,3 +180,29 @@ def test_netlist_digest_ignores_extraction_order_not_content(tmp_path):
     c.write_text(".subckt s x y\nX1 x y 0 0 nfet W=1\nC0 0 y 2f\nC1 y x 1.1f\n.ends\n")
     assert results.netlist_digest(a) == results.netlist_digest(b)
     assert results.netlist_digest(a) != results.netlist_digest(c)
+
+
+def test_sim_reuses_a_table_only_when_every_input_matches(tmp_path):
+    """make sim takes a table as up to date only when its record matches the run exactly;
+    a changed deck, an edited table or other points run ngspice again."""
+    from nudrel.sim import runner
+    deck = tmp_path / "tb_rc.spice"
+    deck.write_text((REPO / "tests" / "cases" / "tb_rc.spice").read_text())
+    pts = [("tt", 27.0, 3.3)]
+    kw = dict(quiet=True, folder=tmp_path / "res", workdir=tmp_path / "sim")
+    runner.STATS.clear()
+    runner.run_bench("rc", deck, pts, **kw)
+    n = len(runner.STATS)
+    runner.run_bench("rc", deck, pts, reuse=True, **kw)
+    assert len(runner.STATS) == n                      # same inputs: not re-run
+    runner.run_bench("rc", deck, pts + [("ss", 70.0, 3.0)], reuse=True, **kw)
+    assert len(runner.STATS) > n                       # other points: run
+    n = len(runner.STATS)
+    deck.write_text(deck.read_text() + "* changed\n")
+    runner.run_bench("rc", deck, pts, reuse=True, **kw)
+    assert len(runner.STATS) > n                       # changed deck: run
+    n = len(runner.STATS)
+    csv = tmp_path / "res" / "schematic_rc.csv"
+    csv.write_text(csv.read_text() + "rc,schematic,tt,27.0,3.3,-1,extra,1.0\n")
+    runner.run_bench("rc", deck, pts, reuse=True, **kw)
+    assert len(runner.STATS) > n                       # edited table: run

@@ -41,6 +41,7 @@ file system: the repository (nudrel importable from it), build/ and the PDK at t
 as on the machine that submits, and ngspice on their PATH.  A worker that cannot see a file
 fails the job naming the path and the worker.
 """
+import json
 import math
 import re
 import socket
@@ -51,6 +52,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
+
+import pandas as pd
 
 from . import corners, trim
 from ..netlist import nodemap
@@ -339,8 +342,13 @@ def _run_dask(scheduler, todo, figures, includes, inc_paths, workdir, view, inst
 
 def run_bench(bench: str, deck: Path, points, view="schematic", mc_runs=0, mc_seed=1,
               quiet=False, name=None, folder=None, netlists=None, workdir=None, split_vcc=False,
-              scheduler=None):
+              scheduler=None, reuse=False):
     """Run a bench over points; write <folder>/<name>.csv (build/results); return the frame.
+
+    reuse: when the folder already holds this bench's table and its record matches every
+    input of this run exactly (deck, netlists, model sections, trim table, points, runs,
+    seeds) and the table verifies (results.verify), return it without running ngspice again,
+    as make does with a file newer than its inputs (the runner says so by name).
 
     scheduler: address of a Dask distributed scheduler (tcp://host:8786) to run the jobs on
     in place of local ngspice processes (see the module's docstring: a shared file system).
@@ -355,7 +363,7 @@ def run_bench(bench: str, deck: Path, points, view="schematic", mc_runs=0, mc_se
     name, folder = name or f"{view}_{bench}", folder or results.RESULTS
     try:
         return _run_bench(bench, deck, points, view, mc_runs, mc_seed, quiet, name, folder,
-                          netlists, workdir, split_vcc, scheduler)
+                          netlists, workdir, split_vcc, scheduler, reuse)
     except Exception as e:
         results.mark_failed(name, folder, f"{type(e).__name__}: {e}",
                             {"bench": bench, "view": view, "deck": results.rel(deck)})
@@ -384,8 +392,21 @@ def provenance(bench, deck, points, view, mc_runs, mc_seed, todo, figures, inclu
     return rec
 
 
+def up_to_date(prov: dict, folder: Path, name: str):
+    """The existing table of this run when its record matches prov in every key and it
+    verifies; else None."""
+    csv = Path(folder) / f"{name}.csv"
+    rec = results.read_prov(csv)
+    if rec is None or rec.get("status") == "failed" or results.verify(csv):
+        return None
+    want = json.loads(json.dumps(prov))          # lists and floats as the record stores them
+    if any(rec.get(k) != v for k, v in want.items()):
+        return None
+    return pd.read_csv(csv)
+
+
 def _run_bench(bench, deck, points, view, mc_runs, mc_seed, quiet, name, folder, netlists,
-               workdir, split_vcc, scheduler=None):
+               workdir, split_vcc, scheduler=None, reuse=False):
     deck = Path(deck)
     figures, dut = header(deck)
     incs, inc_paths = [], []
@@ -414,6 +435,12 @@ def _run_bench(bench, deck, points, view, mc_runs, mc_seed, quiet, name, folder,
         extra.append(trim.table_path(folder, view))
     prov = provenance(bench, deck, points, view, mc_runs, mc_seed, todo, figures, inc_paths,
                       extra)
+    if reuse:
+        have = up_to_date(prov, folder, name)
+        if have is not None:
+            print(f"  [{bench}] up to date: {results.rel(Path(folder) / (name + '.csv'))} "
+                  f"(its record matches every input of this run; not re-run)", flush=True)
+            return have
     # absolute: ngspice runs inside the job folder and appends to @OUT@ by its path
     workdir = Path(workdir).resolve() if workdir else BUILD / "sim" / view / bench
     if scheduler:

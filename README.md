@@ -78,7 +78,7 @@ Both build what they need (the Python environment from `requirements.txt`, netli
 | `make schematics` | every `.sch`/`.sym` and each block README's sizes table, from `blocks/design.toml` |
 | `make netlist` | xschem netlists of every block (simulation and LVS views) into `build/` |
 | `make devices` | characterises both g5v0d10v5 devices at 15 corner/temperature points |
-| `make sim` / `make sim-short` | every bench over 45 PVT points + Monte Carlo / the short form (`build/results_short/`) |
+| `make sim` / `make sim-short` | every bench over 45 PVT points + Monte Carlo / the short form (`build/results_short/`); a bench whose table's record already matches every input (deck, netlists, model sections, trim codes, points, seeds) is reported up to date and not re-run, as make treats a file newer than its inputs; `FORCE=1` reruns everything |
 | `make params` | derives the behavioural model's parameters from simulation (`build/model/params.json`; records the SHA-256 of what it came from, so a stale set is refused) |
 | `make check` / `make check-short` | holds every figure against `spec/spec.csv`, the original requirement's figure beside each limit; exit 1 on any FAIL or missing row, on a results table it refuses (named, with the reason) or on a spec that differs from its record; prints `spec/not_yet_met.csv` after the table |
 | `make release` | the sign-off, refused while `spec/not_yet_met.csv` holds a row |
