@@ -9,7 +9,8 @@ NUDREL  := $(PY) -m nudrel.cli
 
 .PHONY: help venv references netlist devices params model-doc hand-analysis sim sim-short check \
         datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch \
-        sim-pex check-pex faults pattern waves compare params-pex conventional release not-yet-met
+        sim-pex check-pex faults pattern waves compare params-pex conventional release not-yet-met \
+        tile
 
 help:
 	@echo "make signoff    -- the main job: everything that exists, held against spec/spec.csv"
@@ -23,6 +24,7 @@ help:
 	@echo "make sim-pex    -- extracted view of every bench DUT, then every bench on it (view pex)"
 	@echo "make check-pex  -- every spec row held against the extracted view's results"
 	@echo "make pitch      -- detector and driver widths against two bitcells (GDS bounding boxes)"
+	@echo "make tile       -- slices tiled at the pitch (mirrored, side by side; 2 and 16): DRC + LVS"
 	@echo "make check      -- every spec row: worst case, limit, brief figure, margin, PASS/FAIL"
 	@echo "make release    -- signoff; refused while spec/not_yet_met.csv holds a row"
 	@echo "make not-yet-met -- the figures not met yet (spec/not_yet_met.csv)"
@@ -98,6 +100,12 @@ check-pex: venv
 pitch: venv
 	$(PHYS) gds bitcell write_driver detector
 	$(PHYS) pitch waves
+
+# tiles of the slice as a word places them: N = 2 and 16 copies at the 4.22 um pitch, mirrored
+# about each shared edge and side by side; KLayout + Magic DRC and LVS of each tile (nudrel/tile.py)
+tile: venv pdk netlist
+	$(PHYS) gds slice
+	$(PY) -m nudrel.tile --n 2 16
 
 # planted faults: a copy of a layout, netlist or params file is broken under build/faults/<name>/
 # and the check that should catch it must fail (one line per fault; exit 1 on any miss)

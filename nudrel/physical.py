@@ -25,7 +25,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from .tools import BUILD, REPO, pdk_name, pdk_root, tool
+from .tools import BUILD, REPO, jobs, pdk_name, pdk_root, tool
 
 BLOCKS_DIR = REPO / "blocks"
 # a python that has the klayout module (system python); the venv normally has not
@@ -190,7 +190,7 @@ def drc_klayout(block, g=None, out=None):
     cmd = [tool("klayout"), "-b", "-r", _tech("klayout", "drc", f"{pdk_name()}_mr.drc"),
            "-rd", f"input={g}", "-rd", f"top_cell={block}", "-rd", f"report={rep}",
            "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "floating_met=1",
-           "-rd", "seal=0", "-rd", f"thr={os.cpu_count() or 1}"]
+           "-rd", "seal=0", "-rd", f"thr={jobs()}"]
     rc, log = _run(cmd, cwd=d, timeout=1200, what="klayout drc")
     (d / f"{block}_klayout.log").write_text(log)
     if rc != 0 or not rep.is_file():
@@ -327,9 +327,10 @@ def schematic_netlist(block, out=None) -> Path:
 
 
 # ---------------------------------------------------------------- LVS
-def lvs(block, out=None):
+def lvs(block, out=None, sch=None):
+    """Extracted GDS against the schematic netlist (xschem's of the block, or `sch`)."""
     t0 = time.time()
-    sch = schematic_netlist(block, out)
+    sch = sch or schematic_netlist(block, out)
     lay, _ = _extract(block, "lvs", out)
     d = (out or BUILD) / "lvs"
     d.mkdir(parents=True, exist_ok=True)
@@ -578,6 +579,20 @@ def pitch(out=None):
     return w, ratio
 
 
+def run_verdicts(steps):
+    """Run (label, fn) pairs, fn returning (ok, verdict line); print one line each (an exception
+    is an ERROR line under its label, never a silent skip); returns how many failed."""
+    bad = 0
+    for label, fn in steps:
+        try:
+            ok, line = fn()
+        except Exception as e:
+            ok, line = False, f"{label}: ERROR {type(e).__name__}: {e}"
+        print(line, flush=True)
+        bad += not ok
+    return bad
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     if argv and argv[0] == "pitch":
@@ -592,15 +607,7 @@ def main(argv=None):
         return 2
     step, blocks = argv[0], argv[1:]
     steps = ["gds", "drc", "lvs", "pex", "png"] if step == "all" else [step]
-    bad = 0
-    for b in blocks:
-        for s in steps:
-            try:
-                ok, line = _step(s, b)
-            except Exception as e:  # one verdict line per block, never a silent skip
-                ok, line = False, f"{s} {b}: ERROR {type(e).__name__}: {e}"
-            print(line, flush=True)
-            bad += not ok
+    bad = run_verdicts((f"{s} {b}", lambda s=s, b=b: _step(s, b)) for b in blocks for s in steps)
     return 1 if bad else 0
 
 
