@@ -39,6 +39,9 @@ file mkdir $out/gds $out/mag
 # scratch copies of this script (make faults) find them too
 source [file join [expr {[info exists env(NUDREL_BLOCKS)] ? $env(NUDREL_BLOCKS) : [file dirname [file dirname [file normalize [info script]]]]}] layout_procs.tcl]
 proc v1 {x y} { r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] }
+# via1 on a met1 line of half-height h that runs to the edge: the line carried 0.2 past the via
+# both ways, so that a via centred on the slice's edge is enclosed in the slice alone
+proc v1e {x y h} { v1 $x $y; r metal1 [expr {$x - 0.2}] [expr {$y - $h}] [expr {$x + 0.2}] [expr {$y + $h}] }
 # met2 landing patch + via2 (met3 above must cover x +-0.17, y +-0.17)
 proc v2 {x y} {
     r metal2 [expr {$x - 0.145}] [expr {$y - 0.3}] [expr {$x + 0.145}] [expr {$y + 0.3}]
@@ -53,6 +56,15 @@ proc m4v {x y1 y2} { r metal4 [expr {$x - 0.17}] [expr {$y1 - 0.17}] [expr {$x +
 proc m4h {x1 x2 y} { r metal4 [expr {$x1 - 0.17}] [expr {$y - 0.17}] [expr {$x2 + 0.17}] [expr {$y + 0.17}] }
 proc m3v {x y1 y2} { r metal3 [expr {$x - 0.17}] [expr {$y1 - 0.17}] [expr {$x + 0.17}] [expr {$y2 + 0.17}] }
 proc m3h {x1 x2 y} { r metal3 [expr {$x1 - 0.17}] [expr {$y - 0.17}] [expr {$x2 + 0.17}] [expr {$y + 0.17}] }
+# mask hints: rectangles (um, x1 y1 x2 y2 ...) OR-ed into a layer Magic generates on GDS output
+# (nsdm psdm hvntm hvi), in the cell being edited.  Magic takes them in 0.01 um units and keeps
+# them in memory only (a saved .mag loses them; halves of a unit are kept), so they are set in the session that writes
+# the GDS.  Used to make the slice's edges tile (see "edges" below).
+proc hints {layer rects} {
+    set v {}
+    foreach c $rects { lappend v [format %.1f [expr {round($c * 200) / 2.0}]] }
+    property MASKHINTS_[string toupper $layer] [join $v]
+}
 # place cell at (x, y) [um]; flip = mirror about its own horizontal centre line of height h
 proc place {cell x y {flip 0} {h 0}} {
     box values 0 0 0 0
@@ -82,9 +94,23 @@ if {[catch {
     set W 4.22
     set HC 5.23
     # ---------------------------------------------------------------- row cells
+    # implants across the row's full width at the heights where the bitcell draws them: Magic
+    # stops them 0.025 short of the cell edge (filled between the two bitcells, not at the
+    # slice's edges), and the bitcell's left and right edges differ in y (nsdm 1.31-2.16 left,
+    # 0.41-1.26 right; hvntm 1.25-3.97 left, 0.35-1.32 / 2.6-3.97 right), so that neighbouring
+    # slices left 0.05 um gaps and slivers.  Bands from the bitcell's own implant extents
+    # (blocks/bitcell/layout.tcl; make tile checks them): nsdm over the nfets and the vcc tap,
+    # psdm over the vss tap and the pfets, hvntm over the nfets.
+    proc row_hints {} {
+        global W
+        hints nsdm [list 0 0.41 $W 2.16  0 2.66 $W 3.91  0 5.02 $W 5.44]
+        hints psdm [list 0 -0.21 $W 0.21  0 4.33 $W 5.0]
+        hints hvntm [list 0 0.35 $W 3.97]
+    }
     load row_on -force
     place bitcell 0 0
     place bitcell 2.11 0
+    row_hints
     property FIXED_BBOX [list 0 0 422 523]
     save row_on
     load row_off -force
@@ -96,6 +122,7 @@ if {[catch {
     r pc 0.35 0.60 0.52 0.77
     r li 0.35 -0.085 0.52 0.85
     r mcon 0.35 -0.085 0.52 0.085
+    row_hints
     property FIXED_BBOX [list 0 0 422 523]
     save row_off
     foreach {pc r0} {pair_on row_on pair_off row_off} {
@@ -173,26 +200,29 @@ if {[catch {
     }
     # xdpre fills only the left half: carry its nwell across the pitch so that slices placed
     # side by side merge their wells (HV nwell spacing nwell.8 is 2 um)
-    r nwell 2.2 [expr {$YP + 0.35}] 4.1 [expr {$YP + $HP + 0.42}]
+    # up to the same 0.19 past the edge as the precharge's own well on the left edge, so that
+    # the wells of mirrored or side-by-side neighbours merge
+    r nwell 2.2 [expr {$YP + 0.35}] [expr {$W + 0.19}] [expr {$YP + $HP + 0.42}]
     # array top -> precharges: bitlines
     foreach x {0.665 1.42 2.775 3.53} {
         r metal2 [expr {$x - 0.13}] [expr {$YT - 0.2}] [expr {$x + 0.13}] [expr {$YQ + 0.2}]
     }
 
-    # ------------------------------------------------ vss strap (met3 x 3.945)
-    # lands on the driver's vss met2 strap (x 3.945) and, in every row, on the col-1 bitcell's
-    # vertical vss met1 (cell x 1.85-2.11 = slice x 3.96-4.22) through via1 + met2 patch + via2
+    # ------------------------------------------------ vss strap (met3 on the right edge)
+    # lands on the driver's vss met2 strap (x 3.945) and on every vss rail of the array (the
+    # bitcells' met1 rails at the row-pair seams, full width) through via1 + met2 patch + via2
+    # centred on the edge x = W: a mirrored neighbour's strap and vias fall on the same place,
+    # a side-by-side neighbour's rails enclose the vias' other half
     set XS 3.945
-    set XR 4.09
+    set XR $W
     # above the vcc strap's jog onto the driver (yv_drv below), inside the driver
     set ys0 [expr {max($YW + 30.0, $YW + $GD + 1.15 + 1.0)}]
     v2 $XS $ys0
     m3h $XS $XR $ys0
     set ylast $ys0
-    for {set rr 0} {$rr < $NR} {incr rr} {
-        set y0 [expr {$YA + $rr * $HC}]
-        set yl [expr {$rr % 2 ? $y0 + 3.7 : $y0 + 1.5}]
-        v1 $XR $yl; v2 $XR $yl
+    for {set k 0} {$k <= $NR / 2} {incr k} {
+        set yl [expr {$YA + 2 * $k * $HC}]
+        v1e $XR $yl 0.16; v2 $XR $yl
         set ylast $yl
     }
     m3v $XR $ys0 $ylast
@@ -219,11 +249,12 @@ if {[catch {
     set yp0 [expr {$YP + 0.335}]
     set yp1 [expr {$YQ + 0.335}]
     r metal1 2.0 [expr {$yp0 - 0.145}] [expr {$XP + 0.16}] [expr {$yp0 + 0.145}]
-    # on met4 over the vss strap: a met3 strap here would run over bl1 (18 fF of pcb coupling)
+    # on met4 over the vss strap (on the edge: pcb is common to the word, mirrored neighbours'
+    # straps coincide); a met3 strap here would run over bl1 (18 fF of pcb coupling)
     v1 $XP $yp0; v2 $XP $yp0; v3 $XP $yp0
-    v1 $XS $yp1; v2 $XS $yp1; v3 $XS $yp1
-    m4h $XP $XS $yp0
-    m4v $XS $yp0 $yp1
+    v1e $W $yp1 0.145; v2 $W $yp1; v3 $W $yp1
+    m4h $XP $W $yp0
+    m4v $W $yp0 $yp1
 
     # ------------------------------------------------ full: detector detout -> driver full pad
     set yf_det [expr {$YD + ([lindex $dpad(detout) 1] + [lindex $dpad(detout) 3]) / 2.0}]
@@ -264,6 +295,71 @@ if {[catch {
     pin dl metal2 0.535 [expr {$YP + 2.3}] 0.795 [expr {$YP + 2.6}] [incr ip] signal
     pin dlb metal2 1.29 [expr {$YP + 2.3}] 1.55 [expr {$YP + 2.6}] [incr ip] signal
     dpin detout metal2 $dpad(detout) [incr ip]
+
+    # ------------------------------------------------ edges
+    # every device is thick-oxide: hvi over the whole abutment box, so that the hvi Magic grows
+    # around each block (up to 0.44 um past the edges, in steps that differ left and right)
+    # merges with a neighbour's instead of leaving slivers and notches
+    hints hvi [list 0 0 $W [expr {$YQ + $HP}]]
+    # implants (nsdm psdm), hvntm and npc that the blocks' generated layers stop 0.02-0.6 um
+    # short of the edge (closer than half their spacing rule to a mirrored neighbour's, or than
+    # the whole rule to a side-by-side one's) are carried to the edge, on the left (L), right (R)
+    # or both (LR) edges: layer, side, block origin, y0 y1 above the origin, depth from the edge
+    # (the layer's spacing rule; the fill overlaps the shape it extends).  Measured from the
+    # blocks' GDS: every shape of the layer within its spacing rule of an edge, swept to the
+    # edge; none lands on the other implant or hvntm on psdm.  make tile holds the slice to it
+    # (a block redrawn near its edge shows up there as a DRC error).
+    foreach {layer side y0 ya yb d} [list \
+        hvntm L  $YD   36.715   38.505 0.70 \
+        hvntm R  $YD   37.105   38.505 0.70 \
+        hvntm L  $YD   49.375   50.165 0.70 \
+        hvntm L  $YD   50.895   51.685 0.70 \
+        hvntm R  $YD   57.215   58.585 0.70 \
+        hvntm LR $YW    0.315    6.685 0.70 \
+        hvntm L  $YW   33.115   34.485 0.70 \
+        hvntm R  $YW   33.115   45.485 0.70 \
+        hvntm L  $YW   46.215   47.585 0.70 \
+        hvntm LR $YW   70.145   86.515 0.70 \
+        hvntm LR $YW   87.705  104.075 0.70 \
+        npc   L  $YD    0.505   32.145 0.27 \
+        npc   R  $YD   39.095   39.465 0.27 \
+        nsdm  L  $YD   36.775   38.445 0.38 \
+        nsdm  LR $YD   47.110   47.530 0.38 \
+        nsdm  L  $YD   49.435   50.105 0.38 \
+        nsdm  L  $YD   50.955   51.625 0.38 \
+        nsdm  LR $YD   54.790   55.210 0.38 \
+        nsdm  L  $YP    6.840    7.260 0.38 \
+        nsdm  LR $YQ    6.840    7.260 0.38 \
+        nsdm  LR $YW   19.690   20.110 0.38 \
+        nsdm  LR $YW   50.590   51.010 0.38 \
+        nsdm  L  $YW   68.645   69.305 0.38 \
+        nsdm  LR $YW   70.205   86.455 0.38 \
+        nsdm  LR $YW   87.765  104.015 0.38 \
+        psdm  L  $YD   -0.210   32.160 0.38 \
+        psdm  R  $YD   -0.210   36.160 0.38 \
+        psdm  L  $YD   35.740   36.160 0.38 \
+        psdm  L  $YD   40.115   45.615 0.38 \
+        psdm  L  $YD   47.695   48.785 0.38 \
+        psdm  LR $YD   50.320   50.740 0.38 \
+        psdm  L  $YD   52.695   54.625 0.38 \
+        psdm  L  $YD   55.375   56.625 0.38 \
+        psdm  LR $YD   58.740   59.160 0.38 \
+        psdm  L  $YP    0.625    6.575 0.38 \
+        psdm  L  $YQ    0.625    6.575 0.38 \
+        psdm  LR $YW   -0.210    0.210 0.38 \
+        psdm  LR $YW   45.640   46.060 0.38 \
+        psdm  LR $YW   51.675   59.925 0.38 \
+        psdm  LR $YW   60.375   68.625 0.38 \
+        psdm  R  $YW   69.665   70.085 0.38 \
+        psdm  LR $YW   86.900   87.320 0.38 \
+        psdm  LR $YW  104.640  105.060 0.38 \
+    ] {
+        foreach e [split $side ""] {
+            set x [expr {$e eq "L" ? 0 : $W - $d}]
+            lappend fill($layer) $x [expr {$y0 + $ya}] [expr {$x + $d}] [expr {$y0 + $yb}]
+        }
+    }
+    foreach layer [array names fill] { hints $layer $fill($layer) }
 
     property FIXED_BBOX [list 0 0 [expr {round($W*100)}] [expr {round(($YQ + $HP)*100)}]]
     puts "SLICE-SIZE $W x [expr {$YQ + $HP}]"

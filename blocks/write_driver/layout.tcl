@@ -168,10 +168,12 @@ if {[catch {
     # between P_dl and N_dl (besides the dinb bar at gb): an n-tap piece at the left edge just
     # above P_dl and a p-tap piece at the right edge just below N_dl (LU.3 / LU.2: the tall rows
     # reach more than 15 um from the rails).  nwell edge at plt + 0.8 (MV n-tap surround 0.33),
-    # p-tap 0.13 above it, N_dl 0.37 above the p-tap (diff/tap.15b).
+    # p-tap 0.28 above it, N_dl 0.37 above the p-tap (diff/tap.15b).  The p-tap's 0.28 (0.13
+    # would do inside one slice) keeps it 0.776 um from the n-tap piece of a slice placed side
+    # by side to the right (0.48 across the edge, 0.61 up; MV diffusion in nwell to p-tap 0.76).
     set ntp [expr {$plt + 0.27}]
     set nwt [expr {$ntp + 0.41 + 0.33}]
-    set ptp [expr {$nwt + 0.13}]
+    set ptp [expr {$nwt + 0.28}]
     set nl [expr {$ptp + 0.17 + 0.37}]; set nlt [expr {$nl + $drv_wn}]
     # between N_dl and N_dlb: en gate contacts of N_dl (gn), a p-tap strip (ytp), en gate
     # contacts of N_dlb (gn2).  The strip keeps every N_dl point within LU.2's 15 um of a p-tap
