@@ -264,18 +264,22 @@ def drc(block, g=None, out=None):
 
 
 # ---------------------------------------------------------------- extraction
-def _extract_script(block, g, spice, mode):
-    """Magic script: GDS -> flatten -> extract -> ext2spice (mode lvs | c | rc)."""
-    flat = f"{block}_flat"
+def _extract_script(block, g, spice, mode, flat=True):
+    """Magic script: GDS -> flatten -> extract -> ext2spice (mode lvs | c | rc).  flat=False
+    extracts the cell hierarchy as read (for a GDS whose cells hold their devices whole)."""
     s = f"""
 if {{[catch {{
 gds read {g}
 load {block}
 select top cell
-flatten {flat}
-load {flat}
-select top cell
-extract do local
+"""
+    if flat:
+        s += f"flatten {block}_flat\nload {block}_flat\nselect top cell\n"
+    if mode == "lvs":
+        # connectivity and devices only: capacitance, coupling and the hierarchical adjustments
+        # are what made a tile's extraction slow (a 16-slice tile's seams: over 600 s)
+        s += "extract no all\n"
+    s += """extract do local
 extract all
 """
     if mode == "lvs":
@@ -301,14 +305,14 @@ def _subckt_pins(text, name):
     return m.group(1).replace("\n+", " ").split()
 
 
-def _extract(block, mode, out=None):
+def _extract(block, mode, out=None, flat=True):
     g = _fresh(block, None, out)
     cwd = _rundir(block, f"ext_{mode}", out)
     for old in set(cwd.glob("*.ext")) | set(cwd.glob("*.spice")) | set(cwd.glob("*.res*")) \
             | set(cwd.glob("*.sim")) | set(cwd.glob("*.nodes")):
         old.unlink(missing_ok=True)
     spice = cwd / f"{block}_{mode}.spice"
-    log = _magic(_extract_script(block, g, spice.name, mode), cwd, f"magic extract {mode}")
+    log = _magic(_extract_script(block, g, spice.name, mode, flat), cwd, f"magic extract {mode}")
     if "EXTRACT-ERROR" in log or not spice.is_file():
         raise PhysicalError(f"{block}: Magic extraction ({mode}) failed:\n{_tail(log)}")
     # the flattened copy is extracted; give the subcircuit the block's own name
@@ -327,11 +331,12 @@ def schematic_netlist(block, out=None) -> Path:
 
 
 # ---------------------------------------------------------------- LVS
-def lvs(block, out=None, sch=None):
-    """Extracted GDS against the schematic netlist (xschem's of the block, or `sch`)."""
+def lvs(block, out=None, sch=None, flat=True):
+    """Extracted GDS against the schematic netlist (xschem's of the block, or `sch`); flat=False
+    extracts the GDS's hierarchy (see _extract_script)."""
     t0 = time.time()
     sch = sch or schematic_netlist(block, out)
-    lay, _ = _extract(block, "lvs", out)
+    lay, _ = _extract(block, "lvs", out, flat)
     d = (out or BUILD) / "lvs"
     d.mkdir(parents=True, exist_ok=True)
     lay_copy = d / f"{block}_lay.spice"

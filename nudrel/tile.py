@@ -8,8 +8,8 @@ Two orientations:
     side      every copy R0 (right edge meets the next copy's left edge)
 
 Outputs under build/tile/ (out):
-    gds/<name>.gds        the tile: the slice's own GDS cells, one new top cell <name> holding the
-                          N instances and a port label per tile pin (for LVS)
+    gds/<name>.gds        the tile: the slice's GDS flattened into one cell `slice`, a new top
+                          cell <name> holding the N instances and a port label per tile pin
     gds/<name>_flat.gds   the same flattened: KLayout's deck runs deep (hierarchical), and in deep
                           mode it missed spacing errors between mirrored instances (a 0.05 um
                           nsdm gap at the seam: 6 reported on the hierarchical tile, 320 flat)
@@ -61,6 +61,16 @@ if sl is None:
     sys.exit("no cell slice in " + src)
 if ly.cell(name) is not None:
     sys.exit("cell " + name + " already in " + src)
+# the slice flattened into its own one cell (the same shapes), its sub-blocks' texts dropped
+# first so that only the slice's pins label it: Magic then extracts the tile hierarchically,
+# each copy as the slice and the seams in the tile (flat, netgen took over 10 min on 16 copies)
+for c in ly.each_cell():
+    if c.cell_index() != sl.cell_index():
+        for li in ly.layer_indexes():
+            texts = [x for x in c.shapes(li).each() if x.is_text()]
+            for x in texts:
+                c.shapes(li).erase(x)
+sl.flatten(-1, True)
 top = ly.create_cell(name)
 pins = []
 for i in range(n):
@@ -100,10 +110,11 @@ def name_of(orient: str, n: int) -> str:
     return f"tile_{'m' if orient == 'mirrored' else 's'}{n}"
 
 
-def build(orient: str, n: int, out: Path = OUT):
-    """Write the tile GDS (and its flat copy) from the fresh slice GDS; returns (name, pins)."""
+def build(orient: str, n: int, out: Path = OUT, slice_out: Path = None, shared=SHARED):
+    """Write the tile GDS (and its flat copy) from the fresh slice GDS (<slice_out>/gds, build/
+    by default); returns (name, pins)."""
     name = name_of(orient, n)
-    src = physical._fresh("slice")
+    src = physical._fresh("slice", out=slice_out)
     g = physical.gds_path(name, out)
     flat = g.with_name(f"{name}_flat.gds")
     g.parent.mkdir(parents=True, exist_ok=True)
@@ -113,7 +124,7 @@ def build(orient: str, n: int, out: Path = OUT):
     script.parent.mkdir(parents=True, exist_ok=True)
     script.write_text(_TILE_PY)
     rc, log = physical._run([physical.KLAYOUT_PY, script, src, g, flat, name, n, orient, PITCH,
-                             ",".join(SHARED)], cwd=script.parent, timeout=300,
+                             ",".join(shared)], cwd=script.parent, timeout=300,
                             what="klayout tile")
     m = re.search(r"^TILE-PINS (.*)$", log, re.M)
     if rc != 0 or not m or not g.is_file() or not flat.is_file():
@@ -125,16 +136,16 @@ def build(orient: str, n: int, out: Path = OUT):
     return name, json.loads(m.group(1))
 
 
-def netlist(name: str, n: int, out: Path = OUT) -> Path:
-    """The tiled schematic: n slice instances; SHARED nets common, every other pin per copy."""
+def netlist(name: str, n: int, out: Path = OUT, shared=SHARED) -> Path:
+    """The tiled schematic: n slice instances; `shared` nets common, every other pin per copy."""
     sch = physical.schematic_netlist("slice", out).read_text()
     pins = physical._subckt_pins(sch, "slice")
-    if not pins or any(p not in pins for p in SHARED):
-        raise physical.PhysicalError(f"slice schematic pins {pins} lack one of {SHARED}")
-    per = lambda p, i: p if p in SHARED else f"{p}_{i}"
-    ports = list(SHARED) + [per(p, i) for i in range(n) for p in pins if p not in SHARED]
+    if not pins or any(p not in pins for p in shared):
+        raise physical.PhysicalError(f"slice schematic pins {pins} lack one of {shared}")
+    per = lambda p, i: p if p in shared else f"{p}_{i}"
+    ports = list(shared) + [per(p, i) for i in range(n) for p in pins if p not in shared]
     lines = [f"* {name}: {n} slices at {PITCH} um (nudrel/tile.py); shared by abutment: "
-             + " ".join(SHARED) + "; every other pin per slice (<pin>_<copy>)",
+             + " ".join(shared) + "; every other pin per slice (<pin>_<copy>)",
              sch.rstrip(), "", f".subckt {name} " + " ".join(ports)]
     lines += [f"xs{i} " + " ".join(per(p, i) for p in pins) + " slice" for i in range(n)]
     lines += [f".ends {name}", ".end", ""]
@@ -145,14 +156,14 @@ def netlist(name: str, n: int, out: Path = OUT) -> Path:
     return path
 
 
-def check(orient: str, n: int, out: Path = OUT) -> dict:
+def check(orient: str, n: int, out: Path = OUT, slice_out: Path = None) -> dict:
     """Tile, DRC (KLayout on the flat copy, Magic on the tile), LVS; one verdict line."""
     t0 = time.time()
-    name, pins = build(orient, n, out)
+    name, pins = build(orient, n, out, slice_out)
     g = physical.gds_path(name, out)
     kl = physical.drc_klayout(name, g.with_name(f"{name}_flat.gds"), out)
     mg = physical.drc_magic(name, g, out)
-    lv = physical.lvs(name, out, sch=netlist(name, n, out))
+    lv = physical.lvs(name, out, sch=netlist(name, n, out), flat=False)
     nk, nm = sum(kl.values()), sum(mg.values())
     ok = nk == 0 and nm == 0 and lv["pass"]
     verdict = (f"tile {orient} N={n} ({name}): {'PASS' if ok else 'FAIL'} klayout={nk} "

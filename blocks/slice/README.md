@@ -38,3 +38,35 @@ Schematic results before the post-layout resize (driver 6 um, see docs/ha_postla
 figures in docs/datasheet.md): write_time 0.35–0.64 ns (worst fs/70 °C/3.3 V, half drive);
 drive_full agrees with blocks/detector/tb_trip_strobed's decision at all 45 points; write_time
 within 0.7 % of the forced-drive bench's figure for the same drive.
+
+## Tiling (a word of slices)
+
+The slice's abutment box is 4.22 µm wide (two bitcells of 2.11 µm) and a word places copies of
+it at that pitch.  `make tile` (nudrel/tile.py) builds the slice's GDS, places N = 2 and 16
+copies of it with KLayout and checks each tile as one layout: KLayout's full deck (feol, beol,
+offgrid, floating_met; run on a flattened copy, because in its deep mode the deck missed spacing
+errors between mirrored instances), Magic drc(full), and LVS (Magic extraction of the tile GDS
+against N `slice` instances).  One verdict line per tile.
+
+* Orientation: **mirrored** — copy i at x = 4.22·i, odd copies mirrored about the y axis
+  (`Trans.M90`), so neighbours mirror about every shared edge (right edge meets right edge, left
+  meets left); this is the word's placement.  **Side by side** (all R0) is checked as well, so
+  either placement is clean.
+* Shared at the edge (by abutment, held by LVS): `vcc`, `vss` (the bitcell rows' and blocks'
+  met1 rails; the vss met3 strap and its via1/via2 on the array's vss rails are centred on the
+  right edge, so mirrored neighbours' straps coincide), `wl` (the accessed row's poly word line),
+  `pcb` (the precharges' met1 line; its met4 strap also runs on the right edge).  Every other pin
+  is per slice (`<pin>_<copy>` in the tile): bitlines, `dl`/`dlb`, `din`, `sel0`/`sel1`, `we`,
+  `vcon`, `trim*`, `detout` (control pins are joined by routing above the slices, not by
+  abutment).
+* What makes the edges tile (blocks/slice/layout.tcl, "edges"): hvi over the whole abutment box;
+  nsdm/psdm/hvntm across the full width of each array row at the bitcell's implant heights; the
+  other blocks' nsdm/psdm/hvntm/npc that stop short of an edge by less than their spacing rule
+  carried to the edge (a measured table; Magic mask hints, which exist only in the session that
+  writes the GDS); xdpre's nwell 0.19 µm past the right edge like the precharge's on the left.
+  The write driver's right-edge p-tap piece sits 0.28 µm above its nwell so that a right
+  neighbour's n-tap piece is 0.776 µm away (MV diffusion in nwell to p-tap, 0.76 µm).
+* Run: `make tile` (2 and 16 copies, both orientations), or
+  `python -m nudrel.tile --n 2 --orient mirrored`.  tests/test_tile.py runs the two-copy tiles,
+  a three-copy mirrored tile (left-to-left seam) and an LVS that must fail (a net called shared
+  that the layout keeps apart).
