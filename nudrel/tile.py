@@ -48,7 +48,9 @@ SHARED = ("vcc", "vss", "wl", "pcb")
 
 # KLayout (python module): build the tile from the slice GDS.  Port labels: every text of the
 # slice's top cell (layer L/5) is copied into the tile's top cell, transformed, on the pin
-# layer L/16 (Magic reads it as a port), named as the tile pin it is.
+# layer L/16 (Magic reads it as a port), named as the tile pin it is.  A shared net is labelled
+# on copy 0 only: Magic makes same-named ports one net, so a label on every copy would join
+# them in the extracted netlist whether or not the layout does (tests/test_tile.py plants it).
 _TILE_PY = r"""
 import json, sys
 import klayout.db as db
@@ -88,6 +90,8 @@ for i in range(n):
             if not s.is_text():
                 continue
             base = s.text_string
+            if base in shared and i:
+                continue    # a shared net is labelled once: the other copies reach it by abutment
             label = base if base in shared else "%s_%d" % (base, i)
             txt = s.dtext.transformed(t)
             top.shapes(pin_layer).insert(db.DText(label, txt.trans))

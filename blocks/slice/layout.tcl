@@ -22,10 +22,12 @@
 #   vcc  x 1.835: every col-0 vcc rail of the array (via1 + met2 patch + via2), both precharge
 #        rails; jogs to the driver's vcc met2 strap (x 0.665) and down at x 3.5 to the detector's
 #        vcc met2 strap (via2 level with the detector's vcon pad)
-#   vss  x 4.09: the col-1 bitcell's vertical vss met1 in every row, the driver's vss met2 strap
-#        (the detector's vss strap joins the driver's through a met2 bridge in the gap)
-#   pcb  met4 x 3.945 (over the vss strap, away from the bitlines): xdpre's pcb line (extended right,
-#        via stack at x 2.77, met4 jog) up to the top precharges' pcb line (via stack at x 3.945)
+#   vss  x 4.22 (on the right edge): every vss rail of the array (row-pair seams), the driver's
+#        vss met2 strap (the detector's vss strap joins the driver's through a met2 bridge in the gap)
+#   pcb  met4 x 4.22 (over the vss strap, away from the bitlines): xdpre's pcb line (extended right,
+#        via stack at x 2.77, met4 jog) up to the top precharges' pcb line (via stack on the edge)
+# Edges (tiling, blocks/slice/README.md): straps on the right edge coincide with a mirrored
+# neighbour's; hvi, implants, hvntm and npc are carried to the edges by mask hints.
 #   full x 2.62 / 1.1: detector detout track (via2 at its detout pad) -> driver 'full' pad (met1
 #        jog, via1/via2 at x 1.1)
 # Pins vcon, detout and trim0..trim<n-1> are labelled on the detector's own pads (met2 tracks,

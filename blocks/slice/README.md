@@ -55,7 +55,9 @@ against N `slice` instances).  One verdict line per tile.
 * Shared at the edge (by abutment, held by LVS): `vcc`, `vss` (the bitcell rows' and blocks'
   met1 rails; the vss met3 strap and its via1/via2 on the array's vss rails are centred on the
   right edge, so mirrored neighbours' straps coincide), `wl` (the accessed row's poly word line),
-  `pcb` (the precharges' met1 line; its met4 strap also runs on the right edge).  Every other pin
+  `pcb` (the precharges' met1 line; its met4 strap also runs on the right edge).  A shared net
+  carries its pin label on copy 0 only (Magic joins same-named ports whether or not the layout
+  does), so the LVS match shows the abutment itself joins the copies.  Every other pin
   is per slice (`<pin>_<copy>` in the tile): bitlines, `dl`/`dlb`, `din`, `sel0`/`sel1`, `we`,
   `vcon`, `trim*`, `detout` (control pins are joined by routing above the slices, not by
   abutment).
