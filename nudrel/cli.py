@@ -108,10 +108,10 @@ def cmd_schematics(a):
     return 0
 
 
-def _module_main(name, args):
-    """A verify module with its own argument list (CACE's)."""
+def _module_main(name, args, package="verify"):
+    """A module with its own argument list (CACE's, the tiles')."""
     import importlib
-    return importlib.import_module(f".verify.{name}", __package__).main(args) or 0
+    return importlib.import_module(f".{package}.{name}", __package__).main(args) or 0
 
 
 def cmd_bench(a):
@@ -436,6 +436,9 @@ def main(argv=None):
     sm.add_argument("block")
     sm.add_argument("--short", action="store_true", help="the short form's results")
     sm.set_defaults(fn=cmd_summary)
+    ti = sub.add_parser("tile", help="slices tiled at the pitch: DRC and LVS of each tile (make tile)")
+    ti.add_argument("args", nargs=argparse.REMAINDER)
+    ti.set_defaults(fn=lambda a: _module_main("tile", a.args, "physical"))
     ca = sub.add_parser("cace", help="CACE on cace/*.yaml, held against the runner (make cace)")
     ca.add_argument("args", nargs=argparse.REMAINDER)
     ca.set_defaults(fn=lambda a: _module_main("cace_compare", a.args))

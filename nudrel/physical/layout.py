@@ -24,7 +24,7 @@ import time
 from pathlib import Path
 
 from ..core import design
-from ..core.tools import BUILD, REPO, pdk_name, pdk_root, tool
+from ..core.tools import BUILD, REPO, jobs, pdk_name, pdk_root, tool
 
 BLOCKS_DIR = REPO / "blocks"
 
@@ -184,7 +184,7 @@ def drc_klayout(block, g=None, out=None):
     cmd = [tool("klayout"), "-b", "-r", _tech("klayout", "drc", f"{pdk_name()}_mr.drc"),
            "-rd", f"input={g}", "-rd", f"top_cell={block}", "-rd", f"report={rep}",
            "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "floating_met=1",
-           "-rd", "seal=0", "-rd", f"thr={os.cpu_count() or 1}"]
+           "-rd", "seal=0", "-rd", f"thr={jobs()}"]
     rc, log = _run(cmd, cwd=d, timeout=1200, what="klayout drc")
     (d / f"{block}_klayout.log").write_text(log)
     if rc != 0 or not rep.is_file():
@@ -259,18 +259,22 @@ def drc(block, g=None, out=None):
 
 
 # ---------------------------------------------------------------- extraction
-def _extract_script(block, g, spice, mode):
-    """Magic script: GDS -> flatten -> extract -> ext2spice (mode lvs | c | rc)."""
-    flat = f"{block}_flat"
+def _extract_script(block, g, spice, mode, flat=True):
+    """Magic script: GDS -> flatten -> extract -> ext2spice (mode lvs | c | rc).  flat=False
+    extracts the cell hierarchy as read (for a GDS whose cells hold their devices whole)."""
     s = f"""
 if {{[catch {{
 gds read {g}
 load {block}
 select top cell
-flatten {flat}
-load {flat}
-select top cell
-extract do local
+"""
+    if flat:
+        s += f"flatten {block}_flat\nload {block}_flat\nselect top cell\n"
+    if mode == "lvs":
+        # connectivity and devices only: capacitance, coupling and the hierarchical adjustments
+        # are what made a tile's extraction slow (a 16-slice tile's seams: over 600 s)
+        s += "extract no all\n"
+    s += """extract do local
 extract all
 """
     if mode == "lvs":
@@ -296,14 +300,14 @@ def _subckt_pins(text, name):
     return m.group(1).replace("\n+", " ").split()
 
 
-def _extract(block, mode, out=None):
+def _extract(block, mode, out=None, flat=True):
     g = _fresh(block, None, out)
     cwd = _rundir(block, f"ext_{mode}", out)
     for old in set(cwd.glob("*.ext")) | set(cwd.glob("*.spice")) | set(cwd.glob("*.res*")) \
             | set(cwd.glob("*.sim")) | set(cwd.glob("*.nodes")):
         old.unlink(missing_ok=True)
     spice = cwd / f"{block}_{mode}.spice"
-    log = _magic(_extract_script(block, g, spice.name, mode), cwd, f"magic extract {mode}")
+    log = _magic(_extract_script(block, g, spice.name, mode, flat), cwd, f"magic extract {mode}")
     if "EXTRACT-ERROR" in log or not spice.is_file():
         raise PhysicalError(f"{block}: Magic extraction ({mode}) failed:\n{_tail(log)}")
     # the flattened copy is extracted; give the subcircuit the block's own name
@@ -322,10 +326,12 @@ def schematic_netlist(block, out=None) -> Path:
 
 
 # ---------------------------------------------------------------- LVS
-def lvs(block, out=None):
+def lvs(block, out=None, sch=None, flat=True):
+    """Extracted GDS against the schematic netlist (xschem's of the block, or `sch`); flat=False
+    extracts the GDS's hierarchy (see _extract_script)."""
     t0 = time.time()
-    sch = schematic_netlist(block, out)
-    lay, _ = _extract(block, "lvs", out)
+    sch = sch or schematic_netlist(block, out)
+    lay, _ = _extract(block, "lvs", out, flat)
     d = (out or BUILD) / "lvs"
     d.mkdir(parents=True, exist_ok=True)
     lay_copy = d / f"{block}_lay.spice"
@@ -552,6 +558,20 @@ def pitch(out=None):
     return w, ratio
 
 
+def run_verdicts(steps):
+    """Run (label, fn) pairs, fn returning (ok, verdict line); print one line each (an exception
+    is an ERROR line under its label, never a silent skip); returns how many failed."""
+    bad = 0
+    for label, fn in steps:
+        try:
+            ok, line = fn()
+        except Exception as e:
+            ok, line = False, f"{label}: ERROR {type(e).__name__}: {e}"
+        print(line, flush=True)
+        bad += not ok
+    return bad
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     if argv and argv[0] == "pitch":
@@ -569,15 +589,7 @@ def main(argv=None):
         return 2
     step, blocks = argv[0], argv[1:]
     steps = ["gds", "drc", "lvs", "pex", "png"] if step == "all" else [step]
-    bad = 0
-    for b in blocks:
-        for s in steps:
-            try:
-                ok, line = _step(s, b)
-            except Exception as e:  # one verdict line per block, never a silent skip
-                ok, line = False, f"{s} {b}: ERROR {type(e).__name__}: {e}"
-            print(line, flush=True)
-            bad += not ok
+    bad = run_verdicts((f"{s} {b}", lambda s=s, b=b: _step(s, b)) for b in blocks for s in steps)
     return 1 if bad else 0
 
 

@@ -14,7 +14,7 @@
    limit, or on a difference above TOLERANCE.
 
 --physical also runs the datasheets' DRC and LVS parameters (cace -s layout) on the GDS, which
-it builds first from the layout scripts (nudrel/physical.py).
+it builds first from the layout scripts (nudrel/physical/layout.py).
 """
 import argparse
 import math

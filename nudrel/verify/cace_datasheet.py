@@ -102,7 +102,7 @@ BLOCKS = {
     },
 }
 
-# the kit's KLayout deck checks nothing unless switched on (FLOW-NOTES; nudrel/physical.py
+# the kit's KLayout deck checks nothing unless switched on (FLOW-NOTES; nudrel/physical/layout.py
 # drc_klayout passes the same switches); CACE passes input, report and thr itself
 KLAYOUT_DRC_ARGS = ["-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "floating_met=1",
                     "-rd", "seal=0"]
