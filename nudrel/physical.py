@@ -265,7 +265,9 @@ def drc(block, g=None, out=None):
 
 # ---------------------------------------------------------------- extraction
 def _extract_script(block, g, spice, mode):
-    """Magic script: GDS -> flatten -> extract -> ext2spice (mode lvs | c | rc)."""
+    """Magic script: GDS -> flatten -> extract -> ext2spice (mode lvs | c), or for mode rc
+    the first of two sessions: extract and extresist, plus Magic's own R+C netlist
+    (<block>_rc_magic.spice, kept as evidence of its double count; see rc_merge)."""
     flat = f"{block}_flat"
     s = f"""
 if {{[catch {{
@@ -281,16 +283,195 @@ extract all
     if mode == "lvs":
         s += "ext2spice lvs\n"
     else:
-        s += ("ext2spice subcircuit top on\next2spice cthresh 0\next2spice rthresh 0\n"
-              "ext2spice format ngspice\n")
+        s += _E2S_C
         if mode == "rc":
-            s += ("ext2sim labels on\next2sim\nextresist tolerance 10\nextresist all\n"
-                  "ext2spice extresist on\n")
+            # extresist reads <flat>.ext itself in this Magic (no ext2sim .sim/.nodes needed:
+            # measured, same .res.ext with and without them)
+            s += f"extresist tolerance {RC_TOLERANCE}\nextresist all\next2spice extresist on\n"
+            spice = f"{block}_rc_magic.spice"
     s += f"""ext2spice -o {spice}
 }} err]}} {{ puts "EXTRACT-ERROR $err" }}
 quit -noprompt
 """
     return s
+
+
+# ext2spice settings of every parasitic netlist: every C and R kept, ngspice syntax
+_E2S_C = ("ext2spice subcircuit top on\next2spice cthresh 0\next2spice rthresh 0\n"
+          "ext2spice format ngspice\n")
+# extresist's tolerance: a net gets a resistor network where its wiring R is above
+# 1/RC_TOLERANCE of the driving device's (FLOW-NOTES recipe)
+RC_TOLERANCE = 10
+
+
+def _netlist_script(block, spice):
+    """Second Magic session of mode rc: ext2spice of the rewritten .ext + .res.ext."""
+    return f"""
+if {{[catch {{
+{_E2S_C}ext2spice extresist on
+ext2spice -o {spice} {block}_flat
+}} err]}} {{ puts "EXTRACT-ERROR $err" }}
+quit -noprompt
+"""
+
+
+# ---------------------------------------------------------------- R+C: one capacitance
+# Magic 8.3's extresist (measured here, bitcell/colmux/slice) books the wrong capacitance:
+#  * each rnode's C is the net's COUPLING total spread over the network by area (extresist adds
+#    every coupling cap to both nets' node C and never reads the node's ground C);
+#  * ext2spice then keeps the original lumped ground C on the rnode that has the net's name,
+#    keeps the coupling caps between the net names, and adds the rnodes' C to ground:
+#    ground + 2 x coupling on a labelled net;
+#  * a net without a label ("a_106_21230#") is killed ('killnode'): its ground C and its
+#    coupling caps vanish and only the rnodes' C (= its coupling) is left, to ground.
+# rc_merge rewrites the two files before ext2spice so that every net keeps exactly its C-only
+# capacitance: its ground C is spread over its rnodes in extresist's area shares, and each
+# coupling cap is split between the two nets' rnodes near each other (COUPLE_WINDOW_UM).
+_QUOTED = re.compile(r'"([^"]*)"')
+_SUBNODE = re.compile(r"^(.*)\.[tn]\d+$")
+# a coupling cap's share goes to the rnodes of one net that lie within this distance of the
+# nearest rnode of the other, beyond the closest pair: half a bitcell row (5.23 um), so a
+# coupling to one row's cell lands on that row's bitline node while two lines that run
+# side by side (bl, blb) share theirs along their whole length
+COUPLE_WINDOW_UM = 2.5
+# ext2spice writes a capacitor below 1 aF as 0 (measured: 0.92 aF -> 0, 1.01 aF -> 1.01 aF):
+# no piece of a split coupling is made smaller than this
+MAGIC_MIN_CAP_AF = 1.0
+
+
+def _ext_fields(line):
+    """(keyword, [quoted names], [other tokens]) of one .ext line."""
+    names = _QUOTED.findall(line)
+    rest = _QUOTED.sub(" ", line).split()
+    return (rest[0] if rest else ""), names, rest[1:]
+
+
+def _grid_groups(xy, w, grid_um, min_share):
+    """[(index, share)]: the weighted points w > 0 gathered per grid square of grid_um (each
+    square's share on its heaviest point), squares below min_share folded into the heaviest
+    square: one piece per grid square, none below min_share (ext2spice's print floor)."""
+    groups = {}
+    for i in w.nonzero()[0]:
+        k = (int(xy[i, 0] // grid_um), int(xy[i, 1] // grid_um))
+        g = groups.setdefault(k, [i, 0.0])
+        g[1] += w[i]
+        if w[i] > w[g[0]]:
+            g[0] = i
+    out = sorted(groups.values(), key=lambda g: -g[1])
+    keep = [g for g in out if g[1] >= min_share] or out[:1]
+    keep[0][1] += sum(g[1] for g in out if g not in keep)
+    return [tuple(g) for g in keep]
+
+
+def rc_merge(ext_text: str, res_text: str, window_um: float = COUPLE_WINDOW_UM):
+    """(new .ext, new .res.ext, info): the same total C on every net as the C-only view.
+
+    Ground C (the .ext node line) moves onto the net's rnodes in the shares extresist gave
+    them (its area distribution); the node line keeps 0.  A coupling cap with a resisted net
+    on either end leaves the .ext and comes back in the .res.ext split in halves: each half
+    over one net's rnodes near the other net (weights again extresist's shares, gathered
+    into one piece per window-sized grid square, none below MAGIC_MIN_CAP_AF), each piece
+    to the other net's nearest rnode; a cap below twice that stays whole, on the closest
+    pair of rnodes.  Nets extresist left alone are untouched."""
+    import numpy as np
+    ext_lines, res_lines = ext_text.splitlines(), res_text.splitlines()
+    scale = [l.split() for l in ext_lines if l.startswith("scale ")]
+    unit_um = float(scale[0][3]) * 1e-8 if scale else 0.005  # lambda in 1e-8 um (Magic .ext)
+    ground, where, alias = {}, {}, {}
+    for l in ext_lines:
+        kw, names, rest = _ext_fields(l)
+        if kw in ("node", "substrate") and names:
+            ground[names[0]] = float(rest[1])
+            where[names[0]] = (float(rest[2]), float(rest[3]))
+        elif kw == "equiv" and len(names) == 2:
+            alias[names[1]] = names[0]
+
+    def canon(n):
+        seen = set()
+        while n in alias and n not in ground and n not in seen:
+            seen.add(n)
+            n = alias[n]
+        return n
+
+    def net_of(rn):
+        if rn in ground:
+            return rn
+        m = _SUBNODE.match(rn)
+        base = m.group(1) if m else rn
+        for cand in (base, base + "#"):
+            if canon(cand) in ground:
+                return canon(cand)
+        raise PhysicalError(f"rc_merge: rnode {rn!r} belongs to no net of the .ext")
+
+    rnodes = {}
+    for l in res_lines:
+        kw, names, rest = _ext_fields(l)
+        if kw == "rnode":
+            rnodes.setdefault(net_of(names[0]), []).append(
+                [names[0], float(rest[1]), float(rest[2]), float(rest[3])])
+    uniform = []
+    for net, rn in rnodes.items():
+        tot = sum(r[1] for r in rn)
+        if tot <= 0:
+            uniform.append(net)
+        for r in rn:
+            r.append(r[1] / tot if tot > 0 else 1.0 / len(rn))   # r[4] = share
+    pts = {}
+
+    def points(net):
+        if net not in pts:
+            rn = rnodes.get(net) or [[net, 0.0, *where.get(net, (0.0, 0.0)), 1.0]]
+            pts[net] = ([r[0] for r in rn], np.array([r[4] for r in rn]),
+                        np.array([[r[2], r[3]] for r in rn]) * unit_um)
+        return pts[net]
+
+    pieces, kept, moved = {}, [], 0
+    for l in ext_lines:
+        kw, names, rest = _ext_fields(l)
+        if kw == "cap" and len(names) == 2:
+            a, b = canon(names[0]), canon(names[1])
+            if a not in rnodes and b not in rnodes:
+                kept.append(l)
+                continue
+            moved += 1
+            c = float(rest[0])
+            if c < 2 * MAGIC_MIN_CAP_AF:   # too small to split: one piece, closest pair
+                pn, _, pxy = points(a)
+                qn, _, qxy = points(b)
+                d = ((pxy[:, None, :] - qxy[None, :, :]) ** 2).sum(-1)
+                i, j = np.unravel_index(d.argmin(), d.shape)
+                key = tuple(sorted((pn[i], qn[j])))
+                pieces[key] = pieces.get(key, 0.0) + c
+                continue
+            for p, q in ((a, b), (b, a)):
+                pn, pw, pxy = points(p)
+                qn, _, qxy = points(q)
+                d = np.sqrt(((pxy[:, None, :] - qxy[None, :, :]) ** 2).sum(-1))
+                near_q, dmin = d.argmin(1), d.min(1)
+                sel = dmin <= dmin.min() + window_um
+                w = pw * sel
+                w = w / w.sum() if w.sum() > 0 else sel / sel.sum()
+                for i, share in _grid_groups(pxy, w, window_um, MAGIC_MIN_CAP_AF / (0.5 * c)):
+                    key = tuple(sorted((pn[i], qn[near_q[i]])))
+                    pieces[key] = pieces.get(key, 0.0) + 0.5 * c * share
+            continue
+        if kw in ("node", "substrate") and names and names[0] in rnodes:
+            t = l.split()
+            t[3] = "0"    # 'node "name" R C x y ...': the ground C goes to the rnodes
+            l = " ".join(t)
+        kept.append(l)
+    out_res = []
+    for l in res_lines:
+        kw, names, rest = _ext_fields(l)
+        if kw == "rnode":
+            net = net_of(names[0])
+            r = next(r for r in rnodes[net] if r[0] == names[0])
+            l = f'rnode "{names[0]}" {rest[0]} {ground.get(net, 0.0) * r[4]:.6g} {" ".join(rest[2:])}'
+        out_res.append(l)
+    out_res += [f'cap "{a}" "{b}" {c:.6g}' for (a, b), c in sorted(pieces.items()) if a != b]
+    info = {"nets_resisted": len(rnodes), "couplings_split": moved, "pieces": len(pieces),
+            "uniform_share_nets": uniform}
+    return "\n".join(kept) + "\n", "\n".join(out_res) + "\n", info
 
 
 def _subckt_pins(text, name):
@@ -305,10 +486,22 @@ def _extract(block, mode, out=None):
     g = _fresh(block, None, out)
     cwd = _rundir(block, f"ext_{mode}", out)
     for old in set(cwd.glob("*.ext")) | set(cwd.glob("*.spice")) | set(cwd.glob("*.res*")) \
-            | set(cwd.glob("*.sim")) | set(cwd.glob("*.nodes")):
+            | set(cwd.glob("*.sim")) | set(cwd.glob("*.nodes")) | set(cwd.glob("*.magic")):
         old.unlink(missing_ok=True)
     spice = cwd / f"{block}_{mode}.spice"
     log = _magic(_extract_script(block, g, spice.name, mode), cwd, f"magic extract {mode}")
+    if mode == "rc":
+        ext, res = cwd / f"{block}_flat.ext", cwd / f"{block}_flat.res.ext"
+        if "EXTRACT-ERROR" in log or not ext.is_file() or not res.is_file():
+            raise PhysicalError(f"{block}: Magic extresist failed:\n{_tail(log)}")
+        # Magic's files kept beside the rewritten ones (for a look, and for the tests)
+        ext.with_suffix(".ext.magic").write_text(ext.read_text())
+        res.with_suffix(".ext.magic").write_text(res.read_text())
+        new_ext, new_res, info = rc_merge(ext.read_text(), res.read_text())
+        ext.write_text(new_ext)
+        res.write_text(new_res)
+        (cwd / "rc_merge.json").write_text(json.dumps(info, indent=1))
+        log += _magic(_netlist_script(block, spice.name), cwd, "magic ext2spice rc")
     if "EXTRACT-ERROR" in log or not spice.is_file():
         raise PhysicalError(f"{block}: Magic extraction ({mode}) failed:\n{_tail(log)}")
     # the flattened copy is extracted; give the subcircuit the block's own name
@@ -427,7 +620,8 @@ def pex(block, mode="c", out=None):
     d.mkdir(parents=True, exist_ok=True)
     dst = d / f"{block}_pex.spice" if mode == "c" else d / f"{block}_pex_rc.spice"
     dst.unlink(missing_ok=True)
-    dst.write_text(f"* {block} extracted by Magic ({mode}) from {gds_path(block, out)}\n" + text)
+    what = {"c": "C-only", "rc": "R+C"}[mode]
+    dst.write_text(f"* {block} extracted by Magic ({what}) from {gds_path(block, out)}\n" + text)
     ncap = len(re.findall(r"^C", text, re.M))
     nres = len(re.findall(r"^R", text, re.M))
     ndev = len(re.findall(r"^X", text, re.M))
