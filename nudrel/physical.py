@@ -328,7 +328,9 @@ quit -noprompt
 # capacitance: its ground C is spread over its rnodes in extresist's area shares, and each
 # coupling cap is split between the two nets' rnodes near each other (COUPLE_WINDOW_UM).
 _QUOTED = re.compile(r'"([^"]*)"')
-_SUBNODE = re.compile(r"^(.*)\.[tn]\d+$")
+# Magic's subnode suffixes .t<k> (device terminal), .n<k> (junction); .l<k> is rc_merge's
+# (a label's subnode, renamed)
+_SUBNODE = re.compile(r"^(.*)\.[tnl]\d+$")
 # a coupling cap's share goes to the rnodes of one net that lie within this distance of the
 # nearest rnode of the other, beyond the closest pair: half a bitcell row (5.23 um), so a
 # coupling to one row's cell lands on that row's bitline node while two lines that run
@@ -344,6 +346,13 @@ def _ext_fields(line):
     names = _QUOTED.findall(line)
     rest = _QUOTED.sub(" ", line).split()
     return (rest[0] if rest else ""), names, rest[1:]
+
+
+def _root(parent, n):
+    while parent[n] != n:
+        parent[n] = parent[parent[n]]
+        n = parent[n]
+    return n
 
 
 def _grid_groups(xy, w, grid_um, min_share):
@@ -377,21 +386,39 @@ def rc_merge(ext_text: str, res_text: str, window_um: float = COUPLE_WINDOW_UM):
     ext_lines, res_lines = ext_text.splitlines(), res_text.splitlines()
     scale = [l.split() for l in ext_lines if l.startswith("scale ")]
     unit_um = float(scale[0][3]) * 1e-8 if scale else 0.005  # lambda in 1e-8 um (Magic .ext)
-    ground, where, alias = {}, {}, {}
+    ground, where, parent = {}, {}, {}
     for l in ext_lines:
         kw, names, rest = _ext_fields(l)
         if kw in ("node", "substrate") and names:
             ground[names[0]] = float(rest[1])
             where[names[0]] = (float(rest[2]), float(rest[3]))
         elif kw == "equiv" and len(names) == 2:
-            alias[names[1]] = names[0]
+            parent.setdefault(names[0], names[0])
+            parent.setdefault(names[1], names[1])
+            parent[_root(parent, names[0])] = _root(parent, names[1])
+    # every equivalence class is named by its member with a node line
+    named = {}
+    for n in parent:
+        if n in ground:
+            named[_root(parent, n)] = n
 
     def canon(n):
-        seen = set()
-        while n in alias and n not in ground and n not in seen:
-            seen.add(n)
-            n = alias[n]
-        return n
+        return named.get(_root(parent, n), n) if n in parent else n
+
+    # extresist names a subnode at every label of the net, by the label's own name: the
+    # labels of flattened cells are the net's aliases (equiv), and ext2spice would make all
+    # of them the one net node again, shorting the network (the slice's bitline through its
+    # 128 cells' 'bl' labels: 1.6 ohm).  Each becomes a subnode '<net>.l<k>' of its own.
+    renamed, count = {}, {}
+    for l in res_lines:
+        for n in _ext_fields(l)[1]:
+            c = canon(n)
+            if n != c and n not in renamed:
+                count[c] = count.get(c, -1) + 1
+                renamed[n] = f"{c}.l{count[c]}"
+    if renamed:
+        res_lines = [_QUOTED.sub(lambda m: f'"{renamed.get(m.group(1), m.group(1))}"', l)
+                     for l in res_lines]
 
     def net_of(rn):
         if rn in ground:
@@ -470,6 +497,7 @@ def rc_merge(ext_text: str, res_text: str, window_um: float = COUPLE_WINDOW_UM):
         out_res.append(l)
     out_res += [f'cap "{a}" "{b}" {c:.6g}' for (a, b), c in sorted(pieces.items()) if a != b]
     info = {"nets_resisted": len(rnodes), "couplings_split": moved, "pieces": len(pieces),
+            "labels_renamed": len(renamed),
             "uniform_share_nets": uniform}
     return "\n".join(kept) + "\n", "\n".join(out_res) + "\n", info
 

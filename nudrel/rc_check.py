@@ -33,7 +33,7 @@ TOL_ELMORE = 0.15
 # column mux (blocks/write_driver, blocks/colmux), so that driver and wire both matter
 R_DRIVER = 1000.0
 BITLINE = "bl0"
-_SUB = re.compile(r"^(.*)\.[tn]\d+$")
+_SUB = physical._SUBNODE     # a subnode's name: <net>.t3, .n0 (Magic), .l2 (rc_merge)
 
 
 class RCCheckError(RuntimeError):
@@ -46,7 +46,7 @@ def laid_out_blocks():
 
 # ---------------------------------------------------------------- (a) total C per net
 def net_of(node: str, nets) -> str:
-    """The net of an R+C node: the name itself, or without Magic's subnode suffix (.t3, .n0);
+    """The net of an R+C node: the name itself, or without its subnode suffix (.t3, .n0, .l2);
     a net without a label comes back from extresist without its trailing '#'."""
     if node in nets:
         return node
@@ -102,3 +102,166 @@ def _subckt_name(path: Path, block: str) -> str:
     if not m:
         raise RCCheckError(f"{path}: no .subckt")
     return m.group(1)
+
+
+# ---------------------------------------------------------------- (b) bitline resistance
+def _rnodes(block: str, net: str, out=None):
+    """[(name, x_um, y_um)] of the net's subnodes (extresist's .res.ext of the R+C run)."""
+    d = physical._rundir(block, "ext_rc", out)
+    res, ext = d / f"{block}_flat.res.ext", d / f"{block}_flat.ext"
+    if not res.is_file() or not ext.is_file():
+        raise RCCheckError(f"{block}: no R+C extraction in {d} (run physical.pex('{block}', 'rc'))")
+    scale = [l.split() for l in ext.read_text().splitlines() if l.startswith("scale ")]
+    unit = float(scale[0][3]) * 1e-8
+    nets = {net}
+    out_ = []
+    for l in res.read_text().splitlines():
+        if l.startswith("rnode "):
+            t = l.split()
+            name = t[1].strip('"')
+            try:
+                if net_of(name, nets) == net:
+                    out_.append((name, float(t[4]) * unit, float(t[5]) * unit))
+            except RCCheckError:
+                pass
+    if not out_:
+        raise RCCheckError(f"{block}: net {net} has no subnodes in {res}")
+    return out_
+
+
+def bitline_ends(block="slice", net=BITLINE, out=None):
+    """(bottom, top) subnodes of the bitline's metal run: the wire's own nodes (Magic's '.n'
+    junctions, not the '.t' device terminals) on the x where most of them lie, lowest and
+    highest y.  Returns ((name, x, y), (name, x, y))."""
+    wire = [r for r in _rnodes(block, net, out) if re.search(r"\.n\d+$", r[0])]
+    xs = {}
+    for r in wire:
+        xs[round(r[1], 3)] = xs.get(round(r[1], 3), 0) + 1
+    x = max(xs, key=xs.get)
+    track = sorted((r for r in wire if round(r[1], 3) == x), key=lambda r: r[2])
+    if len(track) < 2:
+        raise RCCheckError(f"{block}: {net} has fewer than two wire nodes on one track")
+    return track[0], track[-1]
+
+
+def resistance(netlist: Path, a: str, b: str, net: str) -> float:
+    """Ohms between nodes a and b through the net's resistors in the R+C netlist (nodal
+    analysis: 1 A into a, b grounded)."""
+    import numpy as np
+    res = []
+    for line in Path(netlist).read_text().splitlines():
+        t = line.split()
+        if t and t[0][:1].upper() == "R" and len(t) >= 4:
+            n1, n2 = t[1], t[2]
+            if {_base(n1), _base(n2)} == {net}:
+                res.append((n1, n2, spice.value(t[3])))
+    nodes = sorted({n for r in res for n in r[:2]})
+    if a not in nodes or b not in nodes:
+        raise RCCheckError(f"{netlist}: {a} or {b} is on no resistor of {net}")
+    idx = {n: i for i, n in enumerate(nodes)}
+    g = np.zeros((len(nodes), len(nodes)))
+    for n1, n2, r in res:
+        i, j = idx[n1], idx[n2]
+        g[i, i] += 1 / r
+        g[j, j] += 1 / r
+        g[i, j] -= 1 / r
+        g[j, i] -= 1 / r
+    keep = [i for i in range(len(nodes)) if i != idx[b]]
+    rhs = np.zeros(len(nodes))
+    rhs[idx[a]] = 1.0
+    v = np.linalg.lstsq(g[np.ix_(keep, keep)], rhs[keep], rcond=None)[0]
+    return float(v[keep.index(idx[a])])
+
+
+def _base(node):
+    m = _SUB.match(node)
+    return m.group(1) if m else node
+
+
+def sheet_resistance(layer="m2") -> float:
+    """Ohms per square of a metal layer at nominal, from the kit's SPICE resistor parameters
+    (sky130_fd_pr__res_generic_<layer>'s sheet resistance, the simulator's own figure)."""
+    p = physical.pdk_root() / pdk_name() / "libs.tech" / "combined" / "continuous" / \
+        "parameters_res_nom.spice"
+    if not p.is_file():
+        raise RCCheckError(f"kit file missing: {p}")
+    m = re.search(rf"^\.param\s+sw_sky130_fd_pr__res_generic_{layer}_rs\s*=\s*\{{\s*(\d*\.?\d+(?:[eE][+-]?\d+)?)",
+                  p.read_text(), re.M)
+    if not m:
+        raise RCCheckError(f"{p}: no sheet resistance of {layer}")
+    return float(m.group(1))
+
+
+def gds_layer(name="met2", purpose="drawing"):
+    """(layer, datatype) of a kit layer, from the kit's KLayout layer table."""
+    p = physical._tech("klayout", "tech", f"{pdk_name()}.lyp")
+    m = re.search(rf"<name>{re.escape(name)}\.{purpose} - (\d+)/(\d+)</name>", p.read_text())
+    if not m:
+        raise RCCheckError(f"{p}: no layer {name}.{purpose}")
+    return int(m.group(1)), int(m.group(2))
+
+
+_SLABS_PY = """
+import sys
+try:
+    import klayout.db as db
+except ImportError:
+    import pya as db
+gds, top, layer, dt, x, y0, y1 = ARGS
+ly = db.Layout(); ly.read(gds)
+li = ly.find_layer(layer, dt)
+reg = db.Region(ly.cell(top).begin_shapes_rec(li)).merged()
+u = lambda v: int(round(v / ly.dbu))
+probe = db.Region(db.Box(u(x) - 1, u((y0 + y1) / 2) - 1, u(x) + 1, u((y0 + y1) / 2) + 1))
+line = reg.interacting(probe)
+print("POLYGONS %d" % line.count())
+bands = {}
+for p in (line & db.Region(db.Box(-10**9, u(y0), 10**9, u(y1)))).each():
+    for t in p.decompose_trapezoids(1):   # 1 = horizontal slabs
+        b = t.bbox()
+        bands[(b.bottom, b.top)] = bands.get((b.bottom, b.top), 0) + b.width()
+for (b0, b1), w in sorted(bands.items()):
+    print("SLAB %.4f %.4f %.4f" % (b0 * ly.dbu, b1 * ly.dbu, w * ly.dbu))
+"""
+
+
+def wire_slabs(block, x, y0, y1, layer="met2", out=None):
+    """[(y_bottom, y_top, width)] um of the drawn metal polygon through (x, mid y) between
+    y0 and y1, cut into horizontal slabs (the GDS, flattened, KLayout)."""
+    g = physical._fresh(block, None, out)
+    ln, dt = gds_layer(layer)
+    d = physical._rundir(block, "rc_check", out)
+    args = (str(g), block, ln, dt, float(x), float(y0), float(y1))
+    (d / "slabs.py").write_text(f"ARGS = {args!r}\n" + _SLABS_PY)
+    try:
+        rc, log = physical._run([physical.KLAYOUT_PY, "slabs.py"], cwd=d, what="klayout slabs")
+    except OSError as e:
+        log = str(e)
+    if "POLYGONS" not in log:   # second route: the klayout binary's own python
+        rc, log = physical._run([tool("klayout"), "-b", "-r", "slabs.py"], cwd=d,
+                                what="klayout slabs")
+    m = re.search(r"POLYGONS (\d+)", log)
+    if not m or int(m.group(1)) != 1:
+        raise RCCheckError(f"{block}: want one {layer} polygon through x={x} um, got:\n{log[-800:]}")
+    return [tuple(map(float, l.split()[1:])) for l in log.splitlines() if l.startswith("SLAB ")]
+
+
+def bitline_r(block="slice", net=BITLINE, out=None) -> dict:
+    """Check (b): bitline R, extracted vs sheet resistance x squares of the drawn metal-2."""
+    bottom, top = bitline_ends(block, net, out)
+    rc_path = (out or BUILD) / "pex" / f"{block}_pex_rc.spice"
+    r_ext = resistance(rc_path, top[0], bottom[0], net)
+    slabs = wire_slabs(block, bottom[1], bottom[2], top[2], out=out)
+    squares = sum((y1 - y0) / w for y0, y1, w in slabs)
+    length = sum(y1 - y0 for y0, y1, _ in slabs)
+    rsh = sheet_resistance("m2")
+    r_hand = rsh * squares
+    rel = r_ext / r_hand - 1
+    ok = abs(rel) <= TOL_R
+    line = (f"rc-check R {block} {net}: {'PASS' if ok else 'FAIL'} {top[0]} (y {top[2]:.2f} um) "
+            f"-> {bottom[0]} (y {bottom[2]:.2f} um): extracted {r_ext:.1f} ohm vs hand "
+            f"{r_hand:.1f} ohm = {rsh:g} ohm/sq x {squares:.0f} squares ({length:.1f} um of "
+            f"met2, {len(slabs)} slabs, no via on the path) ({rel*100:+.1f} %, limit "
+            f"{TOL_R*100:.0f} %)")
+    return {"pass": ok, "r_ext": r_ext, "r_hand": r_hand, "rsh": rsh, "squares": squares,
+            "length": length, "ends": (bottom, top), "line": line}
