@@ -246,10 +246,11 @@ def wire_slabs(block, x, y0, y1, layer="met2", out=None):
     return [tuple(map(float, l.split()[1:])) for l in log.splitlines() if l.startswith("SLAB ")]
 
 
-def bitline_r(block="slice", net=BITLINE, out=None) -> dict:
-    """Check (b): bitline R, extracted vs sheet resistance x squares of the drawn metal-2."""
+def bitline_r(block="slice", net=BITLINE, out=None, rc_path=None) -> dict:
+    """Check (b): bitline R, extracted vs sheet resistance x squares of the drawn metal-2.
+    rc_path: the R+C netlist (default build/pex/<block>_pex_rc.spice)."""
     bottom, top = bitline_ends(block, net, out)
-    rc_path = (out or BUILD) / "pex" / f"{block}_pex_rc.spice"
+    rc_path = Path(rc_path or (out or BUILD) / "pex" / f"{block}_pex_rc.spice")
     r_ext = resistance(rc_path, top[0], bottom[0], net)
     slabs = wire_slabs(block, bottom[1], bottom[2], top[2], out=out)
     squares = sum((y1 - y0) / w for y0, y1, w in slabs)
@@ -265,3 +266,100 @@ def bitline_r(block="slice", net=BITLINE, out=None) -> dict:
             f"{TOL_R*100:.0f} %)")
     return {"pass": ok, "r_ext": r_ext, "r_hand": r_hand, "rsh": rsh, "squares": squares,
             "length": length, "ends": (bottom, top), "line": line}
+
+
+# ---------------------------------------------------------------- (c) Elmore delay
+def bitline_deck(netlist: Path, net: str, drive: str, far: str, r_driver=R_DRIVER, tstop=3e-9):
+    """(deck text, node count): every resistor of the net and every capacitor on it from the
+    R+C netlist (a capacitor's other net grounded: quiet neighbours), a 1 V step through
+    r_driver into `drive`, 50 % crossing at `far` measured from the step's 50 %."""
+    names, lines = {}, []
+
+    def n(node):
+        return names.setdefault(node, f"n{len(names)}")
+
+    k = 0
+    for line in Path(netlist).read_text().splitlines():
+        t = line.split()
+        if not t or t[0][:1].upper() not in "RC" or len(t) < 4:
+            continue
+        on = [_base(x) == net or x == net for x in t[1:3]]
+        if t[0][:1].upper() == "R" and all(on):
+            lines.append(f"R{k} {n(t[1])} {n(t[2])} {spice.value(t[3]):.6g}")
+        elif t[0][:1].upper() == "C" and any(on):
+            a, b = (n(x) if o else "0" for x, o in zip(t[1:3], on))
+            lines.append(f"C{k} {a} {b} {spice.value(t[3]):.6g}")
+        else:
+            continue
+        k += 1
+    if drive not in names or far not in names:
+        raise RCCheckError(f"{netlist}: {drive} or {far} is not a node of {net}")
+    deck = [f"* {net} of {Path(netlist).name}: R+C wiring only (no device), driven at {drive}",
+             "Vstep in 0 pwl(0 0 1p 1)", f"Rdrv in {names[drive]} {r_driver:g}", *lines,
+             f".tran {tstop / 5000:.4g} {tstop:.4g}", ".control", "run",
+             f"meas tran tin when v(in)=0.5 rise=1",
+             f"meas tran tfar when v({names[far]})=0.5 rise=1",
+             "let t50 = tfar - tin", 'echo "T50 $&t50"', "quit", ".endc", ".end"]
+    return "\n".join(deck) + "\n", len(names)
+
+
+def elmore(block="slice", net=BITLINE, out=None, r_driver=R_DRIVER, rc_path=None) -> dict:
+    """Check (c): hand Elmore delay of the bitline ladder against ngspice on its extraction.
+
+    Hand: the bitline as a uniform RC line of R = (b)'s hand value and C = the net's total
+    C-only capacitance from (a), driven through r_driver at the bottom, no load at the top:
+    tau = r_driver * C + R * C / 2 (Elmore), t50 = ln2 * tau."""
+    import math
+    rb = bitline_r(block, net, out, rc_path)
+    bottom, top = rb["ends"]
+    d = (out or BUILD) / "pex"
+    rc_path = Path(rc_path or d / f"{block}_pex_rc.spice")
+    c_only = caps_per_net(d / f"{block}_pex.spice", block)
+    c = c_only[net]
+    tau = r_driver * c + rb["r_hand"] * c / 2
+    t_hand = math.log(2) * tau
+    deck, nodes = bitline_deck(rc_path, net, bottom[0], top[0], r_driver, tstop=10 * tau)
+    wd = physical._rundir(block, "rc_check", out)
+    (wd / "elmore.spice").write_text(deck)
+    rc, log = physical._run([tool("ngspice"), "-b", "elmore.spice"], cwd=wd, timeout=300,
+                            what="ngspice elmore")
+    (wd / "elmore.log").write_text(log)
+    m = re.search(r"^T50 (\S+)", log, re.M)
+    if rc != 0 or not m:
+        raise RCCheckError(f"elmore deck failed (rc={rc}):\n{log[-800:]}")
+    t_sim = float(m.group(1))
+    rel = t_hand / t_sim - 1
+    ok = abs(rel) <= TOL_ELMORE
+    line = (f"rc-check Elmore {block} {net}: {'PASS' if ok else 'FAIL'} driver {r_driver:g} ohm "
+            f"at {bottom[0]}, far end {top[0]}: hand ln2 x ({r_driver:g} x {c*1e15:.1f} fF + "
+            f"{rb['r_hand']:.0f} ohm x {c*1e15:.1f} fF / 2) = ln2 x {tau*1e12:.1f} ps = "
+            f"{t_hand*1e12:.1f} ps vs ngspice {t_sim*1e12:.1f} ps on the extracted ladder "
+            f"({nodes} nodes) ({rel*100:+.1f} %, limit {TOL_ELMORE*100:.0f} %)")
+    return {"pass": ok, "tau": tau, "t_hand": t_hand, "t_sim": t_sim, "c": c,
+            "r_hand": rb["r_hand"], "line": line}
+
+
+# ---------------------------------------------------------------- command line
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    blocks = argv or laid_out_blocks()
+    bad = 0
+    for b in blocks:
+        try:
+            r = total_c(b)
+        except (RCCheckError, physical.PhysicalError, OSError) as e:
+            r = {"pass": False, "line": f"rc-check C {b}: ERROR {e}"}
+        print(r["line"], flush=True)
+        bad += not r["pass"]
+    for fn in (bitline_r, elmore):
+        try:
+            r = fn()
+        except (RCCheckError, physical.PhysicalError, OSError) as e:
+            r = {"pass": False, "line": f"rc-check {fn.__name__}: ERROR {e}"}
+        print(r["line"], flush=True)
+        bad += not r["pass"]
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
