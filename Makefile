@@ -8,7 +8,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NUDREL  := $(PY) -m nudrel.cli
 
 .PHONY: help venv references netlist devices params model-doc hand-analysis sim sim-short check \
-        datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch \
+        datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch rc-check \
         sim-pex check-pex faults pattern waves compare params-pex conventional release not-yet-met
 
 help:
@@ -20,7 +20,9 @@ help:
 	@echo "make sim        -- every bench over 45 PVT points and Monte Carlo"
 	@echo "make sim-short  -- short form: tt + two extreme PVT points + short Monte Carlo"
 	@echo "make gds drc lvs pex -- physical steps of every block with a layout (blocks/*/layout.tcl)"
-	@echo "make sim-pex    -- extracted view of every bench DUT, then every bench on it (view pex)"
+	@echo "make pex [PEX=rc] -- extraction of every laid-out block and the extracted view of every bench DUT"
+	@echo "make rc-check   -- R+C extraction against C-only (C per net), sheet R (bitline) and Elmore"
+	@echo "make sim-pex    -- extracted view of every bench DUT, then every bench on it (view pex; PEX=rc: R+C)"
 	@echo "make check-pex  -- every spec row held against the extracted view's results"
 	@echo "make pitch      -- detector and driver widths against two bitcells (GDS bounding boxes)"
 	@echo "make check      -- every spec row: worst case, limit, brief figure, margin, PASS/FAIL"
@@ -85,12 +87,26 @@ datasheet: venv
 # physical steps over every block that has a layout script; one verdict line per block
 LAYOUT_BLOCKS := $(patsubst blocks/%/layout.tcl,%,$(wildcard blocks/*/layout.tcl))
 PHYS := $(PY) -m nudrel.physical
-gds drc lvs pex pex-rc png: venv pdk netlist
+gds drc lvs pex-rc png: venv pdk netlist
 	$(PHYS) $@ $(LAYOUT_BLOCKS)
 
-# the same benches on the extracted view (laid-out blocks extracted, the rest schematic)
+# extraction: PEX=c (default) C-only, PEX=rc R+C.  Every laid-out block's extraction, then
+# the extracted view of every bench DUT (build/pex/<dut>_pex.spice, first line says which)
+PEX ?= c
+PEX_FLAG = $(if $(filter rc,$(PEX)),--rc,$(if $(filter c,$(PEX)),,$(error PEX must be c or rc, not $(PEX))))
+pex: venv pdk netlist
+	$(PHYS) $(if $(PEX_FLAG),pex-rc,pex) $(LAYOUT_BLOCKS)
+	$(NUDREL) pex $(PEX_FLAG)
+
+# the R+C extraction held against the C-only one, the kit's sheet resistance and an Elmore
+# estimate (nudrel/rc_check.py; its own extractions in build/rc_check)
+rc-check: venv pdk netlist
+	$(PY) -m nudrel.rc_check
+
+# the same benches on the extracted view (laid-out blocks extracted, the rest schematic);
+# PEX=rc for the R+C view
 sim-pex: venv netlist
-	$(NUDREL) pex && $(NUDREL) sim --full --view pex
+	$(NUDREL) pex $(PEX_FLAG) && $(NUDREL) sim --full --view pex
 
 check-pex: venv
 	$(NUDREL) check --view pex

@@ -173,6 +173,12 @@ def resistance(netlist: Path, a: str, b: str, net: str) -> float:
     return float(v[keep.index(idx[a])])
 
 
+def _held(value, ref, tol):
+    """(within tol, '(+1.2 %, limit 10 %)') of value against ref."""
+    rel = value / ref - 1
+    return abs(rel) <= tol, f"({rel*100:+.1f} %, limit {tol*100:.0f} %)"
+
+
 def _base(node):
     m = _SUB.match(node)
     return m.group(1) if m else node
@@ -257,13 +263,11 @@ def bitline_r(block="slice", net=BITLINE, out=None, rc_path=None) -> dict:
     length = sum(y1 - y0 for y0, y1, _ in slabs)
     rsh = sheet_resistance("m2")
     r_hand = rsh * squares
-    rel = r_ext / r_hand - 1
-    ok = abs(rel) <= TOL_R
+    ok, held = _held(r_ext, r_hand, TOL_R)
     line = (f"rc-check R {block} {net}: {'PASS' if ok else 'FAIL'} {top[0]} (y {top[2]:.2f} um) "
             f"-> {bottom[0]} (y {bottom[2]:.2f} um): extracted {r_ext:.1f} ohm vs hand "
             f"{r_hand:.1f} ohm = {rsh:g} ohm/sq x {squares:.0f} squares ({length:.1f} um of "
-            f"met2, {len(slabs)} slabs, no via on the path) ({rel*100:+.1f} %, limit "
-            f"{TOL_R*100:.0f} %)")
+            f"met2, {len(slabs)} slabs, no via on the path) {held}")
     return {"pass": ok, "r_ext": r_ext, "r_hand": r_hand, "rsh": rsh, "squares": squares,
             "length": length, "ends": (bottom, top), "line": line}
 
@@ -328,36 +332,48 @@ def elmore(block="slice", net=BITLINE, out=None, r_driver=R_DRIVER, rc_path=None
     if rc != 0 or not m:
         raise RCCheckError(f"elmore deck failed (rc={rc}):\n{log[-800:]}")
     t_sim = float(m.group(1))
-    rel = t_hand / t_sim - 1
-    ok = abs(rel) <= TOL_ELMORE
+    ok, held = _held(t_hand, t_sim, TOL_ELMORE)
     line = (f"rc-check Elmore {block} {net}: {'PASS' if ok else 'FAIL'} driver {r_driver:g} ohm "
             f"at {bottom[0]}, far end {top[0]}: hand ln2 x ({r_driver:g} x {c*1e15:.1f} fF + "
             f"{rb['r_hand']:.0f} ohm x {c*1e15:.1f} fF / 2) = ln2 x {tau*1e12:.1f} ps = "
             f"{t_hand*1e12:.1f} ps vs ngspice {t_sim*1e12:.1f} ps on the extracted ladder "
-            f"({nodes} nodes) ({rel*100:+.1f} %, limit {TOL_ELMORE*100:.0f} %)")
+            f"({nodes} nodes) {held}")
     return {"pass": ok, "tau": tau, "t_hand": t_hand, "t_sim": t_sim, "c": c,
             "r_hand": rb["r_hand"], "line": line}
 
 
 # ---------------------------------------------------------------- command line
+def extract_all(out: Path, blocks=None):
+    """GDS of every laid-out block (the slice's script writes its sub-blocks' too) and both
+    extractions of each into the build folder out: the checks never read a view that
+    `make pex` may have made R+C or C-only since."""
+    out = Path(out)
+    blocks = blocks or laid_out_blocks()
+    physical.gds("slice", out=out)
+    for b in blocks:
+        if physical.gds_stale(b, out):
+            physical.gds(b, out=out)
+        physical.pex(b, "c", out=out)
+        physical.pex(b, "rc", out=out)
+    return out
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     blocks = argv or laid_out_blocks()
+    t0 = time.time()
+    out = extract_all(BUILD / "rc_check", sorted(set(blocks) | {"slice"}))
     bad = 0
-    for b in blocks:
+    checks = [(total_c, (b,)) for b in blocks] + [(bitline_r, ()), (elmore, ())]
+    for fn, args in checks:
         try:
-            r = total_c(b)
+            r = fn(*args, out=out)
         except (RCCheckError, physical.PhysicalError, OSError) as e:
-            r = {"pass": False, "line": f"rc-check C {b}: ERROR {e}"}
+            r = {"pass": False, "line": f"rc-check {fn.__name__} {' '.join(args)}: ERROR {e}"}
         print(r["line"], flush=True)
         bad += not r["pass"]
-    for fn in (bitline_r, elmore):
-        try:
-            r = fn()
-        except (RCCheckError, physical.PhysicalError, OSError) as e:
-            r = {"pass": False, "line": f"rc-check {fn.__name__}: ERROR {e}"}
-        print(r["line"], flush=True)
-        bad += not r["pass"]
+    print(f"rc-check: {len(checks) - bad}/{len(checks)} PASS ({time.time()-t0:.0f} s; "
+          f"extractions in {out.relative_to(REPO) if out.is_relative_to(REPO) else out})")
     return 1 if bad else 0
 
 
