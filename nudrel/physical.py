@@ -7,6 +7,8 @@ log when something is missing.  Outputs under build/:
     build/drc/<block>.lyrdb, <block>_magic.txt     drc(block)
     build/lvs/<block>_lay.spice, <block>_lvs.out(.json)   lvs(block)
     build/pex/<block>_pex.spice    pex(block, 'c'|'rc')  .subckt, schematic pin order
+                                   ('rc': <block>_pex_rc.spice; extresist, then rc_merge
+                                   so every net keeps its C-only capacitance)
     docs/plots/layout_<block>.png  render(block)
 
 Command line (blocks/block.mk calls it):  python -m nudrel.physical <step> <block> [...]

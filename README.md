@@ -39,7 +39,9 @@ Nothing else needs setting up; `PDK_ROOT` must point at the folder holding `sky1
 | `make not-yet-met` | prints the figures not met yet (CI prints them on every run) |
 | `make gds drc lvs pex` | physical steps of every laid-out block (`blocks/*/layout.tcl`); one verdict line per block; `make -C blocks/<block> drc` for one |
 | `make pitch` | detector and driver widths against two bitcell widths, from the GDS |
-| `make sim-pex` / `make check-pex` | the same benches on the extracted view, held against the same rows |
+| `make sim-pex` / `make check-pex` | the same benches on the extracted view, held against the same rows (`PEX=rc`: the R+C view) |
+| `make pex PEX=rc` | R+C extraction of every laid-out block and the R+C view of every bench DUT (first line of each view says `R+C`; default `PEX=c` is C-only, what sign-off uses) |
+| `make rc-check` | the R+C extraction held against the C-only one (total C of every net, 3 %), the kit's metal-2 sheet resistance (slice bitline R, 10 %) and an Elmore estimate (bitline delay, 15 %); blocks/slice/README.md |
 | `make datasheet` | regenerates `docs/datasheet.md` and its plots (schematic and extracted side by side) |
 | `make hand-analysis` | regenerates `docs/hand-analysis.md` from the results |
 | `make bench` | times the full PVT run: wall time, ngspice processes, simulation/model-load ratio |
