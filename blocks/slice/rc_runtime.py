@@ -7,7 +7,11 @@ For each mode (c, rc) under build/rc_runtime/<mode>/ (the shared build/pex is no
   2. blocks/detector/tb_trim.spice at the point's corner on the detector's view (the die's
      trim code, as every @TRIM@ bench takes it), then
   3. blocks/slice/tb_write_decided.spice at the one point on the slice's view,
-through nudrel.runner.run_bench (one ngspice process each; wall time from runner.STATS).
+and a third, diagnostic view (rc_supply_shorted): the R+C slice with every resistor between
+vcc (or vss) subnodes set to 1 mOhm, to see how much of the R+C write time is the supply
+network's resistance,
+through nudrel.runner.run_bench (one ngspice process each; wall time of each ngspice process
+from runner.STATS, so a loaded machine shows in both views alike).
 
     .venv/bin/python blocks/slice/rc_runtime.py [corner temp vcc]     (default tt 27 3.3)
 """
@@ -19,21 +23,45 @@ HERE = Path(__file__).resolve().parent
 REPO = HERE.parent.parent
 sys.path.insert(0, str(REPO))
 
-from nudrel import pex_view, runner  # noqa: E402
+from nudrel import pex_view, rc_check, runner  # noqa: E402
 from nudrel.tools import BUILD  # noqa: E402
 
 OUT = BUILD / "rc_runtime"
+NAMES = {"c": "C-only", "rc": "R+C", "rc_supply_shorted": "R+C, vcc/vss R shorted"}
 
 
-def one_mode(mode, point):
+# a diagnostic view: the R+C slice with the resistors of its supply nets shorted, which says
+# how much of the R+C write time is supply-network resistance (pins -> driver)
+SUPPLIES = ("vcc", "vss")
+
+
+def short_supplies(src: Path, dst: Path):
+    out = []
+    for line in src.read_text().splitlines():
+        t = line.split()
+        if (t and t[0][:1].upper() == "R" and len(t) >= 4
+                and all(rc_check._base(n) in SUPPLIES for n in t[1:3])):
+            line = f"{t[0]} {t[1]} {t[2]} 1m"
+        out.append(line)
+    dst.write_text("\n".join(out) + "\n")
+    return dst
+
+
+def one_mode(tag, point):
+    mode = "rc" if tag.startswith("rc") else "c"
     ex = pex_view.Extractor(mode, quiet=True, out=OUT / f"ext_{mode}")
-    views = {top: pex_view.compose(top, mode, extract=ex, out=OUT / mode / "pex")["path"]
+    views = {top: pex_view.compose(top, mode, extract=ex, out=OUT / tag / "pex")["path"]
              for top in ("detector", "slice")}
-    folder, work = OUT / mode / "results", OUT / mode / "sim"
+    if tag == "rc_supply_shorted":
+        views["slice"] = short_supplies(views["slice"], views["slice"])
+    folder, work = OUT / tag / "results", OUT / tag / "sim"
     corner, temp, _ = point
-    runner.run_bench("trim", REPO / "blocks/detector/tb_trim.spice", [(corner, 27.0, 3.3)],
-                     view="pex", quiet=True, folder=folder, workdir=work / "trim",
-                     netlists={"detector": views["detector"]})
+    n0 = len(runner.STATS)
+    tr = runner.run_bench("trim", REPO / "blocks/detector/tb_trim.spice", [(corner, 27.0, 3.3)],
+                          view="pex", quiet=True, folder=folder, workdir=work / "trim",
+                          netlists={"detector": views["detector"]})
+    trim = {r.figure: r.value for r in tr.itertuples()}
+    trim["trim_s"] = sum(s for _, _, s in runner.STATS[n0:])
     n0 = len(runner.STATS)
     t0 = time.time()
     df = runner.run_bench("write_decided", REPO / "blocks/slice/tb_write_decided.spice",
@@ -45,21 +73,27 @@ def one_mode(mode, point):
     fig = {r.figure: r.value for r in df.itertuples()}
     text = views["slice"].read_text()
     size = {k: sum(1 for l in text.splitlines() if l[:1].upper() == k) for k in "XRC"}
-    return {"mode": mode, "wall": wall, "ngspice": ngspice, **fig, **size,
+    return {"mode": tag, "wall": wall, "ngspice": ngspice, **fig, **size, **trim,
             "head": text.splitlines()[0]}
 
 
 def main(argv):
     point = (argv[0], float(argv[1]), float(argv[2])) if len(argv) == 3 else ("tt", 27.0, 3.3)
-    rows = [one_mode(m, point) for m in ("c", "rc")]
+    rows = [one_mode(m, point) for m in ("c", "rc", "rc_supply_shorted")]
     print(f"tb_write_decided at {point[0]}/{point[1]:g} C/{point[2]:g} V, one ngspice process "
           f"(NUDREL_JOBS caps the machine's share)")
     print("| view | devices | R | C | ngspice wall time | write_time | drive_full |")
     print("|---|---|---|---|---|---|---|")
     for r in rows:
-        print(f"| {'C-only' if r['mode'] == 'c' else 'R+C'} | {r['X']} | {r['R']} | {r['C']} | "
+        print(f"| {NAMES[r['mode']]} | {r['X']} | {r['R']} | {r['C']} | "
               f"{r['ngspice']:.1f} s | {r['write_time']*1e12:.1f} ps | {r['drive_full']:g} |")
-    c, rc = rows
+    print(f"\ntb_trim (detector view) at {point[0]}/27 C, the same run:")
+    print("| view | ngspice wall time | trim_code | trip_code32_v | trim_step_v |")
+    print("|---|---|---|---|---|")
+    for r in rows:
+        print(f"| {NAMES[r['mode']]} | {r['trim_s']:.1f} s | "
+              f"{r['trim_code']:g} | {r['trip_code32_v']:.4f} V | {r['trim_step_v']*1e3:.1f} mV |")
+    c, rc = rows[:2]
     print(f"R+C / C-only: run time x{rc['ngspice']/c['ngspice']:.2f}, write_time "
           f"{(rc['write_time']-c['write_time'])*1e12:+.1f} ps "
           f"({(rc['write_time']/c['write_time']-1)*100:+.1f} %)")
