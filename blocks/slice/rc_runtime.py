@@ -15,6 +15,7 @@ from runner.STATS, so a loaded machine shows in both views alike).
 
     .venv/bin/python blocks/slice/rc_runtime.py [corner temp vcc]     (default tt 27 3.3)
 """
+import resource
 import sys
 import time
 from pathlib import Path
@@ -47,6 +48,13 @@ def short_supplies(src: Path, dst: Path):
     return dst
 
 
+def _cpu():
+    """CPU seconds of the finished child processes (ngspice runs one at a time here): less
+    sensitive than wall time to what else the shared machine runs."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
 def one_mode(tag, point):
     mode = "rc" if tag.startswith("rc") else "c"
     ex = pex_view.Extractor(mode, quiet=True, out=OUT / f"ext_{mode}")
@@ -56,24 +64,26 @@ def one_mode(tag, point):
         views["slice"] = short_supplies(views["slice"], views["slice"])
     folder, work = OUT / tag / "results", OUT / tag / "sim"
     corner, temp, _ = point
-    n0 = len(runner.STATS)
+    n0, c0 = len(runner.STATS), _cpu()
     tr = runner.run_bench("trim", REPO / "blocks/detector/tb_trim.spice", [(corner, 27.0, 3.3)],
                           view="pex", quiet=True, folder=folder, workdir=work / "trim",
                           netlists={"detector": views["detector"]})
     trim = {r.figure: r.value for r in tr.itertuples()}
     trim["trim_s"] = sum(s for _, _, s in runner.STATS[n0:])
-    n0 = len(runner.STATS)
+    trim["trim_cpu"] = _cpu() - c0
+    n0, c0 = len(runner.STATS), _cpu()
     t0 = time.time()
     df = runner.run_bench("write_decided", REPO / "blocks/slice/tb_write_decided.spice",
                           [point], view="pex", quiet=True, folder=folder,
                           workdir=work / "write_decided", netlists={"slice": views["slice"]},
                           split_vcc=True)
     wall = time.time() - t0
+    cpu = _cpu() - c0
     ngspice = sum(s for _, _, s in runner.STATS[n0:])
     fig = {r.figure: r.value for r in df.itertuples()}
     text = views["slice"].read_text()
     size = {k: sum(1 for l in text.splitlines() if l[:1].upper() == k) for k in "XRC"}
-    return {"mode": tag, "wall": wall, "ngspice": ngspice, **fig, **size, **trim,
+    return {"mode": tag, "wall": wall, "cpu": cpu, "ngspice": ngspice, **fig, **size, **trim,
             "head": text.splitlines()[0]}
 
 
@@ -82,19 +92,20 @@ def main(argv):
     rows = [one_mode(m, point) for m in ("c", "rc", "rc_supply_shorted")]
     print(f"tb_write_decided at {point[0]}/{point[1]:g} C/{point[2]:g} V, one ngspice process "
           f"(NUDREL_JOBS caps the machine's share)")
-    print("| view | devices | R | C | ngspice wall time | write_time | drive_full |")
-    print("|---|---|---|---|---|---|---|")
+    print("| view | devices | R | C | ngspice CPU time | wall time | write_time | drive_full |")
+    print("|---|---|---|---|---|---|---|---|")
     for r in rows:
         print(f"| {NAMES[r['mode']]} | {r['X']} | {r['R']} | {r['C']} | "
-              f"{r['ngspice']:.1f} s | {r['write_time']*1e12:.1f} ps | {r['drive_full']:g} |")
+              f"{r['cpu']:.1f} s | {r['ngspice']:.1f} s | {r['write_time']*1e12:.1f} ps | "
+              f"{r['drive_full']:g} |")
     print(f"\ntb_trim (detector view) at {point[0]}/27 C, the same run:")
-    print("| view | ngspice wall time | trim_code | trip_code32_v | trim_step_v |")
-    print("|---|---|---|---|---|")
+    print("| view | ngspice CPU time | wall time | trim_code | trip_code32_v | trim_step_v |")
+    print("|---|---|---|---|---|---|")
     for r in rows:
-        print(f"| {NAMES[r['mode']]} | {r['trim_s']:.1f} s | "
+        print(f"| {NAMES[r['mode']]} | {r['trim_cpu']:.1f} s | {r['trim_s']:.1f} s | "
               f"{r['trim_code']:g} | {r['trip_code32_v']:.4f} V | {r['trim_step_v']*1e3:.1f} mV |")
     c, rc = rows[:2]
-    print(f"R+C / C-only: run time x{rc['ngspice']/c['ngspice']:.2f}, write_time "
+    print(f"R+C / C-only: CPU time x{rc['cpu']/c['cpu']:.2f} (wall x{rc['ngspice']/c['ngspice']:.2f}), write_time "
           f"{(rc['write_time']-c['write_time'])*1e12:+.1f} ps "
           f"({(rc['write_time']/c['write_time']-1)*100:+.1f} %)")
     for r in rows:
