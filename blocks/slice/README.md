@@ -104,3 +104,22 @@ driver's pull-down through the column mux; driver and wire both matter), no load
 into the driver, 50 % at bl0.n0): **102.8 ps**, −3.7 %.  Limit 15 %: ln2 × Elmore is exact for
 a lumped RC and 9 % low for a bare distributed line (0.347 against 0.38 RC; measured here
 −10.4 % with no driver), so the formula alone can be ~9 % off, plus what (a) and (b) allow.
+
+**Run time and write time** (`blocks/slice/rc_runtime.py`: tb_trim then tb_write_decided at
+tt/27 °C/3.3 V, one ngspice process each, on a shared machine at load ~20 on 8 cores; CPU
+time is the figure to compare, wall time moves with the load):
+
+| slice view | R | C | tb_write_decided CPU | write_time | drive_full | tb_trim CPU (detector view) | trim code | trip at code 32 |
+|---|---|---|---|---|---|---|---|---|
+| C-only | 0 | 5296 | 94 s | 627.0 ps | 1 | 325 s | 31 | 3.3824 V |
+| R+C | 11990 | 27285 | 262 s (×2.8) | 837.4 ps (+210 ps, +33.6 %) | 1 | 1110 s (×3.4) | 31 | 3.3908 V |
+| R+C, vcc/vss R shorted (diagnostic) | 11990 | 27285 | 175 s | 709.9 ps | 1 | 852 s | 31 | 3.3908 V |
+
+Of the +210 ps, 127 ps go when only the supply nets' resistors are shorted: in the R+C
+extraction the write driver's output sources sit 198–354 Ω (vss) and 300–658 Ω (vcc) from
+the slice's supply pins (nodal analysis of the vss/vcc networks).  The rest (+83 ps) is the
+signal nets' R (e.g. 0.98 kΩ from the wl pin to the accessed cell's gate, 0.8 kΩ on we and
+detout to the driver gates).  A write_time of 837 ps at tt is inside the 1.5 ns pulse, but
+the worst corner on the C-only view was 0.97 ns (fs/70 °C): the R+C view at that corner has
+not been run.  R+C runs of the same view differ by ~0.2 ps (Magic numbers extresist's
+subnodes differently from run to run; a few shares move in the 6th digit).
