@@ -147,6 +147,11 @@ def bitline_ends(block="slice", net=BITLINE, out=None):
 def resistance(netlist: Path, a: str, b: str, net: str) -> float:
     """Ohms between nodes a and b through the net's resistors in the R+C netlist (nodal
     analysis: 1 A into a, b grounded)."""
+    return resistances(netlist, net, b, [a])[a]
+
+
+def resistances(netlist: Path, net: str, ref: str, nodes) -> dict:
+    """{node: ohms from ref} through the net's resistors, for every node in nodes."""
     import numpy as np
     res = []
     for line in Path(netlist).read_text().splitlines():
@@ -155,22 +160,25 @@ def resistance(netlist: Path, a: str, b: str, net: str) -> float:
             n1, n2 = t[1], t[2]
             if {_base(n1), _base(n2)} == {net}:
                 res.append((n1, n2, spice.value(t[3])))
-    nodes = sorted({n for r in res for n in r[:2]})
-    if a not in nodes or b not in nodes:
-        raise RCCheckError(f"{netlist}: {a} or {b} is on no resistor of {net}")
-    idx = {n: i for i, n in enumerate(nodes)}
-    g = np.zeros((len(nodes), len(nodes)))
+    names = sorted({n for r in res for n in r[:2]})
+    missing = [n for n in [ref, *nodes] if n not in names]
+    if missing:
+        raise RCCheckError(f"{netlist}: {missing[:3]} on no resistor of {net}")
+    idx = {n: i for i, n in enumerate(names)}
+    g = np.zeros((len(names), len(names)))
     for n1, n2, r in res:
         i, j = idx[n1], idx[n2]
         g[i, i] += 1 / r
         g[j, j] += 1 / r
         g[i, j] -= 1 / r
         g[j, i] -= 1 / r
-    keep = [i for i in range(len(nodes)) if i != idx[b]]
-    rhs = np.zeros(len(nodes))
-    rhs[idx[a]] = 1.0
-    v = np.linalg.lstsq(g[np.ix_(keep, keep)], rhs[keep], rcond=None)[0]
-    return float(v[keep.index(idx[a])])
+    keep = [i for i in range(len(names)) if i != idx[ref]]
+    pos = {i: k for k, i in enumerate(keep)}
+    rhs = np.zeros((len(keep), len(nodes)))
+    for c, n in enumerate(nodes):
+        rhs[pos[idx[n]], c] = 1.0
+    v = np.linalg.solve(g[np.ix_(keep, keep)], rhs)
+    return {n: float(v[pos[idx[n]], c]) for c, n in enumerate(nodes)}
 
 
 def _held(value, ref, tol):

@@ -14,7 +14,10 @@ through nudrel.runner.run_bench (one ngspice process each; wall time of each ngs
 from runner.STATS, so a loaded machine shows in both views alike).
 
     .venv/bin/python blocks/slice/rc_runtime.py [corner temp vcc]     (default tt 27 3.3)
+    .venv/bin/python blocks/slice/rc_runtime.py --supply-r   (resistance from the supply pins
+        to the write driver's output devices in the R+C view; no simulation)
 """
+import re
 import resource
 import sys
 import time
@@ -55,6 +58,24 @@ def _cpu():
     return r.ru_utime + r.ru_stime
 
 
+def driver_supply_r(view: Path, min_w=8.0):
+    """{supply: (min, max) ohms} from the slice's supply pin to the source/drain terminals
+    on that supply of every device at least min_w um wide (the write driver's outputs)."""
+    terms = {s: set() for s in SUPPLIES}
+    for line in view.read_text().splitlines():
+        t = line.split()
+        w = re.search(r"\bw=(\S+)", line)
+        if t and t[0][:1].upper() == "X" and w and float(w.group(1)) >= min_w:
+            for n in (t[1], t[3]):
+                if rc_check._base(n) in terms and n not in SUPPLIES:
+                    terms[rc_check._base(n)].add(n)
+    out = {}
+    for s, nodes in terms.items():
+        r = rc_check.resistances(view, s, s, sorted(nodes)).values()
+        out[s] = (min(r), max(r), len(nodes))
+    return out
+
+
 def one_mode(tag, point):
     mode = "rc" if tag.startswith("rc") else "c"
     ex = pex_view.Extractor(mode, quiet=True, out=OUT / f"ext_{mode}")
@@ -89,6 +110,13 @@ def one_mode(tag, point):
 
 def main(argv):
     point = (argv[0], float(argv[1]), float(argv[2])) if len(argv) == 3 else ("tt", 27.0, 3.3)
+    if "--supply-r" in argv:   # the driver's supply resistance in the R+C view alone
+        ex = pex_view.Extractor("rc", quiet=True, out=OUT / "ext_rc")
+        view = pex_view.compose("slice", "rc", extract=ex, out=OUT / "rc" / "pex")["path"]
+        for s, (lo, hi, n) in driver_supply_r(view).items():
+            print(f"{s}: {lo:.0f}-{hi:.0f} ohm from the pin to the {n} source/drain terminals "
+                  f"of the devices >= 8 um wide")
+        return 0
     rows = [one_mode(m, point) for m in ("c", "rc", "rc_supply_shorted")]
     print(f"tb_write_decided at {point[0]}/{point[1]:g} C/{point[2]:g} V, one ngspice process "
           f"(NUDREL_JOBS caps the machine's share)")

@@ -116,10 +116,10 @@ time is the figure to compare, wall time moves with the load):
 | R+C, vcc/vss R shorted (diagnostic) | 11990 | 27285 | 175 s | 709.9 ps | 1 | 852 s | 31 | 3.3908 V |
 
 Of the +210 ps, 127 ps go when only the supply nets' resistors are shorted: in the R+C
-extraction the write driver's output sources sit 198–354 Ω (vss) and 300–658 Ω (vcc) from
-the slice's supply pins (nodal analysis of the vss/vcc networks).  The rest (+83 ps) is the
-signal nets' R (e.g. 0.98 kΩ from the wl pin to the accessed cell's gate, 0.8 kΩ on we and
-detout to the driver gates).  A write_time of 837 ps at tt is inside the 1.5 ns pulse, but
+extraction the source/drain terminals on vcc of the devices ≥ 8 µm wide (the write driver's
+outputs) sit 299–658 Ω from the vcc pin, those on vss 152–354 Ω from the vss pin
+(`rc_runtime.py --supply-r`, nodal analysis of the two networks).  The rest (+83 ps) is the
+resistance of the signal nets (not split further here).  A write_time of 837 ps at tt is inside the 1.5 ns pulse, but
 the worst corner on the C-only view was 0.97 ns (fs/70 °C): the R+C view at that corner has
 not been run.  R+C runs of the same view differ by ~0.2 ps (Magic numbers extresist's
 subnodes differently from run to run; a few shares move in the 6th digit).
