@@ -17,8 +17,8 @@ ifneq ($(FORCE),)
 export NUDREL_FORCE := 1
 endif
 
-.PHONY: help venv references schematics explore-detector explore-writepath explore-postlayout netlist devices params model-doc hand-analysis sim sim-short check \
-        datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch \
+.PHONY: help venv references schematics explore-detector explore-writepath explore-postlayout explore-rc netlist devices params model-doc hand-analysis sim sim-short check \
+        datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch rc-check \
         sim-pex check-pex faults pattern waves compare params-pex conventional release not-yet-met \
         cace dask-timing tile
 
@@ -33,7 +33,9 @@ help:
 	@echo "make sim        -- every bench over 45 PVT points and Monte Carlo (SCHEDULER=tcp://host:8786: on Dask)"
 	@echo "make sim-short  -- short form: tt + two extreme PVT points + short Monte Carlo"
 	@echo "make gds drc lvs pex -- physical steps of every block with a layout (blocks/*/layout.tcl)"
-	@echo "make sim-pex    -- extracted view of every bench DUT, then every bench on it (view pex)"
+	@echo "make pex [PEX=rc] -- extraction of every laid-out block and the extracted view of every bench DUT"
+	@echo "make rc-check   -- R+C extraction against C-only (C per net), sheet R (bitline) and Elmore"
+	@echo "make sim-pex    -- extracted view of every bench DUT, then every bench on it (view pex; PEX=rc: R+C)"
 	@echo "make check-pex  -- every spec row held against the extracted view's results"
 	@echo "make pitch      -- detector and driver widths against two bitcells (GDS bounding boxes)"
 	@echo "make tile       -- slices tiled at the pitch (mirrored, side by side; 2 and 16): DRC + LVS"
@@ -79,6 +81,8 @@ explore-writepath: venv pdk
 	$(PY) -m explore.writepath
 explore-postlayout: venv pdk
 	$(PY) -m explore.postlayout
+explore-rc: venv pdk netlist
+	$(PY) -m explore.rc_runtime
 
 devices: venv pdk
 	$(NUDREL) sim --bench device
@@ -117,12 +121,26 @@ datasheet: venv
 # physical steps over every block that has a layout script; one verdict line per block
 LAYOUT_BLOCKS := $(patsubst blocks/%/layout.tcl,%,$(wildcard blocks/*/layout.tcl))
 PHYS := $(PY) -m nudrel.physical
-gds drc lvs pex pex-rc png: venv pdk netlist
+gds drc lvs pex-rc png: venv pdk netlist
 	$(PHYS) $@ $(LAYOUT_BLOCKS)
 
-# the same benches on the extracted view (laid-out blocks extracted, the rest schematic)
+# extraction: PEX=c (default) C-only, PEX=rc R+C.  Every laid-out block's extraction, then
+# the extracted view of every bench DUT (build/pex/<dut>_pex.spice, first line says which)
+PEX ?= c
+PEX_FLAG = $(if $(filter rc,$(PEX)),--rc,$(if $(filter c,$(PEX)),,$(error PEX must be c or rc, not $(PEX))))
+pex: venv pdk netlist
+	$(PHYS) $(if $(PEX_FLAG),pex-rc,pex) $(LAYOUT_BLOCKS)
+	$(NUDREL) pex $(PEX_FLAG)
+
+# the R+C extraction held against the C-only one, the kit's sheet resistance and an Elmore
+# estimate (nudrel/physical/rc_check.py; its own extractions in build/rc_check)
+rc-check: venv pdk netlist
+	$(NUDREL) rc-check
+
+# the same benches on the extracted view (laid-out blocks extracted, the rest schematic);
+# PEX=rc for the R+C view
 sim-pex: venv netlist
-	$(NUDREL) pex && $(NUDREL) sim --full --view pex
+	$(NUDREL) pex $(PEX_FLAG) && $(NUDREL) sim --full --view pex
 
 check-pex: venv
 	$(NUDREL) check --view pex
