@@ -28,18 +28,9 @@ summary: prereq
 	$(NUDREL) summary $(BLOCK)
 gds: prereq
 	$(PHYS) gds $(BLOCK)
-drc: gds
-	$(PHYS) drc $(BLOCK)
-lvs: gds
-	$(PHYS) lvs $(BLOCK)
-pex: gds
-	$(PHYS) pex $(BLOCK)
-pex-rc: gds
-	$(PHYS) pex-rc $(BLOCK)
-png: gds
-	$(PHYS) png $(BLOCK)
-bbox: gds
-	$(PHYS) bbox $(BLOCK)
+# each step on the block's GDS, built first
+drc lvs pex pex-rc png bbox: gds
+	$(PHYS) $@ $(BLOCK)
 # every physical step in one go (gds once)
 signoff: prereq
 	$(PHYS) all $(BLOCK)

@@ -15,11 +15,9 @@
 # edge to their contacts; dl (0.665) and dlb (1.42) leave at the bottom edge (the data-line
 # precharge and the write driver below have dl / dlb at the same x).
 
-set out [expr {[info exists env(NUDREL_OUT)] ? $env(NUDREL_OUT) : [file normalize "[file dirname [file normalize [info script]]]/../../build"]}]
-file mkdir $out/gds $out/mag
 
-# shared drawing procs (g5 r pin mc); NUDREL_BLOCKS is set by nudrel.physical so that
-# scratch copies of this script (make faults) find them too
+# shared drawing procs and the output folder $out; NUDREL_BLOCKS is set by nudrel.physical
+# so that scratch copies of this script (make faults) find them too
 source [file join [expr {[info exists env(NUDREL_BLOCKS)] ? $env(NUDREL_BLOCKS) : [file dirname [file dirname [file normalize [info script]]]]}] layout_procs.tcl]
 proc v1 {x y} { r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] }
 # n strip c|g|c|g|c from x0, width W along y from y0; returns the three contact x (left edges)
@@ -112,12 +110,7 @@ if {[catch {
     pin dlb metal2 [expr {$XBLB0 - 0.13}] 0 [expr {$XBLB0 + 0.13}] 0.3 8 signal
     pin vss metal1 0 [expr {$H - 0.16}] 0.3 [expr {$H + 0.16}] 9 ground
 
-    property FIXED_BBOX [list 0 0 [expr {round($W*100)}] [expr {round($H*100)}]]
-    puts "MUX-SIZE $W x $H"
-    select top cell
-    cd $out/mag
-    save colmux
-    gds write $out/gds/colmux.gds
+    finish_cell colmux $W $H MUX
 } err]} {
     puts stderr "LAYOUT-ERROR: $err"
     quit -noprompt

@@ -1,4 +1,4 @@
-# Nudrel supply detector, trimmed poly pull-down (blocks/slice/gen_sch.py `detector`),
+# Nudrel supply detector, trimmed poly pull-down (nudrel/netlist/schematics.py `detector`),
 # sky130 thick-oxide (g5v0d10v5) devices and res_xhigh_po_0p35 resistors, painted layers only.
 #
 # Batch:  magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout.tcl
@@ -7,12 +7,12 @@
 #
 # Same 33 devices as detector.sch (26 FETs, every one one finger, CY/CZ included; 7 resistors).
 # Width 4.22 um (column pitch); every drawn shape lies inside 0 <= x <= 4.22 (Magic's GDS adds
-# hvi/hvntm/nwell overhangs past it).  Sizes from SIZES: D1 (det_d1_w/l), IP1 (det_ip1_w/l),
+# hvi/hvntm/nwell overhangs past it).  Sizes from blocks/design.toml: D1 (det_d1_w/l), IP1 (det_ip1_w/l),
 # IN1 (det_in1_w/l), switch W det_sw_w, resistor lengths det_r_base and det_r_step * 2^i
 # (i = 0 .. trim_bits-1); the height follows them.  Figures below: the sizes of 2026-12-16
 # (D1 1/4, IP1 0.5/4, IN1 0.5/1, base 9.5, step 0.55, switch W 2): H = 58.95 um, resistor
 # section 0 .. 35.95 (R1), R2 47.32, R3 50.53, R4 55.0.  The latch devices are fixed sizes
-# (gen_sch.py `detector`): TN1/TP1 0.42/0.5, TN2/TP2 0.42/1, I2 0.42/0.5, I3P 1.68/0.5,
+# (schematics.py `detector`): TN1/TP1 0.42/0.5, TN2/TP2 0.42/1, I2 0.42/0.5, I3P 1.68/0.5,
 # I3N 0.42/0.5, I4P 1.68/0.5, I4N 0.84/0.5, CY/CZ 1/1.
 #
 # Floor plan, bottom (y = 0) to top; met1 rails centred on their y with a tap strip:
@@ -61,36 +61,10 @@
 #   vss strap 3.95.  The slice lands via2 on 3.5 level with the vcon pin and on the detout pad.
 # Pins: vcc vss (met1 rails), vcon detout (met2), trim0..5 (met1 pads on the switch gates).
 
-set out [expr {[info exists env(NUDREL_OUT)] ? $env(NUDREL_OUT) : [file normalize "[file dirname [file normalize [info script]]]/../../build"]}]
-file mkdir $out/gds $out/mag
 
-# shared drawing procs (g5 r pin mc); NUDREL_BLOCKS is set by nudrel.physical so that
-# scratch copies of this script (make faults) find them too
+# shared drawing procs and the output folder $out; NUDREL_BLOCKS is set by nudrel.physical
+# so that scratch copies of this script (make faults) find them too
 source [file join [expr {[info exists env(NUDREL_BLOCKS)] ? $env(NUDREL_BLOCKS) : [file dirname [file dirname [file normalize [info script]]]]}] layout_procs.tcl]
-# item widths along the channel: gate = its L (default 0.5), end contact 0.265, inner 0.3
-proc _segs {items p0} {
-    set n [llength $items]
-    set p $p0
-    set res {}
-    for {set i 0} {$i < $n} {incr i} {
-        set it [lindex $items $i]
-        set k [lindex $it 0]
-        if {$k eq "g"} {
-            set w [expr {[llength $it] > 2 ? [lindex $it 2] : 0.5}]
-        } elseif {$i == 0 || $i == $n - 1} { set w 0.265 } else { set w 0.3 }
-        lappend res [list $k $p [expr {$p + $w}]]
-        set p [expr {$p + $w}]
-    }
-    return $res
-}
-# contact start along the channel for item i
-proc _cpos {res i} {
-    set n [llength $res]
-    lassign [lindex $res $i] k a b
-    if {$i == 0} { return [expr {$a + 0.04}] }
-    if {$i == $n - 1} { return [expr {$b - 0.21}] }
-    return [expr {($a + $b) / 2.0 - 0.085}]
-}
 # horizontal island: channel along x, width W along y
 proc hisl {kind x0 y0 W items} {
     set diff [expr {$kind eq "n" ? "mvndiff" : "mvpdiff"}]
@@ -133,15 +107,6 @@ proc visl {kind x0 y0 W items} {
 }
 # gate poly of a horizontal island item over y1..y2
 proc hgate {res i y1 y2} { lassign [lindex $res $i] k a b; r poly $a $y1 $b $y2 }
-proc pcon {x y dir {mc 1}} {
-    r pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    if {$dir eq "v"} {
-        r li [expr {$x - 0.085}] [expr {$y - 0.175}] [expr {$x + 0.085}] [expr {$y + 0.175}]
-    } else {
-        r li [expr {$x - 0.17}] [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
-    }
-    if {$mc} { mc $x $y }
-}
 proc v1 {x y} {
     r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     r metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -169,16 +134,10 @@ proc rhead {x0 y0 h} {
 }
 
 if {[catch {
-    drc off
-    # search only the run directory so no kit cell of the same name is picked up
-    path search ""
-    load detector -force
-
-    # device sizes from the one size table (blocks/slice/gen_sch.py SIZES, written as Tcl by
-    # nudrel.physical): det_d1_w det_d1_l det_ip1_w det_ip1_l det_in1_w det_in1_l det_r_base
-    # det_r_step det_sw_w trim_bits
-    if {![info exists env(NUDREL_SIZES)]} { error "NUDREL_SIZES not set: run through nudrel.physical" }
-    source $env(NUDREL_SIZES)
+    begin_cell detector
+    # det_d1_w det_d1_l det_ip1_w det_ip1_l det_in1_w det_in1_l det_r_base det_r_step det_sw_w
+    # trim_bits from blocks/design.toml
+    load_sizes
     if {$trim_bits < 3} { error "layout assumes at least 3 trim bits (got $trim_bits)" }
 
     set W 4.22
@@ -527,12 +486,7 @@ if {[catch {
     }
     pin detout metal2 [expr {$TT - 0.13}] [expr {$ydt - 0.15}] [expr {$TT + 0.13}] [expr {$ydt + 0.15}] [expr {4 + $trim_bits}] signal
 
-    property FIXED_BBOX [list 0 0 [expr {round($W*100)}] [expr {round($H*100)}]]
-    puts "DET-SIZE $W x $H (resistor section 0 .. $R1)"
-    select top cell
-    cd $out/mag
-    save detector
-    gds write $out/gds/detector.gds
+    finish_cell detector $W $H DET "(resistor section 0 .. $R1)"
 } err]} {
     puts stderr "LAYOUT-ERROR: $err"
     quit -noprompt

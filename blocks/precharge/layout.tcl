@@ -16,11 +16,9 @@
 # Left contacts go to their met2 track through a met1 pad; MEQ's blb contact likewise.
 # nwell reaches past the box left/right (neighbour columns overlap the same well).
 
-set out [expr {[info exists env(NUDREL_OUT)] ? $env(NUDREL_OUT) : [file normalize "[file dirname [file normalize [info script]]]/../../build"]}]
-file mkdir $out/gds $out/mag
 
-# shared drawing procs (g5 r pin mc); NUDREL_BLOCKS is set by nudrel.physical so that
-# scratch copies of this script (make faults) find them too
+# shared drawing procs and the output folder $out; NUDREL_BLOCKS is set by nudrel.physical
+# so that scratch copies of this script (make faults) find them too
 source [file join [expr {[info exists env(NUDREL_BLOCKS)] ? $env(NUDREL_BLOCKS) : [file dirname [file dirname [file normalize [info script]]]]}] layout_procs.tcl]
 # p diffusion strip {c}{g}{c} from x0 (end regions 0.265, gate 0.5), width W along y from y0;
 # contact columns with li over them; returns {left-contact-x right-contact-x ys span}
@@ -108,12 +106,7 @@ if {[catch {
     pin pcb metal1 0 [expr {$ypc - 0.145}] 0.3 [expr {$ypc + 0.145}] 3 signal
     pin vcc metal1 0 [expr {$H - 0.16}] 0.3 [expr {$H + 0.16}] 4 power
 
-    property FIXED_BBOX [list 0 0 [expr {round($W*100)}] [expr {round($H*100)}]]
-    puts "PRE-SIZE $W x $H"
-    select top cell
-    cd $out/mag
-    save precharge
-    gds write $out/gds/precharge.gds
+    finish_cell precharge $W $H PRE
 } err]} {
     puts stderr "LAYOUT-ERROR: $err"
     quit -noprompt

@@ -33,12 +33,10 @@
 # Pins vcon, detout and trim0..trim<n-1> are labelled on the detector's own pads (met2 tracks,
 # met1 pads on the trim switch gates), read from the detector cell with findlabel.
 
-set out [expr {[info exists env(NUDREL_OUT)] ? $env(NUDREL_OUT) : [file normalize "[file dirname [file normalize [info script]]]/../../build"]}]
 set blocks [file normalize "[file dirname [file normalize [info script]]]/.."]
-file mkdir $out/gds $out/mag
 
-# shared drawing procs (g5 r pin mc); NUDREL_BLOCKS is set by nudrel.physical so that
-# scratch copies of this script (make faults) find them too
+# shared drawing procs and the output folder $out; NUDREL_BLOCKS is set by nudrel.physical
+# so that scratch copies of this script (make faults) find them too
 source [file join [expr {[info exists env(NUDREL_BLOCKS)] ? $env(NUDREL_BLOCKS) : [file dirname [file dirname [file normalize [info script]]]]}] layout_procs.tcl]
 proc v1 {x y} { r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] }
 # via1 on a met1 line of half-height h that runs to the edge: the line carried 0.2 past the via
@@ -153,8 +151,7 @@ if {[catch {
     select top cell
     lassign [property FIXED_BBOX] dx0 dy0 dx1 dy1
     set HD [g5 [expr {double($dy1 - $dy0) / $upu}]]
-    if {![info exists env(NUDREL_SIZES)]} { error "NUDREL_SIZES not set: run through nudrel.physical" }
-    source $env(NUDREL_SIZES)
+    load_sizes
     set dpins {vcon detout}
     for {set i 0} {$i < $trim_bits} {incr i} { lappend dpins trim$i }
     foreach pn $dpins {

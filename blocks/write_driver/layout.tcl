@@ -4,7 +4,7 @@
 # Output: build/gds/write_driver.gds (and build/mag/write_driver.mag); env NUDREL_OUT overrides build/.
 #
 # Same devices and sizes as write_driver.sch (30 FETs, L = 0.5, every W drawn as one finger).
-# Row widths follow drv_wn drv_wp pre_wn din_wn from blocks/slice/gen_sch.py SIZES (sourced from
+# Row widths follow drv_wn drv_wp pre_wn din_wn from blocks/design.toml (sourced from
 # $NUDREL_SIZES); the height H follows them, the width and the met2 track x positions do not.
 # Figures below are for drv_wn 16, drv_wp 8, pre_wn 6, din_wn 1: H = 104.70 um.
 # Width 4.22 um = column pitch (two bitcells); every shape lies inside 0 <= x <= 4.22 (the GDS
@@ -37,11 +37,9 @@
 #   dl and dlb leave at the top edge on met2 at the bitcell's bl / blb x (0.535-0.795, 1.29-1.55).
 # Pins: vcc vss (met1 rails), din full (met1 pads at their poly contacts), we (met2), dl dlb (met2).
 
-set out [expr {[info exists env(NUDREL_OUT)] ? $env(NUDREL_OUT) : [file normalize "[file dirname [file normalize [info script]]]/../../build"]}]
-file mkdir $out/gds $out/mag
 
-# shared drawing procs (g5 r pin mc); NUDREL_BLOCKS is set by nudrel.physical so that
-# scratch copies of this script (make faults) find them too
+# shared drawing procs and the output folder $out; NUDREL_BLOCKS is set by nudrel.physical
+# so that scratch copies of this script (make faults) find them too
 source [file join [expr {[info exists env(NUDREL_BLOCKS)] ? $env(NUDREL_BLOCKS) : [file dirname [file dirname [file normalize [info script]]]]}] layout_procs.tcl]
 
 # diffusion island: items {c net} contact, {g net} gate, {u -} uncontacted join.
@@ -51,24 +49,15 @@ proc island {kind x0 y0 W items} {
     set diff [expr {$kind eq "n" ? "mvndiff" : "mvpdiff"}]
     set dc   [expr {$kind eq "n" ? "mvndc" : "mvpdc"}]
     set n [llength $items]
-    set x $x0
-    set res {}
-    for {set i 0} {$i < $n} {incr i} {
-        set it [lindex $items $i]
-        set k [lindex $it 0]
-        if {$k eq "g"} { set w 0.5 } elseif {$i == 0 || $i == $n - 1} { set w 0.265 } else { set w 0.3 }
-        lappend res [list $k $x [expr {$x + $w}]]
-        set x [expr {$x + $w}]
-    }
-    r $diff $x0 $y0 $x [expr {$y0 + $W}]
+    set res [_segs $items $x0]
+    r $diff $x0 $y0 [lindex [lindex $res end] 2] [expr {$y0 + $W}]
     set nc [expr {int(($W - 0.12 - 0.17) / 0.34 + 1e-6) + 1}]
     set span [expr {$nc * 0.34 - 0.17}]
     set ys [g5 [expr {$y0 + ($W - $span) / 2.0}]]
     for {set i 0} {$i < $n} {incr i} {
         lassign [lindex $res $i] k xl xr
         if {$k ne "c"} continue
-        if {$i == 0} { set cx [expr {$xl + 0.04}] } elseif {$i == $n - 1} { set cx [expr {$xr - 0.21}] } else { set cx [expr {($xl + $xr) / 2.0 - 0.085}] }
-        set cx [g5 $cx]
+        set cx [g5 [_cpos $res $i]]
         for {set j 0} {$j < $nc} {incr j} {
             set yy [expr {$ys + $j * 0.34}]
             r $dc $cx $yy [expr {$cx + 0.17}] [expr {$yy + 0.17}]
@@ -81,16 +70,6 @@ proc island {kind x0 y0 W items} {
 proc gate {res i y1 y2} {
     lassign [lindex $res $i] k xl xr
     r poly $xl $y1 $xr $y2
-}
-# poly contact at centre (x,y) on existing poly; li pad vertical (v) or horizontal (h); mcon on it
-proc pcon {x y dir {mc 1}} {
-    r pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    if {$dir eq "v"} {
-        r li [expr {$x - 0.085}] [expr {$y - 0.175}] [expr {$x + 0.085}] [expr {$y + 0.175}]
-    } else {
-        r li [expr {$x - 0.17}] [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
-    }
-    if {$mc} { mc $x $y }
 }
 proc v1 {x y} {
     r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
@@ -128,16 +107,11 @@ proc rail {kind y W {where {}}} {
 }
 
 if {[catch {
-    drc off
-    # search only the run directory: the kit's SRAM macro library has its own "write_driver"
-    path search ""
-    load write_driver -force
-
+    begin_cell write_driver
     # device widths (um): drv_wn drv_wp (output halves, nfet / pfet W of each stacked device),
     # pre_wn (predriver nfet W; pfet and both NAND stacks 2x), din_wn (data-input inverters),
-    # from the one size table blocks/slice/gen_sch.py SIZES (nudrel.physical writes it as Tcl)
-    if {![info exists env(NUDREL_SIZES)]} { error "NUDREL_SIZES not set: run through nudrel.physical" }
-    source $env(NUDREL_SIZES)
+    # from blocks/design.toml
+    load_sizes
     set pre_wp [expr {2 * $pre_wn}]
     set din_wp [expr {2 * $din_wn}]
 
@@ -370,12 +344,7 @@ if {[catch {
     pin dl metal2 [expr {$TB - 0.13}] [expr {$H - 0.5}] [expr {$TB + 0.13}] [expr {$H - 0.2}] 6 signal
     pin dlb metal2 [expr {$TC - 0.13}] [expr {$H - 0.5}] [expr {$TC + 0.13}] [expr {$H - 0.2}] 7 signal
 
-    property FIXED_BBOX [list 0 0 [expr {round($W*100)}] [expr {round($H*100)}]]
-    puts "WD-SIZE $W x $H"
-    select top cell
-    cd $out/mag
-    save write_driver
-    gds write $out/gds/write_driver.gds
+    finish_cell write_driver $W $H WD
 } err]} {
     puts stderr "LAYOUT-ERROR: $err"
     quit -noprompt
