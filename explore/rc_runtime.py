@@ -10,7 +10,7 @@ For each mode (c, rc) under build/rc_runtime/<mode>/ (the shared build/pex is no
 and a third, diagnostic view (rc_supply_shorted): the R+C slice with every resistor between
 vcc (or vss) subnodes set to 1 mOhm, to see how much of the R+C write time is the supply
 network's resistance,
-through nudrel.runner.run_bench (one ngspice process each; wall time of each ngspice process
+through nudrel.sim.runner.run_bench (one ngspice process each; wall time of each ngspice process
 from runner.STATS, so a loaded machine shows in both views alike).
 
     make explore-rc                    (python -m explore.rc_runtime [corner temp vcc], default tt 27 3.3)

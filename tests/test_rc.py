@@ -12,7 +12,7 @@ from nudrel.netlist import nodemap
 from nudrel.physical import layout as physical
 from nudrel.physical import rc_check
 from nudrel.sim import pex_view
-from nudrel.tools import REPO
+from nudrel.core.tools import REPO
 
 BLOCKS = rc_check.laid_out_blocks()
 
