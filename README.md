@@ -85,6 +85,7 @@ Both build what they need (the Python environment from `requirements.txt`, netli
 | `make conventional` | conventional drivers of several widths against the split driver: energy at 3.6 V against worst-case write time (datasheet plot and table) |
 | `make not-yet-met` | prints the figures not met yet (CI prints them on every run) |
 | `make gds drc lvs pex` | physical steps of every laid-out block (`blocks/*/layout.tcl`); one verdict line per block; `make -C blocks/<block> drc` for one |
+| `make tile` | the slice tiled as a word places it: 2 and 16 copies at the 4.22 µm pitch, mirrored about each shared edge and side by side; KLayout full deck and Magic drc(full) on each tile, LVS against N slice instances (blocks/slice/README.md, Tiling) |
 | `make pitch` | detector and driver widths against two bitcell widths, from the GDS |
 | `make sim-pex` / `make check-pex` | the same benches on the extracted view, held against the same rows (`PEX=rc`: the R+C view) |
 | `make pex PEX=rc` | R+C extraction of every laid-out block and the R+C view of every bench DUT (first line of each view says `R+C`; default `PEX=c` is C-only, what sign-off uses) |
@@ -104,7 +105,7 @@ Both build what they need (the Python environment from `requirements.txt`, netli
 | `make model-doc` | regenerates `docs/model.md` (equation (1-1) and the paper's worked example) |
 | `make -C blocks/<block> sim` / `sim-short` / `summary` | one block's benches (corners and Monte Carlo) and its results summary, written into the block README |
 | `make -C blocks/<block> drc lvs pex` | one block's physical steps |
-| `make explore-detector` / `explore-writepath` / `explore-postlayout` | the design-space explorations quoted in docs/ha_*.md |
+| `make explore-detector` / `explore-writepath` / `explore-postlayout` / `explore-rc` | the design-space explorations quoted in docs/ha_*.md and the R+C run-time study (blocks/slice/README.md) |
 | `make references` | copies the reference documents into `docs/references/` |
 
 ## Sweeps past one machine (Dask)
