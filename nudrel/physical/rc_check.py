@@ -215,49 +215,27 @@ def gds_layer(name="met2", purpose="drawing"):
     return int(m.group(1)), int(m.group(2))
 
 
-_SLABS_PY = """
-import sys
-try:
-    import klayout.db as db
-except ImportError:
-    import pya as db
-gds, top, layer, dt, x, y0, y1 = ARGS
-ly = db.Layout(); ly.read(gds)
-li = ly.find_layer(layer, dt)
-reg = db.Region(ly.cell(top).begin_shapes_rec(li)).merged()
-u = lambda v: int(round(v / ly.dbu))
-probe = db.Region(db.Box(u(x) - 1, u((y0 + y1) / 2) - 1, u(x) + 1, u((y0 + y1) / 2) + 1))
-line = reg.interacting(probe)
-print("POLYGONS %d" % line.count())
-bands = {}
-for p in (line & db.Region(db.Box(-10**9, u(y0), 10**9, u(y1)))).each():
-    for t in p.decompose_trapezoids(1):   # 1 = horizontal slabs
-        b = t.bbox()
-        bands[(b.bottom, b.top)] = bands.get((b.bottom, b.top), 0) + b.width()
-for (b0, b1), w in sorted(bands.items()):
-    print("SLAB %.4f %.4f %.4f" % (b0 * ly.dbu, b1 * ly.dbu, w * ly.dbu))
-"""
-
-
 def wire_slabs(block, x, y0, y1, layer="met2", out=None):
     """[(y_bottom, y_top, width)] um of the drawn metal polygon through (x, mid y) between
-    y0 and y1, cut into horizontal slabs (the GDS, flattened, KLayout)."""
+    y0 and y1, cut into horizontal slabs (the GDS, flattened; the venv's pinned klayout.db)."""
+    import klayout.db as db
     g = physical._fresh(block, None, out)
     ln, dt = gds_layer(layer)
-    d = physical._rundir(block, "rc_check", out)
-    args = (str(g), block, ln, dt, float(x), float(y0), float(y1))
-    (d / "slabs.py").write_text(f"ARGS = {args!r}\n" + _SLABS_PY)
-    try:
-        rc, log = physical._run([physical.KLAYOUT_PY, "slabs.py"], cwd=d, what="klayout slabs")
-    except OSError as e:
-        log = str(e)
-    if "POLYGONS" not in log:   # second route: the klayout binary's own python
-        rc, log = physical._run([tool("klayout"), "-b", "-r", "slabs.py"], cwd=d,
-                                what="klayout slabs")
-    m = re.search(r"POLYGONS (\d+)", log)
-    if not m or int(m.group(1)) != 1:
-        raise RCCheckError(f"{block}: want one {layer} polygon through x={x} um, got:\n{log[-800:]}")
-    return [tuple(map(float, l.split()[1:])) for l in log.splitlines() if l.startswith("SLAB ")]
+    ly = db.Layout()
+    ly.read(str(g))
+    reg = db.Region(ly.cell(block).begin_shapes_rec(ly.find_layer(ln, dt))).merged()
+    u = lambda v: int(round(v / ly.dbu))
+    ym = u((y0 + y1) / 2)
+    line = reg.interacting(db.Region(db.Box(u(x) - 1, ym - 1, u(x) + 1, ym + 1)))
+    if line.count() != 1:
+        raise RCCheckError(f"{block}: want one {layer} polygon through x={x} um, "
+                           f"got {line.count()}")
+    bands = {}
+    for poly in (line & db.Region(db.Box(-10**9, u(y0), 10**9, u(y1)))).each():
+        for t in poly.decompose_trapezoids(1):   # 1 = horizontal slabs
+            bb = t.bbox()
+            bands[(bb.bottom, bb.top)] = bands.get((bb.bottom, bb.top), 0) + bb.width()
+    return [(b0 * ly.dbu, b1 * ly.dbu, w * ly.dbu) for (b0, b1), w in sorted(bands.items())]
 
 
 def bitline_r(block="slice", net=BITLINE, out=None, rc_path=None) -> dict:
