@@ -17,7 +17,7 @@ def _table(path=DESIGN) -> dict:
         t = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as e:
         raise DesignError(f"{path}: {e}")
-    for key in ("blocks", "trim_bits", "sizes", "sense", "array8"):
+    for key in ("blocks", "trim_bits", "sizes", "sense", "array8", "wordline"):
         if key not in t:
             raise DesignError(f"{path}: no '{key}'")
     return t
@@ -43,3 +43,8 @@ def sense() -> dict:
 
 def array8() -> dict:
     return dict(_table()["array8"])
+
+
+def wordline() -> dict:
+    """The wordline driver's finger counts and widths, the row length and strap interval."""
+    return dict(_table()["wordline"])

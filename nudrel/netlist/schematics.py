@@ -192,6 +192,7 @@ def build(z=None, root=None):
     folder, never blocks/)."""
     write_path(z, root)
     sense_and_array8(root)
+    wordline(root)
 
 
 def write_path(z=None, root=None):
@@ -398,6 +399,32 @@ def sense_and_array8(root=None):
                                     "doutb": f"doutb{p}"})
     s.inst("xdet", "detector", {"vcc": "vcc", "vss": "vss", "vcon": "vcon",
                                 **{t: t for t in TRIM_PINS}, "detout": "detout"})
+    s.write()
+
+
+# ---------------------------------------------------------------- wordline
+def wordline(root=None):
+    """The wordline driver (decoded row select -> two inverters -> wl) and one row of bitcells
+    on a wordline (the row's met5 strap and poly are one net here: their R is the bench's
+    ladder, blocks/wl_row/gen_wl_write.py)."""
+    w = design.wordline()
+    SYMS["bitcell"] = sym_ports("bitcell", root)
+    s = Sch("wl_driver", [("vcc", "inout"), ("vss", "inout"), ("sel", "in"), ("wl", "out")],
+            "wordline driver: sel -> INV1 -> INV2 -> wl (fingers of one height: the row pitch)",
+            root=root)
+    s.fet("MP1", "p", "selb", "sel", "vcc", "vcc", w["inv1_nf"] * w["p_f"], 0.5)
+    s.fet("MN1", "n", "selb", "sel", "vss", "vss", w["inv1_nf"] * w["n_f"], 0.5)
+    s.fet("MP2", "p", "wl", "selb", "vcc", "vcc", w["inv2_nf"] * w["p_f"], 0.5)
+    s.fet("MN2", "n", "wl", "selb", "vss", "vss", w["inv2_nf"] * w["n_f"], 0.5)
+    s.write()
+    n = w["row_cells"]
+    ports = [("wl", "in"), ("vcc", "inout"), ("vss", "inout")]
+    ports += [p for k in range(n) for p in ((f"bl{k}", "inout"), (f"blb{k}", "inout"))]
+    s = Sch("wl_row", ports, f"one wordline row: {n} bitcells, poly wordline strapped in met5",
+            root=root)
+    for k in range(n):
+        s.inst(f"xc{k}", "bitcell", {"bl": f"bl{k}", "blb": f"blb{k}", "wl": "wl",
+                                     "vcc": "vcc", "vss": "vss"})
     s.write()
 
 
