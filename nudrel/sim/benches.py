@@ -132,6 +132,10 @@ BENCHES = [
     Bench("read_disturb", "blocks/column/tb_read_disturb.spice"),
     # issue #11 item 5: precharge restore per bitline (equaliser idle) and equalisation
     Bench("precharge", "blocks/precharge/tb_precharge.spice"),
+    # issue 12 item 2: one 32-cell row's wordline driven by wl_driver through the strapped
+    # row's RC ladder (blocks/wl_row/gen_wl_write.py); the far cell written, full and half drive,
+    # held and with the design's 1.5 ns pulse; 45 PVT points
+    Bench("wl_write", "blocks/wl_row/tb_wl_write.spice"),
 ]
 
 
