@@ -17,7 +17,7 @@ ifneq ($(FORCE),)
 export NUDREL_FORCE := 1
 endif
 
-.PHONY: help venv references schematics explore-detector explore-writepath explore-postlayout explore-rc netlist devices params model-doc hand-analysis sim sim-short check \
+.PHONY: help venv references schematics explore-detector explore-writepath explore-postlayout explore-rc explore-wl-strap netlist devices params model-doc hand-analysis sim sim-short check \
         datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch rc-check \
         sim-pex check-pex faults pattern waves compare params-pex conventional release not-yet-met \
         cace dask-timing tile
@@ -83,6 +83,11 @@ explore-postlayout: venv pdk
 	$(PY) -m explore.postlayout
 explore-rc: venv pdk netlist
 	$(PY) -m explore.rc_runtime
+# the wordline row's strap interval (blocks/wl_row/README.md); needs the row's C-only extraction
+explore-wl-strap: venv pdk netlist
+	$(PHYS) gds wl_row
+	$(PHYS) pex wl_row
+	$(PY) -m explore.wl_strap
 
 devices: venv pdk
 	$(NUDREL) sim --bench device

@@ -66,44 +66,49 @@ def kit_values() -> dict:
     return out
 
 
-def resistances() -> dict:
+def resistances(strap_cells=None) -> dict:
     """The ladder's resistors (ohm): r_cell, r_half (landing to cell centre), r_landing, r_m5."""
     k = kit_values()
-    w = design.wordline()
+    s = strap_cells or design.wordline()["strap_cells"]
     r_cell = k["rp1"] * CELL_W / POLY_W
     return {"r_cell": r_cell, "r_half": r_cell / 2,
             "r_landing": k["rcp1"] + k["rcl1"] + k["rcvia"] + k["rcvia2"] + k["rcvia3"]
             + k["rcvia4"] + k["m2"] * M2_RUN / M2_W,
-            "r_m5": k["m5"] * CELL_W * w["strap_cells"] / M5_W, "kit": k}
+            "r_m5": k["m5"] * CELL_W * s / M5_W, "kit": k}
 
 
-def elements(c_cell: float) -> list:
+def elements(c_cell: float, strap_cells=None, strap=True) -> list:
     """[(name, node_a, node_b, value)] of the ladder: nodes m<j> (strap at landing j), p<j>
-    (poly at landing j), c<k> (cell k's centre: its access gates); m0 is the driven end."""
+    (poly at landing j), c<k> (cell k's centre: its access gates); m0 is the driven end.
+    strap_cells overrides the design's interval (a multiple of 4 dividing the row); strap=False
+    is the bare poly line: the near landing only, no met5 (for comparison)."""
     w = design.wordline()
-    n, s = w["row_cells"], w["strap_cells"]
-    r = resistances()
-    out = []
-    for j in range(n // s + 1):
-        out.append((f"Rld{j}", f"m{j}", f"p{j}", r["r_landing"]))
-        if j:
+    n = w["row_cells"]
+    s = strap_cells or w["strap_cells"]
+    if s % 4 or n % s:
+        raise LadderError(f"strap interval {s} must be a multiple of 4 dividing {n}")
+    r = resistances(s)
+    out = [("Rld0", "m0", "p0", r["r_landing"])]
+    if strap:
+        for j in range(1, n // s + 1):
+            out.append((f"Rld{j}", f"m{j}", f"p{j}", r["r_landing"]))
             out.append((f"Rm{j}", f"m{j-1}", f"m{j}", r["r_m5"]))
     for k in range(n):
         j = k // s
-        if k % s == 0:
+        if k == 0 or (strap and k % s == 0):
             out.append((f"Rp{k}a", f"p{j}", f"c{k}", r["r_half"]))
         else:
             out.append((f"Rp{k}", f"c{k-1}", f"c{k}", r["r_cell"]))
-        if k % s == s - 1:
+        if strap and k % s == s - 1:
             out.append((f"Rp{k}b", f"c{k}", f"p{j+1}", r["r_half"]))
         out.append((f"Cw{k}", f"c{k}", "0", c_cell))
     return out
 
 
-def ladder_r(c_cell=0.0) -> dict:
+def ladder_r(c_cell=0.0, **kw) -> dict:
     """{k: ohm from m0 to cell k} through the ladder's resistors (nodal solve)."""
     import numpy as np
-    res = [(a, b, v) for name, a, b, v in elements(c_cell) if name.startswith("R")]
+    res = [(a, b, v) for name, a, b, v in elements(c_cell, **kw) if name.startswith("R")]
     names = sorted({x for a, b, _ in res for x in (a, b)})
     idx = {x: i for i, x in enumerate(names)}
     g = np.zeros((len(names), len(names)))

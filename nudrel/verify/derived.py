@@ -8,6 +8,9 @@
   energy_saving  100 (e_full - e_half) / e_full at 3.6 V, each corner/temp (column benches,
                  and the whole slice's tb_write_sweep where it ran: both are held)
   mc_half_at_3v0 number of Monte Carlo runs deciding half drive at 3.0 V, per corner
+  write_time_far the far cell of a 32-cell row written through wl_driver (tb_wl_write): the
+                 slower of full and half drive at each point (either drive, the detector's
+                 decision not assumed); far_unwritten: both drives' misses of the 1.5 ns pulse
   the system promise (issue 10; promise() below): speed_rule_range, saving_delivered,
                  strobe_energy, and the detector's trip statistics they rest on
 """
@@ -63,6 +66,13 @@ def compute(df: pd.DataFrame, view="schematic") -> pd.DataFrame:
     for (c, t, v), g in mc.groupby(["corner", "temp", "vcc"]):
         add("derived", c, t, v, "mc_half_at_3v0", float(g["value"].sum()))
         add("derived", c, t, v, "mc_runs", float(len(g)))
+    for fig, full, half, red in (("write_time_far", "t_far_full", "t_far_half", max),
+                                 ("far_unwritten", "far_unwritten_full", "far_unwritten_half",
+                                  lambda a, b: a + b)):
+        wt = _pivot(df, [full, half])
+        if len(wt) and {full, half} <= set(wt.columns):
+            for _, r in wt.dropna(subset=[full, half]).iterrows():
+                add("derived", r.corner, r.temp, r.vcc, fig, red(r[full], r[half]))
     rows += read_snm_tail(df, view)
     rows += promise(df, view)
     return results.frame(rows)

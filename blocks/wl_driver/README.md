@@ -2,9 +2,47 @@
 
 Pins: `vcc vss sel wl`
 
-* `sel` = 1 (decoded row select, active high, from the row decoder): `wl` = vcc.
-* Two thick-oxide (g5v0d10v5, L = 0.5) inverters, `sel → selb → wl`; every device drawn as
-  fingers of one height so the cell fits the bitcell row pitch (5.23 µm).
+* `sel` = 1 (decoded row select, active high, from the row decoder's last gate): `wl` = vcc.
+* Two thick-oxide (g5v0d10v5, L = 0.5) inverters, `sel → selb → wl` (INV1: MN1/MP1,
+  INV2: MN2/MP2); sizes in blocks/design.toml `[wordline]`, every device drawn as fingers of
+  one height (nfet `n_f` = 1.0 µm, pfet `p_f` = 2.0 µm) so the cell fits the bitcell row pitch.
+* Its load is one row: blocks/wl_row (32 cells, poly wordline strapped in met5); the bench is
+  blocks/wl_row/tb_wl_write.spice (the far cell written through this driver).
+
+## Sizing (hand analysis, ss / 70 °C / 3.0 V, figures from docs/ha_devices.md)
+
+| quantity | value |
+|---|---|
+| access gates on the row | 64 x Cg,n 3.12 fF/µm² x 0.6 x 0.5 µm² = 59.9 fF |
+| wordline wire (poly, landings, met5 strap) | 29.1 fF (net wl of the row's C-only extraction) |
+| INV2's drains | Cd,p 0.57 fF/µm x 12 + Cd,n 0.61 fF/µm x 6 = 10.6 fF |
+| **load of INV2** | **99.6 fF** |
+| INV2 pull-up (Wp 12) | R = 0.75 Vcc / (Idp,sat W) = 0.75 x 3.0 / (109.9 µA/µm x 12) = 1.71 kΩ; 0.69 R C = 118 ps |
+| INV1 load (INV2's gates + INV1's drains) | 9.4 + 15.6 + 3.5 = 28.5 fF |
+| INV1 pull-down (Wn 2) | 0.75 x 3.0 / (250.6 µA/µm x 2) = 4.49 kΩ; 0.69 R C = 88 ps |
+| sel → wl (near end), hand | 206 ps (simulated wl_near: 294 ps at this corner, with the decoder's slope on sel) |
+
+Why these sizes: INV2's pull-up makes the wordline rise in about the 100 ps edge the column
+benches give their ideal wordline (tb_write_time `tr`), so the column's figures hold at the
+row's cells; its nfet is half (Wn 6: the fall only ends the pulse).  Stage efforts are
+balanced: INV2 99.6 / 25 fF = 4.0, INV1 28.5 / 8.3 fF = 3.4 (the decoder's gate sees 8.3 fF).
+The 64 access gates are 60 % of the load; without the strap the poly's own RC (21.7 kΩ on
+90 fF, 0.38 RC = 740 ps) would dominate whatever the driver's size (blocks/wl_row/README.md).
+
+## Layout
+
+`layout.tcl` (Magic, painted layers, `blocks/layout_procs.tcl`): 7.98 x 5.23 µm, the height of
+a bitcell row with the bitcell's rails (p-tap + vss met1 at y = 0, n-tap + vcc met1 at y = 5.23),
+so it abuts its row and mirrors with it.  One N strip and one P strip, the gates shared through
+the gap, INV1's two fingers then INV2's six sharing a source column; poly bars join each
+inverter's gates in the gap, selb runs on met1 from INV1's drain strap to INV2's bar, wl leaves
+on met1 at the right edge.
+
+    make -C blocks/wl_driver gds drc lvs     # drc: KLayout full deck 0, Magic drc(full) 0
+                                             # lvs: netgen "Circuits match uniquely", no
+                                             #      property errors (16 fingers -> 4 devices)
+
+![wl_driver layout](../../docs/plots/layout_wl_driver.png)
 
 ## Device sizes
 
