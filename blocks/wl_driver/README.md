@@ -29,6 +29,11 @@ balanced: INV2 99.6 / 25 fF = 4.0, INV1 28.5 / 8.3 fF = 3.4 (the decoder's gate 
 The 64 access gates are 60 % of the load; without the strap the poly's own RC (21.7 kΩ on
 90 fF, 0.38 RC = 740 ps) would dominate whatever the driver's size (blocks/wl_row/README.md).
 
+Simulated (blocks/wl_row bench `wl_write`, 45 PVT points, schematic view): sel 50 % to the near
+cell's wordline 50 % 193–294 ps (ff 0 °C 3.6 V – ss 70 °C 3.0 V); the far cell's wordline
+within 0.5 ps of the near one and the latest cell's within 10.5 ps (spec wl_delay_far /
+wl_delay_max ≤ 60 ps).
+
 ## Layout
 
 `layout.tcl` (Magic, painted layers, `blocks/layout_procs.tcl`): 7.98 x 5.23 µm, the height of
