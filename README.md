@@ -105,7 +105,7 @@ Both build what they need (the Python environment from `requirements.txt`, netli
 | `make model-doc` | regenerates `docs/model.md` (equation (1-1) and the paper's worked example) |
 | `make -C blocks/<block> sim` / `sim-short` / `summary` | one block's benches (corners and Monte Carlo) and its results summary, written into the block README |
 | `make -C blocks/<block> drc lvs pex` | one block's physical steps |
-| `make explore-detector` / `explore-writepath` / `explore-postlayout` / `explore-rc` | the design-space explorations quoted in docs/ha_*.md and the R+C run-time study (blocks/slice/README.md) |
+| `make explore-detector` / `explore-writepath` / `explore-postlayout` / `explore-rc` / `explore-wl-strap` | the design-space explorations quoted in docs/ha_*.md, the R+C run-time study (blocks/slice/README.md) and the wordline strap interval (blocks/wl_row/README.md) |
 | `make references` | copies the reference documents into `docs/references/` |
 
 ## Sweeps past one machine (Dask)
