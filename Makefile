@@ -20,7 +20,7 @@ endif
 .PHONY: help venv references schematics explore-detector explore-writepath explore-postlayout explore-rc netlist devices params model-doc hand-analysis sim sim-short check \
         datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch rc-check \
         sim-pex check-pex faults pattern waves compare params-pex conventional release not-yet-met \
-        cace dask-timing tile
+        cace dask-timing tile input-driver
 
 help:
 	@echo "make signoff    -- the main job: everything that exists, held against spec/spec.csv"
@@ -50,6 +50,7 @@ help:
 	@echo "make cace       -- CACE datasheets (cace/*.yaml) at their points, held against the runner"
 	@echo "make verilog    -- behavioural Verilog slice test in Icarus"
 	@echo "make hand-analysis -- regenerate docs/hand-analysis.md from the results"
+	@echo "make input-driver -- the input drivers' loads, chain sizes and hand delays (blocks/input_driver)"
 	@echo "make references -- copy ../shared/references into docs/references"
 
 # the venv is made on demand from the pinned requirements
@@ -165,6 +166,11 @@ model-doc: venv
 
 hand-analysis: venv
 	$(NUDREL) hand-analysis
+
+# the input drivers (blocks/input_driver): each slice input's load (gate C + the slice
+# extraction's wire C), the FO4 chain for it, its hand delay, the FO4 calibration; README table
+input-driver: venv pdk netlist
+	$(NUDREL) input-driver
 
 waves: venv netlist
 	$(NUDREL) waves

@@ -317,6 +317,23 @@ def cmd_params(a):
     return 0
 
 
+def cmd_input_driver(a):
+    """The input drivers' loads, chains and hand delays (blocks/input_driver/README.md);
+    exit 1 when a chain in blocks/design.toml is not the one the rule gives for its load."""
+    from .model import input_driver
+    text, rows, delays, _ = input_driver.run()
+    print(text)
+    worst = {k: max(d.values()) for k, d in delays.items()}
+    print("input-driver: slowest chain by hand: "
+          + ", ".join(f"{k} {v*1e12:.0f} ps" for k, v in worst.items()))
+    print("input-driver: wrote the sizing section of blocks/input_driver/README.md")
+    bad = [r["pin"] for r in rows if r["design"] != r["wn"]]
+    if bad:
+        print(f"input-driver: blocks/design.toml [input_driver] differs from the rule for "
+              f"{', '.join(bad)}: set the sizes shown, then make schematics", file=sys.stderr)
+    return 1 if bad else 0
+
+
 def cmd_model_doc(a):
     out = REPO / "docs" / "model.md"
     out.write_text(worked_example.markdown())
@@ -478,6 +495,8 @@ def main(argv=None):
     dt.add_argument("--pairs", type=int, default=2, help="alternating local/LocalCluster runs")
     dt.set_defaults(fn=cmd_dask_timing)
     sub.add_parser("hand-analysis").set_defaults(fn=cmd_hand)
+    sub.add_parser("input-driver", help="the input drivers' loads, chain sizes and hand delays"
+                   ).set_defaults(fn=cmd_input_driver)
     f = sub.add_parser("faults", help="plant faults in scratch copies; each must be caught")
     f.add_argument("name", nargs="*", help="only these faults (default: all)")
     f.add_argument("--fast", action="store_true", help="only the fast subset (no write sims)")

@@ -17,7 +17,7 @@ def _table(path=DESIGN) -> dict:
         t = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as e:
         raise DesignError(f"{path}: {e}")
-    for key in ("blocks", "trim_bits", "sizes", "sense", "array8"):
+    for key in ("blocks", "trim_bits", "sizes", "sense", "array8", "input_driver"):
         if key not in t:
             raise DesignError(f"{path}: no '{key}'")
     return t
@@ -43,3 +43,8 @@ def sense() -> dict:
 
 def array8() -> dict:
     return dict(_table()["array8"])
+
+
+def input_driver() -> dict:
+    """{slice pin: [nfet W of each stage]} of the input-driver chains (pfet 2x)."""
+    return {k: [float(w) for w in v] for k, v in _table()["input_driver"].items()}

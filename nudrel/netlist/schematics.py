@@ -1,6 +1,7 @@
 """Schematics and symbols of every block, written from the design table (make schematics).
 
-bitcell, precharge, colmux, write_driver, detector, column, slice, sense and array8 are
+bitcell, precharge, colmux, write_driver, detector, column, slice, sense, array8 and
+input_driver are
 described here as plain netlists (device, terminals, W, L) and laid out on a grid: every device
 terminal gets a short wire stub ending in a lab_pin that names its net, ports are
 ipin/opin/iopin on stubs.  The .sym pin order is the .subckt pin order.  Sizes come from
@@ -192,6 +193,7 @@ def build(z=None, root=None):
     folder, never blocks/)."""
     write_path(z, root)
     sense_and_array8(root)
+    input_driver(root)
 
 
 def write_path(z=None, root=None):
@@ -398,6 +400,24 @@ def sense_and_array8(root=None):
                                     "doutb": f"doutb{p}"})
     s.inst("xdet", "detector", {"vcc": "vcc", "vss": "vss", "vcon": "vcon",
                                 **{t: t for t in TRIM_PINS}, "detout": "detout"})
+    s.write()
+
+
+# ---------------------------------------------------------------- input drivers
+def input_driver(root=None, chains=None):
+    """The slice's input drivers: one inverter chain per slice input, <pin>_in -> <pin>, an even
+    number of stages (non-inverting), nfet W per stage from design.toml [input_driver] (pfet 2x,
+    L 0.5; sized by nudrel/model/input_driver.py)."""
+    chains = chains or design.input_driver()
+    ports = [("vcc", "inout"), ("vss", "inout")]
+    ports += [(f"{p}_in", "in") for p in chains] + [(p, "out") for p in chains]
+    s = Sch("input_driver", ports,
+            "input drivers: one thick-oxide inverter chain per slice input (bench stimuli)",
+            root=root)
+    for pin, wns in chains.items():
+        nodes = [f"{pin}_in"] + [f"{pin}_{i}" for i in range(1, len(wns))] + [pin]
+        for i, wn in enumerate(wns):
+            inv(s, f"M{pin.upper()}{i + 1}", nodes[i], nodes[i + 1], wn)
     s.write()
 
 

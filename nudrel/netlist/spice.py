@@ -71,6 +71,8 @@ def flatten(top, subs, prefix="", nets=None, mult=1.0):
         m = float(par.get("m", 1)) * float(par.get("mult", 1))
         cell = pos[-1]
         if "sky130_fd_pr__" in cell:
+            if "fet" not in cell:   # a kit resistor (the detector's pull-down): no MOSFET
+                continue
             kind = "n" if "nfet" in cell else "p"
             d, g, s, b = (net(x) for x in pos[:4])
             yield Fet(prefix + tok[0], d, g, s, b, kind, float(par["w"]), float(par["l"]), m * mult)

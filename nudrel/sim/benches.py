@@ -64,6 +64,9 @@ SPEED_VCCS = [round(3.0 + 0.05 * i, 2) for i in range(13)]
 SWEEP_VCCS = [round(3.0 + 0.1 * i, 1) for i in range(7)]
 SWEEP_PTS = [("tt", 27.0), ("ss", 70.0), ("ff", 0.0)]
 
+# make input-driver: typical and the two extremes of drive (the write's worst is ss/70 C/3.0 V)
+FO4_POINTS = [("tt", 27.0, 3.3), ("ss", 70.0, 3.0), ("ff", 0.0, 3.6)]
+
 BENCHES = [
     Bench("device", "blocks/devices/tb_device.spice", all_vccs=True),
     Bench("cbl", "blocks/column/tb_cbl.spice", fixed=[("tt", 27.0, 3.3)]),
@@ -77,6 +80,13 @@ BENCHES = [
           short_points=[(c, 27.0, 3.3) for c in CORNERS]),
     # the real write: strobed detector decides the drive, then the write (spec write_time)
     Bench("write_decided", "blocks/slice/tb_write_decided.spice", split_vcc=True),
+    # issue 12 item 3: the same write launched by a clock edge, every slice input through its
+    # own inverter chain (blocks/input_driver); spec write_time_clk, from the clock at the
+    # first gate's input
+    Bench("write_time_clk", "blocks/slice/tb_write_time_clk.spice", split_vcc=True),
+    # the FO4 inverter of the input drivers' devices: the hand rule's calibration and the
+    # clock edge of tb_write_time_clk (make input-driver)
+    Bench("fo4", "blocks/input_driver/tb_fo4.spice", on_demand=True, fixed=FO4_POINTS),
     # delay and energy of the whole slice, drive forced through the strobe, 3.0-3.6 V in 0.1 V
     # steps (make compare; short form: the two ends and the middle at tt/27 C)
     Bench("write_sweep", "blocks/slice/tb_write_sweep.spice", split_vcc=True, on_demand=True,

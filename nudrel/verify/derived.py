@@ -1,6 +1,10 @@
 """Spec figures computed from bench figures (one rule each, written once).
 
-(write_time is not here: the slice's write_decided bench measures it directly.)
+(write_time is not here: the slice's write_decided bench measures it directly; nor is
+write_time_clk, which tb_write_time_clk measures from the clock edge.)
+
+  clk_chain_delay  write_time_clk - write_time at each PVT point: what the input drivers'
+                 chains (and their real edges) add to the write (informational, no row)
 
   full_at_3v6    the detector's decision at 3.6 V, 27 and 70 C (1 = full: saving lost)
   half_vs_full   t_write_half(3.6 V) / t_write_full(3.0 V) at each corner/temp
@@ -53,6 +57,12 @@ def compute(df: pd.DataFrame, view="schematic") -> pd.DataFrame:
             for _, r in en[en.vcc == VMAX].iterrows():
                 add("derived", r.corner, r.temp, r.vcc, "energy_saving",
                     100.0 * (r[ef] - r[eh]) / r[ef])
+    # the input drivers' cost: the clocked write (real chains) over the ideal-source write
+    wc = _pivot(df, ["write_time", "write_time_clk"])
+    if len(wc) and {"write_time", "write_time_clk"} <= set(wc.columns):
+        for r in wc.dropna(subset=["write_time", "write_time_clk"]).itertuples():
+            add("derived", r.corner, r.temp, r.vcc, "clk_chain_delay",
+                r.write_time_clk - r.write_time)
     # where the revised trip window still promises the saving: 3.6 V at 27 and 70 C
     for (c, t, v), val in decision.items():
         if v == VMAX and t >= 27.0:
