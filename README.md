@@ -92,6 +92,7 @@ Both build what they need (the Python environment from `requirements.txt`, netli
 | `make rc-check` | the R+C extraction held against the C-only one (total C of every net, 3 %), the kit's metal-2 sheet resistance (slice bitline R, 10 %) and an Elmore estimate (bitline delay, 15 %); blocks/slice/README.md |
 | `make datasheet` | regenerates `docs/datasheet.md` and its plots (schematic and extracted side by side) |
 | `make hand-analysis` | regenerates `docs/hand-analysis.md` from the results |
+| `make input-driver` | the input drivers (blocks/input_driver) of the clocked write bench: each slice input's load (gate C + the slice extraction's wire C), the FO4 chain for it, its hand delay and the FO4 calibration, into the block README; exit 1 if blocks/design.toml's chains are not the rule's |
 | `make bench` | times the full PVT run: wall time, ngspice processes, simulation/model-load ratio |
 | `make cace` | CACE 2.13 datasheets of the detector and the slice (`cace/*.yaml`, generated from spec.csv) at a handful of points, held against the runner's figures at the same points, plus CACE's DRC/LVS (cace/README.md) |
 | `make sim SCHEDULER=tcp://host:8786` | the same benches with their ngspice jobs on a Dask distributed scheduler (see "Sweeps past one machine" below; also `sim-short`, `sim-pex`, `make -C blocks/<block> sim`) |

@@ -21,6 +21,16 @@ Files
   detector latches, then the worst-pattern write at 2.5 µs. Figures `write_time`
   (WE 50 % at the driver input → q = qb, as tb_write_time; this is the spec's write_time)
   and `drive_full` (1 = latched detout high = full drive).
+* `tb_write_time_clk.spice` (`* dut: slice input_driver`) — the same write launched by a
+  clock edge: one ideal clock source with a real gate's edge (0.3 ns 10-90 %, the FO4 edge of
+  blocks/input_driver/tb_fo4.spice at tt/27 °C/3.3 V), every slice input through its own
+  inverter chain (blocks/input_driver: we, wl, sel0 from the clock; vcon, pcb, din from timing
+  phases a designer derives from the clock; sel1 held low).  Figure `write_time_clk` (clock
+  50 % at the first gate's input → q = qb; spec row write_time_clk) with `t_clk_we` (the we
+  chain), `t_write_we` (we 50 % at the pin → q = qb, with the chain's edge), `t_pcb_wl`
+  (precharge off before the word line) and `drv_swing` (every chain rail to rail).
+  write_time keeps its bench and definition; the derived `clk_chain_delay` is
+  write_time_clk − write_time at each point.
 * `tb_write_sweep.spice` (`* dut: slice`, run by `make compare`) — write delay and energy per
   write of the whole slice with the drive set through the strobe (strobe at 3.0 V latches full,
   at 4.2 V half; then vcc ramps to the supply under test), 1.5 ns write cycle as tb_energy.
