@@ -96,3 +96,26 @@ FO4 inverter (blocks/input_driver/tb_fo4.spice, the 6.72 um stage): the hand rul
 | MVCON2_p | pfet_g5v0d10v5 | 1.74 | 0.5 | 1 |
 | MVCON2_n | nfet_g5v0d10v5 | 0.87 | 0.5 | 1 |
 <!-- /sizes -->
+
+## Results: the write from a clock edge (spec row write_time_clk)
+
+`blocks/slice/tb_write_time_clk.spice`, 45 PVT points, schematic view, each corner's die
+trimmed as the tester trims it (run of 2026-12-16, `nudrel sim --bench trim --bench
+write_time_clk --bench write_decided`, then `nudrel check`; the datasheet picks the row up
+at the next `make signoff`):
+
+| figure | worst / range | where |
+|---|---|---|
+| write_time_clk (clock 50 % → q = qb) | 1.185 ns (limit 3.7) | ss 70 °C 3.0 V |
+| write_time (tb_write_decided, ideal sources, same run) | 0.528 ns (limit 3) | fs 70 °C 3.0 V |
+| clk_chain_delay = write_time_clk − write_time | 0.418 .. 0.664 ns | ff 0 °C 3.6 V .. ss 70 °C 3.0 V |
+| t_clk_we (the 4-stage we chain) | 0.390 .. 0.605 ns | |
+| t_pcb_wl (pcb off before wl) | ≥ 0.646 ns | ss 70 °C 3.0 V |
+| drv_swing | ≥ 0.984 | (sel1's coupling bump, 41 mV at tt) |
+
+At the three named points, clk_chain_delay: tt/27 °C/3.3 V 0.517 ns, ss/70 °C/3.0 V 0.664 ns,
+ff/0 °C/3.6 V 0.418 ns.  The chain's cost is its own delay (t_clk_we, 0.47 ns by hand at
+ss/70 °C/3.0 V, 0.60 ns simulated: the rule reads 1.28x low on the chain against 1.23x on the
+FO4 stage) plus 0.03–0.06 ns more from q's side because the chain's we edge is slower than
+the ideal 100 ps one (t_write_we − write_time).  The detector took the same decision in both
+benches at every point.
