@@ -128,9 +128,15 @@ def compose(top: str, mode="c", extract=None, schematic: Path = None, out: Path 
             pos = e
         pieces.append(sch[pos:])
         body = "".join(pieces)
+        # a top without sub-blocks (input_driver: bench drivers, no layout) is kept whole
+        sub_inst = rf"^x\S*\s.*\s({'|'.join(map(re.escape, names))})\b"
+        for name, pins, s, e in defs:
+            if name == top and not re.search(sub_inst, sch[s:e], re.I | re.M):
+                composite.remove(top)
+                kept.append(top)
         # a kept block that instantiates other blocks is a composite: its wiring is schematic
         for name, pins, s, e in defs:
-            if name in kept and re.search(rf"^x\S*\s.*\s({'|'.join(map(re.escape, names))})\b",
+            if name in kept and name != top and re.search(rf"^x\S*\s.*\s({'|'.join(map(re.escape, names))})\b",
                                           sch[s:e], re.I | re.M):
                 kept.remove(name)
                 composite.append(name)
