@@ -61,7 +61,7 @@ def test_design_chains_are_the_rule_for_their_loads(tmp_path):
     dev_df = runner.run_bench("device", REPO / "blocks/devices/tb_device.spice", [POINT],
                               view="test", folder=tmp_path, name="device", quiet=True)
     dev = drv.device(dev_df, *POINT)
-    pex = pex_view.Extractor("c", quiet=True)("slice")
+    pex = pex_view.Extractor("c", quiet=True, out=tmp_path)("slice")   # build/pex untouched
     rows = drv.table(BUILD / "netlist_lvs" / "slice.spice", pex, dev, design.input_driver())
     assert [r["pin"] for r in rows if r["design"] != r["wn"]] == []
     by = {r["pin"]: r for r in rows}

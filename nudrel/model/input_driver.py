@@ -143,13 +143,14 @@ def run(quiet=False):
     Returns (text, rows, {point: {pin: s}}, fo4 rows)."""
     from ..core import design, sections
     from ..core.tools import BUILD, REPO
-    from ..physical import layout
     from ..sim import benches, pex_view, runner
     folder = BUILD / "input_driver"
     lvs = BUILD / "netlist_lvs" / "slice.spice"
     if not lvs.is_file():
         raise FileNotFoundError(f"{lvs} missing: run 'make netlist'")
-    pex = pex_view.Extractor("c", quiet=quiet)("slice")
+    # the slice's own GDS and C-only extraction in this folder: build/pex/slice_pex.spice is
+    # the slice's pex view (R+C after make pex PEX=rc) and stays untouched
+    pex = pex_view.Extractor("c", quiet=quiet, out=folder)("slice")
     pts = benches.FO4_POINTS
     dev_df = runner.run_bench("device", REPO / "blocks/devices/tb_device.spice", pts,
                               folder=folder, name="device", quiet=quiet, reuse=True)
