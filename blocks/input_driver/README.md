@@ -119,3 +119,10 @@ ss/70 °C/3.0 V, 0.60 ns simulated: the rule reads 1.28x low on the chain agains
 FO4 stage) plus 0.03–0.06 ns more from q's side because the chain's we edge is slower than
 the ideal 100 ps one (t_write_we − write_time).  The detector took the same decision in both
 benches at every point.
+
+Extracted view (`nudrel pex`, then the same three benches with `--view pex`: the slice's flat
+C-only extraction, the chains still schematic): write_time_clk worst 1.499 ns at ss 70 °C
+3.0 V (write_time 0.842 ns at fs 70 °C 3.0 V); clk_chain_delay 0.419 .. 0.673 ns (tt/27 °C/3.3 V
+0.522, ss/70 °C/3.0 V 0.673, ff/0 °C/3.6 V 0.419 ns); t_pcb_wl ≥ 0.583 ns; drv_swing ≥ 0.987;
+the same decisions in both benches.  The chain's cost hardly moves with extraction: the chains
+were sized for the extracted loads.
