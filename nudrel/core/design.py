@@ -17,7 +17,7 @@ def _table(path=DESIGN) -> dict:
         t = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as e:
         raise DesignError(f"{path}: {e}")
-    for key in ("blocks", "trim_bits", "sizes", "sense", "array8", "wordline"):
+    for key in ("blocks", "trim_bits", "sizes", "sense", "array8", "wordline", "input_driver"):
         if key not in t:
             raise DesignError(f"{path}: no '{key}'")
     return t
@@ -48,3 +48,8 @@ def array8() -> dict:
 def wordline() -> dict:
     """The wordline driver's finger counts and widths, the row length and strap interval."""
     return dict(_table()["wordline"])
+
+
+def input_driver() -> dict:
+    """{slice pin: [nfet W of each stage]} of the input-driver chains (pfet 2x)."""
+    return {k: [float(w) for w in v] for k, v in _table()["input_driver"].items()}
