@@ -77,3 +77,44 @@ proc _cpos {res i} {
     if {$i == $n - 1} { return [expr {$b - 0.21}] }
     return [expr {($a + $b) / 2.0 - 0.085}]
 }
+# diffusion island: items {c net} contact, {g net} gate, {u -} uncontacted join.
+# end regions 0.265, inner regions 0.3, gates 0.5. Paints diffusion, contact columns, li over
+# them; returns a list of {kind xleft xright} per item. Gate poly is painted by the caller.
+proc island {kind x0 y0 W items} {
+    set diff [expr {$kind eq "n" ? "mvndiff" : "mvpdiff"}]
+    set dc   [expr {$kind eq "n" ? "mvndc" : "mvpdc"}]
+    set n [llength $items]
+    set res [_segs $items $x0]
+    r $diff $x0 $y0 [lindex [lindex $res end] 2] [expr {$y0 + $W}]
+    set nc [expr {int(($W - 0.12 - 0.17) / 0.34 + 1e-6) + 1}]
+    set span [expr {$nc * 0.34 - 0.17}]
+    set ys [g5 [expr {$y0 + ($W - $span) / 2.0}]]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $res $i] k xl xr
+        if {$k ne "c"} continue
+        set cx [g5 [_cpos $res $i]]
+        for {set j 0} {$j < $nc} {incr j} {
+            set yy [expr {$ys + $j * 0.34}]
+            r $dc $cx $yy [expr {$cx + 0.17}] [expr {$yy + 0.17}]
+        }
+        r li $cx [expr {$ys - 0.08}] [expr {$cx + 0.17}] [expr {$ys + $span + 0.08}]
+    }
+    return $res
+}
+# place a child cell at (x, y) um; flip = mirror it about its own centre line: axis y (default)
+# upside down about the horizontal line of a cell of height size, axis x left-right about the
+# vertical line of a cell of width size
+proc place {cell x y {flip 0} {size 0} {axis y}} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    if {!$flip} return
+    if {$axis eq "y"} { upsidedown } else { sideways }
+    lassign [box values] bx0 by0 bx1 by1
+    if {$axis eq "y"} {
+        set d [expr {(2.0 * $y + $size) - ($by0 + $by1) / 200.0}]
+        if {$d > 0} { move up [g5 $d]um } elseif {$d < 0} { move down [g5 [expr {-$d}]]um }
+    } else {
+        set d [expr {(2.0 * $x + $size) - ($bx0 + $bx1) / 200.0}]
+        if {$d > 0} { move right [g5 $d]um } elseif {$d < 0} { move left [g5 [expr {-$d}]]um }
+    }
+}

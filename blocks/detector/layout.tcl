@@ -65,26 +65,6 @@
 # shared drawing procs and the output folder $out; NUDREL_BLOCKS is set by nudrel.physical
 # so that scratch copies of this script (make faults) find them too
 source [file join [expr {[info exists env(NUDREL_BLOCKS)] ? $env(NUDREL_BLOCKS) : [file dirname [file dirname [file normalize [info script]]]]}] layout_procs.tcl]
-# horizontal island: channel along x, width W along y
-proc hisl {kind x0 y0 W items} {
-    set diff [expr {$kind eq "n" ? "mvndiff" : "mvpdiff"}]
-    set dc   [expr {$kind eq "n" ? "mvndc" : "mvpdc"}]
-    set res [_segs $items $x0]
-    r $diff $x0 $y0 [lindex [lindex $res end] 2] [expr {$y0 + $W}]
-    set nc [expr {int(($W - 0.12 - 0.17) / 0.34 + 1e-6) + 1}]
-    set span [expr {$nc * 0.34 - 0.17}]
-    set ys [g5 [expr {$y0 + ($W - $span) / 2.0}]]
-    for {set i 0} {$i < [llength $res]} {incr i} {
-        if {[lindex [lindex $res $i] 0] ne "c"} continue
-        set cx [g5 [_cpos $res $i]]
-        for {set j 0} {$j < $nc} {incr j} {
-            set yy [expr {$ys + $j * 0.34}]
-            r $dc $cx $yy [expr {$cx + 0.17}] [expr {$yy + 0.17}]
-        }
-        r li $cx [expr {$ys - 0.08}] [expr {$cx + 0.17}] [expr {$ys + $span + 0.08}]
-    }
-    return $res
-}
 # vertical island: channel along y, width W along x
 proc visl {kind x0 y0 W items} {
     set diff [expr {$kind eq "n" ? "mvndiff" : "mvpdiff"}]
@@ -248,7 +228,7 @@ if {[catch {
     set xcr [expr {$XS + 1.03 - 0.125}]
     foreach s_ $sw {
         lassign $s_ bit c s name
-        set rs [hisl n $XS $s $SW [list {c a} [list g trim$bit] {c b}]]
+        set rs [island n $XS $s $SW [list {c a} [list g trim$bit] {c b}]]
         hgate $rs 1 [expr {$s - 0.13}] [expr {$s + $SW + 0.45 + 0.165}]
         set yg [expr {$s + $SW + 0.45}]
         pcon $xg $yg v
@@ -326,7 +306,7 @@ if {[catch {
     r nwell 0 [expr {$nft + 0.5}] $W [expr {$pgt + 0.4}]
 
     # ------------------------------------------------------------ IN1 (gate contact below it)
-    set in1 [hisl n 0.4 $n5 $det_in1_w [list {c o1} [list g n2 $det_in1_l] {c vss}]]
+    set in1 [island n 0.4 $n5 $det_in1_w [list {c o1} [list g n2 $det_in1_l] {c vss}]]
     if {[lindex [lindex $in1 end] 2] > 2.73 + 1e-6} { error "IN1 (L $det_in1_l) runs into the I2N column" }
     hgate $in1 1 [expr {$gzl - 0.165}] [expr {$n5t + 0.13}]
     lassign [lindex $in1 1] k ia ib
@@ -341,8 +321,8 @@ if {[catch {
     # ------------------------------------------------------------ TN1 TN2 (N) / TP1 TP2 (P)
     # crossed gates: vcon = TN2 gate + poly jog + TP1 gate (contact on TN2 at ya); vconb = TN1
     # gate (contact at ya) and TP2 gate (contact at yb), joined by met1 and the vconb track
-    set tn [hisl n 0.4 $n3 0.42 {{c o1} {g vconb} {c x} {g vcon 1.0} {c z}}]
-    set tp [hisl p 0.4 $p3 0.42 {{c o1} {g vcon} {c x} {g vconb 1.0} {c z}}]
+    set tn [island n 0.4 $n3 0.42 {{c o1} {g vconb} {c x} {g vcon 1.0} {c z}}]
+    set tp [island p 0.4 $p3 0.42 {{c o1} {g vcon} {c x} {g vconb 1.0} {c z}}]
     lassign [lindex $tn 1] k c1a c1b
     lassign [lindex $tn 3] k c2a c2b
     set c1 [expr {($c1a + $c1b) / 2.0}]
@@ -413,8 +393,8 @@ if {[catch {
     r li [expr {$xd + 0.415}] [expr {$mpt - 0.21}] [expr {$xd + 0.585}] $R2
 
     # ------------------------------------------------------------ Z1: M3 M1 (P) / (N)
-    set z1p [hisl p 0.4 $p1 0.84 {{c vcond} {g vconb} {c vcc} {g vcon} {c vconb}}]
-    set z1n [hisl n 0.4 $n1 0.42 {{c vcond} {g vconb} {c vss} {g vcon} {c vconb}}]
+    set z1p [island p 0.4 $p1 0.84 {{c vcond} {g vconb} {c vcc} {g vcon} {c vconb}}]
+    set z1n [island n 0.4 $n1 0.42 {{c vcond} {g vconb} {c vss} {g vcon} {c vconb}}]
     foreach i {1 3} { hgate $z1p $i [expr {$p1 - 0.13}] [expr {$n1t + 0.13}] }
     pcon 0.915 $g1 v                                            ;# M3 gate (vconb)
     pcon 1.715 $g1 v                                            ;# M1 gate (vcon)
@@ -432,10 +412,10 @@ if {[catch {
     v1 $TVC $g1                                                 ;# vcon -> M1 gate
 
     # ------------------------------------------------------------ Zf: I3 | I4 (N) / (P)
-    set i3n [hisl n 0.4 $nf 0.42 {{c z} {g y} {c vss}}]
-    set i4n [hisl n 1.73 $nf 0.84 {{c vss} {g y} {c detout}}]
-    set i3p [hisl p 0.4 $pf 1.68 {{c z} {g y} {c vcc}}]
-    set i4p [hisl p 1.73 $pf 1.68 {{c vcc} {g y} {c detout}}]
+    set i3n [island n 0.4 $nf 0.42 {{c z} {g y} {c vss}}]
+    set i4n [island n 1.73 $nf 0.84 {{c vss} {g y} {c detout}}]
+    set i3p [island p 0.4 $pf 1.68 {{c z} {g y} {c vcc}}]
+    set i4p [island p 1.73 $pf 1.68 {{c vcc} {g y} {c detout}}]
     hgate $i3p 1 [expr {$nf - 0.13}] [expr {$pft + 0.13}]
     hgate $i4p 1 [expr {$nf - 0.13}] [expr {$pft + 0.13}]
     r poly 0.665 [expr {$gf - 0.135}] [expr {$TY + 0.165}] [expr {$gf + 0.135}]   ;# y bar
@@ -452,8 +432,8 @@ if {[catch {
     mc 2.635 $ydt ; v1 $TT $ydt                                 ;# detout pad
 
     # ------------------------------------------------------------ Zg: CZ (P) / CY (N)
-    set cz [hisl p 0.4 $pg 1.0 {{c vcc} {g z 1.0} {c vcc}}]
-    set cy [hisl n 2.15 $ng 1.0 {{c vss} {g y 1.0} {c vss}}]
+    set cz [island p 0.4 $pg 1.0 {{c vcc} {g z 1.0} {c vcc}}]
+    set cy [island n 2.15 $ng 1.0 {{c vss} {g y 1.0} {c vss}}]
     hgate $cz 1 [expr {$pg - 0.13}] [expr {$gg + 0.165}]
     hgate $cy 1 [expr {$gg - 0.165}] [expr {$ngt + 0.13}]
     pcon 1.165 $gg v ; m1h [expr {$TZ2 - 0.16}] 1.325 $gg ; v1 $TZ2 $gg   ;# z -> CZ gate

@@ -65,17 +65,6 @@ proc hints {layer rects} {
     foreach c $rects { lappend v [format %.1f [expr {round($c * 200) / 2.0}]] }
     property MASKHINTS_[string toupper $layer] [join $v]
 }
-# place cell at (x, y) [um]; flip = mirror about its own horizontal centre line of height h
-proc place {cell x y {flip 0} {h 0}} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    if {$flip} {
-        upsidedown
-        lassign [box values] bx0 by0 bx1 by1
-        set d [expr {(2.0 * $y + $h) - ($by0 + $by1) / 200.0}]
-        if {$d > 0} { move up [g5 $d]um } elseif {$d < 0} { move down [g5 [expr {-$d}]]um }
-    }
-}
 
 if {[catch {
     # ---------------------------------------------------------------- sub-blocks

@@ -25,27 +25,6 @@
 # shared drawing procs and the output folder $out; NUDREL_BLOCKS is set by nudrel.physical
 source [file join [expr {[info exists env(NUDREL_BLOCKS)] ? $env(NUDREL_BLOCKS) : [file dirname [file dirname [file normalize [info script]]]]}] layout_procs.tcl]
 
-# diffusion island as the write driver draws it: items {c net} contact column, {g net} gate;
-# paints diffusion, contacts and li over each contact column; returns {kind xl xr} per item
-proc island {kind x0 y0 W items} {
-    set diff [expr {$kind eq "n" ? "mvndiff" : "mvpdiff"}]
-    set dc   [expr {$kind eq "n" ? "mvndc" : "mvpdc"}]
-    set res [_segs $items $x0]
-    r $diff $x0 $y0 [lindex [lindex $res end] 2] [expr {$y0 + $W}]
-    set nc [expr {int(($W - 0.12 - 0.17) / 0.34 + 1e-6) + 1}]
-    set span [expr {$nc * 0.34 - 0.17}]
-    set ys [g5 [expr {$y0 + ($W - $span) / 2.0}]]
-    for {set i 0} {$i < [llength $items]} {incr i} {
-        if {[lindex [lindex $res $i] 0] ne "c"} continue
-        set cx [g5 [_cpos $res $i]]
-        for {set j 0} {$j < $nc} {incr j} {
-            set yy [expr {$ys + $j * 0.34}]
-            r $dc $cx $yy [expr {$cx + 0.17}] [expr {$yy + 0.17}]
-        }
-        r li $cx [expr {$ys - 0.08}] [expr {$cx + 0.17}] [expr {$ys + $span + 0.08}]
-    }
-    return $res
-}
 # rail: tap strip + li + mcons + met1 across the cell, centred on y; kind p (p-tap) or n (n-tap)
 proc rail {kind y W} {
     if {$kind eq "p"} {

@@ -29,17 +29,6 @@
 set blocks [file normalize "[file dirname [file normalize [info script]]]/.."]
 source [file join [expr {[info exists env(NUDREL_BLOCKS)] ? $env(NUDREL_BLOCKS) : [file dirname [file dirname [file normalize [info script]]]]}] layout_procs.tcl]
 
-# place cell at (x, y) um; mirror = flip left-right about its own vertical centre line (width w)
-proc place {cell x y {mirror 0} {w 0}} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    if {$mirror} {
-        sideways
-        lassign [box values] bx0 by0 bx1 by1
-        set d [expr {(2.0 * $x + $w) - ($bx0 + $bx1) / 200.0}]
-        if {$d > 0} { move right [g5 $d]um } elseif {$d < 0} { move left [g5 [expr {-$d}]]um }
-    }
-}
 # the strap landing on the seam at x
 proc landing {x} {
     r poly [expr {$x - 0.135}] 0.595 [expr {$x + 0.135}] 1.36
@@ -73,7 +62,7 @@ if {[catch {
     set H 5.23
     load wl_row -force
     for {set k 0} {$k < $N} {incr k} {
-        place bitcell [expr {$k * $WC}] 0 [expr {($k / 2) % 2}] $WC
+        place bitcell [expr {$k * $WC}] 0 [expr {($k / 2) % 2}] $WC x
     }
     set W [expr {$N * $WC}]
     for {set k 0} {$k <= $N} {incr k $S} { landing [g5 [expr {$k * $WC}]] }

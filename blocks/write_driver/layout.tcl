@@ -42,30 +42,6 @@
 # so that scratch copies of this script (make faults) find them too
 source [file join [expr {[info exists env(NUDREL_BLOCKS)] ? $env(NUDREL_BLOCKS) : [file dirname [file dirname [file normalize [info script]]]]}] layout_procs.tcl]
 
-# diffusion island: items {c net} contact, {g net} gate, {u -} uncontacted join.
-# end regions 0.265, inner regions 0.3, gates 0.5. Paints diffusion, contact columns, li over
-# them; returns a list of {kind xleft xright} per item. Gate poly is painted by the caller.
-proc island {kind x0 y0 W items} {
-    set diff [expr {$kind eq "n" ? "mvndiff" : "mvpdiff"}]
-    set dc   [expr {$kind eq "n" ? "mvndc" : "mvpdc"}]
-    set n [llength $items]
-    set res [_segs $items $x0]
-    r $diff $x0 $y0 [lindex [lindex $res end] 2] [expr {$y0 + $W}]
-    set nc [expr {int(($W - 0.12 - 0.17) / 0.34 + 1e-6) + 1}]
-    set span [expr {$nc * 0.34 - 0.17}]
-    set ys [g5 [expr {$y0 + ($W - $span) / 2.0}]]
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $res $i] k xl xr
-        if {$k ne "c"} continue
-        set cx [g5 [_cpos $res $i]]
-        for {set j 0} {$j < $nc} {incr j} {
-            set yy [expr {$ys + $j * 0.34}]
-            r $dc $cx $yy [expr {$cx + 0.17}] [expr {$yy + 0.17}]
-        }
-        r li $cx [expr {$ys - 0.08}] [expr {$cx + 0.17}] [expr {$ys + $span + 0.08}]
-    }
-    return $res
-}
 # gate poly over the i-th item of an island result, from y1 to y2
 proc gate {res i y1 y2} {
     lassign [lindex $res $i] k xl xr
