@@ -65,12 +65,11 @@ def test_relaxed_limit_is_named(tmp_path):
 
 
 def test_limit_raised_in_both_files_is_held_by_its_reason(tmp_path):
-    raise_ = _set("trip_v", limit_max="4.20")
-    assert "row trip_v: limit_max 4.2 differs from its record 3.8 (spec_record.csv)" in \
+    raise_ = _set("t_eq", limit_max="4.20")
+    assert "row t_eq: limit_max 4.2 differs from its record 3.9 (spec_record.csv)" in \
         _problems(tmp_path, raise_)
     assert _problems(tmp_path, raise_, raise_) == [
-        "row trip_v: limit_max 4.2 differs from 3.8 that its reason states "
-        "(min + 0.60 + 0.04 + 0.06)"]
+        "row t_eq: limit_max 4.2 differs from 3.9 that its reason states (7.8 / 2)"]
 
 
 @pytest.mark.parametrize("rid", ["det_idle_i", "write_margin_mc", "speed_rule_mc"])
@@ -145,10 +144,11 @@ def test_unknown_listed_id_is_an_error(tmp_path, capsys):
     assert "not-yet-met nope: neither a spec row nor a known item" in capsys.readouterr().out
 
 
-def test_project_list_holds_trip_v_rc_view_and_issue_10_rows():
+def test_project_list_names_rows_or_known_items():
+    """Every id on the project's list is a spec row or a known item (the R+C view until sign-off
+    runs on it); which rows are on it is decided by the check (a listed row that passes fails)."""
     ids = [d["id"] for d in spec.read_not_yet_met()]
-    assert {"trip_v", "pex_rc", "speed_rule_range", "saving_delivered", "strobe_energy",
-            "powerup_drive", "speed_rule_mc"} <= set(ids)
+    assert "pex_rc" in ids
     rows = {r.id for r in spec.read()}
     assert all(i in rows or i in check.NYM_ITEMS for i in ids)
 
