@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {tb_current_cace: detector supply current idle (vcon high) and sensing (vcon low) (CACE template; blocks/detector/tb_detector_current.spice is the sign-off deck)} -560 -400 0 0 0.3 0.3 {}
-T {op with vcon = vcc (idle: sense path off, decision held), then op with vcon = 0 (sensing); I = current out of Vcc.
+T {idle: a 20 ns strobe (vcon low), then vcon = vcc with the latch holding its decision, I averaged over 1.5-2 us (a DC op with vcon high may land on the bistable latch's metastable point); then op with vcon = 0 (sensing); I = current out of Vcc.
 Etrim0..5 hold trim0..5 at vcc (bit 1) or 0 (bit 0) for the die's trim code: .param trim_code, its corner's code from tb_trim (make cace writes it, nudrel/verify/cace_compare.py).
 CACE fills CACE\{...\}; without CACE this opens and netlists as it is (the CACE\{...\} text stays).} -560 -360 0 0 0.2 0.2 {}
 C {detector.sym} 0 0 0 0 {name=xdut}
@@ -25,7 +25,7 @@ C {devices/gnd.sym} -400 -130 0 0 {name=l12 lab=GND}
 C {devices/vsource.sym} -300 -160 0 0 {name=Vss value=0 savecurrent=false}
 C {devices/lab_pin.sym} -300 -190 0 0 {name=l13 sig_type=std_logic lab=vss}
 C {devices/gnd.sym} -300 -130 0 0 {name=l14 lab=GND}
-C {devices/vsource.sym} -200 -160 0 0 {name=Vcon value=CACE\{vcc\} savecurrent=false}
+C {devices/vsource.sym} -200 -160 0 0 {name=Vcon value="dc CACE\{vcc\} pulse(CACE\{vcc\} 0 10n 1n 1n 20n 1)" savecurrent=false}
 C {devices/lab_pin.sym} -200 -190 0 0 {name=l15 sig_type=std_logic lab=vcon}
 C {devices/gnd.sym} -200 -130 0 0 {name=l16 lab=GND}
 C {devices/vcvs.sym} 700 260 0 0 {name=Etrim0 value="\{trim_code - 2*floor(trim_code/2)\}"}
@@ -64,12 +64,13 @@ C {devices/code_shown.sym} -560 140 0 0 {name=TB only_toplevel=false value="
 .include CACE\{DUT_path\}
 .include CACE\{root\}/build/cace/trim/CACE\{corner\}.spice
 .control
-op
-let ii = -i(Vcc)
+tran 0.1n 2u
+meas tran iidle avg i(Vcc) from=1.5u to=2u
+let ii = -iidle
 alter Vcon dc = 0
 op
 let is = -i(Vcc)
-let ii = op1.ii
+let ii = tran1.ii
 echo $&ii $&is > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}

@@ -75,7 +75,8 @@ BLOCKS = {
             Figure("det_current", "tb_current_cace.sch", ["det_idle_i", "det_sense_i"],
                    ["det_idle_i", "det_sense_i"], "current", "detector_current",
                    display="Detector supply current",
-                   description="op: vcon = vcc (idle, decision held), then vcon = 0 (sensing)"),
+                   description="idle: vcon high after a 20 ns strobe, latch holding its decision, "
+                               "averaged over 1.5-2 us; sensing: op with vcon = 0"),
         ],
         "physical": True,
     },
