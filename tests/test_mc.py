@@ -98,7 +98,9 @@ def _gen(path):
 def test_generated_mc_decks_are_current():
     """The committed Monte Carlo decks are what their generators write (edit the generator)."""
     for gen, deck in (("blocks/detector/gen_mc.py", "blocks/detector/tb_detector_mc_array.spice"),
-                      ("blocks/column/gen_speed_mc.py", "blocks/column/tb_speed_mc.spice")):
+                      ("blocks/column/gen_speed_mc.py", "blocks/column/tb_speed_mc.spice"),
+                      ("blocks/column/gen_half_select_mc.py",
+                       "blocks/column/tb_half_select_mc.spice")):
         mod = _gen(REPO / gen)
         assert (REPO / deck).read_text() == mod.deck(), f"{deck} is stale: run python {gen}"
     short = _gen(REPO / "blocks/detector/gen_mc.py")

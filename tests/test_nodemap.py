@@ -67,3 +67,19 @@ def test_wire_caps_follow_hierarchy_and_m(tmp_path):
     w = spice.wire_caps("top", spice.read_subckts([net]))
     assert w["bl"] == pytest.approx((0.75 * 5 + 1) * 1e-15)
     assert w["xa.x"] == pytest.approx(1e-15) and w["vss"] == pytest.approx(2.5e-15)
+
+
+def test_meas_min_max_over_a_multi_cell_node():
+    """meas min|max on the m=127 rows becomes one meas per extracted cell and their extreme;
+    find on it is still refused (which cell's value would it be?)."""
+    table = nodemap.resolve(MAP, NODES)
+    out = nodemap.rewrite("    meas tran m0 min v(xs.xcol.xrows0.q) from=1n to=2n\n", {"xs": table})
+    lines = out.splitlines()
+    assert [l.split()[2] for l in lines[:3]] == ["m0__0", "m0__1", "m0__2"]
+    assert "v(xs.pair_off_1/row_off_1/bitcell_0.q) from=1n to=2n" in out
+    assert lines[3:] == ["    let m0 = m0__0", "    let m0 = min(m0, m0__1)",
+                         "    let m0 = min(m0, m0__2)"]
+    out = nodemap.rewrite("meas tran p max v(xs.xcol.xrows0.q) from=1n to=2n\n", {"xs": table})
+    assert "let p = max(p, p__2)" in out
+    with pytest.raises(nodemap.NodeMapError, match="only .ic"):
+        nodemap.rewrite("meas tran a find v(xs.xcol.xrows0.q) at=1n\n", {"xs": table})

@@ -9,7 +9,10 @@ count); rewrite() applies it to a rendered deck:
   * .ic lines: every v(inst.path)=value becomes one entry per matched layout node;
   * elsewhere (meas, let): a path that maps to exactly one node is renamed; inside 'let'
     expressions the name is written as a quoted vector ("inst.a/b.q"), because ngspice reads
-    '/' there as division.
+    '/' there as division;
+  * 'meas ... <name> min|max v(path)' on a multi-cell node becomes one meas per cell and
+    'let <name>' = the min (max) of them: the extreme over the cells, what the schematic's
+    single m=N instance stands for.  Any other use of a multi-cell node is refused.
 
 Any pattern that matches another count than stated, or a deck that names a schematic node
 below the DUT that the map does not know, raises NodeMapError: never silently unset.
@@ -66,6 +69,10 @@ def resolve(map_rows, nodes, where=""):
 
 
 _V = re.compile(r"v\(\s*([A-Za-z_][\w]*)\.([\w./]+)\s*\)", re.I)
+# meas <analysis> <name> min|max v(<inst>.<path>) ...: the one form a multi-cell node may take
+# outside .ic (the extreme over the cells: e.g. the lowest '1' node of the 127 unaccessed rows)
+_MEAS_EXT = re.compile(r"^(\s*)meas\s+(\w+)\s+(\w+)\s+(min|max)\s+"
+                       r"v\(\s*([A-Za-z_][\w]*)\.([\w./]+)\s*\)(.*)$", re.I)
 
 
 def rewrite(deck: str, inst_nodes: dict, where=""):
@@ -89,6 +96,18 @@ def rewrite(deck: str, inst_nodes: dict, where=""):
         return table[path.lower()]
 
     for l in joined:
+        ext = _MEAS_EXT.match(l)
+        if ext:
+            lead, ana, name, kind, inst, path, rest = ext.groups()
+            nodes = lookup(inst, path)
+            if nodes is not None and len(nodes) != 1:
+                # min/max over a multi-cell node: one meas per cell, then the extreme of them
+                for k, n in enumerate(nodes):
+                    out.append(f"{lead}meas {ana} {name}__{k} {kind} v({inst}.{n}){rest}")
+                out.append(f"{lead}let {name} = {name}__0")
+                out += [f"{lead}let {name} = {kind}({name}, {name}__{k})"
+                        for k in range(1, len(nodes))]
+                continue
         if l.lower().startswith(".ic"):
             ents = re.findall(r"(v\([^)]*\))\s*=\s*(\S+)", l, re.I)
             new = []
@@ -110,7 +129,7 @@ def rewrite(deck: str, inst_nodes: dict, where=""):
                 return m.group(0)
             if len(nodes) != 1:
                 raise NodeMapError(f"{where}: {m.group(0)} maps to {len(nodes)} layout nodes; "
-                                   f"only .ic may name a multi-cell node")
+                                   f"only .ic and meas min|max may name a multi-cell node")
             name = f"{m.group(1)}.{nodes[0]}"
             return f'"{name}"' if is_let else f"v({name})"
         out.append(_V.sub(sub, l))

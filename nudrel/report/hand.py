@@ -178,6 +178,7 @@ def markdown(bitcell_width_um=None):
             L.append(f"| {r.id} | {b} {r.unit} | {lim} {r.unit} | {r.reason} |")
     L += ["", "Every other row keeps the brief's figure as its limit.", ""]
     L += stability_section(df, dev)
+    L += half_select_section(df, dev)
     return "\n".join(L)
 
 
@@ -419,4 +420,196 @@ def detector_section(df):
           (f"- Monte Carlo of trimmed dies: {len(mc)} samples, strobed trip "
            f"{mc.value.min():.3f} .. {mc.value.max():.3f} V." if len(mc) else
            "- Monte Carlo of trimmed dies: not run."), ""]
+    return L
+
+
+# ---------------------------------------------------------------- 10: the write's half-selected column
+# (issue #12 item 5).  Sources: the device characterisation (vtn, vtn_b1, kpn at the point),
+# blocks/design.toml (cell and mux sizes), tb_cbl (C_bl), the results of tb_half_select (both
+# views) and tb_half_select_mc, and the slice's flat extraction build/pex/slice_pex.spice (the
+# coupling of the written bitline to the unwritten one).
+HS_ROWS = ("half_select_flips", "half_select_margin", "half_select_snm", "half_select_flips_mc",
+           "half_select_margin_mc")
+PHI2 = 0.8   # 2 phi_F (V) of the body-effect law: assumed (a p-well near 1e17 cm^-3), not measured
+
+
+def half_select_limits():
+    """The rows' limits as the hand analysis derives them (SI): the same terms as section 9."""
+    h = stability_limits()
+    return {"half_select_flips": 0.0, "half_select_flips_mc": 0.0,
+            "half_select_margin": h["read_disturb_margin"], "half_select_snm": h["read_snm"],
+            "half_select_margin_mc": h["noise"]}
+
+
+def extracted_caps(path, a="bl0", b="blb0", top="slice"):
+    """(C between nets a and b, every extracted C on b) in F, from a flat extraction."""
+    from ..netlist import spice
+    subs = spice.read_subckts([path])
+    if top not in subs:
+        raise KeyError(f"{path}: no .subckt {top}")
+    cc = cb = 0.0
+    for line in subs[top]["body"]:
+        tok = line.split()
+        if tok[0][0].lower() != "c" or len(tok) < 4:
+            continue
+        nets, c = {tok[1], tok[2]}, spice.value(tok[3])
+        if b in nets:
+            cb += c
+            if a in nets:
+                cc += c
+    return cc, cb
+
+
+def body_vt(vt0, vt1, vsb, phi2=PHI2):
+    """Vt at source-body bias vsb from Vt at 0 and at 1 V (square-root law, 2 phi_F = phi2)."""
+    gamma = (vt1 - vt0) / (math.sqrt(phi2 + 1.0) - math.sqrt(phi2))
+    return vt0 + gamma * (math.sqrt(phi2 + vsb) - math.sqrt(phi2))
+
+
+def mux_clamp(vcc, vt0, vt1, phi2=PHI2):
+    """Highest bitline the nfet mux (gate and drain at vcc) can hold: V = vcc - Vt(V)."""
+    lo, hi = 0.0, vcc
+    for _ in range(60):
+        v = (lo + hi) / 2
+        lo, hi = (v, hi) if v < vcc - body_vt(vt0, vt1, v, phi2) else (lo, v)
+    return (lo + hi) / 2
+
+
+def read_current(vcc, vt, kp, z):
+    """(read '0' level, read current) of a cell by square law: PG saturated from a bitline at
+    vcc against PD in its linear region (no body effect), as section 9's v0."""
+    bpd, bpg = z["cell_pd_w"], z["cell_pg_w"]
+    A, B, C = bpg / 2 + bpd / 2, -(bpg + bpd) * (vcc - vt), bpg / 2 * (vcc - vt) ** 2
+    v0 = (-B - math.sqrt(B * B - 4 * A * C)) / (2 * A)
+    return v0, kp / 2 * (bpg / z["cell_l"]) * (vcc - v0 - vt) ** 2
+
+
+def half_select_section(df, dev=None):
+    from ..verify import check, derived
+    from ..core import spec
+    from ..core.tools import BUILD
+    rows = {r.id: r for r in spec.read() if r.id in HS_ROWS}
+    z = _sizes()
+    L = ["## 10. The write's half-selected column and the unwritten bitline's sag", "",
+         "Benches: `blocks/slice/tb_half_select.spice` (the design's 1.5 ns write cycle on the whole "
+         "slice, worst data, full drive at every supply and half drive where the detector may choose "
+         "it; 45 PVT points, schematic and extracted) and `blocks/column/tb_half_select_mc.spice` "
+         "(200 column samples with mismatch at the worst point).", "",
+         "**Why the unwritten bitline sags.** The write drives bl0 to 0 through the nfet mux; blb0 "
+         "should stay high, but nothing holds it there: the precharge is off, and the mux nfet "
+         "between blb0 and the driven-high dlb has its gate at vcc, so it conducts only once blb0 "
+         "is below vcc - Vtn, and Vtn there carries the body effect of a source at blb0's own "
+         "level (a source follower from vcc). Three things pull blb0 down before the mux catches "
+         "it: (1) the written cell's '0' node (qb, at the read level) sinks the read current "
+         "through its access device for as long as the cell takes to flip, I_read x t_flip / C_bl; "
+         "(2) on the extracted slice, the written bitline bl0 runs beside blb0 and falls the full "
+         "vcc: their coupling capacitance shares that step onto the floating blb0, "
+         "vcc x C_c / C_blb0 (charge sharing through the wire; the schematic has no wire, so none); "
+         "(3) after the word line and select fall, the precharge's equaliser turns on between bl0 "
+         "(0 V) and blb0 before the pfets restore both (the cycle minimum, hs_sag_cycle_v, lies "
+         "there; no cell has its word line up then). The mux bounds (1) and (2) from below at "
+         "V_clamp = vcc - Vt(V_clamp), only as fast as the driver's pfet half and the mux can "
+         "supply the current.", ""]
+    sch = df[(df.view == "schematic") & (df.figure == "hs_sag_v")] if len(df) else df
+    if not len(sch):
+        return L + ["(No tb_half_select results in build/results yet: run `make sim`.)", ""]
+    w = sch.loc[sch.value.idxmin()]
+    c, t, v = w.corner, float(w.temp), float(w.vcc)
+    at = lambda fig, view="schematic": df[(df.view == view) & (df.figure == fig) & (df.corner == c)
+                                          & (df.temp == t) & (df.vcc == v)].value
+    drive = "full" if float(at("hs_sag_drive").iloc[0]) > 0.5 else "half"
+    L += [f"**By hand at the lowest schematic sag** ({c}/{t:g} °C, {v:g} V, {drive} drive).", ""]
+    ok_dev = dev is not None and len(dev) and {"vtn", "vtn_b1", "kpn"} <= set(dev.figure) and \
+        len(dev[(dev.corner == c) & (dev.temp == t)])
+    cbl = df[(df.figure == "c_bl") & (df.view == "schematic") & (df.vcc == 3.3)]
+    if not ok_dev or not len(cbl):
+        return L + ["(Device characterisation or tb_cbl results missing: run `make sim`.)", ""]
+    vt0, vt1 = _val(dev, "vtn", c, t), _val(dev, "vtn_b1", c, t)
+    kp = _val(dev, "kpn", c, t)
+    c_bl = float(cbl.value.iloc[0])
+    t_flip = float(at("hs_t_flip").iloc[0])
+    v0, i_rd = read_current(v, vt0, kp, z)
+    dv_rd = i_rd * t_flip / c_bl
+    v_cl = mux_clamp(v, vt0, vt1)
+    hand_sch = max(v_cl, v - dv_rd)
+    sim_sch = float(w.value)
+    L += [f"- Read current of the written cell before its flip: Vt {vt0:.3f} V, k' {kp*1e6:.0f} "
+          f"uA/V^2, '0' node at {v0:.2f} V (PG {z['cell_pg_w']:g}/{z['cell_l']:g} against PD "
+          f"{z['cell_pd_w']:g}/{z['cell_l']:g}), I_read = {i_rd*1e6:.0f} uA.",
+          f"- Time it flows: the word line to the flip, t_flip = {t_flip*1e12:.0f} ps (tb_half_select, "
+          f"hs_t_flip); C_bl = {c_bl*1e15:.1f} fF (tb_cbl, tt/27 °C 3.3 V): "
+          f"I_read x t_flip / C_bl = {dv_rd:.2f} V.",
+          f"- Mux clamp: Vt {vt0:.3f} V at Vsb 0 and {vt1:.3f} V at 1 V (device bench), square-root "
+          f"body law with 2 phi_F = {PHI2:g} V (assumed): V_clamp = {v_cl:.2f} V "
+          f"(Vt {body_vt(vt0, vt1, v_cl):.2f} V at the clamp).",
+          f"- Schematic: max(V_clamp, vcc - I_read t_flip / C_bl) = {hand_sch:.2f} V by hand; "
+          f"simulated {sim_sch:.3f} V ({100*(hand_sch/sim_sch-1):+.0f} %). The read discharge sets "
+          "it: the cell flips before blb0 reaches the clamp, and blb0 then floats at that level "
+          "(the flipped cell's access device sees Vgs = vcc - V_sag, below its body-biased Vt)."]
+    pex_path = BUILD / "pex" / "slice_pex.spice"
+    pex = at("hs_sag_v", "pex")
+    if pex_path.is_file() and len(pex):
+        cc, cw = extracted_caps(pex_path)
+        c_pex = c_bl + cw
+        t_pex = at("hs_t_flip", "pex")
+        t_pex = float(t_pex.iloc[0]) if len(t_pex) else t_flip
+        dv_rd_p = i_rd * t_pex / c_pex
+        dv_cc = v * cc / c_pex
+        hand_pex = max(v_cl, v - dv_rd_p - dv_cc)
+        L += [f"- Extracted slice: C_c(bl0, blb0) = {cc*1e15:.1f} fF of {cw*1e15:.1f} fF of wire C "
+              f"on blb0 (build/pex/slice_pex.spice), so C_blb0 = {c_pex*1e15:.0f} fF; the read "
+              f"term falls to {dv_rd_p:.2f} V (t_flip {t_pex*1e12:.0f} ps) and the coupling adds "
+              f"vcc x C_c / C_blb0 = {dv_cc:.2f} V: max(V_clamp, vcc - {dv_rd_p:.2f} - {dv_cc:.2f}) "
+              f"= {hand_pex:.2f} V by hand; simulated {float(pex.iloc[0]):.3f} V "
+              f"({100*(hand_pex/float(pex.iloc[0])-1):+.0f} %). On the layout the sag is mostly "
+              "the written bitline's coupling, which the mux clamps."]
+    L += ["", "**What the sag does to the cells.** The only cell with its word line up on blb0 is "
+          "the written one: after its flip its '1' node (qb) faces blb0 at the sag through an "
+          "access device whose gate is at vcc, so with blb0 at or above V_clamp that device is at "
+          "most at its (body-biased) threshold and cannot pull qb down: half_select_snm (read SNM "
+          "with blb at the sag) stays at the read SNM. The 127 unaccessed rows have their word line "
+          "at 0: their '1' nodes on blb0 (and on blb1, which the half-selected cell discharges "
+          "towards 0) see only subthreshold leakage (hs_droop_v). The half-selected cell of column 1 "
+          "is read with its bitlines floating: its '0' node peaks as in a read (section 9, "
+          "read_disturb) and its bitline then discharges, which relieves it.", ""]
+    lim = half_select_limits()
+    L += ["| row | hand-derived limit | spec limit | schematic worst | pex worst |",
+          "|---|---|---|---|---|"]
+    views = {}
+    for view in ("schematic", "pex"):
+        sel = df[df.view == view]
+        if len(sel):
+            der = derived.compute(sel[sel.bench != "derived"], view)
+            sel = pd.concat([sel, der], ignore_index=True) if len(der) else sel
+        views[view] = {e["id"]: e for e in check.evaluate(list(rows.values()), sel, view)} \
+            if len(sel) else {}
+    for rid in HS_ROWS:
+        r = rows.get(rid)
+        if r is None:
+            continue
+        lm = r.limit_min if not math.isnan(r.limit_min) else r.limit_max
+        side = ">=" if not math.isnan(r.limit_min) else "<="
+        cells = [f"{e['worst']:.4g} {r.unit} at {e['where']} ({e['verdict']})"
+                 if (e := views[vw].get(rid)) and e["n"] else "not run" for vw in ("schematic", "pex")]
+        L.append(f"| {rid} | {side} {lim[rid]/r.scale:.4g} {r.unit} | {side} {lm:g} {r.unit} | "
+                 f"{cells[0]} | {cells[1]} |")
+    for view in ("schematic", "pex"):
+        g = df[(df.view == view) & (df.figure == "hs_sag_v")]
+        if len(g):
+            lo = g.loc[g.value.idxmin()]
+            gc = df[(df.view == view) & (df.figure == "hs_sag_cycle_v")]
+            L.append("")
+            L.append(f"Sag ({view}, {len(g)} points): lowest {lo.value:.3f} V while the word line is "
+                     f"up at {lo.corner}/{lo.temp:g} °C {lo.vcc:g} V; lowest over the cycle "
+                     f"{gc.value.min():.3f} V (the equaliser against bl0 after the word line fell).")
+    mc = df[(df.view == "schematic") & (df.figure == "hs_mc_margin")]
+    if len(mc):
+        fl = df[(df.view == "schematic") & (df.figure == "hs_mc_flips")]
+        m = mc.value
+        L += ["", f"Monte Carlo ({len(m)} column samples, {mc.corner.iloc[0]} {mc.temp.iloc[0]:g} °C, "
+              f"{mc.vcc.iloc[0]:g} V, full drive): {int(fl.value.sum())} cells lost their data; "
+              f"margin mean {m.mean():.3f} V, sigma {m.std(ddof=1)*1e3:.1f} mV (hand, section 9: "
+              f"{stability_limits()['s_dist']*1e3:.0f} mV), lowest {m.min():.3f} V, mean - "
+              f"{derived.HS_SIGMAS:g} sigma {m.mean() - derived.HS_SIGMAS*m.std(ddof=1):.3f} V."]
+    L.append("")
     return L

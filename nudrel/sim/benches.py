@@ -132,6 +132,15 @@ BENCHES = [
     Bench("read_disturb", "blocks/column/tb_read_disturb.spice"),
     # issue #11 item 5: precharge restore per bitline (equaliser idle) and equalisation
     Bench("precharge", "blocks/precharge/tb_precharge.spice"),
+    # issue #12 item 5: the write's half-selected column (column 1's cell on the word line) and
+    # the unwritten bitline's sag through the nfet mux, on the whole slice (its pex view is the
+    # flat extraction with the bitline wire), full drive at every supply and half drive where
+    # the detector may choose it; 45 PVT points
+    Bench("half_select", "blocks/slice/tb_half_select.spice"),
+    # the half-selected cell under mismatch at half_select_margin's worst point of the 45
+    # (sf/70 C, 3.0 V: full drive): 10 columns per process, 20 processes = 200 samples
+    Bench("half_select_mc", "blocks/column/tb_half_select_mc.spice", sweep="mc",
+          mc_points=[("sf", 70.0, 3.0)], mc_runs=20, mc_runs_short=1, mc_seed=9000),
 ]
 
 

@@ -8,6 +8,7 @@
   energy_saving  100 (e_full - e_half) / e_full at 3.6 V, each corner/temp (column benches,
                  and the whole slice's tb_write_sweep where it ran: both are held)
   mc_half_at_3v0 number of Monte Carlo runs deciding half drive at 3.0 V, per corner
+  half_select_flips_mc, half_select_margin_mc  the write's half-selected cell under mismatch
   the system promise (issue 10; promise() below): speed_rule_range, saving_delivered,
                  strobe_energy, and the detector's trip statistics they rest on
 """
@@ -64,6 +65,7 @@ def compute(df: pd.DataFrame, view="schematic") -> pd.DataFrame:
         add("derived", c, t, v, "mc_half_at_3v0", float(g["value"].sum()))
         add("derived", c, t, v, "mc_runs", float(len(g)))
     rows += read_snm_tail(df, view)
+    rows += half_select_mc(df, view)
     rows += promise(df, view)
     return results.frame(rows)
 
@@ -120,6 +122,30 @@ def read_snm_tail(df: pd.DataFrame, view="schematic"):
         if len(g) >= 20:
             out.append(("derived", view, c, t, v, -1, "read_snm_mc_6s",
                         float(g["value"].mean() - 6.0 * g["value"].std(ddof=1))))
+    return out
+
+
+# ---------------------------------------------------------------- the write's half-selected cell
+# half_select_flips_mc   cells that lost their data over every Monte Carlo sample
+#                        (tb_half_select_mc: hs_mc_flips per column sample, summed)
+# half_select_margin_mc  mean - 6 sigma (sample standard deviation) of hs_mc_margin, the trip
+#                        of the half-selected cell less the peak of its '0' node; needs at
+#                        least 20 samples, as read_snm_mc_6s
+HS_SIGMAS = 6.0
+
+
+def half_select_mc(df: pd.DataFrame, view="schematic"):
+    out = []
+    for fig, name in (("hs_mc_flips", "half_select_flips_mc"),
+                      ("hs_mc_margin", "half_select_margin_mc")):
+        for (c, t, v), g in df[df["figure"] == fig].groupby(["corner", "temp", "vcc"]):
+            if fig == "hs_mc_flips":
+                val = float(g["value"].sum())
+            elif len(g) >= 20:
+                val = float(g["value"].mean() - HS_SIGMAS * g["value"].std(ddof=1))
+            else:
+                continue
+            out.append(("derived", view, c, t, v, -1, name, val))
     return out
 
 

@@ -60,6 +60,10 @@ Faults (the PVT points are where each fault shows, to keep the run short):
   o_precharge_gate_vcc    MP1 (bl's precharge pfet) with its gate tied to vcc instead of pcb in
                           a copy of the precharge netlist: bl is restored only through the
                           equaliser from blb (t_restore_bl at ss/70 C 3.0 V and tt/27 C 3.3 V).
+  p_half_select_flip      the bitcell's pull-downs (MPD1, MPD2) at 0.3 x W in a copy of the slice
+                          netlist: at tt/27 C 3.3 V the write's half-selected cell is overturned
+                          by its read (half_select_flips > 0) and its margin is gone
+                          (half_select_margin).  Both rows required.
 """
 import csv
 import json
@@ -683,6 +687,30 @@ def fault_o(d: Path):
     return [_with_clean(det, [("t_restore_bl", c, t, v) for c, t, v in O_POINTS])]
 
 
+# ---------------------------------------------------------------- p: a half-selected cell that flips
+def _scale_w(f):
+    def fn(m):
+        return f"{m.group(1)}{float(m.group(2)) * f:g}"
+    return fn
+
+
+# the pull-downs (MPD1, MPD2) at 0.3 x W: beta ratio PD/PG 0.5, a cell a read overturns
+P_EDITS = [(r"^(XMPD[12]\s[^\n]*?\bW=)([0-9.]+)", _scale_w(0.3), 2)]
+P_POINTS = [("tt", 27.0, 3.3)]
+
+
+def fault_p(d: Path, points=P_POINTS):
+    """The slice's bitcell with weak pull-downs: the write's half-selected cell (and the
+    written cell's read before its flip) lose their data; tb_half_select must see it."""
+    sl = netlist_fault(_sim_netlist("slice"), d / "slice.spice", "bitcell", P_EDITS)
+    run("half_select", benches.get("half_select").path, points, d, "schematic", {"slice": sl})
+    out = []
+    for rid in ("half_select_flips", "half_select_margin"):
+        det = spec_detection(d / "results", "schematic", ids={rid}, label="spec")
+        out.append(_with_clean(det, [(rid, c, t, v) for c, t, v in points]))
+    return out
+
+
 FAULTS = [
     Fault("a_detector_diode_short", "D1 shorted drain-source in the detector layout", fault_a),
     Fault("b_halfB_enable_open", "half B enables disconnected, tied off", fault_b),
@@ -706,6 +734,8 @@ FAULTS = [
     Fault("m_layout_no_rebuild", "layout script edited, GDS not rebuilt", fault_m, fast=True),
     Fault("n_bitcell_access_3x", "bitcell access devices 3x wider", fault_n),
     Fault("o_precharge_gate_vcc", "precharge pfet of bl with its gate tied to vcc", fault_o),
+    Fault("p_half_select_flip", "bitcell pull-downs at 0.3 x W: the half-selected cell flips",
+          fault_p),
 ]
 
 

@@ -1,0 +1,79 @@
+"""Issue #12 item 5: the write's half-selected column and the unwritten bitline's sag.
+
+Cheap checks of the rows, benches and hand-derived limits, and one simulation: a cell with
+weak pull-downs planted in a scratch copy of the slice netlist must make tb_half_select count
+flips and lose its margin at one PVT point (fault p of nudrel/verify/faults.py).  The clean
+design's figures run in test_sim_short's short flow."""
+import math
+import os
+import shutil
+
+import pandas as pd
+
+from nudrel.core import results, spec
+from nudrel.report import hand
+from nudrel.sim import benches, runner
+from nudrel.verify import derived, faults
+
+
+def test_rows_exist_with_hand_derived_limits():
+    rows = {r.id: r for r in spec.read()}
+    lim = hand.half_select_limits()
+    for rid in hand.HS_ROWS:
+        r = rows[rid]
+        assert math.isnan(r.brief_min) and math.isnan(r.brief_max), rid
+        assert r.reason.startswith("Added (no brief figure; hand-analysis 10)"), rid
+        got = r.limit_min if not math.isnan(r.limit_min) else r.limit_max
+        assert math.isclose(got, lim[rid] / r.scale, rel_tol=1e-9, abs_tol=1e-12), (rid, got)
+    # the PVT rows must not read as Monte Carlo rows (check.mc_problems), the MC rows must
+    for rid in hand.HS_ROWS:
+        assert ("monte carlo" in rows[rid].conditions.lower()) == rid.endswith("_mc"), rid
+
+
+def test_benches_declare_their_figures():
+    b = benches.get("half_select")
+    figs, dut = runner.header(b.path)
+    assert {"half_select_flips", "half_select_margin", "half_select_snm", "hs_sag_v"} <= set(figs)
+    assert dut == ["slice"] and not b.on_demand and b.sweep == "pvt"
+    assert len(b.points()) == 45
+    mc = benches.get("half_select_mc")
+    figs, dut = runner.header(mc.path)
+    assert {"hs_mc_flips", "hs_mc_margin"} <= set(figs) and dut == ["column"]
+    assert mc.sweep == "mc" and mc.mc_runs * runner.instances(mc.path) == 200
+    assert mc.runs(short=True) == 1 and "@SEED@" in mc.path.read_text()
+
+
+def test_mc_reduction_counts_flips_and_takes_mean_less_six_sigma():
+    rows = [("half_select_mc", "schematic", "sf_mm", 70.0, 3.0, k, f, v)
+            for k in range(25) for f, v in (("hs_mc_margin", 0.9 + 0.01 * (k % 5)),
+                                            ("hs_mc_flips", 127.0 if k == 3 else 0.0))]
+    df = results.frame(rows)
+    got = {r[6]: r[7] for r in derived.half_select_mc(df, "schematic")}
+    m = pd.Series([0.9 + 0.01 * (k % 5) for k in range(25)])
+    assert got["half_select_flips_mc"] == 127.0
+    assert math.isclose(got["half_select_margin_mc"], m.mean() - 6 * m.std(ddof=1))
+    # fewer than 20 samples: no sigma worth holding, no margin row
+    few = results.frame([r for r in rows if r[5] < 10])
+    assert {r[6] for r in derived.half_select_mc(few, "schematic")} == {"half_select_flips_mc"}
+
+
+def test_hand_sag_pieces():
+    """The mux clamp solves V = vcc - Vt(V) and rises with vcc; no body effect gives vcc - Vt."""
+    v = hand.mux_clamp(3.0, 0.8, 1.0)
+    assert math.isclose(v, 3.0 - hand.body_vt(0.8, 1.0, v), abs_tol=1e-6)
+    assert hand.mux_clamp(3.6, 0.8, 1.0) > v
+    assert math.isclose(hand.mux_clamp(3.0, 0.8, 0.8), 2.2, abs_tol=1e-6)
+    v0, i = hand.read_current(3.3, 0.8, 135e-6, {"cell_pd_w": 1.0, "cell_pg_w": 0.6, "cell_l": 0.5})
+    assert 0 < v0 < 1.0 and 0 < i < 1e-3
+
+
+def test_planted_weak_cell_is_caught(tmp_path):
+    """Fault p at one point: tb_half_select on a slice whose cells have 0.3 x pull-downs must
+    fail half_select_flips and half_select_margin (the measurement sees a flip)."""
+    assert os.environ.get("PDK_ROOT") and shutil.which("ngspice"), "needs PDK_ROOT and ngspice"
+    assert runner.netlist_path("slice", "schematic").is_file(), "run 'make netlist'"
+    dets = faults.fault_p(tmp_path)
+    assert [d.check for d in dets] == ["spec half_select_flips", "spec half_select_margin"]
+    assert all(d.caught for d in dets), [d.evidence for d in dets]
+    df = results.read_all(tmp_path / "results")
+    assert df[df.figure == "half_select_flips"].value.max() >= 1

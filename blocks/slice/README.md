@@ -24,6 +24,14 @@ Files
 * `tb_write_sweep.spice` (`* dut: slice`, run by `make compare`) — write delay and energy per
   write of the whole slice with the drive set through the strobe (strobe at 3.0 V latches full,
   at 4.2 V half; then vcc ramps to the supply under test), 1.5 ns write cycle as tb_energy.
+* `tb_half_select.spice` (`* dut: slice`) — the write's half-selected column and the unwritten
+  bitline's sag, the design's 1.5 ns cycle as tb_energy, worst data; full drive at every supply,
+  half drive at 3.3 and 3.6 V (the drive fixed in the detector by its trim pins with vcon low:
+  code 63 full, code 0 half; checked on detout). Figures: `half_select_flips` (the half-selected
+  cell and the 127 unaccessed rows of both columns), `half_select_margin` (its trip less the peak
+  of its '0' node), `half_select_snm` (read SNM with blb at the sag), `hs_sag_v` (blb0's minimum
+  while the word line is up), `hs_sag_cycle_v`, `hs_t_flip`, `hs_disturb_v`, `hs_trip_v`,
+  `hs_droop_v`. Hand analysis: docs/hand-analysis.md section 10.
 * `layout_nodes.map` — the slice's flat extraction names cell nodes by layout instance
   (pair_on_0/row_on_0/bitcell_0.q); this table maps the benches' schematic names
   (xcol.xcell0.q, and the m=127 xcol.xrows0.q onto its 127 cells) so the same decks run on
