@@ -34,7 +34,7 @@ def test_benches_declare_their_figures():
     b = benches.get("half_select")
     figs, dut = runner.header(b.path)
     assert {"half_select_flips", "half_select_margin", "half_select_snm", "hs_sag_v"} <= set(figs)
-    assert dut == ["slice"] and not b.on_demand and b.sweep == "pvt"
+    assert dut == ["slice", "bitcell"] and not b.on_demand and b.sweep == "pvt"
     assert len(b.points()) == 45
     mc = benches.get("half_select_mc")
     figs, dut = runner.header(mc.path)
