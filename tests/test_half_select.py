@@ -34,7 +34,8 @@ def test_benches_declare_their_figures():
     b = benches.get("half_select")
     figs, dut = runner.header(b.path)
     assert {"half_select_flips", "half_select_margin", "half_select_snm", "hs_sag_v"} <= set(figs)
-    assert dut == ["slice", "bitcell"] and not b.on_demand and b.sweep == "pvt"
+    assert dut == ["slice"] and runner.aux_blocks(b.path) == ["bitcell"]
+    assert not b.on_demand and b.sweep == "pvt"
     assert len(b.points()) == 45
     mc = benches.get("half_select_mc")
     figs, dut = runner.header(mc.path)
@@ -77,3 +78,17 @@ def test_planted_weak_cell_is_caught(tmp_path):
     assert all(d.caught for d in dets), [d.evidence for d in dets]
     df = results.read_all(tmp_path / "results")
     assert df[df.figure == "half_select_flips"].value.max() >= 1
+
+
+def test_aux_block_included_only_where_no_dut_netlist_defines_it(tmp_path):
+    """'* aux: bitcell': the schematic slice carries the bitcell (no second definition: ngspice
+    fails on the slice's m= parameters after one), the flat extraction does not."""
+    deck = benches.get("half_select").path
+    sch = runner.include_paths("t", deck, ["slice"], "schematic")
+    assert sch == [runner.netlist_path("slice", "schematic")]
+    flat = tmp_path / "slice_flat.spice"
+    flat.write_text(".subckt slice a b\nC1 a b 1f\n.ends\n")
+    cell = tmp_path / "bitcell.spice"
+    cell.write_text(".subckt bitcell bl blb wl vcc vss\n.ends\n")
+    got = runner.include_paths("t", deck, ["slice"], "pex", {"slice": flat, "bitcell": cell})
+    assert got == [flat, cell]

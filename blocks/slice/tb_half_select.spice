@@ -1,6 +1,7 @@
 * tb_half_select: the half-selected column and the unwritten bitline's sag during a write (block slice)
 * figures: half_select_flips half_select_margin half_select_snm hs_sag_v hs_sag_drive hs_sag_cycle_v hs_t_flip hs_disturb_v hs_trip_v hs_droop_v
-* dut: slice bitcell
+* dut: slice
+* aux: bitcell
 * The design's write cycle (blocks/column/tb_energy.spice): precharged at 0.9 ns, pcb off at
 * 1 ns, wl/sel0/we high from t0 = 1.3 ns for tw = 1.5 ns, pcb back on 0.3 ns after, cycle end
 * 0.9 ns + tcyc.  Worst data (tb_write_time): column 0's cell holds q = 1, din = 0 writes q = 0,
@@ -39,9 +40,9 @@
 *                       measured (cell pair xsa/xsb; blb at the sag is the '1' side of the
 *                       written state, as the written cell sees it until the word line falls)
 * The trip and SNM instances (xt, xsa, xsb) are a bitcell subckt: in the schematic view the slice
-* netlist's own (it comes first; ngspice ignores the bitcell netlist's redefinition, so a cell
-* changed in a slice copy shows in both), in the pex view the extracted bitcell (the slice's
-* flat extraction has no bitcell subckt).
+* netlist's own (so a cell changed in a slice copy shows in both), in the pex view the extracted
+* bitcell ('* aux: bitcell': the slice's flat extraction has no bitcell subckt; ngspice does not
+* take a second definition of one gracefully, so it is included only where none is).
 .lib @LIB@ @CORNER@
 .temp @TEMP@
 @INCLUDES@

@@ -572,6 +572,17 @@ def half_select_section(df, dev=None):
           "towards 0) see only subthreshold leakage (hs_droop_v). The half-selected cell of column 1 "
           "is read with its bitlines floating: its '0' node peaks as in a read (section 9, "
           "read_disturb) and its bitline then discharges, which relieves it.", ""]
+    hs = df[(df.view == "schematic") & (df.figure == "half_select_snm")]
+    rd = df[(df.view == "schematic") & (df.figure == "read_snm")]
+    if len(hs) and len(rd):
+        j = hs.merge(rd, on=["corner", "temp", "vcc"], suffixes=("_hs", "_rd"))
+        if len(j):
+            d = j.value_hs - j.value_rd
+            k = j.loc[j.value_hs.idxmin()]
+            L += [f"Read SNM with blb at the sag against the read SNM with both bitlines at vcc "
+                  f"(tb_snm), {len(j)} points: difference {d.min()*1e3:+.1f} .. {d.max()*1e3:+.1f} mV; "
+                  f"at the lowest ({k.corner}/{k.temp:g} °C {k.vcc:g} V) {k.value_hs:.3f} V against "
+                  f"{k.value_rd:.3f} V.", ""]
     lim = half_select_limits()
     L += ["| row | hand-derived limit | spec limit | schematic worst | pex worst |",
           "|---|---|---|---|---|"]

@@ -4,6 +4,8 @@ A bench is an ngspice deck template (blocks/<block>/tb_*.spice) with a header
 
     * figures: trip_v idle_i        -- figure names the deck writes (spec ids where held)
     * dut: detector                 -- blocks whose netlists @INCLUDES@ pulls in
+    * aux: bitcell                  -- (optional) blocks the bench instantiates beside the DUT,
+                                       included only where no DUT netlist defines them
 
 and placeholders the runner fills per ngspice process:
 
@@ -120,6 +122,36 @@ def header(deck: Path):
         raise SimulationError(f"{deck}: no '* figures:' header line")
     dut = re.search(r"^\*\s*dut:\s*(.+)$", text, re.M)
     return figs.group(1).split(), (dut.group(1).split() if dut else [])
+
+
+def aux_blocks(deck: Path):
+    """Blocks from a '* aux: bitcell' header line: subckts the bench instantiates itself (a
+    trip or SNM cell beside the DUT), included only when no DUT netlist defines them already:
+    a schematic DUT netlist carries its sub-blocks (a second definition would be a
+    redefinition), a flat extraction does not."""
+    m = re.search(r"^\*\s*aux:\s*(.+)$", Path(deck).read_text(), re.M)
+    return m.group(1).split() if m else []
+
+
+def include_paths(bench, deck: Path, dut, view: str, netlists=None):
+    """The netlists @INCLUDES@ pulls in: each DUT block's (netlists overrides a block's path),
+    then each aux block's that no DUT netlist defines already."""
+    paths = []
+
+    def add(b):
+        p = Path((netlists or {}).get(b) or netlist_path(b, view))
+        if not p.is_file():
+            raise SimulationError(f"bench {bench}: netlist of '{b}' ({view}) missing: {p} "
+                                  f"(run 'make netlist' or 'make pex' first)")
+        paths.append(p)
+
+    for b in dut:
+        add(b)
+    for b in aux_blocks(deck):
+        if not any(re.search(rf"^\.subckt\s+{re.escape(b)}\b", q.read_text(), re.M | re.I)
+                   for q in paths):
+            add(b)
+    return paths
 
 
 def own_supplies(deck: Path) -> bool:
@@ -409,14 +441,8 @@ def _run_bench(bench, deck, points, view, mc_runs, mc_seed, quiet, name, folder,
                workdir, split_vcc, scheduler=None, reuse=False):
     deck = Path(deck)
     figures, dut = header(deck)
-    incs, inc_paths = [], []
-    for b in dut:
-        p = Path((netlists or {}).get(b) or netlist_path(b, view))
-        if not p.is_file():
-            raise SimulationError(f"bench {bench}: netlist of '{b}' ({view}) missing: {p} "
-                                  f"(run 'make netlist' or 'make pex' first)")
-        incs.append(f".include {p}")
-        inc_paths.append(p)
+    inc_paths = include_paths(bench, deck, dut, view, netlists)
+    incs = [f".include {p}" for p in inc_paths]
     includes = "\n".join(incs)
     try:
         inst_nodes = layout_nodes(deck, dut, view, netlists)
