@@ -1,9 +1,9 @@
 """Issue #12 item 5: the write's half-selected column and the unwritten bitline's sag.
 
-Cheap checks of the rows, benches and hand-derived limits, and one simulation: a cell with
-weak pull-downs planted in a scratch copy of the slice netlist must make tb_half_select count
-flips and lose its margin at one PVT point (fault p of nudrel/verify/faults.py).  The clean
-design's figures run in test_sim_short's short flow."""
+Cheap checks of the rows, benches and hand-derived limits, and one simulation: a cell with a
+weak '0'-side half (pull-down narrow, access device wide) planted in a scratch copy of the slice
+netlist must make tb_half_select count a flip and lose its margin at one PVT point (fault p of
+nudrel/verify/faults.py).  The clean design's figures run in test_sim_short's short flow."""
 import math
 import os
 import shutil
@@ -69,7 +69,8 @@ def test_hand_sag_pieces():
 
 
 def test_planted_weak_cell_is_caught(tmp_path):
-    """Fault p at one point: tb_half_select on a slice whose cells have 0.3 x pull-downs must
+    """Fault p at one point: tb_half_select on a slice whose cells have a weak '0'-side half
+    (MPD2 0.42 x W, MPG2 6 x W) must
     fail half_select_flips and half_select_margin (the measurement sees a flip)."""
     assert os.environ.get("PDK_ROOT") and shutil.which("ngspice"), "needs PDK_ROOT and ngspice"
     assert runner.netlist_path("slice", "schematic").is_file(), "run 'make netlist'"

@@ -50,6 +50,9 @@
 .param vcc=3.3 fl=1
 .param t0=1.3n tw=1.5n tr=100p tcyc=10n
 Vvcc vcc 0 {vcc}
+* the slice's own supply: zeroed for the DC sweeps of the trip and SNM cells, which then do not
+* solve a powered slice at every point (its flat extraction needed gmin stepping at each one)
+Vvccs vccs 0 {vcc}
 Vvss vss 0 0
 Vpcb pcb 0 pulse(0 {vcc} 1n {tr} {tr} {t0+tw+0.3n-1n} {tcyc})
 Vwl  wl  0 pulse(0 {vcc} {t0} {tr} {tr} {tw} {tcyc})
@@ -59,7 +62,7 @@ Vwe  we  0 pulse(0 {vcc} {t0} {tr} {tr} {tw} {tcyc})
 Vdin din 0 0
 Vcon vcon 0 0
 Vtc tc 0 {fl*vcc}
-xs vcc vss pcb wl sel0 sel1 din we vcon tc tc tc tc tc tc bl0 blb0 bl1 blb1 dl dlb detout slice
+xs vccs vss pcb wl sel0 sel1 din we vcon tc tc tc tc tc tc bl0 blb0 bl1 blb1 dl dlb detout slice
 Cl detout 0 5f
 .ic v(xs.xcol.xcell0.q)={vcc} v(xs.xcol.xcell0.qb)=0 v(xs.xcol.xcell1.q)={vcc}
 + v(xs.xcol.xcell1.qb)=0 v(xs.xcol.xrows0.q)=0 v(xs.xcol.xrows0.qb)={vcc}
@@ -82,7 +85,8 @@ foreach vcc @VCCS@
   alterparam vcc=$vcc
   reset
 * the trip (DC, no driver involved: one per supply)
-  dc Vtq 0 $vcc 0.005
+  alter Vvccs dc = 0
+  dc Vtq 0 $vcc 0.01
   let dd = v(xt.q) - v(xt.qb)
   meas dc trip find v(xt.qb) when dd=0 fall=1
   set tripv = "$&trip"
@@ -103,7 +107,7 @@ foreach vcc @VCCS@
   foreach fl $drives
     alterparam fl=$fl
     reset
-    tran 2p 11n
+    tran 2p 11n 0 20p
     let vh = $vcc/2
     let twl = 1.3n + 0.1n + 1.5n + 0.05n
     meas tran dv find v(detout) at=1.2n
@@ -146,6 +150,7 @@ foreach vcc @VCCS@
   end
 * read SNM of a cell with blb at the lowest sag of the drives (bl and wl at vcc)
   alter Vsag dc = $sagmin
+  alter Vvccs dc = 0
   let ulim = 0.75 * $vcc
   let ustep = $vcc / 400
   dc Vu -$&ulim $&ulim $&ustep

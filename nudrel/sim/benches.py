@@ -137,6 +137,11 @@ BENCHES = [
     # flat extraction with the bitline wire), full drive at every supply and half drive where
     # the detector may choose it; 45 PVT points
     Bench("half_select", "blocks/slice/tb_half_select.spice"),
+    # the same deck at 3.0 V, full drive (where the sag is deepest), every corner/temp: run by
+    # name, meant for the pex view (`nudrel sim --bench half_select_3v0 --view pex`), whose flat
+    # slice takes ~4 min per supply and drive against ~20 s for the schematic
+    Bench("half_select_3v0", "blocks/slice/tb_half_select.spice", on_demand=True,
+          fixed=[(c, t, 3.0) for c, t in CT15], short_points=[("ss", 70.0, 3.0)]),
     # the half-selected cell under mismatch at half_select_margin's worst point of the 45
     # (sf/70 C, 3.0 V: full drive): 10 columns per process, 20 processes = 200 samples
     Bench("half_select_mc", "blocks/column/tb_half_select_mc.spice", sweep="mc",

@@ -60,8 +60,8 @@ Faults (the PVT points are where each fault shows, to keep the run short):
   o_precharge_gate_vcc    MP1 (bl's precharge pfet) with its gate tied to vcc instead of pcb in
                           a copy of the precharge netlist: bl is restored only through the
                           equaliser from blb (t_restore_bl at ss/70 C 3.0 V and tt/27 C 3.3 V).
-  p_half_select_flip      the bitcell's pull-downs (MPD1, MPD2) at 0.3 x W in a copy of the slice
-                          netlist: at tt/27 C 3.3 V the write's half-selected cell is overturned
+  p_half_select_flip      the bitcell's '0'-side half weakened (MPD2 at 0.42 x W, MPG2 at 6 x W)
+                          in a copy of the slice netlist: at tt/27 C 3.0 V the write's half-selected cell is overturned
                           by its read (half_select_flips > 0) and its margin is gone
                           (half_select_margin).  Both rows required.
 """
@@ -694,9 +694,14 @@ def _scale_w(f):
     return fn
 
 
-# the pull-downs (MPD1, MPD2) at 0.3 x W: beta ratio PD/PG 0.5, a cell a read overturns
-P_EDITS = [(r"^(XMPD[12]\s[^\n]*?\bW=)([0-9.]+)", _scale_w(0.3), 2)]
-P_POINTS = [("tt", 27.0, 3.3)]
+# the '0'-side half of the cell made weak: MPD2 at 0.42 x W (the kit's narrowest 5 V device),
+# MPG2 at 6 x W (beta ratio 0.12), the other half untouched.  The half-selected cell holds
+# qb = 0, so its read lifts qb past the unchanged trip of half 1 (both halves weakened would
+# lower the trip with the disturb: the cell then sits at zero SNM yet survives the pulse, its
+# floating bitline discharging under it)
+P_EDITS = [(r"^(XMPD2\s[^\n]*?\bW=)([0-9.]+)", _scale_w(0.42), 1),
+           (r"^(XMPG2\s[^\n]*?\bW=)([0-9.]+)", _scale_w(6.0), 1)]
+P_POINTS = [("tt", 27.0, 3.0)]   # one supply, full drive only: the short test
 
 
 def fault_p(d: Path, points=P_POINTS):
@@ -734,7 +739,7 @@ FAULTS = [
     Fault("m_layout_no_rebuild", "layout script edited, GDS not rebuilt", fault_m, fast=True),
     Fault("n_bitcell_access_3x", "bitcell access devices 3x wider", fault_n),
     Fault("o_precharge_gate_vcc", "precharge pfet of bl with its gate tied to vcc", fault_o),
-    Fault("p_half_select_flip", "bitcell pull-downs at 0.3 x W: the half-selected cell flips",
+    Fault("p_half_select_flip", "bitcell MPD2 0.42 x W, MPG2 6 x W: the half-selected cell flips",
           fault_p),
 ]
 
