@@ -36,12 +36,14 @@ def test_benches_declare_their_figures():
     assert {"half_select_flips", "half_select_margin", "half_select_snm", "hs_sag_v"} <= set(figs)
     assert dut == ["slice"] and runner.aux_blocks(b.path) == ["bitcell"]
     assert not b.on_demand and b.sweep == "pvt"
-    assert len(b.points()) == 45
+    assert len(b.points()) == 45 and b.points(short=True) == [("ss", 70.0, 3.0)]
     mc = benches.get("half_select_mc")
     figs, dut = runner.header(mc.path)
     assert {"hs_mc_flips", "hs_mc_margin"} <= set(figs) and dut == ["column"]
     assert mc.sweep == "mc" and mc.mc_runs * runner.instances(mc.path) == 200
-    assert mc.runs(short=True) == 1 and "@SEED@" in mc.path.read_text()
+    # the short form keeps the 20 samples half_select_margin_mc needs (derived.half_select_mc)
+    assert mc.runs(short=True) * runner.instances(mc.path) == 20
+    assert "@SEED@" in mc.path.read_text()
 
 
 def test_mc_reduction_counts_flips_and_takes_mean_less_six_sigma():

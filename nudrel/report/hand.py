@@ -543,9 +543,13 @@ def half_select_section(df, dev=None):
           f"body law with 2 phi_F = {PHI2:g} V (assumed): V_clamp = {v_cl:.2f} V "
           f"(Vt {body_vt(vt0, vt1, v_cl):.2f} V at the clamp).",
           f"- Schematic: max(V_clamp, vcc - I_read t_flip / C_bl) = {hand_sch:.2f} V by hand; "
-          f"simulated {sim_sch:.3f} V ({100*(hand_sch/sim_sch-1):+.0f} %). The read discharge sets "
-          "it: the cell flips before blb0 reaches the clamp, and blb0 then floats at that level "
-          "(the flipped cell's access device sees Vgs = vcc - V_sag, below its body-biased Vt)."]
+          f"simulated {sim_sch:.3f} V ({100*(hand_sch/sim_sch-1):+.0f} %). "
+          + (f"The read discharge alone would take blb0 to {v - dv_rd:.2f} V: the mux catches it at "
+             "the clamp, so here the clamp sets the sag (the square-law I_read is high: the access "
+             "device leaves saturation as blb0 falls)." if v - dv_rd < v_cl else
+             "The read discharge sets it: the cell flips before blb0 reaches the clamp, and blb0 "
+             "then floats at that level (the flipped cell's access device sees Vgs = vcc - V_sag, "
+             "below its body-biased Vt).")]
     pex_path = BUILD / "pex" / "slice_pex.spice"
     pex = at("hs_sag_v", "pex")
     if pex_path.is_file() and len(pex):
@@ -566,10 +570,10 @@ def half_select_section(df, dev=None):
     L += ["", "**What the sag does to the cells.** The only cell with its word line up on blb0 is "
           "the written one: after its flip its '1' node (qb) faces blb0 at the sag through an "
           "access device whose gate is at vcc, so with blb0 at or above V_clamp that device is at "
-          "most at its (body-biased) threshold and cannot pull qb down: half_select_snm (read SNM "
-          "with blb at the sag) stays at the read SNM. The 127 unaccessed rows have their word line "
+          "most near its (body-biased) threshold and pulls qb down only a little: half_select_snm "
+          "(read SNM with blb at the sag) against the read SNM below. The 127 unaccessed rows have their word line "
           "at 0: their '1' nodes on blb0 (and on blb1, which the half-selected cell discharges "
-          "towards 0) see only subthreshold leakage (hs_droop_v). The half-selected cell of column 1 "
+          "towards 0) see only subthreshold leakage and, on the layout, their coupling to the bitline (hs_droop_v below). The half-selected cell of column 1 "
           "is read with its bitlines floating: its '0' node peaks as in a read (section 9, "
           "read_disturb) and its bitline then discharges, which relieves it.", ""]
     hs = df[(df.view == "schematic") & (df.figure == "half_select_snm")]
@@ -610,9 +614,12 @@ def half_select_section(df, dev=None):
             lo = g.loc[g.value.idxmin()]
             gc = df[(df.view == view) & (df.figure == "hs_sag_cycle_v")]
             L.append("")
+            dr = df[(df.view == view) & (df.figure == "hs_droop_v")]
             L.append(f"Sag ({view}, {len(g)} points): lowest {lo.value:.3f} V while the word line is "
                      f"up at {lo.corner}/{lo.temp:g} °C {lo.vcc:g} V; lowest over the cycle "
-                     f"{gc.value.min():.3f} V (the equaliser against bl0 after the word line fell).")
+                     f"{gc.value.min():.3f} V (the equaliser against bl0 after the word line fell)"
+                     + (f"; the unaccessed rows' '1' nodes dropped at most {dr.value.max()*1e3:.2g} mV"
+                        if len(dr) else "") + ".")
     mc = df[(df.view == "schematic") & (df.figure == "hs_mc_margin")]
     if len(mc):
         fl = df[(df.view == "schematic") & (df.figure == "hs_mc_flips")]

@@ -135,17 +135,21 @@ BENCHES = [
     # issue #12 item 5: the write's half-selected column (column 1's cell on the word line) and
     # the unwritten bitline's sag through the nfet mux, on the whole slice (its pex view is the
     # flat extraction with the bitline wire), full drive at every supply and half drive where
-    # the detector may choose it; 45 PVT points
-    Bench("half_select", "blocks/slice/tb_half_select.spice"),
+    # the detector may choose it; 45 PVT points.  Short form: ss/70 C 3.0 V alone (one write;
+    # the flat slice's pex view takes ~4 min per write on one core)
+    Bench("half_select", "blocks/slice/tb_half_select.spice",
+          fixed=[(c, t, v) for c in CORNERS for t in TEMPS for v in VCCS],
+          short_points=[("ss", 70.0, 3.0)]),
     # the same deck at 3.0 V, full drive (where the sag is deepest), every corner/temp: run by
     # name, meant for the pex view (`nudrel sim --bench half_select_3v0 --view pex`), whose flat
     # slice takes ~4 min per supply and drive against ~20 s for the schematic
     Bench("half_select_3v0", "blocks/slice/tb_half_select.spice", on_demand=True,
           fixed=[(c, t, 3.0) for c, t in CT15], short_points=[("ss", 70.0, 3.0)]),
     # the half-selected cell under mismatch at half_select_margin's worst point of the 45
-    # (sf/70 C, 3.0 V: full drive): 10 columns per process, 20 processes = 200 samples
+    # (sf/70 C, 3.0 V: full drive): 10 columns per process, 20 processes = 200 samples; short
+    # form 2 processes (20 samples: the fewest half_select_margin_mc takes a sigma from)
     Bench("half_select_mc", "blocks/column/tb_half_select_mc.spice", sweep="mc",
-          mc_points=[("sf", 70.0, 3.0)], mc_runs=20, mc_runs_short=1, mc_seed=9000),
+          mc_points=[("sf", 70.0, 3.0)], mc_runs=20, mc_runs_short=2, mc_seed=9000),
 ]
 
 
