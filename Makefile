@@ -18,7 +18,7 @@ export NUDREL_FORCE := 1
 endif
 
 .PHONY: help venv references schematics explore-detector explore-writepath explore-postlayout explore-rc explore-wl-strap netlist devices params model-doc hand-analysis sim sim-short check \
-        datasheet verilog test signoff clean pdk check-short bench gds drc lvs pex pex-rc png pitch rc-check \
+        datasheet verilog test signoff decks clean pdk check-short bench gds drc lvs pex pex-rc png pitch rc-check \
         sim-pex check-pex faults pattern waves compare params-pex conventional release not-yet-met \
         cace dask-timing tile input-driver
 
@@ -27,6 +27,7 @@ help:
 	@echo "make test       -- the test suite (what CI runs)"
 	@echo "make schematics -- every .sch/.sym and README sizes table from blocks/design.toml"
 	@echo "make netlist    -- xschem netlists of every block into build/netlist/"
+	@echo "make decks      -- every generated bench deck (Monte Carlo, wordline row) from nudrel/sim"
 	@echo "make -C blocks/<block> sim summary -- one block's benches and its results summary"
 	@echo "make devices    -- characterise the g5v0d10v5 devices at 15 corner/temp points"
 	@echo "make params     -- derive the behavioural model's parameters (build/model/params.json)"
@@ -96,6 +97,10 @@ devices: venv pdk
 # the model's parameters; runs the device and C_bl benches first on a clean clone
 params: venv netlist
 	$(NUDREL) params
+
+# the generated bench decks (nudrel/sim/mc_decks.py, wl_write_deck.py; tests hold them current)
+decks: venv pdk netlist
+	$(NUDREL) decks
 
 # conventional drivers of several sizes against the split driver (energy vs worst-case speed)
 conventional: venv netlist

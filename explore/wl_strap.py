@@ -8,14 +8,13 @@ blocks/wl_row/README.md (strap interval).
 
 Decks and runs under build/explore_wl_strap/ (the bench's own table is not touched).
 """
-import importlib.util
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from nudrel.core.tools import BUILD, REPO
 from nudrel.physical import wl_ladder
-from nudrel.sim import runner
+from nudrel.sim import runner, wl_write_deck
 
 OUT = BUILD / "explore_wl_strap"
 POINTS = [("tt", 27.0, 3.3), ("ss", 70.0, 3.0)]
@@ -23,23 +22,15 @@ CASES = [("4", 4, True), ("8 (design)", 8, True), ("16", 16, True), ("32 (ends o
          ("none", 8, False)]
 
 
-def _gen():
-    s = importlib.util.spec_from_file_location("gen_wl_write", REPO / "blocks/wl_row/gen_wl_write.py")
-    mod = importlib.util.module_from_spec(s)
-    s.loader.exec_module(mod)
-    return mod
-
-
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    gen = _gen()
     c_wire = wl_ladder.wire_c()
 
     def run(case):
         label, s, strap = case
         tag = f"s{s}" if strap else "none"
         deck = OUT / f"tb_wl_write_{tag}.spice"
-        deck.write_text(gen.deck(c_wire, strap_cells=s, strap=strap))
+        deck.write_text(wl_write_deck.deck(c_wire, strap_cells=s, strap=strap))
         return case, runner.run_bench("wl_write", deck, POINTS, name=tag, folder=OUT,
                                       workdir=OUT / tag, quiet=True)
 

@@ -99,6 +99,19 @@ def cmd_summary(a):
     return 0
 
 
+def cmd_decks(a):
+    """Every generated bench deck: the Monte Carlo decks, and the wordline row's deck from the
+    row's extraction (built first)."""
+    from .physical import layout
+    from .sim import mc_decks, wl_write_deck
+    for rel in mc_decks.write():
+        print(f"decks: wrote {rel}")
+    layout.gds("wl_row")
+    layout.pex("wl_row", "c")
+    print(f"decks: wrote {wl_write_deck.write()}")
+    return 0
+
+
 def cmd_schematics(a):
     """Every block's .sch/.sym and README sizes table, from blocks/design.toml."""
     from .netlist import schematics
@@ -465,6 +478,8 @@ def main(argv=None):
     cd = sub.add_parser("cace-datasheets", help="write cace/*.yaml from spec/spec.csv")
     cd.add_argument("args", nargs=argparse.REMAINDER)
     cd.set_defaults(fn=lambda a: _module_main("cace_datasheet", a.args))
+    sub.add_parser("decks", help="write every generated bench deck (Monte Carlo, wordline row)"
+                   ).set_defaults(fn=cmd_decks)
     sub.add_parser("schematics", help="write every .sch/.sym and README sizes table from "
                    "blocks/design.toml").set_defaults(fn=cmd_schematics)
     p = sub.add_parser("pex", help="extracted view of every bench DUT (laid-out blocks extracted)")

@@ -6,7 +6,6 @@
   `.option seed` repeats the whole set (same seed twice: identical; another seed: different).
 - yield_report: Clopper-Pearson and the zero-failure bound on hand-computable cases.
 """
-import importlib.util
 import math
 import os
 import shutil
@@ -14,6 +13,7 @@ import shutil
 import pytest
 
 from nudrel.sim import benches
+from nudrel.sim import mc_decks
 from nudrel.sim import runner
 from nudrel.report import mc_yield
 from nudrel.core.tools import BUILD, REPO
@@ -88,24 +88,11 @@ def test_zero_failures_bound_is_rule_of_three():
 
 
 # ------------------------------------------------------- the detector array bench, for real
-def _gen(path):
-    spec = importlib.util.spec_from_file_location(path.stem, path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
 def test_generated_mc_decks_are_current():
-    """The committed Monte Carlo decks are what their generators write (edit the generator)."""
-    for gen, deck in (("blocks/detector/gen_mc.py", "blocks/detector/tb_detector_mc_array.spice"),
-                      ("blocks/column/gen_speed_mc.py", "blocks/column/tb_speed_mc.spice"),
-                      ("blocks/column/gen_half_select_mc.py",
-                       "blocks/column/tb_half_select_mc.spice")):
-        mod = _gen(REPO / gen)
-        assert (REPO / deck).read_text() == mod.deck(), f"{deck} is stale: run python {gen}"
-    short = _gen(REPO / "blocks/detector/gen_mc.py")
-    assert (REPO / "blocks/detector/tb_detector_mc_short.spice").read_text() == \
-        short.deck(short.SHORT_N), "tb_detector_mc_short.spice is stale: run gen_mc.py"
+    """The committed Monte Carlo decks are what nudrel/sim/mc_decks.py writes (edit it, then
+    make decks)."""
+    for rel, fn in mc_decks.DECKS.items():
+        assert (REPO / rel).read_text() == fn(), f"{rel} is stale: run make decks"
 
 
 def test_detector_array_seed_repeats_and_instances_independent(tmp_path):
@@ -116,7 +103,7 @@ def test_detector_array_seed_repeats_and_instances_independent(tmp_path):
     assert runner.netlist_path("detector", "schematic").is_file(), "run 'make netlist'"
     n = 8
     deck = tmp_path / "tb_detector_mc_small.spice"
-    deck.write_text(_gen(REPO / "blocks/detector/gen_mc.py").deck(N=n))
+    deck.write_text(mc_decks.detector_mc(N=n))
     assert runner.instances(deck) == n
     assert runner.instances(benches.get("detector_mc").path) == 50
     pt = [("tt", 27.0, 3.0)]

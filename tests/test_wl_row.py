@@ -2,7 +2,6 @@
 extraction, its RC ladder holds against the row's R+C extraction, and the far cell's figures at
 one point (tt, 27 C, 3.3 V) meet their spec rows, while the same row without its strap fails
 wl_delay_far (the bench sees a missing strap).  About 1.5 minutes on two cores."""
-import importlib.util
 import math
 from concurrent.futures import ThreadPoolExecutor
 
@@ -11,17 +10,10 @@ import pytest
 from nudrel.core import design, spec
 from nudrel.core.tools import REPO
 from nudrel.physical import layout, wl_ladder
-from nudrel.sim import benches, runner
+from nudrel.sim import benches, runner, wl_write_deck
 from nudrel.verify import derived
 
 POINT = [("tt", 27.0, 3.3)]
-
-
-def _gen():
-    s = importlib.util.spec_from_file_location("gen_wl_write", REPO / "blocks/wl_row/gen_wl_write.py")
-    mod = importlib.util.module_from_spec(s)
-    s.loader.exec_module(mod)
-    return mod
 
 
 @pytest.fixture(scope="module")
@@ -34,9 +26,9 @@ def extracted(tmp_path_factory):
 
 
 def test_deck_is_the_generator_output(extracted):
-    want = _gen().deck(wl_ladder.wire_c(extracted))
+    want = wl_write_deck.deck(wl_ladder.wire_c(extracted))
     assert (REPO / "blocks/wl_row/tb_wl_write.spice").read_text() == want, \
-        "tb_wl_write.spice is stale: run .venv/bin/python blocks/wl_row/gen_wl_write.py"
+        "tb_wl_write.spice is stale: run make decks"
 
 
 def test_ladder_against_extraction(extracted):
@@ -81,4 +73,4 @@ def _bare_from_committed():
     text = (REPO / "blocks/wl_row/tb_wl_write.spice").read_text()
     c_cell = float(re.search(r"^Cw0 c0 0 (\S+)$", text, re.M).group(1))
     n = design.wordline()["row_cells"]
-    return _gen().deck(c_cell * n, strap=False)
+    return wl_write_deck.deck(c_cell * n, strap=False)

@@ -408,7 +408,7 @@ def sense_and_array8(root=None):
 def wordline(root=None):
     """The wordline driver (decoded row select -> two inverters -> wl) and one row of bitcells
     on a wordline (the row's met5 strap and poly are one net here: their R is the bench's
-    ladder, blocks/wl_row/gen_wl_write.py)."""
+    ladder, nudrel/sim/wl_write_deck.py)."""
     w = design.wordline()
     SYMS["bitcell"] = sym_ports("bitcell", root)
     s = Sch("wl_driver", [("vcc", "inout"), ("vss", "inout"), ("sel", "in"), ("wl", "out")],

@@ -4,7 +4,7 @@ The row (blocks/wl_row/layout.tcl): row_cells bitcells 2.11 um wide on a poly wo
 wide (blocks/bitcell/layout.tcl), a met5 strap (1.6 um) over it, landings on the cell seams every
 strap_cells cells, both ends included (blocks/design.toml [wordline]).
 
-Ladder (what blocks/wl_row/gen_wl_write.py writes into the bench):
+Ladder (what nudrel/sim/wl_write_deck.py writes into the bench):
   * R from the layout geometry and the kit's sheet and contact values (its SPICE parameter file
     parameters_res_nom.spice, read at run time, as rc_check does for metal 2):
       poly      rp1 x squares of the 0.15 um band, cell centre to cell centre (2.11 / 0.15) and

@@ -109,7 +109,7 @@ BENCHES = [
     Bench("detector_current", "blocks/detector/tb_detector_current.spice"),
     # power-up before any strobe: vcc ramps (1 us, 100 us) with vcon high
     Bench("powerup", "blocks/detector/tb_powerup.spice"),
-    # detection under mismatch, every die trimmed as the tester trims it (gen_mc.py): 50
+    # detection under mismatch, every die trimmed as the tester trims it (mc_decks.py): 50
     # detectors per process.  Every corner/temp once (the trip's spread for speed_rule_range
     # and saving_delivered); 4 processes = 200 samples at the extreme points of the brief's
     # row mc_half_at_3v0 (tt 27 C and every corner at 70 C); tt/70 C keeps its 50.  The
@@ -121,7 +121,7 @@ BENCHES = [
           + [(c, t, 3.0, 4 if (t == 70.0 and c != "tt") or (c, t) == ("tt", 27.0) else 1)
              for c, t in CT15 if (c, t) != ("ss", 70.0)],
           mc_runs=1, mc_runs_short=1, mc_seed=1000),
-    # the speed rule under mismatch of driver, mux and cell (gen_speed_mc.py): 10 columns per
+    # the speed rule under mismatch of driver, mux and cell (mc_decks.py): 10 columns per
     # process, 20 processes = 200 samples at ss_mm 70 C, full drive at 3.0 V and half drive
     # at 3.25-3.50 V (the lowest supply the detector can halve at lies there)
     Bench("speed_mc", "blocks/column/tb_speed_mc.spice", sweep="mc",
@@ -143,7 +143,7 @@ BENCHES = [
     # issue #11 item 5: precharge restore per bitline (equaliser idle) and equalisation
     Bench("precharge", "blocks/precharge/tb_precharge.spice"),
     # issue 12 item 2: one 32-cell row's wordline driven by wl_driver through the strapped
-    # row's RC ladder (blocks/wl_row/gen_wl_write.py); the far cell written, full and half drive,
+    # row's RC ladder (nudrel/sim/wl_write_deck.py); the far cell written, full and half drive,
     # held and with the design's 1.5 ns pulse; 45 PVT points
     Bench("wl_write", "blocks/wl_row/tb_wl_write.spice"),
     # issue #12 item 5: the write's half-selected column (column 1's cell on the word line) and

@@ -76,6 +76,7 @@ Both build what they need (the Python environment from `requirements.txt`, netli
 | command | what it does |
 |---|---|
 | `make schematics` | every `.sch`/`.sym` and each block README's sizes table, from `blocks/design.toml` |
+| `make decks` | every generated bench deck (the Monte Carlo decks, the wordline row's deck from its extraction), from `nudrel/sim/mc_decks.py` and `wl_write_deck.py` |
 | `make netlist` | xschem netlists of every block (simulation and LVS views) into `build/` |
 | `make devices` | characterises both g5v0d10v5 devices at 15 corner/temperature points |
 | `make sim` / `make sim-short` | every bench over 45 PVT points + Monte Carlo / the short form (`build/results_short/`); a bench whose table's record already matches every input (deck, netlists, model sections, trim codes, points, seeds) is reported up to date and not re-run, as make treats a file newer than its inputs; `FORCE=1` reruns everything |

@@ -69,7 +69,7 @@ only the bare poly line (627 ps to the far cell) makes it slower, 1.26 ns at ss 
 
 ## The bench (`tb_wl_write.spice`, bench `wl_write`, 45 PVT points)
 
-Written by `gen_wl_write.py` (tests/test_wl_row.py checks it is current).  The row is an **RC
+Written by `nudrel/sim/wl_write_deck.py` (`make decks`; tests/test_wl_row.py checks it is current).  The row is an **RC
 ladder, not the extraction**: R from the layout geometry and the kit's sheet and contact values
 (the 0.15 µm band only, cell centre to cell centre, so conservative where the access gates'
 stubs widen the poly), the wire C from the row's C-only extraction (29.1 fF on net wl, spread
