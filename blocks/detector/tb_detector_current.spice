@@ -19,7 +19,7 @@ Xdut vcc vss vcon trim0 trim1 trim2 trim3 trim4 trim5 detout detector
 foreach vcc @VCCS@
   alter Vcc dc = $vcc
   alter @Vcon[pulse] = [ $vcc 0 10n 1n 1n 20n 1 ]
-  tran 0.1n 2u
+  tran 1n 2u
   meas tran iidle avg i(Vcc) from=1.5u to=2u
   let ii = -iidle
   echo "det_idle_i $vcc $&ii" >> @OUT@

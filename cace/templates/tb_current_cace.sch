@@ -64,7 +64,7 @@ C {devices/code_shown.sym} -560 140 0 0 {name=TB only_toplevel=false value="
 .include CACE\{DUT_path\}
 .include CACE\{root\}/build/cace/trim/CACE\{corner\}.spice
 .control
-tran 0.1n 2u
+tran 1n 2u
 meas tran iidle avg i(Vcc) from=1.5u to=2u
 let ii = -iidle
 alter Vcon dc = 0
