@@ -69,7 +69,10 @@ and the SKY130 process kit: `PDK_ROOT` must point at the folder that holds `sky1
     make test        # the test suite (what continuous integration runs)
 
 Both build what they need (the Python environment from `requirements.txt`, netlists, GDS).
-`make signoff` takes about an hour on 8 cores; `make test` runs the short forms.
+`make signoff` is long: its schematic half alone (every bench over 45 PVT points, the 195-point
+supply sweep of the whole slice, the Monte Carlo runs) took 2 h 8 min on 6 shared cores here,
+and the extracted half takes longer again.  A stopped run resumes: a bench whose table is up to
+date with every input is not run again (`FORCE=1` reruns).  `make test` runs the short forms.
 
 ## Other steps
 
