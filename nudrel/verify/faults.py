@@ -42,9 +42,9 @@ Faults (the PVT points are where each fault shows, to keep the run short):
                           table (refused: edited), the same with its record forged to match
                           (refused: points missing), and the clean table against the bench's
                           point list in benches.py (refused: fewer points than listed).
-  j_spec_edited           scratch spec: energy_saving 15 -> 5 'relaxed'; trip_v 3.80 -> 4.20 with
-                          the old reason, and the same with the record raised as well (the
-                          reason still states 3.80): spec.verify_record names each row.
+  j_spec_edited           scratch spec: energy_saving 15 -> 5 'relaxed'; trip_v 3.50 -> 4.20 with
+                          the old reason; t_eq 3.9 -> 4.20 with the record raised as well (the
+                          reason still states 7.8 / 2): spec.verify_record names each row.
   j_spec_removed          scratch spec without det_idle_i, and without write_margin_mc.
   k_mc_no_mismatch        tb_detector_mc_array run by a runner that uses tt, not tt_mm (one
                           process, 50 instances at tt/27 C 3.0 V): row mc_half_at_3v0 fails
@@ -415,8 +415,8 @@ def fault_e(d: Path):
 
 def fault_f(d: Path):
     # IN1 drawn at 0.9 x its W (0.45 instead of 0.5 at the sizes of 2026-12)
-    layout_fault("detector", d, [("set in1 [hisl n 0.4 $n5 $det_in1_w [list",
-                                  "set in1 [hisl n 0.4 $n5 [expr {0.9 * $det_in1_w}] [list")])
+    layout_fault("detector", d, [("set in1 [island n 0.4 $n5 $det_in1_w [list",
+                                  "set in1 [island n 0.4 $n5 [expr {0.9 * $det_in1_w}] [list")])
     return [lvs_check("detector", d)]
 
 
@@ -552,9 +552,9 @@ def fault_j_edited(d: Path):
                                                           reason="relaxed"))),
         _spec_detection("spec record (trip_v max raised)", "trip_v",
                         _spec_problems(d, "raised", _set("trip_v", limit_max="4.20"))),
-        _spec_detection("spec record (trip_v raised in the record too: its reason)", "trip_v",
-                        _spec_problems(d, "raised_both", _set("trip_v", limit_max="4.20"),
-                                       _set("trip_v", limit_max="4.20"))),
+        _spec_detection("spec record (t_eq raised in the record too: its reason)", "t_eq",
+                        _spec_problems(d, "raised_both", _set("t_eq", limit_max="4.20"),
+                                       _set("t_eq", limit_max="4.20"))),
     ]
 
 
