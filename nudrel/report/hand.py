@@ -185,7 +185,7 @@ def markdown(bitcell_width_um=None):
 # ---------------------------------------------------------------- 9: bitcell stability, precharge
 # (issue #11 items 4 and 5).  Reads its sources when present and says so when not, so the
 # section can be generated before a full sim run: the PDK's mismatch coefficients, the sizes
-# in blocks/slice/gen_sch.py (SIZES), the design's cycle in blocks/column/tb_energy.spice,
+# in blocks/design.toml, the design's cycle in blocks/column/tb_energy.spice,
 # and the results of tb_snm, tb_read_snm_mc, tb_read_disturb, tb_precharge (both views).
 STAB_ROWS = ("read_snm", "hold_snm", "read_snm_mc", "read_snm_mc_6s", "read_disturb_margin",
              "t_restore_bl", "t_restore_blb", "t_eq")
@@ -258,7 +258,7 @@ def stability_section(df, dev=None):
          "`blocks/column/tb_read_disturb.spice` (the accessed cells on the 128-row bitline through "
          "the design's word-line pulse), `blocks/precharge/tb_precharge.spice` (restore and "
          "equalisation). This section is generated from the kit's mismatch coefficients, "
-         "`blocks/slice/gen_sch.py` and `blocks/column/tb_energy.spice`, and reads the benches' "
+         "`blocks/design.toml` and `blocks/column/tb_energy.spice`, and reads the benches' "
          "results when they have been run.", "",
          "**SNM method.** Rotated axes (Seevinck, List and Lohstroh 1987): each half-cell curve is "
          "traced by a DC sweep along the butterfly's lobe axis u = (q - qb)/sqrt2 with its input "
@@ -370,7 +370,7 @@ def detector_section(df):
          "(tc1 about -2.5e-3/K in the kit's model), so at a fixed N2 the chain current rises with "
          "temperature and D1's drop at that current rises with it, against the falling "
          "thresholds; with D1 1/4, IP1 0.5/4, IN1 0.5/1 and the resistor near 25 um the two "
-         "cancel to a few mV/10 K at every corner (blocks/slice/gen_sch.py SIZES).  What the "
+         "cancel to a few mV/10 K at every corner (blocks/design.toml).  What the "
          "resistor brings is its own corner, a die-level +-15 % that is independent of the FET "
          "corner, and the FET corner itself is no longer cancelled (D1 and INV1 add Vtp and "
          "Vtn): both are absorbed per die by a 6-bit trim of the pull-down, picked at test "

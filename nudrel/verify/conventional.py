@@ -3,7 +3,7 @@
 A conventional write driver is one clocked inverter per data line, always fully enabled.  The
 column with the split driver held in full drive (full = vcc) is exactly a conventional driver
 of the split driver's total width (two equal halves in parallel), so each conventional size
-here is a column netlist written by blocks/slice/gen_sch.py with the half-driver width
+here is a column netlist written by nudrel/netlist/schematics.py with the half-driver width
 drv_wn = W/2 (pfet and predriver scaled as in the design: drv_wp = drv_wn/2, pre_wn =
 0.375 drv_wn) and simulated in full drive.  For every size:
 

@@ -3,7 +3,7 @@
 ## Applied (2026-12-16): X_d8_p3 with the laid-out driver
 
 The recommendation below is now the design: half-driver nfet 8 um / pfet 4 um, predriver nfet
-3 um (blocks/slice/gen_sch.py SIZES; driver layout 4.22 x 58.99 um, with an added p-tap strip
+3 um (blocks/design.toml; driver layout 4.22 x 58.99 um, with an added p-tap strip
 between the two output nfet rows for latch-up rule LU.2), write pulse 1.5 ns
 (blocks/column/tb_energy.spice, blocks/slice/tb_write_sweep.spice). `make signoff` on the
 extracted view (C-only; the slice's own flat extraction for tb_write_decided) holds every row:

@@ -1,7 +1,7 @@
 # Write path: bitcell, precharge, column mux, split write driver, slice
 
 Blocks: `blocks/bitcell`, `blocks/precharge`, `blocks/colmux`, `blocks/write_driver`,
-`blocks/slice` (schematics written by `blocks/slice/gen_sch.py` from one SIZES table).
+`blocks/slice` (schematics written by `make schematics`, nudrel/netlist/schematics.py, from blocks/design.toml).
 Benches: `blocks/slice/tb_write_time.spice`, `tb_energy.spice`, `tb_cbl.spice`.
 Exploration: `blocks/slice/explore.py` (drives `nudrel.sim.runner.run_bench`; the tables
 below between the markers are rewritten by it). All devices sky130 g5v0d10v5, L = 0.5.
