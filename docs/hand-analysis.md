@@ -17,7 +17,7 @@ Vt falls with temperature: -1.42 mV/K (n), -1.81 mV/K (|p|) at tt; mobility fall
 ## 2. Bitline capacitance of 128 rows
 
 By hand: 128 access-device drains x W = 0.6 um x Cdrain 0.576 fF/um = 44.2 fF; with the precharge/EQ and column-mux junctions on the same net the netlist sum is C_bl = 48.1 fF. Simulated (tb_cbl, charge to swing the line, tt 3.3 V): 53.9 fF. The hand sum is -11 % off: Cdrain was measured at a W=10 device whose perimeter share differs from the 0.6 um access device. The schematic has no wire: the metal bitline over 128 cell heights comes with extraction.
-The data line adds C_dl = 19.9 fF (driver and mux drains, data-line precharge), so the driver swings C_D = 73.8 fF.
+The data line adds C_dl = 33.5 fF (driver and mux drains, data-line precharge), so the driver swings C_D = 87.4 fF.
 
 ## 3. Driver size for the write time
 
@@ -25,58 +25,133 @@ Write time = enable predriver (two RC stages, R_eq = 0.75 Vcc / Idsat, with inpu
 
 | half-driver nfet W (um, effective) | full 3.0 V ss/70 (ns) | half 3.6 V ss/70 (ns) | ratio half(3.6)/full(3.0) | saving at 3.6 V tt (%) |
 |---|---|---|---|---|
-| 1.00 | 0.627 | 0.669 | 1.068 | 8.9 |
-| 2.00 | 0.552 | 0.527 | 0.956 | 16.4 |
-| 4.00 | 0.516 | 0.472 | 0.914 | 24.3 |
-| 6.00 | 0.505 | 0.454 | 0.900 | 29.3 |
-| 8.00 | 0.499 | 0.445 | 0.892 | 32.7 |
-| 12.00 | 0.493 | 0.436 | 0.885 | 37.2 |
+| 2.00 | 0.564 | 0.551 | 0.978 | 17.4 |
+| 4.00 | 0.522 | 0.481 | 0.923 | 24.5 |
+| 8.00 | 0.501 | 0.449 | 0.897 | 32.3 |
+| 12.00 | 0.495 | 0.439 | 0.888 | 36.6 |
+| 16.00 | 0.492 | 0.434 | 0.884 | 39.4 |
+| 24.00 | 0.488 | 0.429 | 0.880 | 42.7 |
 
-Even a quarter of the chosen driver writes in 0.63 ns at ss/70 °C/3.0 V: the 3 ns limit does not size the driver. What sizes it are the two rules below.
+Even a quarter of the chosen driver writes in 0.56 ns at ss/70 °C/3.0 V: the 3 ns limit does not size the driver. What sizes it are the two rules below.
 
 ## 4. The half-versus-full rule
 
 At ss/70 °C one half at 3.6 V has 0.68 of the current of both halves at 3.0 V (Idsat 341 vs 251 uA/um), yet the swing is 3.6/3.0 = 1.2 times larger. If the write were only the driver discharging C_D the half write would be 1.76 times slower and the rule could never hold. It holds only when the driver-dependent part of the write is a small share of the whole, so that the stages that speed up with Vcc (predriver, column mux in series, the cell's own flip) pay for it. Definition kept fixed (a designer's): from the write-enable 50 % edge at the driver input to the crossing of the accessed cell's nodes q = qb.
 
-The model sweep above shows the ratio falling as the driver grows; in simulation (ha_writepath.md, 32 variants) the chosen point gives half(3.6) = 0.528 ns against full(3.0) = 0.554 ns at ss/70 °C, ratio 0.953; the model gives 0.914 at the chosen size. The rule's margin is a few percent, smaller than the model's error, so the simulated boundary governs. In the schematic, half-driver nfet 6 um with a 2 um enable predriver was the smallest driver where both rules hold. After layout the bitline carries about 3x the schematic's C (wire) and that size failed both the energy row (~12 %) and this rule (1.001, column view); the driver is now 8 um (pfet 4 um) with a 3 um predriver and the write pulse 1.5 ns (ha_postlayout.md, option X_d8_p3), chosen on the extracted view, where both rules hold with margin.
+The model sweep above shows the ratio falling as the driver grows; in simulation (ha_writepath.md, 32 variants) the chosen point gives half(3.6) = 0.474 ns against full(3.0) = 0.518 ns at ss/70 °C, ratio 0.916; the model gives 0.897 at the chosen size. The rule's margin is a few percent, smaller than the model's error, so the simulated boundary governs. In the schematic, half-driver nfet 6 um with a 2 um enable predriver was the smallest driver where both rules hold. After layout the bitline carries about 3x the schematic's C (wire) and that size failed both the energy row (~12 %) and this rule (1.001, column view); the driver is now 8 um (pfet 4 um) with a 3 um predriver and the write pulse 1.5 ns (ha_postlayout.md, option X_d8_p3), chosen on the extracted view, where both rules hold with margin.
 
 ## 5. Energy per write: what halving can and cannot remove
 
 | part (tt/27, 3.6 V, model) | full (pJ) | half (pJ) |
 |---|---|---|
-| C_D Vcc^2 (data line + bitline, no driver size removes it) | 0.96 | 0.96 |
-| driver enable nets (predriver outputs, output-stage enable gates) | 1.60 | 0.77 |
-| predriver short-circuit (Veendrick) | 0.215 | 0.108 |
-| total incl. half-selected column (model) | 3.80 | 2.88 |
-| total, simulated (tb_energy) | 3.87 | 2.99 |
+| C_D Vcc^2 (data line + bitline, no driver size removes it) | 1.13 | 1.13 |
+| driver enable nets (predriver outputs, output-stage enable gates) | 3.20 | 1.53 |
+| predriver short-circuit (Veendrick) | 0.431 | 0.215 |
+| total incl. half-selected column (model) | 5.78 | 3.91 |
+| total, simulated (tb_energy) | 5.85 | 4.05 |
 
-Physically available saving = (half B's enable nets + half the short-circuit) / total = 24.7 % (model); simulated 22.8 %. The drain junctions of the disabled half stay on the data line, so only its gate and short-circuit charge are saved. The saving exceeds 15 % only because the driver is large enough to be a third of the write energy; a small conventional driver (ha_writepath.md) writes with less energy than the split driver at half drive and still meets 3 ns: the split driver pays for its saving with its own size. Wire capacitance from layout adds to C_D and lowers the percentage (ha_writepath.md: a bitline twice as heavy brings it to about 13 %); the layout issue must re-check this row.
+Physically available saving = (half B's enable nets + half the short-circuit) / total = 32.5 % (model); simulated 30.8 %. The drain junctions of the disabled half stay on the data line, so only its gate and short-circuit charge are saved. The saving exceeds 15 % only because the driver is large enough to be a third of the write energy; a small conventional driver (ha_writepath.md) writes with less energy than the split driver at half drive and still meets 3 ns: the split driver pays for its saving with its own size. Wire capacitance from layout adds to C_D and lowers the percentage (ha_writepath.md: a bitline twice as heavy brings it to about 13 %); the layout issue must re-check this row.
 
 ## 6. Width of two thick-oxide bitcells
 
 Drawn bitcell (blocks/bitcell/layout.tcl, measured from the GDS): 2.11 um wide, so the column pitch of two bitcells is 4.22 um. The hand estimate in ha_writepath.md (one nfet strip of three contacts and two 0.5 um gates: about 1.8 um, plus 0.3 um diffusion spacing) gives the same floor. Detector and driver must each fit this width; they are folded vertically.
 
-## 7. Detector trip point and its spread
+## 7. Detector trip point: temperature, process, resistor corner, mismatch, trim
 
-Trip: Vcc_trip = V(series pfet) + Vsg(diode D1 at the chain current) + V(N2 at which the trip inverter sinks the mirrored current); derivation and the per-term operating points in [ha_detector.md](ha_detector.md).
+Trip: Vcc_trip = V(MP1) + Vsg(D1 at the chain current) + V(N2 at which INV1 flips), the chain current being V(N2)/R of the poly pull-down.  The MOS-only detector of the first release (pull-down = a long nfet with its gate at vcc) fell 8.6 mV/K: D1's Vsg at constant current falls 1.5-2 mV/K per threshold (below the zero-TC current density, about 1.8-1.9 V |Vgs| for this pfet), INV1's nfet works below its zero-TC point (about 1.3 V) so N2's threshold falls too, and a lower trip gives the nfet pull-down less gate drive, less current, a still lower Vsg: 0.6 V over 0-70 C against the brief's 0.35 V window ([ha_detector.md](ha_detector.md)).
 
-- 15 corner/temperature points: 3.113 .. 3.745 V (spread 0.632 V).
-- Temperature: -8.5 mV/K at tt (3.745 V at 0 C, 3.150 V at 70 C): over 0-70 C alone 0.59 V.
-- Process at a fixed temperature: at most 44 mV across the five corners (the trip inverter's pfet mirrors the diode, so |Vtp| cancels).
-- Mismatch: sigma 23-26 mV over the Monte Carlo sections; lowest run 3.049 V.
+The fix: a res_xhigh_po pull-down.  Its body's temperature coefficient is negative (tc1 about -2.5e-3/K in the kit's model), so at a fixed N2 the chain current rises with temperature and D1's drop at that current rises with it, against the falling thresholds; with D1 1/4, IP1 0.5/4, IN1 0.5/1 and the resistor near 25 um the two cancel to a few mV/10 K at every corner (blocks/slice/gen_sch.py SIZES).  What the resistor brings is its own corner, a die-level +-15 % that is independent of the FET corner, and the FET corner itself is no longer cancelled (D1 and INV1 add Vtp and Vtn): both are absorbed per die by a 6-bit trim of the pull-down, picked at test (blocks/detector/README.md).  Temperature cannot be trimmed, so it is flat by design.
 
-So what dominates is the temperature coefficient of the diode drop and of the inverter threshold, not the corners. The brief's 0.35 V window is narrower than the temperature spread alone; no MOS-only sizing explored (about 1,400 candidates) brought it inside, and the issue's device set excludes the resistor or bipolar that a compensated reference needs. The window is therefore re-placed on the safety side (3.0 V never halves the drive) and its width set by the physics: see section 8.
+| cause | spread (mV) |
+|---|---|
+| FET corner, untrimmed (code 32, 27 C, nominal R) | 400 |
+| resistor corner, untrimmed (low vs high R, worst FET corner) | 364 |
+| temperature 0-70 C after trim (worst corner) | 37 |
+| trim step (trip(code + 1) - trip(code), largest) | 62 |
+| mismatch after per-die trim (sigma, worst corner/temp) | 29 |
+| mismatch before trim (trim-code sigma x step, estimate) | 47 |
+
+- Trim codes given at test (27 C, vtest): 14 .. 47 of 0..63 over 15 FET x resistor corners.
+- Strobed trip after trim (what decides the drive), every FET x resistor corner x 0/27/70 C: 3.431 .. 3.482 V.
+- DC trip (vcon held low, spec row trip_v) after trim: 3.371 .. 3.417 V; the strobed trip sits above it because INV1's output has tstrobe to settle (the trim is done with the strobe, so it is calibrated in).
+- Monte Carlo of trimmed dies: 1500 samples, strobed trip 3.379 .. 3.489 V.
 
 ## 8. Specification limits: what changed and why
 
 | id | brief | limit | reason |
 |---|---|---|---|
-| trip_v | 3.15 .. 3.5 V | 3.1 .. 3.8 V | Revised once (hand-analysis 7): a MOS-only detector's trip falls 8.6 mV/K (diode Vsg -6.5, N2 trip -1.8, series pfet -0.3) so 0-70 C alone spreads it 0.60 V, wider than the 0.35 V window; min = 3.0 V + 4 sigma mismatch (24 mV) so 3.0 V never halves the drive; max = min + 0.60 V temperature + 0.04 V corners + 0.06 V mismatch allowance |
+| trip_v | 3.15 .. 3.5 V | 3.15 .. 3.5 V | The brief's window, held as stated since the detector's redesign (issue 10; hand-analysis 7): a res_xhigh_po pull-down on N2 flattens the trip's temperature coefficient and the per-die trim code (tb_trim, picked at 27 C) absorbs the FET and resistor corners; each corner's die is trimmed before the sweep |
 | det_sense_i |  ..  uA |  .. 50 uA | Added (no brief figure): bounds the strobe's energy; 50 uA x 1 us x 3.6 V = 0.18 nJ per strobe, amortised over the writes between strobes |
 | full_at_3v6 |  ..  count |  .. 0 count | Added (no brief figure): the revised trip window gives up the saving at 0 C only; at 27 and 70 C the write at Vmax must get half drive |
 | model_err_delay |  ..  % |  .. 20 % | Added (no brief figure): the model is first-order (R_eq = 0.75 Vcc/Idsat per stage); +-20 % is the known accuracy of that approximation, and a tighter bound would need fitting the model to what it is checked against |
 | model_err_energy |  ..  % |  .. 20 % | Added (no brief figure): equation (1-1) with netlist-summed capacitances and Veendrick short-circuit charge; +-20 % as for delay |
 | half_ratio |  ..  ratio | 1 .. 1 ratio | Added (no brief figure): the brief's two equal halves; the saving at Vmax and the half-versus-full rule rest on it, and the energy row alone does not see a half A sized to the full driver (make faults, fault c) |
 | write_margin_mc |  ..  V | 0.9 ..  V | Added (no brief figure): half drive must not cost write stability; 0.9 V = 25 % of vcc leaves room for extraction, bitline IR drop and a real rather than quasi-static wordline |
+| speed_rule_range |  ..  ratio |  .. 1 ratio | Added (issue 10): the brief's speed rule must hold at every supply where the detector can choose half drive, because Vmin sets the SRAM's worst delay |
+| saving_delivered |  ..  count |  .. 0 count | Added (issue 10): the energy saving is counted at 3.6 V at every corner/temp, so the detector must choose half drive there |
+| strobe_energy |  ..  % |  .. 10 % | Added (issue 10): one strobe per access; the saving must be net of what the detector costs |
+| powerup_drive |  ..  count |  .. 0 count | Added (issue 10): a half decision that outlives power-up or a supply drop gives a write 17-19 % slower at 3.0 V |
+| speed_rule_mc |  ..  ratio |  .. 1 ratio | Added (issue 10): the rule must hold on a real die, not only on the nominal device |
+| read_snm |  ..  V | 0.15 ..  V | Added (no brief figure; hand-analysis 9): 6 sigma of local mismatch by hand (Pelgrom with the kit's A_Vt 8.2 mV um for the nfet: the pull-down and the access device that set the read '0' node, sigma 0.019 V) + 0.036 V (1 % of 3.6 V) for rail bounce and word-line coupling during a read |
+| hold_snm |  ..  V | 0.21 ..  V | Added (no brief figure; hand-analysis 9): 6 sigma of local mismatch by hand (Pelgrom, A_Vt 8.2 mV um nfet and 12 mV um pfet: pull-down and pull-up of one inverter, sigma 0.029 V) + the 0.036 V rail-noise allowance of read_snm |
+| read_snm_mc |  ..  V | 0.036 ..  V | Added (no brief figure; hand-analysis 9): each sample carries its own mismatch, so it keeps only the 0.036 V (1 % of 3.6 V) rail-noise allowance of read_snm |
+| read_snm_mc_6s |  ..  V | 0.036 ..  V | Added (no brief figure; hand-analysis 9): 200 samples reach about 2.6 sigma, not the tail of an array; the mean less 6 measured sigma must still keep the 0.036 V rail-noise allowance of read_snm |
+| read_disturb_margin |  ..  V | 0.246 ..  V | Added (no brief figure; hand-analysis 9): 6 sigma of mismatch on the disturb voltage and on the trip together (pull-down and access device of the '0' side, pull-down and pull-up of the other inverter: sigma 0.035 V) + the 0.036 V rail-noise allowance of read_snm |
+| t_restore_bl |  ..  ns |  .. 3.9 ns | Added (no brief figure; hand-analysis 9): the design's cycle (blocks/column/tb_energy.spice: 10 ns, pcb back on 0.3 ns after the 1.5 ns write pulse, off again 1 ns into the next cycle) leaves pcb on for 7.8 ns; reaching 99 % (1 % left) in at most half of it leaves the second half to repeat that attenuation on the exponential tail (0.01 % left when the next cycle starts). The schematic has no wire C (54 fF against 159 fF on the extracted column, docs/ha_postlayout.md), so the extracted view is the binding one: 7.8 / 2 |
+| t_restore_blb |  ..  ns |  .. 3.9 ns | Added (no brief figure; hand-analysis 9): the design's cycle (blocks/column/tb_energy.spice: 10 ns, pcb back on 0.3 ns after the 1.5 ns write pulse, off again 1 ns into the next cycle) leaves pcb on for 7.8 ns; reaching 99 % (1 % left) in at most half of it leaves the second half to repeat that attenuation on the exponential tail (0.01 % left when the next cycle starts). The schematic has no wire C (54 fF against 159 fF on the extracted column, docs/ha_postlayout.md), so the extracted view is the binding one: 7.8 / 2 |
+| t_eq |  ..  ns |  .. 3.9 ns | Added (no brief figure; hand-analysis 9): the design's cycle (blocks/column/tb_energy.spice: 10 ns, pcb back on 0.3 ns after the 1.5 ns write pulse, off again 1 ns into the next cycle) leaves pcb on for 7.8 ns; reaching 99 % (1 % left) in at most half of it leaves the second half to repeat that attenuation on the exponential tail (0.01 % left when the next cycle starts). The schematic has no wire C (54 fF against 159 fF on the extracted column, docs/ha_postlayout.md), so the extracted view is the binding one: 7.8 / 2 |
+| supply_step_follow |  ..  count |  .. 0 count | Added (issue 10): a fresh decision at each access must follow the supply; a half decision that outlives a drop to 3.0 V gives a write 17-19 % slower |
+| wl_delay_far |  ..  ps |  .. 60 ps | Added (issue 12; hand analysis blocks/wl_row/README.md): the strap must hide the row's length from the far cell. Bare 0.15 um poly: 32 x 678 ohm = 21.7 kohm on 90 fF (64 access gates of 0.96 fF + 29 fF wire), 0.38 RC = 740 ps at the far end; strapped every 8 cells a segment fed at both ends lags by about N^2 R C / 8 = 15 ps at its middle. Limit: 10 % of the worst write time at the cell with an ideal wordline (write_time, 0.6 ns): 0.1 * 600 |
+| wl_delay_max |  ..  ps |  .. 60 ps | Added (issue 12): as wl_delay_far for the cell farthest from any strap landing (the middle of a segment between two landings), where the poly between landings shows: 10 % of the worst write time at the cell (0.6 ns): 0.1 * 600 |
+| write_time_far |  ..  ns |  .. 1.2 ns | Added (issue 12): the far cell must be written inside the design's 1.5 ns write pulse (blocks/column/tb_energy) with 0.3 ns left for the wordline's fall across the row and the cell's regeneration: 1.5 - 0.3. Hand: driver 0.2-0.3 ns to the near cell plus the column's write (0.6 ns worst at the cell, write_time), overlapping |
+| far_unwritten |  ..  count |  .. 0 count | Added (issue 12): the design's write pulse must write the far cell of the row at every point, with either drive |
+| write_time_clk |  ..  ns |  .. 3.7 ns | Added (issue 12; no brief figure): write_time's limit of 3 ns plus the chain that carries the clock to we (blocks/input_driver, 4 stages): its hand delay (R_eq C per stage) at ss/70 C/3.0 V is 0.47 ns; x 1.5 because the hand rule reads 1.23 x low against a simulated FO4 inverter (it ignores the input slope) and the chain's edge on we is slower than the ideal 100 ps edge write_time is measured with, which the driver's predriver passes on: 0.47 x 1.5 = 0.7 ns; 3 + 0.7 |
+| half_select_flips |  ..  count |  .. 0 count | Added (no brief figure; hand-analysis 10): a write may change only the cell it writes |
+| half_select_margin |  ..  V | 0.246 ..  V | Added (no brief figure; hand-analysis 10): the half-selected cell is read with floating bitlines while the column beside it is written, so it keeps read_disturb_margin's limit: 6 sigma of mismatch on the disturb voltage and on the trip together (sigma 0.035 V) + the 0.036 V rail-noise allowance of read_snm |
+| half_select_snm |  ..  V | 0.15 ..  V | Added (no brief figure; hand-analysis 10): the written cell holds its new state against a bitline at the sag until the word line falls; it keeps read_snm's limit: 6 sigma of local mismatch (sigma 0.019 V) + the 0.036 V rail-noise allowance |
+| half_select_flips_mc |  ..  count |  .. 0 count | Added (no brief figure; hand-analysis 10): a write may change only the cell it writes, on a die with mismatch too |
+| half_select_margin_mc |  ..  V | 0.036 ..  V | Added (no brief figure; hand-analysis 10): each sample carries its own mismatch, so the mean less 6 measured sigma keeps only the 0.036 V rail-noise allowance, as read_snm_mc_6s |
 
 Every other row keeps the brief's figure as its limit.
+
+## 9. Bitcell read/hold stability and the precharge on its own
+
+Benches: `blocks/bitcell/tb_snm.spice` (read and hold SNM, 45 PVT points), `blocks/bitcell/tb_read_snm_mc.spice` (200-run Monte Carlo at read SNM's worst point), `blocks/column/tb_read_disturb.spice` (the accessed cells on the 128-row bitline through the design's word-line pulse), `blocks/precharge/tb_precharge.spice` (restore and equalisation). This section is generated from the kit's mismatch coefficients, `blocks/slice/gen_sch.py` and `blocks/column/tb_energy.spice`, and reads the benches' results when they have been run.
+
+**SNM method.** Rotated axes (Seevinck, List and Lohstroh 1987): each half-cell curve is traced by a DC sweep along the butterfly's lobe axis u = (q - qb)/sqrt2 with its input node forced, so each curve is single-valued; the largest square in a lobe has its diagonal across the lobe, side = max(w_A - w_B)/sqrt2; the SNM is the smaller lobe's. A cell with one stable state under read has no lobe and reads 0.
+
+**Mismatch (Pelgrom).** The kit gives A_Vt = 8.2 mV um (nfet) and 12.0 mV um (pfet) for the g5v0d10v5 devices (sw_mm_vth0 in models_global.spice). With L = 0.5 um: sigma_Vt PD (W 1) 11.6 mV, PG (W 0.6) 15.0 mV, PU (W 0.42) 26.2 mV.
+
+- Read SNM: the '0' node of the limiting lobe sits on the divider of the access device (from the precharged bitline) against the pull-down, and the SNM follows the Vt of both about one for one: sigma = sqrt(PD^2 + PG^2), rounded up, 19 mV.
+- Hold SNM: one inverter's threshold, pull-down against pull-up: sigma = sqrt(PD^2 + PU^2) = 29 mV.
+- Read disturb: the disturb voltage (PD and PG of the '0' side) and the trip of the other inverter (its PD and PU) move independently: sigma = 35 mV.
+- Rail bounce and word-line coupling during an access: 1 % of 3.6 V = 36 mV.
+
+Limits: 6 sigma + the allowance for the PVT rows (no mismatch in them); the Monte Carlo rows carry their mismatch in the samples and keep only the allowance (every sample, and the mean less 6 measured sigma). The hand sigma is pessimistic (it takes the sensitivity as one and ignores that the SNM is the smaller of two lobes); the Monte Carlo sigma below measures it.
+
+**Precharge window.** tb_energy's cycle: tcyc 10 ns, write pulse 1.5 ns from 1.3 ns, pcb back on 0.3 ns after it and off again 1 ns into the next cycle, edges 100 ps: pcb is on for 7.80 ns. A restore to 99 % within half of that leaves the second half to repeat the attenuation on the exponential tail (0.01 % left at the next access). The precharge block has a single gate (pcb) for MP1, MP2 and MEQ, so no bench can switch one of them alone; the restore bench starts both bitlines at 0 V, where the equaliser sees no voltage (symmetry) and each pfet restores its own line, and the equalisation bench starts from the state a write leaves (bl 0, blb vcc) with all three on. The schematic bitline has no wire, so the extracted view is the binding one.
+
+| row | hand-derived limit | spec limit | schematic worst | pex worst |
+|---|---|---|---|---|
+| read_snm | >= 0.15 V | >= 0.15 V | 0.2754 V at sf 70C 3.6V (PASS) | not run |
+| hold_snm | >= 0.21 V | >= 0.21 V | 0.8434 V at sf 70C 3V (PASS) | not run |
+| read_snm_mc | >= 0.036 V | >= 0.036 V | 0.2456 V at sf_mm 70C 3.6V run132 (PASS) | not run |
+| read_snm_mc_6s | >= 0.036 V | >= 0.036 V | 0.2233 V at sf_mm 70C 3.6V (PASS) | not run |
+| read_disturb_margin | >= 0.246 V | >= 0.246 V | 0.9083 V at sf 70C 3V (PASS) | not run |
+| t_restore_bl | <= 3.9 ns | <= 3.9 ns | 1.603 ns at ss 70C 3V (PASS) | not run |
+| t_restore_blb | <= 3.9 ns | <= 3.9 ns | 1.603 ns at ss 70C 3V (PASS) | not run |
+| t_eq | <= 3.9 ns | <= 3.9 ns | 0.9403 ns at ss 70C 3V (PASS) | not run |
+
+Monte Carlo of read SNM (200 samples, sf_mm 70 C, 3.6 V): mean 0.268 V, sigma 7.5 mV (hand: 19 mV), lowest 0.246 V.
+
+Read SNM at tt/27 C: 3 V: 0.440 V, 3.3 V: 0.438 V, 3.6 V: 0.436 V; it hardly moves with the supply (both devices of the divider scale alike).
+
+By hand (square law, Vt 0.78 V at tt/27, no body effect), the read '0' node at 3.3 V sits at 0.53 V (PG saturated against PD in its linear region, beta ratio 1.67). Simulated peak in the column (tb_read_disturb): 0.43 V.
+
+## 10. The write's half-selected column and the unwritten bitline's sag
+
+Benches: `blocks/slice/tb_half_select.spice` (the design's 1.5 ns write cycle on the whole slice, worst data, full drive at every supply and half drive where the detector may choose it; 45 PVT points, schematic and extracted) and `blocks/column/tb_half_select_mc.spice` (200 column samples with mismatch at the worst point).
+
+**Why the unwritten bitline sags.** The write drives bl0 to 0 through the nfet mux; blb0 should stay high, but nothing holds it there: the precharge is off, and the mux nfet between blb0 and the driven-high dlb has its gate at vcc, so it conducts only once blb0 is below vcc - Vtn, and Vtn there carries the body effect of a source at blb0's own level (a source follower from vcc). Three things pull blb0 down before the mux catches it: (1) the written cell's '0' node (qb, at the read level) sinks the read current through its access device for as long as the cell takes to flip, I_read x t_flip / C_bl; (2) on the extracted slice, the written bitline bl0 runs beside blb0 and falls the full vcc: their coupling capacitance shares that step onto the floating blb0, vcc x C_c / C_blb0 (charge sharing through the wire; the schematic has no wire, so none); (3) after the word line and select fall, the precharge's equaliser turns on between bl0 (0 V) and blb0 before the pfets restore both (the cycle minimum, hs_sag_cycle_v, lies there; no cell has its word line up then). The mux bounds (1) and (2) from below at V_clamp = vcc - Vt(V_clamp), only as fast as the driver's pfet half and the mux can supply the current.
+
+(No tb_half_select results in build/results yet: run `make sim`.)
