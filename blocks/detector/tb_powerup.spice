@@ -3,7 +3,7 @@
 * dut: detector
 * vcc ramps 0 -> each supply in 1 us and in 100 us with vcon tied to vcc (idle, latch closed:
 * no strobe yet), trim bits as the die's code holds them (TRIM placeholder; a 1 bit rises with
-* vcc).  The latch is skewed (I2 and I3 sizes, blocks/slice/gen_sch.py detector) so that it
+* vcc).  The latch is skewed (I2 and I3 sizes, blocks/design.toml; XCY, XCZ) so that it
 * settles holding full drive.  powerup_drive = 1 if detout ends low (half drive): a write
 * before the first strobe would then be 17-19 % slower at 3.0 V.  One line per ramp.
 .lib @LIB@ @CORNER@
