@@ -178,7 +178,10 @@ def half_select_mc(df: pd.DataFrame, view="schematic"):
 #   trip_hi    max(nominal over resistor corners, trip_mean) + 4 sigma  (halves latest)
 # speed_rule_range  max over the supply grid of t(decided drive, V) / t_full(3.0 V) on the
 #                   whole slice (tb_write_sweep, bench energy_slice), the decision being half
-#                   where V >= trip, for trip = trip_mean, trip_lo and trip_hi
+#                   where V >= trip, for trip = trip_mean, trip_lo and trip_hi; and at the trip
+#                   itself, t_half interpolated linearly between its two grid supplies (the
+#                   lowest supply that halves lies between grid points: 50 mV apart, the grid
+#                   alone could step over a ratio above 1 just above the trip)
 # saving_delivered  per corner/temp: 1 if trip_hi >= 3.6 V, plus the nominal strobed decisions
 #                   at 3.6 V that are full, plus the Monte Carlo dies deciding full at 3.6 V
 # strobe_energy     100 x strobe_e(3.6 V) / (16 x per-bit saving at 3.6 V), the saving being the
@@ -232,11 +235,20 @@ def promise(df: pd.DataFrame, view="schematic"):
                 continue
             tf0 = float(ref["t_slice_full"].iloc[0])
             worst, at = -math.inf, math.nan
+            g = g.sort_values("vcc")
+            vs, th = list(g["vcc"]), list(g["t_slice_half"])
             for trip in (st["mean"], st["lo"], st["hi"]):
                 for r in g.itertuples():
                     tw = r.t_slice_half if r.vcc >= trip else r.t_slice_full
                     if tw / tf0 > worst:
                         worst, at = tw / tf0, r.vcc
+                if vs[0] <= trip <= vs[-1]:
+                    k = max(i for i in range(len(vs)) if vs[i] <= trip)
+                    k = min(k, len(vs) - 2)
+                    f = (trip - vs[k]) / (vs[k + 1] - vs[k])
+                    tw = th[k] + f * (th[k + 1] - th[k])
+                    if tw / tf0 > worst:
+                        worst, at = tw / tf0, trip
             add(c, t, at, "speed_rule_range", worst)
     # the saving where it is claimed: every corner/temp at 3.6 V
     dec = df[(df["figure"] == "decision") & (df["vcc"] == VMAX)]
