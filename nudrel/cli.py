@@ -443,7 +443,17 @@ def _pex_errors():
     return (pex_view.PexViewError, layout.PhysicalError)
 
 
+# commands whose module parses its own arguments: forwarded whole, since argparse will not hand a
+# REMAINDER positional the options that lead it (`nudrel tile --n 2 16` was refused)
+FORWARDED = {"rc-check": ("rc_check", "physical"), "tile": ("tile", "physical"),
+             "cace": ("cace_compare", "verify"), "cace-datasheets": ("cace_datasheet", "verify")}
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv and argv[0] in FORWARDED:
+        name, package = FORWARDED[argv[0]]
+        return _module_main(name, argv[1:], package)
     ap = argparse.ArgumentParser(prog="nudrel")
     sub = ap.add_subparsers(dest="cmd", required=True)
     sub.add_parser("netlist").set_defaults(fn=cmd_netlist)

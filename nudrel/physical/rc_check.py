@@ -345,8 +345,16 @@ def extract_all(out: Path, blocks=None):
 
 
 def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
-    blocks = argv or laid_out_blocks()
+    import argparse
+    ap = argparse.ArgumentParser(prog="make rc-check", description="R+C extraction against "
+                                 "C-only (C per net), the kit's sheet R (bitline) and Elmore")
+    ap.add_argument("blocks", nargs="*", help="laid-out blocks (default: every one)")
+    a = ap.parse_args(sys.argv[1:] if argv is None else argv)
+    unknown = sorted(set(a.blocks) - set(laid_out_blocks()))
+    if unknown:
+        ap.error(f"no layout script for {', '.join(unknown)} (laid out: "
+                 f"{', '.join(laid_out_blocks())})")
+    blocks = a.blocks or laid_out_blocks()
     t0 = time.time()
     out = extract_all(BUILD / "rc_check", sorted(set(blocks) | {"slice"}))
     bad = 0
