@@ -60,7 +60,7 @@ Drawn bitcell (blocks/bitcell/layout.tcl, measured from the GDS): 2.11 um wide, 
 
 Trip: Vcc_trip = V(MP1) + Vsg(D1 at the chain current) + V(N2 at which INV1 flips), the chain current being V(N2)/R of the poly pull-down.  The MOS-only detector of the first release (pull-down = a long nfet with its gate at vcc) fell 8.6 mV/K: D1's Vsg at constant current falls 1.5-2 mV/K per threshold (below the zero-TC current density, about 1.8-1.9 V |Vgs| for this pfet), INV1's nfet works below its zero-TC point (about 1.3 V) so N2's threshold falls too, and a lower trip gives the nfet pull-down less gate drive, less current, a still lower Vsg: 0.6 V over 0-70 C against the brief's 0.35 V window ([ha_detector.md](ha_detector.md)).
 
-The fix: a res_xhigh_po pull-down.  Its body's temperature coefficient is negative (tc1 about -2.5e-3/K in the kit's model), so at a fixed N2 the chain current rises with temperature and D1's drop at that current rises with it, against the falling thresholds; with D1 1/4, IP1 0.5/4, IN1 0.5/1 and the resistor near 25 um the two cancel to a few mV/10 K at every corner (blocks/slice/gen_sch.py SIZES).  What the resistor brings is its own corner, a die-level +-15 % that is independent of the FET corner, and the FET corner itself is no longer cancelled (D1 and INV1 add Vtp and Vtn): both are absorbed per die by a 6-bit trim of the pull-down, picked at test (blocks/detector/README.md).  Temperature cannot be trimmed, so it is flat by design.
+The fix: a res_xhigh_po pull-down.  Its body's temperature coefficient is negative (tc1 about -2.5e-3/K in the kit's model), so at a fixed N2 the chain current rises with temperature and D1's drop at that current rises with it, against the falling thresholds; with D1 1/4, IP1 0.5/4, IN1 0.5/1 and the resistor near 25 um the two cancel to a few mV/10 K at every corner (blocks/design.toml).  What the resistor brings is its own corner, a die-level +-15 % that is independent of the FET corner, and the FET corner itself is no longer cancelled (D1 and INV1 add Vtp and Vtn): both are absorbed per die by a 6-bit trim of the pull-down, picked at test (blocks/detector/README.md).  Temperature cannot be trimmed, so it is flat by design.
 
 | cause | spread (mV) |
 |---|---|
@@ -116,7 +116,7 @@ Every other row keeps the brief's figure as its limit.
 
 ## 9. Bitcell read/hold stability and the precharge on its own
 
-Benches: `blocks/bitcell/tb_snm.spice` (read and hold SNM, 45 PVT points), `blocks/bitcell/tb_read_snm_mc.spice` (200-run Monte Carlo at read SNM's worst point), `blocks/column/tb_read_disturb.spice` (the accessed cells on the 128-row bitline through the design's word-line pulse), `blocks/precharge/tb_precharge.spice` (restore and equalisation). This section is generated from the kit's mismatch coefficients, `blocks/slice/gen_sch.py` and `blocks/column/tb_energy.spice`, and reads the benches' results when they have been run.
+Benches: `blocks/bitcell/tb_snm.spice` (read and hold SNM, 45 PVT points), `blocks/bitcell/tb_read_snm_mc.spice` (200-run Monte Carlo at read SNM's worst point), `blocks/column/tb_read_disturb.spice` (the accessed cells on the 128-row bitline through the design's word-line pulse), `blocks/precharge/tb_precharge.spice` (restore and equalisation). This section is generated from the kit's mismatch coefficients, `blocks/design.toml` and `blocks/column/tb_energy.spice`, and reads the benches' results when they have been run.
 
 **SNM method.** Rotated axes (Seevinck, List and Lohstroh 1987): each half-cell curve is traced by a DC sweep along the butterfly's lobe axis u = (q - qb)/sqrt2 with its input node forced, so each curve is single-valued; the largest square in a lobe has its diagonal across the lobe, side = max(w_A - w_B)/sqrt2; the SNM is the smaller lobe's. A cell with one stable state under read has no lobe and reads 0.
 
@@ -154,4 +154,25 @@ Benches: `blocks/slice/tb_half_select.spice` (the design's 1.5 ns write cycle on
 
 **Why the unwritten bitline sags.** The write drives bl0 to 0 through the nfet mux; blb0 should stay high, but nothing holds it there: the precharge is off, and the mux nfet between blb0 and the driven-high dlb has its gate at vcc, so it conducts only once blb0 is below vcc - Vtn, and Vtn there carries the body effect of a source at blb0's own level (a source follower from vcc). Three things pull blb0 down before the mux catches it: (1) the written cell's '0' node (qb, at the read level) sinks the read current through its access device for as long as the cell takes to flip, I_read x t_flip / C_bl; (2) on the extracted slice, the written bitline bl0 runs beside blb0 and falls the full vcc: their coupling capacitance shares that step onto the floating blb0, vcc x C_c / C_blb0 (charge sharing through the wire; the schematic has no wire, so none); (3) after the word line and select fall, the precharge's equaliser turns on between bl0 (0 V) and blb0 before the pfets restore both (the cycle minimum, hs_sag_cycle_v, lies there; no cell has its word line up then). The mux bounds (1) and (2) from below at V_clamp = vcc - Vt(V_clamp), only as fast as the driver's pfet half and the mux can supply the current.
 
-(No tb_half_select results in build/results yet: run `make sim`.)
+**By hand at the lowest schematic sag** (sf/0 °C, 3 V, full drive).
+
+- Read current of the written cell before its flip: Vt 0.683 V, k' 155 uA/V^2, '0' node at 0.49 V (PG 0.6/0.5 against PD 1/0.5), I_read = 311 uA.
+- Time it flows: the word line to the flip, t_flip = 368 ps (tb_half_select, hs_t_flip); C_bl = 53.9 fF (tb_cbl, tt/27 °C 3.3 V): I_read x t_flip / C_bl = 2.12 V.
+- Mux clamp: Vt 0.683 V at Vsb 0 and 0.904 V at 1 V (device bench), square-root body law with 2 phi_F = 0.8 V (assumed): V_clamp = 1.94 V (Vt 1.06 V at the clamp).
+- Schematic: max(V_clamp, vcc - I_read t_flip / C_bl) = 1.94 V by hand; simulated 1.957 V (-1 %). The read discharge alone would take blb0 to 0.88 V: the mux catches it at the clamp, so here the clamp sets the sag (the square-law I_read is high: the access device leaves saturation as blb0 falls).
+
+**What the sag does to the cells.** The only cell with its word line up on blb0 is the written one: after its flip its '1' node (qb) faces blb0 at the sag through an access device whose gate is at vcc, so with blb0 at or above V_clamp that device is at most near its (body-biased) threshold and pulls qb down only a little: half_select_snm (read SNM with blb at the sag) against the read SNM below. The 127 unaccessed rows have their word line at 0: their '1' nodes on blb0 (and on blb1, which the half-selected cell discharges towards 0) see only subthreshold leakage and, on the layout, their coupling to the bitline (hs_droop_v below). The half-selected cell of column 1 is read with its bitlines floating: its '0' node peaks as in a read (section 9, read_disturb) and its bitline then discharges, which relieves it.
+
+Read SNM with blb at the sag against the read SNM with both bitlines at vcc (tb_snm), 45 points: difference -33.4 .. +0.0 mV; at the lowest (sf/70 °C 3.6 V) 0.242 V against 0.275 V.
+
+| row | hand-derived limit | spec limit | schematic worst | pex worst |
+|---|---|---|---|---|
+| half_select_flips | <= 0 count | <= 0 count | 0 count at ff 0C 3V (PASS) | not run |
+| half_select_margin | >= 0.246 V | >= 0.246 V | 0.9099 V at sf 70C 3V (PASS) | not run |
+| half_select_snm | >= 0.15 V | >= 0.15 V | 0.242 V at sf 70C 3.6V (PASS) | not run |
+| half_select_flips_mc | <= 0 count | <= 0 count | 0 count at sf_mm 70C 3V (PASS) | not run |
+| half_select_margin_mc | >= 0.036 V | >= 0.036 V | 0.8541 V at sf_mm 70C 3V (PASS) | not run |
+
+Sag (schematic, 45 points): lowest 1.957 V while the word line is up at sf/0 °C 3 V; lowest over the cycle 1.891 V (the equaliser against bl0 after the word line fell); the unaccessed rows' '1' nodes dropped at most 0.39 mV.
+
+Monte Carlo (200 column samples, sf_mm 70 °C, 3 V, full drive): 0 cells lost their data; margin mean 0.909 V, sigma 9.2 mV (hand, section 9: 35 mV), lowest 0.885 V, mean - 6 sigma 0.854 V.
