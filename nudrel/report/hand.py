@@ -41,6 +41,33 @@ def _val(df, fig, corner="tt", temp=27.0, vcc=None):
     return float(sel.value.iloc[0])
 
 
+def _limits_table(rows, df, ids, hand):
+    """Markdown rows: each spec row of ids with its hand-derived limit (hand[id], SI), its spec
+    limit and its worst case on each view (check's own evaluation, derived figures included)."""
+    from ..verify import check, derived
+    L = ["| row | hand-derived limit | spec limit | schematic worst | pex worst |",
+         "|---|---|---|---|---|"]
+    views = {}
+    for view in ("schematic", "pex"):
+        sel = df[df.view == view] if len(df) else df
+        if len(sel):
+            der = derived.compute(sel[sel.bench != "derived"], view)
+            sel = pd.concat([sel, der], ignore_index=True) if len(der) else sel
+        views[view] = ({e["id"]: e for e in check.evaluate(list(rows.values()), sel, view)}
+                       if len(sel) else {})
+    for rid in ids:
+        r = rows.get(rid)
+        if r is None:
+            continue
+        lm = r.limit_min if not math.isnan(r.limit_min) else r.limit_max
+        side = ">=" if not math.isnan(r.limit_min) else "<="
+        cells = [f"{e['worst']:.4g} {r.unit} at {e['where']} ({e['verdict']})"
+                 if (e := views[vw].get(rid)) and e["n"] else "not run" for vw in ("schematic", "pex")]
+        L.append(f"| {rid} | {side} {hand[rid]/r.scale:.4g} {r.unit} | {side} {lm:g} {r.unit} | "
+                 f"{cells[0]} | {cells[1]} |")
+    return L
+
+
 def markdown(bitcell_width_um=None):
     p = params.load()
     m = Model(p)
@@ -247,7 +274,6 @@ def stability_limits():
 
 
 def stability_section(df, dev=None):
-    from ..verify import check, derived
     from ..core import spec
     rows = {r.id: r for r in spec.read() if r.id in STAB_ROWS}
     h = stability_limits()
@@ -295,27 +321,7 @@ def stability_section(df, dev=None):
           "equaliser sees no voltage (symmetry) and each pfet restores its own line, and the "
           "equalisation bench starts from the state a write leaves (bl 0, blb vcc) with all "
           "three on. The schematic bitline has no wire, so the extracted view is the binding one.", ""]
-    L += ["| row | hand-derived limit | spec limit | schematic worst | pex worst |", "|---|---|---|---|---|"]
-    views = {}
-    for view in ("schematic", "pex"):
-        sel = df[df.view == view] if len(df) else df
-        if len(sel):
-            der = derived.compute(sel[sel.bench != "derived"], view)
-            sel = pd.concat([sel, der], ignore_index=True) if len(der) else sel
-        views[view] = {e["id"]: e for e in check.evaluate(list(rows.values()), sel, view)} if len(sel) else {}
-    for rid in STAB_ROWS:
-        r = rows.get(rid)
-        if r is None:
-            continue
-        lim = r.limit_min if not math.isnan(r.limit_min) else r.limit_max
-        side = ">=" if not math.isnan(r.limit_min) else "<="
-        cells = []
-        for view in ("schematic", "pex"):
-            e = views[view].get(rid)
-            cells.append(f"{e['worst']:.4g} {r.unit} at {e['where']} ({e['verdict']})"
-                         if e and e["n"] else "not run")
-        L.append(f"| {rid} | {side} {h[rid]/r.scale:.4g} {r.unit} | {side} {lim:g} {r.unit} | "
-                 f"{cells[0]} | {cells[1]} |")
+    L += _limits_table(rows, df, STAB_ROWS, h)
     mc = df[(df.figure == "read_snm_mc") & (df.view == "schematic")] if len(df) else df
     if len(mc):
         g = mc.value
@@ -485,7 +491,7 @@ def read_current(vcc, vt, kp, z):
 
 
 def half_select_section(df, dev=None):
-    from ..verify import check, derived
+    from ..verify import derived
     from ..core import spec
     from ..core.tools import BUILD
     rows = {r.id: r for r in spec.read() if r.id in HS_ROWS}
@@ -588,26 +594,7 @@ def half_select_section(df, dev=None):
                   f"at the lowest ({k.corner}/{k.temp:g} °C {k.vcc:g} V) {k.value_hs:.3f} V against "
                   f"{k.value_rd:.3f} V.", ""]
     lim = half_select_limits()
-    L += ["| row | hand-derived limit | spec limit | schematic worst | pex worst |",
-          "|---|---|---|---|---|"]
-    views = {}
-    for view in ("schematic", "pex"):
-        sel = df[df.view == view]
-        if len(sel):
-            der = derived.compute(sel[sel.bench != "derived"], view)
-            sel = pd.concat([sel, der], ignore_index=True) if len(der) else sel
-        views[view] = {e["id"]: e for e in check.evaluate(list(rows.values()), sel, view)} \
-            if len(sel) else {}
-    for rid in HS_ROWS:
-        r = rows.get(rid)
-        if r is None:
-            continue
-        lm = r.limit_min if not math.isnan(r.limit_min) else r.limit_max
-        side = ">=" if not math.isnan(r.limit_min) else "<="
-        cells = [f"{e['worst']:.4g} {r.unit} at {e['where']} ({e['verdict']})"
-                 if (e := views[vw].get(rid)) and e["n"] else "not run" for vw in ("schematic", "pex")]
-        L.append(f"| {rid} | {side} {lim[rid]/r.scale:.4g} {r.unit} | {side} {lm:g} {r.unit} | "
-                 f"{cells[0]} | {cells[1]} |")
+    L += _limits_table(rows, df, HS_ROWS, lim)
     for view in ("schematic", "pex"):
         g = df[(df.view == view) & (df.figure == "hs_sag_v")]
         if len(g):
