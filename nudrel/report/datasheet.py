@@ -207,6 +207,19 @@ def pattern_section(df):
     return lines
 
 
+def source() -> str:
+    """The commit the datasheet's runs belong to (the checkout it is generated in), so that a
+    datasheet left behind by later commits says which design it describes."""
+    import subprocess
+    from ..core.tools import REPO
+    git = lambda *a: subprocess.run(["git", *a], cwd=REPO, capture_output=True, text=True)
+    head = git("log", "-1", "--format=%h %cs").stdout.strip()
+    if not head:
+        return "a checkout without git history"
+    dirty = git("status", "--porcelain", "--untracked-files=no").stdout.strip()
+    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
+
+
 def markdown(df, rows):
     ev = check.evaluate(rows, df, "schematic")
     evp = check.evaluate(rows, df, "pex") if (df.view == "pex").any() else None
@@ -215,6 +228,7 @@ def markdown(df, rows):
              "bench run by `make sim` (schematic) or `make sim-pex` (extracted view, C-only: the slice "
              "benches run on the flat extraction of the whole slice's GDS, the column benches on the "
              "extracted blocks wired as in the schematic — see the signoff log).", "",
+             f"Generated in the checkout of {source()}.", "",
              "| id | parameter | conditions | unit | min | typ | max | worst | at | limit | brief | margin | "
              "verdict | worst (extracted) | at | verdict (extracted) |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
