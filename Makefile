@@ -132,14 +132,17 @@ datasheet: venv
 # physical steps over every block that has a layout script; one verdict line per block
 LAYOUT_BLOCKS := $(patsubst blocks/%/layout.tcl,%,$(wildcard blocks/*/layout.tcl))
 PHYS := $(PY) -m nudrel.physical
-gds drc lvs pex-rc png: venv pdk netlist
+gds: venv pdk netlist
+	$(PHYS) gds $(LAYOUT_BLOCKS)
+# each step on GDS built from the current layout scripts (a stale GDS is refused, never used)
+drc lvs pex-rc png: gds
 	$(PHYS) $@ $(LAYOUT_BLOCKS)
 
 # extraction: PEX=c (default) C-only, PEX=rc R+C.  Every laid-out block's extraction, then
 # the extracted view of every bench DUT (build/pex/<dut>_pex.spice, first line says which)
 PEX ?= c
 PEX_FLAG = $(if $(filter rc,$(PEX)),--rc,$(if $(filter c,$(PEX)),,$(error PEX must be c or rc, not $(PEX))))
-pex: venv pdk netlist
+pex: gds
 	$(PHYS) $(if $(PEX_FLAG),pex-rc,pex) $(LAYOUT_BLOCKS)
 	$(NUDREL) pex $(PEX_FLAG)
 
@@ -150,7 +153,7 @@ rc-check: venv pdk netlist
 
 # the same benches on the extracted view (laid-out blocks extracted, the rest schematic);
 # PEX=rc for the R+C view
-sim-pex: venv netlist
+sim-pex: gds
 	$(NUDREL) pex $(PEX_FLAG) && $(NUDREL) sim --full --view pex
 
 check-pex: venv

@@ -443,7 +443,7 @@ C {devices/lab_pin.sym} 1700 -640 0 0 {name=l84 sig_type=std_logic lab=vcon}
 N 1780 -640 1820 -640 {lab=vcc}
 C {devices/lab_pin.sym} 1820 -640 0 1 {name=l85 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 -640 0 0 {name=I2P
-L=0.5
+L=2
 W=0.42
 nf=1
 mult=1

@@ -12,7 +12,7 @@
 # (i = 0 .. trim_bits-1); the height follows them.  Figures below: the sizes of 2026-12-16
 # (D1 1/4, IP1 0.5/4, IN1 0.5/1, base 9.5, step 0.55, switch W 2): H = 58.95 um, resistor
 # section 0 .. 35.95 (R1), R2 47.32, R3 50.53, R4 55.0.  The latch devices are fixed sizes
-# (schematics.py `detector`): TN1/TP1 0.42/0.5, TN2/TP2 0.42/1, I2 0.42/0.5, I3P 1.68/0.5,
+# (schematics.py `detector`): TN1/TP1 0.42/0.5, TN2/TP2 0.42/1, I2N 0.42/0.5, I2P 0.42/det_i2p_l, I3P 1.68/0.5,
 # I3N 0.42/0.5, I4P 1.68/0.5, I4N 0.84/0.5, CY/CZ 1/1.
 #
 # Floor plan, bottom (y = 0) to top; met1 rails centred on their y with a tap strip:
@@ -39,7 +39,8 @@
 #     gap: crossed gates (vcon = TN2 gate + poly jog + TP1 gate, contact on TN2; vconb contacts
 #       on TN1 and TP2 joined by met1 + the vconb track); x li across the gap -> met1 at mid-gap
 #       -> I2 gate contact on the poly column that joins the I2N and I2P gates (x 3.665-3.935)
-#     P row TP1 TP2 (same order, nwell)                            I2P (vertical, x 3.03-3.45)
+#     P row TP1 TP2 (same order, nwell)                            I2P (vertical, x 3.03-3.45,
+#       L det_i2p_l: its gate runs up beside D1, which keeps its n2 contact stub above it)
 #     o1 = one li strip at x 0.44-0.61 from IN1's drain through TN1's and TP1's sources to IP1's
 #     drain contact; no met1/met2 on o1, nearest vcon metal is the vcon track 1.35 um away
 #   Z4  nwell: IP1 strip (o1 at the bottom) | D1 strip, MP1 above D1 (vertical channels); n2 gate
@@ -115,7 +116,7 @@ proc rhead {x0 y0 h} {
 
 if {[catch {
     begin_cell detector
-    # det_d1_w det_d1_l det_ip1_w det_ip1_l det_in1_w det_in1_l det_r_base det_r_step det_sw_w
+    # det_d1_w det_d1_l det_ip1_w det_ip1_l det_in1_w det_in1_l det_i2p_l det_r_base det_r_step det_sw_w
     # trim_bits from blocks/design.toml
     load_sizes
     if {$trim_bits < 3} { error "layout assumes at least 3 trim bits (got $trim_bits)" }
@@ -352,16 +353,21 @@ if {[catch {
     # I2N: vss at the bottom, y at the top; I2P: y at the bottom, vcc at the top; the two gates
     # joined by a poly column at the right with the x contact in the gap
     set i2n [visl n 3.03 [expr {$n3t - 1.03}] 0.42 {{c vss} {g x} {c y}}]
-    set i2p [visl p 3.03 $p3 0.42 {{c y} {g x} {c vcc}}]
+    # I2P is long (det_i2p_l, the power-up skew): its gate runs up beside D1, below the stub of
+    # D1's gate contact (poly spacing 0.21 to it)
+    set i2pt [expr {$p3 + 0.265 + $det_i2p_l}]
+    if {$i2pt + 0.21 > [g5 [expr {$gA + $det_d1_l / 2.0}]] - 0.25 + 1e-6} {
+        error "I2P (L $det_i2p_l) runs into D1's gate contact stub" }
+    set i2p [visl p 3.03 $p3 0.42 [list {c y} [list g x $det_i2p_l] {c vcc}]]
     r poly 2.9 [expr {$n3t - 0.765}] 3.935 [expr {$n3t - 0.265}]   ;# I2N gate
-    r poly 2.9 [expr {$p3 + 0.265}] 3.935 [expr {$p3 + 0.765}]     ;# I2P gate
+    r poly 2.9 [expr {$p3 + 0.265}] 3.935 $i2pt                    ;# I2P gate
     r poly 3.665 [expr {$n3t - 0.765}] 3.935 [expr {$p3 + 0.765}]  ;# column
     pcon 3.8 $ym v 0 ; mc 3.8 $ym                               ;# x -> I2 gate (mcon)
     m1h 1.155 3.96 $ym                                          ;# x: met1 to it
     r li 3.155 $R1 3.325 [expr {$n3t - 1.03 + 0.21}]               ;# vss
     r li 3.155 [expr {$n3t - 0.21}] 3.325 [expr {$p3 + 0.21}]      ;# y: I2N -> I2P
     mc 3.24 $yb ; m1h [expr {$TY - 0.16}] 3.40 $yb ; v1 $TY $yb    ;# y -> y track
-    r li 3.155 [expr {$p3 + 1.03 - 0.21}] 3.325 $R2                ;# vcc
+    r li 3.155 [expr {$i2pt + 0.265 - 0.21}] 3.325 $R2             ;# vcc
 
     # ------------------------------------------------------------ Z4: IP1, D1, MP1
     set ip1 [visl p 0.4 $s4 $det_ip1_w [list {c o1} [list g n2 $det_ip1_l] {c vcc}]]
@@ -369,9 +375,11 @@ if {[catch {
     set mp1 [visl p $xd $mp 1.0 {{c a} {g vcond 0.5} {c vcc}}]
     set ipr [expr {0.4 + $det_ip1_w}]
     r poly 0.27 $gA [expr {$ipr + 0.13}] [expr {$gA + $det_ip1_l}]        ;# IP1 gate
-    r poly [expr {$xd - 0.13}] $gA [expr {$TD + 0.215}] [expr {$gA + $det_d1_l}]   ;# D1 gate
+    r poly [expr {$xd - 0.13}] $gA [expr {$xd + $det_d1_w + 0.13}] [expr {$gA + $det_d1_l}]   ;# D1 gate
     r poly [expr {$ipr + 0.13}] $gA [expr {$xd - 0.13}] [expr {$gA + min($det_ip1_l, $det_d1_l)}]
     set yn2c [g5 [expr {$gA + $det_d1_l / 2.0}]]
+    # the contact stub reaches right only around yn2c: I2P's long gate lies below it, x >= 2.9
+    r poly [expr {$xd + $det_d1_w}] [expr {$yn2c - 0.25}] [expr {$TD + 0.215}] [expr {$yn2c + 0.25}]
     pcon $TD $yn2c v
     # MP1 gate (vcond): contact on its left, above IP1, on the vcond track
     set yvd [expr {$mp + 0.515}]

@@ -300,7 +300,7 @@ def detector(z, root=None):
     (negative TC: its current rises with T and holds D1's drop) sets the current; INV1 senses
     N2; a vcon-clocked latch holds the decision (detout high = supply below trip = full).
     vcon high = idle: MP1 off, N2 = 0, o1 = vcc: leakage only.  The latch is skewed so that
-    it powers up holding full drive (I2 pulls y low hard, I3 pulls detout high hard).
+    it powers up holding full drive (I2's long pfet leaves y low, I3 pulls z high hard).
     """
     s = Sch("detector", [("vcc", "inout"), ("vss", "inout"), ("vcon", "in"),
                          *[(t, "in") for t in TRIM_PINS], ("detout", "out")],
@@ -324,11 +324,12 @@ def detector(z, root=None):
     s.fet("TN1", "n", "x", "vconb", "o1", "vss", 0.42, 0.5)
     s.fet("TP1", "p", "x", "vcon", "o1", "vcc", 0.42, 0.5)
     # the latch loop x -> I2 -> y -> I3 -> z -> TG2 -> x, its output buffered by I4 so that the
-    # driver's load on detout stays off the loop.  Power-up (spec row powerup_drive): MOS
-    # capacitors hold y to vss and z to vcc while vcc ramps, and I3 is skewed to pull z up,
-    # so with vcon high the loop settles holding full drive (y low, z and detout high); a
-    # skew of I2/I3 alone lost the race against the driver's load at most corners
-    s.fet("I2P", "p", "y", "x", "vcc", "vcc", 0.42, 0.5)
+    # driver's load on detout stays off the loop.  Power-up (spec row powerup_drive): with
+    # vcon high while vcc ramps, every latch node starts in subthreshold and the loop resolves
+    # by the ratio of its devices' currents, so both inverters are skewed towards full drive
+    # (y low, z and detout high): I2's pfet is long (det_i2p_l), I3's pfet 4x wide.  The MOS
+    # capacitors CY/CZ only help an edge faster than the ramp
+    s.fet("I2P", "p", "y", "x", "vcc", "vcc", 0.42, z["det_i2p_l"])
     s.fet("I2N", "n", "y", "x", "vss", "vss", 0.42, 0.5)
     s.fet("I3P", "p", "z", "y", "vcc", "vcc", 1.68, 0.5)
     s.fet("I3N", "n", "z", "y", "vss", "vss", 0.42, 0.5)

@@ -152,6 +152,7 @@ def gds_stale(block, out=None, g=None):
     g = Path(g or gds_path(block, out))
     if not g.is_file():
         return f"{block}: {g} missing (run make gds)"
+    sizes_tcl(out)   # rewritten from blocks/design.toml now, so a size edit shows as a change
     rec = _src_record(g)
     if not rec.is_file():
         return (f"{block}: {g} has no record of the layout script it was built from "

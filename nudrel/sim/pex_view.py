@@ -73,9 +73,9 @@ class Extractor:
 
     def __call__(self, block: str) -> Path:
         if block not in self.cache:
-            g = layout.gds_path(block, self.out)
             lay = self.blocks_dir / block / "layout.tcl"
-            if not g.is_file() or g.stat().st_mtime < lay.stat().st_mtime:
+            # rebuilt when missing or built from other scripts (layout, shared procs, sizes)
+            if layout.gds_stale(block, self.out):
                 layout.gds(block, lay, out=self.out)
             r = layout.pex(block, self.mode, out=self.out)
             if not self.quiet:

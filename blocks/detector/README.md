@@ -41,8 +41,14 @@ Sizes: blocks/design.toml (`det_*`), the one size table for schematic and layout
   3.6 V between accesses and checks each write gets the drive for its supply (spec row
   supply_step_follow).
 * **Power-up.** Before the first strobe, with vcon high while vcc ramps, the latch settles
-  holding full drive (MOS capacitors CY, CZ and the skewed I3; tb_powerup, spec row
-  powerup_drive). A write before the first strobe is therefore never a half-drive write.
+  holding full drive (tb_powerup, spec row powerup_drive). A write before the first strobe is
+  therefore never a half-drive write. While vcc ramps every latch node starts below threshold
+  and the loop resolves by the ratio of its devices' currents, not by its capacitors, so the
+  ratio is set by size: I2's pfet is long (0.42/`det_i2p_l` = 2 µm against its nfet 0.42/0.5)
+  and I3's pfet 4x wide, both towards y low / z high. With I2 symmetric (before 2026-12-17)
+  the extracted detector powered up in half drive at fs (every temperature and ramp) and, in
+  Monte Carlo, in 35 of 40 fs_mm/0 °C and 5 of 40 tt_mm/0 °C ramps; with the long pfet, 0 of
+  240 (fs_mm, ss_mm, tt_mm × 0/70 °C × 1 µs/100 µs × 3.0/3.6 V, 10 dies each; docs/ha_detector.md).
 * **Energy.** One strobe costs about 1.3-1.6 pJ at 3.6 V (tb_trip_strobed, figure strobe_e;
   spec row strobe_energy holds it against what a 16-bit word write saves).
 * **Trim, per die, at test.** At 27 °C with vcc = `vtest` (3.47 V), count the code up from 0
@@ -95,7 +101,7 @@ Results and analysis: docs/ha_detector.md and docs/hand-analysis.md.
 | IN1 | nfet_g5v0d10v5 | 0.5 | 1 | 1 |
 | TN1 | nfet_g5v0d10v5 | 0.42 | 0.5 | 1 |
 | TP1 | pfet_g5v0d10v5 | 0.42 | 0.5 | 1 |
-| I2P | pfet_g5v0d10v5 | 0.42 | 0.5 | 1 |
+| I2P | pfet_g5v0d10v5 | 0.42 | 2 | 1 |
 | I2N | nfet_g5v0d10v5 | 0.42 | 0.5 | 1 |
 | I3P | pfet_g5v0d10v5 | 1.68 | 0.5 | 1 |
 | I3N | nfet_g5v0d10v5 | 0.42 | 0.5 | 1 |
