@@ -77,7 +77,7 @@ schematics: venv
 	$(NUDREL) schematics
 
 # design-space explorations (explore/); their tables are quoted in docs/ha_*.md
-explore-detector: venv netlist
+explore-detector: pex
 	$(PY) -m explore.detector
 explore-writepath: venv pdk
 	$(PY) -m explore.writepath

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Design-space exploration of the trimmed supply detector (docs/ha_detector.md quotes it).
 
-    make explore-detector              (python -m explore.detector [sizing] [powerup])
+    make explore-detector              (python -m explore.detector [sizing] [powerup] [trim])
 
 sizing   For candidate sizings of D1 (pfet diode), IP1/IN1 (INV1) the DC trip (vcon low) of the
          analog core (MP1, D1, a res_xhigh_po pull-down of length lr, INV1) is swept over lr at
@@ -10,8 +10,13 @@ sizing   For candidate sizings of D1 (pfet diode), IP1/IN1 (INV1) the DC trip (v
          interpolated - what the per-die trim does - and the trip at 0 and 70 C at that length
          is the residual temperature error.  Candidates ranked by the worst error.
 powerup  The latch's power-up state (vcon tied to vcc, vcc ramping 0 -> 3.0 / 3.6 V in 1 us and
-         100 us, detout loaded with 20 fF and 100 fF) for latch variants: the current design
-         (build/netlist/detector.spice) and the earlier skew-only latch.
+         100 us, detout loaded with 20 fF and 100 fF) for latch variants: the current design,
+         the same with I2 symmetric (before 2026-12-17) and the earlier skew-only latch, on the
+         schematic and (design and I2 symmetric) the extracted detector (make pex first), at the
+         15 corner/temp points and under mismatch (fs/ss/tt_mm, 0/70 C, 10 dies each).
+trim     The DC trip against the trim code 0..63 at tt/27, ss/70 and ff/0 C for the design and
+         for the string without det_r_comp and with 2 um switches (2026-12-16): the steps the
+         per-die trim can leave (table and docs/plots/trim_steps.png).
 
 Writes build/explore/detector/<part>.md and prints it.  Each ngspice process runs one corner
 (or one point) with every candidate inside it; processes run on every core.
@@ -22,9 +27,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from nudrel.core import design
 from nudrel.sim import corners
 from nudrel.sim.runner import SPICEINIT
-from nudrel.core.tools import BUILD, jobs, spice_lib, tool
+from nudrel.core.tools import BUILD, REPO, jobs, spice_lib, tool
 
 OUT = BUILD / "explore" / "detector"
 FETS = ["tt", "ss", "ff", "sf", "fs"]
@@ -134,44 +140,178 @@ def _skew_only(text: str) -> str:
     return "\n".join(out) + "\n"
 
 
+def _i2_symmetric(text: str, extracted: bool) -> str:
+    """The latch of 2026-12-16: I2's pfet 0.42/0.5 like its nfet (now 0.42/det_i2p_l).  In the
+    extracted netlist I2P is the one pfet of that W and L (instance names are Magic's)."""
+    lp = design.sizes()["det_i2p_l"]
+    if not extracted:
+        new, n = re.subn(r"^(XI2P .*)L=\S+", r"\1L=0.5", text, flags=re.M)
+    else:
+        new, n = re.subn(rf"^(X\S+ .*pfet_g5v0d10v5 .*w=0\.42 l=){lp:g}( .*)$", r"\g<1>0.5\2",
+                         text, flags=re.M)
+    if n != 1:
+        raise RuntimeError(f"I2P not found once in the {'extracted' if extracted else 'schematic'}"
+                           f" detector ({n} matches)")
+    return new
+
+
+def _ramps(wd: Path, net: str, corner: str, temp, load: str, seed=None) -> int:
+    """Half-drive states after the four ramps (3.0 / 3.6 V x 1 / 100 us), vcon tied to vcc."""
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / "det.spice").write_text(net)
+    half = 0
+    for vcc in (3.0, 3.6):
+        for tr, step, stop, at in (("1u", "1n", "1.2u", "1.19u"), ("100u", "100n", "110u", "109u")):
+            deck = (f"* power-up\n.lib {corners.library(corner)} {corner}\n.temp {temp}\n"
+                    + (f".option seed={seed}\n" if seed is not None else "")
+                    + f".include ../det.spice\nVcc vcc 0 pwl(0 0 {tr} {vcc})\nVss vss 0 0\n"
+                    "Xd vcc vss vcc t0 t1 t2 t3 t4 t5 detout detector\n"
+                    + "".join(f"Vt{i} t{i} {'vcc' if 33 >> i & 1 else '0'} 0\n" for i in range(6))
+                    + f"Cl detout 0 {load}\n.control\ntran {step} {stop} uic\n"
+                    f"meas tran dv find v(detout) at={at}\necho \"$&dv\" >> out.txt\n.endc\n.end\n")
+            out = _ngspice(wd / f"{vcc}_{tr}", deck).split()
+            half += int(not out or float(out[0]) < vcc / 2)
+    return half
+
+
+MC_PTS = [(c, t) for c in ("fs_mm", "ss_mm", "tt_mm") for t in (0, 70)]
+MC_DIES = 10
+
+
 def powerup():
-    design = (BUILD / "netlist" / "detector.spice").read_text()
-    variants = {"design (buffered loop, MOS caps)": design, "skew only (detout in the loop)": _skew_only(design)}
-    pts = [(v, c, t, cl) for v in variants for c in FETS for t in TEMPS for cl in ("20f", "100f")]
+    """Power-up state of latch variants on the schematic and the extracted detector (make pex
+    first), at the 15 corner/temp points (20 and 100 fF on detout) and under mismatch."""
+    sch = (BUILD / "netlist" / "detector.spice").read_text()
+    pex_path = BUILD / "pex" / "detector_pex.spice"
+    if not pex_path.is_file():
+        raise SystemExit(f"explore powerup: {pex_path} missing (run make pex)")
+    pex = pex_path.read_text()
+    variants = {("design", "schematic"): sch,
+                ("I2 symmetric (2026-12-16)", "schematic"): _i2_symmetric(sch, False),
+                ("skew only (detout in the loop)", "schematic"): _skew_only(sch),
+                ("design", "extracted"): pex,
+                ("I2 symmetric (2026-12-16)", "extracted"): _i2_symmetric(pex, True)}
+    keys = list(variants)
+    pts = [("c", k, c, t, cl, None) for k in keys for c in FETS for t in TEMPS for cl in ("20f", "100f")]
+    pts += [("mc", k, c, t, "20f", 100 + s) for k in keys if k[1] == "extracted"
+            for c, t in MC_PTS for s in range(MC_DIES)]
 
     def one(p):
-        name, c, t, cl = p
-        wd = OUT / "powerup" / f"{list(variants).index(name)}_{c}_{t}_{cl}"
-        wd.mkdir(parents=True, exist_ok=True)
-        (wd / "det.spice").write_text(variants[name])
-        half = 0
-        for vcc in (3.0, 3.6):
-            for tr, step, stop, at in (("1u", "1n", "1.2u", "1.19u"), ("100u", "100n", "110u", "109u")):
-                deck = (f"* power-up\n.lib {corners.library(c)} {c}\n.temp {t}\n.include det.spice\n"
-                        f"Vcc vcc 0 pwl(0 0 {tr} {vcc})\nVss vss 0 0\n"
-                        "Xd vcc vss vcc t0 t1 t2 t3 t4 t5 detout detector\n"
-                        + "".join(f"Vt{i} t{i} {'vcc' if 33 >> i & 1 else '0'} 0\n" for i in range(6))
-                        + f"Cl detout 0 {cl}\n.control\ntran {step} {stop} uic\n"
-                        f"meas tran dv find v(detout) at={at}\necho \"$&dv\" >> out.txt\n.endc\n.end\n")
-                out = _ngspice(wd / f"{vcc}_{tr}", deck).split()
-                half += int(not out or float(out[0]) < vcc / 2)
-        return name, half
+        kind, k, c, t, cl, seed = p
+        wd = OUT / "powerup" / f"{keys.index(k)}_{c}_{t}_{cl}_{seed}"
+        return kind, k, _ramps(wd, variants[k], c, t, cl, seed)
 
-    counts = {}
+    half, total = {}, {}
     with ThreadPoolExecutor(jobs()) as pool:
-        for name, half in pool.map(one, pts):
-            counts[name] = counts.get(name, 0) + half
-    n = len(pts) // len(variants) * 4
-    return ["### Power-up with vcon high: half-drive states out of "
-            f"{n} (15 corner/temp x 2 loads x 3.0/3.6 V x 1/100 us ramps; code 33)", "",
-            "| latch | half at power-up |", "|---|---|"] + [f"| {k} | {v} |" for k, v in counts.items()]
+        for kind, k, h in pool.map(one, pts):
+            half[(kind, k)] = half.get((kind, k), 0) + h
+            total[(kind, k)] = total.get((kind, k), 0) + 4
+    lines = ["### Power-up with vcon high: half-drive states (code 33; 3.0/3.6 V x 1/100 us ramps)",
+             "", "corners: 15 corner/temp x 20/100 fF on detout; Monte Carlo: "
+             f"{', '.join(f'{c}/{t} C' for c, t in MC_PTS)}, {MC_DIES} dies each (seeds 100..), "
+             "20 fF, extracted view", "",
+             "| latch | view | corners: half / ramps | Monte Carlo: half / ramps |", "|---|---|---|---|"]
+    for k in keys:
+        mc = f"{half[('mc', k)]} / {total[('mc', k)]}" if ("mc", k) in total else "-"
+        lines.append(f"| {k[0]} | {k[1]} | {half[('c', k)]} / {total[('c', k)]} | {mc} |")
+    return lines
+
+
+TRIM_PTS = [("tt", 27), ("ss", 70), ("ff", 0)]
+
+
+def _uncompensated(text: str) -> str:
+    """The trim of 2026-12-16: segments det_r_step * 2^i (no det_r_comp), switches W 2."""
+    z = design.sizes()
+    text, n = re.subn(r"^(XR[0-9]+ .*)L=(\S+)",
+                      lambda m: f"{m.group(1)}L={float(m.group(2)) - z['det_r_comp']:.3f}",
+                      text, flags=re.M)
+    text, k = re.subn(r"^(XMS[0-9]+ .*)W=\S+", r"\g<1>W=2", text, flags=re.M)
+    if n != design.trim_bits() or k != design.trim_bits():
+        raise RuntimeError(f"trim segments/switches not found ({n}/{k})")
+    return text
+
+
+def _trim_deck(corner, temp, codes) -> str:
+    L = [f"* trip vs trim code\n.lib {corners.library(corner)} {corner}\n.temp {temp}\n"
+         ".include det.spice\nVcc vcc 0 3.3\nVss vss 0 0\nVcon vcon 0 0\n"]
+    L += [f"Vt{k} trim{k} 0 0\n" for k in range(6)]
+    L.append("Xd vcc vss vcon trim0 trim1 trim2 trim3 trim4 trim5 detout detector\n"
+             "Cl detout 0 5f\n.control\n")
+    for c in codes:
+        L += [f"alter Vt{k} dc = {5 if c >> k & 1 else 0}\n" for k in range(6)]
+        L.append("let tr=-1\ndc Vcc 2.6 4.6 0.002\nlet dd=v(detout)-v(vcc)/2\n"
+                 f"meas dc tr when dd=0 fall=1\necho \"{c} $&tr\" >> out.txt\ndestroy all\n")
+    L.append("quit\n.endc\n.end\n")
+    return "".join(L)
+
+
+def trim():
+    """DC trip (vcon low) against the trim code 0..63, the design against the uncompensated
+    string, at tt/27, ss/70 and ff/0 C: the carry steps that the per-die trim can leave."""
+    sch = (BUILD / "netlist" / "detector.spice").read_text()
+    variants = {"design (comp, switch W 3)": sch, "uncompensated (2026-12-16)": _uncompensated(sch)}
+    chunks = [list(range(i, 64, 8)) for i in range(8)]
+    jobs_ = [(v, c, t, ch) for v in variants for c, t in TRIM_PTS for ch in chunks]
+
+    def one(j):
+        v, c, t, ch = j
+        wd = OUT / "trim" / f"{list(variants).index(v)}_{c}_{t}_{ch[0]}"
+        wd.mkdir(parents=True, exist_ok=True)
+        (wd / "det.spice").write_text(variants[v])
+        res = {}
+        for line in _ngspice(wd, _trim_deck(c, t, ch)).splitlines():
+            code, tr = line.split()
+            if float(tr) > 0:
+                res[int(code)] = float(tr)
+        return (v, c, t), res
+
+    data = {}
+    with ThreadPoolExecutor(jobs()) as pool:
+        for key, res in pool.map(one, jobs_):
+            data.setdefault(key, {}).update(res)
+    lines = ["### Trim map: DC trip against the code (vcon low), steps in mV", "",
+             "largest step over codes 10-47 (the codes the corners' dies are given); carry "
+             "excess = a step over the mean of its two neighbours, largest over 10-47", "",
+             "| string | point | trip code 0 / 63 (V) | step 31 -> 32 | largest step | "
+             "largest carry excess |", "|---|---|---|---|---|---|"]
+    for (v, c, t), res in data.items():
+        st = {k: (res[k] - res[k - 1]) * 1e3 for k in range(1, 64) if k in res and k - 1 in res}
+        rng = [k for k in range(11, 48) if k in st]
+        exc = [st[k] / ((st[k - 1] + st[k + 1]) / 2) for k in rng if k - 1 in st and k + 1 in st]
+        top = f"{res[63]:.3f}" if 63 in res else "> 4.6"
+        lines.append(f"| {v} | {c}/{t} C | {res.get(0, float('nan')):.3f} / {top} | "
+                     f"{st.get(32, float('nan')):.1f} | {max(st[k] for k in rng):.1f} | "
+                     f"{max(exc):.2f} |")
+    _trim_plot(data)
+    return lines
+
+
+def _trim_plot(data):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    for (v, c, t), res in data.items():
+        ks = sorted(k for k in res if k > 0 and k - 1 in res)
+        ax.plot(ks, [(res[k] - res[k - 1]) * 1e3 for k in ks], "-" if "design" in v else ":",
+                label=f"{v.split(' (')[0]}, {c}/{t} C")
+    ax.set_xlabel("trim code (step from code - 1)")
+    ax.set_ylabel("trip step (mV)")
+    ax.set_xlim(0, 63)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7)
+    ax.set_title("Detector trim: DC trip step per code (make explore-detector trim)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(REPO / "docs" / "plots" / "trim_steps.png", dpi=150)
+    plt.close(fig)
 
 
 def main():
-    parts = [a for a in sys.argv[1:]] or ["sizing", "powerup"]
+    parts = [a for a in sys.argv[1:]] or ["sizing", "powerup", "trim"]
     OUT.mkdir(parents=True, exist_ok=True)
     for part in parts:
-        lines = {"sizing": sizing, "powerup": powerup}[part]()
+        lines = {"sizing": sizing, "powerup": powerup, "trim": trim}[part]()
         (OUT / f"{part}.md").write_text("\n".join(lines) + "\n")
         print("\n".join(lines) + "\n")
 

@@ -294,7 +294,13 @@ def cmd_datasheet(a):
         return 1
     for view in ("schematic", "pex"):
         derived.main(view)
-    print(f"datasheet: wrote {datasheet.main().relative_to(REPO)}")
+    from .report import verified
+    try:
+        out = datasheet.main()
+    except verified.StaleResults as e:
+        print(f"datasheet: {e}", file=sys.stderr)
+        return 1
+    print(f"datasheet: wrote {out.relative_to(REPO)}")
     from .report import readme
     print(f"datasheet: wrote the results-at-a-glance table of {readme.write().relative_to(REPO)}")
     return 0
@@ -313,7 +319,13 @@ def cmd_hand(a):
     from .physical import layout
     layout.gds("bitcell")
     width = layout.bbox("bitcell")["width"]
-    hand.OUT.write_text(hand.markdown(bitcell_width_um=width))
+    from .report import verified
+    try:
+        text = hand.markdown(bitcell_width_um=width)
+    except verified.StaleResults as e:
+        print(f"hand-analysis: {e}", file=sys.stderr)
+        return 1
+    hand.OUT.write_text(text)
     print(f"hand-analysis: wrote {hand.OUT.relative_to(REPO)}")
     return 0
 

@@ -206,3 +206,14 @@ def test_sim_reuses_a_table_only_when_every_input_matches(tmp_path):
     csv.write_text(csv.read_text() + "rc,schematic,tt,27.0,3.3,-1,extra,1.0\n")
     runner.run_bench("rc", deck, pts, reuse=True, **kw)
     assert len(runner.STATS) > n                       # edited table: run
+
+
+def test_reports_quote_only_what_check_accepts(rc_run):
+    """The datasheet and the hand analysis read through report.verified: a table that check
+    refuses stops the report with the table's name and why."""
+    from nudrel.report import verified
+    deck, res, csv, _ = rc_run
+    assert set(verified.read(res, views=("schematic",)).figure) == {"t50"}
+    deck.write_text(deck.read_text().replace("rval=1k", "rval=2k"))
+    with pytest.raises(verified.StaleResults, match=r"schematic_t_rc.csv: input .* changed"):
+        verified.read(res, views=("schematic",))

@@ -8,10 +8,10 @@
 # Same 33 devices as detector.sch (26 FETs, every one one finger, CY/CZ included; 7 resistors).
 # Width 4.22 um (column pitch); every drawn shape lies inside 0 <= x <= 4.22 (Magic's GDS adds
 # hvi/hvntm/nwell overhangs past it).  Sizes from blocks/design.toml: D1 (det_d1_w/l), IP1 (det_ip1_w/l),
-# IN1 (det_in1_w/l), switch W det_sw_w, resistor lengths det_r_base and det_r_step * 2^i
-# (i = 0 .. trim_bits-1); the height follows them.  Figures below: the sizes of 2026-12-16
-# (D1 1/4, IP1 0.5/4, IN1 0.5/1, base 9.5, step 0.55, switch W 2): H = 58.95 um, resistor
-# section 0 .. 35.95 (R1), R2 47.32, R3 50.53, R4 55.0.  The latch devices are fixed sizes
+# IN1 (det_in1_w/l), switch W det_sw_w, resistor lengths det_r_base and det_r_step * 2^i +
+# det_r_comp (i = 0 .. trim_bits-1); the height follows them.  Figures below: the sizes of 2026-12-17
+# (D1 1/4, IP1 0.5/4, IN1 0.5/1, base 9.5, step 0.55 + 0.12, switch W 3): H = 61.27 um, resistor
+# section 0 .. 38.27 (R1), R2 49.64, R3 52.85, R4 57.32.  The latch devices are fixed sizes
 # (schematics.py `detector`): TN1/TP1 0.42/0.5, TN2/TP2 0.42/1, I2N 0.42/0.5, I2P 0.42/det_i2p_l, I3P 1.68/0.5,
 # I3N 0.42/0.5, I4P 1.68/0.5, I4N 0.84/0.5, CY/CZ 1/1.
 #
@@ -116,7 +116,7 @@ proc rhead {x0 y0 h} {
 
 if {[catch {
     begin_cell detector
-    # det_d1_w det_d1_l det_ip1_w det_ip1_l det_in1_w det_in1_l det_i2p_l det_r_base det_r_step det_sw_w
+    # det_d1_w det_d1_l det_ip1_w det_ip1_l det_in1_w det_in1_l det_i2p_l det_r_base det_r_step det_r_comp det_sw_w
     # trim_bits from blocks/design.toml
     load_sizes
     if {$trim_bits < 3} { error "layout assumes at least 3 trim bits (got $trim_bits)" }
@@ -150,11 +150,11 @@ if {[catch {
     set nb $trim_bits
     set colN {}
     foreach i [list [expr {$nb - 2}] [expr {$nb - 1}]] {
-        lappend colN [list R$i [expr {$det_r_step * pow(2, $i)}] $i]
+        lappend colN [list R$i [expr {$det_r_step * pow(2, $i) + $det_r_comp}] $i]
     }
     set colV {}
     for {set i [expr {$nb - 3}]} {$i >= 0} {incr i -1} {
-        lappend colV [list R$i [expr {$det_r_step * pow(2, $i)}] $i]
+        lappend colV [list R$i [expr {$det_r_step * pow(2, $i) + $det_r_comp}] $i]
     }
     lappend colV [list RB $det_r_base -1]
     # place: heads (bottom, length), bodies, switch slots; both columns' switches share the

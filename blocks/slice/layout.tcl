@@ -291,59 +291,20 @@ if {[catch {
     hints hvi [list 0 0 $W [expr {$YQ + $HP}]]
     # implants (nsdm psdm), hvntm and npc that the blocks' generated layers stop 0.02-0.6 um
     # short of the edge (closer than half their spacing rule to a mirrored neighbour's, or than
-    # the whole rule to a side-by-side one's) are carried to the edge, on the left (L), right (R)
-    # or both (LR) edges: layer, side, block origin, y0 y1 above the origin, depth from the edge
-    # (the layer's spacing rule; the fill overlaps the shape it extends).  Measured from the
-    # blocks' GDS: every shape of the layer within its spacing rule of an edge, swept to the
-    # edge; none lands on the other implant or hvntm on psdm.  make tile holds the slice to it
-    # (a block redrawn near its edge shows up there as a DRC error).
-    foreach {layer side y0 ya yb d} [list \
-        hvntm L  $YD   36.715   38.505 0.70 \
-        hvntm R  $YD   37.105   38.505 0.70 \
-        hvntm L  $YD   49.375   50.165 0.70 \
-        hvntm L  $YD   50.895   51.685 0.70 \
-        hvntm R  $YD   57.215   58.585 0.70 \
-        hvntm LR $YW    0.315    6.685 0.70 \
-        hvntm L  $YW   33.115   34.485 0.70 \
-        hvntm R  $YW   33.115   45.485 0.70 \
-        hvntm L  $YW   46.215   47.585 0.70 \
-        hvntm LR $YW   70.145   86.515 0.70 \
-        hvntm LR $YW   87.705  104.075 0.70 \
-        npc   L  $YD    0.505   32.145 0.27 \
-        npc   R  $YD   39.095   39.465 0.27 \
-        nsdm  L  $YD   36.775   38.445 0.38 \
-        nsdm  LR $YD   47.110   47.530 0.38 \
-        nsdm  L  $YD   49.435   50.105 0.38 \
-        nsdm  L  $YD   50.955   51.625 0.38 \
-        nsdm  LR $YD   54.790   55.210 0.38 \
-        nsdm  L  $YP    6.840    7.260 0.38 \
-        nsdm  LR $YQ    6.840    7.260 0.38 \
-        nsdm  LR $YW   19.690   20.110 0.38 \
-        nsdm  LR $YW   50.590   51.010 0.38 \
-        nsdm  L  $YW   68.645   69.305 0.38 \
-        nsdm  LR $YW   70.205   86.455 0.38 \
-        nsdm  LR $YW   87.765  104.015 0.38 \
-        psdm  L  $YD   -0.210   32.160 0.38 \
-        psdm  R  $YD   -0.210   36.160 0.38 \
-        psdm  L  $YD   35.740   36.160 0.38 \
-        psdm  L  $YD   40.115   45.615 0.38 \
-        psdm  L  $YD   47.695   48.785 0.38 \
-        psdm  LR $YD   50.320   50.740 0.38 \
-        psdm  L  $YD   52.695   54.625 0.38 \
-        psdm  L  $YD   55.375   56.625 0.38 \
-        psdm  LR $YD   58.740   59.160 0.38 \
-        psdm  L  $YP    0.625    6.575 0.38 \
-        psdm  L  $YQ    0.625    6.575 0.38 \
-        psdm  LR $YW   -0.210    0.210 0.38 \
-        psdm  LR $YW   45.640   46.060 0.38 \
-        psdm  LR $YW   51.675   59.925 0.38 \
-        psdm  LR $YW   60.375   68.625 0.38 \
-        psdm  R  $YW   69.665   70.085 0.38 \
-        psdm  LR $YW   86.900   87.320 0.38 \
-        psdm  LR $YW  104.640  105.060 0.38 \
-    ] {
-        foreach e [split $side ""] {
-            set x [expr {$e eq "L" ? 0 : $W - $d}]
+    # the whole rule to a side-by-side one's) are carried to the edge: a strip from the edge as
+    # deep as the layer's spacing rule, over the shape's height.  The strips of each block
+    # (edge_fill(<block>): layer, side L/R of the block, y0 y1 above its origin, depth) are
+    # measured from the blocks' GDS by nudrel/physical/edges.py ($NUDREL_EDGES, written before
+    # this script runs), so a block redrawn near its edge carries its strips along; make tile
+    # holds the slice to DRC.  Each block's sides that are slice edges: both, except xdpre
+    # (left half only) and the top precharge pair (left of the left one, right of the right).
+    if {![info exists ::env(NUDREL_EDGES)]} { error "NUDREL_EDGES not set: run through nudrel.physical" }
+    source $::env(NUDREL_EDGES)
+    foreach {b y0 sides} [list detector $YD LR write_driver $YW LR precharge $YP L \
+                              colmux $YM LR precharge $YQ LR] {
+        foreach {layer side ya yb d} $edge_fill($b) {
+            if {[string first $side $sides] < 0} continue
+            set x [expr {$side eq "L" ? 0 : $W - $d}]
             lappend fill($layer) $x [expr {$y0 + $ya}] [expr {$x + $d}] [expr {$y0 + $yb}]
         }
     }

@@ -293,6 +293,12 @@ def write_path(z=None, root=None):
     s.write()
 
 
+def seg_len(z, i):
+    """Length (um) of the detector's trim segment i: binary, plus the switch's on-resistance
+    that a shorted segment leaves behind (det_r_comp, blocks/design.toml)."""
+    return round(z["det_r_step"] * 2 ** i + z["det_r_comp"], 3)
+
+
 def detector(z, root=None):
     """VCON-strobed supply detector (paper Figs 9-10), temperature-flat and trimmed per die.
 
@@ -314,7 +320,7 @@ def detector(z, root=None):
     top = "n2"
     for i in reversed(range(TRIM_BITS)):
         bot = f"r{i}"
-        s.res(f"R{i}", top, bot, "vss", z["det_r_step"] * 2 ** i)
+        s.res(f"R{i}", top, bot, "vss", seg_len(z, i))
         s.fet(f"MS{i}", "n", top, f"trim{i}", bot, "vss", z["det_sw_w"], 0.5)
         top = bot
     s.res("RB", top, "vss", "vss", z["det_r_base"])

@@ -111,11 +111,14 @@ def gds(block: str, layout: Path = None, out: Path = None) -> Path:
     for old in cwd.glob("*.mag"):
         old.unlink()
     sizes = sizes_tcl(out)
+    env = {"NUDREL_OUT": str(out), "NUDREL_BLOCKS": str(BLOCKS_DIR), "NUDREL_SIZES": str(sizes)}
+    extra = []
+    if block == "slice":   # its edge fills, measured from the blocks it places
+        env["NUDREL_EDGES"] = str(slice_edges(layout.resolve().parent.parent, out))
+        extra = [Path(env["NUDREL_EDGES"])]
     rc, log = _run([tool("magic"), "-dnull", "-noconsole", "-rcfile",
                     _tech("magic", f"{pdk_name()}.magicrc"), layout.resolve()],
-                   cwd=cwd, timeout=600, env={"NUDREL_OUT": str(out), "NUDREL_BLOCKS": str(BLOCKS_DIR),
-                                              "NUDREL_SIZES": str(sizes)},
-                   what="magic gds")
+                   cwd=cwd, timeout=600, env=env, what="magic gds")
     (cwd / "gds.log").write_text(log)
     if "LAYOUT-ERROR" in log or not g.is_file() or g.stat().st_size == 0:
         raise PhysicalError(f"{block}: layout script failed, no {g}:\n{_tail(log)}")
@@ -124,8 +127,23 @@ def gds(block: str, layout: Path = None, out: Path = None) -> Path:
             and (BLOCKS_DIR / x.stem / "layout.tcl").is_file()]
     for x in subs:
         _record_gds(x, [BLOCKS_DIR / x.stem / "layout.tcl", sizes])
-    _record_gds(g, [layout] + [BLOCKS_DIR / x.stem / "layout.tcl" for x in subs] + [sizes])
+    _record_gds(g, [layout] + [BLOCKS_DIR / x.stem / "layout.tcl" for x in subs] + [sizes] + extra)
     return g
+
+
+def slice_edges(blocks_dir: Path = BLOCKS_DIR, out: Path = None) -> Path:
+    """<out>/slice_edges.tcl: the slice's edge fills measured from its blocks' GDS (built
+    first where missing or stale; nudrel/physical/edges.py)."""
+    from . import edges
+    per = {}
+    for b in edges.SLICE_BLOCKS:
+        if gds_stale(b, out):
+            gds(b, Path(blocks_dir) / b / "layout.tcl", out=out)
+        try:
+            per[b] = edges.measure(gds_path(b, out), b, bbox(b, out=out)["width"])
+        except edges.EdgeError as e:
+            raise PhysicalError(str(e)) from None
+    return edges.write_tcl(per, Path(out or BUILD) / "slice_edges.tcl")
 
 
 # every GDS has <block>.src.json beside it: the SHA-256 of the layout scripts it was built

@@ -8,6 +8,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from ..verify import check  # noqa: E402
 from ..core import plots, results, spec
+from . import verified
 from ..core.tools import REPO  # noqa: E402
 
 DOCS = REPO / "docs"
@@ -259,7 +260,7 @@ def markdown(df, rows):
 
 
 def main():
-    df = results.read_all()
+    df = verified.read()
     out = DOCS / "datasheet.md"
     out.write_text(markdown(df, spec.read()))
     return out

@@ -25,18 +25,40 @@ N2 the current rises with temperature, and D1's drop at a rising current rises, 
 cancels the falling thresholds. For a given sizing the cancellation depends on the current
 density, i.e. on the resistor length at which the trip lands on target, so the sizing was
 chosen where the *trimmed* length leaves the smallest 0-70 °C error at every FET corner
-(table below, from `blocks/detector/explore.py sizing`).
+(table below, from `make explore-detector`, part sizing).
 
 **Process and resistor corner: trim.** The poly resistor's corner is a die-level ±15 %
 independent of the FET corner, and D1/INV1 now add Vtp and Vtn rather than cancel them: the
 untrimmed trip spreads about 0.7 V over FET × resistor corners. The pull-down is trimmed per
-die with six binary segments (0.55 µm × 2^i of res_xhigh_po, each shunted by a 2/0.5 nfet
-switch whose gate is its trim pin), and the code is picked at test at 27 °C, 3.47 V by
+die with six binary segments (0.55 µm × 2^i + 0.12 µm of res_xhigh_po, each shunted by a 3/0.5
+nfet switch whose gate is its trim pin), and the code is picked at test at 27 °C, 3.47 V by
 strobing (blocks/detector/README.md). Trimming on the strobe calibrates the strobe's own
 settling offset in as well, and trimming each die absorbs its mismatch: what remains is the
 trim step, the temperature error, and the temperature dependence of the mismatch. The
 measured spread by cause is in [hand-analysis.md](hand-analysis.md) section 7, generated
 from the trim, trip, strobed-trip and Monte Carlo benches.
+
+**The trim step is what the trim leaves** (2026-12-17). The tester keeps the last code whose
+decision is still half drive, so a trimmed die's trip lies anywhere within one step below
+vtest: the step at the die's code is its residual, and it enters speed_rule_range and
+saving_delivered through the Monte Carlo's spread. Two things set the step:
+- *Carries.* A shorted segment is not gone: its switch's on-resistance stays in the string,
+  and a segment of 0.55 µm (≈ 3 kΩ) shunted by a 2/0.5 switch (≈ 1 kΩ) removes only about
+  three quarters of itself. The low bits weighed less than binary, and each carry jumped:
+  31 → 32 was 47 mV at tt/27 °C against 17-20 mV around it (58 mV at ss/70 °C), and tt's dies
+  are given code 31 or 32, so tt's trimmed trips spread over the jump (their Monte Carlo sigma
+  was 2-3x the other corners'). Each segment is now 0.12 µm longer (det_r_comp: the switch's
+  on-resistance as resistor length) and the switches 3 µm wide (less on-resistance, less of
+  its corner and temperature in the string): every carry is within 1.22x the mean of its two
+  neighbours at tt/27, ss/70 and ff/0 °C, against 2.5-2.9x before (table and plot below).
+- *The law.* The trip follows the chain current, 1/R, so the step grows as the code shortens
+  the string: 8-12 mV per code near code 0, ~20 mV at 31, ~40 mV at 47, whatever the
+  weighting. Dies given high codes (fast FETs with high resistors) keep steps of 35-50 mV; a
+  conductance (parallel) trim would be linear but needs a least-significant resistor of
+  63 / (1/9.5 − 1/44.9) ≈ 760 µm here (the same conductance span as the string's 44.9 µm at
+  code 0 to the 9.5 µm base at code 63), and the height is not there.
+
+![trip step per trim code](plots/trim_steps.png)
 
 **Strobe and energy.** One strobe per access, 20 ns: N2 (D1 and IP1 gates, ≈ 15 fF) settles
 through D1's small-signal resistance and the pull-down with a time constant of a few ns;
@@ -44,13 +66,50 @@ larger devices (2/8 diode) settled 3× slower for 4-9 mV less mismatch that the 
 anyway. A strobe costs 1.3-1.6 pJ at 3.6 V, under 7 % of what a 16-bit word write saves.
 
 **Power-up.** A latch whose output carries the driver's load lost the power-up race to its
-own load at most corners (table below, `explore.py powerup`): detout came up low = half
-drive. The loop is now x → I2 → y → I3 → z → TG2 → x with detout buffered off y by I4, and two
-MOS capacitors (y to vss, z to vcc) plus a skewed I3 so that the loop settles with z high:
-full drive at every corner, load, supply and ramp.
+own load at most corners (table below, skew only): detout came up low = half drive. The loop
+is x → I2 → y → I3 → z → TG2 → x with detout buffered off y by I4, two MOS capacitors (y to
+vss, z to vcc) and a skewed I3. That held on the schematic, but the extracted detector came
+up in half drive at fs at every temperature and ramp, and under mismatch in a third of the
+ramps at fs_mm and some at tt_mm/0 °C (table below, I2 symmetric). What decides it: with vcon
+tied to vcc while vcc ramps, x, y and z follow vcc/2 with every device below threshold, and
+the loop resolves by the ratio of its devices' subthreshold currents; the capacitors only help
+an edge faster than the ramp, and at fast-p/slow-n the pfet of a symmetric I2 (0.42/0.5 both)
+out-leaks its nfet and pulls y up: half drive. I2's pfet is now 0.42/2 (design.toml
+det_i2p_l; the longest that fits beside D1's gate contact): the ratio favours y low at every
+corner, temperature, ramp and Monte Carlo die run (table). The cost is y's rise when the
+strobe decides half drive (a quarter of the pull-up current), which settles inside the 20 ns
+strobe: the strobe contract and its benches are unchanged.
 
 <!-- explore:begin -->
-(`.venv/bin/python blocks/detector/explore.py` writes build/explore/detector/*.md; paste here)
+(make explore-detector: `python -m explore.detector [sizing] [powerup] [trim]` writes
+build/explore/detector/<part>.md; the powerup and trim parts of 2026-12-17 pasted here, the
+sizing table of the first trimmed design is in the hand analysis' history)
+
+### Power-up with vcon high: half-drive states (code 33; 3.0/3.6 V x 1/100 us ramps)
+
+corners: 15 corner/temp x 20/100 fF on detout; Monte Carlo: fs_mm/0 C, fs_mm/70 C, ss_mm/0 C, ss_mm/70 C, tt_mm/0 C, tt_mm/70 C, 10 dies each (seeds 100..), 20 fF, extracted view
+
+| latch | view | corners: half / ramps | Monte Carlo: half / ramps |
+|---|---|---|---|
+| design | schematic | 0 / 120 | - |
+| I2 symmetric (2026-12-16) | schematic | 0 / 120 | - |
+| skew only (detout in the loop) | schematic | 115 / 120 | - |
+| design | extracted | 0 / 120 | 0 / 240 |
+| I2 symmetric (2026-12-16) | extracted | 24 / 120 | 64 / 240 |
+
+### Trim map: DC trip against the code (vcon low), steps in mV
+
+largest step over codes 10-47 (the codes the corners' dies are given); carry excess = a step over the mean of its two neighbours, largest over 10-47
+
+| string | point | trip code 0 / 63 (V) | step 31 -> 32 | largest step | largest carry excess |
+|---|---|---|---|---|---|
+| design (comp, switch W 3) | tt/27 C | 2.917 / > 4.6 | 20.0 | 42.4 | 1.15 |
+| design (comp, switch W 3) | ss/70 C | 3.045 / > 4.6 | 27.5 | 51.4 | 1.13 |
+| design (comp, switch W 3) | ff/0 C | 2.783 / > 4.6 | 16.0 | 36.7 | 1.22 |
+| uncompensated (2026-12-16) | tt/27 C | 2.929 / > 4.6 | 46.9 | 46.9 | 2.83 |
+| uncompensated (2026-12-16) | ss/70 C | 3.059 / > 4.6 | 58.2 | 58.2 | 2.93 |
+| uncompensated (2026-12-16) | ff/0 C | 2.793 / 4.597 | 38.0 | 39.8 | 2.54 |
+
 <!-- explore:end -->
 
 ## First design (release 1): MOS-only, kept for the record
