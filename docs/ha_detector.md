@@ -82,8 +82,19 @@ strobe: the strobe contract and its benches are unchanged.
 
 <!-- explore:begin -->
 (make explore-detector: `python -m explore.detector [sizing] [powerup] [trim]` writes
-build/explore/detector/<part>.md; the powerup and trim parts of 2026-12-17 pasted here, the
-sizing table of the first trimmed design is in the hand analysis' history)
+build/explore/detector/<part>.md; pasted here from the run of 2026-12-17)
+
+### Residual temperature error after trimming the pull-down length to 3.45 V at 27 C (nominal R; D1, IP1, IN1 W/L in um)
+
+| D1 | IP1 | IN1 | worst 0-70 C error (mV) | lr at tt / ss / ff (um) | dtrip/dlr at tt (mV/um) |
+|---|---|---|---|---|---|
+| 1/4 | 0.5/4 | 0.5/1 | 19 | 24.8 / 29.7 / 20.4 | 46 |
+| 2/4 | 1/4 | 1/1 | 11 | 14.1 / 16.3 / 12.2 | 71 |
+| 1/4 | 0.5/4 | 1/2 | 17 | 26.9 / 30.9 / 23.1 | 42 |
+| 2/8 | 1/8 | 1/2 | 13 | 28.8 / 32.8 / 25.4 | 37 |
+| 2/4 | 1/4 | 2/4 | 35 | 19.1 / 21.2 / 17.3 | 61 |
+| 4/4 | 2/4 | 2/2 | 38 | 10.5 / 11.8 / 9.4 | 104 |
+| 1/4 | 1/1 | 4/1 | 18 | 25.9 / 29.9 / 22.1 | 46 |
 
 ### Power-up with vcon high: half-drive states (code 33; 3.0/3.6 V x 1/100 us ramps)
 
