@@ -231,6 +231,13 @@ if {[catch {
         v1 $XV $y; v2 $XV $y
     }
     m3v $XV $yv_drv $yv_top
+    # vcc met4 plane over the array, in parallel with the met3 strap (via3 every row pair): the
+    # supply pin is at the driver, and 750 um of a 0.34 um met3 strap (~100 ohm) put the top
+    # precharges that far from it in the R+C extraction.  x 0.9-3.5: clear of the pcb met4 strap
+    # on the right edge (and a side-by-side neighbour's, 0.33 away) and of the wordline strap
+    # landings' met4 pads on the left seam (blocks/wl_row: 0.59 um into the slice)
+    r metal4 0.9 [expr {$YP + $HP + 0.5}] 3.5 [expr {$yv_top - 0.4}]
+    for {set k 0} {$k < $NR / 2} {incr k} { v3 $XV [expr {$YA + 2 * $k * $HC + 2.6}] }
 
     # ------------------------------------------------ pcb (met3 x 2.77)
     set XP 2.77
@@ -263,7 +270,10 @@ if {[catch {
         lassign $pad x0 y0 x1 y1
         pin $name $layer $x0 [expr {$YD + $y0}] $x1 [expr {$YD + $y1}] $idx signal
     }
-    pin vcc metal1 0 [expr {$yv_top - 0.16}] 0.3 [expr {$yv_top + 0.16}] 1 power
+    # vcc on the met3 jog at the driver: where the word's periphery supply rail crosses the
+    # slice (the write driver draws the largest currents; a pin at the array's top put 750 um of
+    # met3 strap, ~100 ohm, in series with it in the R+C extraction)
+    pin vcc metal3 0.5 [expr {$yv_drv - 0.17}] 0.83 [expr {$yv_drv + 0.17}] 1 power
     pin vss metal1 0 [expr {$YW - 0.16}] 0.3 [expr {$YW + 0.16}] 2 ground
     pin pcb metal1 2.4 [expr {$yp0 - 0.145}] 2.6 [expr {$yp0 + 0.145}] 3 signal
     pin wl poly 0.0 [expr {$YA + 1.21}] 0.3 [expr {$YA + 1.36}] 4 signal

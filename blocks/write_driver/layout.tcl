@@ -288,13 +288,56 @@ if {[catch {
     set yj [expr {$gn - 1.0}]
     m1h 1.52 2.88 $yj ; v1 $TF $yj
     r metal1 1.52 [expr {$yj - 0.145}] 1.78 [expr {$gn2 + 0.145}]
-    # dl: centre strap -> TB ; dlb: both centre strips -> TC
-    set ydl [expr {$nl + 1.0}]
+    # dl: the centre li strap across the P_dl / N_dl gap -> TB (in the gap, clear of the
+    # supply columns below) ; dlb: both centre strips -> TC
+    set ydl [expr {$plt + 0.9}]
     mc 2.11 $ydl ; m1h 0.505 2.255 $ydl ; v1 $TB $ydl
     set ypb [g5 [expr {$pb + $drv_wp / 2.0}]]
     mc 2.11 $ypb ; m1h 1.26 2.255 $ypb ; v1 $TC $ypb
     set ynb [g5 [expr {$nb + $drv_wn / 2.0}]]
     mc 2.11 $ynb ; m1h 1.26 2.255 $ynb ; v1 $TC $ynb
+
+    # supply columns: met1 over the end contact columns of the output rows (vcc on the P rows,
+    # vss on the N rows), an mcon on every contact: the li alone (12.8 ohm/sq, 0.17 um wide)
+    # put the far end of a 16 um row hundreds of ohms from its rail in the R+C extraction.
+    # Right columns run on met1 to their rails (P rows down to yd, N rows up to H) and, on the
+    # N rows, via1 onto the vss strap TI; the left ones join each row's contacts and reach the
+    # rails through their short li ends (the dinbuf contacts at gr and gt cross on met1)
+    proc supcol {res y0 W x y1 y2} {
+        set nc [expr {int(($W - 0.12 - 0.17) / 0.34 + 1e-6) + 1}]
+        set span [expr {$nc * 0.34 - 0.17}]
+        set ys [g5 [expr {$y0 + ($W - $span) / 2.0}]]
+        # mcons on the li strip over the contacts, 0.36 apart (mcon.2), 0.06 inside the met1 ends
+        set lo [expr {max($ys, $y1 + 0.06)}]
+        set hi [expr {min($ys + $span, $y2 - 0.06)}]
+        set n [expr {int(($hi - $lo - 0.17) / 0.36 + 1e-6) + 1}]
+        set y0m [g5 [expr {$lo + ($hi - $lo - (($n - 1) * 0.36 + 0.17)) / 2.0}]]
+        for {set j 0} {$j < $n} {incr j} { mc [expr {$x + 0.085}] [expr {$y0m + $j * 0.36 + 0.085}] }
+        r metal1 [expr {$x - 0.075}] $y1 [expr {$x + 0.245}] $y2
+    }
+    set xl [g5 [_cpos $rpb 0]]
+    set xr [g5 [_cpos $rpb 8]]
+    # column extents: the outer contacts' mcons + 0.06, or the rail
+    set e 0.115
+    supcol $rpb $pb $drv_wp $xr $yd [expr {$plt - $e}]
+    supcol $rpl $pl $drv_wp $xr $yd [expr {$plt - $e}]
+    supcol $rpb $pb $drv_wp $xl [expr {$pb + $e}] [expr {$plt - $e}]
+    supcol $rpl $pl $drv_wp $xl [expr {$pb + $e}] [expr {$plt - $e}]
+    supcol $rnl $nl $drv_wn $xr $ptp $H
+    supcol $rnb $nb $drv_wn $xr $ptp $H
+    supcol $rnl $nl $drv_wn $xl [expr {$nl + $e}] [expr {$nbt - $e}]
+    supcol $rnb $nb $drv_wn $xl [expr {$nl + $e}] [expr {$nbt - $e}]
+    # cross straps: each row's left column onto its right one on met1, at heights clear of the
+    # rows' own met1 (the dlb taps at ypb / ynb, the ena / enb contacts above yj)
+    foreach y [list [expr {$pb + 1.5}] [expr {$pbt - 1.5}] [expr {$pl + 1.5}] [expr {$plt - 1.5}] \
+                    [expr {$nl + 2.0}] [expr {$nl + 8.0}] [expr {$nb + 3.0}] [expr {$nbt - 3.0}]] {
+        m1h [expr {$xl - 0.075}] [expr {$xr + 0.245}] $y
+    }
+    # the right vss column onto the vss strap every ~2 um
+    for {set y [expr {$nl + 0.5}]} {$y < $nbt - 0.3} {set y [expr {$y + 2.0}]} {
+        r metal1 [expr {$xr - 0.075}] [expr {$y - 0.16}] [expr {$TI + 0.16}] [expr {$y + 0.16}]
+        v1 $TI $y
+    }
 
     # ------------------------------------------------------------ met2 tracks
     m2v $TA [expr {$ydbuf - 0.16}] [expr {$gt + 0.16}]              ;# dinbuf
