@@ -50,6 +50,28 @@ proc gate {res i y1 y2} {
 proc v1 {x y} {
     r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
+# met1 over a row's supply contact column (row y0..y0+W, contacts at x): an mcon every 0.36 um
+# on the contact column's li, met1 from y1 to y2
+proc supcol {y0 W x y1 y2} {
+    set nc [expr {int(($W - 0.12 - 0.17) / 0.34 + 1e-6) + 1}]
+    set span [expr {$nc * 0.34 - 0.17}]
+    set ys [g5 [expr {$y0 + ($W - $span) / 2.0}]]
+    # mcons on the li strip over the contacts, 0.36 apart (mcon.2), 0.06 inside the met1 ends
+    set lo [expr {max($ys, $y1 + 0.06)}]
+    set hi [expr {min($ys + $span, $y2 - 0.06)}]
+    set n [expr {int(($hi - $lo - 0.17) / 0.36 + 1e-6) + 1}]
+    set y0m [g5 [expr {$lo + ($hi - $lo - (($n - 1) * 0.36 + 0.17)) / 2.0}]]
+    for {set j 0} {$j < $n} {incr j} { mc [expr {$x + 0.085}] [expr {$y0m + $j * 0.36 + 0.085}] }
+    r metal1 [expr {$x - 0.075}] $y1 [expr {$x + 0.245}] $y2
+}
+# met1 over a supply li strip at x (0.17 wide) from y1 to y2, an mcon every 0.36 um on it (none
+# within 0.35 of either end: the rails' own mcons)
+proc listrap {x y1 y2} {
+    set n [expr {int(($y2 - $y1 - 0.7 - 0.17) / 0.36 + 1e-6) + 1}]
+    set y0m [g5 [expr {$y1 + ($y2 - $y1 - (($n - 1) * 0.36 + 0.17)) / 2.0}]]
+    for {set j 0} {$j < $n} {incr j} { mc [expr {$x + 0.085}] [expr {$y0m + $j * 0.36 + 0.085}] }
+    r metal1 [expr {$x - 0.075}] $y1 [expr {$x + 0.245}] $y2
+}
 # horizontal met1 line of height 0.32 centred on y
 proc m1h {x1 x2 y} { r metal1 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}] }
 # vertical met2 track at centre x (0.26 wide)
@@ -208,6 +230,21 @@ if {[catch {
     set ydb [expr {$n1 + 0.65}]
     mc 0.655 $ydb ; m1h 0.54 3.68 $ydb ; v1 $TH $ydb
 
+    # predriver supply columns on met1 where the rows' own routing leaves room (the li alone put
+    # the far end of a 12 um row ~185 ohm from its rail in the R+C extraction): P2 from its
+    # rail at yb down to above the enab / enb / ena taps, P1 from yb up (its left column above
+    # the enbb tap and below the slice's 'full' jog at g1 - 1.0, joined to the rail by its
+    # li), N1 between the dinb and enbb taps
+    supcol $p2 $pre_wp 3.48 [expr {$p2 + 3.25}] [expr {$yb}]
+    supcol $p2 $pre_wp 1.36 [expr {$p2 + 3.75}] [expr {$yb}]
+    supcol $p1 $pre_wp 3.48 $yb [expr {$p1t - 0.115}]
+    supcol $p1 $pre_wp 1.90 [expr {$p1 + 1.05}] [expr {$p1t - 0.9}]
+    supcol $n1 $pre_wp 1.90 [expr {$n1 + 0.95}] [expr {$n1t - 1.45}]
+    foreach y [list [expr {$p1 + 3.0}] [expr {$p1 + 7.0}]] { m1h 1.825 3.725 $y }  ;# P1 left -> right
+    # MID1 (din inverter, at the far ends of P1 / N1 from their rails): its supply li strips
+    listrap 1.35 $yb [expr {$p1t - 0.9}]
+    listrap 1.35 [expr {$n1 + 0.95}] $yc
+
     # ------------------------------------------------------------ pair 3: MID2
     set i3n [island n 0.53 $n3 $din_wn {{c dinbuf} {g dinb} {c vss}}]
     set i3p [island p 0.53 $p3 $din_wp {{c dinbuf} {g dinb} {c vcc}}]
@@ -303,30 +340,18 @@ if {[catch {
     # Right columns run on met1 to their rails (P rows down to yd, N rows up to H) and, on the
     # N rows, via1 onto the vss strap TI; the left ones join each row's contacts and reach the
     # rails through their short li ends (the dinbuf contacts at gr and gt cross on met1)
-    proc supcol {res y0 W x y1 y2} {
-        set nc [expr {int(($W - 0.12 - 0.17) / 0.34 + 1e-6) + 1}]
-        set span [expr {$nc * 0.34 - 0.17}]
-        set ys [g5 [expr {$y0 + ($W - $span) / 2.0}]]
-        # mcons on the li strip over the contacts, 0.36 apart (mcon.2), 0.06 inside the met1 ends
-        set lo [expr {max($ys, $y1 + 0.06)}]
-        set hi [expr {min($ys + $span, $y2 - 0.06)}]
-        set n [expr {int(($hi - $lo - 0.17) / 0.36 + 1e-6) + 1}]
-        set y0m [g5 [expr {$lo + ($hi - $lo - (($n - 1) * 0.36 + 0.17)) / 2.0}]]
-        for {set j 0} {$j < $n} {incr j} { mc [expr {$x + 0.085}] [expr {$y0m + $j * 0.36 + 0.085}] }
-        r metal1 [expr {$x - 0.075}] $y1 [expr {$x + 0.245}] $y2
-    }
     set xl [g5 [_cpos $rpb 0]]
     set xr [g5 [_cpos $rpb 8]]
     # column extents: the outer contacts' mcons + 0.06, or the rail
     set e 0.115
-    supcol $rpb $pb $drv_wp $xr $yd [expr {$plt - $e}]
-    supcol $rpl $pl $drv_wp $xr $yd [expr {$plt - $e}]
-    supcol $rpb $pb $drv_wp $xl [expr {$pb + $e}] [expr {$plt - $e}]
-    supcol $rpl $pl $drv_wp $xl [expr {$pb + $e}] [expr {$plt - $e}]
-    supcol $rnl $nl $drv_wn $xr $ptp $H
-    supcol $rnb $nb $drv_wn $xr $ptp $H
-    supcol $rnl $nl $drv_wn $xl [expr {$nl + $e}] [expr {$nbt - $e}]
-    supcol $rnb $nb $drv_wn $xl [expr {$nl + $e}] [expr {$nbt - $e}]
+    supcol $pb $drv_wp $xr $yd [expr {$plt - $e}]
+    supcol $pl $drv_wp $xr $yd [expr {$plt - $e}]
+    supcol $pb $drv_wp $xl [expr {$pb + $e}] [expr {$plt - $e}]
+    supcol $pl $drv_wp $xl [expr {$pb + $e}] [expr {$plt - $e}]
+    supcol $nl $drv_wn $xr $ptp $H
+    supcol $nb $drv_wn $xr $ptp $H
+    supcol $nl $drv_wn $xl [expr {$nl + $e}] [expr {$nbt - $e}]
+    supcol $nb $drv_wn $xl [expr {$nl + $e}] [expr {$nbt - $e}]
     # cross straps: each row's left column onto its right one on met1, at heights clear of the
     # rows' own met1 (the dlb taps at ypb / ynb, the ena / enb contacts above yj)
     foreach y [list [expr {$pb + 1.5}] [expr {$pbt - 1.5}] [expr {$pl + 1.5}] [expr {$plt - 1.5}] \
