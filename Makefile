@@ -34,9 +34,9 @@ help:
 	@echo "make sim        -- every bench over 45 PVT points and Monte Carlo (SCHEDULER=tcp://host:8786: on Dask)"
 	@echo "make sim-short  -- short form: tt + two extreme PVT points + short Monte Carlo"
 	@echo "make gds drc lvs pex -- physical steps of every block with a layout (blocks/*/layout.tcl)"
-	@echo "make pex [PEX=rc] -- extraction of every laid-out block and the extracted view of every bench DUT"
+	@echo "make pex [PEX=c] -- extraction of every laid-out block and the extracted view of every bench DUT (R+C; PEX=c: C-only)"
 	@echo "make rc-check   -- R+C extraction against C-only (C per net), sheet R (bitline) and Elmore"
-	@echo "make sim-pex    -- extracted view of every bench DUT, then every bench on it (view pex; PEX=rc: R+C)"
+	@echo "make sim-pex    -- extracted view of every bench DUT, then every bench on it (view pex: R+C; PEX=c: C-only)"
 	@echo "make check-pex  -- every spec row held against the extracted view's results"
 	@echo "make pitch      -- detector and driver widths against two bitcells (GDS bounding boxes)"
 	@echo "make tile       -- slices tiled at the pitch (mirrored, side by side; 2 and 16): DRC + LVS"
@@ -138,9 +138,10 @@ gds: venv pdk netlist
 drc lvs pex-rc png: gds
 	$(PHYS) $@ $(LAYOUT_BLOCKS)
 
-# extraction: PEX=c (default) C-only, PEX=rc R+C.  Every laid-out block's extraction, then
+# extraction: PEX=rc (default: the view make signoff holds every row on) R+C, PEX=c C-only (the
+# cross-check, and make test's short forms: a third of the run time).  Every laid-out block's extraction, then
 # the extracted view of every bench DUT (build/pex/<dut>_pex.spice, first line says which)
-PEX ?= c
+PEX ?= rc
 PEX_FLAG = $(if $(filter rc,$(PEX)),--rc,$(if $(filter c,$(PEX)),,$(error PEX must be c or rc, not $(PEX))))
 pex: gds
 	$(PHYS) $(if $(PEX_FLAG),pex-rc,pex) $(LAYOUT_BLOCKS)
@@ -152,7 +153,7 @@ rc-check: venv pdk netlist
 	$(NUDREL) rc-check
 
 # the same benches on the extracted view (laid-out blocks extracted, the rest schematic);
-# PEX=rc for the R+C view
+# PEX=c for the C-only view
 sim-pex: gds
 	$(NUDREL) pex $(PEX_FLAG) && $(NUDREL) sim --full --view pex
 
@@ -193,8 +194,8 @@ pattern: venv netlist params
 
 # the model, its parameters refreshed from the extraction, against the extracted slice
 # over 3.0-3.6 V (0.1 V) at tt/27, ss/70, ff/0 C; tolerance = spec rows model_err_*
-compare: venv pdk netlist
-	$(NUDREL) compare
+compare: gds
+	$(NUDREL) compare $(PEX_FLAG)
 
 # CACE 2.13 on cace/detector.yaml and cace/slice.yaml (generated from spec/spec.csv): trim codes,
 # CACE's command line at the datasheets' points, our runner at the same points, both side by side

@@ -253,7 +253,10 @@ def cmd_compare(a):
     from .sim import pex_view
     folder = results_dir(a.short)
     t0 = time.time()
-    for r in pex_view.build_all("c", tops=["column", "slice"], quiet=True):
+    # the same extraction as the view the benches ran on (sign-off: R+C), else check would
+    # refuse their tables for a view rebuilt under them
+    for r in pex_view.build_all("rc" if getattr(a, "rc", False) else "c", tops=["column", "slice"],
+                                quiet=True):
         print(r["line"], flush=True)
     if not (folder / "schematic_device.csv").is_file():
         print("compare: no device characterisation yet: running it first", flush=True)
@@ -400,10 +403,13 @@ def cmd_signoff(a):
         ("verilog", lambda: subprocess.run(["bash", "verilog/run.sh", "build/verilog"],
                                            cwd=REPO).returncode),
         ("check", lambda: cmd_check(argparse.Namespace(view="schematic", short=False))),
-        ("pex", lambda: cmd_pex(argparse.Namespace(rc=False, block=None))),
+        # the extracted view signed off is R+C (issue 12); make rc-check holds it against the
+        # C-only extraction (C per net), the kit's sheet R and an Elmore estimate
+        ("pex", lambda: cmd_pex(argparse.Namespace(rc=True, block=None))),
+        ("rc-check", lambda: _module_main("rc_check", [], "physical")),
         ("sim-pex", lambda: cmd_sim(argparse.Namespace(bench=None, short=False, view="pex"))),
         # the sweep's model errors are held by check-pex's model_err rows: compare first
-        ("compare", lambda: cmd_compare(argparse.Namespace(short=False))),
+        ("compare", lambda: cmd_compare(argparse.Namespace(short=False, rc=True))),
         ("check-pex", lambda: cmd_check(argparse.Namespace(view="pex", short=False))),
         ("datasheet", lambda: cmd_datasheet(a)),
     ]
@@ -513,6 +519,7 @@ def main(argv=None):
         fn=cmd_params_pex)
     cp = sub.add_parser("compare", help="model against the extracted slice, 3.0-3.6 V")
     cp.add_argument("--short", action="store_true", help="tt/27 C at 3.0/3.3/3.6 V only")
+    cp.add_argument("--rc", action="store_true", help="on the R+C extraction (sign-off's view)")
     cp.set_defaults(fn=cmd_compare)
     sub.add_parser("model-doc").set_defaults(fn=cmd_model_doc)
     sub.add_parser("vtiming").set_defaults(fn=cmd_vtiming)

@@ -191,3 +191,12 @@ def build_all(mode="c", tops=None, quiet=False):
             print(r["line"], flush=True)
         res.append(r)
     return res
+
+
+def view_mode(top: str = "slice", folder: Path = None) -> str:
+    """'R+C', 'C-only' or 'none': the extraction of build/pex/<top>_pex.spice, from its header."""
+    p = Path(folder or BUILD / "pex") / f"{top}_pex.spice"
+    if not p.is_file():
+        return "none"
+    head = p.read_text().split("\n", 1)[0]
+    return "R+C" if "R+C" in head else "C-only" if "C-only" in head else "unknown"
