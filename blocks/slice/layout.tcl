@@ -214,6 +214,12 @@ if {[catch {
         set ylast $yl
     }
     m3v $XR $ys0 $ylast
+    # and onto the driver's vss strap every 5 um up to its top rail, so that the met3 strap
+    # carries the output rows' (top of the driver) current to the pin at ys0 beside the met2
+    for {set y [expr {$ys0 + 5.0}]} {$y < $YW + $HW - 1.0} {set y [expr {$y + 5.0}]} {
+        v2 $XS $y
+        m3h $XS $XR $y
+    }
 
     # ------------------------------------------------ vcc strap (met3 x 1.835)
     set XV 1.835
@@ -274,7 +280,10 @@ if {[catch {
     # slice (the write driver draws the largest currents; a pin at the array's top put 750 um of
     # met3 strap, ~100 ohm, in series with it in the R+C extraction)
     pin vcc metal3 0.5 [expr {$yv_drv - 0.17}] 0.83 [expr {$yv_drv + 0.17}] 1 power
-    pin vss metal1 0 [expr {$YW - 0.16}] 0.3 [expr {$YW + 0.16}] 2 ground
+    # vss on the met3 strap where it meets the driver's vss strap: the periphery's vss rail, as
+    # vcc's (the driver's output rows, at its top, were ~100 um of met2 strap from a pin at its
+    # bottom rail)
+    pin vss metal3 4.05 [expr {$ys0 - 0.17}] 4.22 [expr {$ys0 + 0.17}] 2 ground
     pin pcb metal1 2.4 [expr {$yp0 - 0.145}] 2.6 [expr {$yp0 + 0.145}] 3 signal
     pin wl poly 0.0 [expr {$YA + 1.21}] 0.3 [expr {$YA + 1.36}] 4 signal
     pin sel0 metal1 1.67 [expr {$YM + 0.175}] 1.96 [expr {$YM + 0.525}] 5 signal

@@ -326,13 +326,13 @@ if {[catch {
     m1h 1.52 2.88 $yj ; v1 $TF $yj
     r metal1 1.52 [expr {$yj - 0.145}] 1.78 [expr {$gn2 + 0.145}]
     # dl: the centre li strap across the P_dl / N_dl gap -> TB (in the gap, clear of the
-    # supply columns below) ; dlb: both centre strips -> TC
+    # supply columns below) ; dlb: both centre strips -> TC (their mcons: the drain columns')
     set ydl [expr {$plt + 0.9}]
     mc 2.11 $ydl ; m1h 0.505 2.255 $ydl ; v1 $TB $ydl
     set ypb [g5 [expr {$pb + $drv_wp / 2.0}]]
-    mc 2.11 $ypb ; m1h 1.26 2.255 $ypb ; v1 $TC $ypb
+    m1h 1.26 2.255 $ypb ; v1 $TC $ypb
     set ynb [g5 [expr {$nb + $drv_wn / 2.0}]]
-    mc 2.11 $ynb ; m1h 1.26 2.255 $ynb ; v1 $TC $ynb
+    m1h 1.26 2.255 $ynb ; v1 $TC $ynb
 
     # supply columns: met1 over the end contact columns of the output rows (vcc on the P rows,
     # vss on the N rows), an mcon on every contact: the li alone (12.8 ohm/sq, 0.17 um wide)
@@ -352,12 +352,18 @@ if {[catch {
     supcol $nb $drv_wn $xr $ptp $H
     supcol $nl $drv_wn $xl [expr {$nl + $e}] [expr {$nbt - $e}]
     supcol $nb $drv_wn $xl [expr {$nl + $e}] [expr {$nbt - $e}]
-    # cross straps: each row's left column onto its right one on met1, at heights clear of the
-    # rows' own met1 (the dlb taps at ypb / ynb, the ena / enb contacts above yj)
-    foreach y [list [expr {$pb + 1.5}] [expr {$pbt - 1.5}] [expr {$pl + 1.5}] [expr {$plt - 1.5}] \
-                    [expr {$nl + 2.0}] [expr {$nl + 8.0}] [expr {$nb + 3.0}] [expr {$nbt - 3.0}]] {
-        m1h [expr {$xl - 0.075}] [expr {$xr + 0.245}] $y
-    }
+    # the left columns reach their rails through li (the dinbuf taps at gr and gt cross them on
+    # met1): that li is widened to 0.61 um between the rail and the row
+    r li 0.36 $yd 0.97 [expr {$pb + 0.3}]
+    r li 0.36 [expr {$nbt - 0.3}] 0.97 $H
+    # output drains (dl, dlb: the centre contact columns) on met1 as well, joined to their taps:
+    # dl tapped in the P_dl / N_dl gap lost ~60 ps of write time through 16 um of li (R+C)
+    set xc [g5 [_cpos $rpb 4]]
+    supcol $pb $drv_wp $xc [expr {$pb + $e}] [expr {$pbt - $e}]
+    supcol $pl $drv_wp $xc [expr {$pl + $e}] [expr {$plt - $e}]
+    supcol $nl $drv_wn $xc [expr {$nl + $e}] [expr {$nlt - 1.0}]
+    r metal1 [expr {$xc - 0.075}] [expr {$plt - $e}] [expr {$xc + 0.245}] [expr {$nl + $e}]
+    supcol $nb $drv_wn $xc [expr {$nb + $e}] [expr {$nbt - $e}]
     # the right vss column onto the vss strap every ~2 um
     for {set y [expr {$nl + 0.5}]} {$y < $nbt - 0.3} {set y [expr {$y + 2.0}]} {
         r metal1 [expr {$xr - 0.075}] [expr {$y - 0.16}] [expr {$TI + 0.16}] [expr {$y + 0.16}]
@@ -367,7 +373,14 @@ if {[catch {
     # ------------------------------------------------------------ met2 tracks
     m2v $TA [expr {$ydbuf - 0.16}] [expr {$gt + 0.16}]              ;# dinbuf
     v1 $TB $yb ; v1 $TB $yd
-    m2v $TB [expr {$yb - 0.16}] [expr {$yd + 0.16}]                 ;# vcc strap
+    # vcc strap: yb -> yd, and on up over the P rows' left vcc column (via1 every ~2 um), whose
+    # way to the rail is otherwise li (the dinbuf tap at gr crosses it on met1); dl takes TB over
+    # from the P_dl / N_dl gap
+    m2v $TB [expr {$yb - 0.16}] [expr {$ydl - 0.16 - 0.3}]
+    for {set y [expr {$pb + 0.5}]} {$y < $plt - 0.3} {set y [expr {$y + 2.0}]} {
+        r metal1 [expr {$xl - 0.075}] [expr {$y - 0.16}] [expr {$TB + 0.16}] [expr {$y + 0.16}]
+        v1 $TB $y
+    }
     m2v $TB [expr {$ydl - 0.16}] $H                                  ;# dl
     m2v $TC [expr {$ypb - 0.16}] $H                                  ;# dlb
     m2v $TD [expr {$ye - 0.16}] [expr {$gp + 0.16}]                 ;# enab
