@@ -86,11 +86,25 @@ against N `slice` instances).  One verdict line per tile.
   a three-copy mirrored tile (left-to-left seam) and an LVS that must fail (a net called shared
   that the layout keeps apart).
 
-## R+C extraction (`make pex PEX=rc`, `make rc-check`)
+## R+C extraction (`make pex`, `make rc-check`)
 
-Sign-off uses the C-only extracted view (`make pex`, `make sim-pex`).  An R+C view of every
-bench DUT is available with `make pex PEX=rc` (and `make sim-pex PEX=rc`); the first line of
-each view says `R+C`.  The lead decides whether sign-off switches (run time below).
+Sign-off holds every row on the R+C extracted view (`make signoff`: `pex --rc`, then the
+benches, `compare --rc` and `check-pex`; `make pex` / `make sim-pex` build it by default, `PEX=c`
+the C-only view); the first line of each view says which.  The C-only extraction stays as the
+cross-check (`make rc-check`, below) and is what `make test`'s extracted short forms run on
+(a third of the run time).
+
+**Supply pins and straps** (2026-12-17).  The R+C view puts the supply network's resistance
+between each device and the slice's pin, so where the pin sits is a design statement: the
+word's periphery rails cross the slice at the write driver, so vcc is labelled on the met3 jog
+at the driver (yv_drv) and vss on the met3 vss strap where it meets the driver's vss strap
+(ys0); before, vcc sat at the array's top (750 µm of 0.34 µm met3, ~100 Ω, in series with the
+driver) and vss at the driver's bottom rail (its output rows, at the top, ~100 µm of met2
+away).  A vcc met4 plane (x 0.9-3.5, clear of the pcb strap and of the wordline strap landings
+on the left seam) parallels the met3 strap over the array, and via2 stacks every 5 µm join the
+driver's vss strap to the met3 one.  The write driver's own li columns went onto met1
+(blocks/write_driver/README.md).  `python -m explore.rc_runtime --supply-r`: the devices ≥ 8 µm
+wide are 10-61 Ω (vss) and 37-51 Ω (vcc) from the pins, against 152-354 and 299-658 Ω before.
 
 **Recipe** (nudrel/physical/layout.py, mode `rc`): GDS → `flatten` → `extract all` → `extresist
 tolerance 10; extresist all` (Magic 8.3.629 reads the .ext itself: `ext2sim` makes no
@@ -152,24 +166,23 @@ into the driver, 50 % at bl0.n0): **102.8 ps**, −3.7 %.  Limit 15 %: ln2 × El
 a lumped RC and 9 % low for a bare distributed line (0.347 against 0.38 RC; measured here
 −10.4 % with no driver), so the formula alone can be ~9 % off, plus what (a) and (b) allow.
 
-**Run time and write time** (`explore/rc_runtime.py`: tb_trim then tb_write_decided at
-tt/27 °C/3.3 V, one ngspice process each, on a shared machine at load ~20 on 8 cores; CPU
-time is the figure to compare, wall time moves with the load):
+**Run time and write time** (`make explore-rc`: tb_trim then tb_write_decided at tt/27 °C/3.3 V,
+one ngspice process each, on a machine shared with an 8-process sign-off run; CPU time is the
+figure to compare):
 
 | slice view | R | C | tb_write_decided CPU | write_time | drive_full | tb_trim CPU (detector view) | trim code | trip at code 32 |
 |---|---|---|---|---|---|---|---|---|
-| C-only | 0 | 5296 | 94 s | 627.0 ps | 1 | 325 s | 31 | 3.3824 V |
-| R+C | 11990 | 27285 | 262 s (×2.8) | 837.4 ps (+210 ps, +33.6 %) | 1 | 1110 s (×3.4) | 31 | 3.3908 V |
-| R+C, vcc/vss R shorted (diagnostic) | 11990 | 27285 | 175 s | 709.9 ps | 1 | 852 s | 31 | 3.3908 V |
+| C-only | 0 | 5040 | 37.1 s | 639.7 ps | 1 | 91.1 s | 27 | 3.3691 V |
+| R+C | 13466 | 27654 | 120.2 s (×3.2) | 733.3 ps (+93.6 ps, +14.6 %) | 1 | 413.2 s (×4.5) | 27 | 3.3769 V |
+| R+C, vcc/vss R shorted (diagnostic) | 13466 | 27654 | 129.4 s | 715.1 ps | 1 | 343.8 s | 27 | 3.3769 V |
 
-Of the +210 ps, 127 ps go when only the supply nets' resistors are shorted: in the R+C
-extraction the source/drain terminals on vcc of the devices ≥ 8 µm wide (the write driver's
-outputs) sit 299–658 Ω from the vcc pin, those on vss 152–354 Ω from the vss pin
-(`rc_runtime.py --supply-r`, nodal analysis of the two networks).  The rest (+83 ps) is the
-resistance of the signal nets (not split further here).  A write_time of 837 ps at tt is inside the 1.5 ns pulse, but
-the worst corner on the C-only view was 0.97 ns (fs/70 °C): the R+C view at that corner has
-not been run.  R+C runs of the same view differ by ~0.2 ps (Magic numbers extresist's
-subnodes differently from run to run; a few shares move in the 6th digit).
+Of the +94 ps, 18 ps go when the supply nets' resistors are shorted (127 of +210 ps before the
+pins moved and the driver's columns went onto met1).  Shorting other nets' resistors in the
+earlier view (a diagnostic run of tb_write_decided at the same point) said where the rest lay:
+dl/dlb −59 ps (their drains then reached the tracks through 16 µm of li: now met1), the control
+pins (wl, we, sel, pcb, din) −22 ps, the bitlines none (the written cell is next to the mux).
+R+C runs of the same view differ by ~0.2 ps (Magic numbers extresist's subnodes differently
+from run to run; a few shares move in the 6th digit).
 
 ## Device sizes
 
