@@ -50,6 +50,28 @@ proc gate {res i y1 y2} {
 proc v1 {x y} {
     r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
+# met1 over a row's supply contact column (row y0..y0+W, contacts at x): an mcon every 0.36 um
+# on the contact column's li, met1 from y1 to y2
+proc supcol {y0 W x y1 y2} {
+    set nc [expr {int(($W - 0.12 - 0.17) / 0.34 + 1e-6) + 1}]
+    set span [expr {$nc * 0.34 - 0.17}]
+    set ys [g5 [expr {$y0 + ($W - $span) / 2.0}]]
+    # mcons on the li strip over the contacts, 0.36 apart (mcon.2), 0.06 inside the met1 ends
+    set lo [expr {max($ys, $y1 + 0.06)}]
+    set hi [expr {min($ys + $span, $y2 - 0.06)}]
+    set n [expr {int(($hi - $lo - 0.17) / 0.36 + 1e-6) + 1}]
+    set y0m [g5 [expr {$lo + ($hi - $lo - (($n - 1) * 0.36 + 0.17)) / 2.0}]]
+    for {set j 0} {$j < $n} {incr j} { mc [expr {$x + 0.085}] [expr {$y0m + $j * 0.36 + 0.085}] }
+    r metal1 [expr {$x - 0.075}] $y1 [expr {$x + 0.245}] $y2
+}
+# met1 over a supply li strip at x (0.17 wide) from y1 to y2, an mcon every 0.36 um on it (none
+# within 0.35 of either end: the rails' own mcons)
+proc listrap {x y1 y2} {
+    set n [expr {int(($y2 - $y1 - 0.7 - 0.17) / 0.36 + 1e-6) + 1}]
+    set y0m [g5 [expr {$y1 + ($y2 - $y1 - (($n - 1) * 0.36 + 0.17)) / 2.0}]]
+    for {set j 0} {$j < $n} {incr j} { mc [expr {$x + 0.085}] [expr {$y0m + $j * 0.36 + 0.085}] }
+    r metal1 [expr {$x - 0.075}] $y1 [expr {$x + 0.245}] $y2
+}
 # horizontal met1 line of height 0.32 centred on y
 proc m1h {x1 x2 y} { r metal1 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}] }
 # vertical met2 track at centre x (0.26 wide)
@@ -208,6 +230,21 @@ if {[catch {
     set ydb [expr {$n1 + 0.65}]
     mc 0.655 $ydb ; m1h 0.54 3.68 $ydb ; v1 $TH $ydb
 
+    # predriver supply columns on met1 where the rows' own routing leaves room (the li alone put
+    # the far end of a 12 um row ~185 ohm from its rail in the R+C extraction): P2 from its
+    # rail at yb down to above the enab / enb / ena taps, P1 from yb up (its left column above
+    # the enbb tap and below the slice's 'full' jog at g1 - 1.0, joined to the rail by its
+    # li), N1 between the dinb and enbb taps
+    supcol $p2 $pre_wp 3.48 [expr {$p2 + 3.25}] [expr {$yb}]
+    supcol $p2 $pre_wp 1.36 [expr {$p2 + 3.75}] [expr {$yb}]
+    supcol $p1 $pre_wp 3.48 $yb [expr {$p1t - 0.115}]
+    supcol $p1 $pre_wp 1.90 [expr {$p1 + 1.05}] [expr {$p1t - 0.9}]
+    supcol $n1 $pre_wp 1.90 [expr {$n1 + 0.95}] [expr {$n1t - 1.45}]
+    foreach y [list [expr {$p1 + 3.0}] [expr {$p1 + 7.0}]] { m1h 1.825 3.725 $y }  ;# P1 left -> right
+    # MID1 (din inverter, at the far ends of P1 / N1 from their rails): its supply li strips
+    listrap 1.35 $yb [expr {$p1t - 0.9}]
+    listrap 1.35 [expr {$n1 + 0.95}] $yc
+
     # ------------------------------------------------------------ pair 3: MID2
     set i3n [island n 0.53 $n3 $din_wn {{c dinbuf} {g dinb} {c vss}}]
     set i3p [island p 0.53 $p3 $din_wp {{c dinbuf} {g dinb} {c vcc}}]
@@ -288,18 +325,62 @@ if {[catch {
     set yj [expr {$gn - 1.0}]
     m1h 1.52 2.88 $yj ; v1 $TF $yj
     r metal1 1.52 [expr {$yj - 0.145}] 1.78 [expr {$gn2 + 0.145}]
-    # dl: centre strap -> TB ; dlb: both centre strips -> TC
-    set ydl [expr {$nl + 1.0}]
+    # dl: the centre li strap across the P_dl / N_dl gap -> TB (in the gap, clear of the
+    # supply columns below) ; dlb: both centre strips -> TC (their mcons: the drain columns')
+    set ydl [expr {$plt + 0.9}]
     mc 2.11 $ydl ; m1h 0.505 2.255 $ydl ; v1 $TB $ydl
     set ypb [g5 [expr {$pb + $drv_wp / 2.0}]]
-    mc 2.11 $ypb ; m1h 1.26 2.255 $ypb ; v1 $TC $ypb
+    m1h 1.26 2.255 $ypb ; v1 $TC $ypb
     set ynb [g5 [expr {$nb + $drv_wn / 2.0}]]
-    mc 2.11 $ynb ; m1h 1.26 2.255 $ynb ; v1 $TC $ynb
+    m1h 1.26 2.255 $ynb ; v1 $TC $ynb
+
+    # supply columns: met1 over the end contact columns of the output rows (vcc on the P rows,
+    # vss on the N rows), an mcon on every contact: the li alone (12.8 ohm/sq, 0.17 um wide)
+    # put the far end of a 16 um row hundreds of ohms from its rail in the R+C extraction.
+    # Right columns run on met1 to their rails (P rows down to yd, N rows up to H) and, on the
+    # N rows, via1 onto the vss strap TI; the left ones join each row's contacts and reach the
+    # rails through their short li ends (the dinbuf contacts at gr and gt cross on met1)
+    set xl [g5 [_cpos $rpb 0]]
+    set xr [g5 [_cpos $rpb 8]]
+    # column extents: the outer contacts' mcons + 0.06, or the rail
+    set e 0.115
+    supcol $pb $drv_wp $xr $yd [expr {$plt - $e}]
+    supcol $pl $drv_wp $xr $yd [expr {$plt - $e}]
+    supcol $pb $drv_wp $xl [expr {$pb + $e}] [expr {$plt - $e}]
+    supcol $pl $drv_wp $xl [expr {$pb + $e}] [expr {$plt - $e}]
+    supcol $nl $drv_wn $xr $ptp $H
+    supcol $nb $drv_wn $xr $ptp $H
+    supcol $nl $drv_wn $xl [expr {$nl + $e}] [expr {$nbt - $e}]
+    supcol $nb $drv_wn $xl [expr {$nl + $e}] [expr {$nbt - $e}]
+    # the left columns reach their rails through li (the dinbuf taps at gr and gt cross them on
+    # met1): that li is widened to 0.61 um between the rail and the row
+    r li 0.36 $yd 0.97 [expr {$pb + 0.3}]
+    r li 0.36 [expr {$nbt - 0.3}] 0.97 $H
+    # output drains (dl, dlb: the centre contact columns) on met1 as well, joined to their taps:
+    # dl tapped in the P_dl / N_dl gap lost ~60 ps of write time through 16 um of li (R+C)
+    set xc [g5 [_cpos $rpb 4]]
+    supcol $pb $drv_wp $xc [expr {$pb + $e}] [expr {$pbt - $e}]
+    supcol $pl $drv_wp $xc [expr {$pl + $e}] [expr {$plt - $e}]
+    supcol $nl $drv_wn $xc [expr {$nl + $e}] [expr {$nlt - 1.0}]
+    r metal1 [expr {$xc - 0.075}] [expr {$plt - $e}] [expr {$xc + 0.245}] [expr {$nl + $e}]
+    supcol $nb $drv_wn $xc [expr {$nb + $e}] [expr {$nbt - $e}]
+    # the right vss column onto the vss strap every ~2 um
+    for {set y [expr {$nl + 0.5}]} {$y < $nbt - 0.3} {set y [expr {$y + 2.0}]} {
+        r metal1 [expr {$xr - 0.075}] [expr {$y - 0.16}] [expr {$TI + 0.16}] [expr {$y + 0.16}]
+        v1 $TI $y
+    }
 
     # ------------------------------------------------------------ met2 tracks
     m2v $TA [expr {$ydbuf - 0.16}] [expr {$gt + 0.16}]              ;# dinbuf
     v1 $TB $yb ; v1 $TB $yd
-    m2v $TB [expr {$yb - 0.16}] [expr {$yd + 0.16}]                 ;# vcc strap
+    # vcc strap: yb -> yd, and on up over the P rows' left vcc column (via1 every ~2 um), whose
+    # way to the rail is otherwise li (the dinbuf tap at gr crosses it on met1); dl takes TB over
+    # from the P_dl / N_dl gap
+    m2v $TB [expr {$yb - 0.16}] [expr {$ydl - 0.16 - 0.3}]
+    for {set y [expr {$pb + 0.5}]} {$y < $plt - 0.3} {set y [expr {$y + 2.0}]} {
+        r metal1 [expr {$xl - 0.075}] [expr {$y - 0.16}] [expr {$TB + 0.16}] [expr {$y + 0.16}]
+        v1 $TB $y
+    }
     m2v $TB [expr {$ydl - 0.16}] $H                                  ;# dl
     m2v $TC [expr {$ypb - 0.16}] $H                                  ;# dlb
     m2v $TD [expr {$ye - 0.16}] [expr {$gp + 0.16}]                 ;# enab
