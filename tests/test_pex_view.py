@@ -89,3 +89,13 @@ def test_detector_trip_pex_near_schematic(views, tmp_path):
             for view, f in futs.items()}
     assert 3.0 < trip["schematic"] < 3.8
     assert abs(trip["pex"] - trip["schematic"]) < 0.05, trip
+
+
+def test_view_mode_reads_the_header(tmp_path):
+    """The datasheet names the extraction it quotes from the view's first line."""
+    from nudrel.sim.pex_view import view_mode
+    assert view_mode("slice", tmp_path) == "none"
+    (tmp_path / "slice_pex.spice").write_text("* slice: pex view (R+C extraction, Magic)\n")
+    assert view_mode("slice", tmp_path) == "R+C"
+    (tmp_path / "slice_pex.spice").write_text("* slice: pex view (C-only extraction, Magic)\n")
+    assert view_mode("slice", tmp_path) == "C-only"
