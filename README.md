@@ -19,7 +19,8 @@ follows Bae, Ryu and Cho's supply-detection write driver (docs/references/).
 
 Every figure is held against a written specification (`spec/spec.csv`) over five process
 corners (tt/ss/ff/sf/fs) × 0/27/70 °C × 3.0/3.3/3.6 V and fixed-seed Monte Carlo, on the
-schematic and on the extracted layout (DRC- and LVS-clean).
+schematic and on the extracted layout (DRC- and LVS-clean; R+C extraction, with the supply pins
+where the word's periphery rails cross the slice: blocks/slice/README.md).
 
 ## Results at a glance
 
@@ -91,8 +92,8 @@ date with every input is not run again (`FORCE=1` reruns).  `make test` runs the
 | `make gds drc lvs pex` | physical steps of every laid-out block (`blocks/*/layout.tcl`); one verdict line per block; `make -C blocks/<block> drc` for one |
 | `make tile` | the slice tiled as a word places it: 2 and 16 copies at the 4.22 µm pitch, mirrored about each shared edge and side by side; KLayout full deck and Magic drc(full) on each tile, LVS against N slice instances (blocks/slice/README.md, Tiling) |
 | `make pitch` | detector and driver widths against two bitcell widths, from the GDS |
-| `make sim-pex` / `make check-pex` | the same benches on the extracted view, held against the same rows (`PEX=rc`: the R+C view) |
-| `make pex PEX=rc` | R+C extraction of every laid-out block and the R+C view of every bench DUT (first line of each view says `R+C`; default `PEX=c` is C-only, what sign-off uses) |
+| `make sim-pex` / `make check-pex` | the same benches on the extracted view (R+C; `PEX=c`: the C-only view), held against the same rows |
+| `make pex` | R+C extraction of every laid-out block and the R+C view of every bench DUT (first line of each view says `R+C`), what sign-off uses; `PEX=c` the C-only view (the cross-check, and `make test`'s extracted short forms) |
 | `make rc-check` | the R+C extraction held against the C-only one (total C of every net, 3 %), the kit's metal-2 sheet resistance (slice bitline R, 10 %) and an Elmore estimate (bitline delay, 15 %); blocks/slice/README.md |
 | `make datasheet` | regenerates `docs/datasheet.md` and its plots (schematic and extracted side by side) |
 | `make hand-analysis` | regenerates `docs/hand-analysis.md` from the results |
@@ -101,7 +102,7 @@ date with every input is not run again (`FORCE=1` reruns).  `make test` runs the
 | `make cace` | CACE 2.13 datasheets of the detector and the slice (`cace/*.yaml`, generated from spec.csv) at a handful of points, held against the runner's figures at the same points, plus CACE's DRC/LVS (cace/README.md) |
 | `make sim SCHEDULER=tcp://host:8786` | the same benches with their ngspice jobs on a Dask distributed scheduler (see "Sweeps past one machine" below; also `sim-short`, `sim-pex`, `make -C blocks/<block> sim`) |
 | `make dask-timing` | `write_margin_mc`'s 200 samples run both ways, local processes and a Dask LocalCluster of as many single-thread workers (`NUDREL_JOBS`, default 4): wall time of each, tables compared bit for bit |
-| `make compare` | extracts the slice, refreshes the model's parameters from the extraction (`build/model/params_pex.json`, with the SHA-256 of the extracted netlists) and holds the model against the extracted slice over 3.0–3.6 V in 0.1 V steps at tt/27, ss/70 and ff/0 °C, full and half drive; worst error per figure against spec rows model_err_delay/energy; plot docs/plots/compare_sweep.png |
+| `make compare` | extracts the slice (R+C; `PEX=c` C-only), refreshes the model's parameters from the extraction (`build/model/params_pex.json`, with the SHA-256 of the extracted netlists) and holds the model against the extracted slice over 3.0–3.6 V in 0.1 V steps at tt/27, ss/70 and ff/0 °C, full and half drive; worst error per figure against spec rows model_err_delay/energy; plot docs/plots/compare_sweep.png |
 | `make params-pex` | the model's parameters from the extracted view alone (after `make pex` and the pex tb_cbl run) |
 | `make pattern` | checkerboard, inverse and march on an 8x8 array of our cells (ngspice, 3.0/3.6 V, tt and ss) against the behavioural Verilog, read by read |
 | `make waves` | bitline and cell-node waveforms of the 3.0 V full-drive and 3.6 V half-drive writes (ss/70 °C) into docs/plots |
