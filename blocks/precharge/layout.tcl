@@ -71,7 +71,10 @@ if {[catch {
     r metal1 0 [expr {$ypc - 0.145}] $W [expr {$ypc + 0.145}]
 
     # ------------------------------------------------ vcc: right contacts of MP2, MP1 -> tap
-    r li $m2r [expr {$m2ys - 0.08}] [expr {$m2r + 0.17}] $H
+    # one li sheet from MP2's contacts to the rail, 0.93 um wide (the right half of the cell
+    # holds no other li): a single 0.17 um li column put MP2 ~500 ohm from the slice's vcc pin
+    # in the R+C extraction (li is 12.8 ohm/sq; the bl / blb met1 pads cross it, so no met1)
+    r li $m2r [expr {$m2ys - 0.08}] 1.9 $H
     r mvnsd 0.33 [expr {$H - 0.085}] 1.78 [expr {$H + 0.085}]
     r li 0.33 [expr {$H - 0.085}] 1.78 [expr {$H + 0.085}]
     foreach x {0.5 0.97 1.44} {
