@@ -223,10 +223,11 @@ def cmd_not_yet_met(a):
 
 def cmd_release(a):
     """A release is the sign-off with nothing left on the not-yet-met list."""
-    nym = spec.read_not_yet_met()
+    path = getattr(a, "nym", spec.NOT_YET_MET)
+    nym = spec.read_not_yet_met(path)
     if nym:
         check.print_not_yet_met(nym)
-        print(f"\nrelease: REFUSED: spec/not_yet_met.csv holds {len(nym)} row(s) "
+        print(f"\nrelease: REFUSED: {results.rel(path)} holds {len(nym)} row(s) "
               f"({', '.join(d['id'] for d in nym)})")
         return 1
     return cmd_signoff(a)
@@ -526,8 +527,10 @@ def main(argv=None):
     sub.add_parser("conventional", help="conventional drivers vs the split driver").set_defaults(
         fn=cmd_conventional)
     sub.add_parser("signoff").set_defaults(fn=cmd_signoff)
-    sub.add_parser("release", help="signoff, refused while spec/not_yet_met.csv holds a row"
-                   ).set_defaults(fn=cmd_release)
+    rel = sub.add_parser("release", help="signoff, refused while spec/not_yet_met.csv holds a row")
+    rel.add_argument("--not-yet-met", dest="nym", type=Path, default=spec.NOT_YET_MET,
+                     help="the list of figures not met yet (default spec/not_yet_met.csv)")
+    rel.set_defaults(fn=cmd_release)
     sub.add_parser("not-yet-met", help="print spec/not_yet_met.csv").set_defaults(
         fn=cmd_not_yet_met)
     sub.add_parser("datasheet").set_defaults(fn=cmd_datasheet)

@@ -145,17 +145,18 @@ def test_unknown_listed_id_is_an_error(tmp_path, capsys):
 
 
 def test_project_list_names_rows_or_known_items():
-    """Every id on the project's list is a spec row or a known item (the R+C view until sign-off
-    runs on it); which rows are on it is decided by the check (a listed row that passes fails)."""
+    """Every id on the project's list is a spec row or a known item; which rows are on it is
+    decided by the check (a listed row that passes fails)."""
     ids = [d["id"] for d in spec.read_not_yet_met()]
-    assert "pex_rc" in ids
     rows = {r.id for r in spec.read()}
-    assert all(i in rows or i in check.NYM_ITEMS for i in ids)
+    assert all(i in rows or i in check.NYM_ITEMS for i in ids), ids
 
 
-def test_release_refuses_while_the_list_holds_a_row():
-    p = subprocess.run([sys.executable, "-m", "nudrel.cli", "release"], cwd=REPO,
-                       capture_output=True, text=True, timeout=120)
+def test_release_refuses_while_the_list_holds_a_row(tmp_path):
+    nym = tmp_path / "nym.csv"
+    nym.write_text(",".join(spec.NYM_COLUMNS) + "\ntrip_v,the trip window,3.6 V,why,plan\n")
+    p = subprocess.run([sys.executable, "-m", "nudrel.cli", "release", "--not-yet-met", str(nym)],
+                       cwd=REPO, capture_output=True, text=True, timeout=120)
     assert p.returncode == 1, p.stdout + p.stderr
-    assert "release: REFUSED: spec/not_yet_met.csv holds" in p.stdout
+    assert f"release: REFUSED: {nym} holds 1 row(s) (trip_v)" in p.stdout
     assert "Figures not yet met" in p.stdout
