@@ -99,7 +99,7 @@ if {[catch {
     # vcc met4 plane over the array, drawn row by row (continuous once the rows abut), in
     # parallel with the met3 vcc strap at x 1.835 (a via3 onto it in every row): the supply
     # pin is at the driver, and 750 um of a 0.34 um met3 strap (~100 ohm) put the top
-    # precharges that far from it in the R+C extraction.  x 0.9-3.5: clear of the pcb met4
+    # precharges that far from it in the R+C extraction.  x 0.9-3.0: 1.05 um from the pcb met4
     # strap on the right edge (and a side-by-side neighbour's, 0.33 away) and of the wordline
     # strap landings' met4 pads on the left seam (blocks/wl_row: 0.59 um into the slice).  In
     # the row cells, beside their implant hints: drawn in the slice cell over the whole array it
@@ -107,7 +107,7 @@ if {[catch {
     # hints (0.05 um psdm slivers at the seams of tiled slices, make tile)
     proc row_plane {} {
         global HC
-        r metal4 0.9 0 3.5 $HC
+        r metal4 0.9 0 3.0 $HC
         v3 1.835 2.6
     }
     load row_on -force
