@@ -160,3 +160,23 @@ def test_release_refuses_while_the_list_holds_a_row(tmp_path):
     assert p.returncode == 1, p.stdout + p.stderr
     assert f"release: REFUSED: {nym} holds 1 row(s) (trip_v)" in p.stdout
     assert "Figures not yet met" in p.stdout
+
+
+def test_pex_rc_item_met_only_by_a_full_passing_check_on_rc_views(tmp_path, monkeypatch):
+    """pex_rc (a listed item, not a row) is met only when every bench DUT's pex view is R+C and
+    a full check of the pex view passes every row; then keeping it listed is an error."""
+    from nudrel.sim import pex_view, runner
+    heads = {"a": "* a: R+C extraction", "b": "* b: C-only extraction"}
+    for b, h in heads.items():
+        (tmp_path / f"{b}.spice").write_text(h + "\n")
+    monkeypatch.setattr(pex_view, "dut_blocks", lambda: list(heads))
+    monkeypatch.setattr(runner, "netlist_path", lambda b, v: tmp_path / f"{b}.spice")
+    ok = [{"verdict": "PASS"}, {"verdict": "PASS"}]
+    assert not check._pex_rc_now(ok, "pex", False)[0]          # one view still C-only
+    heads["b"] = "* b: R+C extraction"
+    (tmp_path / "b.spice").write_text(heads["b"] + "\n")
+    met, now = check._pex_rc_now(ok, "pex", False)
+    assert met and "2/2 bench DUTs" in now and "2/2 rows pass" in now
+    assert not check._pex_rc_now(ok, "pex", True)[0]           # the short form does not decide
+    assert not check._pex_rc_now(ok, "schematic", False)[0]    # nor the schematic view
+    assert not check._pex_rc_now(ok[:1] + [{"verdict": "FAIL"}], "pex", False)[0]

@@ -96,25 +96,10 @@ if {[catch {
         hints psdm [list 0 -0.21 $W 0.21  0 4.33 $W 5.0]
         hints hvntm [list 0 0.35 $W 3.97]
     }
-    # vcc met4 plane over the array, drawn row by row (continuous once the rows abut), in
-    # parallel with the met3 vcc strap at x 1.835 (a via3 onto it in every row): the supply
-    # pin is at the driver, and 750 um of a 0.34 um met3 strap (~100 ohm) put the top
-    # precharges that far from it in the R+C extraction.  x 0.9-3.0: 1.05 um from the pcb met4
-    # strap on the right edge (and a side-by-side neighbour's, 0.33 away) and of the wordline
-    # strap landings' met4 pads on the left seam (blocks/wl_row: 0.59 um into the slice).  In
-    # the row cells, beside their implant hints: drawn in the slice cell over the whole array it
-    # made the array one interaction area, where Magic generated the implants without the rows'
-    # hints (0.05 um psdm slivers at the seams of tiled slices, make tile)
-    proc row_plane {} {
-        global HC
-        r metal4 0.9 0 3.0 $HC
-        v3 1.835 2.6
-    }
     load row_on -force
     place bitcell 0 0
     place bitcell 2.11 0
     row_hints
-    row_plane
     property FIXED_BBOX [list 0 0 422 523]
     save row_on
     load row_off -force
@@ -127,7 +112,6 @@ if {[catch {
     r li 0.35 -0.085 0.52 0.85
     r mcon 0.35 -0.085 0.52 0.085
     row_hints
-    row_plane
     property FIXED_BBOX [list 0 0 422 523]
     save row_off
     foreach {pc r0} {pair_on row_on pair_off row_off} {
@@ -253,6 +237,17 @@ if {[catch {
         v1 $XV $y; v2 $XV $y
     }
     m3v $XV $yv_drv $yv_top
+    # vcc met4 plane over the array, in parallel with the met3 strap (via3 every row pair): the
+    # supply pin is at the driver, and 750 um of a 0.34 um met3 strap (~100 ohm) put the top
+    # precharges that far from it in the R+C extraction.  x 0.9-3.0: 1.05 um from the pcb met4
+    # strap on the right edge (and a side-by-side neighbour's, 0.33 away) and of the wordline
+    # strap landings' met4 pads on the left seam (blocks/wl_row: 0.59 um into the slice); at
+    # 3.5 it put 108 fF of wire on pcb (93 fF now).  Drawn here, not in the row cells: met4 in
+    # the rows made each abutting row pair an interaction area in which Magic wrote the psdm
+    # without the rows' mask hints (0.05 um slivers at every tiled seam, 127 KLayout psdm.1
+    # errors on two slices side by side; make tile / tests/test_tile.py)
+    r metal4 0.9 [expr {$YP + $HP + 0.5}] 3.0 [expr {$yv_top - 0.4}]
+    for {set k 0} {$k < $NR / 2} {incr k} { v3 $XV [expr {$YA + 2 * $k * $HC + 2.6}] }
 
     # ------------------------------------------------ pcb (met3 x 2.77)
     set XP 2.77

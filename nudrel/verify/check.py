@@ -197,16 +197,23 @@ def mc_problems(rows, files, view="schematic"):
 
 
 # ---------------------------------------------------------------- figures not yet met
-def _pex_rc_now():
-    """(met, where it stands) of the R+C extracted view: every bench DUT's pex view R+C."""
+def _pex_rc_now(evals, view, short):
+    """(met, where it stands) of the R+C sign-off: every bench DUT's pex view is R+C and, on
+    a full (not short) check of the pex view, every row passes."""
     from ..sim import pex_view, runner
     heads = {}
     for b in pex_view.dut_blocks():
         p = runner.netlist_path(b, "pex")
         heads[b] = p.read_text().splitlines()[0] if p.is_file() else "(no pex view)"
     rc = [b for b, h in heads.items() if "R+C" in h]
-    return len(rc) == len(heads) and bool(heads), (f"R+C view for {len(rc)}/{len(heads)} "
-                                                   f"bench DUTs ({', '.join(rc) or 'none'})")
+    views = f"R+C view for {len(rc)}/{len(heads)} bench DUTs"
+    if view != "pex":
+        return False, views
+    passed = sum(e["verdict"] == "PASS" for e in evals)
+    all_rc = len(rc) == len(heads) and bool(heads)
+    met = all_rc and not short and passed == len(evals)
+    form = "short form" if short else "full run"
+    return met, f"{views}; {passed}/{len(evals)} rows pass on this pex check ({form})"
 
 
 # list entries that are not spec rows, each with the test that says whether it is met
@@ -220,7 +227,7 @@ def hold_not_yet_met(rows, evals, df, view, nym, short):
     for d in nym:
         i = d["id"]
         if i in NYM_ITEMS:
-            met, now = NYM_ITEMS[i]()
+            met, now = NYM_ITEMS[i](evals, view, short)
             d["live"] = now
             if met:
                 problems.append(f"not-yet-met {i}: met now ({now}): {NYM_MET}")

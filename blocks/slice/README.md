@@ -100,8 +100,11 @@ word's periphery rails cross the slice at the write driver, so vcc is labelled o
 at the driver (yv_drv) and vss on the met3 vss strap where it meets the driver's vss strap
 (ys0); before, vcc sat at the array's top (750 µm of 0.34 µm met3, ~100 Ω, in series with the
 driver) and vss at the driver's bottom rail (its output rows, at the top, ~100 µm of met2
-away).  A vcc met4 plane (x 0.9-3.0, drawn in the row cells; clear of the wordline strap landings on
-the left seam and 1.05 µm from the pcb strap, whose wire C it raised to 108 fF at 0.55 µm) parallels the met3 strap over the array, and via2 stacks every 5 µm join the
+away).  (Drawn in the row cells instead, the plane made each abutting row pair an interaction
+area in which Magic wrote the psdm without the rows' mask hints: 0.05 µm slivers at every tiled
+seam, 127 KLayout psdm.1 errors on two slices side by side; tests/test_tile.py caught it.)  A vcc met4 plane (x 0.9-3.0, drawn in the slice cell with a via3 every row pair; clear of the
+wordline strap landings on the left seam and 1.05 µm from the pcb strap, whose wire C it
+raised to 108 fF at 0.55 µm) parallels the met3 strap over the array, and via2 stacks every 5 µm join the
 driver's vss strap to the met3 one.  The write driver's own li columns went onto met1
 (blocks/write_driver/README.md).  `python -m explore.rc_runtime --supply-r`: the devices ≥ 8 µm
 wide are 10-61 Ω (vss) and 37-51 Ω (vcc) from the pins, against 152-354 and 299-658 Ω before.
