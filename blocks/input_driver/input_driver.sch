@@ -96,7 +96,7 @@ N 1000 -200 1040 -200 {lab=vss}
 C {devices/lab_pin.sym} 1040 -200 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 -200 0 0 {name=MPCB3_p
 L=0.5
-W=6.66
+W=6.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -118,7 +118,7 @@ N 1260 -200 1300 -200 {lab=vcc}
 C {devices/lab_pin.sym} 1300 -200 0 1 {name=l20 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -200 0 0 {name=MPCB3_n
 L=0.5
-W=3.33
+W=3.34
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -140,7 +140,7 @@ N 1520 -200 1560 -200 {lab=vss}
 C {devices/lab_pin.sym} 1560 -200 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -200 0 0 {name=MPCB4_p
 L=0.5
-W=18.8
+W=18.82
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -162,7 +162,7 @@ N 1780 -200 1820 -200 {lab=vcc}
 C {devices/lab_pin.sym} 1820 -200 0 1 {name=l28 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 -200 0 0 {name=MPCB4_n
 L=0.5
-W=9.4
+W=9.41
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
