@@ -6,7 +6,8 @@ vcon HIGH it idles (< 1 uA).  This test does not use the project's netlister, ru
 bench deck: it netlists blocks/detector/detector.sch with xschem into a temporary
 folder, writes its own minimal ngspice deck, sweeps vcc with vcon held low and takes the
 trip where v(detout) crosses vcc/2 (linear interpolation of the DC sweep).  The
-project's figure (blocks/detector/tb_trip.spice through nudrel.sim.runner) must agree within
+project's figure (blocks/detector/tb_trip.spice through nudrel.sim.runner, a 25 mV/us ramp: a
+second method, not a copy) must agree within
 20 mV at tt/27, ss/70 and ff/0 at one trim code; the idle current with vcon high at 3.6 V
 must be < 1 uA.
 """

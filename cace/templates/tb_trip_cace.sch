@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {tb_trip_cace: DC trip point of the trimmed detector (CACE template; blocks/detector/tb_trip.spice is the sign-off deck)} -560 -400 0 0 0.3 0.3 {}
-T {vcon low: sensing, latch transparent. vcc swept 2.5 -> 4.5 V (trip: detout falls through vcc/2) and back (fall trip).
+T {tb_trip_cace: trip point of the trimmed detector on a quasi-static supply ramp (CACE template; blocks/detector/tb_trip.spice is the sign-off deck)} -560 -400 0 0 0.3 0.3 {}
+T {vcon low: sensing, latch transparent. vcc ramps 2.5 -> 4.5 V at 25 mV/us (trip: detout falls through vcc/2) and back (fall trip); a ramp, as tb_trip.spice (why there).
 Etrim0..5 hold trim0..5 at vcc (bit 1) or 0 (bit 0) for the die's trim code: .param trim_code, its corner's code from tb_trim (make cace writes it, nudrel/verify/cace_compare.py).
 CACE fills CACE\{...\}; without CACE this opens and netlists as it is (the CACE\{...\} text stays).} -560 -360 0 0 0.2 0.2 {}
 C {detector.sym} 0 0 0 0 {name=xdut}
@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} -80 60 0 0 {name=l7 sig_type=std_logic lab=trim5}
 C {devices/lab_pin.sym} 80 -20 0 1 {name=l8 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 80 0 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 20 0 1 {name=l10 sig_type=std_logic lab=detout}
-C {devices/vsource.sym} -400 -160 0 0 {name=Vcc value=3.3 savecurrent=false}
+C {devices/vsource.sym} -400 -160 0 0 {name=Vcc value="pwl(0 2.5 0.1u 2.5 80.1u 4.5 160.1u 2.5)" savecurrent=false}
 C {devices/lab_pin.sym} -400 -190 0 0 {name=l11 sig_type=std_logic lab=vcc}
 C {devices/gnd.sym} -400 -130 0 0 {name=l12 lab=GND}
 C {devices/vsource.sym} -300 -160 0 0 {name=Vss value=0 savecurrent=false}
@@ -67,18 +67,11 @@ C {devices/code_shown.sym} -560 140 0 0 {name=TB only_toplevel=false value="
 .include CACE\{DUT_path\}
 .include CACE\{root\}/build/cace/trim/CACE\{corner\}.spice
 .control
-dc Vcc 2.5 4.5 0.002
+tran 2n 160.1u 0 20n
 let dd = v(detout) - v(vcc)/2
-meas dc trip when dd=0 fall=1
-let trip_s = trip
-setplot const
-let vtrip = dc1.trip_s
-setplot dc1
-dc Vcc 4.5 2.5 -0.002
-let dd = v(detout) - v(vcc)/2
-meas dc tripf when dd=0 rise=1
-let hy = const.vtrip - tripf
-let tr = const.vtrip
+meas tran tr find v(vcc) when dd=0 fall=1
+meas tran tripf find v(vcc) when dd=0 rise=1 from=80.1u
+let hy = tr - tripf
 echo $&tr $&tripf $&hy > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}

@@ -420,10 +420,10 @@ def detector_section(df):
           f"{int(trim.value.max())} of 0..63 over {len(trim)} FET x resistor corners.",
           f"- Strobed trip after trim (what decides the drive), every FET x resistor corner x "
           f"0/27/70 C: {strobed.value.min():.3f} .. {strobed.value.max():.3f} V.",
-          (f"- DC trip (vcon held low, spec row trip_v) after trim: {dc.value.min():.3f} .. "
+          (f"- Static trip (vcon held low, 25 mV/us vcc ramp, spec row trip_v) after trim: {dc.value.min():.3f} .. "
            f"{dc.value.max():.3f} V; the strobed trip sits above it because INV1's output has "
            "tstrobe to settle (the trim is done with the strobe, so it is calibrated in)."
-           if len(dc) else "- DC trip: not run."),
+           if len(dc) else "- Static trip: not run."),
           (f"- Monte Carlo of trimmed dies: {len(mc)} samples, strobed trip "
            f"{mc.value.min():.3f} .. {mc.value.max():.3f} V." if len(mc) else
            "- Monte Carlo of trimmed dies: not run."), ""]

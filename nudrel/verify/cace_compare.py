@@ -42,7 +42,7 @@ TRIM_DIR = OUT / "trim"
 # with a unity or zero gain VCVS from vcc: the same node voltages, but in the runner the trim
 # gates' charge flows through Vcc) and how the supply is set (.param against alterparam+reset).
 # So the two must agree to the printing precision of ngspice (6 digits) plus one solver step of
-# the DC sweep: 2 mV on a trip (tb_trip sweeps in 2 mV), 0.1 % on times, energies, currents.
+# the vcc ramp: 2 mV on a trip (tb_trip ramps 0.5 mV per 20 ns step), 0.1 % on times, energies, currents.
 # The idle current is a transient average of a sub-nA leakage after a strobe whose start is a
 # bistable latch's operating point; the runner reaches it from the previous supply's solution
 # (its supplies run in one process), CACE from scratch: the two agree to 0.15 % (0.6 pA at

@@ -69,7 +69,7 @@ BLOCKS = {
         "figures": [
             Figure("trip_v", "tb_trip_cace.sch", ["trip_v", "trip_fall_v", "hyst_v"],
                    ["trip_v"], "trip", "trip",
-                   description="DC sweep of vcc 2.5 -> 4.5 V with vcon low (latch transparent): "
+                   description="quasi-static ramp of vcc 2.5 -> 4.5 V (25 mV/us) with vcon low (latch transparent): "
                                "detout falls through vcc/2; the die's trim code on trim0..5",
                    shown={"trip_fall_v": "V", "hyst_v": "V"}),
             Figure("det_current", "tb_current_cace.sch", ["det_idle_i", "det_sense_i"],

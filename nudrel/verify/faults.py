@@ -225,7 +225,7 @@ def _sim_netlist(block):
 
 # ---------------------------------------------------------------- a: detector diode short
 # the detector's own benches on the scratch extraction: the tester's trim at 27 C, then the
-# DC trip (blocks/detector/tb_trim.spice, tb_trip.spice) at 27 and 70 C; one corner, so one
+# trip on the vcc ramp (blocks/detector/tb_trim.spice, tb_trip.spice) at 27 and 70 C; one corner, so one
 # trim scan (the slowest part: 64 strobes)
 DET_POINTS = [("tt", 27.0, 3.3), ("tt", 70.0, 3.3)]
 

@@ -65,7 +65,7 @@ Sizes: blocks/design.toml (`det_*`), the one size table for schematic and layout
 | bench | figures |
 |---|---|
 | tb_trim.spice | trim_code (the tester's procedure) |
-| tb_trip.spice | trip_v (DC, vcon low), trip_fall_v, hyst_v |
+| tb_trip.spice | trip_v (vcc ramp 25 mV/us, vcon low; a ramp because the DC sweep glitched on the R+C view), trip_fall_v, hyst_v (the ramp's lag, ~2 mV) |
 | tb_trip_strobed.spice | decision, detout_v, strobe_e at each supply; trip_strobed_v (bisection of the strobed decision) |
 | tb_detector_current.spice | det_idle_i (vcon high after a strobe, the latch holding its decision: a DC op with vcon high can land on the latch's metastable point), det_sense_i |
 | tb_powerup.spice | powerup_drive |
