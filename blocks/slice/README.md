@@ -137,47 +137,52 @@ each side, one piece per 2.5 µm grid square, to the other net's nearest subnode
 and renames label subnodes `<net>.l<k>`.
 
 **Checks** (nudrel/physical/rc_check.py, tests/test_rc.py; each passes on ours and fails on Magic's own
-netlist).  Figures from `make rc-check` (extractions in build/rc_check):
+netlist).  Figures from `make rc-check` on the layout of 2026-12-17 (extractions in build/rc_check):
 
-| block | nets | C-only total C (fF) | R+C total C (fF) | worst net | Magic's own R+C (fF) | C-only elements | R+C elements |
-|---|---|---|---|---|---|---|---|
-| bitcell | 7 | 4.01 | 4.01 | +0.00 % (wl) | 6.82 (+108 % on vss) | 21 C | 34 R, 71 C |
-| colmux | 9 | 5.24 | 5.24 | +0.00 % (dlb) | 10.61 (+209 % on vss) | 34 C | 17 R, 86 C |
-| detector | 24 | 43.92 | 43.92 | −0.00 % | 44.45 (−80 % on a_21_120#) | 112 C | 868 R, 675 C |
-| precharge | 5 | 5.44 | 5.44 | −0.00 % (bl) | (VSUBS unnamed) | 10 C | 27 R, 48 C |
-| slice | 563 | 1248.44 | 1248.43 | −0.01 % | 2193.58 (+143 % on vss) | 5296 C | 11990 R, 27286 C |
-| write_driver | 22 | 115.34 | 115.34 | +0.01 % | 166.48 (+212 % on vss) | 112 C | 341 R, 444 C |
+| block | nets | C-only total C (fF) | R+C total C (fF) | worst net | C-only elements | R+C elements |
+|---|---|---|---|---|---|---|
+| bitcell | 7 | 4.01 | 4.01 | +0.00 % (wl) | 21 C | 34 R, 71 C |
+| colmux | 9 | 5.24 | 5.24 | +0.00 % (dlb) | 34 C | 17 R, 86 C |
+| detector | 24 | 45.56 | 45.56 | +0.00 % | 112 C | 1026 R, 731 C |
+| precharge | 5 | 5.60 | 5.60 | −0.00 % (bl) | 10 C | 31 R, 51 C |
+| slice | 563 | 1348.22 | 1348.21 | +0.01 % | 5040 C | 13474 R, 27741 C |
+| write_driver | 22 | 140.01 | 140.00 | +0.01 % | 111 C | 1679 R, 879 C |
+| wl_driver | 5 | 9.83 | 9.83 | −0.00 % (vss) | 10 C | 287 R, 182 C |
+| wl_row | 131 | 131.45 | 131.40 | −0.11 % (vcc) | 925 C | 1355 R, 4012 C |
 
-(a) every net of every laid-out block within 3 % of the C-only extraction (all within 0.01 %;
-the rest is ext2spice's print rounding).  Total C of a net = every capacitor on any of its
-subnodes, the other end anywhere (ground or another net).
+(a) every net of every laid-out block within 3 % of the C-only extraction (worst −0.11 %, the
+wordline row's vcc; the rest within 0.01 %, ext2spice's print rounding).  Total C of a net =
+every capacitor on any of its subnodes, the other end anywhere (ground or another net).
+Magic's own R+C netlist, measured on the layout of 2026-12-16, booked ground + 2 × coupling
+(bitcell 6.82 fF, colmux 10.61 fF, slice 2193.58 fF: +108 to +212 % on vss; detector −80 % on
+an unlabelled net).
 
-(b) bitline bl0 of the slice, its metal-2 run from the top junction node (bl0.n0, y 854.14 µm,
-at the precharge) to the bottom one (bl0.n64, y 184.59 µm, at the column mux): extracted
+(b) bitline bl0 of the slice, its metal-2 run from the top junction node (bl0.n0, y 856.61 µm,
+at the precharge) to the bottom one (bl0.n64, y 187.06 µm, at the column mux): extracted
 **580.3 Ω** (nodal analysis of the R+C network) against hand **575.5 Ω** = 0.124 Ω/sq
 (sky130_fd_pr__res_generic_m2 nominal, read from the kit's parameters_res_nom.spice) ×
 4641 squares (669.6 µm of 0.14 µm line with 0.26 µm pads at the via1s, 257 slabs cut from
 the GDS's met2 polygon); +0.8 % (limit 10 %; Magic's tech file uses 0.125 Ω/sq).  No via on
 the path (both ends on the met2 line).
 
-(c) Elmore: that bitline as a uniform RC line, R = 576 Ω (b), C = 110.9 fF (the net's total
+(c) Elmore: that bitline as a uniform RC line, R = 576 Ω (b), C = 113.9 fF (the net's total
 C-only C, couplings counted to quiet neighbours), driven through 1 kΩ (the order of the write
 driver's pull-down through the column mux; driver and wire both matter), no load at the top
-(device junctions are in the device models, not here): τ = 1 kΩ × 110.9 fF + 576 Ω × 110.9 fF
-/ 2 = 142.8 ps, t50 = ln2 τ = **99.0 ps**; ngspice on the extracted ladder (391 nodes, step
-into the driver, 50 % at bl0.n0): **102.8 ps**, −3.7 %.  Limit 15 %: ln2 × Elmore is exact for
+(device junctions are in the device models, not here): τ = 1 kΩ × 113.9 fF + 576 Ω × 113.9 fF
+/ 2 = 146.6 ps, t50 = ln2 τ = **101.6 ps**; ngspice on the extracted ladder (391 nodes, step
+into the driver, 50 % at bl0.n0): **105.4 ps**, −3.6 %.  Limit 15 %: ln2 × Elmore is exact for
 a lumped RC and 9 % low for a bare distributed line (0.347 against 0.38 RC; measured here
 −10.4 % with no driver), so the formula alone can be ~9 % off, plus what (a) and (b) allow.
 
-**Run time and write time** (`make explore-rc`: tb_trim then tb_write_decided at tt/27 °C/3.3 V,
-one ngspice process each, on a machine shared with an 8-process sign-off run; CPU time is the
-figure to compare):
+**Run time and write time** (`make explore-rc` on the layout of 2026-12-17: tb_trim then
+tb_write_decided at tt/27 °C/3.3 V, one ngspice process each, on a machine shared with two
+sign-off runs; CPU time is the figure to compare):
 
 | slice view | R | C | tb_write_decided CPU | write_time | drive_full | tb_trim CPU (detector view) | trim code | trip at code 32 |
 |---|---|---|---|---|---|---|---|---|
-| C-only | 0 | 5040 | 37.1 s | 639.7 ps | 1 | 91.1 s | 27 | 3.3691 V |
-| R+C | 13466 | 27654 | 120.2 s (×3.2) | 733.3 ps (+93.6 ps, +14.6 %) | 1 | 413.2 s (×4.5) | 27 | 3.3769 V |
-| R+C, vcc/vss R shorted (diagnostic) | 13466 | 27654 | 129.4 s | 715.1 ps | 1 | 343.8 s | 27 | 3.3769 V |
+| C-only | 0 | 5040 | 34.8 s | 639.1 ps | 1 | 77.8 s | 27 | 3.3691 V |
+| R+C | 13474 | 27739 | 134.1 s (×3.85) | 732.8 ps (+93.8 ps, +14.7 %) | 1 | 463.4 s (×6.0) | 27 | 3.3769 V |
+| R+C, vcc/vss R shorted (diagnostic) | 13474 | 27739 | 87.5 s | 714.9 ps | 1 | 372.8 s | 27 | 3.3769 V |
 
 Of the +94 ps, 18 ps go when the supply nets' resistors are shorted (127 of +210 ps before the
 pins moved and the driver's columns went onto met1).  Shorting other nets' resistors in the
@@ -186,6 +191,18 @@ dl/dlb −59 ps (their drains then reached the tracks through 16 µm of li: now 
 pins (wl, we, sel, pcb, din) −22 ps, the bitlines none (the written cell is next to the mux).
 R+C runs of the same view differ by ~0.2 ps (Magic numbers extresist's subnodes differently
 from run to run; a few shares move in the 6th digit).
+
+**R+C benches run so far** (`nudrel sim --full --view pex --bench ...`, 2026-12-17; not a
+sign-off, see spec/not_yet_met.csv row pex_rc): trim and trip at 45 points, trimmed static trip
+3.188–3.304 V (brief 3.15–3.50; tt_rh/70 °C and ff_rl/70 °C); write_time at 45, worst 0.974 ns
+(full drive, fs/70 °C/3.0 V); write_decided at 45: full drive at 3.0 and 3.3 V and half at 3.6 V
+at every corner and temperature, the half-drive write at 3.6 V 0.925–0.955 of the full-drive
+write at 3.0 V.  The extracted dies trim 4 codes lower than the schematic's (tt/27 °C: 27
+against 31), so their static trip sits ~0.1–0.15 V under the schematic's 3.37–3.42 V: the trim
+is picked by strobe at vtest = 3.47 V, so on the extracted view the strobed trip sits further
+above the static one than on the schematic (the same on the C-only view: code 27 there too, so
+not the wire R; INV1's output settling less far within the 20 ns strobe with its wire C is the
+likely cause, not yet measured).
 
 ## Device sizes
 
