@@ -40,7 +40,8 @@ def gate_loads(lvs_netlist, cgn, cgp, top="slice", pins=PINS) -> dict:
 
 def wire_loads(pex_netlist, top="slice", pins=PINS) -> dict:
     """{pin: farads} wiring capacitance of each pin net in top's extraction."""
-    caps = spice.wire_caps(top, spice.read_subckts([pex_netlist]))
+    subs = spice.read_subckts([pex_netlist])
+    caps = spice.wire_caps(top, subs, join=spice.wire_nets(top, subs))   # R+C subnodes too
     return {p: caps.get(p, 0.0) for p in pins}
 
 

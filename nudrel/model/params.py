@@ -224,9 +224,14 @@ def derive(device_csv: Path = DEVICE_CSV, netlist: Path = SLICE_NETLIST,
         raise ValueError(f"{device_csv}: no tt/27 device data")
     typ = devices["tt/27"]
     subs = spice.read_subckts([netlist])
-    fets = list(spice.flatten("column", subs))
+    # an R+C view splits each net into subnodes joined by wiring resistors: read them as the
+    # net (devices and capacitors alike), so C_bl, C_dl... are the nets' whole capacitance
+    join = spice.wire_nets("column", subs)
+    fets = [dataclasses.replace(f, d=join.get(f.d, f.d), g=join.get(f.g, f.g),
+                                s=join.get(f.s, f.s), b=join.get(f.b, f.b))
+            for f in spice.flatten("column", subs)]
     # an extracted view carries its wiring as explicit capacitors: add them to the nets
-    wire = spice.wire_caps("column", subs) if view == "pex" else None
+    wire = spice.wire_caps("column", subs, join=join) if view == "pex" else None
     d = design(fets, typ, wire)
     # net capacitances at every corner/temperature with that point's characterised Cg, Cj
     # (junction capacitance moves with the FET corner: fs/ss n-drains are heavier)

@@ -5,6 +5,7 @@ it.  half_ratio = total output-device width of the always-on half over that of t
 half that `full` enables.  A half is told apart by what its output devices' gates are
 driven from: the enabled-by-`full` half's enable nets depend on the `full` pin.
 """
+import dataclasses
 import math
 
 from . import spice
@@ -38,8 +39,16 @@ def half_widths(fets, out="dl", pin="full"):
 
 
 def half_ratio(netlist_path, top="write_driver"):
-    fets = list(spice.flatten(top, spice.read_subckts([netlist_path])))
-    a, b = half_widths(fets)
+    subs = spice.read_subckts([netlist_path])
+    # an R+C view splits each net into subnodes joined by wiring resistors: read them as one
+    # net (without this the R+C view found no device on dl driven from full: ratio inf)
+    root = spice.wire_nets(top, subs)
+
+    def r(n):
+        return root.get(n, n)
+    fets = [dataclasses.replace(f, d=r(f.d), g=r(f.g), s=r(f.s), b=r(f.b))
+            for f in spice.flatten(top, subs)]
+    a, b = half_widths(fets, out=r("dl"), pin=r("full"))
     return a / b if b else math.inf
 
 

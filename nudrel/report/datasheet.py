@@ -16,6 +16,10 @@ DOCS = REPO / "docs"
 PLOTS = DOCS / "plots"
 
 
+def _cell(text):
+    return str(text).replace("|", "\\|")
+
+
 def _f(x):
     return "-" if x is None or (isinstance(x, float) and math.isnan(x)) else f"{x:.4g}"
 
@@ -233,11 +237,12 @@ def markdown(df, rows):
              "extracted blocks wired as in the schematic — see the signoff log).", "",
              f"Generated in the checkout of {source()}.", "",
              "| id | parameter | conditions | unit | min | typ | max | worst | at | limit | brief | margin | "
-             "verdict | worst (extracted) | at | verdict (extracted) |",
+             "verdict | worst (extracted) | at (extracted) | verdict (extracted) |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for i, (r, e) in enumerate(zip(rows, ev)):
         p = evp[i] if evp else {"worst": math.nan, "where": "", "verdict": "not run"}
-        lines.append(f"| {r.id} | {r.parameter} | {r.conditions} | {r.unit} | {_f(e.get('min'))} | "
+        # a cell's own '|' (|model - sim|) would split the row: markdown's escape
+        lines.append(f"| {r.id} | {_cell(r.parameter)} | {_cell(r.conditions)} | {r.unit} | {_f(e.get('min'))} | "
                      f"{_f(typical(df, r.id) / r.scale)} | {_f(e.get('max'))} | {_f(e['worst'])} | "
                      f"{e['where']} | {e['limit']} | {e['brief']} | {_f(e['margin'])} | {e['verdict']} | "
                      f"{_f(p['worst'])} | {p['where']} | {p['verdict']} |")
