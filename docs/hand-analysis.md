@@ -64,17 +64,17 @@ The fix: a res_xhigh_po pull-down.  Its body's temperature coefficient is negati
 
 | cause | spread (mV) |
 |---|---|
-| FET corner, untrimmed (code 32, 27 C, nominal R) | 400 |
+| FET corner, untrimmed (code 32, 27 C, nominal R) | 396 |
 | resistor corner, untrimmed (low vs high R, worst FET corner) | 364 |
-| temperature 0-70 C after trim (worst corner) | 37 |
-| trim step (trip(code + 1) - trip(code), largest) | 62 |
-| mismatch after per-die trim (sigma, worst corner/temp) | 29 |
-| mismatch before trim (trim-code sigma x step, estimate) | 47 |
+| temperature 0-70 C after trim (worst corner) | 52 |
+| trim step (trip(code + 1) - trip(code), largest) | 34 |
+| mismatch after per-die trim (sigma, worst corner/temp) | 13 |
+| mismatch before trim (trim-code sigma x step, estimate) | 41 |
 
-- Trim codes given at test (27 C, vtest): 14 .. 47 of 0..63 over 15 FET x resistor corners.
-- Strobed trip after trim (what decides the drive), every FET x resistor corner x 0/27/70 C: 3.431 .. 3.482 V.
-- DC trip (vcon held low, spec row trip_v) after trim: 3.371 .. 3.417 V; the strobed trip sits above it because INV1's output has tstrobe to settle (the trim is done with the strobe, so it is calibrated in).
-- Monte Carlo of trimmed dies: 1500 samples, strobed trip 3.379 .. 3.489 V.
+- Trim codes given at test (27 C, vtest): 11 .. 45 of 0..63 over 15 FET x resistor corners.
+- Strobed trip after trim (what decides the drive), every FET x resistor corner x 0/27/70 C: 3.430 .. 3.491 V.
+- Static trip (vcon held low, 25 mV/us vcc ramp, spec row trip_v) after trim: 3.327 .. 3.391 V; the strobed trip sits above it because INV1's output has tstrobe to settle (the trim is done with the strobe, so it is calibrated in).
+- Monte Carlo of trimmed dies: 1500 samples, strobed trip 3.408 .. 3.501 V.
 
 ## 8. Specification limits: what changed and why
 
