@@ -32,30 +32,30 @@ which says where each worst case happened and why each limit is what it is):
 |---|---|---|---|---|---|---|---|---|---|
 | trip_v | Detector trip point (rising vcc) | V | 3.391 | ff_rl 70C | 3.15 .. 3.5 | PASS | 3.188 | tt_rh 70C | PASS |
 | mc_half_at_3v0 | Half-drive decisions at vcc = 3.0 V | count | 0 | ff_mm 0C 3V | <= 0 | PASS | - |  | NO DATA |
-| det_idle_i | Detector supply current with vcon high | uA | 0.001193 | sf 70C 3.6V | <= 1 | PASS | - |  | NO DATA |
-| det_sense_i | Detector supply current while sensing (vcon low) | uA | 11.98 | ff 0C 3.6V | <= 50 | PASS | - |  | NO DATA |
-| full_at_3v6 | Strobed decision at 3.6 V (1 = full drive) | count | 0 | ff 27C 3.6V | <= 0 | PASS | - |  | NO DATA |
+| det_idle_i | Detector supply current with vcon high | uA | 0.001193 | sf 70C 3.6V | <= 1 | PASS | 0.001196 | sf 70C 3.6V | PASS |
+| det_sense_i | Detector supply current while sensing (vcon low) | uA | 11.98 | ff 0C 3.6V | <= 50 | PASS | 11.27 | ff 0C 3.6V | PASS |
+| full_at_3v6 | Strobed decision at 3.6 V (1 = full drive) | count | 0 | ff 27C 3.6V | <= 0 | PASS | 0 | ff 27C 3.6V | PASS |
 | write_time | Write time | ns | 0.5282 | fs 70C 3V | <= 3 | PASS | 0.9688 | fs 70C 3V | PASS |
 | half_vs_full | Half-drive write time at 3.6 V over full-drive write time at 3.0 V | ratio | 0.9163 | ss 70C | <= 1 | PASS | 0.9351 | ss 70C | PASS |
-| energy_saving | Energy per write saved by half drive at 3.6 V | % | 29.47 | fs 0C 3.6V | >= 15 | PASS | - |  | NO DATA |
+| energy_saving | Energy per write saved by half drive at 3.6 V | % | 29.47 | fs 0C 3.6V | >= 15 | PASS | 25.23 | fs 0C 3.6V | PASS |
 | pitch_ratio | Detector + write driver width over two bitcell widths | ratio | 1 | layout | <= 1 | PASS | 1 | layout | PASS |
 | model_err_delay | Behavioural model against the transistor view: write delay | % | 12.64 | fs 70C 3V | <= 20 | PASS | 18.43 | fs 70C 3V | PASS |
-| model_err_energy | Behavioural model against the transistor view: energy per write | % | 5.809 | ss 0C 3V | <= 20 | PASS | - |  | NO DATA |
+| model_err_energy | Behavioural model against the transistor view: energy per write | % | 5.809 | ss 0C 3V | <= 20 | PASS | 10.13 | ff 0C 3.6V | PASS |
 | half_ratio | Write-driver halves: output width of the always-on half over the full-enabled half | ratio | 1 | schematic | 1 .. 1 | PASS | 1 | pex | PASS |
 | write_margin_mc | Bitcell word-line write margin with half drive (vcc minus the wordline voltage at which the cell flips) | V | 1.697 | ss_mm 70C 3.6V run76 | >= 0.9 | PASS | - |  | NO DATA |
 | speed_rule_range | Write time with the drive the detector decides over the full-drive write time at 3.0 V, at any supply | ratio | 1 | ff 0C 3V | <= 1 | PASS | - |  | NO DATA |
 | saving_delivered | Full-drive decisions at 3.6 V (saving not delivered) | count | 0 | ff 0C 3.6V | <= 0 | PASS | - |  | NO DATA |
-| strobe_energy | Detector energy per strobe over what one 16-bit word write saves | % | 7.237 | ff 70C 3.6V | <= 10 | PASS | - |  | NO DATA |
-| powerup_drive | Half-drive decisions at power-up before any strobe | count | 0 | ff 0C 3V | <= 0 | PASS | - |  | NO DATA |
+| strobe_energy | Detector energy per strobe over what one 16-bit word write saves | % | 7.237 | ff 70C 3.6V | <= 10 | PASS | 6.829 | tt 70C 3.6V | PASS |
+| powerup_drive | Half-drive decisions at power-up before any strobe | count | 0 | ff 0C 3V | <= 0 | PASS | 0 | ff 0C 3V | PASS |
 | speed_rule_mc | Speed rule under mismatch of driver, mux and cell: mean + 3 sigma of the ratio | ratio | 0.9567 | ss_mm 70C 3.4426V | <= 1 | PASS | - |  | NO DATA |
-| read_snm | Bitcell read static noise margin | V | 0.2754 | sf 70C 3.6V | >= 0.15 | PASS | - |  | NO DATA |
-| hold_snm | Bitcell hold static noise margin | V | 0.8434 | sf 70C 3V | >= 0.21 | PASS | - |  | NO DATA |
+| read_snm | Bitcell read static noise margin | V | 0.2754 | sf 70C 3.6V | >= 0.15 | PASS | 0.3002 | sf 70C 3.6V | PASS |
+| hold_snm | Bitcell hold static noise margin | V | 0.8434 | sf 70C 3V | >= 0.21 | PASS | 0.8765 | sf 70C 3V | PASS |
 | read_snm_mc | Bitcell read static noise margin under mismatch, every sample | V | 0.2456 | sf_mm 70C 3.6V run132 | >= 0.036 | PASS | - |  | NO DATA |
 | read_snm_mc_6s | Bitcell read static noise margin under mismatch: mean - 6 sigma | V | 0.2233 | sf_mm 70C 3.6V | >= 0.036 | PASS | - |  | NO DATA |
-| read_disturb_margin | Read disturb: trip of the cell under read minus the peak of its '0' node | V | 0.9083 | sf 70C 3V | >= 0.246 | PASS | - |  | NO DATA |
-| t_restore_bl | Precharge restore of bl (equaliser idle) | ns | 1.603 | ss 70C 3V | <= 3.9 | PASS | - |  | NO DATA |
-| t_restore_blb | Precharge restore of blb (equaliser idle) | ns | 1.603 | ss 70C 3V | <= 3.9 | PASS | - |  | NO DATA |
-| t_eq | Bitline equalisation after a write | ns | 0.9403 | ss 70C 3V | <= 3.9 | PASS | - |  | NO DATA |
+| read_disturb_margin | Read disturb: trip of the cell under read minus the peak of its '0' node | V | 0.9083 | sf 70C 3V | >= 0.246 | PASS | 0.8885 | sf 70C 3V | PASS |
+| t_restore_bl | Precharge restore of bl (equaliser idle) | ns | 1.603 | ss 70C 3V | <= 3.9 | PASS | 3.531 | ss 70C 3V | PASS |
+| t_restore_blb | Precharge restore of blb (equaliser idle) | ns | 1.603 | ss 70C 3V | <= 3.9 | PASS | 3.66 | ss 70C 3V | PASS |
+| t_eq | Bitline equalisation after a write | ns | 0.9403 | ss 70C 3V | <= 3.9 | PASS | 3.032 | ss 70C 3V | PASS |
 | supply_step_follow | Accesses whose drive is not the one for their supply after a supply step | count | 0 | ff 0C 3V | <= 0 | PASS | - |  | NO DATA |
 | wl_delay_far | Wordline 50 % at the far cell of a 32-cell row after the near cell | ps | 0.51 | sf 0C 3.6V | <= 60 | PASS | - |  | NO DATA |
 | wl_delay_max | Wordline 50 % at the latest cell of a 32-cell row after the near cell | ps | 10.53 | ff 0C 3V | <= 60 | PASS | - |  | NO DATA |
