@@ -27,7 +27,7 @@ def clean(tmp_path_factory):
 
 
 def make(repo, *args, timeout=1800):
-    env = dict(os.environ, NUDREL_JOBS=os.environ.get("NUDREL_JOBS", str(os.cpu_count() or 2)))
+    env = dict(os.environ, NUDREL_JOBS=os.environ.get("NUDREL_JOBS", str(len(os.sched_getaffinity(0)))))
     p = subprocess.run(["make", "--no-print-directory", *args], cwd=repo, capture_output=True,
                        text=True, timeout=timeout, env=env)
     return p.returncode, p.stdout + p.stderr

@@ -41,10 +41,16 @@ def tool(name: str) -> str:
 
 
 def jobs() -> int:
-    """Parallel ngspice processes: every core, or NUDREL_JOBS when set (a shared machine)."""
+    """Parallel ngspice processes: every core this process may run on, or NUDREL_JOBS when
+    set (a shared machine).  The cores it may run on, not the machine's: under taskset or a
+    cgroup cpuset os.cpu_count() still says 8 where 2 are ours (nproc's answer): 8 ngspice
+    per bench on 2 cores (make test pinned to 2 of 8 cores took 74 min, 2026-12-17)."""
     env = os.environ.get("NUDREL_JOBS", "").strip()
     if env:
         if not env.isdigit() or int(env) < 1:
             raise SetupError(f"NUDREL_JOBS={env!r}: must be a whole number >= 1")
         return int(env)
-    return max(1, os.cpu_count() or 1)
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:   # no affinity call on this OS
+        return max(1, os.cpu_count() or 1)
