@@ -84,41 +84,54 @@ def flatten(top, subs, prefix="", nets=None, mult=1.0):
             yield from flatten(cell, subs, prefix + tok[0] + ".", mapping, m * mult)
 
 
-def wire_nets(top, subs, prefix="", nets=None, parent=None):
-    """{net: representative net} joining the nets that an extraction's wiring resistors (R
-    elements; a kit resistor is an X instance and stays a device) connect, so that an R+C
-    view's subnodes of one net (dl, dl.n3, dl.t0) read as that net."""
+def _primitives(top, subs, prefix="", nets=None, mult=1.0):
+    """Yield (tokens, net, mult) for every element line under `top` that is not a subcircuit
+    of ours (kit devices included), through the hierarchy: net(name) names a node from the
+    top (node 0 is global), mult is every level's m multiplied in.  An instance of a cell not
+    in `subs` is skipped."""
     if top not in subs:
         raise KeyError(f"subcircuit '{top}' not found in the netlists read")
-    parent = {} if parent is None else parent
     sub = subs[top]
     nets = nets or {p: p for p in sub["pins"]}
 
     def net(n):
-        return nets.get(n, prefix + n)
+        return n if n == "0" else nets.get(n, prefix + n)
+
+    for line in sub["body"]:
+        # quoted expressions (xschem's simulation ad/as/pd/ps) may hold spaces: blank them
+        tok = re.sub(r"\s*=\s*", "=", re.sub(r"'[^']*'", "0", line)).split()
+        if tok[0][0].lower() == "x":
+            pos = [t for t in tok[1:] if "=" not in t]
+            cell = pos[-1]
+            if "sky130_fd_pr__" not in cell:
+                if cell in subs:
+                    par = _params(tok[1:])
+                    m = float(par.get("m", 1)) * float(par.get("mult", 1))
+                    mapping = {p: net(n) for p, n in zip(subs[cell]["pins"], pos[:-1])}
+                    yield from _primitives(cell, subs, prefix + tok[0] + ".", mapping, m * mult)
+                continue
+        yield tok, net, mult
+
+
+def wire_nets(top, subs):
+    """{net: representative net} joining the nets that an extraction's wiring resistors (R
+    elements; a kit resistor is an X instance and stays a device) connect, so that an R+C
+    view's subnodes of one net (dl, dl.n3, dl.t0) read as that net."""
+    parent = {}
 
     def find(n):
         while parent.get(n, n) != n:
             n = parent[n]
         return n
 
-    for line in sub["body"]:
-        tok = re.sub(r"\s*=\s*", "=", re.sub(r"'[^']*'", "0", line)).split()
-        k = tok[0][0].lower()
-        if k == "r" and len(tok) >= 4:
+    for tok, net, _ in _primitives(top, subs):
+        if tok[0][0].lower() == "r" and len(tok) >= 4:
             for n in (net(tok[1]), net(tok[2])):
                 parent.setdefault(n, n)
             a, b = find(net(tok[1])), find(net(tok[2]))
             if a != b:   # the shorter name (the net, not a subnode) represents the group
                 a, b = sorted((a, b), key=lambda n: (len(n), n))
                 parent[b] = a
-        elif k == "x":
-            pos = [t for t in tok[1:] if "=" not in t]
-            cell = pos[-1]
-            if "sky130_fd_pr__" in cell or cell not in subs:
-                continue
-            mapping = {p: net(n) for p, n in zip(subs[cell]["pins"], pos[:-1])}
-            wire_nets(cell, subs, prefix + tok[0] + ".", mapping, parent)
     return {n: find(n) for n in list(parent)}
 
 
@@ -149,35 +162,15 @@ def _value(tok):
         raise ValueError(f"capacitor value '{tok}' not understood")
 
 
-def wire_caps(top, subs, prefix="", nets=None, mult=1.0, out=None, join=None):
+def wire_caps(top, subs, join=None):
     """{net: farads} of the explicit capacitors under `top` (an extraction's wiring C),
     nets named from the top; a capacitor between two nets counts on each of them (the
     charge a net swinging alone against still neighbours draws).  join: {net: net} that
     names an R+C view's subnodes by their net (wire_nets), so their capacitors add up on it."""
-    if top not in subs:
-        raise KeyError(f"subcircuit '{top}' not found in the netlists read")
-    out = {} if out is None else out
-    sub = subs[top]
-    nets = nets or {p: p for p in sub["pins"]}
-
-    def net(n):
-        return n if n == "0" else nets.get(n, prefix + n)
-
-    for line in sub["body"]:
-        tok = line.split()
-        k = tok[0][0].lower()
-        if k == "c" and len(tok) >= 4:
+    out = {}
+    for tok, net, mult in _primitives(top, subs):
+        if tok[0][0].lower() == "c" and len(tok) >= 4:
             c = _value(tok[3]) * mult
             for n in {(join or {}).get(x, x) for x in (net(tok[1]), net(tok[2]))}:
                 out[n] = out.get(n, 0.0) + c
-        elif k == "x":
-            tok = re.sub(r"\s*=\s*", "=", re.sub(r"'[^']*'", "0", line)).split()
-            pos = [t for t in tok[1:] if "=" not in t]
-            cell = pos[-1]
-            if "sky130_fd_pr__" in cell or cell not in subs:
-                continue
-            par = _params(tok[1:])
-            m = float(par.get("m", 1)) * float(par.get("mult", 1))
-            mapping = {p: net(n) for p, n in zip(subs[cell]["pins"], pos[:-1])}
-            wire_caps(cell, subs, prefix + tok[0] + ".", mapping, m * mult, out, join)
     return out
