@@ -40,7 +40,7 @@ help:
 	@echo "make check-pex  -- every spec row held against the extracted view's results"
 	@echo "make pitch      -- detector and driver widths against two bitcells (GDS bounding boxes)"
 	@echo "make tile       -- slices tiled at the pitch (mirrored, side by side; 2 and 16): DRC + LVS"
-	@echo "make check      -- every spec row: worst case, limit, brief figure, margin, PASS/FAIL"
+	@echo "make check      -- every spec row: worst case, limit, original requirement's figure, margin, PASS/FAIL"
 	@echo "make release    -- signoff; refused while spec/not_yet_met.csv holds a row"
 	@echo "make not-yet-met -- the figures not met yet (spec/not_yet_met.csv)"
 	@echo "make bench      -- time the full PVT run: wall time, processes, simulation/model-load ratio"

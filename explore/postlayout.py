@@ -199,7 +199,7 @@ NODRV = ["bitcell", "precharge", "colmux"]  # resized driver: no layout of it, s
 def variants():
     v = {}
     v["S0_schematic"] = dict(ext=[], wt="all")
-    v["S1_pex_cell+drv"] = dict(ext=["bitcell", "write_driver"])          # the view of the brief
+    v["S1_pex_cell+drv"] = dict(ext=["bitcell", "write_driver"])          # the original requirement's view
     v["B0_pex"] = dict(ext=BASE_EXT, wt="all")                            # today's view
     v["B1_pex_drvsch"] = dict(ext=NODRV)                                  # calibration for (1)
     # (1) driver half (nfet W, pfet W/2) x predriver nfet W (pfet 2x); driver schematic

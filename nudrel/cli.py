@@ -404,7 +404,7 @@ def cmd_signoff(a):
         ("verilog", lambda: subprocess.run(["bash", "verilog/run.sh", "build/verilog"],
                                            cwd=REPO).returncode),
         ("check", lambda: cmd_check(argparse.Namespace(view="schematic", short=False))),
-        # the extracted view signed off is R+C (issue 12); make rc-check holds it against the
+        # the extracted view signed off is R+C (the physical array); make rc-check holds it against the
         # C-only extraction (C per net), the kit's sheet R and an Elmore estimate
         ("pex", lambda: cmd_pex(argparse.Namespace(rc=True, block=None))),
         ("rc-check", lambda: _module_main("rc_check", [], "physical")),

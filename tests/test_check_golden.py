@@ -33,7 +33,8 @@ def test_check_table_unchanged():
 
 def test_golden_comparison_can_fail(tmp_path):
     """A limit moved in a scratch spec changes the table (the comparison is not blind)."""
-    text = spec.SPEC.read_text().replace(",3.15,3.50,3.15,3.50,", ",3.15,3.50,3.10,3.70,", 1)
+    text = spec.SPEC.read_text().replace(",V,3.15,3.50,", ",V,3.20,3.45,", 1)  # tightened
+    assert text != spec.SPEC.read_text()
     p = tmp_path / "spec.csv"
     p.write_text(text)
     assert _table(spec.read(p)) != (CASES / "check_golden.txt").read_text()

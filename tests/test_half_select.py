@@ -1,4 +1,4 @@
-"""Issue #12 item 5: the write's half-selected column and the unwritten bitline's sag.
+"""The write's half-selected column and the unwritten bitline's sag.
 
 Cheap checks of the rows, benches and hand-derived limits, and one simulation: a cell with a
 weak '0'-side half (pull-down narrow, access device wide) planted in a scratch copy of the slice
@@ -21,8 +21,8 @@ def test_rows_exist_with_hand_derived_limits():
     lim = hand.half_select_limits()
     for rid in hand.HS_ROWS:
         r = rows[rid]
-        assert math.isnan(r.brief_min) and math.isnan(r.brief_max), rid
-        assert r.reason.startswith("Added (no brief figure; hand-analysis 10)"), rid
+        assert math.isnan(r.req_min) and math.isnan(r.req_max), rid
+        assert r.reason.startswith("Added (no figure in the original requirement; Hand analysis, section 10)"), rid
         got = r.limit_min if not math.isnan(r.limit_min) else r.limit_max
         assert math.isclose(got, lim[rid] / r.scale, rel_tol=1e-9, abs_tol=1e-12), (rid, got)
     # the PVT rows must not read as Monte Carlo rows (check.mc_problems), the MC rows must

@@ -1,4 +1,4 @@
-"""Issue 12 item 3: the input drivers (blocks/input_driver) and the write from a clock edge
+"""The input drivers (blocks/input_driver) and the write from a clock edge
 (spec row write_time_clk, blocks/slice/tb_write_time_clk.spice)."""
 import math
 
@@ -103,7 +103,7 @@ def test_write_time_clk_row_is_measured_by_its_bench():
     assert dut == ["slice", "input_driver"]
     assert len(benches.get("write_time_clk").points()) == 45
     rows = {r.id: r for r in spec.read()}
-    assert math.isnan(rows["write_time_clk"].brief_max)
+    assert math.isnan(rows["write_time_clk"].req_max)
     assert rows["write_time_clk"].limit_max > rows["write_time"].limit_max
     # the derived chain delay pairs the two benches point by point
     from nudrel.verify import derived

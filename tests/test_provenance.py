@@ -1,4 +1,4 @@
-"""Results provenance (issue 11): a table is held against the spec only if its record says
+"""Results provenance: a table is held against the spec only if its record says
 it came from the current deck, netlists and model sections, was not edited, holds every
 point of its run, its bench did not fail last, and it ran over the bench's point list."""
 import json

@@ -1,4 +1,4 @@
-"""The frozen specification and the not-yet-met list (issue 11).
+"""The frozen specification and the not-yet-met list.
 
 spec/spec.csv is held against spec/spec_record.csv: a row removed or added, a figure or a
 reason changed, or a limit its own reason contradicts, is named.  spec/not_yet_met.csv:
@@ -19,14 +19,11 @@ def test_project_spec_matches_its_record():
     assert spec.verify_record(spec.read()) == []
 
 
-def test_record_keeps_the_brief_rows_and_issue_10_rows():
+def test_record_keeps_the_requirement_rows_and_the_promise_rows():
     rec = {d["id"]: d for d in spec.read_record()}
-    brief = {i for i, d in rec.items() if d["origin"] == "brief"}
-    assert brief == {"trip_v", "mc_half_at_3v0", "det_idle_i", "write_time", "half_vs_full",
-                     "energy_saving", "pitch_ratio"}
-    for i in ("speed_rule_range", "saving_delivered", "strobe_energy", "powerup_drive",
-              "speed_rule_mc"):
-        assert rec[i]["origin"] == "project"
+    for i in [*spec.read_requirement(), "speed_rule_range", "saving_delivered", "strobe_energy",
+              "powerup_drive", "speed_rule_mc"]:
+        assert i in rec, i
 
 
 def _copy(tmp_path, spec_fn=None, rec_fn=None):
@@ -59,9 +56,15 @@ def _problems(tmp_path, spec_fn=None, rec_fn=None):
 
 
 def test_relaxed_limit_is_named(tmp_path):
-    p = _problems(tmp_path, _set("energy_saving", limit_min="5", reason="relaxed"))
-    assert "row energy_saving: limit_min 5 differs from its record 15 (spec_record.csv)" in p
-    assert "row energy_saving: reason differs from its record (spec_record.csv)" in p
+    p = _problems(tmp_path, _set("det_sense_i", limit_max="60", reason="relaxed"))
+    assert "row det_sense_i: limit_max 60 differs from its record 50 (spec_record.csv)" in p
+    assert "row det_sense_i: reason differs from its record (spec_record.csv)" in p
+
+
+def test_relaxed_requirement_row_is_refused_before_its_record(tmp_path):
+    with pytest.raises(spec.SpecError, match="row energy_saving: limit_min 5 % is looser"):
+        _problems(tmp_path, _set("energy_saving", limit_min="5", reason="relaxed"),
+                  _set("energy_saving", limit_min="5", reason="relaxed"))
 
 
 def test_limit_raised_in_both_files_is_held_by_its_reason(tmp_path):
@@ -72,7 +75,7 @@ def test_limit_raised_in_both_files_is_held_by_its_reason(tmp_path):
         "row t_eq: limit_max 4.2 differs from 3.9 that its reason states (7.8 / 2)"]
 
 
-@pytest.mark.parametrize("rid", ["det_idle_i", "write_margin_mc", "speed_rule_mc"])
+@pytest.mark.parametrize("rid", ["det_sense_i", "write_margin_mc", "speed_rule_mc"])
 def test_removed_row_is_named(tmp_path, rid):
     p = _problems(tmp_path, lambda rows: [r for r in rows if r["id"] != rid])
     assert len(p) == 1 and p[0].startswith(f"row {rid}: removed from spec.csv")
@@ -95,21 +98,23 @@ HEAD = ",".join(spec.COLUMNS)
 
 
 def _project(tmp_path, nym_rows, values):
-    """A two-row spec (t: <= 3 ns, brief 3; v: limit 3.1-3.8 V, brief 3.15-3.5), its record,
-    a not-yet-met list and results."""
+    """A two-row spec (t: <= 3 ns as the requirement states; v: 3.15-3.45 V, the requirement's
+    3.15-3.5 tightened), its requirement and record, a not-yet-met list and results."""
     sp = tmp_path / "spec.csv"
-    sp.write_text(HEAD + "\nt,time,,ns,,3,,3,\nv,trip,,V,3.15,3.5,3.1,3.8,revised\n")
+    sp.write_text(HEAD + "\nt,time,,ns,,3,\nv,trip,,V,3.15,3.45,tightened\n")
+    req = tmp_path / "req.csv"
+    req.write_text(",".join(spec.REQUIREMENT_COLUMNS) + "\nt,time,ns,,3,at most 3 ns\n"
+                   "v,trip,V,3.15,3.5,3.15-3.50 V\n")
     rec = tmp_path / "record.csv"
-    rec.write_text(",".join(spec.RECORD_COLUMNS) + "\nt,brief,,3,,3,,,\n"
-                   "v,brief,3.15,3.5,3.1,3.8,,,revised\n")
+    rec.write_text(",".join(spec.RECORD_COLUMNS) + "\nt,,3,,,\nv,3.15,3.45,,,tightened\n")
     nym = tmp_path / "nym.csv"
     nym.write_text(",".join(spec.NYM_COLUMNS) + "\n"
                    + "".join(f"{i},fig,now,why,plan\n" for i in nym_rows))
     res = tmp_path / "res"
     results.write(results.frame([("b", "schematic", "tt", 27.0, 3.3, -1, f, x)
                                  for f, x in values]), "schematic_b", res)
-    return ["--spec", str(sp), "--record", str(rec), "--not-yet-met", str(nym),
-            "--results", str(res)]
+    return ["--spec", str(sp), "--requirement", str(req), "--record", str(rec),
+            "--not-yet-met", str(nym), "--results", str(res)]
 
 
 def test_listed_row_shows_not_yet_met_and_the_list_follows_the_table(tmp_path, capsys):
@@ -118,7 +123,7 @@ def test_listed_row_shows_not_yet_met_and_the_list_follows_the_table(tmp_path, c
     out = capsys.readouterr().out
     assert "NOT YET MET" in out and "1/2 rows pass, 1 not yet met (listed)" in out
     assert out.index("rows pass") < out.index("Figures not yet met")
-    assert "v: fig" in out and "against brief 3.15 .. 3.5" in out
+    assert "v: fig" in out and "against 3.15 .. 3.45" in out
 
 
 def test_listed_row_without_data_is_not_yet_met(tmp_path, capsys):
@@ -129,7 +134,7 @@ def test_listed_row_without_data_is_not_yet_met(tmp_path, capsys):
 def test_listed_row_that_is_met_is_an_error(tmp_path, capsys):
     args = _project(tmp_path, ["v"], [("t", 2e-9), ("v", 3.3)])
     assert check.main(args) == 1
-    assert "not-yet-met v: passes its limit and the brief's figure now" in capsys.readouterr().out
+    assert "not-yet-met v: passes its limit now" in capsys.readouterr().out
     # the short form's few points do not decide it
     assert check.main(args + ["--short"]) == 0
 

@@ -1,4 +1,4 @@
-"""SPICE numbers: every scale suffix, with or without trailing unit letters (issue 11)."""
+"""SPICE numbers: every scale suffix, with or without trailing unit letters."""
 import pytest
 
 from nudrel.netlist import spice

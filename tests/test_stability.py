@@ -1,4 +1,4 @@
-"""Issue #11 items 4-5: the bitcell stability and precharge rows, their benches and faults
+"""The bitcell stability and precharge rows, their benches and faults
 (cheap checks; the simulations themselves run in test_sim_short's short flow)."""
 import math
 import re
@@ -18,8 +18,8 @@ def test_rows_exist_with_hand_derived_limits():
     lim = hand.stability_limits()
     for rid in IDS:
         r = rows[rid]
-        assert math.isnan(r.brief_min) and math.isnan(r.brief_max), rid
-        assert r.reason.startswith("Added (no brief figure; hand-analysis 9)"), rid
+        assert math.isnan(r.req_min) and math.isnan(r.req_max), rid
+        assert r.reason.startswith("Added (no figure in the original requirement; Hand analysis, section 9)"), rid
         got = r.limit_min if not math.isnan(r.limit_min) else r.limit_max
         assert math.isclose(got, lim[rid] / r.scale, rel_tol=1e-9), (rid, got, lim[rid])
 

@@ -1,4 +1,4 @@
-"""The behavioural Verilog's timing is the model's (issue 11): timing.vh's required write
+"""The behavioural Verilog's timing is the model's: timing.vh's required write
 times equal Model.write_delay at the same PVT point, and tb_slice shows a pulse just longer
 than each required time writes and one just shorter does not, at half and at full drive."""
 import os

@@ -1,4 +1,4 @@
-"""The wordline row (issue 12 item 2): its bench deck is what the generator writes from a fresh
+"""The wordline row: its bench deck is what the generator writes from a fresh
 extraction, its RC ladder holds against the row's R+C extraction, and the far cell's figures at
 one point (tt, 27 C, 3.3 V) meet their spec rows, while the same row without its strap fails
 wl_delay_far (the bench sees a missing strap).  About 1.5 minutes on two cores."""

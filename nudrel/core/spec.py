@@ -1,9 +1,14 @@
-"""Read spec/spec.csv: one row per specification item.
+"""Read spec/spec.csv: one row per specification item, with the original requirement's figures.
 
-Columns: id,parameter,conditions,unit,brief_min,brief_max,limit_min,limit_max,reason.
-The brief_* columns keep the brief's own figures; limit_* are what checks hold the
-design to.  Empty min/max means no bound on that side; every row needs at least one
-limit.  A malformed row is a SpecError naming the row and the column.
+spec/spec.csv columns: id,parameter,conditions,unit,limit_min,limit_max,reason.  limit_* are
+what checks hold the design to.  Empty min/max means no bound on that side; every row needs at
+least one limit.
+
+spec/requirement.csv is the one home of the original requirement's figures (its seven rows,
+as the requirement states them): id,parameter,unit,min,max,stated.  Each of its rows must be a
+row of spec.csv in the same unit, and no limit may be looser than the requirement's figure on
+either side, whatever spec.csv and its record say (a limit never eases).  A tighter limit needs a
+reason.  A malformed or eased row is a SpecError naming the row, the column and both figures.
 """
 import ast
 import csv
@@ -14,9 +19,10 @@ from pathlib import Path
 
 from .tools import REPO
 
-COLUMNS = ["id", "parameter", "conditions", "unit", "brief_min", "brief_max",
-           "limit_min", "limit_max", "reason"]
+COLUMNS = ["id", "parameter", "conditions", "unit", "limit_min", "limit_max", "reason"]
 SPEC = REPO / "spec" / "spec.csv"
+REQUIREMENT = REPO / "spec" / "requirement.csv"
+REQUIREMENT_COLUMNS = ["id", "parameter", "unit", "min", "max", "stated"]
 
 # unit -> factor to SI (results are stored in SI)
 UNITS = {"V": 1.0, "mV": 1e-3, "A": 1.0, "uA": 1e-6, "nA": 1e-9, "s": 1.0, "ns": 1e-9,
@@ -34,8 +40,8 @@ class Row:
     parameter: str
     conditions: str
     unit: str
-    brief_min: float
-    brief_max: float
+    req_min: float      # the original requirement's figure (NaN: none on that side)
+    req_max: float
     limit_min: float
     limit_max: float
     reason: str
@@ -46,17 +52,56 @@ class Row:
 
 
 def _num(text, where):
+    """A figure: empty is no bound (NaN); 'nan', 'inf' and anything not a finite number are
+    refused (a NaN written as text would read as no bound)."""
     text = text.strip()
     if text == "":
         return math.nan
     try:
-        return float(text)
+        x = float(text)
     except ValueError:
         raise SpecError(f"{where}: '{text}' is not a number")
+    if not math.isfinite(x):
+        raise SpecError(f"{where}: '{text}' is not a finite number (leave it empty for no bound)")
+    return x
 
 
-def read(path: Path = SPEC):
+def read_requirement(path: Path = REQUIREMENT):
+    """{id: (unit, min, max, stated)} of the original requirement's rows."""
     path = Path(path)
+    out = {}
+    for d in _table(path, REQUIREMENT_COLUMNS):
+        where = f"{path} ({d['id']})"
+        if d["unit"] not in UNITS:
+            raise SpecError(f"{where}: column unit: '{d['unit']}' unknown")
+        lo, hi = (_num(d[k], f"{where}: column {k}") for k in ("min", "max"))
+        if math.isnan(lo) and math.isnan(hi):
+            raise SpecError(f"{where}: columns min/max: no figure")
+        if not d["stated"]:
+            raise SpecError(f"{where}: column stated is empty (the requirement's own words)")
+        out[d["id"]] = (d["unit"], lo, hi, d["stated"])
+    if not out:
+        raise SpecError(f"{path}: no rows")
+    return out
+
+
+def eased(rid, unit, limit_min, limit_max, req_min, req_max, where=""):
+    """Why a row's limits are looser than the original requirement's figures ([] if not)."""
+    out = []
+    if not math.isnan(req_min) and not (limit_min >= req_min):   # NaN limit: no bound = eased
+        out.append(f"{where}row {rid}: limit_min {_show(limit_min)} {unit} is looser than the "
+                   f"original requirement's {_show(req_min)} {unit} (spec/requirement.csv): a "
+                   f"limit never eases")
+    if not math.isnan(req_max) and not (limit_max <= req_max):
+        out.append(f"{where}row {rid}: limit_max {_show(limit_max)} {unit} is looser than the "
+                   f"original requirement's {_show(req_max)} {unit} (spec/requirement.csv): a "
+                   f"limit never eases")
+    return out
+
+
+def read(path: Path = SPEC, requirement: Path = REQUIREMENT):
+    path = Path(path)
+    req = read_requirement(requirement)
     with open(path, newline="") as fh:
         reader = csv.reader(fh)
         try:
@@ -84,19 +129,34 @@ def read(path: Path = SPEC):
             if not d["parameter"]:
                 raise SpecError(f"{path} line {n} ({rid}): column parameter is empty")
             vals = {k: _num(d[k], f"{path} line {n} ({rid}): column {k}")
-                    for k in ("brief_min", "brief_max", "limit_min", "limit_max")}
+                    for k in ("limit_min", "limit_max")}
+            r_unit, vals["req_min"], vals["req_max"], _ = req.get(rid, (d["unit"], math.nan,
+                                                                        math.nan, ""))
+            if r_unit != d["unit"]:
+                raise SpecError(f"{path} line {n} ({rid}): column unit: '{d['unit']}' but the "
+                                f"original requirement states it in '{r_unit}'")
             if math.isnan(vals["limit_min"]) and math.isnan(vals["limit_max"]):
                 raise SpecError(f"{path} line {n} ({rid}): columns limit_min/limit_max: no limit")
             if vals["limit_min"] > vals["limit_max"]:
                 raise SpecError(f"{path} line {n} ({rid}): column limit_min above limit_max")
-            revised = any(not _same(vals[f"brief_{s}"], vals[f"limit_{s}"]) for s in ("min", "max"))
+            bad = eased(rid, d["unit"], vals["limit_min"], vals["limit_max"], vals["req_min"],
+                        vals["req_max"], f"{path} line {n}: ")
+            if bad:
+                raise SpecError("; ".join(bad))
+            revised = rid in req and any(not _same(vals[f"req_{s}"], vals[f"limit_{s}"])
+                                         for s in ("min", "max"))
             if revised and not d["reason"]:
                 raise SpecError(f"{path} line {n} ({rid}): column reason: a limit differs from "
-                                f"the brief's figure without a reason")
-            rows.append(Row(rid, d["parameter"], d["conditions"], d["unit"], vals["brief_min"],
-                            vals["brief_max"], vals["limit_min"], vals["limit_max"], d["reason"]))
+                                f"the original requirement's figure without a reason")
+            rows.append(Row(rid, d["parameter"], d["conditions"], d["unit"], vals["req_min"],
+                            vals["req_max"], vals["limit_min"], vals["limit_max"], d["reason"]))
     if not rows:
         raise SpecError(f"{path}: no rows")
+    missing = [i for i in req if i not in seen]
+    if missing:
+        raise SpecError("; ".join(f"{path}: row {i}: a row of the original requirement "
+                                  f"({Path(requirement).name}) is missing (none is removed)"
+                                  for i in missing))
     return rows
 
 
@@ -105,15 +165,15 @@ def _same(a, b):
 
 
 # ---------------------------------------------------------------- the frozen record
-# spec/spec_record.csv: every row the project must keep, with its figures and reason as
-# reviewed.  spec.csv is held against it, so a limit is changed in both files, visibly.
-#   origin      brief (a row of the brief's table) or project (a row the project added)
+# spec/spec_record.csv: every row the project must keep, with its limits and reason as
+# reviewed.  spec.csv is held against it, so a limit is changed in both files, visibly (and a
+# row of the original requirement can only tighten: read() refuses an eased one whatever the
+# record says).
 #   stated_min/stated_max  the limit as the row's reason states it: an expression of numbers
 #               written in the reason and of min/max (the row's own limits), e.g.
 #               'min + 0.60 + 0.04 + 0.06'; empty when the reason states none
 RECORD = REPO / "spec" / "spec_record.csv"
-RECORD_COLUMNS = ["id", "origin", "brief_min", "brief_max", "limit_min", "limit_max",
-                  "stated_min", "stated_max", "reason"]
+RECORD_COLUMNS = ["id", "limit_min", "limit_max", "stated_min", "stated_max", "reason"]
 NOT_YET_MET = REPO / "spec" / "not_yet_met.csv"
 NYM_COLUMNS = ["id", "figure", "now", "why", "plan"]
 
@@ -139,11 +199,7 @@ def _table(path, columns):
 
 
 def read_record(path: Path = RECORD):
-    recs = _table(path, RECORD_COLUMNS)
-    for d in recs:
-        if d["origin"] not in ("brief", "project"):
-            raise SpecError(f"{path} ({d['id']}): origin must be brief or project")
-    return recs
+    return _table(path, RECORD_COLUMNS)
 
 
 def _numbers(text):
@@ -180,13 +236,12 @@ def verify_record(rows, record=None, record_path: Path = RECORD):
     have = {r.id: r for r in rows}
     want = {d["id"]: d for d in record}
     where = Path(record_path).name
-    out = [f"row {i}: removed from spec.csv ({where} requires it, origin {want[i]['origin']})"
-           for i in want if i not in have]
+    out = [f"row {i}: removed from spec.csv ({where} requires it)" for i in want if i not in have]
     out += [f"row {i}: not in {where} (a new row is added to both files, in review)"
             for i in have if i not in want]
     for i in [i for i in want if i in have]:
         r, d = have[i], want[i]
-        for col in ("brief_min", "brief_max", "limit_min", "limit_max"):
+        for col in ("limit_min", "limit_max"):
             rec = _num(d[col], f"{where} ({i}): column {col}")
             if not _same(getattr(r, col), rec):
                 out.append(f"row {i}: {col} {_show(getattr(r, col))} differs from its record "

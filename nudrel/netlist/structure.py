@@ -1,6 +1,6 @@
 """Structural figures read from a netlist (schematic or extracted): the driver's two halves.
 
-The brief splits the write driver into two *equal* halves; the saving at Vmax rests on
+The original requirement splits the write driver into two *equal* halves; the saving at Vmax rests on
 it.  half_ratio = total output-device width of the always-on half over that of the
 half that `full` enables.  A half is told apart by what its output devices' gates are
 driven from: the enabled-by-`full` half's enable nets depend on the `full` pin.

@@ -23,8 +23,8 @@ from . import layout as physical
 from ..netlist import spice
 from ..core.tools import BUILD, REPO, pdk_name, tool
 
-TOL_C = 0.03        # brief: total C per net within 3 % of the C-only extraction
-TOL_R = 0.10        # brief: bitline R within 10 % of the sheet-resistance hand value
+TOL_C = 0.03        # the physical array's requirement: total C per net within 3 % of the C-only extraction
+TOL_R = 0.10        # the physical array's requirement: bitline R within 10 % of the sheet-resistance hand value
 # Elmore vs simulated 50 % delay.  ln2 x Elmore is exact for a lumped RC and 9 % low for a
 # bare distributed line (0.347 RC against 0.38 RC); with the driver below the two mix, so the
 # formula alone is within 9 %; the rest is what (a) and (b) allow (3 % C, a few % R).

@@ -34,7 +34,7 @@ def plot_trip(df):
         ax.plot(g.temp, g.value, "o-", label=corner)
     row = next((r for r in spec.read() if r.id == "trip_v"), None)
     if row:   # the requirement's window and the limit, both from the spec row
-        ax.axhspan(row.brief_min, row.brief_max, color="g", alpha=0.1, label="brief window")
+        ax.axhspan(row.req_min, row.req_max, color="g", alpha=0.1, label="requirement window")
         for y in (row.limit_min, row.limit_max):
             ax.axhline(y, color="r", ls=":", lw=1)
         ax.plot([], [], "r:", label="limit")
@@ -61,7 +61,7 @@ def plot_energy(df):
 
 def promise_section(df):
     """Write time over the whole supply range with the drive the detector decides, and the
-    split driver against conventional drivers of several sizes (issue 10)."""
+    split driver against conventional drivers of several sizes (the promise as a system)."""
     from ..verify import conventional, derived
     lines = ["", "## The promise over the whole range", ""]
     sw = df[df.figure.isin(["t_slice_full", "t_slice_half"])]
@@ -236,7 +236,7 @@ def markdown(df, rows):
              "benches run on the flat extraction of the whole slice's GDS, the column benches on the "
              "extracted blocks wired as in the schematic — see the signoff log).", "",
              f"Generated in the checkout of {source()}.", "",
-             "| id | parameter | conditions | unit | min | typ | max | worst | at | limit | brief | margin | "
+             "| id | parameter | conditions | unit | min | typ | max | worst | at | limit | requirement | margin | "
              "verdict | worst (extracted) | at (extracted) | verdict (extracted) |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for i, (r, e) in enumerate(zip(rows, ev)):
@@ -244,11 +244,11 @@ def markdown(df, rows):
         # a cell's own '|' (|model - sim|) would split the row: markdown's escape
         lines.append(f"| {r.id} | {_cell(r.parameter)} | {_cell(r.conditions)} | {r.unit} | {_f(e.get('min'))} | "
                      f"{_f(typical(df, r.id) / r.scale)} | {_f(e.get('max'))} | {_f(e['worst'])} | "
-                     f"{e['where']} | {e['limit']} | {e['brief']} | {_f(e['margin'])} | {e['verdict']} | "
+                     f"{e['where']} | {e['limit']} | {e['requirement']} | {_f(e['margin'])} | {e['verdict']} | "
                      f"{_f(p['worst'])} | {p['where']} | {p['verdict']} |")
     revised = [r for r in rows if r.reason]
     if revised:
-        lines += ["", "## Limits that differ from the brief", ""]
+        lines += ["", "## Limits that differ from the original requirement, and rows it does not have", ""]
         lines += [f"- **{r.id}**: {r.reason}" for r in revised]
     lines += pins()
     # Monte Carlo yield, trip spread and write margin (nudrel/report/mc_yield.py; writes

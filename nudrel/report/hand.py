@@ -198,20 +198,20 @@ def markdown(bitcell_width_um=None):
     # 8 limits that changed ---------------------------------------------------------------
     from ..core import spec
     L += ["## 8. Specification limits: what changed and why", "",
-          "| id | brief | limit | reason |", "|---|---|---|---|"]
+          "| id | requirement | limit | reason |", "|---|---|---|---|"]
     for r in spec.read():
         if r.reason:
-            b = f"{r.brief_min:g} .. {r.brief_max:g}".replace("nan", "")
+            b = f"{r.req_min:g} .. {r.req_max:g}".replace("nan", "")
             lim = f"{r.limit_min:g} .. {r.limit_max:g}".replace("nan", "")
             L.append(f"| {r.id} | {b} {r.unit} | {lim} {r.unit} | {r.reason} |")
-    L += ["", "Every other row keeps the brief's figure as its limit.", ""]
+    L += ["", "Every other row keeps the original requirement's figure as its limit.", ""]
     L += stability_section(df, dev)
     L += half_select_section(df, dev)
     return "\n".join(L)
 
 
 # ---------------------------------------------------------------- 9: bitcell stability, precharge
-# (issue #11 items 4 and 5).  Reads its sources when present and says so when not, so the
+# (the trusted check: stability and precharge).  Reads its sources when present and says so when not, so the
 # section can be generated before a full sim run: the PDK's mismatch coefficients, the sizes
 # in blocks/design.toml, the design's cycle in blocks/column/tb_energy.spice,
 # and the results of tb_snm, tb_read_snm_mc, tb_read_disturb, tb_precharge (both views).
@@ -371,7 +371,7 @@ def detector_section(df):
          "constant current falls 1.5-2 mV/K per threshold (below the zero-TC current density, "
          "about 1.8-1.9 V |Vgs| for this pfet), INV1's nfet works below its zero-TC point (about "
          "1.3 V) so N2's threshold falls too, and a lower trip gives the nfet pull-down less gate "
-         "drive, less current, a still lower Vsg: 0.6 V over 0-70 C against the brief's 0.35 V "
+         "drive, less current, a still lower Vsg: 0.6 V over 0-70 C against the original requirement's 0.35 V "
          "window ([ha_detector.md](ha_detector.md)).", "",
          "The fix: a res_xhigh_po pull-down.  Its body's temperature coefficient is negative "
          "(tc1 about -2.5e-3/K in the kit's model), so at a fixed N2 the chain current rises with "
@@ -431,7 +431,7 @@ def detector_section(df):
 
 
 # ---------------------------------------------------------------- 10: the write's half-selected column
-# (issue #12 item 5).  Sources: the device characterisation (vtn, vtn_b1, kpn at the point),
+# (the physical array: the half-selected column).  Sources: the device characterisation (vtn, vtn_b1, kpn at the point),
 # blocks/design.toml (cell and mux sizes), tb_cbl (C_bl), the results of tb_half_select (both
 # views) and tb_half_select_mc, and the slice's flat extraction build/pex/slice_pex.spice (the
 # coupling of the written bitline to the unwritten one).

@@ -80,7 +80,7 @@ BENCHES = [
           short_points=[(c, 27.0, 3.3) for c in CORNERS]),
     # the real write: strobed detector decides the drive, then the write (spec write_time)
     Bench("write_decided", "blocks/slice/tb_write_decided.spice", split_vcc=True),
-    # issue 12 item 3: the same write launched by a clock edge, every slice input through its
+    # the physical array's input drivers: the same write launched by a clock edge, every slice input through its
     # own inverter chain (blocks/input_driver); spec write_time_clk, from the clock at the
     # first gate's input
     Bench("write_time_clk", "blocks/slice/tb_write_time_clk.spice", split_vcc=True),
@@ -111,7 +111,7 @@ BENCHES = [
     Bench("powerup", "blocks/detector/tb_powerup.spice"),
     # detection under mismatch, every die trimmed as the tester trims it (mc_decks.py): 50
     # detectors per process.  Every corner/temp once (the trip's spread for speed_rule_range
-    # and saving_delivered); 4 processes = 200 samples at the extreme points of the brief's
+    # and saving_delivered); 4 processes = 200 samples at the extreme points of the original requirement's
     # row mc_half_at_3v0 (tt 27 C and every corner at 70 C); tt/70 C keeps its 50.  The
     # short form runs the first point, ss/70 C, where the speed rule is tightest, with the
     # generator's 10-instance deck (make test's time on two cores)
@@ -130,7 +130,7 @@ BENCHES = [
     # 25 write paths per process, 8 processes = 200 samples
     Bench("write_margin_mc", "blocks/bitcell/tb_write_margin_mc.spice", sweep="mc",
           mc_points=[("ss", 70.0, 3.6)], mc_runs=8, mc_runs_short=1, mc_seed=3000),
-    # issue #11 item 4: read and hold static noise margin of the bitcell (butterfly, largest
+    # read and hold static noise margin of the bitcell (butterfly, largest
     # square by rotated axes), 45 PVT points; one process per corner/temp loops the supplies
     Bench("snm", "blocks/bitcell/tb_snm.spice"),
     # read SNM under mismatch at its worst PVT point (sf/70 C, 3.6 V in the 45-point run):
@@ -140,13 +140,13 @@ BENCHES = [
     # read disturb of the accessed cells on the 128-row bitline through the design's 1.5 ns
     # word-line pulse, against the cell's trip under read (45 PVT points)
     Bench("read_disturb", "blocks/column/tb_read_disturb.spice"),
-    # issue #11 item 5: precharge restore per bitline (equaliser idle) and equalisation
+    # precharge restore per bitline (equaliser idle) and equalisation
     Bench("precharge", "blocks/precharge/tb_precharge.spice"),
-    # issue 12 item 2: one 32-cell row's wordline driven by wl_driver through the strapped
+    # the physical array: one 32-cell row's wordline driven by wl_driver through the strapped
     # row's RC ladder (nudrel/sim/wl_write_deck.py); the far cell written, full and half drive,
     # held and with the design's 1.5 ns pulse; 45 PVT points
     Bench("wl_write", "blocks/wl_row/tb_wl_write.spice"),
-    # issue #12 item 5: the write's half-selected column (column 1's cell on the word line) and
+    # the write's half-selected column (column 1's cell on the word line) and
     # the unwritten bitline's sag through the nfet mux, on the whole slice (its pex view is the
     # flat extraction with the bitline wire), full drive at every supply and half drive where
     # the detector may choose it; 45 PVT points.  Short form: ss/70 C 3.0 V alone (one write;

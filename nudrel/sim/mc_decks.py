@@ -153,7 +153,7 @@ def speed_mc(N: int = SPEED_MC_N) -> str:
 * {N} columns per process, each its own mismatch sample (AGAUSS per device instance at parse
 * time; the 127 unaccessed rows of a bitline are one m=127 instance, one draw), the same
 * worst-data write as tb_write_time (cell q=1, din=0 writes q=0; we 50 % -> q = qb):
-*   t_mc_full 3.0    full drive at 3.0 V (the brief's Vmin)
+*   t_mc_full 3.0    full drive at 3.0 V (the original requirement's Vmin)
 *   t_mc_half V      half drive at V = {', '.join(f'{v:g}' for v in HALF_VCCS)} V: the lowest supply the
 *                    detector can halve at lies in this range (nudrel/derived.py interpolates
 *                    each sample's ratio at it)

@@ -1,7 +1,7 @@
 """Hold every measured figure against spec/spec.csv.
 
 For each row: the worst case over all results whose figure equals the row id (in
-the chosen view), the limit, the brief's figure beside it, the margin, PASS/FAIL.
+the chosen view), the limit, the original requirement's figure beside it, the margin, PASS/FAIL.
 Before any figure is trusted:
   * spec.csv is held against its frozen record (spec/spec_record.csv): a row removed or
     added, a limit or reason changed, a limit its own reason contradicts: named, exit 1;
@@ -12,13 +12,11 @@ Before any figure is trusted:
     used (its rows then show NO DATA);
   * a Monte Carlo row (conditions say Monte Carlo) must come from *_mm sections and its
     samples must spread; otherwise the row fails.
-Rows on spec/not_yet_met.csv show NOT YET MET instead of failing (held against the brief's
-figure as well as the limit); a listed row that meets both is an error (take it off the
-list).  The list is printed after the table every time.
+Rows on spec/not_yet_met.csv show NOT YET MET instead of failing; a listed row that meets its
+limit is an error (take it off the list).  The list is printed after the table every time.
 Exit status 1 on any FAIL, missing row, refused table or record problem; 2 on a malformed spec.
 """
 import argparse
-import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -43,8 +41,8 @@ def _bounds(lo, hi):
     return f"{_fmt(lo)} .. {_fmt(hi)}"
 
 
-def _has_brief(r):
-    return not (math.isnan(r.brief_min) and math.isnan(r.brief_max))
+def _has_requirement(r):
+    return not (math.isnan(r.req_min) and math.isnan(r.req_max))
 
 
 def evaluate(rows, df, view="schematic"):
@@ -55,7 +53,7 @@ def evaluate(rows, df, view="schematic"):
         sel = df[(df["figure"] == r.id) & df["view"].isin([view, "layout"])]
         rec = {"id": r.id, "parameter": r.parameter, "unit": r.unit, "n": len(sel),
                "limit": _bounds(r.limit_min, r.limit_max),
-               "brief": _bounds(r.brief_min, r.brief_max) if _has_brief(r) else "(none)",
+               "requirement": _bounds(r.req_min, r.req_max) if _has_requirement(r) else "(none)",
                "worst": math.nan, "where": "", "margin": math.nan, "verdict": "NO DATA"}
         if len(sel):
             vals = sel["value"] / r.scale
@@ -221,7 +219,7 @@ NYM_ITEMS = {"pex_rc": _pex_rc_now}
 
 
 def hold_not_yet_met(rows, evals, df, view, nym, short):
-    """Listed rows become NOT YET MET (held against limit and brief); returns problems."""
+    """Listed rows become NOT YET MET (held against their limit); returns problems."""
     by = {r.id: r for r in rows}
     problems = []
     for d in nym:
@@ -238,21 +236,16 @@ def hold_not_yet_met(rows, evals, df, view, nym, short):
             continue
         r = by[i]
         e = next(e for e in evals if e["id"] == i)
+        # no limit is looser than the original requirement's figure (spec.read refuses one), so
+        # meeting the limit is meeting the requirement
         met = e["verdict"] == "PASS"
-        if met and _has_brief(r):
-            br = dataclasses.replace(r, limit_min=r.brief_min, limit_max=r.brief_max)
-            eb = evaluate([br], df, view)[0]
-            if eb["verdict"] != "PASS":
-                met = False
-                e.update({k: eb[k] for k in ("worst", "margin", "where")})
-                e["limit"] = "brief " + eb["limit"]
         d["live"] = (f"worst {_fmt(e['worst'])} {r.unit} at {e['where']} against {e['limit']}"
                      if e["n"] else "no data yet")
         if met:
             if short:
                 d["live"] += " (meets it on the short form's points; the full run decides)"
             else:
-                problems.append(f"not-yet-met {i}: passes its limit and the brief's figure now "
+                problems.append(f"not-yet-met {i}: passes its limit now "
                                 f"(n={e['n']}): {NYM_MET}")
         e["verdict"] = "NOT YET MET"
     return problems
@@ -273,13 +266,13 @@ def print_not_yet_met(nym, file=None):
 
 def report(evals, file=None):
     file = file or sys.stdout
-    hdr = (f"{'id':<18} {'worst':>10} {'unit':<6} {'limit':<18} {'brief':<16} {'margin':>9}  "
+    hdr = (f"{'id':<18} {'worst':>10} {'unit':<6} {'limit':<18} {'requirement':<16} {'margin':>9}  "
            f"{'verdict':<11} {'n':>4}  where")
     print(hdr, file=file)
     print("-" * len(hdr), file=file)
     for e in evals:
         print(f"{e['id']:<18} {_fmt(e['worst']):>10} {e['unit']:<6} {e['limit']:<18} "
-              f"{e['brief']:<16} {_fmt(e['margin']):>9}  {e['verdict']:<11} {e['n']:>4}  {e['where']}",
+              f"{e['requirement']:<16} {_fmt(e['margin']):>9}  {e['verdict']:<11} {e['n']:>4}  {e['where']}",
               file=file)
     bad = [e for e in evals if e["verdict"] not in ("PASS", "NOT YET MET")]
     nym = [e for e in evals if e["verdict"] == "NOT YET MET"]
@@ -295,6 +288,8 @@ def main(argv=None):
     ap.add_argument("--view", default="schematic", choices=VIEWS)
     ap.add_argument("--spec", default=str(spec.SPEC))
     ap.add_argument("--record", default=str(spec.RECORD))
+    ap.add_argument("--requirement", default=str(spec.REQUIREMENT),
+                    help="the original requirement's figures (no limit may be looser)")
     ap.add_argument("--not-yet-met", dest="nym", default=str(spec.NOT_YET_MET))
     ap.add_argument("--results", default=str(results.RESULTS))
     g = ap.add_mutually_exclusive_group()
@@ -304,7 +299,7 @@ def main(argv=None):
                    help="... against their full point lists")
     a = ap.parse_args(argv)
     try:
-        rows = spec.read(a.spec)
+        rows = spec.read(a.spec, a.requirement)
         record = spec.verify_record(rows, record_path=a.record)
         nym = spec.read_not_yet_met(a.nym)
     except spec.SpecError as e:

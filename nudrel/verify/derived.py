@@ -16,7 +16,7 @@ write_time_clk, which tb_write_time_clk measures from the clock edge.)
                  slower of full and half drive at each point (either drive, the detector's
                  decision not assumed); far_unwritten: both drives' misses of the 1.5 ns pulse
   half_select_flips_mc, half_select_margin_mc  the write's half-selected cell under mismatch
-  the system promise (issue 10; promise() below): speed_rule_range, saving_delivered,
+  the system promise (promise() below): speed_rule_range, saving_delivered,
                  strobe_energy, and the detector's trip statistics they rest on
 """
 import math

@@ -44,7 +44,8 @@ Faults (the PVT points are where each fault shows, to keep the run short):
                           point list in benches.py (refused: fewer points than listed).
   j_spec_edited           scratch spec: energy_saving 15 -> 5 'relaxed'; trip_v 3.50 -> 4.20 with
                           the old reason; t_eq 3.9 -> 4.20 with the record raised as well (the
-                          reason still states 7.8 / 2): spec.verify_record names each row.
+                          reason still states 7.8 / 2): spec.read refuses the two eased rows of
+                          the original requirement, spec.verify_record names t_eq.
   j_spec_removed          scratch spec without det_idle_i, and without write_margin_mc.
   k_mc_no_mismatch        tb_detector_mc_array run by a runner that uses tt, not tt_mm (one
                           process, 50 instances at tt/27 C 3.0 V): row mc_half_at_3v0 fails
@@ -518,7 +519,11 @@ def _spec_problems(d: Path, tag, spec_edit, record_edit=None):
             w.writeheader()
             w.writerows(recs)
         out.append(dst)
-    return spec.verify_record(spec.read(out[0]), record_path=out[1])
+    try:
+        rows = spec.read(out[0])
+    except spec.SpecError as e:   # an eased requirement row is refused by the reader itself
+        return [f"spec error: {e}"]
+    return spec.verify_record(rows, record_path=out[1])
 
 
 def _set(rid, **cols):
@@ -540,7 +545,7 @@ def _drop(rid):
 
 
 def _spec_detection(label, rid, problems):
-    hit = [p for p in problems if p.startswith(f"row {rid}:")]
+    hit = [p for p in problems if p.startswith(f"row {rid}:") or f": row {rid}:" in p]
     return Detection(label, bool(hit), "; ".join(f"check: spec record: {p}" for p in hit)
                      or f"no problem named {rid} ({'; '.join(problems) or 'none'})")
 

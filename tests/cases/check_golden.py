@@ -1,7 +1,7 @@
 """Synthetic results for every spec row (tests/test_check_golden.py): three points per row,
 values placed around the row's limits so that some rows pass and some fail, deterministic.
 check_golden.txt is `make check`'s table for them as the code printed it before the package
-was split by concern (issue 16); the table must not change with a restructuring."""
+was split by concern; the table must not change with a restructuring."""
 import math
 
 import pandas as pd

@@ -185,7 +185,8 @@ machines.
                        sim (benches, runner), model (equation (1-1), parameters), verify (check,
                        pattern test, planted faults), report (datasheet, hand analysis); cli on top
     explore/           design-space explorations (make explore-*)
-    spec/spec.csv      the specification table (the original requirement's figure beside every limit)
+    spec/requirement.csv  the original requirement's seven rows and figures (no limit looser)
+    spec/spec.csv      the specification table (check prints the requirement's figure beside every limit)
     spec/spec_record.csv   the frozen record of every row (see below)
     spec/not_yet_met.csv   figures not met yet: id, figure, now, why, plan
     verilog/           behavioural Verilog of the slice and its Icarus testbench
@@ -195,10 +196,13 @@ machines.
 
 ## Specification rows, the record, and what is not met yet
 
-`spec/spec.csv` is held against `spec/spec_record.csv` (check and the test suite): every row
-id with its origin (the original requirement (`brief`) or the project), the requirement's figures, limits and reason.  **Adding a row
-means adding it to both files; changing a limit or a reason means changing the record too**,
-so the change shows in review.  `stated_min`/`stated_max` hold the limit as the row's reason
+The original requirement's seven rows and their figures, as it states them, live in one file,
+`spec/requirement.csv`.  Every one of them must be a row of `spec/spec.csv`, and no limit may
+be looser than the requirement's figure on either side: the spec reader refuses an eased limit
+by name (`make check` exits 2, every test that reads the spec fails), whatever `spec.csv` and its
+record say.  `spec/spec.csv` is held against `spec/spec_record.csv` (check and the test suite):
+every row id with its limits and reason.  **Adding a row means adding it to both files;
+changing a limit or a reason means changing the record too**, so the change shows in review.  `stated_min`/`stated_max` hold the limit as the row's reason
 states it (an expression of numbers written in the reason and `min`/`max`, e.g.
 `min + 0.60 + 0.04 + 0.06`); a limit that differs from it fails.  A row the design does not
 meet yet goes on `spec/not_yet_met.csv` (shown NOT YET MET instead of failing; once met it

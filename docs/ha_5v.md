@@ -1,6 +1,6 @@
-# Hand analysis: the 5 V option's first check (issue 14, item 1)
+# Hand analysis: the 5 V option's first check (its first item: device limits)
 
-Hand-written; no figure here comes from a bench yet. The 5 V option (4.5–5.5 V, brief's later
+Hand-written; no figure here comes from a bench yet. The 5 V option (4.5–5.5 V, the mission's later
 release) is not built: this page holds the check that decides whether it can be built on the
 same devices at all, and the choice it leaves to the team.
 
@@ -31,7 +31,7 @@ devices, the access devices, the detector's diode stack).
 | 5.5 V | 5.5 V | **0 V** | 5.5 V | 5.5 V |
 | 5.5 V + 10 % overshoot | 6.05 V | **−0.55 V** | 6.05 V | 4.95 V |
 
-The gate (and body) limit binds: the brief's 5.5 V top is exactly the models' V_GS ceiling,
+The gate (and body) limit binds: the mission's 5.5 V top is exactly the models' V_GS ceiling,
 so any supply overshoot, ground bounce or bootstrapped node (a bitline or storage node pushed
 above vcc by coupling) puts the gate oxide outside the range the models are valid for. At
 3.3 V ± 10 % the same devices have 1.9 V of gate headroom.
@@ -44,12 +44,12 @@ above vcc by coupling) puts the gate oxide outside the range the models are vali
    through every transient, corners × temperatures). It keeps one device family and the
    pitch; it carries no margin for a real supply.
 2. **Cap the option at 5.0 V ± 10 %** minus the overshoot the team wants to allow (e.g.
-   4.5–5.25 V with 0.25 V overshoot), or keep 4.5–5.5 V and derate: both change the brief's
-   figure and need the brief's owner.
+   4.5–5.25 V with 0.25 V overshoot), or keep 4.5–5.5 V and derate: both change the mission's
+   figure and need its owner.
 
-A device family with a higher gate limit is not in the brief (g5v0d10v5 only). The paper's
+A device family with a higher gate limit is not in the mission (g5v0d10v5 only). The paper's
 Tables 4 and 5 (5 V: 23.99 % power, 25.85 % PDP saved at 3.77 ns) are on a different
 process and say nothing about this limit.
 
-Nothing of items 2–4 of issue 14 (5 V detector with one more diode, its rows, benches,
+Nothing of the 5 V option's later items (5 V detector with one more diode, its rows, benches,
 layout, faults) is built.

@@ -1,6 +1,6 @@
 # Supply detector — hand analysis and design
 
-## Second design (issue 10): temperature-flat by design, process and resistor corner trimmed per die
+## Second design (the promise as a system): temperature-flat by design, process and resistor corner trimmed per die
 
 The first design (below, kept as it was) met every row but not the product's promise: its
 trip fell 8.6 mV/K, so at 70 °C it halved the drive from 3.15 V, where the half-drive write

@@ -30,7 +30,7 @@ Exploration only: no design change is committed. Every number below comes from
 
 * C-only extraction (Magic, `nudrel.sim.pex_view.Extractor`, outputs under `build/postlayout/ext`)
   of the blocks named in each row's view; the column wiring stays schematic. `S0` = all
-  schematic; `S1` = bitcell + write_driver extracted (the view described in the brief);
+  schematic; `S1` = bitcell + write_driver extracted (the view described in the original requirement);
   `B0` = today's column view: bitcell, precharge, colmux and write_driver extracted, i.e.
   what `nudrel.cli pex --block column` now gives. The precharge and colmux layouts are new
   and were not yet committed when this ran. The precharge extraction has a substrate node
@@ -68,9 +68,9 @@ depend on the drive mode, and it grew by 1.8 pJ while the saved driver energy gr
 0.09 pJ. The worst corner moved from fs/0 to ff/0, where the fast cell discharges the
 half-selected bitline furthest.
 
-**Finding that goes beyond the brief:** in today's full extracted view (B0, with the new
+**Finding that goes beyond the original requirement:** in today's full extracted view (B0, with the new
 precharge and colmux layouts) **half_vs_full at ss/70 °C is 1.0012: the spec row fails**.
-The brief's view (S1) gives 0.9987. The margin was 0.07 % and the new layouts' junction and
+The original requirement's view (S1) gives 0.9987. The margin was 0.07 % and the new layouts' junction and
 wire C used it up.
 
 ## Options (the tables)

@@ -23,7 +23,7 @@ delayed by two inverters (M1, M3) so the latch closes before the sense path turn
 vcon high: MP1 off, N2 = 0, o1 = vcc, every gate at a rail: leakage only.
 
 Why a poly pull-down: the MOS-only detector's trip fell 8.6 mV/K (0.6 V over 0-70 °C, wider than
-the brief's 0.35 V window). The res_xhigh_po body has a negative temperature coefficient
+the original requirement's 0.35 V window). The res_xhigh_po body has a negative temperature coefficient
 (about −2.5e-3/K), so its current rises with temperature and holds D1's drop up against the
 falling thresholds; sized as below the trimmed trip moves by about 15 mV over 0-70 °C
 (docs/ha_detector.md). What is left is process and the resistor's own corner (a die-level

@@ -195,7 +195,7 @@ from run to run; a few shares move in the 6th digit).
 **R+C benches run so far** (`nudrel sim --full --view pex --bench ...`, 2026-12-17; not a
 sign-off, see spec/not_yet_met.csv row pex_rc; 19 of 37 rows have R+C data, all pass: the
 datasheet's extracted column): trim and trip at 45 points, trimmed static trip
-3.188–3.304 V (brief 3.15–3.50; tt_rh/70 °C and ff_rl/70 °C); write_time at 45, worst 0.974 ns
+3.188–3.304 V (original requirement 3.15–3.50; tt_rh/70 °C and ff_rl/70 °C); write_time at 45, worst 0.974 ns
 (full drive, fs/70 °C/3.0 V); write_decided at 45: full drive at 3.0 and 3.3 V and half at 3.6 V
 at every corner and temperature, the half-drive write at 3.6 V 0.925–0.955 of the full-drive
 write at 3.0 V.  The extracted dies trim 4 codes lower than the schematic's (tt/27 °C: 27
