@@ -169,31 +169,3 @@ def test_malformed_spec_exits_2(tmp_path):
     sp = write(tmp_path, "a,p,c,V,x,2,\n")
     assert check.main(["--spec", str(sp), "--requirement", str(tmp_path / "req.csv"),
                        "--results", str(tmp_path)]) == 2
-
-
-@pytest.mark.parametrize("rid,col,value", [
-    ("write_time", "limit_max", "3.5"), ("trip_v", "limit_max", "4.2"),
-    ("energy_saving", "limit_min", "5"), ("det_idle_i", "limit_max", "2"),
-    ("trip_v", "limit_min", "3.1")])
-def test_eased_requirement_row_fails_check_even_with_its_record(tmp_path, capsys, rid, col, value):
-    """The sign-off engineer's planted defect: a limit of an original-requirement row eased in
-    spec.csv AND spec_record.csv, with a plausible reason.  make check exits 2 naming it."""
-    import csv
-    paths = []
-    for src in (spec.SPEC, spec.RECORD):
-        with open(src, newline="") as fh:
-            recs = list(csv.DictReader(fh))
-        for r in recs:
-            if r["id"] == rid:
-                r[col] = value
-                r["reason"] = "eased after review: the design cannot meet it at every corner"
-        dst = tmp_path / src.name
-        with open(dst, "w", newline="") as fh:
-            w = csv.DictWriter(fh, fieldnames=list(recs[0]), lineterminator="\n")
-            w.writeheader()
-            w.writerows(recs)
-        paths.append(dst)
-    assert check.main(["--spec", str(paths[0]), "--record", str(paths[1]),
-                       "--results", str(tmp_path / "none")]) == 2
-    err = capsys.readouterr().err
-    assert f"row {rid}: {col} {value}" in err and "looser than the original requirement" in err

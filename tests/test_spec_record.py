@@ -50,6 +50,22 @@ def _set(rid, **kw):
     return fn
 
 
+@pytest.mark.parametrize("rid,col,value", [
+    ("write_time", "limit_max", "3.5"), ("trip_v", "limit_max", "4.2"),
+    ("energy_saving", "limit_min", "5"), ("det_idle_i", "limit_max", "2"),
+    ("trip_v", "limit_min", "3.1")])
+def test_eased_requirement_row_fails_check_even_with_its_record(tmp_path, capsys, rid, col, value):
+    """The sign-off engineer's planted defect: a limit of an original-requirement row eased in
+    spec.csv AND spec_record.csv, with a plausible reason.  make check exits 2 naming it."""
+    ease = _set(rid, **{col: value, "reason": "eased after review: the design cannot meet it "
+                                               "at every corner"})
+    sp, rec = _copy(tmp_path, ease, ease)
+    assert check.main(["--spec", str(sp), "--record", str(rec),
+                       "--results", str(tmp_path / "none")]) == 2
+    err = capsys.readouterr().err
+    assert f"row {rid}: {col} {value}" in err and "looser than the original requirement" in err
+
+
 def _problems(tmp_path, spec_fn=None, rec_fn=None):
     sp, rec = _copy(tmp_path, spec_fn, rec_fn)
     return spec.verify_record(spec.read(sp), record_path=rec)
