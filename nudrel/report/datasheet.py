@@ -163,6 +163,24 @@ def pins():
     return out + ["", "Function of each pin: blocks/<block>/README.md."]
 
 
+def mc_plan_section():
+    """Every Monte Carlo bench's seed and counts (nudrel/sim/mc_plan.py; the committed copy in
+    tests/cases/mc_pinned.csv is held equal by the tests)."""
+    from ..sim import mc_plan
+    out = ["", "## Monte Carlo: seeds and counts", "",
+           "Every Monte Carlo bench of the full run (`make sim`): mismatch sections `*_mm`, process "
+           "r of a point runs `.option seed = seed + r`; samples = processes x DUT instances per "
+           "process.  The same plan is pinned in tests/cases/mc_pinned.csv: a moved seed or count "
+           "fails `make test`.", "",
+           "| bench | deck | corner | °C | Vcc | seed | processes | instances | samples |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for r in mc_plan.rows():
+        if r["form"] == "full":
+            out.append(f"| {r['bench']} | {r['deck']} | {r['corner']} | {r['temp']} | {r['vcc']} | "
+                       f"{r['seed']} | {r['processes']} | {r['instances']} | {r['samples']} |")
+    return out
+
+
 def sweep_section(df):
     """The behavioural model against the extracted slice over Vcc (make compare)."""
     head = ["", "## Model against the extracted slice (`make compare`)", ""]
@@ -255,6 +273,7 @@ def markdown(df, rows):
     # docs/plots/mc_trip_hist.png and links it)
     from . import mc_yield
     lines += mc_yield.markdown(df)
+    lines += mc_plan_section()
     lines += sweep_section(df)
     lines += pattern_section(df)
     lines += promise_section(df)
