@@ -397,13 +397,19 @@ def cmd_signoff(a):
         ("drc", lambda: layout.main(["drc"] + laid)),
         ("lvs", lambda: layout.main(["lvs"] + laid)),
         ("pitch", lambda: layout.main(["pitch"])),
+        # the slice as a word places it: 2 and 16 copies, mirrored and side by side, DRC + LVS
+        ("tile", lambda: _module_main("tile", ["--n", "2", "16"], "physical")),
         ("sim", lambda: cmd_sim(sch)),
         ("conventional", lambda: cmd_conventional(a)),
         ("params", lambda: cmd_params(a)),
         ("vtiming", lambda: cmd_vtiming(a)),
         ("verilog", lambda: subprocess.run(["bash", "verilog/run.sh", "build/verilog"],
                                            cwd=REPO).returncode),
+        # write/read patterns on the 8x8 array (transistor level) against the Verilog
+        ("pattern", lambda: cmd_pattern(argparse.Namespace(short=False, stuck=None))),
         ("check", lambda: cmd_check(argparse.Namespace(view="schematic", short=False))),
+        # CACE's datasheets at their points against the runner, and CACE's DRC/LVS
+        ("cace", lambda: _module_main("cace_compare", ["--physical"])),
         # the extracted view signed off is R+C (the physical array); make rc-check holds it against the
         # C-only extraction (C per net), the kit's sheet R and an Elmore estimate
         ("pex", lambda: cmd_pex(argparse.Namespace(rc=True, block=None))),
@@ -412,7 +418,10 @@ def cmd_signoff(a):
         # the sweep's model errors are held by check-pex's model_err rows: compare first
         ("compare", lambda: cmd_compare(argparse.Namespace(short=False, rc=True))),
         ("check-pex", lambda: cmd_check(argparse.Namespace(view="pex", short=False))),
+        # every planted fault of the fixed list, each caught by its own check
+        ("faults", lambda: cmd_faults(argparse.Namespace(name=None, fast=False, workers=jobs()))),
         ("datasheet", lambda: cmd_datasheet(a)),
+        ("hand-analysis", lambda: cmd_hand(a)),
     ]
     done, status = [], 0
     for name, fn in steps:

@@ -70,7 +70,7 @@ def read_requirement(path: Path = REQUIREMENT):
     """{id: (unit, min, max, stated)} of the original requirement's rows."""
     path = Path(path)
     out = {}
-    for d in _table(path, REQUIREMENT_COLUMNS):
+    for d in table(path, REQUIREMENT_COLUMNS):
         where = f"{path} ({d['id']})"
         if d["unit"] not in UNITS:
             raise SpecError(f"{where}: column unit: '{d['unit']}' unknown")
@@ -178,7 +178,8 @@ NOT_YET_MET = REPO / "spec" / "not_yet_met.csv"
 NYM_COLUMNS = ["id", "figure", "now", "why", "plan"]
 
 
-def _table(path, columns):
+def table(path, columns):
+    """A small CSV table of the spec folder: header, column counts and unique ids checked."""
     path = Path(path)
     if not path.is_file():
         raise SpecError(f"{path}: missing")
@@ -199,7 +200,7 @@ def _table(path, columns):
 
 
 def read_record(path: Path = RECORD):
-    return _table(path, RECORD_COLUMNS)
+    return table(path, RECORD_COLUMNS)
 
 
 def _numbers(text):
@@ -271,7 +272,7 @@ def _show(x):
 
 def read_not_yet_met(path: Path = NOT_YET_MET):
     """spec/not_yet_met.csv: the figures not met yet, each with where it stands and the plan."""
-    recs = _table(path, NYM_COLUMNS)
+    recs = table(path, NYM_COLUMNS)
     for d in recs:
         empty = [c for c in NYM_COLUMNS if not d[c]]
         if empty:

@@ -187,7 +187,10 @@ def sweep_section(df):
     sim = df[(df.bench == "write_sweep") & (df.view == "pex") & (df.run < 0)]
     mod = df[df.bench == "compare_sweep"]
     if sim.empty or mod.empty:
-        return head + ["Not run yet: `make compare`."]
+        return head + ["Not run yet: no accepted `make compare` results (the extracted slice's "
+                       "tb_write_sweep and the model's errors) in build/results; `make compare` "
+                       "is a step of `make signoff`, which this datasheet's results did not "
+                       "reach."]
     lines = head + [
         "tb_write_sweep on the flat extraction of the slice's GDS (drive latched by the detector's "
         "strobe), against the model with parameters refreshed from the extraction "
@@ -215,7 +218,9 @@ def pattern_section(df):
     head = ["", "## Pattern test: 8x8 array, write and read (`make pattern`)", ""]
     d = df[df.bench == "pattern"]
     if d.empty:
-        return head + ["Not run yet: `make pattern`."]
+        return head + ["Not run yet: no accepted `make pattern` table in build/results; "
+                       "`make pattern` is a step of `make signoff`, which this datasheet's "
+                       "results did not reach."]
     p = d.pivot_table(index=["corner", "temp", "vcc"], columns="figure", values="value").reset_index()
     lines = head + ["Checkerboard, inverse checkerboard and march on an 8x8 array of our bitcells with "
                     "precharge, mux, split driver, detector and latch sense amplifier (ngspice), every "

@@ -218,8 +218,15 @@ def _pex_rc_now(evals, view, short):
 NYM_ITEMS = {"pex_rc": _pex_rc_now}
 
 
-def hold_not_yet_met(rows, evals, df, view, nym, short):
-    """Listed rows become NOT YET MET (held against their limit); returns problems."""
+def hold_not_yet_met(rows, evals, df, view, nym, short, items=None):
+    """Listed rows become NOT YET MET (held against their limit); returns problems.
+
+    An id on the list is a spec row (held on every view), 'pex:<row>' (a spec row held on the
+    extracted view only: a row the R+C view has no data for yet), an item check decides
+    (NYM_ITEMS), or an item of the mission's manifest (spec/mission.csv) whose rule says
+    whether it is built: a listed item that is built is an error (take it off)."""
+    from . import mission
+    items = {d["id"]: d for d in (mission.read() if items is None else items)}
     by = {r.id: r for r in rows}
     problems = []
     for d in nym:
@@ -230,9 +237,23 @@ def hold_not_yet_met(rows, evals, df, view, nym, short):
             if met:
                 problems.append(f"not-yet-met {i}: met now ({now}): {NYM_MET}")
             continue
-        if i not in by:
-            problems.append(f"not-yet-met {i}: neither a spec row nor a known item "
-                            f"({', '.join(NYM_ITEMS)})")
+        if i in items:
+            done, now = mission.built(items[i])
+            d["live"] = now
+            if done:
+                problems.append(f"not-yet-met {i}: built now ({now}): {NYM_MET}")
+            continue
+        if i.startswith("pex:"):
+            if i[4:] not in by:
+                problems.append(f"not-yet-met {i}: {i[4:]} is not a spec row")
+                continue
+            if view != "pex":
+                d["live"] = "held on the extracted view (check --view pex)"
+                continue
+            i = i[4:]
+        elif i not in by:
+            problems.append(f"not-yet-met {i}: neither a spec row, pex:<row>, nor a known item "
+                            f"({', '.join([*NYM_ITEMS, *items])})")
             continue
         r = by[i]
         e = next(e for e in evals if e["id"] == i)
@@ -245,8 +266,8 @@ def hold_not_yet_met(rows, evals, df, view, nym, short):
             if short:
                 d["live"] += " (meets it on the short form's points; the full run decides)"
             else:
-                problems.append(f"not-yet-met {i}: passes its limit now "
-                                f"(n={e['n']}): {NYM_MET}")
+                problems.append(f"not-yet-met {d['id']}: passes its limit now "
+                                f"(n={e['n']}{', view ' + view if d['id'] != i else ''}): {NYM_MET}")
         e["verdict"] = "NOT YET MET"
     return problems
 

@@ -90,8 +90,17 @@ and the SKY130 process kit: `PDK_ROOT` must point at the folder that holds `sky1
 ## Two commands
 
     make signoff     # every step: schematics simulated over corners and Monte Carlo, layout
-                     # DRC/LVS, extraction and re-simulation, every row checked, datasheet
+                     # DRC/LVS, tiling, extraction and re-simulation, every row checked,
+                     # pattern test, CACE, planted faults, datasheet and hand analysis
     make test        # the test suite (what continuous integration runs)
+
+`make signoff` runs, in this order, each step named and timed in its summary (a failed step is
+named and the rest still run): netlist, gds, drc, lvs, pitch, tile, sim, conventional, params,
+vtiming, verilog, pattern, check, cace, pex, rc-check, sim-pex, compare, check-pex, faults,
+datasheet, hand-analysis (`nudrel/cli.py`, `cmd_signoff`).  sim and check hold the schematic
+over the full point lists; pex, sim-pex, compare and check-pex the R+C extraction; faults runs
+the whole fixed list.  `make release` is the same, refused while
+`spec/not_yet_met.csv` holds a row.
 
 Both build what they need (the Python environment from `requirements.txt`, netlists, GDS).
 `make signoff` is long: its schematic half alone (every bench over 45 PVT points, the 195-point
