@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {split write driver (paper Fig. 8): half A enabled by we, half B by we.full} 0 -60 0 0 0.3 0.3 {}
+T {split write driver (Bae, Ryu and Cho, Fig. 8): half A enabled by we, half B by we.full} 0 -60 0 0 0.3 0.3 {}
 T {generated from blocks/design.toml by nudrel/netlist/schematics.py (make schematics): edit sizes there, not here} 0 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -200 0 0 {name=MID1_p
 L=0.5

@@ -232,7 +232,7 @@ def write_path(z=None, root=None):
     # ---------------------------------------------------------------- write driver
     s = Sch("write_driver", [("vcc", "inout"), ("vss", "inout"), ("din", "in"), ("we", "in"),
                              ("full", "in"), ("dl", "out"), ("dlb", "out")],
-            "split write driver (paper Fig. 8): half A enabled by we, half B by we.full", root=root)
+            "split write driver (Bae, Ryu and Cho, Fig. 8): half A enabled by we, half B by we.full", root=root)
     pw = z["pre_wn"]
     # data input buffer
     inv(s, "MID1", "din", "dinb", z["din_wn"])
@@ -300,7 +300,7 @@ def seg_len(z, i):
 
 
 def detector(z, root=None):
-    """VCON-strobed supply detector (paper Figs 9-10), temperature-flat and trimmed per die.
+    """VCON-strobed supply detector (Bae, Ryu and Cho, section II.2, Figs. 9-10), temperature-flat and trimmed per die.
 
     vcon low = sense: MP1 connects vcc through the pfet diode D1 to N2; the poly pull-down
     (negative TC: its current rises with T and holds D1's drop) sets the current; INV1 senses

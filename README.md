@@ -15,7 +15,7 @@ a full-drive write at 3.0 V, at any supply where the detector may choose half dr
 memory's worst-case speed is unchanged while the energy per write drops at high supply. The
 detector's pull-down is a poly resistor (its temperature coefficient holds the trip flat over
 0–70 °C) trimmed per die by six static pins at test (blocks/detector/README.md). The scheme
-follows Bae, Ryu and Cho's supply-detection write driver (docs/references/).
+follows the supply-detection write driver of Bae, Ryu and Cho, "A Realization of Low Power SRAM by Supply Voltage Detection Circuit and Write Driver with Variable Drivability" (section II.2, Figs. 8-10; the copy in docs/references/ is named in its INDEX.md).
 
 Every figure is held against a written specification (`spec/spec.csv`) over five process
 corners (tt/ss/ff/sf/fs) × 0/27/70 °C × 3.0/3.3/3.6 V and fixed-seed Monte Carlo, on the

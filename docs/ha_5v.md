@@ -47,8 +47,8 @@ above vcc by coupling) puts the gate oxide outside the range the models are vali
    4.5–5.25 V with 0.25 V overshoot), or keep 4.5–5.5 V and derate: both change the mission's
    figure and need its owner.
 
-A device family with a higher gate limit is not in the mission (g5v0d10v5 only). The paper's
-Tables 4 and 5 (5 V: 23.99 % power, 25.85 % PDP saved at 3.77 ns) are on a different
+A device family with a higher gate limit is not in the mission (g5v0d10v5 only). Bae, Ryu and Cho's
+section II.3, Tables 4 and 5 (5 V: 23.99 % power, 25.85 % PDP saved at 3.77 ns) are on a different
 process and say nothing about this limit.
 
 Nothing of the 5 V option's later items (5 V detector with one more diode, its rows, benches,

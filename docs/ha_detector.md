@@ -126,7 +126,7 @@ largest step over codes 10-47 (the codes the corners' dies are given); carry exc
 ## First design (release 1): MOS-only, kept for the record
 
 
-Block: blocks/detector (pins `vcc vss vcon detout`). Topology = paper Fig. 9: MP1 (VCON switch) →
+Block: blocks/detector (pins `vcc vss vcon detout`). Topology = Bae, Ryu and Cho, section II.2, Fig. 9: MP1 (VCON switch) →
 pfet diode D1 → node N2 → MN2 pull-down (gate vcc) ; INV1 senses N2; a vcon-clocked latch
 holds the decision. detout HIGH = supply low = full drive.
 
@@ -151,7 +151,7 @@ Numbers at tt (simulated operating point at the trip):
 | 70 °C | 3.143 | 0.047 | 2.186 | 0.910 | 20 µA |
 
 (The current at the trip includes INV1's crowbar current; away from the trip the sense current is 5–15 µA.)
-The paper's numbers (D1 drop 1.7 V, N2 reference 1.6 V) are for a 0.6 µm process; here the
+Bae, Ryu and Cho's numbers (section II.2: D1 drop 1.7 V, N2 reference 1.6 V) are for a 0.6 µm process; here the
 thick-oxide pfet with body at vcc drops ≈2.46 V and N2 only needs ≈1.0 V (just above Vtn ≈ 0.85 V).
 
 ## Spread over the 15 PVT points (tb_trip, schematic)

@@ -12,7 +12,7 @@ below between the markers are rewritten by it). All devices sky130 g5v0d10v5, L 
 * **precharge** (`bl blb pcb vcc`): two 2.0/0.5 pfets to vcc + 1.0/0.5 equaliser, pcb active low.
   The same block precharges the data lines dl/dlb.
 * **colmux** (`bl0 blb0 bl1 blb1 sel0 sel1 dl dlb vss`): nfet pass 4.0/0.5 per bitline.
-* **write_driver** (`vcc vss din we full dl dlb`), paper Fig. 8: each data line is driven
+* **write_driver** (`vcc vss din we full dl dlb`), Bae, Ryu and Cho, section II.2, Fig. 8: each data line is driven
   by two equal clocked inverters (data device at the rail, enable device at the output),
   half A enabled by `we`, half B by `we·full` (NAND2 + inverter predriver), so `full = 0`
   (detector: high supply) halves the drive. Half size n 6.0 / p 3.0 per device; enable

@@ -1,4 +1,4 @@
-# detector — VCON-strobed supply detector, temperature-flat and trimmed per die (paper Figs 9-10)
+# detector — VCON-strobed supply detector, temperature-flat and trimmed per die (Bae, Ryu and Cho, section II.2, Figs. 9-10)
 
 Pins (symbol and .subckt order): `vcc vss vcon trim0 trim1 trim2 trim3 trim4 trim5 detout`
 

@@ -1,4 +1,4 @@
-# write_driver — split write driver (paper Fig. 8)
+# write_driver — split write driver (Bae, Ryu and Cho, section II.2, Fig. 8)
 
 Pins: `vcc vss din we full dl dlb`
 
