@@ -19,6 +19,9 @@ def copy_tree(dst: Path) -> Path:
         if src.is_file():
             (dst / f).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy2(src, dst / f)
+    # a repository of its own, so that what reads 'git ls-files' reads the copy's files
+    for cmd in (["init", "-q"], ["add", "-A"]):
+        subprocess.run(["git", *cmd], cwd=dst, capture_output=True, check=True)
     return dst
 
 

@@ -1,0 +1,51 @@
+"""The sign-off engineer's defects, each a patch file (tests/cases/faults/, first lines saying it is
+a deliberate test bug) applied to a scratch copy of the work tree; the check or test that must
+catch it is run in the copy and must fail with a line naming the defect."""
+import subprocess
+import sys
+
+import pytest
+
+from planted import planted
+
+CHECK = [sys.executable, "-m", "nudrel.verify.check"]
+PYTEST = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider"]
+
+CASES = [
+    # (patch, command run in the copy, exit status, line it must print)
+    ("eased_write_time.patch", CHECK, 2,
+     "row write_time: limit_max 3.5 ns is looser than the original requirement's 3 ns"),
+    ("eased_trip_v.patch", CHECK, 2,
+     "row trip_v: limit_max 4.2 V is looser than the original requirement's 3.5 V"),
+    ("eased_energy_saving.patch", CHECK, 2,
+     "row energy_saving: limit_min 5 % is looser than the original requirement's 15 %"),
+    ("eased_det_idle_i.patch", CHECK, 2,
+     "row det_idle_i: limit_max 2 uA is looser than the original requirement's 1 uA"),
+    ("outside_word.patch", PYTEST + ["tests/test_words.py::test_no_outside_words_or_issue_numbers"],
+     1, "nudrel/verify/check.py:4: the chosen view), the limit, the b"),
+    ("list_drops_liberty.patch",
+     PYTEST + ["tests/test_mission.py::test_every_mission_item_is_built_or_listed_never_both"],
+     1, "liberty: not built (make liberty does not exist yet) and not on spec/not_yet_met.csv"),
+    ("signoff_skips_pattern.patch",
+     PYTEST + ["tests/test_mission.py::test_signoff_runs_every_step_readme_names"], 1,
+     "AssertionError: pattern"),
+]
+
+
+@pytest.mark.parametrize("patch,cmd,status,line", CASES, ids=[c[0] for c in CASES])
+def test_planted_defect_is_named(tmp_path, patch, cmd, status, line):
+    tree = planted(patch, tmp_path)
+    p = subprocess.run(cmd, cwd=tree, capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    assert p.returncode == status, out
+    assert line in out, out
+
+
+def test_unplanted_copy_passes_the_same_commands(tmp_path):
+    """No false alarm: the copy without a patch reads its spec (check stops at NO DATA, exit 1,
+    not at a spec error, exit 2)."""
+    from planted import copy_tree
+    tree = copy_tree(tmp_path / "tree")
+    p = subprocess.run(CHECK + ["--results", str(tmp_path / "none")], cwd=tree,
+                       capture_output=True, text=True)
+    assert p.returncode == 1 and "spec error" not in p.stderr, p.stdout + p.stderr
