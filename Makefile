@@ -20,13 +20,14 @@ endif
 .PHONY: help venv references schematics explore-detector explore-writepath explore-postlayout explore-rc explore-wl-strap netlist devices params model-doc hand-analysis sim sim-short check \
         datasheet verilog test signoff decks clean pdk check-short bench gds drc lvs pex pex-rc png pitch rc-check \
         sim-pex check-pex faults pattern waves compare params-pex conventional release not-yet-met \
-        cace dask-timing tile input-driver
+        cace dask-timing tile input-driver elements
 
 help:
 	@echo "make signoff    -- the main job: everything that exists, held against spec/spec.csv"
 	@echo "make test       -- the test suite (what CI runs)"
 	@echo "make schematics -- every .sch/.sym and README sizes table from blocks/design.toml"
 	@echo "make netlist    -- xschem netlists of every block into build/netlist/"
+	@echo "make elements   -- every block netlist: kit devices and our subcircuits only, no ideal element"
 	@echo "make decks      -- every generated bench deck (Monte Carlo, wordline row) from nudrel/sim"
 	@echo "make -C blocks/<block> sim summary -- one block's benches and its results summary"
 	@echo "make devices    -- characterise the g5v0d10v5 devices at 15 corner/temp points"
@@ -71,6 +72,11 @@ references:
 
 netlist: venv pdk
 	$(NUDREL) netlist
+
+# every block netlist (schematic, LVS and every extracted view present in build/) holds kit
+# devices and our subcircuits only: no ideal element (nudrel/netlist/elements.py)
+elements: venv pdk netlist
+	$(NUDREL) elements
 
 # every .sch/.sym and each block README's sizes table from blocks/design.toml
 schematics: venv

@@ -28,6 +28,16 @@ def cmd_netlist(a):
     return 0
 
 
+def cmd_elements(a):
+    """Every block netlist of the build held to nudrel/netlist/elements.py: kit devices and
+    our subcircuits only (plus Magic's wiring R/C in an extracted view); one verdict line per
+    netlist, exit 1 on any refused element or on a block netlist missing."""
+    from .netlist import elements
+    reports, lines = elements.run(Path(a.build) if getattr(a, "build", None) else None)
+    print("\n".join(lines))
+    return 0 if all(r.ok for r in reports) else 1
+
+
 def cmd_sim(a):
     chosen = [benches.get(n) for n in a.bench] if a.bench else benches.BENCHES
     if getattr(a, "block", None):   # make -C blocks/<block> sim: the benches in that folder
@@ -396,6 +406,7 @@ def cmd_signoff(a):
         ("gds", lambda: layout.main(["gds"] + laid)),
         ("drc", lambda: layout.main(["drc"] + laid)),
         ("lvs", lambda: layout.main(["lvs"] + laid)),
+        ("elements", lambda: cmd_elements(argparse.Namespace(build=None))),
         ("pitch", lambda: layout.main(["pitch"])),
         ("sim", lambda: cmd_sim(sch)),
         ("conventional", lambda: cmd_conventional(a)),
@@ -456,6 +467,11 @@ def _pattern_errors():
     return (pattern_deck.PatternError,)
 
 
+def _element_errors():
+    from .netlist import elements
+    return (elements.ElementError,)
+
+
 def _pex_errors():
     from .sim import pex_view
     from .physical import layout
@@ -476,6 +492,10 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="nudrel")
     sub = ap.add_subparsers(dest="cmd", required=True)
     sub.add_parser("netlist").set_defaults(fn=cmd_netlist)
+    el = sub.add_parser("elements", help="every block netlist: kit devices and our subcircuits "
+                        "only, no ideal element (make elements)")
+    el.add_argument("--build", help="the build folder to read (default build/)")
+    el.set_defaults(fn=cmd_elements)
     s = sub.add_parser("sim")
     s.add_argument("--bench", action="append")
     g = s.add_mutually_exclusive_group()
@@ -560,7 +580,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         return a.fn(a)
-    except (SetupError, runner.SimulationError, compare.CompareError, xschem.NetlistError, spec.SpecError, params.StaleParams,
+    except (SetupError, runner.SimulationError, *_element_errors(), compare.CompareError, xschem.NetlistError, spec.SpecError, params.StaleParams,
             FileNotFoundError, KeyError, *_pex_errors(), *_pattern_errors()) as e:
         print(f"nudrel {a.cmd}: ERROR: {e}", file=sys.stderr)
         return 1

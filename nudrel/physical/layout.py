@@ -570,32 +570,119 @@ def schematic_netlist(block, out=None) -> Path:
 
 
 # ---------------------------------------------------------------- LVS
+# netgen's messages when it drops part of a netlist it reads (the comparison then runs
+# without it and can still say "Circuits match uniquely": a B source in the schematic did).
+# Any of them fails LVS, named with the netlist it came from.
+_NETGEN_DROPS = re.compile(
+    r"Ignoring line starting with token|Too many warnings|Error in SPICE file|"
+    r"Error in netgen read|instanced in input but is being ignored|is shorted, ignoring|"
+    r"has no pins and so will be ignored|Ignoring subcircuit with no pin names|"
+    r"^Ignoring '|InputLine too long|Attempt to instance undefined|^Undefined cell:")
+
+
+def netgen_dropped(log, netlists) -> list:
+    """Problems in netgen's log: every line of a netlist it ignored, every warning it counted
+    while reading one, every call it left a black box (an undefined subcircuit that is not a
+    kit device nor defined in that netlist), and a log that does not show each netlist read.
+    netlists: {path: (label, {subcircuits the file defines})}.  netgen writes its reading
+    warnings to stderr, each file's closed by "File <path> read with N warnings", and its
+    progress to stdout: a warning is named by the "read with" line that follows it."""
+    from ..netlist import elements
+    if not log or not log.strip():
+        return ["netgen log empty: what netgen read is unknown"]
+    kit = elements.kit_devices()
+    by_path = {str(p): (label, subs) for p, (label, subs) in netlists.items()}
+    problems, read, current, pending = [], set(), None, []
+    lines = log.splitlines()
+
+    def name(p):
+        label = by_path.get(p, (None,))[0]
+        return f"the {label} ({p})" if label else f"netlist {p}"
+
+    for i, l in enumerate(lines):
+        m = re.match(r"Reading netlist file (\S+)", l)
+        if m:
+            current = m.group(1)
+            read.add(current)
+            continue
+        if l.startswith("Reading setup file"):
+            current = None
+            continue
+        m = re.match(r"Ignoring line starting with token: (.*)$", l)
+        if m:
+            nxt = lines[i + 1] if i + 1 < len(lines) else ""
+            at = re.match(r"line number (\d+) = '?(.*?)'?$", nxt)
+            pending.append((f"netgen ignored line {at.group(1)} of ", f": {at.group(2)}") if at
+                           else ("netgen ignored a line of ", f" starting with {m.group(1)}"))
+            continue
+        m = re.match(r"File (\S+) read with (\d+) warnings?", l)
+        if m:
+            if not pending and int(m.group(2)):
+                problems.append(f"netgen read {name(m.group(1))} with {m.group(2)} warning(s)")
+            problems += [a + name(m.group(1)) + b for a, b in pending]
+            pending = []
+            continue
+        m = re.match(r"Call to undefined subcircuit (\S+)", l)
+        if m:
+            cell = m.group(1).lower()
+            subs = by_path.get(current, (None, set()))[1]
+            if cell not in kit.subckts and cell not in subs:
+                where = name(current) if current else "a netlist netgen did not name"
+                problems.append(f"netgen left {m.group(1)} a black box in {where}: neither a "
+                                "kit device nor defined there")
+            continue
+        if _NETGEN_DROPS.search(l):
+            pending.append(("netgen dropped part of ", f": {l.strip()}"))
+    problems += [a + "a netlist netgen did not name" + b for a, b in pending]
+    for p in by_path:
+        if p not in read:
+            problems.append(f"netgen log does not show {name(p)} read")
+    return problems
+
+
 def lvs(block, out=None, sch=None, flat=True):
     """Extracted GDS against the schematic netlist (xschem's of the block, or `sch`); flat=False
-    extracts the GDS's hierarchy (see _extract_script)."""
+    extracts the GDS's hierarchy (see _extract_script).  Both netlists are held to
+    netlist.elements first (an ideal element in the schematic fails LVS by name, whatever
+    netgen makes of it); netgen still runs, and every line it ignores fails LVS too."""
+    from ..netlist import elements
     t0 = time.time()
-    sch = sch or schematic_netlist(block, out)
+    sch = Path(sch or schematic_netlist(block, out)).resolve()
     lay, _ = _extract(block, "lvs", out, flat)
-    d = (out or BUILD) / "lvs"
+    d = Path(out or BUILD).resolve() / "lvs"
     d.mkdir(parents=True, exist_ok=True)
     lay_copy = d / f"{block}_lay.spice"
     lay_copy.write_text(lay.read_text())
+    static = {lay_copy: elements.check(lay_copy, "extracted"),
+              sch: elements.check(sch, "schematic")}
+    problems = [f"{'layout' if p == lay_copy else 'schematic'} netlist element refused: {r}"
+                for p, rep_ in static.items() for r in rep_.refused]
     rep = d / f"{block}_lvs.out"
     js = d / f"{block}_lvs.json"
-    for f in (rep, js):
+    netgen_log = d / f"{block}_netgen.log"
+    for f in (rep, js, netgen_log):
         f.unlink(missing_ok=True)
     rc, log = _run([tool("netgen"), "-batch", "lvs", f"{lay_copy} {block}", f"{sch} {block}",
                     _tech("netgen", f"{pdk_name()}_setup.tcl"), rep.name, "-json"],
                    cwd=d, timeout=600, what="netgen")
-    (d / f"{block}_netgen.log").write_text(log)
+    netgen_log.write_text(log)
     if not rep.is_file():
         raise PhysicalError(f"{block}: netgen wrote no report:\n{_tail(log)}")
     text = rep.read_text()
+    try:   # the log as written: one that cannot be read back is a failure, never a pass
+        log = netgen_log.read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        log = ""
+        problems.append(f"netgen log unreadable: {e}")
+    names = {lay_copy: ("layout netlist", set(static[lay_copy].subckts)),
+             sch: ("schematic netlist", set(static[sch].subckts))}
+    problems += netgen_dropped(log, names)
+    problems += [p for p in netgen_dropped(text, names) if "log does not show" not in p
+                 and "log empty" not in p]
     finals = re.findall(r"^Final result:\s*(.*)$", text, re.M)
     final = finals[-1].strip() if finals else ""
     uniquely = "Circuits match uniquely." in final
     prop_err = "Property errors were found." in text
-    problems = []
     if not uniquely:
         problems.append(f"final result: {final or 'none'}")
     if prop_err:
@@ -632,9 +719,10 @@ def lvs(block, out=None, sch=None, flat=True):
     problems = list(dict.fromkeys(problems))
     ok = not problems
     lay_dev = len(re.findall(r"^X", lay_copy.read_text(), re.M))
+    shown = problems[:8] + ([f"{len(problems) - 8} more problems"] if len(problems) > 8 else [])
     verdict = (f"lvs {block}: {'PASS' if ok else 'FAIL'} "
                f"({final or 'no final result'}; {lay_dev} layout devices"
-               f"{'; ' + ', '.join(problems) if problems else ''}) ({time.time()-t0:.1f} s)")
+               f"{'; ' + ', '.join(shown) if shown else ''}) ({time.time()-t0:.1f} s)")
     return {"pass": ok, "final": final, "problems": problems, "report": rep,
             "verdict": verdict}
 

@@ -106,6 +106,7 @@ date with every input is not run again (`FORCE=1` reruns).  `make test` runs the
 | `make schematics` | every `.sch`/`.sym` and each block README's sizes table, from `blocks/design.toml` |
 | `make decks` | every generated bench deck (the Monte Carlo decks, the wordline row's deck from its extraction), from `nudrel/sim/mc_decks.py` and `wl_write_deck.py` |
 | `make netlist` | xschem netlists of every block (simulation and LVS views) into `build/` |
+| `make elements` | every block netlist (schematic, LVS, and each extracted view in `build/`) holds only kit devices and our subcircuits (an extracted view also Magic's wiring R/C): an ideal element (B, E, V, an R or C with a value in a schematic, ...), an unknown subcircuit or an unreadable line is named by file and line; exit 1 on any, or on a block netlist missing |
 | `make devices` | characterises both g5v0d10v5 devices at 15 corner/temperature points |
 | `make sim` / `make sim-short` | every bench over 45 PVT points + Monte Carlo / the short form (`build/results_short/`); a bench whose table's record already matches every input (deck, netlists, model sections, trim codes, points, seeds) is reported up to date and not re-run, as make treats a file newer than its inputs; `FORCE=1` reruns everything |
 | `make params` | derives the behavioural model's parameters from simulation (`build/model/params.json`; records the SHA-256 of what it came from, so a stale set is refused) |
@@ -113,7 +114,7 @@ date with every input is not run again (`FORCE=1` reruns).  `make test` runs the
 | `make release` | the sign-off, refused while `spec/not_yet_met.csv` holds a row |
 | `make conventional` | conventional drivers of several widths against the split driver: energy at 3.6 V against worst-case write time (datasheet plot and table) |
 | `make not-yet-met` | prints the figures not met yet (CI prints them on every run) |
-| `make gds drc lvs pex` | physical steps of every laid-out block (`blocks/*/layout.tcl`); one verdict line per block; `make -C blocks/<block> drc` for one |
+| `make gds drc lvs pex` | physical steps of every laid-out block (`blocks/*/layout.tcl`); one verdict line per block; `make -C blocks/<block> drc` for one. LVS fails on any line of either netlist that netgen ignores, and on an element `make elements` refuses |
 | `make tile` | the slice tiled as a word places it: 2 and 16 copies at the 4.22 µm pitch, mirrored about each shared edge and side by side; KLayout full deck and Magic drc(full) on each tile, LVS against N slice instances (blocks/slice/README.md, Tiling) |
 | `make pitch` | detector and driver widths against two bitcell widths, from the GDS |
 | `make sim-pex` / `make check-pex` | the same benches on the extracted view (R+C; `PEX=c`: the C-only view), held against the same rows |
