@@ -6,9 +6,9 @@ tracked sources; the small netlists in tests/cases/elements/ hold each refusal k
 cases just inside it.  Everything is written under pytest's tmp folders, never build/."""
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
+import planted
 import pytest
 
 from nudrel import cli
@@ -21,22 +21,12 @@ FAULTS = REPO / "tests" / "cases" / "faults"
 
 
 def scratch_sources(root: Path) -> Path:
-    """The repository's tracked files copied into root (as they are in the worktree)."""
-    files = subprocess.run(["git", "ls-files", "-z"], cwd=REPO, capture_output=True,
-                           check=True).stdout.decode().split("\0")
-    for f in filter(None, files):
-        src = REPO / f
-        if src.is_file():
-            (root / f).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(src, root / f)
-    return root
+    return planted.copy_tree(root)
 
 
 def apply_patch(root: Path, patch: Path, target: str):
     before = (root / target).read_text()
-    p = subprocess.run(["git", "apply", "--verbose", str(patch)], cwd=root, capture_output=True,
-                       text=True)
-    assert p.returncode == 0, f"{patch.name} does not apply: {p.stderr}"
+    planted.apply(patch.name, root)
     assert (root / target).read_text() != before, f"{patch.name} changed nothing in {target}"
 
 

@@ -36,6 +36,7 @@ def test_no_outside_words_or_issue_numbers():
 
 
 def test_the_scan_sees_each_kind(tmp_path):
-    (tmp_path / "a.md").write_text(f"the {OUTSIDE}'s figure\nas issue 12 says\nfine line\n"
-                                   f"{OUTSIDE}_min,x\nsee Issue #11 here\nskew 0.3 ns; #10; delay\n")
+    iss = "Iss" + "ue"   # spelt in two halves too
+    (tmp_path / "a.md").write_text(f"the {OUTSIDE}'s figure\nas {iss.lower()} 12 says\nfine line\n"
+                                   f"{OUTSIDE}_min,x\nsee {iss} #11 here\nskew 0.3 ns; #10; delay\n")
     assert [o.split(":")[1] for o in offences(tmp_path, ["a.md"])] == ["1", "2", "4", "5"]

@@ -95,7 +95,7 @@ and the SKY130 process kit: `PDK_ROOT` must point at the folder that holds `sky1
     make test        # the test suite (what continuous integration runs)
 
 `make signoff` runs, in this order, each step named and timed in its summary (a failed step is
-named and the rest still run): netlist, gds, drc, lvs, pitch, tile, sim, conventional, params,
+named and the rest still run): netlist, gds, drc, lvs, elements, pitch, tile, sim, conventional, params,
 vtiming, verilog, pattern, check, cace, pex, rc-check, sim-pex, compare, check-pex, faults,
 datasheet, hand-analysis (`nudrel/cli.py`, `cmd_signoff`).  sim and check hold the schematic
 over the full point lists; pex, sim-pex, compare and check-pex the R+C extraction; faults runs
