@@ -191,13 +191,9 @@ def results_dir(short):
 def cmd_check(a):
     folder = results_dir(a.short)
     # spec figures computed from bench figures, every check, from trusted tables only (a
-    # refused table is named by check.main and must not feed a derived figure either)
-    name = f"{a.view}_derived"
-    ok, _ = check.provenance(folder, a.view, a.short)
-    ok = [f for f in ok if (results.read_prov(f) or {}).get("jobs")]  # the benches' own tables
-    df = results.read_all(files=ok)
-    results.write(derived.compute(df[df["bench"] != "derived"], a.view), name, folder,
-                  {"bench": "derived", "view": a.view, "inputs": results.file_inputs(ok)})
+    # refused table is named by check.main and must not feed a derived figure either); what
+    # could not be computed goes into the derived table's record, and check fails its row
+    derived.main(a.view, folder, a.short)
     from .netlist import structure  # the driver's two halves, read from the view's netlist
     drv = (BUILD / "netlist_lvs" / "write_driver.spice" if a.view == "schematic"
            else BUILD / "pex" / "write_driver_pex.spice")
@@ -210,7 +206,7 @@ def cmd_check(a):
     elif a.short:  # the short form derives the model from its own device and C_bl runs
         pfile = params.derive(device_csv=folder / "schematic_device.csv",
                               cbl_csv=folder / "schematic_cbl.csv", out=folder / "params.json")
-    compare.main(a.view, folder, pfile)  # model against the transistor view, same points
+    compare.main(a.view, folder, pfile, a.short)  # model against the transistor view, same points
     return check.main(["--view", a.view, "--results", str(folder),
                        "--short" if a.short else "--full"])
 
@@ -277,7 +273,7 @@ def cmd_compare(a):
 def _compare_report(folder, pfile, short, t0):
     rows = {r.id: r for r in spec.read()}
     limits = {w: rows[f"model_err_{w}"].limit_max for w in ("delay", "energy")}
-    out, sim = compare.sweep(folder, pfile)
+    out, sim = compare.sweep(folder, pfile, short=short)
     ok = compare.report(out, sim, limits)
     png = (BUILD / "plots" if short else REPO / "docs" / "plots") / "compare_sweep.png"
     compare.plot(sim, out, png)
@@ -297,7 +293,7 @@ def cmd_datasheet(a):
               "first", file=sys.stderr)
         return 1
     for view in ("schematic", "pex"):
-        derived.main(view)
+        derived.main(view, results.RESULTS, short=False)
     from .report import verified
     try:
         out = datasheet.main()
@@ -561,6 +557,7 @@ def main(argv=None):
     try:
         return a.fn(a)
     except (SetupError, runner.SimulationError, compare.CompareError, xschem.NetlistError, spec.SpecError, params.StaleParams,
+            results.ResultsError,
             FileNotFoundError, KeyError, *_pex_errors(), *_pattern_errors()) as e:
         print(f"nudrel {a.cmd}: ERROR: {e}", file=sys.stderr)
         return 1

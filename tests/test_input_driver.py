@@ -110,6 +110,7 @@ def test_write_time_clk_row_is_measured_by_its_bench():
     df = pd.DataFrame([("write_decided", "schematic", "tt", 27.0, 3.3, -1, "write_time", 4e-10),
                        ("write_time_clk", "schematic", "tt", 27.0, 3.3, -1, "write_time_clk", 9e-10)],
                       columns=results.COLUMNS)
-    d = derived.compute(df)
+    d, problems = derived.compute(df)
+    assert problems == {}
     v = d[d.figure == "clk_chain_delay"]["value"]
     assert len(v) == 1 and math.isclose(v.iloc[0], 5e-10)

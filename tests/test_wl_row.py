@@ -55,7 +55,7 @@ def test_far_cell_meets_its_rows_and_a_missing_strap_fails(tmp_path):
 
     with ThreadPoolExecutor(2) as pool:
         ok, nostrap = pool.map(run, [("strapped", deck), ("nostrap", bare)])
-    d = derived.compute(ok)
+    d, _ = derived.compute(ok)
     val = {f: float(g["value"].iloc[0]) for f, g in ok.groupby("figure")}
     val.update({f: float(g["value"].iloc[0]) for f, g in d.groupby("figure")})
     for row_id in ("wl_delay_far", "wl_delay_max", "write_time_far", "far_unwritten"):

@@ -19,7 +19,12 @@ Provenance: every <name>.csv has a <name>.prov.json beside it, written in the sa
                     nudrel/sim/benches.py by check)
 
 verify(csv) returns the reasons a table must not be trusted ([] when it may).
+
+Every reader goes through read_table(): a value that is empty, NaN, infinite or not a number
+is refused (BadValue, naming the table, the line and the point), never read as a NaN that a
+min, mean or sum would pass over.  verify() refuses such a table by name like an edited one.
 """
+import csv as _csv
 import hashlib
 import json
 import math
@@ -33,6 +38,18 @@ from .tools import BUILD, REPO
 COLUMNS = ["bench", "view", "corner", "temp", "vcc", "run", "figure", "value"]
 RESULTS = BUILD / "results"
 PROV = ".prov.json"
+# a decimal number as the tables write one; float() alone would take 'nan', 'inf', '1_0'
+_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+_INT = re.compile(r"[+-]?\d+")
+
+
+class ResultsError(ValueError):
+    """A file that cannot be read as a results table (named in the message)."""
+
+
+class BadValue(ResultsError):
+    """A results table with an entry that is not what its column must hold: a value that is
+    not a finite number, an empty corner or figure, a garbled temperature, supply or run."""
 
 
 def frame(rows) -> pd.DataFrame:
@@ -200,26 +217,88 @@ def verify(csv: Path):
             continue
         if now != m["sha256"]:
             why.append(f"model section {sec} of {m['lib']} changed since the run")
-    if rec.get("jobs") and not why:
-        miss = missing_points(pd.read_csv(csv), rec)
+    if why:
+        return why
+    try:   # a record forged to match does not make a NaN a number
+        df = read_table(csv)
+    except ResultsError as e:
+        return [str(e)]
+    if rec.get("jobs"):
+        miss = missing_points(df, rec)
         if miss:
             why.append(f"{len(miss)} point(s) of its run missing: " + "; ".join(miss[:4])
                        + (" ..." if len(miss) > 4 else ""))
     return why
 
 
+def _number(text):
+    """The finite number a field holds, else None ('', 'nan', 'inf', '1e400', 'abc')."""
+    t = text.strip()
+    if not _NUMBER.fullmatch(t):
+        return None
+    x = float(t)
+    return x if math.isfinite(x) else None
+
+
+def _at(fig, corner, temp, vcc, run):
+    t = f"{temp:g}C" if temp == temp else "-"
+    v = f"{vcc:g}V" if vcc == vcc else "-"
+    return f"figure {fig or '?'} at {corner or '?'} {t} {v} run {run}"
+
+
+def read_table(path) -> pd.DataFrame:
+    """One results table, every field checked: bench, view, corner and figure non-empty;
+    temp and vcc a finite number or empty (no temperature: layout; no supply: '-'); run an
+    integer; value a finite number.  Fields are read as text first, so a value that is not a
+    number is named, not turned into NaN or a pandas TypeError.  Raises BadValue naming the
+    table, the line and the point of every bad entry (the first few)."""
+    path = Path(path)
+    with open(path, newline="") as fh:
+        rd = _csv.reader(fh)
+        head = [h.strip() for h in next(rd, [])]
+        missing = [c for c in COLUMNS if c not in head]
+        if missing:
+            raise ResultsError(f"{path}: not a results table (missing columns {missing})")
+        ix = [head.index(c) for c in COLUMNS]
+        rows, bad = [], []
+        for rec in rd:
+            n = rd.line_num
+            if not rec:          # a blank line holds no row (as pandas reads it)
+                continue
+            if len(rec) != len(head):
+                bad.append(f"{path} line {n}: {len(rec)} fields, the header has {len(head)}")
+                continue
+            bench, view, corner, temp, vcc, run, fig, value = (rec[i].strip() for i in ix)
+            t = math.nan if temp == "" else _number(temp)
+            v = math.nan if vcc == "" else _number(vcc)
+            r = int(run) if _INT.fullmatch(run) else None
+            where = _at(fig, corner, math.nan if t is None else t, math.nan if v is None else v,
+                        run)
+            why = [f"column {c} is empty" for c, x in (("bench", bench), ("view", view),
+                                                       ("corner", corner), ("figure", fig)) if not x]
+            why += [f"{c} '{x}' is not a finite number" for c, x, y in
+                    (("temp", temp, t), ("vcc", vcc, v)) if y is None]
+            if r is None:
+                why.append(f"run '{run}' is not an integer")
+            x = _number(value)
+            if x is None:
+                why.append(f"value '{value}' is not a finite number")
+            if why:
+                bad.append(f"{path} line {n} ({where}): {'; '.join(why)}")
+                continue
+            rows.append((bench, view, corner, t, v, r, fig, x))
+    if bad:
+        raise BadValue("; ".join(bad[:4]) + (f" ... ({len(bad)} bad lines in all)"
+                                              if len(bad) > 4 else ""))
+    df = pd.DataFrame(rows, columns=COLUMNS)
+    return df.astype({"temp": float, "vcc": float, "run": int, "value": float})
+
+
 def read_all(folder: Path = RESULTS, files=None) -> pd.DataFrame:
-    """Every table of folder (or just `files`) concatenated."""
+    """Every table of folder (or just `files`) concatenated, each through read_table."""
     if files is None:
         files = sorted(Path(folder).glob("*.csv")) if Path(folder).is_dir() else []
     files = [f for f in files if Path(f).is_file()]
     if not files:
         return frame([])
-    parts = []
-    for f in files:
-        df = pd.read_csv(f)
-        missing = set(COLUMNS) - set(df.columns)
-        if missing:
-            raise ValueError(f"{f}: not a results table (missing columns {sorted(missing)})")
-        parts.append(df[COLUMNS])
-    return pd.concat(parts, ignore_index=True)
+    return pd.concat([read_table(f) for f in files], ignore_index=True)

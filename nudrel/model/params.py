@@ -24,6 +24,7 @@ import numpy as np
 import pandas as pd
 
 from ..netlist import spice
+from ..core import results
 from ..core.results import RESULTS
 from ..core.tools import BUILD, REPO
 
@@ -218,7 +219,7 @@ def derive(device_csv: Path = DEVICE_CSV, netlist: Path = SLICE_NETLIST,
     for p, how in ((device_csv, "make devices"), (netlist, "make netlist"), (cycle_deck, "")):
         if not Path(p).is_file():
             raise FileNotFoundError(f"params: {p} missing" + (f" (run '{how}')" if how else ""))
-    df = pd.read_csv(device_csv)
+    df = results.read_table(device_csv)   # every value a finite number, else named (BadValue)
     devices = device_fits(df)
     if "tt/27" not in devices:
         raise ValueError(f"{device_csv}: no tt/27 device data")
@@ -244,7 +245,7 @@ def derive(device_csv: Path = DEVICE_CSV, netlist: Path = SLICE_NETLIST,
     d["t_edge"] = cyc["tr"]  # 0-100 % edge of we/wl/sel in the benches
     inputs = [device_csv, netlist, cycle_deck, *also]
     if Path(cbl_csv).is_file():
-        cb = pd.read_csv(cbl_csv)
+        cb = results.read_table(cbl_csv)
         cb = cb[(cb.figure == "c_bl") & (cb.view == view) & (cb.run < 0)]
         if not cb.empty:
             d["c_bl_char"] = float(cb.value.mean())

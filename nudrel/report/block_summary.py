@@ -32,10 +32,8 @@ def table(block: str, folder: Path = results.RESULTS) -> str:
     df = results.read_all(files=files)
     lines = ["| bench | figure | n | min | typ (tt 27C 3.3V) | max | min at | max at |",
              "|---|---|---|---|---|---|---|---|"]
+    # every value is a finite number (results.read_table refuses a table with one that is not)
     for (bench, fig), g in df.groupby(["bench", "figure"], sort=True):
-        g = g.dropna(subset=["value"])
-        if not len(g):
-            continue
         lo, hi = g.loc[g.value.idxmin()], g.loc[g.value.idxmax()]
         typ = g[(g.corner == "tt") & (g.temp == 27.0) & ((g.vcc == 3.3) | g.vcc.isna())]
         t = f"{typ.value.iloc[0]:.4g}" if len(typ) else "-"

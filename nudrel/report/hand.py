@@ -51,11 +51,12 @@ def _limits_table(rows, df, ids, hand):
     views = {}
     for view in ("schematic", "pex"):
         sel = df[df.view == view] if len(df) else df
-        if len(sel):
-            der = derived.compute(sel[sel.bench != "derived"], view)
+        problems = {}
+        if len(sel):   # the full run's results (verified.read): its point lists
+            der, problems = derived.compute(sel[sel.bench != "derived"], view, short=False)
             sel = pd.concat([sel, der], ignore_index=True) if len(der) else sel
-        views[view] = ({e["id"]: e for e in check.evaluate(list(rows.values()), sel, view)}
-                       if len(sel) else {})
+        views[view] = ({e["id"]: e for e in check.apply_problems(
+            check.evaluate(list(rows.values()), sel, view), problems)} if len(sel) else {})
     for rid in ids:
         r = rows.get(rid)
         if r is None:

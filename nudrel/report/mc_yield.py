@@ -193,7 +193,8 @@ def markdown(df, view="schematic", make_plot=True):
 
 
 def main(folder=results.RESULTS):
-    lines = markdown(results.read_all(folder))
+    from . import verified   # only the tables check accepts (StaleResults names the rest)
+    lines = markdown(verified.read(folder, views=("schematic",)))
     print("\n".join(lines) if lines else "yield: no Monte Carlo results (run make sim)")
     return lines
 

@@ -20,3 +20,13 @@ def read(folder=results.RESULTS, views=("schematic", "pex")):
         lines = "\n".join(f"  {f.name}: {w}" for f, w in refused)
         raise StaleResults(f"results the report would quote are refused by check:\n{lines}")
     return results.read_all(files=sorted(files))
+
+
+def problems(folder=results.RESULTS, view="schematic"):
+    """{row id: [why, ...]} the accepted derived and compare tables of view name as not
+    computed (check fails those rows; a report must not show them passing)."""
+    ok, _ = check.provenance(folder, view)
+    out = {}
+    for _, _, rid, why in check.table_problems(ok):
+        out.setdefault(rid, []).append(why)
+    return out

@@ -55,8 +55,6 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-import pandas as pd
-
 from . import corners, trim
 from ..netlist import nodemap
 from ..core import results
@@ -434,7 +432,7 @@ def up_to_date(prov: dict, folder: Path, name: str):
     want = json.loads(json.dumps(prov))          # lists and floats as the record stores them
     if any(rec.get(k) != v for k, v in want.items()):
         return None
-    return pd.read_csv(csv)
+    return results.read_table(csv)   # verify() above has read every value as a number
 
 
 def _run_bench(bench, deck, points, view, mc_runs, mc_seed, quiet, name, folder, netlists,

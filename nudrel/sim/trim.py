@@ -11,9 +11,8 @@ own code inside its deck (tb_detector_mc_array), the same way.
 import re
 from pathlib import Path
 
-import pandas as pd
-
 from . import corners
+from ..core import results
 from ..core.tools import REPO
 
 BITS = 6
@@ -51,7 +50,10 @@ def table(folder: Path, view: str) -> dict:
     if not path.is_file():
         raise TrimError(f"no trim codes for view {view}: {path} missing (the trim bench runs "
                         f"first: nudrel sim --bench trim)")
-    df = pd.read_csv(path)
+    try:   # every value a finite number: a NaN code is named, not cast
+        df = results.read_table(path)
+    except results.ResultsError as e:
+        raise TrimError(str(e))
     df = df[df["figure"] == "trim_code"]
     out = {}
     for r in df.itertuples():

@@ -7,9 +7,15 @@ Before any figure is trusted:
     added, a limit or reason changed, a limit its own reason contradicts: named, exit 1;
   * every results table of the view must carry a clean record (results.verify): made by the
     current deck, netlists and model sections, not edited, every point of its run present,
-    its bench not failed in its last run, and run over the point list nudrel/sim/benches.py
-    gives the bench now.  A refused table is named with the reason and its figures are not
-    used (its rows then show NO DATA);
+    its bench not failed in its last run, run over the point list nudrel/sim/benches.py
+    gives the bench now, and every value in it a finite number (an empty, NaN, infinite or
+    unparsable value is named with its line).  A refused table is named with the reason and
+    its figures are not used (its rows then show NO DATA);
+  * a row's worst case over a set holding a value that is not a finite number is a FAIL
+    naming the point, never a worst case over the rest;
+  * a figure derived from others (derived, compare) that could not be computed at a point its
+    inputs call for (a missing corner, sample or reference) is named in the table's record:
+    the row fails (`check: derived row <id> FAILS: <why>`);
   * a Monte Carlo row (conditions say Monte Carlo) must come from *_mm sections and its
     samples must spread; otherwise the row fails.
 Rows on spec/not_yet_met.csv show NOT YET MET instead of failing; a listed row that meets its
@@ -21,6 +27,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pandas as pd
 
 from ..core import results, spec
@@ -45,6 +52,17 @@ def _has_requirement(r):
     return not (math.isnan(r.req_min) and math.isnan(r.req_max))
 
 
+def _where(w):
+    """Where one result row lies: its PVT point, or its view for a figure without one."""
+    # figures without a PVT point (layout, netlist structure) are placed by their view
+    where = w["view"] if w["corner"] == "-" else f"{w['corner']} {w['temp']:g}C"
+    if not math.isnan(w["vcc"]) and w["corner"] != "-":
+        where += f" {w['vcc']:g}V"
+    if w["run"] >= 0:
+        where += f" run{int(w['run'])}"
+    return where
+
+
 def evaluate(rows, df, view="schematic"):
     """Return a list of dicts, one per spec row, with worst case, margin and verdict."""
     out = []
@@ -56,7 +74,18 @@ def evaluate(rows, df, view="schematic"):
                "requirement": _bounds(r.req_min, r.req_max) if _has_requirement(r) else "(none)",
                "worst": math.nan, "where": "", "margin": math.nan, "verdict": "NO DATA"}
         if len(sel):
-            vals = sel["value"] / r.scale
+            vals = pd.to_numeric(sel["value"], errors="coerce") / r.scale
+            bad = ~np.isfinite(vals.to_numpy(dtype=float))
+            if bad.any():
+                # a worst case over the rest would pass what was never measured: the row fails
+                # and names the points (the readers refuse such a table; a frame built in
+                # memory may still carry one)
+                pts = [_where(sel.loc[i]) for i in vals.index[bad]]
+                rec["where"] = ("not a finite number at " + ", ".join(pts[:4])
+                                + (f" (+{len(pts) - 4} more)" if len(pts) > 4 else ""))
+                rec["verdict"] = "FAIL"
+                out.append(rec)
+                continue
             margins = []
             if not math.isnan(r.limit_max):
                 margins.append((r.limit_max - vals, vals.idxmax()))
@@ -65,19 +94,34 @@ def evaluate(rows, df, view="schematic"):
             # worst = the value with the smallest margin to whichever limit it approaches
             best = min(((m.min(), m.idxmin()) for m, _ in margins), key=lambda t: t[0])
             idx = best[1]
-            w = sel.loc[idx]
             rec["worst"] = vals.loc[idx]
             rec["margin"] = best[0]
             rec["min"], rec["max"] = vals.min(), vals.max()
-            # figures without a PVT point (layout, netlist structure) are placed by their view
-            where = w["view"] if w["corner"] == "-" else f"{w['corner']} {w['temp']:g}C"
-            if not math.isnan(w["vcc"]) and w["corner"] != "-":
-                where += f" {w['vcc']:g}V"
-            if w["run"] >= 0:
-                where += f" run{int(w['run'])}"
-            rec["where"] = where
+            rec["where"] = _where(sel.loc[idx])
             rec["verdict"] = "PASS" if best[0] >= 0 else "FAIL"
         out.append(rec)
+    return out
+
+
+def apply_problems(evals, problems):
+    """Rows whose figure could not be computed everywhere its inputs say it should be
+    (problems: {row id: [why, ...]}, from the derived and compare tables' records) fail."""
+    for e in evals:
+        why = problems.get(e["id"])
+        if why and e["verdict"] == "PASS":
+            e["verdict"] = "FAIL"
+            e["where"] += f" ({len(why)} point(s) not computed)"
+    return evals
+
+
+def table_problems(files):
+    """[(table, bench, row id, why)] that the accepted tables' records carry (derived and
+    compare write what they could not compute there, instead of a value)."""
+    out = []
+    for f in files:
+        rec = results.read_prov(f) or {}
+        for rid, whys in sorted((rec.get("problems") or {}).items()):
+            out += [(f, rec.get("bench", "?"), rid, w) for w in whys]
     return out
 
 
@@ -119,7 +163,10 @@ def _in_view(csv, rec, view):
     if rec and rec.get("view") in (view, "layout"):
         return True
     if csv.is_file():
-        v = pd.read_csv(csv, usecols=["view"])["view"]
+        try:
+            v = results.read_table(csv)["view"]
+        except results.ResultsError:
+            return True   # unreadable: refused by name in every view, never passed over
         return bool(v.isin([view, "layout"]).any())
     return False
 
@@ -156,7 +203,7 @@ def mc_problems(rows, files, view="schematic"):
     derived from samples, e.g. a count) the sampled rows (run >= 0) of other tables at the
     same corner/temp; each source table must come from *_mm sections and its samples spread
     at every point."""
-    frames = {f: pd.read_csv(f) for f in files}
+    frames = {f: results.read_table(f) for f in files}
     out = {}
     for r in [r for r in rows if is_mc(r)]:
         sel = [(f, d[(d.figure == r.id) & d.view.isin([view, "layout"])]) for f, d in frames.items()]
@@ -314,10 +361,19 @@ def main(argv=None):
         if e["id"] in mc and e["verdict"] == "PASS":
             e["verdict"] = "FAIL"
             e["where"] += " (Monte Carlo without mismatch)"
+    derived = table_problems(files)
+    by_row = {}
+    for _, _, rid, why in derived:
+        by_row.setdefault(rid, []).append(why)
+    apply_problems(evals, by_row)
     nym_problems = hold_not_yet_met(rows, evals, df, a.view, nym, a.short)
     ok = report(evals)
     for rid, why in mc.items():
         print(f"check: Monte Carlo row {rid} FAILS: {why}")
+    ids = {r.id for r in rows}
+    for _, bench, rid, why in derived:
+        what = "row" if rid in ids else "figure (no spec row)"
+        print(f"check: {bench} {what} {rid} FAILS: {why}")
     for f, why in refused:
         print(f"check: REFUSED {results.rel(f)}: {why}")
     for p in record:
@@ -325,10 +381,11 @@ def main(argv=None):
     for p in nym_problems:
         print(f"check: {p}")
     print_not_yet_met(nym)
-    bad = (not ok) or refused or record or nym_problems
+    bad = (not ok) or refused or record or nym_problems or derived
     if bad:
         print(f"\ncheck: FAIL ({len(refused)} refused table(s), {len(record)} spec record "
-              f"problem(s), {len(nym_problems)} not-yet-met problem(s))")
+              f"problem(s), {len(nym_problems)} not-yet-met problem(s)"
+              + (f", {len(derived)} figure(s) not computed" if derived else "") + ")")
     return 1 if bad else 0
 
 

@@ -18,24 +18,114 @@ write_time_clk, which tb_write_time_clk measures from the clock edge.)
   half_select_flips_mc, half_select_margin_mc  the write's half-selected cell under mismatch
   the system promise (promise() below): speed_rule_range, saving_delivered,
                  strobe_energy, and the detector's trip statistics they rest on
+
+Nothing is dropped silently.  compute() returns, besides the rows, {figure: [why, ...]}: every
+point a derived figure should have and could not be computed at, named with what is missing
+(a corner without trip statistics, a group of Monte Carlo samples below the count a sigma
+needs, a run without its 3.0 V reference, an input that is not a finite number).  The points
+a figure should have are the ones its benches ran for in the form checked (short or full:
+nudrel/sim/benches.py), and the ones its inputs hold; a figure none of whose inputs exist is
+not named (its spec row shows NO DATA).  check fails the row of every problem; a value that
+cannot be computed is never written as inf or NaN.
 """
 import math
+from collections import defaultdict
 
+import numpy as np
 import pandas as pd
 
 from ..core import results
+from ..sim import benches
+from . import check
 
 VMIN, VMAX = 3.0, 3.6
+SIGMA_SAMPLES = 20   # fewest Monte Carlo samples a mean - k sigma row is taken from
+TRIP_SAMPLES = 2     # fewest a trip's sample standard deviation is taken from
+
+# which derived figures each bench figure feeds (an input that is not a finite number is
+# named under every one of them)
+CONSUMERS = {
+    "t_write_full": ["half_vs_full", "half_vs_full_other"], "t_write_half": ["half_vs_full", "half_vs_full_other"],
+    "t_slice_full": ["half_vs_full", "half_vs_full_other", "speed_rule_range"],
+    "t_slice_half": ["half_vs_full", "half_vs_full_other", "speed_rule_range"],
+    "e_write_full": ["energy_saving", "strobe_energy"], "e_write_half": ["energy_saving", "strobe_energy"],
+    "e_slice_full": ["energy_saving", "strobe_energy"], "e_slice_half": ["energy_saving", "strobe_energy"],
+    "write_time": ["clk_chain_delay"], "write_time_clk": ["clk_chain_delay"],
+    "decision": ["full_at_3v6", "saving_delivered"], "half_decisions": ["mc_half_at_3v0"],
+    "full_decisions": ["saving_delivered"],
+    "t_far_full": ["write_time_far"], "t_far_half": ["write_time_far"],
+    "far_unwritten_full": ["far_unwritten"], "far_unwritten_half": ["far_unwritten"],
+    "read_snm_mc": ["read_snm_mc_6s"], "hs_mc_flips": ["half_select_flips_mc"],
+    "hs_mc_margin": ["half_select_margin_mc"],
+    "trip_strobed_v": ["speed_rule_range", "saving_delivered", "speed_rule_mc"],
+    "trip_strobed_mc": ["speed_rule_range", "saving_delivered", "speed_rule_mc"],
+    "strobe_e": ["strobe_energy"], "t_mc_full": ["speed_rule_mc"], "t_mc_half": ["speed_rule_mc"],
+}
 
 
-def _pivot(df, figs):
-    sel = df[df["figure"].isin(figs)]
-    return sel.pivot_table(index=["corner", "temp", "vcc"], columns="figure", values="value",
-                           aggfunc="first").reset_index()
+def _p(c, t, v=None):
+    return f"{c} {t:g}C" + (f" {v:g}V" if v is not None and v == v else "")
 
 
-def compute(df: pd.DataFrame, view="schematic") -> pd.DataFrame:
+def _runs(where, runs, why):
+    """One line for the runs that share a problem (the first few named)."""
+    runs = sorted(int(r) for r in runs)
+    if len(runs) == 1:
+        return f"{where} run {runs[0]}: {why}"
+    more = f" ... ({len(runs)} runs)" if len(runs) > 6 else ""
+    return f"{where} runs {', '.join(map(str, runs[:6]))}{more}: {why}"
+
+
+def _listed(bench, short):
+    """[(corner, temp, vcc)] benches.py lists for bench in the form checked, Monte Carlo
+    corners as the runner names them (<c>_mm); [] when the form is not known (short None:
+    only what the data hold is expected; check always knows it)."""
+    if short is None:
+        return []
+    b = benches.get(bench)
+    mm = "_mm" if b.sweep == "mc" else ""
+    return [(c + mm, float(t), round(float(v), 6)) for c, t, v, *_ in b.points(short)]
+
+
+def _cts(bench, short, vccs=()):
+    """{(corner, temp)} of bench's listed points that list every supply of vccs."""
+    pts = set(_listed(bench, short))
+    return {(c, t) for c, t, _ in pts if all((c, t, v) in pts for v in vccs)}
+
+
+def _values(df, fig):
+    """{(corner, temp, vcc): value} of one figure (run -1 rows, or the last run's)."""
+    s = df[df["figure"] == fig]
+    return {(c, float(t), round(float(v), 6)): float(x)
+            for c, t, v, x in zip(s["corner"], s["temp"], s["vcc"], s["value"])}
+
+
+def _finite_inputs(df, problems):
+    """df without the point groups that hold a value that is not a finite number; each one
+    named under the figures it feeds (a mean or a worst case is never taken over the rest)."""
+    vals = pd.to_numeric(df["value"], errors="coerce").to_numpy(dtype=float)
+    bad = ~np.isfinite(vals)
+    if not bad.any():
+        return df
+    drop = set()
+    for r in df[bad].itertuples():
+        drop.add((r.figure, r.corner, r.temp))
+        for fig in CONSUMERS.get(r.figure, ()):
+            problems[fig].append(f"{_p(r.corner, r.temp, r.vcc)}"
+                                 + (f" run {int(r.run)}" if r.run >= 0 else "")
+                                 + f": {r.figure} is {r.value!r}, not a finite number "
+                                 "(its point is not computed over the rest)")
+    keep = [(f, c, t) not in drop for f, c, t in zip(df["figure"], df["corner"], df["temp"])]
+    return df[keep].assign(value=pd.to_numeric(df[keep]["value"]))
+
+
+def compute(df: pd.DataFrame, view="schematic", short=None):
+    """(rows, problems): the derived figures of view, and {figure: [why, ...]} of the points
+    each could not be computed at.  short: the form checked (the benches' point lists
+    decide which points each figure should have); None: the points the data hold."""
     df = df[df["view"] == view]
+    problems = defaultdict(list)
+    df = _finite_inputs(df, problems)
     rows = []
 
     def add(bench, corner, temp, vcc, fig, val, run=-1):
@@ -43,105 +133,133 @@ def compute(df: pd.DataFrame, view="schematic") -> pd.DataFrame:
 
     # write_time itself is measured, not derived: blocks/slice/tb_write_decided.spice
     # (strobed detector inside the slice decides the drive, then the write)
-    dec = df[df["figure"] == "decision"]
-    decision = {(r.corner, r.temp, r.vcc): r.value for r in dec.itertuples()}
     # the column's forced-drive benches (tb_write_time, tb_energy) and the whole slice's
     # (tb_write_sweep: drive latched through the strobe): the same two rules on each
-    for t_, e_ in (("t_write", "e_write"), ("t_slice", "e_slice")):
+    for tb, eb, t_, e_ in (("write_time", "energy", "t_write", "e_write"),
+                           ("energy_slice", "energy_slice", "t_slice", "e_slice")):
         tf, th, ef, eh = f"{t_}_full", f"{t_}_half", f"{e_}_full", f"{e_}_half"
-        wt = _pivot(df, [tf, th])
-        if len(wt) and {tf, th} <= set(wt.columns):
-            for (c, t), g in wt.groupby(["corner", "temp"]):
-                hi, lo = g[g.vcc == VMAX], g[g.vcc == VMIN]
-                if len(hi) and len(lo):
-                    fig = "half_vs_full" if (c, t) == ("ss", 70.0) else "half_vs_full_other"
-                    add("derived", c, t, math.nan, fig, hi[th].iloc[0] / lo[tf].iloc[0])
-        en = _pivot(df, [ef, eh])
-        if len(en) and {ef, eh} <= set(en.columns):
-            for _, r in en[en.vcc == VMAX].iterrows():
-                add("derived", r.corner, r.temp, r.vcc, "energy_saving",
-                    100.0 * (r[ef] - r[eh]) / r[ef])
+        full, half = _values(df, tf), _values(df, th)
+        if full or half:
+            pts = _cts(tb, short, (VMIN, VMAX)) | {(c, t) for c, t, v in full
+                                                  if v == VMIN and (c, t, VMAX) in half}
+            for c, t in sorted(pts):
+                fig = "half_vs_full" if (c, t) == ("ss", 70.0) else "half_vs_full_other"
+                lo, hi = full.get((c, t, VMIN)), half.get((c, t, VMAX))
+                why = ([f"no {tf} at 3.0 V"] if lo is None else []) + \
+                      ([f"no {th} at 3.6 V"] if hi is None else [])
+                if not why and lo <= 0:
+                    why = [f"{tf} at 3.0 V is {lo:g} s, not a write time"]
+                if why:
+                    problems[fig].append(f"{_p(c, t)}: {'; '.join(why)}")
+                else:
+                    add("derived", c, t, math.nan, fig, hi / lo)
+        full, half = _values(df, ef), _values(df, eh)
+        if full or half:
+            pts = _cts(eb, short, (VMAX,)) | {(c, t) for c, t, v in full
+                                             if v == VMAX and (c, t, VMAX) in half}
+            for c, t in sorted(pts):
+                f, h = full.get((c, t, VMAX)), half.get((c, t, VMAX))
+                why = ([f"no {ef}"] if f is None else []) + ([f"no {eh}"] if h is None else [])
+                if not why and f <= 0:
+                    why = [f"{ef} is {f:g} J, not an energy"]
+                if why:
+                    problems["energy_saving"].append(f"{_p(c, t, VMAX)}: {'; '.join(why)}")
+                else:
+                    add("derived", c, t, VMAX, "energy_saving", 100.0 * (f - h) / f)
     # the input drivers' cost: the clocked write (real chains) over the ideal-source write
-    wc = _pivot(df, ["write_time", "write_time_clk"])
-    if len(wc) and {"write_time", "write_time_clk"} <= set(wc.columns):
-        for r in wc.dropna(subset=["write_time", "write_time_clk"]).itertuples():
-            add("derived", r.corner, r.temp, r.vcc, "clk_chain_delay",
-                r.write_time_clk - r.write_time)
+    wt, wc = _values(df, "write_time"), _values(df, "write_time_clk")
+    if wt or wc:
+        for k in sorted(set(_listed("write_time_clk", short)) | (wt.keys() & wc.keys())):
+            if k in wt and k in wc:
+                add("derived", *k, "clk_chain_delay", wc[k] - wt[k])
+            else:
+                problems["clk_chain_delay"].append(
+                    f"{_p(*k)}: no " + " and no ".join(f for f, d in (("write_time", wt),
+                                                                      ("write_time_clk", wc)) if k not in d))
     # where the revised trip window still promises the saving: 3.6 V at 27 and 70 C
-    for (c, t, v), val in decision.items():
-        if v == VMAX and t >= 27.0:
-            add("derived", c, t, v, "full_at_3v6", val)
+    decision = _values(df, "decision")
+    if decision:
+        want = {k for k in _listed("trip_strobed", short) if k[2] == VMAX and k[1] >= 27.0}
+        for k in sorted(want - decision.keys()):
+            problems["full_at_3v6"].append(f"{_p(*k)}: no strobed decision (decision)")
+        for (c, t, v), val in decision.items():
+            if v == VMAX and t >= 27.0:
+                add("derived", c, t, v, "full_at_3v6", val)
     # every Monte Carlo sample at 3.0 V (the array bench also decides at 3.6 V: that is the
     # saving, reported by nudrel/report/mc_yield.py, not a half decision at Vmin)
-    mc = df[(df["figure"] == "half_decisions") & (df["vcc"] == VMIN)]
-    for (c, t, v), g in mc.groupby(["corner", "temp", "vcc"]):
-        add("derived", c, t, v, "mc_half_at_3v0", float(g["value"].sum()))
-        add("derived", c, t, v, "mc_runs", float(len(g)))
+    hd = df[df["figure"] == "half_decisions"]
+    if len(hd):
+        mc = hd[hd["vcc"] == VMIN]
+        have = set()
+        for (c, t, v), g in mc.groupby(["corner", "temp", "vcc"]):
+            have.add((c, float(t)))
+            add("derived", c, t, v, "mc_half_at_3v0", float(g["value"].sum()))
+            add("derived", c, t, v, "mc_runs", float(len(g)))
+        for c, t in sorted({(c, t) for c, t, _ in _listed("detector_mc", short)} - have):
+            problems["mc_half_at_3v0"].append(f"{_p(c, t, VMIN)}: no Monte Carlo sample "
+                                              "(half_decisions)")
     for fig, full, half, red in (("write_time_far", "t_far_full", "t_far_half", max),
                                  ("far_unwritten", "far_unwritten_full", "far_unwritten_half",
                                   lambda a, b: a + b)):
-        wt = _pivot(df, [full, half])
-        if len(wt) and {full, half} <= set(wt.columns):
-            for _, r in wt.dropna(subset=[full, half]).iterrows():
-                add("derived", r.corner, r.temp, r.vcc, fig, red(r[full], r[half]))
-    rows += read_snm_tail(df, view)
-    rows += half_select_mc(df, view)
-    rows += promise(df, view)
-    return results.frame(rows)
-
-
-def main(view="schematic", folder=results.RESULTS):
-    df = results.read_all(folder)
-    out = compute(df[df["bench"] != "derived"], view)
-    results.write(out, f"{view}_derived", folder)
-    return out
-
-
-def speed_mc(df, view, stats):
+        a, b = _values(df, full), _values(df, half)
+        if a or b:
+            for k in sorted(set(_listed("wl_write", short)) | (a.keys() & b.keys())):
+                if k in a and k in b:
+                    add("derived", *k, fig, red(a[k], b[k]))
+                else:
+                    problems[fig].append(f"{_p(*k)}: no " + " and no ".join(
+                        f for f, d in ((full, a), (half, b)) if k not in d))
+    rows += read_snm_tail(df, view, short, problems)
+    rows += half_select_mc(df, view, short, problems)
+    rows += promise(df, view, short, problems)
+    # the last guard: a value that is not a finite number is a problem, never a row
     out = []
-    full = df[(df["figure"] == "t_mc_full") & (df["vcc"] == VMIN)]
-    half = df[df["figure"] == "t_mc_half"]
-    if not len(full) or not len(half):
-        return out
-    for (c, t), g in half.groupby(["corner", "temp"]):
-        st = stats.get((c.split("_")[0], float(t)))
-        if st is None:
-            continue
-        vlow = st["lo"]
-        ref = full[(full["corner"] == c) & (full["temp"] == t)].set_index("run")["value"]
-        ratios = []
-        for run, h in g.groupby("run"):
-            h = h.sort_values("vcc")
-            vs, ts = list(h["vcc"]), list(h["value"])
-            if run not in ref.index:
-                continue
-            if vlow < vs[0] - 1e-9:
-                ratios.append(math.inf)
-                continue
-            th = ts[-1]
-            for (v0, t0), (v1, t1) in zip(zip(vs, ts), zip(vs[1:], ts[1:])):
-                if v0 <= vlow <= v1:
-                    th = t0 + (t1 - t0) * (vlow - v0) / (v1 - v0)
-                    break
-            ratios.append(th / float(ref[run]))
-        if len(ratios) >= 2:
-            ser = pd.Series(ratios)
-            val = float(ser.mean() + 3.0 * ser.std(ddof=1)) if ser.notna().all() else math.inf
-            out.append(("derived", view, c, t, vlow, -1, "speed_rule_mc", val))
-    return out
+    for r in rows:
+        if math.isfinite(r[7]):
+            out.append(r)
+        else:
+            problems[r[6]].append(f"{_p(r[2], r[3], r[4])}: computed {r[7]!r}, not a finite number")
+    return results.frame(out), {k: v for k, v in problems.items() if v}
+
+
+def main(view="schematic", folder=results.RESULTS, short=False):
+    """Write <view>_derived from the tables check accepts in folder (the benches' own, with
+    a run record); its record names them (their SHA-256) and what could not be computed."""
+    ok, _ = check.provenance(folder, view, short)
+    ok = [f for f in ok if (results.read_prov(f) or {}).get("jobs")]  # the benches' own tables
+    df = results.read_all(files=ok)
+    out, problems = compute(df[df["bench"] != "derived"], view, short)
+    results.write(out, f"{view}_derived", folder,
+                  {"bench": "derived", "view": view, "inputs": results.file_inputs(ok),
+                   "problems": problems})
+    return out, problems
+
+
+def _sink(problems):
+    return problems if problems is not None else defaultdict(list)
 
 
 # ---------------------------------------------------------------- bitcell read stability
 # read_snm_mc_6s  mean - 6 sigma (sample standard deviation) of the Monte Carlo read SNM
 #                 (tb_read_snm_mc, every sample at one corner/temp/supply); spec row
-#                 read_snm_mc_6s.  Needs at least 20 samples for a sigma worth holding.
-def read_snm_tail(df: pd.DataFrame, view="schematic"):
-    out = []
+#                 read_snm_mc_6s.  Needs at least 20 samples for a sigma worth holding: a
+#                 group with fewer is a problem, not a row.
+def read_snm_tail(df: pd.DataFrame, view="schematic", short=None, problems=None):
+    out, P = [], _sink(problems)
     mc = df[df["figure"] == "read_snm_mc"]
+    if not len(mc):
+        return out
+    have = set()
     for (c, t, v), g in mc.groupby(["corner", "temp", "vcc"]):
-        if len(g) >= 20:
+        have.add((c, float(t)))
+        if len(g) >= SIGMA_SAMPLES:
             out.append(("derived", view, c, t, v, -1, "read_snm_mc_6s",
                         float(g["value"].mean() - 6.0 * g["value"].std(ddof=1))))
+        else:
+            P["read_snm_mc_6s"].append(f"{_p(c, t, v)}: {len(g)} samples, needs {SIGMA_SAMPLES}")
+    for c, t, v in sorted(set(_listed("read_snm_mc", short))):
+        if (c, t) not in have:
+            P["read_snm_mc_6s"].append(f"{_p(c, t, v)}: no samples (read_snm_mc)")
     return out
 
 
@@ -154,18 +272,27 @@ def read_snm_tail(df: pd.DataFrame, view="schematic"):
 HS_SIGMAS = 6.0
 
 
-def half_select_mc(df: pd.DataFrame, view="schematic"):
-    out = []
+def half_select_mc(df: pd.DataFrame, view="schematic", short=None, problems=None):
+    out, P = [], _sink(problems)
     for fig, name in (("hs_mc_flips", "half_select_flips_mc"),
                       ("hs_mc_margin", "half_select_margin_mc")):
-        for (c, t, v), g in df[df["figure"] == fig].groupby(["corner", "temp", "vcc"]):
+        sel = df[df["figure"] == fig]
+        if not len(sel):
+            continue
+        have = set()
+        for (c, t, v), g in sel.groupby(["corner", "temp", "vcc"]):
+            have.add((c, float(t)))
             if fig == "hs_mc_flips":
                 val = float(g["value"].sum())
-            elif len(g) >= 20:
+            elif len(g) >= SIGMA_SAMPLES:
                 val = float(g["value"].mean() - HS_SIGMAS * g["value"].std(ddof=1))
             else:
+                P[name].append(f"{_p(c, t, v)}: {len(g)} samples, needs {SIGMA_SAMPLES}")
                 continue
             out.append(("derived", view, c, t, v, -1, name, val))
+        for c, t, v in sorted(set(_listed("half_select_mc", short))):
+            if (c, t) not in have:
+                P[name].append(f"{_p(c, t, v)}: no samples ({fig})")
     return out
 
 
@@ -185,93 +312,245 @@ def half_select_mc(df: pd.DataFrame, view="schematic"):
 # saving_delivered  per corner/temp: 1 if trip_hi >= 3.6 V, plus the nominal strobed decisions
 #                   at 3.6 V that are full, plus the Monte Carlo dies deciding full at 3.6 V
 # strobe_energy     100 x strobe_e(3.6 V) / (16 x per-bit saving at 3.6 V), the saving being the
-#                   smaller of the column's (tb_energy) and the slice's (tb_write_sweep)
+#                   smaller of the column's (tb_energy) and the slice's (tb_write_sweep) at the
+#                   strobe's FET corner (the write path holds no resistor: a resistor corner's
+#                   strobe is held against its FET corner's saving)
 # speed_rule_mc     mean + 3 sigma over the Monte Carlo columns (tb_speed_mc, ss_mm 70 C) of
 #                   t_half(V_low) / t_full(3.0 V), V_low = trip_lo at ss/70 C (the lowest supply
 #                   the detector can halve at), each sample's t_half interpolated linearly in
-#                   V; a V_low below the bench's lowest supply cannot be held (the row fails),
-#                   one above its highest takes the highest (t_half falls with V: conservative)
+#                   V; a V_low below the bench's lowest supply cannot be held (a problem: the
+#                   row fails), one above its highest takes the highest (t_half falls with V:
+#                   conservative)
 SIGMAS = 4.0
 WORD_BITS = 16
 
 
-def trip_stats(df: pd.DataFrame) -> dict:
-    """{(corner, temp): dict(mean, sigma, n, lo, hi, nominal)} where the data exist."""
-    out = {}
+def _fet(corner):
+    return corner.split("_")[0]
+
+
+def _trip_stats(df: pd.DataFrame, short=None):
+    """(stats, why): stats {(fet corner, temp): dict(mean, sigma, n, lo, hi, nominal)} where
+    the data allow them; why {(fet corner, temp): reason} where they do not."""
+    stats, why = {}, {}
     nom = df[df["figure"] == "trip_strobed_v"]
     mc = df[df["figure"] == "trip_strobed_mc"]
+    listed = _listed("trip_strobed", short)
     for (c, t), g in mc.groupby(["corner", "temp"]):
-        fet = c.split("_")[0]
+        fet, key = _fet(c), (_fet(c), float(t))
         n = nom[(nom["temp"] == t) & nom["corner"].isin([fet, f"{fet}_rl", f"{fet}_rh"])]
-        if len(g) < 2 or not len(n):
-            continue
-        mean, sd = float(g["value"].mean()), float(g["value"].std(ddof=1))
-        lo = min(float(n["value"].min()), mean) - SIGMAS * sd
-        hi = max(float(n["value"].max()), mean) + SIGMAS * sd
-        out[(fet, float(t))] = dict(mean=mean, sigma=sd, n=len(g), lo=lo, hi=hi,
-                                    nominal=sorted(float(x) for x in n["value"]))
-    return out
+        lack = sorted({cc for cc, tt, _ in listed if _fet(cc) == fet and tt == t} - set(n["corner"]))
+        if len(g) < TRIP_SAMPLES:
+            why[key] = f"trip_strobed_mc has {len(g)} sample{'' if len(g) == 1 else 's'}, " \
+                       f"needs {TRIP_SAMPLES}"
+        elif not len(n) or lack:
+            why[key] = ("no nominal strobed trip (trip_strobed_v) at "
+                        + ", ".join(lack or [fet, f"{fet}_rl", f"{fet}_rh"]))
+        else:
+            mean, sd = float(g["value"].mean()), float(g["value"].std(ddof=1))
+            lo = min(float(n["value"].min()), mean) - SIGMAS * sd
+            hi = max(float(n["value"].max()), mean) + SIGMAS * sd
+            stats[key] = dict(mean=mean, sigma=sd, n=len(g), lo=lo, hi=hi,
+                              nominal=sorted(float(x) for x in n["value"]))
+    for c, t in {(c, float(t)) for c, t in zip(nom["corner"], nom["temp"])}:
+        key = (_fet(c), t)
+        if key not in stats and key not in why:
+            why[key] = f"no Monte Carlo trip (trip_strobed_mc at {key[0]}_mm)"
+    return stats, why
 
 
-def promise(df: pd.DataFrame, view="schematic"):
-    out = []
+def trip_stats(df: pd.DataFrame) -> dict:
+    """{(corner, temp): dict(mean, sigma, n, lo, hi, nominal)} where the data exist."""
+    return _trip_stats(df)[0]
+
+
+def _no_stats(why, key):
+    return "no trip statistics (" + why.get(key, "neither a Monte Carlo nor a nominal strobed "
+                                                 "trip there") + ")"
+
+
+def promise(df: pd.DataFrame, view="schematic", short=None, problems=None):
+    out, P = [], _sink(problems)
 
     def add(c, t, v, fig, val):
         out.append(("derived", view, c, t, v, -1, fig, float(val)))
 
-    stats = trip_stats(df)
+    stats, why = _trip_stats(df, short)
     for (c, t), st in stats.items():
         add(c, t, math.nan, "trip_mc_mean", st["mean"])
         add(c, t, math.nan, "trip_mc_sigma", st["sigma"])
         add(c, t, math.nan, "trip_lo", st["lo"])
         add(c, t, math.nan, "trip_hi", st["hi"])
-    # speed rule over the range, on the whole slice
-    sw = _pivot(df, ["t_slice_full", "t_slice_half"])
-    if len(sw) and {"t_slice_full", "t_slice_half"} <= set(sw.columns):
-        for (c, t), g in sw.groupby(["corner", "temp"]):
-            st = stats.get((c, float(t)))
-            ref = g[g.vcc == VMIN]
-            if st is None or not len(ref):
-                continue
-            tf0 = float(ref["t_slice_full"].iloc[0])
-            worst, at = -math.inf, math.nan
-            g = g.sort_values("vcc")
-            vs, th = list(g["vcc"]), list(g["t_slice_half"])
-            for trip in (st["mean"], st["lo"], st["hi"]):
-                for r in g.itertuples():
-                    tw = r.t_slice_half if r.vcc >= trip else r.t_slice_full
-                    if tw / tf0 > worst:
-                        worst, at = tw / tf0, r.vcc
-                if vs[0] <= trip <= vs[-1]:
-                    k = max(i for i in range(len(vs)) if vs[i] <= trip)
-                    k = min(k, len(vs) - 2)
-                    f = (trip - vs[k]) / (vs[k + 1] - vs[k])
-                    tw = th[k] + f * (th[k + 1] - th[k])
-                    if tw / tf0 > worst:
-                        worst, at = tw / tf0, trip
-            add(c, t, at, "speed_rule_range", worst)
+    _speed_rule_range(df, stats, why, short, P, add)
     # the saving where it is claimed: every corner/temp at 3.6 V
     dec = df[(df["figure"] == "decision") & (df["vcc"] == VMAX)]
     mcfull = df[(df["figure"] == "full_decisions") & (df["vcc"] == VMAX)]
-    for (c, t), st in stats.items():
-        nominal = dec[(dec["temp"] == t) & dec["corner"].isin([c, f"{c}_rl", f"{c}_rh"])]
-        mcf = mcfull[(mcfull["temp"] == t) & (mcfull["corner"] == f"{c}_mm")]
-        count = float(st["hi"] >= VMAX) + float(nominal["value"].sum()) + float(mcf["value"].sum())
-        add(c, t, VMAX, "saving_delivered", count)
-    # the strobe's cost against what a 16-bit word write saves on the same view
+    if stats or why or len(dec) or len(mcfull):
+        mc_pts = {(_fet(c), float(t)) for c, t in zip(
+            df[df["figure"] == "trip_strobed_mc"]["corner"], df[df["figure"] == "trip_strobed_mc"]["temp"])}
+        pts = set(stats) | mc_pts | {(_fet(c), t) for c, t, _ in _listed("detector_mc", short)}
+        listed = [k for k in _listed("trip_strobed", short) if k[2] == VMAX]
+        for c, t in sorted(pts):
+            nominal = dec[(dec["temp"] == t) & dec["corner"].isin([c, f"{c}_rl", f"{c}_rh"])]
+            mcf = mcfull[(mcfull["temp"] == t) & (mcfull["corner"] == f"{c}_mm")]
+            lack = sorted({cc for cc, tt, _ in listed if _fet(cc) == c and tt == t}
+                          - set(nominal["corner"]))
+            bad = [] if (c, t) in stats else [_no_stats(why, (c, t))]
+            if lack or not len(nominal):
+                bad.append("no strobed decision at 3.6 V (decision) at "
+                           + ", ".join(lack or [c, f"{c}_rl", f"{c}_rh"]))
+            if not len(mcf):
+                bad.append(f"no Monte Carlo decision at 3.6 V (full_decisions at {c}_mm)")
+            if bad:
+                P["saving_delivered"].append(f"{_p(c, t)}: {'; '.join(bad)}")
+                continue
+            count = float(stats[(c, t)]["hi"] >= VMAX) + float(nominal["value"].sum()) \
+                + float(mcf["value"].sum())
+            add(c, t, VMAX, "saving_delivered", count)
+    _strobe_energy(df, short, P, add)
+    out += speed_mc(df, view, stats, short, P, why)
+    return out
+
+
+def _speed_rule_range(df, stats, why, short, P, add):
+    """speed_rule_range at every corner/temp of the whole-slice sweep (see above)."""
+    full, half = _values(df, "t_slice_full"), _values(df, "t_slice_half")
+    if not (full or half):
+        return
+    listed = _listed("energy_slice", short)
+    pts = {(c, t) for c, t, _ in [*full, *half, *listed]}
+    for c, t in sorted(pts):
+        grid = sorted({v for cc, tt, v in [*full, *half, *listed] if (cc, tt) == (c, t)} - {VMIN})
+        bad = [] if (c, t) in stats else [_no_stats(why, (c, t))]
+        tf0 = full.get((c, t, VMIN))
+        if tf0 is None:
+            bad.append("no full-drive reference at 3.0 V (t_slice_full)")
+        elif tf0 <= 0:
+            bad.append(f"full-drive reference at 3.0 V is {tf0:g} s, not a write time")
+        lacks = [f"{fig} at {v:g}V" for v in grid for fig, d in (("t_slice_full", full),
+                                                                  ("t_slice_half", half))
+                 if (c, t, v) not in d]
+        if (c, t, VMIN) not in half:
+            lacks.insert(0, "t_slice_half at 3V")
+        if lacks:
+            bad.append("no " + ", ".join(lacks[:6]) + (f" ... ({len(lacks)} in all)"
+                                                        if len(lacks) > 6 else ""))
+        if bad:
+            P["speed_rule_range"].append(f"{_p(c, t)}: {'; '.join(bad)}")
+            continue
+        st = stats[(c, t)]
+        vs = sorted([VMIN] + grid)
+        th = [half[(c, t, v)] for v in vs]
+        worst, at = -math.inf, math.nan
+        for trip in (st["mean"], st["lo"], st["hi"]):
+            for v, h in zip(vs, th):
+                tw = h if v >= trip else full[(c, t, v)]
+                if tw / tf0 > worst:
+                    worst, at = tw / tf0, v
+            if len(vs) >= 2 and vs[0] <= trip <= vs[-1]:
+                k = max(i for i in range(len(vs)) if vs[i] <= trip)
+                k = min(k, len(vs) - 2)
+                f = (trip - vs[k]) / (vs[k + 1] - vs[k])
+                tw = th[k] + f * (th[k + 1] - th[k])
+                if tw / tf0 > worst:
+                    worst, at = tw / tf0, trip
+        add(c, t, at, "speed_rule_range", worst)
+
+
+def _strobe_energy(df, short, P, add):
+    """strobe_energy at every strobed point at 3.6 V (see above)."""
     se = df[(df["figure"] == "strobe_e") & (df["vcc"] == VMAX)]
-    savings = {}
-    for ef, eh in (("e_write_full", "e_write_half"), ("e_slice_full", "e_slice_half")):
-        en = _pivot(df, [ef, eh])
-        if len(en) and {ef, eh} <= set(en.columns):
-            for r in en[en.vcc == VMAX].itertuples():
-                d = getattr(r, ef) - getattr(r, eh)
-                key = (r.corner, float(r.temp))
-                savings[key] = min(savings.get(key, math.inf), d)
-    for r in se.itertuples():
-        d = savings.get((r.corner, float(r.temp)))
-        if d is not None:
-            val = 100.0 * r.value / (WORD_BITS * d) if d > 0 else math.inf
-            add(r.corner, r.temp, VMAX, "strobe_energy", val)
-    out += speed_mc(df, view, stats)
+    sources = {}
+    for bench, ef, eh in (("energy", "e_write_full", "e_write_half"),
+                          ("energy_slice", "e_slice_full", "e_slice_half")):
+        f, h = _values(df, ef), _values(df, eh)
+        if f or h:
+            sources[bench] = (ef, eh, f, h)
+    if not len(se) and not sources:
+        return
+    strobe = {(c, float(t)): float(x) for c, t, x in zip(se["corner"], se["temp"], se["value"])}
+    pts = set(strobe) | {(c, t) for c, t, v in _listed("trip_strobed", short) if v == VMAX}
+    for c, t in sorted(pts):
+        fet, bad, ds = _fet(c), [], []
+        if (c, t) not in strobe:
+            bad.append("no strobe energy at 3.6 V (strobe_e)")
+        if not sources:
+            bad.append("no energy per write at 3.6 V (e_write or e_slice) to take the saving from")
+        for bench, (ef, eh, f, h) in sources.items():
+            k = (fet, t, VMAX)
+            if k in f and k in h:
+                ds.append(f[k] - h[k])
+            elif k in set(_listed(bench, short)):
+                bad.append(f"no {ef}/{eh} at {_p(*k)} ({bench})")
+        if not bad and not ds:
+            bad.append(f"no energy saving at {_p(fet, t, VMAX)} (e_write or e_slice)")
+        # a saving <= 0 is a named problem, not a value: any figure written in its place (inf,
+        # or a number made large enough to fail the limit) would be quoted by the datasheet as
+        # a measured worst case; the row fails on the problem either way
+        if not bad and min(ds) <= 0:
+            bad.append(f"the write saves {min(ds):.3g} J at 3.6 V ({fet}): half drive saves "
+                       "nothing for the strobe to be a share of")
+        if bad:
+            P["strobe_energy"].append(f"{_p(c, t, VMAX)}: {'; '.join(bad)}")
+        else:
+            add(c, t, VMAX, "strobe_energy", 100.0 * strobe[(c, t)] / (WORD_BITS * min(ds)))
+
+
+def speed_mc(df, view, stats, short=None, problems=None, why=None):
+    out, P, why = [], _sink(problems), why or {}
+    allf = df[df["figure"] == "t_mc_full"]
+    full = allf[allf["vcc"] == VMIN]
+    half = df[df["figure"] == "t_mc_half"]
+    if not len(allf) and not len(half):
+        return out
+    pts = {(c, float(t)) for c, t in zip(allf["corner"], allf["temp"])}
+    pts |= {(c, float(t)) for c, t in zip(half["corner"], half["temp"])}
+    pts |= {(c, t) for c, t, _ in _listed("speed_mc", short)}
+    for c, t in sorted(pts):
+        where, bad = _p(c, t), []
+        st = stats.get((_fet(c), t))
+        if st is None:
+            bad.append(f"{where}: {_no_stats(why, (_fet(c), t))}")
+        g = half[(half["corner"] == c) & (half["temp"] == t)]
+        ref = full[(full["corner"] == c) & (full["temp"] == t)].set_index("run")["value"]
+        if not len(g):
+            bad.append(f"{where}: no half-drive write (t_mc_half)")
+        nref = set(g["run"]) - set(ref.index)
+        if nref:
+            bad.append(_runs(where, nref, "no full-drive reference at 3.0 V"))
+        nhalf = set(ref.index) - set(g["run"]) if len(g) else set()
+        if nhalf:
+            bad.append(_runs(where, nhalf, "no half-drive write (t_mc_half)"))
+        if bad:
+            P["speed_rule_mc"] += bad
+            continue
+        vlow, ratios, below, zero = st["lo"], [], [], []
+        for run, h in g.groupby("run"):
+            h = h.sort_values("vcc")
+            vs, ts = list(h["vcc"]), list(h["value"])
+            if vlow < vs[0] - 1e-9:
+                below.append(run)
+                continue
+            if float(ref[run]) <= 0:
+                zero.append(run)
+                continue
+            th = ts[-1]
+            for (v0, t0), (v1, t1) in zip(zip(vs, ts), zip(vs[1:], ts[1:])):
+                if v0 <= vlow <= v1:
+                    th = t0 + (t1 - t0) * (vlow - v0) / (v1 - v0)
+                    break
+            ratios.append(th / float(ref[run]))
+        if below:
+            bad.append(_runs(where, below, f"V_low {vlow:.4g} V (trip_lo) below the bench's lowest "
+                                           "half-drive supply: the ratio cannot be held there"))
+        if zero:
+            bad.append(_runs(where, zero, "full-drive reference at 3.0 V is not a write time"))
+        if not bad and len(ratios) < 2:
+            bad.append(f"{where}: {len(ratios)} sample(s), needs 2 for a sigma")
+        if bad:
+            P["speed_rule_mc"] += bad
+            continue
+        ser = pd.Series(ratios)
+        out.append(("derived", view, c, t, vlow, -1, "speed_rule_mc",
+                    float(ser.mean() + 3.0 * ser.std(ddof=1))))
     return out

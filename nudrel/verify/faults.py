@@ -177,9 +177,9 @@ def _property_lines(report: Path) -> str:
 def spec_check(folder: Path, view: str, ids=None):
     """Derived figures + every spec row over the results in folder: [failing rows], evals."""
     df = results.read_all(folder)
-    der = derived.compute(df, view)
+    der, problems = derived.compute(df, view)
     full = pd.concat([df, der], ignore_index=True) if len(der) else df
-    evals = check.evaluate(spec.read(), full, view)
+    evals = check.apply_problems(check.evaluate(spec.read(), full, view), problems)
     evals = [e for e in evals if e["n"] > 0 and (ids is None or e["id"] in ids)]
     return [e for e in evals if e["verdict"] == "FAIL"], evals
 
@@ -288,7 +288,7 @@ def _clean_value(fig, corner, temp, vcc):
     """The same figure in the real results (build/results), for the evidence line."""
     try:
         df = results.read_all(results.RESULTS)
-        df = pd.concat([df, derived.compute(df[df.bench != "derived"], "schematic")])
+        df = pd.concat([df, derived.compute(df[df.bench != "derived"], "schematic")[0]])
         sel = df[(df.figure == fig) & (df.view == "schematic") & (df.corner == corner)
                  & (df.temp == temp) & ((df.vcc == vcc) | (math.isnan(vcc) and df.vcc.isna()))]
         return float(sel.value.iloc[0]) if len(sel) else None
@@ -385,8 +385,9 @@ def fault_d_edited(d: Path, factor=2.0):
     out = []
     for tag, path in (("good", good), ("edited", bad)):
         m = Model(params.load(path))   # hashes intact: both load without StaleParams
-        cmp = compare.compute(sims, m, "schematic")
-        evals = check.evaluate([r for r in spec.read() if r.id.startswith("model_err")], cmp)
+        cmp, problems = compare.compute(sims, m, "schematic")
+        evals = check.apply_problems(check.evaluate(
+            [r for r in spec.read() if r.id.startswith("model_err")], cmp), problems)
         out.append((tag, evals, m.c_d()))
     (_, ev_good, _), (_, ev_bad, after) = out
     fails = [e for e in ev_bad if e["verdict"] == "FAIL"]
@@ -578,8 +579,10 @@ def fault_k(d: Path):
                      folder=d / "results", workdir=d / "sim" / b.name)
     ok, _ = check.provenance(d / "results", "schematic")
     df = results.read_all(files=ok)
-    results.write(derived.compute(df, "schematic"), "schematic_derived", d / "results",
-                  {"bench": "derived", "view": "schematic", "inputs": results.file_inputs(ok)})
+    der, problems = derived.compute(df, "schematic")
+    results.write(der, "schematic_derived", d / "results",
+                  {"bench": "derived", "view": "schematic", "inputs": results.file_inputs(ok),
+                   "problems": problems})
     ok, _ = check.provenance(d / "results", "schematic")
     mc = check.mc_problems(spec.read(), ok, "schematic")
     rid = "mc_half_at_3v0"

@@ -211,7 +211,13 @@ must come off the list); nothing else is waived.
 Every results table (`build/results*/<view>_<bench>.csv`) has a `.prov.json` beside it: the
 SHA-256 of its deck, DUT netlists and model sections, and the runner's point list.  check
 refuses, by name, a table whose inputs changed, that was edited, that lacks a point, whose
-bench failed in its last run, or that was run over other points than `nudrel/sim/benches.py`
-lists; a Monte Carlo row must come from `*_mm` sections with spread.  A GDS records its
+bench failed in its last run, that was run over other points than `nudrel/sim/benches.py`
+lists, or that holds a value that is not a finite number (empty, NaN, infinite or unparsable:
+named with its line and point, even with the record forged to match; every reader of results
+refuses it the same way); a Monte Carlo row must come from `*_mm` sections with spread.  A
+figure derived from others (the derived and compare tables, which record the SHA-256 of the
+tables they read) that cannot be computed at a point its benches ran for (a corner without
+trip statistics, fewer than 20 Monte Carlo samples, a run without its 3.0 V reference) is
+named (`check: derived row <id> FAILS: ...`) and its row fails.  A GDS records its
 layout scripts: DRC, LVS, extraction and pitch refuse a GDS older than its script.
 
