@@ -120,7 +120,9 @@ def test_other_fields_named_and_no_supply_allowed(tmp_path):
                         ("b,schematic,tt,27.0,3.3,-1,,1\n", "line 2 .*column figure is empty"),
                         ("b,schematic,tt,warm,3.3,-1,x,1\n", "line 2 .*temp 'warm' is not"),
                         ("b,schematic,tt,27.0,3.3,-1,x,1\nb,schematic,tt,27.0,3.3,-1,x,1,9\n",
-                         "line 3: 9 fields")):
+                         "line 3: 9 fields"),
+                        ("b,schematic,tt,27.0,3.3,-1,x\n", "line 2: 7 fields"),
+                        ("b,schematic,tt,27.0,3.3,1.5,x,1\n", "line 2 .*run '1.5' is not an integer")):
         csv.write_text(head + body)
         with pytest.raises(results.BadValue, match=match):
             results.read_table(csv)

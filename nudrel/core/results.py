@@ -31,6 +31,7 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pandas as pd
 
 from .tools import BUILD, REPO
@@ -240,10 +241,19 @@ def _number(text):
     return x if math.isfinite(x) else None
 
 
+def _int(text):
+    return int(text) if _INT.fullmatch(text.strip()) else None
+
+
 def _at(fig, corner, temp, vcc, run):
     t = f"{temp:g}C" if temp == temp else "-"
     v = f"{vcc:g}V" if vcc == vcc else "-"
     return f"figure {fig or '?'} at {corner or '?'} {t} {v} run {run}"
+
+
+def _typed(rows) -> pd.DataFrame:
+    df = pd.DataFrame(rows, columns=COLUMNS)
+    return df.astype({"temp": float, "vcc": float, "run": int, "value": float})
 
 
 def read_table(path) -> pd.DataFrame:
@@ -252,6 +262,27 @@ def read_table(path) -> pd.DataFrame:
     integer; value a finite number.  Fields are read as text first, so a value that is not a
     number is named, not turned into NaN or a pandas TypeError.  Raises BadValue naming the
     table, the line and the point of every bad entry (the first few)."""
+    try:   # every field as text, checked column by column; anything odd: read line by line
+        t = pd.read_csv(path, dtype=str, keep_default_na=False, na_filter=False)
+    except (ValueError, UnicodeDecodeError):   # pandas' parser and empty-data errors
+        return _read_lines(path)
+    if not set(COLUMNS) <= set(t.columns) or t[COLUMNS].isna().any().any():
+        return _read_lines(path)
+    conv = {}   # few distinct temperatures, supplies, runs and names: checked once each
+    for c, fn in (("temp", _number), ("vcc", _number), ("run", _int)):
+        conv[c] = {x: (math.nan if x == "" and c != "run" else fn(x)) for x in t[c].unique()}
+    names = all("" not in set(t[c].unique()) for c in ("bench", "view", "corner", "figure"))
+    value = pd.to_numeric(t["value"], errors="coerce")
+    if not (names and all(None not in m.values() for m in conv.values())
+            and t["value"].str.fullmatch(_NUMBER.pattern).all()
+            and np.isfinite(value.to_numpy(dtype=float)).all()):
+        return _read_lines(path)   # the line-by-line reader names every bad entry
+    out = t[COLUMNS].assign(**{c: t[c].map(conv[c]) for c in conv}, value=value)
+    return out.astype({"temp": float, "vcc": float, "run": int, "value": float})
+
+
+def _read_lines(path) -> pd.DataFrame:
+    """read_table line by line (csv module): the exact line of every bad entry."""
     path = Path(path)
     with open(path, newline="") as fh:
         rd = _csv.reader(fh)
@@ -271,7 +302,7 @@ def read_table(path) -> pd.DataFrame:
             bench, view, corner, temp, vcc, run, fig, value = (rec[i].strip() for i in ix)
             t = math.nan if temp == "" else _number(temp)
             v = math.nan if vcc == "" else _number(vcc)
-            r = int(run) if _INT.fullmatch(run) else None
+            r = _int(run)
             where = _at(fig, corner, math.nan if t is None else t, math.nan if v is None else v,
                         run)
             why = [f"column {c} is empty" for c, x in (("bench", bench), ("view", view),
@@ -290,8 +321,7 @@ def read_table(path) -> pd.DataFrame:
     if bad:
         raise BadValue("; ".join(bad[:4]) + (f" ... ({len(bad)} bad lines in all)"
                                               if len(bad) > 4 else ""))
-    df = pd.DataFrame(rows, columns=COLUMNS)
-    return df.astype({"temp": float, "vcc": float, "run": int, "value": float})
+    return _typed(rows)
 
 
 def read_all(folder: Path = RESULTS, files=None) -> pd.DataFrame:
