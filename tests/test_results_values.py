@@ -251,6 +251,8 @@ def test_sigma_needs_twenty_samples(tmp_path, capsys, n, ok):
         assert rc == 1
         assert "check: derived row read_snm_mc_6s FAILS: sf_mm 70C 3.6V: 19 samples, needs 20" in out
         assert _verdict(out, "read_snm_mc_6s") == "NO DATA"
+    from nudrel.report import verified   # the reports fail the row as check does
+    assert verified.problems(res) == problems
 
 
 def _promise(res, tt_mc=3, tt_ref=True, mc_ref_missing=()):
@@ -411,6 +413,19 @@ def test_compare_nan_model_error_fails_naming_the_point(tmp_path, capsys, monkey
     assert ("check: compare row model_err_delay FAILS: tt 27C 3.6V (t_write_full): model error "
             "not a finite number (model nan, sim 5e-10)") in text
     assert _verdict(text, "model_err_delay") == "FAIL"
+
+
+def test_compare_table_with_a_forged_nan_error_is_refused(tmp_path, capsys, monkeypatch):
+    res, pfile = _compare_case(tmp_path, monkeypatch)
+    compare.main("schematic", res, pfile)
+    cmp = res / "schematic_compare.csv"
+    assert cmp.read_text().splitlines()[1].split(",")[6] == "model_err_delay"
+    _forge(cmp, 2, "nan")
+    rc, out = _check(res, capsys, _spec_dir(tmp_path, COMPARE_ROWS))
+    assert rc == 1
+    assert (f"check: REFUSED {results.rel(cmp)}: {cmp} line 2 (figure model_err_delay at tt 27C "
+            "3V run -1): value 'nan' is not a finite number") in out
+    assert _verdict(out, "model_err_delay") == "NO DATA"
 
 
 def test_compare_report_does_not_drop_a_nan():

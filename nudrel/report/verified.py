@@ -25,8 +25,4 @@ def read(folder=results.RESULTS, views=("schematic", "pex")):
 def problems(folder=results.RESULTS, view="schematic"):
     """{row id: [why, ...]} the accepted derived and compare tables of view name as not
     computed (check fails those rows; a report must not show them passing)."""
-    ok, _ = check.provenance(folder, view)
-    out = {}
-    for _, _, rid, why in check.table_problems(ok):
-        out.setdefault(rid, []).append(why)
-    return out
+    return check.by_row(check.table_problems(check.provenance(folder, view)[0]))

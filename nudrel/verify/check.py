@@ -125,6 +125,14 @@ def table_problems(files):
     return out
 
 
+def by_row(problems):
+    """{row id: [why, ...]} of table_problems' list (what apply_problems takes)."""
+    out = {}
+    for _, _, rid, why in problems:
+        out.setdefault(rid, []).append(why)
+    return out
+
+
 # ---------------------------------------------------------------- provenance of the tables
 def _norm_points(pts):
     return sorted((str(p[0]), float(p[1]), float(p[2]), *[int(x) for x in p[3:]]) for p in pts)
@@ -362,10 +370,7 @@ def main(argv=None):
             e["verdict"] = "FAIL"
             e["where"] += " (Monte Carlo without mismatch)"
     derived = table_problems(files)
-    by_row = {}
-    for _, _, rid, why in derived:
-        by_row.setdefault(rid, []).append(why)
-    apply_problems(evals, by_row)
+    apply_problems(evals, by_row(derived))
     nym_problems = hold_not_yet_met(rows, evals, df, a.view, nym, a.short)
     ok = report(evals)
     for rid, why in mc.items():
