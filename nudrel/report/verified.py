@@ -20,3 +20,9 @@ def read(folder=results.RESULTS, views=("schematic", "pex")):
         lines = "\n".join(f"  {f.name}: {w}" for f, w in refused)
         raise StaleResults(f"results the report would quote are refused by check:\n{lines}")
     return results.read_all(files=sorted(files))
+
+
+def problems(folder=results.RESULTS, view="schematic"):
+    """{row id: [why, ...]} the accepted derived and compare tables of view name as not
+    computed (check fails those rows; a report must not show them passing)."""
+    return check.by_row(check.table_problems(check.provenance(folder, view)[0]))
