@@ -114,7 +114,7 @@ def test_point_list_held_against_benches_py(tmp_path):
 
 
 # ------------------------------------------------------------------ Monte Carlo rows
-MC_ROW = "m,margin,200-run fixed-seed Monte Carlo; ss 70 C,V,,,0.5,,test row\n"
+MC_ROW = "m,margin,200-run fixed-seed Monte Carlo; ss 70 C,V,0.5,,test row\n"
 
 
 def _mc_table(folder, corner, values, sections):
@@ -125,14 +125,21 @@ def _mc_table(folder, corner, values, sections):
 
 
 def _mc(folder):
-    rows = spec.read(_spec(folder.parent, MC_ROW))
+    rows = _read(_spec(folder.parent, MC_ROW))
     return check.mc_problems(rows, [folder / "schematic_mcb.csv"])
 
 
 def _spec(d, body):
+    """A scratch spec of project rows, with an original requirement of its own (one row the
+    spec keeps as stated)."""
     p = d / "spec.csv"
-    p.write_text(",".join(spec.COLUMNS) + "\n" + body)
+    p.write_text(",".join(spec.COLUMNS) + "\n" + body + "r,req,,V,,1,\n")
+    (d / "req.csv").write_text(",".join(spec.REQUIREMENT_COLUMNS) + "\nr,req,V,,1,at most 1 V\n")
     return p
+
+
+def _read(p):
+    return [r for r in spec.read(p, p.parent / "req.csv") if r.id != "r"]
 
 
 def test_mc_row_with_mismatch_passes(tmp_path):
@@ -154,8 +161,8 @@ def test_mc_row_without_spread_fails(tmp_path):
 def test_derived_mc_count_traced_to_its_samples(tmp_path):
     """A count (run -1, bench derived) proves its mismatch through the sampled table."""
     res = tmp_path / "r"
-    body = "c,count,fixed-seed Monte Carlo on *_mm corners,count,,0,,0,\n"
-    rows = spec.read(_spec(tmp_path, body))
+    body = "c,count,fixed-seed Monte Carlo on *_mm corners,count,,0,\n"
+    rows = _read(_spec(tmp_path, body))
     results.write(results.frame([("derived", "schematic", "tt_mm", 27.0, 3.0, -1, "c", 0.0)]),
                   "schematic_derived", res)
     for vals, want in (([3.1, 3.2, 3.15], {}), ([3.1, 3.1, 3.1], "identical")):
