@@ -42,9 +42,10 @@ def run(folder: Path = results.RESULTS):
     variants = {f"conv_{2 * w:g}": {"drv_wn": w, "drv_wp": w / 2, "pre_wn": 0.375 * w}
                 for w in HALF_WN}
     variants["split"] = {}
-    rows, t0 = [], time.time()
+    rows, t0, nets = [], time.time(), []
     for tag, z in variants.items():
         net = variant_netlist(tag, z)
+        nets.append(net)
         for bench, pts in (("write_time", POINTS_T), ("energy", POINTS_E)):
             deck = REPO / "blocks" / "column" / f"tb_{bench}.spice"
             df = runner.run_bench(f"conv_{bench}", deck, pts, quiet=True, name=f"conv_{tag}_{bench}",
@@ -67,7 +68,11 @@ def run(folder: Path = results.RESULTS):
             out.append(("conventional", "schematic", "ss", 70.0, 3.0, -1,
                         f"conv_{tag}_{mode}_w{width:g}_t", t))
     df = results.frame(out)
-    results.write(df, NAME, folder)
+    # what it came from: each run's own table (with its record) and the variants' netlists
+    runs = sorted((OUT / "results").glob("conv_*.csv"))
+    results.write(df, NAME, folder, {
+        "bench": "conventional", "view": "schematic", "inputs": results.file_inputs(runs),
+        "netlists": {results.rel(n): results.netlist_digest(n) for n in nets}})
     return df
 
 

@@ -30,8 +30,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .pattern_deck import (COLS, FULL_POINTS, PAIRS, ROWS, SEQUENCES, SHORT_POINTS, T_WE, WORKDIR,
-                           PatternError, deck, operations, stuck_netlists)
+from .pattern_deck import (COLS, DUT, FULL_POINTS, PAIRS, ROWS, SEQUENCES, SHORT_POINTS, T_WE,
+                           WORKDIR, PatternError, deck, operations, stuck_netlists)
 from .pattern_verilog import agreement, run_verilog, timing
 from ..core import results
 from ..sim import runner, trim
@@ -169,6 +169,20 @@ def report(results, ops):
     return total, lines
 
 
+def record(inc):
+    """What the pattern table came from, so that check refuses it once any of it changes: the
+    array's netlist, the Verilog and its timing (from the model's parameters), and the code
+    that writes the decks (the deck is generated, not a file of blocks/)."""
+    from ..model import params
+    here = Path(__file__).parent
+    files = [REPO / "verilog" / "array8.v", REPO / "verilog" / "tb_pattern.v",
+             Path(inc) / "timing.vh", params.PARAMS,
+             here / "pattern.py", here / "pattern_deck.py", here / "pattern_verilog.py"]
+    return {"bench": "pattern", "view": "schematic", "inputs": results.file_inputs(files),
+            "netlists": {results.rel(p): results.netlist_digest(p) for p in
+                         (runner.netlist_path(b, "schematic") for b in DUT)}}
+
+
 def main(short=False, points=None, plot=None, verilog=True, stuck=None):
     """stuck: (row, column) of a cell planted stuck-at-0 in a scratch netlist
     (build/pattern/stuck/); the run must then FAIL at that cell (plot not overwritten).
@@ -217,7 +231,7 @@ def main(short=False, points=None, plot=None, verilog=True, stuck=None):
                              ("pattern_verilog_disagree", float(vbad))):
                 rows.append(("pattern", "schematic", r.corner, r.temp, r.vcc, -1, fig, float(val)))
         if not short:
-            results.write(results.frame(rows), "schematic_pattern")
+            results.write(results.frame(rows), "schematic_pattern", prov=record(inc))
     nstate = sum(len(r.state_err) for r in res)
     nerr = total + nstate + vbad
     print(f"pattern: {len(points)} points in {time.time() - t0:.0f} s")
