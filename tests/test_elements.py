@@ -290,3 +290,31 @@ def test_elements_in_signoff_after_lvs():
     src = Path(cli.__file__).read_text()
     steps = re.findall(r'^\s+\("([\w-]+)", lambda', src[src.index("def cmd_signoff"):], re.M)
     assert steps.index("elements") == steps.index("lvs") + 1, steps
+
+
+def test_cace_lvs_log_read_as_ours(tmp_path):
+    """make cace's LVS (netgen run by CACE) is read by the same rules: a line netgen ignored
+    and an ideal element in the schematic netlist each fail it; a clean log passes; a missing
+    log fails."""
+    from nudrel.verify import cace_compare
+    d = tmp_path / "RUN_1" / "parameters" / "netgen_lvs"
+    d.mkdir(parents=True)
+    lay, sch = tmp_path / "layout" / "x.spice", tmp_path / "schematic" / "x.spice"
+    for p in (lay, sch):
+        p.parent.mkdir()
+        p.write_text((CASES / "pass_our_subckt.spice").read_text())
+    top = next(l.split()[1] for l in lay.read_text().splitlines() if l.lower().startswith(".subckt"))
+    head = "".join(f"Reading netlist file {p} for {p} {top}\n" for p in (lay, sch))
+    (d / "netgen_stdout.out").write_text(head + "\nReading setup file setup.tcl\n")
+    assert cace_compare.lvs_dropped(tmp_path / "RUN_1") == []
+    (d / "netgen_stdout.out").write_text(head.replace(
+        f"Reading netlist file {sch}", f"Ignoring line starting with token: B1 n2 vss I=1u\n"
+        f"Reading netlist file {sch}") + "\nReading setup file setup.tcl\n")
+    assert any("B1 n2 vss" in p for p in cace_compare.lvs_dropped(tmp_path / "RUN_1"))
+    sch.write_text((CASES / "fail_bsource.spice").read_text())
+    (d / "netgen_stdout.out").write_text(head + "\nReading setup file setup.tcl\n")
+    assert any("schematic netlist element refused" in p
+               for p in cace_compare.lvs_dropped(tmp_path / "RUN_1"))
+    (d / "netgen_stdout.out").unlink()
+    assert cace_compare.lvs_dropped(tmp_path / "RUN_1") == [
+        f"no netgen log {d / 'netgen_stdout.out'}"]

@@ -19,6 +19,7 @@ it builds first from the layout scripts (nudrel/physical/layout.py).
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -185,7 +186,31 @@ def run_physical(block: str) -> Path:
     the schematic netlist) on build/gds/<block>.gds, built first from the layout script."""
     from ..physical import layout as physical
     physical.gds(block)
-    return run_cace(block, cace_gen.PHYSICAL, source="layout")
+    rd = run_cace(block, cace_gen.PHYSICAL, source="layout")
+    bad = lvs_dropped(rd)
+    if bad:
+        raise CaceRunError(f"cace {block} LVS: netgen dropped input ({rd}): " + "; ".join(bad))
+    return rd
+
+
+def lvs_dropped(run_dir: Path) -> list:
+    """CACE's netgen run read as layout.lvs() reads ours: every line netgen ignored, every
+    warning it counted, every black box, each netlist's ideal elements (netlist.elements);
+    its log missing is a failure, never a pass."""
+    from ..netlist import elements
+    from ..physical import layout as physical
+    log = run_dir / "parameters" / "netgen_lvs" / "netgen_stdout.out"
+    if not log.is_file():
+        return [f"no netgen log {log}"]
+    text = log.read_text(errors="replace")
+    names, out = {}, []
+    for path in re.findall(r"^Reading netlist file (\S+)", text, re.M):
+        view = "extracted" if "/layout/" in path else "schematic"
+        rep = elements.check(Path(path), view)
+        out += [f"{view} netlist element refused: {r}" for r in rep.refused]
+        names[Path(path)] = (f"{'layout' if view == 'extracted' else 'schematic'} netlist",
+                             set(rep.subckts))
+    return out + physical.netgen_dropped(text, names)
 
 
 def _say(msg):
