@@ -198,7 +198,9 @@ machines.
     spec/requirement.csv  the original requirement's seven rows and figures (no limit looser)
     spec/spec.csv      the specification table (check prints the requirement's figure beside every limit)
     spec/spec_record.csv   the frozen record of every row (see below)
-    spec/not_yet_met.csv   figures not met yet: id, figure, now, why, plan
+    spec/not_yet_met.csv   what is not met or not built yet: id, figure, now, why, plan
+    spec/mission.csv   the mission's blocks, views, benches and faults, each with the rule
+                       that says it is built (an unbuilt one must be on not_yet_met.csv)
     verilog/           behavioural Verilog of the slice and its Icarus testbench
     docs/              datasheet, hand analysis, model, reference documents
     tests/             pytest; tests/cases = inputs we write, tests/fixtures = taken from elsewhere
@@ -216,7 +218,11 @@ changing a limit or a reason means changing the record too**, so the change show
 states it (an expression of numbers written in the reason and `min`/`max`, e.g.
 `min + 0.60 + 0.04 + 0.06`); a limit that differs from it fails.  A row the design does not
 meet yet goes on `spec/not_yet_met.csv` (shown NOT YET MET instead of failing; once met it
-must come off the list); nothing else is waived.
+must come off the list); nothing else is waived.  The list holds every unmet row, every row
+the R+C view has no data for yet (`pex:<row>`, held on the extracted view only), and every item
+of the mission's manifest (`spec/mission.csv`: blocks, views, benches and planted faults) that
+is not built; `tests/test_mission.py` holds the two files together, so an item is either built
+or listed, and check names a listed item that is built.
 
 Every results table (`build/results*/<view>_<bench>.csv`) has a `.prov.json` beside it: the
 SHA-256 of its deck, DUT netlists and model sections, and the runner's point list.  check
