@@ -22,7 +22,6 @@ Writes build/explore/detector/<part>.md and prints it.  Each ngspice process run
 (or one point) with every candidate inside it; processes run on every core.
 """
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -30,7 +29,7 @@ from pathlib import Path
 from nudrel.core import design
 from nudrel.sim import corners
 from nudrel.sim.runner import SPICEINIT
-from nudrel.core.tools import BUILD, REPO, jobs, spice_lib, tool
+from nudrel.core.tools import BUILD, REPO, jobs, run, spice_lib, tool
 
 OUT = BUILD / "explore" / "detector"
 FETS = ["tt", "ss", "ff", "sf", "fs"]
@@ -51,8 +50,7 @@ def _ngspice(wd: Path, deck: str) -> str:
     (wd / ".spiceinit").write_text(SPICEINIT)
     (wd / "out.txt").unlink(missing_ok=True)
     (wd / "d.sp").write_text(deck)
-    p = subprocess.run([tool("ngspice"), "-b", "d.sp"], cwd=wd, capture_output=True, text=True,
-                       timeout=3600)
+    p = run([tool("ngspice"), "-b", "d.sp"], cwd=wd, timeout=4 * 3600)
     if p.returncode != 0:
         raise RuntimeError(f"{wd}: ngspice failed: {(p.stdout + p.stderr)[-400:]}")
     return (wd / "out.txt").read_text() if (wd / "out.txt").is_file() else ""

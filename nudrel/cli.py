@@ -2,7 +2,6 @@
 import argparse
 from concurrent.futures import ThreadPoolExecutor
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -13,7 +12,7 @@ from .report import datasheet
 from .netlist import xschem
 from .model import params, worked_example
 from .core import results, spec
-from .core.tools import BUILD, REPO, SetupError, jobs
+from .core.tools import BUILD, REPO, HangGuardError, SetupError, jobs, run
 
 
 def cmd_netlist(a):
@@ -128,7 +127,9 @@ def _module_main(name, args, package="verify"):
 
 
 def cmd_bench(a):
-    """Time the full PVT run of every bench: wall time, processes, simulation/model-load ratio."""
+    """Time the full PVT run of every bench: wall time, processes, simulation/model-load ratio.
+    The times are reported, never held against a limit: the exit status says only whether
+    every bench ran (a machine shared with other jobs takes longer, and that is no failure)."""
     t0 = time.time()   # a timing: every bench runs, none is taken as up to date
     rc = cmd_sim(argparse.Namespace(bench=None, short=False, view="schematic", force=True))
     wall = time.time() - t0
@@ -140,8 +141,7 @@ def cmd_bench(a):
           f"{jobs()} cores; {n} ngspice processes, {busy:.0f} process-seconds")
     print(f"bench: model load {load:.1f} s per process -> loading {n*load:.0f} s, simulating "
           f"{sim:.0f} s: simulation/load ratio {sim/(n*load):.2f}")
-    print(f"bench: target < 600 s on 8 cores: {'MET' if wall < 600 else 'NOT MET'}")
-    return rc or (0 if wall < 600 else 1)
+    return rc
 
 
 def cmd_dask_timing(a):
@@ -401,8 +401,8 @@ def cmd_signoff(a):
         ("conventional", lambda: cmd_conventional(a)),
         ("params", lambda: cmd_params(a)),
         ("vtiming", lambda: cmd_vtiming(a)),
-        ("verilog", lambda: subprocess.run(["bash", "verilog/run.sh", "build/verilog"],
-                                           cwd=REPO).returncode),
+        ("verilog", lambda: run(["bash", "verilog/run.sh", "build/verilog"], cwd=REPO,
+                                timeout=600, capture_output=False).returncode),
         ("check", lambda: cmd_check(argparse.Namespace(view="schematic", short=False))),
         # the extracted view signed off is R+C (issue 12); make rc-check holds it against the
         # C-only extraction (C per net), the kit's sheet R and an Elmore estimate
@@ -561,7 +561,7 @@ def main(argv=None):
     try:
         return a.fn(a)
     except (SetupError, runner.SimulationError, compare.CompareError, xschem.NetlistError, spec.SpecError, params.StaleParams,
-            FileNotFoundError, KeyError, *_pex_errors(), *_pattern_errors()) as e:
+            FileNotFoundError, KeyError, HangGuardError, *_pex_errors(), *_pattern_errors()) as e:
         print(f"nudrel {a.cmd}: ERROR: {e}", file=sys.stderr)
         return 1
 

@@ -2,7 +2,6 @@
 xschem templates netlist without CACE, and CACE's figures equal the runner's at the same points
 within nudrel.verify.cace_compare.TOLERANCE; CACE's DRC and LVS pass on the GDS."""
 import re
-import subprocess
 import time
 
 import pandas as pd
@@ -10,7 +9,7 @@ import pytest
 import yaml
 
 from nudrel.core import spec
-from nudrel.core.tools import BUILD, REPO, pdk_name, pdk_root, tool
+from nudrel.core.tools import BUILD, REPO, pdk_name, pdk_root, run, tool
 from nudrel.sim import runner
 from nudrel.verify import cace_compare as cace_run
 from nudrel.verify import cace_datasheet as cace_gen
@@ -84,8 +83,7 @@ def _netlist_without_cace(template, out, form):
         cmd += ["--rcfile", str(pdk_root() / pdk_name() / "libs.tech" / "xschem" / "xschemrc"),
                 "--tcl", f"append XSCHEM_LIBRARY_PATH :{blocks}/detector:{blocks}/slice:{blocks}"]
     cwd = TEMPLATES if form == "designer" else out
-    p = subprocess.run(cmd + ["-o", str(out), "-N", f"{template.stem}.spice", str(template)],
-                       cwd=cwd, capture_output=True, text=True, timeout=120)
+    p = run(cmd + ["-o", out, "-N", f"{template.stem}.spice", template], cwd=cwd, timeout=120)
     return p, out / f"{template.stem}.spice"
 
 

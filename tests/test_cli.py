@@ -1,16 +1,14 @@
 """The commands that hand their arguments to a module's own parser take them whole (make tile
 passes --n 2 16, make cace --physical): argparse once refused them."""
-import subprocess
 import sys
 
 import pytest
 
-from nudrel.core.tools import REPO
+from nudrel.core.tools import REPO, run
 
 
 def _cli(*args):
-    return subprocess.run([sys.executable, "-m", "nudrel.cli", *args], cwd=REPO,
-                          capture_output=True, text=True, timeout=120)
+    return run([sys.executable, "-m", "nudrel.cli", *args], cwd=REPO, timeout=120)
 
 
 @pytest.mark.parametrize("cmd,option", [("tile", "--n"), ("cace", "--physical"),

@@ -13,12 +13,13 @@ must be < 1 uA.
 """
 import os
 import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from nudrel.core.tools import run
 
 REPO = Path(__file__).resolve().parent.parent
 POINTS = [("tt", 27.0), ("ss", 70.0), ("ff", 0.0)]
@@ -40,10 +41,8 @@ def _pdk():
 def _netlist_detector(outdir: Path) -> Path:
     rc = _pdk() / "libs.tech" / "xschem" / "xschemrc"
     sch = REPO / "blocks" / "detector" / "detector.sch"
-    p = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc),
-                        "--tcl", "set top_is_subckt 1", "-o", str(outdir),
-                        "-N", "detector.spice", str(sch)],
-                       capture_output=True, text=True, timeout=600)
+    p = run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", rc, "--tcl", "set top_is_subckt 1",
+             "-o", outdir, "-N", "detector.spice", sch], timeout=600)
     out = outdir / "detector.spice"
     assert p.returncode == 0 and out.is_file(), p.stdout + p.stderr
     text = out.read_text()
@@ -84,8 +83,7 @@ def _own_point(tmp: Path, net: Path, corner: str, temp: float):
     bits = "\n".join(f"Vt{i} trim{i} {'vcc' if CODE >> i & 1 else 'vss'} 0" for i in range(6))
     (wd / "deck.spice").write_text(DECK.format(lib=lib, corner=corner, temp=temp, net=net, wd=wd,
                                                trim=bits))
-    p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=wd, capture_output=True,
-                       text=True, timeout=600)
+    p = run(["ngspice", "-b", "deck.spice"], cwd=wd, timeout=600)
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
     d = np.loadtxt(wd / "sweep.txt")
     vcc, det = d[:, 0], d[:, 1]

@@ -1,13 +1,11 @@
 """Planted faults (nudrel.verify.faults): the fast subset must each be caught, the unfaulted design
 must pass the same checks, and a weakened check (LVS verdict from netgen's exit code) must
 let a fault through, so the harness can fail."""
-import subprocess
-
 import pytest
 
 from nudrel.verify import faults
 from nudrel.physical import layout
-from nudrel.core.tools import tool
+from nudrel.core.tools import run, tool
 
 FAST = [f.name for f in faults.FAULTS if f.fast]
 
@@ -46,9 +44,9 @@ def _lvs_exit_code_only(block, out):
     layout.lvs(block, out=out)          # extraction + schematic netlist; verdict ignored
     d = out / "lvs"
     setup = layout._tech("netgen", "sky130A_setup.tcl")
-    p = subprocess.run([tool("netgen"), "-batch", "lvs", f"{d / (block + '_lay.spice')} {block}",
-                        f"{out / 'netlist_lvs' / (block + '.spice')} {block}", str(setup),
-                        "rc_only.out"], cwd=d, capture_output=True, text=True, timeout=300)
+    p = run([tool("netgen"), "-batch", "lvs", f"{d / (block + '_lay.spice')} {block}",
+             f"{out / 'netlist_lvs' / (block + '.spice')} {block}", setup, "rc_only.out"],
+            cwd=d, timeout=300)
     return faults.Detection("LVS (exit code)", p.returncode != 0, f"netgen rc={p.returncode}")
 
 

@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from nudrel.core.tools import REPO
+from nudrel.core.tools import REPO, run
 
 
 @pytest.fixture(scope="module")
@@ -26,10 +26,9 @@ def clean(tmp_path_factory):
     return dst
 
 
-def make(repo, *args, timeout=1800):
+def make(repo, *args, timeout=4 * 3600):   # a hang guard: make verilog runs benches for minutes
     env = dict(os.environ, NUDREL_JOBS=os.environ.get("NUDREL_JOBS", str(len(os.sched_getaffinity(0)))))
-    p = subprocess.run(["make", "--no-print-directory", *args], cwd=repo, capture_output=True,
-                       text=True, timeout=timeout, env=env)
+    p = run(["make", "--no-print-directory", *args], cwd=repo, timeout=timeout, env=env)
     return p.returncode, p.stdout + p.stderr
 
 

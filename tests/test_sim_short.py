@@ -1,16 +1,15 @@
 """The short form of every bench, held against the specification: fails when a row fails."""
-import subprocess
 import sys
 
 from nudrel.physical import layout
-from nudrel.core.tools import BUILD, REPO
+from nudrel.core.tools import BUILD, REPO, run
 
 SHORT = BUILD / "results_short"
 
 
 def cli(*args):
-    p = subprocess.run([sys.executable, "-m", "nudrel.cli", *args], cwd=REPO,
-                       capture_output=True, text=True, timeout=3000)
+    # hang guard only: the short benches take minutes to an hour, with the cores the machine gives
+    p = run([sys.executable, "-m", "nudrel.cli", *args], cwd=REPO, timeout=4 * 3600)
     return p.returncode, p.stdout + p.stderr
 
 

@@ -4,7 +4,6 @@ spec/spec.csv is held against spec/spec_record.csv: a row removed or added, a fi
 reason changed, or a limit its own reason contradicts, is named.  spec/not_yet_met.csv:
 listed rows show NOT YET MET, a listed row that is met is an error, make release refuses."""
 import csv
-import subprocess
 import sys
 
 import pytest
@@ -12,7 +11,7 @@ import pytest
 from nudrel.verify import check
 from nudrel.core import results
 from nudrel.core import spec
-from nudrel.core.tools import REPO
+from nudrel.core.tools import REPO, run
 
 
 def test_project_spec_matches_its_record():
@@ -155,8 +154,8 @@ def test_project_list_names_rows_or_known_items():
 def test_release_refuses_while_the_list_holds_a_row(tmp_path):
     nym = tmp_path / "nym.csv"
     nym.write_text(",".join(spec.NYM_COLUMNS) + "\ntrip_v,the trip window,3.6 V,why,plan\n")
-    p = subprocess.run([sys.executable, "-m", "nudrel.cli", "release", "--not-yet-met", str(nym)],
-                       cwd=REPO, capture_output=True, text=True, timeout=120)
+    p = run([sys.executable, "-m", "nudrel.cli", "release", "--not-yet-met", nym], cwd=REPO,
+            timeout=120)
     assert p.returncode == 1, p.stdout + p.stderr
     assert f"release: REFUSED: {nym} holds 1 row(s) (trip_v)" in p.stdout
     assert "Figures not yet met" in p.stdout

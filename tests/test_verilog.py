@@ -2,10 +2,11 @@
 timing and fails when the half-drive write time exceeds the write pulse."""
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from nudrel.core.tools import run
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "verilog" / "run.sh"
@@ -22,8 +23,7 @@ def _run(tmp_path, full_ps, half_ps, pre_ps, *extra):
         f"`define T_WRITE_HALF_PS {half_ps}\n"
         f"`define T_PRECHARGE_PS {pre_ps}\n")
     env = dict(os.environ, VVP_OUT=str(tmp_path / "tb_slice.vvp"))
-    return subprocess.run(["sh", str(RUN), str(tmp_path), *extra], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
+    return run(["sh", RUN, tmp_path, *extra], cwd=ROOT, env=env, timeout=120)
 
 
 def test_slice_pass(tmp_path):

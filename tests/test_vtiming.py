@@ -2,14 +2,13 @@
 times equal Model.write_delay at the same PVT point, and tb_slice shows a pulse just longer
 than each required time writes and one just shorter does not, at half and at full drive."""
 import os
-import subprocess
 
 import pytest
 
 from nudrel.model import verilog_timing
 from nudrel.model.write_path import Model
 from nudrel.model import params
-from nudrel.core.tools import REPO
+from nudrel.core.tools import REPO, run
 
 
 def test_timing_vh_equals_the_model(derived_params, tmp_path):
@@ -34,8 +33,7 @@ def test_timing_vh_equals_the_model(derived_params, tmp_path):
 def test_testbench_edges_at_the_model_timing(derived_params, tmp_path):
     verilog_timing.write(tmp_path / "timing.vh", derived_params)
     env = dict(os.environ, VVP_OUT=str(tmp_path / "tb.vvp"))
-    p = subprocess.run(["sh", str(REPO / "verilog" / "run.sh"), str(tmp_path)], cwd=REPO,
-                       env=env, capture_output=True, text=True, timeout=120)
+    p = run(["sh", REPO / "verilog" / "run.sh", tmp_path], cwd=REPO, env=env, timeout=120)
     assert p.returncode == 0, p.stdout + p.stderr
     for drive in ("half", "full"):
         assert any(l.startswith(f"ok: {drive} drive") and l.endswith(") writes")

@@ -1,6 +1,8 @@
 """Locate the PDK and the EDA tools; fail with a clear message when missing."""
 import os
+import shlex
 import shutil
+import subprocess
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[2]
@@ -9,6 +11,26 @@ BUILD = REPO / "build"
 
 class SetupError(RuntimeError):
     """The machine lacks something the flow needs (PDK, tool)."""
+
+
+class HangGuardError(RuntimeError):
+    """A process outlived its hang guard: a failure naming the command, never a pass."""
+
+
+def run(cmd, *, timeout: float, what: str = None, **kw) -> subprocess.CompletedProcess:
+    """subprocess.run for every tool the flow and its tests start.  timeout is a hang guard,
+    set far above any real run: limits on a run are counts (points, iterations), never
+    seconds.  Its expiry raises HangGuardError naming the command.  Output is captured as
+    text unless the caller routes stdout/stderr itself."""
+    cmd = [str(c) for c in cmd]
+    if "stdout" not in kw and "stderr" not in kw:
+        kw.setdefault("capture_output", True)
+    kw.setdefault("text", True)
+    try:
+        return subprocess.run(cmd, timeout=timeout, **kw)
+    except subprocess.TimeoutExpired:
+        raise HangGuardError(f"{what or Path(cmd[0]).name}: timed out after {timeout:g} s "
+                             f"(hang guard): {shlex.join(cmd)}") from None
 
 
 def pdk_root() -> Path:

@@ -1,9 +1,8 @@
 """xschem netlists of the blocks: simulation view (with ad/as/pd/ps) and LVS view."""
-import subprocess
 from pathlib import Path
 
 from ..core import design
-from ..core.tools import BUILD, REPO, pdk_name, pdk_root, tool
+from ..core.tools import BUILD, REPO, pdk_name, pdk_root, run, tool
 
 BLOCKS = design.blocks()   # blocks/design.toml, the one block list
 
@@ -24,9 +23,8 @@ def netlist(block: str, lvs=False, outdir: Path = None, blocks_dir: Path = REPO 
     tcl = f"set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :{blocks_dir}"
     if lvs:
         tcl += "; set lvs_netlist 1"
-    p = subprocess.run([tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", tcl,
-                        "-o", str(outdir), "-N", out.name, str(sch)],
-                       capture_output=True, text=True, timeout=120)
+    p = run([tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", rc, "--tcl", tcl,
+             "-o", outdir, "-N", out.name, sch], timeout=120, what=f"xschem {block}")
     log = p.stdout + p.stderr
     if p.returncode != 0 or not out.is_file():
         raise NetlistError(f"{block}: xschem netlisting failed (rc={p.returncode}): {log[-800:]}")

@@ -20,13 +20,12 @@ import json
 import os
 import math
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 from ..core import design
-from ..core.tools import BUILD, REPO, jobs, pdk_name, pdk_root, tool
+from ..core.tools import BUILD, REPO, HangGuardError, jobs, pdk_name, pdk_root, run, tool
 
 BLOCKS_DIR = REPO / "blocks"
 
@@ -48,10 +47,9 @@ def _run(cmd, cwd, timeout=600, env=None, what="tool"):
     e = dict(os.environ)
     e.update(env or {})
     try:
-        p = subprocess.run([str(c) for c in cmd], cwd=cwd, capture_output=True, text=True,
-                           timeout=timeout, env=e)
-    except subprocess.TimeoutExpired:
-        raise PhysicalError(f"{what}: timed out after {timeout} s: {' '.join(map(str, cmd))}")
+        p = run(cmd, cwd=cwd, timeout=timeout, env=e, what=what)
+    except HangGuardError as x:
+        raise PhysicalError(str(x)) from None
     return p.returncode, p.stdout + p.stderr
 
 

@@ -47,7 +47,6 @@ import json
 import math
 import re
 import socket
-import subprocess
 import sys
 import threading
 import time
@@ -60,7 +59,8 @@ import pandas as pd
 from . import corners, trim
 from ..netlist import nodemap
 from ..core import results
-from ..core.tools import BUILD, REPO, SetupError, jobs, spice_lib, tool
+from ..core.tools import BUILD, REPO, HangGuardError, SetupError, jobs, spice_lib, tool
+from ..core.tools import run as run_tool
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 TEMPS = [0.0, 27.0, 70.0]
@@ -71,6 +71,9 @@ VCCS = [3.0, 3.3, 3.6]
 SHORT = [("tt", 27.0, 3.3), ("ss", 70.0, 3.0), ("ss", 70.0, 3.6), ("ff", 0.0, 3.6)]
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+# hang guard of one ngspice process (a hung solver): a job takes seconds to tens of minutes
+# (R+C Monte Carlo), the guard hours; a run is limited by its points and runs, never by seconds
+HANG_GUARD_S = 4 * 3600
 
 
 class SimulationError(RuntimeError):
@@ -248,13 +251,15 @@ def run_job(job: Job, figures, includes: str, workdir: Path, view: str, inst_nod
     deck = wd / "deck.spice"
     deck.write_text(render(job, includes, out, inst_nodes))
     t0 = time.time()
+    where = f"bench {job.bench} ({job.deck.name}) at {job.name}"
     with _slots():   # at most jobs() ngspice processes however many benches run at once
-        proc = subprocess.run([tool("ngspice"), "-b", "deck.spice"], cwd=wd,
-                              capture_output=True, text=True, timeout=3600)
+        try:
+            proc = run_tool([tool("ngspice"), "-b", "deck.spice"], cwd=wd, timeout=HANG_GUARD_S)
+        except HangGuardError as e:
+            raise SimulationError(f"{where}: {e}") from None
     STATS.append((job.bench, job.name, time.time() - t0))
     log = proc.stdout + proc.stderr
     (wd / "ngspice.log").write_text(log)
-    where = f"bench {job.bench} ({job.deck.name}) at {job.name}"
     fatal = [l for l in log.splitlines()
              if re.search(r"(?i)^\s*error|fatal|singular matrix|timestep too small|"
                           r"could not find|unknown subckt|no such vector", l)]
@@ -304,8 +309,7 @@ def model_load_time() -> float:
     (wd / "deck.spice").write_text(f"* model load only\n.lib {spice_lib()} tt\n"
                                    "V1 a 0 1\nR1 a 0 1k\n.op\n.end\n")
     t0 = time.time()
-    p = subprocess.run([tool("ngspice"), "-b", "deck.spice"], cwd=wd, capture_output=True,
-                       text=True, timeout=300)
+    p = run_tool([tool("ngspice"), "-b", "deck.spice"], cwd=wd, timeout=300, what="model-load deck")
     if p.returncode != 0:
         raise SimulationError(f"model-load deck failed: {p.stdout[-500:]}{p.stderr[-500:]}")
     return time.time() - t0

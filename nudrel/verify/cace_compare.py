@@ -19,7 +19,6 @@ it builds first from the layout scripts (nudrel/physical/layout.py).
 import argparse
 import math
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -29,7 +28,7 @@ import yaml
 
 from . import cace_datasheet as cace_gen
 from ..sim import benches, runner, trim
-from ..core.tools import BUILD, REPO, jobs, tool
+from ..core.tools import BUILD, REPO, jobs, run, tool
 
 OUT = BUILD / "cace"
 RESULTS = OUT / "results"
@@ -103,7 +102,7 @@ def run_cace(block: str, params, source="schematic") -> Path:
     env = dict(os.environ, PDK=os.environ.get("PDK", "sky130A"))
     for t in ("xschem", "ngspice"):  # a missing tool is a failure, named
         tool(t)
-    p = subprocess.run(cmd, capture_output=True, text=True, env=env, timeout=3600, cwd=REPO)
+    p = run(cmd, env=env, timeout=4 * 3600, cwd=REPO, what=f"cace {block} ({source})")
     log = OUT / "logs" / f"{runs.name}.log"  # not in runs/: CACE prunes every entry there
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text(p.stdout + p.stderr)

@@ -71,7 +71,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 import traceback
@@ -88,6 +87,7 @@ from ..model import params
 from ..physical import layout
 from ..core import results, spec
 from ..model.write_path import Model
+from ..core import tools
 from ..core.tools import BUILD, REPO
 
 FAULTS_DIR = BUILD / "faults"
@@ -586,8 +586,8 @@ def fault_k(d: Path):
 # ---------------------------------------------------------------- l: Verilog slower than the model
 def _tb_slice(d: Path, inc: Path, slice_v: Path, tag):
     env = dict(os.environ, VVP_OUT=str(d / f"{tag}.vvp"), SLICE_V=str(slice_v))
-    p = subprocess.run(["sh", str(REPO / "verilog" / "run.sh"), str(inc)], cwd=REPO, env=env,
-                       capture_output=True, text=True, timeout=300)
+    p = tools.run(["sh", REPO / "verilog" / "run.sh", inc], cwd=REPO, env=env, timeout=300,
+                  what="verilog/run.sh")
     return p.returncode, p.stdout + p.stderr
 
 

@@ -1,11 +1,10 @@
 """The pattern test's behavioural side: the same access list on verilog/array8.v in Icarus,
 timing.vh from the model's parameters, and the read-by-read agreement with ngspice."""
 import re
-import subprocess
 from pathlib import Path
 
 from .pattern_deck import PAIRS, T_WE, TPRE_MIN, WORKDIR, PatternError, Timing
-from ..core.tools import REPO, tool
+from ..core.tools import REPO, run, tool
 
 
 def ops_hex(ops, supplies_mv):
@@ -59,15 +58,13 @@ def run_verilog(ops, supplies_mv, tm, inc, outdir=WORKDIR / "verilog"):
     hexf.write_text(ops_hex(ops, supplies_mv))
     vvp = outdir / "tb_pattern.vvp"
     v = REPO / "verilog"
-    p = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-I", str(inc),
-                        f"-Ptb_pattern.TPC_PS={tm.tpre * 1000:.1f}",
-                        f"-Ptb_pattern.TWE_PS={T_WE * 1000:.1f}",
-                        "-o", str(vvp), str(v / "slice.v"), str(v / "array8.v"),
-                        str(v / "tb_pattern.v")], capture_output=True, text=True, timeout=120)
+    p = run([tool("iverilog"), "-g2012", "-Wall", "-I", inc,
+             f"-Ptb_pattern.TPC_PS={tm.tpre * 1000:.1f}",
+             f"-Ptb_pattern.TWE_PS={T_WE * 1000:.1f}",
+             "-o", vvp, v / "slice.v", v / "array8.v", v / "tb_pattern.v"], timeout=120)
     if p.returncode != 0:
         raise PatternError(f"iverilog failed on verilog/tb_pattern.v: {p.stderr[-800:]}")
-    p = subprocess.run([tool("vvp"), "-n", str(vvp), f"+ops={hexf}"], capture_output=True,
-                       text=True, timeout=120)
+    p = run([tool("vvp"), "-n", vvp, f"+ops={hexf}"], timeout=120)
     (outdir / "vvp.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or "DONE" not in p.stdout:
         raise PatternError(f"vvp tb_pattern failed (rc={p.returncode}): {p.stdout[-500:]}"
