@@ -28,8 +28,8 @@ from pathlib import Path
 
 from nudrel.core import design
 from nudrel.sim import corners
-from nudrel.sim.runner import SPICEINIT
-from nudrel.core.tools import BUILD, REPO, jobs, run, spice_lib, tool
+from nudrel.core import ngspice
+from nudrel.core.tools import BUILD, REPO, jobs, spice_lib
 
 OUT = BUILD / "explore" / "detector"
 FETS = ["tt", "ss", "ff", "sf", "fs"]
@@ -47,10 +47,9 @@ SIZINGS = [dict(wd=1, ld=4, wp=0.5, lp=4, wn=0.5, ln=1),     # the design
 
 def _ngspice(wd: Path, deck: str) -> str:
     wd.mkdir(parents=True, exist_ok=True)
-    (wd / ".spiceinit").write_text(SPICEINIT)
     (wd / "out.txt").unlink(missing_ok=True)
     (wd / "d.sp").write_text(deck)
-    p = run([tool("ngspice"), "-b", "d.sp"], cwd=wd, timeout=4 * 3600)
+    p = ngspice.run("d.sp", wd, timeout=4 * 3600)
     if p.returncode != 0:
         raise RuntimeError(f"{wd}: ngspice failed: {(p.stdout + p.stderr)[-400:]}")
     return (wd / "out.txt").read_text() if (wd / "out.txt").is_file() else ""

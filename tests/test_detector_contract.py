@@ -4,7 +4,8 @@ The contract (blocks/detector/README.md): pins `vcc vss vcon trim0..trim5 detout
 detector senses and detout is HIGH below the trip (full drive) and LOW above it; with
 vcon HIGH it idles (< 1 uA).  This test does not use the project's netlister, runner or
 bench deck: it netlists blocks/detector/detector.sch with xschem into a temporary
-folder, writes its own minimal ngspice deck, sweeps vcc with vcon held low and takes the
+folder, writes its own minimal ngspice deck (started, as every ngspice run of the repository,
+through nudrel.core.ngspice: one thread), sweeps vcc with vcon held low and takes the
 trip where v(detout) crosses vcc/2 (linear interpolation of the DC sweep).  The
 project's figure (blocks/detector/tb_trip.spice through nudrel.sim.runner, a 25 mV/us ramp: a
 second method, not a copy) must agree within
@@ -19,6 +20,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from nudrel.core import ngspice
 from nudrel.core.tools import run
 
 REPO = Path(__file__).resolve().parent.parent
@@ -78,12 +80,11 @@ quit
 def _own_point(tmp: Path, net: Path, corner: str, temp: float):
     wd = tmp / f"{corner}_{temp:g}"
     wd.mkdir()
-    (wd / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     lib = _pdk() / "libs.tech" / "combined" / "sky130.lib.spice"
     bits = "\n".join(f"Vt{i} trim{i} {'vcc' if CODE >> i & 1 else 'vss'} 0" for i in range(6))
     (wd / "deck.spice").write_text(DECK.format(lib=lib, corner=corner, temp=temp, net=net, wd=wd,
                                                trim=bits))
-    p = run(["ngspice", "-b", "deck.spice"], cwd=wd, timeout=600)
+    p = ngspice.run("deck.spice", wd, timeout=600)
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
     d = np.loadtxt(wd / "sweep.txt")
     vcc, det = d[:, 0], d[:, 1]

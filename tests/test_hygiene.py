@@ -1,11 +1,12 @@
 """Run hygiene: what a sign-off engineer found once and each test here keeps from coming back."""
 import ast
+import re
 import subprocess
 from types import SimpleNamespace
 
 import pytest
 
-from nudrel.core import tools
+from nudrel.core import ngspice, tools
 from nudrel.core.tools import REPO
 from nudrel.sim import runner
 
@@ -79,3 +80,46 @@ def test_bench_reports_its_wall_time_and_fails_only_on_its_benches(monkeypatch, 
         assert cli.cmd_bench(None) == sim_rc
         out = capsys.readouterr().out
         assert "in 10000 s wall" in out and "MET" not in out, out
+
+
+# --- every ngspice run has one thread ------------------------------------------------------
+
+def _starts_ngspice(node):
+    """tool("ngspice"), or a command list whose first word is ngspice."""
+    if isinstance(node, ast.Call) and getattr(node.func, "id", getattr(node.func, "attr", None)) == "tool":
+        return bool(node.args) and isinstance(node.args[0], ast.Constant) and node.args[0].value == "ngspice"
+    if isinstance(node, ast.List) and node.elts:
+        first = node.elts[0]
+        return (isinstance(first, ast.Constant) and first.value == "ngspice") or _starts_ngspice(first)
+    return False
+
+
+def test_every_ngspice_start_goes_through_core_ngspice():
+    """nudrel.core.ngspice.run writes the .spiceinit with num_threads=1; an ngspice started
+    anywhere else could run without it."""
+    bad = [f"{f.relative_to(REPO)}:{n.lineno}" for f in _py_files()
+           if f != REPO / "nudrel" / "core" / "ngspice.py"
+           for n in ast.walk(ast.parse(f.read_text())) if _starts_ngspice(n)]
+    assert not bad, f"ngspice started outside nudrel.core.ngspice.run: {bad}"
+    others = [l for l in _git("grep", "-n", "-E", r"ngspice\s+-b|ngspice\s+\S+\.(spice|sp|cir)",
+                              "--", ":!*.md", ":!*.py", ":!docs/references").splitlines()]
+    assert not others, f"ngspice started from a script: {others}"
+
+
+def test_ngspice_runs_with_one_thread(tmp_path):
+    (tmp_path / "t.spice").write_text("* threads\nR1 a 0 1k\n.control\nop\necho threads=$num_threads\n"
+                                      ".endc\n.end\n")
+    p = ngspice.run("t.spice", tmp_path, timeout=60)
+    assert p.returncode == 0 and "threads=1" in p.stdout.split(), p.stdout + p.stderr
+
+
+def test_cace_starts_ngspice_with_the_same_init():
+    """CACE starts its own ngspice: every parameter of every datasheet names cace/spiceinit,
+    which is core.ngspice's text; nothing in the repository sets another thread count."""
+    assert (REPO / "cace" / "spiceinit").read_text() == ngspice.SPICEINIT
+    for ds in (REPO / "cace").glob("*.yaml"):
+        paths = re.findall(r"^\s*spiceinit_path:\s*(\S+)\s*$", ds.read_text(), re.M)
+        n_sims = len(re.findall(r"^\s*ngspice:\s*$", ds.read_text(), re.M))
+        assert paths and set(paths) == {"cace/spiceinit"} and len(paths) == n_sims, ds.name
+    for line in _git("grep", "-n", "num_threads", "--", ":!docs/references").splitlines():
+        assert line.startswith("tests/test_hygiene.py:") or re.search(r"num_threads\s*=\s*1\b", line), line

@@ -21,7 +21,8 @@ from pathlib import Path
 
 from . import layout as physical
 from ..netlist import spice
-from ..core.tools import BUILD, REPO, pdk_name, tool
+from ..core import ngspice
+from ..core.tools import BUILD, REPO, HangGuardError, pdk_name
 
 TOL_C = 0.03        # brief: total C per net within 3 % of the C-only extraction
 TOL_R = 0.10        # brief: bitline R within 10 % of the sheet-resistance hand value
@@ -311,8 +312,11 @@ def elmore(block="slice", net=BITLINE, out=None, r_driver=R_DRIVER, rc_path=None
     deck, nodes = bitline_deck(rc_path, net, bottom[0], top[0], r_driver, tstop=10 * tau)
     wd = physical._rundir(block, "rc_check", out)
     (wd / "elmore.spice").write_text(deck)
-    rc, log = physical._run([tool("ngspice"), "-b", "elmore.spice"], cwd=wd, timeout=300,
-                            what="ngspice elmore")
+    try:
+        p = ngspice.run("elmore.spice", wd, timeout=300, what="ngspice elmore")
+    except HangGuardError as e:
+        raise RCCheckError(str(e)) from None
+    rc, log = p.returncode, p.stdout + p.stderr
     (wd / "elmore.log").write_text(log)
     m = re.search(r"^T50 (\S+)", log, re.M)
     if rc != 0 or not m:

@@ -58,9 +58,8 @@ import pandas as pd
 
 from . import corners, trim
 from ..netlist import nodemap
-from ..core import results
-from ..core.tools import BUILD, REPO, HangGuardError, SetupError, jobs, spice_lib, tool
-from ..core.tools import run as run_tool
+from ..core import ngspice, results
+from ..core.tools import BUILD, REPO, HangGuardError, SetupError, jobs, spice_lib
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 TEMPS = [0.0, 27.0, 70.0]
@@ -70,7 +69,7 @@ VCCS = [3.0, 3.3, 3.6]
 # because the half-versus-full rule compares 3.6 V half drive with 3.0 V full drive there
 SHORT = [("tt", 27.0, 3.3), ("ss", 70.0, 3.0), ("ss", 70.0, 3.6), ("ff", 0.0, 3.6)]
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+SPICEINIT = ngspice.SPICEINIT   # written by ngspice.run before every start
 # hang guard of one ngspice process (a hung solver): a job takes seconds to tens of minutes
 # (R+C Monte Carlo), the guard hours; a run is limited by its points and runs, never by seconds
 HANG_GUARD_S = 4 * 3600
@@ -247,14 +246,13 @@ def run_job(job: Job, figures, includes: str, workdir: Path, view: str, inst_nod
     wd.mkdir(parents=True, exist_ok=True)
     out = wd / "meas.txt"
     out.unlink(missing_ok=True)
-    (wd / ".spiceinit").write_text(SPICEINIT)
     deck = wd / "deck.spice"
     deck.write_text(render(job, includes, out, inst_nodes))
     t0 = time.time()
     where = f"bench {job.bench} ({job.deck.name}) at {job.name}"
     with _slots():   # at most jobs() ngspice processes however many benches run at once
         try:
-            proc = run_tool([tool("ngspice"), "-b", "deck.spice"], cwd=wd, timeout=HANG_GUARD_S)
+            proc = ngspice.run("deck.spice", wd, timeout=HANG_GUARD_S)
         except HangGuardError as e:
             raise SimulationError(f"{where}: {e}") from None
     STATS.append((job.bench, job.name, time.time() - t0))
@@ -305,11 +303,10 @@ def model_load_time() -> float:
     """Seconds one ngspice process takes to load the tt models and do nothing else."""
     wd = BUILD / "sim" / "load_time"
     wd.mkdir(parents=True, exist_ok=True)
-    (wd / ".spiceinit").write_text(SPICEINIT)
     (wd / "deck.spice").write_text(f"* model load only\n.lib {spice_lib()} tt\n"
                                    "V1 a 0 1\nR1 a 0 1k\n.op\n.end\n")
     t0 = time.time()
-    p = run_tool([tool("ngspice"), "-b", "deck.spice"], cwd=wd, timeout=300, what="model-load deck")
+    p = ngspice.run("deck.spice", wd, timeout=300, what="ngspice model-load deck")
     if p.returncode != 0:
         raise SimulationError(f"model-load deck failed: {p.stdout[-500:]}{p.stderr[-500:]}")
     return time.time() - t0
