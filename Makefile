@@ -5,6 +5,8 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NUDREL  := $(PY) -m nudrel.cli
+# generated output: build/, or NUDREL_BUILD (relative to here) as nudrel/core/tools.py reads it
+BUILD   := $(or $(NUDREL_BUILD),build)
 # make sim SCHEDULER=tcp://host:8786: the ngspice jobs on a Dask scheduler (the workers share the
 # repository, build/ and the PDK at the same paths); unset: local processes
 SCHEDULER ?=
@@ -24,7 +26,7 @@ endif
 
 help:
 	@echo "make signoff    -- the main job: everything that exists, held against spec/spec.csv"
-	@echo "make test       -- the test suite (what CI runs)"
+	@echo "make test       -- the test suite (what CI runs), built in its own folder, never in build/"
 	@echo "make schematics -- every .sch/.sym and README sizes table from blocks/design.toml"
 	@echo "make netlist    -- xschem netlists of every block into build/netlist/"
 	@echo "make decks      -- every generated bench deck (Monte Carlo, wordline row) from nudrel/sim"
@@ -212,9 +214,11 @@ params-pex: venv
 
 verilog: venv params
 	$(NUDREL) vtiming
-	bash verilog/run.sh build/verilog
+	bash verilog/run.sh $(BUILD)/verilog
 
-test: venv pdk netlist
+# the tests build what they need (netlists, GDS) in a folder of their own, never in build/
+# (tests/conftest.py)
+test: venv pdk
 	$(PY) -m pytest -q tests
 
 signoff: venv pdk

@@ -19,9 +19,8 @@ def cmd_netlist(a):
     have = xschem.present()
     missing = [b for b in xschem.BLOCKS if b not in have]
     for b in have:
-        for lvs in (False, True):
-            out = xschem.netlist(b, lvs=lvs)
-        print(f"netlist {b:<13} -> {out.relative_to(REPO)} (+ build/netlist/)")
+        outs = [xschem.netlist(b, lvs=lvs) for lvs in (False, True)]
+        print(f"netlist {b:<13} -> {' + '.join(results.rel(o) for o in outs)}")
     for b in missing:
         print(f"netlist {b:<13} NOT DRAWN YET (blocks/{b}/{b}.sch missing)")
     return 0
@@ -245,7 +244,7 @@ def cmd_pex(a):
 
 def cmd_params_pex(a):
     path = params.derive_pex()
-    print(f"params-pex: wrote {path.relative_to(REPO)} (from the extracted view)")
+    print(f"params-pex: wrote {results.rel(path)} (from the extracted view)")
     return 0
 
 
@@ -270,7 +269,7 @@ def cmd_compare(a):
         runner.run_bench(b.name, b.path, pts, view="pex", folder=folder, split_vcc=b.split_vcc)
     pfile = params.derive_pex(out=(folder / "params_pex.json") if a.short else params.PARAMS_PEX,
                               folder=folder)
-    print(f"compare: model parameters refreshed from the extraction -> {pfile.relative_to(REPO)}")
+    print(f"compare: model parameters refreshed from the extraction -> {results.rel(pfile)}")
     return _compare_report(folder, pfile, a.short, t0)
 
 
@@ -281,7 +280,7 @@ def _compare_report(folder, pfile, short, t0):
     ok = compare.report(out, sim, limits)
     png = (BUILD / "plots" if short else REPO / "docs" / "plots") / "compare_sweep.png"
     compare.plot(sim, out, png)
-    print(f"compare: plot {png.relative_to(REPO)}; {'PASS' if ok else 'FAIL'} "
+    print(f"compare: plot {results.rel(png)}; {'PASS' if ok else 'FAIL'} "
           f"(limits: spec rows model_err_delay/model_err_energy) in {time.time()-t0:.0f} s")
     return 0 if ok else 1
 
@@ -313,7 +312,7 @@ def cmd_datasheet(a):
 def cmd_waves(a):
     from .report import waves
     path, tw = waves.main()
-    print(f"waves: wrote {path.relative_to(REPO)} (ss/70 C: full 3.0 V {tw['full']*1e12:.0f} ps, "
+    print(f"waves: wrote {results.rel(path)} (ss/70 C: full 3.0 V {tw['full']*1e12:.0f} ps, "
           f"half 3.6 V {tw['half']*1e12:.0f} ps)")
     return 0
 
@@ -342,7 +341,7 @@ def cmd_params(a):
             print(f"params: {results.rel(csv)} missing: running the {name} bench first", flush=True)
             runner.run_bench(b.name, b.path, b.points(False), folder=Path(csv).parent)
     path = params.derive()
-    print(f"params: wrote {path.relative_to(REPO)}")
+    print(f"params: wrote {results.rel(path)}")
     return 0
 
 
@@ -375,7 +374,7 @@ def cmd_conventional(a):
     from .verify import conventional
     df = conventional.run()
     print(conventional.table(df).to_string(index=False, float_format=lambda x: f"{x:.3g}"))
-    print(f"conventional: wrote {conventional.NAME}.csv (build/results)")
+    print(f"conventional: wrote {conventional.NAME}.csv ({results.rel(results.RESULTS)})")
     return 0
 
 
@@ -401,7 +400,7 @@ def cmd_signoff(a):
         ("conventional", lambda: cmd_conventional(a)),
         ("params", lambda: cmd_params(a)),
         ("vtiming", lambda: cmd_vtiming(a)),
-        ("verilog", lambda: run(["bash", "verilog/run.sh", "build/verilog"], cwd=REPO,
+        ("verilog", lambda: run(["bash", "verilog/run.sh", BUILD / "verilog"], cwd=REPO,
                                 timeout=600, capture_output=False).returncode),
         ("check", lambda: cmd_check(argparse.Namespace(view="schematic", short=False))),
         # the extracted view signed off is R+C (issue 12); make rc-check holds it against the

@@ -1,7 +1,9 @@
 """Run hygiene: what a sign-off engineer found once and each test here keeps from coming back."""
 import ast
+import os
 import re
 import subprocess
+import sys
 from types import SimpleNamespace
 
 import pytest
@@ -123,3 +125,60 @@ def test_cace_starts_ngspice_with_the_same_init():
         assert paths and set(paths) == {"cace/spiceinit"} and len(paths) == n_sims, ds.name
     for line in _git("grep", "-n", "num_threads", "--", ":!docs/references").splitlines():
         assert line.startswith("tests/test_hygiene.py:") or re.search(r"num_threads\s*=\s*1\b", line), line
+
+
+# --- tests write only into their own folders -------------------------------------------------
+
+def test_the_session_builds_in_its_own_folder():
+    """tests/conftest.py points NUDREL_BUILD at the session's folder before nudrel is imported;
+    a CLI a test starts inherits it."""
+    assert tools.BUILD != REPO / "build" and not tools.BUILD.is_relative_to(REPO), tools.BUILD
+    assert (tools.BUILD / "netlist" / "slice.spice").is_file()          # built by the session
+    assert (tools.BUILD / "netlist_lvs" / "slice.spice").is_file()
+    p = tools.run([sys.executable, "-c", "from nudrel.core import results, tools; "
+                   "print(tools.BUILD); print(results.RESULTS)"], cwd=REPO, timeout=120)
+    assert p.stdout.split() == [str(tools.BUILD), str(tools.BUILD / "results")], p.stderr
+
+
+def test_the_build_guard_names_what_changed(tmp_path):
+    """The session's end compares build/ with its start: a file created, changed or removed is named."""
+    import conftest
+    (tmp_path / "a").write_text("a")
+    (tmp_path / "b").write_text("b")
+    before = conftest.snapshot(tmp_path)
+    assert conftest.changes(before, conftest.snapshot(tmp_path)) == []
+    (tmp_path / "a").unlink()
+    os.utime(tmp_path / "b", ns=(1, 1))
+    (tmp_path / "c").mkdir()
+    diff = conftest.changes(before, conftest.snapshot(tmp_path))
+    assert f"created {tmp_path / 'c'}" in diff and f"changed {tmp_path / 'b'}" in diff
+    assert f"removed {tmp_path / 'a'}" in diff and f"changed {tmp_path}" in diff
+
+
+# the build folder is named once (nudrel/core/tools.py); these strings name another root's
+BUILD_LITERALS_ALLOWED = {
+    "nudrel/core/tools.py",               # the default, REPO / "build"
+    "nudrel/verify/cace_datasheet.py",    # datasheet paths below CACE's root, where
+    "nudrel/verify/cace_compare.py",      # cace_compare links build -> BUILD
+    "tests/conftest.py",                  # the repository's build/ it guards, the session's own
+    "tests/test_make_clean.py",           # the clean copy's own build/
+    "tests/test_hygiene.py",              # ignore-rule samples
+}
+
+
+def test_the_build_folder_comes_from_one_place():
+    """No module builds a path from 'build' itself: every one takes BUILD from core.tools."""
+    bad = []
+    for f in _py_files():
+        rel = str(f.relative_to(REPO))
+        if rel in BUILD_LITERALS_ALLOWED:
+            continue
+        tree = ast.parse(f.read_text())
+        prose = {id(n.body[0].value) for n in ast.walk(tree)
+                 if isinstance(n, (ast.Module, ast.FunctionDef, ast.ClassDef)) and n.body
+                 and isinstance(n.body[0], ast.Expr) and isinstance(n.body[0].value, ast.Constant)}
+        prose |= {id(v) for n in ast.walk(tree) if isinstance(n, ast.JoinedStr) for v in n.values}
+        bad += [f"{rel}:{n.lineno} {n.value!r}" for n in ast.walk(tree)
+                if isinstance(n, ast.Constant) and isinstance(n.value, str) and id(n) not in prose
+                and re.match(r"(.*/)?build(/|$)", n.value)]
+    assert not bad, f"paths built from 'build' outside nudrel.core.tools.BUILD: {bad}"

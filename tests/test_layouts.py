@@ -2,7 +2,7 @@
 import pytest
 
 from nudrel.physical import layout
-from nudrel.core.tools import REPO
+from nudrel.core.tools import BUILD, REPO
 
 LAID_OUT = sorted(p.parent.name for p in (REPO / "blocks").glob("*/layout.tcl"))
 
@@ -24,5 +24,5 @@ def test_drc_and_lvs_clean(block):
 def test_pitch_row_from_gds():
     for b in ("bitcell", "write_driver", "detector"):
         layout.gds(b)
-    widths, ratio = layout.pitch(out=REPO / "build" / "test_pitch")
+    widths, ratio = layout.pitch(out=BUILD / "test_pitch")
     assert ratio <= 1.0, widths

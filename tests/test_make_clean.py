@@ -28,6 +28,7 @@ def clean(tmp_path_factory):
 
 def make(repo, *args, timeout=4 * 3600):   # a hang guard: make verilog runs benches for minutes
     env = dict(os.environ, NUDREL_JOBS=os.environ.get("NUDREL_JOBS", str(len(os.sched_getaffinity(0)))))
+    env.pop("NUDREL_BUILD", None)   # the clean copy builds into its own build/, as a clone does
     p = run(["make", "--no-print-directory", *args], cwd=repo, timeout=timeout, env=env)
     return p.returncode, p.stdout + p.stderr
 

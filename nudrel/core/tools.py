@@ -6,7 +6,18 @@ import subprocess
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[2]
-BUILD = REPO / "build"
+
+
+def _build() -> Path:
+    """The one folder of generated output, read once here and by every module from here:
+    NUDREL_BUILD when set (relative to the repository), else build/.  The test session sets it
+    to a folder of its own (tests/conftest.py), so make test never writes into the build/ that
+    make signoff uses; the CLI and make started by a test inherit it."""
+    env = os.environ.get("NUDREL_BUILD", "").strip()
+    return (REPO / env).resolve() if env else REPO / "build"
+
+
+BUILD = _build()
 
 
 class SetupError(RuntimeError):

@@ -24,7 +24,7 @@ import sys
 import time
 from pathlib import Path
 
-from ..core import design
+from ..core import design, results
 from ..core.tools import BUILD, REPO, HangGuardError, jobs, pdk_name, pdk_root, run, tool
 
 BLOCKS_DIR = REPO / "blocks"
@@ -763,7 +763,7 @@ def _step(step, block):
     if step == "gds":
         g = gds(block)
         bb = bbox(block, g)
-        return True, (f"gds {block}: OK {g.relative_to(REPO)} {_bbtext(bb)} ({time.time()-t0:.1f} s)")
+        return True, (f"gds {block}: OK {results.rel(g)} {_bbtext(bb)} ({time.time()-t0:.1f} s)")
     if step == "drc":
         r = drc(block)
         return r["pass"], r["verdict"]
@@ -789,7 +789,6 @@ def pitch(out=None):
     Both sit in the column below the array, stacked, so each must fit the pitch alone.
     Written as a results table (view 'layout') that `make check` holds against spec.
     """
-    from ..core import results
     w = {b: bbox(b)["width"] for b in ("bitcell", "write_driver", "detector")}
     ratio = max(w["write_driver"], w["detector"]) / (2 * w["bitcell"])
     rows = [("pitch", "layout", "-", math.nan, math.nan, -1, f"width_{b}", v) for b, v in w.items()]

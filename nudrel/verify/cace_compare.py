@@ -19,6 +19,7 @@ it builds first from the layout scripts (nudrel/physical/layout.py).
 import argparse
 import math
 import os
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -28,6 +29,7 @@ import yaml
 
 from . import cace_datasheet as cace_gen
 from ..sim import benches, runner, trim
+from ..core import results
 from ..core.tools import BUILD, REPO, jobs, run, tool
 
 OUT = BUILD / "cace"
@@ -93,10 +95,30 @@ def trim_codes(quiet=True) -> dict:
     return codes
 
 
+def _root() -> Path:
+    """The folder CACE runs in.  The datasheets name their paths from the repository ('root:
+    ..', then build/gds, build/cace/netlist) and the templates include
+    CACE{root}/build/cace/trim/<corner>.spice, so from cace/ CACE would read and write the
+    repository's build/ whatever folder this run builds in (a test session's own).  A copy of
+    each datasheet runs from a root of links instead: the repository's blocks/ and cace/, and
+    build -> BUILD."""
+    root = OUT / "root"
+    (root / "datasheets").mkdir(parents=True, exist_ok=True)
+    for name, target in (("blocks", REPO / "blocks"), ("cace", REPO / "cace"), ("build", BUILD)):
+        link = root / name
+        if link.is_symlink() and Path(os.readlink(link)) != target:
+            link.unlink()
+        if not link.is_symlink():
+            link.symlink_to(target, target_is_directory=True)
+    return root
+
+
 def run_cace(block: str, params, source="schematic") -> Path:
-    """CACE's command line on cace/<block>.yaml; returns the run folder."""
+    """CACE's command line on cace/<block>.yaml (a copy run from _root()); returns the run folder."""
     runs = OUT / "runs" / (block if source == "schematic" else f"{block}_{source}")
-    cmd = [str(Path(sys.executable).parent / "cace"), str(cace_gen.path(block)), "-s", source,
+    ds = _root() / "datasheets" / cace_gen.path(block).name
+    shutil.copyfile(cace_gen.path(block), ds)
+    cmd = [str(Path(sys.executable).parent / "cace"), str(ds), "-s", source,
            "-j", str(jobs()), "--parallel-parameters", "2", "--no-progress-bar", "--no-plot",
            "--max-runs", "1", "--run-path", str(runs), "-p", *params]
     env = dict(os.environ, PDK=os.environ.get("PDK", "sky130A"))
@@ -202,7 +224,7 @@ def electrical(log=_say) -> pd.DataFrame:
     for block in cace_gen.BLOCKS:
         figs = [f for b, f in figures() if b == block]
         rd = run_cace(block, [f.name for f in figs])
-        log(f"cace {block}: {rd.relative_to(REPO)} ({time.time() - t0:.0f} s)")
+        log(f"cace {block}: {results.rel(rd)} ({time.time() - t0:.0f} s)")
         for f in figs:
             cace_rows.append(read_cace(rd, f))
             ours.append(run_runner(f))
@@ -236,12 +258,12 @@ def main(argv=None):
         for block in physical_blocks():
             try:
                 rd = run_physical(block)
-                print(f"cace {block} physical: DRC and LVS pass ({rd.relative_to(REPO)})")
+                print(f"cace {block} physical: DRC and LVS pass ({results.rel(rd)})")
             except CaceRunError as e:
                 print(f"cace {block} physical: FAILED: {e}")
                 rc = 1
     print(f"cace: {len(cmp) - len(bad)}/{len(cmp)} figures agree with the runner; "
-          f"build/cace/compare.csv ({time.time() - t0:.0f} s)")
+          f"{results.rel(OUT / 'compare.csv')} ({time.time() - t0:.0f} s)")
     return rc
 
 

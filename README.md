@@ -94,6 +94,9 @@ and the SKY130 process kit: `PDK_ROOT` must point at the folder that holds `sky1
     make test        # the test suite (what continuous integration runs)
 
 Both build what they need (the Python environment from `requirements.txt`, netlists, GDS).
+`make test` builds into a temporary folder of its own, never into the `build/` that `make
+signoff` uses (the flow's build folder is `NUDREL_BUILD`, default `build/`; tests/conftest.py
+sets it), and the session fails if anything under `build/` changed while it ran.
 `make signoff` is long: its schematic half alone (every bench over 45 PVT points, the 195-point
 supply sweep of the whole slice, the Monte Carlo runs) took 2 h 8 min on 6 shared cores here,
 and the extracted half takes longer again.  A stopped run resumes: a bench whose table is up to
