@@ -11,3 +11,11 @@ those above it in this list (tests/test_layers.py holds it):
   report    datasheet, hand analysis, Monte Carlo yield, waveforms and plots
   cli       the one command line the Makefile calls
 """
+import os as _os
+
+from .core.tools import BUILD as _BUILD
+
+# matplotlib keeps its cache and config in the build folder, not in HOME (the flow passes with an
+# empty HOME); set here, before any module imports matplotlib; a caller's own (the test
+# session's) is kept
+_os.environ.setdefault("MPLCONFIGDIR", str(_BUILD / "mplconfig"))

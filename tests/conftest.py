@@ -45,6 +45,8 @@ def pytest_configure(config):
                                 "build folder: tests would write into the repository's build/")
     build = config._tmp_path_factory.mktemp("build", numbered=False)
     os.environ["NUDREL_BUILD"] = str(build)
+    # matplotlib's cache and config here, not in HOME (a test passes with an empty HOME)
+    os.environ["MPLCONFIGDIR"] = str(config._tmp_path_factory.mktemp("mplconfig", numbered=False))
     config.stash[_BEFORE] = snapshot(REPO_BUILD)
 
 

@@ -21,7 +21,7 @@ import numpy as np
 import pytest
 
 from nudrel.core import ngspice
-from nudrel.core.tools import run
+from nudrel.core.tools import run, tool
 
 REPO = Path(__file__).resolve().parent.parent
 POINTS = [("tt", 27.0), ("ss", 70.0), ("ff", 0.0)]
@@ -43,7 +43,7 @@ def _pdk():
 def _netlist_detector(outdir: Path) -> Path:
     rc = _pdk() / "libs.tech" / "xschem" / "xschemrc"
     sch = REPO / "blocks" / "detector" / "detector.sch"
-    p = run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", rc, "--tcl", "set top_is_subckt 1",
+    p = run([tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", rc, "--tcl", "set top_is_subckt 1",
              "-o", outdir, "-N", "detector.spice", sch], timeout=600)
     out = outdir / "detector.spice"
     assert p.returncode == 0 and out.is_file(), p.stdout + p.stderr

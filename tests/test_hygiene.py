@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -182,3 +183,61 @@ def test_the_build_folder_comes_from_one_place():
                 if isinstance(n, ast.Constant) and isinstance(n.value, str) and id(n) not in prose
                 and re.match(r"(.*/)?build(/|$)", n.value)]
     assert not bad, f"paths built from 'build' outside nudrel.core.tools.BUILD: {bad}"
+
+
+# --- CI installs what the repository uses and passes with an empty HOME -----------------------
+
+CI = REPO / ".ci" / "run"
+ESSENTIAL = {"sh", "bash", "env", "sleep"}   # Debian's essential set: on every machine
+
+
+def _commands():
+    """Every program the repository's Python starts by name: tool("x"), and the first word of
+    a command list handed to run()."""
+    names = set()
+    for f in _py_files():
+        for n in ast.walk(ast.parse(f.read_text())):
+            if not isinstance(n, ast.Call) or not n.args:
+                continue
+            fn, a = getattr(n.func, "id", getattr(n.func, "attr", None)), n.args[0]
+            if fn == "tool" and isinstance(a, ast.Constant):
+                names.add(a.value)
+            elif fn in ("run", "_run") and isinstance(a, ast.List) and a.elts \
+                    and isinstance(a.elts[0], ast.Constant) and isinstance(a.elts[0].value, str):
+                names.add(a.elts[0].value)
+    return names
+
+
+def test_ci_installs_or_checks_every_program_the_repository_starts():
+    text = CI.read_text()
+    checked = set(re.search(r"^for t in ([\w ]+); do", text, re.M).group(1).split())
+    apt = set(re.search(r'^APT_PACKAGES="([\w .-]+)"', text, re.M).group(1).split())
+    used = _commands()
+    assert {"ngspice", "xschem", "magic", "netgen", "klayout", "iverilog"} <= checked
+    assert used - checked - ESSENTIAL == set(), \
+        f"started by the repository, neither installed nor checked by .ci/run: {used - checked - ESSENTIAL}"
+    assert apt <= used | {"git", "make"} and apt <= checked, apt
+    # apt only when dpkg says a package is missing, after an update, and a failure stops CI
+    assert re.search(r"dpkg -s \$APT_PACKAGES", text) and text.index("apt-get update") \
+        < text.index("apt-get install") and "set -euo pipefail" in text
+    assert tools.run(["bash", "-n", CI], timeout=60).returncode == 0
+
+
+def test_xschem_netlists_with_an_empty_home(tmp_path, monkeypatch):
+    from nudrel.netlist import xschem
+    home = tmp_path / "home"
+    home.mkdir()
+    monkeypatch.setenv("HOME", str(home))
+    assert xschem.netlist("detector", outdir=tmp_path / "n").is_file()
+    assert (home / ".xschem").is_dir()
+
+
+def test_matplotlib_config_is_never_homes():
+    """The session's own in the tests; the build folder's wherever the flow imports nudrel."""
+    import matplotlib
+    assert Path(matplotlib.get_configdir()) == Path(os.environ["MPLCONFIGDIR"])
+    assert Path(os.environ["MPLCONFIGDIR"]).parent == tools.BUILD.parent
+    env = {k: v for k, v in os.environ.items() if k != "MPLCONFIGDIR"}
+    p = tools.run([sys.executable, "-c", "import nudrel.report.datasheet, matplotlib; "
+                   "print(matplotlib.get_configdir())"], cwd=REPO, env=env, timeout=120)
+    assert p.stdout.strip() == str(tools.BUILD / "mplconfig"), p.stdout + p.stderr

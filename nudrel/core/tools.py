@@ -70,6 +70,11 @@ def tool(name: str) -> str:
     path = shutil.which(name)
     if not path:
         raise SetupError(f"'{name}' is not on PATH")
+    if name == "xschem":   # xschem writes ~/.xschem: where HOME has none, runs can exit 1
+        try:               # with no netlist (FLOW-NOTES), so every start finds it made
+            (Path.home() / ".xschem").mkdir(exist_ok=True)
+        except (OSError, RuntimeError) as e:
+            raise SetupError(f"xschem needs a writable ~/.xschem (HOME={os.environ.get('HOME')}): {e}")
     return path
 
 

@@ -96,7 +96,10 @@ and the SKY130 process kit: `PDK_ROOT` must point at the folder that holds `sky1
 Both build what they need (the Python environment from `requirements.txt`, netlists, GDS).
 `make test` builds into a temporary folder of its own, never into the `build/` that `make
 signoff` uses (the flow's build folder is `NUDREL_BUILD`, default `build/`; tests/conftest.py
-sets it), and the session fails if anything under `build/` changed while it ran.
+sets it), and the session fails if anything under `build/` changed while it ran.  Continuous
+integration runs `.ci/run`: it installs the Debian packages the flow starts besides the EDA
+tools (git, make; apt only where `dpkg -s` finds one missing), checks the EDA tools on PATH,
+builds the venv and runs `make test`, and needs nothing in HOME.
 `make signoff` is long: its schematic half alone (every bench over 45 PVT points, the 195-point
 supply sweep of the whole slice, the Monte Carlo runs) took 2 h 8 min on 6 shared cores here,
 and the extracted half takes longer again.  A stopped run resumes: a bench whose table is up to
