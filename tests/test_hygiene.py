@@ -241,3 +241,42 @@ def test_matplotlib_config_is_never_homes():
     p = tools.run([sys.executable, "-c", "import nudrel.report.datasheet, matplotlib; "
                    "print(matplotlib.get_configdir())"], cwd=REPO, env=env, timeout=120)
     assert p.stdout.strip() == str(tools.BUILD / "mplconfig"), p.stdout + p.stderr
+
+
+# --- every imported package pinned ---------------------------------------------------------
+
+# import name -> requirement as requirements.txt writes it, where the two differ
+DISTRIBUTION = {"yaml": "PyYAML", "distributed": "dask[distributed]", "dask": "dask[distributed]"}
+
+
+def _pins():
+    pins = {}
+    for line in (REPO / "requirements.txt").read_text().splitlines():
+        line = line.split("#")[0].strip()
+        if line:
+            m = re.fullmatch(r"([A-Za-z0-9._-]+(?:\[[\w,-]+\])?)==(\S+)", line)
+            assert m, f"requirements.txt: '{line}' is not pinned as name==version"
+            pins[m.group(1).lower()] = m.group(2)
+    return pins
+
+
+def test_every_third_party_import_is_pinned_at_the_venvs_version():
+    from importlib.metadata import version
+    first = {p.name for p in REPO.iterdir() if (p / "__init__.py").is_file()}
+    first |= {p.stem for p in (REPO / "tests").glob("*.py")}
+    used = {}
+    for f in _py_files() + [REPO / f for f in _git("ls-files", "blocks/*.py").split()]:
+        for n in ast.walk(ast.parse(f.read_text())):
+            names = [a.name for a in n.names] if isinstance(n, ast.Import) else \
+                [n.module] if isinstance(n, ast.ImportFrom) and not n.level else []
+            for name in names:
+                top = name.split(".")[0]
+                if top not in sys.stdlib_module_names and top not in first:
+                    used.setdefault(top, str(f.relative_to(REPO)))
+    assert {"numpy", "pandas", "yaml", "distributed"} <= set(used)   # the scan sees imports
+    pins = _pins()
+    unpinned = {m: f for m, f in used.items() if DISTRIBUTION.get(m, m).lower() not in pins}
+    assert not unpinned, f"imported but not pinned in requirements.txt: {unpinned}"
+    for req, ver in pins.items():   # pinned at what this environment runs
+        dist = req.split("[")[0]
+        assert version(dist) == ver, f"requirements.txt pins {req}=={ver}, the venv has {version(dist)}"
