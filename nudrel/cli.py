@@ -309,6 +309,13 @@ def cmd_datasheet(a):
     return 0
 
 
+def cmd_device_tables(a):
+    """The device figures' markdown tables (docs/ha_devices.md), from the device bench's results."""
+    from .report import devices
+    print(devices.markdown(a.results), end="")
+    return 0
+
+
 def cmd_waves(a):
     from .report import waves
     path, tw = waves.main()
@@ -534,6 +541,11 @@ def main(argv=None):
         fn=cmd_not_yet_met)
     sub.add_parser("datasheet").set_defaults(fn=cmd_datasheet)
     sub.add_parser("waves").set_defaults(fn=cmd_waves)
+    dv = sub.add_parser("device-tables", help="markdown tables of the device figures (make -C "
+                        "blocks/devices tables)")
+    dv.add_argument("--results", type=Path, default=results.RESULTS,
+                    help="folder of schematic_device*.csv (default the build folder's results)")
+    dv.set_defaults(fn=cmd_device_tables)
     sub.add_parser("bench").set_defaults(fn=cmd_bench)
     dt = sub.add_parser("dask-timing", help="one bench's full run: local processes against a "
                         "Dask LocalCluster of NUDREL_JOBS workers, wall time of each")

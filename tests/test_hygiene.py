@@ -280,3 +280,11 @@ def test_every_third_party_import_is_pinned_at_the_venvs_version():
     for req, ver in pins.items():   # pinned at what this environment runs
         dist = req.split("[")[0]
         assert version(dist) == ver, f"requirements.txt pins {req}=={ver}, the venv has {version(dist)}"
+
+
+# --- no flow code in block folders -------------------------------------------------------
+
+def test_no_python_under_blocks():
+    """Flow code lives in the nudrel package (layered, tested) and is called through its command
+    line; a block folder holds the block: schematic, symbol, layout script, benches, README."""
+    assert _git("ls-files", "blocks/*.py", "blocks/**/*.py").split() == []

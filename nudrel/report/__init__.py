@@ -1,1 +1,1 @@
-"""Reports: datasheet, hand analysis, Monte Carlo yield, waveforms and plots."""
+"""Reports: datasheet, hand analysis, device tables, Monte Carlo yield, waveforms and plots."""

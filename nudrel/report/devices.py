@@ -1,20 +1,19 @@
-"""Print the markdown tables of the g5v0d10v5 device figures for docs/ha_devices.md.
+"""The markdown tables of the g5v0d10v5 device figures for docs/ha_devices.md.
 
-Reads build/results/schematic_device*.csv (written by nudrel.sim.runner.run_bench on
-blocks/devices/tb_device.spice) and prints, to stdout:
+Reads <results>/schematic_device*.csv (build/results by default; written by
+nudrel.sim.runner.run_bench on blocks/devices/tb_device.spice) and returns, as markdown:
   1. supply-independent figures (vtn vtp kpn kpp coxn coxp) at every corner/temp,
   2. supply-dependent figures (idn_sat idp_sat alphan alphap cgn cgp cjn cjp cjn0 cjp0),
   3. derived notes: Vt temperature coefficients, corner spread at 27 C / 3.3 V,
      Cox against the oxide-thickness theory.
 
-Usage:  python blocks/devices/summarise.py [results_folder]
+Command line:  nudrel device-tables [--results FOLDER]   (make -C blocks/devices tables)
 """
-import sys
 from pathlib import Path
 
 import pandas as pd
 
-REPO = Path(__file__).resolve().parents[2]
+from ..core import results
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 EPS_OX = 3.9 * 8.854e-12  # F/m
 TOX = {"n": 11.6e-9, "p": 11.75e-9}  # toxe of nhv_model / phv_model in the kit's models_fet.spice
@@ -37,7 +36,8 @@ PERVCC = {
 def load(folder: Path) -> pd.DataFrame:
     files = sorted(folder.glob("schematic_device*.csv"))
     if not files:
-        sys.exit(f"no schematic_device*.csv in {folder}: run the device bench first")
+        raise FileNotFoundError(f"no schematic_device*.csv in {folder}: run the device bench "
+                                "first (make devices)")
     df = pd.concat([pd.read_csv(f) for f in files], ignore_index=True)
     df = df[df.run == -1]
     df["corner"] = pd.Categorical(df.corner, CORNERS, ordered=True)
@@ -57,46 +57,45 @@ def table(df, figs, keys):
     return "\n".join(lines)
 
 
-def main():
-    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else REPO / "build" / "results"
-    df = load(folder)
+def markdown(folder: Path = results.RESULTS) -> str:
+    out = []
+    add = out.append
+    df = load(Path(folder))
     fixed = df[df.vcc.isna()]
     pervcc = df[df.vcc.notna()]
 
-    print("### Supply-independent figures\n")
-    print(table(fixed, FIXED, ["corner", "temp"]))
-    print("\n### Supply-dependent figures\n")
-    print(table(pervcc, PERVCC, ["corner", "temp", "vcc"]))
+    add("### Supply-independent figures\n")
+    add(table(fixed, FIXED, ["corner", "temp"]))
+    add("\n### Supply-dependent figures\n")
+    add(table(pervcc, PERVCC, ["corner", "temp", "vcc"]))
 
-    print("\n### Derived\n")
+    add("\n### Derived\n")
     v = fixed.pivot_table(index=["corner", "temp"], columns="figure", values="value", observed=True)
-    print("Vt temperature coefficient, (Vt(70 C) - Vt(0 C)) / 70 K, in mV/K:\n")
-    print("| corner | dVtn/dT | d abs(Vtp)/dT |\n|---|---|---|")
+    add("Vt temperature coefficient, (Vt(70 C) - Vt(0 C)) / 70 K, in mV/K:\n")
+    add("| corner | dVtn/dT | d abs(Vtp)/dT |\n|---|---|---|")
     for c in CORNERS:
         if (c, 0.0) in v.index and (c, 70.0) in v.index:
             tn = (v.loc[(c, 70.0), "vtn"] - v.loc[(c, 0.0), "vtn"]) / 70 * 1e3
             tp = (v.loc[(c, 70.0), "vtp"] - v.loc[(c, 0.0), "vtp"]) / 70 * 1e3
-            print(f"| {c} | {tn:.2f} | {tp:.2f} |")
+            add(f"| {c} | {tn:.2f} | {tp:.2f} |")
 
-    print("\nCorner spread at 27 C (Vcc = 3.3 V for supply-dependent figures): "
+    add("\nCorner spread at 27 C (Vcc = 3.3 V for supply-dependent figures): "
           "min .. max over tt/ss/ff/sf/fs, and (max-min)/tt:\n")
-    print("| figure | tt | min | max | spread |\n|---|---|---|---|---|")
+    add("| figure | tt | min | max | spread |\n|---|---|---|---|---|")
     at27 = df[(df.temp == 27.0) & (df.vcc.isna() | (df.vcc == 3.3))]
     for f, (title, scale, fmt) in {**FIXED, **PERVCC}.items():
         s = at27[at27.figure == f].set_index("corner").value
         if "tt" not in s:
             continue
         s = s * scale
-        print(f"| {title} | {fmt.format(s['tt'])} | {fmt.format(s.min())} | "
+        add(f"| {title} | {fmt.format(s['tt'])} | {fmt.format(s.min())} | "
               f"{fmt.format(s.max())} | {100 * (s.max() - s.min()) / abs(s['tt']):.0f} % |")
 
-    print("\nCox against theory (eps_ox / toxe, toxe from the kit's models):\n")
-    print("| device | toxe [nm] | theory [fF/um2] | measured tt 27 C [fF/um2] | ratio |\n|---|---|---|---|---|")
+    add("\nCox against theory (eps_ox / toxe, toxe from the kit's models):\n")
+    add("| device | toxe [nm] | theory [fF/um2] | measured tt 27 C [fF/um2] | ratio |\n|---|---|---|---|---|")
     for d in "np":
         th = EPS_OX / TOX[d] * 1e15 / 1e12  # F/m2 -> fF/um2
         m = v.loc[("tt", 27.0), f"cox{d}"] * 1e15 if ("tt", 27.0) in v.index else float("nan")
-        print(f"| {d}fet | {TOX[d] * 1e9:.2f} | {th:.3f} | {m:.3f} | {m / th:.3f} |")
+        add(f"| {d}fet | {TOX[d] * 1e9:.2f} | {th:.3f} | {m:.3f} | {m / th:.3f} |")
 
-
-if __name__ == "__main__":
-    main()
+    return "\n".join(out) + "\n"

@@ -4,4 +4,5 @@ Not a design block: `tb_device.spice` measures Vt, k', Idsat(Vcc), the alpha-pow
 exponent, gate and drain capacitance of both thick-oxide devices, one ngspice process per
 corner/temperature with the three supplies inside (`make devices`). Its results feed the
 behavioural model's parameters (`make params`) and the hand analysis (docs/ha_devices.md,
-tables printed by `summarise.py`; docs/hand-analysis.md §1).
+tables printed by `make -s -C blocks/devices tables`, i.e. `nudrel device-tables`;
+docs/hand-analysis.md §1).
