@@ -67,9 +67,15 @@ pdk:
 	@test -n "$(PDK_ROOT)" || { echo "ERROR: PDK_ROOT is not set (the folder holding sky130A)"; exit 2; }
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "ERROR: $(PDK_ROOT)/sky130A not found"; exit 2; }
 
+# the reference documents under their readable names, with their INDEX.md: docs/references/ is
+# made exactly ../shared/references/ (tests/test_hygiene.py compares them file for file)
+REFS := ../shared/references
 references:
+	@test -d $(REFS) || { echo "ERROR: $(REFS) not found (the shared documents beside the clone)"; exit 2; }
+	rm -rf docs/references
 	mkdir -p docs/references
-	cp ../shared/references/* docs/references/
+	cp $(REFS)/* docs/references/
+	chmod 644 docs/references/*
 
 netlist: venv pdk
 	$(NUDREL) netlist

@@ -288,3 +288,20 @@ def test_no_python_under_blocks():
     """Flow code lives in the nudrel package (layered, tested) and is called through its command
     line; a block folder holds the block: schematic, symbol, layout script, benches, README."""
     assert _git("ls-files", "blocks/*.py", "blocks/**/*.py").split() == []
+
+
+# --- the reference documents are the shared ones ---------------------------------------------
+
+def test_references_are_the_shared_documents_file_for_file():
+    """docs/references/ is what make references copies from ../shared/references/ (beside the
+    clone, as CI has it): the same names, the same bytes, nothing else."""
+    shared = REPO.parent / "shared" / "references"
+    assert shared.is_dir(), f"{shared} is missing: the shared documents must sit beside the clone"
+    ours = REPO / "docs" / "references"
+    names = sorted(p.name for p in shared.iterdir())
+    assert sorted(p.name for p in ours.iterdir()) == names, "run make references"
+    assert "INDEX.md" in names
+    differ = [n for n in names if (ours / n).read_bytes() != (shared / n).read_bytes()]
+    assert not differ, f"differ from ../shared/references: {differ} (run make references)"
+    tracked = set(_git("ls-files", "docs/references").split())
+    assert tracked == {f"docs/references/{n}" for n in names}, "commit what make references copied"

@@ -142,7 +142,7 @@ date with every input is not run again (`FORCE=1` reruns).  `make test` runs the
 | `make -C blocks/<block> sim` / `sim-short` / `summary` | one block's benches (corners and Monte Carlo) and its results summary, written into the block README |
 | `make -C blocks/<block> drc lvs pex` | one block's physical steps |
 | `make explore-detector` / `explore-writepath` / `explore-postlayout` / `explore-rc` / `explore-wl-strap` | the design-space explorations quoted in docs/ha_*.md, the R+C run-time study (blocks/slice/README.md) and the wordline strap interval (blocks/wl_row/README.md) |
-| `make references` | copies the reference documents into `docs/references/` |
+| `make references` | copies `../shared/references/` (the reference documents under readable names, and their INDEX.md) into `docs/references/`, which it makes exactly that folder |
 
 ## Sweeps past one machine (Dask)
 
