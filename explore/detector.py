@@ -22,15 +22,14 @@ Writes build/explore/detector/<part>.md and prints it.  Each ngspice process run
 (or one point) with every candidate inside it; processes run on every core.
 """
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from nudrel.core import design
 from nudrel.sim import corners
-from nudrel.sim.runner import SPICEINIT
-from nudrel.core.tools import BUILD, REPO, jobs, spice_lib, tool
+from nudrel.core import ngspice
+from nudrel.core.tools import BUILD, REPO, jobs, spice_lib
 
 OUT = BUILD / "explore" / "detector"
 FETS = ["tt", "ss", "ff", "sf", "fs"]
@@ -48,11 +47,9 @@ SIZINGS = [dict(wd=1, ld=4, wp=0.5, lp=4, wn=0.5, ln=1),     # the design
 
 def _ngspice(wd: Path, deck: str) -> str:
     wd.mkdir(parents=True, exist_ok=True)
-    (wd / ".spiceinit").write_text(SPICEINIT)
     (wd / "out.txt").unlink(missing_ok=True)
     (wd / "d.sp").write_text(deck)
-    p = subprocess.run([tool("ngspice"), "-b", "d.sp"], cwd=wd, capture_output=True, text=True,
-                       timeout=3600)
+    p = ngspice.run("d.sp", wd, timeout=4 * 3600)
     if p.returncode != 0:
         raise RuntimeError(f"{wd}: ngspice failed: {(p.stdout + p.stderr)[-400:]}")
     return (wd / "out.txt").read_text() if (wd / "out.txt").is_file() else ""

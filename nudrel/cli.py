@@ -2,7 +2,6 @@
 import argparse
 from concurrent.futures import ThreadPoolExecutor
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -13,16 +12,15 @@ from .report import datasheet
 from .netlist import xschem
 from .model import params, worked_example
 from .core import results, spec
-from .core.tools import BUILD, REPO, SetupError, jobs
+from .core.tools import BUILD, REPO, HangGuardError, SetupError, jobs, run
 
 
 def cmd_netlist(a):
     have = xschem.present()
     missing = [b for b in xschem.BLOCKS if b not in have]
     for b in have:
-        for lvs in (False, True):
-            out = xschem.netlist(b, lvs=lvs)
-        print(f"netlist {b:<13} -> {out.relative_to(REPO)} (+ build/netlist/)")
+        outs = [xschem.netlist(b, lvs=lvs) for lvs in (False, True)]
+        print(f"netlist {b:<13} -> {' + '.join(results.rel(o) for o in outs)}")
     for b in missing:
         print(f"netlist {b:<13} NOT DRAWN YET (blocks/{b}/{b}.sch missing)")
     return 0
@@ -138,7 +136,9 @@ def _module_main(name, args, package="verify"):
 
 
 def cmd_bench(a):
-    """Time the full PVT run of every bench: wall time, processes, simulation/model-load ratio."""
+    """Time the full PVT run of every bench: wall time, processes, simulation/model-load ratio.
+    The times are reported, never held against a limit: the exit status says only whether
+    every bench ran (a machine shared with other jobs takes longer, and that is no failure)."""
     t0 = time.time()   # a timing: every bench runs, none is taken as up to date
     rc = cmd_sim(argparse.Namespace(bench=None, short=False, view="schematic", force=True))
     wall = time.time() - t0
@@ -150,8 +150,7 @@ def cmd_bench(a):
           f"{jobs()} cores; {n} ngspice processes, {busy:.0f} process-seconds")
     print(f"bench: model load {load:.1f} s per process -> loading {n*load:.0f} s, simulating "
           f"{sim:.0f} s: simulation/load ratio {sim/(n*load):.2f}")
-    print(f"bench: target < 600 s on 8 cores: {'MET' if wall < 600 else 'NOT MET'}")
-    return rc or (0 if wall < 600 else 1)
+    return rc
 
 
 def cmd_dask_timing(a):
@@ -251,7 +250,7 @@ def cmd_pex(a):
 
 def cmd_params_pex(a):
     path = params.derive_pex()
-    print(f"params-pex: wrote {path.relative_to(REPO)} (from the extracted view)")
+    print(f"params-pex: wrote {results.rel(path)} (from the extracted view)")
     return 0
 
 
@@ -276,7 +275,7 @@ def cmd_compare(a):
         runner.run_bench(b.name, b.path, pts, view="pex", folder=folder, split_vcc=b.split_vcc)
     pfile = params.derive_pex(out=(folder / "params_pex.json") if a.short else params.PARAMS_PEX,
                               folder=folder)
-    print(f"compare: model parameters refreshed from the extraction -> {pfile.relative_to(REPO)}")
+    print(f"compare: model parameters refreshed from the extraction -> {results.rel(pfile)}")
     return _compare_report(folder, pfile, a.short, t0)
 
 
@@ -287,7 +286,7 @@ def _compare_report(folder, pfile, short, t0):
     ok = compare.report(out, sim, limits)
     png = (BUILD / "plots" if short else REPO / "docs" / "plots") / "compare_sweep.png"
     compare.plot(sim, out, png)
-    print(f"compare: plot {png.relative_to(REPO)}; {'PASS' if ok else 'FAIL'} "
+    print(f"compare: plot {results.rel(png)}; {'PASS' if ok else 'FAIL'} "
           f"(limits: spec rows model_err_delay/model_err_energy) in {time.time()-t0:.0f} s")
     return 0 if ok else 1
 
@@ -316,10 +315,17 @@ def cmd_datasheet(a):
     return 0
 
 
+def cmd_device_tables(a):
+    """The device figures' markdown tables (docs/ha_devices.md), from the device bench's results."""
+    from .report import devices
+    print(devices.markdown(a.results), end="")
+    return 0
+
+
 def cmd_waves(a):
     from .report import waves
     path, tw = waves.main()
-    print(f"waves: wrote {path.relative_to(REPO)} (ss/70 C: full 3.0 V {tw['full']*1e12:.0f} ps, "
+    print(f"waves: wrote {results.rel(path)} (ss/70 C: full 3.0 V {tw['full']*1e12:.0f} ps, "
           f"half 3.6 V {tw['half']*1e12:.0f} ps)")
     return 0
 
@@ -348,7 +354,7 @@ def cmd_params(a):
             print(f"params: {results.rel(csv)} missing: running the {name} bench first", flush=True)
             runner.run_bench(b.name, b.path, b.points(False), folder=Path(csv).parent)
     path = params.derive()
-    print(f"params: wrote {path.relative_to(REPO)}")
+    print(f"params: wrote {results.rel(path)}")
     return 0
 
 
@@ -381,7 +387,7 @@ def cmd_conventional(a):
     from .verify import conventional
     df = conventional.run()
     print(conventional.table(df).to_string(index=False, float_format=lambda x: f"{x:.3g}"))
-    print(f"conventional: wrote {conventional.NAME}.csv (build/results)")
+    print(f"conventional: wrote {conventional.NAME}.csv ({results.rel(results.RESULTS)})")
     return 0
 
 
@@ -410,8 +416,8 @@ def cmd_signoff(a):
         ("conventional", lambda: cmd_conventional(a)),
         ("params", lambda: cmd_params(a)),
         ("vtiming", lambda: cmd_vtiming(a)),
-        ("verilog", lambda: subprocess.run(["bash", "verilog/run.sh", "build/verilog"],
-                                           cwd=REPO).returncode),
+        ("verilog", lambda: run(["bash", "verilog/run.sh", BUILD / "verilog"], cwd=REPO,
+                                timeout=600, capture_output=False).returncode),
         # write/read patterns on the 8x8 array (transistor level) against the Verilog
         ("pattern", lambda: cmd_pattern(argparse.Namespace(short=False, stuck=None))),
         ("check", lambda: cmd_check(argparse.Namespace(view="schematic", short=False))),
@@ -560,6 +566,11 @@ def main(argv=None):
         fn=cmd_not_yet_met)
     sub.add_parser("datasheet").set_defaults(fn=cmd_datasheet)
     sub.add_parser("waves").set_defaults(fn=cmd_waves)
+    dv = sub.add_parser("device-tables", help="markdown tables of the device figures (make -C "
+                        "blocks/devices tables)")
+    dv.add_argument("--results", type=Path, default=results.RESULTS,
+                    help="folder of schematic_device*.csv (default the build folder's results)")
+    dv.set_defaults(fn=cmd_device_tables)
     sub.add_parser("bench").set_defaults(fn=cmd_bench)
     dt = sub.add_parser("dask-timing", help="one bench's full run: local processes against a "
                         "Dask LocalCluster of NUDREL_JOBS workers, wall time of each")
@@ -587,7 +598,7 @@ def main(argv=None):
         return a.fn(a)
     except (SetupError, runner.SimulationError, *_element_errors(), compare.CompareError,
             xschem.NetlistError, spec.SpecError, params.StaleParams, results.ResultsError,
-            FileNotFoundError, KeyError, *_pex_errors(), *_pattern_errors()) as e:
+            FileNotFoundError, KeyError, HangGuardError, *_pex_errors(), *_pattern_errors()) as e:
         print(f"nudrel {a.cmd}: ERROR: {e}", file=sys.stderr)
         return 1
 

@@ -1,14 +1,47 @@
 """Locate the PDK and the EDA tools; fail with a clear message when missing."""
 import os
+import shlex
 import shutil
+import subprocess
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[2]
-BUILD = REPO / "build"
+
+
+def _build() -> Path:
+    """The one folder of generated output, read once here and by every module from here:
+    NUDREL_BUILD when set (relative to the repository), else build/.  The test session sets it
+    to a folder of its own (tests/conftest.py), so make test never writes into the build/ that
+    make signoff uses; the CLI and make started by a test inherit it."""
+    env = os.environ.get("NUDREL_BUILD", "").strip()
+    return (REPO / env).resolve() if env else REPO / "build"
+
+
+BUILD = _build()
 
 
 class SetupError(RuntimeError):
     """The machine lacks something the flow needs (PDK, tool)."""
+
+
+class HangGuardError(RuntimeError):
+    """A process outlived its hang guard: a failure naming the command, never a pass."""
+
+
+def run(cmd, *, timeout: float, what: str = None, **kw) -> subprocess.CompletedProcess:
+    """subprocess.run for every tool the flow and its tests start.  timeout is a hang guard,
+    set far above any real run: limits on a run are counts (points, iterations), never
+    seconds.  Its expiry raises HangGuardError naming the command.  Output is captured as
+    text unless the caller routes stdout/stderr itself."""
+    cmd = [str(c) for c in cmd]
+    if "stdout" not in kw and "stderr" not in kw:
+        kw.setdefault("capture_output", True)
+    kw.setdefault("text", True)
+    try:
+        return subprocess.run(cmd, timeout=timeout, **kw)
+    except subprocess.TimeoutExpired:
+        raise HangGuardError(f"{what or Path(cmd[0]).name}: timed out after {timeout:g} s "
+                             f"(hang guard): {shlex.join(cmd)}") from None
 
 
 def pdk_root() -> Path:
@@ -37,6 +70,11 @@ def tool(name: str) -> str:
     path = shutil.which(name)
     if not path:
         raise SetupError(f"'{name}' is not on PATH")
+    if name == "xschem":   # xschem writes ~/.xschem: where HOME has none, runs can exit 1
+        try:               # with no netlist (FLOW-NOTES), so every start finds it made
+            (Path.home() / ".xschem").mkdir(exist_ok=True)
+        except (OSError, RuntimeError) as e:
+            raise SetupError(f"xschem needs a writable ~/.xschem (HOME={os.environ.get('HOME')}): {e}")
     return path
 
 

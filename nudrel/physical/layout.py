@@ -20,13 +20,12 @@ import json
 import os
 import math
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
-from ..core import design
-from ..core.tools import BUILD, REPO, jobs, pdk_name, pdk_root, tool
+from ..core import design, results
+from ..core.tools import BUILD, REPO, HangGuardError, jobs, pdk_name, pdk_root, run, tool
 
 BLOCKS_DIR = REPO / "blocks"
 
@@ -48,10 +47,9 @@ def _run(cmd, cwd, timeout=600, env=None, what="tool"):
     e = dict(os.environ)
     e.update(env or {})
     try:
-        p = subprocess.run([str(c) for c in cmd], cwd=cwd, capture_output=True, text=True,
-                           timeout=timeout, env=e)
-    except subprocess.TimeoutExpired:
-        raise PhysicalError(f"{what}: timed out after {timeout} s: {' '.join(map(str, cmd))}")
+        p = run(cmd, cwd=cwd, timeout=timeout, env=e, what=what)
+    except HangGuardError as x:
+        raise PhysicalError(str(x)) from None
     return p.returncode, p.stdout + p.stderr
 
 
@@ -853,7 +851,7 @@ def _step(step, block):
     if step == "gds":
         g = gds(block)
         bb = bbox(block, g)
-        return True, (f"gds {block}: OK {g.relative_to(REPO)} {_bbtext(bb)} ({time.time()-t0:.1f} s)")
+        return True, (f"gds {block}: OK {results.rel(g)} {_bbtext(bb)} ({time.time()-t0:.1f} s)")
     if step == "drc":
         r = drc(block)
         return r["pass"], r["verdict"]
@@ -879,7 +877,6 @@ def pitch(out=None):
     Both sit in the column below the array, stacked, so each must fit the pitch alone.
     Written as a results table (view 'layout') that `make check` holds against spec.
     """
-    from ..core import results
     w = {b: bbox(b)["width"] for b in ("bitcell", "write_driver", "detector")}
     ratio = max(w["write_driver"], w["detector"]) / (2 * w["bitcell"])
     rows = [("pitch", "layout", "-", math.nan, math.nan, -1, f"width_{b}", v) for b, v in w.items()]

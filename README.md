@@ -103,6 +103,12 @@ the whole fixed list.  `make release` is the same, refused while
 `spec/not_yet_met.csv` holds a row.
 
 Both build what they need (the Python environment from `requirements.txt`, netlists, GDS).
+`make test` builds into a temporary folder of its own, never into the `build/` that `make
+signoff` uses (the flow's build folder is `NUDREL_BUILD`, default `build/`; tests/conftest.py
+sets it), and the session fails if anything under `build/` changed while it ran.  Continuous
+integration runs `.ci/run`: it installs the Debian packages the flow starts besides the EDA
+tools (git, make; apt only where `dpkg -s` finds one missing), checks the EDA tools on PATH,
+builds the venv and runs `make test`, and needs nothing in HOME.
 `make signoff` is long: its schematic half alone (every bench over 45 PVT points, the 195-point
 supply sweep of the whole slice, the Monte Carlo runs) took 2 h 8 min on 6 shared cores here,
 and the extracted half takes longer again.  A stopped run resumes: a bench whose table is up to
@@ -146,7 +152,7 @@ date with every input is not run again (`FORCE=1` reruns).  `make test` runs the
 | `make -C blocks/<block> sim` / `sim-short` / `summary` | one block's benches (corners and Monte Carlo) and its results summary, written into the block README |
 | `make -C blocks/<block> drc lvs pex` | one block's physical steps |
 | `make explore-detector` / `explore-writepath` / `explore-postlayout` / `explore-rc` / `explore-wl-strap` | the design-space explorations quoted in docs/ha_*.md, the R+C run-time study (blocks/slice/README.md) and the wordline strap interval (blocks/wl_row/README.md) |
-| `make references` | copies the reference documents into `docs/references/` |
+| `make references` | copies `../shared/references/` (the reference documents under readable names, and their INDEX.md) into `docs/references/`, which it makes exactly that folder |
 
 ## Sweeps past one machine (Dask)
 
