@@ -42,9 +42,23 @@ def test_current_build_passes(capsys):
     rc = cli.main(["elements"])
     out = capsys.readouterr().out
     assert rc == 0, out
+    from nudrel.core import results
+    from nudrel.core.tools import BUILD
     for b in xschem.present():
         for folder in ("netlist", "netlist_lvs"):
-            assert f"elements build/{folder}/{b}.spice (schematic): PASS" in out, out
+            want = results.rel(BUILD / folder / f"{b}.spice")
+            assert f"elements {want} (schematic): PASS" in out, out
+
+
+@pytest.mark.parametrize("mode", ["c", "rc"])
+def test_fresh_extractions_pass(tmp_path, mode):
+    """Extracted views made now (C-only and R+C) of the detector and the write driver pass: kit
+    devices and Magic's parasitics only."""
+    for b in ("detector", "write_driver"):
+        layout.gds(b, out=tmp_path)
+        net = layout.pex(b, mode, out=tmp_path)["path"]
+        r = elements.check(net, "extracted")
+        assert r.ok and r.counts["kit"] > 0, r.line()
 
 
 def test_fresh_netlists_pass(tmp_path):
