@@ -31,7 +31,7 @@ def cmd_elements(a):
     our subcircuits only (plus Magic's wiring R/C in an extracted view); one verdict line per
     netlist, exit 1 on any refused element or on a block netlist missing."""
     from .netlist import elements
-    reports, lines = elements.run(Path(a.build) if getattr(a, "build", None) else None)
+    reports, lines = elements.run(Path(a.build) if a.build else None)
     print("\n".join(lines))
     return 0 if all(r.ok for r in reports) else 1
 

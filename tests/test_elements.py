@@ -80,7 +80,7 @@ def bsource(tmp_path_factory):
     clean = xschem.netlist("detector", lvs=True, outdir=tmp / "clean", blocks_dir=src / "blocks")
     apply_patch(src, FAULTS / "detector_bsource.patch", "blocks/detector/detector.sch")
     bad = xschem.netlist("detector", lvs=True, outdir=tmp / "patched", blocks_dir=src / "blocks")
-    out = tmp / "build"
+    out = tmp / "out"
     layout.gds("detector", src / "blocks" / "detector" / "layout.tcl", out=out)
     return {"clean": clean, "bad": bad, "out": out}
 
@@ -281,7 +281,7 @@ def test_garbled_netlist_refused(tmp_path):
 
 # ---------------------------------------------------------------- the command line
 def test_cli_fails_on_missing_and_on_a_b_line(tmp_path, capsys):
-    build = tmp_path / "build"
+    build = tmp_path / "out"
     for folder in ("netlist", "netlist_lvs"):
         for b in xschem.present():
             xschem.netlist(b, lvs=folder == "netlist_lvs", outdir=build / folder)

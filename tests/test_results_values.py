@@ -7,9 +7,9 @@ import json
 import math
 import re
 import shutil
-import subprocess
 
 import pandas as pd
+import planted
 import pytest
 
 from nudrel.core import results, spec
@@ -69,9 +69,7 @@ def test_planted_nan_patch_is_refused_by_table_line_and_figure(tmp_path, capsys)
     res, csv = _case(tmp_path)
     patch = CASES / "faults" / "results_nan.patch"
     assert patch.read_text().startswith("# DELIBERATE TEST BUG:")
-    p = subprocess.run(["patch", "-p1", "-d", str(res), "-i", str(patch)], capture_output=True,
-                       text=True)
-    assert p.returncode == 0, p.stdout + p.stderr
+    planted.apply(patch.name, res)
     assert "nan" in csv.read_text() and results.sha256(csv) == results.read_prov(csv)["output_sha256"]
     rc, out = _check(res, capsys)
     assert rc == 1
