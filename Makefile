@@ -245,3 +245,4 @@ not-yet-met: venv
 
 clean:
 	rm -rf build
+	@if [ -n "$$NUDREL_BUILD" ] && [ -d "$$NUDREL_BUILD" ]; then echo "rm -rf $$NUDREL_BUILD"; rm -rf "$$NUDREL_BUILD"; fi

@@ -20,7 +20,9 @@ def netlist(block: str, lvs=False, outdir: Path = None, blocks_dir: Path = REPO 
     out = outdir / f"{block}.spice"
     out.unlink(missing_ok=True)
     rc = pdk_root() / pdk_name() / "libs.tech" / "xschem" / "xschemrc"
-    tcl = f"set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :{blocks_dir}"
+    # undo in memory: xschem runs started together otherwise share undo files and some exit 1
+    # with no netlist (measured: 1-3 of 12 started at once)
+    tcl = f"set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :{blocks_dir}"
     if lvs:
         tcl += "; set lvs_netlist 1"
     p = run([tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", rc, "--tcl", tcl,

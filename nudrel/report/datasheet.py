@@ -239,9 +239,8 @@ def pattern_section(df):
 def source() -> str:
     """The commit the datasheet's runs belong to (the checkout it is generated in), so that a
     datasheet left behind by later commits says which design it describes."""
-    import subprocess
-    from ..core.tools import REPO
-    git = lambda *a: subprocess.run(["git", *a], cwd=REPO, capture_output=True, text=True)
+    from ..core.tools import REPO, run
+    git = lambda *a: run(["git", *a], cwd=REPO, timeout=120, what="git")  # a hang guard only
     head = git("log", "-1", "--format=%h %cs").stdout.strip()
     if not head:
         return "a checkout without git history"

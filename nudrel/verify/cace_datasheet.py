@@ -8,7 +8,7 @@ block's symbol (blocks/<block>/<block>.sym, symbol order) with the direction it 
 description of the block README's pin table, so the datasheet and the spec never disagree.
 What this module adds is how CACE runs each figure: the xschem template (cace/templates/), the
 columns the template writes, and the small set of points CACE runs at (POINTS).  The runner
-(nudrel/runner.py, decks blocks/*/tb_*.spice) stays the sign-off path; nudrel/verify/cace_compare.py holds
+(nudrel/sim/runner.py, decks blocks/*/tb_*.spice) stays the sign-off path; nudrel/verify/cace_compare.py holds
 CACE's figures against the runner's at the same points (make cace, tests/test_cace.py).
 """
 import argparse
@@ -24,12 +24,12 @@ from ..core.tools import REPO
 
 CACE_DIR = REPO / "cace"
 CACE_FORMAT = 5.2
-# ngspice's start-up file for every CACE simulation: the runner's own (nudrel/runner.py SPICEINIT;
+# ngspice's start-up file for every CACE simulation: the runner's own (nudrel/core/ngspice.py;
 # tests/test_cace.py holds them equal), not the kit's spinit, which lacks num_threads=1 (every
 # process would spread over all cores) - the trip moves tens of mV without ngbehavior=hsa
 SPICEINIT = "cace/spiceinit"  # the datasheet format CACE 2.13 reads (cace.common.cace_read)
 
-# the project's PVT space (nudrel/runner.py CORNERS, TEMPS, VCCS; tests/test_cace.py holds
+# the project's PVT space (nudrel/sim/runner.py CORNERS, TEMPS, VCCS; tests/test_cace.py holds
 # these equal to the runner's): the default conditions of every datasheet
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 TEMPS = [0.0, 27.0, 70.0]

@@ -163,7 +163,8 @@ tcp://host:8786`, or `NUDREL_SCHEDULER` in the environment — each job (one ngs
 is submitted to the scheduler instead; the rows, the results table and its provenance record
 are the same.
 
-**The workers need a shared file system**: the repository, `build/` and the PDK at the same
+**The workers need a shared file system**: the repository, `build/` (or the folder
+`NUDREL_BUILD` names, the same on every worker) and the PDK at the same
 paths as on the machine that runs `make sim`, `nudrel` importable from that same repository,
 and ngspice on their PATH.  The scheduler reads the jobs too, so it imports `nudrel` as well:
 

@@ -23,7 +23,7 @@ writes m=1 on every extracted device: tb_cbl on the extracted column reads 161.6
 The tables below are the exploration as it was run, before these changes.
 
 Exploration only: no design change is committed. Every number below comes from
-`blocks/slice/explore_postlayout.py` (runs in about 15 min on 8 cores; `--report` re-summarises
+`make explore-postlayout` (explore/postlayout.py; runs in about 15 min on 8 cores; `--report` re-summarises
 `build/postlayout/raw.csv`). The tables between the markers are rewritten by that script.
 
 ## Views simulated
