@@ -19,6 +19,10 @@ def copy_tree(dst: Path) -> Path:
         if src.is_file():
             (dst / f).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy2(src, dst / f)
+    # ../shared beside the copy as beside the clone (the reference documents)
+    shared = REPO.parent / "shared"
+    if shared.is_dir() and not (dst.parent / "shared").exists():
+        (dst.parent / "shared").symlink_to(shared)
     # a repository of its own, so that what reads 'git ls-files' reads the copy's files
     for cmd in (["init", "-q"], ["add", "-A"]):
         subprocess.run(["git", *cmd], cwd=dst, capture_output=True, check=True)
@@ -34,6 +38,8 @@ def apply(patch_name: str, dst: Path) -> Path:
     p = subprocess.run(["git", "apply", "--unidiff-zero", "--verbose", str(patch)], cwd=dst,
                        capture_output=True, text=True)
     assert p.returncode == 0, f"{patch.name} does not apply:\n{p.stdout}{p.stderr}"
+    if (dst / ".git").is_dir():   # the copy's index follows (a file the patch adds is tracked)
+        subprocess.run(["git", "add", "-A"], cwd=dst, capture_output=True, check=True)
     return dst
 
 

@@ -109,7 +109,7 @@ def test_signoff_runs_every_step_readme_names():
     steps = re.findall(r'^\s*\("([a-z-]+)", lambda', src, re.M)
     for s in ("sim", "check", "sim-pex", "check-pex", "compare", "pattern", "faults", "tile",
               "cace", "datasheet", "drc", "lvs", "pex", "rc-check"):
-        assert s in steps, s
+        assert s in steps, f"make signoff does not run step {s}"
     readme = " ".join((REPO / "README.md").read_text().split())
     assert ", ".join(steps) in readme, steps
 
