@@ -94,6 +94,9 @@ def test_listed_pex_row_is_held_on_the_extracted_view_only(tmp_path, capsys):
     assert "held on the extracted view" in capsys.readouterr().out
     assert check.main(args + ["--view", "pex"]) == 0   # pex: no data, listed: NOT YET MET
     assert "NOT YET MET" in capsys.readouterr().out
+    assert check.main(args + ["--view", "pex", "--short"]) == 1   # the short form holds it
+    out = capsys.readouterr().out
+    assert "NO DATA" in out and "the short form holds the row" in out
     results.write(results.frame([("b", "pex", "tt", 27.0, 3.3, -1, "t", 2e-9)]), "pex_b", res)
     assert check.main(args + ["--view", "pex", "--full"]) == 1   # met on pex: take it off
     assert "not-yet-met pex:t: passes its limit now (n=1, view pex)" in capsys.readouterr().out

@@ -276,8 +276,9 @@ NYM_ITEMS = {"pex_rc": _pex_rc_now}
 def hold_not_yet_met(rows, evals, df, view, nym, short, items=None):
     """Listed rows become NOT YET MET (held against their limit); returns problems.
 
-    An id on the list is a spec row (held on every view), 'pex:<row>' (a spec row held on the
-    extracted view only: a row the R+C view has no data for yet), an item check decides
+    An id on the list is a spec row (held on every view), 'pex:<row>' (a spec row listed on the
+    full check of the extracted view only: a row the R+C view has no data for yet; the short
+    form holds it as any other row), an item check decides
     (NYM_ITEMS), or an item of the mission's manifest (spec/mission.csv) whose rule says
     whether it is built: a listed item that is built is an error (take it off)."""
     from . import mission
@@ -304,6 +305,10 @@ def hold_not_yet_met(rows, evals, df, view, nym, short, items=None):
                 continue
             if view != "pex":
                 d["live"] = "held on the extracted view (check --view pex)"
+                continue
+            if short:   # the short form's few C-only points hold the row as any other: a
+                # listing for want of R+C data must not hide a failure CI would see
+                d["live"] = "held on the full check of the extracted view; the short form holds the row"
                 continue
             i = i[4:]
         elif i not in by:

@@ -226,7 +226,8 @@ states it (an expression of numbers written in the reason and `min`/`max`, e.g.
 `min + 0.60 + 0.04 + 0.06`); a limit that differs from it fails.  A row the design does not
 meet yet goes on `spec/not_yet_met.csv` (shown NOT YET MET instead of failing; once met it
 must come off the list); nothing else is waived.  The list holds every unmet row, every row
-the R+C view has no data for yet (`pex:<row>`, held on the extracted view only), and every item
+the R+C view has no data for yet (`pex:<row>`, listed on the full check of the extracted view
+only: the short form in `make test` holds those rows as any other), and every item
 of the mission's manifest (`spec/mission.csv`: blocks, views, benches and planted faults) that
 is not built; `tests/test_mission.py` holds the two files together, so an item is either built
 or listed, and check names a listed item that is built.
