@@ -183,7 +183,8 @@ def test_worst_value_does_not_depend_on_order(order, lo, hi, values, worst, wher
 def test_a_set_with_a_value_that_is_not_a_number_fails(values):
     """[2 ns, NaN] is not a PASS over the 2 ns; all-NaN is a FAIL, not a bare ValueError."""
     e = check.evaluate([_row(math.nan, 3.0)], _frame(values))[0]
-    assert e["verdict"] == "FAIL" and e["where"].startswith("not a finite number at ")
+    assert e["verdict"] == "FAIL" and e["where"].startswith("not a finite number at "), \
+        f"a set holding a value that is not a number gave {e['verdict']} at {e['where']!r}"
     bad = [c for c, v in values if not math.isfinite(v)]
     assert all(f"{c} 27C 3.3V" in e["where"] for c in bad)
     assert math.isnan(e["worst"])
@@ -394,7 +395,8 @@ def test_compare_reads_only_what_check_accepts(tmp_path, capsys, monkeypatch):
     energy = res / "schematic_energy.csv"
     energy.write_text(energy.read_text().replace("1e-12", "1.3e-12", 1))   # record not forged
     out, _ = compare.main("schematic", res, pfile)
-    assert "model_err_energy" not in set(out.figure)
+    assert "model_err_energy" not in set(out.figure), \
+        "compare read the energy table check refuses (edited after it was written)"
     assert results.rel(energy) not in results.read_prov(res / "schematic_compare.csv")["inputs"]
     rc, text = _check(res, capsys, _spec_dir(tmp_path, COMPARE_ROWS))
     assert rc == 1 and f"check: REFUSED {results.rel(energy)}: the table was edited" in text
@@ -434,7 +436,8 @@ def test_compare_report_does_not_drop_a_nan():
     out = out[~((out.vcc == 3.3) & (out.figure == "model_t_slice_half"))]   # one point lost
     import io
     buf = io.StringIO()
-    assert compare.report(out, sim, {"delay": 20, "energy": 20}, file=buf) is False
+    assert compare.report(out, sim, {"delay": 20, "energy": 20}, file=buf) is False, \
+        "compare.report passed a sweep with a point whose model error is not a number"
     assert "t_slice_half" in buf.getvalue() and "FAIL: no finite model error at tt 27C 3.3V" \
         in buf.getvalue()
     buf = io.StringIO()
