@@ -231,7 +231,7 @@ def cmd_release(a):
     path = getattr(a, "nym", spec.NOT_YET_MET)
     nym = spec.read_not_yet_met(path)
     if nym:
-        check.print_not_yet_met(nym)
+        check.print_not_yet_met(nym, path=path)
         print(f"\nrelease: REFUSED: {results.rel(path)} holds {len(nym)} row(s) "
               f"({', '.join(d['id'] for d in nym)})")
         return 1

@@ -332,9 +332,10 @@ def hold_not_yet_met(rows, evals, df, view, nym, short, items=None):
     return problems
 
 
-def print_not_yet_met(nym, file=None):
+def print_not_yet_met(nym, file=None, path=None):
     file = file or sys.stdout
-    print(f"\nFigures not yet met ({results.rel(spec.NOT_YET_MET)}, {len(nym)} row(s)):", file=file)
+    print(f"\nFigures not yet met ({results.rel(path or spec.NOT_YET_MET)}, {len(nym)} row(s)):",
+          file=file)
     if not nym:
         print("  (none)", file=file)
     for d in nym:
@@ -411,7 +412,7 @@ def main(argv=None):
         print(f"check: spec record: {p}")
     for p in nym_problems:
         print(f"check: {p}")
-    print_not_yet_met(nym)
+    print_not_yet_met(nym, path=a.nym)
     bad = (not ok) or refused or record or nym_problems or derived
     if bad:
         print(f"\ncheck: FAIL ({len(refused)} refused table(s), {len(record)} spec record "
