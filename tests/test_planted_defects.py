@@ -22,7 +22,7 @@ CASES = [
     ("eased_det_idle_i.patch", CHECK, 2,
      "row det_idle_i: limit_max 2 uA is looser than the original requirement's 1 uA"),
     ("outside_word.patch", PYTEST + ["tests/test_words.py::test_no_outside_words_or_issue_numbers"],
-     1, "nudrel/verify/check.py:4: the chosen view), the limit, the b"),
+     1, "nudrel/verify/check.py:4: the chosen view), the limit, the original requirement's figure beside it (iss"),
     ("list_drops_liberty.patch",
      PYTEST + ["tests/test_mission.py::test_every_mission_item_is_built_or_listed_never_both"],
      1, "liberty: not built (make liberty does not exist yet) and not on spec/not_yet_met.csv"),
