@@ -8,7 +8,7 @@ import pandas as pd
 import pytest
 import yaml
 
-from nudrel.core import spec
+from nudrel.core import ngspice, spec
 from nudrel.core.tools import BUILD, REPO, pdk_name, pdk_root, run, tool
 from nudrel.sim import runner
 from nudrel.verify import cace_compare as cace_run
@@ -60,7 +60,7 @@ def test_pvt_space_is_the_runners():
 
 
 def test_cace_starts_ngspice_as_the_runner_does():
-    assert (REPO / cace_gen.SPICEINIT).read_text() == runner.SPICEINIT
+    assert (REPO / cace_gen.SPICEINIT).read_text() == ngspice.SPICEINIT
 
 
 def test_pins_are_the_symbols_in_order():

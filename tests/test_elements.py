@@ -20,10 +20,6 @@ CASES = REPO / "tests" / "cases" / "elements"
 FAULTS = REPO / "tests" / "cases" / "faults"
 
 
-def scratch_sources(root: Path) -> Path:
-    return planted.copy_tree(root)
-
-
 def apply_patch(root: Path, patch: Path, target: str):
     before = (root / target).read_text()
     planted.apply(patch.name, root)
@@ -76,7 +72,7 @@ def bsource(tmp_path_factory):
     """Scratch sources: the clean detector netlisted, then detector_bsource.patch applied and
     netlisted again; the detector's GDS built into the scratch build folder."""
     tmp = tmp_path_factory.mktemp("bsource")
-    src = scratch_sources(tmp / "src")
+    src = planted.copy_tree(tmp / "src")
     clean = xschem.netlist("detector", lvs=True, outdir=tmp / "clean", blocks_dir=src / "blocks")
     apply_patch(src, FAULTS / "detector_bsource.patch", "blocks/detector/detector.sch")
     bad = xschem.netlist("detector", lvs=True, outdir=tmp / "patched", blocks_dir=src / "blocks")
@@ -181,7 +177,7 @@ def test_netgen_log_read_rules():
 
 # ---------------------------------------------------------------- the planted ideal capacitor
 def test_ideal_cap_refused(tmp_path):
-    src = scratch_sources(tmp_path / "src")
+    src = planted.copy_tree(tmp_path / "src")
     apply_patch(src, FAULTS / "bitcell_ideal_cap.patch", "blocks/bitcell/bitcell.sch")
     for lvs in (False, True):
         net = xschem.netlist("bitcell", lvs=lvs, outdir=tmp_path / str(lvs), blocks_dir=src / "blocks")

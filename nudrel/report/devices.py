@@ -14,6 +14,7 @@ from pathlib import Path
 import pandas as pd
 
 from ..core import results
+
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 EPS_OX = 3.9 * 8.854e-12  # F/m
 TOX = {"n": 11.6e-9, "p": 11.75e-9}  # toxe of nhv_model / phv_model in the kit's models_fet.spice
@@ -38,7 +39,7 @@ def load(folder: Path) -> pd.DataFrame:
     if not files:
         raise FileNotFoundError(f"no schematic_device*.csv in {folder}: run the device bench "
                                 "first (make devices)")
-    df = pd.concat([pd.read_csv(f) for f in files], ignore_index=True)
+    df = pd.concat([results.read_table(f) for f in files], ignore_index=True)
     df = df[df.run == -1]
     df["corner"] = pd.Categorical(df.corner, CORNERS, ordered=True)
     return df

@@ -67,7 +67,6 @@ VCCS = [3.0, 3.3, 3.6]
 # because the half-versus-full rule compares 3.6 V half drive with 3.0 V full drive there
 SHORT = [("tt", 27.0, 3.3), ("ss", 70.0, 3.0), ("ss", 70.0, 3.6), ("ff", 0.0, 3.6)]
 
-SPICEINIT = ngspice.SPICEINIT   # written by ngspice.run before every start
 # hang guard of one ngspice process (a hung solver): a job takes seconds to tens of minutes
 # (R+C Monte Carlo), the guard hours; a run is limited by its points and runs, never by seconds
 HANG_GUARD_S = 4 * 3600
