@@ -136,21 +136,29 @@ def _module_main(name, args, package="verify"):
 
 
 def cmd_bench(a):
-    """Time the full PVT run of every bench: wall time, processes, simulation/model-load ratio.
-    The times are reported, never held against a limit: the exit status says only whether
-    every bench ran (a machine shared with other jobs takes longer, and that is no failure)."""
-    t0 = time.time()   # a timing: every bench runs, none is taken as up to date
-    rc = cmd_sim(argparse.Namespace(bench=None, short=False, view="schematic", force=True))
-    wall = time.time() - t0
-    load = runner.model_load_time()
-    n = len(runner.STATS)
-    busy = sum(s for _, _, s in runner.STATS)
-    sim = busy - n * load
-    print(f"bench: full run of {len(benches.BENCHES)} benches in {wall:.0f} s wall on "
-          f"{jobs()} cores; {n} ngspice processes, {busy:.0f} process-seconds")
-    print(f"bench: model load {load:.1f} s per process -> loading {n*load:.0f} s, simulating "
-          f"{sim:.0f} s: simulation/load ratio {sim/(n*load):.2f}")
-    return rc
+    """Every bench's cost on one page: per bench and view, the ngspice processes the sign-off
+    starts, the CPU seconds of one of them (timed here), their total, and each view's CPU and
+    wall time on the cores given (nudrel/sim/cost.py).  The times are reported, never held
+    against a limit: the exit status says only whether every sample ran."""
+    from .sim import cost
+    cores = a.cores or jobs()
+    t0 = time.time()
+    costs = []
+    for view in a.view:
+        if view == "pex":   # the view the sign-off holds: say which extraction it is
+            first = (BUILD / "pex" / "slice_pex.spice")
+            print(f"bench pex: {first.read_text().splitlines()[0] if first.is_file() else 'no extracted view (make pex)'}")
+        try:
+            costs += cost.measure(view, a.bench, progress=lambda m: print(m, flush=True))
+        except Exception as e:   # a bench that cannot run is named, never left out of the total
+            print(f"bench {view}: FAILED: {type(e).__name__}: {e}")
+            return 1
+    out = cost.OUT / "bench.csv"
+    cost.write(costs, out)
+    print(cost.table(costs, cores))
+    print(f"bench: {len(costs)} samples timed in {time.time() - t0:.0f} s wall on {jobs()} cores; "
+          f"table {out}")
+    return 0
 
 
 def cmd_dask_timing(a):
@@ -571,7 +579,11 @@ def main(argv=None):
     dv.add_argument("--results", type=Path, default=results.RESULTS,
                     help="folder of schematic_device*.csv (default the build folder's results)")
     dv.set_defaults(fn=cmd_device_tables)
-    sub.add_parser("bench").set_defaults(fn=cmd_bench)
+    bp = sub.add_parser("bench", help="every bench's cost: processes, CPU per process, totals, wall")
+    bp.add_argument("--view", nargs="+", choices=["schematic", "pex"], default=["schematic", "pex"])
+    bp.add_argument("--bench", nargs="+", help="only these benches (default every sign-off bench)")
+    bp.add_argument("--cores", type=int, help="cores the wall time is scheduled on (default: ours)")
+    bp.set_defaults(fn=cmd_bench)
     dt = sub.add_parser("dask-timing", help="one bench's full run: local processes against a "
                         "Dask LocalCluster of NUDREL_JOBS workers, wall time of each")
     dt.add_argument("--bench", default="write_margin_mc")

@@ -72,17 +72,40 @@ def test_every_time_out_is_the_one_hang_guard():
     assert not bad, f"subprocess time-outs outside nudrel.core.tools.run: {bad}"
 
 
-def test_bench_reports_its_wall_time_and_fails_only_on_its_benches(monkeypatch, capsys):
-    """make bench times the run; a long run is no failure, a failed bench is."""
+def test_bench_prints_every_bench_and_fails_only_when_a_sample_fails(monkeypatch, capsys, tmp_path):
+    """make bench: one line per bench and view, each view's totals; a long time is no failure,
+    a sample that cannot run is."""
     from nudrel import cli
-    monkeypatch.setattr(runner, "model_load_time", lambda: 5.0)
-    monkeypatch.setattr(runner, "STATS", [("b", "j", 20.0)] * 3)
-    for sim_rc in (0, 1):
-        monkeypatch.setattr(cli, "cmd_sim", lambda a: sim_rc)
-        monkeypatch.setattr(cli, "time", SimpleNamespace(time=iter([0.0, 10_000.0]).__next__))
-        assert cli.cmd_bench(None) == sim_rc
-        out = capsys.readouterr().out
-        assert "in 10000 s wall" in out and "MET" not in out, out
+    from nudrel.sim import cost
+    costs = {"schematic": [cost.Cost("schematic", "trim", 15, "tt_27C", 60.0),
+                           cost.Cost("schematic", "energy", 15, "tt_27C", 20_000.0)],
+             "pex": [cost.Cost("pex", "energy", 15, "tt_27C", 100.0)]}
+    monkeypatch.setattr(cost, "OUT", tmp_path)
+    monkeypatch.setattr(cost, "measure", lambda view, names, progress: costs[view])
+    a = SimpleNamespace(view=["schematic", "pex"], bench=None, cores=8)
+    assert cli.cmd_bench(a) == 0
+    out = capsys.readouterr().out
+    assert "| schematic | energy | 15 | tt_27C | 20000.0 | 83.33 |" in out, out
+    assert "- schematic: 30 processes, 83.58 CPU-h" in out and "- pex: 15 processes" in out, out
+    assert cost.read(tmp_path / "bench.csv") == costs["schematic"] + costs["pex"]
+
+    def broken(view, names, progress):
+        raise runner.SimulationError("bench energy: ngspice failed")
+    monkeypatch.setattr(cost, "measure", broken)
+    assert cli.cmd_bench(a) == 1
+    assert "FAILED" in capsys.readouterr().out
+
+
+def test_bench_wall_time_is_a_schedule_with_trim_first():
+    """Longest first on the cores, the trim stage before the rest: 2 cores, trim 2 x 10 s,
+    then 2 processes of 30 s and one of 60 s -> 10 + max(60, 30 + 30) = 70 s."""
+    from nudrel.sim import cost
+    c = [cost.Cost("schematic", "trim", 2, "tt_27C", 10.0),
+         cost.Cost("schematic", "a", 2, "tt_27C", 30.0),
+         cost.Cost("schematic", "b", 1, "tt_27C", 60.0)]
+    assert cost.wall_s(c, 2) == 70.0
+    assert cost.wall_s(c, 1) == 20.0 + 120.0
+    assert cost.wall_s(c[::-1], 2) == 70.0
 
 
 # --- every ngspice run has one thread ------------------------------------------------------

@@ -3,6 +3,8 @@ import os
 import shlex
 import shutil
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[2]
@@ -32,16 +34,50 @@ def run(cmd, *, timeout: float, what: str = None, **kw) -> subprocess.CompletedP
     """subprocess.run for every tool the flow and its tests start.  timeout is a hang guard,
     set far above any real run: limits on a run are counts (points, iterations), never
     seconds.  Its expiry raises HangGuardError naming the command.  Output is captured as
-    text unless the caller routes stdout/stderr itself."""
+    text unless the caller routes stdout/stderr itself.  The result carries cpu_s, the CPU
+    seconds (user + system) of the process and the children it waited for: the child is
+    reaped by os.wait4, which gives its own usage even while other threads run children
+    (make bench adds them up)."""
     cmd = [str(c) for c in cmd]
-    if "stdout" not in kw and "stderr" not in kw:
-        kw.setdefault("capture_output", True)
+    if kw.pop("capture_output", "stdout" not in kw and "stderr" not in kw):
+        kw["stdout"] = kw["stderr"] = subprocess.PIPE
     kw.setdefault("text", True)
-    try:
-        return subprocess.run(cmd, timeout=timeout, **kw)
-    except subprocess.TimeoutExpired:
-        raise HangGuardError(f"{what or Path(cmd[0]).name}: timed out after {timeout:g} s "
-                             f"(hang guard): {shlex.join(cmd)}") from None
+    inp = kw.pop("input", None)
+    if inp is not None:
+        kw["stdin"] = subprocess.PIPE
+    with subprocess.Popen(cmd, **kw) as p:
+        got = {}
+
+        def pump(name, stream):   # read each pipe to its end (a full pipe would block the child)
+            got[name] = stream.read()
+
+        readers = []
+        for name in ("stdout", "stderr"):
+            stream = getattr(p, name)
+            if stream is not None:
+                readers.append(threading.Thread(target=pump, args=(name, stream), daemon=True))
+        if p.stdin is not None:
+            p.stdin.write(inp)
+            p.stdin.close()
+        for t in readers:
+            t.start()
+        deadline = time.monotonic() + timeout
+        while True:
+            pid, status, usage = os.wait4(p.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                p.kill()
+                p.wait()
+                raise HangGuardError(f"{what or Path(cmd[0]).name}: timed out after "
+                                     f"{timeout:g} s (hang guard): {shlex.join(cmd)}")
+            time.sleep(0.01)
+        p.returncode = os.waitstatus_to_exitcode(status)
+        for t in readers:
+            t.join()
+    proc = subprocess.CompletedProcess(p.args, p.returncode, got.get("stdout"), got.get("stderr"))
+    proc.cpu_s = usage.ru_utime + usage.ru_stime
+    return proc
 
 
 def pdk_root() -> Path:

@@ -76,7 +76,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-# wall time of every ngspice process run in this Python process: (bench, job, seconds)
+# every ngspice process run in this Python process: (bench, job, wall s, CPU s)
 STATS = []
 _SLOTS = None
 _SLOTS_LOCK = threading.Lock()
@@ -101,6 +101,8 @@ class Job:
     seed: int = 0
     split: bool = False  # one supply per process (a long deck: spread over the cores)
     trim: int = -1       # the die's detector trim code (@TRIM@), from the trim bench's table
+    wall_s: float = math.nan   # its ngspice process once run: wall and CPU seconds
+    cpu_s: float = math.nan
 
     @property
     def name(self):
@@ -252,7 +254,8 @@ def run_job(job: Job, figures, includes: str, workdir: Path, view: str, inst_nod
             proc = ngspice.run("deck.spice", wd, timeout=HANG_GUARD_S)
         except HangGuardError as e:
             raise SimulationError(f"{where}: {e}") from None
-    STATS.append((job.bench, job.name, time.time() - t0))
+    job.wall_s, job.cpu_s = time.time() - t0, proc.cpu_s
+    STATS.append((job.bench, job.name, job.wall_s, job.cpu_s))
     log = proc.stdout + proc.stderr
     (wd / "ngspice.log").write_text(log)
     fatal = [l for l in log.splitlines()
@@ -314,7 +317,7 @@ def on_worker(job: Job, figures, includes: str, workdir: Path, view: str, inst_n
     """run_job on a Dask worker: first every path in need (the deck, the DUT netlists, the
     model library as the submitting machine sees them) must be there and nudrel must come
     from repo, the submitting machine's repository, or the job fails naming the path and the
-    worker.  Returns (rows, seconds, worker)."""
+    worker.  Returns (rows, (wall s, CPU s), worker)."""
     from distributed import get_worker
     worker = f"Dask worker {get_worker().address} (host {socket.gethostname()})"
     shared = "the workers need the repository, build/ and the PDK at the same paths (a shared file system)"
@@ -325,12 +328,11 @@ def on_worker(job: Job, figures, includes: str, workdir: Path, view: str, inst_n
     if repo and Path(repo) != REPO:
         raise SimulationError(f"bench {job.bench} at {job.name}: {worker} imports nudrel from "
                               f"{REPO}, not {repo}: {shared}")
-    t0 = time.time()
     try:
         rows = run_job(job, figures, includes, workdir, view, inst_nodes)
     except (SimulationError, SetupError, OSError) as e:  # a folder it cannot write, no ngspice
         raise SimulationError(f"{e} (on {worker})") from None
-    return rows, time.time() - t0, worker
+    return rows, (job.wall_s, job.cpu_s), worker
 
 
 def _progress(bench, done, total, job, t0, quiet):
@@ -356,14 +358,14 @@ def _run_dask(scheduler, todo, figures, includes, inc_paths, workdir, view, inst
         try:
             for done, f in enumerate(finished(futs, loop=client.loop), 1):
                 try:
-                    got, seconds, _ = f.result()
+                    got, (seconds, cpu), _ = f.result()
                 except SimulationError:
                     raise
                 except Exception as e:   # a worker lost, an ngspice time-out: named as a bench failure
                     raise SimulationError(f"bench {bench} at {futs[f].name} on Dask "
                                           f"{scheduler}: {type(e).__name__}: {e}") from e
                 rows += got
-                STATS.append((bench, futs[f].name, seconds))
+                STATS.append((bench, futs[f].name, seconds, cpu))
                 _progress(bench, done, len(todo), futs[f], t0, quiet)
         finally:
             client.cancel(list(futs))

@@ -1,0 +1,154 @@
+"""Every bench's cost (make bench): CPU seconds of one ngspice process per bench and view,
+times the processes the sign-off's run of that bench starts.
+
+The sample is the bench's own process at tt/27 C (its first point when it has none there; a
+Monte Carlo bench's first point, first run), run through the runner exactly as sim runs it,
+each timed by its own CPU time (os.wait4 in core.tools.run), so the samples may run side by
+side.  A bench's processes differ in cost with corner, temperature and supply; the sample
+stands for all of them, so the totals are estimates of the same kind as the sample, and the
+table says which process it timed.  The wall time on N cores is the longest-first schedule of
+every process at its bench's sample cost, the trim bench first (every bench with @TRIM@ wires
+its codes), as cli.cmd_sim runs them.
+"""
+import csv
+import heapq
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import benches, runner
+from ..core.tools import BUILD
+
+OUT = BUILD / "bench"
+VIEWS = ("schematic", "pex")
+# the benches of the sign-off beyond sim --full: make compare's supply sweep of the extracted slice
+SIGNOFF_EXTRA = {"pex": ["write_sweep"]}
+
+
+@dataclass
+class Cost:
+    view: str
+    bench: str
+    processes: int
+    sample: str        # the job it timed
+    cpu_s: float       # CPU seconds of that one process
+
+    @property
+    def total_s(self):
+        return self.processes * self.cpu_s
+
+
+def signoff_benches(view):
+    """The benches the sign-off runs on this view, in the runner's order (trim first)."""
+    chosen = [b for b in benches.BENCHES if not b.on_demand]
+    chosen += [benches.get(n) for n in SIGNOFF_EXTRA.get(view, [])]
+    return sorted(chosen, key=lambda b: b.name != "trim")
+
+
+def processes(b) -> int:
+    """ngspice processes the full run of bench b starts."""
+    return len(runner.jobs_for(b.name, b.deck_path(), b.points(), b.runs(), b.mc_seed,
+                               b.split_vcc))
+
+
+def sample_point(b):
+    """(corner, temp, vcc) of the process timed: tt/27 C where the bench runs there."""
+    pts = b.points()
+    if b.sweep == "mc":
+        return tuple(pts[0][:3])
+    at = [p for p in pts if p[0] == "tt" and float(p[1]) == 27.0]
+    if b.split_vcc:
+        at = [p for p in at if float(p[2]) == 3.3] or at
+    return tuple((at or pts)[0][:3])
+
+
+def _one(b, view, folder: Path):
+    """Run bench b's sample process; (job name, CPU s)."""
+    before = len(runner.STATS)
+    pt = sample_point(b)
+    runner.run_bench(b.name, b.deck_path(), [pt], view=view, mc_runs=1 if b.sweep == "mc" else 0,
+                     mc_seed=b.mc_seed, quiet=True, name=f"{view}_{b.name}", folder=folder,
+                     workdir=folder / "sim" / b.name, split_vcc=b.split_vcc)
+    mine = [s for s in runner.STATS[before:] if s[0] == b.name]
+    if len(mine) != 1:
+        raise runner.SimulationError(f"bench {b.name}: {len(mine)} timed processes, not 1")
+    return mine[0][1], mine[0][3]
+
+
+def measure(view, names=None, progress=print):
+    """Time one process of every sign-off bench of view (or of the named ones)."""
+    folder = OUT / view
+    chosen = [b for b in signoff_benches(view) if not names or b.name in names]
+    needs_trim = any("@TRIM@" in b.deck_path().read_text() for b in chosen)
+    out, t0 = [], time.time()
+
+    def timed(b):
+        job, cpu = _one(b, view, folder)
+        progress(f"bench {view} {b.name}: {job} took {cpu:.1f} CPU s "
+                 f"({time.time() - t0:.0f} s into the run)")
+        return Cost(view, b.name, processes(b), job, cpu)
+
+    trim = [b for b in chosen if b.name == "trim"]
+    if needs_trim and not trim:   # the trim codes the samples are wired with (not reported)
+        _one(benches.get("trim"), view, folder)
+    out += [timed(b) for b in trim]
+    rest = [b for b in chosen if b.name != "trim"]
+    with ThreadPoolExecutor(max_workers=max(1, len(rest))) as pool:
+        out += list(pool.map(timed, rest))
+    return out
+
+
+def wall_s(costs, cores: int) -> float:
+    """The longest-first schedule of every process on cores, the trim bench's stage first."""
+    def stage(durations):
+        free = [0.0] * cores
+        for d in sorted(durations, reverse=True):
+            t = heapq.heappop(free)
+            heapq.heappush(free, t + d)
+        return max(free) if durations else 0.0
+    first = [c.cpu_s for c in costs if c.bench == "trim" for _ in range(c.processes)]
+    rest = [c.cpu_s for c in costs if c.bench != "trim" for _ in range(c.processes)]
+    return stage(first) + stage(rest)
+
+
+FIELDS = ["view", "bench", "processes", "sample", "cpu_s"]
+
+
+def write(costs, path: Path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as f:
+        w = csv.writer(f)
+        w.writerow(FIELDS)
+        for c in costs:
+            w.writerow([c.view, c.bench, c.processes, c.sample, f"{c.cpu_s:.1f}"])
+
+
+def read(path: Path):
+    with open(path, newline="") as f:
+        rows = list(csv.DictReader(f))
+    if not rows or list(rows[0]) != FIELDS:
+        raise ValueError(f"{path}: not a bench cost table (columns {FIELDS})")
+    return [Cost(r["view"], r["bench"], int(r["processes"]), r["sample"], float(r["cpu_s"]))
+            for r in rows]
+
+
+def table(costs, cores: int) -> str:
+    """The page make bench prints: per bench and view, then each view's and the whole total."""
+    L = ["| view | bench | processes | sample process | CPU s/process | CPU h total |",
+         "|---|---|---|---|---|---|"]
+    for c in costs:
+        L.append(f"| {c.view} | {c.bench} | {c.processes} | {c.sample} | {c.cpu_s:.1f} | "
+                 f"{c.total_s / 3600:.2f} |")
+    L.append("")
+    views = [v for v in VIEWS if any(c.view == v for c in costs)]
+    for v in views:
+        mine = [c for c in costs if c.view == v]
+        L.append(f"- {v}: {sum(c.processes for c in mine)} processes, "
+                 f"{sum(c.total_s for c in mine) / 3600:.2f} CPU-h, "
+                 f"{wall_s(mine, cores) / 3600:.2f} h wall on {cores} cores")
+    if len(views) > 1:
+        L.append(f"- sign-off's benches, both views: {sum(c.total_s for c in costs) / 3600:.2f} "
+                 f"CPU-h, {sum(wall_s([c for c in costs if c.view == v], cores) for v in views) / 3600:.2f}"
+                 f" h wall on {cores} cores (the views run one after the other)")
+    return "\n".join(L)
