@@ -25,6 +25,13 @@ instance, so one process gives N samples for one model load).  It declares
 and appends a 4th token k (0..N-1, the instance) to each line: "figure vcc value k"; the row's
 run index is then process run x N + k.  Decks without the header keep the 3-token lines.
 
+A deck that finds its point invalid (a write that did not happen, a drive other than the one
+forced) says so on a line of its own, which fails the point naming it:
+
+    FAIL <vcc> <what happened ...>
+
+(ngspice 45 has no NaN to carry it: `let e = 0/0` leaves e as it was, silently.)
+
 A deck that sets its own supplies (a supply step, a sweep around a trip) says
 
     * supplies: own
@@ -268,6 +275,11 @@ def run_job(job: Job, figures, includes: str, workdir: Path, view: str, inst_nod
     n_inst = instances(job.deck)
     per_inst = {}
     lines = out.read_text().splitlines() if out.exists() else []
+    failed = [l.split(None, 2) for l in lines if l.split()[:1] == ["FAIL"]]
+    if failed:
+        raise SimulationError(f"{where}: " + "; ".join(
+            f"{(f[2] if len(f) > 2 else 'the deck reports a failure').strip()} at vcc={f[1] if len(f) > 1 else '?'}"
+            for f in failed) + f"  [log: {wd/'ngspice.log'}]")
     for line in lines:
         parts = line.split()
         if len(parts) != (3 if n_inst == 1 else 4):
