@@ -11,7 +11,7 @@
 * time), which is what one cell with independent device mismatch is.
 * One DC sweep traces all 100 curves at once (the forced loops are independent).
 * Each line carries a 4th token k (the instance); the runner files it as run = process run x 50 + k.
-.option seed=@SEED@
+.option seed=@SEED@ klu
 .lib @LIB@ @CORNER@
 .temp @TEMP@
 @INCLUDES@

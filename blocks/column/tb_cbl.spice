@@ -5,6 +5,7 @@
 .lib @LIB@ @CORNER@
 .temp @TEMP@
 @INCLUDES@
+.option klu
 .param vcc=3.3
 Vvcc vcc 0 {vcc}
 Vvss vss 0 0

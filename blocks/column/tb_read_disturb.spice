@@ -18,6 +18,7 @@
 .lib @LIB@ @CORNER@
 .temp @TEMP@
 @INCLUDES@
+.option klu
 .param vcc=3.3
 .param t0=1.3n tw=1.5n tr=100p tcyc=10n
 Vvcc vcc 0 {vcc}

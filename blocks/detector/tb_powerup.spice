@@ -9,6 +9,7 @@
 .lib @LIB@ @CORNER@
 .temp @TEMP@
 @INCLUDES@
+.option klu
 .param vcc=3.3 tramp=1u
 Vcc vcc 0 pwl(0 0 {tramp} {vcc})
 Vss vss 0 0

@@ -17,6 +17,7 @@
 .lib @LIB@ @CORNER@
 .temp @TEMP@
 @INCLUDES@
+.option klu
 .include @REPO@/blocks/detector/strobe.spice
 Vcc vcc 0 {vtest}
 Vss vss 0 0

@@ -6,6 +6,7 @@
 .lib @LIB@ @CORNER@
 .temp @TEMP@
 @INCLUDES@
+.option klu
 * vcc ramps 2.5 -> 4.5 V and back at 25 mV/us.  A ramp, not a DC sweep: on the R+C view ngspice's
 * DC sweep fell back to gmin stepping at some points and landed on isolated non-physical
 * solutions (detout low for one or two 2 mV steps at 2.69 V, sf_rh/27 C, where a transient

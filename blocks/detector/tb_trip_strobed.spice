@@ -15,6 +15,7 @@
 .lib @LIB@ @CORNER@
 .temp @TEMP@
 @INCLUDES@
+.option klu
 .include @REPO@/blocks/detector/strobe.spice
 .param vcc=3.3
 Vcc vcc 0 {vcc}

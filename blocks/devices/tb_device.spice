@@ -24,6 +24,7 @@
 
 .lib @LIB@ @CORNER@
 .temp @TEMP@
+.option klu
 .option reltol=1e-4 method=gear
 
 * --- DC devices: W=1 L=0.5 ---

@@ -8,6 +8,7 @@
 * trise/tfall: x3 output 10-90 %.
 .lib @LIB@ @CORNER@
 .temp @TEMP@
+.option klu
 .param vcc=3.3
 .subckt fo4inv a y vcc vss wn=0.42
 XP y a vcc vcc sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W={2*wn} nf=1 ad={2*wn*0.29} as={2*wn*0.29}

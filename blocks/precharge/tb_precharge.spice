@@ -21,6 +21,7 @@
 .lib @LIB@ @CORNER@
 .temp @TEMP@
 @INCLUDES@
+.option klu
 .param vcc=3.3 ibl=0 iblb=0
 .param tr=100p
 Vvcc vcc 0 {vcc}

@@ -54,6 +54,7 @@ def deck(c_wire: float, strap_cells=None, strap=True) -> str:
 .lib @LIB@ @CORNER@
 .temp @TEMP@
 @INCLUDES@
+.option klu
 .param vcc=3.3 fl=1 tw={TW:g}
 .param t0={T0:g} tr={TR:g} tcyc=10n
 Vvcc vcc 0 {{vcc}}
