@@ -21,7 +21,7 @@ endif
 
 .PHONY: help venv references schematics explore-detector explore-writepath explore-postlayout explore-rc explore-wl-strap netlist devices params model-doc hand-analysis sim sim-short check \
         datasheet verilog test signoff decks clean pdk check-short bench gds drc lvs pex pex-rc png pitch rc-check \
-        sim-pex check-pex faults pattern waves compare params-pex conventional release not-yet-met \
+        sim-pex check-pex faults pattern waves compare params-pex conventional release not-yet-met bench-readme \
         cace dask-timing tile input-driver elements
 
 help:
@@ -46,7 +46,8 @@ help:
 	@echo "make check      -- every spec row: worst case, limit, original requirement's figure, margin, PASS/FAIL"
 	@echo "make release    -- signoff; refused while spec/not_yet_met.csv holds a row"
 	@echo "make not-yet-met -- the figures not met yet (spec/not_yet_met.csv)"
-	@echo "make bench      -- time the full PVT run: wall time, processes, simulation/model-load ratio"
+	@echo "make bench      -- every bench's cost: processes, CPU per process, totals, wall on our cores"
+	@echo "make bench-readme -- the README's cost section from make bench's table (docs/bench.csv)"
 	@echo "make faults     -- planted faults in scratch copies (build/faults/): each check must catch its own"
 	@echo "make pattern    -- write/read patterns on the 8x8 array (ngspice) against the Verilog"
 	@echo "make compare    -- behavioural model against the extracted slice, 3.0-3.6 V, 3 PVT points"
@@ -133,8 +134,14 @@ check: venv
 check-short: venv
 	$(NUDREL) check --short
 
-bench: venv netlist
+# every bench's cost: one process of each bench timed on the schematic and the extracted view
+# (R+C unless PEX=c), times the processes the sign-off starts (build/bench/bench.csv); make
+# bench-readme makes that table the committed record (docs/bench.csv) the README quotes
+bench: pex
 	$(NUDREL) bench
+
+bench-readme: venv
+	$(NUDREL) bench-readme
 
 # write_margin_mc's 200 samples: local processes against a Dask LocalCluster (README)
 dask-timing: venv netlist

@@ -154,10 +154,30 @@ def cmd_bench(a):
             print(f"bench {view}: FAILED: {type(e).__name__}: {e}")
             return 1
     out = cost.OUT / "bench.csv"
-    cost.write(costs, out)
+    from .report import datasheet
+    first = (BUILD / "pex" / "slice_pex.spice")
+    cost.write(costs, out, {
+        "command": "nudrel bench " + " ".join(sys.argv[2:]) if sys.argv[1:2] == ["bench"] else "nudrel bench",
+        "commit": datasheet.source(), "date": time.strftime("%Y-%m-%d"), "cores": cores,
+        "extraction": (first.read_text().splitlines()[0].lstrip("* ").strip()
+                       if "pex" in a.view and first.is_file() else "not timed")})
     print(cost.table(costs, cores))
     print(f"bench: {len(costs)} samples timed in {time.time() - t0:.0f} s wall on {jobs()} cores; "
           f"table {out}")
+    return 0
+
+
+def cmd_bench_readme(a):
+    """The README's cost section from a make bench table, which becomes the committed record
+    (docs/bench.csv) it quotes."""
+    from .sim import cost
+    from .report import readme
+    src = Path(a.table)
+    cost.read(src)   # refused here, before it replaces the record, if it is not a whole table
+    if src.resolve() != readme.BENCH_TABLE.resolve():
+        readme.BENCH_TABLE.write_text(src.read_text())
+    readme.write_bench()
+    print(f"bench-readme: {readme.BENCH_TABLE.relative_to(REPO)} and README's cost section from {src}")
     return 0
 
 
@@ -584,6 +604,9 @@ def main(argv=None):
     bp.add_argument("--bench", nargs="+", help="only these benches (default every sign-off bench)")
     bp.add_argument("--cores", type=int, help="cores the wall time is scheduled on (default: ours)")
     bp.set_defaults(fn=cmd_bench)
+    br = sub.add_parser("bench-readme", help="README's cost section from a make bench table")
+    br.add_argument("--table", default=str(BUILD / "bench" / "bench.csv"))
+    br.set_defaults(fn=cmd_bench_readme)
     dt = sub.add_parser("dask-timing", help="one bench's full run: local processes against a "
                         "Dask LocalCluster of NUDREL_JOBS workers, wall time of each")
     dt.add_argument("--bench", default="write_margin_mc")

@@ -51,6 +51,9 @@ def run(tmp_path, tag, bench, deck, points, scheduler=None, **kw):
     df = runner.run_bench(bench, deck, points, quiet=True, name=tag, folder=tmp_path / "res",
                           workdir=tmp_path / "sim" / tag, scheduler=scheduler, **kw)
     prov = json.loads(results.prov_path(tmp_path / "res" / f"{tag}.csv").read_text())
+    # the CPU each process took is the machine's, not the run's: there for every job, then set aside
+    cpu = prov.pop("cpu_s")
+    assert len(cpu) == len(prov["jobs"]) and all(v > 0 for v in cpu.values()), cpu
     return df, prov
 
 

@@ -87,13 +87,53 @@ def test_bench_prints_every_bench_and_fails_only_when_a_sample_fails(monkeypatch
     out = capsys.readouterr().out
     assert "| schematic | energy | 15 | tt_27C | 20000.0 | 83.33 |" in out, out
     assert "- schematic: 30 processes, 83.58 CPU-h" in out and "- pex: 15 processes" in out, out
-    assert cost.read(tmp_path / "bench.csv") == costs["schematic"] + costs["pex"]
+    got, meta = cost.read(tmp_path / "bench.csv")
+    assert got == costs["schematic"] + costs["pex"]
+    assert meta["command"].startswith("nudrel bench") and "commit" in meta["commit"], meta
 
     def broken(view, names, progress):
         raise runner.SimulationError("bench energy: ngspice failed")
     monkeypatch.setattr(cost, "measure", broken)
     assert cli.cmd_bench(a) == 1
     assert "FAILED" in capsys.readouterr().out
+
+
+def test_bench_table_names_its_run_and_a_garbled_one_is_refused(tmp_path):
+    """The record the README quotes names command, commit, date, cores and extraction; a
+    table without one, with a line that does not parse or a CPU time of 0 or NaN is refused."""
+    from nudrel.sim import cost
+    c = [cost.Cost("schematic", "trim", 15, "tt_27C", 55.5)]
+    meta = {"command": "make bench", "commit": "commit abc", "date": "2026-12-17", "cores": 8,
+            "extraction": "R+C"}
+    path = tmp_path / "bench.csv"
+    cost.write(c, path, meta)
+    assert cost.read(path) == (c, {k: str(v) for k, v in meta.items()})
+    with pytest.raises(ValueError, match="names its run"):
+        cost.write(c, path, {**meta, "commit": ""})
+    good = path.read_text()
+    for bad, why in ((good.replace("# commit: commit abc\n", ""), "commit"),
+                     (good.replace("55.5", "nan"), "CPU time"),
+                     (good.replace("55.5", "0.0"), "CPU time"),
+                     (good.replace(",15,", ",fifteen,"), "does not parse"),
+                     (good.replace("# date:", "# when:"), "not one of"),
+                     (good.split("view,")[0], "not a bench cost table")):
+        path.write_text(bad)
+        with pytest.raises(ValueError, match=why):
+            cost.read(path)
+
+
+def test_readme_cost_section_is_current_and_follows_the_record(tmp_path):
+    """README's section "What the sign-off costs" is the one docs/bench.csv gives."""
+    from nudrel.report import readme
+    copy = tmp_path / "README.md"
+    copy.write_text(readme.README.read_text())
+    readme.write_bench(copy)
+    assert copy.read_text() == readme.README.read_text(), "run nudrel bench-readme"
+    table = tmp_path / "bench.csv"
+    lines = readme.BENCH_TABLE.read_text().splitlines()
+    last = lines[-1].rsplit(",", 1)
+    table.write_text("\n".join(lines[:-1] + [f"{last[0]},{float(last[1]) * 2:.1f}"]) + "\n")
+    assert readme.bench_section(table) != readme.bench_section()
 
 
 def test_bench_wall_time_is_a_schedule_with_trim_first():

@@ -1,5 +1,6 @@
 """The short form of every bench, held against the specification: fails when a row fails."""
 import sys
+from pathlib import Path
 
 from nudrel.physical import layout
 from nudrel.core.tools import BUILD, REPO, run
@@ -59,3 +60,64 @@ def test_short_compare_passes_and_a_stale_extraction_fails_it():
     finally:
         view.write_bytes(keep)
     compare.sweep(SHORT, SHORT / "params_pex.json")  # restored: accepted again
+
+
+# --- the short forms print the figures they printed before the run-time levers -------------
+# tests/cases/short_before/: the short forms' tables as the flow made them before the levers
+# (model library cut, KLU everywhere, DC cells in their own circuit, reduced saves); its
+# README names the run.  Every value must be the same to the last printed digit.
+BEFORE = REPO / "tests" / "cases" / "short_before"
+KEY = ["corner", "temp", "vcc", "run", "figure"]
+
+
+def differences(before, after):
+    """Lines naming every figure and point whose value differs or that one table lacks."""
+    import pandas as pd
+    from nudrel.core import results
+    out = []
+    for old in sorted(Path(before).glob("*.csv")):
+        new = Path(after) / old.name
+        if not new.is_file():
+            out.append(f"{old.name}: no such table from the short form")
+            continue
+        a, b = results.read_table(old), results.read_table(new)
+        m = pd.merge(a, b, on=KEY, how="outer", suffixes=("_before", "_after"), indicator="side")
+        for r in m.itertuples():
+            where = f"{old.name}: {r.figure} at {r.corner} {r.temp:g}C {r.vcc:g}V run {r.run}"
+            if r.side != "both":
+                out.append(f"{where}: only {'before' if r.side == 'left_only' else 'after'}")
+            elif r.value_before != r.value_after:
+                out.append(f"{where}: {r.value_before:g} before, {r.value_after:g} after")
+    if not any(Path(before).glob("*.csv")):
+        out.append(f"{before}: no table to compare with")
+    return out
+
+
+def test_short_forms_print_the_figures_they_printed_before():
+    """After both short forms above: every table of tests/cases/short_before is unchanged."""
+    diff = differences(BEFORE, SHORT)
+    assert not diff, f"{len(diff)} figures differ from the run before the levers:\n" + "\n".join(diff[:40])
+
+
+def test_a_changed_last_digit_or_a_missing_row_is_a_difference(tmp_path):
+    """The comparison itself: one value off in its last printed digit, a row gone, a table
+    gone, an empty fixture folder, each named; the same tables compare equal."""
+    old, new = tmp_path / "old", tmp_path / "new"
+    old.mkdir()
+    new.mkdir()
+    head = "bench,view,corner,temp,vcc,run,figure,value\n"
+    rows = ["energy,schematic,tt,27.0,3.3,-1,e_write_full,5.75239e-12\n",
+            "energy,schematic,ss,70.0,3.0,-1,e_write_full,4.1e-12\n"]
+    (old / "schematic_energy.csv").write_text(head + "".join(rows))
+    (new / "schematic_energy.csv").write_text(head + "".join(rows))
+    assert differences(old, new) == []
+    (new / "schematic_energy.csv").write_text(head + rows[0].replace("5.75239", "5.75238") + rows[1])
+    (d,) = differences(old, new)
+    assert "e_write_full at tt 27C 3.3V" in d and "5.75239e-12 before, 5.75238e-12 after" in d, d
+    (new / "schematic_energy.csv").write_text(head + rows[0])
+    assert differences(old, new) == ["schematic_energy.csv: e_write_full at ss 70C 3V run -1: only before"]
+    (new / "schematic_energy.csv").write_text(head + "".join(rows) + rows[1].replace("ss", "ff"))
+    assert differences(old, new) == ["schematic_energy.csv: e_write_full at ff 70C 3V run -1: only after"]
+    (new / "schematic_energy.csv").unlink()
+    assert differences(old, new) == ["schematic_energy.csv: no such table from the short form"]
+    assert differences(new, old) == [f"{new}: no table to compare with"]

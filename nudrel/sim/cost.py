@@ -113,24 +113,50 @@ def wall_s(costs, cores: int) -> float:
 
 
 FIELDS = ["view", "bench", "processes", "sample", "cpu_s"]
+META = ["command", "commit", "date", "cores", "extraction"]   # '# key: value' lines above the table
 
 
-def write(costs, path: Path):
+def write(costs, path: Path, meta: dict):
+    """The table, with the run that made it (META) as comment lines above it."""
+    missing = [k for k in META if not meta.get(k)]
+    if missing:
+        raise ValueError(f"bench table without {missing}: a figure names its run")
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as f:
-        w = csv.writer(f)
+        for k in META:
+            f.write(f"# {k}: {meta[k]}\n")
+        w = csv.writer(f, lineterminator="\n")
         w.writerow(FIELDS)
         for c in costs:
             w.writerow([c.view, c.bench, c.processes, c.sample, f"{c.cpu_s:.1f}"])
 
 
 def read(path: Path):
-    with open(path, newline="") as f:
-        rows = list(csv.DictReader(f))
-    if not rows or list(rows[0]) != FIELDS:
+    """(costs, meta) of a table write() made; anything else is refused, naming the line."""
+    meta, body = {}, []
+    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if line.startswith("# "):
+            k, _, v = line[2:].partition(": ")
+            if k not in META or not v:
+                raise ValueError(f"{path} line {n}: '{line}' is not one of {META}")
+            meta[k] = v
+        else:
+            body.append(line)
+    rows = list(csv.DictReader(body))
+    if not body or body[0].split(",") != FIELDS or not rows:
         raise ValueError(f"{path}: not a bench cost table (columns {FIELDS})")
-    return [Cost(r["view"], r["bench"], int(r["processes"]), r["sample"], float(r["cpu_s"]))
-            for r in rows]
+    if set(meta) != set(META):
+        raise ValueError(f"{path}: no {sorted(set(META) - set(meta))} line (the run it names)")
+    out = []
+    for n, r in enumerate(rows, 2 + len(meta)):
+        try:
+            c = Cost(r["view"], r["bench"], int(r["processes"]), r["sample"], float(r["cpu_s"]))
+        except (TypeError, ValueError):
+            raise ValueError(f"{path} line {n}: {r} does not parse") from None
+        if c.view not in VIEWS or c.processes < 1 or not c.cpu_s > 0 or c.cpu_s == float("inf"):
+            raise ValueError(f"{path} line {n}: {r} is not a view, a process count and a CPU time")
+        out.append(c)
+    return out, meta
 
 
 def table(costs, cores: int) -> str:

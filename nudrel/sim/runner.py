@@ -377,6 +377,7 @@ def _run_dask(scheduler, todo, figures, includes, inc_paths, workdir, view, inst
                     raise SimulationError(f"bench {bench} at {futs[f].name} on Dask "
                                           f"{scheduler}: {type(e).__name__}: {e}") from e
                 rows += got
+                futs[f].wall_s, futs[f].cpu_s = seconds, cpu
                 STATS.append((bench, futs[f].name, seconds, cpu))
                 _progress(bench, done, len(todo), futs[f], t0, quiet)
         finally:
@@ -493,5 +494,7 @@ def _run_bench(bench, deck, points, view, mc_runs, mc_seed, quiet, name, folder,
                 rows += f.result()
                 _progress(bench, done, len(todo), futs[f], t0, quiet)
     df = results.frame(sorted(rows, key=lambda r: (r[2], r[3], r[5], r[6], str(r[4]))))
+    # what each process cost (make bench's unit), kept with the table; not an input of it
+    prov = {**prov, "cpu_s": {j.name: round(j.cpu_s, 2) for j in todo}}
     results.write(df, name, folder, prov)
     return df

@@ -138,7 +138,7 @@ date with every input is not run again (`FORCE=1` reruns).  `make test` runs the
 | `make datasheet` | regenerates `docs/datasheet.md` and its plots (schematic and extracted side by side) |
 | `make hand-analysis` | regenerates `docs/hand-analysis.md` from the results |
 | `make input-driver` | the input drivers (blocks/input_driver) of the clocked write bench: each slice input's load (gate C + the slice extraction's wire C), the FO4 chain for it, its hand delay and the FO4 calibration, into the block README; exit 1 if blocks/design.toml's chains are not the rule's |
-| `make bench` | times the full PVT run: wall time, ngspice processes, simulation/model-load ratio |
+| `make bench` | every bench's cost on one page: per bench and view (schematic, and the extracted view `make pex` built), the ngspice processes the sign-off starts, the CPU time of one of them (timed by its own CPU time), their total, and each view's CPU and wall time on the cores given (`build/bench/bench.csv`); `make bench-readme` makes it the record `docs/bench.csv` and the section "What the sign-off costs" below |
 | `make cace` | CACE 2.13 datasheets of the detector and the slice (`cace/*.yaml`, generated from spec.csv) at a handful of points, held against the runner's figures at the same points, plus CACE's DRC/LVS (cace/README.md) |
 | `make sim SCHEDULER=tcp://host:8786` | the same benches with their ngspice jobs on a Dask distributed scheduler (see "Sweeps past one machine" below; also `sim-short`, `sim-pex`, `make -C blocks/<block> sim`) |
 | `make dask-timing` | `write_margin_mc`'s 200 samples run both ways, local processes and a Dask LocalCluster of as many single-thread workers (`NUDREL_JOBS`, default 4): wall time of each, tables compared bit for bit |
