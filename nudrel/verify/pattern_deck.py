@@ -152,6 +152,7 @@ def deck(ops, vcc, tm, title="pattern"):
              "* figures: " + " ".join(f[0] for f in figs),
              "* dut: " + " ".join(DUT),
              ".lib @LIB@ @CORNER@", ".temp @TEMP@", "@INCLUDES@",
+             ".option klu",   # ngspice 45 here defaults to Sparse, several times slower on the array
              f"Vvcc vcc 0 {vcc:g}", "Vvss vss 0 0"]
     lines += stimulus(ops, vcc, tm)
     lines.append("@TRIM@")   # the die's trim code at this corner (nudrel/trim.py)
