@@ -26,8 +26,10 @@ def runs(tmp_path_factory, derived_params):
     ops = pattern_deck.operations(pattern_deck.SEQUENCES["short"])
     inc, _, _, tm = pattern_verilog.timing(tmp / "verilog", derived_params)
     stuck = pattern_deck.stuck_netlists(tmp / "stuck", STUCK[1], STUCK[0])
-    for wd in ("good", "stuck"):   # each run's detector trimmed as its die would be
-        pattern.trim_codes([POINT], tmp / wd)
+    # the detector trimmed as its die would be; the stuck cell is in the array, not the
+    # detector, so the stuck run's die gets the same code: its trim table is the good run's
+    pattern.trim_codes([POINT], tmp / "good")
+    shutil.copytree(tmp / "good" / "trim", tmp / "stuck" / "trim", ignore=shutil.ignore_patterns("sim"))
     with ThreadPoolExecutor(2) as pool:
         good = pool.submit(pattern.run_point, ops, POINT, tm, None, tmp / "good")
         bad = pool.submit(pattern.run_point, ops, POINT, tm, stuck, tmp / "stuck", "_stuck")
