@@ -5,6 +5,8 @@
 - tb_detector_mc_array.spice: the 50 instances draw independently (distinct trip points) and
   `.option seed` repeats the whole set (same seed twice: identical; another seed: different).
 - yield_report: Clopper-Pearson and the zero-failure bound on hand-computable cases.
+- a write that did not happen fails: the speed_mc deck writes a FAIL line per column and supply
+  (a planted patch on the generator's deck); no deck relies on a 0/0 guard.
 """
 import math
 import os
@@ -12,6 +14,7 @@ import shutil
 
 import pytest
 
+import planted
 from nudrel.sim import benches
 from nudrel.sim import mc_decks
 from nudrel.sim import runner
@@ -129,3 +132,55 @@ def test_detector_array_seed_repeats_and_instances_independent(tmp_path):
     # trimmed at 27 C to the last code still halving at vtest (3.47 V): the strobed trip
     # of every die lies just below it
     assert all(3.38 < x <= 3.475 for x in a + c), a + c
+
+
+# ------------------------------------------------------------- a write that did not happen
+def test_no_deck_guards_with_zero_over_zero():
+    """ngspice 45's `let x = 0/0` leaves x as it was: a guard must write a FAIL line instead."""
+    for rel, fn in mc_decks.DECKS.items():
+        assert "0/0" not in fn(), f"{rel}: a 0/0 guard (a no-op in ngspice 45)"
+    assert "echo \"FAIL $vcc write failed in column $k" in mc_decks.half_select_mc()
+
+
+def test_speed_mc_failed_write_fails_the_point(tmp_path):
+    """The generator's speed_mc deck (2 columns, to keep it short) with speed_mc_write_fails.patch
+    applied (din held high: no cell flips) writes a FAIL line for each column and supply, and the
+    runner fails the point naming them; the same deck unpatched gives every figure.  The patch
+    applies to the committed 10-column deck as well (the lines it changes are the same)."""
+    assert os.environ.get("PDK_ROOT") and shutil.which("ngspice"), "needs PDK_ROOT and ngspice"
+    column = runner.netlist_path("column", "schematic")
+    assert column.is_file(), "run 'make netlist'"
+    n, rel = 2, "blocks/column/tb_speed_mc.spice"
+    committed = tmp_path / "committed"
+    (committed / rel).parent.mkdir(parents=True)
+    shutil.copy(REPO / rel, committed / rel)
+    planted.apply("speed_mc_write_fails.patch", committed)
+
+    decks = {}
+    for tag in ("clean", "planted"):
+        (tmp_path / tag / rel).parent.mkdir(parents=True)
+        (tmp_path / tag / rel).write_text(mc_decks.speed_mc(N=n))
+        decks[tag] = tmp_path / tag / rel
+    planted.apply("speed_mc_write_fails.patch", tmp_path / "planted")
+    b = benches.get("speed_mc")
+
+    def run(tag):
+        try:
+            return runner.run_bench("t_speed_fail", decks[tag], [b.mc_points[0][:3]], view="test",
+                                    quiet=True, mc_runs=1, mc_seed=b.mc_seed, name=tag,
+                                    workdir=tmp_path / "sim" / tag, folder=tmp_path,
+                                    netlists={"column": column})
+        except runner.SimulationError as e:
+            return e
+
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(2) as pool:
+        clean, failed = pool.map(run, ["clean", "planted"])
+    vccs = [3.0] + mc_decks.HALF_VCCS
+    assert not isinstance(clean, Exception), clean
+    assert len(clean) == n * len(vccs) and set(clean.run) == set(range(n))
+    assert isinstance(failed, runner.SimulationError), "a write that did not happen passed"
+    for k in range(n):
+        for v in vccs:
+            assert (f"write failed in column {k}: its cell did not flip (q not below qb at the end "
+                    f"of the transient) at vcc={v}") in str(failed), str(failed)

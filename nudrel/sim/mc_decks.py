@@ -60,10 +60,15 @@ Vtest ptest 0 {{vtest}}
                  f"X{k} vcc{k} vss vcon{k} {pins} d{k} detector\nC{k} d{k} 0 20f\n")
         for i in range(BITS):
             L.append(f"Vt{k}_{i} t{k}_{i} vcc{k} 0\n")
+    # ngspice otherwise keeps every node and branch of all N instances at every time point of
+    # every strobe: keep what .control reads (the op's contract nodes, each detout)
     L.append(".control\n* vectors live in the const plot; each analysis plot is read back and destroyed\n"
+             "save ptest ptdec ptvr ptstr " + " ".join(f"d{k}" for k in range(N)) + "\n"
              "op\nsetplot const\nlet vtest = op1.v(ptest)\nlet tdec = op1.v(ptdec)\n"
              "let ta = 5e-9\nlet tb = ta + op1.v(ptvr)\nlet tc = tb + op1.v(ptstr)\n"
              "let td = tc + op1.v(ptvr)\nlet tread = td + tdec\ndestroy op1\n"
+             "* a strobe's transient ends 1 ns (10 steps) past tread: nothing later is read\n"
+             "let tstop = tread + 1n\n"
              f"let vk = vector({N}) * 0\nlet code = vector({N}) * 0\n")
 
     def set_codes():
@@ -82,7 +87,7 @@ Vtest ptest 0 {{vtest}}
         for k in range(N):
             out.append(f"let vnow = vk[{k}]\nalter Vcc{k} dc = $&vnow\n"
                        f"alter @Vcon{k}[pwl] = [ 0 $&vnow $&ta $&vnow $&tb 0 $&tc 0 $&td $&vnow ]\n")
-        out.append("tran 0.1n 30n\n")
+        out.append("tran 0.1n $&tstop\n")
         for k in range(N):
             out.append(f"meas tran dv{k} find v(d{k}) at=tread\n")
         out.append("setplot const\n")
@@ -176,7 +181,9 @@ Vfull full 0 3.0
                   f"v(x{k}.xcell1.qb)=0 v(x{k}.xrows0.q)=0 v(x{k}.xrows0.qb)=3.0 "
                   f"v(x{k}.xrows1.q)=0 v(x{k}.xrows1.qb)=3.0\n")
     L += ic
-    L.append(".control\n")
+    # only what .control reads (v(we), each written cell's q and qb), not every node of N columns
+    L.append(".control\nsave we " + " ".join(f"x{k}.xcell0.q x{k}.xcell0.qb" for k in range(N))
+             + "\n")
 
     def run(vcc, full, fig):
         out = [f"alter Vvcc dc = {vcc}\nalter Vfull dc = {vcc if full else 0}\n"]
@@ -189,10 +196,18 @@ Vfull full 0 3.0
         # side rises to vcc in the first few 10 ps, long before the write edge at t0 = 1.3 ns
         out.append("tran 5p 8n\n")
         out.append(f"let vh = {vcc / 2}\n")
+        # a write that did not happen (the cell not flipped, q not below qb, at the end) fails
+        # the point: its meas would fail or time an edge that did not hold
         for k in range(N):
             out.append(f"let qd{k} = v(x{k}.xcell0.q) - v(x{k}.xcell0.qb)\n"
-                       f"meas tran tw{k} trig v(we) val=vh rise=1 targ qd{k} val=0 fall=1\n"
-                       f"echo \"{fig} {vcc} $&tw{k} {k}\" >> @OUT@\n")
+                       f"let qdend = qd{k}[length(qd{k}) - 1]\n"
+                       f"if qdend lt 0\n"
+                       f"  meas tran tw{k} trig v(we) val=vh rise=1 targ qd{k} val=0 fall=1\n"
+                       f"  echo \"{fig} {vcc} $&tw{k} {k}\" >> @OUT@\n"
+                       f"else\n"
+                       f"  echo \"FAIL {vcc} write failed in column {k}: its cell did not flip "
+                       f"(q not below qb at the end of the transient)\" >> @OUT@\n"
+                       f"end\n")
         out.append("destroy all\n")
         return out
 
@@ -219,7 +234,7 @@ def half_select_mc(N: int = HALF_SELECT_MC_N) -> str:
 * column 1's cell on the same word line half-selected, q=1 qb=0, bitlines floating):
 *   hs_mc_flips    cells of column k that lost their data by the cycle end: the half-selected
 *                  cell, and 127 for each m=127 row instance that flipped (a write that fails
-*                  makes the figure NaN: the run fails)
+*                  writes a FAIL line: the point fails naming the column)
 *   hs_mc_disturb  peak of the half-selected cell's '0' node (qb) from t0 to the cycle end
 *   hs_mc_trip     the '0' node voltage at which half 1 (q = f1(qb)) of a separate cell xt<k>
 *                  switches under read (wl and bitlines at vcc; DC sweep of its forced qb, one
@@ -256,6 +271,9 @@ Vtq tq 0 0
 foreach vcc @VCCS@
   alterparam vcc=$vcc
   reset
+* only the nodes the meas below read (reset clears a save list, so it follows reset)
+  save {" ".join(f"xt{k}.q xt{k}.qb x{k}.xcell0.q x{k}.xcell1.q x{k}.xcell1.qb x{k}.xrows0.qb "
+                 f"x{k}.xrows1.qb blb0_{k}" for k in range(N))}
 * every xt<k> traced at once (its qb forced by one source; the loops are independent)
   dc Vtq 0 $vcc 0.005
   set dcplot = "$curplot"
@@ -274,8 +292,7 @@ foreach vcc @VCCS@
     meas tran r1 find v(x{{$k}}.xrows1.qb) at={tend:g}
     let nf = (qhs lt vh) + 127 * (r0 lt vh) + 127 * (r1 lt vh)
     if qend > vh
-      echo "write failed in column $k at vcc=$vcc"
-      let nf = 0/0
+      echo "FAIL $vcc write failed in column $k: its cell q still high at the cycle end" >> @OUT@
     end
     let tr = {{$dcplot}}.trip{{$k}}
     let m = tr - pk
