@@ -64,14 +64,20 @@ def test_short_compare_passes_and_a_stale_extraction_fails_it():
 
 # --- the short forms print the figures they printed before the run-time levers -------------
 # tests/cases/short_before/: the short forms' tables as the flow made them before the levers
-# (model library cut, KLU everywhere, DC cells in their own circuit, reduced saves); its
-# README names the run.  Every value must be the same to the last printed digit.
+# (model library cut, KLU, DC cells in their own circuit, reduced saves); its README names the
+# run.  The schematic's values must be the same to the last printed digit.  The extracted
+# view's within PEX_TOL: Magic writes the parasitic capacitors of a layout in a different
+# order on every extraction (ext2spice's hash order), which reorders the circuit matrix; two
+# extractions of the same layout gave every figure the same to the last digit except
+# write_margin_mc's Monte Carlo margins, up to 0.14 % apart (tests/cases/short_before/README.md).
 BEFORE = REPO / "tests" / "cases" / "short_before"
-KEY = ["corner", "temp", "vcc", "run", "figure"]
+KEY = ["corner", "temp", "vcc", "run", "figure", "n"]
+PEX_TOL = 0.005   # relative, extracted view only
 
 
 def differences(before, after):
-    """Lines naming every figure and point whose value differs or that one table lacks."""
+    """Lines naming every figure and point whose value differs (on the extracted view: by
+    more than PEX_TOL of the larger) or that one table lacks."""
     import pandas as pd
     from nudrel.core import results
     out = []
@@ -81,12 +87,15 @@ def differences(before, after):
             out.append(f"{old.name}: no such table from the short form")
             continue
         a, b = results.read_table(old), results.read_table(new)
+        for t in (a, b):   # a figure a deck writes twice at one point: its 1st, 2nd ... value
+            t["n"] = t.groupby(KEY[:-1], dropna=False).cumcount()
+        tol = PEX_TOL if old.name.startswith("pex_") else 0.0
         m = pd.merge(a, b, on=KEY, how="outer", suffixes=("_before", "_after"), indicator="side")
         for r in m.itertuples():
             where = f"{old.name}: {r.figure} at {r.corner} {r.temp:g}C {r.vcc:g}V run {r.run}"
             if r.side != "both":
                 out.append(f"{where}: only {'before' if r.side == 'left_only' else 'after'}")
-            elif r.value_before != r.value_after:
+            elif abs(r.value_after - r.value_before) > tol * max(abs(r.value_before), abs(r.value_after)):
                 out.append(f"{where}: {r.value_before:g} before, {r.value_after:g} after")
     if not any(Path(before).glob("*.csv")):
         out.append(f"{before}: no table to compare with")
@@ -118,6 +127,26 @@ def test_a_changed_last_digit_or_a_missing_row_is_a_difference(tmp_path):
     assert differences(old, new) == ["schematic_energy.csv: e_write_full at ss 70C 3V run -1: only before"]
     (new / "schematic_energy.csv").write_text(head + "".join(rows) + rows[1].replace("ss", "ff"))
     assert differences(old, new) == ["schematic_energy.csv: e_write_full at ff 70C 3V run -1: only after"]
+    # a figure written twice at one point is compared 1st with 1st, 2nd with 2nd
+    (old / "schematic_energy.csv").write_text(head + "".join(rows) + rows[1].replace("4.1e", "4.2e"))
+    (new / "schematic_energy.csv").write_text(head + "".join(rows) + rows[1].replace("4.1e", "4.2e"))
+    assert differences(old, new) == []
+    (new / "schematic_energy.csv").write_text(head + rows[0] + rows[1].replace("4.1e", "4.2e") + rows[1])
+    assert len(differences(old, new)) == 2
+    (old / "schematic_energy.csv").write_text(head + "".join(rows))
+    # the extracted view within PEX_TOL (relative) on each side; the schematic exact
+    for name in ("pex_energy.csv", "schematic_energy.csv"):
+        (old / name).write_text(head + "".join(rows))
+    for f, inside in ((1 + 0.99 * PEX_TOL, True), (1 + 1.01 * PEX_TOL, False),
+                      (1 - 0.99 * PEX_TOL, True), (1 - 1.01 * PEX_TOL, False)):
+        v = f"{4.1e-12 * f:.6e}"
+        (new / "pex_energy.csv").write_text(head + rows[0] + rows[1].replace("4.1e-12", v))
+        (new / "schematic_energy.csv").write_text(head + rows[0] + rows[1].replace("4.1e-12", v))
+        diff = differences(old, new)
+        assert [d.split(":")[0] for d in diff] == (["schematic_energy.csv"] if inside else
+                                                   ["pex_energy.csv", "schematic_energy.csv"]), (f, diff)
     (new / "schematic_energy.csv").unlink()
-    assert differences(old, new) == ["schematic_energy.csv: no such table from the short form"]
-    assert differences(new, old) == [f"{new}: no table to compare with"]
+    assert "schematic_energy.csv: no such table from the short form" in differences(old, new)
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    assert differences(empty, old) == [f"{empty}: no table to compare with"]

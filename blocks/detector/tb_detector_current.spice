@@ -10,7 +10,6 @@
 .lib @LIB@ @CORNER@
 .temp @TEMP@
 @INCLUDES@
-.option klu
 Vcc vcc 0 3.3
 Vss vss 0 0
 Vcon vcon 0 dc 3.3 pulse(3.3 0 10n 1n 1n 20n 1)

@@ -16,3 +16,11 @@ and copied here unchanged (build/results_short/*.csv).  tests/test_sim_short.py 
 value of the short forms `make test` runs against these, to the last printed digit.  A change
 of design or of a bench's definition changes figures on purpose: it replaces these tables by
 the new run's, naming that run here.
+
+The extracted view's tables are held within 0.5 % (tests/test_sim_short.py PEX_TOL), the
+schematic's exactly: Magic writes a layout's parasitic capacitors in a different order on every
+extraction.  Two C-only extractions of the same layout (this run's and one at commit 6359b5c)
+gave every short-form figure the same to the last printed digit except write_margin_mc's 25
+Monte Carlo margins, which moved by up to 0.14 % (1.75388 against 1.75592 V); the same run with
+the kit's full library in place of the cut one gave those 25 values identical, so the spread
+is the extraction's, not the library's.
