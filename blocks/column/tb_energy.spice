@@ -4,8 +4,9 @@
 * Same column and worst data pattern as tb_write_time.  Cycle: precharged state at
 * t=0.9 ns -> pcb off (1 ns) -> wl/sel0/we pulse of width tw at t0 -> pcb on 0.3 ns
 * after -> restored state at 0.9 ns + tcyc.  E = vcc * charge out of Vvcc over the cycle.
-* Fails (NaN) if the write fails, the half-selected cell of column 1 flips (read
-* stability) or the 127 unselected rows flip.
+* E assumes the write: the point fails (a FAIL line, nudrel/sim/runner.py) if the written cell's
+* q and qb have not swapped by the cycle end, the half-selected cell of column 1 flips (read
+* stability) or the 127 unselected rows flip; no energy is written for it.
 * Excluded (bench sources, not vcc): wordline and select drivers, din.
 * tw = write pulse (wordline/select/we) width the design uses: 1.5 ns = 1.4-1.7x the slowest
 * extracted write (docs/ha_postlayout.md); was 2 ns until the extracted bitline (3x the schematic
@@ -37,25 +38,30 @@ foreach vcc @VCCS@
     tran 2p 11n
     meas tran qv integ i(Vvcc) from=0.9n to=10.9n
     meas tran qend find v(xs.xcell0.q) at=10.9n
+    meas tran qbend find v(xs.xcell0.qb) at=10.9n
     meas tran qhs find v(xs.xcell1.q) at=10.9n
     meas tran qoff find v(xs.xrows0.qb) at=10.9n
     let e = -qv * $vcc
-    if qend > $vcc/2
-      echo "write failed at vcc=$vcc full=$fl"
-      let e = 0/0
+    let vh = $vcc/2
+    let ok = 1
+    if qend > vh or qbend < vh
+      echo "FAIL $vcc write failed: the written cell holds q $&qend V, qb $&qbend V at the cycle end (full=$fl)" >> @OUT@
+      let ok = 0
     end
-    if qhs < $vcc/2
-      echo "half-selected cell (column 1) lost its data at vcc=$vcc full=$fl"
-      let e = 0/0
+    if qhs < vh
+      echo "FAIL $vcc half-selected cell (column 1) lost its data: q $&qhs V at the cycle end (full=$fl)" >> @OUT@
+      let ok = 0
     end
-    if qoff < $vcc/2
-      echo "unselected rows lost their data at vcc=$vcc full=$fl"
-      let e = 0/0
+    if qoff < vh
+      echo "FAIL $vcc unselected rows lost their data: qb $&qoff V at the cycle end (full=$fl)" >> @OUT@
+      let ok = 0
     end
-    if $fl = 1
-      echo "e_write_full $vcc $&e" >> @OUT@
-    else
-      echo "e_write_half $vcc $&e" >> @OUT@
+    if ok > 0
+      if $fl = 1
+        echo "e_write_full $vcc $&e" >> @OUT@
+      else
+        echo "e_write_half $vcc $&e" >> @OUT@
+      end
     end
   end
 end

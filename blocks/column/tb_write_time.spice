@@ -4,6 +4,9 @@
 * Worst data pattern: the accessed cell (column 0) holds q=1, din=0 writes q=0.
 * Write time = v(we) 50 % rising (driver input) -> q = qb of the accessed cell.
 * full drive: full=vcc (both halves), half drive: full=0 (half A only).
+* The time assumes the write: the point fails (a FAIL line, nudrel/sim/runner.py) if q and qb
+* have not swapped by the end of the run (8 ns: after the pulse and the precharge's return) or
+* the crossing does not measure.
 .lib @LIB@ @CORNER@
 .temp @TEMP@
 @INCLUDES@
@@ -32,11 +35,22 @@ foreach vcc @VCCS@
     tran 2p 8n
     let vh = $vcc/2
     let qd = v(xs.xcell0.q) - v(xs.xcell0.qb)
-    meas tran tw trig v(we) val=$&vh rise=1 targ qd val=0 fall=1
-    if $fl = 1
-      echo "t_write_full $vcc $&tw" >> @OUT@
+    let qend = v(xs.xcell0.q)[length(time)-1]
+    let qbend = v(xs.xcell0.qb)[length(time)-1]
+    if qend > vh or qbend < vh
+      echo "FAIL $vcc write failed: the written cell holds q $&qend V, qb $&qbend V at the end of the run (full=$fl)" >> @OUT@
     else
-      echo "t_write_half $vcc $&tw" >> @OUT@
+      let tw = -1
+      meas tran tw trig v(we) val=$&vh rise=1 targ qd val=0 fall=1
+      if tw < 0
+        echo "FAIL $vcc write time did not measure: no q = qb crossing after we rose (full=$fl)" >> @OUT@
+      else
+        if $fl = 1
+          echo "t_write_full $vcc $&tw" >> @OUT@
+        else
+          echo "t_write_half $vcc $&tw" >> @OUT@
+        end
+      end
     end
   end
 end

@@ -12,7 +12,10 @@
 * supply_step_follow  1 per access whose latched decision (detout read tdec after the strobe)
 *                   is not the drive for its supply, else 0 (spec row supply_step_follow)
 * step_write_time   write time of each access (we 50 % -> q = qb), the drive as decided; a
-*                   write that does not complete makes the run fail
+*                   write that does not complete fails the point (a FAIL line,
+*                   nudrel/sim/runner.py): each access's data must be in the cell just before
+*                   the next access's write (the last: at the end of the run), and each
+*                   crossing must measure
 * The vcc column of each line is the access's supply.
 .lib @LIB@ @CORNER@
 .temp @TEMP@
@@ -62,22 +65,51 @@ let ts = v(pts)[0]
 * access 1 (3.6 V, half), 2 (3.0 V, full), 3 (3.6 V, half)
 let td = ts - 0.1n
 meas tran d1 find v(detout) at=td
-meas tran w1 trig v(we) val=1.8 rise=1 targ qd val=0 fall=1
 let td = tp + ts - 0.1n
 meas tran d2 find v(detout) at=td
-meas tran w2 trig v(we) val=1.5 rise=2 targ qd val=0 rise=1
 let td = 2 * tp + ts - 0.1n
 meas tran d3 find v(detout) at=td
-meas tran w3 trig v(we) val=1.8 rise=3 targ qd val=0 fall=2
 let bad1 = d1 gt 1.8
 let bad2 = d2 lt 1.5
 let bad3 = d3 gt 1.8
 echo "supply_step_follow 3.6 $&bad1" >> @OUT@
 echo "supply_step_follow 3.0 $&bad2" >> @OUT@
 echo "supply_step_follow 3.6 $&bad3" >> @OUT@
-echo "step_write_time 3.6 $&w1" >> @OUT@
-echo "step_write_time 3.0 $&w2" >> @OUT@
-echo "step_write_time 3.6 $&w3" >> @OUT@
+* each access's data (q = 0, 1, 0) in the cell just before the next access's write (the
+* instants d2 and d3 are read at), the last access's at the end of the run
+let td = tp + ts - 0.1n
+meas tran qd1 find qd at=td
+let td = 2 * tp + ts - 0.1n
+meas tran qd2 find qd at=td
+let qd3 = qd[length(time)-1]
+let ok = 1
+if qd1 > 0
+  echo "FAIL 3.6 write failed: access 1 left q - qb = $&qd1 V before access 2 (q=0 written)" >> @OUT@
+  let ok = 0
+end
+if qd2 < 0
+  echo "FAIL 3.0 write failed: access 2 left q - qb = $&qd2 V before access 3 (q=1 written)" >> @OUT@
+  let ok = 0
+end
+if qd3 > 0
+  echo "FAIL 3.6 write failed: access 3 left q - qb = $&qd3 V at the end of the run (q=0 written)" >> @OUT@
+  let ok = 0
+end
+if ok > 0
+  let w1 = -1
+  let w2 = -1
+  let w3 = -1
+  meas tran w1 trig v(we) val=1.8 rise=1 targ qd val=0 fall=1
+  meas tran w2 trig v(we) val=1.5 rise=2 targ qd val=0 rise=1
+  meas tran w3 trig v(we) val=1.8 rise=3 targ qd val=0 fall=2
+  if w1 < 0 or w2 < 0 or w3 < 0
+    echo "FAIL - write time did not measure: access times $&w1 $&w2 $&w3 s (-1: no q = qb crossing)" >> @OUT@
+  else
+    echo "step_write_time 3.6 $&w1" >> @OUT@
+    echo "step_write_time 3.0 $&w2" >> @OUT@
+    echo "step_write_time 3.6 $&w3" >> @OUT@
+  end
+end
 quit
 .endc
 .end

@@ -12,6 +12,9 @@
 * write_time = v(we) 50 % rising (driver input) -> q = qb of the accessed cell (as in
 * blocks/column/tb_write_time.spice), with whichever drive the latched detector gives.
 * drive_full = 1 if detout (read just before the write) is high (full drive), else 0.
+* write_time assumes the write: the point fails (a FAIL line, nudrel/sim/runner.py) if q and qb
+* have not swapped by the end of the run (36 ns, some 4 ns after the pulse) or the crossing does
+* not measure.
 .lib @LIB@ @CORNER@
 .temp @TEMP@
 @INCLUDES@
@@ -47,9 +50,20 @@ foreach vcc @VCCS@
   let qd = v(xs.xcol.xcell0.q) - v(xs.xcol.xcell0.qb)
   let tdet = v(pt0)[0] - 0.1n
   meas tran dv find v(detout) at=tdet
-  meas tran tw trig v(we) val=$&vh rise=1 targ qd val=0 fall=1
   let dec = dv gt vh
-  echo "write_time $vcc $&tw" >> @OUT@
+  let qend = v(xs.xcol.xcell0.q)[length(time)-1]
+  let qbend = v(xs.xcol.xcell0.qb)[length(time)-1]
+  if qend > vh or qbend < vh
+    echo "FAIL $vcc write failed: the written cell holds q $&qend V, qb $&qbend V at the end of the run (drive_full=$&dec)" >> @OUT@
+  else
+    let tw = -1
+    meas tran tw trig v(we) val=$&vh rise=1 targ qd val=0 fall=1
+    if tw < 0
+      echo "FAIL $vcc write time did not measure: no q = qb crossing after we rose (drive_full=$&dec)" >> @OUT@
+    else
+      echo "write_time $vcc $&tw" >> @OUT@
+    end
+  end
   echo "drive_full $vcc $&dec" >> @OUT@
 end
 quit

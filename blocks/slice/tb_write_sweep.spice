@@ -7,7 +7,9 @@
 * runs at vdec, then vcc ramps to the supply under test (28-38 ns) and the latch keeps its
 * decision: vdec = 3.0 V latches full drive (3.0 V never halves: spec rows trip_v,
 * mc_half_at_3v0), vdec = 4.2 V latches half drive (above the trim range's top trip).  The decision is read just before the
-* write; a wrong one makes the figure NaN (the run fails), never a silent mix of modes.
+* write; a wrong one fails the point (a FAIL line, nudrel/sim/runner.py), never a silent mix
+* of modes.  Both figures assume the write: the point fails too if the written cell's q and qb
+* have not swapped by the cycle end, the half-selected cell flipped, or the time does not measure.
 * Write cycle as in blocks/column/tb_energy.spice: precharge off 0.3 ns before the
 * wordline/select/we pulse of width tw, back on 0.3 ns after it; worst data (cell q=1,
 * din=0).  t = v(we) 50 % -> q = qb of the accessed cell; E = vcc x charge out of Vvcc
@@ -55,31 +57,39 @@ foreach vcc @VCCS@
     let ta = v(pt0)[0] - 0.4n
     let tb = ta + 10n
     meas tran dv find v(detout) at=tdet
-    meas tran tw trig v(we) val=$&vh rise=1 targ qd val=0 fall=1
     meas tran qv integ i(Vvcc) from=ta to=tb
     meas tran qend find v(xs.xcol.xcell0.q) at=tb
+    meas tran qbend find v(xs.xcol.xcell0.qb) at=tb
     meas tran qhs find v(xs.xcol.xcell1.q) at=tb
     let e = -qv * $vcc
     let full = dv gt vh
+    let ok = 1
     if full ne $fl
-      echo "drive not latched as forced (detout $&dv V) at vcc=$vcc full=$fl"
-      let tw = 0/0
-      let e = 0/0
+      echo "FAIL $vcc drive not latched as forced: detout $&dv V before the write (full=$fl)" >> @OUT@
+      let ok = 0
     end
-    if qend > vh
-      echo "write failed within the pulse at vcc=$vcc full=$fl"
-      let e = 0/0
+    if qend > vh or qbend < vh
+      echo "FAIL $vcc write failed within the pulse: the written cell holds q $&qend V, qb $&qbend V at the cycle end (full=$fl)" >> @OUT@
+      let ok = 0
     end
     if qhs < vh
-      echo "half-selected cell (column 1) lost its data at vcc=$vcc full=$fl"
-      let e = 0/0
+      echo "FAIL $vcc half-selected cell (column 1) lost its data: q $&qhs V at the cycle end (full=$fl)" >> @OUT@
+      let ok = 0
     end
-    if $fl = 1
-      echo "t_slice_full $vcc $&tw" >> @OUT@
-      echo "e_slice_full $vcc $&e" >> @OUT@
-    else
-      echo "t_slice_half $vcc $&tw" >> @OUT@
-      echo "e_slice_half $vcc $&e" >> @OUT@
+    if ok > 0
+      let tw = -1
+      meas tran tw trig v(we) val=$&vh rise=1 targ qd val=0 fall=1
+      if tw < 0
+        echo "FAIL $vcc write time did not measure: no q = qb crossing after we rose (full=$fl)" >> @OUT@
+      else
+        if $fl = 1
+          echo "t_slice_full $vcc $&tw" >> @OUT@
+          echo "e_slice_full $vcc $&e" >> @OUT@
+        else
+          echo "t_slice_half $vcc $&tw" >> @OUT@
+          echo "e_slice_half $vcc $&e" >> @OUT@
+        end
+      end
     end
   end
 end

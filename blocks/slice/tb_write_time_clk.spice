@@ -28,6 +28,9 @@
 *                  and after its edge, over vcc (sel1: 1 - its highest level over vcc): 1 when
 *                  every chain switches rail to rail.
 * drive_full_clk = 1 if detout (read just before the write) is high (full drive), else 0.
+* write_time_clk and t_write_we assume the write: the point fails (a FAIL line,
+* nudrel/sim/runner.py) if q and qb have not swapped by the end of the run (36 ns, some 3 ns
+* after the pulse) or either crossing does not measure.
 .lib @LIB@ @CORNER@
 .temp @TEMP@
 @INCLUDES@
@@ -69,8 +72,22 @@ foreach vcc @VCCS@
   let tvhi = 4n
   let tvlo = 15n
   meas tran dv find v(detout) at=tdet
-  meas tran twc trig v(clk) val=$&vh rise=1 targ qd val=0 fall=1
-  meas tran tww trig v(we) val=$&vh rise=1 targ qd val=0 fall=1
+  let qend = v(xs.xcol.xcell0.q)[length(time)-1]
+  let qbend = v(xs.xcol.xcell0.qb)[length(time)-1]
+  let ok = 1
+  if qend > vh or qbend < vh
+    echo "FAIL $vcc write failed: the written cell holds q $&qend V, qb $&qbend V at the end of the run" >> @OUT@
+    let ok = 0
+  else
+    let twc = -1
+    let tww = -1
+    meas tran twc trig v(clk) val=$&vh rise=1 targ qd val=0 fall=1
+    meas tran tww trig v(we) val=$&vh rise=1 targ qd val=0 fall=1
+    if twc < 0 or tww < 0
+      echo "FAIL $vcc write time did not measure: no q = qb crossing after clk and we rose" >> @OUT@
+      let ok = 0
+    end
+  end
   meas tran tcw trig v(clk) val=$&vh rise=1 targ v(we) val=$&vh rise=1
   meas tran tpw trig v(pcb) val=$&vh rise=1 targ v(wl) val=$&vh rise=1
 * settled levels of every chain output before and after its edge
@@ -97,8 +114,10 @@ foreach vcc @VCCS@
   compose swings values $&d1 $&d2 $&d3 $&d4 $&d5 $&d6 $&d7
   let sw = vecmin(swings) / $vcc
   let dec = dv gt vh
-  echo "write_time_clk $vcc $&twc" >> @OUT@
-  echo "t_write_we $vcc $&tww" >> @OUT@
+  if ok > 0
+    echo "write_time_clk $vcc $&twc" >> @OUT@
+    echo "t_write_we $vcc $&tww" >> @OUT@
+  end
   echo "t_clk_we $vcc $&tcw" >> @OUT@
   echo "t_pcb_wl $vcc $&tpw" >> @OUT@
   echo "drv_swing $vcc $&sw" >> @OUT@

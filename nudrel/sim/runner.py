@@ -30,7 +30,8 @@ forced) says so on a line of its own, which fails the point naming it:
 
     FAIL <vcc> <what happened ...>
 
-(ngspice 45 has no NaN to carry it: `let e = 0/0` leaves e as it was, silently.)
+(ngspice 45 has no NaN to carry it: `let e = 0/0` leaves e as it was, with an evaluation
+error that says nothing of the write.)
 
 A deck that sets its own supplies (a supply step, a sweep around a trip) says
 
@@ -268,18 +269,21 @@ def run_job(job: Job, figures, includes: str, workdir: Path, view: str, inst_nod
     fatal = [l for l in log.splitlines()
              if re.search(r"(?i)^\s*error|fatal|singular matrix|timestep too small|"
                           r"could not find|unknown subckt|no such vector", l)]
+    lines = out.read_text().splitlines() if out.exists() else []
+    failed = [l.split(None, 2) for l in lines if l.split()[:1] == ["FAIL"]]
+    # the deck's own word first: a write that did not happen may also fail a .meas after it,
+    # and ngspice's error line alone would not say why
+    if failed:
+        also = f" (ngspice also: {'; '.join(fatal[:3])})" if fatal else ""
+        raise SimulationError(f"{where}: " + "; ".join(
+            f"{(f[2] if len(f) > 2 else 'the deck reports a failure').strip()} at vcc={f[1] if len(f) > 1 else '?'}"
+            for f in failed) + also + f"  [log: {wd/'ngspice.log'}]")
     if proc.returncode != 0 or fatal:
         raise SimulationError(f"{where}: ngspice failed (rc={proc.returncode}): "
                               + "; ".join(fatal[:3]) + f"  [log: {wd/'ngspice.log'}]")
     rows, got = [], set()
     n_inst = instances(job.deck)
     per_inst = {}
-    lines = out.read_text().splitlines() if out.exists() else []
-    failed = [l.split(None, 2) for l in lines if l.split()[:1] == ["FAIL"]]
-    if failed:
-        raise SimulationError(f"{where}: " + "; ".join(
-            f"{(f[2] if len(f) > 2 else 'the deck reports a failure').strip()} at vcc={f[1] if len(f) > 1 else '?'}"
-            for f in failed) + f"  [log: {wd/'ngspice.log'}]")
     for line in lines:
         parts = line.split()
         if len(parts) != (3 if n_inst == 1 else 4):

@@ -51,6 +51,9 @@ def deck(c_wire: float, strap_cells=None, strap=True) -> str:
 *                 and we held {TW*1e9:g} ns
 *   far_unwritten_<drive>  the same write with the design's {TP*1e9:g} ns pulse on sel / we / sel0:
 *                 1 if the far cell still holds q > qb {2:g} ns after the pulse, else 0
+* t_far_<drive> assumes the write: the point fails (a FAIL line, nudrel/sim/runner.py) if the far
+* cell's q and qb have not swapped by the end of the held run or the crossing does not measure.
+* far_unwritten measures the failure itself: a 1 there is a figure, not a failed point.
 .lib @LIB@ @CORNER@
 .temp @TEMP@
 @INCLUDES@
@@ -92,9 +95,24 @@ foreach vcc @VCCS@
     tran 2p {T0 + TW + 2.7e-9:g}
     let vh = $vcc/2
     let qd = v(xs.xcell0.q) - v(xs.xcell0.qb)
-    meas tran tw trig v(we) val=$&vh rise=1 targ qd val=0 fall=1
+    let qend = v(xs.xcell0.q)[length(time)-1]
+    let qbend = v(xs.xcell0.qb)[length(time)-1]
+    if qend > vh or qbend < vh
+      echo "FAIL $vcc far cell not written with the word line held {TW*1e9:g} ns: q $&qend V, qb $&qbend V at the end of the run (full=$fl)" >> @OUT@
+    else
+      let tw = -1
+      meas tran tw trig v(we) val=$&vh rise=1 targ qd val=0 fall=1
+      if tw < 0
+        echo "FAIL $vcc write time of the far cell did not measure: no q = qb crossing after we rose (full=$fl)" >> @OUT@
+      else
+        if $fl = 1
+          echo "t_far_full $vcc $&tw" >> @OUT@
+        else
+          echo "t_far_half $vcc $&tw" >> @OUT@
+        end
+      end
+    end
     if $fl = 1
-      echo "t_far_full $vcc $&tw" >> @OUT@
       meas tran ts when v(sel)=$&vh rise=1""")
     for i in range(n):
         L.append(f"      meas tran tc{i} when v(c{i})=$&vh rise=1")
@@ -106,8 +124,6 @@ foreach vcc @VCCS@
       echo "wl_near $vcc $&near" >> @OUT@
       echo "wl_delay_far $vcc $&far" >> @OUT@
       echo "wl_delay_max $vcc $&dmax" >> @OUT@
-    else
-      echo "t_far_half $vcc $&tw" >> @OUT@
     end
     alterparam tw={TP:g}
     reset
