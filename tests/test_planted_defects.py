@@ -10,6 +10,8 @@ from planted import planted
 
 CHECK = [sys.executable, "-m", "nudrel.verify.check"]
 PYTEST = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider"]
+# one bench at one PVT point in the copy (a few CPU seconds; the DUT netlists are the session's)
+ONE_POINT = [sys.executable, "tests/one_point.py"]
 
 CASES = [
     # (patch, command run in the copy, exit status, line it must print)
@@ -65,6 +67,12 @@ CASES = [
     ("reference_hashed_name.patch",
      PYTEST + ["tests/test_hygiene.py::test_references_are_the_shared_documents_file_for_file"], 1,
      "000_70fdffc14f9468db.txt"),
+    # a write that did not happen fails its point, named, never gives an energy or a time
+    ("energy_write_fails.patch", ONE_POINT + ["energy", "tt", "27", "3.3"], 1,
+     "FAILED: bench energy (tb_energy.spice) at tt_27C: write failed: the written cell holds q "),
+    ("write_sweep_write_fails.patch", ONE_POINT + ["write_sweep", "tt", "27", "3.3"], 1,
+     "FAILED: bench write_sweep (tb_write_sweep.spice) at tt_27C_3.3V: write failed within the "
+     "pulse: the written cell holds q "),
 ]
 
 

@@ -28,6 +28,36 @@ def test_ngspice_error_is_raised():
                          view="test", quiet=True)
 
 
+def _failline(tmp_path, vccs):
+    return runner.run_bench("t_failline", CASES / "tb_rc_failline.spice",
+                            [("tt", 27, v) for v in vccs], view="test", quiet=True,
+                            folder=tmp_path / "results", workdir=tmp_path / "sim")
+
+
+def test_fail_line_fails_the_point_naming_it(tmp_path):
+    """A deck's 'FAIL <vcc> <what>' line fails the point, naming bench, deck, job, the deck's
+    words and the supply; no table is left (its figure at 1 V, valid, is not kept either)."""
+    df = _failline(tmp_path, [1.0])           # no FAIL line: the point passes
+    assert list(df["figure"]) == ["t50"]
+    assert df["value"].iloc[0] == pytest.approx(math.log(2) * 1e-9, rel=0.02)
+    with pytest.raises(runner.SimulationError) as e:
+        _failline(tmp_path, [1.0, 2.0])
+    msg = str(e.value)
+    assert ("bench t_failline (tb_rc_failline.spice) at tt_27C: planted failure above 1.5 V "
+            "at vcc=2") in msg, msg
+    assert "ngspice" not in msg.split("[log:")[0], msg
+    assert not (tmp_path / "results" / "test_t_failline.csv").exists()
+
+
+def test_fail_line_is_named_before_ngspice_errors(tmp_path):
+    """A point the deck finds invalid often fails a .meas too: the deck's own words come first,
+    ngspice's error beside them."""
+    with pytest.raises(runner.SimulationError) as e:
+        _failline(tmp_path, [3.0])
+    msg = str(e.value)
+    assert "at tt_27C: planted failure above 1.5 V at vcc=3 (ngspice also: Error: measure" in msg, msg
+
+
 def test_unknown_placeholder(tmp_path):
     deck = tmp_path / "tb_bad.spice"
     deck.write_text("* figures: x\n@NOPE@\n.end\n")
