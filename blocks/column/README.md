@@ -22,9 +22,11 @@ The bitline load is made only of bitcells (no ideal C); the schematic view has n
 The .sch/.sym are written by `make schematics` (nudrel/netlist/schematics.py from blocks/design.toml; edit sizes there, then `make schematics netlist`).
 
 Benches (`* dut: column`, forced drive)
-* `tb_write_time.spice` — t_write_full, t_write_half (we 50 % → q = qb of the accessed cell).
-* `tb_energy.spice` — e_write_full, e_write_half (J per write cycle from vcc);
-  NaN (fails) if the write fails, the half-selected cell flips or the unselected rows flip.
+* `tb_write_time.spice` — t_write_full, t_write_half (we 50 % → q = qb of the accessed cell);
+  the point fails, named (a FAIL line), if q and qb have not swapped by the end of the run.
+* `tb_energy.spice` — e_write_full, e_write_half (J per write cycle from vcc); the point fails,
+  named (a FAIL line, no energy), if the write fails, the half-selected cell flips or the
+  unselected rows flip.
 * `tb_cbl.spice` — c_bl, c_bl_cells (F).
 * `tb_read_disturb.spice` — read_disturb_v, read_trip_v, read_disturb_margin: both accessed
   cells read through the design's 1.5 ns word-line pulse (we = 0), peak of the '0' node against
