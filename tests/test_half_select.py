@@ -6,6 +6,7 @@ netlist must make tb_half_select count a flip and lose its margin at one PVT poi
 nudrel/verify/faults.py).  The clean design's figures run in test_sim_short's short flow."""
 import math
 import os
+import re
 import shutil
 
 import pandas as pd
@@ -44,6 +45,25 @@ def test_benches_declare_their_figures():
     # the short form keeps the 20 samples half_select_margin_mc needs (derived.half_select_mc)
     assert mc.runs(short=True) * runner.instances(mc.path) == 20
     assert "@SEED@" in mc.path.read_text()
+
+
+def test_dc_cells_run_in_a_circuit_of_their_own():
+    """tb_half_select's trip and SNM cells and tb_read_disturb's trip cell sit in a companion
+    circuit with the deck's @INCLUDES@ (the same bitcell subckt), so no DC point solves the
+    slice or column; the invalid-point guards are FAIL lines (let x = 0/0 does nothing)."""
+    def cells(text):
+        return {l.split()[0].lower() for l in text.splitlines()
+                if re.match(r"x\S*\s.*\sbitcell\s*$", l, re.I)}
+    for name, want in (("half_select", {"xt", "xsa", "xsb"}), ("read_disturb", {"xt"})):
+        deck = benches.get(name).path
+        comp = runner.companions(deck)
+        assert [c.name for c in comp] == [f"tb_{name}_cells.spice"], name
+        main, side = deck.read_text(), comp[0].read_text()
+        assert cells(main) == set() and cells(side) == want, name
+        assert "@INCLUDES@" in side and re.search(r"^\s*dc\s", side, re.M) is None, name
+        assert "0/0" not in main, name
+    hs = benches.get("half_select").path.read_text()
+    assert len(re.findall(r'echo "FAIL \$vcc [^"]+" >> @OUT@', hs)) == 2
 
 
 def test_mc_reduction_counts_flips_and_takes_mean_less_six_sigma():

@@ -1,3 +1,4 @@
+import json
 import math
 
 import pytest
@@ -60,3 +61,65 @@ def test_sim_counts_a_bench_that_raises_anything(monkeypatch, capsys):
     assert rc == 1
     assert "sim snm: FAILED: SetupError: planted: no PDK" in out
     assert "1/2 benches" in out
+
+
+def test_companion_circuit_rendered_and_switched(tmp_path):
+    """'* companion:': the runner renders the file beside the deck into the job folder with the
+    same placeholders; the deck sources it and switches with setcirc around its own resets."""
+    df = runner.run_bench("t_comp", CASES / "tb_rc_companion.spice",
+                          [("tt", 27, 1.0), ("tt", 27, 2.0)], view="test", quiet=True,
+                          folder=tmp_path / "res", workdir=tmp_path / "work")
+    got = {(r.figure, r.vcc): r.value for r in df.itertuples()}
+    for v in (1.0, 2.0):
+        assert got[("t50", v)] == pytest.approx(math.log(2) * 1e-9, rel=0.02)
+        assert got[("half", v)] == pytest.approx(v / 2, rel=1e-6)
+    assert "temp 27" in (tmp_path / "work" / "tt_27C" / "tb_rc_companion_cells.spice").read_text()
+    rec = json.loads((tmp_path / "res" / "test_t_comp.prov.json").read_text())
+    assert any(k.endswith("tb_rc_companion_cells.spice") for k in rec["inputs"])
+
+
+@pytest.mark.parametrize("text, err", [
+    (None, r"companion circuit 'c\.spice' missing"),
+    (b"\x00\x9f\xff garbage", r"companion circuit 'c\.spice' garbled: not text"),
+    (b"* cut short\nVd top 0 1\n", r"garbled: no '\.end' line last"),
+    (b"Vd top 0 1\nRa top 0 1k\n.end\n", r"garbled: no '\*' title line first"),
+    (b"* c\nVd top 0 1\n.control\nop\n.endc\n.end\n", r"garbled: a \.control section"),
+])
+def test_missing_or_garbled_companion_fails_naming_it(tmp_path, text, err):
+    deck = tmp_path / "tb_c.spice"
+    deck.write_text((CASES / "tb_rc_companion.spice").read_text()
+                    .replace("tb_rc_companion_cells.spice", "c.spice"))
+    if text is not None:
+        (tmp_path / "c.spice").write_bytes(text)
+    with pytest.raises(runner.SimulationError, match=err):
+        runner.run_bench("t_c", deck, [("tt", 27, 1.0)], view="test", quiet=True,
+                         folder=tmp_path / "res", workdir=tmp_path / "work")
+
+
+def test_companion_never_sourced_or_unloadable_fails(tmp_path):
+    deck = tmp_path / "tb_c.spice"
+    text = (CASES / "tb_rc_companion.spice").read_text()
+    deck.write_text(text.replace("source tb_rc_companion_cells.spice", "* (not loaded)"))
+    (tmp_path / "tb_rc_companion_cells.spice").write_text(
+        (CASES / "tb_rc_companion_cells.spice").read_text())
+    with pytest.raises(runner.SimulationError, match="never loaded: no 'source tb_rc_companion"):
+        runner.run_bench("t_c", deck, [("tt", 27, 1.0)], view="test", quiet=True,
+                         folder=tmp_path / "res", workdir=tmp_path / "work")
+    # a companion ngspice cannot load (an unknown subckt) fails the point like the deck would
+    deck.write_text(text)
+    (tmp_path / "tb_rc_companion_cells.spice").write_text(
+        "* c\nVd top 0 1\nX1 top mid nosuchcell\n.end\n")
+    with pytest.raises(runner.SimulationError, match=r"tt_27C.*unknown subckt"):
+        runner.run_bench("t_c", deck, [("tt", 27, 1.0)], view="test", quiet=True,
+                         folder=tmp_path / "res", workdir=tmp_path / "work")
+
+
+def test_fail_line_fails_the_point_naming_it(tmp_path):
+    """A deck line 'FAIL <vcc> <what>' (ngspice 45 has no NaN to carry a failure)."""
+    deck = tmp_path / "tb_f.spice"
+    fail = '  echo "FAIL $vcc planted: the write did not happen" >> @OUT@\n'
+    deck.write_text((CASES / "tb_rc.spice").read_text().replace('  echo "t50', fail + '  echo "t50'))
+    with pytest.raises(runner.SimulationError,
+                       match=r"tt_27C: planted: the write did not happen at vcc=1"):
+        runner.run_bench("t_f", deck, [("tt", 27, 1.0)], view="test", quiet=True,
+                         folder=tmp_path / "res", workdir=tmp_path / "work")

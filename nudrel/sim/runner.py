@@ -32,6 +32,17 @@ forced) says so on a line of its own, which fails the point naming it:
 
 (ngspice 45 has no NaN to carry it: `let e = 0/0` leaves e as it was, silently.)
 
+A deck whose DC cells (a trip or SNM cell beside a large DUT) must not solve the DUT at every
+point names a circuit of their own, a file in its folder:
+
+    * companion: tb_x_cells.spice
+
+The runner renders it with the same placeholders into the job folder under its own name; the
+deck's .control loads it with `source tb_x_cells.spice` and switches with setcirc (one ngspice
+process holds both circuits; each loads its own models).  A companion
+that is missing, not text, without a title line or '.end', holding a .control section, or
+never sourced by the deck fails the bench naming it.
+
 A deck that sets its own supplies (a supply step, a sweep around a trip) says
 
     * supplies: own
@@ -162,6 +173,39 @@ def include_paths(bench, deck: Path, dut, view: str, netlists=None):
     return paths
 
 
+def companions(deck: Path):
+    """Files from a '* companion: f.spice' header line (circuits of their own in the deck's
+    folder, see the module's docstring), each checked here: ngspice would load a garbled one
+    as a circuit missing lines (its first line taken as the title, an unreadable line or an
+    empty file a warning, not an error)."""
+    deck = Path(deck)
+    text = deck.read_text()
+    m = re.search(r"^\*\s*companion:\s*(.+)$", text, re.M)
+    out = []
+    for name in (m.group(1).split() if m else []):
+        p = deck.parent / name
+        where = f"{deck}: companion circuit '{name}'"
+        if Path(name).name != name:
+            raise SimulationError(f"{where}: a file name in the deck's folder, not a path")
+        if not p.is_file():
+            raise SimulationError(f"{where} missing: {p}")
+        try:
+            comp = p.read_text()
+        except UnicodeDecodeError:
+            raise SimulationError(f"{where} garbled: not text ({p})") from None
+        lines = [l.strip() for l in comp.splitlines() if l.strip()]
+        why = ("no '*' title line first" if not lines or not lines[0].startswith("*") else
+               "no '.end' line last" if lines[-1].lower() != ".end" else
+               "a .control section (the deck's .control drives it)"
+               if any(l.lower().startswith(".control") for l in lines) else "")
+        if why:
+            raise SimulationError(f"{where} garbled: {why} ({p})")
+        if not re.search(rf"^\s*source\s+{re.escape(name)}\s*$", text, re.M | re.I):
+            raise SimulationError(f"{where} is never loaded: no 'source {name}' line")
+        out.append(p)
+    return out
+
+
 def own_supplies(deck: Path) -> bool:
     """A deck with '* supplies: own' sets the supplies it measures at itself (a supply step,
     a sweep around a trip): its figures are owed once per job and run, at whatever supply."""
@@ -222,8 +266,10 @@ def layout_nodes(deck: Path, dut, view: str, netlists=None) -> dict:
     return out
 
 
-def render(job: Job, includes: str, out: Path, inst_nodes=None) -> str:
-    text = job.deck.read_text()
+def render(job: Job, includes: str, out: Path, inst_nodes=None, src: Path = None) -> str:
+    """The deck (or its companion src) with this job's placeholders filled in."""
+    src = Path(src or job.deck)
+    text = src.read_text()
     subs = {
         "@LIB@": str(corners.library(job.corner)), "@CORNER@": job.corner, "@TEMP@": f"{job.temp:g}",
         "@VCCS@": " ".join(f"{v:g}" for v in job.vccs), "@SEED@": str(job.seed),
@@ -232,16 +278,16 @@ def render(job: Job, includes: str, out: Path, inst_nodes=None) -> str:
     }
     if "@TRIM@" in text:
         if job.trim < 0:
-            raise SimulationError(f"{job.deck}: @TRIM@ but no trim code for {job.corner}")
+            raise SimulationError(f"{src}: @TRIM@ but no trim code for {job.corner}")
         subs["@TRIM@"] = trim.sources(job.trim)
     for k, v in subs.items():
         text = text.replace(k, v)
     left = re.findall(r"@[A-Z_]+@", text)
     if left:
-        raise SimulationError(f"{job.deck}: unknown placeholders {sorted(set(left))}")
+        raise SimulationError(f"{src}: unknown placeholders {sorted(set(left))}")
     if inst_nodes:
         try:
-            text = nodemap.rewrite(text, inst_nodes, where=str(job.deck))
+            text = nodemap.rewrite(text, inst_nodes, where=str(src))
         except nodemap.NodeMapError as e:
             raise SimulationError(str(e))
     return text
@@ -254,6 +300,8 @@ def run_job(job: Job, figures, includes: str, workdir: Path, view: str, inst_nod
     out.unlink(missing_ok=True)
     deck = wd / "deck.spice"
     deck.write_text(render(job, includes, out, inst_nodes))
+    for c in companions(job.deck):
+        (wd / c.name).write_text(render(job, includes, out, inst_nodes, c))
     t0 = time.time()
     where = f"bench {job.bench} ({job.deck.name}) at {job.name}"
     with _slots():   # at most jobs() ngspice processes however many benches run at once
@@ -364,7 +412,7 @@ def _run_dask(scheduler, todo, figures, includes, inc_paths, workdir, view, inst
     with client:
         futs = {}
         for j in todo:
-            need = [j.deck, *inc_paths, corners.library(j.corner)]
+            need = [j.deck, *companions(j.deck), *inc_paths, corners.library(j.corner)]
             futs[client.submit(on_worker, j, figures, includes, workdir, view, inst_nodes,
                                need, str(REPO), pure=False)] = j
         try:
@@ -419,11 +467,13 @@ def provenance(bench, deck, points, view, mc_runs, mc_seed, todo, figures, inclu
     """What a bench's table came from: input files, model sections, the runner's point list."""
     # the .lib lines of each job's deck as rendered: the sections it really loads
     sections = {}
+    comps = companions(deck)
     for job in todo:
-        text = render(job, "", Path("meas.txt"))
-        for lp, sec in re.findall(r"^\.lib\s+(\S+)\s+(\S+)", text, re.M | re.I):
-            sections[sec] = {"lib": lp, "sha256": results.section_sha(lp, sec)}
-    files = [deck, *inst_nodes_files]
+        for src in (deck, *comps):
+            text = render(job, "", Path("meas.txt"), src=src)
+            for lp, sec in re.findall(r"^\.lib\s+(\S+)\s+(\S+)", text, re.M | re.I):
+                sections[sec] = {"lib": lp, "sha256": results.section_sha(lp, sec)}
+    files = [deck, *comps, *inst_nodes_files]
     rec = {"bench": bench, "view": view, "deck": results.rel(deck),
            "inputs": results.file_inputs(files),
            "netlists": {results.rel(p): results.netlist_digest(p) for p in includes_paths},
