@@ -6,6 +6,7 @@ A bench is an ngspice deck template (blocks/<block>/tb_*.spice) with a header
     * dut: detector                 -- blocks whose netlists @INCLUDES@ pulls in
     * aux: bitcell                  -- (optional) blocks the bench instantiates beside the DUT,
                                        included only where no DUT netlist defines them
+    * companion: tb_x_cells.spice   -- (optional) a circuit of its own for the DC cells (below)
 
 and placeholders the runner fills per ngspice process:
 
