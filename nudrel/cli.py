@@ -3,6 +3,7 @@ import argparse
 from concurrent.futures import ThreadPoolExecutor
 import os
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -79,17 +80,28 @@ def cmd_sim(a):
             return
         print(f"sim {b.name}: done in {time.time()-t1:.0f} s", flush=True)
 
-    # the trim bench first (the others wire its codes), then every other bench at once: the
-    # runner caps the ngspice processes at the core count, so long single-process benches
-    # (Monte Carlo) overlap the rest instead of leaving cores idle
-    first = [b for b in chosen if b.name == "trim"]
-    for b in first:
-        one(b)
-    rest = sorted((b for b in chosen if b.name != "trim"), key=lambda b: b.sweep != "mc")
-    with ThreadPoolExecutor(max_workers=max(1, len(rest))) as pool:
+    # every bench at once: the runner caps the ngspice processes at the core count, so long
+    # single-process benches (Monte Carlo) overlap the rest instead of leaving cores idle; a
+    # bench wired with the trim codes (@TRIM@) waits for the trim bench, the others start
+    # beside it
+    trimmed = threading.Event()
+    if not any(b.name == "trim" for b in chosen):
+        trimmed.set()
+
+    def when_ready(b):
+        if b.name != "trim" and "@TRIM@" in b.deck_path(a.short).read_text():
+            trimmed.wait()
+        try:
+            one(b)
+        finally:
+            if b.name == "trim":
+                trimmed.set()
+
+    order = sorted(chosen, key=lambda b: (b.name != "trim", b.sweep != "mc"))
+    with ThreadPoolExecutor(max_workers=max(1, len(order))) as pool:
         futs = []
-        for b in rest:   # Monte Carlo benches (the longest processes) ask for cores first
-            futs.append(pool.submit(one, b))
+        for b in order:   # trim, then Monte Carlo benches (the longest processes) ask for cores first
+            futs.append(pool.submit(when_ready, b))
             time.sleep(0.2)
         for f in futs:
             f.result()   # one() counts its own failures; anything else surfaces here

@@ -137,15 +137,20 @@ def test_readme_cost_section_is_current_and_follows_the_record(tmp_path):
 
 
 def test_bench_wall_time_is_a_schedule_with_trim_first():
-    """Longest first on the cores, the trim stage before the rest: 2 cores, trim 2 x 10 s,
-    then 2 processes of 30 s and one of 60 s -> 10 + max(60, 30 + 30) = 70 s."""
+    """cmd_sim's schedule: trim's 2 x 10 s first, energy's 60 s (no trim code) on the next
+    free core, write_decided's 2 x 30 s (wired with the codes) not before trim is done.
+    2 cores: trim on both 0-10, energy 10-70, write_decided 10-40 and 40-70: 70 s.  8 cores:
+    energy beside trim from 0, write_decided 10-40: 60 s.  One core: 140 s in a row.  The
+    order the table lists them in changes nothing."""
     from nudrel.sim import cost
     c = [cost.Cost("schematic", "trim", 2, "tt_27C", 10.0),
-         cost.Cost("schematic", "a", 2, "tt_27C", 30.0),
-         cost.Cost("schematic", "b", 1, "tt_27C", 60.0)]
+         cost.Cost("schematic", "write_decided", 2, "tt_27C_3.3V", 30.0),
+         cost.Cost("schematic", "energy", 1, "tt_27C", 60.0)]
+    assert not cost.needs_trim("energy") and cost.needs_trim("write_decided")
     assert cost.wall_s(c, 2) == 70.0
-    assert cost.wall_s(c, 1) == 20.0 + 120.0
+    assert cost.wall_s(c, 1) == 140.0
     assert cost.wall_s(c[::-1], 2) == 70.0
+    assert cost.wall_s(c, 8) == 60.0
 
 
 # --- every ngspice run has one thread ------------------------------------------------------

@@ -6,9 +6,9 @@ Monte Carlo bench's first point, first run), run through the runner exactly as s
 each timed by its own CPU time (os.wait4 in core.tools.run), so the samples may run side by
 side.  A bench's processes differ in cost with corner, temperature and supply; the sample
 stands for all of them, so the totals are estimates of the same kind as the sample, and the
-table says which process it timed.  The wall time on N cores is the longest-first schedule of
-every process at its bench's sample cost, the trim bench first (every bench with @TRIM@ wires
-its codes), as cli.cmd_sim runs them.
+table says which process it timed.  The wall time on N cores is the schedule cli.cmd_sim runs
+(wall_s): every process at its bench's sample cost, the trim bench's first, the benches wired
+with its codes (@TRIM@) after it.
 """
 import csv
 import heapq
@@ -99,17 +99,30 @@ def measure(view, names=None, progress=print):
     return out
 
 
+def needs_trim(bench: str) -> bool:
+    """A bench wired with the trim codes (@TRIM@) starts only once the trim bench is done."""
+    return "@TRIM@" in benches.get(bench).deck_path().read_text()
+
+
 def wall_s(costs, cores: int) -> float:
-    """The longest-first schedule of every process on cores, the trim bench's stage first."""
-    def stage(durations):
-        free = [0.0] * cores
-        for d in sorted(durations, reverse=True):
-            t = heapq.heappop(free)
+    """The schedule cli.cmd_sim runs: the trim bench's processes first, beside them every bench
+    that needs no trim code, longest first; the benches wired with the codes (@TRIM@) once
+    the last trim process is done, longest first.  Each process on the first free core."""
+    free = [0.0] * cores
+
+    def place(durations, earliest=0.0):
+        end = 0.0
+        for d in durations:
+            t = max(heapq.heappop(free), earliest)
             heapq.heappush(free, t + d)
-        return max(free) if durations else 0.0
-    first = [c.cpu_s for c in costs if c.bench == "trim" for _ in range(c.processes)]
-    rest = [c.cpu_s for c in costs if c.bench != "trim" for _ in range(c.processes)]
-    return stage(first) + stage(rest)
+            end = max(end, t + d)
+        return end
+
+    procs = lambda cs: sorted((c.cpu_s for c in cs for _ in range(c.processes)), reverse=True)
+    trim_end = place(procs([c for c in costs if c.bench == "trim"]))
+    place(procs([c for c in costs if c.bench != "trim" and not needs_trim(c.bench)]))
+    place(procs([c for c in costs if c.bench != "trim" and needs_trim(c.bench)]), trim_end)
+    return max(free)
 
 
 FIELDS = ["view", "bench", "processes", "sample", "cpu_s"]
