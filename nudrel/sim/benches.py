@@ -149,14 +149,15 @@ BENCHES = [
     # the write's half-selected column (column 1's cell on the word line) and
     # the unwritten bitline's sag through the nfet mux, on the whole slice (its pex view is the
     # flat extraction with the bitline wire), full drive at every supply and half drive where
-    # the detector may choose it; 45 PVT points.  Short form: ss/70 C 3.0 V alone (one write;
-    # the flat slice's pex view takes ~4 min per write on one core)
+    # the detector may choose it; 45 PVT points.  Short form: ss/70 C 3.0 V alone (one write:
+    # about 1 CPU-min on the C-only flat slice, 1.5 on the R+C one; the trip and SNM cells
+    # sweep in a circuit of their own, tb_half_select_cells.spice)
     Bench("half_select", "blocks/slice/tb_half_select.spice",
           fixed=[(c, t, v) for c in CORNERS for t in TEMPS for v in VCCS],
           short_points=[("ss", 70.0, 3.0)]),
     # the same deck at 3.0 V, full drive (where the sag is deepest), every corner/temp: run by
-    # name, meant for the pex view (`nudrel sim --bench half_select_3v0 --view pex`), whose flat
-    # slice takes ~4 min per supply and drive against ~20 s for the schematic
+    # name, for the pex view (`nudrel sim --bench half_select_3v0 --view pex`): one write per
+    # process where the full bench's takes five
     Bench("half_select_3v0", "blocks/slice/tb_half_select.spice", on_demand=True,
           fixed=[(c, t, 3.0) for c, t in CT15], short_points=[("ss", 70.0, 3.0)]),
     # the half-selected cell under mismatch at half_select_margin's worst point of the 45
