@@ -144,8 +144,9 @@ def test_companion_never_sourced_or_unloadable_fails(tmp_path):
                          folder=tmp_path / "res", workdir=tmp_path / "work")
 
 
-def test_fail_line_fails_the_point_naming_it(tmp_path):
-    """A deck line 'FAIL <vcc> <what>' (ngspice 45 has no NaN to carry a failure)."""
+def test_fail_line_planted_in_a_passing_deck_fails_it(tmp_path):
+    """A deck line 'FAIL <vcc> <what>' (ngspice 45 has no NaN to carry a failure) planted in
+    the passing RC deck: the point fails, named."""
     deck = tmp_path / "tb_f.spice"
     fail = '  echo "FAIL $vcc planted: the write did not happen" >> @OUT@\n'
     deck.write_text((CASES / "tb_rc.spice").read_text().replace('  echo "t50', fail + '  echo "t50'))
@@ -153,3 +154,16 @@ def test_fail_line_fails_the_point_naming_it(tmp_path):
                        match=r"tt_27C: planted: the write did not happen at vcc=1"):
         runner.run_bench("t_f", deck, [("tt", 27, 1.0)], view="test", quiet=True,
                          folder=tmp_path / "res", workdir=tmp_path / "work")
+
+
+def test_short_trim_covers_every_short_bench_wired_with_the_codes():
+    """The short form trims only the corners its benches wired with the codes run at: each of
+    those benches' short points (and compare's short sweep) has its corner's code."""
+    from nudrel.sim import benches, corners
+    trimmed = {c for c, _, _ in benches.get("trim").points(short=True)}
+    need = set()
+    for b in benches.BENCHES:
+        if "@TRIM@" in b.deck_path(True).read_text() and (not b.on_demand or b.name == "write_sweep"):
+            need |= {corners.split(p[0])[0] for p in b.points(short=True)}
+    assert need and need <= trimmed, (need, trimmed)
+    assert trimmed == set(benches.SHORT_TRIM)

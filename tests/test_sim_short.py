@@ -102,9 +102,21 @@ def differences(before, after):
     return out
 
 
+# points the short form no longer runs, each with its reason (tests/cases/short_before/README.md)
+NOT_RUN_NOW = {f"{v}_trim.csv: trim_code at {c} 27C": "no short bench runs at that corner"
+               for v in ("schematic", "pex") for c in ("sf", "fs")}
+NOT_RUN_NOW.update({k.replace("trim_code", f): r for k, r in list(NOT_RUN_NOW.items())
+                    for f in ("trip_code32_v", "trim_step_v", "trim_lo_v")})
+
+
 def test_short_forms_print_the_figures_they_printed_before():
-    """After both short forms above: every table of tests/cases/short_before is unchanged."""
+    """After both short forms above: every table of tests/cases/short_before is unchanged but
+    for the points listed in NOT_RUN_NOW, which must be gone, not moved."""
     diff = differences(BEFORE, SHORT)
+    gone = {k: [d for d in diff if d.startswith(k + " ") and d.endswith(": only before")]
+            for k in NOT_RUN_NOW}
+    assert all(len(v) == 1 for v in gone.values()), {k: v for k, v in gone.items() if len(v) != 1}
+    diff = [d for d in diff if not any(d in v for v in gone.values())]
     assert not diff, f"{len(diff)} figures differ from the run before the levers:\n" + "\n".join(diff[:40])
 
 

@@ -57,6 +57,8 @@ class Bench:
 
 RES_SUFFIXES = ["", "_rl", "_rh"]   # nominal, low and high poly resistance (nudrel.sim.corners)
 CT15 = [(c, t) for c in CORNERS for t in TEMPS]
+# the FET corners the short form's benches wired with the trim codes run at (SHORT: tt, ss, ff)
+SHORT_TRIM = ["tt", "ss", "ff"]
 # the speed rule over the whole range: every supply the detector could halve at, 50 mV apart
 SPEED_VCCS = [round(3.0 + 0.05 * i, 2) for i in range(13)]
 
@@ -74,10 +76,11 @@ BENCHES = [
     Bench("energy", "blocks/column/tb_energy.spice"),
     # the detector's per-die trim, as the tester picks it (27 C, every FET x resistor corner):
     # every bench with a TRIM placeholder wires its corner's code (nudrel/sim/trim.py), so it runs
-    # first; the short form trims the nominal-resistor corners the short benches use
+    # first; the short form trims the corners its benches wired with the codes run at
+    # (SHORT_TRIM; tests/test_runner.py holds it against every short bench with @TRIM@)
     Bench("trim", "blocks/detector/tb_trim.spice",
           fixed=[(c + r, 27.0, 3.3) for c in CORNERS for r in RES_SUFFIXES],
-          short_points=[(c, 27.0, 3.3) for c in CORNERS]),
+          short_points=[(c, 27.0, 3.3) for c in SHORT_TRIM]),
     # the real write: strobed detector decides the drive, then the write (spec write_time)
     Bench("write_decided", "blocks/slice/tb_write_decided.spice", split_vcc=True),
     # the physical array's input drivers: the same write launched by a clock edge, every slice input through its

@@ -24,3 +24,8 @@ gave every short-form figure the same to the last printed digit except write_mar
 Monte Carlo margins, which moved by up to 0.14 % (1.75388 against 1.75592 V); the same run with
 the kit's full library in place of the cut one gave those 25 values identical, so the spread
 is the extraction's, not the library's.
+
+The short form no longer trims the sf and fs corners (tests/test_sim_short.py NOT_RUN_NOW): no
+short bench wired with the trim codes runs there (nudrel/sim/benches.py SHORT_TRIM, held by
+tests/test_runner.py), so their four trim figures per view are gone from the short form; the
+full run trims every FET x resistor corner as before.
