@@ -112,6 +112,10 @@ C {devices/code_shown.sym} -700 280 0 0 {name=TB only_toplevel=false value="
 + v(xs.xcol.xcell1.qb)=0 v(xs.xcol.xrows0.q)=0 v(xs.xcol.xrows0.qb)=\{vdec\}
 + v(xs.xcol.xrows1.q)=0 v(xs.xcol.xrows1.qb)=\{vdec\}
 .control
+* a drive other than the one forced or a write that did not happen writes no data: CACE then
+* has no value for the condition and the comparison with the runner fails there (ngspice 45's
+* let e = 0/0 would leave e as it was)
+set bad = 0
 foreach fl 1 0
   if $fl = 1
     alterparam vdec=3.0
@@ -134,22 +138,25 @@ foreach fl 1 0
   let full = dv gt vh
   if full ne $fl
     echo drive not latched as forced at full=$fl
-    let tw = 0/0
-    let e = 0/0
+    set bad = 1
   end
   if qend > vh
     echo write failed within the pulse at full=$fl
-    let e = 0/0
+    set bad = 1
   end
   if qhs < vh
     echo half-selected cell lost its data at full=$fl
-    let e = 0/0
+    set bad = 1
   end
   setplot const
   let t_$fl = tran1.tw
   let e_$fl = tran1.e
   destroy tran1
 end
+if $bad = 0
 echo $&t_1 $&e_1 $&t_0 $&e_0 > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+else
+  echo no data: a write failed or a drive was not as forced
+end
 .endc
 "}
