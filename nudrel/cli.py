@@ -169,7 +169,7 @@ def cmd_bench(a):
     from .report import datasheet
     first = (BUILD / "pex" / "slice_pex.spice")
     cost.write(costs, out, {
-        "command": "nudrel bench " + " ".join(sys.argv[2:]) if sys.argv[1:2] == ["bench"] else "nudrel bench",
+        "command": " ".join(["nudrel bench", *(sys.argv[2:] if sys.argv[1:2] == ["bench"] else [])]),
         "commit": datasheet.source(), "date": time.strftime("%Y-%m-%d"), "cores": cores,
         "extraction": (first.read_text().splitlines()[0].lstrip("* ").strip()
                        if "pex" in a.view and first.is_file() else "not timed")})

@@ -64,9 +64,12 @@ def bench_section(table: Path = BENCH_TABLE) -> str:
     return (f"Measured by `{meta['command']}` at {meta['commit']} on {meta['date']} "
             f"({cores} cores; extracted view: {meta['extraction']}); record: "
             f"`docs/bench.csv`.  Each line times one ngspice process of the bench (the sample "
-            f"named) by its own CPU time and multiplies it by the processes the sign-off "
-            f"starts; the wall time is the longest-first schedule of those processes on "
-            f"{cores} cores.\n\n" + cost.table(costs, cores))
+            f"named, the samples side by side on the cores) by its own CPU time and "
+            f"multiplies it by the processes the sign-off starts; the wall time is the "
+            f"schedule `make sim` runs on {cores} cores (the trim bench first, the benches "
+            f"wired with its codes after it, each process on the first free core).  The "
+            f"sign-off's other steps (layout, DRC, LVS, extraction, CACE, faults) are not "
+            f"in it.\n\n" + cost.table(costs, cores))
 
 
 def write_bench(readme: Path = README, table: Path = BENCH_TABLE) -> Path:
