@@ -184,9 +184,11 @@ runner's `* companion:` header; the old half_select deck took 2,504 CPU s a proc
 R+C view and failed at ss/70 C, 3.0 V); the Monte Carlo decks saving only the nodes they read
 and the detector's strobes ending 1 ns after the decision is read (-6 %); the benches that
 need no trim code starting beside the trim bench; the short form trimming only the corners
-its benches use.  Before them the same command (`nudrel bench`, commit 5d5ce61, 2026-12-17)
-gave 5.04 CPU-h for the schematic (8 cores) and 34.85 CPU-h for the R+C view (3 cores).  The
-uncommitted change the record names was the text of this README.
+its benches use.  Before them the same command on the same machine, quiet, 8 cores
+(`NUDREL_JOBS=8 nudrel bench` at commit 5d5ce61, R+C view, 2026-12-18) gave 3.87 CPU-h for the
+schematic and 29.58 CPU-h for the R+C view, 33.45 in all, of which half_select's R+C processes
+took 9.35 (2,245 CPU s each).  The uncommitted change the record names was the text of this
+README.
 
 ## Other steps
 
