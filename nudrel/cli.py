@@ -45,7 +45,7 @@ def cmd_sim(a):
             print(f"sim: no bench deck in blocks/{a.block}/", file=sys.stderr)
             return 1
         # a deck wired with its die's trim code needs the trim bench's table first
-        if any("@TRIM@" in b.path.read_text() for b in chosen) and \
+        if any(b.needs_trim() for b in chosen) and \
                 not any(b.name == "trim" for b in chosen):
             chosen = [benches.get("trim")] + chosen
     elif not a.bench:
@@ -89,7 +89,7 @@ def cmd_sim(a):
         trimmed.set()
 
     def when_ready(b):
-        if b.name != "trim" and "@TRIM@" in b.deck_path(a.short).read_text():
+        if b.name != "trim" and b.needs_trim(a.short):
             trimmed.wait()
         try:
             one(b)

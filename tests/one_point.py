@@ -30,7 +30,7 @@ def main(argv):
     b = benches.get(name)
     point = (corner, float(temp), float(vcc))
     out = BUILD / "one_point" / name
-    if "@TRIM@" in b.path.read_text():
+    if b.needs_trim():
         results.write(results.frame([("trim", "schematic", corner, 27.0, 3.3, -1, "trim_code",
                                       float(TRIM_CODE))]), "schematic_trim", out, {"bench": "trim"})
     try:

@@ -142,11 +142,11 @@ def test_bench_wall_time_is_a_schedule_with_trim_first():
     2 cores: trim on both 0-10, energy 10-70, write_decided 10-40 and 40-70: 70 s.  8 cores:
     energy beside trim from 0, write_decided 10-40: 60 s.  One core: 140 s in a row.  The
     order the table lists them in changes nothing."""
-    from nudrel.sim import cost
+    from nudrel.sim import benches, cost
     c = [cost.Cost("schematic", "trim", 2, "tt_27C", 10.0),
          cost.Cost("schematic", "write_decided", 2, "tt_27C_3.3V", 30.0),
          cost.Cost("schematic", "energy", 1, "tt_27C", 60.0)]
-    assert not cost.needs_trim("energy") and cost.needs_trim("write_decided")
+    assert not benches.get("energy").needs_trim() and benches.get("write_decided").needs_trim()
     assert cost.wall_s(c, 2) == 70.0
     assert cost.wall_s(c, 1) == 140.0
     assert cost.wall_s(c[::-1], 2) == 70.0

@@ -163,7 +163,7 @@ def test_short_trim_covers_every_short_bench_wired_with_the_codes():
     trimmed = {c for c, _, _ in benches.get("trim").points(short=True)}
     need = set()
     for b in benches.BENCHES:
-        if "@TRIM@" in b.deck_path(True).read_text() and (not b.on_demand or b.name == "write_sweep"):
+        if b.needs_trim(True) and (not b.on_demand or b.name == "write_sweep"):
             need |= {corners.split(p[0])[0] for p in b.points(short=True)}
     assert need and need <= trimmed, (need, trimmed)
     assert trimmed == set(benches.SHORT_TRIM)

@@ -36,6 +36,10 @@ class Bench:
     def deck_path(self, short=False):
         return REPO / (self.short_deck if short and self.short_deck else self.deck)
 
+    def needs_trim(self, short=False) -> bool:
+        """Its deck is wired with the die's trim code (@TRIM@): the trim bench runs first."""
+        return "@TRIM@" in self.deck_path(short).read_text()
+
     def points(self, short=False):
         if self.fixed:
             return self.short_points if short and self.short_points else self.fixed

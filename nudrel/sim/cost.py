@@ -80,7 +80,7 @@ def measure(view, names=None, progress=print):
     """Time one process of every sign-off bench of view (or of the named ones)."""
     folder = OUT / view
     chosen = [b for b in signoff_benches(view) if not names or b.name in names]
-    needs_trim = any("@TRIM@" in b.deck_path().read_text() for b in chosen)
+    needs_trim = any(b.needs_trim() for b in chosen)
     out, t0 = [], time.time()
 
     def timed(b):
@@ -99,11 +99,6 @@ def measure(view, names=None, progress=print):
     return out
 
 
-def needs_trim(bench: str) -> bool:
-    """A bench wired with the trim codes (@TRIM@) starts only once the trim bench is done."""
-    return "@TRIM@" in benches.get(bench).deck_path().read_text()
-
-
 def wall_s(costs, cores: int) -> float:
     """The schedule cli.cmd_sim runs: the trim bench's processes first, beside them every bench
     that needs no trim code, longest first; the benches wired with the codes (@TRIM@) once
@@ -120,8 +115,9 @@ def wall_s(costs, cores: int) -> float:
 
     procs = lambda cs: sorted((c.cpu_s for c in cs for _ in range(c.processes)), reverse=True)
     trim_end = place(procs([c for c in costs if c.bench == "trim"]))
-    place(procs([c for c in costs if c.bench != "trim" and not needs_trim(c.bench)]))
-    place(procs([c for c in costs if c.bench != "trim" and needs_trim(c.bench)]), trim_end)
+    wired = lambda c: benches.get(c.bench).needs_trim()
+    place(procs([c for c in costs if c.bench != "trim" and not wired(c)]))
+    place(procs([c for c in costs if c.bench != "trim" and wired(c)]), trim_end)
     return max(free)
 
 
