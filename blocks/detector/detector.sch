@@ -355,7 +355,7 @@ C {devices/lab_pin.sym} 720 -580 0 1 {name=l68 sig_type=std_logic lab=vss}
 N 700 -640 660 -640 {lab=vss}
 C {devices/lab_pin.sym} 660 -640 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -640 0 0 {name=IP1
-L=4
+L=2
 W=0.5
 nf=1
 mult=1
@@ -377,7 +377,7 @@ C {devices/lab_pin.sym} 920 -640 0 0 {name=l72 sig_type=std_logic lab=n2}
 N 1000 -640 1040 -640 {lab=vcc}
 C {devices/lab_pin.sym} 1040 -640 0 1 {name=l73 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 -640 0 0 {name=IN1
-L=1
+L=0.5
 W=0.5
 nf=1
 mult=1
@@ -398,29 +398,7 @@ N 1220 -640 1180 -640 {lab=n2}
 C {devices/lab_pin.sym} 1180 -640 0 0 {name=l76 sig_type=std_logic lab=n2}
 N 1260 -640 1300 -640 {lab=vss}
 C {devices/lab_pin.sym} 1300 -640 0 1 {name=l77 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -640 0 0 {name=TN1
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N 1520 -670 1520 -700 {lab=x}
-C {devices/lab_pin.sym} 1520 -700 0 1 {name=l78 sig_type=std_logic lab=x}
-N 1520 -610 1520 -580 {lab=o1}
-C {devices/lab_pin.sym} 1520 -580 0 1 {name=l79 sig_type=std_logic lab=o1}
-N 1480 -640 1440 -640 {lab=vconb}
-C {devices/lab_pin.sym} 1440 -640 0 0 {name=l80 sig_type=std_logic lab=vconb}
-N 1520 -640 1560 -640 {lab=vss}
-C {devices/lab_pin.sym} 1560 -640 0 1 {name=l81 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -640 0 0 {name=TP1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -640 0 0 {name=IAP
 L=0.5
 W=0.42
 nf=1
@@ -434,15 +412,103 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 1780 -610 1780 -580 {lab=x}
-C {devices/lab_pin.sym} 1780 -580 0 1 {name=l82 sig_type=std_logic lab=x}
-N 1780 -670 1780 -700 {lab=o1}
-C {devices/lab_pin.sym} 1780 -700 0 1 {name=l83 sig_type=std_logic lab=o1}
-N 1740 -640 1700 -640 {lab=vcon}
-C {devices/lab_pin.sym} 1700 -640 0 0 {name=l84 sig_type=std_logic lab=vcon}
-N 1780 -640 1820 -640 {lab=vcc}
-C {devices/lab_pin.sym} 1820 -640 0 1 {name=l85 sig_type=std_logic lab=vcc}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 -640 0 0 {name=I2P
+N 1520 -610 1520 -580 {lab=o1b}
+C {devices/lab_pin.sym} 1520 -580 0 1 {name=l78 sig_type=std_logic lab=o1b}
+N 1520 -670 1520 -700 {lab=vcc}
+C {devices/lab_pin.sym} 1520 -700 0 1 {name=l79 sig_type=std_logic lab=vcc}
+N 1480 -640 1440 -640 {lab=o1}
+C {devices/lab_pin.sym} 1440 -640 0 0 {name=l80 sig_type=std_logic lab=o1}
+N 1520 -640 1560 -640 {lab=vcc}
+C {devices/lab_pin.sym} 1560 -640 0 1 {name=l81 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 -640 0 0 {name=IAN
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 1780 -670 1780 -700 {lab=o1b}
+C {devices/lab_pin.sym} 1780 -700 0 1 {name=l82 sig_type=std_logic lab=o1b}
+N 1780 -610 1780 -580 {lab=vss}
+C {devices/lab_pin.sym} 1780 -580 0 1 {name=l83 sig_type=std_logic lab=vss}
+N 1740 -640 1700 -640 {lab=o1}
+C {devices/lab_pin.sym} 1700 -640 0 0 {name=l84 sig_type=std_logic lab=o1}
+N 1780 -640 1820 -640 {lab=vss}
+C {devices/lab_pin.sym} 1820 -640 0 1 {name=l85 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 -640 0 0 {name=TN1
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 2040 -670 2040 -700 {lab=x}
+C {devices/lab_pin.sym} 2040 -700 0 1 {name=l86 sig_type=std_logic lab=x}
+N 2040 -610 2040 -580 {lab=o1b}
+C {devices/lab_pin.sym} 2040 -580 0 1 {name=l87 sig_type=std_logic lab=o1b}
+N 2000 -640 1960 -640 {lab=vconb}
+C {devices/lab_pin.sym} 1960 -640 0 0 {name=l88 sig_type=std_logic lab=vconb}
+N 2040 -640 2080 -640 {lab=vss}
+C {devices/lab_pin.sym} 2080 -640 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -860 0 0 {name=TP1
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 220 -830 220 -800 {lab=x}
+C {devices/lab_pin.sym} 220 -800 0 1 {name=l90 sig_type=std_logic lab=x}
+N 220 -890 220 -920 {lab=o1b}
+C {devices/lab_pin.sym} 220 -920 0 1 {name=l91 sig_type=std_logic lab=o1b}
+N 180 -860 140 -860 {lab=vcon}
+C {devices/lab_pin.sym} 140 -860 0 0 {name=l92 sig_type=std_logic lab=vcon}
+N 220 -860 260 -860 {lab=vcc}
+C {devices/lab_pin.sym} 260 -860 0 1 {name=l93 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 -860 0 0 {name=I2P
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 480 -830 480 -800 {lab=y}
+C {devices/lab_pin.sym} 480 -800 0 1 {name=l94 sig_type=std_logic lab=y}
+N 480 -890 480 -920 {lab=vcc}
+C {devices/lab_pin.sym} 480 -920 0 1 {name=l95 sig_type=std_logic lab=vcc}
+N 440 -860 400 -860 {lab=x}
+C {devices/lab_pin.sym} 400 -860 0 0 {name=l96 sig_type=std_logic lab=x}
+N 480 -860 520 -860 {lab=vcc}
+C {devices/lab_pin.sym} 520 -860 0 1 {name=l97 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 -860 0 0 {name=I2N
 L=2
 W=0.42
 nf=1
@@ -453,84 +519,62 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-N 2040 -610 2040 -580 {lab=y}
-C {devices/lab_pin.sym} 2040 -580 0 1 {name=l86 sig_type=std_logic lab=y}
-N 2040 -670 2040 -700 {lab=vcc}
-C {devices/lab_pin.sym} 2040 -700 0 1 {name=l87 sig_type=std_logic lab=vcc}
-N 2000 -640 1960 -640 {lab=x}
-C {devices/lab_pin.sym} 1960 -640 0 0 {name=l88 sig_type=std_logic lab=x}
-N 2040 -640 2080 -640 {lab=vcc}
-C {devices/lab_pin.sym} 2080 -640 0 1 {name=l89 sig_type=std_logic lab=vcc}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -860 0 0 {name=I2N
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-N 220 -890 220 -920 {lab=y}
-C {devices/lab_pin.sym} 220 -920 0 1 {name=l90 sig_type=std_logic lab=y}
-N 220 -830 220 -800 {lab=vss}
-C {devices/lab_pin.sym} 220 -800 0 1 {name=l91 sig_type=std_logic lab=vss}
-N 180 -860 140 -860 {lab=x}
-C {devices/lab_pin.sym} 140 -860 0 0 {name=l92 sig_type=std_logic lab=x}
-N 220 -860 260 -860 {lab=vss}
-C {devices/lab_pin.sym} 260 -860 0 1 {name=l93 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 -860 0 0 {name=I3P
-L=0.5
-W=1.68
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-N 480 -830 480 -800 {lab=z}
-C {devices/lab_pin.sym} 480 -800 0 1 {name=l94 sig_type=std_logic lab=z}
-N 480 -890 480 -920 {lab=vcc}
-C {devices/lab_pin.sym} 480 -920 0 1 {name=l95 sig_type=std_logic lab=vcc}
-N 440 -860 400 -860 {lab=y}
-C {devices/lab_pin.sym} 400 -860 0 0 {name=l96 sig_type=std_logic lab=y}
-N 480 -860 520 -860 {lab=vcc}
-C {devices/lab_pin.sym} 520 -860 0 1 {name=l97 sig_type=std_logic lab=vcc}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 -860 0 0 {name=I3N
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N 740 -890 740 -920 {lab=z}
-C {devices/lab_pin.sym} 740 -920 0 1 {name=l98 sig_type=std_logic lab=z}
+N 740 -890 740 -920 {lab=y}
+C {devices/lab_pin.sym} 740 -920 0 1 {name=l98 sig_type=std_logic lab=y}
 N 740 -830 740 -800 {lab=vss}
 C {devices/lab_pin.sym} 740 -800 0 1 {name=l99 sig_type=std_logic lab=vss}
-N 700 -860 660 -860 {lab=y}
-C {devices/lab_pin.sym} 660 -860 0 0 {name=l100 sig_type=std_logic lab=y}
+N 700 -860 660 -860 {lab=x}
+C {devices/lab_pin.sym} 660 -860 0 0 {name=l100 sig_type=std_logic lab=x}
 N 740 -860 780 -860 {lab=vss}
 C {devices/lab_pin.sym} 780 -860 0 1 {name=l101 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 -860 0 0 {name=TN2
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -860 0 0 {name=I3P
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 1000 -830 1000 -800 {lab=z}
+C {devices/lab_pin.sym} 1000 -800 0 1 {name=l102 sig_type=std_logic lab=z}
+N 1000 -890 1000 -920 {lab=vcc}
+C {devices/lab_pin.sym} 1000 -920 0 1 {name=l103 sig_type=std_logic lab=vcc}
+N 960 -860 920 -860 {lab=y}
+C {devices/lab_pin.sym} 920 -860 0 0 {name=l104 sig_type=std_logic lab=y}
+N 1000 -860 1040 -860 {lab=vcc}
+C {devices/lab_pin.sym} 1040 -860 0 1 {name=l105 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 -860 0 0 {name=I3N
+L=0.5
+W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 1260 -890 1260 -920 {lab=z}
+C {devices/lab_pin.sym} 1260 -920 0 1 {name=l106 sig_type=std_logic lab=z}
+N 1260 -830 1260 -800 {lab=vss}
+C {devices/lab_pin.sym} 1260 -800 0 1 {name=l107 sig_type=std_logic lab=vss}
+N 1220 -860 1180 -860 {lab=y}
+C {devices/lab_pin.sym} 1180 -860 0 0 {name=l108 sig_type=std_logic lab=y}
+N 1260 -860 1300 -860 {lab=vss}
+C {devices/lab_pin.sym} 1300 -860 0 1 {name=l109 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -860 0 0 {name=TN2
 L=1
 W=0.42
 nf=1
@@ -544,15 +588,15 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-N 1000 -890 1000 -920 {lab=x}
-C {devices/lab_pin.sym} 1000 -920 0 1 {name=l102 sig_type=std_logic lab=x}
-N 1000 -830 1000 -800 {lab=z}
-C {devices/lab_pin.sym} 1000 -800 0 1 {name=l103 sig_type=std_logic lab=z}
-N 960 -860 920 -860 {lab=vcon}
-C {devices/lab_pin.sym} 920 -860 0 0 {name=l104 sig_type=std_logic lab=vcon}
-N 1000 -860 1040 -860 {lab=vss}
-C {devices/lab_pin.sym} 1040 -860 0 1 {name=l105 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 -860 0 0 {name=TP2
+N 1520 -890 1520 -920 {lab=x}
+C {devices/lab_pin.sym} 1520 -920 0 1 {name=l110 sig_type=std_logic lab=x}
+N 1520 -830 1520 -800 {lab=z}
+C {devices/lab_pin.sym} 1520 -800 0 1 {name=l111 sig_type=std_logic lab=z}
+N 1480 -860 1440 -860 {lab=vcon}
+C {devices/lab_pin.sym} 1440 -860 0 0 {name=l112 sig_type=std_logic lab=vcon}
+N 1520 -860 1560 -860 {lab=vss}
+C {devices/lab_pin.sym} 1560 -860 0 1 {name=l113 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -860 0 0 {name=TP2
 L=1
 W=0.42
 nf=1
@@ -566,15 +610,15 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 1260 -830 1260 -800 {lab=x}
-C {devices/lab_pin.sym} 1260 -800 0 1 {name=l106 sig_type=std_logic lab=x}
-N 1260 -890 1260 -920 {lab=z}
-C {devices/lab_pin.sym} 1260 -920 0 1 {name=l107 sig_type=std_logic lab=z}
-N 1220 -860 1180 -860 {lab=vconb}
-C {devices/lab_pin.sym} 1180 -860 0 0 {name=l108 sig_type=std_logic lab=vconb}
-N 1260 -860 1300 -860 {lab=vcc}
-C {devices/lab_pin.sym} 1300 -860 0 1 {name=l109 sig_type=std_logic lab=vcc}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -860 0 0 {name=I4P
+N 1780 -830 1780 -800 {lab=x}
+C {devices/lab_pin.sym} 1780 -800 0 1 {name=l114 sig_type=std_logic lab=x}
+N 1780 -890 1780 -920 {lab=z}
+C {devices/lab_pin.sym} 1780 -920 0 1 {name=l115 sig_type=std_logic lab=z}
+N 1740 -860 1700 -860 {lab=vconb}
+C {devices/lab_pin.sym} 1700 -860 0 0 {name=l116 sig_type=std_logic lab=vconb}
+N 1780 -860 1820 -860 {lab=vcc}
+C {devices/lab_pin.sym} 1820 -860 0 1 {name=l117 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 -860 0 0 {name=I4P
 L=0.5
 W=1.68
 nf=1
@@ -588,15 +632,15 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 1520 -830 1520 -800 {lab=detout}
-C {devices/lab_pin.sym} 1520 -800 0 1 {name=l110 sig_type=std_logic lab=detout}
-N 1520 -890 1520 -920 {lab=vcc}
-C {devices/lab_pin.sym} 1520 -920 0 1 {name=l111 sig_type=std_logic lab=vcc}
-N 1480 -860 1440 -860 {lab=y}
-C {devices/lab_pin.sym} 1440 -860 0 0 {name=l112 sig_type=std_logic lab=y}
-N 1520 -860 1560 -860 {lab=vcc}
-C {devices/lab_pin.sym} 1560 -860 0 1 {name=l113 sig_type=std_logic lab=vcc}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 -860 0 0 {name=I4N
+N 2040 -830 2040 -800 {lab=detout}
+C {devices/lab_pin.sym} 2040 -800 0 1 {name=l118 sig_type=std_logic lab=detout}
+N 2040 -890 2040 -920 {lab=vcc}
+C {devices/lab_pin.sym} 2040 -920 0 1 {name=l119 sig_type=std_logic lab=vcc}
+N 2000 -860 1960 -860 {lab=z}
+C {devices/lab_pin.sym} 1960 -860 0 0 {name=l120 sig_type=std_logic lab=z}
+N 2040 -860 2080 -860 {lab=vcc}
+C {devices/lab_pin.sym} 2080 -860 0 1 {name=l121 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -1080 0 0 {name=I4N
 L=0.5
 W=0.84
 nf=1
@@ -610,37 +654,15 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-N 1780 -890 1780 -920 {lab=detout}
-C {devices/lab_pin.sym} 1780 -920 0 1 {name=l114 sig_type=std_logic lab=detout}
-N 1780 -830 1780 -800 {lab=vss}
-C {devices/lab_pin.sym} 1780 -800 0 1 {name=l115 sig_type=std_logic lab=vss}
-N 1740 -860 1700 -860 {lab=y}
-C {devices/lab_pin.sym} 1700 -860 0 0 {name=l116 sig_type=std_logic lab=y}
-N 1780 -860 1820 -860 {lab=vss}
-C {devices/lab_pin.sym} 1820 -860 0 1 {name=l117 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 -860 0 0 {name=CY
-L=1
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N 2040 -890 2040 -920 {lab=vss}
-C {devices/lab_pin.sym} 2040 -920 0 1 {name=l118 sig_type=std_logic lab=vss}
-N 2040 -830 2040 -800 {lab=vss}
-C {devices/lab_pin.sym} 2040 -800 0 1 {name=l119 sig_type=std_logic lab=vss}
-N 2000 -860 1960 -860 {lab=y}
-C {devices/lab_pin.sym} 1960 -860 0 0 {name=l120 sig_type=std_logic lab=y}
-N 2040 -860 2080 -860 {lab=vss}
-C {devices/lab_pin.sym} 2080 -860 0 1 {name=l121 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -1080 0 0 {name=CZ
+N 220 -1110 220 -1140 {lab=detout}
+C {devices/lab_pin.sym} 220 -1140 0 1 {name=l122 sig_type=std_logic lab=detout}
+N 220 -1050 220 -1020 {lab=vss}
+C {devices/lab_pin.sym} 220 -1020 0 1 {name=l123 sig_type=std_logic lab=vss}
+N 180 -1080 140 -1080 {lab=z}
+C {devices/lab_pin.sym} 140 -1080 0 0 {name=l124 sig_type=std_logic lab=z}
+N 220 -1080 260 -1080 {lab=vss}
+C {devices/lab_pin.sym} 260 -1080 0 1 {name=l125 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 -1080 0 0 {name=CY
 L=1
 W=1
 nf=1
@@ -654,41 +676,63 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 220 -1050 220 -1020 {lab=vcc}
-C {devices/lab_pin.sym} 220 -1020 0 1 {name=l122 sig_type=std_logic lab=vcc}
-N 220 -1110 220 -1140 {lab=vcc}
-C {devices/lab_pin.sym} 220 -1140 0 1 {name=l123 sig_type=std_logic lab=vcc}
-N 180 -1080 140 -1080 {lab=z}
-C {devices/lab_pin.sym} 140 -1080 0 0 {name=l124 sig_type=std_logic lab=z}
-N 220 -1080 260 -1080 {lab=vcc}
-C {devices/lab_pin.sym} 260 -1080 0 1 {name=l125 sig_type=std_logic lab=vcc}
+N 480 -1050 480 -1020 {lab=vcc}
+C {devices/lab_pin.sym} 480 -1020 0 1 {name=l126 sig_type=std_logic lab=vcc}
+N 480 -1110 480 -1140 {lab=vcc}
+C {devices/lab_pin.sym} 480 -1140 0 1 {name=l127 sig_type=std_logic lab=vcc}
+N 440 -1080 400 -1080 {lab=y}
+C {devices/lab_pin.sym} 400 -1080 0 0 {name=l128 sig_type=std_logic lab=y}
+N 480 -1080 520 -1080 {lab=vcc}
+C {devices/lab_pin.sym} 520 -1080 0 1 {name=l129 sig_type=std_logic lab=vcc}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 -1080 0 0 {name=CZ
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 740 -1110 740 -1140 {lab=vss}
+C {devices/lab_pin.sym} 740 -1140 0 1 {name=l130 sig_type=std_logic lab=vss}
+N 740 -1050 740 -1020 {lab=vss}
+C {devices/lab_pin.sym} 740 -1020 0 1 {name=l131 sig_type=std_logic lab=vss}
+N 700 -1080 660 -1080 {lab=z}
+C {devices/lab_pin.sym} 660 -1080 0 0 {name=l132 sig_type=std_logic lab=z}
+N 740 -1080 780 -1080 {lab=vss}
+C {devices/lab_pin.sym} 780 -1080 0 1 {name=l133 sig_type=std_logic lab=vss}
 N -100 -200 -60 -200 {lab=vcc}
-C {devices/iopin.sym} -100 -200 0 0 {name=p126 lab=vcc}
-C {devices/lab_pin.sym} -60 -200 0 1 {name=l126b sig_type=std_logic lab=vcc}
+C {devices/iopin.sym} -100 -200 0 0 {name=p134 lab=vcc}
+C {devices/lab_pin.sym} -60 -200 0 1 {name=l134b sig_type=std_logic lab=vcc}
 N -100 -160 -60 -160 {lab=vss}
-C {devices/iopin.sym} -100 -160 0 0 {name=p127 lab=vss}
-C {devices/lab_pin.sym} -60 -160 0 1 {name=l127b sig_type=std_logic lab=vss}
+C {devices/iopin.sym} -100 -160 0 0 {name=p135 lab=vss}
+C {devices/lab_pin.sym} -60 -160 0 1 {name=l135b sig_type=std_logic lab=vss}
 N -100 -120 -60 -120 {lab=vcon}
-C {devices/ipin.sym} -100 -120 0 0 {name=p128 lab=vcon}
-C {devices/lab_pin.sym} -60 -120 0 1 {name=l128b sig_type=std_logic lab=vcon}
+C {devices/ipin.sym} -100 -120 0 0 {name=p136 lab=vcon}
+C {devices/lab_pin.sym} -60 -120 0 1 {name=l136b sig_type=std_logic lab=vcon}
 N -100 -80 -60 -80 {lab=trim0}
-C {devices/ipin.sym} -100 -80 0 0 {name=p129 lab=trim0}
-C {devices/lab_pin.sym} -60 -80 0 1 {name=l129b sig_type=std_logic lab=trim0}
+C {devices/ipin.sym} -100 -80 0 0 {name=p137 lab=trim0}
+C {devices/lab_pin.sym} -60 -80 0 1 {name=l137b sig_type=std_logic lab=trim0}
 N -100 -40 -60 -40 {lab=trim1}
-C {devices/ipin.sym} -100 -40 0 0 {name=p130 lab=trim1}
-C {devices/lab_pin.sym} -60 -40 0 1 {name=l130b sig_type=std_logic lab=trim1}
+C {devices/ipin.sym} -100 -40 0 0 {name=p138 lab=trim1}
+C {devices/lab_pin.sym} -60 -40 0 1 {name=l138b sig_type=std_logic lab=trim1}
 N -100 0 -60 0 {lab=trim2}
-C {devices/ipin.sym} -100 0 0 0 {name=p131 lab=trim2}
-C {devices/lab_pin.sym} -60 0 0 1 {name=l131b sig_type=std_logic lab=trim2}
+C {devices/ipin.sym} -100 0 0 0 {name=p139 lab=trim2}
+C {devices/lab_pin.sym} -60 0 0 1 {name=l139b sig_type=std_logic lab=trim2}
 N -100 40 -60 40 {lab=trim3}
-C {devices/ipin.sym} -100 40 0 0 {name=p132 lab=trim3}
-C {devices/lab_pin.sym} -60 40 0 1 {name=l132b sig_type=std_logic lab=trim3}
+C {devices/ipin.sym} -100 40 0 0 {name=p140 lab=trim3}
+C {devices/lab_pin.sym} -60 40 0 1 {name=l140b sig_type=std_logic lab=trim3}
 N -100 80 -60 80 {lab=trim4}
-C {devices/ipin.sym} -100 80 0 0 {name=p133 lab=trim4}
-C {devices/lab_pin.sym} -60 80 0 1 {name=l133b sig_type=std_logic lab=trim4}
+C {devices/ipin.sym} -100 80 0 0 {name=p141 lab=trim4}
+C {devices/lab_pin.sym} -60 80 0 1 {name=l141b sig_type=std_logic lab=trim4}
 N -100 120 -60 120 {lab=trim5}
-C {devices/ipin.sym} -100 120 0 0 {name=p134 lab=trim5}
-C {devices/lab_pin.sym} -60 120 0 1 {name=l134b sig_type=std_logic lab=trim5}
+C {devices/ipin.sym} -100 120 0 0 {name=p142 lab=trim5}
+C {devices/lab_pin.sym} -60 120 0 1 {name=l142b sig_type=std_logic lab=trim5}
 N -100 160 -60 160 {lab=detout}
-C {devices/opin.sym} -100 160 0 0 {name=p135 lab=detout}
-C {devices/lab_pin.sym} -60 160 0 1 {name=l135b sig_type=std_logic lab=detout}
+C {devices/opin.sym} -100 160 0 0 {name=p143 lab=detout}
+C {devices/lab_pin.sym} -60 160 0 1 {name=l143b sig_type=std_logic lab=detout}

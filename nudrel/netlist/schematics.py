@@ -304,9 +304,10 @@ def detector(z, root=None):
 
     vcon low = sense: MP1 connects vcc through the pfet diode D1 to N2; the poly pull-down
     (negative TC: its current rises with T and holds D1's drop) sets the current; INV1 senses
-    N2; a vcon-clocked latch holds the decision (detout high = supply below trip = full).
-    vcon high = idle: MP1 off, N2 = 0, o1 = vcc: leakage only.  The latch is skewed so that
-    it powers up holding full drive (I2's long pfet leaves y low, I3 pulls z high hard).
+    N2; IA inverts and buffers its output; a vcon-clocked latch holds the decision (detout
+    high = supply below trip = full).  vcon high = idle: MP1 off, N2 = 0, o1 = vcc: leakage
+    only.  The latch is skewed so that it powers up holding full drive (I2's long nfet leaves
+    y high, I3 pulls z low hard).
     """
     s = Sch("detector", [("vcc", "inout"), ("vss", "inout"), ("vcon", "in"),
                          *[(t, "in") for t in TRIM_PINS], ("detout", "out")],
@@ -326,25 +327,33 @@ def detector(z, root=None):
     s.res("RB", top, "vss", "vss", z["det_r_base"])
     s.fet("IP1", "p", "o1", "n2", "vcc", "vcc", z["det_ip1_w"], z["det_ip1_l"])
     s.fet("IN1", "n", "o1", "n2", "vss", "vss", z["det_in1_w"], z["det_in1_l"])
-    # latch: TG1 passes o1 while vcon low, TG2 closes the loop while vcon high
-    s.fet("TN1", "n", "x", "vconb", "o1", "vss", 0.42, 0.5)
-    s.fet("TP1", "p", "x", "vcon", "o1", "vcc", 0.42, 0.5)
-    # the latch loop x -> I2 -> y -> I3 -> z -> TG2 -> x, its output buffered by I4 so that the
-    # driver's load on detout stays off the loop.  Power-up (spec row powerup_drive): with
-    # vcon high while vcc ramps, every latch node starts in subthreshold and the loop resolves
-    # by the ratio of its devices' currents, so both inverters are skewed towards full drive
-    # (y low, z and detout high): I2's pfet is long (det_i2p_l), I3's pfet 4x wide.  The MOS
-    # capacitors CY/CZ only help an edge faster than the ramp
-    s.fet("I2P", "p", "y", "x", "vcc", "vcc", 0.42, z["det_i2p_l"])
-    s.fet("I2N", "n", "y", "x", "vss", "vss", 0.42, 0.5)
-    s.fet("I3P", "p", "z", "y", "vcc", "vcc", 1.68, 0.5)
-    s.fet("I3N", "n", "z", "y", "vss", "vss", 0.42, 0.5)
+    # IA, a minimum inverter after INV1: o1 then drives one small gate only, and needs to fall
+    # only to IA's threshold, not to the latch's; IA drives the pass gate and x.  Without it the
+    # strobed trip sat 80-160 mV above the static one (schematic; 195-242 on R+C): o1 slewed
+    # from vcc through the latch's input capacitance on INV1's few microamps and had not crossed
+    # by the strobe's end (docs/ha_detector.md, settling)
+    s.fet("IAP", "p", "o1b", "o1", "vcc", "vcc", 0.42, 0.5)
+    s.fet("IAN", "n", "o1b", "o1", "vss", "vss", 0.42, 0.5)
+    # latch: TG1 passes o1b while vcon low, TG2 closes the loop while vcon high
+    s.fet("TN1", "n", "x", "vconb", "o1b", "vss", 0.42, 0.5)
+    s.fet("TP1", "p", "x", "vcon", "o1b", "vcc", 0.42, 0.5)
+    # the latch loop x -> I2 -> y -> I3 -> z -> TG2 -> x, its output buffered by I4 (from z, as
+    # x = not o1) so that the driver's load on detout stays off the loop.  Power-up (spec row
+    # powerup_drive): with vcon high while vcc ramps, every latch node starts in subthreshold
+    # and the loop resolves by the ratio of its devices' currents, so both inverters are skewed
+    # towards full drive (y high, z low, detout high): I2's nfet is long (det_i2n_l), I3's nfet
+    # 4x wide.  The MOS capacitors CY (to vcc) and CZ (to vss) only help an edge faster than
+    # the ramp
+    s.fet("I2P", "p", "y", "x", "vcc", "vcc", 0.42, 0.5)
+    s.fet("I2N", "n", "y", "x", "vss", "vss", 0.42, z["det_i2n_l"])
+    s.fet("I3P", "p", "z", "y", "vcc", "vcc", 0.42, 0.5)
+    s.fet("I3N", "n", "z", "y", "vss", "vss", 1.68, 0.5)
     s.fet("TN2", "n", "x", "vcon", "z", "vss", 0.42, 1.0)
     s.fet("TP2", "p", "x", "vconb", "z", "vcc", 0.42, 1.0)
-    s.fet("I4P", "p", "detout", "y", "vcc", "vcc", 1.68, 0.5)
-    s.fet("I4N", "n", "detout", "y", "vss", "vss", 0.84, 0.5)
-    s.fet("CY", "n", "vss", "y", "vss", "vss", 1.0, 1.0)
-    s.fet("CZ", "p", "vcc", "z", "vcc", "vcc", 1.0, 1.0)
+    s.fet("I4P", "p", "detout", "z", "vcc", "vcc", 1.68, 0.5)
+    s.fet("I4N", "n", "detout", "z", "vss", "vss", 0.84, 0.5)
+    s.fet("CY", "p", "vcc", "y", "vcc", "vcc", 1.0, 1.0)
+    s.fet("CZ", "n", "vss", "z", "vss", "vss", 1.0, 1.0)
     s.write()
 
 
