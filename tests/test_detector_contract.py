@@ -7,8 +7,8 @@ bench deck: it netlists blocks/detector/detector.sch with xschem into a temporar
 folder, writes its own minimal ngspice deck (started, as every ngspice run of the repository,
 through nudrel.core.ngspice: one thread), sweeps vcc with vcon held low and takes the
 trip where v(detout) crosses vcc/2 (linear interpolation of the DC sweep).  The
-project's figure (blocks/detector/tb_trip.spice through nudrel.sim.runner, a 25 mV/us ramp: a
-second method, not a copy) must agree within
+project's static trip (trip_ramp_v of blocks/detector/tb_trip.spice through nudrel.sim.runner,
+a 25 mV/us ramp: a second method, not a copy) must agree within
 20 mV at tt/27, ss/70 and ff/0 at one trim code; the idle current with vcon high at 3.6 V
 must be < 1 uA.
 """
@@ -115,7 +115,7 @@ def _project_trips(folder: Path):
     df = runner.run_bench("contract_trip", REPO / "blocks" / "detector" / "tb_trip.spice",
                           [(c, t, 3.3) for c, t in POINTS], quiet=True,
                           name="contract_trip", folder=folder, workdir=folder / "sim")
-    t = df[df.figure == "trip_v"]
+    t = df[df.figure == "trip_ramp_v"]
     return {(r.corner, r.temp): r.value for r in t.itertuples()}
 
 

@@ -77,9 +77,11 @@ def test_pin_order_mismatch_raises(tmp_path):
 
 def test_detector_trip_pex_near_schematic(views, tmp_path):
     root, v = views
-    b = benches.get("trip")
+    # the trip as the chip decides it (one strobe): the extraction's capacitance slows the
+    # decision, so this also holds the extracted detector's settling near the schematic's
+    b = benches.get("trip_strobed")
     figs, _ = runner.header(b.path)
-    (job,) = runner.jobs_for("trip", b.path, [("tt", 27.0, 3.3)])
+    (job,) = runner.jobs_for("trip_strobed", b.path, [("tt", 27.0, 3.3)])
     job.trim = 32   # one trim code for both views (the pins are static inputs)
     nets = {"schematic": BUILD / "netlist" / "detector.spice", "pex": v["detector"]["path"]}
     with ThreadPoolExecutor(2) as pool:  # the two ngspice runs side by side

@@ -4,5 +4,9 @@
 *   tvr      vcon edge time
 *   tdec     from vcon rising (latch closed) to the first write edge it may steer
 *   vtest    supply at which the tester picks the trim code (27 C): the die's code is the last
-*            code, counting up, whose strobed decision at vtest is still half drive
-.param tstrobe=20n tvr=0.2n tdec=2n vtest=3.47
+*            code, counting up, whose settled decision at vtest is still half drive
+*   ttrim    vcon low time of the tester's strobe while it picks the code: long enough that the
+*            decision has settled (the static trip, within 1 mV), so that the code rests on the
+*            die's static trip and not on how fast its latch resolves (which the extraction
+*            changes); the chip's own strobe (tstrobe) adds the settling, spec row trip_settle
+.param tstrobe=20n tvr=0.2n tdec=2n vtest=3.47 ttrim=100n

@@ -3,7 +3,8 @@
 * dut: detector
 * Procedure (blocks/detector/README.md): vcc = vtest (blocks/detector/strobe.spice), 27 C.
 * For code = 0, 1, ... 63 (the trip rises with the code: a 1 bit shorts a pull-down segment)
-* strobe once (vcon low for tstrobe) and read detout after the latch has closed.  The die's
+* strobe once (vcon low for ttrim: the tester's long strobe, so that the decision has settled
+* and the code rests on the static trip) and read detout after the latch has closed.  The die's
 * icode is the last icode whose decision is still half drive: trip(icode) <= vtest < trip(icode+1).
 * A scan that is not monotonic (half after full), or that finds no such icode (icode 0 already
 * full, or icode 63 still half: the die is outside the trim range), writes no figure and the
@@ -21,7 +22,7 @@
 .include @REPO@/blocks/detector/strobe.spice
 Vcc vcc 0 {vtest}
 Vss vss 0 0
-Vcon vcon 0 pwl(0 {vtest} 5n {vtest} {5n+tvr} 0 {5n+tvr+tstrobe} 0 {5n+2*tvr+tstrobe} {vtest})
+Vcon vcon 0 pwl(0 {vtest} 5n {vtest} {5n+tvr} 0 {5n+tvr+ttrim} 0 {5n+2*tvr+ttrim} {vtest})
 Vt0 trim0 0 0
 Vt1 trim1 0 0
 Vt2 trim2 0 0
@@ -52,8 +53,9 @@ while icode < 64
     alter Vt$&k dc = $&vb
     let k = k + 1
   end
-  tran 20p 40n
-  meas tran dv find v(detout) at=39n
+  * tmax 0.2 ns: the long strobe's plateau needs no finer step (its edges are breakpoints)
+  tran 20p 112n 0 0.2n
+  meas tran dv find v(detout) at=110n
   setplot const
   let dv = tran1.dv
   destroy tran1

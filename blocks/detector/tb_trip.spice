@@ -1,5 +1,7 @@
-* detector: trip point on a quasi-static supply ramp (vcon low = sensing, latch transparent)
-* figures: trip_v trip_fall_v hyst_v
+* detector: static trip point on a quasi-static supply ramp (vcon low = sensing, latch transparent)
+* figures: trip_ramp_v trip_fall_v hyst_v
+* A diagnostic: the chip decides by one strobe (spec row trip_v, tb_trip_strobed.spice); the
+* strobed trip less this static one is the decision's settling (spec row trip_settle).
 * dut: detector
 * The die's trim code (TRIM placeholder: blocks/detector/tb_trim.spice at its FET x resistor corner) is
 * wired on trim0..5; the trip is then held at every temperature.
@@ -27,7 +29,7 @@ let dd = v(detout) - v(vcc)/2
 meas tran tr find v(vcc) when dd=0 fall=1
 meas tran tripf find v(vcc) when dd=0 rise=1 from=80.1u
 let hy = tr - tripf
-echo "trip_v - $&tr" >> @OUT@
+echo "trip_ramp_v - $&tr" >> @OUT@
 echo "trip_fall_v - $&tripf" >> @OUT@
 echo "hyst_v - $&hy" >> @OUT@
 .endc

@@ -1,5 +1,5 @@
 * tb_trip_strobed: the detector as the chip uses it - one strobe, decision latched, its energy
-* figures: detout_v decision strobe_e trip_strobed_v
+* figures: detout_v decision strobe_e trip_v
 * dut: detector
 * One strobe per access (blocks/detector/README.md, timing in blocks/detector/strobe.spice):
 * vcon falls at 5 ns, stays low for tstrobe (sense, latch transparent), rises (latch closed,
@@ -9,9 +9,10 @@
 *   strobe_e  energy the detector draws from vcc for one strobe: from 1 ns before vcon falls to
 *             tdec + 5 ns after it rises (sense current, INV1 crowbar, N2 charge, the latch and
 *             vcon buffers switching); vcon's own source charges only the buffer input gate
-*   trip_strobed_v  the supply above which a strobe decides half drive: bisection of the
-*             strobed decision over 2.9-4.3 V to 2 mV (what the speed and saving rows hold:
-*             the chip decides by strobe, not by the DC trip of spec row trip_v)
+*   trip_v    the supply above which one strobe decides half drive (spec row trip_v: the chip
+*             decides by strobe): bisection of the strobed decision over 2.9-4.3 V, 12 steps
+*             (0.34 mV, under a millivolt as the window's edges are read); each step is a fresh
+*             transient from the idle operating point, as every access strobes from idle
 .lib @LIB@ @CORNER@
 .temp @TEMP@
 @INCLUDES@
@@ -50,7 +51,7 @@ let lo = 2.9
 let hi = 4.3
 let ok = 1
 let k = 0
-while k < 10
+while k < 12
   let mid = (lo + hi) / 2
   alterparam vcc = $&mid
   reset
@@ -70,7 +71,7 @@ while k < 10
   let k = k + 1
 end
 let tr = (lo + hi) / 2
-echo "trip_strobed_v - $&tr" >> @OUT@
+echo "trip_v - $&tr" >> @OUT@
 quit
 .endc
 .end

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {tb_trip_cace: trip point of the trimmed detector on a quasi-static supply ramp (CACE template; blocks/detector/tb_trip.spice is the sign-off deck)} -560 -400 0 0 0.3 0.3 {}
-T {vcon low: sensing, latch transparent. vcc ramps 2.5 -> 4.5 V at 25 mV/us (trip: detout falls through vcc/2) and back (fall trip); a ramp, as tb_trip.spice (why there).
+T {tb_trip_cace: trip point of the trimmed detector decided by one strobe (CACE template; blocks/detector/tb_trip_strobed.spice is the sign-off deck)} -560 -400 0 0 0.3 0.3 {}
+T {one strobe of the contract (blocks/detector/strobe.spice): vcon low from 5 ns for tstrobe, decision read tdec after vcon rises; bisection of the supply over 2.9-4.3 V, 12 steps (trip: the supply above which the strobe decides half drive).
 Etrim0..5 hold trim0..5 at vcc (bit 1) or 0 (bit 0) for the die's trim code: .param trim_code, its corner's code from tb_trim (make cace writes it, nudrel/verify/cace_compare.py).
 CACE fills CACE\{...\}; without CACE this opens and netlists as it is (the CACE\{...\} text stays).} -560 -360 0 0 0.2 0.2 {}
 C {detector.sym} 0 0 0 0 {name=xdut}
@@ -19,16 +19,16 @@ C {devices/lab_pin.sym} -80 60 0 0 {name=l7 sig_type=std_logic lab=trim5}
 C {devices/lab_pin.sym} 80 -20 0 1 {name=l8 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 80 0 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 20 0 1 {name=l10 sig_type=std_logic lab=detout}
-C {devices/vsource.sym} -400 -160 0 0 {name=Vcc value="pwl(0 2.5 0.1u 2.5 80.1u 4.5 160.1u 2.5)" savecurrent=false}
+C {devices/vsource.sym} -400 -160 0 0 {name=Vcc value="\{vcc\}" savecurrent=false}
 C {devices/lab_pin.sym} -400 -190 0 0 {name=l11 sig_type=std_logic lab=vcc}
 C {devices/gnd.sym} -400 -130 0 0 {name=l12 lab=GND}
 C {devices/vsource.sym} -300 -160 0 0 {name=Vss value=0 savecurrent=false}
 C {devices/lab_pin.sym} -300 -190 0 0 {name=l13 sig_type=std_logic lab=vss}
 C {devices/gnd.sym} -300 -130 0 0 {name=l14 lab=GND}
-C {devices/vsource.sym} -200 -160 0 0 {name=Vcon value=0 savecurrent=false}
+C {devices/vsource.sym} -200 -160 0 0 {name=Vcon value="pwl(0 \{vcc\} 5n \{vcc\} \{5n+tvr\} 0 \{5n+tvr+tstrobe\} 0 \{5n+2*tvr+tstrobe\} \{vcc\})" savecurrent=false}
 C {devices/lab_pin.sym} -200 -190 0 0 {name=l15 sig_type=std_logic lab=vcon}
 C {devices/gnd.sym} -200 -130 0 0 {name=l16 lab=GND}
-C {devices/capa.sym} 200 60 0 0 {name=Cl m=1 value=5f}
+C {devices/capa.sym} 200 60 0 0 {name=Cl m=1 value=20f}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l17 sig_type=std_logic lab=detout}
 C {devices/gnd.sym} 200 90 0 0 {name=l18 lab=GND}
 C {devices/vcvs.sym} 700 260 0 0 {name=Etrim0 value="\{trim_code - 2*floor(trim_code/2)\}"}
@@ -66,12 +66,33 @@ C {devices/code_shown.sym} -560 140 0 0 {name=TB only_toplevel=false value="
 .temp CACE\{temperature\}
 .include CACE\{DUT_path\}
 .include CACE\{root\}/build/cace/trim/CACE\{corner\}.spice
+.param vcc=3.3
+.include CACE\{root\}/blocks/detector/strobe.spice
+Vtdec ptdec 0 \{tdec\}
 .control
-tran 2n 160.1u 0 20n
-let dd = v(detout) - v(vcc)/2
-meas tran tr find v(vcc) when dd=0 fall=1
-meas tran tripf find v(vcc) when dd=0 rise=1 from=80.1u
-let hy = tr - tripf
-echo $&tr $&tripf $&hy > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+let lo = 2.9
+let hi = 4.3
+let k = 0
+while k < 12
+  let mid = (lo + hi) / 2
+  alterparam vcc = $&mid
+  reset
+  tran 20p 60n
+  let vh = mid / 2
+  meas tran trise when v(vcon)=vh rise=1
+  let tread = trise + v(ptdec)[0]
+  meas tran dv find v(detout) at=tread
+  setplot const
+  let dv = tran1.dv
+  destroy tran1
+  if dv gt const.mid / 2
+    let lo = mid
+  else
+    let hi = mid
+  end
+  let k = k + 1
+end
+let tr = (lo + hi) / 2
+echo $&tr > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}

@@ -39,7 +39,7 @@ def plot_trip(df):
             ax.axhline(y, color="r", ls=":", lw=1)
         ax.plot([], [], "r:", label="limit")
     ax.set_xlabel("temperature (°C)"), ax.set_ylabel("trip point (V)")
-    ax.set_title("Detector trip point per corner"), ax.legend(fontsize=7, ncol=3), ax.grid(alpha=.3)
+    ax.set_title("Detector trip point (one strobe) per corner"), ax.legend(fontsize=7, ncol=3), ax.grid(alpha=.3)
     return _save(fig, "trip_point.png")
 
 

@@ -387,8 +387,8 @@ def detector_section(df):
     trim = sch[sch.figure == "trim_code"]
     c32 = sch[sch.figure == "trip_code32_v"]
     step = sch[sch.figure == "trim_step_v"]
-    strobed = sch[sch.figure == "trip_strobed_v"]
-    dc = sch[sch.figure == "trip_v"]
+    strobed = sch[sch.figure == "trip_v"]
+    dc = sch[sch.figure == "trip_ramp_v"]
     mc = df[(df.view == "schematic") & (df.figure == "trip_strobed_mc")]
     mcc = df[(df.view == "schematic") & (df.figure == "trim_code_mc")]
     if trim.empty or strobed.empty:
@@ -419,12 +419,12 @@ def detector_section(df):
     L += [f"| {k} | {v * 1e3:.0f} |" for k, v in rows]
     L += ["", f"- Trim codes given at test (27 C, vtest): {int(trim.value.min())} .. "
           f"{int(trim.value.max())} of 0..63 over {len(trim)} FET x resistor corners.",
-          f"- Strobed trip after trim (what decides the drive), every FET x resistor corner x "
-          f"0/27/70 C: {strobed.value.min():.3f} .. {strobed.value.max():.3f} V.",
-          (f"- Static trip (vcon held low, 25 mV/us vcc ramp, spec row trip_v) after trim: {dc.value.min():.3f} .. "
-           f"{dc.value.max():.3f} V; the strobed trip sits above it because INV1's output has "
-           "tstrobe to settle (the trim is done with the strobe, so it is calibrated in)."
-           if len(dc) else "- Static trip: not run."),
+          f"- Strobed trip after trim (what decides the drive, spec row trip_v), every FET x "
+          f"resistor corner x 0/27/70 C: {strobed.value.min():.3f} .. {strobed.value.max():.3f} V.",
+          (f"- Static trip (vcon held low, 25 mV/us vcc ramp; a diagnostic) after trim: "
+           f"{dc.value.min():.3f} .. {dc.value.max():.3f} V; the strobed trip sits above it by "
+           "the decision's settling (spec row trip_settle), which the tester's settled trim "
+           "does not see." if len(dc) else "- Static trip: not run."),
           (f"- Monte Carlo of trimmed dies: {len(mc)} samples, strobed trip "
            f"{mc.value.min():.3f} .. {mc.value.max():.3f} V." if len(mc) else
            "- Monte Carlo of trimmed dies: not run."), ""]

@@ -23,7 +23,7 @@ def _head(notes: str, n: int) -> str:
 # ---------------------------------------------------------------- detector_mc
 DETECTOR_MC_N = 50          # detector instances per process (each its own mismatch sample)
 BITS = 6
-LO, HI, STEPS = 2.9, 4.3, 10    # strobed-trip bisection: 1.4 V / 2^10 = 1.4 mV
+LO, HI, STEPS = 2.9, 4.3, 12    # strobed-trip bisection: 1.4 V / 2^12 = 0.34 mV
 
 
 def detector_mc(N: int = DETECTOR_MC_N) -> str:
@@ -38,7 +38,8 @@ def detector_mc(N: int = DETECTOR_MC_N) -> str:
 * its own) and its trim bits t<k>_i tied to its supply through 0 V (a 1) or -vtest (a 0: the
 * switch gate then sits at vcc - vtest, below 0.6 V at every supply used here: off).
 * 1. Trim at 27 C, as the tester trims each die (tb_trim.spice; blocks/detector/strobe.spice):
-*    vcc = vtest, a binary search over the code, one strobe per step (the code-to-trip map is
+*    vcc = vtest, a binary search over the code, one tester's strobe (vcon low for ttrim: a
+*    settled decision) per step (the code-to-trip map is
 *    monotonic: tb_trim scans it whole at every corner).  trim_code_mc = the last code whose
 *    decision is half drive; the search starts from the code 0 / 63 ends of the range.
 * 2. At the point's temperature, each instance with its own code:
@@ -52,6 +53,7 @@ Vss vss 0 0
 Vtdec ptdec 0 {{tdec}}
 Vtvr ptvr 0 {{tvr}}
 Vtstr ptstr 0 {{tstrobe}}
+Vttr pttr 0 {{ttrim}}
 Vtest ptest 0 {{vtest}}
 """]
     for k in range(N):
@@ -63,12 +65,15 @@ Vtest ptest 0 {{vtest}}
     # ngspice otherwise keeps every node and branch of all N instances at every time point of
     # every strobe: keep what .control reads (the op's contract nodes, each detout)
     L.append(".control\n* vectors live in the const plot; each analysis plot is read back and destroyed\n"
-             "save ptest ptdec ptvr ptstr " + " ".join(f"d{k}" for k in range(N)) + "\n"
+             "save ptest ptdec ptvr ptstr pttr " + " ".join(f"d{k}" for k in range(N)) + "\n"
              "op\nsetplot const\nlet vtest = op1.v(ptest)\nlet tdec = op1.v(ptdec)\n"
              "let ta = 5e-9\nlet tb = ta + op1.v(ptvr)\nlet tc = tb + op1.v(ptstr)\n"
-             "let td = tc + op1.v(ptvr)\nlet tread = td + tdec\ndestroy op1\n"
+             "let td = tc + op1.v(ptvr)\nlet tread = td + tdec\nlet tttr = op1.v(pttr)\ndestroy op1\n"
              "* a strobe's transient ends 1 ns (10 steps) past tread: nothing later is read\n"
              "let tstop = tread + 1n\n"
+             "* the tester's strobe (ttrim): the same edges, a longer low time\n"
+             "let tcT = tb + tttr\nlet tdT = tcT + op1.v(ptvr)\nlet treadT = tdT + tdec\n"
+             "let tstopT = treadT + 1n\n"
              f"let vk = vector({N}) * 0\nlet code = vector({N}) * 0\n")
 
     def set_codes():
@@ -81,15 +86,19 @@ Vtest ptest 0 {{vtest}}
                            f"let vb = (bit - 1) * vtest\nalter Vt{k}_{i} dc = $&vb\n")
         return out
 
-    def strobe():
-        """One strobe of every instance at its own supply vk[k]; const.dv<k> = its detout."""
+    def strobe(tester=False):
+        """One strobe of every instance at its own supply vk[k]; const.dv<k> = its detout.
+        tester: the tester's strobe (vcon low for ttrim, the decision settled)."""
+        tc, td, tread, tstop = (("tcT", "tdT", "treadT", "tstopT") if tester
+                                else ("tc", "td", "tread", "tstop"))
         out = []
         for k in range(N):
             out.append(f"let vnow = vk[{k}]\nalter Vcc{k} dc = $&vnow\n"
-                       f"alter @Vcon{k}[pwl] = [ 0 $&vnow $&ta $&vnow $&tb 0 $&tc 0 $&td $&vnow ]\n")
-        out.append("tran 0.1n $&tstop\n")
+                       f"alter @Vcon{k}[pwl] = [ 0 $&vnow $&ta $&vnow $&tb 0 $&{tc} 0 $&{td} $&vnow ]\n")
+        # the tester's plateau needs no finer step than 0.5 ns (its edges are breakpoints)
+        out.append(f"tran 0.1n $&{tstop}" + (" 0 0.5n" if tester else "") + "\n")
         for k in range(N):
-            out.append(f"meas tran dv{k} find v(d{k}) at=tread\n")
+            out.append(f"meas tran dv{k} find v(d{k}) at={tread}\n")
         out.append("setplot const\n")
         for k in range(N):
             out.append(f"let dv{k} = tran1.dv{k}\n")
@@ -103,13 +112,13 @@ Vtest ptest 0 {{vtest}}
     # the ends of the range first: code 0 must decide half, code 63 full
     for end, want in ((0, "half"), (63, "full")):
         L.append(f"let code = vector({N}) * 0 + {end}\n")
-        L += set_codes() + strobe()
+        L += set_codes() + strobe(tester=True)
         for k in range(N):
             cond = "lt" if want == "half" else "gt"
             L.append(f"let okend{end}_{k} = dv{k} {cond} vtest / 2\n")
     L.append("let it = 0\nwhile it < 6\n")
     L.append("  let code = floor((lo + hi) / 2)\n")
-    L += ["  " + x for x in set_codes() + strobe()]
+    L += ["  " + x for x in set_codes() + strobe(tester=True)]
     for k in range(N):
         L.append(f"  if dv{k} lt vtest / 2\n    let lo[{k}] = code[{k}]\n  else\n"
                  f"    let hi[{k}] = code[{k}]\n  end\n")

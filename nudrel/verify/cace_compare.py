@@ -44,13 +44,14 @@ TRIM_DIR = OUT / "trim"
 # with a unity or zero gain VCVS from vcc: the same node voltages, but in the runner the trim
 # gates' charge flows through Vcc) and how the supply is set (.param against alterparam+reset).
 # So the two must agree to the printing precision of ngspice (6 digits) plus one solver step of
-# the vcc ramp: 2 mV on a trip (tb_trip ramps 0.5 mV per 20 ns step), 0.1 % on times, energies, currents.
+# the trip's bisection: 2 mV on a trip (12 steps of 0.34 mV: a decision at the boundary may
+# fall either way a few steps deep), 0.1 % on times, energies, currents.
 # The idle current is a transient average of a sub-nA leakage after a strobe whose start is a
 # bistable latch's operating point; the runner reaches it from the previous supply's solution
 # (its supplies run in one process), CACE from scratch: the two agree to 0.15 % (0.6 pA at
 # 0.46 nA), so 5 pA absolute, 5e-6 of the 1 uA limit it is held against.
 TOLERANCE = {
-    "trip_v": (0.0, 0.002), "trip_fall_v": (0.0, 0.002), "hyst_v": (0.0, 0.002),
+    "trip_v": (0.0, 0.002),
     "det_idle_i": (1e-3, 5e-12), "det_sense_i": (1e-3, 0.0),
     "write_time": (1e-3, 0.0), "drive_full": (0.0, 0.0),
     "t_slice_full": (1e-3, 0.0), "t_slice_half": (1e-3, 0.0),

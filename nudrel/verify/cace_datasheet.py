@@ -67,11 +67,11 @@ BLOCKS = {
         "description": "VCON-strobed supply detector, temperature-flat and trimmed per die "
                        "(blocks/detector/README.md)",
         "figures": [
-            Figure("trip_v", "tb_trip_cace.sch", ["trip_v", "trip_fall_v", "hyst_v"],
-                   ["trip_v"], "trip", "trip",
-                   description="quasi-static ramp of vcc 2.5 -> 4.5 V (25 mV/us) with vcon low (latch transparent): "
-                               "detout falls through vcc/2; the die's trim code on trim0..5",
-                   shown={"trip_fall_v": "V", "hyst_v": "V"}),
+            Figure("trip_v", "tb_trip_cace.sch", ["trip_v"],
+                   ["trip_v"], "trip", "trip_strobed",
+                   description="one strobe of the contract (vcon low 20 ns, decision read 2 ns after it "
+                               "rises), bisection of vcc over 2.9-4.3 V in 12 steps; the die's trim "
+                               "code on trim0..5"),
             Figure("det_current", "tb_current_cace.sch", ["det_idle_i", "det_sense_i"],
                    ["det_idle_i", "det_sense_i"], "current", "detector_current",
                    display="Detector supply current",

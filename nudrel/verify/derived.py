@@ -7,6 +7,11 @@ write_time_clk, which tb_write_time_clk measures from the clock edge.)
                  chains (and their real edges) add to the write (informational, no row)
 
   full_at_3v6    the detector's decision at 3.6 V, 27 and 70 C (1 = full: saving lost)
+  trip_settle    the decision's settling: trip_v (one strobe) - trip_ramp_v (static: vcc ramp,
+                 vcon low) at each corner (FET x resistor) and temperature
+  trip_mc        mean - 4 sigma and mean + 4 sigma of the trimmed Monte Carlo dies' strobed
+                 trip (trip_strobed_mc) at each corner/temp: two values per point, so that
+                 the row's two-sided limit holds both
   half_vs_full   t_write_half(3.6 V) / t_write_full(3.0 V) at each corner/temp
                  (the spec row holds ss/70 C; the rest go to the datasheet)
   energy_saving  100 (e_full - e_half) / e_full at 3.6 V, each corner/temp (column benches,
@@ -57,8 +62,9 @@ CONSUMERS = {
     "far_unwritten_full": ["far_unwritten"], "far_unwritten_half": ["far_unwritten"],
     "read_snm_mc": ["read_snm_mc_6s"], "hs_mc_flips": ["half_select_flips_mc"],
     "hs_mc_margin": ["half_select_margin_mc"],
-    "trip_strobed_v": ["speed_rule_range", "saving_delivered", "speed_rule_mc"],
-    "trip_strobed_mc": ["speed_rule_range", "saving_delivered", "speed_rule_mc"],
+    "trip_v": ["speed_rule_range", "saving_delivered", "speed_rule_mc", "trip_settle"],
+    "trip_ramp_v": ["trip_settle"],
+    "trip_strobed_mc": ["speed_rule_range", "saving_delivered", "speed_rule_mc", "trip_mc"],
     "strobe_e": ["strobe_energy"], "t_mc_full": ["speed_rule_mc"], "t_mc_half": ["speed_rule_mc"],
 }
 
@@ -91,6 +97,12 @@ def _cts(bench, short, vccs=()):
     """{(corner, temp)} of bench's listed points that list every supply of vccs."""
     pts = set(_listed(bench, short))
     return {(c, t) for c, t, _ in pts if all((c, t, v) in pts for v in vccs)}
+
+
+def _points(df, fig):
+    """[(corner, temp, value)] of a figure measured once per corner/temp (no supply)."""
+    g = df[df["figure"] == fig]
+    return list(zip(g["corner"], g["temp"], g["value"].astype(float)))
 
 
 def _values(df, fig):
@@ -185,6 +197,18 @@ def compute(df: pd.DataFrame, view="schematic", short=None):
         for (c, t, v), val in decision.items():
             if v == VMAX and t >= 27.0:
                 add("derived", c, t, v, "full_at_3v6", val)
+    # the decision's settling: the strobed trip over the static one, point by point (both
+    # figures have no supply: keyed by corner and temperature)
+    strobed = {(c, float(t)): v for c, t, v in _points(df, "trip_v")}
+    ramp = {(c, float(t)): v for c, t, v in _points(df, "trip_ramp_v")}
+    if strobed or ramp:
+        want = {(c, t) for c, t, _ in [*_listed("trip", short), *_listed("trip_strobed", short)]}
+        for k in sorted(want | (strobed.keys() & ramp.keys())):
+            if k in strobed and k in ramp:
+                add("derived", *k, math.nan, "trip_settle", strobed[k] - ramp[k])
+            else:
+                problems["trip_settle"].append(f"{_p(*k)}: no " + " and no ".join(
+                    f for f, d in (("trip_v", strobed), ("trip_ramp_v", ramp)) if k not in d))
     # every Monte Carlo sample at 3.0 V (the array bench also decides at 3.6 V: that is the
     # saving, reported by nudrel/report/mc_yield.py, not a half decision at Vmin)
     hd = df[df["figure"] == "half_decisions"]
@@ -303,12 +327,14 @@ def half_select_mc(df: pd.DataFrame, view="schematic", short=None, problems=None
 #   trip_mean  the Monte Carlo mean;  sigma  its sample standard deviation
 #   trip_lo    min(nominal over resistor corners, trip_mean) - 4 sigma  (halves soonest)
 #   trip_hi    max(nominal over resistor corners, trip_mean) + 4 sigma  (halves latest)
-# speed_rule_range  max over the supply grid of t(decided drive, V) / t_full(3.0 V) on the
-#                   whole slice (tb_write_sweep, bench energy_slice), the decision being half
-#                   where V >= trip, for trip = trip_mean, trip_lo and trip_hi; and at the trip
-#                   itself, t_half interpolated linearly between its two grid supplies (the
-#                   lowest supply that halves lies between grid points: 50 mV apart, the grid
-#                   alone could step over a ratio above 1 just above the trip)
+# speed_rule_range  max over the supplies where the detector may choose half drive (V >=
+#                   trip_lo) of t_half(V) / t_full(3.0 V) on the whole slice (tb_write_sweep,
+#                   bench energy_slice): the grid supplies above trip_lo and trip_lo itself,
+#                   t_half interpolated linearly between its two grid supplies (the lowest
+#                   supply that halves lies between grid points, 50 mV apart).  Below trip_lo
+#                   the write is full drive and t_full(V) <= t_full(3.0 V): a ratio of 1 at
+#                   3.0 V by definition, which showed no margin
+# trip_mc           mean - 4 sigma and mean + 4 sigma of trip_strobed_mc, on <c>_mm
 # saving_delivered  per corner/temp: 1 if trip_hi >= 3.6 V, plus the nominal strobed decisions
 #                   at 3.6 V that are full, plus the Monte Carlo dies deciding full at 3.6 V
 # strobe_energy     100 x strobe_e(3.6 V) / (16 x per-bit saving at 3.6 V), the saving being the
@@ -333,7 +359,7 @@ def _trip_stats(df: pd.DataFrame, short=None):
     """(stats, why): stats {(fet corner, temp): dict(mean, sigma, n, lo, hi, nominal)} where
     the data allow them; why {(fet corner, temp): reason} where they do not."""
     stats, why = {}, {}
-    nom = df[df["figure"] == "trip_strobed_v"]
+    nom = df[df["figure"] == "trip_v"]
     mc = df[df["figure"] == "trip_strobed_mc"]
     listed = _listed("trip_strobed", short)
     for (c, t), g in mc.groupby(["corner", "temp"]):
@@ -344,7 +370,7 @@ def _trip_stats(df: pd.DataFrame, short=None):
             why[key] = f"trip_strobed_mc has {len(g)} sample{'' if len(g) == 1 else 's'}, " \
                        f"needs {TRIP_SAMPLES}"
         elif not len(n) or lack:
-            why[key] = ("no nominal strobed trip (trip_strobed_v) at "
+            why[key] = ("no nominal strobed trip (trip_v) at "
                         + ", ".join(lack or [fet, f"{fet}_rl", f"{fet}_rh"]))
         else:
             mean, sd = float(g["value"].mean()), float(g["value"].std(ddof=1))
@@ -381,6 +407,12 @@ def promise(df: pd.DataFrame, view="schematic", short=None, problems=None):
         add(c, t, math.nan, "trip_mc_sigma", st["sigma"])
         add(c, t, math.nan, "trip_lo", st["lo"])
         add(c, t, math.nan, "trip_hi", st["hi"])
+        # the row trip_mc: both ends of the dies' spread, on the Monte Carlo section
+        for end in (st["mean"] - SIGMAS * st["sigma"], st["mean"] + SIGMAS * st["sigma"]):
+            out.append(("derived", view, f"{c}_mm", t, math.nan, -1, "trip_mc", float(end)))
+    if (df["figure"] == "trip_strobed_mc").any():   # a figure none of whose inputs exist is not named
+        for c, t in sorted({(_fet(c), t) for c, t, _ in _listed("detector_mc", short)} - set(stats)):
+            P["trip_mc"].append(f"{_p(c, t)}: {_no_stats(why, (c, t))}")
     _speed_rule_range(df, stats, why, short, P, add)
     # the saving where it is claimed: every corner/temp at 3.6 V
     dec = df[(df["figure"] == "decision") & (df["vcc"] == VMAX)]
@@ -441,19 +473,24 @@ def _speed_rule_range(df, stats, why, short, P, add):
         st = stats[(c, t)]
         vs = sorted([VMIN] + grid)
         th = [half[(c, t, v)] for v in vs]
+        # every supply where the detector may choose half drive: V >= trip_lo (the mean and
+        # mean + 4 sigma trips halve at fewer supplies); below it the write is full drive,
+        # no slower than at 3.0 V.  t_half falls with V, so the worst lies at trip_lo itself,
+        # interpolated between its two grid supplies; a trip_lo above the grid holds the
+        # highest supply (no die halves below it: conservative)
+        lo = st["lo"]
         worst, at = -math.inf, math.nan
-        for trip in (st["mean"], st["lo"], st["hi"]):
-            for v, h in zip(vs, th):
-                tw = h if v >= trip else full[(c, t, v)]
-                if tw / tf0 > worst:
-                    worst, at = tw / tf0, v
-            if len(vs) >= 2 and vs[0] <= trip <= vs[-1]:
-                k = max(i for i in range(len(vs)) if vs[i] <= trip)
-                k = min(k, len(vs) - 2)
-                f = (trip - vs[k]) / (vs[k + 1] - vs[k])
-                tw = th[k] + f * (th[k + 1] - th[k])
-                if tw / tf0 > worst:
-                    worst, at = tw / tf0, trip
+        for v, h in zip(vs, th):
+            if v >= lo and h / tf0 > worst:
+                worst, at = h / tf0, v
+        if vs[0] <= lo <= vs[-1]:
+            k = min(max(i for i in range(len(vs)) if vs[i] <= lo), len(vs) - 2)
+            f = (lo - vs[k]) / (vs[k + 1] - vs[k])
+            tw = th[k] + f * (th[k + 1] - th[k])
+            if tw / tf0 > worst:
+                worst, at = tw / tf0, lo
+        elif lo > vs[-1]:
+            worst, at = th[-1] / tf0, vs[-1]
         add(c, t, at, "speed_rule_range", worst)
 
 
