@@ -377,7 +377,7 @@ C {devices/lab_pin.sym} 920 -640 0 0 {name=l72 sig_type=std_logic lab=n2}
 N 1000 -640 1040 -640 {lab=vcc}
 C {devices/lab_pin.sym} 1040 -640 0 1 {name=l73 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 -640 0 0 {name=IN1
-L=0.5
+L=0.65
 W=0.5
 nf=1
 mult=1

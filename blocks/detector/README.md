@@ -98,7 +98,7 @@ Results and analysis: docs/ha_detector.md and docs/hand-analysis.md.
 | MS0 | nfet_g5v0d10v5 | 3 | 0.5 | 1 |
 | RB | res_xhigh_po_0p35 | 0.35 | 9.5 | 1 |
 | IP1 | pfet_g5v0d10v5 | 0.5 | 2 | 1 |
-| IN1 | nfet_g5v0d10v5 | 0.5 | 0.5 | 1 |
+| IN1 | nfet_g5v0d10v5 | 0.5 | 0.65 | 1 |
 | IAP | pfet_g5v0d10v5 | 0.42 | 0.5 | 1 |
 | IAN | nfet_g5v0d10v5 | 0.42 | 0.5 | 1 |
 | TN1 | nfet_g5v0d10v5 | 0.42 | 0.5 | 1 |
