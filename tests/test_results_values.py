@@ -267,6 +267,7 @@ def _promise(res, tt_mc=3, tt_ref=True, mc_ref_missing=()):
     _bench(res, "energy_slice", rows)
     _bench(res, "trip_strobed", [(c, t, 3.6, -1, f, x) for c, t in (("ss", 70.0), ("tt", 27.0))
                                  for f, x in (("trip_v", 3.30), ("decision", 0.0))])
+    _bench(res, "trip", [(c, t, math.nan, -1, "trip_ramp_v", 3.29) for c, t in (("ss", 70.0), ("tt", 27.0))])
     mc = [("ss_mm", 70.0, math.nan, k, "trip_strobed_mc", 3.30 + 0.01 * k) for k in range(3)]
     mc += [("tt_mm", 27.0, math.nan, k, "trip_strobed_mc", 3.30 + 0.01 * k) for k in range(tt_mc)]
     mc += [(c, t, 3.6, k, "full_decisions", 0.0) for c, t in (("ss_mm", 70.0), ("tt_mm", 27.0))

@@ -203,7 +203,7 @@ def compute(df: pd.DataFrame, view="schematic", short=None):
     ramp = {(c, float(t)): v for c, t, v in _points(df, "trip_ramp_v")}
     if strobed or ramp:
         want = {(c, t) for c, t, _ in [*_listed("trip", short), *_listed("trip_strobed", short)]}
-        for k in sorted(want | (strobed.keys() & ramp.keys())):
+        for k in sorted(want | strobed.keys() | ramp.keys()):
             if k in strobed and k in ramp:
                 add("derived", *k, math.nan, "trip_settle", strobed[k] - ramp[k])
             else:
