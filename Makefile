@@ -19,7 +19,7 @@ ifneq ($(FORCE),)
 export NUDREL_FORCE := 1
 endif
 
-.PHONY: help venv references schematics explore-detector explore-writepath explore-postlayout explore-rc explore-wl-strap netlist devices params model-doc hand-analysis sim sim-short check \
+.PHONY: help venv references schematics explore-detector explore-trip-drift explore-writepath explore-postlayout explore-rc explore-wl-strap netlist devices params model-doc hand-analysis sim sim-short check \
         datasheet verilog test signoff decks clean pdk check-short bench gds drc lvs pex pex-rc png pitch rc-check \
         sim-pex check-pex faults pattern waves compare params-pex conventional release not-yet-met bench-readme \
         cace dask-timing tile input-driver elements
@@ -94,6 +94,8 @@ schematics: venv
 # design-space explorations (explore/); their tables are quoted in docs/ha_*.md
 explore-detector: pex
 	$(PY) -m explore.detector
+explore-trip-drift: venv pdk netlist
+	$(PY) -m explore.trip_drift $(if $(wildcard build/pex/detector_pex_rc.spice),schematic pex,schematic)
 explore-writepath: venv pdk
 	$(PY) -m explore.writepath
 explore-postlayout: venv pdk

@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+"""The detector's static trip against its trim code at 0, 27 and 70 C: the drift over 0-70 C at
+every code the trim can choose (docs/hand-analysis.md section 7 quotes it).
+
+    make explore-trip-drift            (python -m explore.trip_drift [schematic] [pex])
+
+For each view (the schematic netlist build/netlist/detector.spice; the R+C extraction
+build/pex/detector_pex_rc.spice when make pex has built it) and each FET x resistor corner, one
+ngspice process sweeps vcc with vcon held low (the latch transparent, as tb_trim's DC trips) at
+every code 0..63 and every temperature, and takes the trip where detout last falls through
+vcc/2 (the last crossing: on the R+C view the DC sweep can land on an isolated solution for a
+step or two far below the trip, tb_trip.spice says why; the last crossing is the real one).
+
+A code the trim can choose at a corner: one whose 27 C trip lies within CHOOSE of vtest (the
+die's untrimmed spread under mismatch, 4 sigma of the trim code times its step: about 4 x 41 mV
+in docs/hand-analysis.md section 7).  For each corner the table gives the drift
+trip(70 C) - trip(0 C) at the corner's own code (nominal die) and the smallest and largest
+drift over every code the trim can choose there.  Writes build/explore/trip_drift/<view>.md
+(and .csv) and prints it.
+"""
+import csv
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from nudrel.core import ngspice
+from nudrel.core.tools import BUILD, REPO, jobs
+from nudrel.report.datasheet import source
+from nudrel.sim import corners
+
+OUT = BUILD / "explore" / "trip_drift"
+FETS = ["tt", "ss", "ff", "sf", "fs"]
+CORNERS = [f + r for f in FETS for r in ("", "_rl", "_rh")]
+TEMPS = [0, 27, 70]
+CHOOSE = 0.165
+NETS = {"schematic": BUILD / "netlist" / "detector.spice",
+        "pex": BUILD / "pex" / "detector_pex_rc.spice"}
+
+
+def _vtest() -> float:
+    text = (REPO / "blocks" / "detector" / "strobe.spice").read_text()
+    return float(re.search(r"\bvtest=([0-9.]+)", text).group(1))
+
+
+def _deck(net, corner):
+    L = [f"* static trip against the trim code, {corner}\n.lib {corners.library(corner)} {corner}\n",
+         f".include {net}\n.option klu\nVcc vcc 0 3.3\nVss vss 0 0\nVcon vcon 0 0\n"]
+    L += [f"Vt{i} trim{i} 0 0\n" for i in range(6)]
+    L.append("Xdut vcc vss vcon trim0 trim1 trim2 trim3 trim4 trim5 detout detector\n.control\n")
+    for t in TEMPS:
+        L.append(f"option temp={t}\n")
+        for code in range(64):
+            for i in range(6):
+                L.append(f"alter Vt{i} dc = {5 if (code >> i) & 1 else 0}\n")
+            L.append("let tr = -1\ndc Vcc 2.0 4.6 0.002\nlet dd = v(detout) - v(vcc) / 2\n"
+                     "meas dc tr when dd=0 fall=LAST\n"
+                     f"echo \"{t} {code} $&tr\" >> out.txt\nsetplot const\ndestroy dc1\n")
+    L.append("quit\n.endc\n.end\n")
+    return "".join(L)
+
+
+def _one(view, corner):
+    wd = OUT / view / corner
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / "out.txt").unlink(missing_ok=True)
+    (wd / "d.sp").write_text(_deck(NETS[view], corner))
+    p = ngspice.run("d.sp", wd, timeout=3600)
+    if p.returncode != 0 or not (wd / "out.txt").is_file():
+        raise RuntimeError(f"{wd}: ngspice failed: {(p.stdout + p.stderr)[-400:]}")
+    trip = {}
+    for line in (wd / "out.txt").read_text().splitlines():
+        t, code, v = line.split()
+        v = float(v)
+        if not 2.0 < v < 4.6:
+            raise RuntimeError(f"{wd}: no trip at {t} C code {code} ({v})")
+        trip[(int(t), int(code))] = v
+    return corner, trip
+
+
+def table(view):
+    if not NETS[view].is_file():
+        raise SystemExit(f"explore.trip_drift: {NETS[view]} missing (make netlist / make pex)")
+    vtest = _vtest()
+    print(f"trip_drift {view}: 15 corners x 3 temperatures x 64 codes", flush=True)
+    with ThreadPoolExecutor(jobs()) as pool:
+        data = dict(pool.map(lambda c: _one(view, c), CORNERS))
+    info = f"the checkout of {source()}"
+    lines = [f"### Static trip drift over 0-70 C against the trim code ({view})", "",
+             f"Made by `python -m explore.trip_drift {view}` at {info}; vtest {vtest:g} V; a code "
+             f"the trim can choose: its 27 C trip within {CHOOSE * 1e3:.0f} mV of vtest.", "",
+             "| corner | die's code | trip at 27 C (V) | drift 0-70 C (mV) | codes the trim can choose | "
+             "drift over them (mV) |", "|---|---|---|---|---|---|"]
+    rows = []
+    for c in CORNERS:
+        d = data[c]
+        # the tester's code on a settled decision: the last code whose 27 C trip is <= vtest
+        code = max((k for k in range(64) if d[(27, k)] <= vtest), default=-1)
+        choose = [k for k in range(64) if abs(d[(27, k)] - vtest) <= CHOOSE]
+        drifts = [d[(70, k)] - d[(0, k)] for k in choose]
+        dr = d[(70, code)] - d[(0, code)] if code >= 0 else float("nan")
+        lines.append(f"| {c} | {code} | {d[(27, code)]:.3f} | {dr * 1e3:+.0f} | "
+                     f"{min(choose)}..{max(choose)} | {min(drifts) * 1e3:+.0f} .. "
+                     f"{max(drifts) * 1e3:+.0f} |")
+        rows += [(c, k, *(d[(t, k)] for t in TEMPS)) for k in range(64)]
+    all_d = [d[(70, k)] - d[(0, k)] for c, d in data.items()
+             for k in range(64) if abs(d[(27, k)] - vtest) <= CHOOSE]
+    lines += ["", f"Over every corner and every code the trim can choose: drift "
+              f"{min(all_d) * 1e3:+.0f} .. {max(all_d) * 1e3:+.0f} mV.", ""]
+    OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / f"{view}.md").write_text("\n".join(lines) + "\n")
+    with open(OUT / f"{view}.csv", "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["corner", "code", "trip_0C", "trip_27C", "trip_70C"])
+        w.writerows(rows)
+    print("\n".join(lines))
+
+
+def main(argv):
+    for view in argv or ["schematic", "pex"]:
+        if view not in NETS:
+            raise SystemExit(f"explore.trip_drift: unknown view '{view}' (schematic, pex)")
+        table(view)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

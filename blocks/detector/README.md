@@ -16,11 +16,20 @@ While vcon is low, MP1 connects vcc through the diode-connected pfet D1 to N2. T
 N2 is a string of res_xhigh_po resistors: a fixed base RB and six binary segments R0..R5
 (det_r_step × 2^i), each shunted by an nfet switch MS<i> whose gate is trim<i>. A 1 bit shorts
 its segment: less resistance, more current, a larger drop across D1, a higher trip. INV1
-(IP1/IN1) compares N2 with its threshold; its output o1 passes a transmission gate (TN1/TP1,
-open while vcon is low) into the latch x → I2 → y → I3 → z → TG2 (closed while vcon is high)
-→ x; I4 buffers y onto detout so that the driver's load stays off the loop. MP1's gate is vcon
-delayed by two inverters (M1, M3) so the latch closes before the sense path turns off. With
-vcon high: MP1 off, N2 = 0, o1 = vcc, every gate at a rail: leakage only.
+(IP1/IN1) compares N2 with its threshold; IP1's gate-source voltage is D1's, so IP1 is a
+mirror of the chain current and sets INV1's current, IN1 the N2 level at which it flips. A
+minimum inverter IA inverts o1 into o1b, which passes a transmission gate (TN1/TP1, open while
+vcon is low) into the latch x → I2 → y → I3 → z → TG2 (closed while vcon is high) → x; I4
+buffers z onto detout so that the driver's load stays off the loop. MP1's gate is vcon delayed
+by two inverters (M1, M3) so the latch closes before the sense path turns off. With vcon high:
+MP1 off, N2 = 0, o1 = vcc, o1b = 0, every gate at a rail: leakage only.
+
+Why IA: every strobe starts from idle with o1 at vcc, and near the trip INV1 pulls o1 down with
+only its small-signal current. Loaded by the pass gate and the latch, o1 had not reached the
+latch's threshold when a 20 ns strobe ended, so the strobed trip sat 80-160 mV above the static
+one on the schematic and 195-242 mV above it on the R+C extraction. With IA, o1 drives one
+minimum gate and needs to fall only to IA's threshold, and IA drives the latch; the decision
+settles within the strobe (spec row trip_settle; docs/ha_detector.md, third design).
 
 Why a poly pull-down: the MOS-only detector's trip fell 8.6 mV/K (0.6 V over 0-70 °C, wider than
 the original requirement's 0.35 V window). The res_xhigh_po body has a negative temperature coefficient
@@ -44,16 +53,21 @@ Sizes: blocks/design.toml (`det_*`), the one size table for schematic and layout
   holding full drive (tb_powerup, spec row powerup_drive). A write before the first strobe is
   therefore never a half-drive write. While vcc ramps every latch node starts below threshold
   and the loop resolves by the ratio of its devices' currents, not by its capacitors, so the
-  ratio is set by size: I2's pfet is long (0.42/`det_i2p_l` = 2 µm against its nfet 0.42/0.5)
-  and I3's pfet 4x wide, both towards y low / z high. With I2 symmetric (before 2026-12-17)
-  the extracted detector powered up in half drive at fs (every temperature and ramp) and, in
-  Monte Carlo, in 35 of 40 fs_mm/0 °C and 5 of 40 tt_mm/0 °C ramps; with the long pfet, 0 of
-  240 (fs_mm, ss_mm, tt_mm × 0/70 °C × 1 µs/100 µs × 3.0/3.6 V, 10 dies each; docs/ha_detector.md).
+  ratio is set by size: I2's nfet is long (0.42/`det_i2n_l` = 2 µm against its pfet 0.42/0.5)
+  and I3's nfet 4x wide, both towards y high / z low (detout, I4 of z, high). The latch of
+  2026-12-17 was the mirror image (y low / z high, I4 of y: I2's pfet long, I3's pfet wide):
+  with I2 symmetric the extracted detector had powered up in half drive at fs (every
+  temperature and ramp) and, in Monte Carlo, in 35 of 40 fs_mm/0 °C and 5 of 40 tt_mm/0 °C
+  ramps; with the long pfet, 0 of 240 (docs/ha_detector.md). The latch was mirrored on
+  2026-12-18 when IA inverted o1; tb_powerup holds it at every corner/temp on both views.
 * **Energy.** One strobe costs about 1.3-1.6 pJ at 3.6 V (tb_trip_strobed, figure strobe_e;
   spec row strobe_energy holds it against what a 16-bit word write saves).
-* **Trim, per die, at test.** At 27 °C with vcc = `vtest` (3.47 V), count the code up from 0
-  (the trip rises with the code), one strobe per code, and keep the last code whose decision
-  is still half drive: then trip(code) ≤ vtest < trip(code + 1). A tester does it as a 6-step
+* **Trim, per die, at test.** At 27 °C with vcc = `vtest`, count the code up from 0 (the trip
+  rises with the code), one tester's strobe per code (vcon low for `ttrim`, 100 ns: a decision
+  that has settled, so that the code rests on the die's static trip and not on how fast its
+  latch resolves, which the extraction changes), and keep the last code whose decision is still
+  half drive: then static trip(code) ≤ vtest < static trip(code + 1). The chip's own 20 ns
+  strobe then decides at the static trip plus the settling (spec row trip_settle). A tester does it as a 6-step
   binary search. Code 0 already deciding full, or code 63 still deciding half, means the die
   is outside the trim range: reject it. tb_trim.spice runs this procedure at every FET ×
   resistor corner (and proves the code-to-trip map monotonic); every other detector and slice
@@ -65,11 +79,11 @@ Sizes: blocks/design.toml (`det_*`), the one size table for schematic and layout
 | bench | figures |
 |---|---|
 | tb_trim.spice | trim_code (the tester's procedure) |
-| tb_trip.spice | trip_v (vcc ramp 25 mV/us, vcon low; a ramp because the DC sweep glitched on the R+C view), trip_fall_v, hyst_v (the ramp's lag, ~2 mV) |
-| tb_trip_strobed.spice | decision, detout_v, strobe_e at each supply; trip_strobed_v (bisection of the strobed decision) |
+| tb_trip.spice | trip_ramp_v, the static trip (a diagnostic: vcc ramp 25 mV/us, vcon low; a ramp because the DC sweep glitched on the R+C view), trip_fall_v, hyst_v (the ramp's lag, ~2 mV) |
+| tb_trip_strobed.spice | decision, detout_v, strobe_e at each supply; trip_v, the trip as the chip decides it (bisection of one strobe's decision to 0.34 mV); with trip_ramp_v it gives trip_settle (nudrel/verify/derived.py) |
 | tb_detector_current.spice | det_idle_i (vcon high after a strobe, the latch holding its decision: a DC op with vcon high can land on the latch's metastable point), det_sense_i |
 | tb_powerup.spice | powerup_drive |
-| tb_detector_mc_array.spice (generated by nudrel/sim/mc_decks.py, make decks) | 50 trimmed mismatched dies per process: trim_code_mc, half/full_decisions at 3.0/3.6 V, trip_strobed_mc |
+| tb_detector_mc_array.spice (generated by nudrel/sim/mc_decks.py, make decks) | 50 trimmed mismatched dies per process: trim_code_mc, half/full_decisions at 3.0/3.6 V, trip_strobed_mc (mean ± 4σ: spec row trip_mc) |
 
 Results and analysis: docs/ha_detector.md and docs/hand-analysis.md.
 
