@@ -129,9 +129,10 @@ def test_detector_array_seed_repeats_and_instances_independent(tmp_path):
     assert len(set(a)) >= n - 1                      # n instances, n different draws
     assert len(set(ca)) >= 2                         # mismatch moves the dies' trim codes
     assert sum(x != y for x, y in zip(a, c)) >= n - 1   # another seed, other draws
-    # trimmed at 27 C to the last code still halving at vtest (3.47 V): the strobed trip
-    # of every die lies just below it
-    assert all(3.38 < x <= 3.475 for x in a + c), a + c
+    # trimmed at 27 C on a settled decision to the last code still halving at vtest (3.43 V):
+    # the static trip of every die lies within a step (<= 25 mV) below it, its strobed trip
+    # above that by the settling (a few mV on the schematic)
+    assert all(3.38 < x <= 3.46 for x in a + c), a + c
 
 
 # ------------------------------------------------------------- a write that did not happen

@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 1440 -200 0 0 {name=l23 sig_type=std_logic lab=n2}
 N 1520 -200 1560 -200 {lab=vcc}
 C {devices/lab_pin.sym} 1560 -200 0 1 {name=l24 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1760 -200 0 0 {name=R5
-L=17.72
+L=12.92
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} 1960 -200 0 0 {name=l30 sig_type=std_logic lab=trim5}
 N 2040 -200 2080 -200 {lab=vss}
 C {devices/lab_pin.sym} 2080 -200 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -420 0 0 {name=R4
-L=8.92
+L=6.52
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
@@ -207,7 +207,7 @@ C {devices/lab_pin.sym} 400 -420 0 0 {name=l37 sig_type=std_logic lab=trim4}
 N 480 -420 520 -420 {lab=vss}
 C {devices/lab_pin.sym} 520 -420 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 -420 0 0 {name=R3
-L=4.52
+L=3.32
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
@@ -241,7 +241,7 @@ C {devices/lab_pin.sym} 920 -420 0 0 {name=l44 sig_type=std_logic lab=trim3}
 N 1000 -420 1040 -420 {lab=vss}
 C {devices/lab_pin.sym} 1040 -420 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1240 -420 0 0 {name=R2
-L=2.32
+L=1.72
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
@@ -275,7 +275,7 @@ C {devices/lab_pin.sym} 1440 -420 0 0 {name=l51 sig_type=std_logic lab=trim2}
 N 1520 -420 1560 -420 {lab=vss}
 C {devices/lab_pin.sym} 1560 -420 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1760 -420 0 0 {name=R1
-L=1.22
+L=0.92
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
@@ -309,7 +309,7 @@ C {devices/lab_pin.sym} 1960 -420 0 0 {name=l58 sig_type=std_logic lab=trim1}
 N 2040 -420 2080 -420 {lab=vss}
 C {devices/lab_pin.sym} 2080 -420 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -640 0 0 {name=R0
-L=0.67
+L=0.52
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
@@ -343,7 +343,7 @@ C {devices/lab_pin.sym} 400 -640 0 0 {name=l65 sig_type=std_logic lab=trim0}
 N 480 -640 520 -640 {lab=vss}
 C {devices/lab_pin.sym} 520 -640 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 -640 0 0 {name=RB
-L=9.5
+L=15.75
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
