@@ -362,10 +362,13 @@ def _spread(x):
 
 
 def detector_section(df):
-    """What sets the trip's temperature coefficient, the fix, and its residual spread by cause,
-    from the results of tb_trim, tb_trip, tb_trip_strobed and tb_detector_mc_array."""
-    sch = df[(df.view == "schematic") & (df.run < 0)]
-    L = ["## 7. Detector trip point: temperature, process, resistor corner, mismatch, trim", "",
+    """What sets the trip's temperature coefficient, the fix, the strobed decision's settling,
+    and the trip's residual spread by cause per view, from the results of tb_trim, tb_trip,
+    tb_trip_strobed, tb_detector_mc_array and the derived rows (trip_settle, trip_mc,
+    speed_rule_range)."""
+    z = _sizes()
+    size = lambda k: f"{z[f'det_{k}_w']:g}/{z[f'det_{k}_l']:g}"
+    L = ["## 7. Detector trip point: temperature, process, resistor corner, mismatch, trim, settling", "",
          "Trip: Vcc_trip = V(MP1) + Vsg(D1 at the chain current) + V(N2 at which INV1 flips), the "
          "chain current being V(N2)/R of the poly pull-down.  The MOS-only detector of the first "
          "release (pull-down = a long nfet with its gate at vcc) fell 8.6 mV/K: D1's Vsg at "
@@ -377,22 +380,55 @@ def detector_section(df):
          "The fix: a res_xhigh_po pull-down.  Its body's temperature coefficient is negative "
          "(tc1 about -2.5e-3/K in the kit's model), so at a fixed N2 the chain current rises with "
          "temperature and D1's drop at that current rises with it, against the falling "
-         "thresholds; with D1 1/4, IP1 0.5/4, IN1 0.5/1 and the resistor near 25 um the two "
-         "cancel to a few mV/10 K at every corner (blocks/design.toml).  What the "
+         f"thresholds; with D1 {size('d1')}, IP1 {size('ip1')}, IN1 {size('in1')} (blocks/design.toml) "
+         "the two cancel to a few mV/10 K at every corner.  What the "
          "resistor brings is its own corner, a die-level +-15 % that is independent of the FET "
          "corner, and the FET corner itself is no longer cancelled (D1 and INV1 add Vtp and "
          "Vtn): both are absorbed per die by a 6-bit trim of the pull-down, picked at test "
-         "(blocks/detector/README.md).  Temperature cannot be trimmed, so it is flat by design.",
-         ""]
-    trim = sch[sch.figure == "trim_code"]
-    c32 = sch[sch.figure == "trip_code32_v"]
-    step = sch[sch.figure == "trim_step_v"]
-    strobed = sch[sch.figure == "trip_v"]
-    dc = sch[sch.figure == "trip_ramp_v"]
-    mc = df[(df.view == "schematic") & (df.figure == "trip_strobed_mc")]
-    mcc = df[(df.view == "schematic") & (df.figure == "trim_code_mc")]
+         "(blocks/detector/README.md).  Temperature cannot be trimmed, so it is flat by design.", "",
+         "**The decision as the chip makes it.**  The chip decides by one 20 ns strobe, started "
+         "from idle, where N2 = 0 and INV1's output o1 sits at vcc.  Just above the trip, by dV of "
+         "supply, INV1 pulls o1 down with only its small-signal current, I = gm(IN1) x dV(N2) with "
+         "dV(N2) ~ dV (N2 follows vcc less D1's nearly constant drop), and o1 must fall by DV to "
+         "the next gate's threshold before the strobe ends: dV ~ C(o1) x DV / (gm x T).  With o1 "
+         "driving the pass gate and the latch directly (C ~ 5-8 fF with the latch input, DV ~ 2 V "
+         "to the latch's low threshold, gm ~ 15-20 uA/V, T ~ 12 ns once N2 has settled) that is "
+         "50-90 mV, and the extraction's wiring on x and N2 doubled it: the strobed trip sat "
+         "80-160 mV above the static one on the schematic and 195-242 mV above it on the R+C "
+         "view.  The trim, picked by the same strobe, hid it at 27 C only, and the extracted view "
+         "got codes 3-6 steps below the schematic's.  The design now puts a minimum inverter IA "
+         "after INV1: o1 drives one small gate (C ~ 1-2 fF) and falls only to IA's threshold "
+         "(DV ~ 1.5 V), and INV1 is shorter (IP1, a mirror of D1's current, sets INV1's current "
+         "and the sense current; IN1's length where the trimmed codes land): the settling is a "
+         "few mV on the schematic ([ha_detector.md](ha_detector.md), third design).  The tester "
+         "now trims on a settled decision (a 100 ns strobe), so the code rests on the static trip "
+         "on both views, and every die's trip is its static trip plus the settling: the row "
+         "trip_settle holds the settling to 25 mV, the margin the trip keeps to each end of its "
+         "window.", ""]
+    for view in ("schematic", "pex"):
+        L += _detector_view(df, view)
+    return L
+
+
+def _detector_view(df, view):
+    """Spread by cause, trim codes, settling, Monte Carlo and the speed rule's margin, one view."""
+    v = df[df.view == view]
+    nom = v[v.run < 0]
+    name = {"schematic": "schematic", "pex": "extracted (R+C)"}[view]
+    trim = nom[nom.figure == "trim_code"]
+    c32 = nom[nom.figure == "trip_code32_v"]
+    step = nom[nom.figure == "trim_step_v"]
+    strobed = nom[nom.figure == "trip_v"]
+    dc = nom[nom.figure == "trip_ramp_v"]
+    settle = nom[nom.figure == "trip_settle"]
+    mc = v[v.figure == "trip_strobed_mc"]
+    mcc = v[v.figure == "trim_code_mc"]
+    tmc = nom[nom.figure == "trip_mc"]
+    srr = nom[nom.figure == "speed_rule_range"]
     if trim.empty or strobed.empty:
-        return L + ["(No trim or strobed-trip results in build/results yet: run `make sim`.)", ""]
+        return [f"### {name.capitalize()} view", "",
+                f"(No trim or strobed-trip results of the {name} view in build/results yet: run "
+                f"`make sim{'' if view == 'schematic' else '-pex'}`.)", ""]
     fet = lambda c: c.split("_")[0]
     rows = []
     # untrimmed (one code for every die): spread over FET corners at nominal R, and the shift
@@ -403,11 +439,12 @@ def detector_section(df):
     rows.append(("resistor corner, untrimmed (low vs high R, worst FET corner)",
                  float(rsh.max()) if len(rsh) else float("nan")))
     # after trim: temperature at each corner, and the whole set
-    st = strobed.assign(f=strobed.corner)
-    per = st.groupby("f").value.agg(_spread)
+    per = strobed.groupby("corner").value.agg(_spread)
     rows.append(("temperature 0-70 C after trim (worst corner)", float(per.max())))
     rows.append(("trim step (trip(code + 1) - trip(code), largest)",
                  float(step.value.max()) if len(step) else float("nan")))
+    if len(settle):
+        rows.append(("settling (strobed - static trip), spread over the points", _spread(settle.value)))
     if len(mc):
         sig = mc.groupby(["corner", "temp"]).value.std(ddof=1)
         rows.append(("mismatch after per-die trim (sigma, worst corner/temp)", float(sig.max())))
@@ -415,20 +452,41 @@ def detector_section(df):
         csd = mcc.groupby(["corner", "temp"]).value.std(ddof=1).max()
         rows.append(("mismatch before trim (trim-code sigma x step, estimate)",
                      float(csd * step.value.mean())))
-    L += ["| cause | spread (mV) |", "|---|---|"]
-    L += [f"| {k} | {v * 1e3:.0f} |" for k, v in rows]
-    L += ["", f"- Trim codes given at test (27 C, vtest): {int(trim.value.min())} .. "
-          f"{int(trim.value.max())} of 0..63 over {len(trim)} FET x resistor corners.",
-          f"- Strobed trip after trim (what decides the drive, spec row trip_v), every FET x "
-          f"resistor corner x 0/27/70 C: {strobed.value.min():.3f} .. {strobed.value.max():.3f} V.",
-          (f"- Static trip (vcon held low, 25 mV/us vcc ramp; a diagnostic) after trim: "
-           f"{dc.value.min():.3f} .. {dc.value.max():.3f} V; the strobed trip sits above it by "
-           "the decision's settling (spec row trip_settle), which the tester's settled trim "
-           "does not see." if len(dc) else "- Static trip: not run."),
-          (f"- Monte Carlo of trimmed dies: {len(mc)} samples, strobed trip "
-           f"{mc.value.min():.3f} .. {mc.value.max():.3f} V." if len(mc) else
-           "- Monte Carlo of trimmed dies: not run."), ""]
-    return L
+    at = lambda g, i: f"{g.loc[i, 'corner']} {g.loc[i, 'temp']:g} C"
+    L = [f"### {name.capitalize()} view", "", "| cause | spread (mV) |", "|---|---|"]
+    L += [f"| {k} | {x * 1e3:.0f} |" for k, x in rows]
+    codes = ", ".join(f"{r.corner} {int(r.value)}" for r in trim.sort_values("corner").itertuples())
+    L += ["", f"- Trim codes given at test (27 C, vtest, settled decision), {len(trim)} FET x "
+          f"resistor corners: {codes}.",
+          f"- Strobed trip after trim (spec row trip_v: what decides the drive), every FET x "
+          f"resistor corner x 0/27/70 C: {strobed.value.min():.4f} V ({at(strobed, strobed.value.idxmin())}) "
+          f".. {strobed.value.max():.4f} V ({at(strobed, strobed.value.idxmax())}); margins to "
+          f"3.15 / 3.50 V: {(strobed.value.min() - 3.15) * 1e3:.0f} / "
+          f"{(3.50 - strobed.value.max()) * 1e3:.0f} mV."]
+    if len(dc):
+        L.append(f"- Static trip (vcon held low, 25 mV/us vcc ramp; a diagnostic) after trim: "
+                 f"{dc.value.min():.4f} .. {dc.value.max():.4f} V.")
+    if len(settle):
+        L.append(f"- Settling (spec row trip_settle): {settle.value.min() * 1e3:.1f} .. "
+                 f"{settle.value.max() * 1e3:.1f} mV, worst at {at(settle, settle.value.idxmax())}.")
+    if len(mc):
+        L.append(f"- Monte Carlo of trimmed dies: {len(mc)} samples, strobed trip "
+                 f"{mc.value.min():.4f} .. {mc.value.max():.4f} V; mean - 4 sigma .. mean + 4 "
+                 f"sigma over the corner/temp points (spec row trip_mc): "
+                 + (f"{tmc.value.min():.4f} .. {tmc.value.max():.4f} V (margins "
+                    f"{(tmc.value.min() - 3.15) * 1e3:.0f} / {(3.50 - tmc.value.max()) * 1e3:.0f} mV)."
+                    if len(tmc) else "not derived."))
+    else:
+        L.append("- Monte Carlo of trimmed dies: not run on this view.")
+    if len(srr):
+        i = srr.value.idxmax()
+        L.append(f"- speed_rule_range (the half-drive write at every supply the detector may halve "
+                 f"at, over the full-drive write at 3.0 V): worst {srr.value.max():.4f} at "
+                 f"{at(srr, i)} {srr.loc[i, 'vcc']:.3f} V, a margin of "
+                 f"{(1 - srr.value.max()) * 100:.1f} %.")
+    else:
+        L.append("- speed_rule_range: no whole-slice sweep on this view yet.")
+    return L + [""]
 
 
 # ---------------------------------------------------------------- 10: the write's half-selected column
