@@ -117,8 +117,8 @@ C {devices/lab_pin.sym} 1180 -200 0 0 {name=l19 sig_type=std_logic lab=vcond}
 N 1260 -200 1300 -200 {lab=vcc}
 C {devices/lab_pin.sym} 1300 -200 0 1 {name=l20 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -200 0 0 {name=D1
-L=4
-W=1
+L=2
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 1440 -200 0 0 {name=l23 sig_type=std_logic lab=n2}
 N 1520 -200 1560 -200 {lab=vcc}
 C {devices/lab_pin.sym} 1560 -200 0 1 {name=l24 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1760 -200 0 0 {name=R5
-L=12.92
+L=13.1
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
@@ -152,7 +152,7 @@ N 1740 -200 1700 -200 {lab=vss}
 C {devices/lab_pin.sym} 1700 -200 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 -200 0 0 {name=MS5
 L=0.5
-W=3
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} 1960 -200 0 0 {name=l30 sig_type=std_logic lab=trim5}
 N 2040 -200 2080 -200 {lab=vss}
 C {devices/lab_pin.sym} 2080 -200 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -420 0 0 {name=R4
-L=6.52
+L=6.7
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
@@ -186,7 +186,7 @@ N 180 -420 140 -420 {lab=vss}
 C {devices/lab_pin.sym} 140 -420 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 -420 0 0 {name=MS4
 L=0.5
-W=3
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -207,7 +207,7 @@ C {devices/lab_pin.sym} 400 -420 0 0 {name=l37 sig_type=std_logic lab=trim4}
 N 480 -420 520 -420 {lab=vss}
 C {devices/lab_pin.sym} 520 -420 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 -420 0 0 {name=R3
-L=3.32
+L=3.5
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
@@ -220,7 +220,7 @@ N 700 -420 660 -420 {lab=vss}
 C {devices/lab_pin.sym} 660 -420 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 -420 0 0 {name=MS3
 L=0.5
-W=3
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -241,7 +241,7 @@ C {devices/lab_pin.sym} 920 -420 0 0 {name=l44 sig_type=std_logic lab=trim3}
 N 1000 -420 1040 -420 {lab=vss}
 C {devices/lab_pin.sym} 1040 -420 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1240 -420 0 0 {name=R2
-L=1.72
+L=1.9
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
@@ -254,7 +254,7 @@ N 1220 -420 1180 -420 {lab=vss}
 C {devices/lab_pin.sym} 1180 -420 0 0 {name=l48 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -420 0 0 {name=MS2
 L=0.5
-W=3
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -275,7 +275,7 @@ C {devices/lab_pin.sym} 1440 -420 0 0 {name=l51 sig_type=std_logic lab=trim2}
 N 1520 -420 1560 -420 {lab=vss}
 C {devices/lab_pin.sym} 1560 -420 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1760 -420 0 0 {name=R1
-L=0.92
+L=1.1
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
@@ -288,7 +288,7 @@ N 1740 -420 1700 -420 {lab=vss}
 C {devices/lab_pin.sym} 1700 -420 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 -420 0 0 {name=MS1
 L=0.5
-W=3
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -309,7 +309,7 @@ C {devices/lab_pin.sym} 1960 -420 0 0 {name=l58 sig_type=std_logic lab=trim1}
 N 2040 -420 2080 -420 {lab=vss}
 C {devices/lab_pin.sym} 2080 -420 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -640 0 0 {name=R0
-L=0.52
+L=0.7
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
@@ -322,7 +322,7 @@ N 180 -640 140 -640 {lab=vss}
 C {devices/lab_pin.sym} 140 -640 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 -640 0 0 {name=MS0
 L=0.5
-W=3
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -343,7 +343,7 @@ C {devices/lab_pin.sym} 400 -640 0 0 {name=l65 sig_type=std_logic lab=trim0}
 N 480 -640 520 -640 {lab=vss}
 C {devices/lab_pin.sym} 520 -640 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 -640 0 0 {name=RB
-L=15.75
+L=11.75
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
