@@ -1,5 +1,113 @@
 # Supply detector — hand analysis and design
 
+## Third design: a decision that settles inside its strobe
+
+The chip decides by one 20 ns strobe from idle, and the trim is picked on a settled decision:
+whatever the strobe has not settled adds to every die's trip unseen by the trim. The
+specification holds it in the row trip_settle (Detector decision's settling: strobed trip
+minus static trip, at most 25 mV). The second design's strobed trip sat 79-156 mV above its
+static trip on the schematic and 139-276 mV with the old layout's wiring capacitance lumped
+on (table 1, old).
+
+**Why the strobe did not settle.** In idle (vcon high) MP1 is off and N2 is at 0, so INV1's
+output o1 sits at vcc and the latch is transparent to it as soon as vcon falls. N2 charges
+through D1 with a time constant of a few ns; then o1 has to fall from vcc. Near the trip N2 sits just past
+INV1's threshold, so the current INV1 sinks from o1 is the difference of two nearly equal
+currents, its small-signal current, a fraction of IP1's few microamps that shrinks as the
+supply nears the trip. In the second design that current discharged TG1, x, I2's gate (its
+pfet 0.42/2) and TG2's diffusion, and o1 had to swing from vcc all the way down to the
+latch's threshold, which I2's long pfet put well below mid-supply; then y had to rise
+through that weak pfet and z fall through I3's minimum nfet. At close TG2 joins z to x: a z
+that has not yet followed (still at vcc, held by CZ) writes the old decision back, so the
+decision is the z node's at close. Only a supply well above the static trip drives o1 fast
+enough for the chain o1 → x → y → z to finish inside 20 ns. Adding each lumped wiring C
+alone (table 3) shows where the time goes: 2.3 fF on x, o1's own load, costs 22-50 mV;
+7.4 fF on N2, the sense node, 18-33 mV; 5.8 fF on y 6-14 mV; 5 fF on z 1-2 mV (CZ
+already loads it).
+
+**What changed (IA, INV1, the latch's skew).** A minimum inverter IA (0.42/0.5 both) now
+sits between INV1 and the pass gate: o1 drives one small gate and needs to fall only to IA's
+threshold, not the latch's; IA, a logic-strength inverter, drives TG1, x and the latch. INV1
+is shorter: IP1 0.5/2 (was 0.5/4) sets the sense current, since IP1 mirrors D1 (same gate
+N2, both sources at about vcc; the mirror ratio (W/L)IP1/(W/L)D1 goes from 0.5 to 1), and IN1 0.5/0.65
+(was 0.5/1) sets where the trip lands against the code: 0.5 put the trimmed dies at codes
+24-53, where a step is up to 46 mV, 0.65 brings them back to the codes of before (steps up to
+34 mV). IA inverts, so x is now the complement of o1 and the latch's power-up skew is
+mirrored (I2's nfet long, I3's nfet wide, detout buffered from z): the latch still powers up
+holding full drive.
+
+**Result.** On the schematic the strobed trip is now 7-15 mV above the static one (table 1,
+new). With a 50 or 100 ns strobe it is within 0.6 mV of it (table 2): what is left is
+settling, not a shift of the static trip. What remains comes from N2 (table 3, new): 7.4 fF
+on N2 adds 5-11 mV, each of x, y and z under 2 mV. With the old layout's wiring lumped on
+every node the settling is 16-34 mV, over trip_settle's 25 mV at ss/70 °C (33.9) and
+fs/70 °C (27.6); N2's 7.4 fF alone gives 25.5 mV at ss/70 °C. The lumped values are the old
+layout's, a stand-in: the redrawn layout has to keep N2's wiring short, and its R+C
+extraction is the measurement that counts (table 4: not measured at this commit, whose
+detector layout is not yet redrawn).
+
+Tables from `make explore-detector` (part settling: `python -m explore.detector settling`,
+build/explore/detector/settling.md), run at commit 2455ffd on 2026-12-18:
+
+trim code 32; strobed trip: the supply above which one strobe of tstrobe = 20 ns from idle decides half drive (bisection 2.9-4.3 V, 12 steps, 0.34 mV; read tdec after vcon rises); static trip: vcc ramp 25 mV/us with vcon low (tb_trip's rising half, lag ~1 mV); settling = strobed - static.  old = the detector of commit f51f9fe (INV1 0.5/4 + 0.5/1 into the latch, detout from y); new = the current netlist (IA after INV1 0.5/2 + 0.5/0.65).  +C = lumped wiring C to vss (fF): n2 +7.4, y +5.8, z +5, x +2.3, o1 +0.5.
+
+### 1. Strobed and static trip, old and new detector
+
+| detector | view | point | static trip (V) | strobed trip (V) | settling (mV) |
+|---|---|---|---|---|---|
+| old | schematic | tt/27 C | 3.3776 | 3.4870 | 109.5 |
+| old | schematic | ss/70 C | 3.5910 | 3.7468 | 155.8 |
+| old | schematic | ff/0 C | 3.1825 | 3.2611 | 78.6 |
+| old | schematic | sf/0 C | 3.2535 | 3.3462 | 92.7 |
+| old | schematic | fs/70 C | 3.5115 | 3.6419 | 130.4 |
+| old | schematic + C | tt/27 C | 3.3779 | 3.5735 | 195.6 |
+| old | schematic + C | ss/70 C | 3.5913 | 3.8671 | 275.8 |
+| old | schematic + C | ff/0 C | 3.1828 | 3.3220 | 139.1 |
+| old | schematic + C | sf/0 C | 3.2536 | 3.4170 | 163.3 |
+| old | schematic + C | fs/70 C | 3.5118 | 3.7441 | 232.2 |
+| new | schematic | tt/27 C | 3.4299 | 3.4395 | 9.6 |
+| new | schematic | ss/70 C | 3.6612 | 3.6761 | 14.9 |
+| new | schematic | ff/0 C | 3.2151 | 3.2221 | 7.1 |
+| new | schematic | sf/0 C | 3.2578 | 3.2666 | 8.8 |
+| new | schematic | fs/70 C | 3.6112 | 3.6231 | 11.9 |
+| new | schematic + C | tt/27 C | 3.4299 | 3.4522 | 22.3 |
+| new | schematic + C | ss/70 C | 3.6616 | 3.6955 | 33.9 |
+| new | schematic + C | ff/0 C | 3.2155 | 3.2314 | 15.9 |
+| new | schematic + C | sf/0 C | 3.2578 | 3.2779 | 20.0 |
+| new | schematic + C | fs/70 C | 3.6112 | 3.6388 | 27.6 |
+
+### 2. New detector: settling (mV) against the strobe length
+
+| view | strobe | tt/27 C | ss/70 C | ff/0 C | sf/0 C | fs/70 C |
+|---|---|---|---|---|---|---|
+| schematic | 20 ns | 9.6 | 14.9 | 7.1 | 8.8 | 11.9 |
+| schematic | 50 ns | -0.3 | 0.2 | -0.1 | -0.1 | -0.1 |
+| schematic | 100 ns | -0.6 | -0.2 | -0.1 | -0.1 | -0.1 |
+| schematic + C | 20 ns | 22.3 | 33.9 | 15.9 | 20.0 | 27.6 |
+| schematic + C | 50 ns | 0.1 | 0.1 | -0.2 | 0.2 | 0.2 |
+| schematic + C | 100 ns | -0.6 | -0.6 | -0.5 | -0.1 | -0.1 |
+
+### 3. Settling (mV) with each lumped C alone (20 ns strobe): which node the offset comes from
+
+| detector | lumped C | tt/27 C | ss/70 C | ff/0 C | sf/0 C | fs/70 C |
+|---|---|---|---|---|---|---|
+| old | none | 109.5 | 155.8 | 78.6 | 92.7 | 130.4 |
+| old | n2 +7.4 fF | 132.6 | 188.3 | 96.7 | 113.9 | 158.7 |
+| old | x +2.3 fF | 146.4 | 205.9 | 101.1 | 117.7 | 171.9 |
+| old | y +5.8 fF | 118.2 | 169.4 | 84.4 | 99.2 | 141.6 |
+| old | z +5 fF | 111.2 | 158.2 | 79.6 | 93.8 | 132.1 |
+| old | all | 195.6 | 275.8 | 139.1 | 163.3 | 232.2 |
+| new | none | 9.6 | 14.9 | 7.1 | 8.8 | 11.9 |
+| new | n2 +7.4 fF | 16.8 | 25.5 | 11.8 | 15.3 | 21.1 |
+| new | x +2.3 fF | 10.0 | 15.9 | 7.4 | 9.5 | 12.5 |
+| new | y +5.8 fF | 10.7 | 16.5 | 7.7 | 9.8 | 13.2 |
+| new | z +5 fF | 9.6 | 15.2 | 7.4 | 8.8 | 12.2 |
+| new | all | 22.3 | 33.9 | 15.9 | 20.0 | 27.6 |
+
+### 4. New detector, R+C extraction of the current layout (20 ns strobe)
+
+not measured: build/pex/detector_pex_rc.spice missing (make pex)
+
 ## Second design (the promise as a system): temperature-flat by design, process and resistor corner trimmed per die
 
 The first design (below, kept as it was) met every row but not the product's promise: its
