@@ -52,8 +52,8 @@ proc load_sizes {} {
     if {![info exists env(NUDREL_SIZES)]} { error "NUDREL_SIZES not set: run through nudrel.physical" }
     uplevel #0 [list source $env(NUDREL_SIZES)]
 }
-# diffusion islands (detector, write driver): items {c net} contact, {g net [L]} gate, {u -} join;
-# item widths along the channel: gate = its L (default 0.5), end contact 0.265, inner 0.3
+# diffusion islands (detector, write driver): items {c net [w]} contact, {g net [L]} gate, {u -} join;
+# item widths along the channel: gate = its L (default 0.5), end contact 0.265, inner 0.3 (or w)
 proc _segs {items p0} {
     set n [llength $items]
     set p $p0
@@ -63,6 +63,7 @@ proc _segs {items p0} {
         set k [lindex $it 0]
         if {$k eq "g"} {
             set w [expr {[llength $it] > 2 ? [lindex $it 2] : 0.5}]
+        } elseif {[llength $it] > 2} { set w [lindex $it 2]
         } elseif {$i == 0 || $i == $n - 1} { set w 0.265 } else { set w 0.3 }
         lappend res [list $k $p [expr {$p + $w}]]
         set p [expr {$p + $w}]

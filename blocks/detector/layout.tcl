@@ -5,26 +5,28 @@
 #         (through nudrel.physical, which sets NUDREL_SIZES to the size table as Tcl)
 # Output: build/gds/detector.gds (and build/mag/detector.mag); env NUDREL_OUT overrides build/.
 #
-# Same 33 devices as detector.sch (26 FETs, every one one finger, CY/CZ included; 7 resistors).
+# Same 35 devices as detector.sch (28 FETs, every one one finger, CY/CZ included; 7 resistors).
 # Width 4.22 um (column pitch); every drawn shape lies inside 0 <= x <= 4.22 (Magic's GDS adds
-# hvi/hvntm/nwell overhangs past it).  Sizes from blocks/design.toml: D1 (det_d1_w/l), IP1 (det_ip1_w/l),
-# IN1 (det_in1_w/l), switch W det_sw_w, resistor lengths det_r_base and det_r_step * 2^i +
-# det_r_comp (i = 0 .. trim_bits-1); the height follows them.  Figures below: the sizes of 2026-12-17
-# (D1 1/4, IP1 0.5/4, IN1 0.5/1, base 9.5, step 0.55 + 0.12, switch W 3): H = 61.27 um, resistor
-# section 0 .. 38.27 (R1), R2 49.64, R3 52.85, R4 57.32.  The latch devices are fixed sizes
-# (schematics.py `detector`): TN1/TP1 0.42/0.5, TN2/TP2 0.42/1, I2N 0.42/0.5, I2P 0.42/det_i2p_l, I3P 1.68/0.5,
-# I3N 0.42/0.5, I4P 1.68/0.5, I4N 0.84/0.5, CY/CZ 1/1.
+# hvi/hvntm/nwell overhangs past it).  Sizes from blocks/design.toml: D1 (det_d1_w/l), IP1
+# (det_ip1_w/l), IN1 (det_in1_w/l), I2N L det_i2n_l, switch W det_sw_w, resistor lengths
+# det_r_base and det_r_step * 2^i + det_r_comp (i = 0 .. trim_bits-1); the height follows them.
+# Figures below: the sizes of 2026-12-18 (D1 1/4, IP1 0.5/2, IN1 0.5/0.5, I2N L 2, base 9.5,
+# step 0.55 + 0.12, switch W 3): H = 61.17 um, resistor section 0 .. 37.19 (R1), R2 42.07,
+# R3 48.34, R4 57.66.  Fixed sizes (schematics.py `detector`): IAP/IAN 0.42/0.5, TN1/TP1
+# 0.42/0.5, TN2/TP2 0.42/1, I2P 0.42/0.5, I3P 0.42/0.5, I3N 1.68/0.5, I4P 1.68/0.5, I4N
+# 0.84/0.5, CY (pfet) / CZ (nfet) 1/1, MP1 1/0.5, M1/M3 0.84 (p) / 0.42 (n).
 #
 # Floor plan, bottom (y = 0) to top; met1 rails centred on their y with a tap strip:
 #   vss rail R0 (p-tap)                                y = 0
-#   resistor section (psub), y 0.6 .. ~35.4:
+#   resistor section (psub), y 0.6 .. 36.6:
 #     column V (x 0.105-0.455): from the bottom r4 head, R3, r3, R2, r2, R1, r1, R0, r0, RB, vss head
-#     switch column (x 1.475-2.505): MS0..MS5, nfet W det_sw_w / 0.5, channel along x, each beside
+#     switch column (x 1.475-2.505): MS0..MS4, nfet W det_sw_w / 0.5, channel along x, each beside
 #       the lower head of its resistor: lower terminal to that head (li for column N, met1 for
 #       column V: li would cross the tap column), upper terminal by met1 (a vertical met1 in the
 #       gap next to its column) to the upper head; gate contact above the switch with a met1 pad
-#       = the trim<i> pin
-#     column N (x 3.45-3.80): from the bottom r4 head, R4, r5, R5, n2 head
+#       = the trim<i> pin.  MS5 (the MSB) sits beside the n2 head instead: n2 to that head on
+#       li, r5 by the met1 down the right gap (17 um of met1 that would otherwise load n2)
+#     column N (x 3.45-3.80): from the bottom r4 head, R4, r5, R5, n2 head (li only, no met1)
 #     the two r4 heads are joined by met1 under the switches; p-tap column x 0.935-1.105
 #     (LU.2 for the switches) between column V and the switches, li to both rails
 #     Resistor = xpres (uhrpoly) body of length L - 0.16 between xpc heads >= 2.16 long (Magic
@@ -32,36 +34,43 @@
 #     switch needs room (the switch slots of both columns share one x range).
 #     Magic's drc(full) holds uhrpoly to a 0.35 um minimum in both directions, so the shortest
 #     segment needs L >= 0.51 um (the kit's own generator fails it at L = 0.5 as well).
-#   vss rail R1 (p-tap)
-#   near zone (o1 and x on li only, a few um from INV1; pass gates beside IN1/IP1):
-#     IN1 (n, horizontal, o1 | n2 | vss from x 0.4) with its n2 gate contact below it (R1 + 0.5)
-#     N row TN1 TN2 (o1 | vconb | x | vcon L1 | z, x 0.4-2.73)   I2N (vertical, x 3.03-3.45)
-#     gap: crossed gates (vcon = TN2 gate + poly jog + TP1 gate, contact on TN2; vconb contacts
-#       on TN1 and TP2 joined by met1 + the vconb track); x li across the gap -> met1 at mid-gap
-#       -> I2 gate contact on the poly column that joins the I2N and I2P gates (x 3.665-3.935)
-#     P row TP1 TP2 (same order, nwell)                            I2P (vertical, x 3.03-3.45,
-#       L det_i2p_l: its gate runs up beside D1, which keeps its n2 contact stub above it)
-#     o1 = one li strip at x 0.44-0.61 from IN1's drain through TN1's and TP1's sources to IP1's
-#     drain contact; no met1/met2 on o1, nearest vcon metal is the vcon track 1.35 um away
-#   Z4  nwell: IP1 strip (o1 at the bottom) | D1 strip, MP1 above D1 (vertical channels); n2 gate
-#       bar IP1+D1, n2 contact at TD; MP1's vcond contact on its left (x 0.85), IP1's vcc li
-#       along the left edge
-#   vcc rail R2 (n-tap)
-#   Z1  P row M3_p M1_p (W 0.84) / gap (gate contacts) / N row M3_n M1_n (W 0.42):
-#       vcond | vconb gate | vcc/vss | vcon gate | vconb
-#   vss rail R3                                       (vcon pin on its track here)
-#   Zf  N row I3N (W 0.42) | I4N (W 0.84) / gap (y poly bar, y contact at 3.05) / P row I3P | I4P
-#       (W 1.68); z at x 0.44-0.61, detout at 2.55-2.72 with its met2 pad at 2.62
+#   vss rail R1 (p-tap), its tap and li broken at x 3.05-3.79 where the n2 li crosses it
+#   zone A, the fast path (o1, o1b, x on li and poly; no metal over them):
+#     below NA: IN1's n2 contact (li up from the n2 head) and TN1's vconb contact (met1 from the
+#       vconb track on the left edge)
+#     N row NA (x 1.165-3.82): x | TN1 vconb | o1b | IAN o1 | vss | IN1 n2 | o1, IN1 at
+#       det_in1_w (its extra diffusion below the row), the others 0.42
+#     gap A (0.7): IA's two gates one poly, its o1 contact in the middle; o1 = one li strap from
+#       IN1's drain up to IP1's drain with a branch to that contact (about 2.4 um of li); o1b and x li
+#       straps across; IN1's gate joined to IP1's by a 0.15 um poly column right of PA
+#     P row PA (x 1.165-3.0): x | TP1 vcon | o1b | IAP o1 | vcc, TP1's vcon contact above it;
+#       IP1 vertical right of PA (o1 at the gap, n2 L det_ip1_l, vcc at the top, joined to PA's);
+#       the n2 column goes on up past IP1, jogs right to x 3.555 and runs up the right edge
+#       (through breaks in the taps of R2, R3) to D1
+#   vcc rail R2
+#   zone B, the latch: I2 vertical in the left column (x 0.4-0.82), I2P (vcc | x | y) below gap B,
+#     I2N (y | x L det_i2n_l | vss) above it, the two gates one poly column with x's contact below
+#     PB; rows PB / NB (x 1.12-3.475): x | TP2 vconb / TN2 vcon (L 1) | z | I3 y | vcc / vss, I3N
+#     at W 1.68 (its extra diffusion above NB); CY on I3's gate below PB
+#     x comes up from PA's x contact on li into PB's x contact and the I2 contact and crosses gap
+#     B to NB; z li strap across gap B; y from I2's drains (gap B) round the left edge to I3's
+#     contact above NB; TP2's vconb contact low in gap B, TN2's vcon contact above NB
+#   vss rail R3
+#   zone C: CZ (nfet on I4N's gate), I4N (W 0.84) | gap C: the z contact of the I4 / CZ gates,
+#     the detout strap | I4P (W 1.68) and the D1/MP1 island (x 2.48-3.48: n2 drain at the
+#     bottom on a contact of the n2 column, D1's gate on the column, a, MP1 vcond, vcc at the
+#     top; MP1's vcond contact on its right, li down from the buffers)
 #   vcc rail R4
-#   Zg  P row CZ (1/1, S/D vcc, gate z) / gap / N row CY (1/1, S/D vss, gate y, x 2.15-3.68: its
-#       hvi stays >= 0.35 inside the edge so that a mirrored neighbour's does not come within 0.7)
+#   zone D: the vcon buffers, P row on R4 / N row on R5: vconb | M1 vcon | supply | M3 vconb |
+#     vcond; the vcon pin on M1's contact in gap D, detout's pad above them
 #   vss rail R5                                        y = H (top edge)
-# Vertical met2: vcond 0.85 (Z1 -> MP1 gate) | vconb 1.315 and vcon 1.965 (Z1 -> the near-zone
-#   gap) | z TD (2.585 at D1 W 1; near zone -> Zf) then 0.915 (Zf -> Zg) | y 3.05 (near zone ->
-#   Zf -> Zg) | n2 3.5 (resistor top -> IN1 gate -> D1 gate, low) + vcc strap 3.5 (R2 - R4) |
-#   vss strap 3.95.  The slice lands via2 on 3.5 level with the vcon pin and on the detout pad.
+# Met2 tracks: vconb 0.23 (buffers -> TN1) and 2.2 (-> TP2); vcon 1.8 (buffers -> TN2 -> TP1);
+#   z 2.9 (gap B -> gap C); detout 1.05 (gap C -> its pad at 2.62 above the buffers); vcc 3.3
+#   (R2 -> R3) then 4.02 (-> R4 -> the vcon pin's level, out to 3.355: the slice lands its via2
+#   at 3.5 there, level with the vcon pin); vss 4.02 (R0 -> R3), 0.64 (R3 -> R5) and a pad at
+#   3.95 on R5 for the slice's met2 bridge to the driver.  Above the vcon and detout pins (where
+#   the slice's met3 straps run at 3.5 and 2.62) lies only zone D.
 # Pins: vcc vss (met1 rails), vcon detout (met2), trim0..5 (met1 pads on the switch gates).
-
 
 # shared drawing procs and the output folder $out; NUDREL_BLOCKS is set by nudrel.physical
 # so that scratch copies of this script (make faults) find them too
@@ -94,19 +103,25 @@ proc v1 {x y} {
     r metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 proc m1h {x1 x2 y} { r metal1 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}] }
-proc m1v {x y1 y2} { r metal1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2 }
 proc m2v {x y1 y2} { r metal2 [expr {$x - 0.13}] [expr {$y1 - 0.16}] [expr {$x + 0.13}] [expr {$y2 + 0.16}] }
-# rail: tap strip tx1..tx2 + li + tap contacts/mcons, met1 across the full width, centred on y
-proc rail {kind y tx1 tx2 W} {
+# rail centred on y: tap + li + tap contacts/mcons in segments {x1 x2 ...} (a signal crosses the
+# rail in li or poly through a break), met1 across the full width
+proc rails {kind y segs W} {
     if {$kind eq "p"} { set tap mvpsd; set tc mvpsc } else { set tap mvnsd; set tc mvnsc }
-    r $tap $tx1 [expr {$y - 0.085}] $tx2 [expr {$y + 0.085}]
-    r li $tx1 [expr {$y - 0.085}] $tx2 [expr {$y + 0.085}]
-    for {set x [expr {$tx1 + 0.2}]} {$x + 0.17 <= $tx2 - 0.12 + 1e-6} {set x [expr {$x + 0.5}]} {
-        r $tc $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
-        r mcon $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+    foreach {tx1 tx2} $segs {
+        r $tap $tx1 [expr {$y - 0.085}] $tx2 [expr {$y + 0.085}]
+        r li $tx1 [expr {$y - 0.085}] $tx2 [expr {$y + 0.085}]
+        for {set x [expr {$tx1 + 0.2}]} {$x + 0.17 <= $tx2 - 0.12 + 1e-6} {set x [expr {$x + 0.5}]} {
+            r $tc $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+            r mcon $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+        }
     }
     r metal1 0 [expr {$y - 0.16}] $W [expr {$y + 0.16}]
 }
+# island items: centre of item i, its contact's left edge, its extent {a b}
+proc cmid {res i} { lassign [lindex $res $i] k a b; return [g5 [expr {($a + $b) / 2.0}]] }
+proc cx {res i} { return [g5 [_cpos $res $i]] }
+proc seg {res i} { return [lrange [lindex $res $i] 1 2] }
 # resistor head (xpc, 0.35 wide) x0..x0+0.35, y0..y0+h, with an mcon strip and a met1 strip
 proc rhead {x0 y0 h} {
     r xpc $x0 $y0 [expr {$x0 + 0.35}] [expr {$y0 + $h}]
@@ -116,22 +131,12 @@ proc rhead {x0 y0 h} {
 
 if {[catch {
     begin_cell detector
-    # det_d1_w det_d1_l det_ip1_w det_ip1_l det_in1_w det_in1_l det_i2p_l det_r_base det_r_step det_r_comp det_sw_w
+    # det_d1_w det_d1_l det_ip1_w det_ip1_l det_in1_w det_in1_l det_i2n_l det_r_base det_r_step det_r_comp det_sw_w
     # trim_bits from blocks/design.toml
     load_sizes
     if {$trim_bits < 3} { error "layout assumes at least 3 trim bits (got $trim_bits)" }
 
     set W 4.22
-    # met2 tracks (x): vcond 0.85 | vconb 1.315 | vcon 1.965 | z TD | y 3.05 | n2 / vcc 3.5 |
-    # vss 3.95; above R3 z moves to 0.915; detout pad 2.62 (the slice lands its via2 there)
-    set TVD 0.85; set TVB 1.315; set TVC 1.965; set TY 3.05; set TZ2 0.915; set TT 2.62
-    set TN 3.5; set TVCC 3.5; set TVSS 3.95
-    # Z4 x plan: IP1 strip at 0.4, D1 / MP1 0.3 to its right; n2 and vcond gate contacts (and
-    # the vcond track) 0.385 right of the wider of D1 / MP1
-    set xd [expr {0.4 + $det_ip1_w + 0.3}]
-    set TD [g5 [expr {$xd + max($det_d1_w, 1.0) + 0.385}]]
-    if {$TD > 2.62} { error "D1/IP1 too wide for the 4.22 um pitch (z track at $TD)" }
-    set TZ $TD
 
     # ================================================================ resistor section
     # x plan (um): column V 0.105-0.455 | p-tap column 0.935-1.105 (li to both rails) | gap met1
@@ -184,7 +189,9 @@ if {[catch {
         lassign [lindex $col $kk($c)] name L bit
         set hb $cur($c)
         set h 2.16
-        if {$bit >= 0} {
+        # the MSB switch sits beside the top (n2) head, placed below: its long met1 run lands on
+        # the lower head (r<msb>), not on n2
+        if {$bit >= 0 && $bit != $nb - 1} {
             set s [_free [g5 [expr {max($hb + 0.05, $smin)}]] $slots $PS]
             lappend slots $s
             set h [g5 [expr {max(2.16, $s + 0.75 - $hb)}]]
@@ -201,11 +208,22 @@ if {[catch {
     foreach c {V N} { lappend heads($c) [list $cur($c) 2.16]; set top($c) [expr {$cur($c) + 2.16}] }
     set R1 [expr {ceil((max($top(V), $top(N)) + 0.6) * 100 - 1e-6) / 100.0}]
     foreach t $slots { if {$t + $SW + 0.625 + 0.4 > $R1} { error "switch slot at $t runs into the rail at $R1" } }
+    set msb [expr {$nb - 1}]
+    set s [g5 [expr {$R1 - $SW - 1.03}]]
+    if {[_free $s $slots $PS] != $s} { error "MSB switch slot at $s overlaps another" }
+    if {$s + $SW - 0.55 < $top(N) - 2.16} { error "MSB switch below the n2 head" }
+    lappend slots $s
+    lappend sw [list $msb N $s R$msb top]
 
     # paint: heads, bodies
     foreach c {V N} {
         set x0 [expr {$c eq "V" ? $XV : $XN}]
-        foreach hd $heads($c) { lassign $hd hb h; rhead $x0 $hb $h }
+        foreach hd $heads($c) {
+            lassign $hd hb h
+            # the n2 head: li only (no met1 on n2)
+            if {$c eq "N" && abs($hb + $h - $top(N)) < 1e-6} { r xpc $x0 $hb [expr {$x0 + 0.35}] [expr {$hb + $h}]; continue }
+            rhead $x0 $hb $h
+        }
     }
     foreach name [array names res] {
         lassign $res($name) c yb body
@@ -228,7 +246,7 @@ if {[catch {
     set xcl [expr {$XS + 0.125}]
     set xcr [expr {$XS + 1.03 - 0.125}]
     foreach s_ $sw {
-        lassign $s_ bit c s name
+        lassign $s_ bit c s name where
         set rs [island n $XS $s $SW [list {c a} [list g trim$bit] {c b}]]
         hgate $rs 1 [expr {$s - 0.13}] [expr {$s + $SW + 0.45 + 0.165}]
         set yg [expr {$s + $SW + 0.45}]
@@ -238,6 +256,16 @@ if {[catch {
         set yl [expr {$s + 0.35}]
         set ym [expr {$s + $SW - 0.3}]
         lassign $res($name) cc yb body
+        if {$where eq "top"} {
+            # beside the top head: right contact -> li -> n2 head; left contact -> met1 -> right
+            # gap -> down to the head below the segment
+            r li [expr {$xcr - 0.085}] [expr {$s + $SW - 0.55}] $XN [expr {$s + $SW - 0.2}]
+            set yD [expr {$yb - 0.5}]
+            mc $xcl $yl ; m1h [expr {$xcl - 0.115}] 3.15 $yl
+            r metal1 2.95 [expr {$yD - 0.16}] 3.15 [expr {$yl + 0.16}]
+            m1h 2.95 [expr {$XN + 0.30}] $yD
+            continue
+        }
         set yu [expr {$yb + $body}]
         set hu ""
         foreach hd $heads($c) { if {abs([lindex $hd 0] - $yu) < 1e-6} { set hu [lindex $hd 1] } }
@@ -259,221 +287,272 @@ if {[catch {
             m1h 2.95 [expr {$XN + 0.30}] $yU
         }
     }
-    # n2: column N top head -> via1 -> met2 TN up to the near zone
-    set yn2h [expr {$top(N) - 0.4}]
-    r metal1 [expr {$TN - 0.16}] [expr {$yn2h - 0.16}] [expr {$TN + 0.16}] [expr {$yn2h + 0.16}]
-    v1 $TN $yn2h
+    # ================================================================ logic
+    # ---------------------------------------------------------------- zone A: the fast path
+    # N row NA (x .. 3.82): x | TN1 vconb | o1b | IAN o1 | vss | IN1 n2 | o1 ; gap A ; P row PA:
+    # x | TP1 vcon | o1b | IAP o1 | vcc, the gates of IA one poly with its o1 contact in the gap;
+    # IP1 vertical right of PA, its o1 drain at the gap: o1 is one li strap from IN1's drain to
+    # IP1's drain with a branch to the IA contact, o1b and x are li straps across the gap
+    if {$det_in1_w < 0.42 || $det_ip1_w > 0.5} { error "IN1 W $det_in1_w / IP1 W $det_ip1_w outside the row plan (0.42 .. 0.5)" }
+    set xl [g5 [expr {3.82 - (2.155 + $det_in1_l)}]]
+    if {$xl < 1.0} { error "IN1 (L $det_in1_l) too long for the fast row" }
+    set ypc [expr {$R1 + 0.475}]                 ;# IN1 (n2) and TN1 (vconb) contacts below NA
+    set nT [expr {$ypc + 0.085 + 0.19 + $det_in1_w}]
+    set nB [expr {$nT - 0.42}]
+    set gm [expr {$nT + 0.35}]                   ;# gap A middle: IA's o1 contact
+    set pA [expr {$nT + 0.7}]
+    set na [island n $xl $nB 0.42 [list {c x} {g vconb} {c o1b} {g o1} {c vss 0.325} [list g n2 $det_in1_l] {c o1}]]
+    set xin1s [lindex [lindex $na 5] 1]
+    r mvndiff [expr {$xin1s - 0.25}] [expr {$nT - $det_in1_w}] 3.82 $nB   ;# IN1's wider W
+    set pa [island p $xl $pA 0.42 {{c x} {g vcon} {c o1b} {g o1} {c vcc}}]
+    set pae [lindex [lindex $pa end] 2]
+    set xpi [expr {$pae + 0.3}]
+    if {$xpi + $det_ip1_w > 3.82 + 1e-6} { error "IP1 does not fit right of PA" }
+    set ip1 [visl p $xpi $pA $det_ip1_w [list {c o1} [list g n2 $det_ip1_l] {c vcc}]]
+    set ip1t [expr {$pA + 0.53 + $det_ip1_l}]
+    set R2 [expr {$ip1t + 0.4}]
+    # gates
+    lassign [seg $na 1] a b ; r poly $a [expr {$ypc - 0.165}] $b [expr {$nT + 0.13}]           ;# TN1
+    set xtg [cmid $na 1]
+    lassign [seg $na 3] a b ; r poly $a [expr {$nB - 0.13}] $b [expr {$pA + 0.55}]             ;# IA
+    set xia [cmid $na 3]
+    lassign [seg $na 5] a b ; r poly $a [expr {$ypc - 0.165}] $b [expr {$nT + 0.13}]           ;# IN1
+    set xin1 [cmid $na 5]
+    set c1 [expr {$pae + 0.075}]; set c2 [expr {$xpi - 0.075}]                                 ;# n2 column
+    r poly $c1 $nT $c2 [expr {$ip1t + 0.23}]
+    r poly [expr {$xpi - 0.13}] [expr {$pA + 0.265}] [expr {$xpi + $det_ip1_w + 0.13}] [expr {$pA + 0.265 + $det_ip1_l}]  ;# IP1
+    lassign [seg $pa 1] a b ; r poly $a [expr {$pA - 0.13}] $b [expr {$pA + 0.42 + 0.5}]      ;# TP1
+    pcon $xin1 $ypc v 0                        ;# n2
+    pcon $xtg $ypc v                           ;# vconb
+    pcon $xia $gm v 0                          ;# o1
+    set ytp1 [expr {$pA + 0.42 + 0.32}]
+    set xtp1 1.8
+    r poly [expr {$xtp1 - 0.135}] [expr {$ytp1 - 0.165}] [expr {$xtp1 + 0.135}] [expr {$ytp1 + 0.165}]
+    pcon $xtp1 $ytp1 v                         ;# vcon
+    # li: x and o1b straps across the gap, o1 strap IN1 -> IP1 + branch to the IA contact
+    set xx [cx $na 0]
+    r li $xx [expr {$nB + 0.2}] [expr {$xx + 0.17}] [expr {$pA + 0.2}]
+    set xo1b [cx $na 2]
+    r li $xo1b [expr {$nB + 0.2}] [expr {$xo1b + 0.17}] [expr {$pA + 0.2}]
+    r li 3.57 [expr {$nB + 0.2}] 3.74 [expr {$pA + 0.2}]                      ;# o1 strap
+    r li [expr {$xia - 0.085}] [expr {$gm - 0.085}] 3.74 [expr {$gm + 0.085}]
+    set xv [cx $na 4]
+    r li $xv $R1 [expr {$xv + 0.17}] [expr {$nB + 0.2}]                                         ;# vss
+    # n2: the top head of column N -> li up through a break in R1 -> IN1's gate contact
+    r li [expr {$xin1 - 0.085}] [expr {$ypc - 0.175}] [expr {$XN + 0.17}] [expr {$ypc + 0.175}]
+    r li $XN [expr {$top(N) - 1.0}] [expr {$XN + 0.17}] [expr {$ypc + 0.175}]   ;# n2 across R1
+    # vcc: PA's end contact -> IP1's top contact and up to R2
+    set xvc [cx $pa 4]
+    r li $xvc [expr {$pA + 0.2}] [expr {$xvc + 0.17}] $R2
+    r li $xvc [expr {$ip1t - 0.21}] [expr {$xpi + $det_ip1_w - 0.1}] [expr {$ip1t - 0.04}]
+    # rails
+    # R1's tap stops short of the n2 li and resumes right of it (its implant then meets the
+    # n2 head's at the right edge, where a neighbour's R1 lies)
+    rails p $R1 [list 0.15 [expr {$xin1 - 0.085 - 0.17}]] $W
+    r mvpsd [expr {$XN + 0.34}] [expr {$R1 - 0.11}] 4.07 [expr {$R1 + 0.19}]
+    rails p 0 {0.15 4.07} $W
 
-    # ================================================================ logic y plan
-    # near zone (INV1 + pass gates + I2, all on li around o1 and x), bottom to top
-    set gzl [expr {$R1 + 0.5}]                                        ;# IN1 gate contact
-    set n5 [expr {$gzl + 0.45}]; set n5t [expr {$n5 + $det_in1_w}]    ;# IN1
-    set n3 [expr {$n5t + 0.5}];  set n3t [expr {$n3 + 0.42}]          ;# N row TN1 TN2
-    set ya [expr {$n3t + 0.45}]
-    set ym [expr {$ya + 0.51}]
-    set yb [expr {$ym + 0.51}]
-    set p3 [expr {$yb + 0.45}];  set p3t [expr {$p3 + 0.42}]          ;# P row TP1 TP2
-    set s4 [expr {$p3t + 0.3}]                                        ;# Z4 strips bottom
-    set gA [expr {$s4 + 0.265}]                                       ;# IP1 / D1 gates start
-    set ip1t [expr {$s4 + 0.53 + $det_ip1_l}]
-    set d1t [expr {$s4 + 0.53 + $det_d1_l}]
-    set mp [expr {$d1t + 0.3}]; set mpt [expr {$mp + 1.03}]          ;# MP1 above D1
-    if {$ip1t > $mp - 0.3 + 1e-6} { error "IP1 (L $det_ip1_l) longer than D1 (L $det_d1_l): its vcc contact meets the vcond gate contact" }
-    set R2 [expr {max($ip1t, $mpt) + 0.5}]
-    # Z1: vcon buffers
-    set p1 [expr {$R2 + 0.5}];  set p1t [expr {$p1 + 0.84}]
-    set g1 [expr {$p1t + 0.45}]
-    set n1 [expr {$p1t + 0.9}]; set n1t [expr {$n1 + 0.42}]
-    set R3 [expr {$n1t + 0.55}]
-    # Zf: I3, I4
-    set nf [expr {$R3 + 0.55}]; set nft [expr {$nf + 0.84}]
-    set gf [expr {$nft + 0.45}]
-    set pf [expr {$nft + 0.9}]; set pft [expr {$pf + 1.68}]
-    set R4 [expr {$pft + 0.5}]
-    # Zg: CZ, CY
-    set pg [expr {$R4 + 0.5}];  set pgt [expr {$pg + 1.0}]
-    set gg [expr {$pgt + 0.45}]
-    set ng [expr {$pgt + 0.9}]; set ngt [expr {$ng + 1.0}]
-    set H [expr {ceil(($ngt + 0.55) * 100 - 1e-6) / 100.0}]
+    # ---------------------------------------------------------------- zone B: the latch
+    # I2 vertical in the left column (x 0.4-0.82), its gates one poly column (x 0.895-1.045)
+    # from I2P's gate across gap B to I2N's; rows at xb: x | TG2 L1 | z | I3 y | supply; CY
+    # below PB on I3's gate; y from I2's drains (gap B) round the left edge to I3's contact
+    # above NB; x enters from zone A on li into PB's x contact and onto I2P's gate contact
+    set xb 1.12
+    set yCY [expr {$R2 + 0.4}]
+    set pBb [expr {$yCY + 1.0 + 0.47}]
+    set pBt [expr {$pBb + 0.42}]
+    set nBb [expr {$pBt + 0.9}]
+    set rowB [list {c x} {g t 1.0} {c z 0.325} {g y} {c s}]
+    set pb [island p $xb $pBb 0.42 $rowB]
+    set nb [island n $xb $nBb 0.42 $rowB]
+    set xbe [lindex [lindex $pb end] 2]
+    set xn2 [g5 [expr {$xbe + 0.08}]]                       ;# n2 column (x xn2 .. +0.15) up the right
+    lassign [seg $nb 3] a3 b3
+    r mvndiff [expr {$a3 - 0.25}] [expr {$nBb + 0.42}] $xbe [expr {$nBb + 1.68}]   ;# I3N W 1.68
+    # CY: pfet 1/1 on I3's gate, source/drain vcc
+    set cyx [expr {$b3 - 1.0 - 0.265}]
+    set cy [island p $cyx $yCY 1.0 {{c vcc} {g y 1.0} {c vcc}}]
+    lassign [seg $cy 1] ca cb
+    r poly $ca [expr {$yCY - 0.13}] $cb [expr {$yCY + 1.13}]
+    r poly $a3 [expr {$yCY + 1.0}] $b3 [expr {$nBb + 1.68 + 0.19 + 0.085 + 0.165}]   ;# I3 gate
+    set y3 [expr {$nBb + 1.68 + 0.19 + 0.085}]
+    set xi3 [cmid $nb 3]
+    pcon $xi3 $y3 v 0                                      ;# y -> I3
+    # TG2: TP2 (vconb) contact low in gap B, TN2 (vcon) contact above NB
+    lassign [seg $pb 1] a1 b1
+    set ytp2 [expr {$pBt + 0.32}]
+    set ytn2 [expr {$nBb + 0.42 + 0.28}]
+    r poly $a1 [expr {$pBb - 0.13}] $b1 [expr {$ytp2 + 0.165}]
+    r poly $a1 [expr {$nBb - 0.13}] $b1 [expr {$ytn2 + 0.165}]
+    set TVB2 2.2                                            ;# vconb track (TP2)
+    set TVC 1.8                                             ;# vcon track (TN2, TP1)
+    pcon $TVB2 $ytp2 v
+    pcon $TVC $ytn2 v
+    # I2: P below the gap (vcc | x | y), N above it (y | x L det_i2n_l | vss)
+    set i2p [visl p 0.4 [expr {$pBt - 1.03}] 0.42 {{c vcc} {g x} {c y}}]
+    set i2n [visl n 0.4 $nBb 0.42 [list {c y} [list g x $det_i2n_l] {c vss}]]
+    set i2nt [expr {$nBb + 0.53 + $det_i2n_l}]
+    r poly 0.27 [expr {$pBt - 0.765}] 0.95 [expr {$pBt - 0.265}]              ;# I2P gate
+    r poly 0.27 [expr {$nBb + 0.265}] 0.95 [expr {$nBb + 0.265 + $det_i2n_l}] ;# I2N gate
+    r poly 0.895 [expr {$pBt - 0.765}] 1.045 [expr {$nBb + 0.5}]             ;# column
+    # x contact for the I2 gates: right of I2P, below its gate and clear of TP2's gate end
+    set yxp [expr {$pBt - 0.765 - 0.13}]
+    r poly 0.895 [expr {$yxp - 0.165}] 1.275 [expr {$yxp + 0.165}]
+    r poly 0.895 [expr {$yxp - 0.165}] 1.045 [expr {$pBt - 0.7}]
+    pcon 1.14 $yxp v 0                                      ;# x -> I2 gates
+    # li: x from zone A up into PB's x contact and across gap B; z and y straps across gap B
+    set xbx [cx $pb 0]
+    r li $xbx [expr {$pA + 0.2}] [expr {$xx + 0.17}] [expr {$pBb + 0.2}]
+    r li $xbx [expr {$pBb + 0.2}] [expr {$xbx + 0.17}] [expr {$nBb + 0.2}]
+    set xz [cx $pb 2]
+    r li $xz [expr {$pBb + 0.2}] [expr {$xz + 0.17}] [expr {$nBb + 0.2}]
+    r li 0.525 [expr {$pBt - 0.21}] 0.695 [expr {$nBb + 0.21}]                 ;# y: I2P -> I2N
+    r li 0.105 [expr {$pBt + 0.3}] 0.695 [expr {$pBt + 0.47}]
+    r li 0.105 [expr {$pBt + 0.3}] 0.275 [expr {$y3 + 0.085}]
+    r li 0.105 [expr {$y3 - 0.085}] [expr {$xi3 + 0.085}] [expr {$y3 + 0.085}]
+    # supplies
+    set xps [cx $pb 4]
+    r li $xps $R2 [expr {$xps + 0.17}] [expr {$pBb + 0.2}]                     ;# PB vcc
+    foreach i {0 2} { set c [cx $cy $i]; r li $c $R2 [expr {$c + 0.17}] [expr {$yCY + 0.2}] }
+    r li 0.525 $R2 0.695 [expr {$pBt - 1.03 + 0.21}]                           ;# I2P vcc
+    set R3 [g5 [expr {$i2nt + 0.55}]]
+    r li $xps [expr {$nBb + 0.2}] [expr {$xps + 0.17}] $R3                     ;# NB vss
+    r li 0.525 [expr {$i2nt - 0.21}] 0.695 $R3                                  ;# I2N vss
+    # n2 column: from above IP1 across R2 and zone B
+    r poly $c1 [expr {$ip1t + 0.08}] [expr {$xn2 + 0.15}] [expr {$ip1t + 0.23}]
+    rails n $R2 [list 0.33 [expr {$xbx - 0.17}] [expr {$xx + 0.34}] [expr {$xn2 - 0.1}]] $W
+    rails p $R3 [list 0.15 [expr {$xn2 - 0.1}]] $W
+    r nwell 0 [expr {$nT + 0.35}] $W [expr {$pBt + 0.45}]
 
-    # ------------------------------------------------------------ rails and wells
-    rail p 0 0.15 4.07 $W
-    rail p $R1 0.15 4.07 $W
-    rail n $R2 0.33 3.89 $W
-    rail p $R3 0.15 4.07 $W
-    rail n $R4 0.33 3.89 $W
-    rail p $H 0.15 4.07 $W
-    r nwell 0 [expr {$n3t + 1.0}] $W [expr {$p1t + 0.4}]
-    r nwell 0 [expr {$nft + 0.5}] $W [expr {$pgt + 0.4}]
+    # ---------------------------------------------------------------- zone C: I4, CZ, D1/MP1
+    # N side: CZ (nfet 1/1 on I4N's gate, S/D vss) then I4N at gap C; P side: I4P (its gate one
+    # poly with I4N's, z contact in gap C) and the D1/MP1 stack right of it, D1's gate on the
+    # n2 column, D1's drain on a contact of the column below it
+    set x4 1.15
+    set yCZ [expr {$R3 + 0.55}]
+    set n4 [expr {$yCZ + 1.0 + 0.3}]
+    set gCb [expr {$n4 + 0.84}]
+    set gCt [expr {$gCb + 0.9}]
+    set i4n [island n $x4 $n4 0.84 {{c detout} {g z} {c vss}}]
+    set i4p [island p $x4 $gCt 1.68 {{c detout} {g z} {c vcc}}]
+    lassign [seg $i4n 1] a b
+    set x4g [cmid $i4n 1]
+    set cz [island n [expr {$x4g - 0.765}] $yCZ 1.0 {{c vss} {g z 1.0} {c vss}}]
+    lassign [seg $cz 1] ca cb
+    r poly $ca [expr {$yCZ - 0.13}] $cb [expr {$yCZ + 1.13}]                    ;# CZ gate
+    r poly $a [expr {$yCZ + 1.0}] $b [expr {$gCt + 1.68 + 0.13}]               ;# I4 gate
+    set ygC [expr {($gCb + $gCt) / 2.0}]
+    pcon $x4g $ygC v 0                                     ;# z -> I4, CZ
+    set Tz 2.9
+    r li [expr {$x4g - 0.085}] [expr {$ygC - 0.085}] [expr {$Tz + 0.085}] [expr {$ygC + 0.085}]
+    set xdo [cx $i4n 0]
+    r li $xdo [expr {$n4 + 0.3}] [expr {$xdo + 0.17}] [expr {$gCt + 0.5}]      ;# detout I4N -> I4P
+    set xs4 [cx $i4n 2]
+    set czr [cx $cz 2]
+    r li $xs4 [expr {$yCZ + 1.0}] [expr {$czr + 0.17}] [expr {$n4 + 0.3}]         ;# vss I4N
+    foreach i {0 2} { set c [cx $cz $i]; r li $c $R3 [expr {$c + 0.17}] [expr {$yCZ + 1.0}] }
+    # D1 / MP1: one vertical island, n2 drain at the bottom, vcc at the top
+    set xd1 [expr {$xn2 - 0.075 - $det_d1_w}]
+    if {$xd1 < $x4 + 1.03 + 0.3 - 1e-6} { error "D1 (W $det_d1_w) does not fit beside I4P" }
+    set d1 [visl p $xd1 $gCt $det_d1_w [list {c n2} [list g n2 $det_d1_l] {c a} {g vcond} {c vcc}]]
+    set d1g [expr {$gCt + 0.265}]
+    set mpg [expr {$gCt + 0.265 + $det_d1_l + 0.3}]
+    set mpt [expr {$mpg + 0.765}]
+    r poly [expr {$xd1 - 0.13}] $d1g [expr {$xd1 + $det_d1_w + 0.13}] [expr {$d1g + $det_d1_l}]   ;# D1 gate
+    r poly $xn2 [expr {$ip1t + 0.08}] [expr {$xn2 + 0.15}] [expr {$d1g + 0.2}]         ;# n2 column
+    r poly [expr {$xd1 - 0.13}] $mpg [expr {$xn2 + 0.435}] [expr {$mpg + 0.5}]        ;# MP1 gate
+    set yn2c [expr {$gCt - 0.32}]
+    r poly [expr {$xn2 - 0.06}] [expr {$yn2c - 0.165}] [expr {$xn2 + 0.21}] [expr {$yn2c + 0.165}]
+    pcon [expr {$xn2 + 0.075}] $yn2c v 0                   ;# n2: D1's drain
+    r li [expr {$xd1 + $det_d1_w - 0.08}] [expr {$yn2c - 0.085}] [expr {$xn2 + 0.16}] [expr {$gCt + 0.04}]
+    set xdr [expr {$xd1 + $det_d1_w - 0.245}]
+    r li $xdr [expr {$yn2c - 0.085}] [expr {$xn2 + 0.16}] [expr {$yn2c + 0.085}]
+    r li $xdr [expr {$yn2c - 0.085}] [expr {$xdr + 0.17}] [expr {$gCt + 0.21}]
+    set R4 [expr {$mpt + 0.4}]
+    set xc [g5 [expr {$xd1 + $det_d1_w / 2.0 - 0.085}]]
+    r li $xc [expr {$mpt - 0.2}] [expr {$xc + 0.17}] $R4                        ;# MP1 vcc
+    set xvc4 [cx $i4p 2]
+    r li $xvc4 [expr {$gCt + 1.68 - 0.2}] [expr {$xvc4 + 0.17}] $R4             ;# I4P vcc
+    set ympc [expr {$mpg + 0.25}]
+    set xmpc [expr {$xn2 + 0.3}]
+    pcon $xmpc $ympc v 0                                   ;# vcond -> MP1
+    rails p $R3 [list 0.15 [expr {$xn2 - 0.1}]] $W
 
-    # ------------------------------------------------------------ IN1 (gate contact below it)
-    set in1 [island n 0.4 $n5 $det_in1_w [list {c o1} [list g n2 $det_in1_l] {c vss}]]
-    if {[lindex [lindex $in1 end] 2] > 2.73 + 1e-6} { error "IN1 (L $det_in1_l) runs into the I2N column" }
-    hgate $in1 1 [expr {$gzl - 0.165}] [expr {$n5t + 0.13}]
-    lassign [lindex $in1 1] k ia ib
-    set gcx [g5 [expr {($ia + $ib) / 2.0}]]
-    pcon $gcx $gzl v
-    set ivs [g5 [_cpos $in1 2]]
-    r li $ivs $R1 [expr {$ivs + 0.17}] [expr {$n5 + 0.35}]          ;# vss
-    # n2: IN1 gate -> the n2 track (resistor top below, D1 gate above)
-    m1h [expr {$gcx - 0.16}] [expr {$TN + 0.16}] $gzl
-    v1 $TN $gzl
+    # ---------------------------------------------------------------- zone D: vcon buffers
+    # P row on R4, N row on R5: vconb | M1 vcon | supply | M3 vconb | vcond, vconb on the left
+    # over the vconb track, vcond on the right over MP1's gate contact
+    set xbuf [expr {3.89 - 1.83}]
+    set pD [expr {$R4 + 0.5}]
+    set gDb [expr {$pD + 0.84}]
+    set nD [expr {$gDb + 1.2}]
+    set H [expr {$nD + 0.42 + 0.55}]
+    set pd [island p $xbuf $pD 0.84 {{c vconb} {g vcon} {c vcc} {g vconb} {c vcond}}]
+    set nd [island n $xbuf $nD 0.42 {{c vconb} {g vcon} {c vss} {g vconb} {c vcond}}]
+    foreach i {1 3} { lassign [seg $pd $i] a b; r poly $a [expr {$pD - 0.13}] $b [expr {$nD + 0.55}] }
+    set ygD1 [expr {$gDb + 0.35}]
+    set ygD2 [expr {$gDb + 0.85}]
+    pcon [cmid $pd 1] $ygD1 v                              ;# vcon -> M1
+    pcon [cmid $pd 3] $ygD2 v                              ;# vconb -> M3
+    set xvb [cx $pd 0]; set xvd [cx $pd 4]
+    r li $xvb [expr {$pD + 0.2}] [expr {$xvb + 0.17}] [expr {$nD + 0.2}]        ;# vconb
+    r li $xvd [expr {$pD + 0.2}] [expr {$xvd + 0.17}] [expr {$nD + 0.2}]        ;# vcond
+    r li $xvd [expr {$ympc - 0.085}] [expr {$xvd + 0.17}] [expr {$pD + 0.2}]
+    r li [expr {$xmpc - 0.085}] [expr {$ympc - 0.085}] [expr {$xvd + 0.17}] [expr {$ympc + 0.085}]
+    set xsp [cx $pd 2]
+    r li $xsp $R4 [expr {$xsp + 0.17}] [expr {$pD + 0.2}]
+    r li $xsp [expr {$nD + 0.2}] [expr {$xsp + 0.17}] $H
+    rails n $R4 [list 0.33 [expr {$xvd - 0.2}]] $W
+    r nwell 0 [expr {$gCb + 0.45}] $W [expr {$gDb + 0.45}]
+    rails p $H [list 0.15 4.07] $W
 
-    # ------------------------------------------------------------ TN1 TN2 (N) / TP1 TP2 (P)
-    # crossed gates: vcon = TN2 gate + poly jog + TP1 gate (contact on TN2 at ya); vconb = TN1
-    # gate (contact at ya) and TP2 gate (contact at yb), joined by met1 and the vconb track
-    set tn [island n 0.4 $n3 0.42 {{c o1} {g vconb} {c x} {g vcon 1.0} {c z}}]
-    set tp [island p 0.4 $p3 0.42 {{c o1} {g vcon} {c x} {g vconb 1.0} {c z}}]
-    lassign [lindex $tn 1] k c1a c1b
-    lassign [lindex $tn 3] k c2a c2b
-    set c1 [expr {($c1a + $c1b) / 2.0}]
-    set c2 [expr {($c2a + $c2b) / 2.0}]
-    r poly $c1a [expr {$n3 - 0.13}] $c1b [expr {$ya + 0.165}]   ;# TN1 gate (vconb)
-    r poly $c2a [expr {$n3 - 0.13}] $c2b [expr {$ym + 0.135}]   ;# TN2 gate (vcon)
-    r poly $c1a [expr {$ym - 0.135}] $c2b [expr {$ym + 0.135}]  ;# vcon jog
-    r poly $c1a [expr {$ym - 0.135}] $c1b [expr {$p3t + 0.13}]  ;# TP1 gate (vcon)
-    r poly $c2a [expr {$yb - 0.165}] $c2b [expr {$p3t + 0.13}]  ;# TP2 gate (vconb)
-    pcon $c1 $ya v
-    pcon $c2 $ya v ; v1 $TVC $ya                                ;# vcon (TN2 gate)
-    pcon $c2 $yb v
-    m1h [expr {$c1 - 0.16}] [expr {$TVB + 0.16}] $ya ; v1 $TVB $ya   ;# vconb (TN1 gate)
-    m1h [expr {$TVB - 0.16}] [expr {$c2 + 0.16}] $yb ; v1 $TVB $yb   ;# vconb (TP2 gate)
-    # o1: IN1 drain, TN1 and TP1 sources and the IP1 drain on one li strip (no metal)
-    r li 0.44 [expr {$n5 + 0.2}] 0.61 [expr {$s4 + 0.2}]        ;# o1
-    # x: both middle contacts joined by li across the gap; met1 at ym to the I2 gate
-    r li 1.23 [expr {$n3 + 0.2}] 1.40 [expr {$p3 + 0.2}]
-    mc 1.315 $ym
-    # z: both right contacts joined by li; met1 to the z track
-    r li 2.52 [expr {$n3 + 0.2}] 2.69 [expr {$p3 + 0.2}]
-    mc 2.605 $ya
-    r metal1 [expr {min(2.445, $TZ - 0.16)}] [expr {$ya - 0.16}] [expr {max(2.765, $TZ + 0.16)}] [expr {$ya + 0.16}]
-    v1 $TZ $ya
+    # ---------------------------------------------------------------- metal
+    # met2 tracks: vconb 0.2 (buffers -> TN1 below NA) and TVB2 (-> TP2 in gap B); vcon TVC
+    # (buffers -> TN2 above NB -> TP1 above PA); z Tz (gap B -> gap C); detout 1.0 (gap C ->
+    # its pad at 2.62 above the buffers); vcc 3.3 (R2 -> R3) then 4.02 (-> R4 -> the vcon pad's
+    # level, where the slice drops onto it at 3.5); vss 4.02 (R0 -> R3) then 0.6 (-> R5)
+    set TVB0 0.23
+    # vconb: strip -> M3's contact and the two tracks (met1 at ygD2)
+    mc [expr {$xvb + 0.085}] $ygD2
+    m1h [expr {$TVB0 - 0.16}] [expr {[cmid $pd 3] + 0.16}] $ygD2
+    v1 $TVB0 $ygD2 ; v1 $TVB2 $ygD2
+    m2v $TVB0 $ypc $ygD2 ; v1 $TVB0 $ypc
+    m1h [expr {$TVB0 - 0.16}] [expr {$xtg + 0.16}] $ypc
+    m2v $TVB2 $ytp2 $ygD2 ; v1 $TVB2 $ytp2
+    # vcon: M1's contact (met1 at ygD1) -> track -> TN2, TP1
+    m1h [expr {$TVC - 0.16}] [expr {[cmid $pd 1] + 0.16}] $ygD1
+    v1 $TVC $ygD1 ; v1 $TVC $ytn2 ; v1 $TVC $ytp1
+    m2v $TVC $ytp1 $ygD1
+    # z: gap B -> gap C
+    set yzb [expr {$nBb - 0.12}]
+    r li $xz [expr {$yzb - 0.085}] [expr {$Tz + 0.085}] [expr {$yzb + 0.085}]
+    mc $Tz $yzb ; v1 $Tz $yzb ; mc $Tz $ygC ; v1 $Tz $ygC ; m2v $Tz $yzb $ygC
+    # detout: gap C -> pad
+    set Tdo 1.05
+    set ydo [expr {$gCb + 0.45}]
+    set ydp [expr {$nD + 0.21}]
+    mc [expr {$xdo + 0.085}] $ydo ; m1h [expr {$Tdo - 0.16}] [expr {$xdo + 0.245}] $ydo ; v1 $Tdo $ydo
+    m2v $Tdo $ydo $ydp
+    r metal2 [expr {$Tdo - 0.13}] [expr {$ydp - 0.15}] 2.75 [expr {$ydp + 0.15}]
+    # vcc
+    set yj [expr {$R3 + 0.55}]
+    v1 3.3 $R2 ; m2v 3.3 $R2 $yj
+    r metal2 3.17 [expr {$yj - 0.13}] 4.15 [expr {$yj + 0.13}]
+    v1 4.02 $R4 ; m2v 4.02 $yj $ygD1
+    r metal2 3.355 [expr {$ygD1 - 0.15}] 4.15 [expr {$ygD1 + 0.15}]
+    # vss
+    v1 4.02 0 ; v1 4.02 $R1 ; v1 4.02 $R3 ; m2v 4.02 0 $R3
+    v1 0.64 $R3 ; v1 0.64 $H ; m2v 0.64 $R3 $H
+    v1 3.95 $H
 
-    # ------------------------------------------------------------ I2N / I2P (vertical, x 3.03-3.45)
-    # I2N: vss at the bottom, y at the top; I2P: y at the bottom, vcc at the top; the two gates
-    # joined by a poly column at the right with the x contact in the gap
-    set i2n [visl n 3.03 [expr {$n3t - 1.03}] 0.42 {{c vss} {g x} {c y}}]
-    # I2P is long (det_i2p_l, the power-up skew): its gate runs up beside D1, below the stub of
-    # D1's gate contact (poly spacing 0.21 to it)
-    set i2pt [expr {$p3 + 0.265 + $det_i2p_l}]
-    if {$i2pt + 0.21 > [g5 [expr {$gA + $det_d1_l / 2.0}]] - 0.25 + 1e-6} {
-        error "I2P (L $det_i2p_l) runs into D1's gate contact stub" }
-    set i2p [visl p 3.03 $p3 0.42 [list {c y} [list g x $det_i2p_l] {c vcc}]]
-    r poly 2.9 [expr {$n3t - 0.765}] 3.935 [expr {$n3t - 0.265}]   ;# I2N gate
-    r poly 2.9 [expr {$p3 + 0.265}] 3.935 $i2pt                    ;# I2P gate
-    r poly 3.665 [expr {$n3t - 0.765}] 3.935 [expr {$p3 + 0.765}]  ;# column
-    pcon 3.8 $ym v 0 ; mc 3.8 $ym                               ;# x -> I2 gate (mcon)
-    m1h 1.155 3.96 $ym                                          ;# x: met1 to it
-    r li 3.155 $R1 3.325 [expr {$n3t - 1.03 + 0.21}]               ;# vss
-    r li 3.155 [expr {$n3t - 0.21}] 3.325 [expr {$p3 + 0.21}]      ;# y: I2N -> I2P
-    mc 3.24 $yb ; m1h [expr {$TY - 0.16}] 3.40 $yb ; v1 $TY $yb    ;# y -> y track
-    r li 3.155 [expr {$i2pt + 0.265 - 0.21}] 3.325 $R2             ;# vcc
-
-    # ------------------------------------------------------------ Z4: IP1, D1, MP1
-    set ip1 [visl p 0.4 $s4 $det_ip1_w [list {c o1} [list g n2 $det_ip1_l] {c vcc}]]
-    set d1  [visl p $xd $s4 $det_d1_w [list {c n2} [list g n2 $det_d1_l] {c a}]]
-    set mp1 [visl p $xd $mp 1.0 {{c a} {g vcond 0.5} {c vcc}}]
-    set ipr [expr {0.4 + $det_ip1_w}]
-    r poly 0.27 $gA [expr {$ipr + 0.13}] [expr {$gA + $det_ip1_l}]        ;# IP1 gate
-    r poly [expr {$xd - 0.13}] $gA [expr {$xd + $det_d1_w + 0.13}] [expr {$gA + $det_d1_l}]   ;# D1 gate
-    r poly [expr {$ipr + 0.13}] $gA [expr {$xd - 0.13}] [expr {$gA + min($det_ip1_l, $det_d1_l)}]
-    set yn2c [g5 [expr {$gA + $det_d1_l / 2.0}]]
-    # the contact stub reaches right only around yn2c: I2P's long gate lies below it, x >= 2.9
-    r poly [expr {$xd + $det_d1_w}] [expr {$yn2c - 0.25}] [expr {$TD + 0.215}] [expr {$yn2c + 0.25}]
-    pcon $TD $yn2c v
-    # MP1 gate (vcond): contact on its left, above IP1, on the vcond track
-    set yvd [expr {$mp + 0.515}]
-    r poly [expr {$TVD - 0.135}] [expr {$mp + 0.265}] [expr {$xd + 1.13}] [expr {$mp + 0.765}]
-    pcon $TVD $yvd v
-    v1 $TVD $yvd
-    # n2: D1 drain -> spine at TD -> D1/IP1 gate contact -> n2 track
-    set yo [expr {$s4 + 0.125}]
-    set xdc [g5 [expr {$xd + $det_d1_w / 2.0}]]
-    mc $xdc $yo ; m1h [expr {$xdc - 0.16}] [expr {$TD + 0.16}] $yo  ;# D1 drain
-    m1v $TD [expr {$yo - 0.16}] [expr {$yn2c + 0.16}]
-    m1h [expr {$TD - 0.16}] [expr {$TN + 0.16}] $yn2c ; v1 $TN $yn2c
-    set xic [g5 [expr {0.4 + $det_ip1_w / 2.0}]]
-    # a: D1 top contact to MP1 bottom contact
-    r li [expr {$xd + 0.1}] [expr {$d1t - 0.21}] [expr {$xd + min($det_d1_w, 1.0) - 0.1}] [expr {$mp + 0.21}]
-    # vcc: IP1 and MP1 sources up to R2
-    r li 0.16 [expr {$ip1t - 0.21}] [expr {$xic + 0.085}] [expr {$ip1t - 0.04}]
-    r li 0.16 [expr {$ip1t - 0.21}] 0.36 [expr {$R2 + 0.085}]
-    r li [expr {$xd + 0.415}] [expr {$mpt - 0.21}] [expr {$xd + 0.585}] $R2
-
-    # ------------------------------------------------------------ Z1: M3 M1 (P) / (N)
-    set z1p [island p 0.4 $p1 0.84 {{c vcond} {g vconb} {c vcc} {g vcon} {c vconb}}]
-    set z1n [island n 0.4 $n1 0.42 {{c vcond} {g vconb} {c vss} {g vcon} {c vconb}}]
-    foreach i {1 3} { hgate $z1p $i [expr {$p1 - 0.13}] [expr {$n1t + 0.13}] }
-    pcon 0.915 $g1 v                                            ;# M3 gate (vconb)
-    pcon 1.715 $g1 v                                            ;# M1 gate (vcon)
-    r li 0.44 [expr {$p1 + 0.2}] 0.61 [expr {$n1 + 0.2}]        ;# vcond drains
-    r li 2.02 [expr {$p1 + 0.2}] 2.19 [expr {$n1 + 0.2}]        ;# vconb drains
-    r li 1.23 $R2 1.40 [expr {$p1 + 0.2}]                      ;# vcc
-    r li 1.23 [expr {$n1 + 0.2}] 1.40 $R3                      ;# vss
-    set yp1 [expr {$p1 + 0.21}]
-    mc 0.525 $yp1 ; m1h 0.365 [expr {$TVD + 0.16}] $yp1 ; v1 $TVD $yp1   ;# vcond
-    set yn1 [expr {$n1 + 0.21}]
-    mc 2.105 $yn1 ; m1h 0.755 2.265 $yn1                        ;# vconb drain -> M3 gate
-    r metal1 0.755 [expr {$g1 - 0.16}] 1.075 [expr {$yn1 + 0.16}]
-    v1 $TVB $yn1
-    r metal1 1.555 [expr {$g1 - 0.16}] [expr {$TVC + 0.16}] [expr {$g1 + 0.16}]
-    v1 $TVC $g1                                                 ;# vcon -> M1 gate
-
-    # ------------------------------------------------------------ Zf: I3 | I4 (N) / (P)
-    set i3n [island n 0.4 $nf 0.42 {{c z} {g y} {c vss}}]
-    set i4n [island n 1.73 $nf 0.84 {{c vss} {g y} {c detout}}]
-    set i3p [island p 0.4 $pf 1.68 {{c z} {g y} {c vcc}}]
-    set i4p [island p 1.73 $pf 1.68 {{c vcc} {g y} {c detout}}]
-    hgate $i3p 1 [expr {$nf - 0.13}] [expr {$pft + 0.13}]
-    hgate $i4p 1 [expr {$nf - 0.13}] [expr {$pft + 0.13}]
-    r poly 0.665 [expr {$gf - 0.135}] [expr {$TY + 0.165}] [expr {$gf + 0.135}]   ;# y bar
-    pcon $TY $gf v ; v1 $TY $gf                                 ;# y
-    r li 0.44 [expr {$nf + 0.2}] 0.61 [expr {$pf + 0.2}]        ;# z: I3N -> I3P
-    set yzf [expr {$nf + 0.21}]
-    mc 0.525 $yzf ; m1h 0.365 [expr {$TZ + 0.16}] $yzf ; v1 $TZ $yzf ; v1 $TZ2 $yzf   ;# z
-    r li 1.22 $R3 1.39 [expr {$nf + 0.2}]                      ;# vss I3N
-    r li 1.77 $R3 1.94 [expr {$nf + 0.2}]                      ;# vss I4N
-    r li 1.22 [expr {$pft - 0.2}] 1.39 $R4                     ;# vcc I3P
-    r li 1.77 [expr {$pft - 0.2}] 1.94 $R4                     ;# vcc I4P
-    r li 2.55 [expr {$nf + 0.2}] 2.72 [expr {$pf + 0.2}]        ;# detout: I4N -> I4P
-    set ydt [expr {$pf + 0.84}]
-    mc 2.635 $ydt ; v1 $TT $ydt                                 ;# detout pad
-
-    # ------------------------------------------------------------ Zg: CZ (P) / CY (N)
-    set cz [island p 0.4 $pg 1.0 {{c vcc} {g z 1.0} {c vcc}}]
-    set cy [island n 2.15 $ng 1.0 {{c vss} {g y 1.0} {c vss}}]
-    hgate $cz 1 [expr {$pg - 0.13}] [expr {$gg + 0.165}]
-    hgate $cy 1 [expr {$gg - 0.165}] [expr {$ngt + 0.13}]
-    pcon 1.165 $gg v ; m1h [expr {$TZ2 - 0.16}] 1.325 $gg ; v1 $TZ2 $gg   ;# z -> CZ gate
-    pcon $TY $gg v ; v1 $TY $gg                                 ;# y -> CY gate
-    foreach i {0 2} {
-        set xc [g5 [_cpos $cz $i]]
-        r li $xc $R4 [expr {$xc + 0.17}] [expr {$pg + 0.2}]      ;# vcc CZ
-        set xc [g5 [_cpos $cy $i]]
-        r li $xc [expr {$ngt - 0.2}] [expr {$xc + 0.17}] $H      ;# vss CY
-    }
-
-    # ------------------------------------------------------------ met2 tracks and straps
-    m2v $TN $yn2h $yn2c                                         ;# n2
-    m2v $TVB $ya $yn1                                           ;# vconb
-    m2v $TVC $ya $R3                                            ;# vcon (pin at R3)
-    m2v $TVD $yvd $yp1                                          ;# vcond
-    m2v $TZ $ya $yzf                                            ;# z
-    m2v $TZ2 $yzf $gg
-    m2v $TY $yb $gg                                             ;# y
-    v1 $TVCC $R2 ; v1 $TVCC $R4 ; m2v $TVCC $R2 $R4
-    v1 $TVSS 0 ; v1 $TVSS $R1 ; v1 $TVSS $R3 ; v1 $TVSS $H ; m2v $TVSS 0 $H
-
-    # ------------------------------------------------------------ pins, schematic order
+    # ---------------------------------------------------------------- pins, schematic order
     pin vcc metal1 0.0 [expr {$R2 - 0.16}] 0.3 [expr {$R2 + 0.16}] 1 power
     pin vss metal1 0.0 -0.16 0.3 0.16 2 ground
-    pin vcon metal2 [expr {$TVC - 0.13}] [expr {$R3 - 0.15}] [expr {$TVC + 0.13}] [expr {$R3 + 0.15}] 3 signal
+    pin vcon metal2 [expr {$TVC - 0.13}] [expr {$ygD1 - 0.15}] [expr {$TVC + 0.13}] [expr {$ygD1 + 0.15}] 3 signal
     for {set i 0} {$i < $trim_bits} {incr i} {
         set yg [dict get $trimpad $i]
         pin trim$i metal1 [expr {$xg - 0.145}] [expr {$yg - 0.145}] [expr {$xg + 0.145}] [expr {$yg + 0.145}] [expr {4 + $i}] signal
     }
-    pin detout metal2 [expr {$TT - 0.13}] [expr {$ydt - 0.15}] [expr {$TT + 0.13}] [expr {$ydt + 0.15}] [expr {4 + $trim_bits}] signal
-
+    pin detout metal2 2.49 [expr {$ydp - 0.15}] 2.75 [expr {$ydp + 0.15}] [expr {4 + $trim_bits}] signal
     finish_cell detector $W $H DET "(resistor section 0 .. $R1)"
 } err]} {
     puts stderr "LAYOUT-ERROR: $err"

@@ -31,10 +31,10 @@ Faults (the PVT points are where each fault shows, to keep the run short):
   d_edited_cd             a params file whose C_D (c_bl, c_bl_char, c_dl) was doubled by
                           hand; its input hashes are untouched (the files it was derived
                           from did not change) so it loads, and model_err must fail.
-  e_drc_spacing           the detector's n2 met1 (IN1 gate) stretched to 0.1 um from the vss rail.
+  e_drc_spacing           the detector's n2 li (crossing R1) stretched to 0.1 um from the vss rail's li.
   f_lvs_missized          IN1 drawn at 0.9 x det_in1_w in the detector: LVS property error.
-  g_lvs_short             the o1 li strip stretched onto D1's n2 drain contact (o1 = n2).
-  g_lvs_open              the mcon joining net x to the I2 gates removed (x opened).
+  g_lvs_short             the o1 li strap stretched down onto IN1's n2 gate contact (o1 = n2).
+  g_lvs_open              the poly contact joining net x to the I2 gates removed (x opened).
   h_stale_result          tb_write_decided (scratch copy, ss/70 C 3.0 V) run, then its `tw`
                           renamed: check refuses the table (deck changed), and after the rerun
                           fails, refuses it again (bench failed in its last run).
@@ -250,11 +250,11 @@ def detector_spec(d: Path, gds_out: Path) -> Detection:
 def fault_a(d: Path):
     # li1 strap over D1's gate from its drain contact row (n2) to its source contact row
     # (node a, joined to MP1): D1 shorted drain-to-source, n2 follows vcc while sensing
-    layout_fault("detector", d, [("    # vcc: IP1 and MP1 sources up to R2\n",
+    layout_fault("detector", d, [("    set R4 [expr {$mpt + 0.4}]\n",
                                   "    # FAULT: li1 strap across D1 (drain n2 -> node a)\n"
-                                  "    r li [expr {$xd + 0.1}] [expr {$s4 + 0.04}] "
-                                  "[expr {$xd + 0.27}] [expr {$d1t - 0.04}]\n"
-                                  "    # vcc: IP1 and MP1 sources up to R2\n")])
+                                  "    r li [expr {$xd1 + 0.1}] [expr {$gCt + 0.04}] "
+                                  "[expr {$xd1 + 0.27}] [expr {$mpg - 0.1}]\n"
+                                  "    set R4 [expr {$mpt + 0.4}]\n")])
     return [detector_spec(d, d), lvs_check("detector", d)]
 
 
@@ -402,11 +402,12 @@ def fault_d_edited(d: Path, factor=2.0):
 
 # ---------------------------------------------------------------- e, f, g: layout checks
 def fault_e(d: Path):
-    # the n2 met1 (IN1 gate contact -> n2 track, just above R1) stretched down to 0.1 um from
-    # the R1 vss rail's met1
-    layout_fault("detector", d, [("m1h [expr {$gcx - 0.16}] [expr {$TN + 0.16}] $gzl",
-                                  "r metal1 [expr {$gcx - 0.16}] [expr {$R1 + 0.26}] "
-                                  "[expr {$TN + 0.16}] [expr {$gzl + 0.16}]")])
+    # the n2 li (n2 head -> IN1's gate contact, through the break in R1's tap) stretched left
+    # to 0.1 um from the end of the R1 vss rail's li
+    layout_fault("detector", d, [("r li $XN [expr {$top(N) - 1.0}] [expr {$XN + 0.17}] "
+                                  "[expr {$ypc + 0.175}]   ;# n2 across R1",
+                                  "r li [expr {$xin1 - 0.155}] [expr {$top(N) - 1.0}] "
+                                  "[expr {$XN + 0.17}] [expr {$ypc + 0.175}]   ;# FAULT")])
     r = layout.drc("detector", out=d)
     decks = [n for n, k in (("KLayout", "klayout"), ("Magic", "magic")) if r[k]]
     rules = "; ".join(f"{k}: {v}" for k, v in list(r["klayout_rules"].items())[:3]
@@ -416,24 +417,25 @@ def fault_e(d: Path):
 
 
 def fault_f(d: Path):
-    # IN1 drawn at 0.9 x its W (0.45 instead of 0.5 at the sizes of 2026-12)
-    layout_fault("detector", d, [("set in1 [island n 0.4 $n5 $det_in1_w [list",
-                                  "set in1 [island n 0.4 $n5 [expr {0.9 * $det_in1_w}] [list")])
+    # IN1 drawn at 0.9 x its W (0.45 instead of 0.5 at the sizes of 2026-12): its diffusion
+    # below the fast row's 0.42 um
+    layout_fault("detector", d, [("[expr {$nT - $det_in1_w}] 3.82 $nB",
+                                  "[expr {$nT - 0.9 * $det_in1_w}] 3.82 $nB")])
     return [lvs_check("detector", d)]
 
 
 def fault_g_short(d: Path):
-    # the o1 li strip stretched along IP1's drain contact row onto D1's n2 drain contact
-    # (same y, Z4 bottom)
-    layout_fault("detector", d, [("        ;# o1\n",
-                                  "        ;# o1\n    r li 0.44 [expr {$s4 + 0.04}] "
-                                  "[expr {$xd + 0.2}] [expr {$s4 + 0.21}]   ;# FAULT: o1 -> n2\n")])
+    # the o1 strap (IN1's drain -> IP1's drain) stretched down below the fast row onto the li
+    # of IN1's n2 gate contact
+    layout_fault("detector", d, [("                      ;# o1 strap\n",
+                                  "                      ;# o1 strap\n    r li 3.57 $ypc 3.74 "
+                                  "[expr {$nB + 0.2}]   ;# FAULT: o1 -> n2\n")])
     return [lvs_check("detector", d)]
 
 
 def fault_g_open(d: Path):
-    layout_fault("detector", d, [("; mc 3.8 $ym                               ;# x -> I2 gate (mcon)",
-                                  "   ;# FAULT: mcon x -> I2 gate removed")])
+    layout_fault("detector", d, [("    pcon 1.14 $yxp v 0                                      ;# x -> I2 gates",
+                                  "    ;# FAULT: poly contact x -> I2 gates removed")])
     return [lvs_check("detector", d)]
 
 
@@ -731,7 +733,7 @@ FAULTS = [
     Fault("d_stale_params", "column netlist changed after params were derived", fault_d_stale,
           fast=True),
     Fault("d_edited_cd", "C_D doubled by hand in a params file", fault_d_edited, fast=True),
-    Fault("e_drc_spacing", "met1 spacing cut in the detector layout", fault_e, fast=True),
+    Fault("e_drc_spacing", "li spacing cut in the detector layout", fault_e, fast=True),
     Fault("f_lvs_missized", "IN1 W x0.9 in the detector layout", fault_f, fast=True),
     Fault("g_lvs_short", "o1 shorted to n2 in the detector layout", fault_g_short, fast=True),
     Fault("g_lvs_open", "net x opened in the detector layout", fault_g_open, fast=True),
