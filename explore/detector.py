@@ -11,10 +11,10 @@ sizing   For candidate sizings of D1 (pfet diode), IP1/IN1 (INV1) the DC trip (v
          interpolated - what the per-die trim does - and the trip at 0 and 70 C at that length
          is the residual temperature error.  Candidates ranked by the worst error.
 powerup  The latch's power-up state (vcon tied to vcc, vcc ramping 0 -> 3.0 / 3.6 V in 1 us and
-         100 us, detout loaded with 20 fF and 100 fF) for latch variants: the current design,
-         the same with I2 symmetric (before 2026-12-17) and the earlier skew-only latch, on the
-         schematic and (design and I2 symmetric) the extracted detector (make pex first), at the
-         15 corner/temp points and under mismatch (fs/ss/tt_mm, 0/70 C, 10 dies each).
+         100 us, detout loaded with 20 fF and 100 fF) for the current design and the same with
+         I2 symmetric (its long device at 0.42/0.5), on the schematic and the extracted detector
+         (make pex first), at the 15 corner/temp points and under mismatch (fs/ss/tt_mm, 0/70 C,
+         10 dies each, extracted view).
 trim     The DC trip against the trim code 0..63 at tt/27, ss/70 and ff/0 C for the design and
          for the string without det_r_comp and with 2 um switches (2026-12-16): the steps the
          per-die trim can leave (table and docs/plots/trim_steps.png).
@@ -126,41 +126,18 @@ def sizing():
     return lines
 
 
-OLD_LATCH = {"I2P": (0.42, 2), "I2N": (1.0, 0.5)}   # the skew-only latch: detout inside the loop
-
-
-def _skew_only(text: str) -> str:
-    """The earlier latch: I3 drives detout, the feedback gate closes from detout, no caps."""
-    out, skip = [], False
-    for ln in text.splitlines():
-        tok = ln.split()
-        if ln.startswith("+"):
-            if not skip:
-                out.append(ln)
-            continue
-        skip = bool(tok) and tok[0] in ("XI4P", "XI4N", "XCY", "XCZ")
-        if skip:
-            continue
-        if tok and tok[0] in ("XI3P", "XI3N", "XTN2", "XTP2"):
-            ln = re.sub(r"\bz\b", "detout", ln)
-        if tok and tok[0] in ("XI2P", "XI2N"):
-            w, l = OLD_LATCH[tok[0][1:]]
-            ln = re.sub(r"L=\S+ W=\S+", f"L={l} W={w}", ln)
-        out.append(ln)
-    return "\n".join(out) + "\n"
-
-
 def _i2_symmetric(text: str, extracted: bool) -> str:
-    """The latch of 2026-12-16: I2's pfet 0.42/0.5 like its nfet (now 0.42/det_i2p_l).  In the
-    extracted netlist I2P is the one pfet of that W and L (instance names are Magic's)."""
-    lp = design.sizes()["det_i2p_l"]
+    """The latch with I2 symmetric: I2's long device (the power-up skew; since the latch was
+    mirrored on 2026-12-18 its nfet, 0.42/det_i2n_l) at 0.42/0.5 like the other.  In the
+    extracted netlist I2N is the one nfet of that W and L (instance names are Magic's)."""
+    ln = design.sizes()["det_i2n_l"]
     if not extracted:
-        new, n = re.subn(r"^(XI2P .*)L=\S+", r"\1L=0.5", text, flags=re.M)
+        new, n = re.subn(r"^(XI2N .*)L=\S+", r"\1L=0.5", text, flags=re.M)
     else:
-        new, n = re.subn(rf"^(X\S+ .*pfet_g5v0d10v5 .*w=0\.42 l=){lp:g}( .*)$", r"\g<1>0.5\2",
+        new, n = re.subn(rf"^(X\S+ .*nfet_g5v0d10v5 .*w=0\.42 l=){ln:g}( .*)$", r"\g<1>0.5\2",
                          text, flags=re.M)
     if n != 1:
-        raise RuntimeError(f"I2P not found once in the {'extracted' if extracted else 'schematic'}"
+        raise RuntimeError(f"I2N not found once in the {'extracted' if extracted else 'schematic'}"
                            f" detector ({n} matches)")
     return new
 
@@ -196,11 +173,12 @@ def powerup():
     if not pex_path.is_file():
         raise SystemExit(f"explore powerup: {pex_path} missing (run make pex)")
     pex = pex_path.read_text()
+    # (the skew-only latch of before 2026-12-16, detout inside the loop, is not rebuilt from the
+    # mirrored latch of 2026-12-18: its table in docs/ha_detector.md is of that date)
     variants = {("design", "schematic"): sch,
-                ("I2 symmetric (2026-12-16)", "schematic"): _i2_symmetric(sch, False),
-                ("skew only (detout in the loop)", "schematic"): _skew_only(sch),
+                ("I2 symmetric", "schematic"): _i2_symmetric(sch, False),
                 ("design", "extracted"): pex,
-                ("I2 symmetric (2026-12-16)", "extracted"): _i2_symmetric(pex, True)}
+                ("I2 symmetric", "extracted"): _i2_symmetric(pex, True)}
     keys = list(variants)
     pts = [("c", k, c, t, cl, None) for k in keys for c in FETS for t in TEMPS for cl in ("20f", "100f")]
     pts += [("mc", k, c, t, "20f", 100 + s) for k in keys if k[1] == "extracted"
