@@ -9,4 +9,4 @@
 *            decision has settled (the static trip, within 1 mV), so that the code rests on the
 *            die's static trip and not on how fast its latch resolves (which the extraction
 *            changes); the chip's own strobe (tstrobe) adds the settling, spec row trip_settle
-.param tstrobe=20n tvr=0.2n tdec=2n vtest=3.43 ttrim=100n
+.param tstrobe=20n tvr=0.2n tdec=2n vtest=3.44 ttrim=100n
