@@ -226,8 +226,8 @@ def _sim_netlist(block):
 
 # ---------------------------------------------------------------- a: detector diode short
 # the detector's own benches on the scratch extraction: the tester's trim at 27 C, then the
-# trip on the vcc ramp (blocks/detector/tb_trim.spice, tb_trip.spice) at 27 and 70 C; one corner, so one
-# trim scan (the slowest part: 64 strobes)
+# trip as the chip decides it, by one strobe (blocks/detector/tb_trim.spice,
+# tb_trip_strobed.spice) at 27 and 70 C; one corner, so one trim scan (64 tester's strobes)
 DET_POINTS = [("tt", 27.0, 3.3), ("tt", 70.0, 3.3)]
 
 
@@ -239,7 +239,7 @@ def detector_spec(d: Path, gds_out: Path) -> Detection:
     nets = {"detector": pex}
     try:
         for name, pts in (("trim", sorted({(c, 27.0, 3.3) for c, _, _ in DET_POINTS})),
-                          ("trip", DET_POINTS)):
+                          ("trip_strobed", DET_POINTS)):
             run(name, benches.get(name).path, pts, d, view="pex", netlists=nets)
     except runner.SimulationError as e:
         return Detection(f"sim {name} (check refuses the failed bench)", True,
