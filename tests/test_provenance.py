@@ -215,6 +215,34 @@ def test_sim_reuses_a_table_only_when_every_input_matches(tmp_path):
     assert len(runner.STATS) > n                       # edited table: run
 
 
+def test_a_file_the_deck_includes_is_an_input(tmp_path, monkeypatch):
+    """A deck's own .include @REPO@/... (the detector's strobe contract) is recorded with the
+    deck: changing it (vtest) makes the table stale, as a changed deck does."""
+    from nudrel.sim import runner
+    repo = tmp_path / "repo"
+    (repo / "blocks").mkdir(parents=True)
+    contract = repo / "blocks" / "contract.spice"
+    contract.write_text(".param rval=1k\n")
+    deck = tmp_path / "tb_rc.spice"
+    text = (REPO / "tests" / "cases" / "tb_rc.spice").read_text()
+    deck.write_text(text.replace("\n.control", "\n.include @REPO@/blocks/contract.spice\n.control", 1))
+    monkeypatch.setattr(runner, "REPO", repo)
+    assert runner.deck_includes(deck) == [contract]
+    pts = [("tt", 27.0, 3.3)]
+    kw = dict(quiet=True, folder=tmp_path / "res", workdir=tmp_path / "sim")
+    runner.STATS.clear()
+    runner.run_bench("rc", deck, pts, **kw)
+    n = len(runner.STATS)
+    runner.run_bench("rc", deck, pts, reuse=True, **kw)
+    assert len(runner.STATS) == n                      # nothing changed: not re-run
+    contract.write_text(".param rval=1k vtest=3.44\n")
+    runner.run_bench("rc", deck, pts, reuse=True, **kw)
+    assert len(runner.STATS) > n                       # the included file changed: run
+    contract.unlink()
+    with pytest.raises(runner.SimulationError, match="included file missing"):
+        runner.deck_includes(deck)
+
+
 def test_reports_quote_only_what_check_accepts(rc_run):
     """The datasheet and the hand analysis read through report.verified: a table that check
     refuses stops the report with the table's name and why."""

@@ -468,6 +468,21 @@ def run_bench(bench: str, deck: Path, points, view="schematic", mc_runs=0, mc_se
         raise
 
 
+def deck_includes(deck: Path):
+    """The repository files a deck (and its companions) .include by @REPO@ path, e.g. the
+    detector's strobe contract: inputs of the table as much as the deck itself (a changed
+    vtest must make every table that read it stale)."""
+    out = []
+    for src in (Path(deck), *companions(deck)):
+        for rel in re.findall(r"^\.include\s+@REPO@/(\S+)", src.read_text(), re.M | re.I):
+            f = REPO / rel
+            if not f.is_file():
+                raise SimulationError(f"{src}: included file missing: {f}")
+            if f not in out:
+                out.append(f)
+    return out
+
+
 def provenance(bench, deck, points, view, mc_runs, mc_seed, todo, figures, includes_paths,
                inst_nodes_files):
     """What a bench's table came from: input files, model sections, the runner's point list."""
@@ -479,7 +494,7 @@ def provenance(bench, deck, points, view, mc_runs, mc_seed, todo, figures, inclu
             text = render(job, "", Path("meas.txt"), src=src)
             for lp, sec in re.findall(r"^\.lib\s+(\S+)\s+(\S+)", text, re.M | re.I):
                 sections[sec] = {"lib": lp, "sha256": results.section_sha(lp, sec)}
-    files = [deck, *comps, *inst_nodes_files]
+    files = [deck, *comps, *deck_includes(deck), *inst_nodes_files]
     rec = {"bench": bench, "view": view, "deck": results.rel(deck),
            "inputs": results.file_inputs(files),
            "netlists": {results.rel(p): results.netlist_digest(p) for p in includes_paths},
