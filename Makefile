@@ -19,7 +19,7 @@ ifneq ($(FORCE),)
 export NUDREL_FORCE := 1
 endif
 
-.PHONY: help venv references schematics explore-detector explore-trip-drift explore-writepath explore-postlayout explore-rc explore-wl-strap netlist devices params model-doc hand-analysis sim sim-short check \
+.PHONY: help venv references schematics explore-detector explore-trip-drift explore-writepath explore-postlayout explore-rc explore-wl-strap netlist devices params model-doc hand-analysis decision-report sim sim-short check \
         datasheet verilog test signoff decks clean pdk check-short bench gds drc lvs pex pex-rc png pitch rc-check \
         sim-pex check-pex faults pattern waves compare params-pex conventional release not-yet-met bench-readme \
         cace dask-timing tile input-driver elements
@@ -55,6 +55,7 @@ help:
 	@echo "make cace       -- CACE datasheets (cace/*.yaml) at their points, held against the runner"
 	@echo "make verilog    -- behavioural Verilog slice test in Icarus"
 	@echo "make hand-analysis -- regenerate docs/hand-analysis.md from the results"
+	@echo "make decision-report -- regenerate docs/decision.md: the detector's rows on both views from the results"
 	@echo "make input-driver -- the input drivers' loads, chain sizes and hand delays (blocks/input_driver)"
 	@echo "make references -- copy ../shared/references into docs/references"
 
@@ -203,6 +204,10 @@ model-doc: venv
 
 hand-analysis: venv
 	$(NUDREL) hand-analysis
+# the detector's rows on both views (the decision, the speed rule over the range) from the
+# results check accepts: docs/decision.md
+decision-report: venv
+	$(NUDREL) decision-report
 
 # the input drivers (blocks/input_driver): each slice input's load (gate C + the slice
 # extraction's wire C), the FO4 chain for it, its hand delay, the FO4 calibration; README table

@@ -370,6 +370,17 @@ def cmd_waves(a):
     return 0
 
 
+def cmd_decision(a):
+    from .report import decision, verified
+    try:
+        out = decision.write()
+    except verified.StaleResults as e:
+        print(f"decision-report: {e}", file=sys.stderr)
+        return 1
+    print(f"decision-report: wrote {out.relative_to(REPO)}")
+    return 0
+
+
 def cmd_hand(a):
     from .report import hand
     from .physical import layout
@@ -625,6 +636,8 @@ def main(argv=None):
     dt.add_argument("--pairs", type=int, default=2, help="alternating local/LocalCluster runs")
     dt.set_defaults(fn=cmd_dask_timing)
     sub.add_parser("hand-analysis").set_defaults(fn=cmd_hand)
+    sub.add_parser("decision-report", help="docs/decision.md: the detector's rows on both "
+                   "views from the results check accepts").set_defaults(fn=cmd_decision)
     sub.add_parser("input-driver", help="the input drivers' loads, chain sizes and hand delays"
                    ).set_defaults(fn=cmd_input_driver)
     f = sub.add_parser("faults", help="plant faults in scratch copies; each must be caught")

@@ -120,6 +120,22 @@ def test_short_forms_print_the_figures_they_printed_before():
     assert not diff, f"{len(diff)} figures differ from the run before the levers:\n" + "\n".join(diff[:40])
 
 
+def test_trim_codes_agree_between_views():
+    """After both short forms above: the tester's code, picked on a settled decision, rests on
+    the die's static trip, so the schematic and the extracted detector get the same code at
+    each corner the short form trims, within one (the wiring's resistance moves the static
+    trip by a few mV, a step is 10-38 mV)."""
+    from nudrel.core import results
+    codes = {}
+    for view in ("schematic", "pex"):
+        t = results.read_table(SHORT / f"{view}_trim.csv")
+        codes[view] = {r.corner: r.value for r in t[t.figure == "trim_code"].itertuples()}
+    assert codes["schematic"] and set(codes["schematic"]) == set(codes["pex"]), codes
+    far = {c: (codes["schematic"][c], codes["pex"][c]) for c in codes["schematic"]
+           if abs(codes["schematic"][c] - codes["pex"][c]) > 1}
+    assert not far, f"trim codes (schematic, extracted) more than one apart: {far}"
+
+
 def test_a_changed_last_digit_or_a_missing_row_is_a_difference(tmp_path):
     """The comparison itself: one value off in its last printed digit, a row gone, a table
     gone, an empty fixture folder, each named; the same tables compare equal."""
