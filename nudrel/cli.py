@@ -343,13 +343,8 @@ def cmd_datasheet(a):
         return 1
     for view in ("schematic", "pex"):
         derived.main(view, results.RESULTS, short=False)
-    from .report import verified
-    try:
-        out = datasheet.main()
-    except verified.StaleResults as e:
-        print(f"datasheet: {e}", file=sys.stderr)
+    if _write_report("datasheet", datasheet.main):
         return 1
-    print(f"datasheet: wrote {out.relative_to(REPO)}")
     from .report import readme
     print(f"datasheet: wrote the results-at-a-glance table of {readme.write().relative_to(REPO)}")
     return 0
@@ -371,13 +366,19 @@ def cmd_waves(a):
 
 
 def cmd_decision(a):
-    from .report import decision, verified
+    from .report import decision
+    return _write_report("decision-report", decision.write)
+
+
+def _write_report(name, write):
+    """A report from the results check accepts: a refused table stops it, named."""
+    from .report import verified
     try:
-        out = decision.write()
+        out = write()
     except verified.StaleResults as e:
-        print(f"decision-report: {e}", file=sys.stderr)
+        print(f"{name}: {e}", file=sys.stderr)
         return 1
-    print(f"decision-report: wrote {out.relative_to(REPO)}")
+    print(f"{name}: wrote {out.relative_to(REPO)}")
     return 0
 
 
