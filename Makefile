@@ -203,7 +203,7 @@ model-doc: venv
 	$(NUDREL) model-doc
 
 hand-analysis: venv
-	$(NUDREL) hand-analysis
+	$(NUDREL) hand-analysis $(if $(SECTION),--section $(SECTION))
 # the detector's rows on both views (the decision, the speed rule over the range) from the
 # results check accepts: docs/decision.md
 decision-report: venv

@@ -384,6 +384,24 @@ def _write_report(name, write):
 
 def cmd_hand(a):
     from .report import hand
+    if a.section == "7":
+        # only the detector's section, from the detector's benches re-run since the whole was
+        # generated: the other sections keep the run they were generated from
+        from .report import verified
+        from .report.datasheet import source
+        import datetime
+        try:
+            df = verified.read()
+        except verified.StaleResults as e:
+            print(f"hand-analysis: {e}", file=sys.stderr)
+            return 1
+        note = (f"(This section regenerated alone by `make hand-analysis SECTION=7` on "
+                f"{datetime.date.today()} in the checkout of {source()}, from the detector's "
+                "benches, the whole-slice sweep and the speed-rule Monte Carlo; the other sections "
+                "are from the run the file's header names.)")
+        hand.OUT.write_text(hand.splice_detector_section(hand.OUT.read_text(), df, note))
+        print(f"hand-analysis: wrote section 7 of {hand.OUT.relative_to(REPO)}")
+        return 0
     from .physical import layout
     layout.gds("bitcell")
     width = layout.bbox("bitcell")["width"]
@@ -636,7 +654,9 @@ def main(argv=None):
     dt.add_argument("--bench", default="write_margin_mc")
     dt.add_argument("--pairs", type=int, default=2, help="alternating local/LocalCluster runs")
     dt.set_defaults(fn=cmd_dask_timing)
-    sub.add_parser("hand-analysis").set_defaults(fn=cmd_hand)
+    h = sub.add_parser("hand-analysis")
+    h.add_argument("--section", choices=["7"], help="regenerate section 7 (the detector) alone")
+    h.set_defaults(fn=cmd_hand)
     sub.add_parser("decision-report", help="docs/decision.md: the detector's rows on both "
                    "views from the results check accepts").set_defaults(fn=cmd_decision)
     sub.add_parser("input-driver", help="the input drivers' loads, chain sizes and hand delays"

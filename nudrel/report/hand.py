@@ -7,6 +7,7 @@ Prose states the reasoning; every figure in it is formatted from those sources.
 """
 import copy
 import math
+import re
 
 import pandas as pd
 
@@ -400,14 +401,35 @@ def detector_section(df):
          "after INV1: o1 drives one small gate (C ~ 1-2 fF) and falls only to IA's threshold "
          "(DV ~ 1.5 V), and INV1 is shorter (IP1, a mirror of D1's current, sets INV1's current "
          "and the sense current; IN1's length where the trimmed codes land): the settling is a "
-         "few mV on the schematic ([ha_detector.md](ha_detector.md), third design).  The tester "
+         "few mV on the schematic once N2 too was fast: N2 charges from 0 through D1 at every "
+         "strobe, and the trim switches' channels and junctions sat on the string's nodes (at W "
+         "3 um the settling was still 22-34 mV at 70 C); the switches are now W 1 um and D1 0.5/2 "
+         "(the same W/L, a quarter of its gate on N2) ([ha_detector.md](ha_detector.md), third "
+         "design).  The tester "
          "now trims on a settled decision (a 100 ns strobe), so the code rests on the static trip "
          "on both views, and every die's trip is its static trip plus the settling: the row "
          "trip_settle holds the settling to 25 mV, the margin the trip keeps to each end of its "
          "window.", ""]
+    from ..verify import derived
     for view in ("schematic", "pex"):
-        L += _detector_view(df, view)
+        d = df[df.view == view]
+        # the derived rows (trip_settle, trip_mc, speed_rule_range) from the view's own tables
+        der = derived.compute(d, view, short=False)[0] if len(d) else d
+        L += _detector_view(pd.concat([d[~d.figure.isin(set(der.figure))], der])
+                            if len(der) else d, view)
     return L
+
+
+SECTION7 = re.compile(r"^## 7\. .*?(?=^## 8\. )", re.M | re.S)
+
+
+def splice_detector_section(text: str, df, note: str) -> str:
+    """docs/hand-analysis.md with section 7 alone regenerated from df (the detector's benches
+    re-run since the rest was generated), the note saying which run each part comes from."""
+    if len(SECTION7.findall(text)) != 1:
+        raise ValueError("hand-analysis: section 7 not found once (between '## 7.' and '## 8.')")
+    new = "\n".join(detector_section(df)[:1] + ["", note] + detector_section(df)[1:]) + "\n"
+    return SECTION7.sub(lambda m: new, text, count=1)
 
 
 def _detector_view(df, view):
@@ -426,7 +448,7 @@ def _detector_view(df, view):
     tmc = nom[nom.figure == "trip_mc"]
     srr = nom[nom.figure == "speed_rule_range"]
     if trim.empty or strobed.empty:
-        return [f"### {name.capitalize()} view", "",
+        return [f"### {name[0].upper()}{name[1:]} view", "",
                 f"(No trim or strobed-trip results of the {name} view in build/results yet: run "
                 f"`make sim{'' if view == 'schematic' else '-pex'}`.)", ""]
     fet = lambda c: c.split("_")[0]
@@ -453,7 +475,7 @@ def _detector_view(df, view):
         rows.append(("mismatch before trim (trim-code sigma x step, estimate)",
                      float(csd * step.value.mean())))
     at = lambda g, i: f"{g.loc[i, 'corner']} {g.loc[i, 'temp']:g} C"
-    L = [f"### {name.capitalize()} view", "", "| cause | spread (mV) |", "|---|---|"]
+    L = [f"### {name[0].upper()}{name[1:]} view", "", "| cause | spread (mV) |", "|---|---|"]
     L += [f"| {k} | {x * 1e3:.0f} |" for k, x in rows]
     codes = ", ".join(f"{r.corner} {int(r.value)}" for r in trim.sort_values("corner").itertuples())
     L += ["", f"- Trim codes given at test (27 C, vtest, settled decision), {len(trim)} FET x "
