@@ -72,7 +72,7 @@ Vtest ptest 0 {{vtest}}
              "* a strobe's transient ends 1 ns (10 steps) past tread: nothing later is read\n"
              "let tstop = tread + 1n\n"
              "* the tester's strobe (ttrim): the same edges, a longer low time\n"
-             "let tcT = tb + tttr\nlet tdT = tcT + op1.v(ptvr)\nlet treadT = tdT + tdec\n"
+             "let tcT = tb + tttr\nlet tdT = tcT + (tb - ta)\nlet treadT = tdT + tdec\n"
              "let tstopT = treadT + 1n\n"
              f"let vk = vector({N}) * 0\nlet code = vector({N}) * 0\n")
 
