@@ -10,41 +10,50 @@
 # hvi/hvntm/nwell overhangs past it).  Sizes from blocks/design.toml: D1 (det_d1_w/l), IP1
 # (det_ip1_w/l), IN1 (det_in1_w/l), I2N L det_i2n_l, switch W det_sw_w, resistor lengths
 # det_r_base and det_r_step * 2^i + det_r_comp (i = 0 .. trim_bits-1); the height follows them.
-# Figures below: the sizes of 2026-12-18 (D1 1/4, IP1 0.5/2, IN1 0.5/0.5, I2N L 2, base 9.5,
-# step 0.55 + 0.12, switch W 3): H = 61.17 um, resistor section 0 .. 37.19 (R1), R2 42.07,
-# R3 48.34, R4 57.66.  Fixed sizes (schematics.py `detector`): IAP/IAN 0.42/0.5, TN1/TP1
+# Figures below: the sizes of 3c32872 (D1 0.5/2, IP1 0.5/2, IN1 0.5/0.65, I2N L 2, base 11.75,
+# step 0.4 + 0.30, switch W 1): H = 54.34 um, resistor section 0 .. 32.31 (R1), R2 37.19,
+# R3 43.46, R4 50.83.  Fixed sizes (schematics.py `detector`): IAP/IAN 0.42/0.5, TN1/TP1
 # 0.42/0.5, TN2/TP2 0.42/1, I2P 0.42/0.5, I3P 0.42/0.5, I3N 1.68/0.5, I4P 1.68/0.5, I4N
 # 0.84/0.5, CY (pfet) / CZ (nfet) 1/1, MP1 1/0.5, M1/M3 0.84 (p) / 0.42 (n).
 #
 # Floor plan, bottom (y = 0) to top; met1 rails centred on their y with a tap strip:
 #   vss rail R0 (p-tap)                                y = 0
-#   resistor section (psub), y 0.6 .. 36.6:
-#     column V (x 0.105-0.455): from the bottom r4 head, R3, r3, R2, r2, R1, r1, R0, r0, RB, vss head
-#     switch column (x 1.475-2.505): MS0..MS4, nfet W det_sw_w / 0.5, channel along x, each beside
-#       the lower head of its resistor: lower terminal to that head (li for column N, met1 for
-#       column V: li would cross the tap column), upper terminal by met1 (a vertical met1 in the
-#       gap next to its column) to the upper head; gate contact above the switch with a met1 pad
-#       = the trim<i> pin.  MS5 (the MSB) sits beside the n2 head instead: n2 to that head on
-#       li, r5 by the met1 down the right gap (17 um of met1 that would otherwise load n2)
-#     column N (x 3.45-3.80): from the bottom r4 head, R4, r5, R5, n2 head (li only, no met1)
-#     the two r4 heads are joined by met1 under the switches; p-tap column x 0.935-1.105
-#     (LU.2 for the switches) between column V and the switches, li to both rails
+#   resistor section (psub), y 0.6 .. 31.71:
+#     column V (x 0.105-0.455), placed first, bottom-up: the bottom r4 head, R3, r3, R2, r2, R1,
+#       r1, R0, r0, RB, vss head (the taller column: it sets the section's height)
+#     switch column (x 1.475-2.505): nfet W det_sw_w / 0.5, channel along x, gate contact above
+#       the switch with a met1 pad = the trim<i> pin; its two terminals' met1 cross it 0.14
+#       apart (W >= 0.94).  MS0..MS3 (column V) each beside the lower head of its resistor:
+#       lower terminal to that head by met1 (li would cross the tap column), upper terminal by
+#       met1 up the left gap (x 0.62-0.82) to the upper head.  MS4, MS5 (column N) each beside
+#       the upper head of its resistor (r5, n2): li to that head, met1 down the right gap (x
+#       2.95-3.15) to the lower head (r4, r5): n2 carries no met1, and r5 only MS5's 14 um
+#     column N (x 3.45-3.80), placed top-down so that its n2 head ends level with column V's vss
+#       head, right under R1 (about 2.7 um of n2 li up to IN1): its foot (y 0.6-5.75 at these
+#       sizes) holds the fold's met1 climbing to the r4 head and a p-tap strip (the p+ implant
+#       continuous from R0 to the head at the right edge, for a side-by-side neighbour); then
+#       r4 head, R4, r5 head, R5, n2 head (li only, no met1)
+#     the two r4 heads are joined by met1 under the switches and up column N's foot; p-tap column
+#     x 0.935-1.105 (LU.2 for the switches) between column V and the switches, li to both rails
 #     Resistor = xpres (uhrpoly) body of length L - 0.16 between xpc heads >= 2.16 long (Magic
 #     extracts sky130_fd_pr__res_xhigh_po_0p35 with l = body + 0.16); heads are stretched where a
-#     switch needs room (the switch slots of both columns share one x range).
+#     switch needs room (the switch slots of both columns share one x range, 1 + W apart).
 #     Magic's drc(full) holds uhrpoly to a 0.35 um minimum in both directions, so the shortest
 #     segment needs L >= 0.51 um (the kit's own generator fails it at L = 0.5 as well).
-#   vss rail R1 (p-tap), its tap and li broken at x 3.05-3.79 where the n2 li crosses it
+#   vss rail R1 (p-tap), its tap and li broken at x 2.975-3.79 where the n2 li crosses it
 #   zone A, the fast path (o1, o1b, x on li and poly; no metal over them):
 #     below NA: IN1's n2 contact (li up from the n2 head) and TN1's vconb contact (met1 from the
 #       vconb track on the left edge)
-#     N row NA (x 1.165-3.82): x | TN1 vconb | o1b | IAN o1 | vss | IN1 n2 | o1, IN1 at
-#       det_in1_w (its extra diffusion below the row), the others 0.42
+#     N row NA (x 1.015-3.82; its right end fixed, IN1's L moves its left end): x | TN1 vconb |
+#       o1b | IAN o1 | vss | IN1 n2 | o1, IN1 at det_in1_w (its extra diffusion below the row),
+#       the others 0.42
 #     gap A (0.7): IA's two gates one poly, its o1 contact in the middle; o1 = one li strap from
 #       IN1's drain up to IP1's drain with a branch to that contact (about 2.4 um of li); o1b and x li
 #       straps across; IN1's gate joined to IP1's by a 0.15 um poly column right of PA
-#     P row PA (x 1.165-3.0): x | TP1 vcon | o1b | IAP o1 | vcc, TP1's vcon contact above it;
-#       IP1 vertical right of PA (o1 at the gap, n2 L det_ip1_l, vcc at the top, joined to PA's);
+#     P row PA (x 1.015-2.845): x | TP1 vcon | o1b | IAP o1 | vcc, TP1's vcon contact above it
+#       (as far right as IA's gate allows, li over to the vcon via at x 1.8);
+#       IP1 vertical at the right (x 3.295-3.795; o1 at the gap, under the o1 strap, n2 L
+#       det_ip1_l, vcc at the top, joined to PA's);
 #       the n2 column goes on up past IP1, jogs right to x 3.555 and runs up the right edge
 #       (through breaks in the taps of R2, R3) to D1
 #   vcc rail R2
@@ -52,14 +61,16 @@
 #     I2N (y | x L det_i2n_l | vss) above it, the two gates one poly column with x's contact below
 #     PB; rows PB / NB (x 1.12-3.475): x | TP2 vconb / TN2 vcon (L 1) | z | I3 y | vcc / vss, I3N
 #     at W 1.68 (its extra diffusion above NB); CY on I3's gate below PB
-#     x comes up from PA's x contact on li into PB's x contact and the I2 contact and crosses gap
+#     x comes up from PA's x contact on li (one 0.17 column, x 1.055) into PB's x contact (x 1.16)
+#     and the I2 contact and crosses gap
 #     B to NB; z li strap across gap B; y from I2's drains (gap B) round the left edge to I3's
 #     contact above NB; TP2's vconb contact low in gap B, TN2's vcon contact above NB
 #   vss rail R3
 #   zone C: CZ (nfet on I4N's gate), I4N (W 0.84) | gap C: the z contact of the I4 / CZ gates,
-#     the detout strap | I4P (W 1.68) and the D1/MP1 island (x 2.48-3.48: n2 drain at the
-#     bottom on a contact of the n2 column, D1's gate on the column, a, MP1 vcond, vcc at the
-#     top; MP1's vcond contact on its right, li down from the buffers)
+#     the detout strap | I4P (W 1.68) and the D1/MP1 island (D1 x 2.98-3.48 at W 0.5, widened
+#     to the left to MP1's W 1, x 2.48-3.48, from 0.25 below MP1's gate: n2 drain at the
+#     bottom on a contact of the n2 column, D1's gate on the column, a (0.35), MP1 vcond, vcc
+#     at the top; MP1's vcond contact on its right, li down from the buffers)
 #   vcc rail R4
 #   zone D: the vcon buffers, P row on R4 / N row on R5: vconb | M1 vcon | supply | M3 vconb |
 #     vcond; the vcon pin on M1's contact in gap D, detout's pad above them
@@ -149,6 +160,8 @@ if {[catch {
     set XS 1.475
     set XT1 0.935; set XT2 1.105
     set SW $det_sw_w
+    # a switch carries its two terminals' met1 (0.32 each, 0.14 apart) across its width
+    if {$SW < 0.94 - 1e-6} { error "switch W $SW below 0.94: its two met1 terminals do not fit across it" }
     set PS [expr {$SW + 1.0}]           ;# switch slot pitch (diff + gate contact + spacing)
     set hb0 0.6                         ;# bottom heads start (0.48 + from the R0 rail tap)
     # resistor list per column, bottom -> top: {name L switch-bit}; bit -1 = no switch
@@ -162,53 +175,84 @@ if {[catch {
         lappend colV [list R$i [expr {$det_r_step * pow(2, $i) + $det_r_comp}] $i]
     }
     lappend colV [list RB $det_r_base -1]
-    # place: heads (bottom, length), bodies, switch slots; both columns' switches share the
-    # switch x range, so a slot is pushed up past any slot already taken
-    set slots {}
+    # place: column V bottom-up, each switch beside the lower head of its segment; then column N
+    # top-down from column V's top, each switch beside the upper head of its segment (li to that
+    # head, met1 down to the lower one), the MSB's beside the n2 head.  Both columns' switches
+    # share the switch x range: a slot keeps PS from every other.
     set smin [expr {$hb0 + 0.6}]
-    foreach c {V N} {
-        set cur($c) $hb0
-        set kk($c) 0
-        set heads($c) {}
-    }
-    proc _free {s slots PS} {
+    set msb [expr {$nb - 1}]
+    set slots {}
+    set sw {}
+    # the nearest free slot at or above s (up) or at or below it (down)
+    proc _free {s slots PS {dir 1}} {
         set moved 1
         while {$moved} {
             set moved 0
             foreach t $slots {
-                if {abs($s - $t) < $PS - 1e-6} { set s [expr {$t + $PS}]; set moved 1 }
+                if {abs($s - $t) < $PS - 1e-6} { set s [expr {$t + $dir * $PS}]; set moved 1 }
             }
         }
         return $s
     }
-    # always place the column whose next head is lower
-    set sw {}
-    while {$kk(V) < [llength $colV] || $kk(N) < [llength $colN]} {
-        if {$kk(N) >= [llength $colN] || ($kk(V) < [llength $colV] && $cur(V) <= $cur(N))} { set c V } else { set c N }
-        set col [expr {$c eq "V" ? $colV : $colN}]
-        lassign [lindex $col $kk($c)] name L bit
-        set hb $cur($c)
+    set y $hb0
+    set heads(V) {}
+    foreach seg $colV {
+        lassign $seg name L bit
         set h 2.16
-        # the MSB switch sits beside the top (n2) head, placed below: its long met1 run lands on
-        # the lower head (r<msb>), not on n2
-        if {$bit >= 0 && $bit != $nb - 1} {
-            set s [_free [g5 [expr {max($hb + 0.05, $smin)}]] $slots $PS]
+        if {$bit >= 0} {
+            set s [_free [g5 [expr {max($y + 0.05, $smin)}]] $slots $PS]
             lappend slots $s
-            set h [g5 [expr {max(2.16, $s + 0.75 - $hb)}]]
-            lappend sw [list $bit $c $s $name]
+            set h [g5 [expr {max(2.16, $s + 0.75 - $y)}]]
+            lappend sw [list $bit V $s $name lower]
         }
-        lappend heads($c) [list $hb $h]
+        lappend heads(V) [list $y $h]
         # body = L - 0.16 (Magic extracts l = body + 0.16, the kit generator's convention)
         set body [g5 [expr {$L - 0.16}]]
-        set res($name) [list $c [g5 [expr {$hb + $h}]] $body]
-        set cur($c) [g5 [expr {$hb + $h + $body}]]
-        incr kk($c)
+        set res($name) [list V [g5 [expr {$y + $h}]] $body]
+        set y [g5 [expr {$y + $h + $body}]]
     }
-    # top heads: column V ends on vss, column N on n2
-    foreach c {V N} { lappend heads($c) [list $cur($c) 2.16]; set top($c) [expr {$cur($c) + 2.16}] }
+    lappend heads(V) [list $y 2.16]
+    set top(V) [expr {$y + 2.16}]
+    # column N: its top (n2) head level with column V's (right under R1, so that the n2 li up to
+    # IN1 stays short), or higher if column N is the taller; its bottom (r<msb-1>) head meets
+    # the fold's met1, which climbs the empty foot of the column to it
+    set topN [g5 [expr {$hb0 + 2.16 * ([llength $colN] + 1)}]]
+    foreach seg $colN { set topN [g5 [expr {$topN + [lindex $seg 1] - 0.16}]] }
+    set topN [expr {max($topN, $top(V))}]
+    set slotsV $slots
+    set swV $sw
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set slots $slotsV
+        set sw $swV
+        set heads(N) [list [list [g5 [expr {$topN - 2.16}]] 2.16]]
+        set y [g5 [expr {$topN - 2.16}]]
+        for {set k [expr {[llength $colN] - 1}]} {$k >= 0} {incr k -1} {
+            lassign [lindex $colN $k] name L bit
+            set body [g5 [expr {$L - 0.16}]]
+            set res($name) [list N [g5 [expr {$y - $body}]] $body]
+            set ht [g5 [expr {$y - $body}]]
+            set hb [g5 [expr {$ht - 2.16}]]
+            # the head below this body is the upper head of the segment below it
+            if {$k > 0} {
+                lassign [lindex $colN [expr {$k - 1}]] nb_ Lb bb
+                if {$bb >= 0 && $bb != $msb} {
+                    set s [_free [g5 [expr {$ht - $SW - 0.2}]] $slots $PS -1]
+                    lappend slots $s
+                    set hb [g5 [expr {min($hb, $s - 0.05)}]]
+                    lappend sw [list $bb N $s $nb_ upper]
+                }
+            }
+            set heads(N) [linsert $heads(N) 0 [list $hb [g5 [expr {$ht - $hb}]]]]
+            set y $hb
+        }
+        if {$y >= $hb0 - 1e-6} break
+        set topN [g5 [expr {$topN + $hb0 - $y}]]
+    }
+    if {$y < $hb0 - 1e-6} { error "column N does not fit above the bottom rail" }
+    set top(N) $topN
+    foreach t $slots { if {$t < $smin - 1e-6} { error "switch slot at $t runs into the bottom rail" } }
     set R1 [expr {ceil((max($top(V), $top(N)) + 0.6) * 100 - 1e-6) / 100.0}]
     foreach t $slots { if {$t + $SW + 0.625 + 0.4 > $R1} { error "switch slot at $t runs into the rail at $R1" } }
-    set msb [expr {$nb - 1}]
     set s [g5 [expr {$R1 - $SW - 1.03}]]
     if {[_free $s $slots $PS] != $s} { error "MSB switch slot at $s overlaps another" }
     if {$s + $SW - 0.55 < $top(N) - 2.16} { error "MSB switch below the n2 head" }
@@ -232,6 +276,15 @@ if {[catch {
     }
     # fold: the two bottom (r<trim_bits-2>) heads joined by met1 under the switch column
     m1h [expr {$XV + 0.05}] [expr {$XN + 0.30}] [expr {$hb0 + 0.25}]
+    set hN [lindex [lindex $heads(N) 0] 0]
+    if {$hN > $hb0 + 1e-6} {
+        # column N starts higher: the fold's met1 climbs its empty foot to the head, and a p-tap
+        # strip in the foot (from R0's tap to 0.48 below the head; its right side 0.48 from a
+        # side-by-side neighbour's column V) keeps the p+ implant continuous from R0 to the
+        # head near the right edge, where the slice carries it to the edge
+        r metal1 [expr {$XN + 0.05}] [expr {$hb0 + 0.09}] [expr {$XN + 0.30}] [expr {$hN + 0.5}]
+        if {$hN - 0.48 > 0.6} { r mvpsd $XN 0 [expr {$W + $XV - 0.48}] [expr {$hN - 0.48}] }
+    }
     # column V top head (vss) onto the R1 rail tap li
     r li $XV $top(V) [expr {$XV + 0.35}] $R1
     # p-tap column (LU.2 for the switches): tap + li from rail to rail
@@ -253,39 +306,32 @@ if {[catch {
         pcon $xg $yg v
         r metal1 [expr {$xg - 0.145}] [expr {$yg - 0.145}] [expr {$xg + 0.145}] [expr {$yg + 0.145}]
         dict set trimpad $bit $yg
-        set yl [expr {$s + 0.35}]
-        set ym [expr {$s + $SW - 0.3}]
+        set yl [expr {$s + 0.24}]
+        set ym [expr {$s + $SW - 0.24}]
         lassign $res($name) cc yb body
-        if {$where eq "top"} {
-            # beside the top head: right contact -> li -> n2 head; left contact -> met1 -> right
-            # gap -> down to the head below the segment
+        if {$where ne "lower"} {
+            # beside the upper head (n2 for the MSB): right contact -> li -> that head; left
+            # contact -> met1 -> right gap -> down to the head below the segment
             r li [expr {$xcr - 0.085}] [expr {$s + $SW - 0.55}] $XN [expr {$s + $SW - 0.2}]
-            set yD [expr {$yb - 0.5}]
+            # (0.3 into that head: clear of the met1 of a switch beside its top, 0.2 below it)
+            set yD [expr {$yb - 0.3}]
             mc $xcl $yl ; m1h [expr {$xcl - 0.115}] 3.15 $yl
             r metal1 2.95 [expr {$yD - 0.16}] 3.15 [expr {$yl + 0.16}]
             m1h 2.95 [expr {$XN + 0.30}] $yD
             continue
         }
+        # column V, beside the lower head
         set yu [expr {$yb + $body}]
         set hu ""
         foreach hd $heads($c) { if {abs([lindex $hd 0] - $yu) < 1e-6} { set hu [lindex $hd 1] } }
         if {$hu eq ""} { error "no head above $name" }
         set yU [expr {min(max($ym, $yu + 0.25), $yu + $hu - 0.25)}]
-        if {$c eq "V"} {
-            # lower: left contact -> met1 -> column V head (over the tap column li)
-            mc $xcl $yl ; m1h [expr {$XV + 0.05}] [expr {$xcl + 0.115}] $yl
-            # upper: right contact -> met1 -> left gap -> head above
-            mc $xcr $ym ; m1h 0.62 [expr {$xcr + 0.115}] $ym
-            r metal1 0.62 [expr {min($ym, $yU) - 0.16}] 0.82 [expr {max($ym, $yU) + 0.16}]
-            m1h [expr {$XV + 0.05}] 0.82 $yU
-        } else {
-            # lower: right contact -> li -> column N head
-            r li [expr {$xcr - 0.085}] [expr {$s + 0.2}] $XN [expr {$s + 0.55}]
-            # upper: left contact -> met1 -> right gap -> head above
-            mc $xcl $ym ; m1h [expr {$xcl - 0.115}] 3.15 $ym
-            r metal1 2.95 [expr {min($ym, $yU) - 0.16}] 3.15 [expr {max($ym, $yU) + 0.16}]
-            m1h 2.95 [expr {$XN + 0.30}] $yU
-        }
+        # lower: left contact -> met1 -> column V head (over the tap column li)
+        mc $xcl $yl ; m1h [expr {$XV + 0.05}] [expr {$xcl + 0.115}] $yl
+        # upper: right contact -> met1 -> left gap -> head above
+        mc $xcr $ym ; m1h 0.62 [expr {$xcr + 0.115}] $ym
+        r metal1 0.62 [expr {min($ym, $yU) - 0.16}] 0.82 [expr {max($ym, $yU) + 0.16}]
+        m1h [expr {$XV + 0.05}] 0.82 $yU
     }
     # ================================================================ logic
     # ---------------------------------------------------------------- zone A: the fast path
@@ -306,8 +352,9 @@ if {[catch {
     r mvndiff [expr {$xin1s - 0.25}] [expr {$nT - $det_in1_w}] 3.82 $nB   ;# IN1's wider W
     set pa [island p $xl $pA 0.42 {{c x} {g vcon} {c o1b} {g o1} {c vcc}}]
     set pae [lindex [lindex $pa end] 2]
-    set xpi [expr {$pae + 0.3}]
-    if {$xpi + $det_ip1_w > 3.82 + 1e-6} { error "IP1 does not fit right of PA" }
+    # IP1 at the right edge, its o1 contact under the o1 strap (x 3.57-3.74, over IN1's o1)
+    set xpi [g5 [expr {3.795 - $det_ip1_w}]]
+    if {$xpi < $pae + 0.3 - 1e-6} { error "IP1 (W $det_ip1_w) does not fit right of PA" }
     set ip1 [visl p $xpi $pA $det_ip1_w [list {c o1} [list g n2 $det_ip1_l] {c vcc}]]
     set ip1t [expr {$pA + 0.53 + $det_ip1_l}]
     set R2 [expr {$ip1t + 0.4}]
@@ -315,10 +362,11 @@ if {[catch {
     lassign [seg $na 1] a b ; r poly $a [expr {$ypc - 0.165}] $b [expr {$nT + 0.13}]           ;# TN1
     set xtg [cmid $na 1]
     lassign [seg $na 3] a b ; r poly $a [expr {$nB - 0.13}] $b [expr {$pA + 0.55}]             ;# IA
+    set xia0 $a
     set xia [cmid $na 3]
     lassign [seg $na 5] a b ; r poly $a [expr {$ypc - 0.165}] $b [expr {$nT + 0.13}]           ;# IN1
     set xin1 [cmid $na 5]
-    set c1 [expr {$pae + 0.075}]; set c2 [expr {$xpi - 0.075}]                                 ;# n2 column
+    set c2 [expr {$xpi - 0.075}]; set c1 [expr {$c2 - 0.15}]                                   ;# n2 column
     r poly $c1 $nT $c2 [expr {$ip1t + 0.23}]
     r poly [expr {$xpi - 0.13}] [expr {$pA + 0.265}] [expr {$xpi + $det_ip1_w + 0.13}] [expr {$pA + 0.265 + $det_ip1_l}]  ;# IP1
     lassign [seg $pa 1] a b ; r poly $a [expr {$pA - 0.13}] $b [expr {$pA + 0.42 + 0.5}]      ;# TP1
@@ -326,9 +374,13 @@ if {[catch {
     pcon $xtg $ypc v                           ;# vconb
     pcon $xia $gm v 0                          ;# o1
     set ytp1 [expr {$pA + 0.42 + 0.32}]
-    set xtp1 1.8
+    # TP1's vcon contact: as far right as IA's gate allows (poly 0.21), clear of the x strap
+    set xtp1 [g5 [expr {$xia0 - 0.21 - 0.135}]]
     r poly [expr {$xtp1 - 0.135}] [expr {$ytp1 - 0.165}] [expr {$xtp1 + 0.135}] [expr {$ytp1 + 0.165}]
-    pcon $xtp1 $ytp1 v                         ;# vcon
+    pcon $xtp1 $ytp1 v 0                       ;# vcon
+    set TVC 1.8                                ;# vcon met2 track (TP1, TN2): li over to its via
+    r li [expr {min($xtp1, $TVC) - 0.085}] [expr {$ytp1 - 0.085}] [expr {max($xtp1, $TVC) + 0.085}] [expr {$ytp1 + 0.085}]
+    mc $TVC $ytp1
     # li: x and o1b straps across the gap, o1 strap IN1 -> IP1 + branch to the IA contact
     set xx [cx $na 0]
     r li $xx [expr {$nB + 0.2}] [expr {$xx + 0.17}] [expr {$pA + 0.2}]
@@ -385,7 +437,6 @@ if {[catch {
     r poly $a1 [expr {$pBb - 0.13}] $b1 [expr {$ytp2 + 0.165}]
     r poly $a1 [expr {$nBb - 0.13}] $b1 [expr {$ytn2 + 0.165}]
     set TVB2 2.2                                            ;# vconb track (TP2)
-    set TVC 1.8                                             ;# vcon track (TN2, TP1)
     pcon $TVB2 $ytp2 v
     pcon $TVC $ytn2 v
     # I2: P below the gap (vcc | x | y), N above it (y | x L det_i2n_l | vss)
@@ -402,7 +453,13 @@ if {[catch {
     pcon 1.14 $yxp v 0                                      ;# x -> I2 gates
     # li: x from zone A up into PB's x contact and across gap B; z and y straps across gap B
     set xbx [cx $pb 0]
-    r li $xbx [expr {$pA + 0.2}] [expr {$xx + 0.17}] [expr {$pBb + 0.2}]
+    # one li column (x) wide when PB's x contact overlaps it enough, else as wide as both
+    # (up to the top of that contact's li: no neck where the two overlap)
+    if {abs($xbx - $xx) <= 0.105 + 1e-6} { set xs0 $xx; set xs1 [expr {$xx + 0.17}]; set yst [expr {$pBb + 0.375}] } else {
+        set xs0 [expr {min($xbx, $xx)}]; set xs1 [expr {max($xbx, $xx) + 0.17}]; set yst [expr {$pBb + 0.2}]
+    }
+    if {$xs1 + 0.17 > $xtp1 - 0.085 + 1e-6} { error "x strap runs into TP1's contact" }
+    r li $xs0 [expr {$pA + 0.2}] $xs1 $yst
     r li $xbx [expr {$pBb + 0.2}] [expr {$xbx + 0.17}] [expr {$nBb + 0.2}]
     set xz [cx $pb 2]
     r li $xz [expr {$pBb + 0.2}] [expr {$xz + 0.17}] [expr {$nBb + 0.2}]
@@ -420,7 +477,7 @@ if {[catch {
     r li 0.525 [expr {$i2nt - 0.21}] 0.695 $R3                                  ;# I2N vss
     # n2 column: from above IP1 across R2 and zone B
     r poly $c1 [expr {$ip1t + 0.08}] [expr {$xn2 + 0.15}] [expr {$ip1t + 0.23}]
-    rails n $R2 [list 0.33 [expr {$xbx - 0.17}] [expr {$xx + 0.34}] [expr {$xn2 - 0.1}]] $W
+    rails n $R2 [list 0.33 [expr {$xs0 - 0.17}] [expr {$xs1 + 0.17}] [expr {$xn2 - 0.1}]] $W
     rails p $R3 [list 0.15 [expr {$xn2 - 0.1}]] $W
     r nwell 0 [expr {$nT + 0.35}] $W [expr {$pBt + 0.45}]
 
@@ -453,14 +510,29 @@ if {[catch {
     foreach i {0 2} { set c [cx $cz $i]; r li $c $R3 [expr {$c + 0.17}] [expr {$yCZ + 1.0}] }
     # D1 / MP1: one vertical island, n2 drain at the bottom, vcc at the top
     set xd1 [expr {$xn2 - 0.075 - $det_d1_w}]
-    if {$xd1 < $x4 + 1.03 + 0.3 - 1e-6} { error "D1 (W $det_d1_w) does not fit beside I4P" }
-    set d1 [visl p $xd1 $gCt $det_d1_w [list {c n2} [list g n2 $det_d1_l] {c a} {g vcond} {c vcc}]]
+    # MP1 (W 1) is at least as wide as D1: the island is D1's width up to node a, then widens
+    # to the left to MP1's 1 um from 0.25 below MP1's gate (node a 0.35 long: the step 0.1
+    # clear of D1's gate poly)
+    if {$det_d1_w > 1.0 + 1e-6} { error "D1 (W $det_d1_w) wider than MP1 (W 1): the shared island is drawn for D1 <= MP1" }
+    set xm1 [expr {$xd1 + $det_d1_w - 1.0}]
+    if {$xm1 < $x4 + 1.03 + 0.3 - 1e-6} { error "D1 / MP1 (W 1) do not fit beside I4P" }
+    set d1 [visl p $xd1 $gCt $det_d1_w [list {c n2} [list g n2 $det_d1_l] {c a 0.35} {g vcond} {c vcc}]]
     set d1g [expr {$gCt + 0.265}]
-    set mpg [expr {$gCt + 0.265 + $det_d1_l + 0.3}]
+    set mpg [expr {$gCt + 0.265 + $det_d1_l + 0.35}]
     set mpt [expr {$mpg + 0.765}]
+    if {$xm1 < $xd1 - 1e-6} {
+        r mvpdiff $xm1 [expr {$mpg - 0.25}] $xd1 $mpt
+        # vcc contacts across the widened part
+        set cyv [g5 [expr {$mpt - 0.21}]]
+        set xcv [g5 [expr {$xd1 + ($det_d1_w - 0.17) / 2.0 - 0.34}]]
+        for {set xx1 $xcv} {$xx1 >= $xm1 + 0.075 - 1e-6} {set xx1 [expr {$xx1 - 0.34}]} {
+            r mvpdc $xx1 $cyv [expr {$xx1 + 0.17}] [expr {$cyv + 0.17}]
+            r li [expr {$xx1 - 0.08}] $cyv [expr {$xd1 + $det_d1_w / 2.0}] [expr {$cyv + 0.17}]
+        }
+    }
     r poly [expr {$xd1 - 0.13}] $d1g [expr {$xd1 + $det_d1_w + 0.13}] [expr {$d1g + $det_d1_l}]   ;# D1 gate
     r poly $xn2 [expr {$ip1t + 0.08}] [expr {$xn2 + 0.15}] [expr {$d1g + 0.2}]         ;# n2 column
-    r poly [expr {$xd1 - 0.13}] $mpg [expr {$xn2 + 0.435}] [expr {$mpg + 0.5}]        ;# MP1 gate
+    r poly [expr {$xm1 - 0.13}] $mpg [expr {$xn2 + 0.435}] [expr {$mpg + 0.5}]        ;# MP1 gate
     set yn2c [expr {$gCt - 0.32}]
     r poly [expr {$xn2 - 0.06}] [expr {$yn2c - 0.165}] [expr {$xn2 + 0.21}] [expr {$yn2c + 0.165}]
     pcon [expr {$xn2 + 0.075}] $yn2c v 0                   ;# n2: D1's drain

@@ -6,16 +6,16 @@
 # First reruns blocks/{bitcell,precharge,colmux,write_driver,detector}/layout.tcl into build/mag.
 #
 # Stack, bottom (y = 0) to top (schematic instance in brackets); heights of the detector and the
-# driver are read from their cells (figures: sizes of 2026-12-18, drv_wn 16, det_r_step 0.55):
-#   detector (xdet)              0      .. 61.17   top vss rail; 0.8 um gap, vss met2 bridge
-#   write_driver (xdrv)          61.97  .. 166.82  (drv_wn 16)
-#   precharge on dl/dlb (xdpre)  167.62 .. 174.67  x 0..2.11 (dl / dlb tracks = bitcell bl / blb x)
-#   colmux (xmux)                175.47 .. 185.22  its top vss rail = row 0's bottom rail
-#   array: 128 rows x 2 bitcells 185.22 .. 854.66  rows mirrored in pairs (rowpair cells)
+# driver are read from their cells (figures: sizes of 3c32872, drv_wn 16, det_r_step 0.4):
+#   detector (xdet)              0      .. 54.34   top vss rail; 0.8 um gap, vss met2 bridge
+#   write_driver (xdrv)          55.14  .. 159.99  (drv_wn 16)
+#   precharge on dl/dlb (xdpre)  160.79 .. 167.84  x 0..2.11 (dl / dlb tracks = bitcell bl / blb x)
+#   colmux (xmux)                168.64 .. 178.39  its top vss rail = row 0's bottom rail
+#   array: 128 rows x 2 bitcells 178.39 .. 847.83  rows mirrored in pairs (rowpair cells)
 #          row 0 = accessed row (xcell0 / xcell1, wordline = pin wl);
 #          rows 1..127 (xrows0 / xrows1) wordline tied to vss in the cell row_off:
 #          poly stub + poly contact + li + mcon onto the row's own vss rail (left corner)
-#   precharge x2 (xpre0, xpre1)  855.46 .. 862.51  x 0 and 2.11
+#   precharge x2 (xpre0, xpre1)  848.63 .. 855.68  x 0 and 2.11
 # Gaps at the seams: thick-oxide (hvi) regions of neighbouring blocks either overlap
 # (detector/driver, 0.8) or keep hvi.2a's 0.7 um (driver/xdpre, array/precharge, 0.8 each).
 # Straps on met3 / met4 (no block uses either):
