@@ -483,7 +483,7 @@ def _speed_rule_range(df, stats, why, short, P, add):
         for v, h in zip(vs, th):
             if v >= lo and h / tf0 > worst:
                 worst, at = h / tf0, v
-        if vs[0] <= lo <= vs[-1]:
+        if len(vs) >= 2 and vs[0] <= lo <= vs[-1]:
             k = min(max(i for i in range(len(vs)) if vs[i] <= lo), len(vs) - 2)
             f = (lo - vs[k]) / (vs[k + 1] - vs[k])
             tw = th[k] + f * (th[k + 1] - th[k])
