@@ -36,15 +36,30 @@ N2, both sources at about vcc; the mirror ratio (W/L)IP1/(W/L)D1 goes from 0.5 t
 mirrored (I2's nfet long, I3's nfet wide, detout buffered from z): the latch still powers up
 holding full drive.
 
-**Result.** On the schematic the strobed trip is now 7-15 mV above the static one (table 1,
-new). With a 50 or 100 ns strobe it is within 0.6 mV of it (table 2): what is left is
-settling, not a shift of the static trip. What remains comes from N2 (table 3, new): 7.4 fF
-on N2 adds 5-11 mV, each of x, y and z under 2 mV. With the old layout's wiring lumped on
-every node the settling is 16-34 mV, over trip_settle's 25 mV at ss/70 °C (33.9) and
-fs/70 °C (27.6); N2's 7.4 fF alone gives 25.5 mV at ss/70 °C. The lumped values are the old
-layout's, a stand-in: the redrawn layout has to keep N2's wiring short, and its R+C
-extraction is the measurement that counts (table 4: not measured at this commit, whose
-detector layout is not yet redrawn).
+**N2, the trim switches and D1.** With IA in place what was left was N2's own settling: N2
+charges from 0 through D1 at every strobe, and its time constant is C(N2) over D1's small
+gm (D1 works in strong inversion at a few microamps to give its 2 V drop). Most of C(N2) was
+not on N2 itself but along the resistor string below it: every trim switch that is on (gate
+at vcc) puts its channel (W x L x Cox, 4.5 fF at W 3 um) and both its junctions on the
+string's nodes, a distributed capacitance the chain charges through the string at every
+strobe. With W 3 um switches the settling at the trimmed codes was still 22-34 mV at 70 C on
+the schematic (sf_rh, ss, tt_rh, fs_rh; scratch runs of the commit before 3c32872). The
+switches are now W 1 um (det_r_comp 0.30 um for their on-resistance) and D1 0.5/2 (the same
+W/L, a quarter of its gate area on N2): 5-10 mV in the same runs, 1.6-6.5 mV over the 45
+points of tb_trip_strobed (make decision-report). A narrower switch has an on-resistance
+that moves more with the FET corner; det_r_comp is set at tt, so the step of a bit that is
+switched (trip(code + 1) - trip(code)) varies more from corner to corner (tb_trim's
+trim_step_v: 14-36 mV over the 15 FET x resistor corners at their codes).
+
+**The trim.** The tester now strobes for 100 ns (`ttrim`, blocks/detector/strobe.spice) while
+it picks the code, so the code rests on the die's static trip, whatever the layout's
+capacitance does to the 20 ns decision; the chip's trip is the static trip plus the settling
+(spec row trip_settle, <= 25 mV). The LSB is 0.4 um (0.55 before: steps 16-34 mV at the
+trimmed codes, now 11-25 mV at nominal resistors, up to 36 at ff_rh/sf_rh), the base 11.75
+um (codes 9..55 of 0..63 on the schematic), and vtest 3.44 V: the highest trimmed trip
+stays ~50 mV under 3.50 V on the schematic, and the lowest sits where the half-drive write
+is ~1-2 % faster than the full-drive write at 3.0 V (the speed rule's margin, spec row
+speed_rule_range).
 
 Tables from `make explore-detector` (part settling: `python -m explore.detector settling`,
 build/explore/detector/settling.md), run at commit 2455ffd on 2026-12-18:

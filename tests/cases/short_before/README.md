@@ -1,9 +1,30 @@
-# The short forms' tables before the run-time levers
+# The short forms' tables: what the flow printed at the short points
 
 What the flow printed at the short points (`nudrel/sim/runner.py` SHORT, each bench's short
-points in `nudrel/sim/benches.py`) before the run-time levers: the model library cut to the
-two g5v0d10v5 FETs, KLU in every deck, the DC cells of half_select and read_disturb in their
-own circuit, the Monte Carlo decks saving only what they read, the failed-write lines.
+points in `nudrel/sim/benches.py`); tests/test_sim_short.py holds every value of the short
+forms `make test` runs against these (the schematic's to the last printed digit, the extracted
+view's within PEX_TOL).  A change of design or of a bench's definition changes figures on
+purpose: it replaces these tables by the new run's, naming that run here.
+
+**Since 2026-12-18 (the detector redesigned, trip_v the strobed trip).**  The schematic tables
+were replaced by the short form's at commit 9111733 (the detector with IA after INV1, trim
+switches W 1, D1 0.5/2, LSB 0.4 um, vtest 3.44 V, the tester's settled trim; tb_trip's
+figure trip_v renamed trip_ramp_v, tb_trip_strobed's trip_strobed_v renamed trip_v), made by
+
+    NUDREL_BUILD=/tmp/exp/short NUDREL_JOBS=2 python -m nudrel.cli netlist
+    NUDREL_BUILD=/tmp/exp/short NUDREL_JOBS=2 python -m nudrel.cli sim --short
+
+and copied unchanged from its results_short/.  Ten tables changed: the detector's own
+(trim, trip, trip_strobed, detector_current, detector_mc) and the slice's, whose detector
+decides the drive (write_decided, write_time_clk, supply_step, energy_slice, half_select); the
+column's tables (write_time, energy, ...) are the same to the last digit.  The extracted view's
+tables (pex_*.csv): see the paragraph after the next.
+
+## Before the run-time levers (2026-12-17)
+
+What the flow printed at the short points before the run-time levers: the model library cut
+to the two g5v0d10v5 FETs, KLU in every deck, the DC cells of half_select and read_disturb in
+their own circuit, the Monte Carlo decks saving only what they read, the failed-write lines.
 
 Made at commit 5d5ce61 (2026-12-17) in a clean worktree by
 
