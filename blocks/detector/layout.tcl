@@ -27,12 +27,12 @@
 #       lower terminal to that head by met1 (li would cross the tap column), upper terminal by
 #       met1 up the left gap (x 0.62-0.82) to the upper head.  MS4, MS5 (column N) each beside
 #       the upper head of its resistor (r5, n2): li to that head, met1 down the right gap (x
-#       2.95-3.15) to the lower head (r4, r5): n2 carries no met1, and r5 only MS5's 14 um
+#       2.95-3.15) to the lower head (r4, r5); r5 carries only MS5's 14 um
 #     column N (x 3.45-3.80), placed top-down so that its n2 head ends level with column V's vss
 #       head, right under R1 (about 2.7 um of n2 li up to IN1): its foot (y 0.6-5.75 at these
 #       sizes) holds the fold's met1 climbing to the r4 head and a p-tap strip (the p+ implant
 #       continuous from R0 to the head at the right edge, for a side-by-side neighbour); then
-#       r4 head, R4, r5 head, R5, n2 head (li only, no met1)
+#       r4 head, R4, r5 head, R5, n2 head (its met1 strip takes the chain current: see n2 below)
 #     the two r4 heads are joined by met1 under the switches and up column N's foot; p-tap column
 #     x 0.935-1.105 (LU.2 for the switches) between column V and the switches, li to both rails
 #     Resistor = xpres (uhrpoly) body of length L - 0.16 between xpc heads >= 2.16 long (Magic
@@ -49,13 +49,12 @@
 #       the others 0.42
 #     gap A (0.7): IA's two gates one poly, its o1 contact in the middle; o1 = one li strap from
 #       IN1's drain up to IP1's drain with a branch to that contact (about 2.4 um of li); o1b and x li
-#       straps across; IN1's gate joined to IP1's by a 0.15 um poly column right of PA
+#       straps across; IN1's gate joined to IP1's by a 0.15 um poly stub right of PA
 #     P row PA (x 1.015-2.845): x | TP1 vcon | o1b | IAP o1 | vcc, TP1's vcon contact above it
 #       (as far right as IA's gate allows, li over to the vcon via at x 1.8);
 #       IP1 vertical at the right (x 3.295-3.795; o1 at the gap, under the o1 strap, n2 L
 #       det_ip1_l, vcc at the top, joined to PA's);
-#       the n2 column goes on up past IP1, jogs right to x 3.555 and runs up the right edge
-#       (through breaks in the taps of R2, R3) to D1
+#       n2's metal (D1 -> the n2 head) passes right of IP1 and the o1 strap (met1 x 3.86-4.0)
 #   vcc rail R2
 #   zone B, the latch: I2 vertical in the left column (x 0.4-0.82), I2P (vcc | x | y) below gap B,
 #     I2N (y | x L det_i2n_l | vss) above it, the two gates one poly column with x's contact below
@@ -69,7 +68,8 @@
 #   zone C: CZ (nfet on I4N's gate), I4N (W 0.84) | gap C: the z contact of the I4 / CZ gates,
 #     the detout strap | I4P (W 1.68) and the D1/MP1 island (D1 x 2.98-3.48 at W 0.5, widened
 #     to the left to MP1's W 1, x 2.48-3.48, from 0.25 below MP1's gate: n2 drain at the
-#     bottom on a contact of the n2 column, D1's gate on the column, a (0.35), MP1 vcond, vcc
+#     bottom (mcon onto n2's metal), D1's gate on a poly stub to a contact below the drain's li,
+#     a (0.35), MP1 vcond, vcc
 #     at the top; MP1's vcond contact on its right, li down from the buffers)
 #   vcc rail R4
 #   zone D: the vcon buffers, P row on R4 / N row on R5: vconb | M1 vcon | supply | M3 vconb |
@@ -77,10 +77,19 @@
 #   vss rail R5                                        y = H (top edge)
 # Met2 tracks: vconb 0.23 (buffers -> TN1) and 2.2 (-> TP2); vcon 1.8 (buffers -> TN2 -> TP1);
 #   z 2.9 (gap B -> gap C); detout 1.05 (gap C -> its pad at 2.62 above the buffers); vcc 3.3
-#   (R2 -> R3) then 4.02 (-> R4 -> the vcon pin's level, out to 3.355: the slice lands its via2
-#   at 3.5 there, level with the vcon pin); vss 4.02 (R0 -> R3), 0.64 (R3 -> R5) and a pad at
-#   3.95 on R5 for the slice's met2 bridge to the driver.  Above the vcon and detout pins (where
-#   the slice's met3 straps run at 3.5 and 2.62) lies only zone D.
+#   (R2 -> R3 + 0.92) then 4.02 (-> R4 -> the vcon pin's level, out to 3.355: the slice lands
+#   its via2 at 3.5 there, level with the vcon pin); vss 4.02 (R0 -> R3), 0.64 (R3 -> R5) and
+#   a pad at 3.95 on R5 for the slice's met2 bridge to the driver; the vcc / vss tracks beside
+#   n2's metal at their minimum width (x 3.17-3.31, 4.01-4.15) outside their via pads.  Above
+#   the vcon and detout pins (where the slice's met3 straps run at 3.5 and 2.62) lies only
+#   zone D.
+# n2 (the chain current, about 5-10 uA, from D1's drain to the n2 head of the string) in metal,
+#   under 100 Ohm in the R+C extraction (it was 5.3 kOhm of poly, which moved the trip by some
+#   40 mV against the schematic): D1's drain contact -> met1 -> a met1 track at x 3.57-3.75 down
+#   zones C and B (right of the rows; z, vcc, vss met2 beside it) -> met2 hops across R3 and R2
+#   -> met1 jog right to a met1 column x 3.86-4.0 across zone A (clear of o1) -> met2 hop across
+#   R1 -> the n2 head's met1 strip.  The gates tap it on short stubs: IN1 (li from the head
+#   across R1), IP1 (poly from IN1's gate), D1 (poly to a contact on its drain's li).
 # Pins: vcc vss (met1 rails), vcon detout (met2), trim0..5 (met1 pads on the switch gates).
 
 # shared drawing procs and the output folder $out; NUDREL_BLOCKS is set by nudrel.physical
@@ -264,8 +273,6 @@ if {[catch {
         set x0 [expr {$c eq "V" ? $XV : $XN}]
         foreach hd $heads($c) {
             lassign $hd hb h
-            # the n2 head: li only (no met1 on n2)
-            if {$c eq "N" && abs($hb + $h - $top(N)) < 1e-6} { r xpc $x0 $hb [expr {$x0 + 0.35}] [expr {$hb + $h}]; continue }
             rhead $x0 $hb $h
         }
     }
@@ -366,8 +373,8 @@ if {[catch {
     set xia [cmid $na 3]
     lassign [seg $na 5] a b ; r poly $a [expr {$ypc - 0.165}] $b [expr {$nT + 0.13}]           ;# IN1
     set xin1 [cmid $na 5]
-    set c2 [expr {$xpi - 0.075}]; set c1 [expr {$c2 - 0.15}]                                   ;# n2 column
-    r poly $c1 $nT $c2 [expr {$ip1t + 0.23}]
+    set c2 [expr {$xpi - 0.075}]; set c1 [expr {$c2 - 0.15}]                                   ;# IP1's n2 stub
+    r poly $c1 $nT $c2 [expr {$pA + 0.265 + 0.15}]
     r poly [expr {$xpi - 0.13}] [expr {$pA + 0.265}] [expr {$xpi + $det_ip1_w + 0.13}] [expr {$pA + 0.265 + $det_ip1_l}]  ;# IP1
     lassign [seg $pa 1] a b ; r poly $a [expr {$pA - 0.13}] $b [expr {$pA + 0.42 + 0.5}]      ;# TP1
     pcon $xin1 $ypc v 0                        ;# n2
@@ -418,7 +425,7 @@ if {[catch {
     set pb [island p $xb $pBb 0.42 $rowB]
     set nb [island n $xb $nBb 0.42 $rowB]
     set xbe [lindex [lindex $pb end] 2]
-    set xn2 [g5 [expr {$xbe + 0.08}]]                       ;# n2 column (x xn2 .. +0.15) up the right
+    set xn2 [g5 [expr {$xbe + 0.08}]]                       ;# D1's gate stub (x xn2 .. +0.15)
     lassign [seg $nb 3] a3 b3
     r mvndiff [expr {$a3 - 0.25}] [expr {$nBb + 0.42}] $xbe [expr {$nBb + 1.68}]   ;# I3N W 1.68
     # CY: pfet 1/1 on I3's gate, source/drain vcc
@@ -475,16 +482,14 @@ if {[catch {
     set R3 [g5 [expr {$i2nt + 0.55}]]
     r li $xps [expr {$nBb + 0.2}] [expr {$xps + 0.17}] $R3                     ;# NB vss
     r li 0.525 [expr {$i2nt - 0.21}] 0.695 $R3                                  ;# I2N vss
-    # n2 column: from above IP1 across R2 and zone B
-    r poly $c1 [expr {$ip1t + 0.08}] [expr {$xn2 + 0.15}] [expr {$ip1t + 0.23}]
     rails n $R2 [list 0.33 [expr {$xs0 - 0.17}] [expr {$xs1 + 0.17}] [expr {$xn2 - 0.1}]] $W
     rails p $R3 [list 0.15 [expr {$xn2 - 0.1}]] $W
     r nwell 0 [expr {$nT + 0.35}] $W [expr {$pBt + 0.45}]
 
     # ---------------------------------------------------------------- zone C: I4, CZ, D1/MP1
     # N side: CZ (nfet 1/1 on I4N's gate, S/D vss) then I4N at gap C; P side: I4P (its gate one
-    # poly with I4N's, z contact in gap C) and the D1/MP1 stack right of it, D1's gate on the
-    # n2 column, D1's drain on a contact of the column below it
+    # poly with I4N's, z contact in gap C) and the D1/MP1 stack right of it, D1's gate on a
+    # poly stub down to a contact below its drain (their li joined); n2's metal on the drain
     set x4 1.15
     set yCZ [expr {$R3 + 0.55}]
     set n4 [expr {$yCZ + 1.0 + 0.3}]
@@ -531,7 +536,7 @@ if {[catch {
         }
     }
     r poly [expr {$xd1 - 0.13}] $d1g [expr {$xd1 + $det_d1_w + 0.13}] [expr {$d1g + $det_d1_l}]   ;# D1 gate
-    r poly $xn2 [expr {$ip1t + 0.08}] [expr {$xn2 + 0.15}] [expr {$d1g + 0.2}]         ;# n2 column
+    r poly $xn2 [expr {$gCt - 0.485}] [expr {$xn2 + 0.15}] [expr {$d1g + 0.2}]         ;# D1's gate stub
     r poly [expr {$xm1 - 0.13}] $mpg [expr {$xn2 + 0.435}] [expr {$mpg + 0.5}]        ;# MP1 gate
     set yn2c [expr {$gCt - 0.32}]
     r poly [expr {$xn2 - 0.06}] [expr {$yn2c - 0.165}] [expr {$xn2 + 0.21}] [expr {$yn2c + 0.165}]
@@ -606,15 +611,49 @@ if {[catch {
     m2v $Tdo $ydo $ydp
     r metal2 [expr {$Tdo - 0.13}] [expr {$ydp - 0.15}] 2.75 [expr {$ydp + 0.15}]
     # vcc
-    set yj [expr {$R3 + 0.55}]
-    v1 3.3 $R2 ; m2v 3.3 $R2 $yj
+    set yj [expr {$R3 + 0.92}]
+    # (R2 -> 3.3 -> met1 jog at yj -> 4.02: the n2 track at 3.66 passes over the jog)
+    # (the supply tracks beside the n2 track at their minimum width, outer edges kept, their
+    # vias on full pads: n2's capacitance to them)
+    v1 3.3 $R2 ; r metal2 3.17 $R2 3.31 $yj
     r metal2 3.17 [expr {$yj - 0.13}] 4.15 [expr {$yj + 0.13}]
-    v1 4.02 $R4 ; m2v 4.02 $yj $ygD1
+    v1 4.02 $R4 ; r metal2 4.01 $yj 4.15 [expr {$ygD1 + 0.16}]
     r metal2 3.355 [expr {$ygD1 - 0.15}] 4.15 [expr {$ygD1 + 0.15}]
     # vss
-    v1 4.02 0 ; v1 4.02 $R1 ; v1 4.02 $R3 ; m2v 4.02 0 $R3
+    v1 4.02 0 ; v1 4.02 $R1 ; v1 4.02 $R3 ; r metal2 4.01 0 4.15 $R3
     v1 0.64 $R3 ; v1 0.64 $H ; m2v 0.64 $R3 $H
     v1 3.95 $H
+
+    # n2: the chain current from D1's drain to the n2 head in metal.  D1's drain contact ->
+    # met1 track (x 3.57-3.75, right of the rows, between the vcc 3.3 and vss/vcc 4.02 met2
+    # tracks) down zones C and B, met2 hops across R3 and R2, a met1 column at the right edge
+    # (x 3.85-4.0, clear of the o1 strap and IN1's o1 contact) across zone A, a met2 hop across
+    # R1 onto the head's met1 strip.  The gates stay on short stubs: IN1 (li from the head),
+    # IP1 (poly from IN1's gate), D1 (poly to the contact below its drain)
+    set Xn2 3.62
+    set nc1 [expr {int(($det_d1_w - 0.12 - 0.17) / 0.34 + 1e-6) + 1}]
+    set xdc [g5 [expr {$xd1 + ($det_d1_w - ($nc1 * 0.34 - 0.17)) / 2.0 + 0.085}]]
+    set ydc [expr {$gCt + 0.125}]
+    mc $xdc $ydc
+    m1h [expr {$xdc - 0.16}] [expr {$Xn2 + 0.16}] $ydc
+    # a met2 hop over rail y: vias 0.46 either side, 0.18 wide between them
+    proc n2hop {x y} {
+        v1 $x [expr {$y - 0.46}] ; v1 $x [expr {$y + 0.46}]
+        r metal2 [expr {$x - 0.05}] [expr {$y - 0.46}] [expr {$x + 0.13}] [expr {$y + 0.46}]
+    }
+    r metal1 [expr {$Xn2 - 0.03}] [expr {$R3 + 0.3}] [expr {$Xn2 + 0.11}] $ydc
+    n2hop $Xn2 $R3
+    r metal1 [expr {$Xn2 - 0.03}] [expr {$R2 + 0.3}] [expr {$Xn2 + 0.11}] [expr {$R3 - 0.3}]
+    n2hop $Xn2 $R2
+    set yA2 [expr {$R2 - 0.46}]
+    set yA1 [expr {$R1 + 0.46}]
+    m1h [expr {$Xn2 - 0.16}] 4.0 $yA2
+    r metal1 3.86 [expr {$yA1 - 0.16}] 4.0 [expr {$yA2 + 0.16}]
+    m1h [expr {$Xn2 - 0.16}] 4.0 $yA1
+    # R1: the lower via lands on the head's met1 strip (0.14 below the rail)
+    set yH [expr {$R1 - 0.5}]
+    v1 $Xn2 $yA1 ; v1 $Xn2 $yH
+    r metal2 [expr {$Xn2 - 0.05}] $yH [expr {$Xn2 + 0.13}] $yA1
 
     # ---------------------------------------------------------------- pins, schematic order
     pin vcc metal1 0.0 [expr {$R2 - 0.16}] 0.3 [expr {$R2 + 0.16}] 1 power
