@@ -32,7 +32,7 @@
 #       head, right under R1 (about 2.7 um of n2 li up to IN1): its foot (y 0.6-5.75 at these
 #       sizes) holds the fold's met1 climbing to the r4 head and a p-tap strip (the p+ implant
 #       continuous from R0 to the head at the right edge, for a side-by-side neighbour); then
-#       r4 head, R4, r5 head, R5, n2 head (its met1 strip takes the chain current: see n2 below)
+#       r4 head, R4, r5 head, R5, n2 head (a met1 strip on its upper half: see n2 below)
 #     the two r4 heads are joined by met1 under the switches and up column N's foot; p-tap column
 #     x 0.935-1.105 (LU.2 for the switches) between column V and the switches, li to both rails
 #     Resistor = xpres (uhrpoly) body of length L - 0.16 between xpc heads >= 2.16 long (Magic
@@ -87,8 +87,8 @@
 #   under 100 Ohm in the R+C extraction (it was 5.3 kOhm of poly, which moved the trip by some
 #   40 mV against the schematic): D1's drain contact -> met1 -> a met1 track at x 3.57-3.75 down
 #   zones C and B (right of the rows; z, vcc, vss met2 beside it) -> met2 hops across R3 and R2
-#   -> met1 jog right to a met1 column x 3.86-4.0 across zone A (clear of o1) -> met2 hop across
-#   R1 -> the n2 head's met1 strip.  The gates tap it on short stubs: IN1 (li from the head
+#   -> met1 jog right to a met1 column x 3.86-4.0 across zone A (clear of o1) -> li 0.35 wide
+#   across R1 -> the n2 head (a met1 strip on its upper half).  The gates tap it on short stubs: IN1 (li from the head
 #   across R1), IP1 (poly from IN1's gate), D1 (poly to a contact on its drain's li).
 # Pins: vcc vss (met1 rails), vcon detout (met2), trim0..5 (met1 pads on the switch gates).
 
@@ -273,6 +273,14 @@ if {[catch {
         set x0 [expr {$c eq "V" ? $XV : $XN}]
         foreach hd $heads($c) {
             lassign $hd hb h
+            # the n2 head: its met1 strip on the upper half only (the chain current leaves it
+            # by li across R1; the strip halves the head's li resistance at less capacitance)
+            if {$c eq "N" && abs($hb + $h - $top(N)) < 1e-6} {
+                r xpc $x0 $hb [expr {$x0 + 0.35}] [expr {$hb + $h}]
+                r mcon [expr {$x0 + 0.09}] [expr {$hb + $h - 1.1}] [expr {$x0 + 0.26}] [expr {$hb + $h - 0.1}]
+                r metal1 [expr {$x0 + 0.05}] [expr {$hb + $h - 1.14}] [expr {$x0 + 0.30}] [expr {$hb + $h - 0.04}]
+                continue
+            }
             rhead $x0 $hb $h
         }
     }
@@ -612,7 +620,7 @@ if {[catch {
     r metal2 [expr {$Tdo - 0.13}] [expr {$ydp - 0.15}] 2.75 [expr {$ydp + 0.15}]
     # vcc
     set yj [expr {$R3 + 0.92}]
-    # (R2 -> 3.3 -> met1 jog at yj -> 4.02: the n2 track at 3.66 passes over the jog)
+    # (R2 -> 3.3 -> jog at yj, above n2's via over R3 -> 4.02; n2's met1 track passes under it)
     # (the supply tracks beside the n2 track at their minimum width, outer edges kept, their
     # vias on full pads: n2's capacitance to them)
     v1 3.3 $R2 ; r metal2 3.17 $R2 3.31 $yj
@@ -620,15 +628,16 @@ if {[catch {
     v1 4.02 $R4 ; r metal2 4.01 $yj 4.15 [expr {$ygD1 + 0.16}]
     r metal2 3.355 [expr {$ygD1 - 0.15}] 4.15 [expr {$ygD1 + 0.15}]
     # vss
-    v1 4.02 0 ; v1 4.02 $R1 ; v1 4.02 $R3 ; r metal2 4.01 0 4.15 $R3
+    # (full width below R1: the string's vss end comes down it to the pin on R0)
+    v1 4.02 0 ; v1 4.02 $R1 ; v1 4.02 $R3 ; r metal2 3.89 0 4.15 $R1 ; r metal2 4.01 $R1 4.15 $R3
     v1 0.64 $R3 ; v1 0.64 $H ; m2v 0.64 $R3 $H
     v1 3.95 $H
 
     # n2: the chain current from D1's drain to the n2 head in metal.  D1's drain contact ->
     # met1 track (x 3.57-3.75, right of the rows, between the vcc 3.3 and vss/vcc 4.02 met2
     # tracks) down zones C and B, met2 hops across R3 and R2, a met1 column at the right edge
-    # (x 3.85-4.0, clear of the o1 strap and IN1's o1 contact) across zone A, a met2 hop across
-    # R1 onto the head's met1 strip.  The gates stay on short stubs: IN1 (li from the head),
+    # (x 3.86-4.0, clear of the o1 strap and IN1's o1 contact) across zone A, li 0.35 wide
+    # across R1 down onto the head.  The gates stay on short stubs: IN1 (li from the head),
     # IP1 (poly from IN1's gate), D1 (poly to the contact below its drain)
     set Xn2 3.62
     set nc1 [expr {int(($det_d1_w - 0.12 - 0.17) / 0.34 + 1e-6) + 1}]
@@ -650,10 +659,10 @@ if {[catch {
     m1h [expr {$Xn2 - 0.16}] 4.0 $yA2
     r metal1 3.86 [expr {$yA1 - 0.16}] 4.0 [expr {$yA2 + 0.16}]
     m1h [expr {$Xn2 - 0.16}] 4.0 $yA1
-    # R1: the lower via lands on the head's met1 strip (0.14 below the rail)
-    set yH [expr {$R1 - 0.5}]
-    v1 $Xn2 $yA1 ; v1 $Xn2 $yH
-    r metal2 [expr {$Xn2 - 0.05}] $yH [expr {$Xn2 + 0.13}] $yA1
+    # R1: li across it as wide as the head (a met2 hop would cost n2 0.2 fF more for some
+    # 40 Ohm less), an mcon onto the jog above it
+    r li $XN [expr {$top(N) - 0.2}] [expr {$XN + 0.35}] [expr {$yA1 + 0.17}]
+    mc $Xn2 $yA1
 
     # ---------------------------------------------------------------- pins, schematic order
     pin vcc metal1 0.0 [expr {$R2 - 0.16}] 0.3 [expr {$R2 + 0.16}] 1 power
