@@ -5,9 +5,10 @@ every code the trim can choose (docs/hand-analysis.md section 7 quotes it).
     make explore-trip-drift            (python -m explore.trip_drift [schematic] [pex])
 
 For each view (the schematic netlist build/netlist/detector.spice; the R+C extraction
-build/pex/detector_pex_rc.spice when make pex has built it) and each FET x resistor corner, one
+build/pex/detector_pex_rc.spice when make pex has built it) and each FET x resistor corner, an
 ngspice process sweeps vcc with vcon held low (the latch transparent, as tb_trim's DC trips) at
-every code 0..63 and every temperature, and takes the trip where detout last falls through
+every code 0..63 at 27 C, a second at 0 and 70 C at the codes the trim can choose (below),
+and each takes the trip where detout last falls through
 vcc/2 (the last crossing: on the R+C view the DC sweep can land on an isolated solution for a
 step or two far below the trip, tb_trip.spice says why; the last crossing is the real one).
 
@@ -42,14 +43,15 @@ def _vtest() -> float:
     return float(re.search(r"\bvtest=([0-9.]+)", text).group(1))
 
 
-def _deck(net, corner):
+def _deck(net, corner, todo):
+    """todo: [(temp, [codes])]: one DC sweep per code at each temperature."""
     L = [f"* static trip against the trim code, {corner}\n.lib {corners.library(corner)} {corner}\n",
          f".include {net}\n.option klu\nVcc vcc 0 3.3\nVss vss 0 0\nVcon vcon 0 0\n"]
     L += [f"Vt{i} trim{i} 0 0\n" for i in range(6)]
     L.append("Xdut vcc vss vcon trim0 trim1 trim2 trim3 trim4 trim5 detout detector\n.control\n")
-    for t in TEMPS:
+    for t, codes in todo:
         L.append(f"option temp={t}\n")
-        for code in range(64):
+        for code in codes:
             for i in range(6):
                 L.append(f"alter Vt{i} dc = {5 if (code >> i) & 1 else 0}\n")
             L.append("let tr = -1\ndc Vcc 2.0 4.6 0.002\nlet dd = v(detout) - v(vcc) / 2\n"
@@ -59,21 +61,36 @@ def _deck(net, corner):
     return "".join(L)
 
 
-def _one(view, corner):
-    wd = OUT / view / corner
+def _sweep(view, corner, todo, tag):
+    wd = OUT / view / corner / tag
     wd.mkdir(parents=True, exist_ok=True)
     (wd / "out.txt").unlink(missing_ok=True)
-    (wd / "d.sp").write_text(_deck(NETS[view], corner))
+    (wd / "d.sp").write_text(_deck(NETS[view], corner, todo))
     p = ngspice.run("d.sp", wd, timeout=3600)
     if p.returncode != 0 or not (wd / "out.txt").is_file():
         raise RuntimeError(f"{wd}: ngspice failed: {(p.stdout + p.stderr)[-400:]}")
-    trip = {}
+    out = {}
     for line in (wd / "out.txt").read_text().splitlines():
         t, code, v = line.split()
-        v = float(v)
+        out[(int(t), int(code))] = float(v)
+    return out
+
+
+def _one(view, corner, vtest):
+    """27 C at every code (a code whose trip lies above the 4.6 V sweep, the top of the range
+    at some corners, is no code the trim can choose), then 0 and 70 C at the codes the trim
+    can choose there, each of which must have its trip."""
+    t27 = _sweep(view, corner, [(27, list(range(64)))], "27C")
+    trip = {k: v for k, v in t27.items() if 2.0 < v < 4.6}
+    choose = [c for (_, c), v in trip.items() if abs(v - vtest) <= CHOOSE]
+    if not choose:
+        raise RuntimeError(f"{view} {corner}: no code with its 27 C trip within "
+                           f"{CHOOSE * 1e3:.0f} mV of vtest")
+    for k, v in _sweep(view, corner, [(0, choose), (70, choose)], "0C_70C").items():
         if not 2.0 < v < 4.6:
-            raise RuntimeError(f"{wd}: no trip at {t} C code {code} ({v})")
-        trip[(int(t), int(code))] = v
+            raise RuntimeError(f"{view} {corner}: no trip at {k[0]} C code {k[1]} ({v}), a code "
+                               "the trim can choose")
+        trip[k] = v
     return corner, trip
 
 
@@ -83,7 +100,7 @@ def table(view):
     vtest = _vtest()
     print(f"trip_drift {view}: 15 corners x 3 temperatures x 64 codes", flush=True)
     with ThreadPoolExecutor(jobs()) as pool:
-        data = dict(pool.map(lambda c: _one(view, c), CORNERS))
+        data = dict(pool.map(lambda c: _one(view, c, vtest), CORNERS))
     info = f"the checkout of {source()}"
     lines = [f"### Static trip drift over 0-70 C against the trim code ({view})", "",
              f"Made by `python -m explore.trip_drift {view}` at {info}; vtest {vtest:g} V; a code "
@@ -94,16 +111,16 @@ def table(view):
     for c in CORNERS:
         d = data[c]
         # the tester's code on a settled decision: the last code whose 27 C trip is <= vtest
-        code = max((k for k in range(64) if d[(27, k)] <= vtest), default=-1)
-        choose = [k for k in range(64) if abs(d[(27, k)] - vtest) <= CHOOSE]
+        code = max((k for k in range(64) if (27, k) in d and d[(27, k)] <= vtest), default=-1)
+        choose = [k for k in range(64) if (27, k) in d and abs(d[(27, k)] - vtest) <= CHOOSE]
         drifts = [d[(70, k)] - d[(0, k)] for k in choose]
         dr = d[(70, code)] - d[(0, code)] if code >= 0 else float("nan")
         lines.append(f"| {c} | {code} | {d[(27, code)]:.3f} | {dr * 1e3:+.0f} | "
                      f"{min(choose)}..{max(choose)} | {min(drifts) * 1e3:+.0f} .. "
                      f"{max(drifts) * 1e3:+.0f} |")
-        rows += [(c, k, *(d[(t, k)] for t in TEMPS)) for k in range(64)]
+        rows += [(c, k, *(d.get((t, k), "") for t in TEMPS)) for k in range(64)]
     all_d = [d[(70, k)] - d[(0, k)] for c, d in data.items()
-             for k in range(64) if abs(d[(27, k)] - vtest) <= CHOOSE]
+             for k in range(64) if (27, k) in d and abs(d[(27, k)] - vtest) <= CHOOSE]
     lines += ["", f"Over every corner and every code the trim can choose: drift "
               f"{min(all_d) * 1e3:+.0f} .. {max(all_d) * 1e3:+.0f} mV.", ""]
     OUT.mkdir(parents=True, exist_ok=True)
