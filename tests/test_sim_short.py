@@ -102,11 +102,9 @@ def differences(before, after):
     return out
 
 
-# points the short form no longer runs, each with its reason (tests/cases/short_before/README.md)
-NOT_RUN_NOW = {f"{v}_trim.csv: trim_code at {c} 27C": "no short bench runs at that corner"
-               for v in ("schematic", "pex") for c in ("sf", "fs")}
-NOT_RUN_NOW.update({k.replace("trim_code", f): r for k, r in list(NOT_RUN_NOW.items())
-                    for f in ("trip_code32_v", "trim_step_v", "trim_lo_v")})
+# points the short form no longer runs, each with its reason (tests/cases/short_before/README.md):
+# none since the tables were replaced by the run of 2026-12-18
+NOT_RUN_NOW = {}
 
 
 def test_short_forms_print_the_figures_they_printed_before():

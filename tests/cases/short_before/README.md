@@ -18,7 +18,17 @@ and copied unchanged from its results_short/.  Ten tables changed: the detector'
 (trim, trip, trip_strobed, detector_current, detector_mc) and the slice's, whose detector
 decides the drive (write_decided, write_time_clk, supply_step, energy_slice, half_select); the
 column's tables (write_time, energy, ...) are the same to the last digit.  The extracted view's
-tables (pex_*.csv): see the paragraph after the next.
+tables (pex_*.csv) were replaced by the short form of the C-only extraction of the detector as
+drawn at commit 31ddb7c (n2's chain current in metal), made by
+
+    NUDREL_BUILD=/tmp/exp/short NUDREL_JOBS=3 python -m nudrel.cli pex
+    NUDREL_BUILD=/tmp/exp/short NUDREL_JOBS=3 python -m nudrel.cli sim --short --view pex
+
+(the same build folder as the schematic's, its netlists unchanged since 9111733; the slice's
+extraction changed with the detector's layout, so every pex_ table is that run's).  The short
+form trims tt, ss and ff only (nudrel/sim/benches.py SHORT_TRIM), so the sf and fs trim rows
+that the tables of 2026-12-17 still had are gone from both views (tests/test_sim_short.py
+NOT_RUN_NOW is empty).
 
 ## Before the run-time levers (2026-12-17)
 
