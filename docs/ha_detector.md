@@ -43,10 +43,13 @@ not on N2 itself but along the resistor string below it: every trim switch that 
 at vcc) puts its channel (W x L x Cox, 4.5 fF at W 3 um) and both its junctions on the
 string's nodes, a distributed capacitance the chain charges through the string at every
 strobe. With W 3 um switches the settling at the trimmed codes was still 22-34 mV at 70 C on
-the schematic (sf_rh, ss, tt_rh, fs_rh; scratch runs of the commit before 3c32872). The
-switches are now W 1 um (det_r_comp 0.30 um for their on-resistance) and D1 0.5/2 (the same
-W/L, a quarter of its gate area on N2): 5-10 mV in the same runs, 1.6-6.5 mV over the 45
-points of tb_trip_strobed (make decision-report). A narrower switch has an on-resistance
+the schematic (sf_rh, ss, tt_rh, fs_rh: scratch decks written outside the flow while the design
+was explored, not reproducible from the repository; the flow's own tb_trip_strobed, run on the
+design of 3c32872's parent, gave 9-34 mV over its 45 points, worst sf_rh 70 C; that table was
+not kept). The switches are now W 1 um (det_r_comp 0.30 um
+for their on-resistance) and D1 0.5/2 (the same W/L, a quarter of its gate area on N2):
+5-10 mV in the same scratch runs, 1.6-6.5 mV over the 45 points of tb_trip_strobed
+(docs/decision.md, make decision-report). A narrower switch has an on-resistance
 that moves more with the FET corner; det_r_comp is set at tt, so the step of a bit that is
 switched (trip(code + 1) - trip(code)) varies more from corner to corner (tb_trim's
 trim_step_v: 14-36 mV over the 15 FET x resistor corners at their codes).
@@ -61,8 +64,20 @@ stays ~50 mV under 3.50 V on the schematic, and the lowest sits where the half-d
 is ~1-2 % faster than the full-drive write at 3.0 V (the speed rule's margin, spec row
 speed_rule_range).
 
+**Result.** On the schematic the strobed trip is now 2.9-5.0 mV above the static one at
+code 32 (table 1, new; 1.6-6.5 mV at the trimmed codes over the 45 points of tb_trip_strobed,
+docs/decision.md); with a 50 or 100 ns strobe it is within 0.6 mV of it (table 2): what is
+left is settling, not a shift of the static trip. With the old layout's wiring lumped on it
+is 6.6-13.2 mV (against 16-34 before the trim switches and D1 were resized), and on the R+C
+extraction of the redrawn layout 8.2-18.0 mV at code 32 (table 4) and 5.2-22.4 mV at the
+trimmed codes over the 45 points (docs/decision.md), under trip_settle's 25 mV.  The first
+redrawn layout ran n2's chain current through a 10.6 um poly column (4.6 kOhm): the extracted
+static trip sat 47 mV above the schematic's and the R+C trim codes 2-3 below; with the current
+in metal (96 Ohm) the two static trips are 8 mV apart and the codes within one of each other at
+every corner (tb_trim on both views).
+
 Tables from `make explore-detector` (part settling: `python -m explore.detector settling`,
-build/explore/detector/settling.md), run at commit 2455ffd on 2026-12-18:
+build/explore/detector/settling.md), run at commit b1deb86 on 2026-12-18 (NUDREL_JOBS=2):
 
 trim code 32; strobed trip: the supply above which one strobe of tstrobe = 20 ns from idle decides half drive (bisection 2.9-4.3 V, 12 steps, 0.34 mV; read tdec after vcon rises); static trip: vcc ramp 25 mV/us with vcon low (tb_trip's rising half, lag ~1 mV); settling = strobed - static.  old = the detector of commit f51f9fe (INV1 0.5/4 + 0.5/1 into the latch, detout from y); new = the current netlist (IA after INV1 0.5/2 + 0.5/0.65).  +C = lumped wiring C to vss (fF): n2 +7.4, y +5.8, z +5, x +2.3, o1 +0.5.
 
@@ -70,58 +85,64 @@ trim code 32; strobed trip: the supply above which one strobe of tstrobe = 20 ns
 
 | detector | view | point | static trip (V) | strobed trip (V) | settling (mV) |
 |---|---|---|---|---|---|
-| old | schematic | tt/27 C | 3.3776 | 3.4870 | 109.5 |
+| old | schematic | tt/27 C | 3.3776 | 3.4870 | 109.4 |
 | old | schematic | ss/70 C | 3.5910 | 3.7468 | 155.8 |
-| old | schematic | ff/0 C | 3.1825 | 3.2611 | 78.6 |
-| old | schematic | sf/0 C | 3.2535 | 3.3462 | 92.7 |
-| old | schematic | fs/70 C | 3.5115 | 3.6419 | 130.4 |
+| old | schematic | ff/0 C | 3.1826 | 3.2611 | 78.6 |
+| old | schematic | sf/0 C | 3.2534 | 3.3462 | 92.8 |
+| old | schematic | fs/70 C | 3.5115 | 3.6419 | 130.3 |
 | old | schematic + C | tt/27 C | 3.3779 | 3.5735 | 195.6 |
 | old | schematic + C | ss/70 C | 3.5913 | 3.8671 | 275.8 |
-| old | schematic + C | ff/0 C | 3.1828 | 3.3220 | 139.1 |
+| old | schematic + C | ff/0 C | 3.1827 | 3.3220 | 139.2 |
 | old | schematic + C | sf/0 C | 3.2536 | 3.4170 | 163.3 |
 | old | schematic + C | fs/70 C | 3.5118 | 3.7441 | 232.2 |
-| new | schematic | tt/27 C | 3.4299 | 3.4395 | 9.6 |
-| new | schematic | ss/70 C | 3.6612 | 3.6761 | 14.9 |
-| new | schematic | ff/0 C | 3.2151 | 3.2221 | 7.1 |
-| new | schematic | sf/0 C | 3.2578 | 3.2666 | 8.8 |
-| new | schematic | fs/70 C | 3.6112 | 3.6231 | 11.9 |
-| new | schematic + C | tt/27 C | 3.4299 | 3.4522 | 22.3 |
-| new | schematic + C | ss/70 C | 3.6616 | 3.6955 | 33.9 |
-| new | schematic + C | ff/0 C | 3.2155 | 3.2314 | 15.9 |
-| new | schematic + C | sf/0 C | 3.2578 | 3.2779 | 20.0 |
-| new | schematic + C | fs/70 C | 3.6112 | 3.6388 | 27.6 |
+| new | schematic | tt/27 C | 3.3340 | 3.3377 | 3.7 |
+| new | schematic | ss/70 C | 3.6027 | 3.6077 | 5.0 |
+| new | schematic | ff/0 C | 3.1020 | 3.1049 | 2.9 |
+| new | schematic | sf/0 C | 3.1805 | 3.1839 | 3.4 |
+| new | schematic | fs/70 C | 3.4915 | 3.4952 | 3.7 |
+| new | schematic + C | tt/27 C | 3.3340 | 3.3431 | 9.1 |
+| new | schematic + C | ss/70 C | 3.6027 | 3.6159 | 13.2 |
+| new | schematic + C | ff/0 C | 3.1024 | 3.1090 | 6.6 |
+| new | schematic + C | sf/0 C | 3.1805 | 3.1893 | 8.8 |
+| new | schematic + C | fs/70 C | 3.4915 | 3.5017 | 10.2 |
 
 ### 2. New detector: settling (mV) against the strobe length
 
 | view | strobe | tt/27 C | ss/70 C | ff/0 C | sf/0 C | fs/70 C |
 |---|---|---|---|---|---|---|
-| schematic | 20 ns | 9.6 | 14.9 | 7.1 | 8.8 | 11.9 |
-| schematic | 50 ns | -0.3 | 0.2 | -0.1 | -0.1 | -0.1 |
-| schematic | 100 ns | -0.6 | -0.2 | -0.1 | -0.1 | -0.1 |
-| schematic + C | 20 ns | 22.3 | 33.9 | 15.9 | 20.0 | 27.6 |
-| schematic + C | 50 ns | 0.1 | 0.1 | -0.2 | 0.2 | 0.2 |
-| schematic + C | 100 ns | -0.6 | -0.6 | -0.5 | -0.1 | -0.1 |
+| schematic | 20 ns | 3.7 | 5.0 | 2.9 | 3.4 | 3.7 |
+| schematic | 50 ns | -0.1 | -0.4 | 0.2 | -0.4 | -0.4 |
+| schematic | 100 ns | -0.4 | -0.4 | -0.2 | -0.4 | -0.4 |
+| schematic + C | 20 ns | 9.1 | 13.2 | 6.6 | 8.8 | 10.2 |
+| schematic + C | 50 ns | -0.1 | -0.1 | -0.3 | -0.1 | -0.0 |
+| schematic + C | 100 ns | -0.4 | -0.4 | -0.6 | -0.4 | -0.4 |
 
 ### 3. Settling (mV) with each lumped C alone (20 ns strobe): which node the offset comes from
 
 | detector | lumped C | tt/27 C | ss/70 C | ff/0 C | sf/0 C | fs/70 C |
 |---|---|---|---|---|---|---|
-| old | none | 109.5 | 155.8 | 78.6 | 92.7 | 130.4 |
+| old | none | 109.4 | 155.8 | 78.6 | 92.8 | 130.3 |
 | old | n2 +7.4 fF | 132.6 | 188.3 | 96.7 | 113.9 | 158.7 |
 | old | x +2.3 fF | 146.4 | 205.9 | 101.1 | 117.7 | 171.9 |
-| old | y +5.8 fF | 118.2 | 169.4 | 84.4 | 99.2 | 141.6 |
-| old | z +5 fF | 111.2 | 158.2 | 79.6 | 93.8 | 132.1 |
-| old | all | 195.6 | 275.8 | 139.1 | 163.3 | 232.2 |
-| new | none | 9.6 | 14.9 | 7.1 | 8.8 | 11.9 |
-| new | n2 +7.4 fF | 16.8 | 25.5 | 11.8 | 15.3 | 21.1 |
-| new | x +2.3 fF | 10.0 | 15.9 | 7.4 | 9.5 | 12.5 |
-| new | y +5.8 fF | 10.7 | 16.5 | 7.7 | 9.8 | 13.2 |
-| new | z +5 fF | 9.6 | 15.2 | 7.4 | 8.8 | 12.2 |
-| new | all | 22.3 | 33.9 | 15.9 | 20.0 | 27.6 |
+| old | y +5.8 fF | 118.1 | 169.4 | 84.3 | 99.2 | 141.6 |
+| old | z +5 fF | 111.1 | 158.2 | 79.6 | 93.8 | 132.1 |
+| old | all | 195.6 | 275.8 | 139.2 | 163.3 | 232.2 |
+| new | none | 3.7 | 5.0 | 2.9 | 3.4 | 3.7 |
+| new | n2 +7.4 fF | 6.1 | 8.8 | 4.2 | 5.8 | 6.8 |
+| new | x +2.3 fF | 4.0 | 5.7 | 2.8 | 3.7 | 4.4 |
+| new | y +5.8 fF | 4.4 | 6.0 | 2.8 | 4.0 | 4.8 |
+| new | z +5 fF | 3.7 | 5.0 | 2.9 | 3.4 | 4.1 |
+| new | all | 9.1 | 13.2 | 6.6 | 8.8 | 10.2 |
 
 ### 4. New detector, R+C extraction of the current layout (20 ns strobe)
 
-not measured: build/pex/detector_pex_rc.spice missing (make pex)
+| point | static trip (V) | strobed trip (V) | settling (mV) |
+|---|---|---|---|
+| tt/27 C | 3.3415 | 3.3530 | 11.5 |
+| ss/70 C | 3.6095 | 3.6275 | 18.0 |
+| ff/0 C | 3.1100 | 3.1182 | 8.2 |
+| sf/0 C | 3.1870 | 3.1982 | 11.2 |
+| fs/70 C | 3.4990 | 3.5127 | 13.7 |
 
 ## Second design (the promise as a system): temperature-flat by design, process and resistor corner trimmed per die
 
