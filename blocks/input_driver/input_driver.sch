@@ -756,7 +756,7 @@ N 480 -1080 520 -1080 {lab=vss}
 C {devices/lab_pin.sym} 520 -1080 0 1 {name=l136 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -1080 0 0 {name=MVCON2_p
 L=0.5
-W=1.74
+W=1.82
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -778,7 +778,7 @@ N 740 -1080 780 -1080 {lab=vcc}
 C {devices/lab_pin.sym} 780 -1080 0 1 {name=l140 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 -1080 0 0 {name=MVCON2_n
 L=0.5
-W=0.87
+W=0.91
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -42,8 +42,8 @@ of about 4 per stage (`make input-driver`, nudrel/model/input_driver.py):
 | sel0 | 12.80 | 1.03 | 13.82 | 7.70 | 2 | 2.77 | 0.42 / 1.17 | same | 202 | 259 | 167 |
 | sel1 | 12.80 | 1.00 | 13.79 | 7.68 | 2 | 2.77 | 0.42 / 1.16 | same | 202 | 259 | 167 |
 | din | 4.27 | 0.70 | 4.97 | 2.77 | 2 | 1.66 | 0.42 / 0.7 | same | 131 | 169 | 108 |
-| we | 60.89 | 13.66 | 74.55 | 41.53 | 4 | 2.54 | 0.42 / 1.07 / 2.71 / 6.87 | same | 375 | 476 | 311 |
-| vcon | 3.70 | 4.06 | 7.77 | 4.33 | 2 | 2.08 | 0.42 / 0.87 | same | 158 | 202 | 130 |
+| we | 60.89 | 13.67 | 74.56 | 41.53 | 4 | 2.54 | 0.42 / 1.07 / 2.71 / 6.87 | same | 375 | 476 | 311 |
+| vcon | 3.70 | 4.72 | 8.42 | 4.69 | 2 | 2.17 | 0.42 / 0.91 | DIFFERS: 0.42 / 0.87 | 164 | 210 | 135 |
 
 FO4 inverter (blocks/input_driver/tb_fo4.spice, the 6.72 um stage): the hand rule against simulation, and the edge of a real gate
 
@@ -93,8 +93,8 @@ FO4 inverter (blocks/input_driver/tb_fo4.spice, the 6.72 um stage): the hand rul
 | MWE4_n | nfet_g5v0d10v5 | 6.87 | 0.5 | 1 |
 | MVCON1_p | pfet_g5v0d10v5 | 0.84 | 0.5 | 1 |
 | MVCON1_n | nfet_g5v0d10v5 | 0.42 | 0.5 | 1 |
-| MVCON2_p | pfet_g5v0d10v5 | 1.74 | 0.5 | 1 |
-| MVCON2_n | nfet_g5v0d10v5 | 0.87 | 0.5 | 1 |
+| MVCON2_p | pfet_g5v0d10v5 | 1.82 | 0.5 | 1 |
+| MVCON2_n | nfet_g5v0d10v5 | 0.91 | 0.5 | 1 |
 <!-- /sizes -->
 
 ## Results: the write from a clock edge (spec row write_time_clk)

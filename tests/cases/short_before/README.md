@@ -28,7 +28,10 @@ drawn at commit 31ddb7c (n2's chain current in metal), made by
 extraction changed with the detector's layout, so every pex_ table is that run's).  The short
 form trims tt, ss and ff only (nudrel/sim/benches.py SHORT_TRIM), so the sf and fs trim rows
 that the tables of 2026-12-17 still had are gone from both views (tests/test_sim_short.py
-NOT_RUN_NOW is empty).
+NOT_RUN_NOW is empty).  write_time_clk's two tables are from the same folder after the
+vcon input chain was resized to its rule (0.42 / 0.91, the redrawn detector's vcon load:
+`make input-driver`), by `sim --short --bench write_time_clk` on both views (netlist and pex
+rerun first).
 
 ## Before the run-time levers (2026-12-17)
 
