@@ -144,6 +144,38 @@ trim code 32; strobed trip: the supply above which one strobe of tstrobe = 20 ns
 | sf/0 C | 3.1870 | 3.1982 | 11.2 |
 | fs/70 C | 3.4990 | 3.5127 | 13.7 |
 
+**Drift at every code the trim can choose.** The temperature cancellation holds at the
+current density the nominal die is trimmed to; a die that mismatch moves by several codes
+sits at another density. At each corner's own code the static trip moves -14 .. +10 mV over
+0-70 C; over every code a die of that corner can be trimmed to (the untrimmed spread, +-165
+mV of vtest) -36 .. +32 mV (table 5, `make explore-trip-drift`). The trimmed dies of the
+Monte Carlo (spec row trip_mc, each trimmed at 27 C and its strobed trip measured at the
+point's temperature) carry that drift with them.
+
+### 5. Static trip drift over 0-70 C at every code the trim can choose (schematic)
+
+Made by `python -m explore.trip_drift schematic` at the checkout of commit 24c02f5 2026-12-18; vtest 3.44 V; a code the trim can choose: its 27 C trip within 165 mV of vtest.
+
+| corner | die's code | trip at 27 C (V) | drift 0-70 C (mV) | codes the trim can choose | drift over them (mV) |
+|---|---|---|---|---|---|
+| tt | 36 | 3.417 | -2 | 28..44 | -26 .. +24 |
+| tt_rl | 26 | 3.425 | -2 | 16..35 | -22 .. +26 |
+| tt_rh | 44 | 3.425 | -4 | 37..50 | -24 .. +20 |
+| ss | 21 | 3.427 | -14 | 10..31 | -34 .. +8 |
+| ss_rl | 8 | 3.427 | -10 | 0..20 | -22 .. +14 |
+| ss_rh | 31 | 3.437 | -14 | 21..40 | -36 .. +14 |
+| ff | 48 | 3.423 | +10 | 42..53 | -14 .. +30 |
+| ff_rl | 40 | 3.431 | +10 | 33..46 | -10 .. +32 |
+| ff_rh | 54 | 3.429 | +4 | 49..58 | -14 .. +24 |
+| sf | 44 | 3.413 | -6 | 38..50 | -26 .. +18 |
+| sf_rl | 36 | 3.433 | +0 | 28..43 | -26 .. +22 |
+| sf_rh | 51 | 3.431 | -6 | 45..56 | -28 .. +18 |
+| fs | 28 | 3.433 | -2 | 17..37 | -26 .. +26 |
+| fs_rl | 16 | 3.431 | +2 | 3..26 | -24 .. +24 |
+| fs_rh | 36 | 3.417 | -2 | 27..44 | -28 .. +20 |
+
+Over every corner and every code the trim can choose: drift -36 .. +32 mV.
+
 ## Second design (the promise as a system): temperature-flat by design, process and resistor corner trimmed per die
 
 The first design (below, kept as it was) met every row but not the product's promise: its
