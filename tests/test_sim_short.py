@@ -73,6 +73,10 @@ def test_short_compare_passes_and_a_stale_extraction_fails_it():
 BEFORE = REPO / "tests" / "cases" / "short_before"
 KEY = ["corner", "temp", "vcc", "run", "figure", "n"]
 PEX_TOL = 0.005   # relative, extracted view only
+# figures read off tb_trip's 25 mV/us ramp on the extracted view: its 20 ns time step is 0.5 mV
+# of vcc, and the extraction's capacitor order moves where a step falls (hyst_v, the ramp's
+# ~1 mV lag, moved 0.3 mV between two extractions of the same layout): two steps, absolute
+PEX_ABS = {"trip_ramp_v": 0.001, "trip_fall_v": 0.001, "hyst_v": 0.001}
 
 
 def differences(before, after):
@@ -89,13 +93,16 @@ def differences(before, after):
         a, b = results.read_table(old), results.read_table(new)
         for t in (a, b):   # a figure a deck writes twice at one point: its 1st, 2nd ... value
             t["n"] = t.groupby(KEY[:-1], dropna=False).cumcount()
-        tol = PEX_TOL if old.name.startswith("pex_") else 0.0
+        pex = old.name.startswith("pex_")
+        tol = PEX_TOL if pex else 0.0
         m = pd.merge(a, b, on=KEY, how="outer", suffixes=("_before", "_after"), indicator="side")
         for r in m.itertuples():
             where = f"{old.name}: {r.figure} at {r.corner} {r.temp:g}C {r.vcc:g}V run {r.run}"
+            allowed = max(tol * max(abs(r.value_before), abs(r.value_after)),
+                          PEX_ABS.get(r.figure, 0.0) if pex else 0.0) if r.side == "both" else 0
             if r.side != "both":
                 out.append(f"{where}: only {'before' if r.side == 'left_only' else 'after'}")
-            elif abs(r.value_after - r.value_before) > tol * max(abs(r.value_before), abs(r.value_after)):
+            elif abs(r.value_after - r.value_before) > allowed:
                 out.append(f"{where}: {r.value_before:g} before, {r.value_after:g} after")
     if not any(Path(before).glob("*.csv")):
         out.append(f"{before}: no table to compare with")
@@ -171,6 +178,16 @@ def test_a_changed_last_digit_or_a_missing_row_is_a_difference(tmp_path):
         diff = differences(old, new)
         assert [d.split(":")[0] for d in diff] == (["schematic_energy.csv"] if inside else
                                                    ["pex_energy.csv", "schematic_energy.csv"]), (f, diff)
+    # a ramp figure on the extracted view: within PEX_ABS absolute, on the schematic exact
+    ramp = "trip,schematic,tt,27.0,,-1,hyst_v,0.001002\n"
+    for name in ("pex_trip.csv", "schematic_trip.csv"):
+        (old / name).write_text(head + ramp)
+    for v, inside in ((0.001002 + 0.99 * PEX_ABS["hyst_v"], True),
+                      (0.001002 + 1.01 * PEX_ABS["hyst_v"], False)):
+        for name in ("pex_trip.csv", "schematic_trip.csv"):
+            (new / name).write_text(head + ramp.replace("0.001002", f"{v:.6g}"))
+        diff = [d.split(":")[0] for d in differences(old, new) if "trip.csv" in d]
+        assert diff == (["schematic_trip.csv"] if inside else ["pex_trip.csv", "schematic_trip.csv"]), (v, diff)
     (new / "schematic_energy.csv").unlink()
     assert "schematic_energy.csv: no such table from the short form" in differences(old, new)
     empty = tmp_path / "empty"
