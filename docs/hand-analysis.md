@@ -58,25 +58,51 @@ Physically available saving = (half B's enable nets + half the short-circuit) / 
 
 Drawn bitcell (blocks/bitcell/layout.tcl, measured from the GDS): 2.11 um wide, so the column pitch of two bitcells is 4.22 um. The hand estimate in ha_writepath.md (one nfet strip of three contacts and two 0.5 um gates: about 1.8 um, plus 0.3 um diffusion spacing) gives the same floor. Detector and driver must each fit this width; they are folded vertically.
 
-## 7. Detector trip point: temperature, process, resistor corner, mismatch, trim
+## 7. Detector trip point: temperature, process, resistor corner, mismatch, trim, settling
+
+(This section regenerated alone by `make hand-analysis SECTION=7` on 2026-12-18 in the checkout of commit be24272 2026-12-18, from the detector's benches, the whole-slice sweep and the speed-rule Monte Carlo; the other sections are from the run the file's header names.)
 
 Trip: Vcc_trip = V(MP1) + Vsg(D1 at the chain current) + V(N2 at which INV1 flips), the chain current being V(N2)/R of the poly pull-down.  The MOS-only detector of the first release (pull-down = a long nfet with its gate at vcc) fell 8.6 mV/K: D1's Vsg at constant current falls 1.5-2 mV/K per threshold (below the zero-TC current density, about 1.8-1.9 V |Vgs| for this pfet), INV1's nfet works below its zero-TC point (about 1.3 V) so N2's threshold falls too, and a lower trip gives the nfet pull-down less gate drive, less current, a still lower Vsg: 0.6 V over 0-70 C against the original requirement's 0.35 V window ([ha_detector.md](ha_detector.md)).
 
-The fix: a res_xhigh_po pull-down.  Its body's temperature coefficient is negative (tc1 about -2.5e-3/K in the kit's model), so at a fixed N2 the chain current rises with temperature and D1's drop at that current rises with it, against the falling thresholds; with D1 1/4, IP1 0.5/4, IN1 0.5/1 and the resistor near 25 um the two cancel to a few mV/10 K at every corner (blocks/design.toml).  What the resistor brings is its own corner, a die-level +-15 % that is independent of the FET corner, and the FET corner itself is no longer cancelled (D1 and INV1 add Vtp and Vtn): both are absorbed per die by a 6-bit trim of the pull-down, picked at test (blocks/detector/README.md).  Temperature cannot be trimmed, so it is flat by design.
+The fix: a res_xhigh_po pull-down.  Its body's temperature coefficient is negative (tc1 about -2.5e-3/K in the kit's model), so at a fixed N2 the chain current rises with temperature and D1's drop at that current rises with it, against the falling thresholds; with D1 0.5/2, IP1 0.5/2, IN1 0.5/0.65 (blocks/design.toml) the two cancel to a few mV/10 K at every corner.  What the resistor brings is its own corner, a die-level +-15 % that is independent of the FET corner, and the FET corner itself is no longer cancelled (D1 and INV1 add Vtp and Vtn): both are absorbed per die by a 6-bit trim of the pull-down, picked at test (blocks/detector/README.md).  Temperature cannot be trimmed, so it is flat by design.
+
+**The decision as the chip makes it.**  The chip decides by one 20 ns strobe, started from idle, where N2 = 0 and INV1's output o1 sits at vcc.  Just above the trip, by dV of supply, INV1 pulls o1 down with only its small-signal current, I = gm(IN1) x dV(N2) with dV(N2) ~ dV (N2 follows vcc less D1's nearly constant drop), and o1 must fall by DV to the next gate's threshold before the strobe ends: dV ~ C(o1) x DV / (gm x T).  With o1 driving the pass gate and the latch directly (C ~ 5-8 fF with the latch input, DV ~ 2 V to the latch's low threshold, gm ~ 15-20 uA/V, T ~ 12 ns once N2 has settled) that is 50-90 mV, and the extraction's wiring on x and N2 doubled it: the strobed trip sat 80-160 mV above the static one on the schematic and 195-242 mV above it on the R+C view.  The trim, picked by the same strobe, hid it at 27 C only, and the extracted view got codes 3-6 steps below the schematic's.  The design now puts a minimum inverter IA after INV1: o1 drives one small gate (C ~ 1-2 fF) and falls only to IA's threshold (DV ~ 1.5 V), and INV1 is shorter (IP1, a mirror of D1's current, sets INV1's current and the sense current; IN1's length where the trimmed codes land): the settling is a few mV on the schematic once N2 too was fast: N2 charges from 0 through D1 at every strobe, and the trim switches' channels and junctions sat on the string's nodes (at W 3 um the settling was still 22-34 mV at 70 C); the switches are now W 1 um and D1 0.5/2 (the same W/L, a quarter of its gate on N2) ([ha_detector.md](ha_detector.md), third design).  The tester now trims on a settled decision (a 100 ns strobe), so the code rests on the static trip on both views, and every die's trip is its static trip plus the settling: the row trip_settle holds the settling to 25 mV, the margin the trip keeps to each end of its window.
+
+### Schematic view
 
 | cause | spread (mV) |
 |---|---|
-| FET corner, untrimmed (code 32, 27 C, nominal R) | 396 |
-| resistor corner, untrimmed (low vs high R, worst FET corner) | 364 |
-| temperature 0-70 C after trim (worst corner) | 52 |
-| trim step (trip(code + 1) - trip(code), largest) | 34 |
-| mismatch after per-die trim (sigma, worst corner/temp) | 13 |
-| mismatch before trim (trim-code sigma x step, estimate) | 41 |
+| FET corner, untrimmed (code 32, 27 C, nominal R) | 508 |
+| resistor corner, untrimmed (low vs high R, worst FET corner) | 374 |
+| temperature 0-70 C after trim (worst corner) | 13 |
+| trim step (trip(code + 1) - trip(code), largest) | 36 |
+| settling (strobed - static trip), spread over the points | 5 |
+| mismatch after per-die trim (sigma, worst corner/temp) | 10 |
+| mismatch before trim (trim-code sigma x step, estimate) | 58 |
 
-- Trim codes given at test (27 C, vtest): 11 .. 45 of 0..63 over 15 FET x resistor corners.
-- Strobed trip after trim (what decides the drive), every FET x resistor corner x 0/27/70 C: 3.430 .. 3.491 V.
-- Static trip (vcon held low, 25 mV/us vcc ramp, spec row trip_v) after trim: 3.327 .. 3.391 V; the strobed trip sits above it because INV1's output has tstrobe to settle (the trim is done with the strobe, so it is calibrated in).
-- Monte Carlo of trimmed dies: 1500 samples, strobed trip 3.408 .. 3.501 V.
+- Trim codes given at test (27 C, vtest, settled decision), 15 FET x resistor corners: ff 49, ff_rh 55, ff_rl 41, fs 29, fs_rh 37, fs_rl 16, sf 45, sf_rh 52, sf_rl 36, ss 22, ss_rh 32, ss_rl 9, tt 37, tt_rh 45, tt_rl 27.
+- Strobed trip after trim (spec row trip_v: what decides the drive), every FET x resistor corner x 0/27/70 C: 3.4156 V (sf 70 C) .. 3.4433 V (fs 27 C); margins to 3.15 / 3.50 V: 266 / 57 mV.
+- Static trip (vcon held low, 25 mV/us vcc ramp; a diagnostic) after trim: 3.4115 .. 3.4405 V.
+- Settling (spec row trip_settle): 1.6 .. 6.5 mV, worst at ss 70 C.
+- Monte Carlo of trimmed dies: 1500 samples, strobed trip 3.3893 .. 3.4453 V; mean - 4 sigma .. mean + 4 sigma over the corner/temp points (spec row trip_mc): 3.3829 .. 3.4662 V (margins 233 / 34 mV).
+- speed_rule_range (the half-drive write at every supply the detector may halve at, over the full-drive write at 3.0 V): worst 0.9843 at ff 0 C 3.386 V, a margin of 1.6 %.
+
+### Extracted (R+C) view
+
+| cause | spread (mV) |
+|---|---|
+| FET corner, untrimmed (code 32, 27 C, nominal R) | 506 |
+| resistor corner, untrimmed (low vs high R, worst FET corner) | 376 |
+| temperature 0-70 C after trim (worst corner) | 13 |
+| trim step (trip(code + 1) - trip(code), largest) | 40 |
+| settling (strobed - static trip), spread over the points | 17 |
+
+- Trim codes given at test (27 C, vtest, settled decision), 15 FET x resistor corners: ff 48, ff_rh 54, ff_rl 40, fs 28, fs_rh 37, fs_rl 16, sf 45, sf_rh 52, sf_rl 36, ss 22, ss_rh 31, ss_rl 8, tt 37, tt_rh 44, tt_rl 26.
+- Strobed trip after trim (spec row trip_v: what decides the drive), every FET x resistor corner x 0/27/70 C: 3.4153 V (ff 0 C) .. 3.4535 V (ss 27 C); margins to 3.15 / 3.50 V: 265 / 46 mV.
+- Static trip (vcon held low, 25 mV/us vcc ramp; a diagnostic) after trim: 3.4030 .. 3.4400 V.
+- Settling (spec row trip_settle): 5.2 .. 22.4 mV, worst at ss_rh 70 C.
+- Monte Carlo of trimmed dies: not run on this view.
+- speed_rule_range: no whole-slice sweep on this view yet.
 
 ## 8. Specification limits: what changed and why
 
