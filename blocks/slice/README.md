@@ -192,18 +192,15 @@ pins (wl, we, sel, pcb, din) −22 ps, the bitlines none (the written cell is ne
 R+C runs of the same view differ by ~0.2 ps (Magic numbers extresist's subnodes differently
 from run to run; a few shares move in the 6th digit).
 
-**R+C benches run so far** (`nudrel sim --full --view pex --bench ...`, 2026-12-17; not a
-sign-off, see spec/not_yet_met.csv row pex_rc; 19 of 37 rows have R+C data, all pass: the
-datasheet's extracted column): trim and trip at 45 points, trimmed static trip
-3.188–3.304 V (original requirement 3.15–3.50; tt_rh/70 °C and ff_rl/70 °C); write_time at 45, worst 0.974 ns
-(full drive, fs/70 °C/3.0 V); write_decided at 45: full drive at 3.0 and 3.3 V and half at 3.6 V
-at every corner and temperature, the half-drive write at 3.6 V 0.925–0.955 of the full-drive
-write at 3.0 V.  The extracted dies trim 4 codes lower than the schematic's (tt/27 °C: 27
-against 31), so their static trip sits ~0.1–0.15 V under the schematic's 3.37–3.42 V: the trim
-is picked by strobe at vtest = 3.47 V, so on the extracted view the strobed trip sits further
-above the static one than on the schematic (the same on the C-only view: code 27 there too, so
-not the wire R; INV1's output settling less far within the 20 ns strobe with its wire C is the
-likely cause, not yet measured).
+**R+C benches run so far.** Since the detector's redesign (2026-12-18) the R+C view has run
+the detector's own benches (trim, trip, trip_strobed, detector_current, powerup) and the
+column's energy bench: their figures, with the schematic's, are in docs/decision.md (`make
+decision-report`, which names its run). The extracted dies now trim to the schematic's code
+within one at every FET x resistor corner (the tester's settled trim, and n2's chain current in
+metal: the first redrawn layout's 4.6 kOhm of poly on n2 had put the R+C codes 2-3 lower).
+The R+C figures of 2026-12-17 (write_time, write_decided, energy, snm, precharge,
+read_disturb) are of the detector before the redesign; spec/not_yet_met.csv (row pex_rc)
+says what has no R+C data.
 
 ## Device sizes
 
