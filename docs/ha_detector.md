@@ -176,6 +176,23 @@ Made by `python -m explore.trip_drift schematic` at the checkout of commit 24c02
 
 Over every corner and every code the trim can choose: drift -36 .. +32 mV.
 
+**Power-up of the mirrored latch.** With IA the latch holds the complement of its old state, so
+its power-up skew was mirrored (I2's nfet long, I3's nfet wide, detout from z). It powers up
+holding full drive at every corner/temp and load on both views and in all 240 extracted
+Monte Carlo ramps; with I2 symmetric it does not (table 6: `python -m explore.detector
+powerup`, NUDREL_JOBS=2, run at 847f2ae on the layout of 31ddb7c).
+
+### 6. Power-up of the mirrored latch with vcon high: half-drive states (code 33; 3.0/3.6 V x 1/100 us ramps)
+
+corners: 15 corner/temp x 20/100 fF on detout; Monte Carlo: fs_mm/0 C, fs_mm/70 C, ss_mm/0 C, ss_mm/70 C, tt_mm/0 C, tt_mm/70 C, 10 dies each (seeds 100..), 20 fF, extracted view
+
+| latch | view | corners: half / ramps | Monte Carlo: half / ramps |
+|---|---|---|---|
+| design | schematic | 0 / 120 | - |
+| I2 symmetric | schematic | 24 / 120 | - |
+| design | extracted | 0 / 120 | 0 / 240 |
+| I2 symmetric | extracted | 38 / 120 | 8 / 240 |
+
 ## Second design (the promise as a system): temperature-flat by design, process and resistor corner trimmed per die
 
 The first design (below, kept as it was) met every row but not the product's promise: its
