@@ -59,7 +59,9 @@ Sizes: blocks/design.toml (`det_*`), the one size table for schematic and layout
   with I2 symmetric the extracted detector had powered up in half drive at fs (every
   temperature and ramp) and, in Monte Carlo, in 35 of 40 fs_mm/0 °C and 5 of 40 tt_mm/0 °C
   ramps; with the long pfet, 0 of 240 (docs/ha_detector.md). The latch was mirrored on
-  2026-12-18 when IA inverted o1; tb_powerup holds it at every corner/temp on both views.
+  2026-12-18 when IA inverted o1; tb_powerup holds it at every corner/temp on both views, and
+  the extracted detector powered up in full drive in 0 of 240 half-drive states over the
+  same Monte Carlo ramps (with I2 symmetric: 8 of 240; docs/ha_detector.md, table 6).
 * **Energy.** One strobe costs about 1.3-1.6 pJ at 3.6 V (tb_trip_strobed, figure strobe_e;
   spec row strobe_energy holds it against what a 16-bit word write saves).
 * **Trim, per die, at test.** At 27 °C with vcc = `vtest`, count the code up from 0 (the trip
