@@ -189,6 +189,15 @@ def test_netlist_digest_ignores_extraction_order_not_content(tmp_path):
     assert results.netlist_digest(a) != results.netlist_digest(c)
 
 
+def _reruns(deck, pts, tmp_path):
+    """run_bench with reuse, as make sim runs it: True when it ran ngspice again."""
+    from nudrel.sim import runner
+    n = len(runner.STATS)
+    runner.run_bench("rc", deck, pts, reuse=True, quiet=True, folder=tmp_path / "res",
+                     workdir=tmp_path / "sim")
+    return len(runner.STATS) > n
+
+
 def test_sim_reuses_a_table_only_when_every_input_matches(tmp_path):
     """make sim takes a table as up to date only when its record matches the run exactly;
     a changed deck, an edited table or other points run ngspice again."""
@@ -196,23 +205,15 @@ def test_sim_reuses_a_table_only_when_every_input_matches(tmp_path):
     deck = tmp_path / "tb_rc.spice"
     deck.write_text((REPO / "tests" / "cases" / "tb_rc.spice").read_text())
     pts = [("tt", 27.0, 3.3)]
-    kw = dict(quiet=True, folder=tmp_path / "res", workdir=tmp_path / "sim")
     runner.STATS.clear()
-    runner.run_bench("rc", deck, pts, **kw)
-    n = len(runner.STATS)
-    runner.run_bench("rc", deck, pts, reuse=True, **kw)
-    assert len(runner.STATS) == n                      # same inputs: not re-run
-    runner.run_bench("rc", deck, pts + [("ss", 70.0, 3.0)], reuse=True, **kw)
-    assert len(runner.STATS) > n                       # other points: run
-    n = len(runner.STATS)
+    assert _reruns(deck, pts, tmp_path)                # no table yet: run
+    assert not _reruns(deck, pts, tmp_path)            # same inputs: not re-run
+    assert _reruns(deck, pts + [("ss", 70.0, 3.0)], tmp_path)   # other points: run
     deck.write_text(deck.read_text() + "* changed\n")
-    runner.run_bench("rc", deck, pts, reuse=True, **kw)
-    assert len(runner.STATS) > n                       # changed deck: run
-    n = len(runner.STATS)
+    assert _reruns(deck, pts, tmp_path)                # changed deck: run
     csv = tmp_path / "res" / "schematic_rc.csv"
     csv.write_text(csv.read_text() + "rc,schematic,tt,27.0,3.3,-1,extra,1.0\n")
-    runner.run_bench("rc", deck, pts, reuse=True, **kw)
-    assert len(runner.STATS) > n                       # edited table: run
+    assert _reruns(deck, pts, tmp_path)                # edited table: run
 
 
 def test_a_file_the_deck_includes_is_an_input(tmp_path, monkeypatch):
@@ -229,15 +230,11 @@ def test_a_file_the_deck_includes_is_an_input(tmp_path, monkeypatch):
     monkeypatch.setattr(runner, "REPO", repo)
     assert runner.deck_includes(deck) == [contract]
     pts = [("tt", 27.0, 3.3)]
-    kw = dict(quiet=True, folder=tmp_path / "res", workdir=tmp_path / "sim")
     runner.STATS.clear()
-    runner.run_bench("rc", deck, pts, **kw)
-    n = len(runner.STATS)
-    runner.run_bench("rc", deck, pts, reuse=True, **kw)
-    assert len(runner.STATS) == n                      # nothing changed: not re-run
+    assert _reruns(deck, pts, tmp_path)                # no table yet: run
+    assert not _reruns(deck, pts, tmp_path)            # nothing changed: not re-run
     contract.write_text(".param rval=1k vtest=3.44\n")
-    runner.run_bench("rc", deck, pts, reuse=True, **kw)
-    assert len(runner.STATS) > n                       # the included file changed: run
+    assert _reruns(deck, pts, tmp_path)                # the included file changed: run
     contract.unlink()
     with pytest.raises(runner.SimulationError, match="included file missing"):
         runner.deck_includes(deck)

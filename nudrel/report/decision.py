@@ -39,12 +39,12 @@ def markdown(folder=results.RESULTS):
          "| id | parameter | unit | limit | worst (schematic) | at | margin | verdict | "
          "worst (R+C) | at (R+C) | margin (R+C) | verdict (R+C) |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    ev = {}
+    ev, allv = {}, {}
     for view in ("schematic", "pex"):
         d = df[df.view == view]
         der, problems = derived.compute(d, view, short=False)
-        allv = pd.concat([d, der]) if len(der) else d
-        ev[view] = {e["id"]: e for e in check.apply_problems(check.evaluate(rows, allv, view),
+        allv[view] = pd.concat([d, der]) if len(der) else d
+        ev[view] = {e["id"]: e for e in check.apply_problems(check.evaluate(rows, allv[view], view),
                                                               problems)}
     for r in rows:
         s, p = ev["schematic"][r.id], ev["pex"][r.id]
@@ -54,9 +54,7 @@ def markdown(folder=results.RESULTS):
     L += ["", "Margins in the row's unit (mV for trip_settle, V for the trips, a ratio for the "
           "speed rule).", ""]
     for view in ("schematic", "pex"):
-        d = df[df.view == view]
-        der, _ = derived.compute(d, view, short=False)
-        L += hand._detector_view(pd.concat([d, der]) if len(der) else d, view)
+        L += hand._detector_view(allv[view], view)
     return "\n".join(L) + "\n"
 
 

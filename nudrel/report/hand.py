@@ -428,7 +428,8 @@ def splice_detector_section(text: str, df, note: str) -> str:
     re-run since the rest was generated), the note saying which run each part comes from."""
     if len(SECTION7.findall(text)) != 1:
         raise ValueError("hand-analysis: section 7 not found once (between '## 7.' and '## 8.')")
-    new = "\n".join(detector_section(df)[:1] + ["", note] + detector_section(df)[1:]) + "\n"
+    sec = detector_section(df)
+    new = "\n".join(sec[:1] + ["", note] + sec[1:]) + "\n"
     return SECTION7.sub(lambda m: new, text, count=1)
 
 
