@@ -3,7 +3,8 @@
 # Batch:  magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout.tcl
 # Output: build/gds/colmux.gds (and build/mag/colmux.mag); env NUDREL_OUT overrides build/.
 #
-# Devices (colmux.sch): MS0 bl0-dl, MS1 bl1-dl, MS0B blb0-dlb, MS1B blb1-dlb; W 4, L 0.5,
+# Devices (colmux.sch): MS0 bl0-dl, MS1 bl1-dl, MS0B blb0-dlb, MS1B blb1-dlb; W mux_w
+# (blocks/design.toml, from $NUDREL_SIZES; the strips' height follows it), L 0.5,
 # gates sel0 / sel1, body vss. Width 4.22 um = two bitcells (column-pair pitch).
 # Two diffusion strips, one above the other, share two vertical gate columns (sel0 left, sel1 right):
 #   y H    p-tap + vss met1 rail centred on the top edge: the same footprint as the bitcell's
@@ -49,6 +50,7 @@ if {[catch {
     drc off
     path search ""
     load colmux -force
+    load_sizes
 
     set W 4.22
     set XBL0 0.665; set XBLB0 1.42; set XBL1 2.775; set XBLB1 3.53
@@ -57,12 +59,14 @@ if {[catch {
     set g1a [expr {$g0b + 0.3}];  set g1b [expr {$g1a + 0.5}]
 
     set ypc 0.35
-    set lo0 0.85; set lo1 [expr {$lo0 + 4}]
-    set up0 [expr {$lo1 + 0.35}]; set up1 [expr {$up0 + 4}]
+    set lo0 0.85; set lo1 [expr {$lo0 + $mux_w}]
+    set up0 [expr {$lo1 + 0.35}]; set up1 [expr {$up0 + $mux_w}]
     set H [expr {$up1 + 0.55}]
 
-    lassign [nstrip $x0 $lo0 4] lL lM lR
-    lassign [nstrip $x0 $up0 4] uL uM uR
+    lassign [nstrip $x0 $lo0 $mux_w] lL lM lR
+    lassign [nstrip $x0 $up0 $mux_w] uL uM uR
+    # the right contact's pad at mid-strip (2.0 at W 4)
+    set ymid [g5 [expr {$mux_w / 2.0}]]
     # gates sel0 / sel1 through both strips, down to their poly contacts
     foreach {ga gb} [list $g0a $g0b $g1a $g1b] {
         r poly $ga [expr {$ypc - 0.135}] $gb [expr {$up1 + 0.13}]
@@ -77,16 +81,16 @@ if {[catch {
     # lower strip: blb0 | dlb | blb1
     tomet2 $lL [expr {$lo1 - 0.35}] $XBLB0
     tomet2 $lM [expr {$lo0 + 0.35}] $XBLB0
-    tomet2 $lR [expr {$lo0 + 2.0}] $XBLB1
+    tomet2 $lR [expr {$lo0 + $ymid}] $XBLB1
     # upper strip: bl0 | dl | bl1
     tomet2 $uL [expr {$up1 - 0.35}] $XBL0
     tomet2 $uM [expr {$up0 + 0.35}] $XBL0
-    tomet2 $uR [expr {$up0 + 2.0}] $XBL1
+    tomet2 $uR [expr {$up0 + $ymid}] $XBL1
     # met2: bitlines from the top edge down to their pads; data lines from the bottom edge up
     r metal2 [expr {$XBL0 - 0.13}] [expr {$up1 - 0.35 - 0.16}] [expr {$XBL0 + 0.13}] $H
     r metal2 [expr {$XBLB0 - 0.13}] [expr {$lo1 - 0.35 - 0.16}] [expr {$XBLB0 + 0.13}] $H
-    r metal2 [expr {$XBL1 - 0.13}] [expr {$up0 + 2.0 - 0.16}] [expr {$XBL1 + 0.13}] $H
-    r metal2 [expr {$XBLB1 - 0.13}] [expr {$lo0 + 2.0 - 0.16}] [expr {$XBLB1 + 0.13}] $H
+    r metal2 [expr {$XBL1 - 0.13}] [expr {$up0 + $ymid - 0.16}] [expr {$XBL1 + 0.13}] $H
+    r metal2 [expr {$XBLB1 - 0.13}] [expr {$lo0 + $ymid - 0.16}] [expr {$XBLB1 + 0.13}] $H
     r metal2 [expr {$XBL0 - 0.13}] 0 [expr {$XBL0 + 0.13}] [expr {$up0 + 0.35 + 0.16}]
     r metal2 [expr {$XBLB0 - 0.13}] 0 [expr {$XBLB0 + 0.13}] [expr {$lo0 + 0.35 + 0.16}]
 

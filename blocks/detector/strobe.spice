@@ -9,4 +9,6 @@
 *            decision has settled (the static trip, within 1 mV), so that the code rests on the
 *            die's static trip and not on how fast its latch resolves (which the extraction
 *            changes); the chip's own strobe (tstrobe) adds the settling, spec row trip_settle
-.param tstrobe=20n tvr=0.2n tdec=2n vtest=3.44 ttrim=100n
+*            3.435 (was 3.44): on the R+C view the trimmed dies' mean + 4 sigma reached 3.479 V
+*            (ff_mm 70 C), 21 mV under 3.50 V against the 25 mV the window keeps at each end
+.param tstrobe=20n tvr=0.2n tdec=2n vtest=3.435 ttrim=100n

@@ -10,7 +10,8 @@
 #   detector (xdet)              0      .. 54.34   top vss rail; 0.8 um gap, vss met2 bridge
 #   write_driver (xdrv)          55.14  .. 159.99  (drv_wn 16)
 #   precharge on dl/dlb (xdpre)  160.79 .. 167.84  x 0..2.11 (dl / dlb tracks = bitcell bl / blb x)
-#   colmux (xmux)                168.64 .. 178.39  its top vss rail = row 0's bottom rail
+#   colmux (xmux)                168.64 .. 178.39  its top vss rail = row 0's bottom rail (mux_w 4;
+#                                its height is read from the cell: it follows mux_w)
 #   array: 128 rows x 2 bitcells 178.39 .. 847.83  rows mirrored in pairs (rowpair cells)
 #          row 0 = accessed row (xcell0 / xcell1, wordline = pin wl);
 #          rows 1..127 (xrows0 / xrows1) wordline tied to vss in the cell row_off:
@@ -157,13 +158,19 @@ if {[catch {
     set ntrim [expr {[llength $dpins] - 2}]
     if {$HD < 10 || $ntrim < 1} { error "detector geometry unreadable: H $HD pins $dpins" }
     puts "SLICE-DETECTOR H $HD trim bits $ntrim"
+    # column mux: its height follows mux_w (blocks/colmux/layout.tcl); read it from the cell
+    load colmux
+    lassign [property FIXED_BBOX] mx0 my0 mx1 my1
+    set HM [g5 [expr {double($my1 - $my0) / $upu}]]
+    if {$HM < 2 || $HM > 20} { error "colmux geometry unreadable: H $HM" }
+    puts "SLICE-COLMUX H $HM"
 
     # ---------------------------------------------------------------- slice
     load slice -force
     set YD 0.0
     set YW [expr {$YD + $HD + 0.8}]
     set YP [expr {$YW + $HW + 0.8}];   set HP 7.05
-    set YM [expr {$YP + $HP + 0.8}];   set HM 9.75
+    set YM [expr {$YP + $HP + 0.8}]
     set YA [expr {$YM + $HM}]
     set NR 128
     set YT [expr {$YA + $NR * $HC}]
