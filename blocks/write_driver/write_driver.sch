@@ -96,7 +96,7 @@ N 1000 -200 1040 -200 {lab=vss}
 C {devices/lab_pin.sym} 1040 -200 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 -200 0 0 {name=MEA1_p
 L=0.5
-W=12
+W=18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -118,7 +118,7 @@ N 1260 -200 1300 -200 {lab=vcc}
 C {devices/lab_pin.sym} 1300 -200 0 1 {name=l20 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -200 0 0 {name=MEA1_n
 L=0.5
-W=6
+W=9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -140,7 +140,7 @@ N 1520 -200 1560 -200 {lab=vss}
 C {devices/lab_pin.sym} 1560 -200 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -200 0 0 {name=MEA2_p
 L=0.5
-W=12
+W=18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -162,7 +162,7 @@ N 1780 -200 1820 -200 {lab=vcc}
 C {devices/lab_pin.sym} 1820 -200 0 1 {name=l28 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 -200 0 0 {name=MEA2_n
 L=0.5
-W=6
+W=9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -184,7 +184,7 @@ N 2040 -200 2080 -200 {lab=vss}
 C {devices/lab_pin.sym} 2080 -200 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -420 0 0 {name=MEB1_pa
 L=0.5
-W=12
+W=18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -206,7 +206,7 @@ N 220 -420 260 -420 {lab=vcc}
 C {devices/lab_pin.sym} 260 -420 0 1 {name=l36 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 -420 0 0 {name=MEB1_pb
 L=0.5
-W=12
+W=18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -228,7 +228,7 @@ N 480 -420 520 -420 {lab=vcc}
 C {devices/lab_pin.sym} 520 -420 0 1 {name=l40 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 -420 0 0 {name=MEB1_na
 L=0.5
-W=12
+W=18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -250,7 +250,7 @@ N 740 -420 780 -420 {lab=vss}
 C {devices/lab_pin.sym} 780 -420 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 -420 0 0 {name=MEB1_nb
 L=0.5
-W=12
+W=18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -272,7 +272,7 @@ N 1000 -420 1040 -420 {lab=vss}
 C {devices/lab_pin.sym} 1040 -420 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 -420 0 0 {name=MEB2_p
 L=0.5
-W=12
+W=18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -294,7 +294,7 @@ N 1260 -420 1300 -420 {lab=vcc}
 C {devices/lab_pin.sym} 1300 -420 0 1 {name=l52 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -420 0 0 {name=MEB2_n
 L=0.5
-W=6
+W=9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -316,7 +316,7 @@ N 1520 -420 1560 -420 {lab=vss}
 C {devices/lab_pin.sym} 1560 -420 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -420 0 0 {name=MA_DL_pd
 L=0.5
-W=8
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -338,7 +338,7 @@ N 1780 -420 1820 -420 {lab=vcc}
 C {devices/lab_pin.sym} 1820 -420 0 1 {name=l60 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 -420 0 0 {name=MA_DL_pe
 L=0.5
-W=8
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -360,7 +360,7 @@ N 2040 -420 2080 -420 {lab=vcc}
 C {devices/lab_pin.sym} 2080 -420 0 1 {name=l64 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -640 0 0 {name=MA_DL_ne
 L=0.5
-W=16
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -382,7 +382,7 @@ N 220 -640 260 -640 {lab=vss}
 C {devices/lab_pin.sym} 260 -640 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 -640 0 0 {name=MA_DL_nd
 L=0.5
-W=16
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -404,7 +404,7 @@ N 480 -640 520 -640 {lab=vss}
 C {devices/lab_pin.sym} 520 -640 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -640 0 0 {name=MA_DLB_pd
 L=0.5
-W=8
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -426,7 +426,7 @@ N 740 -640 780 -640 {lab=vcc}
 C {devices/lab_pin.sym} 780 -640 0 1 {name=l76 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -640 0 0 {name=MA_DLB_pe
 L=0.5
-W=8
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -448,7 +448,7 @@ N 1000 -640 1040 -640 {lab=vcc}
 C {devices/lab_pin.sym} 1040 -640 0 1 {name=l80 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 -640 0 0 {name=MA_DLB_ne
 L=0.5
-W=16
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -470,7 +470,7 @@ N 1260 -640 1300 -640 {lab=vss}
 C {devices/lab_pin.sym} 1300 -640 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -640 0 0 {name=MA_DLB_nd
 L=0.5
-W=16
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -492,7 +492,7 @@ N 1520 -640 1560 -640 {lab=vss}
 C {devices/lab_pin.sym} 1560 -640 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -640 0 0 {name=MB_DL_pd
 L=0.5
-W=8
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -514,7 +514,7 @@ N 1780 -640 1820 -640 {lab=vcc}
 C {devices/lab_pin.sym} 1820 -640 0 1 {name=l92 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 -640 0 0 {name=MB_DL_pe
 L=0.5
-W=8
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -536,7 +536,7 @@ N 2040 -640 2080 -640 {lab=vcc}
 C {devices/lab_pin.sym} 2080 -640 0 1 {name=l96 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -860 0 0 {name=MB_DL_ne
 L=0.5
-W=16
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -558,7 +558,7 @@ N 220 -860 260 -860 {lab=vss}
 C {devices/lab_pin.sym} 260 -860 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 -860 0 0 {name=MB_DL_nd
 L=0.5
-W=16
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -580,7 +580,7 @@ N 480 -860 520 -860 {lab=vss}
 C {devices/lab_pin.sym} 520 -860 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -860 0 0 {name=MB_DLB_pd
 L=0.5
-W=8
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -602,7 +602,7 @@ N 740 -860 780 -860 {lab=vcc}
 C {devices/lab_pin.sym} 780 -860 0 1 {name=l108 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -860 0 0 {name=MB_DLB_pe
 L=0.5
-W=8
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -624,7 +624,7 @@ N 1000 -860 1040 -860 {lab=vcc}
 C {devices/lab_pin.sym} 1040 -860 0 1 {name=l112 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 -860 0 0 {name=MB_DLB_ne
 L=0.5
-W=16
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -646,7 +646,7 @@ N 1260 -860 1300 -860 {lab=vss}
 C {devices/lab_pin.sym} 1300 -860 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -860 0 0 {name=MB_DLB_nd
 L=0.5
-W=16
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
