@@ -19,7 +19,7 @@ ifneq ($(FORCE),)
 export NUDREL_FORCE := 1
 endif
 
-.PHONY: help venv references schematics explore-detector explore-trip-drift explore-writepath explore-postlayout explore-rc explore-wl-strap netlist devices params model-doc hand-analysis decision-report sim sim-short check \
+.PHONY: help venv references schematics explore-detector explore-trip-drift explore-writepath explore-postlayout explore-rc explore-wl-strap explore-speed-window netlist devices params model-doc hand-analysis decision-report sim sim-short check \
         datasheet verilog test signoff decks clean pdk check-short bench gds drc lvs pex pex-rc png pitch rc-check \
         sim-pex check-pex faults pattern waves compare params-pex conventional release not-yet-met bench-readme \
         cace dask-timing tile input-driver elements
@@ -103,6 +103,9 @@ explore-postlayout: venv pdk
 	$(PY) -m explore.postlayout
 explore-rc: venv pdk netlist
 	$(PY) -m explore.rc_runtime
+# the speed rule's V* on the extracted slice, devices widened or narrowed in its netlist (docs/ha_detector.md)
+explore-speed-window: pex
+	$(PY) -m explore.speed_window
 # the wordline row's strap interval (blocks/wl_row/README.md); needs the row's C-only extraction
 explore-wl-strap: venv pdk netlist
 	$(PHYS) gds wl_row

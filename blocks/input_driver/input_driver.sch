@@ -580,7 +580,7 @@ N 480 -860 520 -860 {lab=vss}
 C {devices/lab_pin.sym} 520 -860 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -860 0 0 {name=MWE2_p
 L=0.5
-W=2.14
+W=2.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -602,7 +602,7 @@ N 740 -860 780 -860 {lab=vcc}
 C {devices/lab_pin.sym} 780 -860 0 1 {name=l108 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 -860 0 0 {name=MWE2_n
 L=0.5
-W=1.07
+W=1.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -624,7 +624,7 @@ N 1000 -860 1040 -860 {lab=vss}
 C {devices/lab_pin.sym} 1040 -860 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 -860 0 0 {name=MWE3_p
 L=0.5
-W=5.42
+W=6.64
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -646,7 +646,7 @@ N 1260 -860 1300 -860 {lab=vcc}
 C {devices/lab_pin.sym} 1300 -860 0 1 {name=l116 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -860 0 0 {name=MWE3_n
 L=0.5
-W=2.71
+W=3.32
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -668,7 +668,7 @@ N 1520 -860 1560 -860 {lab=vss}
 C {devices/lab_pin.sym} 1560 -860 0 1 {name=l120 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -860 0 0 {name=MWE4_p
 L=0.5
-W=13.74
+W=18.66
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -690,7 +690,7 @@ N 1780 -860 1820 -860 {lab=vcc}
 C {devices/lab_pin.sym} 1820 -860 0 1 {name=l124 sig_type=std_logic lab=vcc}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 -860 0 0 {name=MWE4_n
 L=0.5
-W=6.87
+W=9.33
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

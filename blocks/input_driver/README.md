@@ -41,9 +41,9 @@ of about 4 per stage (`make input-driver`, nudrel/model/input_driver.py):
 | wl | 3.84 | 1.14 | 4.98 | 2.77 | 2 | 1.67 | 0.42 / 0.7 | same | 131 | 169 | 108 |
 | sel0 | 12.80 | 1.03 | 13.82 | 7.70 | 2 | 2.77 | 0.42 / 1.17 | same | 202 | 259 | 167 |
 | sel1 | 12.80 | 1.00 | 13.79 | 7.68 | 2 | 2.77 | 0.42 / 1.16 | same | 202 | 259 | 167 |
-| din | 4.27 | 0.70 | 4.97 | 2.77 | 2 | 1.66 | 0.42 / 0.7 | same | 131 | 169 | 108 |
-| we | 60.89 | 13.67 | 74.56 | 41.53 | 4 | 2.54 | 0.42 / 1.07 / 2.71 / 6.87 | same | 375 | 476 | 311 |
-| vcon | 3.70 | 4.72 | 8.42 | 4.69 | 2 | 2.17 | 0.42 / 0.91 | DIFFERS: 0.42 / 0.87 | 164 | 210 | 135 |
+| din | 4.27 | 0.73 | 5.00 | 2.79 | 2 | 1.67 | 0.42 / 0.7 | same | 132 | 169 | 108 |
+| we | 91.33 | 20.72 | 112.06 | 62.42 | 4 | 2.81 | 0.42 / 1.18 / 3.32 / 9.33 | same | 409 | 520 | 340 |
+| vcon | 3.70 | 4.72 | 8.42 | 4.69 | 2 | 2.17 | 0.42 / 0.91 | same | 163 | 209 | 135 |
 
 FO4 inverter (blocks/input_driver/tb_fo4.spice, the 6.72 um stage): the hand rule against simulation, and the edge of a real gate
 
@@ -85,12 +85,12 @@ FO4 inverter (blocks/input_driver/tb_fo4.spice, the 6.72 um stage): the hand rul
 | MDIN2_n | nfet_g5v0d10v5 | 0.7 | 0.5 | 1 |
 | MWE1_p | pfet_g5v0d10v5 | 0.84 | 0.5 | 1 |
 | MWE1_n | nfet_g5v0d10v5 | 0.42 | 0.5 | 1 |
-| MWE2_p | pfet_g5v0d10v5 | 2.14 | 0.5 | 1 |
-| MWE2_n | nfet_g5v0d10v5 | 1.07 | 0.5 | 1 |
-| MWE3_p | pfet_g5v0d10v5 | 5.42 | 0.5 | 1 |
-| MWE3_n | nfet_g5v0d10v5 | 2.71 | 0.5 | 1 |
-| MWE4_p | pfet_g5v0d10v5 | 13.74 | 0.5 | 1 |
-| MWE4_n | nfet_g5v0d10v5 | 6.87 | 0.5 | 1 |
+| MWE2_p | pfet_g5v0d10v5 | 2.36 | 0.5 | 1 |
+| MWE2_n | nfet_g5v0d10v5 | 1.18 | 0.5 | 1 |
+| MWE3_p | pfet_g5v0d10v5 | 6.64 | 0.5 | 1 |
+| MWE3_n | nfet_g5v0d10v5 | 3.32 | 0.5 | 1 |
+| MWE4_p | pfet_g5v0d10v5 | 18.66 | 0.5 | 1 |
+| MWE4_n | nfet_g5v0d10v5 | 9.33 | 0.5 | 1 |
 | MVCON1_p | pfet_g5v0d10v5 | 0.84 | 0.5 | 1 |
 | MVCON1_n | nfet_g5v0d10v5 | 0.42 | 0.5 | 1 |
 | MVCON2_p | pfet_g5v0d10v5 | 1.82 | 0.5 | 1 |
