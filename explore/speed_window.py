@@ -14,8 +14,8 @@ device classes widened or narrowed in the netlist, ad/as/pd/ps scaled with W: th
 that of the drawn layout, so a variant tells what the devices alone do (a redrawn block adds
 its own wiring; the drawn view is the one make sim-pex runs).  Classes are found by their
 drawn W, which design.toml sets (drv_wn/drv_wp: the halves' output devices, pre_wn and
-2 x pre_wn: the enable predrivers, mux_w: the column mux), and each class's device count is
-checked.  Each point runs the project's own bench (blocks/slice/tb_write_sweep.spice, drive
+2 x pre_wn: the enable predrivers, mux_w: the column mux; a device drawn as fingers counts by
+its fingers), and each class's total W is checked against the design.  Each point runs the project's own bench (blocks/slice/tb_write_sweep.spice, drive
 forced through the strobe) through nudrel.sim.runner in a folder of its own
 (build/explore/speed_window/<variant>), at 3.0 and 3.4 V:
 
@@ -44,53 +44,62 @@ VS = (3.0, 3.4)
 
 
 def classes():
-    """{class: (drawn W, expected count)} from design.toml."""
+    """{class: [(fet type, drawn W of one device, devices)]} from design.toml.  A class in
+    FINGERED may be drawn as equal fingers (the write driver's output nfets are fingers of at
+    most 12 um): it holds every device of its type whose W is the drawn W over a whole finger
+    count; every class's total W must be the design's."""
     z = design.sizes()
-    return {"drv_n": (z["drv_wn"], 8), "drv_p": (z["drv_wp"], 8),
-            "pre": (z["pre_wn"], 3), "pre2": (2 * z["pre_wn"], 7), "mux": (z["mux_w"], 4)}
+    return {"drv_n": [("n", z["drv_wn"], 8)], "drv_p": [("p", z["drv_wp"], 8)],
+            "pre": [("n", z["pre_wn"], 3)],
+            "pre2": [("p", 2 * z["pre_wn"], 5), ("n", 2 * z["pre_wn"], 2)],
+            "mux": [("n", z["mux_w"], 4)]}
 
 
-# variant: {class: factor}
-VARIANTS = {
-    "base": {},
-    "mux0.75": {"mux": 0.75},
-    "mux0.5": {"mux": 0.5},
-    "drv1.5": {"drv_n": 1.5, "drv_p": 1.5},
-    "drvpre1.5": {"drv_n": 1.5, "drv_p": 1.5, "pre": 1.5, "pre2": 1.5},
-    "drvpre2": {"drv_n": 2, "drv_p": 2, "pre": 2, "pre2": 2},
-    "drvpre1.5_mux0.75": {"drv_n": 1.5, "drv_p": 1.5, "pre": 1.5, "pre2": 1.5, "mux": 0.75},
-    "drvpre1.5_mux0.875": {"drv_n": 1.5, "drv_p": 1.5, "pre": 1.5, "pre2": 1.5, "mux": 0.875},
-}
+# the classes a layout draws as fingers (blocks/write_driver/layout.tcl: the output devices),
+# and at most how many; every other class is one device per schematic device
+FINGERED = {"drv_n": 4, "drv_p": 4}
+
+
+def _member(cls, kind, w, cls_entries):
+    for t, wd, _ in cls_entries:
+        k = wd / w
+        if t == kind and abs(k - round(k)) < 1e-6 and 1 <= round(k) <= FINGERED.get(cls, 1):
+            return True
+    return False
 
 
 def scaled(text: str, factors: dict) -> str:
     """The netlist with every device of a class scaled (W and its junction geometry)."""
-    want = {w: (cls, n) for cls, (w, n) in classes().items()}
-    if len(want) != len(classes()):
-        raise SystemExit("explore.speed_window: two device classes share a drawn W; the table "
-                         "cannot tell them apart")
-    seen = {cls: 0 for cls in classes()}
+    cls_all = classes()
+    total = {c: 0.0 for c in cls_all}
 
     def one(m):
         line = m.group(0)
         w = re.search(r" w=([0-9.]+) l=0\.5 ", line)
-        hit = w and want.get(float(w.group(1)))
-        if not hit:
+        kind = re.search(r"sky130_fd_pr__([np])fet_g5v0d10v5", line)
+        if not (w and kind):
             return line
-        cls = hit[0]
-        seen[cls] += 1
-        f = factors.get(cls, 1.0)
+        wv = float(w.group(1))
+        hits = [c for c, e in cls_all.items() if _member(c, kind.group(1), wv, e)]
+        if len(hits) > 1:
+            raise SystemExit(f"explore.speed_window: a {kind.group(1)}fet of W {wv:g} belongs to "
+                             f"classes {hits}: the table cannot tell them apart")
+        if not hits:
+            return line
+        total[hits[0]] += wv
+        f = factors.get(hits[0], 1.0)
         if f == 1.0:
             return line
-        line = re.sub(r" w=[0-9.]+ ", f" w={float(w.group(1)) * f:g} ", line)
+        line = re.sub(r" w=[0-9.]+ ", f" w={wv * f:g} ", line)
         for k in ("ad", "as", "pd", "ps"):
             line = re.sub(rf" {k}=([0-9.e+-]+)", lambda mm: f" {k}={float(mm.group(1)) * f:.4g}", line)
         return line
 
     out = re.sub(r"^X\S*\s.*g5v0d10v5.*$", one, text, flags=re.M)
-    bad = {c: (seen[c], classes()[c][1]) for c in seen if seen[c] != classes()[c][1]}
+    want = {c: sum(w * n for _, w, n in e) for c, e in cls_all.items()}
+    bad = {c: (round(total[c], 3), want[c]) for c in want if abs(total[c] - want[c]) > 1e-6}
     if bad:
-        raise SystemExit(f"explore.speed_window: device counts by class differ from the design: {bad}")
+        raise SystemExit(f"explore.speed_window: device W by class (found, design) differs: {bad}")
     return out
 
 

@@ -29,13 +29,15 @@ def test_variant_netlist_carries_the_override(tmp_path):
 
 
 def _fake_slice():
-    """One line per device class at the design's drawn W (the counts the design has), and
-    one device of another W that no class holds."""
+    """The design's devices of each class (the first class's as two fingers each), and one
+    device of a W that no class holds."""
     from explore import speed_window as sw
     lines = []
-    for cls, (w, n) in sw.classes().items():
-        lines += [f"X{cls}{i} d g s b sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=2 as=1 ps=2 w={w:g} l=0.5 m=1"
-                  for i in range(n)]
+    for k, (cls, entries) in enumerate(sw.classes().items()):
+        for t, w, n in entries:
+            fingers = 2 if k == 0 else 1
+            lines += [f"X{cls}{t}{i} d g s b sky130_fd_pr__{t}fet_g5v0d10v5 ad=1 pd=2 as=1 ps=2 "
+                      f"w={w / fingers:g} l=0.5 m=1" for i in range(n * fingers)]
     lines.append("Xother d g s b sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=2 as=1 ps=2 w=0.42 l=0.5 m=1")
     return "\n".join(lines) + "\n"
 
@@ -43,15 +45,17 @@ def _fake_slice():
 def test_speed_window_scales_only_its_class():
     from explore import speed_window as sw
     out = sw.scaled(_fake_slice(), {"mux": 0.5})
-    w_mux = sw.classes()["mux"][0]
+    w_mux = sw.classes()["mux"][0][1]
     mux = [l for l in out.splitlines() if l.startswith("Xmux")]
     assert len(mux) == 4 and all(f" w={w_mux * 0.5:g} " in l and " ad=0.5 " in l for l in mux)
     assert [l for l in out.splitlines() if not l.startswith("Xmux")] == \
         [l for l in _fake_slice().splitlines() if not l.startswith("Xmux")]
+    fingers = [l for l in sw.scaled(_fake_slice(), {"drv_n": 2}).splitlines() if l.startswith("Xdrv_n")]
+    assert len(fingers) == 16 and all(f" w={sw.classes()['drv_n'][0][1]:g} " in l for l in fingers)
 
 
-def test_speed_window_refuses_a_count_the_design_does_not_have():
+def test_speed_window_refuses_a_total_the_design_does_not_have():
     from explore import speed_window as sw
-    text = "\n".join(l for l in _fake_slice().splitlines() if l != _fake_slice().splitlines()[0])
-    with pytest.raises(SystemExit, match="device counts"):
+    text = "\n".join(_fake_slice().splitlines()[1:])
+    with pytest.raises(SystemExit, match="W by class"):
         sw.scaled(text, {})
