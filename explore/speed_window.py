@@ -103,6 +103,19 @@ def scaled(text: str, factors: dict) -> str:
     return out
 
 
+# variant: {class: factor}, relative to the design as drawn
+VARIANTS = {
+    "base": {},
+    "mux0.75": {"mux": 0.75},
+    "mux0.5": {"mux": 0.5},
+    "drv1.33": {"drv_n": 4 / 3, "drv_p": 4 / 3},
+    "drvpre1.33": {"drv_n": 4 / 3, "drv_p": 4 / 3, "pre": 4 / 3, "pre2": 4 / 3},
+    "drvpre1.33_mux0.75": {"drv_n": 4 / 3, "drv_p": 4 / 3, "pre": 4 / 3, "pre2": 4 / 3, "mux": 0.75},
+}
+# make explore-speed-window's set (each variant is 6 R+C processes of 3-6 min)
+DEFAULT = ["base", "mux0.75", "drvpre1.33"]
+
+
 def run(name, factors):
     src = BUILD / "pex" / "slice_pex.spice"
     if not src.is_file():
@@ -138,7 +151,7 @@ def run(name, factors):
 
 
 def main(argv):
-    names = argv or list(VARIANTS)
+    names = argv or DEFAULT
     unknown = [n for n in names if n not in VARIANTS]
     if unknown:
         raise SystemExit(f"explore.speed_window: unknown variant(s) {unknown}; known: {list(VARIANTS)}")

@@ -59,3 +59,10 @@ def test_speed_window_refuses_a_total_the_design_does_not_have():
     text = "\n".join(_fake_slice().splitlines()[1:])
     with pytest.raises(SystemExit, match="W by class"):
         sw.scaled(text, {})
+
+
+def test_speed_window_variants_name_known_classes():
+    from explore import speed_window as sw
+    assert set(sw.DEFAULT) <= set(sw.VARIANTS)
+    for name, factors in sw.VARIANTS.items():
+        assert set(factors) <= set(sw.classes()), name
