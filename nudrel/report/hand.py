@@ -137,6 +137,7 @@ def markdown(bitcell_width_um=None):
     # 4 half versus full ------------------------------------------------------------------
     t_f = _val(df, "t_write_full", "ss", 70.0, 3.0)
     t_h = _val(df, "t_write_half", "ss", 70.0, 3.6)
+    z = _sizes()
     r_model = m.write_delay(3.6, "half", "ss", 70.0) / m.write_delay(3.0, "full", "ss", 70.0)
     i30 = m.idsat("n", 3.0, "ss", 70.0)
     i36 = m.idsat("n", 3.6, "ss", 70.0)
@@ -157,9 +158,12 @@ def markdown(bitcell_width_um=None):
           "model's error, so the simulated boundary governs. In the schematic, half-driver nfet 6 um "
           "with a 2 um enable predriver was the smallest driver where both rules hold. After layout "
           "the bitline carries about 3x the schematic's C (wire) and that size failed both the "
-          "energy row (~12 %) and this rule (1.001, column view); the driver is now 8 um (pfet 4 um) "
-          "with a 3 um predriver and the write pulse 1.5 ns (ha_postlayout.md, option X_d8_p3), "
-          "chosen on the extracted view, where both rules hold with margin.", ""]
+          "energy row (~12 %) and this rule (1.001, column view); the driver went to 8 um (pfet "
+          "4 um) with a 3 um predriver and the write pulse 1.5 ns (ha_postlayout.md, option X_d8_p3), "
+          "then to 16 um (predriver 6) for the detector's window, and on the R+C slice, whose "
+          "bitline discharge made the half drive's penalty 80 ps at ff/0 C, to "
+          f"{z['drv_wn']:g} um (pfet {z['drv_wp']:g}, predriver {z['pre_wn']:g}; the output nfets in "
+          "fingers: ha_detector.md, the speed rule's floor on the extracted slice).", ""]
 
     # 5 energy split ----------------------------------------------------------------------
     v = 3.6
