@@ -6,6 +6,22 @@ forms `make test` runs against these (the schematic's to the last printed digit,
 view's within PEX_TOL).  A change of design or of a bench's definition changes figures on
 purpose: it replaces these tables by the new run's, naming that run here.
 
+**Since 2026-12-18, later (write driver 24/12/9, vtest 3.435 V).**  Every table was replaced by
+the short forms of both views at commit c6baae2 (driver halves 24 / 12 um with predriver 9, the
+output nfets drawn as fingers; vtest 3.435 V; the we input chain resized by make
+input-driver), made by
+
+    NUDREL_BUILD=/tmp/exp/short NUDREL_JOBS=1 python -m nudrel.cli netlist
+    NUDREL_BUILD=/tmp/exp/short NUDREL_JOBS=1 python -m nudrel.cli sim --short
+    NUDREL_BUILD=/tmp/exp/short NUDREL_JOBS=1 python -m nudrel.cli pex
+    NUDREL_BUILD=/tmp/exp/short NUDREL_JOBS=1 python -m nudrel.cli sim --short --view pex
+
+and copied unchanged from its results_short/.  The schematic's detector tables at the short
+form's corners (trim, trip, trip_strobed, detector_current, powerup) are the same to the last
+digit: the 5 mV lower vtest moved no short-form corner's code; its Monte Carlo dies' codes and
+every table through the column or the slice changed.  The extracted view's are of the C-only
+extraction of that commit's layout.
+
 **Since 2026-12-18 (the detector redesigned, trip_v the strobed trip).**  The schematic tables
 were replaced by the short form's at commit 9111733 (the detector with IA after INV1, trim
 switches W 1, D1 0.5/2, LSB 0.4 um, vtest 3.44 V, the tester's settled trim; tb_trip's
