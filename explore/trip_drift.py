@@ -11,6 +11,7 @@ every code 0..63 at 27 C, a second at 0 and 70 C at the codes the trim can choos
 and each takes the trip where detout last falls through
 vcc/2 (the last crossing: on the R+C view the DC sweep can land on an isolated solution for a
 step or two far below the trip, tb_trip.spice says why; the last crossing is the real one).
+A code whose DC sweep finds no trip at all (seen once on R+C) gets tb_trip's 25 mV/us ramp.
 
 A code the trim can choose at a corner: one whose 27 C trip lies within CHOOSE of vtest (the
 die's untrimmed spread under mismatch, 4 sigma of the trim code times its step: about 4 x 41 mV
@@ -76,17 +77,45 @@ def _sweep(view, corner, todo, tag):
     return out
 
 
+def _ramp(view, corner, temp, code):
+    """The static trip of one code by tb_trip's quasi-static ramp (25 mV/us, rising, vcon low)."""
+    wd = OUT / view / corner / f"ramp_{temp}C_{code}"
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / "out.txt").unlink(missing_ok=True)
+    bits = "".join(f"Vt{i} trim{i} 0 {5 if (code >> i) & 1 else 0}\n" for i in range(6))
+    (wd / "d.sp").write_text(
+        f"* static trip of code {code} by a ramp, {corner} {temp} C\n"
+        f".lib {corners.library(corner)} {corner}\n.include {NETS[view]}\n.option klu\n"
+        f".temp {temp}\nVcc vcc 0 pwl(0 2.5 0.1u 2.5 80.1u 4.5)\nVss vss 0 0\nVcon vcon 0 0\n"
+        + bits + "Xdut vcc vss vcon trim0 trim1 trim2 trim3 trim4 trim5 detout detector\n"
+        ".control\nlet tr = -1\ntran 2n 80.1u 0 20n\nlet dd = v(detout) - v(vcc) / 2\n"
+        "meas tran tr find v(vcc) when dd=0 fall=1\n"
+        f"echo \"$&tr\" > out.txt\nquit\n.endc\n.end\n")
+    p = ngspice.run("d.sp", wd, timeout=3600)
+    if p.returncode != 0 or not (wd / "out.txt").is_file():
+        raise RuntimeError(f"{wd}: ngspice failed: {(p.stdout + p.stderr)[-400:]}")
+    print(f"  {view} {corner} {temp} C code {code}: DC sweep found no trip, ramp {float((wd / 'out.txt').read_text()):.4f} V", flush=True)
+    return float((wd / "out.txt").read_text())
+
+
 def _one(view, corner, vtest):
     """27 C at every code (a code whose trip lies above the 4.6 V sweep, the top of the range
     at some corners, is no code the trim can choose), then 0 and 70 C at the codes the trim
     can choose there, each of which must have its trip."""
     t27 = _sweep(view, corner, [(27, list(range(64)))], "27C")
+    for (temp, c), v in sorted(t27.items()):
+        # a miss between codes that have their trips is the DC sweep's, not the range's
+        if not 2.0 < v < 4.6 and any(2.0 < t27.get((temp, c + d), -1) < 4.6 for d in (-1, 1)):
+            t27[(temp, c)] = _ramp(view, corner, temp, c)
     trip = {k: v for k, v in t27.items() if 2.0 < v < 4.6}
     choose = [c for (_, c), v in trip.items() if abs(v - vtest) <= CHOOSE]
     if not choose:
         raise RuntimeError(f"{view} {corner}: no code with its 27 C trip within "
                            f"{CHOOSE * 1e3:.0f} mV of vtest")
     for k, v in _sweep(view, corner, [(0, choose), (70, choose)], "0C_70C").items():
+        if not 2.0 < v < 4.6:
+            # the R+C DC sweep can miss a trip (an isolated solution, tb_trip.spice): a ramp
+            v = _ramp(view, corner, *k)
         if not 2.0 < v < 4.6:
             raise RuntimeError(f"{view} {corner}: no trip at {k[0]} C code {k[1]} ({v}), a code "
                                "the trim can choose")

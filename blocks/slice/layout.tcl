@@ -6,17 +6,17 @@
 # First reruns blocks/{bitcell,precharge,colmux,write_driver,detector}/layout.tcl into build/mag.
 #
 # Stack, bottom (y = 0) to top (schematic instance in brackets); heights of the detector and the
-# driver are read from their cells (figures: sizes of 3c32872, drv_wn 16, det_r_step 0.4):
+# driver are read from their cells (figures: drv_wn 24 at 82db0d1, read back from build/gds/slice.gds):
 #   detector (xdet)              0      .. 54.34   top vss rail; 0.8 um gap, vss met2 bridge
-#   write_driver (xdrv)          55.14  .. 159.99  (drv_wn 16)
-#   precharge on dl/dlb (xdpre)  160.79 .. 167.84  x 0..2.11 (dl / dlb tracks = bitcell bl / blb x)
-#   colmux (xmux)                168.64 .. 178.39  its top vss rail = row 0's bottom rail (mux_w 4;
+#   write_driver (xdrv)          55.14  .. 207.45  (drv_wn 24)
+#   precharge on dl/dlb (xdpre)  208.25 .. 215.30  x 0..2.11 (dl / dlb tracks = bitcell bl / blb x)
+#   colmux (xmux)                216.10 .. 225.85  its top vss rail = row 0's bottom rail (mux_w 4;
 #                                its height is read from the cell: it follows mux_w)
-#   array: 128 rows x 2 bitcells 178.39 .. 847.83  rows mirrored in pairs (rowpair cells)
+#   array: 128 rows x 2 bitcells 225.85 .. 895.29  rows mirrored in pairs (rowpair cells)
 #          row 0 = accessed row (xcell0 / xcell1, wordline = pin wl);
 #          rows 1..127 (xrows0 / xrows1) wordline tied to vss in the cell row_off:
 #          poly stub + poly contact + li + mcon onto the row's own vss rail (left corner)
-#   precharge x2 (xpre0, xpre1)  848.63 .. 855.68  x 0 and 2.11
+#   precharge x2 (xpre0, xpre1)  896.09 .. 903.14  x 0 and 2.11
 # Gaps at the seams: thick-oxide (hvi) regions of neighbouring blocks either overlap
 # (detector/driver, 0.8) or keep hvi.2a's 0.7 um (driver/xdpre, array/precharge, 0.8 each).
 # Straps on met3 / met4 (no block uses either):
