@@ -205,11 +205,18 @@ def markdown(bitcell_width_um=None):
     from ..core import spec
     L += ["## 8. Specification limits: what changed and why", "",
           "| id | requirement | limit | reason |", "|---|---|---|---|"]
+    def _bounds(lo, hi, unit):
+        # a one-sided row reads '<= hi' or '>= lo'; a row the requirement does not have, 'none'
+        lo, hi = (None if math.isnan(x) else x for x in (lo, hi))
+        if lo is None and hi is None:
+            return "none"
+        if lo is None or hi is None:
+            return f"<= {hi:g} {unit}" if lo is None else f">= {lo:g} {unit}"
+        return f"{lo:g} .. {hi:g} {unit}"
     for r in spec.read():
         if r.reason:
-            b = f"{r.req_min:g} .. {r.req_max:g}".replace("nan", "")
-            lim = f"{r.limit_min:g} .. {r.limit_max:g}".replace("nan", "")
-            L.append(f"| {r.id} | {b} {r.unit} | {lim} {r.unit} | {r.reason} |")
+            L.append(f"| {r.id} | {_bounds(r.req_min, r.req_max, r.unit)} | "
+                     f"{_bounds(r.limit_min, r.limit_max, r.unit)} | {r.reason} |")
     L += ["", "Every other row keeps the original requirement's figure as its limit.", ""]
     L += stability_section(df, dev)
     L += half_select_section(df, dev)
