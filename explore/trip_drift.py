@@ -35,6 +35,7 @@ FETS = ["tt", "ss", "ff", "sf", "fs"]
 CORNERS = [f + r for f in FETS for r in ("", "_rl", "_rh")]
 TEMPS = [0, 27, 70]
 CHOOSE = 0.165
+DROP = 0.05     # a code's trip this far under the code below's is taken again by the ramp
 NETS = {"schematic": BUILD / "netlist" / "detector.spice",
         "pex": BUILD / "pex" / "detector_pex_rc.spice"}
 
@@ -94,28 +95,46 @@ def _ramp(view, corner, temp, code):
     p = ngspice.run("d.sp", wd, timeout=3600)
     if p.returncode != 0 or not (wd / "out.txt").is_file():
         raise RuntimeError(f"{wd}: ngspice failed: {(p.stdout + p.stderr)[-400:]}")
-    print(f"  {view} {corner} {temp} C code {code}: DC sweep found no trip, ramp {float((wd / 'out.txt').read_text()):.4f} V", flush=True)
+    print(f"  {view} {corner} {temp} C code {code}: DC sweep's trip missing or under the code below's, ramp {float((wd / 'out.txt').read_text()):.4f} V", flush=True)
     return float((wd / "out.txt").read_text())
+
+
+def _guard(view, corner, out):
+    """Take again by the ramp every code whose DC trip is missing between codes that have
+    theirs, or lies far under the code below's (the nominal map rises by 11-40 mV a code):
+    the R+C DC sweep can land on an isolated solution (tb_trip.spice), a ramp cannot."""
+    for temp in sorted({t for t, _ in out}):
+        prev = None
+        for c in sorted(k for t, k in out if t == temp):
+            v = out[(temp, c)]
+            miss = not 2.0 < v < 4.6 and any(2.0 < out.get((temp, c + d), -1) < 4.6
+                                              for d in (-1, 1))
+            if miss or (prev is not None and 2.0 < v < prev - DROP):
+                v = out[(temp, c)] = _ramp(view, corner, temp, c)
+            prev = v if 2.0 < v < 4.6 else prev
+    return out
+
+
+def _die_code(trip, vtest):
+    """The tester's code on a settled decision: the code under the first whose 27 C trip is
+    above vtest (counting up, as the tester's rule)."""
+    first = min((k for k in range(64) if (27, k) in trip and trip[(27, k)] > vtest), default=64)
+    return max((k for k in range(first) if (27, k) in trip), default=-1)
 
 
 def _one(view, corner, vtest):
     """27 C at every code (a code whose trip lies above the 4.6 V sweep, the top of the range
     at some corners, is no code the trim can choose), then 0 and 70 C at the codes the trim
-    can choose there, each of which must have its trip."""
-    t27 = _sweep(view, corner, [(27, list(range(64)))], "27C")
-    for (temp, c), v in sorted(t27.items()):
-        # a miss between codes that have their trips is the DC sweep's, not the range's
-        if not 2.0 < v < 4.6 and any(2.0 < t27.get((temp, c + d), -1) < 4.6 for d in (-1, 1)):
-            t27[(temp, c)] = _ramp(view, corner, temp, c)
+    can choose there and at the nominal die's code, each of which must have its trip."""
+    t27 = _guard(view, corner, _sweep(view, corner, [(27, list(range(64)))], "27C"))
     trip = {k: v for k, v in t27.items() if 2.0 < v < 4.6}
     choose = [c for (_, c), v in trip.items() if abs(v - vtest) <= CHOOSE]
     if not choose:
         raise RuntimeError(f"{view} {corner}: no code with its 27 C trip within "
                            f"{CHOOSE * 1e3:.0f} mV of vtest")
-    for k, v in _sweep(view, corner, [(0, choose), (70, choose)], "0C_70C").items():
-        if not 2.0 < v < 4.6:
-            # the R+C DC sweep can miss a trip (an isolated solution, tb_trip.spice): a ramp
-            v = _ramp(view, corner, *k)
+    codes = sorted(set(choose) | {_die_code(trip, vtest)} - {-1})
+    hot = _guard(view, corner, _sweep(view, corner, [(0, codes), (70, codes)], "0C_70C"))
+    for k, v in hot.items():
         if not 2.0 < v < 4.6:
             raise RuntimeError(f"{view} {corner}: no trip at {k[0]} C code {k[1]} ({v}), a code "
                                "the trim can choose")
@@ -139,12 +158,11 @@ def table(view):
     rows = []
     for c in CORNERS:
         d = data[c]
-        # the tester's code on a settled decision: the last code whose 27 C trip is <= vtest
-        code = max((k for k in range(64) if (27, k) in d and d[(27, k)] <= vtest), default=-1)
+        code = _die_code(d, vtest)
         choose = [k for k in range(64) if (27, k) in d and abs(d[(27, k)] - vtest) <= CHOOSE]
         drifts = [d[(70, k)] - d[(0, k)] for k in choose]
         dr = d[(70, code)] - d[(0, code)] if code >= 0 else float("nan")
-        lines.append(f"| {c} | {code} | {d[(27, code)]:.3f} | {dr * 1e3:+.0f} | "
+        lines.append(f"| {c} | {code} | {d.get((27, code), float('nan')):.3f} | {dr * 1e3:+.0f} | "
                      f"{min(choose)}..{max(choose)} | {min(drifts) * 1e3:+.0f} .. "
                      f"{max(drifts) * 1e3:+.0f} |")
         rows += [(c, k, *(d.get((t, k), "") for t in TEMPS)) for k in range(64)]

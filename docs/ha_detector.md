@@ -1,5 +1,77 @@
 # Supply detector — hand analysis and design
 
+## The speed rule's floor on the extracted slice (2026-12-18)
+
+The detector may halve the drive only above the supply V* at which the half-drive write equals
+the full-drive write at 3.0 V (same corner and temperature); speed_rule_range holds the
+half-drive write at the trimmed dies' low end (trip_lo, the lower of the nominal dies' strobed
+trips over the resistor corners and the Monte Carlo mean, less 4 sigma) against it.  On the
+schematic V* was 3.27-3.32 V (ff highest).  The first run of the whole-slice bench on the R+C
+view (tb_write_sweep, the drive forced through the strobe) put it at **3.40 V at ff/0 C**, with
+the 16/8/6 driver: the half-drive write at 3.4 V was 0.9993x the full-drive write at 3.0 V,
+while the R+C dies' low end there was 3.377 V.  The speed rule failed on the chip's own view.
+
+**Why.**  With t = the write time, V* - 3.0 = delta / slope, where delta = t_half(3.0) -
+t_full(3.0) is the half drive's penalty and slope = -dt_half/dV.  The extracted bitline carries
+about three times the schematic's C (0.84 fF of wire per cell), and the penalty is the driver's
+resistance times that C: delta is 80 ps on the R+C slice against 36 ps on the schematic (ff/0 C),
+while the slope only doubles (201 against 110 ps/V).  A delay common to both drives moves
+neither term; what moves V* is the driver's share of the bitline discharge.
+
+**What moves it** (R+C slice at ff/0 C, the device classes scaled in the extracted netlist with
+their junctions, the wiring of the drawn 16/8/6 layout; the project's own bench through the
+runner, on the extraction of commit 2abe62f, as explore/speed_window.py does it now with
+`make explore-speed-window`; these first runs were scratch runs of that session, their tables
+not kept).  Times in ps, energies per write at 3.4 V in pJ:
+
+| variant | t_full 3.0 V | t_half 3.0 V | t_half 3.4 V | delta | slope (ps/V) | V* (V) | t_half(3.4) / t_full(3.0) | E full / half |
+|---|---|---|---|---|---|---|---|---|
+| 16/8/6, mux 4 (as drawn) | 705 | 785 | 704 | 80 | 201 | 3.397 | 0.9993 | 7.77 / 5.84 |
+| mux 3 | 778 | 854 | 762 | 76 | 229 | 3.330 | 0.9793 | 7.78 / 5.84 |
+| mux 2 | 912 | 986 | 881 | 74 | 264 | 3.282 | 0.9657 | 7.81 / 5.85 |
+| outputs x1.5 | 724 | 797 | 710 | 73 | 218 | 3.335 | 0.9805 | 8.73 / 6.41 |
+| outputs and predriver x1.5 | 705 | 767 | 688 | 62 | 199 | 3.312 | 0.9750 | 9.48 / 6.73 |
+| outputs and predriver x2 | 718 | 773 | 697 | 55 | 191 | 3.289 | 0.9706 | 11.22 / 7.66 |
+| x1.5, mux 3 | 774 | 837 | 749 | 63 | 221 | 3.286 | 0.9675 | 9.48 / 6.73 |
+| x1.5, mux 3.5 | 736 | 799 | 717 | 63 | 207 | 3.305 | 0.9735 | 9.48 / 6.73 |
+
+- A narrower mux lowers V* by making the mux, not the driver, the larger share, at the cost of
+  every write: with mux 2 the full-drive write at ss/70 C 3.0 V is 1.264 ns (half 1.367 ns),
+  past the 1.2 ns the far-cell row (write_time_far, the slower of both drives) allows, and mux 3
+  leaves about 30 ps of it.  Rejected.
+- Outputs alone load the enable predriver (the full-drive write gets slower); outputs and
+  predriver together keep t_full and cut delta.  x2 gains another 23 mV of V* for 18 % more
+  energy per write than x1.5.
+- Chosen: **outputs and predriver x1.5: drv_wn 24, drv_wp 12, pre_wn 9** (blocks/design.toml).
+  Drawn with the old single fingers the 1.5x driver was slower than the 16 um one (778 / 869 ps
+  at ff/0 C 3.0 V: V* 3.42 V): the enable gates and source terminals grew with the rows.  The
+  output nfets are now fingers of at most 12 um with their enable gates contacted in every gap
+  (blocks/write_driver/README.md): 710 / 769 / 690 ps, V* 3.30 V, within 5 ps of the scaled
+  netlist.  The we input chain was resized by make input-driver's rule for the larger load.
+- The schematic's V* moved from 3.27-3.32 to 3.22-3.28 V (make sim, energy_slice at c6baae2).
+
+**The top of the window.**  The R+C trimmed dies' mean + 4 sigma reached 3.479 V at ff_mm 70 C
+(vtest 3.44 V): 21 mV under 3.50 V against the 25 mV the design keeps at each end.  vtest is now
+3.435 V (blocks/detector/strobe.spice), which costs the low end the same 5 mV.
+
+**Result** (the whole-slice sweep tb_write_sweep, 195 points a view: `NUDREL_JOBS=8 nudrel sim
+--full --view pex --bench energy_slice`, and `make sim` for the schematic, both at 82db0d1
+2026-12-18; the dies' low end from detector_mc and trip_strobed of the same commit; the
+figures through `make check` / `make check-pex` and docs/decision.md).  V*, interpolated
+between the sweep's 50 mV points:
+
+| view | t_full 3.0 V (ps) | t_half 3.0 V (ps) | V* (V) | speed_rule_range worst | at | margin |
+|---|---|---|---|---|---|---|
+| schematic | 361-516 | 389-559 | 3.224-3.276 (ff 70 C highest) | 0.9736 | ff 70 C, trip_lo 3.378 V | 2.6 % |
+| R+C | 702-969 | 763-1058 | 3.243-3.293 (sf 70 C, ff 70 C highest) | 0.9798 | ff 70 C, trip_lo 3.371 V | 2.0 % |
+
+On R+C the dies' low end now sits 80 mV above the highest V*, and the half-drive write there
+is 2.0 % faster than the full-drive write at 3.0 V: the 2 % the design keeps, with nothing
+to spare (the next lever is outputs and predriver x2: V* -23 mV, +18 % energy per write;
+not taken).  The driver's growth cost energy: the R+C energy saving is 29.9 % at its worst
+(fs 0 C 3.6 V; spec row energy_saving, >= 15 %) and the R+C write time 0.968 ns at its worst
+(fs 70 C 3.0 V, spec row write_time, <= 3 ns).
+
 ## Third design: a decision that settles inside its strobe
 
 The chip decides by one 20 ns strobe from idle, and the trim is picked on a settled decision:
@@ -59,7 +131,8 @@ it picks the code, so the code rests on the die's static trip, whatever the layo
 capacitance does to the 20 ns decision; the chip's trip is the static trip plus the settling
 (spec row trip_settle, <= 25 mV). The LSB is 0.4 um (0.55 before: steps 16-34 mV at the
 trimmed codes, now 11-25 mV at nominal resistors, up to 36 at ff_rh/sf_rh), the base 11.75
-um (codes 9..55 of 0..63 on the schematic), and vtest 3.44 V: the highest trimmed trip
+um (codes 9..55 of 0..63 on the schematic), and vtest 3.435 V (3.44 V until the R+C Monte
+Carlo, section on the speed rule's floor above): the highest trimmed trip
 stays ~50 mV under 3.50 V on the schematic, and the lowest sits where the half-drive write
 is ~1-2 % faster than the full-drive write at 3.0 V (the speed rule's margin, spec row
 speed_rule_range).
