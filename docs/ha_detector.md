@@ -219,7 +219,7 @@ trim code 32; strobed trip: the supply above which one strobe of tstrobe = 20 ns
 
 **Drift at every code the trim can choose.** The temperature cancellation holds at the
 current density the nominal die is trimmed to; a die that mismatch moves by several codes
-sits at another density. At each corner's own code the static trip moves -14 .. +10 mV over
+sits at another density. At each corner's own code the static trip moves -18 .. +10 mV over
 0-70 C; over every code a die of that corner can be trimmed to (the untrimmed spread, +-165
 mV of vtest) -36 .. +32 mV (table 5, `make explore-trip-drift`). The trimmed dies of the
 Monte Carlo (spec row trip_mc, each trimmed at 27 C and its strobed trip measured at the
@@ -227,27 +227,37 @@ point's temperature) carry that drift with them.
 
 ### 5. Static trip drift over 0-70 C at every code the trim can choose (schematic)
 
-Made by `python -m explore.trip_drift schematic` at the checkout of commit 24c02f5 2026-12-18; vtest 3.44 V; a code the trim can choose: its 27 C trip within 165 mV of vtest.
+Made by `python -m explore.trip_drift schematic` at the checkout of commit 82db0d1 2026-12-18 (uncommitted then: docs only; the die's code was then the last whose trip is <= vtest, the same codes as counting up on this monotonic map); vtest 3.435 V; a code the trim can choose: its 27 C trip within 165 mV of vtest.
 
 | corner | die's code | trip at 27 C (V) | drift 0-70 C (mV) | codes the trim can choose | drift over them (mV) |
 |---|---|---|---|---|---|
 | tt | 36 | 3.417 | -2 | 28..44 | -26 .. +24 |
 | tt_rl | 26 | 3.425 | -2 | 16..35 | -22 .. +26 |
 | tt_rh | 44 | 3.425 | -4 | 37..50 | -24 .. +20 |
-| ss | 21 | 3.427 | -14 | 10..31 | -34 .. +8 |
+| ss | 21 | 3.427 | -14 | 9..31 | -36 .. +8 |
 | ss_rl | 8 | 3.427 | -10 | 0..20 | -22 .. +14 |
-| ss_rh | 31 | 3.437 | -14 | 21..40 | -36 .. +14 |
+| ss_rh | 30 | 3.417 | -18 | 21..40 | -36 .. +14 |
 | ff | 48 | 3.423 | +10 | 42..53 | -14 .. +30 |
-| ff_rl | 40 | 3.431 | +10 | 33..46 | -10 .. +32 |
+| ff_rl | 40 | 3.431 | +10 | 32..46 | -12 .. +32 |
 | ff_rh | 54 | 3.429 | +4 | 49..58 | -14 .. +24 |
 | sf | 44 | 3.413 | -6 | 38..50 | -26 .. +18 |
-| sf_rl | 36 | 3.433 | +0 | 28..43 | -26 .. +22 |
+| sf_rl | 36 | 3.433 | +0 | 27..43 | -30 .. +22 |
 | sf_rh | 51 | 3.431 | -6 | 45..56 | -28 .. +18 |
-| fs | 28 | 3.433 | -2 | 17..37 | -26 .. +26 |
+| fs | 28 | 3.433 | -2 | 17..36 | -26 .. +22 |
 | fs_rl | 16 | 3.431 | +2 | 3..26 | -24 .. +24 |
 | fs_rh | 36 | 3.417 | -2 | 27..44 | -28 .. +20 |
 
 Over every corner and every code the trim can choose: drift -36 .. +32 mV.
+
+**Not on the R+C view yet.**  The same DC sweeps on the R+C extraction (`NUDREL_JOBS=8 python -m
+explore.trip_drift pex` at 423c365) are not a measurement: 38 of the sweeps' points missed their
+trip or landed far under the code below's and were taken again by tb_trip's 25 mV/us ramp, and
+the table still showed codes whose DC trip jumps the wrong way (die's codes 1-13 at ff, ff_rl,
+tt_rl, sf_rl, fs_rh where tb_trim gives 26-48; drifts of -1244 .. +166 mV).  The R+C trip drift
+at every code waits for static trips by transient at every code (the decision under mismatch:
+static trips on the extracted view by transient, never by a DC sweep alone).  What the R+C view
+does show is at the nominal die's code: 13 mV over 0-70 C after trim at its worst corner
+(docs/decision.md), and the trimmed Monte Carlo dies carry their own codes' drift into trip_mc.
 
 **Power-up of the mirrored latch.** With IA the latch holds the complement of its old state, so
 its power-up skew was mirrored (I2's nfet long, I3's nfet wide, detout from z). It powers up
