@@ -7,10 +7,10 @@ three supplies inside) over tt/ss/ff/sf/fs x 0/27/70 °C x Vcc 3.0/3.3/3.6 V.
 Reproduce:
 
 ```
-cd /work/main
+# from the repository's root
 python -c "from pathlib import Path; from nudrel.sim.runner import *; \
   run_bench('device', Path('blocks/devices/tb_device.spice'), full_points())"   # ~20 s on 8 cores
-make -s -C blocks/devices tables > /tmp/tables.md                                # the tables below
+make -s -C blocks/devices tables > build/tables.md                               # the tables below
 ```
 
 ## Method

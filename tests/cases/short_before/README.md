@@ -11,12 +11,13 @@ the short forms of both views at commit c6baae2 (driver halves 24 / 12 um with p
 output nfets drawn as fingers; vtest 3.435 V; the we input chain resized by make
 input-driver), made by
 
-    NUDREL_BUILD=/tmp/exp/short NUDREL_JOBS=1 python -m nudrel.cli netlist
-    NUDREL_BUILD=/tmp/exp/short NUDREL_JOBS=1 python -m nudrel.cli sim --short
-    NUDREL_BUILD=/tmp/exp/short NUDREL_JOBS=1 python -m nudrel.cli pex
-    NUDREL_BUILD=/tmp/exp/short NUDREL_JOBS=1 python -m nudrel.cli sim --short --view pex
+    NUDREL_BUILD=build/exp/short NUDREL_JOBS=1 python -m nudrel.cli netlist
+    NUDREL_BUILD=build/exp/short NUDREL_JOBS=1 python -m nudrel.cli sim --short
+    NUDREL_BUILD=build/exp/short NUDREL_JOBS=1 python -m nudrel.cli pex
+    NUDREL_BUILD=build/exp/short NUDREL_JOBS=1 python -m nudrel.cli sim --short --view pex
 
-and copied unchanged from its results_short/.  The schematic's detector tables at the short
+and copied unchanged from its results_short/ (the run used a scratch build folder outside the
+repository; any folder of its own gives the same tables).  The schematic's detector tables at the short
 form's corners (trim, trip, trip_strobed, detector_current, powerup) are the same to the last
 digit: the 5 mV lower vtest moved no short-form corner's code; its Monte Carlo dies' codes and
 every table through the column or the slice changed.  The extracted view's are of the C-only
@@ -27,8 +28,8 @@ were replaced by the short form's at commit 9111733 (the detector with IA after 
 switches W 1, D1 0.5/2, LSB 0.4 um, vtest 3.44 V, the tester's settled trim; tb_trip's
 figure trip_v renamed trip_ramp_v, tb_trip_strobed's trip_strobed_v renamed trip_v), made by
 
-    NUDREL_BUILD=/tmp/exp/short NUDREL_JOBS=2 python -m nudrel.cli netlist
-    NUDREL_BUILD=/tmp/exp/short NUDREL_JOBS=2 python -m nudrel.cli sim --short
+    NUDREL_BUILD=build/exp/short NUDREL_JOBS=2 python -m nudrel.cli netlist
+    NUDREL_BUILD=build/exp/short NUDREL_JOBS=2 python -m nudrel.cli sim --short
 
 and copied unchanged from its results_short/.  Ten tables changed: the detector's own
 (trim, trip, trip_strobed, detector_current, detector_mc) and the slice's, whose detector
@@ -37,8 +38,8 @@ column's tables (write_time, energy, ...) are the same to the last digit.  The e
 tables (pex_*.csv) were replaced by the short form of the C-only extraction of the detector as
 drawn at commit 31ddb7c (n2's chain current in metal), made by
 
-    NUDREL_BUILD=/tmp/exp/short NUDREL_JOBS=3 python -m nudrel.cli pex
-    NUDREL_BUILD=/tmp/exp/short NUDREL_JOBS=3 python -m nudrel.cli sim --short --view pex
+    NUDREL_BUILD=build/exp/short NUDREL_JOBS=3 python -m nudrel.cli pex
+    NUDREL_BUILD=build/exp/short NUDREL_JOBS=3 python -m nudrel.cli sim --short --view pex
 
 (the same build folder as the schematic's, its netlists unchanged since 9111733; the slice's
 extraction changed with the detector's layout, so every pex_ table is that run's).  The short
