@@ -11,7 +11,8 @@ every code 0..63 at 27 C, a second at 0 and 70 C at the codes the trim can choos
 and each takes the trip where detout last falls through
 vcc/2 (the last crossing: on the R+C view the DC sweep can land on an isolated solution for a
 step or two far below the trip, tb_trip.spice says why; the last crossing is the real one).
-A code whose DC sweep finds no trip at all (seen once on R+C) gets tb_trip's 25 mV/us ramp.
+A code whose DC trip is missing, or lies far under the code below's (38 such points in one R+C
+run), is taken again by tb_trip's 25 mV/us ramp (_guard).
 
 A code the trim can choose at a corner: one whose 27 C trip lies within CHOOSE of vtest (the
 die's untrimmed spread under mismatch, 4 sigma of the trim code times its step: about 4 x 41 mV
@@ -36,6 +37,7 @@ CORNERS = [f + r for f in FETS for r in ("", "_rl", "_rh")]
 TEMPS = [0, 27, 70]
 CHOOSE = 0.165
 DROP = 0.05     # a code's trip this far under the code below's is taken again by the ramp
+LO, HI = 2.0, 4.6   # the DC sweep's range: a trip outside it is none
 NETS = {"schematic": BUILD / "netlist" / "detector.spice",
         "pex": BUILD / "pex" / "detector_pex_rc.spice"}
 
@@ -56,7 +58,7 @@ def _deck(net, corner, todo):
         for code in codes:
             for i in range(6):
                 L.append(f"alter Vt{i} dc = {5 if (code >> i) & 1 else 0}\n")
-            L.append("let tr = -1\ndc Vcc 2.0 4.6 0.002\nlet dd = v(detout) - v(vcc) / 2\n"
+            L.append(f"let tr = -1\ndc Vcc {LO} {HI} 0.002\nlet dd = v(detout) - v(vcc) / 2\n"
                      "meas dc tr when dd=0 fall=LAST\n"
                      f"echo \"{t} {code} $&tr\" >> out.txt\nsetplot const\ndestroy dc1\n")
     L.append("quit\n.endc\n.end\n")
@@ -95,8 +97,14 @@ def _ramp(view, corner, temp, code):
     p = ngspice.run("d.sp", wd, timeout=3600)
     if p.returncode != 0 or not (wd / "out.txt").is_file():
         raise RuntimeError(f"{wd}: ngspice failed: {(p.stdout + p.stderr)[-400:]}")
-    print(f"  {view} {corner} {temp} C code {code}: DC sweep's trip missing or under the code below's, ramp {float((wd / 'out.txt').read_text()):.4f} V", flush=True)
-    return float((wd / "out.txt").read_text())
+    v = float((wd / "out.txt").read_text())
+    print(f"  {view} {corner} {temp} C code {code}: DC sweep's trip missing or under the code "
+          f"below's, ramp {v:.4f} V", flush=True)
+    return v
+
+
+def _found(v):
+    return LO < v < HI
 
 
 def _guard(view, corner, out):
@@ -107,11 +115,10 @@ def _guard(view, corner, out):
         prev = None
         for c in sorted(k for t, k in out if t == temp):
             v = out[(temp, c)]
-            miss = not 2.0 < v < 4.6 and any(2.0 < out.get((temp, c + d), -1) < 4.6
-                                              for d in (-1, 1))
-            if miss or (prev is not None and 2.0 < v < prev - DROP):
+            miss = not _found(v) and any(_found(out.get((temp, c + d), -1)) for d in (-1, 1))
+            if miss or (prev is not None and LO < v < prev - DROP):
                 v = out[(temp, c)] = _ramp(view, corner, temp, c)
-            prev = v if 2.0 < v < 4.6 else prev
+            prev = v if _found(v) else prev
     return out
 
 
@@ -127,7 +134,7 @@ def _one(view, corner, vtest):
     at some corners, is no code the trim can choose), then 0 and 70 C at the codes the trim
     can choose there and at the nominal die's code, each of which must have its trip."""
     t27 = _guard(view, corner, _sweep(view, corner, [(27, list(range(64)))], "27C"))
-    trip = {k: v for k, v in t27.items() if 2.0 < v < 4.6}
+    trip = {k: v for k, v in t27.items() if _found(v)}
     choose = [c for (_, c), v in trip.items() if abs(v - vtest) <= CHOOSE]
     if not choose:
         raise RuntimeError(f"{view} {corner}: no code with its 27 C trip within "
@@ -135,7 +142,7 @@ def _one(view, corner, vtest):
     codes = sorted(set(choose) | {_die_code(trip, vtest)} - {-1})
     hot = _guard(view, corner, _sweep(view, corner, [(0, codes), (70, codes)], "0C_70C"))
     for k, v in hot.items():
-        if not 2.0 < v < 4.6:
+        if not _found(v):
             raise RuntimeError(f"{view} {corner}: no trip at {k[0]} C code {k[1]} ({v}), a code "
                                "the trim can choose")
         trip[k] = v

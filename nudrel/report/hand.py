@@ -204,20 +204,15 @@ def markdown(bitcell_width_um=None):
 
     # 8 limits that changed ---------------------------------------------------------------
     from ..core import spec
+    from ..verify import check
     L += ["## 8. Specification limits: what changed and why", "",
           "| id | requirement | limit | reason |", "|---|---|---|---|"]
-    def _bounds(lo, hi, unit):
-        # a one-sided row reads '<= hi' or '>= lo'; a row the requirement does not have, 'none'
-        lo, hi = (None if math.isnan(x) else x for x in (lo, hi))
-        if lo is None and hi is None:
-            return "none"
-        if lo is None or hi is None:
-            return f"<= {hi:g} {unit}" if lo is None else f">= {lo:g} {unit}"
-        return f"{lo:g} .. {hi:g} {unit}"
     for r in spec.read():
-        if r.reason:
-            L.append(f"| {r.id} | {_bounds(r.req_min, r.req_max, r.unit)} | "
-                     f"{_bounds(r.limit_min, r.limit_max, r.unit)} | {r.reason} |")
+        if r.reason:   # the check's own wording of a limit, with the row's unit
+            req = (f"{check._bounds(r.req_min, r.req_max)} {r.unit}"
+                   if check._has_requirement(r) else "(none)")
+            L.append(f"| {r.id} | {req} | {check._bounds(r.limit_min, r.limit_max)} {r.unit} | "
+                     f"{r.reason} |")
     L += ["", "Every other row keeps the original requirement's figure as its limit.", ""]
     L += stability_section(df, dev)
     L += half_select_section(df, dev)
@@ -290,6 +285,7 @@ def stability_limits():
 
 def stability_section(df, dev=None):
     from ..core import spec
+    from ..verify import check
     rows = {r.id: r for r in spec.read() if r.id in STAB_ROWS}
     h = stability_limits()
     sv, z = h["sigma_vt"], _sizes()
@@ -588,6 +584,7 @@ def read_current(vcc, vt, kp, z):
 def half_select_section(df, dev=None):
     from ..verify import derived
     from ..core import spec
+    from ..verify import check
     from ..core.tools import BUILD
     rows = {r.id: r for r in spec.read() if r.id in HS_ROWS}
     z = _sizes()
